@@ -1,0 +1,35 @@
+# Igura receiver lane
+
+PYTHON ?= .venv/bin/python
+CORNER ?= tt
+
+.PHONY: all venv lane test unit signoff channel plots clean
+
+all: test
+
+venv: .venv/.done
+
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+channel: venv
+	$(PYTHON) channel/fit_channel.py
+
+lane: venv
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+
+test: unit signoff
+
+plots: venv
+	$(PYTHON) -m igura.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,80 @@
+* tail filter step response at the bank codes 0000, 1000 and 1111
+
+* SUPPLIES AND BIAS
+Vcc vcc 0 {vdd}
+Vccf vccf 0 {vdd}
+Vdd vdd 0 {vdd_cmos}
+Iref 0 iref 100u
+Ven en 0 {vdd_cmos}
+Xbias iref en vbn vbnc vcc vdd 0 bias
+
+* DECIDED DATA AT L1
+* A single rising step. The dfb_mux's 200 ohm loads are the source impedance.
+.param dhi={vdd} dlo={vdd-0.3}
+Vdp dps 0 pwl(0 {dlo} 100p {dlo} 120p {dhi})
+Vdn dns 0 pwl(0 {dhi} 100p {dhi} 120p {dlo})
+Rdp dps dp 200
+Rdn dns dn 200
+
+* THREE FILTERS AT CODES 1000, 0000 AND 1111
+Vhi hi 0 {vdd_cmos}
+X1 dp dn fpa fna 0 0 0 hi vbn vccf vdd 0 tail_filter
+X2 dp dn fpb fnb 0 0 0 0 vbn vcc vdd 0 tail_filter
+X3 dp dn fpc fnc hi hi hi hi vbn vcc vdd 0 tail_filter
+
+* SUMMER TAP PAIRS AS THE LOADS, FULL TAIL CODE
+Vicm icm 0 {vdd-0.3}
+Rinp icm inp 125
+Rinn icm inn 125
+Xsa inp inn fpa fna oap oan hi hi hi hi hi hi vbn vcc vdd 0 summer
+Xsb inp inn fpb fnb obp obn hi hi hi hi hi hi vbn vcc vdd 0 summer
+Xsc inp inn fpc fnc ocp ocn hi hi hi hi hi hi vbn vcc vdd 0 summer
+Csap oap 0 75f
+Csan oan 0 75f
+Csbp obp 0 75f
+Csbn obn 0 75f
+Cscp ocp 0 75f
+Cscn ocn 0 75f
+
+.control
+* time constant from the 20% and 80% crossings, which leaves out the buffer's delay
+tran 1p 4.2n
+let ln4 = log(4)
+let i_filter_ma = 0
+meas tran ivcc avg i(Vccf) from=3n to=4n
+let i_filter_ma = -ivcc*1e3
+let vcm = v(vccf) - (v(fpa)+v(fna))/2
+meas tran cm_drop find vcm at=4n
+let out_cm_drop_mv = cm_drop*1e3
+
+let vfa = v(fpa)-v(fna)
+meas tran a0 find vfa at=90p
+meas tran a1 find vfa at=4.1n
+let xa20 = a0 + 0.2*(a1-a0)
+let xa80 = a0 + 0.8*(a1-a0)
+meas tran ta20 when vfa=xa20 rise=1
+meas tran ta80 when vfa=xa80 rise=1
+let tau_ps_1000 = (ta80-ta20)/ln4*1e12
+let swing_mvppd = (a1-a0)*1e3
+
+let vfb = v(fpb)-v(fnb)
+meas tran b0 find vfb at=90p
+meas tran b1 find vfb at=4.1n
+let xb20 = b0 + 0.2*(b1-b0)
+let xb80 = b0 + 0.8*(b1-b0)
+meas tran tb20 when vfb=xb20 rise=1
+meas tran tb80 when vfb=xb80 rise=1
+let tau_ps_0000 = (tb80-tb20)/ln4*1e12
+
+let vfc = v(fpc)-v(fnc)
+meas tran c0 find vfc at=90p
+meas tran c1 find vfc at=4.1n
+let xc20 = c0 + 0.2*(c1-c0)
+let xc80 = c0 + 0.8*(c1-c0)
+meas tran tc20 when vfc=xc20 rise=1
+meas tran tc80 when vfc=xc80 rise=1
+let tau_ps_1111 = (tc80-tc20)/ln4*1e12
+
+print tau_ps_0000 tau_ps_1000 tau_ps_1111 swing_mvppd i_filter_ma out_cm_drop_mv
+.endc
+.end

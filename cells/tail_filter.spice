@@ -1,0 +1,145 @@
+.subckt tail_filter dp dn fp fn rc0 rc1 rc2 rc3 vbn vcc vdd gnd
+
+* TIME CONSTANT
+* Nominal tail time constant at code 1000. It is reset here, and only here, from the channel fit.
+.param tau_tail = 250p
+.param rfilt = 640      $ XRp, XRn below
+.param cnom = {tau_tail/rfilt}
+.param cdens = 1.53e-3  $ cap_cmim F/m2 with its fringe, at 5 to 20 um sides
+.param kw = 4.6e7       $ lv switch width per farad, Ron*C about 15 ps
+
+* The tap bases, the buffer collector and the off switches add about 70 fF to every code, so it
+* is taken from the two main plates. The binary plates keep their nominal values.
+.param cpar = 70f
+.param cl0 = {cnom - cpar}
+.param cl1 = {cnom/2}
+.param cl2 = {cnom/4}
+.param cl3 = {cnom/8}
+.param ch0 = {cnom*2/3 - cpar}
+.param ch1 = {cnom/6}
+.param ch2 = {cnom/12}
+.param ch3 = {cnom/24}
+
+* BUFFER
+* dp high pulls fn low, so fp-fn follows the decided data.
+XQ1 fn dp et gnd npn13G2 Nx=1
+XQ2 fp dn et gnd npn13G2 Nx=1
+XMt et vbn gnd gnd sg13_hv_nmos w=5u l=0.5u m=3 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+
+* FILTER RESISTORS
+* 300 uA through 640 ohm gives 190 mV of swing a side. The shared 350 ohm drops the common
+* mode by 105 mV, which splits the forward Vbc evenly between this pair and the tap pair.
+XRp fp cm gnd rppd w=2u l=4.71u
+XRn fn cm gnd rppd w=2u l=4.71u
+XRcm vcc cm gnd rppd w=2u l=2.45u
+
+* LOW-RC BANK
+XClp0 fp blp0 cap_cmim w={sqrt(cl0/cdens)} l={sqrt(cl0/cdens)}
+XClp1 fp blp1 cap_cmim w={sqrt(cl1/cdens)} l={sqrt(cl1/cdens)}
+XClp2 fp blp2 cap_cmim w={sqrt(cl2/cdens)} l={sqrt(cl2/cdens)}
+XClp3 fp blp3 cap_cmim w={sqrt(cl3/cdens)} l={sqrt(cl3/cdens)}
+XCln0 fn bln0 cap_cmim w={sqrt(cl0/cdens)} l={sqrt(cl0/cdens)}
+XCln1 fn bln1 cap_cmim w={sqrt(cl1/cdens)} l={sqrt(cl1/cdens)}
+XCln2 fn bln2 cap_cmim w={sqrt(cl2/cdens)} l={sqrt(cl2/cdens)}
+XCln3 fn bln3 cap_cmim w={sqrt(cl3/cdens)} l={sqrt(cl3/cdens)}
+
+* HIGH-RC BANK
+XChp0 fp bhp0 cap_cmim w={sqrt(ch0/cdens)} l={sqrt(ch0/cdens)}
+XChp1 fp bhp1 cap_cmim w={sqrt(ch1/cdens)} l={sqrt(ch1/cdens)}
+XChp2 fp bhp2 cap_cmim w={sqrt(ch2/cdens)} l={sqrt(ch2/cdens)}
+XChp3 fp bhp3 cap_cmim w={sqrt(ch3/cdens)} l={sqrt(ch3/cdens)}
+XChn0 fn bhn0 cap_cmim w={sqrt(ch0/cdens)} l={sqrt(ch0/cdens)}
+XChn1 fn bhn1 cap_cmim w={sqrt(ch1/cdens)} l={sqrt(ch1/cdens)}
+XChn2 fn bhn2 cap_cmim w={sqrt(ch2/cdens)} l={sqrt(ch2/cdens)}
+XChn3 fn bhn3 cap_cmim w={sqrt(ch3/cdens)} l={sqrt(ch3/cdens)}
+
+* BANK SWITCHES
+* lv switches for their low Ron*Coff. An unselected plate floats under the 2.2 V top plate, so each
+* plate has a small diode to gnd that holds it within 0.7 V of ground while the supply comes up.
+.param wl0 = {cl0*kw}
+.param wl1 = {cl1*kw}
+.param wl2 = {cl2*kw}
+.param wl3 = {cl3*kw}
+.param wh0 = {ch0*kw}
+.param wh1 = {ch1*kw}
+.param wh2 = {ch2*kw}
+.param wh3 = {ch3*kw}
+XSlp0 blp0 sl0 gnd gnd sg13_lv_nmos w={wl0} l=0.13u as={wl0*0.29u} ad={wl0*0.29u} ps={2*(wl0+0.29u)} pd={2*(wl0+0.29u)}
+XSlp1 blp1 sl1 gnd gnd sg13_lv_nmos w={wl1} l=0.13u as={wl1*0.29u} ad={wl1*0.29u} ps={2*(wl1+0.29u)} pd={2*(wl1+0.29u)}
+XSlp2 blp2 sl2 gnd gnd sg13_lv_nmos w={wl2} l=0.13u as={wl2*0.29u} ad={wl2*0.29u} ps={2*(wl2+0.29u)} pd={2*(wl2+0.29u)}
+XSlp3 blp3 sl3 gnd gnd sg13_lv_nmos w={wl3} l=0.13u as={wl3*0.29u} ad={wl3*0.29u} ps={2*(wl3+0.29u)} pd={2*(wl3+0.29u)}
+XSln0 bln0 sl0 gnd gnd sg13_lv_nmos w={wl0} l=0.13u as={wl0*0.29u} ad={wl0*0.29u} ps={2*(wl0+0.29u)} pd={2*(wl0+0.29u)}
+XSln1 bln1 sl1 gnd gnd sg13_lv_nmos w={wl1} l=0.13u as={wl1*0.29u} ad={wl1*0.29u} ps={2*(wl1+0.29u)} pd={2*(wl1+0.29u)}
+XSln2 bln2 sl2 gnd gnd sg13_lv_nmos w={wl2} l=0.13u as={wl2*0.29u} ad={wl2*0.29u} ps={2*(wl2+0.29u)} pd={2*(wl2+0.29u)}
+XSln3 bln3 sl3 gnd gnd sg13_lv_nmos w={wl3} l=0.13u as={wl3*0.29u} ad={wl3*0.29u} ps={2*(wl3+0.29u)} pd={2*(wl3+0.29u)}
+XShp0 bhp0 sh0 gnd gnd sg13_lv_nmos w={wh0} l=0.13u as={wh0*0.29u} ad={wh0*0.29u} ps={2*(wh0+0.29u)} pd={2*(wh0+0.29u)}
+XShp1 bhp1 sh1 gnd gnd sg13_lv_nmos w={wh1} l=0.13u as={wh1*0.29u} ad={wh1*0.29u} ps={2*(wh1+0.29u)} pd={2*(wh1+0.29u)}
+XShp2 bhp2 sh2 gnd gnd sg13_lv_nmos w={wh2} l=0.13u as={wh2*0.29u} ad={wh2*0.29u} ps={2*(wh2+0.29u)} pd={2*(wh2+0.29u)}
+XShp3 bhp3 sh3 gnd gnd sg13_lv_nmos w={wh3} l=0.13u as={wh3*0.29u} ad={wh3*0.29u} ps={2*(wh3+0.29u)} pd={2*(wh3+0.29u)}
+XShn0 bhn0 sh0 gnd gnd sg13_lv_nmos w={wh0} l=0.13u as={wh0*0.29u} ad={wh0*0.29u} ps={2*(wh0+0.29u)} pd={2*(wh0+0.29u)}
+XShn1 bhn1 sh1 gnd gnd sg13_lv_nmos w={wh1} l=0.13u as={wh1*0.29u} ad={wh1*0.29u} ps={2*(wh1+0.29u)} pd={2*(wh1+0.29u)}
+XShn2 bhn2 sh2 gnd gnd sg13_lv_nmos w={wh2} l=0.13u as={wh2*0.29u} ad={wh2*0.29u} ps={2*(wh2+0.29u)} pd={2*(wh2+0.29u)}
+XShn3 bhn3 sh3 gnd gnd sg13_lv_nmos w={wh3} l=0.13u as={wh3*0.29u} ad={wh3*0.29u} ps={2*(wh3+0.29u)} pd={2*(wh3+0.29u)}
+
+* PLATE CLAMPS
+XKlp0 blp0 gnd dpantenna
+XKlp1 blp1 gnd dpantenna
+XKlp2 blp2 gnd dpantenna
+XKlp3 blp3 gnd dpantenna
+XKln0 bln0 gnd dpantenna
+XKln1 bln1 gnd dpantenna
+XKln2 bln2 gnd dpantenna
+XKln3 bln3 gnd dpantenna
+XKhp0 bhp0 gnd dpantenna
+XKhp1 bhp1 gnd dpantenna
+XKhp2 bhp2 gnd dpantenna
+XKhp3 bhp3 gnd dpantenna
+XKhn0 bhn0 gnd dpantenna
+XKhn1 bhn1 gnd dpantenna
+XKhn2 bhn2 gnd dpantenna
+XKhn3 bhn3 gnd dpantenna
+
+* CODE DECODE
+* sl0 = rc3, sh0 = not rc3, slk = rc3 and rc(3-k), shk = not rc3 and rc(3-k)
+XMi3p rb3 rc3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMi3n rb3 rc3 gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMi2p rb2 rc2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMi2n rb2 rc2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMi1p rb1 rc1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMi1n rb1 rc1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMi0p rb0 rc0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMi0n rb0 rc0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+XMl0p sl0 rb3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMl0n sl0 rb3 gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMh0p sh0 rc3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMh0n sh0 rc3 gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* NOR2 gates, series pmos then parallel nmos
+XMl1pa xl1 rb3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMl1pb sl1 rb2 xl1 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMl1na sl1 rb3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMl1nb sl1 rb2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMl2pa xl2 rb3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMl2pb sl2 rb1 xl2 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMl2na sl2 rb3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMl2nb sl2 rb1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMl3pa xl3 rb3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMl3pb sl3 rb0 xl3 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMl3na sl3 rb3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMl3nb sl3 rb0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+XMh1pa xh1 rc3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMh1pb sh1 rb2 xh1 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMh1na sh1 rc3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMh1nb sh1 rb2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMh2pa xh2 rc3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMh2pb sh2 rb1 xh2 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMh2na sh2 rc3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMh2nb sh2 rb1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMh3pa xh3 rc3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMh3pb sh3 rb0 xh3 vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMh3na sh3 rc3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMh3nb sh3 rb0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+.ends tail_filter

@@ -1,0 +1,606 @@
+#!/usr/bin/env python3
+import argparse
+import dataclasses
+import os
+import pathlib
+import subprocess
+import sys
+
+# One BLAS thread, because the lane's simulations share the cores.
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy as np  # noqa: E402
+import skrf  # noqa: E402
+from scipy import optimize  # noqa: E402
+from skrf.media import DefinedGammaZ0  # noqa: E402
+from skrf.vectorFitting import VectorFitting  # noqa: E402
+
+HERE = pathlib.Path(__file__).resolve().parent
+NETLIST = HERE / "channel.spice"
+PLOT = HERE.parent / "doc" / "channel_loss.png"
+
+# LINK
+BAUD = 16e9
+UI = 1.0 / BAUD
+NYQUIST = BAUD / 2
+Z_REF = 50.0  # each odd-mode half
+LOSS_TARGET_DB = 16.0
+
+# STRIPLINE, ODD-MODE HALF
+C0 = 299_792_458.0
+EPS_REF = 3.8  # real part at 1 GHz
+TAN_DELTA = 0.016  # at 1 GHz
+F_REF = 1e9
+DS_M1 = 3.0  # Djordjevic-Sarkar corners, 1 kHz and 1 THz
+DS_M2 = 12.0
+R_DC = 12.0  # ohm/m
+R_SKIN = 4.2e-3  # ohm/m/sqrt(Hz), roughness included
+
+# EDGE CONNECTOR
+CONN_C = 0.18e-12  # each side of the pi
+CONN_L = 0.55e-9
+
+# LADDER
+SECTIONS = 16
+LADDER_DELAY = 30e-12  # left in the ladder, the rest goes to the T line
+DELAY_FREQUENCY = 20e9
+BRANCHES = 4  # real poles asked of the vector fit, fewer if unrealisable
+SHUNT_SCALE = 1e3  # admittance fitted in mS/m
+FIT_BAND = (1e6, 30e9)
+F_MIN = 1e3  # DC is evaluated here
+FLOOR = 1e-18
+CEILING = 1e6
+NEGLIGIBLE = {"inductance": 1e-13, "capacitance": 1e-16, "conductance": 1e-7}
+
+
+# TARGET PHYSICS
+def permittivity(f):
+    """Djordjevic-Sarkar permittivity, set to EPS_REF and TAN_DELTA at F_REF."""
+    w1, w2 = 2 * np.pi * 10**DS_M1, 2 * np.pi * 10**DS_M2
+
+    def shape(freq):
+        w = 2 * np.pi * np.asarray(freq, dtype=float)
+        return np.log10((w2 + 1j * w) / (w1 + 1j * w)) / (DS_M2 - DS_M1)
+
+    ref = shape(F_REF)
+    delta = -EPS_REF * TAN_DELTA / ref.imag
+    eps_inf = EPS_REF - delta * ref.real
+    return eps_inf + delta * shape(f), eps_inf
+
+
+def line_per_meter(f):
+    """Series impedance and shunt admittance per meter of one half."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    inductance = Z_REF * np.sqrt(EPS_REF) / C0
+    capacitance = np.sqrt(EPS_REF) / (Z_REF * C0)
+    # causal skin term: real part R_SKIN*sqrt(f), equal internal reactance
+    series = R_DC + R_SKIN * np.sqrt(2j * np.asarray(f, dtype=float)) + 1j * w * inductance
+    eps, _ = permittivity(f)
+    shunt = 1j * w * capacitance * eps / EPS_REF
+    return series, shunt
+
+
+# NETWORKS
+def band(f):
+    return np.maximum(np.atleast_1d(np.asarray(f, dtype=float)), F_MIN)
+
+
+def lumped_media(f):
+    return DefinedGammaZ0(skrf.Frequency.from_f(f, unit="Hz"), z0_port=Z_REF, z0=Z_REF)
+
+
+def line_network(f, length):
+    series, shunt = line_per_meter(f)
+    media = DefinedGammaZ0(skrf.Frequency.from_f(f, unit="Hz"), z0_port=Z_REF, z0=np.sqrt(series / shunt), gamma=np.sqrt(series * shunt))
+    return media.line(length, "m")
+
+
+def connector_network(media):
+    return media.shunt_capacitor(CONN_C) ** media.inductor(CONN_L) ** media.shunt_capacitor(CONN_C)
+
+
+def delay_network(f, delay):
+    media = DefinedGammaZ0(skrf.Frequency.from_f(f, unit="Hz"), z0_port=Z_REF, z0=Z_REF, gamma=2j * np.pi * f / C0)
+    return media.line(C0 * delay, "m")
+
+
+def s21_of(network, f):
+    s21 = network.s[:, 1, 0]
+    return s21[0] if np.ndim(f) == 0 else s21
+
+
+def target_s21(f, length):
+    frequencies = band(f)
+    return s21_of(connector_network(lumped_media(frequencies)) ** line_network(frequencies, length), f)
+
+
+def loss_db(s21):
+    return -20 * np.log10(np.abs(s21))
+
+
+def solve_length():
+    def miss(length):
+        return loss_db(target_s21(NYQUIST, length)) - LOSS_TARGET_DB
+
+    return optimize.brentq(miss, 0.05, 1.0, xtol=1e-7)
+
+
+# LADDER FIT
+@dataclasses.dataclass
+class Ladder:
+    """Element values of one odd-mode half, summed over all sections."""
+
+    length: float
+    resistance: float
+    inductance: float
+    conductance: float
+    capacitance: float
+    skin: list  # (R, L) of each parallel branch
+    dielectric: list  # (R, C) of each series branch
+    delay: float  # T line
+
+    def series_z(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        z = self.resistance + s * self.inductance
+        for r, l in self.skin:
+            z = z + s * l * r / (r + s * l)
+        return z
+
+    def shunt_y(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        y = self.conductance + s * self.capacitance
+        for r, c in self.dielectric:
+            y = y + s * c / (1 + s * r * c)
+        return y
+
+
+def repeat(network, count):
+    """`count` copies of a two-port in cascade, by repeated squaring."""
+    out = None
+    while count:
+        if count & 1:
+            out = network if out is None else out ** network
+        count >>= 1
+        if count:
+            network = network ** network
+    return out
+
+
+def ladder_network(ladder, media, f):
+    z = ladder.series_z(f) / SECTIONS
+    y = ladder.shunt_y(f) / SECTIONS
+    half = media.resistor(z / 2)
+    section = half ** media.shunt(media.resistor(1 / y) ** media.short()) ** half
+    return repeat(section, SECTIONS)
+
+
+def model_s21(ladder, f):
+    frequencies = band(f)
+    media = lumped_media(frequencies)
+    network = connector_network(media) ** ladder_network(ladder, media, frequencies) ** delay_network(frequencies, ladder.delay)
+    return s21_of(network, f)
+
+
+@dataclasses.dataclass
+class PoleFit:
+    """Real-pole fit of one per-meter response as d + e*s + sum c_k/(s - p_k)."""
+
+    fit: VectorFitting
+    poles: np.ndarray  # rad/s
+    branches: np.ndarray  # c_k/p_k, the R of a series branch or 1/R of a shunt branch
+    constant: float  # d less the branches, the value left at DC
+    proportional: float  # e
+    rms_error: float  # relative to the RMS of the response
+
+
+def vector_fit(f, response, scale=1.0, count=BRANCHES):
+    """Fit `response` with scikit-rf, dropping a pole until every term is a positive branch."""
+    # The response is fitted as the Z of a one-port. Its S round trip through
+    # 50 ohm keeps full precision only near 50 ohm, so admittances are scaled.
+    network = skrf.Network.from_z((response * scale).reshape(-1, 1, 1), frequency=skrf.Frequency.from_f(f, unit="Hz"))
+    size = np.sqrt(np.mean(np.abs(response * scale) ** 2))
+    for order in range(count, 0, -1):
+        fit = VectorFitting(network)
+        fit.vector_fit(n_poles_real=order, n_poles_cmplx=0, init_pole_spacing="log", parameter_type="z", fit_constant=True, fit_proportional=True)
+        branches = (fit.residues[0] / fit.poles).real / scale
+        proportional = fit.proportional_coeff[0].real / scale
+        if np.all(fit.poles.imag == 0) and np.all(fit.poles.real < 0) and np.all(branches > 0) and proportional >= 0:
+            return PoleFit(
+                fit=fit,
+                poles=fit.poles.real,
+                branches=branches,
+                constant=fit.constant_coeff[0].real / scale - branches.sum(),
+                proportional=proportional,
+                rms_error=float(fit.get_rms_error(parameter_type="z") / size),
+            )
+    raise RuntimeError("vector fitting found no realisable real-pole model")
+
+
+def bulk_delay(length):
+    """Phase delay of the line at DELAY_FREQUENCY, less what the ladder keeps."""
+    series, shunt = line_per_meter(DELAY_FREQUENCY)
+    beta = np.sqrt(series * shunt).imag
+    return beta / (2 * np.pi * DELAY_FREQUENCY) * length - LADDER_DELAY
+
+
+def vector_fits(length):
+    """Series impedance less R_DC and shunt admittance per meter of the ladder, both fitted."""
+    f = np.logspace(np.log10(FIT_BAND[0]), np.log10(FIT_BAND[1]), 241)
+    w = 2 * np.pi * f
+    series, shunt = line_per_meter(f)
+    zc = np.sqrt(series / shunt)
+    delay = bulk_delay(length)
+
+    # The removed delay takes the line's own impedance with it, so the short
+    # ladder keeps the full attenuation and stays matched to the T line.
+    short_series = series - 1j * w * delay * zc / length
+    short_shunt = shunt - 1j * w * delay / (zc * length)
+    return vector_fit(f, short_series - R_DC), vector_fit(f, short_shunt, SHUNT_SCALE)
+
+
+def fit_ladder(length):
+    series, shunt = vector_fits(length)
+
+    # A parallel R-L branch is R*s/(s + R/L) and a series R-C branch is
+    # (1/R)*s/(s + 1/(RC)), so each pole p and branch value c/p give one
+    # branch. What the series fit leaves at DC is resistance on top of R_DC.
+    # The shunt leftover is a DC conductance the laminate does not have, so
+    # it is dropped and the refinement absorbs the difference.
+    start = Ladder(
+        length=length,
+        resistance=(R_DC + series.constant) * length,
+        inductance=series.proportional * length,
+        conductance=0.0,
+        capacitance=shunt.proportional * length,
+        skin=[(r * length, r * length / -p) for r, p in zip(series.branches, series.poles)],
+        dielectric=[(1 / (g * length), g * length / -p) for g, p in zip(shunt.branches, shunt.poles)],
+        delay=bulk_delay(length),
+    )
+    return _tidy(refine(start, length))
+
+
+def _tidy(ladder):
+    """Round to the printed precision and drop elements too small to matter."""
+    values = {name: _round(getattr(ladder, name)) for name in ("resistance", "inductance", "conductance", "capacitance")}
+    for name, limit in NEGLIGIBLE.items():
+        if values[name] < limit:
+            values[name] = 0.0
+    return dataclasses.replace(
+        ladder,
+        **values,
+        skin=[(_round(r), _round(l)) for r, l in ladder.skin],
+        dielectric=[(_round(r), _round(c)) for r, c in ladder.dielectric],
+        delay=_round(ladder.delay),
+    )
+
+
+def _pack(ladder):
+    values = [ladder.resistance, ladder.inductance, ladder.conductance, ladder.capacitance]
+    for pair in ladder.skin + ladder.dielectric:
+        values += list(pair)
+    return np.log(np.clip(values, FLOOR, CEILING))
+
+
+def _unpack(x, template):
+    values = np.exp(x)
+    count = len(template.skin)
+    pairs = values[4:].reshape(-1, 2)
+    return dataclasses.replace(
+        template,
+        resistance=values[0],
+        inductance=values[1],
+        conductance=values[2],
+        capacitance=values[3],
+        skin=[tuple(pair) for pair in pairs[:count]],
+        dielectric=[tuple(pair) for pair in pairs[count:]],
+    )
+
+
+def refine(ladder, length):
+    """Least squares of the whole S21, delay removed, against the target."""
+    f = np.concatenate([np.logspace(6, 8.5, 26), np.arange(400e6, FIT_BAND[1], 100e6)])
+    turn = np.exp(2j * np.pi * f * (ladder.delay + LADDER_DELAY))
+    target = target_s21(f, length) * turn
+    media = lumped_media(f)
+    connector = connector_network(media)
+    tline = delay_network(f, ladder.delay)
+
+    def residual(x):
+        network = connector ** ladder_network(_unpack(x, ladder), media, f) ** tline
+        error = s21_of(network, f) * turn - target
+        return np.concatenate([error.real, error.imag])
+
+    # Bounds keep a negligible element from running off to overflow.
+    start = _pack(ladder)
+    bounds = (np.full_like(start, np.log(FLOOR)), np.full_like(start, np.log(CEILING)))
+    result = optimize.least_squares(residual, start, bounds=bounds, method="trf", xtol=1e-10, ftol=1e-10, max_nfev=300)
+    return _unpack(result.x, ladder)
+
+
+def _round(value):
+    return float(f"{value:.6g}")
+
+
+# NETLIST
+HEADER = """\
+* Host channel: differential stripline and edge connector, one 50 ohm odd-mode half a side.
+* Generated by channel/fit_channel.py. Do not edit by hand, rerun the script.
+"""
+
+
+def _value(number):
+    return f"{number:.6g}"
+
+
+def netlist_text(ladder):
+    n = SECTIONS
+    lines = [HEADER.rstrip("\n"), f"* length {ladder.length * 100:.2f} cm, {n} sections, T line {ladder.delay * 1e12:.2f} ps", ""]
+
+    def series_block(name, scale):
+        block = [f".subckt {name} a b"]
+        nodes = ["a"] + [f"n{k}" for k in range(1, len(ladder.skin) + 1)]
+        if ladder.inductance > 0:
+            nodes.append(f"n{len(nodes)}")
+        nodes.append("b")
+        block.append(f"r0 {nodes[0]} {nodes[1]} {_value(ladder.resistance * scale)}")
+        position = 1
+        for k, (r, l) in enumerate(ladder.skin, start=1):
+            block.append(f"rs{k} {nodes[position]} {nodes[position + 1]} {_value(r * scale)}")
+            block.append(f"ls{k} {nodes[position]} {nodes[position + 1]} {_value(l * scale)}")
+            position += 1
+        if ladder.inductance > 0:
+            block.append(f"l0 {nodes[position]} {nodes[position + 1]} {_value(ladder.inductance * scale)}")
+        block.append(f".ends {name}")
+        return block
+
+    # SECTION ELEMENTS
+    lines += series_block("channel_series_end", 1 / (2 * n))
+    lines.append("")
+    lines += series_block("channel_series", 1 / n)
+    lines.append("")
+    shunt = [".subckt channel_shunt a"]
+    if ladder.capacitance > 0:
+        shunt.append(f"c0 a 0 {_value(ladder.capacitance / n)}")
+    if ladder.conductance > 0:
+        shunt.append(f"r0 a 0 {_value(n / ladder.conductance)}")
+    for k, (r, c) in enumerate(ladder.dielectric, start=1):
+        shunt.append(f"rd{k} a d{k} {_value(r * n)}")
+        shunt.append(f"cd{k} d{k} 0 {_value(c / n)}")
+    shunt.append(".ends channel_shunt")
+    lines += shunt
+    lines.append("")
+
+    # ODD-MODE HALF
+    half = [".subckt channel_half in out"]
+    half.append(f"cc1 in 0 {_value(CONN_C)}")
+    half.append(f"lc in s0 {_value(CONN_L)}")
+    half.append(f"cc2 s0 0 {_value(CONN_C)}")
+    half.append("xs0 s0 m1 channel_series_end")
+    for k in range(1, n + 1):
+        half.append(f"xy{k} m{k} channel_shunt")
+        tail = f"m{k + 1}" if k < n else "far"
+        kind = "channel_series" if k < n else "channel_series_end"
+        half.append(f"xs{k} m{k} {tail} {kind}")
+    half.append(f"t1 far 0 out 0 z0={_value(Z_REF)} td={_value(ladder.delay)} rel=10")
+    half.append(".ends channel_half")
+    lines += half
+    lines.append("")
+
+    lines += [".subckt channel inp inn outp outn", "xp inp outp channel_half", "xn inn outn channel_half", ".ends channel", ""]
+    return "\n".join(lines)
+
+
+# PULSE MEASUREMENT
+EDGE = 25e-12
+PULSE_START = 50e-12
+SOURCE_VOLTS = 0.5  # each side, so 1 V open-circuit differential
+
+
+class ChannelCheckError(RuntimeError):
+    pass
+
+
+def source_spectrum(f, width=UI, edge=EDGE, start=PULSE_START):
+    """Trapezoid of 1 V with linear edges, `width` wide at half height."""
+    f = np.asarray(f, dtype=float)
+    return width * np.sinc(f * width) * np.sinc(f * edge) * np.exp(-2j * np.pi * f * (start + (width + edge) / 2))
+
+
+def fft_pulse(s21, step=1e-12, span=40e-9):
+    """Differential load voltage for the trapezoid pulse, from a callable S21(f) of one half."""
+    count = int(round(span / step))
+    f = np.fft.rfftfreq(count, step)
+    # each half sees SOURCE_VOLTS * S21 / 2 at its load, opposite in sign
+    response = SOURCE_VOLTS * source_spectrum(f) * np.asarray(s21(f))
+    if not np.all(np.isfinite(response)):
+        raise ChannelCheckError("S21 has non-finite values")
+    return np.arange(count) * step, np.fft.irfft(response, count) / step
+
+
+def pulse_peak(t, v):
+    """Time and height of the largest sample, refined by a parabola through its neighbours."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise ChannelCheckError("pulse needs matching time and voltage arrays of 3 or more samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ChannelCheckError("pulse has non-finite samples")
+    if np.any(np.diff(t) <= 0):
+        raise ChannelCheckError("pulse time is not increasing")
+    k = int(np.clip(np.argmax(v), 1, len(v) - 2))
+    left, mid, right = v[k - 1], v[k], v[k + 1]
+    bend = left - 2 * mid + right
+    shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
+    shift = float(np.clip(shift, -1, 1))
+    step = t[k + 1] - t[k] if shift > 0 else t[k] - t[k - 1]
+    return t[k] + shift * step, mid - 0.25 * (left - right) * shift
+
+
+def cursors(t, v, offsets=(1, 2, 5, 10, 20)):
+    """Peak and the samples `offsets` UI after it."""
+    t_peak, height = pulse_peak(t, v)
+    when = t_peak + UI * np.asarray(offsets, dtype=float)
+    if when[-1] > t[-1]:
+        raise ChannelCheckError(f"pulse ends at {t[-1] * 1e9:.2f} ns, before the last cursor")
+    return t_peak, height, dict(zip(offsets, np.interp(when, t, v)))
+
+
+def tail_decay(t, v, first=3, last=20):
+    """Mean ratio of one post-cursor to the one before, over a log fit."""
+    t_peak, _ = pulse_peak(t, v)
+    index = np.arange(first, last + 1)
+    samples = np.interp(t_peak + UI * index, t, v)
+    if np.any(samples <= 0):
+        raise ChannelCheckError("tail crosses zero, no decay to fit")
+    slope = np.polyfit(index, np.log(samples), 1)[0]
+    return float(np.exp(slope))
+
+
+def compare_pulses(test, reference, peak_rel=0.10, time_abs=10e-12, tail_abs=0.005, tail_rel=0.10):
+    """Mismatches of `test` against `reference`, both (t, v), worst tail first."""
+    t_test, h_test, tail_test = cursors(*test, offsets=(5, 10, 20))
+    t_ref, h_ref, tail_ref = cursors(*reference, offsets=(5, 10, 20))
+    problems = []
+    if abs(h_test - h_ref) > peak_rel * abs(h_ref):
+        problems.append(f"peak {h_test * 1e3:.2f} mV against {h_ref * 1e3:.2f} mV")
+    if abs(t_test - t_ref) > time_abs:
+        problems.append(f"peak at {t_test * 1e12:.1f} ps against {t_ref * 1e12:.1f} ps")
+    misses = []
+    for offset in tail_ref:
+        error = abs(tail_test[offset] - tail_ref[offset])
+        allowed = tail_abs * abs(h_ref) + tail_rel * abs(tail_ref[offset])
+        if error > allowed:
+            misses.append((error / allowed, f"cursor +{offset} UI {tail_test[offset] * 1e3:.2f} mV against {tail_ref[offset] * 1e3:.2f} mV"))
+    problems += [text for _, text in sorted(misses, key=lambda item: item[0], reverse=True)]
+    return problems
+
+
+def check_pulses(test, reference, **limits):
+    problems = compare_pulses(test, reference, **limits)
+    if problems:
+        raise ChannelCheckError("channel pulse mismatch: " + "; ".join(problems))
+
+
+# NGSPICE
+STOP = 5e-9
+
+
+def pulse_deck(netlist):
+    rise, fall = PULSE_START + EDGE, PULSE_START + UI
+    points = f"0 0 {PULSE_START:.4g} 0 {rise:.4g} {{a}} {fall:.4g} {{a}} {fall + EDGE:.4g} 0"
+    return "\n".join([
+        "* Channel pulse response",
+        f".include {netlist}",
+        f"vp sp 0 dc 0 ac {SOURCE_VOLTS} 0 pwl(" + points.format(a=SOURCE_VOLTS) + ")",
+        f"vn sn 0 dc 0 ac {SOURCE_VOLTS} 180 pwl(" + points.format(a=-SOURCE_VOLTS) + ")",
+        f"rsp sp inp {_value(Z_REF)}",
+        f"rsn sn inn {_value(Z_REF)}",
+        "xch inp inn outp outn channel",
+        f"rlp outp 0 {_value(Z_REF)}",
+        f"rln outn 0 {_value(Z_REF)}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 1p {STOP:.4g} 0 1p",
+        "wrdata pulse.txt v(outp)-v(outn)",
+        "ac lin 1 8e9 8e9",
+        "let loss = -db((v(outp)-v(outn))/(v(sp)-v(sn)) * 2)",
+        "print loss",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_wrdata(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ChannelCheckError(f"no waveform written at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ChannelCheckError(f"unreadable waveform {path}: {error}") from error
+    if data.shape[0] < 3 or data.shape[1] != 2:
+        raise ChannelCheckError(f"waveform {path} has shape {data.shape}, expected N x 2")
+    return data[:, 0], data[:, 1]
+
+
+def simulate(netlist, workdir):
+    """Pulse response and 8 GHz loss of the netlist in plain ngspice."""
+    netlist = pathlib.Path(netlist).resolve()
+    if not netlist.is_file():
+        raise ChannelCheckError(f"netlist not found: {netlist}")
+    workdir = pathlib.Path(workdir)
+    deck = workdir / "pulse.sp"
+    deck.write_text(pulse_deck(netlist))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True, timeout=600)
+    log = run.stdout + run.stderr
+    (workdir / "pulse.log").write_text(log)
+    fatal = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "could not find" in line.lower()]
+    if run.returncode != 0 or fatal:
+        detail = "\n".join(fatal[:5] or log.splitlines()[-5:])
+        raise ChannelCheckError(f"ngspice failed on {netlist.name} (exit {run.returncode}):\n{detail}")
+    loss = [line for line in log.splitlines() if line.strip().startswith("loss =")]
+    if not loss:
+        raise ChannelCheckError(f"ngspice printed no 8 GHz loss for {netlist.name}")
+    return read_wrdata(workdir / "pulse.txt"), float(loss[0].split("=")[1])
+
+
+# FIGURES AND PLOT
+def figures(ladder):
+    t, v = fft_pulse(lambda f: model_s21(ladder, f))
+    t_peak, height, post = cursors(t, v)
+    return {
+        "length_cm": ladder.length * 100,
+        "loss_8ghz_target_db": float(loss_db(target_s21(NYQUIST, ladder.length))),
+        "loss_8ghz_model_db": float(loss_db(model_s21(ladder, NYQUIST))),
+        "t_line_delay_ps": ladder.delay * 1e12,
+        "pulse_peak_mv": height * 1e3,
+        "pulse_peak_ps": (t_peak - PULSE_START) * 1e12,
+        "h1_over_h0": post[1] / height,
+        "h5_over_h0": post[5] / height,
+        "h10_over_h0": post[10] / height,
+        "h20_over_h0": post[20] / height,
+        "tail_decay_per_ui": tail_decay(t, v),
+    }
+
+
+def plot(ladder, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    f = np.linspace(10e6, 25e9, 500)
+    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    axes.plot(f / 1e9, -loss_db(target_s21(f, ladder.length)), label="target (line and connector)")
+    axes.plot(f / 1e9, -loss_db(model_s21(ladder, f)), "--", label=f"ladder, {SECTIONS} sections, and T line")
+    at_nyquist = -loss_db(model_s21(ladder, NYQUIST))
+    axes.plot([NYQUIST / 1e9], [at_nyquist], "o", color="black")
+    axes.annotate(f"{at_nyquist:.2f} dB at 8 GHz", (NYQUIST / 1e9, at_nyquist), textcoords="offset points", xytext=(8, 8))
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("differential S21 (dB)")
+    axes.set_xlim(0, 25)
+    axes.grid(True, alpha=0.4)
+    axes.legend(loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit the host channel ladder and write channel.spice.")
+    parser.add_argument("--plot", action="store_true", help="also write doc/channel_loss.png")
+    args = parser.parse_args(argv)
+
+    ladder = fit_ladder(solve_length())
+    NETLIST.write_text(netlist_text(ladder))
+    if args.plot:
+        plot(ladder, PLOT)
+    for name, value in figures(ladder).items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

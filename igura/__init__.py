@@ -1,0 +1,1 @@
+"""Igura receiver lane: bench stimulus, measurements and the lane bench."""

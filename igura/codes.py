@@ -1,0 +1,96 @@
+"""Codes for the lane: the tail-capacitor level table and the DFE codes from simulated pulse responses."""
+
+import numpy as np
+
+# TUNING LEVEL TABLE
+# A replica integrator gives V/VFS = 0.5 * RC_nominal / RC. The bank in units of C for each code:
+# 0000..0111 is 2C/3 plus C/6, C/12 and C/24, 1000..1111 is C plus C/2, C/4 and C/8.
+BANK = [2 / 3 + n / 24 for n in range(8)] + [1 + n / 8 for n in range(8)]
+FLAG_HIGH = 0.95
+FLAG_LOW = 0.315
+
+RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+RPPD_TC1 = 170e-6
+CMIM_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+TNOM = 27.0
+
+
+def thresholds():
+    """Level at which the search moves from code n to n + 1: where the two codes give equal and opposite tau errors."""
+    return [(BANK[n] + BANK[n + 1]) / 4 for n in range(15)]
+
+
+def level(rc_ratio):
+    """Held level as a fraction of full scale for an RC that is rc_ratio times nominal."""
+    if not rc_ratio > 0:
+        raise ValueError(f"RC ratio must be positive, not {rc_ratio}")
+    return 0.5 / rc_ratio
+
+
+def search(held):
+    """The 4-bit successive-approximation result and the out-of-range flag for a held level.
+
+    Each step compares the level with the threshold below the code under trial, so the result is the
+    highest code whose lower threshold the level exceeds. A flagged level takes the end code.
+    """
+    edges = thresholds()
+    if held > FLAG_HIGH:
+        return 15, True
+    if held < FLAG_LOW:
+        return 0, True
+    code = 0
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        if held > edges[trial - 1]:
+            code = trial
+    return code, False
+
+
+def tau_error(rc_ratio, code):
+    """Relative error of the tuned time constant."""
+    return rc_ratio * BANK[code] - 1.0
+
+
+def corner_rc_ratio(res, cap, temp):
+    """RC of the kit's rppd and cap_cmim at a corner, against typical at TNOM."""
+    resistance = RPPD_SHEET[res] / RPPD_SHEET["typ"] * (1 + RPPD_TC1 * (temp - TNOM))
+    return resistance * CMIM_SCALE[cap]
+
+
+def bits(code, width):
+    if not 0 <= code < 1 << width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    return [(code >> index) & 1 for index in range(width)]
+
+
+# DFE CODES
+DAC_FULL_SCALE_V = 0.024  # threshold of one trim_dac at code 63
+H1_SCALE = 4              # the h1 and dlev DACs are four trim DACs wide
+
+
+def offset_binary(volts, full_scale):
+    """The 6-bit offset-binary code whose threshold (2k - 63)/63 * full_scale is nearest to `volts`."""
+    code = int(round((volts / full_scale * 63 + 63) / 2))
+    return min(max(code, 0), 63)
+
+
+def cursors(response, baseline, peak_index, step, count, height=2):
+    """Cursor values h[k] = (y(t_peak + k UI) - baseline)/height for k = -1 .. count-1, from a uniformly sampled pulse.
+
+    height is the pulse in symbols: 2 for a bit that swings the line from -1 to +1, 1 for a bit out of idle.
+    """
+    response = np.asarray(response, dtype=float)
+    indices = peak_index + step * np.arange(-1, count)
+    if indices[0] < 0 or indices[-1] >= len(response):
+        raise ValueError("the pulse record is too short for the cursors asked")
+    return (response[indices] - baseline) / height
+
+
+def tail_code(cursor, tap, first=2, last=None):
+    """Tail code (0..63) that best cancels cursors first..last with the tap's response at full code."""
+    cursor, tap = np.asarray(cursor, dtype=float), np.asarray(tap, dtype=float)
+    span = slice(first, last)
+    power = np.sum(tap[span] ** 2)
+    if power <= 0:
+        raise ValueError("the tap gives no response")
+    return int(min(max(round(-63 * np.sum(cursor[span] * tap[span]) / power), 0), 63))

@@ -1,0 +1,131 @@
+"""Measurements on lane waveforms: crossings, sampled bits, the summer eye, alignment, tap delay and energy."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or record that a measurement cannot use."""
+
+
+def _checked(times, values):
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
+        raise MeasureError("a waveform needs matching time and value arrays of two points or more")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)):
+        raise MeasureError("a waveform holds a value that is not a number")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("a waveform's time must rise at every point")
+    return times, values
+
+
+def crossings(times, values, level=0.0, direction=0):
+    """Times at which the waveform crosses `level`, interpolated; direction +1 rising, -1 falling, 0 both."""
+    times, values = _checked(times, values)
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[index + 1]
+    if direction > 0:
+        index = index[rising]
+    elif direction < 0:
+        index = index[~rising]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def crossing_directions(times, values, level=0.0):
+    """Crossing times and their directions (+1 rising, -1 falling), in time order."""
+    times, values = _checked(times, values)
+    up, down = crossings(times, values, level, 1), crossings(times, values, level, -1)
+    every = np.concatenate([up, down])
+    signs = np.concatenate([np.ones(len(up), int), -np.ones(len(down), int)])
+    order = np.argsort(every)
+    return every[order], signs[order]
+
+
+def sample(times, values, at):
+    times, values = _checked(times, values)
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < times[0] or at.max() > times[-1]):
+        raise MeasureError("a sampling instant lies outside the waveform")
+    return np.interp(at, times, values)
+
+
+def bits_at(times, values, at, level=0.0):
+    return (sample(times, values, at) > level).astype(int)
+
+
+def align(received, sent):
+    """The offset into `sent` at which `received` has the fewest errors, and that count."""
+    received, sent = np.asarray(received, dtype=int), np.asarray(sent, dtype=int)
+    if len(received) == 0 or len(received) > len(sent):
+        raise MeasureError(f"cannot align {len(received)} received bits against {len(sent)} sent")
+    if not set(np.unique(received)) <= {0, 1} or not set(np.unique(sent)) <= {0, 1}:
+        raise MeasureError("bits must be 0 or 1")
+    errors = [int(np.sum(received != sent[offset:offset + len(received)])) for offset in range(len(sent) - len(received) + 1)]
+    best = int(np.argmin(errors))
+    return best, errors[best]
+
+
+def split_eye(samples, current, previous):
+    """Eye height at the sampling instants, the smaller of the eyes split by the previous bit.
+
+    For each previous bit the eye is the lowest sample of a current one less the highest sample of a current zero.
+    """
+    samples = np.asarray(samples, dtype=float)
+    current, previous = np.asarray(current, dtype=int), np.asarray(previous, dtype=int)
+    if not samples.shape == current.shape == previous.shape:
+        raise MeasureError("samples and bits differ in length")
+    eyes = []
+    for before in (0, 1):
+        ones = samples[(previous == before) & (current == 1)]
+        zeros = samples[(previous == before) & (current == 0)]
+        if len(ones) == 0 or len(zeros) == 0:
+            raise MeasureError(f"no pattern with previous bit {before} has both a one and a zero")
+        eyes.append(ones.min() - zeros.max())
+    return min(eyes)
+
+
+def tap_delay(edges, bits, cross_times, cross_signs, ui):
+    """Delay from each sampling edge to the decided-data crossing that carries its transition.
+
+    `edges` are the sampling instants of consecutive bits and `bits` their decisions. Each change of decision
+    must appear as one crossing of the fed-back data in the same direction and order; the pairing with the
+    steadiest delay between 0 and 3 UI is taken, and its median returned.
+    """
+    edges, bits = np.asarray(edges, dtype=float), np.asarray(bits, dtype=int)
+    cross_times, cross_signs = np.asarray(cross_times, dtype=float), np.asarray(cross_signs, dtype=int)
+    if len(edges) != len(bits) or len(cross_times) != len(cross_signs):
+        raise MeasureError("edges and bits, or crossings and directions, differ in length")
+    change = np.nonzero(np.diff(bits))[0] + 1
+    if len(change) < 4:
+        raise MeasureError("too few changes of decision to find the tap delay")
+    launch, signs = edges[change], np.where(bits[change] > bits[change - 1], 1, -1)
+    best = None
+    for start in range(len(cross_times)):
+        if cross_times[start] < launch[0]:
+            continue
+        paired = cross_times[start:start + len(launch)]
+        if len(paired) < len(launch):
+            break
+        if np.any(cross_signs[start:start + len(launch)] != signs):
+            continue
+        delays = paired - launch
+        if np.all((delays > 0) & (delays < 3 * ui)):
+            spread = float(np.ptp(delays))
+            if best is None or spread < best[0]:
+                best = (spread, float(np.median(delays)))
+    if best is None or best[0] > ui / 2:
+        raise MeasureError("no crossing of the fed-back data follows each change of decision")
+    return best[1]
+
+
+def energy_per_bit(powers_w, bit_rate):
+    """Energy per bit in joules from a list of (name, watts)."""
+    if bit_rate <= 0:
+        raise MeasureError("bit rate must be positive")
+    total = 0.0
+    for name, watts in powers_w:
+        if not np.isfinite(watts) or watts < 0:
+            raise MeasureError(f"power of {name} is {watts} W")
+        total += watts
+    return total / bit_rate

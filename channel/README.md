@@ -1,0 +1,54 @@
+# Host channel
+
+The host channel is a differential stripline on the host board behind an edge connector. It is modelled as two identical odd-mode halves of 50 ohm each, one from `inp` to `outp` and one from `inn` to `outn`, so that the differential reference is 100 ohm. The connector comes first in each half, then the line.
+
+| port | direction | meaning |
+| --- | --- | --- |
+| `inp`, `inn` | in | far end, toward the bench transmitter |
+| `outp`, `outn` | out | near end, toward the receiver pads |
+
+## Physics
+
+- The stripline is 28.42 cm long on a laminate with a real permittivity of 3.8 and a loss tangent of 0.016, both at 1 GHz. The permittivity follows the wideband Djordjevic-Sarkar model between 1 kHz and 1 THz, so the dielectric loss is causal.
+- Conductor loss is R(f) = Rdc + Rs·sqrt(f) per half, with Rdc = 12 ohm/m and Rs = 4.2 mohm/m/sqrt(Hz) (roughness included). The skin term carries an equal internal reactance, so it is causal too.
+- The edge connector is a lumped pi of 0.18 pF, 0.55 nH and 0.18 pF per half.
+- The length is solved so that the differential insertion loss of line and connector is exactly 16 dB at 8 GHz. At that frequency the conductor gives about 9.6 dB and the dielectric about 6.4 dB.
+
+## Netlist
+
+`channel.spice` holds `.subckt channel inp inn outp outn` and uses only R, L, C and T elements, so it runs in plain ngspice without the PDK. Each half is the connector, a ladder of 16 symmetric sections and a lossless T line (Z0 = 50 ohm, rel=10) that carries the bulk delay.
+
+- Every series element is a resistor in series with 4 parallel R-L skin branches.
+- Every shunt element is 4 series R-C dielectric branches to ground.
+- The fit left no constant L, C or G worth keeping, so none is written.
+
+We take the delay out before fitting because a lumped ladder that carries the full 1.8 ns would need hundreds of sections to stay accurate at 8 GHz. The T line takes the phase delay of the line at 20 GHz less 30 ps, and the ladder keeps the rest. The removed part takes the line's own characteristic impedance with it, so the ladder keeps the full attenuation and stays matched to the T line.
+
+The ladder is fitted with scikit-rf. The remaining series impedance per meter, less Rdc, and the remaining shunt admittance per meter are each fitted by scikit-rf's vector fitting with 4 real poles, a constant and a proportional term, on 241 log-spaced points between 1 MHz and 30 GHz. Each pole and its residue give one first-order term, which is a parallel R-L branch in the series element and a series R-C branch in the shunt element. The proportional terms give a constant L and C. What the series fit leaves at DC is added to Rdc, and what the shunt fit leaves at DC is dropped because the laminate has no DC conduction. Both fits reach an RMS error below 1 % of the response. If vector fitting returns a complex or unstable pole, a negative branch value or a negative proportional term, the fit is repeated with one pole fewer, so every element is positive. This has not been needed with the present line.
+
+Then every element value is refined by least squares on the complex S21 of connector, ladder and T line, with the delay removed, between 1 MHz and 30 GHz. The values are fitted on a log scale with bounds, so they stay positive. The vector fit alone gives 16.05 dB at 8 GHz but a tail decay of 0.846 per UI, because it weights every frequency by its absolute error, which favours the top of the band over the low frequencies that set the tail. The refinement mostly moves the slow dielectric branches and brings the tail to the target. The line, connector, T line and ladder are scikit-rf networks, and S21 comes from their cascade in that package.
+
+## Figures
+
+The pulse is 62.5 ps wide at half height with 25 ps edges, from a 1 V open-circuit differential source of 50 ohm per side into 50 ohm per side. Figures come from the FFT of the fitted model's S21, and ngspice agrees with them to within 0.1 mV.
+
+| figure | value |
+| --- | --- |
+| insertion loss at 8 GHz, target | 16.00 dB |
+| insertion loss at 8 GHz, fitted model | 15.99 dB |
+| T line delay | 1802.6 ps |
+| pulse peak | 173.5 mV, 1912 ps after the pulse starts |
+| h1/h0 | 0.492 |
+| h5/h0, h10/h0, h20/h0 | 0.070, 0.025, 0.0084 |
+| tail decay per UI (log fit over 3 to 20 UI) | 0.857 |
+| 20 ns transient in ngspice, 1 ps steps | about 2.3 s |
+
+![Insertion loss](../doc/channel_loss.png)
+
+## Regenerating
+
+```
+.venv/bin/python channel/fit_channel.py --plot
+```
+
+The script takes no network access and writes the same `channel.spice` on every run. It also writes `doc/channel_loss.png` with `--plot` and prints the figures above. `tests/test_channel.py` checks that the netlist matches the generator, that the starting branches come from a real-pole vector fit with positive values, that the loss at 8 GHz is 16 dB within 0.5 dB, and that the ngspice pulse agrees with the FFT of the model and of the target physics (peak within 10 %, peak time within 10 ps, cursors at 5, 10 and 20 UI within 0.5 % of the peak plus 10 % of their value).

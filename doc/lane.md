@@ -1,0 +1,78 @@
+# Lane design notes
+
+These notes fix what the blocks of the lane agree on: supplies, CML levels, bias, clock phases and the ports of each subcircuit. A block may change its insides freely. A change to anything below is made here first.
+
+## Supplies and devices
+
+| Net | Level | Carries |
+|---|---|---|
+| `vcc` | 2.5 V ±5% (`{vdd}` in decks) | HBT CML, loads, followers, tail drains |
+| `vdd` | 1.2 V ±5% (`{vdd_cmos}` in decks) | bias, DAC switches, CML to CMOS converters, CMOS 1:8 |
+| `gnd` | 0 | common ground and substrate |
+
+- Every tail current source is an `sg13_hv_nmos`, so that an idle tail can float up to `vcc` without an npn13G2 seeing more than its 1.6 V Vce. The HBTs only switch and follow.
+- A MOS device that touches a 2.5 V node is `sg13_hv_*`. `sg13_lv_*` devices stay between `vdd` and `gnd`.
+- Every MOS device carries `as ad ps pd` (0.29 um diffusion each side of a finger, `as = w*0.29u`, `ps = 2*(w+0.29u)`).
+- Resistors are `rppd` (260 ohm/sq at typ, +-10% over corners, 170 ppm/K), capacitors `cap_cmim` (about 1.5 fF/um2). Estimated wire loads are capacitors named `Cw...` with the estimate in the comment.
+
+## Bias
+
+The `bias` cell turns the bench's reference current into two gate lines for the tails.
+
+| Line | Gated by `bias_en` | Feeds |
+|---|---|---|
+| `vbn` | yes, clamped to `gnd` when `bias_en` is low | every data-path tail and DAC |
+| `vbnc` | never | `clk_buf`, `cml_div2`, the clock path's `cml2cmos`, `word_div` |
+
+A unit tail is `sg13_hv_nmos w=5u l=0.5u` at the line's voltage. It carries 100 uA with 0.5 V or more across it. A tail of N units is `m=N` of the unit, so block currents are set by integer multiples and track the reference. Lines are driven from a low impedance, so a block may hang any number of units on them.
+
+## CML levels
+
+| Level | High | Low | Used for |
+|---|---|---|---|
+| L1 | `vcc` | `vcc` - 0.3 V | data between latches, muxes and 1:2 stages (600 mVppd) |
+| L2 | L1 less one Vbe (about 0.9 V) | | clock and select inputs of series-gated stages, through emitter followers |
+
+- Series-gated stages take data at L1 on the upper pair and clock or select at L2 on the lower pair.
+- An output that clocks another stage is given at L2 by followers inside the driving block.
+- Summer and CTLE are linear and keep their outputs within `vcc` - 0.6 V of the rail.
+
+## Clock phases
+
+The bench drives `ck8p/ck8n` at 8 GHz. A rising `ck8p` samples the even bits, a falling one the odd bits. The odd stream is retimed by one latch so both 8 Gb/s streams change after the rising edge. Each `cml_div2` and 1:2 stage takes its clock with the polarity that puts its sampling edge in the middle of the data bit, which the lane deck sets by the order of the clock wires.
+
+## Codes
+
+Codes are static CMOS levels from the logic, one wire a bit (`name0` is the LSB).
+
+| Code | Bits | Block | Meaning |
+|---|---|---|---|
+| `trim` | 6 | `trim_dac` at each sampler | offset binary: code k gives (2k - 63)/63 of full scale |
+| `h1` | 6 | `trim_dac` (x4 scale) at the four data samplers | offset binary, outputs crossed at the -h1 samplers |
+| `dlev` | 6 | `trim_dac` (x4 scale) at the error sampler | offset binary, so signed |
+| `tail` | 6 | `summer` | IIR tap current, binary, 0 is off |
+| `rc_code` | 4 | `tail_filter` | MSB selects the bank, 1000 is nominal |
+| `sel_force` | 2 | `sel_mux` | 00 data, 01 forces the +h1 sampler, 10 the -h1 sampler |
+| `cal_zero` | 1 | `ctle` | 1 steers equal currents into both CTLE loads |
+| `bias_en` | 1 | `bias` | 0 clamps `vbn` |
+
+## Blocks
+
+| Cell | Ports | Notes |
+|---|---|---|
+| `rx_pad` | `rxp rxn padp padn vcc gnd` | 200 fF pad, ESD, 2 x 50 ohm to a decoupled common mode |
+| `ctle` | `inp inn outp outn cal_zero vbn vcc vdd gnd` | emitter-degenerated pair, RE with CE |
+| `summer` | `inp inn fp fn outp outn tail0 .. tail5 vbn vcc vdd gnd` | main pair plus IIR tap pair on `fp/fn` |
+| `tail_filter` | `dp dn fp fn rc0 rc1 rc2 rc3 vbn vcc vdd gnd` | CML driver into rppd R and two cap_cmim banks |
+| `dfb_mux` | `ep en op on ckp ckn outp outn vbn vcc gnd` | 2:1 of even and odd decisions at 16 Gb/s |
+| `sampler` | `inp inn thp thn ckp ckn outp outn vbn vcc gnd` | degenerated preamp, `thp/thn` are its load nodes, master-slave latch |
+| `trim_dac` | `b0 .. b5 outp outn vbn vdd gnd` | sinks (k/63) and ((63-k)/63) of 100 uA from `outp`, `outn` |
+| `sel_mux` | `ap an bp bn sp sn ckp ckn outp outn f0 f1 vbn vcc vdd gnd` | `s` high picks `a` (+h1), then a latch open while `ck` is high |
+| `cml_latch` | `dp dn ckp ckn qp qn vbn vcc gnd` | transparent while `ckp` is high |
+| `clk_buf` | `inp inn ckp ckn ckdp ckdn vbnc vcc gnd` | 50 ohm input termination, L2 outputs, a delayed copy for `dfb_mux` |
+| `cml_div2` | `ckp ckn qp qn lp ln rst vbnc vcc vdd gnd` | L2 clock in, L2 out at `q`, L1 at `l` for a converter, `rst` high holds `qp` low |
+| `demux12` | `dp dn ckp ckn ap an bp bn vbn vcc gnd` | 1:2, both outputs change after the rising `ckp` |
+| `cml2cmos` | `inp inn out vbn vcc vdd gnd` | L1 in, 1.2 V CMOS out |
+| `word_div` | `ck ck1 ck05 ckw rst vdd gnd` | CMOS /2 /2 /2 shared by every 1:8 |
+| `demux18` | `d ck ck1 ck05 ckw q0 .. q7 vdd gnd` | CMOS 1:8 with a fast first stage |
+| `bias` | `iref bias_en vbn vbnc vcc vdd gnd` | |
