@@ -36,6 +36,31 @@ Csbn obn 0 75f
 Cscp ocp 0 75f
 Cscn ocn 0 75f
 
+* POWER-UP
+* Two more filters at 0000 and 1111 on supplies that ramp from zero as in the lane, so each bank is
+* unselected in turn. They stay unpowered in the step run. The plates must be under the 1.32 V lv
+* limit from 8 ns on.
+.param tramp = 0.3n
+Vccup vccup 0 pwl(0 0 {tramp} {vdd})
+Vddup vddup 0 pwl(0 0 {tramp} {vdd_cmos})
+Irefup 0 irefup 100u
+Xbiasup irefup vddup vbnup vbncup vccup vddup 0 bias
+Vdpup dpsup 0 pwl(0 0 {tramp} {dlo})
+Vdnup dnsup 0 pwl(0 0 {tramp} {dhi})
+Rdpup dpsup dpup 200
+Rdnup dnsup dnup 200
+X4 dpup dnup fpd fnd 0 0 0 0 vbnup vccup vddup 0 tail_filter
+X5 dpup dnup fpe fne vddup vddup vddup vddup vbnup vccup vddup 0 tail_filter
+Vicmup icmup 0 pwl(0 0 {tramp} {vdd-0.3})
+Rinpup icmup inpup 125
+Rinnup icmup innup 125
+Xsd inpup innup fpd fnd odp odn vddup vddup vddup vddup vddup vddup vbnup vccup vddup 0 summer
+Xse inpup innup fpe fne oep oen vddup vddup vddup vddup vddup vddup vbnup vccup vddup 0 summer
+Csdp odp 0 75f
+Csdn odn 0 75f
+Csep oep 0 75f
+Csen oen 0 75f
+
 .control
 * time constant from the 20% and 80% crossings, which leaves out the buffer's delay
 tran 1p 4.2n
@@ -76,5 +101,22 @@ meas tran tc80 when vfc=xc80 rise=1
 let tau_ps_1111 = (tc80-tc20)/ln4*1e12
 
 print tau_ps_0000 tau_ps_1000 tau_ps_1111 swing_mvppd i_filter_ma out_cm_drop_mv
+
+* power-up from uic with the step filters switched off
+alter vcc dc=0
+alter vccf dc=0
+alter vdd dc=0
+alter vhi dc=0
+alter iref dc=0
+tran 20p 16n uic
+let plate_max_v = 0
+foreach plate x4.blp0 x4.blp1 x4.blp2 x4.blp3 x4.bln0 x4.bln1 x4.bln2 x4.bln3 x5.bhp0 x5.bhp1 x5.bhp2 x5.bhp3 x5.bhn0 x5.bhn1 x5.bhn2 x5.bhn3
+  let top = 99
+  meas tran top max v($plate) from=8e-9 to=16e-9
+  if top > plate_max_v
+    let plate_max_v = top
+  end
+end
+print plate_max_v
 .endc
 .end

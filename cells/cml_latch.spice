@@ -1,9 +1,9 @@
-.subckt cml_latch dp dn ckp ckn qp qn vbn vcc gnd
+.subckt cml_latch dp dn ckp ckn qp qn vbn vcc gnd units=10
 
 * LOADS
-* 300 ohm at 1 mA gives the 0.3 V L1 swing
-XRp vcc qp gnd rppd w=1u l=0.9u
-XRn vcc qn gnd rppd w=1u l=0.9u
+* 0.3 V of L1 swing at units x 100 uA; rppd at w=1u is 70 ohm of heads plus 257 ohm/um
+XRp vcc qp gnd rppd w=1u l={(3000/units-70.3)/256.8*1u}
+XRn vcc qn gnd rppd w=1u l={(3000/units-70.3)/256.8*1u}
 Cwp qp gnd 6f   $ wire to the next stage, about 40 um
 Cwn qn gnd 6f
 
@@ -21,6 +21,6 @@ XQ5 et ckp ec gnd npn13G2 Nx=1
 XQ6 eh ckn ec gnd npn13G2 Nx=1
 
 * TAIL
-* ten unit tails make 1 mA, the least that settles a hold within 1 UI at 16 GBd
-XMt ec vbn gnd gnd sg13_hv_nmos w=5u l=0.5u m=10 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+* ten units (1 mA) settle a hold within 1 UI at 16 GBd; stages at 4 Gb/s and below take four
+XMt ec vbn gnd gnd sg13_hv_nmos w=5u l=0.5u m={units} as=1.45p ad=1.45p ps=10.58u pd=10.58u
 .ends cml_latch

@@ -8,9 +8,9 @@
 .param cdens = 1.53e-3  $ cap_cmim F/m2 with its fringe, at 5 to 20 um sides
 .param kw = 4.6e7       $ lv switch width per farad, Ron*C about 15 ps
 
-* The tap bases, the buffer collector and the off switches add about 70 fF to every code, so it
-* is taken from the two main plates. The binary plates keep their nominal values.
-.param cpar = 70f
+* The tap bases, the buffer collector, the off switches and the plate leaks add about 77 fF to every
+* code, so it is taken from the two main plates. The binary plates keep their nominal values.
+.param cpar = 77f
 .param cl0 = {cnom - cpar}
 .param cl1 = {cnom/2}
 .param cl2 = {cnom/4}
@@ -54,8 +54,8 @@ XChn2 fn bhn2 cap_cmim w={sqrt(ch2/cdens)} l={sqrt(ch2/cdens)}
 XChn3 fn bhn3 cap_cmim w={sqrt(ch3/cdens)} l={sqrt(ch3/cdens)}
 
 * BANK SWITCHES
-* lv switches for their low Ron*Coff. An unselected plate floats under the 2.2 V top plate, so each
-* plate has a small diode to gnd that holds it within 0.7 V of ground while the supply comes up.
+* lv switches for their low Ron*Coff, which the tau range needs. An off switch's drain junction holds
+* its plate above -0.6 V, and the plate leaks below hold it near gnd.
 .param wl0 = {cl0*kw}
 .param wl1 = {cl1*kw}
 .param wl2 = {cl2*kw}
@@ -81,23 +81,39 @@ XShn1 bhn1 sh1 gnd gnd sg13_lv_nmos w={wh1} l=0.13u as={wh1*0.29u} ad={wh1*0.29u
 XShn2 bhn2 sh2 gnd gnd sg13_lv_nmos w={wh2} l=0.13u as={wh2*0.29u} ad={wh2*0.29u} ps={2*(wh2+0.29u)} pd={2*(wh2+0.29u)}
 XShn3 bhn3 sh3 gnd gnd sg13_lv_nmos w={wh3} l=0.13u as={wh3*0.29u} ad={wh3*0.29u} ps={2*(wh3+0.29u)} pd={2*(wh3+0.29u)}
 
-* PLATE CLAMPS
-XKlp0 blp0 gnd dpantenna
-XKlp1 blp1 gnd dpantenna
-XKlp2 blp2 gnd dpantenna
-XKlp3 blp3 gnd dpantenna
-XKln0 bln0 gnd dpantenna
-XKln1 bln1 gnd dpantenna
-XKln2 bln2 gnd dpantenna
-XKln3 bln3 gnd dpantenna
-XKhp0 bhp0 gnd dpantenna
-XKhp1 bhp1 gnd dpantenna
-XKhp2 bhp2 gnd dpantenna
-XKhp3 bhp3 gnd dpantenna
-XKhn0 bhn0 gnd dpantenna
-XKhn1 bhn1 gnd dpantenna
-XKhn2 bhn2 gnd dpantenna
-XKhn3 bhn3 gnd dpantenna
+* PLATE LEAKS
+* An off switch leaves its plate with no DC path, so at power-up the plate follows the filter node to
+* about 2 V and holds it across an lv device. Each plate leaks to gnd through rhigh with a time
+* constant near tleak, which puts a plate under 1 V about 8.5 ns after a 0.3 ns supply ramp. The
+* leaks of an unselected bank take up to 7% of the filter conductance, so the last few percent of a
+* step settle over about 10 ns. rhigh is five times shorter than rppd and adds about 1 fF a plate.
+.param tleak = 8n
+.param rmax = 100k
+.param rsq = 1360     $ rhigh ohm/sq at typ, 0.46 um wide as drawn at 0.5 um
+.param rl0 = {min(tleak/cl0, rmax)}
+.param rl1 = {min(tleak/cl1, rmax)}
+.param rl2 = {min(tleak/cl2, rmax)}
+.param rl3 = {min(tleak/cl3, rmax)}
+.param rh0 = {min(tleak/ch0, rmax)}
+.param rh1 = {min(tleak/ch1, rmax)}
+.param rh2 = {min(tleak/ch2, rmax)}
+.param rh3 = {min(tleak/ch3, rmax)}
+XRlp0 blp0 gnd gnd rhigh w=0.5u l={rl0/rsq*0.46u}
+XRlp1 blp1 gnd gnd rhigh w=0.5u l={rl1/rsq*0.46u}
+XRlp2 blp2 gnd gnd rhigh w=0.5u l={rl2/rsq*0.46u}
+XRlp3 blp3 gnd gnd rhigh w=0.5u l={rl3/rsq*0.46u}
+XRln0 bln0 gnd gnd rhigh w=0.5u l={rl0/rsq*0.46u}
+XRln1 bln1 gnd gnd rhigh w=0.5u l={rl1/rsq*0.46u}
+XRln2 bln2 gnd gnd rhigh w=0.5u l={rl2/rsq*0.46u}
+XRln3 bln3 gnd gnd rhigh w=0.5u l={rl3/rsq*0.46u}
+XRhp0 bhp0 gnd gnd rhigh w=0.5u l={rh0/rsq*0.46u}
+XRhp1 bhp1 gnd gnd rhigh w=0.5u l={rh1/rsq*0.46u}
+XRhp2 bhp2 gnd gnd rhigh w=0.5u l={rh2/rsq*0.46u}
+XRhp3 bhp3 gnd gnd rhigh w=0.5u l={rh3/rsq*0.46u}
+XRhn0 bhn0 gnd gnd rhigh w=0.5u l={rh0/rsq*0.46u}
+XRhn1 bhn1 gnd gnd rhigh w=0.5u l={rh1/rsq*0.46u}
+XRhn2 bhn2 gnd gnd rhigh w=0.5u l={rh2/rsq*0.46u}
+XRhn3 bhn3 gnd gnd rhigh w=0.5u l={rh3/rsq*0.46u}
 
 * CODE DECODE
 * sl0 = rc3, sh0 = not rc3, slk = rc3 and rc(3-k), shk = not rc3 and rc(3-k)

@@ -65,7 +65,8 @@ def bits(code, width):
 
 # DFE CODES
 DAC_FULL_SCALE_V = 0.024  # threshold of one trim_dac at code 63
-H1_SCALE = 4              # the h1 and dlev DACs are four trim DACs wide
+H1_SCALE = 4              # the h1 DACs are four trim DACs wide
+DLEV_SCALE = 8            # the error level's DAC is eight
 
 
 def offset_binary(volts, full_scale):

@@ -5,6 +5,7 @@ $SIGNOFF_NETLIST (the cells), works only in $SIGNOFF_DIR and prints its figures 
 """
 
 import dataclasses
+import datetime
 import json
 import os
 import re
@@ -21,8 +22,10 @@ UI = prbs.UI
 BIT_RATE = 1 / UI
 WARMUP_BITS = 32
 PATTERN_BITS = WARMUP_BITS + 2 * 127
-LEAD = 2.0e-9            # transmitter idles this long before the first bit
-RST_RELEASE = 1.237e-9   # off the clock grid, the same at every corner
+TAIL_BITS = 48           # sent after the pattern, so its last bits reach the branches
+LEAD = 0.5e-9            # transmitter idles this long before the first bit
+RST_RELEASE = 2.737e-9   # after the clock bias line settles, off the clock grid, the same at every corner
+SETTLED = 3.5e-9         # the bias lines are within 1% by now
 CLOCK_EDGE = 20e-12
 CLOCK_CM = 0.76          # of vcc, the clock buffer's own termination level
 CLOCK_SWING = 0.3        # Thevenin volts each side, 600 mVppd at the pins
@@ -33,14 +36,18 @@ IREF = 100e-6
 STEP = 0.5e-12           # output grid
 RAMP = 0.3e-9            # supplies rise from zero in a transient that skips the operating point
 MAX_STEP = 2e-12         # 1 ps moved the summer by under 1 mV and took twice as long
-TAP_DELAY = 30e-12       # sampling edge to decided data at the filter, from the feedback mux bench
+ERROR_MARGIN = 20e-3     # summer samples this close to the error level are not judged
+TAP_DELAY = 40e-12       # sampling edge to decided data at the filter, as the lane measures it at tt
 
-# Input capacitance of one demux18 data pin and clock pins, from cmos_tb at tt
-CIN_DEMUX18 = 4e-15
-CCK_DEMUX18 = 8e-15
+# Input capacitance of one demux18 at its data, 2 GHz clock and word clock pins, as loaded in cmos_tb
+CIN_DEMUX18 = 10e-15
+CCK_DEMUX18 = 19e-15
+CCKW_DEMUX18 = 12e-15
 
-# Branch map: the offset of each 2 Gb/s branch in the serial stream, relative to branch 0
-BRANCH_MAP = None
+# Branch map: the place of each 2 Gb/s branch in the serial stream, relative to branch 0. rst leaves
+# the dividers at a fixed time, so it is the same at every corner; a lane that gives another one fails.
+BRANCH_MAP = (0, -4, -2, -6, -1, -5, -3, -7)
+
 
 PROBES = ["v(sump)", "v(sumn)", "v(ckp)", "v(ckn)", "v(ck8p)", "v(ck8n)", "v(dfp)", "v(dfn)", "v(ck2)", "v(ckw)",
           *[f"v(b{n})" for n in range(8)], *[f"v(w{n})" for n in range(8)], "v(berr)",
@@ -115,7 +122,8 @@ def head(setup, title, ramp=False):
     supplies = [("Vcc vcc", "{vdd}"), ("Vdd vdd", "{vdd_cmos}")] + [("Vdd18 vdd18", "{vdd_cmos}")] * (title == "lane")
     for source, level in supplies:
         lines.append(f"{source} 0 pwl(0 0 {RAMP} {level})" if ramp else f"{source} 0 {level}")
-    lines.append(f"Iref 0 iref pwl(0 0 {RAMP} {IREF})" if ramp else f"Iref 0 iref {IREF}")
+    # the reference is on from the start: its node charges slowly, and every tail waits for it
+    lines.append(f"Iref 0 iref {IREF}")
     return lines
 
 
@@ -200,16 +208,12 @@ def clock(setup, clock_delay):
 
 
 def transient(stop, probes):
-    return [
-        f".save {' '.join(probes)}",
-        ".option klu",
-        ".control",
-        f"tran {STEP} {stop} 0 {MAX_STEP} uic",
-        "linearize",
-        f"wrdata waves.txt {' '.join(probes)}",
-        ".endc",
-        ".end",
-    ]
+    """A transient from uic; with no probes every node is saved to waves.raw."""
+    if probes:
+        keep, write = [f".save {' '.join(probes)}"], ["linearize", f"wrdata waves.txt {' '.join(probes)}"]
+    else:
+        keep, write = [".save all"], ["write waves.raw"]
+    return [*keep, ".option klu", ".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", *write, ".endc", ".end"]
 
 
 def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES):
@@ -218,7 +222,7 @@ def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES):
         f"Vrst rst 0 pwl(0 {{vdd_cmos}} {RST_RELEASE} {{vdd_cmos}} {RST_RELEASE + 20e-12} 0)",
         f'.include "{ROOT / "channel" / "channel.spice"}"',
         f'.include "{ROOT / "lane" / "lane.cir"}"',
-        f".param cin_demux18={CIN_DEMUX18} cck_demux18={CCK_DEMUX18}",
+        f".param cin_demux18={CIN_DEMUX18} cck_demux18={CCK_DEMUX18} cckw_demux18={CCKW_DEMUX18}",
         *start_lines(level), "", "* CODES", *codes_.sources("{vdd_cmos}"), "",
         *transmitter(bits), "", *clock(setup, clock_delay), "", *transient(stop, probes)]
     return "\n".join(lines) + "\n"
@@ -239,7 +243,7 @@ def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, 
     else:
         edge = TX_EDGE / 2
         points = [(0, 0), (filter_pulse - edge, 0), (filter_pulse + edge, 1), (filter_pulse + UI - edge, 1), (filter_pulse + UI + edge, 0)]
-        wave = lambda one, zero: " ".join(f"{time:.6e} {{{zero}+({one}-{zero})*{value}}}" for time, value in points)
+        wave = lambda one, zero: " ".join(f"{time:.6e} {{({zero})+(({one})-({zero}))*{value}}}" for time, value in points)
         decided = [f"Vdfp dfs 0 pwl({wave('vdd', 'vdd-0.3')})", f"Vdfn dfsn 0 pwl({wave('vdd-0.3', 'vdd')})"]
     code = codes.bits(tail, 6)
     lines = head(setup, "front end", ramp=True) + [
@@ -339,7 +343,7 @@ def clock_delay_for(peak_offset, buffer_delay):
 def derive_codes(setup, level, report):
     rc, ratio, flagged = rc_code(setup)
     report.update(rc_code=rc, rc_ratio=ratio, rc_flag=flagged)
-    count, at = 64, 24
+    count, at = 80, 24
     stop = LEAD + count * UI
 
     # one bit out of idle through channel to summer, tap off, so the baseline stays put
@@ -347,16 +351,17 @@ def derive_codes(setup, level, report):
     time, response = first["time"], summer_output(first)
     start = LEAD + at * UI
     baseline = float(np.median(response[(time > start - 12 * UI) & (time < start)]))
-    window = (time > start) & (time < start + 16 * UI)
+    # the channel alone delays the pulse by about 30 UI
+    window = (time > start) & (time < start + 48 * UI)
     peak_index = int(np.nonzero(window)[0][np.argmax(response[window] - baseline)])
     step = int(round(UI / (time[1] - time[0])))
     cursor = codes.cursors(response, baseline, peak_index, step, 24, height=1)
     peak_offset = float(time[peak_index]) - start
-    buffer_delay = clock_buffer_delay(first, LEAD / 2)
+    buffer_delay = clock_buffer_delay(first, SETTLED)
     clock_delay = clock_delay_for(peak_offset, buffer_delay)
 
     # decided-data pulse into the tail filter at full tail code, line idle
-    launch = LEAD + 4 * UI
+    launch = SETTLED
     tapped = simulate(setup, "pulse_tap", front_deck(setup, level, None, 63, launch, clock_delay, stop, rc), FRONT_PROBES)
     tap_wave = summer_output(tapped)
     tap_base = float(np.median(tap_wave[(tapped["time"] > launch - 12 * UI) & (tapped["time"] < launch)]))
@@ -366,9 +371,10 @@ def derive_codes(setup, level, report):
     tail = codes.tail_code(cursor, tap, first=3)
     h0 = cursor[1]
     h1 = cursor[2] + tail / 63 * tap[2]
-    scale = codes.DAC_FULL_SCALE_V * codes.H1_SCALE
-    chosen = Codes(trim={key: 32 for key in SAMPLERS}, h1=codes.offset_binary(h1, scale),
-                   dlev=codes.offset_binary(h0 + h1, scale), tail=tail, rc=rc)
+    # Until the logic trains it, the error level sits at the main cursor, between the (1, 1) and (1, 0)
+    # levels, where the error bits tell the two apart; the lane checks their pairing with the data there.
+    chosen = Codes(trim={key: 32 for key in SAMPLERS}, h1=codes.offset_binary(h1, codes.DAC_FULL_SCALE_V * codes.H1_SCALE),
+                   dlev=codes.offset_binary(h0, codes.DAC_FULL_SCALE_V * codes.DLEV_SCALE), tail=tail, rc=rc)
     report.update(h0_mv=h0 * 1e3, h1_mv=h1 * 1e3, cursors_mv=np.round(cursor * 1e3, 3).tolist(),
                   tap_mv=np.round(tap * 1e3, 3).tolist(), peak_offset_ps=peak_offset * 1e12,
                   clock_buffer_delay_ps=buffer_delay * 1e12, clock_delay_ps=clock_delay * 1e12)
@@ -385,24 +391,16 @@ def branch_streams(waves, half, after):
     return capture, [measure.bits_at(time, waves[f"v(b{n})"], capture, half) for n in range(8)]
 
 
-def place(stream, sent, step=8):
-    """Offset into `sent` whose every step-th bit matches the stream best, and its error count."""
-    best = None
-    for offset in range(len(sent) - step * (len(stream) - 1)):
-        count = int(np.sum(sent[offset::step][:len(stream)] != stream))
-        if best is None or count < best[1]:
-            best = (offset, count)
-    if best is None:
-        raise LaneError("a branch gave more bits than were sent")
-    return best
-
-
 def run_prbs(setup, level, chosen, clock_delay, peak_offset, report):
     bits = prbs.prbs7(PATTERN_BITS)
-    tail_bits = 96
-    sent = np.r_[bits, bits[:tail_bits]]
-    stop = LEAD + (PATTERN_BITS + tail_bits) * UI
+    sent = np.r_[bits, bits[:TAIL_BITS]]
+    stop = LEAD + (PATTERN_BITS + TAIL_BITS) * UI
     waves = simulate(setup, "prbs", deck(setup, level, sent, chosen, clock_delay, stop))
+    return analyse(setup, waves, sent, peak_offset, report)
+
+
+def analyse(setup, waves, sent, peak_offset, report):
+    """The lane's figures from its PRBS run."""
     time = waves["time"]
     half = setup.vdd_cmos / 2
 
@@ -421,7 +419,7 @@ def run_prbs(setup, level, chosen, clock_delay, peak_offset, report):
 
     # branches: each at its own place, which must match the branch map
     capture, streams = branch_streams(waves, half, LEAD + WARMUP_BITS * UI)
-    places = [place(stream, sent) for stream in streams]
+    places = [measure.place(stream, sent) for stream in streams]
     offsets = [offset - places[0][0] for offset, _ in places]
     report["branch_offsets"] = offsets
     if BRANCH_MAP is not None and offsets != list(BRANCH_MAP):
@@ -433,6 +431,22 @@ def run_prbs(setup, level, chosen, clock_delay, peak_offset, report):
         errors += int(np.sum(stream[valid] != sent[positions[valid]]))
         checked += int(np.sum(valid))
 
+    # error bits against the data bits they pair with: the error stream is retimed and subsampled by
+    # the same clock edges as branch 0, so its k-th bit is the error of branch 0's k-th bit
+    level = (2 * report["codes"]["dlev"] - 63) / 63 * codes.DAC_FULL_SCALE_V * codes.DLEV_SCALE
+    error_bits = measure.bits_at(time, waves["v(berr)"], capture, half)
+    instants = dict(zip(index.tolist(), edges.tolist()))
+    positions = places[0][0] + 8 * np.arange(len(error_bits))
+    usable = [(bit, instants[position]) for bit, position in zip(error_bits, positions)
+              if WARMUP_BITS <= position < PATTERN_BITS and position in instants]
+    values = measure.sample(time, summer_output(waves), [instant for _, instant in usable])
+    clear = np.abs(values - level) > ERROR_MARGIN
+    if np.sum(clear) < 8:
+        raise LaneError(f"only {int(np.sum(clear))} error bits lie clear of the error level")
+    expected = (values > level).astype(int)
+    error_mismatches = int(np.sum(np.array([bit for bit, _ in usable])[clear] != expected[clear]))
+    report.update(error_level_mv=level * 1e3, error_bits_checked=int(np.sum(clear)))
+
     # the simulated 1:8 against branch 0, word by word
     loads = measure.crossings(time, waves["v(ckw)"], half, -1)
     loads = loads[(loads > capture[0] + 8 * 0.5e-9) & (loads + 2e-9 < time[-1])]
@@ -441,10 +455,9 @@ def run_prbs(setup, level, chosen, clock_delay, peak_offset, report):
     if len(serial) < 16:
         raise LaneError("the simulated 1:8 gave fewer than two words")
     start, word_errors = measure.align(serial, streams[0])
-    if start % 8:
-        word_errors = len(serial)
+    phase = int((places[0][0] + 8 * start) % 64)
+    report.update(word_bits=int(len(serial)), word_errors=word_errors, word_phase=phase)
     errors += word_errors
-    report.update(word_bits=int(len(serial)), word_offset=int(start), word_errors=word_errors)
 
     # energy over the checked window, every 1:8 counted
     window = (time > LEAD + WARMUP_BITS * UI) & (time < LEAD + PATTERN_BITS * UI)
@@ -455,7 +468,7 @@ def run_prbs(setup, level, chosen, clock_delay, peak_offset, report):
     energy = measure.energy_per_bit(powers, BIT_RATE)
 
     return {"bit_errors": errors, "bits_checked": checked, "summer_eye_mv": eye * 1e3,
-            "energy_pj_per_bit": energy * 1e12, "tap_delay_ui": tap / UI}
+            "energy_pj_per_bit": energy * 1e12, "tap_delay_ui": tap / UI, "error_pair_mismatches": error_mismatches}
 
 
 def sampling_edges(waves):
@@ -466,7 +479,7 @@ def sampling_edges(waves):
 
 def main():
     setup = Setup.from_environment()
-    report = {"corner": setup.corner}
+    report = {"corner": setup.corner, "date": datetime.date.today().isoformat(), "bits_sent": PATTERN_BITS + TAIL_BITS}
     try:
         level = levels(setup)
         report["levels"] = level

@@ -66,6 +66,29 @@ def align(received, sent):
     return best, errors[best]
 
 
+def place(stream, sent, step=8):
+    """Offset into `sent` whose every step-th bit matches the stream best, and its error count.
+
+    A branch may start before the pattern does, so an offset can be negative; bits that fall outside
+    `sent` are not compared, and an offset must leave all but one step's worth of the stream in it.
+    """
+    stream, sent = np.asarray(stream, dtype=int), np.asarray(sent, dtype=int)
+    if len(stream) < 2 or not set(np.unique(stream)) <= {0, 1} or not set(np.unique(sent)) <= {0, 1}:
+        raise MeasureError("a stream needs two or more bits of 0 or 1")
+    best = None
+    for offset in range(-step, len(sent) - step * (len(stream) - 1) + step):
+        positions = offset + step * np.arange(len(stream))
+        inside = (positions >= 0) & (positions < len(sent))
+        if np.sum(inside) < len(stream) - 1:
+            continue
+        count = int(np.sum(sent[positions[inside]] != stream[inside]))
+        if best is None or count < best[1]:
+            best = (offset, count)
+    if best is None:
+        raise MeasureError("the stream is longer than the bits sent")
+    return best
+
+
 def split_eye(samples, current, previous):
     """Eye height at the sampling instants, the smaller of the eyes split by the previous bit.
 

@@ -10,35 +10,46 @@ from . import lane, netlist, prbs
 
 NPN = ("npn13g2",)
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
-ACTIVE_STOP = 3e-9
-IDLE_STOP = 3e-9
+# An unselected tail-filter plate that the fast power-up lifted leaks back under 1 V by about 9 ns,
+# so the stress is read from then on. PRBS reaches the samplers after the channel's 1.9 ns.
+FROM = 9e-9
+ACTIVE_STOP = 13e-9
+IDLE_STOP = 11e-9
 
 
-def worst(waves, found, pairs):
-    """Largest voltage over time across any of the terminal pairs of each device, with the device."""
+def worst(waves, found, pairs, signed, after):
+    """The largest voltage from the first to the second terminal of any pair, over every device and
+    every instant after `after`, and the device. signed=False takes magnitudes."""
+    if not found:
+        raise netlist.NetlistError("no device of the kind asked is in the lane")
+    if "time" not in waves:
+        raise netlist.NetlistError("the run holds no time vector")
+    keep = np.asarray(waves["time"]) > after
+    if not np.any(keep):
+        raise netlist.NetlistError(f"the run ends before {after} s")
+
+    def volts(node, path):
+        if node == "0":
+            return np.zeros(int(np.sum(keep)))
+        if node not in waves:
+            raise netlist.NetlistError(f"the run has no voltage of {node}, a terminal of {path}")
+        return np.asarray(waves[node])[keep]
+
     best = (-np.inf, "")
     for path, _, nodes in found:
         for first, second in pairs:
-            a, b = nodes[first], nodes[second]
-            va = waves.get(a, 0.0 if a == "0" else None)
-            vb = waves.get(b, 0.0 if b == "0" else None)
-            if va is None or vb is None:
-                raise netlist.NetlistError(f"the run has no voltage of {a if va is None else b}, a terminal of {path}")
-            value = float(np.max(np.abs(np.asarray(va) - np.asarray(vb)))) if len(pairs) > 1 else float(np.max(np.asarray(va) - np.asarray(vb)))
+            across = volts(nodes[first], path) - volts(nodes[second], path)
+            value = float(np.max(across if signed else np.abs(across)))
             if value > best[0]:
                 best = (value, path)
-    if not found:
-        raise netlist.NetlistError("no device of the kind asked is in the lane")
     return best
 
 
-def run(setup, name, codes, stop):
+def run(setup, level, name, codes, stop):
     bits = prbs.prbs7(int(stop / prbs.UI) + 8)
-    text = lane.deck(setup, bits, codes, 0.0, stop, probes=[])
-    text = text.replace(".save \n", ".save all\n").replace("linearize\nwrdata waves.txt \n", "write waves.raw\n")
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
+    (folder / "deck.sp").write_text(lane.deck(setup, level, bits, codes, 0.0, stop, probes=[]))
     lane.run_ngspice(folder)
     return netlist.read_raw(folder / "waves.raw")
 
@@ -54,10 +65,11 @@ def main():
     report = {}
     figures = {}
     try:
+        level = lane.levels(setup)
         for mode, codes in (("active", active), ("idle", dataclasses.replace(active, bias_en=0))):
-            waves = run(setup, mode, codes, ACTIVE_STOP if mode == "active" else IDLE_STOP)
-            vce, where_vce = worst(waves, npn, [(0, 2)])
-            terminal, where_lv = worst(waves, lv, [(0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3)])
+            waves = run(setup, level, mode, codes, ACTIVE_STOP if mode == "active" else IDLE_STOP)
+            vce, where_vce = worst(waves, npn, [(0, 2)], True, FROM)
+            terminal, where_lv = worst(waves, lv, [(0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3)], False, FROM)
             report[mode] = {"vce_max_v": vce, "npn": where_vce, "lv_max_v": terminal, "lv": where_lv}
             figures[f"vce_{mode}_v"] = vce
             figures[f"lv_{mode}_v"] = terminal

@@ -35,8 +35,8 @@ Xh_ep h10 h11 h12 h13 h14 h15 th_ep th_en vbn vdd 0 trim_dac m=4
 Xh_em h10 h11 h12 h13 h14 h15 th_mn th_mp vbn vdd 0 trim_dac m=4
 Xh_op h10 h11 h12 h13 h14 h15 th_op th_on vbn vdd 0 trim_dac m=4
 Xh_om h10 h11 h12 h13 h14 h15 th_qn th_qp vbn vdd 0 trim_dac m=4
-* error level, signed
-Xh_er dlev0 dlev1 dlev2 dlev3 dlev4 dlev5 th_rp th_rn vbn vdd 0 trim_dac m=4
+* error level, signed, at eight times the trim's range so it reaches the summer's main cursor
+Xh_er dlev0 dlev1 dlev2 dlev3 dlev4 dlev5 th_rp th_rn vbn vdd 0 trim_dac m=8
 
 * SELECTION
 * each phase's mux is selected by the other phase's last decision
@@ -51,19 +51,20 @@ Xdiv4 ckn ckp c4p c4n l4p l4n rst vbnc vcc vdd 0 cml_div2
 Xdiv2 c4n c4p c2p c2n l2p l2n rst vbnc vcc vdd 0 cml_div2
 
 * 1:2 TREE
+* the second stage runs at 4 Gb/s in, so its latches take 0.4 mA
 Xd1e evp evn c4p c4n q1ap q1an q1bp q1bn vbn vcc 0 demux12
 Xd1o orp orn c4p c4n q1cp q1cn q1dp q1dn vbn vcc 0 demux12
-Xd2a q1ap q1an c2p c2n br0p br0n br1p br1n vbn vcc 0 demux12
-Xd2b q1bp q1bn c2p c2n br2p br2n br3p br3n vbn vcc 0 demux12
-Xd2c q1cp q1cn c2p c2n br4p br4n br5p br5n vbn vcc 0 demux12
-Xd2d q1dp q1dn c2p c2n br6p br6n br7p br7n vbn vcc 0 demux12
+Xd2a q1ap q1an c2p c2n br0p br0n br1p br1n vbn vcc 0 demux12 units=4
+Xd2b q1bp q1bn c2p c2n br2p br2n br3p br3n vbn vcc 0 demux12 units=4
+Xd2c q1cp q1cn c2p c2n br4p br4n br5p br5n vbn vcc 0 demux12 units=4
+Xd2d q1dp q1dn c2p c2n br6p br6n br7p br7n vbn vcc 0 demux12 units=4
 
 * ERROR PATH
 * the error stream is retimed on the 4 GHz clock as the even data is, then subsampled at 2 GHz
 Xe_a serp sern c4n c4p e1p e1n vbn vcc 0 cml_latch
 Xe_b e1p e1n c4p c4n e2p e2n vbn vcc 0 cml_latch
-Xe_c e2p e2n c2n c2p e3p e3n vbn vcc 0 cml_latch
-Xe_d e3p e3n c2p c2n er2p er2n vbn vcc 0 cml_latch
+Xe_c e2p e2n c2n c2p e3p e3n vbn vcc 0 cml_latch units=4
+Xe_d e3p e3n c2p c2n er2p er2n vbn vcc 0 cml_latch units=4
 
 * CML TO CMOS
 Xc_0 br0p br0n b0 vbn vcc vdd 0 cml2cmos
@@ -92,8 +93,6 @@ Cl_5 b5 0 {cin_demux18}
 Cl_6 b6 0 {cin_demux18}
 Cl_7 b7 0 {cin_demux18}
 Cl_e berr 0 {cin_demux18}
-* eight more 1:8s on the 2 GHz clock and the divided clocks
+* eight more 1:8s on the 2 GHz clock and the word clock
 Cl_ck2 ck2 0 {8*cck_demux18}
-Cl_ck1 ck1 0 {8*cck_demux18}
-Cl_ck05 ck05 0 {8*cck_demux18}
-Cl_ckw ckw 0 {8*cck_demux18}
+Cl_ckw ckw 0 {8*cckw_demux18}

@@ -166,3 +166,27 @@ def test_energy_per_bit():
         measure.energy_per_bit([("vcc", float("nan"))], 16e9)
     with pytest.raises(measure.MeasureError):
         measure.energy_per_bit([("vcc", -0.1)], 16e9)
+
+
+# BRANCH PLACE
+
+def test_place_finds_branch_and_negative_start():
+    sent = prbs.prbs7(334)
+    assert measure.place(sent[30::8][:36], sent) == (30, 0)
+    early = np.r_[1 - sent[7], sent[7::8][:35]]
+    assert measure.place(early, sent) == (-1, 0)
+
+
+def test_place_counts_errors_and_prefers_fewer():
+    sent = prbs.prbs7(334)
+    stream = sent[12::8][:36].copy()
+    stream[[3, 20]] ^= 1
+    assert measure.place(stream, sent) == (12, 2)
+
+
+def test_place_rejects_garbled():
+    sent = prbs.prbs7(100)
+    with pytest.raises(measure.MeasureError):
+        measure.place([0, 3, 1], sent)
+    with pytest.raises(measure.MeasureError):
+        measure.place(np.zeros(40, dtype=int), sent)

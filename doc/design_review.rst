@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was broken by reading it against concrete cases before any circuit was drawn, and again by a
+second reading of the plan and the specification. Each finding is kept below with its failing case, its
+severity, the fix, and the run or test that covers it. A finding whose part is not built yet names its
+row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The sequencer reset the dividers that clock it, so its own clock stopped and no time-out ran out.
+     - blocks
+     - An asynchronous ``rst`` from outside holds the CML dividers and the shared CMOS ÷8; the dividers
+       leave it first. The clock path is never gated by ``bias_en``.
+     - The lane bench drives ``rst`` as a pulse released at a fixed time and fails on a branch map that
+       differs from the design's (``lane`` at tt). The logic-bench case is pending under ``logic``.
+   * - DR-2
+     - One static error threshold sits in the gap between the two h1 clusters, so h1 climbs to full scale.
+     - blocks
+     - Pattern-filtered levels L11 and L10, and a ninth 1:8 for the subsampled error stream.
+     - The error path (sampler, 4 GHz retiming, 2 GHz subsample, converter) is in the lane deck. The
+       LMS itself is pending under ``logic``.
+   * - DR-3
+     - Offset calibration could neither zero the input nor reach each sampler through the muxes.
+     - blocks
+     - ``cal_zero`` turns the CTLE pair off and steers equal currents into both loads; ``sel_force``
+       switches the selection mux's tails to one sampler.
+     - ``ctle_tb`` (``calzero_residual_mv``, 0.08 mV at tt against a full-swing input) and ``selmux_tb``
+       (``force_a_ok``, ``force_b_ok``). The trim search is pending under ``lane:spec:slicer_offset_trimmed``.
+   * - DR-4
+     - The fed-back pulse arrived 1.45 UI after its sampling edge, so half of h2 stayed.
+     - margin
+     - ``dfb_mux`` runs on a copy of the clock delayed by about 17 ps in ``clk_buf``.
+     - Row ``tap_delay`` (at most 1 UI) on the lane bench.
+   * - DR-5
+     - A trim made at zero input did not hold at the ±h1 thresholds of an undegenerated latch.
+     - margin
+     - A degenerated preamp whose load nodes take the DAC currents, so trim and h1 add linearly.
+     - ``sampler_tb`` (``trim_gain_at_h1_pct`` +0.35% at tt). The offset bench is pending.
+   * - DR-6
+     - Bank switch parasitics overran the time-constant budget.
+     - margin
+     - lv switches with Ron·Coff of 0.54 ps, fixed capacitance taken off the main plates.
+     - ``filter_tb`` prints τ at codes 0000, 1000 and 1111. The tuning bench is pending under
+       ``lane:spec:tail_tau_error``.
+   * - DR-7
+     - HBT Vce was checked cold and active only; idle tails floated up.
+     - margin
+     - Every tail is an hv NMOS, so an HBT never carries an idle node's voltage; ``bias_en`` low clamps
+       ``vbn``.
+     - Rows ``stress_vce`` (at most 1.6 V) and ``stress_lv`` (at most 1.32 V) on the stress bench at
+       2.625 V, 0 and 100 °C, active and idle.
+   * - DR-8
+     - The low range flag let a 61% high RC through unflagged, and a flagged search kept the reset code.
+     - margin
+     - Flags at 0.95 and 0.315 of full scale, and the end code on a flag.
+     - ``tests/test_codes.py`` reproduces the level table, the flags and the end codes. The logic case is
+       pending under ``logic``.
+   * - DR-9
+     - The energy tally left out blocks.
+     - cosmetic
+     - Every supply is measured in the lane, the simulated 1:8 on its own supply, counted nine times.
+     - Row ``energy_per_bit`` on the lane bench, with the split by supply in the run's ``lane.json``.
+   * - DR-10
+     - The kit's flip-flop leaves under 50 ps at 2 GHz at the slow corner.
+     - margin
+     - ``demux18`` is a hand-sized TSPC shift register.
+     - ``cmos_tb`` at tt and slow (0 errors, 250 ps setup margin). The lane at the slow corner is pending
+       under ``lane:spec:prbs7_errors``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``cal_zero`` shorting a live CTLE output through 20 ohm leaves 18 mV of false offset.
+     - blocks
+     - The CTLE pair is switched off and two matched sources feed its loads; a cross-coupled device per
+       side cancels the input's feed-through.
+     - ``ctle_tb`` with an 800 mVppd square at the pad: 0.08 mV at tt, 0.13 mV slow, 0.06 mV fast.
+   * - 2
+     - Nine ÷8s released by one asynchronous reset can start a 2 GHz edge apart.
+     - blocks
+     - One shared ``word_div`` clocks all nine 1:8s.
+     - ``cmos_tb`` and the lane's word check against branch 0.
+   * - 3
+     - The CTLE's own offset is never trimmed.
+     - margin
+     - The DACs for ``dlev`` are offset binary, so the level is signed. Learning L00 and adding the common
+       offset to the data trims is the logic's.
+     - Pending under ``logic`` and ``lane:spec:slicer_offset_trimmed``.
+   * - 4
+     - Idle requested during calibration wakes into data with unfinished codes.
+     - margin
+     - Return straight to data only after training has completed; otherwise restart the interrupted step.
+     - Pending under ``review2-case4``.
+   * - 5
+     - The pairing of error bits with data bits is not defined.
+     - margin
+     - The error stream is retimed and subsampled on the same 4 GHz and 2 GHz edges as branch 0, so the
+       error bit in a word's slot k is the error of branch 0's bit in that slot (``doc/lane.md``).
+     - Row ``error_pairing`` on the lane bench: with ``dlev`` at the main cursor, every error bit clear of
+       the level must match the summer output at its data bit's sampling instant.
+   * - 6
+     - The tuning row misses the worst code step and drift after tuning.
+     - margin
+     - Tune at each temperature end, freeze, measure at both, with the resistors scaled to both sides of
+       the worst thresholds.
+     - Pending under ``review2-case6``.

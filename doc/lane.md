@@ -49,12 +49,23 @@ Codes are static CMOS levels from the logic, one wire a bit (`name0` is the LSB)
 |---|---|---|---|
 | `trim` | 6 | `trim_dac` at each sampler | offset binary: code k gives (2k - 63)/63 of full scale |
 | `h1` | 6 | `trim_dac` (x4 scale) at the four data samplers | offset binary, outputs crossed at the -h1 samplers |
-| `dlev` | 6 | `trim_dac` (x4 scale) at the error sampler | offset binary, so signed |
+| `dlev` | 6 | `trim_dac` (x8 scale) at the error sampler | offset binary, so signed |
 | `tail` | 6 | `summer` | IIR tap current, binary, 0 is off |
 | `rc_code` | 4 | `tail_filter` | MSB selects the bank, 1000 is nominal |
 | `sel_force` | 2 | `sel_mux` | 00 data, 01 forces the +h1 sampler, 10 the -h1 sampler |
 | `cal_zero` | 1 | `ctle` | 1 steers equal currents into both CTLE loads |
 | `bias_en` | 1 | `bias` | 0 clamps `vbn` |
+
+## Word and error stream
+
+- `rst` releases the dividers at a fixed time, so the place of each 2 Gb/s branch in the serial stream is fixed: counted from branch 0, branches 0 to 7 carry bits 0, -4, -2, -6, -1, -5, -3 and -7. The lane bench fails on any other map.
+- One `word_div` clocks all nine 1:8s, so every branch's word starts on the same 2 GHz edge.
+- The error sampler decides on the rising `ck8p` like the even data samplers, and its output is retimed by a flip-flop on the rising 4 GHz clock and subsampled by one on the rising 2 GHz clock. These are the edges on which branch 0 is taken from the even stream, so the error bit in a word's slot k is the error of branch 0's bit in slot k. An error bit is 1 when the summer output at that bit's sampling instant is above `dlev`. The lane bench checks this pairing with `dlev` at the main cursor.
+
+## Rules for the logic
+
+- Idle requested during a calibration step defers until the step ends; a direct return to data from idle is allowed only once training has completed, and otherwise the interrupted step restarts after wake.
+- LMS pairs each error bit with branch 0's data bit of the same slot, as above.
 
 ## Blocks
 
@@ -68,11 +79,11 @@ Codes are static CMOS levels from the logic, one wire a bit (`name0` is the LSB)
 | `sampler` | `inp inn thp thn ckp ckn outp outn vbn vcc gnd` | degenerated preamp, `thp/thn` are its load nodes, master-slave latch |
 | `trim_dac` | `b0 .. b5 outp outn vbn vdd gnd` | sinks (k/63) and ((63-k)/63) of 100 uA from `outp`, `outn` |
 | `sel_mux` | `ap an bp bn sp sn ckp ckn outp outn f0 f1 vbn vcc vdd gnd` | `s` high picks `a` (+h1), then a latch open while `ck` is high |
-| `cml_latch` | `dp dn ckp ckn qp qn vbn vcc gnd` | transparent while `ckp` is high |
-| `clk_buf` | `inp inn ckp ckn ckdp ckdn vbnc vcc gnd` | 50 ohm input termination, L2 outputs, a delayed copy for `dfb_mux` |
+| `cml_latch` | `dp dn ckp ckn qp qn vbn vcc gnd` | transparent while `ckp` is high; `units` sets the tail in 100 uA units (default 10) |
+| `clk_buf` | `inp inn ckp ckn ckdp ckdn vbnc vcc gnd` | 50 ohm input termination to 0.76 vcc, L2 outputs, a copy delayed by about 30 ps for `dfb_mux` |
 | `cml_div2` | `ckp ckn qp qn lp ln rst vbnc vcc vdd gnd` | L2 clock in, L2 out at `q`, L1 at `l` for a converter, `rst` high holds `qp` low |
-| `demux12` | `dp dn ckp ckn ap an bp bn vbn vcc gnd` | 1:2, both outputs change after the rising `ckp` |
+| `demux12` | `dp dn ckp ckn ap an bp bn vbn vcc gnd` | 1:2, both outputs change after the rising `ckp`, `b` holds the earlier bit; `units` as `cml_latch` |
 | `cml2cmos` | `inp inn out vbn vcc vdd gnd` | L1 in, 1.2 V CMOS out |
 | `word_div` | `ck ck1 ck05 ckw rst vdd gnd` | CMOS /2 /2 /2 shared by every 1:8 |
-| `demux18` | `d ck ck1 ck05 ckw q0 .. q7 vdd gnd` | CMOS 1:8 with a fast first stage |
+| `demux18` | `d ck ck1 ck05 ckw q0 .. q7 vdd gnd` | TSPC shift register on the falling `ck`, word loaded on the falling `ckw`, `q0` the earliest bit |
 | `bias` | `iref bias_en vbn vbnc vcc vdd gnd` | |
