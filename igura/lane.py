@@ -237,14 +237,13 @@ def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, 
     line_pulse is the bit at which the transmitter sends one bit out of idle, or None for an idle line.
     filter_pulse is the time of a one-bit pulse of decided data into the tail filter, or None.
     """
-    high, low = "{vdd}", "{vdd-0.3}"
-    if filter_pulse is None:
-        decided = [f"Vdfp dfs 0 {low}", f"Vdfn dfsn 0 {high}"]
-    else:
-        edge = TX_EDGE / 2
-        points = [(0, 0), (filter_pulse - edge, 0), (filter_pulse + edge, 1), (filter_pulse + UI - edge, 1), (filter_pulse + UI + edge, 0)]
-        wave = lambda one, zero: " ".join(f"{time:.6e} {{({zero})+(({one})-({zero}))*{value}}}" for time, value in points)
-        decided = [f"Vdfp dfs 0 pwl({wave('vdd', 'vdd-0.3')})", f"Vdfn dfsn 0 pwl({wave('vdd-0.3', 'vdd')})"]
+    # the decided data rises with the supply, or the filter's input pair starts hard in saturation
+    edge = TX_EDGE / 2
+    points = [(RAMP, 0)]
+    if filter_pulse is not None:
+        points += [(filter_pulse - edge, 0), (filter_pulse + edge, 1), (filter_pulse + UI - edge, 1), (filter_pulse + UI + edge, 0)]
+    wave = lambda one, zero: "0 0 " + " ".join(f"{time:.6e} {{({zero})+(({one})-({zero}))*{value}}}" for time, value in points)
+    decided = [f"Vdfp dfs 0 pwl({wave('vdd', 'vdd-0.3')})", f"Vdfn dfsn 0 pwl({wave('vdd-0.3', 'vdd')})"]
     code = codes.bits(tail, 6)
     lines = head(setup, "front end", ramp=True) + [
         f'.include "{ROOT / "channel" / "channel.spice"}"', *start_lines(level), "",
@@ -271,12 +270,22 @@ def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, 
 
 
 def run_ngspice(folder):
-    """Run folder/deck.sp in batch; any error line, a non-zero exit or a missing output voids it."""
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "ngspice.log").read_text(errors="replace")
-    trouble = [line for line in output.split("\n")
-               if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|no such vector|singular matrix", line)]
+    """Run folder/deck.sp in batch; any error line, a non-zero exit or a missing output voids it.
+
+    A transient whose step collapses under the trapezoidal rule is run once more with gear, which
+    damps the ringing of a latch's clock pair that stopped it at the slow corner; the deck that ran is kept.
+    """
+    for attempt in ("trap", "gear"):
+        with open(folder / "ngspice.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        output = (folder / "ngspice.log").read_text(errors="replace")
+        trouble = [line for line in output.split("\n")
+                   if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|no such vector|singular matrix", line)]
+        deck_text = (folder / "deck.sp").read_text()
+        if attempt == "trap" and any("Timestep too small" in line for line in trouble) and ".option klu\n" in deck_text:
+            (folder / "deck.sp").write_text(deck_text.replace(".option klu\n", ".option klu method=gear\n"))
+            continue
+        break
     if done.returncode or trouble:
         raise LaneError(f"ngspice failed in {folder.name}: {trouble[:2] or done.returncode}; see {folder}/ngspice.log")
 
