@@ -24,7 +24,8 @@ First review
      - An asynchronous ``rst`` from outside holds the CML dividers and the shared CMOS ÷8; the dividers
        leave it first. The clock path is never gated by ``bias_en``.
      - The lane bench drives ``rst`` as a pulse released at a fixed time and fails on a branch map that
-       differs from the design's (``lane`` at tt). The logic-bench case is pending under ``logic``.
+       differs from the design's; the map was the same at tt, slow and fast. The logic-bench case is
+       pending under ``logic``.
    * - DR-2
      - One static error threshold sits in the gap between the two h1 clusters, so h1 climbs to full scale.
      - blocks
@@ -41,8 +42,9 @@ First review
    * - DR-4
      - The fed-back pulse arrived 1.45 UI after its sampling edge, so half of h2 stayed.
      - margin
-     - ``dfb_mux`` runs on a copy of the clock delayed by about 17 ps in ``clk_buf``.
-     - Row ``tap_delay`` (at most 1 UI) on the lane bench.
+     - ``dfb_mux`` runs on a copy of the clock delayed by about 30 ps in ``clk_buf``, late enough to avoid a
+       glitch and early enough for 0.5 to 0.7 UI.
+     - Row ``tap_delay`` (at most 1 UI) on the lane bench: 0.57 UI at tt, 0.67 slow, 0.49 fast.
    * - DR-5
      - A trim made at zero input did not hold at the ±h1 thresholds of an undegenerated latch.
      - margin
@@ -59,8 +61,8 @@ First review
      - margin
      - Every tail is an hv NMOS, so an HBT never carries an idle node's voltage; ``bias_en`` low clamps
        ``vbn``.
-     - Rows ``stress_vce`` (at most 1.6 V) and ``stress_lv`` (at most 1.32 V) on the stress bench at
-       2.625 V, 0 and 100 °C, active and idle.
+     - Rows ``stress_vce`` (at most 1.6 V, met with 1.51 V) and ``stress_lv`` (at most 1.32 V, missed with
+       1.57 V on TSPC nodes, pending) on the stress bench at 2.625 V, 0 and 100 °C, active and idle.
    * - DR-8
      - The low range flag let a 61% high RC through unflagged, and a flagged search kept the reset code.
      - margin
@@ -76,8 +78,8 @@ First review
      - The kit's flip-flop leaves under 50 ps at 2 GHz at the slow corner.
      - margin
      - ``demux18`` is a hand-sized TSPC shift register.
-     - ``cmos_tb`` at tt and slow (0 errors, 250 ps setup margin). The lane at the slow corner is pending
-       under ``lane:spec:prbs7_errors``.
+     - ``cmos_tb`` at tt and slow (0 errors, 250 ps setup margin), and row ``prbs7_errors`` on the lane at
+       tt, slow and fast.
 
 Second review
 -------------
@@ -119,7 +121,8 @@ Second review
      - The error stream is retimed and subsampled on the same 4 GHz and 2 GHz edges as branch 0, so the
        error bit in a word's slot k is the error of branch 0's bit in that slot (``doc/lane.md``).
      - Row ``error_pairing`` on the lane bench: with ``dlev`` at the main cursor, every error bit clear of
-       the level must match the summer output at its data bit's sampling instant.
+       the level must match the summer output at its data bit's sampling instant. 19 or 20 of 22 or 23 do
+       at each corner; the row is pending under ``lane:spec:error_pairing``.
    * - 6
      - The tuning row misses the worst code step and drift after tuning.
      - margin

@@ -28,10 +28,11 @@ def summer_eye(run, out, stamp):
     edges = edges[(index >= lane.WARMUP_BITS) & (index < lane.PATTERN_BITS)]
     eye = np.load(run / "eye.npz")
 
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=72)
     span = np.linspace(-lane.UI, lane.UI, 201)
     for edge in edges[:-1]:
-        axis.plot(span * 1e12, measure.sample(time, summer, edge + span) * 1e3, color="tab:blue", alpha=0.15, lw=0.8)
+        axis.plot(span * 1e12, measure.sample(time, summer, edge + span) * 1e3, color="tab:blue", alpha=0.15, lw=0.6,
+                  antialiased=False)
     for before, colour in ((0, "tab:orange"), (1, "tab:green")):
         chosen = eye["previous"] == before
         axis.plot(np.zeros(np.sum(chosen)), eye["summer"][chosen] * 1e3, "o", ms=3, color=colour,
@@ -50,8 +51,8 @@ def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else DEFAULT_RUN
     report = json.loads((run / "lane.json").read_text())
     figures = report["figures"]
-    stamp = (f"lane bench, {report['corner']}, {report.get('date', '')}, {figures['bits_checked']} bits checked, "
-             f"schematic; eye {figures['summer_eye_mv']:.0f} mV")
+    stamp = (f"{report['corner']}, lane bench, {report.get('date', '')}, {figures['bits_checked']} bits, "
+             f"schematic, {figures['summer_eye_mv']:.0f} mV")
     summer_eye(run, lane.ROOT / "doc" / f"summer_eye_{report['corner']}.png", stamp)
     return 0
 

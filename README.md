@@ -14,16 +14,25 @@ The blocks, their ports, levels and codes are in [doc/lane.md](doc/lane.md). Eac
 
 ## Results
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| PRBS7 bit errors, 16 GBd, tt | RESULT_ERRORS | 0 | RESULT_RUN | schematic |
-| Bits compared at the eight 2 Gb/s branches | RESULT_BITS | at least 127 | RESULT_RUN | schematic |
-| Summer eye, smaller of the two split by the previous bit | RESULT_EYE | at least 50 mVppd at slow after extraction | RESULT_RUN | schematic |
-| Energy, both supplies, every 1:8 counted | RESULT_ENERGY | at most 16 pJ/bit | RESULT_RUN | schematic |
-| Fed-back pulse at the filter after its sampling edge | RESULT_TAP | at most 1 UI | RESULT_RUN | schematic |
-| Differential return loss to 8 GHz | RESULT_RL | at least 8 dB | RESULT_PAD | schematic |
+All figures below come from one `signoff run signoff/lane.toml` on 2026-12-20 (the CI run of this revision), on the schematic with estimated wire loads; nothing is extracted yet. Each lane run simulated 334 bits of PRBS7 at 16 GBd and compared 254 of them at the eight 2 Gb/s branches, plus three 8-bit words of the simulated 1:8. The branch map was the same at all three corners.
 
-Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The rows not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending).
+| Figure | tt | slow | fast | Limit | Bench |
+|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | lane |
+| Bits compared at the branches | 254 | 254 | 254 | at least 127 | lane |
+| Summer eye, smaller of the two split by the previous bit (mV) | 172.5 | 159.9 | 176.7 | at least 50 at slow, after extraction | lane |
+| Energy, both supplies, every 1:8 counted (pJ/bit) | 14.18 | 12.56 | 16.19 | at most 16 at tt | lane |
+| Fed-back pulse at the filter after its sampling edge (UI) | 0.574 | 0.668 | 0.494 | at most 1 | lane |
+| Error bits that disagree with the summer at their data bit | 3 | 3 | 3 | 0 (missed, pending) | lane |
+| Differential return loss to 8 GHz (dB) | 9.90 | 9.43 | 10.24 | at least 8 | pad |
+| CTLE output with `cal_zero`, full-swing input (mV) | 0.08 | 0.13 | 0.06 | at most 1 | ctle_tb |
+
+| Figure | 0 °C | 100 °C | Limit | Bench |
+|---|---|---|---|---|
+| Largest npn13G2 Vce at 2.625 V, active and idle (V) | 1.51 | 1.45 | at most 1.6 | stress |
+| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.57 | 1.50 | at most 1.32 (missed, pending) | stress |
+
+Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The slow corner's eye is the schematic's, while the specification binds it after extraction. The rows not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending).
 
 ![Summer eye at tt](doc/summer_eye_tt.png)
 
