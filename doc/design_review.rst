@@ -4,7 +4,9 @@ Design review
 The plan was broken by reading it against concrete cases before any circuit was drawn, and again by a
 second reading of the plan and the specification. Each finding is kept below with its failing case, its
 severity, the fix, and the run or test that covers it. A finding whose part is not built yet names its
-row in ``signoff/pending``.
+row in ``signoff/pending``. Figures of the lane, pad, CTLE and stress benches come from the CI run of
+2026-12-20 (schematic, 334 bits simulated a lane run); figures of the other block benches come from their
+own ``signoff sim`` runs at tt on the same day, on the schematic.
 
 First review
 ------------

@@ -39,7 +39,8 @@ MAX_STEP = 2e-12         # 1 ps moved the summer by under 1 mV and took twice as
 ERROR_MARGIN = 20e-3     # summer samples this close to the error level are not judged
 TAP_DELAY = 40e-12       # sampling edge to decided data at the filter, as the lane measures it at tt
 
-# Input capacitance of one demux18 at its data, 2 GHz clock and word clock pins, as loaded in cmos_tb
+# Input capacitance of one demux18 at its data, 2 GHz clock and word clock pins. The clock figures are the
+# loads cmos_tb puts on word_div for eight 1:8s; the data pin's 10 fF is an estimate, not yet measured.
 CIN_DEMUX18 = 10e-15
 CCK_DEMUX18 = 19e-15
 CCKW_DEMUX18 = 12e-15
