@@ -1,5 +1,7 @@
 """Codes for the lane: the tail-capacitor level table and the DFE codes from simulated pulse responses."""
 
+import dataclasses
+
 import numpy as np
 
 # TUNING LEVEL TABLE
@@ -95,3 +97,39 @@ def tail_code(cursor, tap, first=2, last=None):
     if power <= 0:
         raise ValueError("the tap gives no response")
     return int(min(max(round(-63 * np.sum(cursor[span] * tap[span]) / power), 0), 63))
+
+
+SAMPLERS = ("ep", "em", "op", "om", "er")
+
+
+@dataclasses.dataclass
+class Codes:
+    trim: dict
+    h1: int
+    dlev: int
+    tail: int
+    rc: int
+    sel_force: int = 0
+    cal_zero: int = 0
+    bias_en: int = 1
+
+    def sources(self, vdd_cmos):
+        """DC sources at CMOS levels, standing for the logic's static code outputs."""
+        lines = []
+
+        def drive(net, bit):
+            lines.append(f"V{net} {net} 0 {vdd_cmos if bit else 0}")
+
+        for sampler, code in self.trim.items():
+            for index, bit in enumerate(bits(code, 6)):
+                drive(f"tr{sampler}{index}", bit)
+        for name, code in (("h1", self.h1), ("dlev", self.dlev), ("tail", self.tail)):
+            for index, bit in enumerate(bits(code, 6)):
+                drive(f"{name}{index}", bit)
+        for index, bit in enumerate(bits(self.rc, 4)):
+            drive(f"rc{index}", bit)
+        for index, bit in enumerate(bits(self.sel_force, 2)):
+            drive(f"sf{index}", bit)
+        drive("cal_zero", self.cal_zero)
+        drive("bias_en", self.bias_en)
+        return lines

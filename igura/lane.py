@@ -7,17 +7,15 @@ $SIGNOFF_NETLIST (the cells), works only in $SIGNOFF_DIR and prints its figures 
 import dataclasses
 import datetime
 import json
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import codes, measure, prbs
+from .codes import Codes, SAMPLERS
+from .spice import (RAMP, ROOT, LaneError, Setup, head, run_ngspice, simulate, transient)
 
-ROOT = Path(__file__).resolve().parent.parent
 UI = prbs.UI
 BIT_RATE = 1 / UI
 WARMUP_BITS = 32
@@ -32,10 +30,6 @@ CLOCK_SWING = 0.3        # Thevenin volts each side, 600 mVppd at the pins
 TX_SWING = 0.4           # Thevenin volts each side, 800 mVppd into a matched line
 TX_EDGE = 25e-12
 TX_PAD = 150e-15
-IREF = 100e-6
-STEP = 0.5e-12           # output grid
-RAMP = 0.3e-9            # supplies rise from zero in a transient that skips the operating point
-MAX_STEP = 2e-12         # 1 ps moved the summer by under 1 mV and took twice as long
 ERROR_MARGIN = 20e-3     # summer samples this close to the error level are not judged
 TAP_DELAY = 40e-12       # sampling edge to decided data at the filter, as the lane measures it at tt
 
@@ -55,78 +49,7 @@ PROBES = ["v(sump)", "v(sumn)", "v(ckp)", "v(ckn)", "v(ck8p)", "v(ck8n)", "v(dfp
           "i(vcc)", "i(vdd)", "i(vdd18)"]
 
 
-class LaneError(RuntimeError):
-    pass
-
-
-@dataclasses.dataclass
-class Setup:
-    header: Path
-    netlist: Path
-    folder: Path
-    vdd: float
-    vdd_cmos: float
-    corner: str
-    res: str
-    cap: str
-    temp: float
-
-    @classmethod
-    def from_environment(cls):
-        try:
-            return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
-                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_CMOS"]), os.environ["SIGNOFF_CORNER"],
-                       os.environ.get("SIGNOFF_RES", "typ"), os.environ.get("SIGNOFF_CAP", "typ"), float(os.environ["SIGNOFF_TEMP"]))
-        except KeyError as missing:
-            raise LaneError(f"the lane bench runs under signoff, and {missing} is not set") from None
-
-
-@dataclasses.dataclass
-class Codes:
-    trim: dict
-    h1: int
-    dlev: int
-    tail: int
-    rc: int
-    sel_force: int = 0
-    cal_zero: int = 0
-    bias_en: int = 1
-
-    def sources(self, vdd_cmos):
-        """DC sources at CMOS levels, standing for the logic's static code outputs."""
-        lines = []
-
-        def drive(net, bit):
-            lines.append(f"V{net} {net} 0 {vdd_cmos if bit else 0}")
-
-        for sampler, code in self.trim.items():
-            for index, bit in enumerate(codes.bits(code, 6)):
-                drive(f"tr{sampler}{index}", bit)
-        for name, code in (("h1", self.h1), ("dlev", self.dlev), ("tail", self.tail)):
-            for index, bit in enumerate(codes.bits(code, 6)):
-                drive(f"{name}{index}", bit)
-        for index, bit in enumerate(codes.bits(self.rc, 4)):
-            drive(f"rc{index}", bit)
-        for index, bit in enumerate(codes.bits(self.sel_force, 2)):
-            drive(f"sf{index}", bit)
-        drive("cal_zero", self.cal_zero)
-        drive("bias_en", self.bias_en)
-        return lines
-
-
 # DECKS
-
-def head(setup, title, ramp=False):
-    """Title, models, cells, supplies and reference; a transient from uic ramps the supplies up first."""
-    lines = [f"* {title} at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"', "",
-             "* SUPPLIES AND REFERENCE"]
-    supplies = [("Vcc vcc", "{vdd}"), ("Vdd vdd", "{vdd_cmos}")] + [("Vdd18 vdd18", "{vdd_cmos}")] * (title == "lane")
-    for source, level in supplies:
-        lines.append(f"{source} 0 pwl(0 0 {RAMP} {level})" if ramp else f"{source} 0 {level}")
-    # the reference is on from the start: its node charges slowly, and every tail waits for it
-    lines.append(f"Iref 0 iref {IREF}")
-    return lines
-
 
 def levels(setup):
     """Bias lines and pad common mode from an operating point of the bias cell, the pad and the CTLE.
@@ -208,15 +131,6 @@ def clock(setup, clock_delay):
     ]
 
 
-def transient(stop, probes):
-    """A transient from uic; with no probes every node is saved to waves.raw."""
-    if probes:
-        keep, write = [f".save {' '.join(probes)}"], ["linearize", f"wrdata waves.txt {' '.join(probes)}"]
-    else:
-        keep, write = [".save all"], ["write waves.raw"]
-    return [*keep, ".option klu", ".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", *write, ".endc", ".end"]
-
-
 def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES):
     """The whole lane, every block transistors, with the bench around it."""
     lines = head(setup, "lane", ramp=True) + [
@@ -270,59 +184,12 @@ def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, 
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder):
-    """Run folder/deck.sp in batch; any error line, a non-zero exit or a missing output voids it.
-
-    A transient whose step collapses under the trapezoidal rule is run once more with gear, which
-    damps the ringing of a latch's clock pair that stopped it at the slow corner; the deck that ran is kept.
-    """
-    for attempt in ("trap", "gear"):
-        with open(folder / "ngspice.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        output = (folder / "ngspice.log").read_text(errors="replace")
-        trouble = [line for line in output.split("\n")
-                   if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|no such vector|singular matrix", line)]
-        deck_text = (folder / "deck.sp").read_text()
-        if attempt == "trap" and any("Timestep too small" in line for line in trouble) and ".option klu\n" in deck_text:
-            (folder / "deck.sp").write_text(deck_text.replace(".option klu\n", ".option klu method=gear\n"))
-            continue
-        break
-    if done.returncode or trouble:
-        raise LaneError(f"ngspice failed in {folder.name}: {trouble[:2] or done.returncode}; see {folder}/ngspice.log")
-
-
-def simulate(setup, name, text, probes=PROBES):
-    folder = setup.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    run_ngspice(folder)
-    return read_waves(folder / "waves.txt", probes)
-
-
-def read_waves(path, names):
-    if not path.exists():
-        raise LaneError(f"{path} was not written")
-    try:
-        data = np.loadtxt(path)
-    except ValueError as error:
-        raise LaneError(f"{path} holds a line that is not numbers: {error}") from None
-    if data.ndim != 2 or data.shape[1] % 2:
-        raise LaneError(f"{path} is not a table of time and value pairs")
-    if data.shape[1] // 2 != len(names):
-        raise LaneError(f"{path} holds {data.shape[1] // 2} vectors, not {len(names)}")
-    waves = {"time": data[:, 0]}
-    for index, name in enumerate(names):
-        waves[name] = data[:, 2 * index + 1]
-    return waves
-
-
 # PULSE RESPONSES AND CODES
 
 def nominal_codes(rc):
     return Codes(trim={key: 32 for key in SAMPLERS}, h1=32, dlev=32, tail=0, rc=rc)
 
 
-SAMPLERS = ("ep", "em", "op", "om", "er")
 
 
 def rc_code(setup):
@@ -405,7 +272,7 @@ def run_prbs(setup, level, chosen, clock_delay, peak_offset, report):
     bits = prbs.prbs7(PATTERN_BITS)
     sent = np.r_[bits, bits[:TAIL_BITS]]
     stop = LEAD + (PATTERN_BITS + TAIL_BITS) * UI
-    waves = simulate(setup, "prbs", deck(setup, level, sent, chosen, clock_delay, stop))
+    waves = simulate(setup, "prbs", deck(setup, level, sent, chosen, clock_delay, stop), PROBES)
     return analyse(setup, waves, sent, peak_offset, report)
 
 

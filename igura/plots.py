@@ -13,14 +13,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import lane, measure  # noqa: E402
+from . import lane, measure, spice  # noqa: E402
 
 DEFAULT_RUN = lane.ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / "tt"
 
 
 def summer_eye(run, out, stamp):
     report = json.loads((run / "lane.json").read_text())
-    waves = lane.read_waves(run / "prbs" / "waves.txt", lane.PROBES)
+    waves = spice.read_waves(run / "prbs" / "waves.txt", lane.PROBES)
     time, summer = waves["time"], lane.summer_output(waves)
     edges = lane.sampling_edges(waves)
     offset = report["peak_offset_ps"] * 1e-12

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import lane, netlist, prbs
+from . import lane, netlist, prbs, spice
 
 NPN = ("npn13g2",)
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -50,12 +50,12 @@ def run(setup, level, name, codes, stop):
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(lane.deck(setup, level, bits, codes, 0.0, stop, probes=[]))
-    lane.run_ngspice(folder)
+    spice.run_ngspice(folder)
     return netlist.read_raw(folder / "waves.raw")
 
 
 def main():
-    setup = lane.Setup.from_environment()
+    setup = spice.Setup.from_environment()
     top = (lane.ROOT / "lane" / "lane.cir").read_text()
     cells = setup.netlist.read_text()
     npn = netlist.devices(top, cells, NPN)
@@ -73,7 +73,7 @@ def main():
             report[mode] = {"vce_max_v": vce, "npn": where_vce, "lv_max_v": terminal, "lv": where_lv}
             figures[f"vce_{mode}_v"] = vce
             figures[f"lv_{mode}_v"] = terminal
-    except (lane.LaneError, netlist.NetlistError) as error:
+    except (spice.SpiceError, netlist.NetlistError) as error:
         print(f"stress failed: {error}", file=sys.stderr)
         return 1
     (setup.folder / "stress.json").write_text(json.dumps(report, indent=1))

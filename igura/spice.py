@@ -1,0 +1,111 @@
+"""Plumbing shared by the command benches: the corner from signoff, ngspice in batch, and its output."""
+
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RAMP = 0.3e-9            # supplies rise from zero in a transient that skips the operating point
+IREF = 100e-6
+STEP = 0.5e-12           # output grid
+MAX_STEP = 2e-12         # 1 ps moved the summer by under 1 mV and took twice as long
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+LaneError = SpiceError
+
+
+@dataclasses.dataclass
+class Setup:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    vdd_cmos: float
+    corner: str
+    res: str
+    cap: str
+    temp: float
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_CMOS"]), os.environ["SIGNOFF_CORNER"],
+                       os.environ.get("SIGNOFF_RES", "typ"), os.environ.get("SIGNOFF_CAP", "typ"), float(os.environ["SIGNOFF_TEMP"]))
+        except KeyError as missing:
+            raise SpiceError(f"a command bench runs under signoff, and {missing} is not set") from None
+
+
+def head(setup, title, ramp=False):
+    """Title, models, cells, supplies and reference; a transient from uic ramps the supplies up first."""
+    lines = [f"* {title} at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"', "",
+             "* SUPPLIES AND REFERENCE"]
+    supplies = [("Vcc vcc", "{vdd}"), ("Vdd vdd", "{vdd_cmos}")] + [("Vdd18 vdd18", "{vdd_cmos}")] * (title == "lane")
+    for source, level in supplies:
+        lines.append(f"{source} 0 pwl(0 0 {RAMP} {level})" if ramp else f"{source} 0 {level}")
+    # the reference is on from the start: its node charges slowly, and every tail waits for it
+    lines.append(f"Iref 0 iref {IREF}")
+    return lines
+
+
+def transient(stop, probes):
+    """A transient from uic; with no probes every node is saved to waves.raw."""
+    if probes:
+        keep, write = [f".save {' '.join(probes)}"], ["linearize", f"wrdata waves.txt {' '.join(probes)}"]
+    else:
+        keep, write = [".save all"], ["write waves.raw"]
+    return [*keep, ".option klu", ".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", *write, ".endc", ".end"]
+
+
+def run_ngspice(folder):
+    """Run folder/deck.sp in batch; any error line, a non-zero exit or a missing output voids it.
+
+    A transient whose step collapses under the trapezoidal rule is run once more with gear, which
+    damps the ringing of a latch's clock pair that stopped it at the slow corner; the deck that ran is kept.
+    """
+    for attempt in ("trap", "gear"):
+        with open(folder / "ngspice.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        output = (folder / "ngspice.log").read_text(errors="replace")
+        trouble = [line for line in output.split("\n")
+                   if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|no such vector|singular matrix", line)]
+        deck_text = (folder / "deck.sp").read_text()
+        if attempt == "trap" and any("Timestep too small" in line for line in trouble) and ".option klu\n" in deck_text:
+            (folder / "deck.sp").write_text(deck_text.replace(".option klu\n", ".option klu method=gear\n"))
+            continue
+        break
+    if done.returncode or trouble:
+        raise SpiceError(f"ngspice failed in {folder.name}: {trouble[:2] or done.returncode}; see {folder}/ngspice.log")
+
+
+def simulate(setup, name, text, probes):
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    run_ngspice(folder)
+    return read_waves(folder / "waves.txt", probes)
+
+
+def read_waves(path, names):
+    if not path.exists():
+        raise SpiceError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise SpiceError(f"{path} holds a line that is not numbers: {error}") from None
+    if data.ndim != 2 or data.shape[1] % 2:
+        raise SpiceError(f"{path} is not a table of time and value pairs")
+    if data.shape[1] // 2 != len(names):
+        raise SpiceError(f"{path} holds {data.shape[1] // 2} vectors, not {len(names)}")
+    waves = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        waves[name] = data[:, 2 * index + 1]
+    return waves

@@ -62,6 +62,23 @@ Codes are static CMOS levels from the logic, one wire a bit (`name0` is the LSB)
 - One `word_div` clocks all nine 1:8s, so every branch's word starts on the same 2 GHz edge.
 - The error sampler decides on the rising `ck8p` like the even data samplers, and its output is retimed by a flip-flop on the rising 4 GHz clock and subsampled by one on the rising 2 GHz clock. These are the edges on which branch 0 is taken from the even stream, so the error bit in a word's slot k is the error of branch 0's bit in slot k. An error bit is 1 when the summer output at that bit's sampling instant is above `dlev`. The lane bench checks this pairing with `dlev` at the main cursor.
 
+## Thresholds and signs
+
+A data bit is 1 when the summer output is above its sampler's threshold, and an error bit is 1 when the summer output is above `dlev`.
+
+| Code | Effect of a higher code |
+|---|---|
+| `trim` | raises that sampler's threshold |
+| `h1` | raises the threshold of the +h1 samplers (`ep`, `op`) and lowers that of the -h1 samplers (`em`, `om`) |
+| `dlev` | raises the error sampler's threshold |
+| `tail` | subtracts more of the filtered decided data from the summer; code k gives k/63 of the full-code tap pulse |
+
+Offset binary codes have no zero: code 31 and 32 sit half an LSB either side of it. The logic holds `h1` and `dlev` at 32 during offset calibration, and the trims absorb that half step.
+
+## Word format
+
+The 64-bit word carries the eight 1:8s side by side. `word[8*b + k]` is slot k of branch b, slot 0 the earliest. With the branch map above, that bit is bit `8*k + 7 + map[b]` of the word in time order, where `map` is (0, -4, -2, -6, -1, -5, -3, -7). Branch 0 (even, latest of each group of eight) takes the error sampler's partner bit: `err[k]` is the error of `word[k]`, whose previous bit d[n-1] is `word[8*4 + k]` and d[n-2] is `word[8*2 + k]`. The retimer puts two words in time order into 128 bits, bit 0 the earliest.
+
 ## Rules for the logic
 
 - Idle requested during a calibration step defers until the step ends; a direct return to data from idle is allowed only once training has completed, and otherwise the interrupted step restarts after wake.
