@@ -152,3 +152,47 @@ def energy_per_bit(powers_w, bit_rate):
             raise MeasureError(f"power of {name} is {watts} W")
         total += watts
     return total / bit_rate
+
+
+def eye_width(times, values, edges, current, previous, ui, step=0.5e-12):
+    """Horizontal opening of the split eye around the sampling instants, in seconds.
+
+    Each half of the eye (split by the previous bit) keeps the threshold midway across its opening at
+    the sampling instants, as its slicer would. The instants are then moved together in steps of `step`
+    out to half a UI either side, and the opening is the span of offsets around zero at which every
+    sample of both halves stays on its own side of its half's threshold.
+    """
+    times, values = _checked(times, values)
+    edges = np.asarray(edges, dtype=float)
+    current, previous = np.asarray(current, dtype=int), np.asarray(previous, dtype=int)
+    if step <= 0 or step >= ui / 4:
+        raise MeasureError(f"a step of {step} s does not resolve a {ui} s bit")
+    if len(edges) == 0 or not edges.shape == current.shape == previous.shape:
+        raise MeasureError("sampling instants and bits differ in length, or there are none")
+    count = int(np.floor(ui / 2 / step))
+    offsets = step * np.arange(-count, count + 1)
+    if edges.min() + offsets[0] < times[0] or edges.max() + offsets[-1] > times[-1]:
+        raise MeasureError("the sampling instants moved by half a UI leave the waveform")
+
+    halves = []
+    centre = np.interp(edges, times, values)
+    for before in (0, 1):
+        ones, zeros = (previous == before) & (current == 1), (previous == before) & (current == 0)
+        if not np.any(ones) or not np.any(zeros):
+            raise MeasureError(f"no pattern with previous bit {before} has both a one and a zero")
+        halves.append((ones, zeros, (centre[ones].min() + centre[zeros].max()) / 2))
+
+    def margin(offset):
+        sampled = np.interp(edges + offset, times, values)
+        return min(min(sampled[ones].min() - threshold, threshold - sampled[zeros].max())
+                   for ones, zeros, threshold in halves)
+
+    opening = np.array([margin(offset) for offset in offsets])
+    if opening[count] <= 0:
+        return 0.0
+    low, high = count, count
+    while low > 0 and opening[low - 1] > 0:
+        low -= 1
+    while high < len(offsets) - 1 and opening[high + 1] > 0:
+        high += 1
+    return float(offsets[high] - offsets[low])

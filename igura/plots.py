@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from . import lane, measure, spice  # noqa: E402
 
-DEFAULT_RUN = lane.ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / "tt"
+DEFAULT_RUN = spice.ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / "tt"
 
 
 def summer_eye(run, out, stamp):
@@ -53,7 +53,7 @@ def main(argv):
     figures = report["figures"]
     stamp = (f"{report['corner']}, lane bench, {report.get('date', '')}, {figures['bits_checked']} bits, "
              f"schematic, {figures['summer_eye_mv']:.0f} mV")
-    summer_eye(run, lane.ROOT / "doc" / f"summer_eye_{report['corner']}.png", stamp)
+    summer_eye(run, spice.ROOT / "doc" / f"summer_eye_{report['corner']}.png", stamp)
     return 0
 
 

@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from . import lane, netlist, prbs, spice
+from . import decks, netlist, prbs, spice
+from .codes import SAMPLERS, Codes
 
 NPN = ("npn13g2",)
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -49,23 +50,23 @@ def run(setup, level, name, codes, stop):
     bits = prbs.prbs7(int(stop / prbs.UI) + 8)
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(lane.deck(setup, level, bits, codes, 0.0, stop, probes=[]))
+    (folder / "deck.sp").write_text(decks.deck(setup, level, bits, codes, 0.0, stop, probes=[]))
     spice.run_ngspice(folder)
     return netlist.read_raw(folder / "waves.raw")
 
 
 def main():
     setup = spice.Setup.from_environment()
-    top = (lane.ROOT / "lane" / "lane.cir").read_text()
+    top = (spice.ROOT / "lane" / "lane.cir").read_text()
     cells = setup.netlist.read_text()
     npn = netlist.devices(top, cells, NPN)
     lv = netlist.devices(top, cells, LV)
-    rc, _, _ = lane.rc_code(setup)
-    active = lane.nominal_codes(rc)
+    # mid-scale thresholds and the nominal bank; the stress does not depend on the codes
+    active = Codes(trim={key: 32 for key in SAMPLERS}, h1=32, dlev=32, tail=0, rc=8)
     report = {}
     figures = {}
     try:
-        level = lane.levels(setup)
+        level = decks.levels(setup)
         for mode, codes in (("active", active), ("idle", dataclasses.replace(active, bias_en=0))):
             waves = run(setup, level, mode, codes, ACTIVE_STOP if mode == "active" else IDLE_STOP)
             vce, where_vce = worst(waves, npn, [(0, 2)], True, FROM)

@@ -190,3 +190,54 @@ def test_place_rejects_garbled():
         measure.place([0, 3, 1], sent)
     with pytest.raises(measure.MeasureError):
         measure.place(np.zeros(40, dtype=int), sent)
+
+
+# EYE WIDTH
+
+def jittered_nrz(bits, ui, shift, edge=4e-12, dt=0.25e-12):
+    """NRZ at +-1 whose transitions are moved alternately early and late by `shift`."""
+    times = np.arange(0, (len(bits) + 1) * ui, dt)
+    values = np.full(times.shape, 2.0 * bits[0] - 1)
+    moved = 0
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        centre = index * ui + (shift if moved % 2 else -shift)
+        moved += 1
+        level_before, level_after = 2.0 * bits[index - 1] - 1, 2.0 * bits[index] - 1
+        ramp = np.clip((times - centre) / edge + 0.5, 0, 1)
+        after = times >= centre - edge / 2
+        values[after] = (level_before + (level_after - level_before) * ramp)[after]
+    return times, values
+
+
+def eye_inputs(shift):
+    ui = 62.5e-12
+    bits = prbs.prbs7(127)
+    times, values = jittered_nrz(bits, ui, shift)
+    index = np.arange(8, 120)
+    edges = (index + 0.5) * ui
+    return times, values, edges, bits[index], bits[index - 1], ui
+
+
+def test_eye_width_is_a_ui_less_twice_the_shift():
+    for shift in (5e-12, 10e-12):
+        times, values, edges, current, previous, ui = eye_inputs(shift)
+        assert measure.eye_width(times, values, edges, current, previous, ui) == pytest.approx(ui - 2 * shift, abs=1.5e-12)
+
+
+def test_eye_width_of_a_closed_eye_is_zero():
+    times, values, edges, current, previous, ui = eye_inputs(5e-12)
+    assert measure.eye_width(times, -values, edges, current, previous, ui) == 0.0
+
+
+def test_eye_width_rejects_instants_off_the_waveform_and_garbled_input():
+    times, values, edges, current, previous, ui = eye_inputs(5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_width(times, values, edges + 60 * ui, current, previous, ui)
+    garbled = values.copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.eye_width(times, garbled, edges, current, previous, ui)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_width(times, values, edges, current[:-1], previous, ui)

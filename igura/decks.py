@@ -1,0 +1,172 @@
+"""The bench around the lane's blocks: start-up levels, transmitter and channel, clock, and the decks."""
+
+import re
+
+from . import codes, prbs
+from .spice import RAMP, ROOT, SpiceError, head, run_ngspice, transient
+
+UI = prbs.UI
+BIT_RATE = 1 / UI
+WARMUP_BITS = 32
+PATTERN_BITS = WARMUP_BITS + 2 * 127
+TAIL_BITS = 48           # sent after the pattern, so its last bits reach the branches
+LEAD = 0.5e-9            # transmitter idles this long before the first bit
+RST_RELEASE = 2.737e-9   # after the clock bias line settles, off the clock grid, the same at every corner
+SETTLED = 3.5e-9         # the bias lines are within 1% by now
+CLOCK_EDGE = 20e-12
+CLOCK_CM = 0.76          # of vcc, the clock buffer's own termination level
+CLOCK_SWING = 0.3        # Thevenin volts each side, 600 mVppd at the pins
+TX_SWING = 0.4           # Thevenin volts each side, 800 mVppd into a matched line
+TX_EDGE = 25e-12
+TX_PAD = 150e-15
+ERROR_MARGIN = 20e-3     # summer samples this close to the error level are not judged
+TAP_DELAY = 40e-12       # sampling edge to decided data at the filter, as the lane measures it at tt
+
+# Input capacitance of one demux18 at its data, 2 GHz clock and word clock pins, for the 1:8s that are not
+# simulated. The lane bench measures them at its corner; these stand only in the stress bench's decks.
+DEMUX18_LOADS = {"data": 10e-15, "clock": 19e-15, "word": 12e-15}
+
+# Branch map: the place of each 2 Gb/s branch in the serial stream, relative to branch 0. rst leaves
+# the dividers at a fixed time, so it is the same at every corner; a lane that gives another one fails.
+BRANCH_MAP = (0, -4, -2, -6, -1, -5, -3, -7)
+
+
+PROBES = ["v(sump)", "v(sumn)", "v(ckp)", "v(ckn)", "v(ck8p)", "v(ck8n)", "v(dfp)", "v(dfn)", "v(ck2)", "v(ckw)",
+          *[f"v(b{n})" for n in range(8)], *[f"v(w{n})" for n in range(8)], "v(berr)",
+          "i(vcc)", "i(vdd)", "i(vdd18)"]
+
+
+# DECKS
+
+def levels(setup):
+    """Bias lines and pad common mode from an operating point of the bias cell, the pad and the CTLE.
+
+    The lane itself starts from these levels: its latches give ngspice's operating-point search no
+    single answer, and the bias lines under every tail would take 15 ns to charge from zero.
+    """
+    lines = head(setup, "levels") + [
+        "Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 0",
+        "Xbias iref bias_en vbn vbnc vcc vdd 0 bias",
+        "Xpad rxp rxn padp padn vcc 0 rx_pad",
+        "Xctle padp padn ctp ctn cal_zero vbn vcc vdd 0 ctle",
+        "Rctp vcc ctp 10k", "Rctn vcc ctn 10k",
+        ".nodeset v(iref)=1.0 v(vbn)=1.0 v(vbnc)=1.0",
+        ".control", "op", f"print {' '.join(f'v({node})' for node in LEVEL_NODES + PAD_NODES)}", ".endc", ".end"]
+    folder = setup.folder / "levels"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    run_ngspice(folder)
+    found = {}
+    for line in (folder / "ngspice.log").read_text().split("\n"):
+        match = re.match(r"\s*v\(([\w.]+)\)\s*=\s*(\S+)", line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [node for node in LEVEL_NODES + PAD_NODES if node not in found]
+    if missing:
+        raise SpiceError(f"the levels run printed no voltage for {', '.join(missing)}")
+    return found
+
+
+LEVEL_NODES = ["iref", "vbn", "vbnc", "xbias.pc", "xbias.pd", "xbias.vrefg", "xbias.en_b"]
+PAD_NODES = ["rxp", "rxn"]
+
+
+def start_lines(level):
+    """Initial conditions for a transient that skips the operating point (uic)."""
+    cm = (level["rxp"] + level["rxn"]) / 2
+    return [
+        "* START",
+        "* the bias lines start at their operating point, so they need not charge every tail from zero",
+        ".ic " + " ".join(f"v({node})={level[node]:.5g}" for node in LEVEL_NODES),
+        f".param pad_cm={cm:.5g}",
+    ]
+
+
+def transmitter(bits=None, idle_pulse=None):
+    """PRBS from 50 ohm with its pad, through the channel, DC-coupled at the pad's own common mode.
+
+    The off-chip coupling capacitor's time constant is microseconds, so over a run it is a level shift,
+    and the common mode rises with the supplies.
+    """
+    if bits is not None:
+        rx = prbs.pwl(bits, TX_SWING, -TX_SWING, TX_EDGE, start=LEAD)
+    elif idle_pulse is None:
+        rx = [(0, 0), (LEAD, 0)]
+    else:
+        start, edge = LEAD + idle_pulse * UI, TX_EDGE / 2
+        rx = [(0, 0), (start - edge, 0), (start + edge, TX_SWING), (start + UI - edge, TX_SWING), (start + UI + edge, 0)]
+    rx_n = [(time, -value) for time, value in rx]
+    return [
+        "* TRANSMITTER AND CHANNEL",
+        f"Vtxcm txcm 0 pwl(0 0 {RAMP} {{pad_cm}})",
+        f"Vtxp txp txcm pwl({prbs.pwl_text(rx)})",
+        f"Vtxn txn txcm pwl({prbs.pwl_text(rx_n)})",
+        "Rtxp txp txop 50", "Rtxn txn txon 50",
+        f"Ctxp txop 0 {TX_PAD}", f"Ctxn txon 0 {TX_PAD}",
+        "Xch txop txon rxp rxn channel",
+    ]
+
+
+def clock(setup, clock_delay):
+    half = UI - CLOCK_EDGE
+    return [
+        "* 8 GHZ CLOCK",
+        f"Vckcm ckcm 0 pwl(0 0 {RAMP} {CLOCK_CM * setup.vdd})",
+        f"Vckp cksp ckcm pulse({-CLOCK_SWING} {CLOCK_SWING} {clock_delay} {CLOCK_EDGE} {CLOCK_EDGE} {half} {2 * UI})",
+        f"Vckn cksn ckcm pulse({CLOCK_SWING} {-CLOCK_SWING} {clock_delay} {CLOCK_EDGE} {CLOCK_EDGE} {half} {2 * UI})",
+        "Rckp cksp ck8p 50", "Rckn cksn ck8n 50",
+    ]
+
+
+def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES, loads=None):
+    """The whole lane, every block transistors, with the bench around it."""
+    load = loads or DEMUX18_LOADS
+    lines = head(setup, "lane", ramp=True) + [
+        f"Vrst rst 0 pwl(0 {{vdd_cmos}} {RST_RELEASE} {{vdd_cmos}} {RST_RELEASE + 20e-12} 0)",
+        f'.include "{ROOT / "channel" / "channel.spice"}"',
+        f'.include "{ROOT / "lane" / "lane.cir"}"',
+        f".param cin_demux18={load['data']:.4g} cck_demux18={load['clock']:.4g} cckw_demux18={load['word']:.4g}",
+        *start_lines(level), "", "* CODES", *codes_.sources("{vdd_cmos}"), "",
+        *transmitter(bits), "", *clock(setup, clock_delay), "", *transient(stop, probes)]
+    return "\n".join(lines) + "\n"
+
+
+FRONT_PROBES = ["v(sump)", "v(sumn)", "v(ckp)", "v(ckn)", "v(ck8p)", "v(ck8n)"]
+
+
+def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, rc=8):
+    """Pad to summer with the five samplers as its load, for the pulse responses that set the codes.
+
+    line_pulse is the bit at which the transmitter sends one bit out of idle, or None for an idle line.
+    filter_pulse is the time of a one-bit pulse of decided data into the tail filter, or None.
+    """
+    # the decided data rises with the supply, or the filter's input pair starts hard in saturation
+    edge = TX_EDGE / 2
+    points = [(RAMP, 0)]
+    if filter_pulse is not None:
+        points += [(filter_pulse - edge, 0), (filter_pulse + edge, 1), (filter_pulse + UI - edge, 1), (filter_pulse + UI + edge, 0)]
+    wave = lambda one, zero: "0 0 " + " ".join(f"{time:.6e} {{({zero})+(({one})-({zero}))*{value}}}" for time, value in points)
+    decided = [f"Vdfp dfs 0 pwl({wave('vdd', 'vdd-0.3')})", f"Vdfn dfsn 0 pwl({wave('vdd-0.3', 'vdd')})"]
+    code = codes.bits(tail, 6)
+    lines = head(setup, "front end", ramp=True) + [
+        f'.include "{ROOT / "channel" / "channel.spice"}"', *start_lines(level), "",
+        "* BLOCKS",
+        "Xbias iref bias_en vbn vbnc vcc vdd 0 bias",
+        "Xclk ck8p ck8n ckp ckn ckdp ckdn vbnc vcc 0 clk_buf",
+        "Xpad rxp rxn padp padn vcc 0 rx_pad",
+        "Xctle padp padn ctp ctn cal_zero vbn vcc vdd 0 ctle",
+        "Xsum ctp ctn fp fn sump sumn " + " ".join(f"tail{n}" for n in range(6)) + " vbn vcc vdd 0 summer",
+        "Xfilt dfp dfn fp fn rc0 rc1 rc2 rc3 vbn vcc vdd 0 tail_filter",
+        *[f"Xs{n} sump sumn t{n}p t{n}n {'ckp ckn' if n % 2 == 0 else 'ckn ckp'} s{n}p s{n}n vbn vcc 0 sampler" for n in range(5)],
+        "* trim and h1 DACs at mid-scale, for their common-mode current on the sampler loads",
+        *[f"Xt{n} 0 0 0 0 0 vdd t{n}p t{n}n vbn vdd 0 trim_dac" for n in range(5)],
+        *[f"Xh{n} 0 0 0 0 0 vdd t{n}p t{n}n vbn vdd 0 trim_dac m=4" for n in range(5)],
+        "* decided data from a 50 ohm bench source standing for the feedback mux",
+        *decided, "Rdfp dfs dfp 50", "Rdfn dfsn dfn 50", "",
+        "* CODES",
+        "Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 0",
+        *[f"Vtail{n} tail{n} 0 {{vdd_cmos*{bit}}}" for n, bit in enumerate(code)],
+        *[f"Vrc{n} rc{n} 0 {{vdd_cmos*{bit}}}" for n, bit in enumerate(codes.bits(rc, 4))], "",
+        *transmitter(idle_pulse=line_pulse), "", *clock(setup, clock_delay), "",
+        *transient(stop, FRONT_PROBES)]
+    return "\n".join(lines) + "\n"
