@@ -23,7 +23,7 @@ ERROR_INDEX = 8 * np.arange(8) + 7
 EVEN_PHASE = np.arange(WORD_BITS) % 2 == 1
 
 JITTER_SPAN = 8.0                # jitter nodes reach this many sigma
-JITTER_NODES_PER_SIGMA = 4
+JITTER_NODES_PER_SIGMA = 2
 PHASE_STEP_UI = 0.02
 VOLTAGE_STEP = 50e-6             # grid of the ISI distributions
 
@@ -438,3 +438,320 @@ class Lane:
 def pack(bits):
     """An array of bits as an integer, bit i of the integer from bits[i]."""
     return int(sum(int(bit) << index for index, bit in enumerate(bits)))
+
+
+# SUMMER AT THE SAMPLING INSTANTS
+
+def _folded(front, codes, shifts):
+    """Cursors per +-1 symbol at each shift (UI), with the tail tap's cursors added as if every decision were right."""
+    k, cursor = front.cursors(np.asarray(shifts, dtype=float))
+    tap = front.tap_cursors(codes.rc) * codes.tail / FULL_TAIL
+    if len(tap) > k[-1]:
+        extra = len(tap) - k[-1]
+        k = np.r_[k, k[-1] + 1 + np.arange(extra)]
+        cursor = np.pad(cursor, ((0, 0), (0, extra)))
+    first = int(np.nonzero(k == 1)[0][0])
+    cursor[:, first:first + len(tap)] += tap
+    return k, cursor
+
+
+def summer_samples(front, codes, bits, phase_ui=0.0):
+    """Summer output at each bit's sampling instant for a pattern sent, its ends held as the bench transmitter holds them."""
+    check_codes(codes)
+    bits = _bits(bits)
+    k, cursor = _folded(front, codes, [_finite(phase_ui, "phase_ui")])
+    symbols = 2.0 * bits - 1
+    padded = np.r_[np.full(k[-1], symbols[0]), symbols, np.full(-k[0], symbols[-1])]
+    return np.convolve(padded, cursor[0], "valid") + front.ctle_offset
+
+
+def pattern_eye(front, codes, bits, start=0):
+    """Smaller of the two eyes split by the previous bit, over the pattern from bit `start` on."""
+    bits = _bits(bits)
+    summer = summer_samples(front, codes, bits)
+    previous = np.r_[bits[0], bits[:-1]]
+    return measure.split_eye(summer[start:], bits[start:], previous[start:])
+
+
+# STATISTICAL EYE
+
+@dataclasses.dataclass
+class Eye:
+    height_v: float              # smaller of the two split eyes at the sampling instant
+    width_ui: float              # smaller horizontal opening
+    margin_v: float              # twice the distance from the nearer edge to each sampler's threshold, smallest
+    heights_v: tuple             # previous bit 0, previous bit 1
+    thresholds_v: dict
+    phase_ui: np.ndarray
+    top_v: np.ndarray            # lower edge of the ones at the rate, by previous bit and phase
+    bottom_v: np.ndarray         # upper edge of the zeros
+    ber: float
+    noise_rms: float
+    jitter_rms_ui: float
+    corner: str
+
+    def label(self):
+        return (f"model estimate at {self.ber:.0e}, {self.noise_rms * 1e3:g} mV rms noise, "
+                f"{self.jitter_rms_ui:g} UI rms jitter")
+
+
+def _jitter(jitter_rms_ui):
+    """Sampling offsets in node steps, their Gaussian weights, and the node step in UI."""
+    if jitter_rms_ui == 0:
+        return np.zeros(1, int), np.ones(1), PHASE_STEP_UI
+    count = int(np.ceil(JITTER_SPAN * JITTER_NODES_PER_SIGMA))
+    nodes = np.arange(-count, count + 1)
+    weights = np.exp(-0.5 * (nodes / JITTER_NODES_PER_SIGMA) ** 2)
+    return nodes, weights / weights.sum(), jitter_rms_ui / JITTER_NODES_PER_SIGMA
+
+
+def _isi(values, half):
+    """Distribution of sum(values[k] * a[k]) over independent +-1 symbols, on a grid of 2 * half + 1 bins."""
+    size = 2 * half + 1
+    pmf = np.zeros(size)
+    pmf[half] = 1.0
+    for value in np.abs(values):
+        shift = value / VOLTAGE_STEP
+        if shift == 0:
+            continue
+        whole, part = int(shift), shift - int(shift)
+        up, down = np.zeros(size), np.zeros(size)
+        up[whole:] += (1 - part) * pmf[:size - whole]
+        up[whole + 1:] += part * pmf[:size - whole - 1]
+        down[:size - whole] += (1 - part) * pmf[whole:]
+        down[:size - whole - 1] += part * pmf[whole + 1:]
+        pmf = 0.5 * (up + down)
+    return pmf
+
+
+def _distributions(front, codes, shifts, noise_rms):
+    """Main cursor, first cursor and the cumulative ISI-plus-noise distributions below and above each grid level."""
+    k, cursor = _folded(front, codes, shifts)
+    zero = int(np.nonzero(k == 0)[0][0])
+    h0, h1 = cursor[:, zero], cursor[:, zero + 1]
+    isi = np.delete(cursor, [zero, zero + 1], axis=1)
+    reach = np.abs(isi).sum(axis=1).max() + JITTER_SPAN * noise_rms + 4 * VOLTAGE_STEP
+    half = int(np.ceil(reach / VOLTAGE_STEP))
+
+    if noise_rms > 0:
+        width = int(np.ceil(JITTER_SPAN * noise_rms / VOLTAGE_STEP))
+        edges = (np.arange(-width, width + 2) - 0.5) * VOLTAGE_STEP / noise_rms
+        kernel = np.diff(ndtr(edges))
+    below, above = [], []
+    for row in isi:
+        pmf = _isi(row, half)
+        if noise_rms > 0:
+            pmf = np.convolve(pmf, kernel / kernel.sum(), "same")
+        below.append(np.cumsum(pmf))
+        above.append(np.cumsum(pmf[::-1])[::-1])
+    return h0, h1, np.array(below), np.array(above), -half * VOLTAGE_STEP
+
+
+def _edge(cumulative, rows, origin, means, weights, ber, ones):
+    """Level with probability `ber` of a one below it (ones) or of a zero above it, mixed over the jitter nodes."""
+    keep = weights > 1e-3 * ber
+    rows, means, weights = rows[keep], means[keep], weights[keep]
+    size = cumulative.shape[1]
+
+    def probability(level):
+        position = (level - means - origin) / VOLTAGE_STEP
+        index = np.clip(np.floor(position).astype(int), 0, size - 2)
+        fraction = np.clip(position - index, 0.0, 1.0)
+        value = (1 - fraction) * cumulative[rows, index] + fraction * cumulative[rows, index + 1]
+        return float(np.sum(weights * value))
+
+    # the mixture's probability is monotonic in the level, so bisect it
+    low, high = means.min() + origin, means.max() + origin + (size - 1) * VOLTAGE_STEP
+    for _ in range(48):
+        middle = 0.5 * (low + high)
+        if (probability(middle) >= ber) == ones:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def _edges(front, codes, noise_rms, jitter_rms_ui, ber, phases):
+    """Top and bottom edges at the rate, by previous bit (0, 1) and phase, with phases in jitter node steps."""
+    nodes, weights, node_step = _jitter(jitter_rms_ui)
+    lowest, highest = phases.min() + nodes.min(), phases.max() + nodes.max()
+    offsets = np.arange(lowest, highest + 1)
+    h0, h1, below, above, origin = _distributions(front, codes, offsets * node_step, noise_rms)
+
+    top, bottom = np.zeros((2, len(phases))), np.zeros((2, len(phases)))
+    for column, phase in enumerate(phases):
+        rows = phase + nodes - lowest
+        for previous, sign in ((0, -1), (1, 1)):
+            centre = sign * h1[rows] + front.ctle_offset
+            top[previous, column] = _edge(below, rows, origin, centre + h0[rows], weights, ber, True)
+            bottom[previous, column] = _edge(above, rows, origin, centre - h0[rows], weights, ber, False)
+    return top, bottom, node_step
+
+
+def _width(phase_ui, opening):
+    """Span of phases around 0 over which the opening stays positive, its ends interpolated."""
+    centre = int(np.argmin(np.abs(phase_ui)))
+    if opening[centre] <= 0:
+        return 0.0
+    ends = []
+    for direction in (-1, 1):
+        index = centre
+        while 0 <= index + direction < len(opening) and opening[index + direction] > 0:
+            index += direction
+        outer = index + direction
+        if not 0 <= outer < len(opening):
+            ends.append(phase_ui[index])
+            continue
+        fraction = opening[index] / (opening[index] - opening[outer])
+        ends.append(phase_ui[index] + fraction * (phase_ui[outer] - phase_ui[index]))
+    return float(ends[1] - ends[0])
+
+
+def _margin(threshold, top, bottom):
+    """Twice the distance from each half's samplers to its nearer edge, smallest; half 0 is the -h1 side."""
+    found = []
+    for previous, names in ((0, ("em", "om")), (1, ("ep", "op"))):
+        for name in names:
+            found.append(2 * min(top[previous] - threshold[name], threshold[name] - bottom[previous]))
+    return min(found)
+
+
+def _check_rate(noise_rms, jitter_rms_ui, ber):
+    noise_rms, jitter_rms_ui, ber = (_finite(noise_rms, "noise_rms"), _finite(jitter_rms_ui, "jitter_rms_ui"),
+                                     _finite(ber, "ber"))
+    if noise_rms < 0 or not 0 <= jitter_rms_ui < 0.1 or not 0 < ber < 0.1:
+        raise ModelError("noise and jitter must be small and not negative, and the rate between 0 and 0.1")
+    return noise_rms, jitter_rms_ui, ber
+
+
+def statistical_eye(front, codes, noise_rms=1e-3, jitter_rms_ui=0.02, ber=1e-12, sweep=True):
+    """Eye at a bit error rate estimate from every cursor's two-point distribution, Gaussian noise and sampling jitter.
+
+    Each half, split by the previous decided bit, is its own eye about its own +h1 or -h1 threshold. Jitter moves
+    the sampling instant against the channel's pulse. The tap pulse leaves on the same clock, so it is held still.
+    """
+    check_codes(codes)
+    noise_rms, jitter_rms_ui, ber = _check_rate(noise_rms, jitter_rms_ui, ber)
+    _, _, node_step = _jitter(jitter_rms_ui)
+    stride = max(1, int(round(PHASE_STEP_UI / node_step)))
+    count = int(np.floor(0.5 / (stride * node_step))) if sweep else 0
+    phases = stride * np.arange(-count, count + 1)
+    top, bottom, _ = _edges(front, codes, noise_rms, jitter_rms_ui, ber, phases)
+
+    phase_ui = phases * node_step
+    centre = int(np.argmin(np.abs(phase_ui)))
+    heights = (float(top[0, centre] - bottom[0, centre]), float(top[1, centre] - bottom[1, centre]))
+
+    # horizontal opening at the samplers' own thresholds, which stay put as the phase moves
+    threshold = sampler_thresholds(front, codes)
+    width = float("nan")
+    if sweep:
+        spans = []
+        for previous, names in ((0, ("em", "om")), (1, ("ep", "op"))):
+            clear = np.min([np.minimum(top[previous] - threshold[name], threshold[name] - bottom[previous])
+                            for name in names], axis=0)
+            spans.append(_width(phase_ui, clear))
+        width = min(spans)
+    return Eye(height_v=min(heights), width_ui=width, margin_v=_margin(threshold, top[:, centre], bottom[:, centre]),
+               heights_v=heights, thresholds_v=threshold, phase_ui=phase_ui, top_v=top, bottom_v=bottom, ber=ber,
+               noise_rms=noise_rms, jitter_rms_ui=jitter_rms_ui, corner=front.corner)
+
+
+# BEST CODES
+
+@dataclasses.dataclass
+class Best:
+    codes: Codes                 # trims as calibration leaves them, dlev at the (1, 1) level
+    dlev10: int                  # dlev code of the (1, 0) level
+    height_v: float
+    margin_v: float
+    method: str
+
+
+def calibrated_trims(front):
+    """Trim codes as offset calibration leaves them, with h1 and dlev held at code 32 (half a step above centre)."""
+    gain, offset = front.gains, front.offsets
+    wanted = {"ep": offset["ep"] + 0.5 * gain["data.h1"], "op": offset["op"] + 0.5 * gain["data.h1"],
+              "em": offset["em"] - 0.5 * gain["data.h1"], "om": offset["om"] - 0.5 * gain["data.h1"]}
+    trims = {name: MID - volts / gain["data.trim"] for name, volts in wanted.items()}
+    trims["er"] = MID - (offset["er"] + 0.5 * gain["error.dlev"]) / gain["error.trim"]
+    return {name: int(min(max(round(trims[name]), 0), 63)) for name in SAMPLERS}
+
+
+def _halves(front, codes, method, options):
+    """Top and bottom edge of each half at the sampling instant."""
+    if method == "statistical":
+        top, bottom, _ = _edges(front, codes, *options, np.zeros(1, int))
+        return top[:, 0], bottom[:, 0]
+    bits = prbs.prbs7(3 * 127)
+    summer = summer_samples(front, codes, bits)[2 * 127:]
+    current, previous = bits[2 * 127:], bits[2 * 127 - 1:-1]
+    top = [summer[(previous == before) & (current == 1)].min() for before in (0, 1)]
+    bottom = [summer[(previous == before) & (current == 0)].max() for before in (0, 1)]
+    return np.array(top), np.array(bottom)
+
+
+def best_codes(front, rc_code, method="statistical", tails=None, noise_rms=1e-3, jitter_rms_ui=0.02, ber=1e-12):
+    """Tail, h1 and the two error levels at which the model's eye is widest, at an rc code.
+
+    The tail code maximises the smaller opening. The h1 code then centres the two halves on their thresholds
+    as far as its step allows, and dlev sits at the mean (1, 1) and (1, 0) levels that the LMS converges to.
+    """
+    if method not in ("statistical", "pattern"):
+        raise ModelError(f"method must be statistical or pattern, not {method!r}")
+    options = _check_rate(noise_rms, jitter_rms_ui, ber)
+    trims = calibrated_trims(front)
+    codes = Codes(trim=trims, h1=32, dlev=32, tail=0, rc=rc_code)
+    check_codes(codes)
+
+    # tail: a coarse scan, then the codes around the best of it
+    found = {}
+
+    def opening(tail):
+        if tail not in found:
+            codes.tail = tail
+            top, bottom = _halves(front, codes, method, options)
+            found[tail] = (float(np.min(top - bottom)), top, bottom)
+        return found[tail][0]
+
+    if tails is None:
+        coarse = max(list(range(0, 64, 4)) + [63], key=opening)
+        tails = range(max(coarse - 3, 0), min(coarse + 4, 64))
+    tail = max(tails, key=opening)
+    height, top, bottom = found[tail]
+    codes.tail = tail
+
+    # h1: the code with the widest margin at its thresholds
+    margins = []
+    for h1 in range(64):
+        codes.h1 = h1
+        margins.append(_margin(sampler_thresholds(front, codes), top, bottom))
+    codes.h1 = int(np.argmax(margins))
+
+    # error levels
+    k, cursor = _folded(front, codes, [0.0])
+    h0, h1 = cursor[0, k == 0][0], cursor[0, k == 1][0]
+    rest = front.gains["error.trim"] * (trims["er"] - MID) + front.offsets["er"]
+    levels = [int(min(max(round((h0 + sign * h1 + front.ctle_offset - rest) / front.gains["error.dlev"] + MID), 0), 63))
+              for sign in (1, -1)]
+    codes.dlev = levels[0]
+    return Best(codes=codes, dlev10=levels[1], height_v=height, margin_v=float(max(margins)), method=method)
+
+
+@dataclasses.dataclass
+class TapWorth:
+    off_v: float                 # tail tap off, h1 trained
+    fixed_v: float               # trained at rc code 1000
+    tuned_v: float               # trained at the tuned rc code
+    tuned_rc: int
+    label: str
+
+
+def tap_worth(front, tuned_rc, noise_rms=1e-3, jitter_rms_ui=0.02, ber=1e-12):
+    """Eye at the rate with the tail tap off, trained at the fixed code 1000, and trained at the tuned code."""
+    options = {"noise_rms": noise_rms, "jitter_rms_ui": jitter_rms_ui, "ber": ber}
+    off = best_codes(front, 8, tails=[0], **options)
+    fixed = best_codes(front, 8, **options)
+    tuned = best_codes(front, tuned_rc, **options)
+    eye = statistical_eye(front, tuned.codes, sweep=False, **options)
+    return TapWorth(off_v=off.height_v, fixed_v=fixed.height_v, tuned_v=tuned.height_v, tuned_rc=tuned_rc, label=eye.label())

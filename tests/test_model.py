@@ -266,3 +266,139 @@ def test_lane_rejects_a_bad_pattern():
 
 def test_pack():
     assert model.pack([1, 0, 1, 1]) == 0b1101
+
+
+# SUMMER SAMPLES AND PATTERN EYE
+
+def test_summer_samples_by_hand():
+    front = front_of({-1: 0.01, 0: 0.1, 1: 0.03}, tap={2: -0.04}, ctle_offset=2e-3)
+    bits = prbs.prbs7(127)
+    a = 2 * bits - 1
+    n = np.arange(2, 126)
+    for tail, share in ((63, 1.0), (21, 1 / 3)):
+        summer = model.summer_samples(front, codes_of(tail=tail), bits)
+        wanted = 0.1 * a[n] + 0.03 * a[n - 1] + 0.01 * a[n + 1] - share * 0.04 * a[n - 2] + 2e-3
+        assert summer[n] == pytest.approx(wanted, abs=1e-9)
+
+
+def test_pattern_eye_by_hand():
+    # h1 is unrolled, so only h2 and the pre-cursor close the eye
+    front = front_of({-1: 0.01, 0: 0.1, 1: 0.045, 2: 0.02})
+    assert model.pattern_eye(front, codes_of(), prbs.prbs7(3 * 127), start=254) == pytest.approx(2 * (0.1 - 0.03))
+
+
+@pytest.mark.parametrize("bits", [[], [0, 1, 2, 1], [[0, 1], [1, 0]], [0.5, 1]])
+def test_summer_samples_reject_bad_bits(bits):
+    with pytest.raises(ModelError):
+        model.summer_samples(front_of({0: 0.1}), codes_of(), bits)
+
+
+# STATISTICAL EYE
+
+def test_statistical_eye_without_noise_is_the_worst_case():
+    eye = model.statistical_eye(front_of({0: 0.1, 1: 0.045, 2: 0.02}), codes_of(), noise_rms=0, jitter_rms_ui=0)
+    assert eye.height_v == pytest.approx(0.16, abs=1e-4)
+
+
+def test_statistical_eye_with_noise_by_hand():
+    # the worst ISI pattern has probability 1/2 in each half, so each edge sits Q^-1(2 ber) sigma inside it
+    eye = model.statistical_eye(front_of({0: 0.1, 1: 0.045, 2: 0.02}), codes_of(), noise_rms=1e-3, jitter_rms_ui=0,
+                                sweep=False)
+    assert eye.height_v == pytest.approx(0.16 - 2 * 1e-3 * 6.9334, abs=1e-4)
+    assert eye.heights_v[0] == pytest.approx(eye.heights_v[1], abs=1e-6)
+    assert "1e-12" in eye.label() and "1 mV" in eye.label() and "0.02 UI" not in eye.label()
+
+
+def test_statistical_eye_with_jitter_by_hand():
+    # a triangle 1 UI wide at its base: a sampling error t loses 2 t / UI of the peak, and |t| beyond
+    # Q^-1(ber / 2) sigma has probability ber
+    peak, height = 40, 0.1
+    pulse = np.zeros(400)
+    pulse[peak - 5:peak + 6] = height * (1 - np.abs(np.arange(-5, 6)) / 5)
+    front = Front(pulse=pulse, peak=peak, tap={8: np.zeros(400)}, tap_zero=peak, gains=GAINS, dt=UI / STEP)
+    eye = model.statistical_eye(front, codes_of(), noise_rms=0, jitter_rms_ui=0.02, sweep=False)
+    assert eye.height_v == pytest.approx(2 * height * (1 - 2 * 0.02 * 7.1305), abs=2e-3)
+    assert "0.02 UI" in eye.label()
+
+
+@pytest.mark.parametrize("offsets, half", [({"ep": 0.02}, 1), ({"em": -0.02}, 0), ({"op": 0.015, "om": -0.01}, 1),
+                                           ({"op": 0.01, "om": -0.015}, 0)])
+def test_margin_and_width_take_the_worse_half(offsets, half):
+    # a triangle 1 UI wide: at threshold th the half stays open for 1 - |th| / h0 of a UI
+    peak, height = 40, 0.1
+    pulse = np.zeros(400)
+    pulse[peak - 5:peak + 6] = height * (1 - np.abs(np.arange(-5, 6)) / 5)
+    front = Front(pulse=pulse, peak=peak, tap={8: np.zeros(400)}, tap_zero=peak, gains=GAINS, dt=UI / STEP,
+                  offsets=offsets)
+    codes = codes_of()
+    threshold = model.sampler_thresholds(front, codes)
+    worst = max(abs(threshold[name]) for name in (("em", "om"), ("ep", "op"))[half])
+    eye = model.statistical_eye(front, codes, noise_rms=0, jitter_rms_ui=0)
+    assert eye.margin_v == pytest.approx(2 * (height - worst), abs=1e-4)
+    assert eye.width_ui == pytest.approx(1 - worst / height, abs=2e-3)
+
+
+@pytest.mark.parametrize("options", [{"ber": 0}, {"ber": 0.5}, {"noise_rms": np.nan}, {"noise_rms": -1e-3},
+                                     {"jitter_rms_ui": -0.01}, {"jitter_rms_ui": 0.5}])
+def test_statistical_eye_rejects_bad_options(options):
+    with pytest.raises(ModelError):
+        model.statistical_eye(front_of({0: 0.1}), codes_of(), **options)
+
+
+# BEST CODES
+
+def geometric_front(tap_stretch=1.0):
+    # channel tail 10 mV * r^(k-2) from h2 on, r = exp(-1/4); the tap's record leaves at 1.5 UI and at full
+    # code gives -20 mV * r^(k-2), or decays tap_stretch times slower
+    ratio = np.exp(-0.25)
+    cursors = {0: 0.1, 1: 0.04, **{k: 0.01 * ratio ** (k - 2) for k in range(2, 30)}}
+    front = front_of(cursors)
+    after = np.arange(400) / STEP - 2 - front.tap_zero / STEP
+    front.tap[8] = np.where(after >= -0.5, -0.04 * ratio ** (after / tap_stretch), 0.0)
+    return front
+
+
+def test_best_codes_by_hand():
+    front = geometric_front()
+    best = model.best_codes(front, 8, noise_rms=0, jitter_rms_ui=0)
+    codes = best.codes
+    assert codes.tail in (31, 32)
+    assert codes.h1 == 45                                          # 40 mV in 3.05 mV steps from 31.5
+    rest = GAIN * (codes.trim["er"] - 31.5)
+    assert codes.dlev == round((0.14 - rest) / (8 * GAIN) + 31.5)  # (1, 1) level, h0 + h1
+    assert best.dlev10 == round((0.06 - rest) / (8 * GAIN) + 31.5)
+    assert best.height_v == pytest.approx(0.2, abs=2.5e-3)
+    assert model.best_codes(front, 8, method="pattern", noise_rms=0, jitter_rms_ui=0).codes.tail in (31, 32)
+
+
+def test_calibrated_trims_absorb_the_half_step():
+    trims = model.calibrated_trims(front_of({0: 0.1}, offsets={"ep": 3e-3}))
+    # ep: 3 mV offset and half an h1 step (1.52 mV) above, in 0.76 mV steps
+    assert trims["ep"] == round(31.5 - (3e-3 + 2 * GAIN) / GAIN)
+    assert trims["em"] == round(31.5 + 2)
+    assert trims["er"] == round(31.5 - 4)
+
+
+def test_tap_worth_orders_off_fixed_and_tuned():
+    # the tap was simulated at code 1000 with an RC 25% high; code 0011 (0.79 C) brings it back
+    front = geometric_front(tap_stretch=1.25)
+    worth = model.tap_worth(front, 3, noise_rms=1e-3, jitter_rms_ui=0)
+    assert worth.off_v < worth.fixed_v < worth.tuned_v
+    assert worth.tuned_v == pytest.approx(0.2 - 2e-3 * 7.03, abs=1.5e-3)
+    assert "1e-12" in worth.label
+
+
+def test_best_codes_rejects_bad_input():
+    with pytest.raises(ModelError):
+        model.best_codes(front_of({0: 0.1}), 16)
+    with pytest.raises(ModelError):
+        model.best_codes(front_of({0: 0.1}), 8, method="median")
+
+
+def test_lane_is_error_free_at_the_best_codes():
+    front = Front.example()
+    best = model.best_codes(front, 8)
+    lane = Lane(front, noise_rms=1e-3, seed=3)
+    words, _ = run(lane, best.codes, 1)
+    wrong = sum(int(np.sum(lane.step(best.codes)[0] != lane.expected)) for _ in range(500))
+    assert wrong == 0
