@@ -225,14 +225,14 @@ def test_inject_gives_exactly_that_many_errors():
     codes = codes_of(h1=0.048, dlev=0.11, tail=17)
     run(clean, codes, 2)
     run(hit, codes, 2)
-    hit.inject(3)
-    hit.inject(2)
-    wrong = 0
-    for _ in range(4):
-        word, _ = hit.step(codes)
-        assert np.array_equal(clean.step(codes)[0], hit.expected)
-        wrong += int(np.sum(word != hit.expected))
-    assert wrong == 5
+    for count in (3, 1, 70):
+        hit.inject(count)
+        wrong = 0
+        for _ in range(3):
+            word, _ = hit.step(codes)
+            assert np.array_equal(clean.step(codes)[0], hit.expected)
+            wrong += int(np.sum(word != hit.expected))
+        assert wrong == count
 
 
 def test_lane_is_deterministic_for_a_seed():
