@@ -1,5 +1,3 @@
-"""Behavioural lane and statistical eye from the summer's pulse responses."""
-
 import dataclasses
 import json
 from pathlib import Path
@@ -339,7 +337,7 @@ class Lane:
         self.random = np.random.default_rng(seed)
         self._taps = {}
 
-        # pattern and line hold bits from index self.base on; the first word starts after a full history
+        # pattern and line start at index self.base, and the first word follows a full history
         self.base = 0
         self.pattern = self.source.take(self.memory + 4 * WORD_BITS)
         self.line = self.pattern.copy()

@@ -47,6 +47,49 @@ def summer_eye(run, out, stamp):
     plt.close(figure)
 
 
+
+def model_eye(eye, out, title):
+    """Edges of the model's two split eyes at their rate against the sampling phase, with the samplers' thresholds."""
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=80)
+    phase = eye.phase_ui * lane.UI * 1e12
+    for previous, colour, names in ((0, "tab:orange", ("em", "om")), (1, "tab:green", ("ep", "op"))):
+        top, bottom = eye.top_v[previous] * 1e3, eye.bottom_v[previous] * 1e3
+        axis.fill_between(phase, bottom, top, where=top > bottom, color=colour, alpha=0.25, lw=0)
+        axis.plot(phase, top, color=colour, lw=1, label=f"previous bit {previous}")
+        axis.plot(phase, bottom, color=colour, lw=1)
+        for name in names:
+            axis.axhline(eye.thresholds_v[name] * 1e3, color=colour, lw=0.6, ls="--")
+    axis.axvline(0, color="k", lw=0.5)
+    axis.set_xlabel("sampling phase (ps)")
+    axis.set_ylabel("summer output (mV)")
+    axis.set_title(f"{title}\n{eye.label()}: {eye.height_v * 1e3:.1f} mV, {eye.width_ui:.2f} UI", fontsize=8)
+    axis.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def training_trace(trace, out, title, best=None):
+    """h1, tail and dlev codes against word clocks, from a dict of arrays, with the model's best codes dashed."""
+    names = [name for name in ("h1", "tail", "dlev") if name in trace]
+    if not names:
+        raise ValueError("a training trace needs h1, tail or dlev")
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=80)
+    for name, colour in zip(names, ("tab:blue", "tab:red", "tab:purple")):
+        codes = np.asarray(trace[name])
+        words = np.asarray(trace.get("word", np.arange(len(codes))))
+        axis.step(words, codes, where="post", color=colour, lw=1, label=name)
+        if best is not None and name in best:
+            axis.axhline(best[name], color=colour, lw=0.8, ls="--")
+    axis.set_ylim(-1, 64)
+    axis.set_xlabel("word clocks")
+    axis.set_ylabel("code")
+    axis.set_title(title, fontsize=8)
+    axis.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else DEFAULT_RUN
     report = json.loads((run / "lane.json").read_text())

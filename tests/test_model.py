@@ -402,3 +402,20 @@ def test_lane_is_error_free_at_the_best_codes():
     words, _ = run(lane, best.codes, 1)
     wrong = sum(int(np.sum(lane.step(best.codes)[0] != lane.expected)) for _ in range(500))
     assert wrong == 0
+
+
+# PLOTS
+
+def test_plots_are_small_pngs(tmp_path):
+    from igura import plots
+
+    front = geometric_front()
+    eye = model.statistical_eye(front, model.best_codes(front, 8, tails=[31]).codes, jitter_rms_ui=0)
+    plots.model_eye(eye, tmp_path / "eye.png", "geometric pulse")
+    trace = {"word": np.arange(100), "h1": np.arange(100) % 64, "tail": np.zeros(100), "dlev": np.full(100, 40)}
+    plots.training_trace(trace, tmp_path / "training.png", "ramp", best={"h1": 45, "tail": 31})
+    for name in ("eye.png", "training.png"):
+        assert (tmp_path / name).read_bytes()[:4] == b"\x89PNG"
+        assert (tmp_path / name).stat().st_size < 150_000
+    with pytest.raises(ValueError):
+        plots.training_trace({"word": np.arange(3)}, tmp_path / "none.png", "empty")

@@ -1,0 +1,86 @@
+# Lane model
+
+The model predicts the summer output at each sampling instant from pulse responses that the block simulations give at the same corner. It has two uses. A bit-level lane (`igura.model.Lane`) runs the logic's testbench word by word with the logic's own codes. A statistical eye (`statistical_eye`) gives the eye at a 1e-12 estimate for the specification's model row, and a pattern eye (`pattern_eye`) gives the eye on the simulated PRBS7 for comparison with the transistors' summer eye, which must agree within 20%.
+
+## Equations
+
+The transmitter's symbols are a[n] = ±1. The pulse record is the summer's response to one bit out of idle. Idle is the middle of the swing, so that bit is one symbol high and the cursors of the ±1 response are the record's own samples, h[k] = p(t0 + kT). Flipping one bit in a stream moves the summer by 2h[k].
+
+The decided data idles at 0, which is the symbol −1. A single decided bit is therefore a swing of two symbols, and the tap's cursors are half the tap record, g[k] = q(tz + kT)/2 for k ≥ 1, at tail code 63. The tap record carries the sign that the summer gives it (negative for a decided one in a working lane), so the model adds it.
+
+The summer output for bit n is
+
+    y[n] = sum_k h[k] a[n-k] + (tail/63) sum_{k>=1} g[k] d[n-k] + v_ctle
+
+where d[n] = ±1 are the lane's own decisions and v_ctle is the CTLE offset at the summer. A data bit is 1 when y is above its sampler's threshold, and an error bit is 1 when y is above the error sampler's threshold.
+
+| Sampler | Threshold |
+|---|---|
+| `ep`, `op` (+h1) | G_trim (trim − 31.5) + G_h1 (h1 − 31.5) + v_os |
+| `em`, `om` (−h1) | G_trim (trim − 31.5) − G_h1 (h1 − 31.5) + v_os |
+| `er` | G_dlev (dlev − 31.5) + G_etrim (trim_er − 31.5) + v_os |
+
+Each phase passes on its +h1 sampler's decision when the other phase's last decided bit is 1 and its −h1 sampler's when it is 0. `sel_force` 01 forces the +h1 samplers and 10 the −h1 samplers. The even phase (`ep`, `em`, `er`) takes the bits of branches 0 to 3, and the words follow the lane notes' word format, with `err[k]` the error of `word[k]`.
+
+With `cal_zero` asserted the summer output is zero, because the CTLE outputs are shorted, and only the sampler offsets, the trims and any noise act. A summer offset that calibration must see belongs in the sampler offsets. With `bias_en` low every data and error bit is 0.
+
+## Inputs from the transistor runs
+
+`Front` holds everything the model takes from one corner's runs.
+
+| Field | Run | Meaning |
+|---|---|---|
+| `pulse`, `dt`, `ui` | summer pulse, tap off | differential summer output less its idle baseline, uniformly sampled |
+| `peak` | same | index of cursor 0's sampling instant, the clock phase the lane uses |
+| `tap` | tap pulse at tail code 63, line idle | dict of rc code to the summer output less its baseline |
+| `tap_zero` | same | index of the sampling instant of the bit that launched the tap pulse, that is the pulse's launch less the measured tap delay |
+| `gains` | sampler and DAC benches | volts of threshold per code step for `data.trim`, `data.h1`, `error.trim`, `error.dlev`, measured at the corner |
+| `offsets`, `ctle_offset` | offset bench, CTLE | input-referred sampler offsets and the CTLE offset at the summer, zero by default |
+| `rc_ratio` | corner | RC of the run behind the tap records against nominal |
+
+Every sample of the records counts as a cursor, so baseline ripple over a long record adds to the ISI. The records should begin a few UI before the main cursor, after the supplies and bias have settled, and end when the tail has decayed into the ripple.
+
+An rc code that was not simulated takes the nearest simulated record. Its time after the pulse's onset is stretched by BANK[code]/BANK[simulated] (times the lane's RC over the run's RC) and its amplitude divided by the same ratio, because the filter's resistor alone sets the pulse's area. This is an approximation. The tap at each code that a row quotes should be simulated.
+
+`Front.example()` gives a typical set (h0 110 mV, h1 49 mV, a 250 ps tail, a tap that cancels it near code 19) for tests and for the logic's testbench. `save` and `load` write and read `.npz` or `.json`.
+
+## Statistical eye
+
+- Every cursor except h0 and h1 is a two-point distribution ±c[k]. They are convolved on a 50 µV grid, with each shift split between the two nearest bins.
+- Gaussian noise is convolved with the result.
+- Sampling jitter is Gaussian. We evaluate the distribution at sampling offsets 0.5σ apart out to ±8σ and mix them with Gaussian weights. Jitter moves the sampling instant against the channel's pulse. The tap pulse leaves on the same clock, so it is held still.
+- The eye is split by the previous decided bit. In each half the ones sit at h0 + s·h1 + v_ctle and the zeros at −h0 + s·h1 + v_ctle (s = ±1). The top edge is where a one falls below with probability `ber`, and the bottom edge is where a zero rises above with probability `ber`.
+- `height_v` is the smaller opening of the two halves at the chosen instant. In a linear model the halves are mirror images, so their openings are equal. They differ in `margin_v`, which is twice the distance from each sampler's threshold to the nearer edge of its half, taken at its worst.
+- `width_ui` is the span of phases, in 0.02 UI steps, over which both halves stay clear of their samplers' own thresholds, which do not move with the phase. This is the horizontal opening that the design review asks for in LR-7.
+- Symbols are independent and equally likely, decisions are right, and the summer is linear in the symbols.
+
+A rate from the model is an estimate. `Eye.label()` names the rate, the noise and the jitter that it assumes, and every figure quoted from the model carries it. The specification's row uses 1e-12 with 1 mV rms noise and 0.02 UI rms jitter, the defaults.
+
+## Pattern eye
+
+`summer_samples` gives y at each bit of a pattern that was sent, with the decisions taken as right and the pattern's ends held as the bench transmitter holds its first level. `pattern_eye` is the smaller of the two eyes split by the previous bit, as the lane bench measures it on the transistors, so the two can be compared on the same bits.
+
+## Best codes and the tail tap's worth
+
+`best_codes(front, rc_code)` chooses the codes that the logic's training should reach.
+
+- The trims are those that offset calibration leaves, with h1 and dlev held at code 32.
+- The tail code maximises the smaller opening (a scan in steps of 4, then the codes around the best).
+- The h1 code maximises the margin at the samplers' thresholds.
+- `codes.dlev` is the (1, 1) level h0 + h1 + v_ctle and `dlev10` the (1, 0) level h0 − h1 + v_ctle, which sign-sign LMS reaches on a symmetric distribution.
+
+`method="pattern"` uses the PRBS7 pattern eye instead of the statistical one.
+
+`tap_worth(front, tuned_rc)` gives the eye at the rate with the tail tap off (h1 still trained), trained at the fixed code 1000, and trained at the tuned code.
+
+## Lane calls
+
+| Call | Result |
+|---|---|
+| `Lane(front, rc_ratio=None, pattern="prbs7", seed=1, offsets=None, ctle_offset=0.0, noise_rms=0.0)` | `rc_ratio` defaults to the front's; `offsets` and `ctle_offset` add to the front's; `pattern` is `prbs7` (x^7 + x^6 + 1), `prbs31` (x^31 + x^28 + 1) or an array of bits repeated; `seed` is the PRBS start state and seeds the noise |
+| `step(codes)` | the next word (64 values of 0 or 1) and its 8 error bits; `pack` turns either into an integer |
+| `expected` | the last word as sent, before any injected error |
+| `inject(count)` | flips the next `count` bits sent, so a checker against the pattern counts exactly `count` errors |
+| `rc_cmp(tap)` | 1 when the held level 0.5/rc_ratio is above ladder tap `tap`: taps 0 to 14 are the thresholds between codes n and n + 1, tap 15 the 0.95 flag and tap 16 the 0.315 flag |
+
+The lane runs about 5,000 words a CPU second. A word's decisions are found by starting from the bits sent and repeating until no decision changes. Each pass fixes at least one more bit, so the result is exactly the bit-serial one.
