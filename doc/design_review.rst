@@ -131,3 +131,82 @@ Second review
      - Tune at each temperature end, freeze, measure at both, with the resistors scaled to both sides of
        the worst thresholds.
      - Pending under ``review2-case6``.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a design review reads it, with short simulations where a finding
+rested on a figure. Figures below name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The trim DAC reference settled over tens of nanoseconds, so no threshold sat at its code during
+       the lane run.
+     - blocks
+     - @LR1_FIX@
+     - @LR1_COVER@
+   * - LR-2
+     - The tail capacitor code came from a formula of the corner's names, not from a replica circuit.
+     - blocks
+     - ``rc_tune`` on transistors (replica integrator, hold, comparator, reference ladder) and the 4-bit
+       search in the logic (``rc_tune_ctrl``). The lane and model benches take their code from it.
+     - @LR2_COVER@
+   * - LR-3
+     - A word slip of the 1:8 passed the lane, because its words were aligned to branch 0 at the best offset.
+     - margin
+     - The word phase is counted against the 2 GHz capture edges since ``rst`` and pinned like the branch
+       map, and the words are compared with the bits sent.
+     - @LR3_COVER@
+   * - LR-4
+     - TSPC nodes rose to 1.57 V on lv devices, and the word-register clock edge was slow at the slow corner.
+     - margin
+     - @LR4_FIX@
+     - @LR4_COVER@
+   * - LR-5
+     - The error-pairing check rested on the nominal DAC gain, and the error sampler's loads carried more
+       common-mode current than the data samplers'.
+     - margin
+     - @LR5_FIX@
+     - @LR5_COVER@
+   * - LR-6
+     - The tap cursors were placed with a fixed 40 ps tap delay at every corner.
+     - margin
+     - The lane and model benches measure the tap delay at their corner on a short PRBS through the lane
+       and place the tap pulse's cursors with it.
+     - @LR6_COVER@
+   * - LR-7
+     - The summer eye was read at one ideal instant.
+     - margin
+     - The model's statistical eye carries 0.02 UI rms jitter, and both the model and the lane report the
+       horizontal opening at the samplers' fixed thresholds.
+     - @LR7_COVER@
+   * - LR-8
+     - The 1:8 data-pin load was an estimate.
+     - cosmetic
+     - The lane bench measures the 1:8's input capacitance at its corner and loads the unsimulated
+       branches, the error branch and the clock lines with it.
+     - @LR8_COVER@
+   * - LR-9
+     - The tail tap was nearly idle, so the lane did not show the tuning it is built around.
+     - blocks
+     - @LR9_FIX@
+     - @LR9_COVER@
+   * - LR-10
+     - The channel generator fell back to two poles and missed its own fit tolerance on another loss split.
+     - cosmetic
+     - A negative proportional term or branch is refitted with every term held positive, so the pole
+       count is kept.
+     - ``tests/test_channel.py`` fits a dielectric-heavy loss split within the same 2% RMS tolerance.
+   * - LR-11
+     - Three block benches did not converge at crossed corners, and one counted a failed run as a decision.
+     - margin
+     - @LR11_FIX@
+     - @LR11_COVER@

@@ -72,20 +72,26 @@ def grid(waves):
 # SUMMER PULSE
 
 def summer_pulse(setup, level, rc):
-    """One bit out of idle through pad, channel, CTLE and summer, tap off, with the five samplers as load."""
+    """One bit out of idle through pad, channel, CTLE and summer, tap off, with the five samplers as load.
+
+    The summer is still settling from the supply ramp when the bit arrives, by a few mV that decay over
+    the channel's tail. Half the difference of a one and a zero out of idle cancels that drift point by
+    point, so the long tail is kept; a median taken before the bit put about 1 mV into every later cursor.
+    """
     stop = LEAD + PULSE_BITS * UI
-    waves = simulate(setup, "pulse", front_deck(setup, level, PULSE_AT, 0, None, 0.0, stop, rc), FRONT_PROBES)
-    time, dt = grid(waves)
-    response = summer_output(waves)
+    runs = [simulate(setup, f"pulse_{name}", front_deck(setup, level, PULSE_AT, 0, None, 0.0, stop, rc, sign=sign),
+                     FRONT_PROBES) for name, sign in (("one", 1), ("zero", -1))]
+    time, dt = grid(runs[0])
+    if len(runs[1]["time"]) != len(time) or not np.allclose(runs[1]["time"], time):
+        raise SpiceError("the two pulse runs are not on the same grid")
+    response = (summer_output(runs[0]) - summer_output(runs[1])) / 2
     start = LEAD + PULSE_AT * UI
-    baseline = float(np.median(response[(time > start - 12 * UI) & (time < start)]))
     window = (time > start) & (time < start + 48 * UI)
-    peak = int(np.nonzero(window)[0][np.argmax(response[window] - baseline)])
+    peak = int(np.nonzero(window)[0][np.argmax(response[window])])
     first = peak - int(round(2 * UI / dt))
-    buffer_delay = clock_buffer_delay(waves, SETTLED)
+    buffer_delay = clock_buffer_delay(runs[0], SETTLED)
     peak_offset = float(time[peak]) - start
-    return Pulse(dt, response[first:] - baseline, peak - first, peak_offset,
-                 clock_delay_for(peak_offset, buffer_delay), buffer_delay)
+    return Pulse(dt, response[first:], peak - first, peak_offset, clock_delay_for(peak_offset, buffer_delay), buffer_delay)
 
 
 # TAP DELAY
@@ -109,19 +115,21 @@ def tap_delay(setup, level, pulse, h1_code):
 
 # TAP PULSE
 
-def tap_pulse(setup, level, pulse, rc, delay, name=None):
-    """Decided-data pulse into the tail filter at full tail code, line idle.
+def tap_pulse(setup, level, pulse, rc, delay):
+    """Decided-data pulse into the tail filter at full tail code, line idle, less the same run without it.
 
     Bit n's pulse enters the filter `delay` after bit n's own sampling instant, which is the tap's zero.
     """
     stop = LEAD + PULSE_BITS * UI
-    waves = simulate(setup, name or f"tap_{rc:04b}",
-                     front_deck(setup, level, None, 63, TAP_LAUNCH, pulse.clock_delay, stop, rc), FRONT_PROBES)
-    time, dt = grid(waves)
-    response = summer_output(waves)
-    baseline = float(np.median(response[(time > TAP_LAUNCH - 12 * UI) & (time < TAP_LAUNCH)]))
+    runs = [simulate(setup, f"tap_{rc:04b}_{name}",
+                     front_deck(setup, level, None, 63, launch, pulse.clock_delay, stop, rc), FRONT_PROBES)
+            for name, launch in (("pulse", TAP_LAUNCH), ("idle", None))]
+    time, dt = grid(runs[0])
+    if len(runs[1]["time"]) != len(time) or not np.allclose(runs[1]["time"], time):
+        raise SpiceError("the two tap runs are not on the same grid")
+    response = summer_output(runs[0]) - summer_output(runs[1])
     zero = int(round((TAP_LAUNCH - delay - time[0]) / dt))
     first = zero - int(round(2 * UI / dt))
     if first < 0:
         raise SpiceError("the tap pulse record starts too late")
-    return Tap(rc, dt, response[first:] - baseline, zero - first)
+    return Tap(rc, dt, response[first:], zero - first)

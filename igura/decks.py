@@ -82,7 +82,7 @@ def start_lines(level):
     ]
 
 
-def transmitter(bits=None, idle_pulse=None):
+def transmitter(bits=None, idle_pulse=None, sign=1):
     """PRBS from 50 ohm with its pad, through the channel, DC-coupled at the pad's own common mode.
 
     The off-chip coupling capacitor's time constant is microseconds, so over a run it is a level shift,
@@ -94,7 +94,8 @@ def transmitter(bits=None, idle_pulse=None):
         rx = [(0, 0), (LEAD, 0)]
     else:
         start, edge = LEAD + idle_pulse * UI, TX_EDGE / 2
-        rx = [(0, 0), (start - edge, 0), (start + edge, TX_SWING), (start + UI - edge, TX_SWING), (start + UI + edge, 0)]
+        high = sign * TX_SWING
+        rx = [(0, 0), (start - edge, 0), (start + edge, high), (start + UI - edge, high), (start + UI + edge, 0)]
     rx_n = [(time, -value) for time, value in rx]
     return [
         "* TRANSMITTER AND CHANNEL",
@@ -134,10 +135,11 @@ def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES, loads=Non
 FRONT_PROBES = ["v(sump)", "v(sumn)", "v(ckp)", "v(ckn)", "v(ck8p)", "v(ck8n)"]
 
 
-def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, rc=8):
+def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, rc=8, sign=1):
     """Pad to summer with the five samplers as its load, for the pulse responses that set the codes.
 
-    line_pulse is the bit at which the transmitter sends one bit out of idle, or None for an idle line.
+    line_pulse is the bit at which the transmitter sends one bit out of idle (of polarity `sign`), or None
+    for an idle line.
     filter_pulse is the time of a one-bit pulse of decided data into the tail filter, or None.
     """
     # the decided data rises with the supply, or the filter's input pair starts hard in saturation
@@ -167,6 +169,6 @@ def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, 
         "Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 0",
         *[f"Vtail{n} tail{n} 0 {{vdd_cmos*{bit}}}" for n, bit in enumerate(code)],
         *[f"Vrc{n} rc{n} 0 {{vdd_cmos*{bit}}}" for n, bit in enumerate(codes.bits(rc, 4))], "",
-        *transmitter(idle_pulse=line_pulse), "", *clock(setup, clock_delay), "",
+        *transmitter(idle_pulse=line_pulse, sign=sign), "", *clock(setup, clock_delay), "",
         *transient(stop, FRONT_PROBES)]
     return "\n".join(lines) + "\n"
