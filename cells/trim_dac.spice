@@ -1,25 +1,26 @@
 .subckt trim_dac b0 b1 b2 b3 b4 b5 outp outn vbn vdd gnd
 
 * REFERENCE
-* one unit tail at vbn sets the 100 uA full scale, and the pmos mirror is wide so
-* the unit tail keeps 0.6 V across it at vdd 1.14 V (5 um fingers, a single wide
-* finger needs 0.25 V more)
+* One unit tail at vbn sets the 100 uA full scale. The pmos mirror and the nmos gate line
+* are kept small so the reference follows vbn within about 2 ns of power-up: the line
+* holds 126 fingers of 0.5 um2, charged by 100 uA.
 XMref pr vbn gnd gnd sg13_hv_nmos w=5u l=0.5u as=1.45p ad=1.45p ps=10.58u pd=10.58u
-XMpr pr pr vdd vdd sg13_lv_pmos w=160u ng=32 l=0.6u as=46.4p ad=46.4p ps=320.58u pd=320.58u
-XMpm nr pr vdd vdd sg13_lv_pmos w=160u ng=32 l=0.6u as=46.4p ad=46.4p ps=320.58u pd=320.58u
+XMpr pr pr vdd vdd sg13_lv_pmos w=40u ng=8 l=0.3u as=11.6p ad=11.6p ps=80.58u pd=80.58u   $ Vsg 0.5 V, the unit tail keeps 0.6 V at 1.14 V
+XMpm nr pr vdd vdd sg13_lv_pmos w=40u ng=8 l=0.3u as=11.6p ad=11.6p ps=80.58u pd=80.58u
 
 * UNIT SOURCES
-* 63 unit fingers (2 um) in the diode, so the six bits always sum to the reference current.
-* Fingers of one unit width, not m, scale the devices: an m on a device line is
-* lost once any instance of this cell carries its own m (the x4 DACs), and
-* unequal finger widths break the ratios in weak inversion.
-XMnr nr nr gnd gnd sg13_lv_nmos w=126u ng=63 l=4u as=36.54p ad=36.54p ps=252.58u pd=252.58u
-XMs0 s0 nr gnd gnd sg13_lv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMs1 s1 nr gnd gnd sg13_lv_nmos w=4u ng=2 l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMs2 s2 nr gnd gnd sg13_lv_nmos w=8u ng=4 l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XMs3 s3 nr gnd gnd sg13_lv_nmos w=16u ng=8 l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XMs4 s4 nr gnd gnd sg13_lv_nmos w=32u ng=16 l=4u as=9.28p ad=9.28p ps=64.58u pd=64.58u
-XMs5 s5 nr gnd gnd sg13_lv_nmos w=64u ng=32 l=4u as=18.56p ad=18.56p ps=128.58u pd=128.58u
+* 63 unit fingers (0.5 um by 1 um) in the diode, so the six bits always sum to the reference
+* current. Fingers of one unit width, not m, scale the devices: an m on a device line is
+* lost once any instance of this cell carries its own m (the x4 and x8 DACs), and unequal
+* finger widths break the ratios. The 1 um length keeps the drain-voltage error between
+* the diode and the sources at the cascode level small at the corners.
+XMnr nr nr gnd gnd sg13_lv_nmos w=31.5u ng=63 l=1u as=9.135p ad=9.135p ps=63.58u pd=63.58u
+XMs0 s0 nr gnd gnd sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMs1 s1 nr gnd gnd sg13_lv_nmos w=1u ng=2 l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMs2 s2 nr gnd gnd sg13_lv_nmos w=2u ng=4 l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMs3 s3 nr gnd gnd sg13_lv_nmos w=4u ng=8 l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMs4 s4 nr gnd gnd sg13_lv_nmos w=8u ng=16 l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMs5 s5 nr gnd gnd sg13_lv_nmos w=16u ng=32 l=1u as=4.64p ad=4.64p ps=32.58u pd=32.58u
 
 * BIT INVERTERS
 XMi0p c0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
