@@ -80,8 +80,8 @@ Xc_e er2p er2n berr vbn vcc vdd 0 cml2cmos
 Xc_k l2p l2n ck2 vbnc vcc vdd 0 cml2cmos
 
 * WORD
-Xwdiv ck2 ck1 ck05 ckw rst vdd 0 word_div
-Xw0 b0 ck2 ck1 ck05 ckw w0 w1 w2 w3 w4 w5 w6 w7 vdd18 0 demux18
+Xwdiv ck2 ckw rst vdd 0 word_div
+Xw0 b0 ck2 ckw w0 w1 w2 w3 w4 w5 w6 w7 vdd18 0 demux18
 
 * LOADS OF THE 1:8S NOT SIMULATED
 * each of the other seven data branches and the error branch drives one 1:8 input
