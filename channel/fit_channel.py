@@ -29,23 +29,31 @@ LOSS_TARGET_DB = 16.0
 
 # STRIPLINE, ODD-MODE HALF
 C0 = 299_792_458.0
-EPS_REF = 3.8  # real part at 1 GHz
-TAN_DELTA = 0.016  # at 1 GHz
 F_REF = 1e9
 DS_M1 = 3.0  # Djordjevic-Sarkar corners, 1 kHz and 1 THz
 DS_M2 = 12.0
-R_DC = 12.0  # ohm/m
-R_SKIN = 4.2e-3  # ohm/m/sqrt(Hz), roughness included
 
-# EDGE CONNECTOR
-CONN_C = 0.18e-12  # each side of the pi
-CONN_L = 0.55e-9
+
+@dataclasses.dataclass(frozen=True)
+class Physics:
+    """Laminate, copper and edge connector of one odd-mode half."""
+
+    eps_ref: float = 3.8  # real part at F_REF
+    tan_delta: float = 0.016  # at F_REF
+    r_dc: float = 12.0  # ohm/m
+    r_skin: float = 4.2e-3  # ohm/m/sqrt(Hz), roughness included
+    conn_c: float = 0.18e-12  # each side of the pi
+    conn_l: float = 0.55e-9
+
+
+HOST = Physics()
 
 # LADDER
 SECTIONS = 16
 LADDER_DELAY = 30e-12  # left in the ladder, the rest goes to the T line
 DELAY_FREQUENCY = 20e9
-BRANCHES = 4  # real poles asked of the vector fit, fewer if unrealisable
+BRANCHES = 4  # real poles asked of the vector fit, fewer only if a pole is complex or unstable
+FIT_TOLERANCE = 0.02  # RMS error of a start fit, relative to the RMS of the response
 SHUNT_SCALE = 1e3  # admittance fitted in mS/m
 FIT_BAND = (1e6, 30e9)
 F_MIN = 1e3  # DC is evaluated here
@@ -55,8 +63,8 @@ NEGLIGIBLE = {"inductance": 1e-13, "capacitance": 1e-16, "conductance": 1e-7}
 
 
 # TARGET PHYSICS
-def permittivity(f):
-    """Djordjevic-Sarkar permittivity, set to EPS_REF and TAN_DELTA at F_REF."""
+def permittivity(f, physics=HOST):
+    """Djordjevic-Sarkar permittivity, set to eps_ref and tan_delta at F_REF."""
     w1, w2 = 2 * np.pi * 10**DS_M1, 2 * np.pi * 10**DS_M2
 
     def shape(freq):
@@ -64,20 +72,20 @@ def permittivity(f):
         return np.log10((w2 + 1j * w) / (w1 + 1j * w)) / (DS_M2 - DS_M1)
 
     ref = shape(F_REF)
-    delta = -EPS_REF * TAN_DELTA / ref.imag
-    eps_inf = EPS_REF - delta * ref.real
+    delta = -physics.eps_ref * physics.tan_delta / ref.imag
+    eps_inf = physics.eps_ref - delta * ref.real
     return eps_inf + delta * shape(f), eps_inf
 
 
-def line_per_meter(f):
+def line_per_meter(f, physics=HOST):
     """Series impedance and shunt admittance per meter of one half."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
-    inductance = Z_REF * np.sqrt(EPS_REF) / C0
-    capacitance = np.sqrt(EPS_REF) / (Z_REF * C0)
-    # causal skin term: real part R_SKIN*sqrt(f), equal internal reactance
-    series = R_DC + R_SKIN * np.sqrt(2j * np.asarray(f, dtype=float)) + 1j * w * inductance
-    eps, _ = permittivity(f)
-    shunt = 1j * w * capacitance * eps / EPS_REF
+    inductance = Z_REF * np.sqrt(physics.eps_ref) / C0
+    capacitance = np.sqrt(physics.eps_ref) / (Z_REF * C0)
+    # causal skin term: real part r_skin*sqrt(f), equal internal reactance
+    series = physics.r_dc + physics.r_skin * np.sqrt(2j * np.asarray(f, dtype=float)) + 1j * w * inductance
+    eps, _ = permittivity(f, physics)
+    shunt = 1j * w * capacitance * eps / physics.eps_ref
     return series, shunt
 
 
@@ -90,14 +98,14 @@ def lumped_media(f):
     return DefinedGammaZ0(skrf.Frequency.from_f(f, unit="Hz"), z0_port=Z_REF, z0=Z_REF)
 
 
-def line_network(f, length):
-    series, shunt = line_per_meter(f)
+def line_network(f, length, physics=HOST):
+    series, shunt = line_per_meter(f, physics)
     media = DefinedGammaZ0(skrf.Frequency.from_f(f, unit="Hz"), z0_port=Z_REF, z0=np.sqrt(series / shunt), gamma=np.sqrt(series * shunt))
     return media.line(length, "m")
 
 
-def connector_network(media):
-    return media.shunt_capacitor(CONN_C) ** media.inductor(CONN_L) ** media.shunt_capacitor(CONN_C)
+def connector_network(media, physics=HOST):
+    return media.shunt_capacitor(physics.conn_c) ** media.inductor(physics.conn_l) ** media.shunt_capacitor(physics.conn_c)
 
 
 def delay_network(f, delay):
@@ -110,18 +118,18 @@ def s21_of(network, f):
     return s21[0] if np.ndim(f) == 0 else s21
 
 
-def target_s21(f, length):
+def target_s21(f, length, physics=HOST):
     frequencies = band(f)
-    return s21_of(connector_network(lumped_media(frequencies)) ** line_network(frequencies, length), f)
+    return s21_of(connector_network(lumped_media(frequencies), physics) ** line_network(frequencies, length, physics), f)
 
 
 def loss_db(s21):
     return -20 * np.log10(np.abs(s21))
 
 
-def solve_length():
+def solve_length(physics=HOST):
     def miss(length):
-        return loss_db(target_s21(NYQUIST, length)) - LOSS_TARGET_DB
+        return loss_db(target_s21(NYQUIST, length, physics)) - LOSS_TARGET_DB
 
     return optimize.brentq(miss, 0.05, 1.0, xtol=1e-7)
 
@@ -139,6 +147,7 @@ class Ladder:
     skin: list  # (R, L) of each parallel branch
     dielectric: list  # (R, C) of each series branch
     delay: float  # T line
+    physics: Physics = HOST
 
     def series_z(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
@@ -178,7 +187,7 @@ def ladder_network(ladder, media, f):
 def model_s21(ladder, f):
     frequencies = band(f)
     media = lumped_media(frequencies)
-    network = connector_network(media) ** ladder_network(ladder, media, frequencies) ** delay_network(frequencies, ladder.delay)
+    network = connector_network(media, ladder.physics) ** ladder_network(ladder, media, frequencies) ** delay_network(frequencies, ladder.delay)
     return s21_of(network, f)
 
 
@@ -192,70 +201,110 @@ class PoleFit:
     constant: float  # d less the branches, the value left at DC
     proportional: float  # e
     rms_error: float  # relative to the RMS of the response
+    bounded: bool = False  # refitted with every term held positive
 
 
 def vector_fit(f, response, scale=1.0, count=BRANCHES):
-    """Fit `response` with scikit-rf, dropping a pole until every term is a positive branch."""
+    """Fit `response` with scikit-rf, every term a positive branch, dropping a pole only if one is complex or unstable."""
     # The response is fitted as the Z of a one-port. Its S round trip through
     # 50 ohm keeps full precision only near 50 ohm, so admittances are scaled.
-    network = skrf.Network.from_z((response * scale).reshape(-1, 1, 1), frequency=skrf.Frequency.from_f(f, unit="Hz"))
-    size = np.sqrt(np.mean(np.abs(response * scale) ** 2))
+    target = response * scale
+    network = skrf.Network.from_z(target.reshape(-1, 1, 1), frequency=skrf.Frequency.from_f(f, unit="Hz"))
+    size = np.sqrt(np.mean(np.abs(target) ** 2))
     for order in range(count, 0, -1):
         fit = VectorFitting(network)
         fit.vector_fit(n_poles_real=order, n_poles_cmplx=0, init_pole_spacing="log", parameter_type="z", fit_constant=True, fit_proportional=True)
-        branches = (fit.residues[0] / fit.poles).real / scale
-        proportional = fit.proportional_coeff[0].real / scale
-        if np.all(fit.poles.imag == 0) and np.all(fit.poles.real < 0) and np.all(branches > 0) and proportional >= 0:
+        if not (np.all(fit.poles.imag == 0) and np.all(fit.poles.real < 0)):
+            continue
+        branches = (fit.residues[0] / fit.poles).real
+        proportional = fit.proportional_coeff[0].real
+        if np.all(branches > 0) and proportional >= 0:
             return PoleFit(
                 fit=fit,
                 poles=fit.poles.real,
-                branches=branches,
-                constant=fit.constant_coeff[0].real / scale - branches.sum(),
-                proportional=proportional,
+                branches=branches / scale,
+                constant=(fit.constant_coeff[0].real - branches.sum()) / scale,
+                proportional=proportional / scale,
                 rms_error=float(fit.get_rms_error(parameter_type="z") / size),
             )
+
+        # A small negative proportional term or branch cannot be drawn. Dropping a pole
+        # cost the second loss split more than 2 % RMS, so the same poles are refitted
+        # with every term held positive, starting from what vector fitting found.
+        poles, branches, constant, proportional, error = _positive_fit(f, target, fit.poles.real, branches, fit.constant_coeff[0].real, size)
+        if error < FIT_TOLERANCE:
+            return PoleFit(fit=fit, poles=poles, branches=branches / scale, constant=constant / scale,
+                           proportional=proportional / scale, rms_error=error, bounded=True)
     raise RuntimeError("vector fitting found no realisable real-pole model")
 
 
-def bulk_delay(length):
+def _positive_fit(f, target, poles, branches, level, size):
+    """Least squares of d + e*s + sum b_k*p_k/(s - p_k) with e >= 0, p_k < 0 and b_k > 0, in units of `size`."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    rate = 2 * np.pi * f[-1]
+    count = len(poles)
+
+    def model(x):
+        rates, values = np.exp(x[:count]), size * np.exp(x[count:2 * count])
+        out = size * x[-2] + size * x[-1] * s / rate
+        for a, b in zip(rates, values):
+            out = out - b * a / (s + a)
+        return out
+
+    def residual(x):
+        error = (model(x) - target) / size
+        return np.concatenate([error.real, error.imag])
+
+    start_branches = np.maximum(branches, 1e-3 * np.max(np.abs(branches)))
+    start = np.concatenate([np.log(-poles), np.log(start_branches / size), [level / size, 0.0]])
+    lower = np.concatenate([np.full(2 * count + 1, -np.inf), [0.0]])
+    result = optimize.least_squares(residual, start, bounds=(lower, np.inf), method="trf", xtol=1e-12, ftol=1e-12, max_nfev=2000)
+    x = result.x
+    fitted_branches = size * np.exp(x[count:2 * count])
+    error = float(np.sqrt(np.mean(np.abs(model(x) - target) ** 2)) / size)
+    return -np.exp(x[:count]), fitted_branches, size * x[-2] - fitted_branches.sum(), size * x[-1] / rate, error
+
+
+def bulk_delay(length, physics=HOST):
     """Phase delay of the line at DELAY_FREQUENCY, less what the ladder keeps."""
-    series, shunt = line_per_meter(DELAY_FREQUENCY)
+    series, shunt = line_per_meter(DELAY_FREQUENCY, physics)
     beta = np.sqrt(series * shunt).imag
     return beta / (2 * np.pi * DELAY_FREQUENCY) * length - LADDER_DELAY
 
 
-def vector_fits(length):
-    """Series impedance less R_DC and shunt admittance per meter of the ladder, both fitted."""
+def vector_fits(length, physics=HOST):
+    """Series impedance less r_dc and shunt admittance per meter of the ladder, both fitted."""
     f = np.logspace(np.log10(FIT_BAND[0]), np.log10(FIT_BAND[1]), 241)
     w = 2 * np.pi * f
-    series, shunt = line_per_meter(f)
+    series, shunt = line_per_meter(f, physics)
     zc = np.sqrt(series / shunt)
-    delay = bulk_delay(length)
+    delay = bulk_delay(length, physics)
 
     # The removed delay takes the line's own impedance with it, so the short
     # ladder keeps the full attenuation and stays matched to the T line.
     short_series = series - 1j * w * delay * zc / length
     short_shunt = shunt - 1j * w * delay / (zc * length)
-    return vector_fit(f, short_series - R_DC), vector_fit(f, short_shunt, SHUNT_SCALE)
+    return vector_fit(f, short_series - physics.r_dc), vector_fit(f, short_shunt, SHUNT_SCALE)
 
 
-def fit_ladder(length):
-    series, shunt = vector_fits(length)
+def fit_ladder(length, physics=HOST):
+    series, shunt = vector_fits(length, physics)
 
     # A parallel R-L branch is R*s/(s + R/L) and a series R-C branch is
     # (1/R)*s/(s + 1/(RC)), so each pole p and branch value c/p give one
-    # branch. What the series fit leaves at DC is resistance on top of R_DC.
+    # branch. What the series fit leaves at DC is resistance on top of r_dc.
     # The shunt leftover is a DC conductance the laminate does not have, so
     # it is dropped and the refinement absorbs the difference.
     start = Ladder(
         length=length,
-        resistance=(R_DC + series.constant) * length,
+        resistance=(physics.r_dc + series.constant) * length,
         inductance=series.proportional * length,
         conductance=0.0,
         capacitance=shunt.proportional * length,
         skin=[(r * length, r * length / -p) for r, p in zip(series.branches, series.poles)],
         dielectric=[(1 / (g * length), g * length / -p) for g, p in zip(shunt.branches, shunt.poles)],
-        delay=bulk_delay(length),
+        delay=bulk_delay(length, physics),
+        physics=physics,
     )
     return _tidy(refine(start, length))
 
@@ -301,9 +350,9 @@ def refine(ladder, length):
     """Least squares of the whole S21, delay removed, against the target."""
     f = np.concatenate([np.logspace(6, 8.5, 26), np.arange(400e6, FIT_BAND[1], 100e6)])
     turn = np.exp(2j * np.pi * f * (ladder.delay + LADDER_DELAY))
-    target = target_s21(f, length) * turn
+    target = target_s21(f, length, ladder.physics) * turn
     media = lumped_media(f)
-    connector = connector_network(media)
+    connector = connector_network(media, ladder.physics)
     tline = delay_network(f, ladder.delay)
 
     def residual(x):
@@ -373,9 +422,9 @@ def netlist_text(ladder):
 
     # ODD-MODE HALF
     half = [".subckt channel_half in out"]
-    half.append(f"cc1 in 0 {_value(CONN_C)}")
-    half.append(f"lc in s0 {_value(CONN_L)}")
-    half.append(f"cc2 s0 0 {_value(CONN_C)}")
+    half.append(f"cc1 in 0 {_value(ladder.physics.conn_c)}")
+    half.append(f"lc in s0 {_value(ladder.physics.conn_l)}")
+    half.append(f"cc2 s0 0 {_value(ladder.physics.conn_c)}")
     half.append("xs0 s0 m1 channel_series_end")
     for k in range(1, n + 1):
         half.append(f"xy{k} m{k} channel_shunt")
@@ -552,7 +601,7 @@ def figures(ladder):
     t_peak, height, post = cursors(t, v)
     return {
         "length_cm": ladder.length * 100,
-        "loss_8ghz_target_db": float(loss_db(target_s21(NYQUIST, ladder.length))),
+        "loss_8ghz_target_db": float(loss_db(target_s21(NYQUIST, ladder.length, ladder.physics))),
         "loss_8ghz_model_db": float(loss_db(model_s21(ladder, NYQUIST))),
         "t_line_delay_ps": ladder.delay * 1e12,
         "pulse_peak_mv": height * 1e3,
@@ -573,7 +622,7 @@ def plot(ladder, path):
 
     f = np.linspace(10e6, 25e9, 500)
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    axes.plot(f / 1e9, -loss_db(target_s21(f, ladder.length)), label="target (line and connector)")
+    axes.plot(f / 1e9, -loss_db(target_s21(f, ladder.length, ladder.physics)), label="target (line and connector)")
     axes.plot(f / 1e9, -loss_db(model_s21(ladder, f)), "--", label=f"ladder, {SECTIONS} sections, and T line")
     at_nyquist = -loss_db(model_s21(ladder, NYQUIST))
     axes.plot([NYQUIST / 1e9], [at_nyquist], "o", color="black")

@@ -72,17 +72,81 @@ def test_netlist_uses_plain_elements():
 
 
 # LADDER FIT
-def test_ladder_starts_from_vector_fit(ladder):
+def _check_start_fits(series, shunt, ladder):
     from skrf.vectorFitting import VectorFitting
 
-    series, shunt = fc.vector_fits(ladder.length)
     for fit, branches in ((series, ladder.skin), (shunt, ladder.dielectric)):
         assert isinstance(fit.fit, VectorFitting)
-        assert len(fit.poles) == len(branches)
+        assert len(fit.poles) == len(branches) == fc.BRANCHES
         assert np.all(fit.fit.poles.imag == 0)
         assert np.all(fit.poles < 0)
         assert np.all(fit.branches > 0)
+        assert fit.proportional >= 0
         assert fit.rms_error < 0.02
+
+
+def test_ladder_starts_from_vector_fit(ladder):
+    series, shunt = fc.vector_fits(ladder.length)
+    _check_start_fits(series, shunt, ladder)
+    assert not series.bounded and not shunt.bounded
+
+
+def _synthetic(s, poles, branches, level, proportional):
+    return level + proportional * s + sum(b * p / (s - p) for p, b in zip(poles, branches))
+
+
+def test_positive_fit_recovers_known_terms():
+    f = np.logspace(6, np.log10(30e9), 241)
+    s = 2j * np.pi * f
+    poles, branches = np.array([-2e11, -3e10, -5e9, -5e8]), np.array([1400.0, 220.0, 70.0, 20.0])
+    target = _synthetic(s, poles, branches, 1750.0, 2e-10)
+    size = np.sqrt(np.mean(np.abs(target) ** 2))
+    found, values, constant, proportional, error = fc._positive_fit(f, target, poles * 1.3, branches * 0.7, 1500.0, size)
+    assert error < 1e-6
+    assert np.sort(found) == pytest.approx(np.sort(poles), rel=1e-4)
+    assert proportional == pytest.approx(2e-10, rel=1e-3)
+    assert constant == pytest.approx(1750.0 - branches.sum(), abs=0.1)
+
+
+def test_positive_fit_holds_proportional_term_at_zero():
+    f = np.logspace(6, np.log10(30e9), 241)
+    s = 2j * np.pi * f
+    poles, branches = np.array([-2e11, -3e10, -5e9, -5e8]), np.array([1400.0, 220.0, 70.0, 20.0])
+    target = _synthetic(s, poles, branches, 1750.0, -1e-9)
+    size = np.sqrt(np.mean(np.abs(target) ** 2))
+    found, values, _, proportional, _ = fc._positive_fit(f, target, poles, branches, 1750.0, size)
+    assert proportional >= 0
+    assert np.all(found < 0) and np.all(values > 0)
+
+
+# SECOND LOSS SPLIT
+# More of the 16 dB in the dielectric and a smaller connector. Vector fitting gives this line a
+# small negative proportional term at 4 and 3 poles, and its 2-pole fit misses the tolerance.
+DIELECTRIC_SPLIT = fc.Physics(tan_delta=0.022, r_skin=3.0e-3, conn_c=0.12e-12, conn_l=0.4e-9)
+
+
+@pytest.fixture(scope="module")
+def second_ladder():
+    return fc.fit_ladder(fc.solve_length(DIELECTRIC_SPLIT), DIELECTRIC_SPLIT)
+
+
+def test_second_split_keeps_every_pole(second_ladder):
+    series, shunt = fc.vector_fits(second_ladder.length, DIELECTRIC_SPLIT)
+    _check_start_fits(series, shunt, second_ladder)
+    assert series.bounded and shunt.bounded
+
+
+def test_second_split_pulse_matches_target(second_ladder):
+    target = fc.fft_pulse(lambda f: fc.target_s21(f, second_ladder.length, DIELECTRIC_SPLIT))
+    model = fc.fft_pulse(lambda f: fc.model_s21(second_ladder, f))
+    assert fc.loss_db(fc.model_s21(second_ladder, fc.NYQUIST)) == pytest.approx(16.0, abs=0.5)
+    fc.check_pulses(model, target)
+
+
+def test_second_split_netlist_carries_its_connector(second_ladder):
+    text = fc.netlist_text(second_ladder)
+    assert "cc1 in 0 1.2e-13" in text
+    assert "lc in s0 4e-10" in text
 
 
 # INSERTION LOSS

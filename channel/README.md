@@ -24,7 +24,11 @@ The host channel is a differential stripline on the host board behind an edge co
 
 We take the delay out before fitting because a lumped ladder that carries the full 1.8 ns would need hundreds of sections to stay accurate at 8 GHz. The T line takes the phase delay of the line at 20 GHz less 30 ps, and the ladder keeps the rest. The removed part takes the line's own characteristic impedance with it, so the ladder keeps the full attenuation and stays matched to the T line.
 
-The ladder is fitted with scikit-rf. The remaining series impedance per meter, less Rdc, and the remaining shunt admittance per meter are each fitted by scikit-rf's vector fitting with 4 real poles, a constant and a proportional term, on 241 log-spaced points between 1 MHz and 30 GHz. Each pole and its residue give one first-order term, which is a parallel R-L branch in the series element and a series R-C branch in the shunt element. The proportional terms give a constant L and C. What the series fit leaves at DC is added to Rdc, and what the shunt fit leaves at DC is dropped because the laminate has no DC conduction. Both fits reach an RMS error below 1 % of the response. If vector fitting returns a complex or unstable pole, a negative branch value or a negative proportional term, the fit is repeated with one pole fewer, so every element is positive. This has not been needed with the present line.
+The ladder is fitted with scikit-rf. The remaining series impedance per meter, less Rdc, and the remaining shunt admittance per meter are each fitted by scikit-rf's vector fitting with 4 real poles, a constant and a proportional term, on 241 log-spaced points between 1 MHz and 30 GHz. Each pole and its residue give one first-order term, which is a parallel R-L branch in the series element and a series R-C branch in the shunt element. The proportional terms give a constant L and C. What the series fit leaves at DC is added to Rdc, and what the shunt fit leaves at DC is dropped because the laminate has no DC conduction. Both fits reach an RMS error below 1 % of the response, and a start fit must stay below 2 %.
+
+Every element must be positive to be drawn. When vector fitting returns a negative proportional term or a negative branch, the same number of poles is fitted again by bounded least squares, starting from the vector fit's poles and branches, with every pole, branch and proportional term held positive. The fit is repeated with one pole fewer only if a pole is complex or unstable, or if the bounded fit misses 2 %. The present line needs neither.
+
+A line with more of its loss in the dielectric needs the bounded fit. We keep such a split in the tests: a loss tangent of 0.022, Rs = 3.0 mohm/m/sqrt(Hz) and a connector of 0.12 pF and 0.4 nH, solved to 28.71 cm, so that about 9.1 dB of the 16 dB comes from the dielectric. Vector fitting gives it a small negative proportional term at 4 and 3 poles, and its 2-pole fit has an RMS error of 4.3 %. The bounded fit keeps 4 poles at 1.2 % (series) and 1.3 % (shunt), and the refined ladder matches the target's pulse within the pulse test's tolerance.
 
 Then every element value is refined by least squares on the complex S21 of connector, ladder and T line, with the delay removed, between 1 MHz and 30 GHz. The values are fitted on a log scale with bounds, so they stay positive. The vector fit alone gives 16.05 dB at 8 GHz but a tail decay of 0.846 per UI, because it weights every frequency by its absolute error, which favours the top of the band over the low frequencies that set the tail. The refinement mostly moves the slow dielectric branches and brings the tail to the target. The line, connector, T line and ladder are scikit-rf networks, and S21 comes from their cascade in that package.
 
@@ -51,4 +55,4 @@ The pulse is 62.5 ps wide at half height with 25 ps edges, from a 1 V open-circu
 .venv/bin/python channel/fit_channel.py --plot
 ```
 
-The script takes no network access and writes the same `channel.spice` on every run. It also writes `doc/channel_loss.png` with `--plot` and prints the figures above. `tests/test_channel.py` checks that the netlist matches the generator, that the starting branches come from a real-pole vector fit with positive values, that the loss at 8 GHz is 16 dB within 0.5 dB, and that the ngspice pulse agrees with the FFT of the model and of the target physics (peak within 10 %, peak time within 10 ps, cursors at 5, 10 and 20 UI within 0.5 % of the peak plus 10 % of their value).
+The script takes no network access and writes the same `channel.spice` on every run. It also writes `doc/channel_loss.png` with `--plot` and prints the figures above. `tests/test_channel.py` checks that the netlist matches the generator, that the starting branches come from a real-pole vector fit with 4 positive branches and 2 % RMS error, for the present line and for the dielectric-heavy split, that the loss at 8 GHz is 16 dB within 0.5 dB, and that the ngspice pulse agrees with the FFT of the model and of the target physics (peak within 10 %, peak time within 10 ps, cursors at 5, 10 and 20 UI within 0.5 % of the peak plus 10 % of their value).
