@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all venv lane test unit signoff channel plots clean
+.PHONY: all venv lane test unit signoff channel plots crossed clean
 
 all: test
 
@@ -30,6 +30,9 @@ test: unit signoff
 
 plots: venv
 	$(PYTHON) -m igura.plots
+
+crossed: venv
+	$(PYTHON) -m igura.crossed
 
 clean:
 	rm -rf build
