@@ -157,8 +157,15 @@ def replica_deck(setup, timing, scale=1.0):
     return "\n".join(lines) + "\n"
 
 
+def needs(waves, names):
+    missing = [name for name in ("time", *names) if name not in waves]
+    if missing:
+        raise TuningError(f"the run holds no {', '.join(missing)}")
+
+
 def decisions(waves, timing):
     """Comparator output at the end of each tap's window, as the logic's flop takes it at half the supply."""
+    needs(waves, ("v(vdd)", "v(rc_cmp)"))
     _, _, windows = schedule(timing)
     result = []
     for tap in range(TAPS):
@@ -170,6 +177,7 @@ def decisions(waves, timing):
 
 def held_level(waves, timing):
     """Held level as a fraction of full scale, read against the two flag taps of the ladder."""
+    needs(waves, ("v(xtune.p)", "v(xtune.t0)", "v(xtune.t16)"))
     _, integrate, _ = schedule(timing)
     at = [integrate[1] + WORD_CLOCK]
     held, low, high = (measure.sample(waves["time"], waves[name], at)[0] for name in ("v(xtune.p)", "v(xtune.t0)", "v(xtune.t16)"))
