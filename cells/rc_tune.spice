@@ -162,20 +162,20 @@ Cwt tap gnd 5f   $ tree output to the comparator, about 25 um
 XMct ct nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ 10 uA
 XMc1 xc tap ct gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMc2 yc p ct gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XRc1 vdd xc gnd rhigh w=0.5u l=22u   $ 60 k
-XRc2 vdd yc gnd rhigh w=0.5u l=22u
+XRc1 vdd xc gnd rhigh w=0.5u l=16.5u   $ 45 k, leaves the next pair's tail saturated at slow and 100 C
+XRc2 vdd yc gnd rhigh w=0.5u l=16.5u
 
 XMdt dt nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMd1 xd xc dt gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMd2 yd yc dt gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XRd1 vdd xd gnd rhigh w=0.5u l=22u
-XRd2 vdd yd gnd rhigh w=0.5u l=22u
+XRd1 vdd xd gnd rhigh w=0.5u l=16.5u
+XRd2 vdd yd gnd rhigh w=0.5u l=16.5u
 
-XMet et nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMet et nb gnd gnd sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u    $ 20 uA, for a fast output node
 XMe1 xe xd et gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMe2 ze yd et gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMe3 xe xe vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMe4 ze xe vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMe3 xe xe vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMe4 ze xe vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 XMo1p ob ze vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMo1n ob ze gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u

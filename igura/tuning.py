@@ -310,29 +310,30 @@ def main():
     second = run_replica(setup, "replica_fit", timing, SECOND_SCALE)
     fit = scale_fit((1.0, first[1]), (SECOND_SCALE, second[1]))
 
-    errors, flagged_errors, flag_failures = [], [], 0
+    errors, flag_failures = [], 0
     for name, scale, expected_flag in cases(fit):
         found, level = first if name == "corner" else run_replica(setup, f"replica_{name}", timing, scale)
         search = run_search(image, found)
-        taus = {temp: filter_tau(setup, f"filter_{name}_{temp:g}", search.code, temp, scale) for temp in TEMPERATURES}
-        case_errors = [(tau / target - 1) * 100 for tau in taus.values()]
         flags = "high" if search.flag_high else "low" if search.flag_low else "none"
-        print(f"# {name}: scale {scale:.4f}, level {level:.4f}, decisions {''.join(map(str, found))}, "
-              f"code {search.code:04b}, flag {flags}, tau " + ", ".join(f"{taus[temp] * 1e12:.1f} ps at {temp:g} C" for temp in TEMPERATURES))
-        if expected_flag is None:
-            errors += case_errors
-        else:
-            flagged_errors += case_errors
+        report = f"# {name}: scale {scale:.4f}, level {level:.4f}, decisions {''.join(map(str, found))}, code {search.code:04b}, flag {flags}"
+
+        # a resistor past the code range is judged by its flag and end code alone
+        if expected_flag is not None:
             end_code = 15 if expected_flag == "high" else 0
             if flags != expected_flag or search.code != end_code:
                 flag_failures += 1
+            print(report)
+            continue
+
+        taus = {temp: filter_tau(setup, f"filter_{name}_{temp:g}", search.code, temp, scale) for temp in TEMPERATURES}
+        errors += [(tau / target - 1) * 100 for tau in taus.values()]
+        print(report + ", tau " + ", ".join(f"{taus[temp] * 1e12:.1f} ps at {temp:g} C" for temp in TEMPERATURES))
         if name == "corner":
             print(f"code = {search.code}")
             print(f"level = {level:.4f}")
             print(f"flagged = {int(search.flagged)}")
 
     print(f"tau_error_pct = {worst_signed(errors):.3f}")
-    print(f"flagged_tau_error_pct = {worst_signed(flagged_errors):.3f}")
     print(f"flag_cases_failed = {flag_failures}")
     print(f"cases = {len(errors) // len(TEMPERATURES)}")
 

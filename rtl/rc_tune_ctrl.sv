@@ -2,7 +2,7 @@
 module rc_tune_ctrl #(
   parameter int RESET_CYCLES     = 4,
   parameter int INTEGRATE_CYCLES = 4,
-  parameter int SETTLE_CYCLES    = 2
+  parameter int SETTLE_CYCLES    = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,
