@@ -1,0 +1,363 @@
+// Digital control of the Igura receiver lane on the 250 MHz word clock.
+`timescale 1ns / 1ps
+module igura_logic (
+  input  logic         clk_word,
+  input  logic         rst,            // asynchronous, high; the dividers leave it first
+
+  // LANE
+  input  logic [63:0]  word,
+  input  logic [7:0]   err,
+  input  logic         rc_cmp,
+  output logic [3:0]   rc_code,
+  output logic         rc_reset,
+  output logic         rc_integrate,
+  output logic [4:0]   rc_tap,
+  output logic [5:0]   trim_ep,
+  output logic [5:0]   trim_em,
+  output logic [5:0]   trim_op,
+  output logic [5:0]   trim_om,
+  output logic [5:0]   trim_er,
+  output logic [5:0]   h1,
+  output logic [5:0]   tail,
+  output logic [5:0]   dlev,
+  output logic [1:0]   sel_force,
+  output logic         cal_zero,
+  output logic         bias_en,
+
+  // HOST
+  output logic [127:0] word128,
+  output logic         word128_valid,
+  output logic         clk_half,
+  input  logic [7:0]   reg_addr,
+  input  logic [15:0]  reg_wdata,
+  input  logic         reg_write,
+  output logic [15:0]  reg_rdata,
+  input  logic         idle_request,
+  output logic [15:0]  status
+);
+
+  import igura_pkg::*;
+
+  localparam int EP = 0, EM = 1, OP = 2, OM = 3, ER = 4;
+
+  // RESET AND INPUTS
+  logic        rst_n;
+  logic        rc_cmp_sync;
+  logic        idle_sync;
+  logic [63:0] word_in;
+  logic [63:0] ordered;
+  logic [7:0]  err_in;
+
+  reset_sync reset_release (.clk(clk_word), .rst, .rst_n);
+  bit_sync rc_cmp_input (.clk(clk_word), .rst_n, .d(rc_cmp), .q(rc_cmp_sync));
+  bit_sync idle_input (.clk(clk_word), .rst_n, .d(idle_request), .q(idle_sync));
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      word_in <= '0;
+      err_in <= '0;
+    end else begin
+      word_in <= word;
+      err_in <= err;
+    end
+
+  word_order time_order (.word(word_in), .ordered);
+
+  // REGISTERS
+  logic [7:0]  trim_settle;
+  logic [7:0]  trim_words;
+  logic [7:0]  dwell_settle;
+  logic [7:0]  dwell_words;
+  logic [15:0] train_dwells;
+  logic [7:0]  tail_decay;
+  logic [15:0] bias_settle;
+  logic [15:0] rc_timeout;
+  logic [15:0] cal_timeout;
+  logic        clear_prbs7;
+  logic        clear_prbs31;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      trim_settle <= 8'd4;
+      trim_words <= 8'd4;
+      dwell_settle <= 8'd3;
+      dwell_words <= 8'd8;
+      train_dwells <= 16'd600;
+      tail_decay <= 8'd205;
+      bias_settle <= 16'd75;
+      rc_timeout <= 16'd2048;
+      cal_timeout <= 16'd1024;
+      clear_prbs7 <= 1'b0;
+      clear_prbs31 <= 1'b0;
+    end else begin
+      clear_prbs7 <= reg_write && reg_addr == 8'h20;
+      clear_prbs31 <= reg_write && reg_addr == 8'h21;
+      if (reg_write)
+        case (reg_addr)
+          8'h02: trim_settle <= reg_wdata[7:0];
+          8'h03: trim_words <= reg_wdata[7:0];
+          8'h04: dwell_settle <= reg_wdata[7:0];
+          8'h05: dwell_words <= reg_wdata[7:0];
+          8'h06: train_dwells <= reg_wdata;
+          8'h07: tail_decay <= reg_wdata[7:0];
+          8'h08: bias_settle <= reg_wdata;
+          8'h09: rc_timeout <= reg_wdata;
+          8'h0A: cal_timeout <= reg_wdata;
+          default: ;
+        endcase
+    end
+
+  // SEQUENCER
+  logic [3:0] state;
+  logic       step_start;
+  logic       step_timeout;
+  logic       step_finished;
+  logic       trained;
+  logic       train_run;
+  logic       dwell_done;
+  logic       bias_on;
+  logic       zero_input;
+  logic [1:0] force_select;
+
+  sequencer control (
+    .clk(clk_word), .rst_n, .idle_request(idle_sync), .step_finished, .dwell_done,
+    .rc_timeout, .cal_timeout, .train_dwells, .bias_settle,
+    .state, .step_start, .step_timeout, .trained, .train_run,
+    .bias_en(bias_on), .cal_zero(zero_input), .sel_force(force_select)
+  );
+
+  localparam logic [3:0] RC_TUNE = 4'd1, CAL_PLUS = 4'd2, CAL_MINUS = 4'd3, CAL_ERROR = 4'd4,
+                         DATA = 4'd6, IDLE = 4'd7;
+
+  // RC TUNING
+  logic       rc_start;
+  logic [3:0] rc_search_code;
+  logic       rc_busy;
+  logic       rc_done;
+  logic       rc_flag_high;
+  logic       rc_flag_low;
+  logic       rc_finished;
+  logic [3:0] rc_applied;
+  logic [3:0] rc_status;     // done, high flag, low flag, time-out
+
+  assign rc_start = step_start && state == RC_TUNE;
+
+  rc_tune_ctrl tuning (
+    .clk(clk_word), .rst_n, .start(rc_start), .rc_cmp(rc_cmp_sync),
+    .rc_reset, .rc_integrate, .rc_tap, .rc_code(rc_search_code),
+    .busy(rc_busy), .done(rc_done), .flag_high(rc_flag_high), .flag_low(rc_flag_low)
+  );
+
+  // A time-out applies the nominal code, because no end of the range is known to be nearer.
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      rc_finished <= 1'b0;
+      rc_applied <= RC_NOMINAL;
+      rc_status <= '0;
+    end else begin
+      if (rc_start)
+        rc_finished <= 1'b0;
+      else if (rc_done && state == RC_TUNE && !rc_finished) begin
+        rc_finished <= 1'b1;
+        rc_applied <= rc_search_code;
+        rc_status[2:0] <= {rc_flag_low, rc_flag_high, 1'b1};
+      end
+      if (step_timeout && state == RC_TUNE) begin
+        rc_applied <= RC_NOMINAL;
+        rc_status[3] <= 1'b1;
+      end
+    end
+
+  // OFFSET CALIBRATION
+  logic [4:0]  search_start;
+  logic [4:0]  search_trial;
+  logic [4:0]  search_done;
+  logic [4:0]  search_railed;
+  logic [4:0]  search_judge;
+  logic [4:0]  search_high;
+  logic [5:0]  search_code [5];
+  logic [4:0]  searching;     // started and not yet ended in this step
+  logic [4:0]  railed;
+  logic [5:0]  trim_base [5];
+  logic        cal_timed_out;
+  logic        even_judge, odd_judge, error_judge;
+  logic        even_high, odd_high, error_high;
+  logic [4:0]  step_samplers;
+
+  always_comb
+    case (state)
+      CAL_PLUS:  step_samplers = 5'b00101;
+      CAL_MINUS: step_samplers = 5'b01010;
+      CAL_ERROR: step_samplers = 5'b10000;
+      default:   step_samplers = 5'b00000;
+    endcase
+
+  assign search_start = step_start ? step_samplers : 5'b00000;
+
+  // Forced samplers: the even phase on branches 0 to 3, the odd phase on 4 to 7.
+  trim_judge #(.WIDTH(32)) even_vote (
+    .clk(clk_word), .rst_n, .trial(search_trial[EP] | search_trial[EM]), .bits(word_in[31:0]),
+    .settle_words(trim_settle), .judge_words(trim_words), .judge(even_judge), .high(even_high)
+  );
+  trim_judge #(.WIDTH(32)) odd_vote (
+    .clk(clk_word), .rst_n, .trial(search_trial[OP] | search_trial[OM]), .bits(word_in[63:32]),
+    .settle_words(trim_settle), .judge_words(trim_words), .judge(odd_judge), .high(odd_high)
+  );
+  trim_judge #(.WIDTH(8)) error_vote (
+    .clk(clk_word), .rst_n, .trial(search_trial[ER]), .bits(err_in),
+    .settle_words(trim_settle), .judge_words(trim_words), .judge(error_judge), .high(error_high)
+  );
+
+  assign search_judge = {error_judge, odd_judge, even_judge, odd_judge, even_judge} & searching;
+  assign search_high = {error_high, odd_high, even_high, odd_high, even_high};
+
+  for (genvar sampler = 0; sampler < 5; sampler++) begin : trim
+    trim_search search (
+      .clk(clk_word), .rst_n, .start(search_start[sampler]), .judge(search_judge[sampler]),
+      .high(search_high[sampler]), .code(search_code[sampler]), .trial(search_trial[sampler]),
+      .done(search_done[sampler]), .railed(search_railed[sampler])
+    );
+
+    // A railed search or a step time-out leaves mid-scale, the defined code of a failed trim.
+    always_ff @(posedge clk_word or negedge rst_n)
+      if (!rst_n) begin
+        searching[sampler] <= 1'b0;
+        railed[sampler] <= 1'b0;
+        trim_base[sampler] <= MID_SCALE;
+      end else if (search_start[sampler]) begin
+        searching[sampler] <= 1'b1;
+        railed[sampler] <= 1'b0;
+      end else if (searching[sampler]) begin
+        if (search_done[sampler]) begin
+          searching[sampler] <= 1'b0;
+          railed[sampler] <= search_railed[sampler];
+          trim_base[sampler] <= search_railed[sampler] ? MID_SCALE : search_code[sampler];
+        end else if (step_timeout) begin
+          searching[sampler] <= 1'b0;
+          trim_base[sampler] <= MID_SCALE;
+        end
+      end
+  end
+
+  assign step_finished = (state == RC_TUNE) ? rc_finished
+                       : (step_samplers != 0 && !step_start && (searching & step_samplers) == 0);
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n)
+      cal_timed_out <= 1'b0;
+    else if (step_timeout && state != RC_TUNE)
+      cal_timed_out <= 1'b1;
+
+  // LMS
+  logic [5:0]        lms_dlev, lms_h1, lms_tail;
+  logic [5:0]        level11, level10, level00;
+  logic signed [9:0] offset_adjust;
+  logic [1:0]        dwell_class;
+  logic              lms_railed;
+
+  lms training (
+    .clk(clk_word), .rst_n, .run(train_run), .ordered, .err(err_in),
+    .dwell_settle, .dwell_words, .tail_decay,
+    .dlev(lms_dlev), .h1(lms_h1), .tail(lms_tail), .level11, .level10, .level00,
+    .offset_adjust, .dwell_class, .dwell_done, .railed(lms_railed)
+  );
+
+  // CODE OUTPUTS
+  // The common offset learned through L11 and L00 is the CTLE's own, which cal_zero hides from
+  // the calibration, so it is added to the four data samplers and not to the error sampler.
+  logic [5:0] live_trim [5];
+
+  for (genvar sampler = 0; sampler < 5; sampler++) begin : applied
+    logic [5:0] base;
+    assign base = searching[sampler] ? search_code[sampler] : trim_base[sampler];
+    if (sampler == ER) begin : error_sampler
+      assign live_trim[sampler] = base;
+    end else begin : data_sampler
+      assign live_trim[sampler] = zero_input ? base
+                                : clamp_code($signed({5'd0, base}) + 11'(offset_adjust));
+    end
+  end
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      rc_code <= RC_NOMINAL;
+      trim_ep <= MID_SCALE;
+      trim_em <= MID_SCALE;
+      trim_op <= MID_SCALE;
+      trim_om <= MID_SCALE;
+      trim_er <= MID_SCALE;
+      h1 <= MID_SCALE;
+      tail <= '0;
+      dlev <= MID_SCALE;
+      sel_force <= 2'b00;
+      cal_zero <= 1'b0;
+      bias_en <= 1'b1;
+    end else begin
+      rc_code <= rc_applied;
+      trim_ep <= live_trim[EP];
+      trim_em <= live_trim[EM];
+      trim_op <= live_trim[OP];
+      trim_om <= live_trim[OM];
+      trim_er <= live_trim[ER];
+      h1 <= zero_input ? MID_SCALE : lms_h1;
+      tail <= zero_input ? 6'd0 : lms_tail;
+      dlev <= zero_input ? MID_SCALE : lms_dlev;
+      sel_force <= force_select;
+      cal_zero <= zero_input;
+      bias_en <= bias_on;
+    end
+
+  // PRBS CHECKERS
+  logic [15:0] prbs7_errors, prbs31_errors;
+  logic        prbs7_locked, prbs31_locked;
+  logic        checking;
+
+  retimer host_word (.clk(clk_word), .rst_n, .ordered, .word128, .word128_valid, .clk_half);
+
+  assign checking = word128_valid && state == DATA;
+
+  prbs_checker #(.LENGTH(7), .TAP(6)) prbs7 (
+    .clk(clk_word), .rst_n, .enable(checking), .data(word128), .clear(clear_prbs7),
+    .errors(prbs7_errors), .locked(prbs7_locked)
+  );
+  prbs_checker #(.LENGTH(31), .TAP(28)) prbs31 (
+    .clk(clk_word), .rst_n, .enable(checking), .data(word128), .clear(clear_prbs31),
+    .errors(prbs31_errors), .locked(prbs31_locked)
+  );
+
+  // STATUS AND READ-BACK
+  assign status = {rc_busy, prbs31_locked, prbs7_locked, state == IDLE, trained, lms_railed,
+                   cal_timed_out, railed, rc_status[3], rc_status[2], rc_status[1], rc_status[0]};
+
+  always_comb
+    case (reg_addr)
+      8'h00: reg_rdata = status;
+      8'h01: reg_rdata = {12'd0, state};
+      8'h02: reg_rdata = {8'd0, trim_settle};
+      8'h03: reg_rdata = {8'd0, trim_words};
+      8'h04: reg_rdata = {8'd0, dwell_settle};
+      8'h05: reg_rdata = {8'd0, dwell_words};
+      8'h06: reg_rdata = train_dwells;
+      8'h07: reg_rdata = {8'd0, tail_decay};
+      8'h08: reg_rdata = bias_settle;
+      8'h09: reg_rdata = rc_timeout;
+      8'h0A: reg_rdata = cal_timeout;
+      8'h10: reg_rdata = {12'd0, rc_code};
+      8'h11: reg_rdata = {10'd0, trim_ep};
+      8'h12: reg_rdata = {10'd0, trim_em};
+      8'h13: reg_rdata = {10'd0, trim_op};
+      8'h14: reg_rdata = {10'd0, trim_om};
+      8'h15: reg_rdata = {10'd0, trim_er};
+      8'h16: reg_rdata = {10'd0, h1};
+      8'h17: reg_rdata = {10'd0, tail};
+      8'h18: reg_rdata = {10'd0, dlev};
+      8'h19: reg_rdata = {10'd0, level11};
+      8'h1A: reg_rdata = {10'd0, level10};
+      8'h1B: reg_rdata = {10'd0, level00};
+      8'h1C: reg_rdata = {14'd0, dwell_class};
+      8'h20: reg_rdata = prbs7_errors;
+      8'h21: reg_rdata = prbs31_errors;
+      default: reg_rdata = 16'd0;
+    endcase
+
+endmodule

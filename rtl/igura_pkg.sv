@@ -1,0 +1,17 @@
+// Word order and code constants shared by the lane's logic.
+`timescale 1ns / 1ps
+package igura_pkg;
+
+  localparam logic [5:0] MID_SCALE = 6'd32;
+  localparam logic [3:0] RC_NOMINAL = 4'b1000;
+
+  function automatic logic [5:0] clamp_code(input logic signed [10:0] value);
+    if (value < 0)
+      return 6'd0;
+    else if (value > 63)
+      return 6'd63;
+    else
+      return value[5:0];
+  endfunction
+
+endpackage

@@ -1,0 +1,202 @@
+// Sign-sign LMS on pattern-filtered error levels, the first tap and the tail amplitude.
+`timescale 1ns / 1ps
+module lms (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              run,
+  input  logic [63:0]       ordered,       // the word in time order
+  input  logic [7:0]        err,
+  input  logic [7:0]        dwell_settle,
+  input  logic [7:0]        dwell_words,
+  input  logic [7:0]        tail_decay,    // per UI, in 1/256
+  output logic [5:0]        dlev,
+  output logic [5:0]        h1,
+  output logic [5:0]        tail,
+  output logic [5:0]        level11,
+  output logic [5:0]        level10,
+  output logic [5:0]        level00,
+  output logic signed [9:0] offset_adjust, // trim codes added to every data sampler
+  output logic [1:0]        dwell_class,
+  output logic              dwell_done,
+  output logic              railed
+);
+
+  import igura_pkg::*;
+
+  localparam int TAPS = 16;  // decided bits d[n-2] .. d[n-17] in the filtered data
+
+  typedef enum logic [1:0] {CLASS11 = 2'd0, CLASS10 = 2'd1, CLASS00 = 2'd2} class_t;
+
+  // INPUT STAGE
+  logic [127:0] history;  // previous word in [63:0], this word in [127:64], time order
+  logic [7:0]   err_held;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      history <= '0;
+      err_held <= '0;
+    end else if (run) begin
+      history <= {ordered, history[127:64]};
+      err_held <= err;
+    end
+
+  // FILTER WEIGHTS
+  // Computed one weight a clock after reset and after every change of tail_decay, so no multiplier
+  // chain sits in a timed path.
+  logic [7:0] weight [TAPS];
+  logic [7:0] decay_used;
+  logic [4:0] weight_index;
+  logic       weights_ready;
+  logic [7:0] next_weight;
+
+  assign next_weight = 8'((16'(weight[weight_index[3:0] - 4'd1]) * 16'(tail_decay) + 16'd128) >> 8);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int tap = 0; tap < TAPS; tap++)
+        weight[tap] <= '0;
+      decay_used <= '0;
+      weight_index <= '0;
+      weights_ready <= 1'b0;
+    end else if (!weights_ready || decay_used != tail_decay) begin
+      weight[0] <= 8'd255;
+      decay_used <= tail_decay;
+      weight_index <= 5'd1;
+      weights_ready <= 1'b1;
+    end else if (weight_index != 5'(TAPS)) begin
+      weight[weight_index[3:0]] <= next_weight;
+      weight_index <= weight_index + 5'd1;
+    end
+
+  // FILTERED DECIDED DATA AND VOTES
+  // One block for all slots, so the simulator runs it once a clock.
+  logic signed [4:0] level_vote;
+  logic signed [4:0] tail_vote;
+
+  always_comb begin
+    level_vote = '0;
+    tail_vote = '0;
+    for (int slot = 0; slot < 8; slot++) begin
+      logic               now_bit, last_bit, matched;
+      logic signed [13:0] filtered;
+      now_bit = history[64 + 8 * slot + 7];
+      last_bit = history[64 + 8 * slot + 6];
+      case (dwell_class)
+        CLASS11: matched = now_bit & last_bit;
+        CLASS10: matched = now_bit & !last_bit;
+        default: matched = !now_bit & !last_bit;
+      endcase
+      filtered = '0;
+      if (matched) begin
+        for (int tap = 0; tap < TAPS; tap++)
+          if (history[64 + 8 * slot + 5 - tap])
+            filtered = filtered + 14'(weight[tap]);
+          else
+            filtered = filtered - 14'(weight[tap]);
+        level_vote = err_held[slot] ? level_vote + 5'sd1 : level_vote - 5'sd1;
+        if (filtered != 0)
+          tail_vote = (err_held[slot] == (filtered > 0)) ? tail_vote + 5'sd1 : tail_vote - 5'sd1;
+      end
+    end
+  end
+
+  // DWELLS
+  logic [7:0]         waiting;
+  logic [7:0]         remaining;
+  logic signed [11:0] level_sum;
+  logic signed [11:0] tail_sum;
+  logic signed [11:0] level_total;
+  logic signed [11:0] tail_total;
+  logic [5:0]         level [3];
+  logic [7:0]         words;
+
+  assign words = (dwell_words == 0) ? 8'd1 : dwell_words;
+  assign level_total = level_sum + 12'(level_vote);
+  assign tail_total = tail_sum + 12'(tail_vote);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      dwell_class <= CLASS11;
+      waiting <= '0;
+      remaining <= '0;
+      level_sum <= '0;
+      tail_sum <= '0;
+      for (int index = 0; index < 3; index++)
+        level[index] <= MID_SCALE;
+      tail <= '0;
+      dwell_done <= 1'b0;
+      railed <= 1'b0;
+    end else begin
+      dwell_done <= 1'b0;
+      if (!run) begin
+        waiting <= dwell_settle;
+        remaining <= words;
+        level_sum <= '0;
+        tail_sum <= '0;
+      end else if (waiting != 0)
+        waiting <= waiting - 8'd1;
+      else if (remaining != 1) begin
+        remaining <= remaining - 8'd1;
+        level_sum <= level_total;
+        tail_sum <= tail_total;
+      end else begin
+        // end of dwell: one step of the class's level and of the tail, then the next class
+        if (level_total > 0) begin
+          if (level[dwell_class] == 6'd63)
+            railed <= 1'b1;
+          else
+            level[dwell_class] <= level[dwell_class] + 6'd1;
+        end else if (level_total < 0) begin
+          if (level[dwell_class] == 6'd0)
+            railed <= 1'b1;
+          else
+            level[dwell_class] <= level[dwell_class] - 6'd1;
+        end
+        if (tail_total > 0 && tail != 6'd63)
+          tail <= tail + 6'd1;
+        else if (tail_total < 0 && tail != 6'd0)
+          tail <= tail - 6'd1;
+        dwell_class <= (dwell_class == CLASS00) ? CLASS11 : class_t'(dwell_class + 2'd1);
+        waiting <= dwell_settle;
+        remaining <= words;
+        level_sum <= '0;
+        tail_sum <= '0;
+        dwell_done <= 1'b1;
+      end
+    end
+
+  // CODES
+  // The offset calibration ran with h1 and dlev at 32, so code 32 is zero on both DACs. One dlev
+  // LSB is two h1 LSBs and eight trim LSBs. Sign-sign steps leave each level dithering by one
+  // LSB, which would move every data threshold by 3 mV at a time, so h1 and the common offset
+  // follow the levels through a first-order average over 16 dwells.
+  assign level11 = level[CLASS11];
+  assign level10 = level[CLASS10];
+  assign level00 = level[CLASS00];
+  assign dlev = level[dwell_class];
+
+  logic signed [13:0] step11, step10, step00;
+  logic signed [13:0] first_tap;  // L11 - L10 in dlev LSBs, four fraction bits
+  logic signed [13:0] common;     // L11 + L00 - 64 in dlev LSBs, four fraction bits
+  logic signed [10:0] first_tap_rounded;
+  logic signed [9:0]  common_rounded;
+
+  assign step11 = $signed({8'd0, level11}) - 14'sd32;
+  assign step10 = $signed({8'd0, level10}) - 14'sd32;
+  assign step00 = $signed({8'd0, level00}) - 14'sd32;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      first_tap <= '0;
+      common <= '0;
+    end else if (dwell_done) begin
+      first_tap <= first_tap + ((((step11 - step10) <<< 4) - first_tap) >>> 4);
+      common <= common + ((((step11 + step00) <<< 4) - common) >>> 4);
+    end
+
+  assign first_tap_rounded = 11'((first_tap + 14'sd8) >>> 4);
+  assign common_rounded = 10'((common + 14'sd2) >>> 2);
+  assign h1 = clamp_code(11'sd32 + first_tap_rounded);
+  assign offset_adjust = common_rounded;
+
+endmodule
