@@ -208,8 +208,8 @@ module igura_logic (
     .settle_words(trim_settle), .judge_words(trim_words), .judge(error_judge), .high(error_high)
   );
 
-  assign search_judge = {error_judge, odd_judge, even_judge, odd_judge, even_judge} & searching;
-  assign search_high = {error_high, odd_high, even_high, odd_high, even_high};
+  assign search_judge = {error_judge, odd_judge, odd_judge, even_judge, even_judge} & searching;
+  assign search_high = {error_high, odd_high, odd_high, even_high, even_high};
 
   for (genvar sampler = 0; sampler < 5; sampler++) begin : trim
     trim_search search (

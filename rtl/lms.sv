@@ -25,6 +25,20 @@ module lms (
 
   localparam int TAPS = 16;  // decided bits d[n-2] .. d[n-17] in the filtered data
 
+  // The tail takes its votes over a whole round of the three classes and moves only when they lean
+  // one way by this many. Near its best code a tail step changes each sample by a fraction of the
+  // noise, and a bare sign of one dwell walks it several codes.
+  localparam logic signed [11:0] TAIL_MARGIN = 12'sd6;
+
+  // When training stops, the tail is set to its average over the last rounds, so it does not stay
+  // wherever its dither happened to leave it.
+  logic        run_before;
+  logic [9:0]         tail_average;  // four fraction bits
+  logic [5:0]         tail_rounded;
+  logic signed [11:0] tail_gap;
+
+  assign tail_rounded = 6'((tail_average + 10'd8) >> 4);
+
   typedef enum logic [1:0] {CLASS11 = 2'd0, CLASS10 = 2'd1, CLASS00 = 2'd2} class_t;
 
   // INPUT STAGE
@@ -100,6 +114,8 @@ module lms (
     end
   end
 
+  assign tail_gap = $signed({2'd0, tail, 4'd0}) - $signed({2'd0, tail_average});
+
   // DWELLS
   logic [7:0]         waiting;
   logic [7:0]         remaining;
@@ -124,10 +140,15 @@ module lms (
       for (int index = 0; index < 3; index++)
         level[index] <= MID_SCALE;
       tail <= '0;
+      tail_average <= '0;
+      run_before <= 1'b0;
       dwell_done <= 1'b0;
       railed <= 1'b0;
     end else begin
       dwell_done <= 1'b0;
+      run_before <= run;
+      if (run_before && !run)
+        tail <= tail_rounded;
       if (!run) begin
         waiting <= dwell_settle;
         remaining <= words;
@@ -152,15 +173,18 @@ module lms (
           else
             level[dwell_class] <= level[dwell_class] - 6'd1;
         end
-        if (tail_total > 0 && tail != 6'd63)
-          tail <= tail + 6'd1;
-        else if (tail_total < 0 && tail != 6'd0)
-          tail <= tail - 6'd1;
+        if (dwell_class == CLASS00) begin
+          tail_average <= 10'($signed({2'd0, tail_average}) + (tail_gap >>> 4));
+          if (tail_total >= TAIL_MARGIN && tail != 6'd63)
+            tail <= tail + 6'd1;
+          else if (tail_total <= -TAIL_MARGIN && tail != 6'd0)
+            tail <= tail - 6'd1;
+        end
         dwell_class <= (dwell_class == CLASS00) ? CLASS11 : class_t'(dwell_class + 2'd1);
         waiting <= dwell_settle;
         remaining <= words;
         level_sum <= '0;
-        tail_sum <= '0;
+        tail_sum <= (dwell_class == CLASS00) ? '0 : tail_total;
         dwell_done <= 1'b1;
       end
     end
