@@ -1,0 +1,90 @@
+"""The logic bench: cocotb cases around the model on Icarus, then the Icarus reset test.
+
+Run by signoff as a command bench with no corner. It works in $SIGNOFF_DIR (build/logic when run by hand) and
+prints `failures`, `cases` and `reset_unknowns`. It exits non-zero when a simulation can't run or its results
+can't be read.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .train import ROOT, TOP, TrainingError, build, failures, python_path, sources
+
+CASES = [
+    "training_reaches_best_codes",
+    "ctle_offset_learned_through_l00",
+    "error_bits_pair_with_their_data_bits",
+    "resistor_flag_high",
+    "resistor_flag_low",
+    "trim_beyond_range_rails_to_mid_scale",
+    "calibration_time_out",
+    "idle_in_every_step",
+    "prbs7_counts_injected_errors",
+    "prbs31_counts_injected_errors",
+    "reset_with_word_clock_stopped",
+]
+
+RESET_BENCH = ROOT / "tests" / "logic" / "reset_tb.sv"
+
+
+class BenchError(RuntimeError):
+    """A part of the bench that could not run."""
+
+
+def run_cases(folder, cases=CASES):
+    """Run the cocotb cases and return the names of those that failed."""
+    folder = Path(folder)
+    runner = build(folder / "sim")
+    results = runner.test(test_module="test_logic", hdl_toplevel=TOP, testcase=cases, build_dir=folder / "sim",
+                          test_dir=folder, results_xml="results.xml", timescale=("1ns", "1ps"),
+                          extra_env={"PYTHONPATH": python_path()}, log_file=folder / "cases.log")
+    return failures(results, expected=len(cases))
+
+
+def reset_unknowns(log):
+    """The count printed by the reset test. A log without exactly one such line is an error."""
+    found = re.findall(r"^reset_unknowns = (\d+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the reset test printed {len(found)} counts, not one")
+    return int(found[0])
+
+
+def run_reset(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "reset_tb.vvp"
+    files = [str(path) for path in sources()] + [str(RESET_BENCH)]
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(program), *files],
+                              capture_output=True, text=True)
+    (folder / "reset_build.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"the reset test did not compile:\n{compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=120)
+    (folder / "reset.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise BenchError(f"the reset test failed to run:\n{ran.stderr}")
+    return reset_unknowns(ran.stdout)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        unknowns = run_reset(folder / "reset")
+        missed = run_cases(folder / "cases")
+    except (BenchError, TrainingError, FileNotFoundError, subprocess.TimeoutExpired) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    for name in missed:
+        print(f"missed case: {name}")
+    print(f"failures = {len(missed)}")
+    print(f"cases = {len(CASES)}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,310 @@
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+
+from igura import codes as level_table
+from igura import model
+from igura.model import MID, Front, Lane
+from igura.train import STATES, Harness, TrainingError
+
+OFFSETS = {"ep": 0.005, "em": -0.004, "op": 0.003, "om": -0.006, "er": 0.002}
+NOISE = 1e-3
+WORDS = 20000            # limit on every sequence run to data
+SHORT_DWELLS = 250       # training length where the case is not about the trained codes
+
+# Tolerances against the model's best codes, in LSBs of each DAC. Sign-sign LMS settles the tail where the error
+# changes sign, which on the example front is about two codes above the widest eye, and the eye there is flat
+# (the example's statistical eye loses under 3% over four codes either side).
+H1_TOLERANCE = 2
+TAIL_TOLERANCE = 4
+TRIM_TOLERANCE = 1
+
+CODE_OUTPUTS = ("rc_code", "trim_ep", "trim_em", "trim_op", "trim_om", "trim_er", "h1", "tail", "dlev", "sel_force",
+                "cal_zero", "bias_en")
+
+
+# THE MODEL'S BEST CODES
+
+_best = {}
+
+
+def best(front, rc):
+    """h1 and tail codes of the model's widest statistical eye (1e-12, 1 mV rms noise, 0.02 UI rms jitter)."""
+    if rc not in _best:
+        found = model.best_codes(front, rc)
+        _best[rc] = (found.codes.h1, found.codes.tail)
+    return _best[rc]
+
+
+def expected_trims(front, offsets):
+    """Trim codes that cancel each sampler's offset with h1 and dlev at 32, as the calibration holds them."""
+    gain = front.gains
+    half_h1 = gain["data.h1"] * (32 - MID)
+    found = {}
+    for name, sign in (("ep", 1), ("em", -1), ("op", 1), ("om", -1)):
+        found[name] = MID - (offsets.get(name, 0.0) + sign * half_h1) / gain["data.trim"]
+    found["er"] = MID - (offsets.get("er", 0.0) + gain["error.dlev"] * (32 - MID)) / gain["error.trim"]
+    return found
+
+
+def outputs(dut):
+    return {name: int(getattr(dut, name).value) for name in CODE_OUTPUTS}
+
+
+async def trained_lane(dut, lane, dwells=None, pairing=None, settings=None):
+    """Reset, set registers while the tuning runs, and train to data. Returns the harness and the trims found
+    by the calibration (read as training starts, before any common offset is added)."""
+    harness = Harness(dut, lane, pairing)
+    await harness.start()
+    if dwells is not None:
+        await harness.write("train_dwells", dwells)
+    for name, value in (settings or {}).items():
+        await harness.write(name, value)
+    await harness.run(WORDS, lambda: harness.state() == STATES["train"])
+    await harness.step()
+    await harness.step()
+    calibrated = {name: int(getattr(dut, f"trim_{name}").value) for name in level_table.SAMPLERS}
+    await harness.train(WORDS)
+    return harness, calibrated
+
+
+def near(found, wanted, tolerance):
+    return abs(found - wanted) <= tolerance
+
+
+# TRAINING
+
+@cocotb.test()
+async def training_reaches_best_codes(dut):
+    front = Front.example()
+    lane = Lane(front, rc_ratio=1.0, seed=1, offsets=OFFSETS, noise_rms=NOISE)
+    harness, calibrated = await trained_lane(dut, lane)
+
+    rc = int(dut.rc_code.value)
+    assert rc == level_table.search(level_table.level(1.0))[0], f"rc code {rc}"
+    wanted = expected_trims(front, lane.offsets)
+    for name, code in calibrated.items():
+        assert near(code, wanted[name], TRIM_TOLERANCE + 0.5), f"trim {name} {code}, model's best {wanted[name]:.2f}"
+    h1, tail = best(front, rc)
+    assert near(int(dut.h1.value), h1, H1_TOLERANCE), f"h1 {int(dut.h1.value)}, model's best {h1}"
+    assert near(int(dut.tail.value), tail, TAIL_TOLERANCE), f"tail {int(dut.tail.value)}, model's best {tail}"
+    assert harness.status("trained") and not harness.status("cal_timeout") and not harness.status("rc_timeout")
+    assert all(not harness.status(f"railed_{name}") for name in level_table.SAMPLERS)
+
+
+@cocotb.test()
+async def ctle_offset_learned_through_l00(dut):
+    front = Front.example()
+    ctle_offset = 0.010
+    lane = Lane(front, rc_ratio=1.0, seed=2, offsets=OFFSETS, ctle_offset=ctle_offset, noise_rms=NOISE)
+    harness, calibrated = await trained_lane(dut, lane)
+
+    wanted = ctle_offset / front.gains["data.trim"]
+    for name in ("ep", "em", "op", "om"):
+        moved = int(getattr(dut, f"trim_{name}").value) - calibrated[name]
+        assert near(moved, wanted, 3), f"trim {name} moved {moved} codes for {wanted:.1f}"
+    assert int(dut.trim_er.value) == calibrated["er"], "the error sampler's trim must not take the common offset"
+    h1, tail = best(front, int(dut.rc_code.value))
+    assert near(int(dut.h1.value), h1, H1_TOLERANCE), f"h1 {int(dut.h1.value)}, model's best {h1}"
+    assert near(int(dut.tail.value), tail, TAIL_TOLERANCE), f"tail {int(dut.tail.value)}, model's best {tail}"
+
+
+@cocotb.test()
+async def error_bits_pair_with_their_data_bits(dut):
+    # err[k] is the error of word[k]. Rotating the error bits by one slot pairs each with the wrong data bit, and
+    # the same logic must then miss the model's best codes, or the case shows nothing.
+    front = Front.example()
+    h1_best, tail_best = best(front, 8)
+    found = {}
+    for label, pairing in (("straight", None), ("rotated", lambda err: ((err << 1) | (err >> 7)) & 0xFF)):
+        lane = Lane(front, rc_ratio=1.0, seed=3, offsets=OFFSETS, noise_rms=NOISE)
+        await trained_lane(dut, lane, pairing=pairing)
+        found[label] = (int(dut.h1.value), int(dut.tail.value))
+        dut._log.info(f"{label} pairing: h1 {found[label][0]}, tail {found[label][1]}; best {h1_best}, {tail_best}")
+    h1, tail = found["straight"]
+    assert near(h1, h1_best, H1_TOLERANCE) and near(tail, tail_best, TAIL_TOLERANCE), f"straight pairing {found}"
+    h1, tail = found["rotated"]
+    assert not (near(h1, h1_best, H1_TOLERANCE) and near(tail, tail_best, TAIL_TOLERANCE)), \
+        f"rotated pairing trained as well as the right one {found}"
+
+
+# STEPS THAT CAN'T SUCCEED
+
+@cocotb.test()
+async def resistor_flag_high(dut):
+    lane = Lane(Front.example(), rc_ratio=0.5, seed=4, offsets=OFFSETS, noise_rms=NOISE)
+    harness, _ = await trained_lane(dut, lane, dwells=SHORT_DWELLS)
+    assert level_table.search(level_table.level(0.5)) == (15, True)
+    assert int(dut.rc_code.value) == 15
+    assert harness.status("rc_flag_high") and not harness.status("rc_flag_low") and harness.status("rc_done")
+
+
+@cocotb.test()
+async def resistor_flag_low(dut):
+    lane = Lane(Front.example(), rc_ratio=1.7, seed=5, offsets=OFFSETS, noise_rms=NOISE)
+    harness, _ = await trained_lane(dut, lane, dwells=SHORT_DWELLS)
+    assert level_table.search(level_table.level(1.7)) == (0, True)
+    assert int(dut.rc_code.value) == 0
+    assert harness.status("rc_flag_low") and not harness.status("rc_flag_high") and harness.status("rc_done")
+
+
+@cocotb.test()
+async def trim_beyond_range_rails_to_mid_scale(dut):
+    offsets = dict(OFFSETS, ep=0.040)
+    lane = Lane(Front.example(), rc_ratio=1.0, seed=6, offsets=offsets, noise_rms=NOISE)
+    harness, calibrated = await trained_lane(dut, lane, dwells=SHORT_DWELLS)
+    assert calibrated["ep"] == 32, f"railed trim left at {calibrated['ep']}"
+    assert harness.status("railed_ep")
+    assert not any(harness.status(f"railed_{name}") for name in ("em", "op", "om", "er"))
+    assert harness.status("trained")
+
+
+@cocotb.test()
+async def calibration_time_out(dut):
+    lane = Lane(Front.example(), rc_ratio=1.0, seed=7, offsets=OFFSETS, noise_rms=NOISE)
+    harness, calibrated = await trained_lane(dut, lane, dwells=SHORT_DWELLS, settings={"cal_timeout": 20})
+    assert harness.status("cal_timeout")
+    assert all(code == 32 for code in calibrated.values()), f"timed-out trims {calibrated}"
+    assert harness.status("trained")
+
+
+# IDLE
+
+@cocotb.test()
+async def idle_in_every_step(dut):
+    front = Front.example()
+    h1_best, tail_best = best(front, 8)
+    steps = ("rc_tune", "cal_plus", "cal_minus", "cal_error", "train")
+    following = {"rc_tune": "cal_plus", "cal_plus": "cal_minus", "cal_minus": "cal_error", "cal_error": "train",
+                 "train": "train"}
+    misses = []
+    for step in steps:
+        lane = Lane(front, rc_ratio=1.0, seed=8, offsets=OFFSETS, noise_rms=NOISE)
+        harness = Harness(dut, lane)
+        await harness.start()
+        await harness.run(WORDS, lambda: harness.state() == STATES[step])
+        dut.idle_request.value = 1
+
+        # the step runs to its end (training to the end of a dwell) with the bias on
+        while harness.state() == STATES[step]:
+            if not int(dut.bias_en.value):
+                misses.append(f"{step}: bias cut inside the step")
+                break
+            await harness.step()
+        if harness.state() != STATES["idle"]:
+            misses.append(f"{step}: went to state {harness.state()}, not idle")
+        await harness.step()
+        await harness.step()
+        held = outputs(dut)
+        for _ in range(50):
+            await harness.step()
+            moved = {name: (held[name], value) for name, value in outputs(dut).items() if value != held[name]}
+            if moved:
+                misses.append(f"{step}: codes moved in idle {moved}")
+                break
+        if held["bias_en"]:
+            misses.append(f"{step}: bias on in idle")
+
+        dut.idle_request.value = 0
+        await harness.run(WORDS, lambda: harness.state() not in (STATES["idle"], STATES["wake"]))
+        if harness.state() != STATES[following[step]]:
+            misses.append(f"{step}: woke into state {harness.state()}, not {following[step]}")
+        await harness.train(WORDS)
+        h1, tail = int(dut.h1.value), int(dut.tail.value)
+        if not (near(h1, h1_best, H1_TOLERANCE) and near(tail, tail_best, TAIL_TOLERANCE)):
+            misses.append(f"{step}: trained to h1 {h1}, tail {tail} against {h1_best}, {tail_best}")
+
+    # from data, idle and wake go straight back without retraining
+    held = outputs(dut)
+    dut.idle_request.value = 1
+    await harness.run(20, lambda: harness.state() == STATES["idle"])
+    seen = set()
+    for _ in range(30):
+        await harness.step()
+    dut.idle_request.value = 0
+    for _ in range(200):
+        await harness.step()
+        seen.add(harness.state())
+    if not seen <= {STATES["idle"], STATES["wake"], STATES["data"]} or harness.state() != STATES["data"]:
+        misses.append(f"data: states {sorted(seen)} after wake")
+    moved = {name: (held[name], value) for name, value in outputs(dut).items() if value != held[name]}
+    if moved:
+        misses.append(f"data: codes changed across idle {moved}")
+    assert not misses, "; ".join(misses)
+
+
+# PRBS CHECKERS
+
+async def count_injected(dut, pattern, seed):
+    lane = Lane(Front.example(), rc_ratio=1.0, pattern=pattern, seed=seed, offsets=OFFSETS, noise_rms=NOISE)
+    harness, _ = await trained_lane(dut, lane, dwells=SHORT_DWELLS)
+    locked = "prbs7_locked" if pattern == "prbs7" else "prbs31_locked"
+    other = "prbs31_locked" if pattern == "prbs7" else "prbs7_locked"
+    await harness.run(200, lambda: harness.status(locked))
+    for _ in range(20):
+        await harness.step()
+    register = "prbs7_errors" if pattern == "prbs7" else "prbs31_errors"
+    await harness.write(register, 0)
+    clean = await harness.register(register)
+    assert clean == 0, f"{clean} errors counted before any was injected"
+
+    injected = 0
+    for burst in (1, 1, 2, 1, 3, 1, 5, 1):
+        lane.inject(burst)
+        injected += burst
+        for _ in range(9):
+            await harness.step()
+    for _ in range(8):
+        await harness.step()
+    counted = await harness.register(register)
+    assert counted == injected, f"{pattern}: counted {counted} of {injected} injected errors"
+    assert harness.status(locked) and not harness.status(other)
+
+
+@cocotb.test()
+async def prbs7_counts_injected_errors(dut):
+    await count_injected(dut, "prbs7", 9)
+
+
+@cocotb.test()
+async def prbs31_counts_injected_errors(dut):
+    await count_injected(dut, "prbs31", 10)
+
+
+# RESET
+
+@cocotb.test()
+async def reset_with_word_clock_stopped(dut):
+    # The dividers hold the word clock while rst is high, so the logic must reach its reset state with no clock
+    # edge at all, and start cleanly when the clock comes back before rst is released.
+    for name in ("word", "err", "rc_cmp", "reg_addr", "reg_wdata", "reg_write", "idle_request"):
+        getattr(dut, name).value = 0
+    dut.clk_word.value = 0
+    dut.rst.value = 1
+    await Timer(20, "ns")
+    values = {name: getattr(dut, name).value for name in (*CODE_OUTPUTS, "status", "word128", "reg_rdata")}
+    unknown = [name for name, value in values.items() if not value.is_resolvable]
+    assert not unknown, f"unknown with the clock stopped in reset: {unknown}"
+    assert outputs(dut) == {"rc_code": 8, "trim_ep": 32, "trim_em": 32, "trim_op": 32, "trim_om": 32, "trim_er": 32,
+                            "h1": 32, "tail": 0, "dlev": 32, "sel_force": 0, "cal_zero": 0, "bias_en": 1}
+
+    lane = Lane(Front.example(), rc_ratio=1.0, seed=11, offsets=OFFSETS, noise_rms=NOISE)
+    harness = Harness(dut, lane)
+    harness.start_clock()
+    for _ in range(5):
+        await RisingEdge(dut.clk_word)
+    harness.clock.stop()
+    await Timer(100, "ns")
+    assert int(dut.control.state.value) == STATES["start"]
+
+    harness.start_clock()
+    for _ in range(3):
+        await RisingEdge(dut.clk_word)
+    dut.rst.value = 0
+    for _ in range(3):
+        await harness.step()
+    await harness.write("train_dwells", SHORT_DWELLS)
+    try:
+        await harness.train(WORDS)
+    except TrainingError as error:
+        raise AssertionError(f"no data after the clock came back: {error}") from None
+    assert harness.status("trained")
