@@ -1,0 +1,145 @@
+# Lane logic
+
+The logic (`rtl/`, top module `igura_logic`) runs on the 250 MHz word clock `clk_word` from the lane's own dividers. It tunes the tail filter's RC, calibrates the five slicer offsets, trains the first tap, the tail amplitude and the error levels, then holds every code while data flows. It also retimes the 64-bit word to 128 bits at 125 MHz, checks PRBS7 and PRBS31, and gates the bias in idle.
+
+The external reset `rst` is asynchronous and active high. It holds the CML dividers too, and they leave reset first. The logic leaves it through a two-flop synchronizer (`reset_sync`), so its first clocked state comes two word clocks after `rst` falls. Every flop is reset by that synchronized reset, and with `rst` high the outputs take their reset values with no clock edge at all. The logic never drives a reset of its own clock.
+
+`rc_cmp` and `idle_request` come from outside the word-clock domain and each pass a two-flop synchronizer. `word` and `err` are registered on entry.
+
+## Ports
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| `clk_word` | in | 1 | 250 MHz word clock |
+| `rst` | in | 1 | asynchronous reset, high |
+| `word` | in | 64 | data word, `word[8*b + k]` is slot k of branch b |
+| `err` | in | 8 | error bits, `err[k]` is the error of `word[k]` |
+| `rc_cmp` | in | 1 | tuning comparator |
+| `rc_code` | out | 4 | tail filter bank |
+| `rc_reset`, `rc_integrate`, `rc_tap` | out | 1, 1, 5 | replica integrator and reference ladder, from `rc_tune_ctrl` |
+| `trim_ep`, `trim_em`, `trim_op`, `trim_om`, `trim_er` | out | 6 each | slicer offset trims |
+| `h1`, `tail`, `dlev` | out | 6 each | first tap, IIR tap amplitude, error level |
+| `sel_force` | out | 2 | 00 data, 01 the +h1 samplers, 10 the -h1 samplers |
+| `cal_zero`, `bias_en` | out | 1 each | CTLE input zero, data-path bias |
+| `word128`, `word128_valid`, `clk_half` | out | 128, 1, 1 | two words in time order (bit 0 earliest), its strobe and a 125 MHz clock that rises mid-word |
+| `reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata` | in, in, in, out | 8, 16, 1, 16 | register port, written on the clock, read back combinationally |
+| `idle_request` | in | 1 | idle while high |
+| `status` | out | 16 | the STATUS register |
+
+Every code output is a flop, so the analog blocks see static levels that change only on a clock edge.
+
+## Sequence
+
+The sequencer (`sequencer`) runs each step once after reset, with its own time-out counted in word clocks.
+
+| Step | State | Outputs | Ends when | Time-out (default) | On failure |
+|---|---|---|---|---|---|
+| RC tuning | 1 | `rc_tune_ctrl` drives the replica | `done` | `RC_TIMEOUT` (2048 words) | a flag: end code (0000 or 1111) and a status bit. A time-out: code 1000 and a status bit |
+| +h1 samplers | 2 | `cal_zero` 1, `sel_force` 01, `h1` and `dlev` 32, `tail` 0 | both searches done | `CAL_TIMEOUT` (1024 words) | a railed search: code 32 and a status bit. A time-out: code 32 and a status bit |
+| -h1 samplers | 3 | as above, `sel_force` 10 | both searches done | `CAL_TIMEOUT` | as above |
+| Error sampler | 4 | as above, `sel_force` 00 | search done | `CAL_TIMEOUT` | as above |
+| Training | 5 | `cal_zero` 0, `sel_force` 00 | `TRAIN_DWELLS` dwells (600, 6600 words) | its own length | a level at an end code sets a status bit |
+| Data | 6 | every code held | | | |
+
+A failed step never stops the sequence. It leaves its defined code and the next step starts. The nominal code is taken on an RC time-out because no end of the range is known to be nearer.
+
+### Offset calibration
+
+Each sampler is trimmed by its own `trim_search`, a 6-bit successive approximation from mid-scale. The CTLE outputs are shorted by `cal_zero`, so each sampler decides on its own offset. `h1` and `dlev` sit at code 32 (half a step above zero), and the trims absorb that half step, so after calibration code 32 is zero on both DACs.
+
+With `sel_force` at 01 both muxes pass their +h1 sampler, so `ep` is seen on branches 0 to 3 (`word[31:0]`) and `op` on branches 4 to 7 (`word[63:32]`), and both are searched together. The -h1 samplers follow with `sel_force` at 10. The error sampler is searched last, on `err`.
+
+For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit.
+
+### Training
+
+Sign-sign LMS runs on pattern-filtered error levels, because with h1 unrolled a single level would sit between the two h1 clusters and see no error. The error bit `err[k]` belongs to `word[k]` (d[n]), whose previous bit d[n-1] is `word[32 + k]`. Three levels are kept, each in its own register:
+
+- L11, for bits with (d[n], d[n-1]) = (1, 1);
+- L10, for (1, 0);
+- L00, for (0, 0).
+
+`dlev` takes each level in turn for one dwell. A dwell skips `DWELL_SETTLE` words while the new level settles and then counts `DWELL_WORDS` words. Only error bits whose pattern matches the dwell's class vote. At the end of the dwell the class's level moves one code toward the side with more votes (up on more ones) and the next class follows.
+
+The first tap and the common offset follow from the levels. One dlev LSB is two h1 LSBs and eight trim LSBs, so:
+
+- `h1` = 32 + (L11 - L10), which is h1 = (L11 - L10)/2 in volts;
+- the common offset, (L11 + L00)/2 in volts, is 4 (L11 + L00 - 64) trim codes and is added to the four data samplers' trims. It is the CTLE's own offset, which `cal_zero` hides from the calibration. The error sampler's trim does not take it, since its levels already contain it.
+
+Each level dithers by one code under sign-sign steps, which would move the data thresholds by 3 mV at a time. Both results therefore pass a first-order average with a time constant of 16 dwells before they reach the outputs. The levels resolve the common offset only to about half a dlev LSB (3 mV), the limit of the dlev DAC's step.
+
+The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data. The filter is a digital IIR of d[n-2], d[n-3], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of one round of the three classes move the tail by one code only when they lean one way by 6 or more. When training ends the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither.
+
+## Idle
+
+While `idle_request` is high in data, `bias_en` is low and every code is held. When it falls, the logic waits `BIAS_SETTLE` word clocks (75, 300 ns) with the bias on and returns to data without retraining.
+
+A request during RC tuning or offset calibration waits for the running step to end, so no search is left half done. The sequence then goes idle, and after wake it runs the next step. A request during training is taken at the end of the current dwell, and training starts its count of dwells again after wake, from the levels it had reached. Only a trained lane goes from idle straight to data.
+
+## PRBS checkers
+
+Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered word, in data only. Each predicts the word from the last bits of the one before. After two error-free words it locks and runs the sequence on its own, so every wrong bit counts once. Four words in a row with more than 32 wrong bits drop the lock. The counters saturate at 65535 and are cleared by a write to their address.
+
+## Registers
+
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x00 | STATUS | R | 0 | status bits, below |
+| 0x01 | STATE | R | 0 | sequencer state, as in the sequence table (0 start, 7 idle, 8 wake) |
+| 0x02 | TRIM_SETTLE | RW | 4 | words skipped after each trial code |
+| 0x03 | TRIM_WORDS | RW | 4 | words counted for each trial |
+| 0x04 | DWELL_SETTLE | RW | 3 | words skipped after `dlev` changes |
+| 0x05 | DWELL_WORDS | RW | 8 | words counted in each dwell |
+| 0x06 | TRAIN_DWELLS | RW | 600 | length of training |
+| 0x07 | TAIL_DECAY | RW | 205 | decay per UI of the filtered decided data, in 1/256 |
+| 0x08 | BIAS_SETTLE | RW | 75 | word clocks from wake to data |
+| 0x09 | RC_TIMEOUT | RW | 2048 | word clocks allowed for RC tuning |
+| 0x0A | CAL_TIMEOUT | RW | 1024 | word clocks allowed for each calibration step |
+| 0x10 | RC_CODE | R | 8 | `rc_code` |
+| 0x11 to 0x15 | TRIM_EP to TRIM_ER | R | 32 | the five trims as applied |
+| 0x16 | H1 | R | 32 | `h1` |
+| 0x17 | TAIL | R | 0 | `tail` |
+| 0x18 | DLEV | R | 32 | `dlev` |
+| 0x19 to 0x1B | L11, L10, L00 | R | 32 | the three error levels |
+| 0x1C | DWELL_CLASS | R | 0 | class of the current dwell (0 L11, 1 L10, 2 L00) |
+| 0x20 | PRBS7_ERRORS | R, write clears | 0 | PRBS7 bit errors |
+| 0x21 | PRBS31_ERRORS | R, write clears | 0 | PRBS31 bit errors |
+
+Registers take their values from the reset of the logic, and a write to them during the sequence applies from the next word clock. Other addresses read 0.
+
+| Bit | Status |
+|---|---|
+| 0 | RC tuning done |
+| 1 | resistor above the code range (high flag, code 1111) |
+| 2 | resistor below the code range (low flag, code 0000) |
+| 3 | RC tuning timed out (code 1000) |
+| 4 to 8 | trim search railed, `ep`, `em`, `op`, `om`, `er` (code 32) |
+| 9 | a calibration step timed out |
+| 10 | an error level reached an end code |
+| 11 | trained |
+| 12 | idle |
+| 13 | PRBS7 locked |
+| 14 | PRBS31 locked |
+| 15 | RC tuning busy |
+
+## Verification
+
+The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about 1.5 minutes on one core.
+
+The model's best codes are those of `igura.model.best_codes` at the tuned RC code: the tail code with the widest statistical eye at 1e-12 (1 mV rms noise, 0.02 UI rms jitter), and the h1 code that centres it. A trained lane must land within 2 codes of its h1 and 4 codes of its tail. Sign-sign LMS settles the tail where the error changes sign, about two codes above the widest eye on the example front, where the eye is flat. Calibrated trims must be within 1.5 codes of the value that cancels each sampler's offset.
+
+| Case | Checks |
+|---|---|
+| `training_reaches_best_codes` | from reset, RC code 1000 at nominal RC, every trim, h1 and tail within tolerance, no failure bit |
+| `ctle_offset_learned_through_l00` | a 10 mV CTLE offset moves the four data trims by 13 codes (within 3) and leaves the error trim |
+| `error_bits_pair_with_their_data_bits` | trained within tolerance with `err[k]` paired with `word[k]`, and outside it with the error bits rotated by one slot |
+| `resistor_flag_high`, `resistor_flag_low` | RC at 0.5 and 1.7 times nominal: end code, flag and a trained lane |
+| `trim_beyond_range_rails_to_mid_scale` | a 40 mV sampler offset: railed bit, trim 32, the other samplers unaffected, a trained lane |
+| `calibration_time_out` | a 20-word calibration time-out: status bit, every trim 32, a trained lane |
+| `idle_in_every_step` | idle requested in each of the five steps: bias on to the end of the step, codes held in idle, wake into the right step and a trained lane; then idle from data returns to data with every code unchanged |
+| `prbs7_counts_injected_errors`, `prbs31_counts_injected_errors` | 15 errors injected in bursts of 1 to 5 are counted exactly, the other checker stays unlocked |
+| `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
+
+The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
+
+`igura.train.train(front, rc_ratio, seed=1, words=20000)` runs the same logic from reset through the whole sequence and returns the codes it settled on with a trace of `h1`, `tail`, `dlev`, L11, L10 and L00 against word clocks. It raises `TrainingError` when the sequence does not reach data within `words` word clocks.
