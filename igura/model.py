@@ -154,13 +154,13 @@ class Front:
         start = 10 * ui
         since = time - start
 
-        # pulse: an uneven main lobe and an exponential tail
+        # uneven main lobe and exponential tail
         rise, fall, tau = 30e-12, 64e-12, 250e-12
         lobe = np.exp(-(since / np.where(since < 0, rise, fall)) ** 2)
         tail = np.where(since > 0, (1 - np.exp(-np.clip(since, 0, None) / 20e-12)) * np.exp(-since / tau), 0.0)
         pulse = 0.110 * lobe + 0.0085 * tail
 
-        # tap: one decided bit through the RC filter, starting 0.6 UI after its sampling instant
+        # one decided bit through the RC filter, leaving 0.6 UI after its sampling instant
         tap_zero = int(round(start / dt))
         after = time - start - 0.6 * ui
         charge = np.where(after > 0, 1 - np.exp(-np.clip(after, 0, ui) / tau), 0.0)
@@ -409,7 +409,7 @@ class Lane:
         minus = np.where(EVEN_PHASE, threshold["em"], threshold["om"])
 
         # Decisions feed back through the tap, so each bit waits on the ones before it. We start from the bits
-        # sent and repeat until nothing changes: pass m fixes bit m for good, and one pass is the usual case.
+        # sent and repeat until nothing changes. Pass m fixes bit m for good, and one pass is the usual case.
         tap = self._tap(codes.rc) * (0 if codes.cal_zero else codes.tail / FULL_TAIL)
         guess = self.line[at:at + WORD_BITS].copy()
         for _ in range(WORD_BITS + 1):
@@ -702,7 +702,7 @@ def best_codes(front, rc_code, method="statistical", tails=None, noise_rms=1e-3,
     codes = Codes(trim=trims, h1=32, dlev=32, tail=0, rc=rc_code)
     check_codes(codes)
 
-    # tail: a coarse scan, then the codes around the best of it
+    # tail code, coarse scan then its neighbours
     found = {}
 
     def opening(tail):
@@ -719,7 +719,7 @@ def best_codes(front, rc_code, method="statistical", tails=None, noise_rms=1e-3,
     height, top, bottom = found[tail]
     codes.tail = tail
 
-    # h1: the code with the widest margin at its thresholds
+    # h1 code with the widest margin
     margins = []
     for h1 in range(64):
         codes.h1 = h1
