@@ -148,7 +148,7 @@ class Front:
 
     @classmethod
     def example(cls):
-        """A plausible typical front end: h0 about 110 mV, h1 about 45 mV and a tail of about 250 ps."""
+        """A plausible typical front end: h0 about 110 mV, h1 about 49 mV and a tail of about 250 ps."""
         dt, ui = 0.5e-12, UI
         time = np.arange(0, 60 * ui, dt)
         start = 10 * ui

@@ -47,7 +47,7 @@ An rc code that was not simulated takes the nearest simulated record. Its time a
 ## Statistical eye
 
 - Every cursor except h0 and h1 is a two-point distribution ±c[k]. They are convolved on a 50 µV grid, with each shift split between the two nearest bins.
-- Gaussian noise is convolved with the result.
+- Gaussian noise, referred to the summer output, is convolved with the result.
 - Sampling jitter is Gaussian. We evaluate the distribution at sampling offsets 0.5σ apart out to ±8σ and mix them with Gaussian weights. Jitter moves the sampling instant against the channel's pulse. The tap pulse leaves on the same clock, so it is held still.
 - The eye is split by the previous decided bit. In each half the ones sit at h0 + s·h1 + v_ctle and the zeros at −h0 + s·h1 + v_ctle (s = ±1). The top edge is where a one falls below with probability `ber`, and the bottom edge is where a zero rises above with probability `ber`.
 - `height_v` is the smaller opening of the two halves at the chosen instant. In a linear model the halves are mirror images, so their openings are equal. They differ in `margin_v`, which is twice the distance from each sampler's threshold to the nearer edge of its half, taken at its worst.
