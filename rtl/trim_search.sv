@@ -1,0 +1,58 @@
+// Six-bit successive-approximation search of one slicer's offset trim.
+`timescale 1ns / 1ps
+module trim_search (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,   // one-cycle pulse, begins from mid-scale
+  input  logic       judge,   // one-cycle strobe, high is valid for the code under trial
+  input  logic       high,    // the forced sampler decided 1 on most bits at this code
+  output logic [5:0] code,
+  output logic       trial,   // a new trial code is applied
+  output logic       done,    // one-cycle pulse
+  output logic       railed   // ended at an end code, code is then mid-scale
+);
+
+  localparam logic [5:0] MID = 6'd32;
+
+  logic [5:0] probe;          // bit under trial, one-hot, zero while idle
+  logic [5:0] kept;
+
+  // A higher code raises the threshold, so ones at this code keep the bit.
+  assign kept = high ? code : code & ~probe;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code   <= MID;
+      probe  <= '0;
+      trial  <= 1'b0;
+      done   <= 1'b0;
+      railed <= 1'b0;
+    end else begin
+      trial <= 1'b0;
+      done  <= 1'b0;
+
+      if (start) begin
+        code   <= MID;
+        probe  <= 6'b100000;
+        trial  <= 1'b1;
+        railed <= 1'b0;
+      end else if (judge && probe != '0) begin
+        probe <= probe >> 1;
+        if (probe[0]) begin
+          done <= 1'b1;
+          // every decision the same: the offset is out of range
+          if (kept == '0 || kept == '1) begin
+            code   <= MID;
+            railed <= 1'b1;
+          end else begin
+            code <= kept;
+          end
+        end else begin
+          code  <= kept | (probe >> 1);
+          trial <= 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule
