@@ -72,6 +72,21 @@ def python_path():
     return os.pathsep.join(sys.path)
 
 
+def model_tap(tap):
+    """The model's number for a ladder tap of rc_tune_ctrl.
+
+    rc_tune_ctrl numbers the low flag 0, the threshold below code k as k and the high flag 16. The model's
+    Lane.rc_cmp numbers the threshold between codes n and n + 1 as n, the high flag 15 and the low flag 16.
+    """
+    if not 0 <= tap <= 16:
+        raise TrainingError(f"rc_tune_ctrl asked for ladder tap {tap}")
+    if tap == 0:
+        return 16
+    if tap == 16:
+        return 15
+    return tap - 1
+
+
 def packed(bits):
     if isinstance(bits, (int, np.integer)):
         return int(bits)
@@ -148,7 +163,7 @@ class Harness:
             err = self.pairing(err)
         dut.word.value = packed(word)
         dut.err.value = err
-        dut.rc_cmp.value = self.lane.rc_cmp(int(dut.rc_tap.value))
+        dut.rc_cmp.value = self.lane.rc_cmp(model_tap(int(dut.rc_tap.value)))
         self.words += 1
         self.trace["word"].append(self.words)
         self.trace["state"].append(self.state())

@@ -142,7 +142,9 @@ module igura_logic (
 
   assign rc_start = step_start && state == RC_TUNE;
 
-  rc_tune_ctrl tuning (
+  // The comparator reaches the search through a two-flop synchronizer, so each tap is held five
+  // word clocks before it is judged.
+  rc_tune_ctrl #(.SETTLE_CYCLES(5)) tuning (
     .clk(clk_word), .rst_n, .start(rc_start), .rc_cmp(rc_cmp_sync),
     .rc_reset, .rc_integrate, .rc_tap, .rc_code(rc_search_code),
     .busy(rc_busy), .done(rc_done), .flag_high(rc_flag_high), .flag_low(rc_flag_low)

@@ -12,7 +12,7 @@ WORDS = 20000            # limit on every sequence run to data
 SHORT_DWELLS = 250       # training length where the case is not about the trained codes
 
 # Tolerances against the model's best codes, in LSBs of each DAC. Sign-sign LMS settles the tail where the error
-# changes sign, which on the example front is about two codes above the widest eye, and the eye there is flat
+# changes sign, which on the example front is two or three codes above the widest eye, and the eye there is flat
 # (the example's statistical eye loses under 3% over four codes either side).
 H1_TOLERANCE = 2
 TAIL_TOLERANCE = 4
@@ -28,9 +28,10 @@ _best = {}
 
 
 def best(front, rc):
-    """h1 and tail codes of the model's widest statistical eye (1e-12, 1 mV rms noise, 0.02 UI rms jitter)."""
+    """h1 and tail codes of the model's widest statistical eye at 1e-12 for the lane the logic sees here: 1 mV rms
+    noise and no jitter, since the bit-level lane samples at fixed instants."""
     if rc not in _best:
-        found = model.best_codes(front, rc)
+        found = model.best_codes(front, rc, noise_rms=NOISE, jitter_rms_ui=0.0)
         _best[rc] = (found.codes.h1, found.codes.tail)
     return _best[rc]
 
