@@ -43,6 +43,10 @@ The sequencer (`sequencer`) runs each step once after reset, with its own time-o
 
 A failed step never stops the sequence. It leaves its defined code and the next step starts. The nominal code is taken on an RC time-out because no end of the range is known to be nearer.
 
+### RC tuning
+
+`rc_tune_ctrl` precharges and runs the replica integrator, checks the high and low flags on the reference ladder and then searches the four code bits. Its comparator input passes the logic's two-flop synchronizer, so the logic sets its settle time to five word clocks for each tap. The code applied is latched when the search reports `done`.
+
 ### Offset calibration
 
 Each sampler is trimmed by its own `trim_search`, a 6-bit successive approximation from mid-scale. The CTLE outputs are shorted by `cal_zero`, so each sampler decides on its own offset. `h1` and `dlev` sit at code 32 (half a step above zero), and the trims absorb that half step, so after calibration code 32 is zero on both DACs.
@@ -124,9 +128,9 @@ Registers take their values from the reset of the logic, and a write to them dur
 
 ## Verification
 
-The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about 1.5 minutes on one core.
+The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes under 2 minutes on one core.
 
-The model's best codes are those of `igura.model.best_codes` at the tuned RC code: the tail code with the widest statistical eye at 1e-12 (1 mV rms noise, 0.02 UI rms jitter), and the h1 code that centres it. A trained lane must land within 2 codes of its h1 and 4 codes of its tail. Sign-sign LMS settles the tail where the error changes sign, about two codes above the widest eye on the example front, where the eye is flat. Calibrated trims must be within 1.5 codes of the value that cancels each sampler's offset.
+The model's best codes are those of `igura.model.best_codes` at the tuned RC code: the tail code with the widest statistical eye at 1e-12, and the h1 code with the widest margin. They are found for the lane the logic sees in the bench, with 1 mV rms noise and no jitter, since the bit-level lane samples at fixed instants. A trained lane must land within 2 codes of the best h1 and 4 codes of the best tail. Sign-sign LMS settles the tail where the error changes sign, two or three codes above the widest eye on the example front, where the eye is flat (it loses under 3% over four codes either side). Calibrated trims must be within 1.5 codes of the value that cancels each sampler's offset.
 
 | Case | Checks |
 |---|---|
