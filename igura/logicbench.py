@@ -15,6 +15,7 @@ from .train import ROOT, TOP, TrainingError, build, failures, python_path, sourc
 
 CASES = [
     "training_reaches_best_codes",
+    "training_over_swept_fronts",
     "ctle_offset_learned_through_l00",
     "error_bits_pair_with_their_data_bits",
     "resistor_flag_high",

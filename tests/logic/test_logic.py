@@ -1,3 +1,5 @@
+import dataclasses
+
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
@@ -24,16 +26,11 @@ CODE_OUTPUTS = ("rc_code", "trim_ep", "trim_em", "trim_op", "trim_om", "trim_er"
 
 # THE MODEL'S BEST CODES
 
-_best = {}
-
-
 def best(front, rc):
     """h1 and tail codes of the model's widest statistical eye at 1e-12 for the lane the logic sees here: 1 mV rms
     noise and no jitter, since the bit-level lane samples at fixed instants."""
-    if rc not in _best:
-        found = model.best_codes(front, rc, noise_rms=NOISE, jitter_rms_ui=0.0)
-        _best[rc] = (found.codes.h1, found.codes.tail)
-    return _best[rc]
+    found = model.best_codes(front, rc, noise_rms=NOISE, jitter_rms_ui=0.0)
+    return found.codes.h1, found.codes.tail
 
 
 def expected_trims(front, offsets):
@@ -90,6 +87,24 @@ async def training_reaches_best_codes(dut):
     assert near(int(dut.tail.value), tail, TAIL_TOLERANCE), f"tail {int(dut.tail.value)}, model's best {tail}"
     assert harness.status("trained") and not harness.status("cal_timeout") and not harness.status("rc_timeout")
     assert all(not harness.status(f"railed_{name}") for name in level_table.SAMPLERS)
+
+
+@cocotb.test()
+async def training_over_swept_fronts(dut):
+    # A record read on a finer or coarser time step narrows or widens the pulse (h1 from 40 to 56 mV), and a
+    # scaled tap moves the tail code that cancels the same tail (best code 13 and 26).
+    example = Front.example()
+    misses = []
+    for step, scale in ((0.45e-12, 1.4), (0.55e-12, 0.7)):
+        front = dataclasses.replace(example, dt=step, tap={code: tap * scale for code, tap in example.tap.items()})
+        lane = Lane(front, rc_ratio=1.0, seed=12, offsets=OFFSETS, noise_rms=NOISE)
+        await trained_lane(dut, lane)
+        h1, tail = best(front, int(dut.rc_code.value))
+        found = int(dut.h1.value), int(dut.tail.value)
+        dut._log.info(f"step {step * 1e12:.2f} ps, tap x{scale}: h1 {found[0]}, tail {found[1]}; best {h1}, {tail}")
+        if not (near(found[0], h1, H1_TOLERANCE) and near(found[1], tail, TAIL_TOLERANCE)):
+            misses.append(f"step {step * 1e12:.2f} ps, tap x{scale}: trained {found}, best {h1}, {tail}")
+    assert not misses, "; ".join(misses)
 
 
 @cocotb.test()

@@ -135,6 +135,7 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | Case | Checks |
 |---|---|
 | `training_reaches_best_codes` | from reset, RC code 1000 at nominal RC, every trim, h1 and tail within tolerance, no failure bit |
+| `training_over_swept_fronts` | two variants of the example front, read on a 0.45 ps and a 0.55 ps time step (h1 of 40 and 56 mV) with the tap scaled by 1.4 and 0.7 (best tail 13 and 26): h1 and tail within tolerance |
 | `ctle_offset_learned_through_l00` | a 10 mV CTLE offset moves the four data trims by 13 codes (within 3) and leaves the error trim |
 | `error_bits_pair_with_their_data_bits` | trained within tolerance with `err[k]` paired with `word[k]`, and outside it with the error bits rotated by one slot |
 | `resistor_flag_high`, `resistor_flag_low` | RC at 0.5 and 1.7 times nominal: end code, flag and a trained lane |
@@ -143,6 +144,8 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `idle_in_every_step` | idle requested in each of the five steps: bias on to the end of the step, codes held in idle, wake into the right step and a trained lane; then idle from data returns to data with every code unchanged |
 | `prbs7_counts_injected_errors`, `prbs31_counts_injected_errors` | 15 errors injected in bursts of 1 to 5 are counted exactly, the other checker stays unlocked |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
+
+The bench's last run missed one case. On the front read at 0.55 ps with the tap at 0.7, training ends at tail code 34 against the widest eye at 26. The eye there is 4% smaller (182.5 against 190.6 mV at 1e-12). The tail is trained against the sign of the filtered decided data, which weighs d[n-2] most, so the loop settles near the least-squares code of the tail cursors (33), while the widest eye leaves more of h2 and cancels the cursors after it. The case stays in as a miss.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
