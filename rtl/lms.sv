@@ -38,6 +38,7 @@ module lms (
   logic signed [11:0] tail_gap;
 
   assign tail_rounded = 6'((tail_average + 10'd8) >> 4);
+  assign tail_gap = $signed({2'd0, tail, 4'd0}) - $signed({2'd0, tail_average});
 
   typedef enum logic [1:0] {CLASS11 = 2'd0, CLASS10 = 2'd1, CLASS00 = 2'd2} class_t;
 
@@ -114,8 +115,6 @@ module lms (
     end
   end
 
-  assign tail_gap = $signed({2'd0, tail, 4'd0}) - $signed({2'd0, tail_average});
-
   // DWELLS
   logic [7:0]         waiting;
   logic [7:0]         remaining;
@@ -161,7 +160,7 @@ module lms (
         level_sum <= level_total;
         tail_sum <= tail_total;
       end else begin
-        // end of dwell: one step of the class's level and of the tail, then the next class
+        // end of dwell: the class's level steps, the tail steps once a round
         if (level_total > 0) begin
           if (level[dwell_class] == 6'd63)
             railed <= 1'b1;
