@@ -252,7 +252,8 @@ module igura_logic (
 
   // LMS
   logic [5:0]        lms_dlev, lms_h1, lms_tail;
-  logic [5:0]        level11, level10, level00;
+  logic [8:0]        level11, level10, level00;
+  logic signed [3:0] error_trim;
   logic signed [9:0] offset_adjust;
   logic [1:0]        dwell_class;
   logic              lms_railed;
@@ -261,19 +262,20 @@ module igura_logic (
     .clk(clk_word), .rst_n, .run(train_run), .ordered, .err(err_in),
     .dwell_settle, .dwell_words, .tail_decay,
     .dlev(lms_dlev), .h1(lms_h1), .tail(lms_tail), .level11, .level10, .level00,
-    .offset_adjust, .dwell_class, .dwell_done, .railed(lms_railed)
+    .error_trim, .offset_adjust, .dwell_class, .dwell_done, .railed(lms_railed)
   );
 
   // CODE OUTPUTS
   // The common offset learned through L11 and L00 is the CTLE's own, which cal_zero hides from
-  // the calibration, so it is added to the four data samplers and not to the error sampler.
+  // the calibration, so it is added to the four data samplers. The error sampler's trim takes
+  // the fine part of the level under training instead.
   logic [5:0] live_trim [5];
 
   for (genvar sampler = 0; sampler < 5; sampler++) begin : applied
     logic [5:0] base;
     assign base = searching[sampler] ? search_code[sampler] : trim_base[sampler];
     if (sampler == ER) begin : error_sampler
-      assign live_trim[sampler] = base;
+      assign live_trim[sampler] = zero_input ? base : clamp_code($signed({5'd0, base}) + 11'(error_trim));
     end else begin : data_sampler
       assign live_trim[sampler] = zero_input ? base
                                 : clamp_code($signed({5'd0, base}) + 11'(offset_adjust));
@@ -353,9 +355,9 @@ module igura_logic (
       8'h16: reg_rdata = {10'd0, h1};
       8'h17: reg_rdata = {10'd0, tail};
       8'h18: reg_rdata = {10'd0, dlev};
-      8'h19: reg_rdata = {10'd0, level11};
-      8'h1A: reg_rdata = {10'd0, level10};
-      8'h1B: reg_rdata = {10'd0, level00};
+      8'h19: reg_rdata = {7'd0, level11};
+      8'h1A: reg_rdata = {7'd0, level10};
+      8'h1B: reg_rdata = {7'd0, level00};
       8'h1C: reg_rdata = {14'd0, dwell_class};
       8'h20: reg_rdata = prbs7_errors;
       8'h21: reg_rdata = prbs31_errors;

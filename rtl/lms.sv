@@ -12,9 +12,10 @@ module lms (
   output logic [5:0]        dlev,
   output logic [5:0]        h1,
   output logic [5:0]        tail,
-  output logic [5:0]        level11,
-  output logic [5:0]        level10,
-  output logic [5:0]        level00,
+  output logic [8:0]        level11,       // eighths of a dlev code
+  output logic [8:0]        level10,
+  output logic [8:0]        level00,
+  output logic signed [3:0] error_trim,    // fine part of the level, added to the error sampler's trim
   output logic signed [9:0] offset_adjust, // trim codes added to every data sampler
   output logic [1:0]        dwell_class,
   output logic              dwell_done,
@@ -24,6 +25,13 @@ module lms (
   import igura_pkg::*;
 
   localparam int TAPS = 16;  // decided bits d[n-2] .. d[n-17] in the filtered data
+
+  // Each level is kept in eighths of a dlev code. Its top six bits drive dlev and the fine part
+  // moves the error sampler's trim, whose step is an eighth of dlev's, so the levels resolve
+  // 0.76 mV and not the 6 mV of the dlev DAC. Levels step a whole dlev code for the first
+  // COARSE_DWELLS dwells after reset to reach their range quickly, and an eighth after that.
+  localparam logic [8:0] LEVEL_ZERO = 9'd260;  // dlev 32 with the error trim as calibrated
+  localparam int COARSE_DWELLS = 144;
 
   // The tail takes its votes over a whole round of the three classes and moves only when they lean
   // one way by this many. Near its best code a tail step changes each sample by a fraction of the
@@ -122,8 +130,12 @@ module lms (
   logic signed [11:0] tail_sum;
   logic signed [11:0] level_total;
   logic signed [11:0] tail_total;
-  logic [5:0]         level [3];
+  logic [8:0]         level [3];
+  logic [8:0]         level_step;
+  logic [7:0]         dwells_seen;
   logic [7:0]         words;
+
+  assign level_step = (dwells_seen < 8'(COARSE_DWELLS)) ? 9'd8 : 9'd1;
 
   assign words = (dwell_words == 0) ? 8'd1 : dwell_words;
   assign level_total = level_sum + 12'(level_vote);
@@ -137,7 +149,8 @@ module lms (
       level_sum <= '0;
       tail_sum <= '0;
       for (int index = 0; index < 3; index++)
-        level[index] <= MID_SCALE;
+        level[index] <= LEVEL_ZERO;
+      dwells_seen <= '0;
       tail <= '0;
       tail_average <= '0;
       run_before <= 1'b0;
@@ -162,16 +175,18 @@ module lms (
       end else begin
         // end of dwell: the class's level steps, the tail steps once a round
         if (level_total > 0) begin
-          if (level[dwell_class] == 6'd63)
+          if (level[dwell_class] > 9'd511 - level_step)
             railed <= 1'b1;
           else
-            level[dwell_class] <= level[dwell_class] + 6'd1;
+            level[dwell_class] <= level[dwell_class] + level_step;
         end else if (level_total < 0) begin
-          if (level[dwell_class] == 6'd0)
+          if (level[dwell_class] < level_step)
             railed <= 1'b1;
           else
-            level[dwell_class] <= level[dwell_class] - 6'd1;
+            level[dwell_class] <= level[dwell_class] - level_step;
         end
+        if (dwells_seen != 8'hFF)
+          dwells_seen <= dwells_seen + 8'd1;
         if (dwell_class == CLASS00) begin
           tail_average <= 10'($signed({2'd0, tail_average}) + (tail_gap >>> 4));
           if (tail_total >= TAIL_MARGIN && tail != 6'd63)
@@ -189,36 +204,38 @@ module lms (
     end
 
   // CODES
-  // The offset calibration ran with h1 and dlev at 32, so code 32 is zero on both DACs. One dlev
-  // LSB is two h1 LSBs and eight trim LSBs. Sign-sign steps leave each level dithering by one
-  // LSB, which would move every data threshold by 3 mV at a time, so h1 and the common offset
-  // follow the levels through a first-order average over 16 dwells.
+  // The offset calibration ran with h1 and dlev at 32, so LEVEL_ZERO is zero volts. One eighth
+  // of a dlev code is one trim LSB, and a quarter of an h1 LSB. Sign-sign steps leave each level
+  // dithering, so h1 and the common offset follow the levels through a first-order average over
+  // 16 dwells.
   assign level11 = level[CLASS11];
   assign level10 = level[CLASS10];
   assign level00 = level[CLASS00];
-  assign dlev = level[dwell_class];
+  assign dlev = level[dwell_class][8:3];
+  assign error_trim = $signed({1'b0, level[dwell_class][2:0]}) - 4'sd4;
 
   logic signed [13:0] step11, step10, step00;
-  logic signed [13:0] first_tap;  // L11 - L10 in dlev LSBs, four fraction bits
-  logic signed [13:0] common;     // L11 + L00 - 64 in dlev LSBs, four fraction bits
+  logic signed [13:0] first_tap;  // L11 - L10 in eighths of a dlev code, two fraction bits
+  logic signed [13:0] common;     // L11 + L00 in eighths of a dlev code, two fraction bits
   logic signed [10:0] first_tap_rounded;
   logic signed [9:0]  common_rounded;
 
-  assign step11 = $signed({8'd0, level11}) - 14'sd32;
-  assign step10 = $signed({8'd0, level10}) - 14'sd32;
-  assign step00 = $signed({8'd0, level00}) - 14'sd32;
+  assign step11 = $signed({5'd0, level11}) - $signed({5'd0, LEVEL_ZERO});
+  assign step10 = $signed({5'd0, level10}) - $signed({5'd0, LEVEL_ZERO});
+  assign step00 = $signed({5'd0, level00}) - $signed({5'd0, LEVEL_ZERO});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       first_tap <= '0;
       common <= '0;
     end else if (dwell_done) begin
-      first_tap <= first_tap + ((((step11 - step10) <<< 4) - first_tap) >>> 4);
-      common <= common + ((((step11 + step00) <<< 4) - common) >>> 4);
+      first_tap <= first_tap + ((((step11 - step10) <<< 2) - first_tap) >>> 4);
+      common <= common + ((((step11 + step00) <<< 2) - common) >>> 4);
     end
 
-  assign first_tap_rounded = 11'((first_tap + 14'sd8) >>> 4);
-  assign common_rounded = 10'((common + 14'sd2) >>> 2);
+  // h1 = (L11 - L10)/2 is (L11 - L10)/8 h1 codes, and (L11 + L00)/2 is (L11 + L00)/2 trim codes
+  assign first_tap_rounded = 11'((first_tap + 14'sd16) >>> 5);
+  assign common_rounded = 10'((common + 14'sd4) >>> 3);
   assign h1 = clamp_code(11'sd32 + first_tap_rounded);
   assign offset_adjust = common_rounded;
 

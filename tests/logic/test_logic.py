@@ -82,6 +82,9 @@ async def training_reaches_best_codes(dut):
     wanted = expected_trims(front, lane.offsets)
     for name, code in calibrated.items():
         assert near(code, wanted[name], TRIM_TOLERANCE + 0.5), f"trim {name} {code}, model's best {wanted[name]:.2f}"
+    for name in ("ep", "em", "op", "om"):
+        moved = int(getattr(dut, f"trim_{name}").value) - calibrated[name]
+        assert abs(moved) <= 2, f"trim {name} moved {moved} codes with no CTLE offset"
     h1, tail = best(front, rc)
     assert near(int(dut.h1.value), h1, H1_TOLERANCE), f"h1 {int(dut.h1.value)}, model's best {h1}"
     assert near(int(dut.tail.value), tail, TAIL_TOLERANCE), f"tail {int(dut.tail.value)}, model's best {tail}"
@@ -118,7 +121,8 @@ async def ctle_offset_learned_through_l00(dut):
     for name in ("ep", "em", "op", "om"):
         moved = int(getattr(dut, f"trim_{name}").value) - calibrated[name]
         assert near(moved, wanted, 3), f"trim {name} moved {moved} codes for {wanted:.1f}"
-    assert int(dut.trim_er.value) == calibrated["er"], "the error sampler's trim must not take the common offset"
+    fine = int(dut.trim_er.value) - calibrated["er"]
+    assert -4 <= fine <= 3, f"the error sampler's trim moved {fine} codes, more than a level's fine part"
     h1, tail = best(front, int(dut.rc_code.value))
     assert near(int(dut.h1.value), h1, H1_TOLERANCE), f"h1 {int(dut.h1.value)}, model's best {h1}"
     assert near(int(dut.tail.value), tail, TAIL_TOLERANCE), f"tail {int(dut.tail.value)}, model's best {tail}"

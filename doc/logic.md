@@ -63,14 +63,16 @@ Sign-sign LMS runs on pattern-filtered error levels, because with h1 unrolled a 
 - L10, for (1, 0);
 - L00, for (0, 0).
 
-`dlev` takes each level in turn for one dwell. A dwell skips `DWELL_SETTLE` words while the new level settles and then counts `DWELL_WORDS` words. Only error bits whose pattern matches the dwell's class vote. At the end of the dwell the class's level moves one code toward the side with more votes (up on more ones) and the next class follows.
+`dlev` takes each level in turn for one dwell. A dwell skips `DWELL_SETTLE` words while the new level settles and then counts `DWELL_WORDS` words. Only error bits whose pattern matches the dwell's class vote. At the end of the dwell the class's level moves one step toward the side with more votes (up on more ones) and the next class follows.
 
-The first tap and the common offset follow from the levels. One dlev LSB is two h1 LSBs and eight trim LSBs, so:
+A level is kept in eighths of a dlev code (9 bits). Its top six bits drive `dlev`, and its fine part, less 4, is added to the error sampler's calibrated trim, whose step is an eighth of dlev's. The levels therefore resolve 0.76 mV where the dlev DAC alone would resolve 6 mV. For the first 144 dwells after reset a level steps a whole dlev code, to reach its range quickly, and an eighth after that. Every level starts at 260 (dlev 32 and the error trim as calibrated), which is zero volts after calibration.
 
-- `h1` = 32 + (L11 - L10), which is h1 = (L11 - L10)/2 in volts;
-- the common offset, (L11 + L00)/2 in volts, is 4 (L11 + L00 - 64) trim codes and is added to the four data samplers' trims. It is the CTLE's own offset, which `cal_zero` hides from the calibration. The error sampler's trim does not take it, since its levels already contain it.
+The first tap and the common offset follow from the levels. One eighth of a dlev code is one trim LSB and a quarter of an h1 LSB, so:
 
-Each level dithers by one code under sign-sign steps, which would move the data thresholds by 3 mV at a time. Both results therefore pass a first-order average with a time constant of 16 dwells before they reach the outputs. The levels resolve the common offset only to about half a dlev LSB (3 mV), the limit of the dlev DAC's step.
+- `h1` = 32 + (L11 - L10)/8, which is h1 = (L11 - L10)/2 in volts;
+- the common offset, (L11 + L00)/2 in volts, is (L11 + L00 - 520)/2 trim codes and is added to the four data samplers' trims. It is the CTLE's own offset, which `cal_zero` hides from the calibration. The error sampler's levels already contain it.
+
+Sign-sign steps leave each level dithering, so both results pass a first-order average with a time constant of 16 dwells before they reach the outputs.
 
 The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data. The filter is a digital IIR of d[n-2], d[n-3], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of one round of the three classes move the tail by one code only when they lean one way by 6 or more. When training ends the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither.
 
@@ -104,7 +106,7 @@ Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered
 | 0x16 | H1 | R | 32 | `h1` |
 | 0x17 | TAIL | R | 0 | `tail` |
 | 0x18 | DLEV | R | 32 | `dlev` |
-| 0x19 to 0x1B | L11, L10, L00 | R | 32 | the three error levels |
+| 0x19 to 0x1B | L11, L10, L00 | R | 260 | the three error levels, in eighths of a dlev code |
 | 0x1C | DWELL_CLASS | R | 0 | class of the current dwell (0 L11, 1 L10, 2 L00) |
 | 0x20 | PRBS7_ERRORS | R, write clears | 0 | PRBS7 bit errors |
 | 0x21 | PRBS31_ERRORS | R, write clears | 0 | PRBS31 bit errors |
@@ -119,7 +121,7 @@ Registers take their values from the reset of the logic, and a write to them dur
 | 3 | RC tuning timed out (code 1000) |
 | 4 to 8 | trim search railed, `ep`, `em`, `op`, `om`, `er` (code 32) |
 | 9 | a calibration step timed out |
-| 10 | an error level reached an end code |
+| 10 | an error level reached the end of its range |
 | 11 | trained |
 | 12 | idle |
 | 13 | PRBS7 locked |
@@ -134,9 +136,9 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 
 | Case | Checks |
 |---|---|
-| `training_reaches_best_codes` | from reset, RC code 1000 at nominal RC, every trim, h1 and tail within tolerance, no failure bit |
+| `training_reaches_best_codes` | from reset, RC code 1000 at nominal RC, every trim, h1 and tail within tolerance, data trims within 2 codes of calibration with no CTLE offset, no failure bit |
 | `training_over_swept_fronts` | two variants of the example front, read on a 0.45 ps and a 0.55 ps time step (h1 of 40 and 56 mV) with the tap scaled by 1.4 and 0.7 (best tail 13 and 26): h1 and tail within tolerance |
-| `ctle_offset_learned_through_l00` | a 10 mV CTLE offset moves the four data trims by 13 codes (within 3) and leaves the error trim |
+| `ctle_offset_learned_through_l00` | a 10 mV CTLE offset moves the four data trims by 13 codes (within 3), and the error trim by no more than a level's fine part |
 | `error_bits_pair_with_their_data_bits` | trained within tolerance with `err[k]` paired with `word[k]`, and outside it with the error bits rotated by one slot |
 | `resistor_flag_high`, `resistor_flag_low` | RC at 0.5 and 1.7 times nominal: end code, flag and a trained lane |
 | `trim_beyond_range_rails_to_mid_scale` | a 40 mV sampler offset: railed bit, trim 32, the other samplers unaffected, a trained lane |
@@ -149,4 +151,4 @@ The bench's last run missed one case. On the front read at 0.55 ps with the tap 
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
-`igura.train.train(front, rc_ratio, seed=1, words=20000)` runs the same logic from reset through the whole sequence and returns the codes it settled on with a trace of `h1`, `tail`, `dlev`, L11, L10 and L00 against word clocks. It raises `TrainingError` when the sequence does not reach data within `words` word clocks.
+`igura.train.train(front, rc_ratio, seed=1, words=20000)` runs the same logic from reset through the whole sequence and returns the codes it settled on with a trace of `h1`, `tail`, `dlev`, L11, L10 and L00 (in eighths of a dlev code) against word clocks. It raises `TrainingError` when the sequence does not reach data within `words` word clocks.
