@@ -45,8 +45,8 @@ def sources():
     """The RTL in compile order, the package first. A missing module is an error, not a skip."""
     package = RTL / "igura_pkg.sv"
     files = sorted(path for path in RTL.glob("*.sv") if path != package)
-    needed = {"igura_logic", "sequencer", "lms", "retimer", "prbs_checker", "trim_judge", "reset_sync", "bit_sync",
-              "rc_tune_ctrl", "trim_search"}
+    needed = {"igura_logic", "sequencer", "lms", "word_order", "retimer", "prbs_checker", "trim_judge", "reset_sync",
+              "bit_sync", "rc_tune_ctrl", "trim_search"}
     missing = sorted(needed - {path.stem for path in files})
     if not package.exists() or missing:
         raise FileNotFoundError(f"RTL missing from {RTL}: {', '.join(missing) or package.name}")
