@@ -21,6 +21,7 @@ CASES = [
     "resistor_flag_high",
     "resistor_flag_low",
     "trim_beyond_range_rails_to_mid_scale",
+    "tuning_time_out",
     "calibration_time_out",
     "idle_in_every_step",
     "prbs7_counts_injected_errors",

@@ -111,6 +111,7 @@ module igura_logic (
   logic [3:0] state;
   logic       step_start;
   logic       step_timeout;
+  logic [3:0] ended_step;
   logic       step_finished;
   logic       trained;
   logic       train_run;
@@ -122,7 +123,7 @@ module igura_logic (
   sequencer control (
     .clk(clk_word), .rst_n, .idle_request(idle_sync), .step_finished, .dwell_done,
     .rc_timeout, .cal_timeout, .train_dwells, .bias_settle,
-    .state, .step_start, .step_timeout, .trained, .train_run,
+    .state, .step_start, .step_timeout, .ended_step, .trained, .train_run,
     .bias_en(bias_on), .cal_zero(zero_input), .sel_force(force_select)
   );
 
@@ -164,7 +165,7 @@ module igura_logic (
         rc_applied <= rc_search_code;
         rc_status[2:0] <= {rc_flag_low, rc_flag_high, 1'b1};
       end
-      if (step_timeout && state == RC_TUNE) begin
+      if (step_timeout && ended_step == RC_TUNE) begin
         rc_applied <= RC_NOMINAL;
         rc_status[3] <= 1'b1;
       end
@@ -247,7 +248,7 @@ module igura_logic (
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n)
       cal_timed_out <= 1'b0;
-    else if (step_timeout && state != RC_TUNE)
+    else if (step_timeout && ended_step != RC_TUNE)
       cal_timed_out <= 1'b1;
 
   // LMS

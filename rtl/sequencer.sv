@@ -13,6 +13,7 @@ module sequencer (
   output logic [3:0]  state,
   output logic        step_start,
   output logic        step_timeout,
+  output logic [3:0]  ended_step,     // the step that step_timeout belongs to
   output logic        trained,
   output logic        train_run,
   output logic        bias_en,
@@ -59,6 +60,7 @@ module sequencer (
       dwells <= '0;
       step_start <= 1'b0;
       step_timeout <= 1'b0;
+      ended_step <= START;
       trained <= 1'b0;
       cal_zero <= 1'b0;
       sel_force <= 2'b00;
@@ -77,6 +79,7 @@ module sequencer (
         RC_TUNE, CAL_PLUS, CAL_MINUS, CAL_ERROR: begin
           if (step_finished || count == ((current == RC_TUNE) ? rc_timeout : cal_timeout)) begin
             step_timeout <= !step_finished;
+            ended_step <= current;
             count <= '0;
             dwells <= '0;
             if (idle_request) begin

@@ -179,6 +179,17 @@ async def trim_beyond_range_rails_to_mid_scale(dut):
 
 
 @cocotb.test()
+async def tuning_time_out(dut):
+    # RC 0.6 times nominal tunes to code 13, so a time-out shows as the nominal code in its place
+    lane = Lane(Front.example(), rc_ratio=0.6, seed=13, offsets=OFFSETS, noise_rms=NOISE)
+    harness, _ = await trained_lane(dut, lane, dwells=SHORT_DWELLS, settings={"rc_timeout": 12})
+    assert harness.status("rc_timeout") and not harness.status("rc_done")
+    assert int(dut.rc_code.value) == 8, f"rc code {int(dut.rc_code.value)} after a time-out"
+    assert not harness.status("cal_timeout")
+    assert harness.status("trained")
+
+
+@cocotb.test()
 async def calibration_time_out(dut):
     lane = Lane(Front.example(), rc_ratio=1.0, seed=7, offsets=OFFSETS, noise_rms=NOISE)
     harness, calibrated = await trained_lane(dut, lane, dwells=SHORT_DWELLS, settings={"cal_timeout": 20})

@@ -142,6 +142,7 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `error_bits_pair_with_their_data_bits` | trained within tolerance with `err[k]` paired with `word[k]`, and outside it with the error bits rotated by one slot |
 | `resistor_flag_high`, `resistor_flag_low` | RC at 0.5 and 1.7 times nominal: end code, flag and a trained lane |
 | `trim_beyond_range_rails_to_mid_scale` | a 40 mV sampler offset: railed bit, trim 32, the other samplers unaffected, a trained lane |
+| `tuning_time_out` | a 12-word RC time-out at 0.6 times nominal RC (code 13 when tuned): status bit, code 1000, a trained lane |
 | `calibration_time_out` | a 20-word calibration time-out: status bit, every trim 32, a trained lane |
 | `idle_in_every_step` | idle requested in each of the five steps: bias on to the end of the step, codes held in idle, wake into the right step and a trained lane; then idle from data returns to data with every code unchanged |
 | `prbs7_counts_injected_errors`, `prbs31_counts_injected_errors` | 15 errors injected in bursts of 1 to 5 are counted exactly, the other checker stays unlocked |
