@@ -88,9 +88,10 @@ def model_tap(tap):
 
 
 def packed(bits):
+    """Bits (bit i from element i) as an integer, or an integer as it is."""
     if isinstance(bits, (int, np.integer)):
         return int(bits)
-    return int(sum(int(bit) << index for index, bit in enumerate(bits)))
+    return int.from_bytes(np.packbits(np.asarray(bits, dtype=np.uint8), bitorder="little").tobytes(), "little")
 
 
 # HARNESS
@@ -103,10 +104,11 @@ class Harness:
 
     running = None  # the word clock of the last harness started, stopped before another starts
 
-    def __init__(self, dut, lane, pairing=None):
+    def __init__(self, dut, lane, pairing=None, trace=False):
         self.dut = dut
         self.lane = lane
         self.pairing = pairing
+        self.tracing = trace
         self.clock = None
         self.words = 0
         self.trace = {"word": [], "state": [], **{name: [] for name in TRACE_NAMES}}
@@ -165,6 +167,8 @@ class Harness:
         dut.err.value = err
         dut.rc_cmp.value = self.lane.rc_cmp(model_tap(int(dut.rc_tap.value)))
         self.words += 1
+        if not self.tracing:
+            return
         self.trace["word"].append(self.words)
         self.trace["state"].append(self.state())
         for name in ("h1", "tail", "dlev"):
@@ -262,7 +266,7 @@ def _training_test():
         front = Front.load(setting["front"])
         lane = Lane(front, rc_ratio=setting["rc_ratio"], seed=setting["seed"], offsets=setting["offsets"],
                     ctle_offset=setting["ctle_offset"], noise_rms=setting["noise_rms"])
-        harness = Harness(dut, lane)
+        harness = Harness(dut, lane, trace=True)
         await harness.start()
         await harness.train(setting["words"])
         codes = harness.codes()
