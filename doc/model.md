@@ -38,7 +38,7 @@ With `cal_zero` asserted the summer output is zero, because the CTLE outputs are
 | `offsets`, `ctle_offset` | offset bench, CTLE | input-referred sampler offsets and the CTLE offset at the summer, zero by default |
 | `rc_ratio` | corner | RC of the run behind the tap records against nominal |
 
-Every sample of the records counts as a cursor, so baseline ripple over a long record adds to the ISI. The records should begin a few UI before the main cursor, after the supplies and bias have settled, and end when the tail has decayed into the ripple.
+Every sample of the records counts as a cursor, so a baseline error over a long record adds to the ISI. The summer is still settling from the supply ramp when the pulse arrives, so a baseline taken as one level before the pulse leaves a slope in every later cursor. The baseline should be removed point by point, by subtracting a run of the same deck with an idle line (and, for the tap, with no decided-data pulse). The records should begin a few UI before the main cursor and end when the tail has decayed below 0.1 mV.
 
 An rc code that was not simulated takes the nearest simulated record. Its time after the pulse's onset is stretched by BANK[code]/BANK[simulated] (times the lane's RC over the run's RC) and its amplitude divided by the same ratio, because the filter's resistor alone sets the pulse's area. This is an approximation. The tap at each code that a row quotes should be simulated.
 
@@ -47,7 +47,7 @@ An rc code that was not simulated takes the nearest simulated record. Its time a
 ## Statistical eye
 
 - Every cursor except h0 and h1 is a two-point distribution ±c[k]. They are convolved on a 50 µV grid, with each shift split between the two nearest bins.
-- Gaussian noise is convolved with the result.
+- Gaussian noise, referred to the summer output, is convolved with the result.
 - Sampling jitter is Gaussian. We evaluate the distribution at sampling offsets 0.5σ apart out to ±8σ and mix them with Gaussian weights. Jitter moves the sampling instant against the channel's pulse. The tap pulse leaves on the same clock, so it is held still.
 - The eye is split by the previous decided bit. In each half the ones sit at h0 + s·h1 + v_ctle and the zeros at −h0 + s·h1 + v_ctle (s = ±1). The top edge is where a one falls below with probability `ber`, and the bottom edge is where a zero rises above with probability `ber`.
 - `height_v` is the smaller opening of the two halves at the chosen instant. In a linear model the halves are mirror images, so their openings are equal. They differ in `margin_v`, which is twice the distance from each sampler's threshold to the nearer edge of its half, taken at its worst.
