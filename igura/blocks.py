@@ -12,7 +12,7 @@ from .spice import SpiceError, simulate
 PULSE_AT = 24            # bit at which the transmitter sends its one bit out of idle
 PULSE_BITS = 80          # the channel alone delays the pulse by about 30 UI
 TAP_LAUNCH = SETTLED     # decided-data pulse into the filter, once the bias lines have settled
-DELAY_BITS = 64
+DELAY_BITS = 40
 DELAY_PROBES = ["v(sump)", "v(sumn)", "v(ckp)", "v(ckn)", "v(dfp)", "v(dfn)"]
 
 
@@ -108,7 +108,7 @@ def tap_delay(setup, level, pulse, h1_code):
                      DELAY_PROBES)
     edges = sampling_edges(waves)
     index = np.round((edges - LEAD - pulse.peak_offset) / UI).astype(int)
-    keep = (index >= 16) & (index < DELAY_BITS)
+    keep = (index >= 12) & (index < DELAY_BITS)
     cross, signs = measure.crossing_directions(waves["time"], waves["v(dfp)"] - waves["v(dfn)"])
     return measure.tap_delay(edges[keep], bits[index[keep]], cross, signs, UI)
 

@@ -24,7 +24,7 @@ TAP_DELAY = 40e-12       # sampling edge to decided data at the filter, as the l
 
 # Input capacitance of one demux18 at its data, 2 GHz clock and word clock pins, for the 1:8s that are not
 # simulated. The lane bench measures them at its corner; these stand only in the stress bench's decks.
-DEMUX18_LOADS = {"data": 10e-15, "clock": 19e-15, "word": 12e-15}
+DEMUX18_LOADS = {"data": 10e-15, "clock": 19e-15, "word_clock": 12e-15}
 
 # Branch map: the place of each 2 Gb/s branch in the serial stream, relative to branch 0. rst leaves
 # the dividers at a fixed time, so it is the same at every corner; a lane that gives another one fails.
@@ -126,7 +126,7 @@ def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES, loads=Non
         f"Vrst rst 0 pwl(0 {{vdd_cmos}} {RST_RELEASE} {{vdd_cmos}} {RST_RELEASE + 20e-12} 0)",
         f'.include "{ROOT / "channel" / "channel.spice"}"',
         f'.include "{ROOT / "lane" / "lane.cir"}"',
-        f".param cin_demux18={load['data']:.4g} cck_demux18={load['clock']:.4g} cckw_demux18={load['word']:.4g}",
+        f".param cin_demux18={load['data']:.4g} cck_demux18={load['clock']:.4g} cckw_demux18={load['word_clock']:.4g}",
         *start_lines(level), "", "* CODES", *codes_.sources("{vdd_cmos}"), "",
         *transmitter(bits), "", *clock(setup, clock_delay), "", *transient(stop, probes)]
     return "\n".join(lines) + "\n"

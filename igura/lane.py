@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from . import blocks, codes, loads, measure, model, prbs, thresholds, train, tuning
+from . import blocks, loads, measure, model, prbs, thresholds, train, tuning
 from .blocks import sampling_edges, summer_output
 from .decks import (BIT_RATE, BRANCH_MAP, ERROR_MARGIN, LEAD, PATTERN_BITS, PROBES, RST_RELEASE, TAIL_BITS, UI,
                     WARMUP_BITS, deck, levels)
@@ -191,7 +191,7 @@ def main(argv=None):
         front.save(setup.folder / "front.npz")
         figures = model_figures(front, rc, report)
         if options.bench == "lane":
-            chosen, trace = train.train(front, rc_ratio=0.5 / held, seed=TRAIN_SEED)
+            chosen, trace = train.train(front, rc_ratio=0.5 / held, seed=TRAIN_SEED, folder=setup.folder / "train")
             if options.tail_off:
                 chosen = dataclasses.replace(chosen, tail=0)
             report["codes"] = dataclasses.asdict(chosen)
@@ -205,7 +205,7 @@ def main(argv=None):
             lane_figures.update(model_summer_eye_mv=model_eye, model_error_pct=error_pct,
                                 model_eye_trained_mv=model.statistical_eye(front, chosen).height_v * 1e3)
             figures = lane_figures
-    except (LaneError, SpiceError, measure.MeasureError, model.ModelError, train.TrainError, ValueError) as error:
+    except (LaneError, SpiceError, measure.MeasureError, model.ModelError, train.TrainingError, ValueError) as error:
         (setup.folder / f"{options.bench}.json").write_text(json.dumps(report, indent=1, default=float))
         print(f"{options.bench} failed: {error}", file=sys.stderr)
         return 1
