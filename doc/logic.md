@@ -45,7 +45,7 @@ A failed step never stops the sequence. It leaves its defined code and the next 
 
 ### RC tuning
 
-`rc_tune_ctrl` precharges and runs the replica integrator, checks the high and low flags on the reference ladder and then searches the four code bits. Its comparator input passes the logic's two-flop synchronizer, so the logic sets its settle time to five word clocks for each tap. The code applied is latched when the search reports `done`.
+`rc_tune_ctrl` precharges and runs the replica integrator, checks the high and low flags on the reference ladder and then searches the four code bits. Each tap is held five word clocks before it is judged, three for the comparator to settle and two for the logic's synchronizer on `rc_cmp`. The code applied is latched when the search reports `done`.
 
 ### Offset calibration
 
@@ -130,7 +130,7 @@ Registers take their values from the reset of the logic, and a write to them dur
 
 ## Verification
 
-The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes under 2 minutes on one core.
+The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about 2 minutes on one core.
 
 The model's best codes are those of `igura.model.best_codes` at the tuned RC code: the tail code with the widest statistical eye at 1e-12, and the h1 code with the widest margin. They are found for the lane the logic sees in the bench, with 1 mV rms noise and no jitter, since the bit-level lane samples at fixed instants. A trained lane must land within 2 codes of the best h1 and 4 codes of the best tail. Sign-sign LMS settles the tail where the error changes sign, two or three codes above the widest eye on the example front, where the eye is flat (it loses under 3% over four codes either side). Calibrated trims must be within 1.5 codes of the value that cancels each sampler's offset.
 
@@ -148,7 +148,7 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `prbs7_counts_injected_errors`, `prbs31_counts_injected_errors` | 15 errors injected in bursts of 1 to 5 are counted exactly, the other checker stays unlocked |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
-The bench's last run missed one case. On the front read at 0.55 ps with the tap at 0.7, training ends at tail code 34 against the widest eye at 26. The eye there is 4% smaller (182.5 against 190.6 mV at 1e-12). The tail is trained against the sign of the filtered decided data, which weighs d[n-2] most, so the loop settles near the least-squares code of the tail cursors (33), while the widest eye leaves more of h2 and cancels the cursors after it. The case stays in as a miss.
+The bench's last run missed one case. On the front read at 0.55 ps with the tap at 0.7, training ends at tail code 34 against the widest eye at 26. The eye there is 4% smaller (182.5 against 190.6 mV at 1e-12, with 1 mV rms noise and no jitter). The tail is trained against the sign of the filtered decided data, which weighs d[n-2] most, so the loop settles near the least-squares code of the tail cursors (33), while the widest eye leaves more of h2 and cancels the cursors after it. The case stays in as a miss.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
