@@ -143,8 +143,8 @@ module igura_logic (
 
   assign rc_start = step_start && state == RC_TUNE;
 
-  // The comparator reaches the search through a two-flop synchronizer, so each tap is held five
-  // word clocks before it is judged.
+  // Each tap is held five word clocks before it is judged: three for the comparator to settle
+  // and two for its synchronizer.
   rc_tune_ctrl #(.SETTLE_CYCLES(5)) tuning (
     .clk(clk_word), .rst_n, .start(rc_start), .rc_cmp(rc_cmp_sync),
     .rc_reset, .rc_integrate, .rc_tap, .rc_code(rc_search_code),
