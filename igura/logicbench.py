@@ -40,8 +40,9 @@ def run_cases(folder, cases=CASES):
     """Run the cocotb cases and return the names of those that failed."""
     folder = Path(folder)
     runner = build(folder / "sim")
+    (folder / "results.xml").unlink(missing_ok=True)
     results = runner.test(test_module="test_logic", hdl_toplevel=TOP, testcase=cases, build_dir=folder / "sim",
-                          test_dir=folder, results_xml="results.xml", timescale=("1ns", "1ps"),
+                          test_dir=folder, results_xml=str((folder / "results.xml").resolve()), timescale=("1ns", "1ps"),
                           extra_env={"PYTHONPATH": python_path()}, log_file=folder / "cases.log")
     return failures(results, expected=len(cases))
 

@@ -374,11 +374,12 @@ class Lane:
     def rc_cmp(self, tap):
         """Tuning comparator: 1 when the held level is above the reference at ladder tap `tap`.
 
-        Taps 0 to 14 are the thresholds between codes n and n + 1, tap 15 the high flag and 16 the low flag.
+        The taps are numbered as on the replica's ladder: 0 is the low flag, k the threshold below code k
+        (between codes k - 1 and k) and 16 the high flag.
         """
         if isinstance(tap, bool) or not isinstance(tap, (int, np.integer)) or not 0 <= tap <= 16:
             raise ModelError(f"ladder tap must be 0 to 16, not {tap!r}")
-        reference = (thresholds() + [FLAG_HIGH, FLAG_LOW])[tap]
+        reference = ([FLAG_LOW] + thresholds() + [FLAG_HIGH])[tap]
         return int(level(self.rc_ratio) > reference)
 
     def step(self, codes):

@@ -72,21 +72,6 @@ def python_path():
     return os.pathsep.join(sys.path)
 
 
-def model_tap(tap):
-    """The model's number for a ladder tap of rc_tune_ctrl.
-
-    rc_tune_ctrl numbers the low flag 0, the threshold below code k as k and the high flag 16. The model's
-    Lane.rc_cmp numbers the threshold between codes n and n + 1 as n, the high flag 15 and the low flag 16.
-    """
-    if not 0 <= tap <= 16:
-        raise TrainingError(f"rc_tune_ctrl asked for ladder tap {tap}")
-    if tap == 0:
-        return 16
-    if tap == 16:
-        return 15
-    return tap - 1
-
-
 def packed(bits):
     """Bits (bit i from element i) as an integer, or an integer as it is."""
     if isinstance(bits, (int, np.integer)):
@@ -165,7 +150,7 @@ class Harness:
             err = self.pairing(err)
         dut.word.value = packed(word)
         dut.err.value = err
-        dut.rc_cmp.value = self.lane.rc_cmp(model_tap(int(dut.rc_tap.value)))
+        dut.rc_cmp.value = self.lane.rc_cmp(int(dut.rc_tap.value))
         self.words += 1
         if not self.tracing:
             return
@@ -224,8 +209,9 @@ def train(front, rc_ratio, seed=1, words=20000, offsets=None, ctle_offset=0.0, n
     (folder / "setting.json").write_text(json.dumps(setting))
 
     runner = build(folder / "sim")
+    (folder / "results.xml").unlink(missing_ok=True)
     results = runner.test(test_module="igura.train", hdl_toplevel=TOP, testcase="training_run", build_dir=folder / "sim",
-                          test_dir=folder, results_xml="results.xml", timescale=("1ns", "1ps"),
+                          test_dir=folder, results_xml=str((folder / "results.xml").resolve()), timescale=("1ns", "1ps"),
                           extra_env={"IGURA_TRAIN_SETTING": str(folder / "setting.json"), "PYTHONPATH": python_path()},
                           log_file=folder / "sim.log")
     failed = failures(results, expected=1)

@@ -1,4 +1,5 @@
 // Successive-approximation search of the tail capacitor code against the rc_tune replica.
+`timescale 1ns / 1ps
 module rc_tune_ctrl #(
   parameter int RESET_CYCLES     = 4,
   parameter int INTEGRATE_CYCLES = 4,

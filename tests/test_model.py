@@ -243,8 +243,8 @@ def test_lane_is_deterministic_for_a_seed():
     assert not np.array_equal(run(first, codes, 20)[1], run(other, codes, 20)[1])
 
 
-@pytest.mark.parametrize("ratio, tap, above", [(1.0, 7, 1), (1.0, 8, 0), (1.0, 15, 0), (1.0, 16, 1),
-                                               (0.5, 15, 1), (1.6, 16, 0), (1.5, 0, 0), (0.55, 14, 1)])
+@pytest.mark.parametrize("ratio, tap, above", [(1.0, 8, 1), (1.0, 9, 0), (1.0, 16, 0), (1.0, 0, 1),
+                                               (0.5, 16, 1), (1.6, 0, 0), (1.5, 1, 0), (0.55, 15, 1)])
 def test_tuning_comparator(ratio, tap, above):
     assert Lane(front_of({0: 0.1}), rc_ratio=ratio).rc_cmp(tap) == above
 

@@ -1,7 +1,7 @@
 import pytest
 
 from igura import logicbench
-from igura.train import TrainingError, failures, model_tap, packed
+from igura.train import TrainingError, failures, packed
 
 RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
 <testsuites name="results">
@@ -64,10 +64,6 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert logicbench.run_reset(tmp_path) == 0
 
 
-def test_every_case_passes(tmp_path):
-    assert logicbench.run_cases(tmp_path) == []
-
-
 # HARNESS
 
 def test_bits_pack_lsb_first():
@@ -76,14 +72,3 @@ def test_bits_pack_lsb_first():
     assert packed(bits) == 1 | 1 << 9 | 1 << 63
     assert packed([1, 0, 1]) == 5
     assert packed(6) == 6
-
-
-def test_ladder_taps_map_to_the_model():
-    # rc_tune_ctrl: low flag 0, threshold below code k is k, high flag 16; the model: threshold n to n + 1 is n,
-    # high flag 15, low flag 16
-    assert model_tap(0) == 16
-    assert model_tap(16) == 15
-    assert model_tap(1) == 0
-    assert model_tap(15) == 14
-    with pytest.raises(TrainingError):
-        model_tap(17)

@@ -81,6 +81,6 @@ A rate from the model is an estimate. `Eye.label()` names the rate, the noise an
 | `step(codes)` | the next word (64 values of 0 or 1) and its 8 error bits; `pack` turns either into an integer |
 | `expected` | the last word as sent, before any injected error |
 | `inject(count)` | flips the next `count` bits sent, so a checker against the pattern counts exactly `count` errors |
-| `rc_cmp(tap)` | 1 when the held level 0.5/rc_ratio is above ladder tap `tap`: taps 0 to 14 are the thresholds between codes n and n + 1, tap 15 the 0.95 flag and tap 16 the 0.315 flag |
+| `rc_cmp(tap)` | 1 when the held level 0.5/rc_ratio is above ladder tap `tap`, numbered as on the replica's ladder: tap 0 is the 0.315 flag, tap k the threshold between codes k − 1 and k, tap 16 the 0.95 flag |
 
 The lane runs about 5,000 words a CPU second. A word's decisions are found by starting from the bits sent and repeating until no decision changes. Each pass fixes at least one more bit, so the result is exactly the bit-serial one.
