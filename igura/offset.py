@@ -1,0 +1,376 @@
+import json
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from . import codes
+from .codes import SAMPLERS
+from .spice import ROOT, Setup, SpiceError, head, read_waves, run_ngspice
+
+# SLICERS
+# Each master latch is transparent while its own ckp pin is low. The odd samplers take the clock
+# crossed, so they are read with the bench clock held the other way.
+EVEN = ("ep", "em", "er")
+ODD = ("op", "om")
+H1_SIGN = {"ep": 1, "em": -1, "op": 1, "om": -1}
+FORCE = {"ep": 1, "op": 1, "em": 2, "om": 2, "er": 0}   # sel_force that shows each sampler, 0 for its own path
+OUTPUTS = {"ep": "sep sen", "em": "smp smn", "op": "sop son", "om": "sqp sqn", "er": "serp sern"}
+
+# INJECTION AT THE SUMMER INPUT
+INJECT_R = 1e3           # each side, against the CTLE's 125 ohm loads, so the CTLE stays the source of the offset
+INJECT_CM = 0.25         # below vcc, the CTLE output level in calibration
+SEARCH_SPAN = 0.5        # about 46 mV at the summer output
+ZERO_SPAN = 0.2
+H1_SPAN = 0.66
+
+# SWEEP TIMING
+# The HBTs' thermal time constant is about 5 ns. A sweep of 1 us per volt injected with 20 ns steps
+# keeps every point settled, so it reads the threshold a static calibration input meets.
+SWEEP_PER_VOLT = 1e-6
+MAX_STEP = 20e-9
+MOVE = 50e-9
+SETTLE = 150e-9
+# Codes and clock change within 1 ns: slow ramps through the CMOS bits' mid-level stalled the time step.
+SWITCH = 1e-9
+
+PROBE_CODES = (16, 32, 48)
+H1_VOLTS = 0.045
+H1_CODE = codes.offset_binary(H1_VOLTS, codes.DAC_FULL_SCALE_V * codes.H1_SCALE)
+MID = 32
+HARNESS = ROOT / "igura" / "offset_search.sv"
+RTL = ROOT / "rtl" / "trim_search.sv"
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+# DECK
+
+def blocks():
+    lines = [
+        "* BLOCKS",
+        "Xbias iref bias_en vbn vbnc vcc vdd 0 bias",
+        "Xpad rxp rxn padp padn vcc 0 rx_pad",
+        "* idle line, 50 ohm each side to its own common mode",
+        "Rlinep rxp line 50", "Rlinen rxn line 50",
+        "Xctle padp padn ctp ctn cal_zero vbn vcc vdd 0 ctle",
+        "Xsum ctp ctn fp fn sump sumn " + " ".join(f"tail{n}" for n in range(6)) + " vbn vcc vdd 0 summer",
+        "* the tail filter's output level and resistance, its tap slices being off at tail code 0",
+        "Vfcm fcm 0 {vdd-0.5}", "Rfp fcm fp 640", "Rfn fcm fn 640",
+        "Xs_ep sump sumn th_ep th_en ckp ckn sep sen vbn vcc 0 sampler",
+        "Xs_em sump sumn th_mp th_mn ckp ckn smp smn vbn vcc 0 sampler",
+        "Xs_op sump sumn th_op th_on ckn ckp sop son vbn vcc 0 sampler",
+        "Xs_om sump sumn th_qp th_qn ckn ckp sqp sqn vbn vcc 0 sampler",
+        "Xs_er sump sumn th_rp th_rn ckp ckn serp sern vbn vcc 0 sampler",
+        "Xt_ep trep0 trep1 trep2 trep3 trep4 trep5 th_ep th_en vbn vdd 0 trim_dac",
+        "Xt_em trem0 trem1 trem2 trem3 trem4 trem5 th_mp th_mn vbn vdd 0 trim_dac",
+        "Xt_op trop0 trop1 trop2 trop3 trop4 trop5 th_op th_on vbn vdd 0 trim_dac",
+        "Xt_om trom0 trom1 trom2 trom3 trom4 trom5 th_qp th_qn vbn vdd 0 trim_dac",
+        "Xt_er trer0 trer1 trer2 trer3 trer4 trer5 th_rp th_rn vbn vdd 0 trim_dac",
+        "Xh_ep h10 h11 h12 h13 h14 h15 th_ep th_en vbn vdd 0 trim_dac m=4",
+        "Xh_em h10 h11 h12 h13 h14 h15 th_mn th_mp vbn vdd 0 trim_dac m=4",
+        "Xh_op h10 h11 h12 h13 h14 h15 th_op th_on vbn vdd 0 trim_dac m=4",
+        "Xh_om h10 h11 h12 h13 h14 h15 th_qn th_qp vbn vdd 0 trim_dac m=4",
+        "Xh_er dlev0 dlev1 dlev2 dlev3 dlev4 dlev5 th_rp th_rn vbn vdd 0 trim_dac m=8",
+        "* sel_mux data inputs and the error path's first latch",
+    ]
+    for sampler in SAMPLERS:
+        positive, negative = OUTPUTS[sampler].split()
+        lines += [f"Cl{positive} {positive} 0 10f", f"Cl{negative} {negative} 0 10f"]
+    return lines
+
+
+def table(net, values, scale):
+    """A source that steps through `values` as v(sel) takes 0, 1, 2 ..."""
+    if len(values) == 1:
+        return f"V{net} {net} 0 {values[0] * scale:.6g}"
+    points = ", ".join(f"{index}, {value * scale:.6g}" for index, value in enumerate(values))
+    return f"B{net} {net} 0 V = pwl(v(sel), {points})"
+
+
+def timeline(spans):
+    """Sweep windows and the sel and injection waveforms for settings swept one after another.
+
+    Each setting is swept from one end of its span to the other, alternately up and down, and the next
+    one is switched in where the last sweep ended. The run starts from an operating point with nothing
+    injected, at the first setting.
+    """
+    sel, inject, windows = [(0.0, 0.0)], [(0.0, 0.0)], []
+    time, level = 0.0, 0.0
+    for index, span in enumerate(spans):
+        start = -span if index % 2 == 0 else span
+        if index:
+            sel.append((time, float(index - 1)))
+            time += SWITCH
+            sel.append((time, float(index)))
+        if start != level:
+            inject.append((time, level))
+            time += MOVE
+        inject.append((time, start))
+        time += SETTLE
+        inject.append((time, start))
+        begin = time
+        time += SWEEP_PER_VOLT * 2 * span
+        level = -start
+        inject.append((time, level))
+        windows.append((begin, time))
+    sel.append((time, float(len(spans) - 1)))
+    return sel, inject, windows, time
+
+
+def pwl(points):
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def deck(setup, settings):
+    """Slow sweeps of the injected input for each setting, on one transient from one operating point.
+
+    A setting is (odd, trims, h1, span): the clock side, a dict of trim codes, the h1 code and the
+    injected half-range. The clock, codes and injection move slowly and the time step is long against
+    the HBTs' thermal time constant, so every point is a settled operating point, self-heating included.
+    """
+    high, low = setup.vdd - 0.9, setup.vdd - 1.2
+    sel, inject, _, stop = timeline([span for *_, span in settings])
+    lines = head(setup, "offset") + ["Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 {vdd_cmos}", *blocks(), ""]
+    lines += ["* CODES, ONE SET A SETTING", f"Vsel sel 0 pwl({pwl(sel)})"]
+    lines += [f"Vtail{n} tail{n} 0 0" for n in range(6)]
+    for sampler in SAMPLERS:
+        for bit in range(6):
+            lines.append(table(f"tr{sampler}{bit}", [codes.bits(trims[sampler], 6)[bit] for _, trims, _, _ in settings], setup.vdd_cmos))
+    for bit in range(6):
+        lines.append(table(f"h1{bit}", [codes.bits(h1, 6)[bit] for _, _, h1, _ in settings], setup.vdd_cmos))
+        lines.append(table(f"dlev{bit}", [codes.bits(MID, 6)[bit]], setup.vdd_cmos))
+    lines += [
+        "", "* CLOCK HELD, 50 OHM",
+        table("ckps", [high if odd else low for odd, *_ in settings], 1),
+        table("ckns", [low if odd else high for odd, *_ in settings], 1),
+        "Rckp ckps ckp 50", "Rckn ckns ckn 50", "",
+        "* INJECTION",
+        f"Vu u 0 pwl({pwl(inject)})", f"Vicm icm 0 {{vdd-{INJECT_CM}}}",
+        "Einjp injp icm u 0 0.5", "Einjn injn icm u 0 -0.5",
+        f"Rinjp injp ctp {INJECT_R:g}", f"Rinjn injn ctn {INJECT_R:g}", "",
+        ".option method=gear reltol=1e-4 rshunt=1e9",
+        ".control",
+        f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
+        "wrdata sweep.txt " + " ".join(probes()),
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def probes():
+    return ["v(u)", "v(sump)-v(sumn)", *[f"v(xs_{name}.mp)-v(xs_{name}.mn)" for name in SAMPLERS]]
+
+
+def simulate(setup, name, settings):
+    """Records of every setting, in order. Each clock side has its own run: a held clock flipped in the
+    middle of a run stalled the time step at the regenerating latches."""
+    records = [None] * len(settings)
+    for odd in (False, True):
+        chosen = [index for index, setting in enumerate(settings) if setting[0] == odd]
+        if not chosen:
+            continue
+        subset = [settings[index] for index in chosen]
+        folder = setup.folder / f"{name}_{'odd' if odd else 'even'}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck(setup, subset))
+        run_ngspice(folder)
+        waves = read_waves(folder / "sweep.txt", probes())
+        _, _, windows, _ = timeline([span for *_, span in subset])
+        for index, record in zip(chosen, split(waves, windows)):
+            records[index] = record
+    return records
+
+
+def split(waves, windows):
+    """One record of (u, summer output, each master output) a sweep window, in rising summer output."""
+    records = []
+    for index, (begin, end) in enumerate(windows):
+        rows = (waves["time"] >= begin) & (waves["time"] <= end)
+        if np.sum(rows) < 8:
+            raise OffsetError(f"sweep {index} holds {int(np.sum(rows))} points")
+        order = np.argsort(waves["v(sump)-v(sumn)"][rows])
+        records.append({"u": waves["v(u)"][rows][order], "summer": waves["v(sump)-v(sumn)"][rows][order],
+                        **{name: waves[f"v(xs_{name}.mp)-v(xs_{name}.mn)"][rows][order] for name in SAMPLERS}})
+    return records
+
+
+# MEASUREMENT
+
+def threshold(summer, master):
+    """Summer output at which the master latch output crosses zero upward, interpolated.
+
+    Exactly one upward crossing must lie in the sweep; none, or a second one, voids the measurement.
+    """
+    summer, master = np.asarray(summer, dtype=float), np.asarray(master, dtype=float)
+    if summer.ndim != 1 or summer.shape != master.shape or len(summer) < 2:
+        raise OffsetError("a sweep needs matching summer and latch records of two points or more")
+    if not (np.all(np.isfinite(summer)) and np.all(np.isfinite(master))):
+        raise OffsetError("a sweep holds a value that is not a number")
+    if np.any(np.diff(summer) <= 0):
+        raise OffsetError("the summer output does not rise along the sweep")
+    above = master > 0
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    falling = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(rising) != 1 or len(falling):
+        raise OffsetError(f"the latch output crosses zero {len(rising)} times upward and {len(falling)} times downward")
+    k = rising[0]
+    return float(summer[k] + (summer[k + 1] - summer[k]) * -master[k] / (master[k + 1] - master[k]))
+
+
+def quiet(record):
+    """Summer output with nothing injected, the level the slicers see in calibration."""
+    if not record["u"][0] < 0 < record["u"][-1]:
+        raise OffsetError("a sweep does not pass through zero injection")
+    return float(np.interp(0.0, record["u"], record["summer"]))
+
+
+def thresholds(records, settings):
+    """Each sampler's threshold against the quiet summer output, per setting, read on its own clock side."""
+    found = []
+    for record, (odd, *_) in zip(records, settings):
+        level = quiet(record)
+        found.append({name: threshold(record["summer"], record[name]) - level for name in (ODD if odd else EVEN)})
+    return found
+
+
+def transfer(points):
+    """Threshold at each of the 64 trim codes, linear between the probed codes and beyond the end ones."""
+    probed = sorted(points)
+    if len(probed) < 2:
+        raise OffsetError("a DAC transfer needs two probed codes")
+    x = np.array(probed, dtype=float)
+    y = np.array([points[code] for code in probed])
+    if np.any(np.diff(y) <= 0):
+        raise OffsetError("the threshold does not rise with the trim code")
+    everywhere = np.interp(np.arange(64), x, y)
+    low, high = np.arange(64) < x[0], np.arange(64) > x[-1]
+    everywhere[low] = y[0] + (np.arange(64)[low] - x[0]) * (y[1] - y[0]) / (x[1] - x[0])
+    everywhere[high] = y[-1] + (np.arange(64)[high] - x[-1]) * (y[-1] - y[-2]) / (x[-1] - x[-2])
+    return everywhere
+
+
+def residuals(zero, lifted):
+    """Residual offsets after trim at the zero threshold and at the +-h1 thresholds.
+
+    zero and lifted hold each sampler's threshold against the quiet summer at h1 code 32 and at the
+    trained h1 code. The h1 step common to the four data samplers is the trained h1 itself, which the
+    LMS sets, so each sampler's error at +-h1 is its own step's departure from that mean, added to its
+    residual at zero.
+    """
+    missing = [name for name in SAMPLERS if name not in zero] + [name for name in H1_SIGN if name not in lifted]
+    if missing:
+        raise OffsetError(f"no threshold for {', '.join(missing)}")
+    steps = {name: H1_SIGN[name] * (lifted[name] - zero[name]) for name in H1_SIGN}
+    mean = float(np.mean(list(steps.values())))
+    if mean <= 0:
+        raise OffsetError(f"the h1 code moves the thresholds the wrong way ({mean * 1e3:.3g} mV)")
+    at_h1 = {name: lifted[name] - H1_SIGN[name] * mean for name in H1_SIGN}
+    return dict(zero), at_h1, mean
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise OffsetError("no value to take the worst of")
+    if not all(np.isfinite(values)):
+        raise OffsetError("a value is not a number")
+    return max(values, key=abs)
+
+
+# LOGIC
+
+def search(setup, tables):
+    """The logic's trim search for each slicer, in Icarus, each decision taken from that slicer's transfer."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise OffsetError(f"{tool} is not on PATH, so the trim search cannot run")
+    folder = setup.folder / "search"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "thresholds.txt", "w") as out:
+        for name in SAMPLERS:
+            microvolts = np.round(tables[name] * 1e6).astype(int)
+            out.write(f"{SAMPLERS.index(name)} {FORCE[name]} " + " ".join(str(value) for value in microvolts) + "\n")
+    build = subprocess.run(["iverilog", "-g2012", "-o", "search.vvp", str(RTL), str(HARNESS)], cwd=folder,
+                           capture_output=True, text=True)
+    if build.returncode:
+        raise OffsetError(f"iverilog failed: {build.stderr.strip()[:300]}")
+    run = subprocess.run(["vvp", "-n", "search.vvp", "+thresholds=thresholds.txt"], cwd=folder,
+                         capture_output=True, text=True, timeout=60)
+    (folder / "search.log").write_text(run.stdout + run.stderr)
+    return parse_search(run.stdout, run.returncode)
+
+
+def parse_search(output, returncode=0):
+    """Codes from the harness's `trim INDEX CODE RAILED` lines; every slicer exactly once."""
+    if returncode:
+        raise OffsetError(f"the search harness exited with {returncode}")
+    found = {}
+    for line in output.split("\n"):
+        words = line.split()
+        if not words or words[0] != "trim":
+            continue
+        if len(words) != 4 or not all(word.isdigit() for word in words[1:]):
+            raise OffsetError(f"the search harness printed an unreadable line: {line!r}")
+        index, code, railed = (int(word) for word in words[1:])
+        if index >= len(SAMPLERS) or code > 63 or railed > 1 or SAMPLERS[index] in found:
+            raise OffsetError(f"the search harness printed an unexpected line: {line!r}")
+        found[SAMPLERS[index]] = (code, bool(railed))
+    if "search done" not in output:
+        raise OffsetError("the search harness did not finish")
+    if len(found) != len(SAMPLERS):
+        raise OffsetError(f"the search harness gave {len(found)} codes, not {len(SAMPLERS)}")
+    return found
+
+
+# BENCH
+
+def probe_settings():
+    return [(odd, {name: code for name in SAMPLERS}, MID, SEARCH_SPAN) for odd in (False, True) for code in PROBE_CODES]
+
+
+def main():
+    setup = Setup.from_environment()
+    report = {"corner": setup.corner, "h1_code": H1_CODE}
+    try:
+        settings = probe_settings()
+        probed = thresholds(simulate(setup, "untrimmed", settings), settings)
+        points = {name: {} for name in SAMPLERS}
+        for (odd, trims, *_), found in zip(settings, probed):
+            for name, value in found.items():
+                points[name][trims[name]] = value
+        untrimmed = {name: points[name][MID] for name in SAMPLERS}
+        tables = {name: transfer(points[name]) for name in SAMPLERS}
+        report["untrimmed_mv"] = {name: value * 1e3 for name, value in untrimmed.items()}
+        report["lsb_mv"] = {name: float((tables[name][63] - tables[name][0]) / 63 * 1e3) for name in SAMPLERS}
+
+        found = search(setup, tables)
+        report["codes"] = {name: code for name, (code, _) in found.items()}
+        report["railed"] = [name for name, (_, railed) in found.items() if railed]
+        trims = {name: code for name, (code, _) in found.items()}
+
+        settings = [(odd, trims, h1, span) for h1, span in ((MID, ZERO_SPAN), (H1_CODE, H1_SPAN)) for odd in (False, True)]
+        measured = thresholds(simulate(setup, "trimmed", settings), settings)
+        zero = {**measured[0], **measured[1]}
+        lifted = {**measured[2], **measured[3]}
+        at_zero, at_h1, h1_step = residuals(zero, lifted)
+        report.update(residual_zero_mv={name: value * 1e3 for name, value in at_zero.items()},
+                      residual_h1_mv={name: value * 1e3 for name, value in at_h1.items()}, h1_mv=h1_step * 1e3)
+        figures = {"untrimmed_mv": abs(worst(untrimmed.values())) * 1e3,
+                   "trimmed_mv": abs(worst([*at_zero.values(), *at_h1.values()])) * 1e3}
+    except (SpiceError, OffsetError, subprocess.TimeoutExpired) as error:
+        (setup.folder / "offset.json").write_text(json.dumps(report, indent=1))
+        print(f"offset failed: {error}", file=sys.stderr)
+        return 1
+    report["figures"] = figures
+    (setup.folder / "offset.json").write_text(json.dumps(report, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

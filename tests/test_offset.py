@@ -1,0 +1,179 @@
+import shutil
+import types
+
+import numpy as np
+import pytest
+
+from igura import offset
+from igura.offset import OffsetError
+
+
+# THRESHOLD FROM A SWEEP
+
+def latch(summer, at, gain=10.0):
+    return np.tanh(gain * (summer - at) / 0.3) * 0.3
+
+
+@pytest.mark.parametrize("at", [0.004, -0.0071, 0.0])
+def test_threshold_known_crossing(at):
+    summer = np.linspace(-0.03, 0.03, 23)
+    assert offset.threshold(summer, latch(summer, at)) == pytest.approx(at, abs=2e-5)
+
+
+def test_threshold_rejects_falling_crossing():
+    summer = np.linspace(-0.03, 0.03, 23)
+    with pytest.raises(OffsetError):
+        offset.threshold(summer, -latch(summer, 0.004))
+
+
+def test_threshold_rejects_no_crossing_and_two_crossings():
+    summer = np.linspace(-0.03, 0.03, 23)
+    with pytest.raises(OffsetError):
+        offset.threshold(summer, latch(summer, 0.05))
+    with pytest.raises(OffsetError):
+        offset.threshold(summer, np.where(np.abs(summer) < 0.01, -1.0, 1.0))
+
+
+def test_threshold_rejects_garbled_records():
+    summer = np.linspace(-0.03, 0.03, 23)
+    broken = latch(summer, 0.0)
+    broken[3] = np.nan
+    with pytest.raises(OffsetError):
+        offset.threshold(summer, broken)
+    with pytest.raises(OffsetError):
+        offset.threshold(summer[:-1], latch(summer, 0.0))
+    with pytest.raises(OffsetError):
+        offset.threshold(summer[::-1], latch(summer, 0.0)[::-1])
+
+
+def test_quiet_level_at_zero_injection():
+    record = {"u": np.linspace(-0.5, 0.5, 11), "summer": 0.092 * np.linspace(-0.5, 0.5, 11) - 0.0063}
+    assert offset.quiet(record) == pytest.approx(-0.0063)
+    with pytest.raises(OffsetError):
+        offset.quiet({"u": np.linspace(0.1, 0.5, 5), "summer": np.linspace(0, 0.04, 5)})
+
+
+def test_thresholds_against_quiet_on_each_clock_side():
+    u = np.linspace(-0.5, 0.5, 41)
+    summer = 0.09 * u - 0.005
+    record = {"u": u, "summer": summer, "ep": latch(summer, 0.001), "em": latch(summer, -0.012),
+              "er": latch(summer, 0.0), "op": latch(summer, 0.02), "om": latch(summer, -0.02)}
+    even, odd = offset.thresholds([record, record], [(False,), (True,)])
+    assert sorted(even) == ["em", "ep", "er"] and sorted(odd) == ["om", "op"]
+    assert even["ep"] == pytest.approx(0.006, abs=3e-5)
+    assert even["em"] == pytest.approx(-0.007, abs=3e-5)
+    assert odd["op"] == pytest.approx(0.025, abs=3e-5)
+
+
+# DAC TRANSFER
+
+def test_transfer_interpolates_and_extends():
+    table = offset.transfer({16: -0.010, 32: 0.002, 48: 0.014})
+    assert table[32] == pytest.approx(0.002)
+    assert table[40] == pytest.approx(0.008)
+    assert table[0] == pytest.approx(-0.022)
+    assert table[63] == pytest.approx(0.02525)
+
+
+def test_transfer_rejects_falling_threshold():
+    with pytest.raises(OffsetError):
+        offset.transfer({16: 0.010, 32: 0.002, 48: -0.006})
+
+
+# RESIDUALS AND WORST
+
+def test_residuals_at_h1_against_the_common_step():
+    zero = {"ep": 0.001, "em": -0.002, "op": 0.0005, "om": 0.0, "er": -0.003}
+    lifted = {"ep": 0.048, "em": -0.045, "op": 0.0465, "om": -0.044}
+    at_zero, at_h1, step = offset.residuals(zero, lifted)
+    assert step == pytest.approx(0.045)
+    assert at_zero == zero
+    assert at_h1["ep"] == pytest.approx(0.003)
+    assert at_h1["em"] == pytest.approx(0.0, abs=1e-12)
+    assert at_h1["op"] == pytest.approx(0.0015)
+    assert at_h1["om"] == pytest.approx(0.001)
+
+
+def test_residuals_reject_h1_the_wrong_way_and_missing_slicers():
+    zero = {"ep": 0.0, "em": 0.0, "op": 0.0, "om": 0.0, "er": 0.0}
+    with pytest.raises(OffsetError):
+        offset.residuals(zero, {"ep": -0.045, "em": 0.045, "op": -0.045, "om": 0.045})
+    with pytest.raises(OffsetError):
+        offset.residuals({"ep": 0.0}, {"ep": 0.045, "em": -0.045, "op": 0.045, "om": -0.045})
+
+
+@pytest.mark.parametrize("values", [[-0.005, 0.001, 0.004], [0.001, 0.004, -0.005], [0.004, -0.005, 0.001]])
+def test_worst_takes_the_largest_magnitude_in_any_order(values):
+    assert offset.worst(values) == -0.005
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(OffsetError):
+        offset.worst([])
+    with pytest.raises(OffsetError):
+        offset.worst([0.001, float("nan")])
+
+
+# SWEEP PLAN
+
+def test_timeline_alternates_and_passes_zero():
+    sel, inject, windows, stop = offset.timeline([0.5, 0.5, 0.2])
+    assert len(windows) == 3
+    assert stop == pytest.approx(windows[-1][1])
+    levels = dict(inject)
+    assert levels[windows[0][0]] == -0.5 and levels[windows[0][1]] == 0.5
+    assert levels[windows[1][0]] == 0.5 and levels[windows[1][1]] == -0.5
+    assert levels[windows[2][0]] == -0.2 and levels[windows[2][1]] == 0.2
+    assert windows[0][1] - windows[0][0] == pytest.approx(offset.SWEEP_PER_VOLT)
+    assert [value for _, value in sel] == [0, 0, 1, 1, 2, 2]
+    switches = [time for time, _ in sel[1:-1]]
+    assert switches[0] == pytest.approx(windows[0][1]) and switches[2] == pytest.approx(windows[1][1])
+    assert switches[1] - switches[0] == pytest.approx(offset.SWITCH)
+
+
+def test_split_orders_each_window_by_summer_output():
+    time = np.linspace(0, 2e-6, 201)
+    u = np.where(time < 1e-6, -0.5 + time / 1e-6, 0.5 - (time - 1e-6) / 1e-6)
+    waves = {"time": time, "v(u)": u, "v(sump)-v(sumn)": 0.09 * u}
+    for name in offset.SAMPLERS:
+        waves[f"v(xs_{name}.mp)-v(xs_{name}.mn)"] = u
+    first, second = offset.split(waves, [(0, 1e-6), (1e-6, 2e-6)])
+    assert np.all(np.diff(second["summer"]) >= 0)
+    assert second["u"][0] == pytest.approx(-0.5)
+    with pytest.raises(OffsetError):
+        offset.split(waves, [(3e-6, 4e-6)])
+
+
+# SEARCH IN ICARUS
+
+def harness_output(lines, done=True):
+    return "\n".join(lines + (["search done"] if done else [])) + "\n"
+
+
+def test_parse_search_reads_every_slicer():
+    text = harness_output([f"trim {index} {20 + index} 0" for index in range(4)] + ["trim 4 32 1"])
+    found = offset.parse_search(text)
+    assert found["ep"] == (20, False) and found["om"] == (23, False) and found["er"] == (32, True)
+
+
+@pytest.mark.parametrize("text, code", [
+    (harness_output([f"trim {index} 30 0" for index in range(4)]), 0),
+    (harness_output([f"trim {index} 30 0" for index in range(5)], done=False), 0),
+    (harness_output([f"trim {index} 30 0" for index in range(4)] + ["trim 4 thirty 0"]), 0),
+    (harness_output([f"trim {index} 30 0" for index in range(4)] + ["trim 3 30 0"]), 0),
+    (harness_output([f"trim {index} 30 0" for index in range(5)]), 1),
+])
+def test_parse_search_rejects_missing_garbled_or_failed(text, code):
+    with pytest.raises(OffsetError):
+        offset.parse_search(text, code)
+
+
+def test_search_in_icarus_finds_known_codes(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH, so the trim search cannot run")
+    lsb = 0.75e-3
+    offsets = {"ep": 0.005, "em": -0.003, "op": 0.030, "om": 0.0001, "er": -0.010}
+    tables = {name: value + (np.arange(64) - 32) * lsb for name, value in offsets.items()}
+    found = offset.search(types.SimpleNamespace(folder=tmp_path), tables)
+    # the search keeps the highest code whose threshold lies below the quiet summer output
+    assert found == {"ep": (25, False), "em": (35, False), "op": (32, True), "om": (31, False), "er": (45, False)}
