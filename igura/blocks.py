@@ -6,7 +6,7 @@ import numpy as np
 
 from . import measure, prbs
 from .codes import SAMPLERS, Codes
-from .decks import CLOCK_EDGE, FRONT_PROBES, LEAD, SETTLED, UI, deck, front_deck
+from .decks import CLOCK_EDGE, FRONT_PROBES, LEAD, SETTLED, UI, decision_path, deck, front_deck
 from .spice import SpiceError, simulate
 
 PULSE_AT = 24            # bit at which the transmitter sends its one bit out of idle
@@ -97,15 +97,19 @@ def summer_pulse(setup, level, rc):
 # TAP DELAY
 
 def tap_delay(setup, level, pulse, h1_code):
-    """Sampling edge to the decided data at the filter, from a short PRBS through the whole lane.
+    """Sampling edge to the decided data at the filter, from a short PRBS through the lane's decision path.
 
-    The tap is off, so the decisions are the bits sent as long as the eye is open, which the run checks.
+    The tap is off, so the decisions are the bits sent as long as the eye is open, which the pairing of
+    every change of decision with a crossing of the fed-back data checks.
     """
     bits = prbs.prbs7(DELAY_BITS)
     stop = LEAD + pulse.peak_offset + (DELAY_BITS + 2) * UI
     start = Codes(trim={key: 32 for key in SAMPLERS}, h1=h1_code, dlev=32, tail=0, rc=8)
-    waves = simulate(setup, "tap_delay", deck(setup, level, bits, start, pulse.clock_delay, stop, DELAY_PROBES),
-                     DELAY_PROBES)
+    folder = setup.folder / "tap_delay"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "decision_path.cir").write_text(decision_path())
+    text = deck(setup, level, bits, start, pulse.clock_delay, stop, DELAY_PROBES, top=folder / "decision_path.cir")
+    waves = simulate(setup, "tap_delay", text, DELAY_PROBES)
     edges = sampling_edges(waves)
     index = np.round((edges - LEAD - pulse.peak_offset) / UI).astype(int)
     keep = (index >= 12) & (index < DELAY_BITS)

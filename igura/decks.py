@@ -119,13 +119,27 @@ def clock(setup, clock_delay):
     ]
 
 
-def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES, loads=None):
+# The decision path's next stages, kept as its load when the lane is cut after the selection muxes.
+DECISION_LOADS = ("Xdiv4 ", "Xd1e ", "Xd1o ", "Xe_a ")
+
+
+def decision_path():
+    """The lane deck up to the selection muxes and the retiming latch, with the stages that load them."""
+    lines = (ROOT / "lane" / "lane.cir").read_text().split("\n")
+    cut = lines.index("* DIVIDERS")
+    kept = lines[:cut] + ["* NEXT STAGES AS LOAD"] + [line for line in lines[cut:] if line.startswith(DECISION_LOADS)]
+    if len(kept) != cut + 1 + len(DECISION_LOADS):
+        raise SpiceError("the lane deck no longer has the stages that load its decision path")
+    return "\n".join(kept) + "\n"
+
+
+def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES, loads=None, top=None):
     """The whole lane, every block transistors, with the bench around it."""
     load = loads or DEMUX18_LOADS
     lines = head(setup, "lane", ramp=True) + [
         f"Vrst rst 0 pwl(0 {{vdd_cmos}} {RST_RELEASE} {{vdd_cmos}} {RST_RELEASE + 20e-12} 0)",
         f'.include "{ROOT / "channel" / "channel.spice"}"',
-        f'.include "{ROOT / "lane" / "lane.cir"}"',
+        f'.include "{top or ROOT / "lane" / "lane.cir"}"',
         f".param cin_demux18={load['data']:.4g} cck_demux18={load['clock']:.4g} cckw_demux18={load['word_clock']:.4g}",
         *start_lines(level), "", "* CODES", *codes_.sources("{vdd_cmos}"), "",
         *transmitter(bits), "", *clock(setup, clock_delay), "", *transient(stop, probes)]
