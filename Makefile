@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all venv lane test unit signoff channel plots crossed clean
+.PHONY: all venv lane test unit signoff channel plots crossed studies clean
 
 all: test
 
@@ -30,6 +30,10 @@ test: unit signoff
 
 plots: venv
 	$(PYTHON) -m igura.plots
+
+studies: venv
+	signoff sim signoff/studies/studies.toml split --corner tt
+	signoff sim signoff/studies/studies.toml lane_tap_off --corner slow
 
 crossed: venv
 	$(PYTHON) -m igura.crossed
