@@ -22,7 +22,7 @@ from .spice import LaneError, Setup, SpiceError, simulate
 
 # Slot of the 2 GHz capture edges, counted from the first after rst, at which the 1:8 starts a word.
 # rst leaves the dividers at a fixed time, so it is the same at every corner; a lane that gives another fails.
-WORD_PHASE = None
+WORD_PHASE = 4
 TRAIN_SEED = 1
 
 
@@ -151,7 +151,7 @@ def analyse(setup, waves, sent, pulse, chosen, gains, report):
     word_errors = int(np.sum(serial[judged] != sent[positions[judged]]))
     phase = int(start % 8)
     report.update(word_bits=int(np.sum(judged)), word_errors=word_errors, word_phase=phase)
-    if WORD_PHASE is not None and phase != WORD_PHASE:
+    if phase != WORD_PHASE:
         raise LaneError(f"the 1:8 starts its words at capture slot {phase}, not {WORD_PHASE}")
     if np.sum(judged) < 16:
         raise LaneError("fewer than two words of the simulated 1:8 fall in the judged window")
