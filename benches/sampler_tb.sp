@@ -1,251 +1,231 @@
-* sampler thresholds against trim and h1 DAC current, hysteresis, clock to Q and current
+* sampler thresholds and DAC threshold gains from DC sweeps, then decision memory, clock to Q and current from the lane's start
 
 * SUPPLIES AND BIAS
-Vcc vcc 0 {vdd}
-Vcca vcca 0 {vdd}
-Vdd vdd 0 {vdd_cmos}
+* The sweeps and the operating point run with the supplies up (on = 1). The transients then
+* start as the lane does: supplies from zero in 0.3 ns, bias lines at their operating
+* point by .ic, everything else at zero, so no transient needs an operating point.
+.param on=1 l_iref=0 l_vbn=0 l_vbnc=0 l_pc=0 l_pd=0 l_vrefg=0 l_en_b=0
+Vcc vcc 0 pwl(0 {vdd*on} 0.3n {vdd})
+Vccb vccb 0 pwl(0 {vdd*on} 0.3n {vdd})
+Vdd vdd 0 pwl(0 {vdd_cmos*on} 0.3n {vdd_cmos})
 Iref 0 iref 100u
-Xbias iref vdd vbn vbnc vcc vdd 0 bias
+Vbias_en bias_en 0 {vdd_cmos}
+Xbias iref bias_en vbn vbnc vcc vdd 0 bias
+.ic v(iref)={l_iref} v(vbn)={l_vbn} v(vbnc)={l_vbnc} v(xbias.pc)={l_pc} v(xbias.pd)={l_pd}
+.ic v(xbias.vrefg)={l_vrefg} v(xbias.en_b)={l_en_b}
 
-* CLOCK AT L2, 50 OHM, 20 PS EDGES, RISING CROSSINGS AT 10P, 135P, 260P ...
-.param ckhi={vdd-0.9} cklo={vdd-1.2} hold=0
-Vckp ckps 0 pulse({cklo+hold*0.3} {ckhi} 0 20p 20p 42.5p 125p)
-Vckn ckns 0 pulse({ckhi-hold*0.3} {cklo} 0 20p 20p 42.5p 125p)
+* CLOCK AT L2, 50 OHM, 20 PS EDGES
+* held with ckp low for the sweeps, rising crossings at 10p + n 125p in the transients
+Vckcm ckcm 0 pwl(0 {(vdd-1.05)*on} 0.3n {vdd-1.05})
+Vckp ckps ckcm pulse(-0.15 0.15 0 20p 20p 42.5p 125p)
+Vckn ckns ckcm pulse(0.15 -0.15 0 20p 20p 42.5p 125p)
 Rckp ckps ckp 50
 Rckn ckns ckn 50
 
-* INPUTS FROM THE SUMMER, COMMON MODE VCC - 0.4 V, 50 OHM
-* Each input sits at its test level x, except for a 20 mV step on x that sets the
-* decision at 135p (high for samplers a and c, low for b and d). The decision at
-* 260p is the one read, so the two of a pair bound the hysteresis. The operating
-* point is taken at x, so no pair starts with a thermal imbalance.
-.param xa=0 xb=0 xc=0 xd=0 pre=0.02
-Vap aps 0 pwl(0 {vdd-0.4+xa/2} 30p {vdd-0.4+xa/2} 50p {vdd-0.4+xa/2+pre/2} 140p {vdd-0.4+xa/2+pre/2} 160p {vdd-0.4+xa/2})
-Van ans 0 pwl(0 {vdd-0.4-xa/2} 30p {vdd-0.4-xa/2} 50p {vdd-0.4-xa/2-pre/2} 140p {vdd-0.4-xa/2-pre/2} 160p {vdd-0.4-xa/2})
-Vbp bps 0 pwl(0 {vdd-0.4+xb/2} 30p {vdd-0.4+xb/2} 50p {vdd-0.4+xb/2-pre/2} 140p {vdd-0.4+xb/2-pre/2} 160p {vdd-0.4+xb/2})
-Vbn bns 0 pwl(0 {vdd-0.4-xb/2} 30p {vdd-0.4-xb/2} 50p {vdd-0.4-xb/2+pre/2} 140p {vdd-0.4-xb/2+pre/2} 160p {vdd-0.4-xb/2})
-Vcp cps 0 pwl(0 {vdd-0.4+xc/2} 30p {vdd-0.4+xc/2} 50p {vdd-0.4+xc/2+pre/2} 140p {vdd-0.4+xc/2+pre/2} 160p {vdd-0.4+xc/2})
-Vcn cns 0 pwl(0 {vdd-0.4-xc/2} 30p {vdd-0.4-xc/2} 50p {vdd-0.4-xc/2-pre/2} 140p {vdd-0.4-xc/2-pre/2} 160p {vdd-0.4-xc/2})
-Vdp dps 0 pwl(0 {vdd-0.4+xd/2} 30p {vdd-0.4+xd/2} 50p {vdd-0.4+xd/2-pre/2} 140p {vdd-0.4+xd/2-pre/2} 160p {vdd-0.4+xd/2})
-Vdn dns 0 pwl(0 {vdd-0.4-xd/2} 30p {vdd-0.4-xd/2} 50p {vdd-0.4-xd/2+pre/2} 140p {vdd-0.4-xd/2+pre/2} 160p {vdd-0.4-xd/2})
-Rap aps ap 50
-Ran ans an 50
-Rbp bps bp 50
-Rbn bns bn 50
-Rcp cps cp 50
-Rcn cns cn 50
-Rdp dps dp 50
-Rdn dns dn 50
+* INPUTS FROM THE SUMMER, COMMON MODE VCC - 0.4 V, 50 OHM EACH SIDE
+* Each floating source splits equally across its two resistors. The sweeps step vx; in the
+* transients every input sits at the test level x, but for a 20 mV step on x that sets the
+* decision at 2.635n (high on input a, low on input b). The decision at 2.76n is read, so
+* the pair bounds the decision memory.
+.param xa=0 xb=0 pre=0.02 t0=2.5n
+Vcm cm 0 pwl(0 {(vdd-0.4)*on} 0.3n {vdd-0.4})
+Rap cm ap 50
+Ran cm an 50
+Rbp cm bp 50
+Rbn cm bn 50
+Vx ap an pwl(0 {xa} {t0+30p} {xa} {t0+50p} {xa+pre} {t0+140p} {xa+pre} {t0+160p} {xa})
+Vxb bp bn pwl(0 {xb} {t0+30p} {xb} {t0+50p} {xb-pre} {t0+140p} {xb-pre} {t0+160p} {xb})
 
-* TRIM CODE, SHARED BY EVERY SAMPLER
-.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
-Vb0 b0 0 {c0*vdd_cmos}
-Vb1 b1 0 {c1*vdd_cmos}
-Vb2 b2 0 {c2*vdd_cmos}
-Vb3 b3 0 {c3*vdd_cmos}
-Vb4 b4 0 {c4*vdd_cmos}
-Vb5 b5 0 {c5*vdd_cmos}
+* CODES
+* the swept DAC of each sampler takes code 0, 32 or 63, the other one sits at 32
+.param low=0 top=1
+Vvlo vlo 0 {vdd_cmos*low}
+Vvhi vhi 0 {vdd_cmos*top}
+Vmid mid 0 {vdd_cmos}
 
-* H1 CODE 55, (2*55 - 63)/63 OF 400 UA
-Vhi hi 0 {vdd_cmos}
-Vlo lo 0 0
-
-* SAMPLERS A AND B, TRIM DAC ONLY
-* zero-volt sources in the DAC outputs measure the current that sets the threshold
-Xa ap an tap tan ckp ckn qap qan vbn vcca 0 sampler
-Vmap tap dap 0
-Vman tan dan 0
-Xta b0 b1 b2 b3 b4 b5 dap dan vbn vdd 0 trim_dac
-Cxap tap 0 30f   $ drains of the x4 DAC every sampler carries
-Cxan tan 0 30f
-Xb bp bn tbp tbn ckp ckn qbp qbn vbn vcc 0 sampler
-Xtb b0 b1 b2 b3 b4 b5 tbp tbn vbn vdd 0 trim_dac
-Cxbp tbp 0 30f
-Cxbn tbn 0 30f
-
-* SAMPLERS C AND D, TRIM AND A X4 H1 DAC
-Xc cp cn tcp tcn ckp ckn qcp qcn vbn vcc 0 sampler
-Vmcp tcp dcp 0
-Vmcn tcn dcn 0
-Xtc b0 b1 b2 b3 b4 b5 dcp dcn vbn vdd 0 trim_dac
-Xhc hi hi hi lo hi hi dcp dcn vbn vdd 0 trim_dac m=4
-Xd dp dn tdp tdn ckp ckn qdp qdn vbn vcc 0 sampler
-Xtd b0 b1 b2 b3 b4 b5 tdp tdn vbn vdd 0 trim_dac
-Xhd hi hi hi lo hi hi tdp tdn vbn vdd 0 trim_dac m=4
+* SAMPLERS, CONNECTED AS IN THE LANE
+* 0 and 4: data sampler, trim swept, +h1 at 32
+* 1: data sampler, h1 swept   2: error sampler, trim swept   3: error sampler, dlev swept
+X0 ap an t0p t0n ckp ckn q0p q0n vbn vcc 0 sampler
+Xt0 vlo vlo vlo vlo vlo vhi t0p t0n vbn vdd 0 trim_dac
+Xh0 0 0 0 0 0 mid t0p t0n vbn vdd 0 trim_dac m=4
+X1 ap an t1p t1n ckp ckn q1p q1n vbn vcc 0 sampler
+Xt1 0 0 0 0 0 mid t1p t1n vbn vdd 0 trim_dac
+Xh1 vlo vlo vlo vlo vlo vhi t1p t1n vbn vdd 0 trim_dac m=4
+X2 ap an t2p t2n ckp ckn q2p q2n vbn vcc 0 sampler
+Xt2 vlo vlo vlo vlo vlo vhi t2p t2n vbn vdd 0 trim_dac
+Xl2 0 0 0 0 0 mid t2p t2n vbn vdd 0 trim_dac m=8
+X3 ap an t3p t3n ckp ckn q3p q3n vbn vcc 0 sampler
+Xt3 0 0 0 0 0 mid t3p t3n vbn vdd 0 trim_dac
+Xl3 vlo vlo vlo vlo vlo vhi t3p t3n vbn vdd 0 trim_dac m=8
+X4 bp bn t4p t4n ckp ckn q4p q4n vbn vccb 0 sampler
+Xt4 vlo vlo vlo vlo vlo vhi t4p t4n vbn vdd 0 trim_dac
+Xh4 0 0 0 0 0 mid t4p t4n vbn vdd 0 trim_dac m=4
 
 * OUTPUT LOADS, SEL_MUX DATA INPUT AND WIRE
-Clap qap 0 10f
-Clan qan 0 10f
-Clbp qbp 0 10f
-Clbn qbn 0 10f
-Clcp qcp 0 10f
-Clcn qcn 0 10f
-Cldp qdp 0 10f
-Cldn qdn 0 10f
-
-* START STATE
-* each slave holds at t = 0 and its operating point does not converge without one
-.ic v(qap)={vdd} v(qan)={vdd-0.3} v(qbp)={vdd-0.3} v(qbn)={vdd}
-.ic v(qcp)={vdd} v(qcn)={vdd-0.3} v(qdp)={vdd-0.3} v(qdn)={vdd}
-
+Cl0p q0p 0 10f
+Cl0n q0n 0 10f
+Cl1p q1p 0 10f
+Cl1n q1n 0 10f
+Cl2p q2p 0 10f
+Cl2n q2n 0 10f
+Cl3p q3p 0 10f
+Cl3n q3n 0 10f
+Cl4p q4p 0 10f
+Cl4n q4n 0 10f
 
 .control
-let codes = vector(3)
-let codes[0] = 0
-let codes[1] = 32
-let codes[2] = 63
-let tha = vector(3)
-let thb = vector(3)
-let thc = vector(3)
-let thd = vector(3)
-let ida = vector(3)
-let idc = vector(3)
+* Vectors that outlive a run are kept in the constant plot, and each value is carried out
+* of its run's plot by a variable. A run that leaves no plot then leaves nothing to read,
+* and the bench stops there instead of reading the run before.
+
+* THRESHOLD SWEEPS AT CODES 0, 32 AND 63
+* each threshold is where the sampler's load difference rises through zero
+setplot const
+let th0 = vector(3)
+let th1 = vector(3)
+let th2 = vector(3)
+let th3 = vector(3)
 let j = 0
 while j < 3
-  let code = codes[j]
-  let v0 = floor(code/1) - 2*floor(code/2)
-  let v1 = floor(code/2) - 2*floor(code/4)
-  let v2 = floor(code/4) - 2*floor(code/8)
-  let v3 = floor(code/8) - 2*floor(code/16)
-  let v4 = floor(code/16) - 2*floor(code/32)
-  let v5 = floor(code/32) - 2*floor(code/64)
-  alterparam c0 = $&v0
-  alterparam c1 = $&v1
-  alterparam c2 = $&v2
-  alterparam c3 = $&v3
-  alterparam c4 = $&v4
-  alterparam c5 = $&v5
-
-* BISECTION, 9 STEPS OVER +-32 MV (A, B) AND 30 TO 120 MV (C, D)
-  let loa = -0.032
-  let hia = 0.032
-  let lob = -0.032
-  let hib = 0.032
-  let loc = 0.03
-  let hic = 0.12
-  let lod = 0.03
-  let hid = 0.12
-  let n = 0
-  while n < 9
-    let xa = (loa + hia)/2
-    let xb = (lob + hib)/2
-    let xc = (loc + hic)/2
-    let xd = (lod + hid)/2
-    alterparam xa = $&xa
-    alterparam xb = $&xb
-    alterparam xc = $&xc
-    alterparam xd = $&xd
-    reset
-    tran 1p 0.34n
-    let qa = v(qap) - v(qan)
-    let qb = v(qbp) - v(qbn)
-    let qc = v(qcp) - v(qcn)
-    let qd = v(qdp) - v(qdn)
-    meas tran da find qa at=0.33n
-    meas tran db find qb at=0.33n
-    meas tran dc find qc at=0.33n
-    meas tran dd find qd at=0.33n
-    if da > 0
-      let hia = xa
-    else
-      let loa = xa
-    end
-    if db > 0
-      let hib = xb
-    else
-      let lob = xb
-    end
-    if dc > 0
-      let hic = xc
-    else
-      let loc = xc
-    end
-    if dd > 0
-      let hid = xd
-    else
-      let lod = xd
-    end
-    let n = n + 1
+  let lo = floor(j/2)
+  let hi = ceil(j/2)
+  alterparam low = $&lo
+  alterparam top = $&hi
+  reset
+  dc vx -0.304 0.304 0.004
+  let d0 = v(t0p) - v(t0n)
+  let d1 = v(t1p) - v(t1n)
+  let d2 = v(t2p) - v(t2n)
+  let d3 = v(t3p) - v(t3n)
+  meas dc c0 when d0=0 rise=1
+  meas dc c1 when d1=0 rise=1
+  meas dc c2 when d2=0 rise=1
+  meas dc c3 when d3=0 rise=1
+  set c0v = "$&c0"
+  set c1v = "$&c1"
+  set c2v = "$&c2"
+  set c3v = "$&c3"
+  if j = 1
+    meas dc ym50 find d0 at=-0.05
+    meas dc yp50 find d0 at=0.05
+    meas dc ym150 find d0 at=-0.15
+    meas dc yp150 find d0 at=0.15
+    meas dc ym300 find d0 at=-0.3
+    meas dc yp300 find d0 at=0.3
+    set y50v = "$&yp50 - $&ym50"
+    set y150v = "$&yp150 - $&ym150"
+    set y300v = "$&yp300 - $&ym300"
   end
-  meas tran iap avg i(vmap) from=0.2n to=0.33n
-  meas tran ian avg i(vman) from=0.2n to=0.33n
-  meas tran icp avg i(vmcp) from=0.2n to=0.33n
-  meas tran icn avg i(vmcn) from=0.2n to=0.33n
-  let tha[j] = (loa + hia)/2
-  let thb[j] = (lob + hib)/2
-  let thc[j] = (loc + hic)/2
-  let thd[j] = (lod + hid)/2
-  let ida[j] = iap - ian
-  let idc[j] = icp - icn
-  destroy all
+  setplot const
+  let th0[j] = $c0v
+  let th1[j] = $c1v
+  let th2[j] = $c2v
+  let th3[j] = $c3v
   let j = j + 1
 end
-
-* THRESHOLDS, MEAN OF THE TWO PREVIOUS DECISIONS
-let th0 = (tha + thb)/2
-let th1 = (thc + thd)/2
-let hyst = abs(thb - tha)/2
-let hysth = abs(thd - thc)/2
-let gain0 = (th0[2] - th0[0])/(ida[2] - ida[0])
-let gain1 = (th1[2] - th1[0])/(idc[2] - idc[0])
-let h1cur = idc[1] - ida[1]
+let gain_data_trim_mv = (th0[2] - th0[0])/63*1e3
+let gain_data_h1_mv = (th1[2] - th1[0])/63*1e3
+let gain_error_trim_mv = (th2[2] - th2[0])/63*1e3
+let gain_error_dlev_mv = (th3[2] - th3[0])/63*1e3
+let error_to_data_trim_pct = (gain_error_trim_mv/gain_data_trim_mv - 1)*100
 let thresh_mv_c0 = th0[0]*1e3
 let thresh_mv_c32 = th0[1]*1e3
 let thresh_mv_c63 = th0[2]*1e3
-let thresh_mv_h1 = th1[1]*1e3
-let thresh_mv_h1_expect = (th0[1] + 240*h1cur)*1e3
-let hyst_mv = maximum(hyst)*1e3
-let hyst_h1_mv = maximum(hysth)*1e3
-let gain_mv_per_ua = gain0*1e-3
-let gain_err_pct = (gain0/240 - 1)*100
-let h1_err_pct = ((th1[1] - th0[1])/(240*h1cur) - 1)*100
-let trim_gain_at_h1_pct = (gain1/gain0 - 1)*100
-let idac_c63_ua = ida[2]*1e6
+let preamp_gain = ($y50v)/0.1
+let lin_err_150mv_pct = (($y150v)/(0.3*preamp_gain) - 1)*100
+let lin_err_300mv_pct = (($y300v)/(0.6*preamp_gain) - 1)*100
+print gain_data_trim_mv gain_data_h1_mv gain_error_trim_mv gain_error_dlev_mv error_to_data_trim_pct
+print thresh_mv_c0 thresh_mv_c32 thresh_mv_c63 preamp_gain lin_err_150mv_pct lin_err_300mv_pct
 
-* PREAMP TRANSFER OUT TO 300 MV, CKP HELD HIGH, TRIM AT 32
-* master holding, so its input pair draws no signal current from the loads
-alterparam hold = 1
-alterparam pre = 0
-alterparam c0 = 0
-alterparam c1 = 0
-alterparam c2 = 0
-alterparam c3 = 0
-alterparam c4 = 0
-alterparam c5 = 1
-let xs = vector(13)
-let ys = vector(13)
-let k = 0
-while k < 13
-  let xa = -0.3 + 0.05*k
+* START LEVELS, CODE 32
+alterparam low = 0
+alterparam top = 1
+reset
+op
+set l1 = "$&v(iref)"
+set l2 = "$&v(vbn)"
+set l3 = "$&v(vbnc)"
+set l4 = "$&v(xbias.pc)"
+set l5 = "$&v(xbias.pd)"
+set l6 = "$&v(xbias.vrefg)"
+set l7 = "$&v(xbias.en_b)"
+alterparam on = 0
+alterparam l_iref = $l1
+alterparam l_vbn = $l2
+alterparam l_vbnc = $l3
+alterparam l_pc = $l4
+alterparam l_pd = $l5
+alterparam l_vrefg = $l6
+alterparam l_en_b = $l7
+setplot const
+
+* DECISION MEMORY, BISECTION OVER +-8 MV IN 7 STEPS, EACH RUN FROM THE LANE'S START
+* A run that ends short of its stop time is counted, and one that leaves no plot stops the bench.
+let loa = -0.008
+let hia = 0.008
+let lob = -0.008
+let hib = 0.008
+let short_runs = 0
+let n = 0
+while n < 7
+  let xa = (loa + hia)/2
+  let xb = (lob + hib)/2
   alterparam xa = $&xa
+  alterparam xb = $&xb
   reset
-  tran 1p 20p
-  let ya = v(tap) - v(tan)
-  meas tran yk find ya at=19p
-  let xs[k] = xa
-  let ys[k] = yk
-  destroy all
-  let k = k + 1
+  tran 2p 2.84n 0 4p uic
+  let tend = time[length(time) - 1]
+  let qa = v(q0p) - v(q0n)
+  let qb = v(q4p) - v(q4n)
+  meas tran da find qa at=2.83n
+  meas tran db find qb at=2.83n
+  set ends = "$&tend"
+  set dav = "$&da"
+  set dbv = "$&db"
+  destroy
+  setplot const
+  if $ends < 2.839e-9
+    let short_runs = short_runs + 1
+  end
+  if $dav > 0
+    let hia = xa
+  else
+    let loa = xa
+  end
+  if $dbv > 0
+    let hib = xb
+  else
+    let lob = xb
+  end
+  let n = n + 1
 end
-let g0 = (ys[7] - ys[5])/(xs[7] - xs[5])
-let lin_err_300mv_pct = ((ys[12] - ys[0])/(0.6*g0) - 1)*100
-let lin_err_150mv_pct = ((ys[9] - ys[3])/(0.3*g0) - 1)*100
-let preamp_gain = g0
+let thresh_mv_after_high = (loa + hia)/2*1e3
+let thresh_mv_after_low = (lob + hib)/2*1e3
+let hyst_mv = abs(thresh_mv_after_high - thresh_mv_after_low)/2
 
-* CLOCK TO Q, SAMPLER B GOING FROM LOW TO HIGH AT THE DECISION AT 260P
-alterparam hold = 0
-alterparam xa = 0.02
+* CLOCK TO Q AND CURRENT, SAMPLER 4 GOING FROM LOW TO HIGH AT THE DECISION AT 2.76N
 alterparam xb = 0.02
 alterparam pre = 0.04
 reset
-tran 0.5p 0.6n
+tran 1p 3.1n 0 2p uic
+let tend = time[length(time) - 1]
 let vck = v(ckp) - v(ckn)
-let vq = v(qbp) - v(qbn)
-meas tran tck when vck=0 rise=3
-meas tran tq when vq=0 cross=1 from=0.2n
-meas tran isam avg i(vcca) from=0.3n to=0.55n
-let clk_to_q_ps = (tq - tck)*1e12
-let i_sampler_ma = -isam*1e3
-print thresh_mv_c0 thresh_mv_c32 thresh_mv_c63 thresh_mv_h1 thresh_mv_h1_expect hyst_mv hyst_h1_mv gain_mv_per_ua gain_err_pct h1_err_pct trim_gain_at_h1_pct idac_c63_ua preamp_gain lin_err_150mv_pct lin_err_300mv_pct clk_to_q_ps i_sampler_ma
+let vq = v(q4p) - v(q4n)
+meas tran tck when vck=0 rise=23
+meas tran tq when vq=0 rise=1 from=2.7n
+meas tran isam avg i(vccb) from=2.8n to=3.05n
+set ends = "$&tend"
+set c2qv = "$&tq"
+set ckv = "$&tck"
+set isamv = "$&isam"
+destroy
+setplot const
+if $ends < 3.099e-9
+  let short_runs = short_runs + 1
+end
+let clk_to_q_ps = ($c2qv - $ckv)*1e12
+let i_sampler_ma = -($isamv)*1e3
+print thresh_mv_after_high thresh_mv_after_low hyst_mv clk_to_q_ps i_sampler_ma short_runs
 .endc
 .end
