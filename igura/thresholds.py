@@ -4,7 +4,7 @@ import numpy as np
 
 from .spice import SpiceError, head, read_waves, run_ngspice
 
-SWEEP = (-0.3, 0.3, 0.004)   # differential input, covers dlev at either end of its range
+SWEEP = (-0.24, 0.24, 0.004)   # differential input, dlev reaches about 0.19 V at either end
 CODES = (0, 63)
 # sampler, DAC swept and the other DAC at mid-scale, as the lane connects them
 SAMPLERS = {
