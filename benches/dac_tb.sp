@@ -22,7 +22,7 @@ Vmline line 0 pwl(0 {(vdd-1)*on} 0.3n {vdd-1})
 XMline line vbn 0 0 sg13_hv_nmos w=5u l=0.5u as=1.45p ad=1.45p ps=10.58u pd=10.58u
 
 * CLOCK HELD WITH CKP LOW, 50 OHM, COMMON MODE RISING WITH VCC
-* A running clock leaves about 1 mV of 8 GHz ripple on vbn, 13 uA peak on the x8 DAC, which
+* A running clock leaves about 1 mV of 8 GHz ripple on vbn, up to 13 uA on the DAC outputs, which
 * the sampler sees at the same phase every bit. It is held here so the settling is read alone.
 Vckcm ckcm 0 pwl(0 {0.76*vdd*on} 0.3n {0.76*vdd})
 Vckp cksp ckcm -0.3

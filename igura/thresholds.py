@@ -46,7 +46,9 @@ def deck(setup):
     vectors = " ".join(f"d{names[key]}" for key in SAMPLERS)
     control = [".control"]
     for code in CODES:
-        control += [f"alterparam high = {code // 63}", "reset", f"dc vx {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+        # each sweep starts where the input works against the DAC, or a hot corner's operating point fails
+        start, stop, step = SWEEP if code < 32 else (SWEEP[1], SWEEP[0], -SWEEP[2])
+        control += [f"alterparam high = {code // 63}", "reset", f"dc vx {start} {stop} {step}",
                     *differences, f"wrdata code{code}.txt {vectors}", "destroy all"]
     lines += ["", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -86,7 +88,8 @@ def gains(low, high, span=CODES[1] - CODES[0]):
 def thresholds(path):
     names = [f"s{index}" for index in range(len(SAMPLERS))]
     waves = read_waves(path, names)
-    return {key: crossing(waves["time"], waves[name]) for key, name in zip(SAMPLERS, names)}
+    order = np.argsort(waves["time"])
+    return {key: crossing(waves["time"][order], waves[name][order]) for key, name in zip(SAMPLERS, names)}
 
 
 def threshold_gains(setup):

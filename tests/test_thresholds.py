@@ -116,3 +116,10 @@ def test_deck_connects_each_dac_as_the_lane_does(tmp_path):
     assert "vary vary vary vary vary vary s3p s3n vbn vdd 0 trim_dac m=8" in text
     assert "0 0 0 0 0 mid s0p s0n vbn vdd 0 trim_dac m=4" in text
     assert text.count("wrdata") == 2
+
+
+def test_thresholds_from_a_falling_sweep(tmp_path):
+    x = np.arange(0.24, -0.2401, -0.004)
+    np.savetxt(tmp_path / "code63.txt", np.column_stack([x, 0.8 * (x - 0.185)] * 4))
+    found = thresholds.thresholds(tmp_path / "code63.txt")
+    assert found["error.dlev"] == pytest.approx(0.185, abs=1e-9)

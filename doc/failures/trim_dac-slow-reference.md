@@ -20,4 +20,4 @@ The price is matching. With the kit's mismatch models (one draw per device) the 
 
 The 3.5 ns settling row therefore stays unmet until the bias line settles faster (a start-up that hands over closer to the working level, or more current in the line's diode). The figures at each corner are in the report of the `dac_tb` runs.
 
-A running clock also leaves about 1 mV of 8 GHz ripple on vbn, 13 uA peak on the x8 DAC's output. The sampler sees it at the same phase every bit, so it acts as a fixed offset that the trim absorbs. `dac_tb` holds the clock so the settling is read without it.
+A running clock also leaves about 1 mV of 8 GHz ripple on vbn, which moves the DAC outputs by up to 13 uA. The sampler sees it at the same phase every bit, so it acts as a fixed offset that the trim absorbs. `dac_tb` holds the clock so the settling is read without it.
