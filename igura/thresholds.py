@@ -4,7 +4,7 @@ import numpy as np
 
 from .spice import SpiceError, head, read_waves, run_ngspice
 
-SWEEP = (-0.3, 0.3, 0.004)   # differential input, covers dlev at either end of its range
+SWEEP = (-0.24, 0.24, 0.004)   # differential input, dlev reaches about 0.19 V at either end
 CODES = (0, 63)
 # sampler, DAC swept and the other DAC at mid-scale, as the lane connects them
 SAMPLERS = {
@@ -46,7 +46,9 @@ def deck(setup):
     vectors = " ".join(f"d{names[key]}" for key in SAMPLERS)
     control = [".control"]
     for code in CODES:
-        control += [f"alterparam high = {code // 63}", "reset", f"dc vx {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+        # each sweep starts where the input works against the DAC, or a hot corner's operating point fails
+        start, stop, step = SWEEP if code < 32 else (SWEEP[1], SWEEP[0], -SWEEP[2])
+        control += [f"alterparam high = {code // 63}", "reset", f"dc vx {start} {stop} {step}",
                     *differences, f"wrdata code{code}.txt {vectors}", "destroy all"]
     lines += ["", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -86,7 +88,8 @@ def gains(low, high, span=CODES[1] - CODES[0]):
 def thresholds(path):
     names = [f"s{index}" for index in range(len(SAMPLERS))]
     waves = read_waves(path, names)
-    return {key: crossing(waves["time"], waves[name]) for key, name in zip(SAMPLERS, names)}
+    order = np.argsort(waves["time"])
+    return {key: crossing(waves["time"][order], waves[name][order]) for key, name in zip(SAMPLERS, names)}
 
 
 def threshold_gains(setup):
