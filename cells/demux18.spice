@@ -39,6 +39,8 @@ Xc5n ckbs c4 gnd gnd sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.5
 Xc5p ckbs c4 vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 Xc6n cks ckbs gnd gnd sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 Xc6p cks ckbs vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+Cwcks cks gnd 12f     $ clock wire along eight flops, about 60 um
+Cwckbs ckbs gnd 12f
 
 * DATA DELAY
 Xd1n d1 d gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -64,6 +66,8 @@ Xw3n ckwbs w2 gnd gnd sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.
 Xw3p ckwbs w2 vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 Xw4n ckws ckwbs gnd gnd sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 Xw4p ckws ckwbs vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+Cwckws ckws gnd 12f   $ clock wire along eight flops, about 60 um
+Cwckwbs ckwbs gnd 12f
 
 * SHIFT REGISTER AT 2 GHZ
 * r8 holds the earliest bit of the word
