@@ -1,18 +1,18 @@
 * cml2cmos, word_div and demux18 at 2 Gb/s PRBS7
-* The TSPC dynamic nodes float at the operating point, so every node gets a
-* 10 Gohm shunt to let it converge.
-.option rshunt=1e10
 
 * SUPPLIES
-* Every block has its own sources so its power can be read alone.
-Vcc vcc 0 {vdd}
-Vccd vccd 0 {vdd}
-Vccc vccc 0 {vdd}
-Vdd vddb 0 {vdd_cmos}
-Vddd vddd 0 {vdd_cmos}
-Vddc vddc 0 {vdd_cmos}
-Vddw vddw 0 {vdd_cmos}
-Vddm vddm 0 {vdd_cmos}
+* Every block has its own sources so its power can be read alone. The supplies ramp up in
+* 0.3 ns and the transient starts from zero (uic), as the lane does, because an operating
+* point of the converters' emitter followers is not found at every crossed corner.
+Vcc vcc 0 pwl(0 0 0.3n {vdd})
+Vccd vccd 0 pwl(0 0 0.3n {vdd})
+Vccc vccc 0 pwl(0 0 0.3n {vdd})
+Vdd vddb 0 pwl(0 0 0.3n {vdd_cmos})
+Vddd vddd 0 pwl(0 0 0.3n {vdd_cmos})
+Vddc vddc 0 pwl(0 0 0.3n {vdd_cmos})
+Vddw vddw 0 pwl(0 0 0.3n {vdd_cmos})
+Vddm vddm 0 pwl(0 0 0.3n {vdd_cmos})
+Vddl vddl 0 pwl(0 0 0.3n {vdd_cmos})
 
 * BIAS LINES
 * 100 uA into one diode-connected unit tail for each line
@@ -115,22 +115,26 @@ Rcp csp cp 500
 Rcn csn cn 500
 
 * RESET
-* Released at 4.25 ns, about 250 ps from the nearest rising ck
-Vrst rst 0 PWL(0 {vdd_cmos} 4.25n {vdd_cmos} 4.27n 0)
+* Released at 4.25 ns, 150 to 250 ps ahead of the next rising ck over the corners
+Vrst rst 0 PWL(0 0 0.3n {vdd_cmos} 4.25n {vdd_cmos} 4.27n 0)
 
 * DEVICES UNDER TEST
 Xcd dp dn d vbn vccd vddd 0 cml2cmos
 Xcc cp cn ck vbnc vccc vddc 0 cml2cmos
-Xwd ck ck1 ck05 ckw rst vddw 0 word_div
-Xdm d ck ck1 ck05 ckw q0 q1 q2 q3 q4 q5 q6 q7 vddm 0 demux18
+Xwd ck ckw rst vddw 0 word_div
+Xdm d ck ckw q0 q1 q2 q3 q4 q5 q6 q7 vddm 0 demux18
 
 * LOADS
-* Eight more demux18 on the shared clocks: about 9 fF of gate and 10 fF of
-* wire on ck each, 2 fF of gate and 10 fF of wire on ck1, ck05 and ckw each.
-Cwck ck 0 152f
-Cwck1 ck1 0 96f
-Cwck05 ck05 0 96f
-Cwckw ckw 0 96f
+* A second demux18 stands for one of the eight others on the shared clocks. Its data pin
+* is driven from the bench with 40 ps edges, so the charge it draws gives the pin's
+* capacitance.
+Vdl dls 0 PULSE(0 {vdd_cmos} 20n 40p 40p 960p 2n)
+Rdl dls dl 200
+Xdl dl ck ckw l0 l1 l2 l3 l4 l5 l6 l7 vddl 0 demux18
+* The other seven as their pin capacitance (3 fF on ck and on ckw, from the charge that
+* igura.loads measures at tt) and 10 fF of wire each, and 10 fF of wire to the second one.
+Cwck ck 0 101f
+Cwckw ckw 0 101f
 * word outputs into the logic, one flop input and a short wire each
 Cwq0 q0 0 5f
 Cwq1 q1 0 5f
@@ -140,6 +144,14 @@ Cwq4 q4 0 5f
 Cwq5 q5 0 5f
 Cwq6 q6 0 5f
 Cwq7 q7 0 5f
+Cwl0 l0 0 5f
+Cwl1 l1 0 5f
+Cwl2 l2 0 5f
+Cwl3 l3 0 5f
+Cwl4 l4 0 5f
+Cwl5 l5 0 5f
+Cwl6 l6 0 5f
+Cwl7 l7 0 5f
 
 .control
 * SENT BITS
@@ -174,12 +186,20 @@ let dt = 5e-12
 let vh = 0.6
 
 * MAIN RUN
-tran 5p 76n
+tran 5p 76n uic
 linearize
 let dt = time[1] - time[0]
-let vcmos = v(vddm)[0]
+let vcmos = vecmax(v(vddm))
 let vh = vcmos/2
-let vhbt = v(vcc)[0]
+let vhbt = vecmax(v(vcc))
+
+* A run that lost its solution leaves NaN in the nodes, and a NaN compares unequal to itself.
+* The run then stops with an error, so it prints no figure.
+let probe = mean(v(vbn)) + mean(v(vbnc)) + mean(v(xcd.ep)) + mean(v(xcc.ep)) + mean(v(d)) + mean(v(ck)) + mean(v(ckw)) + mean(v(q0))
+if probe ne probe
+  echo "Error: the main run holds a node that is not a number"
+  quit 1
+end
 
 * first falling ckw after 6 ns; words load on it and are sampled 2 ns later
 let w = v(ckw)
@@ -195,6 +215,29 @@ while guard < 2000
   let n = n + 1
   let guard = guard + 1
 end
+* word phase: rising ck edges from the release of rst to the first load, the same at every corner
+let ckv = v(ck)
+let n = floor(4.27e-9/dt)
+let edges = 0
+while time[n] lt t1
+  if ckv[n] lt vh
+    if ckv[n+1] ge vh
+      let edges = edges + 1
+    end
+  end
+  let n = n + 1
+end
+echo "word_load_edges = $&edges"
+let n = floor(4.27e-9/dt)
+while ckv[n] ge vh
+  let n = n + 1
+end
+while ckv[n] lt vh
+  let n = n + 1
+end
+let trstck = (time[n] - 4.27e-9)*1e12
+echo "rst_to_ck_ps = $&trstck"
+
 let k = 0
 while k < nw
   let m = floor((t1 + k*4e-9 + 2e-9)/dt)
@@ -279,15 +322,59 @@ echo "p_cml2cmos_mw = $&pcd"
 echo "p_cml2cmos_clock_mw = $&pcc"
 echo "clock_duty_pct = $&duty"
 
+* LOCAL CLOCK EDGES
+* 90 to 10% fall times of the word register's and the shift register's clock in demux18,
+* each at its first fall 3 ns after the first word load
+let t90 = 0.9*vcmos
+let t10 = 0.1*vcmos
+let falls = vector(2)
+let k = 0
+while k < 2
+  if k eq 0
+    let c = v(xdm.ckws)
+  else
+    let c = v(xdm.cks)
+  end
+  let n = floor((t1 + 3e-9)/dt)
+  while c[n] lt t90
+    let n = n + 1
+  end
+  while c[n+1] ge t90
+    let n = n + 1
+  end
+  let ta = time[n] + dt*(c[n] - t90)/(c[n] - c[n+1])
+  while c[n+1] gt t10
+    let n = n + 1
+  end
+  let tb = time[n] + dt*(c[n] - t10)/(c[n] - c[n+1])
+  let falls[k] = (tb - ta)*1e12
+  let k = k + 1
+end
+let tword = falls[0]
+let tshift = falls[1]
+echo "word_clock_fall_ps = $&tword"
+echo "shift_clock_fall_ps = $&tshift"
+
 * highest gate level on the lv input pairs, held below 1.32 V
-let vg = max(max(vecmax(v(xcd.sp)), vecmax(v(xcd.sn))), max(vecmax(v(xcc.sp)), vecmax(v(xcc.sn))))
+* Read from 3 ns on, because the 0.3 ns supply ramp, far faster than any real supply, lifts
+* the dividers through their capacitors for a moment.
+let a = floor(3e-9/dt)
+let bb = length(time) - 1
+let vg = max(max(vecmax(v(xcd.sp)[$&a,$&bb]), vecmax(v(xcd.sn)[$&a,$&bb])), max(vecmax(v(xcc.sp)[$&a,$&bb]), vecmax(v(xcc.sn)[$&a,$&bb])))
 echo "lv_pair_gate_max_v = $&vg"
 
 * INPUT CAPACITANCE
-ac lin 1 1e9 1e9
-let cin = imag((v(dsp) - v(dp))/500/v(dp))/(2*pi*1e9)*1e15
-let cinr = real(cin)
-echo "cin_cml2cmos_ff = $&cinr"
+* Charge over swing at one rising and one falling edge, each followed by 480 ps of a held
+* level. Half the difference of the two charges cancels a steady input current such as
+* the follower's base current.
+meas tran qcr integ i(vdp) from=6.72n to=7.2n
+meas tran qcf integ i(vdp) from=7.22n to=7.7n
+let cin = (qcf - qcr)/2/0.3*1e15
+echo "cin_cml2cmos_ff = $&cin"
+meas tran qdr integ i(vdl) from=29.98n to=30.96n
+meas tran qdf integ i(vdl) from=30.98n to=31.96n
+let cdata = (qdf - qdr)/2/vcmos*1e15
+echo "cin_demux18_ff = $&cdata"
 
 * SETUP MARGIN
 * The data is delayed against the clock, by bisection, until the first stage
@@ -297,8 +384,13 @@ repeat 5
   let mid = (lo + hi)/2
   alterparam tdat = $&mid
   reset
-  tran 5p 24n
+  tran 5p 24n uic
   linearize
+  let probe = mean(v(vbn)) + mean(v(ck)) + mean(v(ckw)) + mean(v(q0))
+  if probe ne probe
+    echo "Error: a setup run holds a node that is not a number"
+    quit 1
+  end
   let w = v(ckw)
   let n = floor(6e-9/dt)
   let guard = 0
