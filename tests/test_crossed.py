@@ -37,6 +37,32 @@ def test_parse_printed_takes_only_its_own_corner():
     assert figures == {"swing_mv": [2.0]}
 
 
+def test_parse_printed_accepts_a_cut_line():
+    figures, failures = crossed.parse_printed("div_tb ss_cold: rise2_ps=49.697, div_ok=1 and 11 more\n", "div_tb", "ss_cold")
+    assert failures == []
+    assert figures == {"rise2_ps": [49.697], "div_ok": [1.0]}
+
+
+def test_log_figures_reads_print_and_meas_lines():
+    log = """Doing analysis at TEMP = 100.000000 and TNOM = 27.000000
+hi4                 =  1.459297e+00 at=  3.505250e-09
+vsup                =  2.375000e+00 from=  2.000000e-09 to=  4.000000e-09
+swing4_mv = 2.8854800000e+02
+top = 1.2
+top = 0.4
+gone = nan
+"""
+    assert crossed.log_figures(log) == {"hi4": [1.459297], "vsup": [2.375], "swing4_mv": [288.548], "top": [0.4, 1.2],
+                                        "gone": [pytest.approx(float("nan"), nan_ok=True)]}
+
+
+def test_log_figures_come_before_the_cut_line():
+    log = CLEAN_LOG + "return_loss_db = 7.5\nother_db = 3\n"
+    result = crossed.judge("pad", "ss_cold", 0, "pad ss_cold: return_loss_db=12 and 1 more\n", [log], ROWS)
+    assert result.figures == {"return_loss_db": [7.5], "other_db": [3.0]}
+    assert result.verdict == "beyond a row"
+
+
 def test_parse_printed_reads_a_range():
     figures, failures = crossed.parse_printed("filter_tb ss_cold: top=0.16652..1.2472, plate_max_v=1.2472\n", "filter_tb", "ss_cold")
     assert failures == []
