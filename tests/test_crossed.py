@@ -175,7 +175,7 @@ def test_copied_configuration_loads(project):
 
 @pytest.mark.parametrize("old, new, message", [
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit"),
-    ('"bias"]\nschematic', '"bias", "rx_pad"]\nschematic', "library"),
+    ('schematic = "cells/{cell}.spice"', 'schematic = "cells/{cell}.sp"', "library"),
     ('deck = "benches/bias_tb.sp"', 'deck = "benches/other_tb.sp"', "bias_tb"),
     ('[[bench]]\nname = "pad"\ndeck = "benches/pad.sp"\n', '', "pad"),
     ('[[bench]]\nname = "pad"', '[[spec]]\nname = "x"\nfigure = "pad.return_loss_db"\nmin = 8\n\n[[bench]]\nname = "pad"', "rows"),
