@@ -208,6 +208,12 @@ def _results():
     return crossed.results_text([good, bad], corners, ["pad"], ROWS, datetime.datetime(2000, 1, 1))
 
 
+def test_results_name_the_commits():
+    first, second = crossed.Result("pad", "a", {}, [], [], [], "abc"), crossed.Result("ctle_tb", "a", {}, [], [], [], "def")
+    assert crossed._commits([first]) == ["Every run was made on commit `abc`."]
+    assert crossed._commits([second, first]) == ["Runs of `pad` were made on commit `abc`.", "Runs of `ctle_tb` were made on commit `def`."]
+
+
 def test_results_table_marks_each_run():
     text = _results()
     assert "| `pad` | ok | **failed** |" in text
@@ -246,5 +252,7 @@ def test_reuse_reads_exit_code_and_log(tmp_path):
     assert crossed.run_one("pad", "ss_cold", crossed.CONFIG, tmp_path, ROWS, reuse=True).verdict == "ok"
     (folder / "exit.txt").write_text("1\n")
     assert crossed.run_one("pad", "ss_cold", crossed.CONFIG, tmp_path, ROWS, reuse=True).verdict == "failed"
+    (folder / "commit.txt").write_text("abc1234\n")
+    assert crossed.run_one("pad", "ss_cold", crossed.CONFIG, tmp_path, ROWS, reuse=True).commit == "abc1234"
     (folder / "exit.txt").unlink()
     assert crossed.run_one("pad", "ss_cold", crossed.CONFIG, tmp_path, ROWS, reuse=True).verdict == "failed"
