@@ -37,6 +37,32 @@ def test_parse_printed_takes_only_its_own_corner():
     assert figures == {"swing_mv": [2.0]}
 
 
+def test_parse_printed_accepts_a_cut_line():
+    figures, failures = crossed.parse_printed("div_tb ss_cold: rise2_ps=49.697, div_ok=1 and 11 more\n", "div_tb", "ss_cold")
+    assert failures == []
+    assert figures == {"rise2_ps": [49.697], "div_ok": [1.0]}
+
+
+def test_log_figures_reads_print_and_meas_lines():
+    log = """Doing analysis at TEMP = 100.000000 and TNOM = 27.000000
+hi4                 =  1.459297e+00 at=  3.505250e-09
+vsup                =  2.375000e+00 from=  2.000000e-09 to=  4.000000e-09
+swing4_mv = 2.8854800000e+02
+top = 1.2
+top = 0.4
+gone = nan
+"""
+    assert crossed.log_figures(log) == {"hi4": [1.459297], "vsup": [2.375], "swing4_mv": [288.548], "top": [0.4, 1.2],
+                                        "gone": [pytest.approx(float("nan"), nan_ok=True)]}
+
+
+def test_log_figures_come_before_the_cut_line():
+    log = CLEAN_LOG + "return_loss_db = 7.5\nother_db = 3\n"
+    result = crossed.judge("pad", "ss_cold", 0, "pad ss_cold: return_loss_db=12 and 1 more\n", [log], ROWS)
+    assert result.figures == {"return_loss_db": [7.5], "other_db": [3.0]}
+    assert result.verdict == "beyond a row"
+
+
 def test_parse_printed_reads_a_range():
     figures, failures = crossed.parse_printed("filter_tb ss_cold: top=0.16652..1.2472, plate_max_v=1.2472\n", "filter_tb", "ss_cold")
     assert failures == []
@@ -149,7 +175,7 @@ def test_copied_configuration_loads(project):
 
 @pytest.mark.parametrize("old, new, message", [
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit"),
-    ('"bias"]\nschematic', '"bias", "rx_pad"]\nschematic', "library"),
+    ('schematic = "cells/{cell}.spice"', 'schematic = "cells/{cell}.sp"', "library"),
     ('deck = "benches/bias_tb.sp"', 'deck = "benches/other_tb.sp"', "bias_tb"),
     ('[[bench]]\nname = "pad"\ndeck = "benches/pad.sp"\n', '', "pad"),
     ('[[bench]]\nname = "pad"', '[[spec]]\nname = "x"\nfigure = "pad.return_loss_db"\nmin = 8\n\n[[bench]]\nname = "pad"', "rows"),
@@ -180,6 +206,12 @@ def _results():
     corners = [{"name": "ss_cold", "process": "ss", "vdd": 2.375, "temp": 0, "params": {"vdd_cmos": 1.14}},
                {"name": "ff_hot_low", "process": "ff", "vdd": 2.375, "temp": 100, "params": {"vdd_cmos": 1.14}}]
     return crossed.results_text([good, bad], corners, ["pad"], ROWS, datetime.datetime(2000, 1, 1))
+
+
+def test_results_name_the_commits():
+    first, second = crossed.Result("pad", "a", {}, [], [], [], "abc"), crossed.Result("ctle_tb", "a", {}, [], [], [], "def")
+    assert crossed._commits([first]) == ["Every run was made on commit `abc`."]
+    assert crossed._commits([second, first]) == ["Runs of `pad` were made on commit `abc`.", "Runs of `ctle_tb` were made on commit `def`."]
 
 
 def test_results_table_marks_each_run():
@@ -220,5 +252,7 @@ def test_reuse_reads_exit_code_and_log(tmp_path):
     assert crossed.run_one("pad", "ss_cold", crossed.CONFIG, tmp_path, ROWS, reuse=True).verdict == "ok"
     (folder / "exit.txt").write_text("1\n")
     assert crossed.run_one("pad", "ss_cold", crossed.CONFIG, tmp_path, ROWS, reuse=True).verdict == "failed"
+    (folder / "commit.txt").write_text("abc1234\n")
+    assert crossed.run_one("pad", "ss_cold", crossed.CONFIG, tmp_path, ROWS, reuse=True).commit == "abc1234"
     (folder / "exit.txt").unlink()
     assert crossed.run_one("pad", "ss_cold", crossed.CONFIG, tmp_path, ROWS, reuse=True).verdict == "failed"
