@@ -155,21 +155,22 @@ XZ1 t16 k4b tap vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58
 Cwt tap gnd 5f   $ tree output to the comparator, about 25 um
 
 * COMPARATOR
-* Two resistor-loaded pairs ahead of a mirror-loaded one. The rhigh loads keep every drain near
-* vdd - 0.2 V, so the nmos pairs stay saturated with inputs up to vdd, and the symmetric first
-* stages divide the last stage's systematic offset by their gain of about 50. rc_cmp is high when
-* p is below the tap, which is a held level above the tap's threshold.
+* Two resistor-loaded pairs ahead of a mirror-loaded one. The loads keep every drain about 0.3 V
+* under vdd, so the nmos pairs stay saturated with inputs up to vdd, and the symmetric first stages
+* divide the last stage's systematic offset by their gain of about 50. rppd rather than rhigh, whose
+* fall at the fast corner and 100 C took most of that gain. rc_cmp is high when p is below the tap,
+* which is a held level above the tap's threshold.
 XMct ct nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ 10 uA
 XMc1 xc tap ct gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMc2 yc p ct gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XRc1 vdd xc gnd rhigh w=0.5u l=16.5u   $ 45 k, leaves the next pair's tail saturated at slow and 100 C
-XRc2 vdd yc gnd rhigh w=0.5u l=16.5u
+XRc1 vdd xc gnd rppd w=0.5u l=116.5u   $ 60 k, drops 0.3 V and leaves the next pair's tail saturated at slow
+XRc2 vdd yc gnd rppd w=0.5u l=116.5u
 
 XMdt dt nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMd1 xd xc dt gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMd2 yd yc dt gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XRd1 vdd xd gnd rhigh w=0.5u l=16.5u
-XRd2 vdd yd gnd rhigh w=0.5u l=16.5u
+XRd1 vdd xd gnd rppd w=0.5u l=116.5u
+XRd2 vdd yd gnd rppd w=0.5u l=116.5u
 
 XMet et nb gnd gnd sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u    $ 20 uA, for a fast output node
 XMe1 xe xd et gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u

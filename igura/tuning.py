@@ -221,6 +221,8 @@ def filter_deck(setup, code, temp, scale=1.0):
         "Vicm icm 0 {vdd-0.3}", "Rinp icm inp 125", "Rinn icm inn 125",
         "Xsum inp inn fp fn op on vdd vdd vdd vdd vdd vdd vbn vcc vdd 0 summer",
         "Cop op 0 75f", "Con on 0 75f", "",
+        "* the first operating-point step can meet a singular matrix at the fast corner without this start",
+        ".nodeset v(xfilt.cm)={vdd-0.1}",
         ".save v(fp) v(fn)", ".control", f"tran 5p {STEP_STOP:g}", "linearize", "wrdata waves.txt v(fp) v(fn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
