@@ -11,11 +11,11 @@ XMb3 nb nb gnd gnd sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * Every piece has the same length, and a piece of k bases is drawn at (wb + xw)/k - xw wide, so
 * its body and its heads both scale as 1/k and the ratios hold at every rppd corner. A threshold
 * depends only on the resistance above its tap over that of the vref piece, so the middle piece
-* only sets the common mode. kref is set so that the typical replica lands at 0.5 of full scale.
+* only sets the common mode. kref puts the typical replica where the tail filter meets its target.
 .param wb = 6u
 .param xw = 0.006u
 .param lb = 10.6u
-.param kref = 30.85
+.param kref = 31.11
 .param kmid = 54
 XRt0a vdd ta gnd rppd w={(wb+xw)/7.56-xw} l=lb
 XRt0b ta t0 gnd rppd w={(wb+xw)/7.56-xw} l=lb   $ flag low, 30.24/96 of full scale
@@ -66,7 +66,7 @@ XRs13 s12 s13 gnd rppd w=2u l=4.71u
 XRs14 s13 s14 gnd rppd w=2u l=4.71u
 XRs15 s14 s15 gnd rppd w=2u l=4.71u
 XRs16 s15 s16 gnd rppd w=2u l=4.71u
-XSr s16 vdd gnd gnd sg13_lv_nmos w=1.33u l=0.13u as=0.386p ad=0.386p ps=3.24u pd=3.24u
+XSr s16 vdd gnd gnd sg13_lv_nmos w=1.33u l=0.13u as=0.386p ad=0.386p ps=3.24u pd=3.24u   $ about 520 ohm
 Cwa a gnd 8f   $ replica string and amplifier input, about 40 um
 
 * REPLICA AMPLIFIER
@@ -101,7 +101,7 @@ XMjr ib rc_integrate vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58
 XMjn ib rc_integrate gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMsi p rc_integrate d gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ long, to hold p within 0.1 mV through the search
 XMsd vdd ib d gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMpre p rb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMpre p rb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ settles p from 0 V within the reset at slow and 100 C
 
 * TAP SELECT
 * A binary tree of pmos switches, since every tap sits between 0.6 and 1.1 V. Code k selects tap k.
@@ -157,9 +157,9 @@ Cwt tap gnd 5f   $ tree output to the comparator, about 25 um
 * COMPARATOR
 * Two resistor-loaded pairs ahead of a mirror-loaded one. The loads keep every drain about 0.3 V
 * under vdd, so the nmos pairs stay saturated with inputs up to vdd, and the symmetric first stages
-* divide the last stage's systematic offset by their gain of about 50. rppd rather than rhigh, whose
-* fall at the fast corner and 100 C took most of that gain. rc_cmp is high when p is below the tap,
-* which is a held level above the tap's threshold.
+* divide the last stage's systematic offset by their gain of about 50. The loads are rppd because
+* rhigh falls at the fast corner and 100 C and took most of that gain. rc_cmp is high when p is below
+* the tap, which is a held level above the tap's threshold.
 XMct ct nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ 10 uA
 XMc1 xc tap ct gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMc2 yc p ct gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u

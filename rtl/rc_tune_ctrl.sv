@@ -1,6 +1,6 @@
 // Successive-approximation search of the tail capacitor code against the rc_tune replica.
 module rc_tune_ctrl #(
-  parameter int RESET_CYCLES     = 4,
+  parameter int RESET_CYCLES     = 8,
   parameter int INTEGRATE_CYCLES = 4,
   parameter int SETTLE_CYCLES    = 3
 ) (

@@ -94,7 +94,7 @@ def test_logic_search_agrees_with_level_table(image, level):
 
 def test_logic_timing(image):
     timing = tuning.search_timing(image)
-    assert (timing.reset_cycles, timing.integrate_cycles, timing.settle_cycles) == (4, 4, 3)
+    assert (timing.reset_cycles, timing.integrate_cycles, timing.settle_cycles) == (8, 4, 3)
     assert timing.flag_low and timing.taps == [16, 0]
 
 

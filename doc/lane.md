@@ -52,6 +52,9 @@ Codes are static CMOS levels from the logic, one wire a bit (`name0` is the LSB)
 | `dlev` | 6 | `trim_dac` (x8 scale) at the error sampler | offset binary, so signed |
 | `tail` | 6 | `summer` | IIR tap current, binary, 0 is off |
 | `rc_code` | 4 | `tail_filter` | MSB selects the bank, 1000 is nominal |
+| `rc_reset` | 1 | `rc_tune` | 1 precharges the integrating capacitor to `vdd` |
+| `rc_integrate` | 1 | `rc_tune` | 1 steers the replica current into the integrating capacitor |
+| `rc_tap` | 5 | `rc_tune` | ladder tap at the comparator, see Tail time-constant tuning |
 | `sel_force` | 2 | `sel_mux` | 00 data, 01 forces the +h1 sampler, 10 the -h1 sampler |
 | `cal_zero` | 1 | `ctle` | 1 steers equal currents into both CTLE loads |
 | `bias_en` | 1 | `bias` | 0 clamps `vbn` |
@@ -104,3 +107,71 @@ The 64-bit word carries the eight 1:8s side by side. `word[8*b + k]` is slot k o
 | `word_div` | `ck ck1 ck05 ckw rst vdd gnd` | CMOS /2 /2 /2 shared by every 1:8 |
 | `demux18` | `d ck ck1 ck05 ckw q0 .. q7 vdd gnd` | TSPC shift register on the falling `ck`, word loaded on the falling `ckw`, `q0` the earliest bit |
 | `bias` | `iref bias_en vbn vbnc vcc vdd gnd` | |
+| `rc_tune` | `rc_reset rc_integrate rc_tap0 .. rc_tap4 rc_cmp vbn vdd gnd` | replica integrator, reference ladder and comparator, all on `vdd` |
+
+## Tail time-constant tuning
+
+### Replica and comparator
+
+`rc_tune` measures the RC product of the kit's rppd and cap_cmim with the parts that the tail filter is built from. The replica resistor is sixteen segments identical to the filter's `XRp` (rppd, 2 by 4.71 um) in series with an lv switch that is always on. The switch is 1.33 um wide, which gives about 520 ohm, so its share of the replica resistance equals the share that the main bank switch has of the filter's time constant at code 1000 (0.80 of its Ron over the filter resistor). The integrating capacitor is six cap_cmim plates of the filter's main plate size.
+
+A two-stage amplifier holds the top of the replica string at `vref` through an nmos follower, so the string carries vref/(R + Ron). The follower's drain current is steered into the integrating node `p` while `rc_integrate` is high and into `vdd` otherwise, so the amplifier never leaves its loop. `rc_reset` precharges `p` to `vdd`. After T = 4 word clocks (16 ns) `p` holds vdd - vref T/(RC).
+
+One rppd ladder from `vdd` to ground gives `vref` and the 17 comparison taps. A tap's threshold depends only on the resistance above the tap over the resistance of the `vref` section, so `vdd` and `vref` cancel. Every ladder piece has the same length, and a piece of k bases is (wb + xw)/k - xw wide, which scales its body and its heads together, so the ratios hold at both rppd corners. The `vref` section (`kref`) is set so that the held level is 0.4994 of full scale at typical passives and 27 C, where the tail filter gives 250.2 ps at code 1000 against its 250 ps target.
+
+| Tap (`rc_tap`) | Level (fraction of full scale) |
+|---|---|
+| 0 | 0.315, low flag |
+| k = 1 to 15 | threshold between codes k-1 and k (`igura.codes.thresholds()[k-1]`) |
+| 16 | 0.95, high flag |
+
+A binary tree of pmos switches routes the selected tap to the comparator, since every tap sits between 0.7 and 1.1 V. The comparator is two nmos pairs loaded by 60 k of rppd ahead of a mirror-loaded pair and two inverters. `rc_cmp` is high when the held level is above the selected tap's level.
+
+| Quantity | Value at tt, 1.2 V |
+|---|---|
+| `vref` | 0.28 V |
+| full scale | 0.445 V |
+| replica current | 26 uA |
+| comparator offset, systematic | under 0.4 mV at every corner and temperature, except 0.95 mV at fast and 100 C |
+| supply current | about 0.1 mA |
+
+| Port | Direction | Use |
+|---|---|---|
+| `rc_reset` | in | precharge of `p`, active high |
+| `rc_integrate` | in | integration window, active high |
+| `rc_tap0` .. `rc_tap4` | in | tap select, `rc_tap0` the LSB |
+| `rc_cmp` | out | comparator decision |
+| `vbn` | in | data-path bias line, one narrow unit gives the cell's 5 uA reference |
+| `vdd`, `gnd` | supply | 1.2 V CMOS supply and ground |
+
+Note that the comparator's input pair changes the held node's charge as it swings. A full swing moves `p` by about 0.8 mV, and near a threshold about half of that, which is within the calibration at typical.
+
+### Search
+
+`rc_tune_ctrl` runs the search on `clk_word` after a one-cycle `start`. It asserts `rc_reset` for 8 cycles, which settles `p` from 0 V after power-up, waits one cycle, asserts `rc_integrate` for exactly 4 cycles, and then compares. Each comparison sets `rc_tap` and samples `rc_cmp` three cycles later. The high flag is tried first (tap 16), then the low flag (tap 0), and then four successive-approximation steps with the trial code as the tap. This gives the highest code whose lower threshold the level exceeds, as `igura.codes.search` does. A flag ends the search with its end code. `rc_code` changes only when `done` is pulsed, so the filter never sees a trial code, and a search takes 31 cycles (124 ns).
+
+| Port | Direction | Use |
+|---|---|---|
+| `clk`, `rst_n` | in | word clock, asynchronous reset |
+| `start` | in | one-cycle pulse that starts a search |
+| `rc_cmp` | in | from `rc_tune` |
+| `rc_reset`, `rc_integrate`, `rc_tap[4:0]` | out | to `rc_tune` |
+| `rc_code[3:0]` | out | to `tail_filter`, 1000 after reset, holds the last result |
+| `busy` | out | high from `start` to `done` |
+| `done` | out | one-cycle pulse at the end |
+| `flag_high` | out | level above 0.95, code 1111 applied |
+| `flag_low` | out | level below 0.315, code 0000 applied |
+
+The flags are cleared by the next `start`.
+
+### Tuning bench
+
+The `tuning` bench runs at every corner and at 0 and 100 C. At the corner and the run's temperature, one transient of the bias cell and `rc_tune` precharges, integrates and then sweeps all 17 taps with the logic's timing, and the comparator's output at the end of each window is taken as that tap's decision. The RTL `rc_tune_ctrl` then runs in Icarus, answered at each tap it selects by the transistor decision for that tap. The code it finds is frozen, and the tail filter's step response is measured on transistors at that code at 0 and at 100 C, loaded by the summer's tap pairs. The time constant is taken from the 20% and 80% crossings, as in `filter_tb`, and the error is measured against `tau_tail` of `tail_filter.spice`.
+
+The same is done for resistor cases that scale the sheet resistance of every rppd in the deck (`.param rsh_rppd` after the corner's models), so the tail, the replica and the ladder move together with no switch in the cells. The scale for each case is placed from two replica runs, since the rppd heads and the replica switch do not follow the sheet. The cases are:
+
+- the corner itself;
+- levels 1% below and above the thresholds between 1000 and 1001 and between 1001 and 1010, the two largest code steps (about 11.8% and 10.5% of tau);
+- levels of 0.97 and 0.30, past each end of the code range, where the flag must be raised and the end code applied.
+
+The bench prints `tau_error_pct`, the error of largest magnitude with its sign over the in-range cases at both temperatures, and `flag_cases_failed`. The two cases past the code range are judged by their flag and end code alone, since a resistor outside the range cannot be tuned into it, and their filter is not simulated. The corner's `code` and held `level` are printed too, and `igura.tuning.tuned_code(setup)` gives the lane the code, the flags and the level found at its corner.
