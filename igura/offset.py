@@ -10,10 +10,9 @@ from .codes import SAMPLERS
 from .spice import ROOT, Setup, SpiceError, head, read_waves, run_ngspice
 
 # SLICERS
-# Each master latch is transparent while its own ckp pin is low. The odd samplers take the clock
-# crossed, so they are read with the bench clock held the other way.
-EVEN = ("ep", "em", "er")
-ODD = ("op", "om")
+# Each threshold is read where the gain stage hands the decision to the master latch (ap, an), with
+# the clock held. Reading the latches themselves needs the clock held both ways, and neither the odd
+# side's operating point nor a flip of a held clock converged reliably.
 H1_SIGN = {"ep": 1, "em": -1, "op": 1, "om": -1}
 FORCE = {"ep": 1, "op": 1, "em": 2, "om": 2, "er": 0}   # sel_force that shows each sampler, 0 for its own path
 OUTPUTS = {"ep": "sep sen", "em": "smp smn", "op": "sop son", "om": "sqp sqn", "er": "serp sern"}
@@ -32,8 +31,12 @@ SWEEP_PER_VOLT = 1e-6
 MAX_STEP = 20e-9
 MOVE = 50e-9
 SETTLE = 150e-9
-# Codes and clock change within 1 ns: slow ramps through the CMOS bits' mid-level stalled the time step.
+# Codes and clock change within 1 ns, with breakpoints through the change and after it, so the time
+# step is short while latches regenerate. Slow ramps, or a long step into the change, stalled the run.
 SWITCH = 1e-9
+# time step and code change of each attempt
+ATTEMPTS = ((20e-9, 1e-9), (10e-9, 2e-9), (5e-9, 1e-9))
+CALM = (0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9)
 
 PROBE_CODES = (16, 32, 48)
 H1_VOLTS = 0.045
@@ -91,7 +94,7 @@ def table(net, values, scale):
     return f"B{net} {net} 0 V = pwl(v(sel), {points})"
 
 
-def timeline(spans):
+def timeline(spans, switch=SWITCH):
     """Sweep windows and the sel and injection waveforms for settings swept one after another.
 
     Each setting is swept from one end of its span to the other, alternately up and down, and the next
@@ -103,11 +106,12 @@ def timeline(spans):
     for index, span in enumerate(spans):
         start = -span if index % 2 == 0 else span
         if index:
-            sel.append((time, float(index - 1)))
-            time += SWITCH
-            sel.append((time, float(index)))
+            sel += [(time + switch * k / 10, index - 1 + k / 10) for k in range(11)]
+            sel += [(time + switch + after, float(index)) for after in CALM]
+            time += switch
         if start != level:
-            inject.append((time, level))
+            if time > inject[-1][0]:
+                inject.append((time, level))
             time += MOVE
         inject.append((time, start))
         time += SETTLE
@@ -125,28 +129,26 @@ def pwl(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def deck(setup, settings):
+def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH):
     """Slow sweeps of the injected input for each setting, on one transient from one operating point.
 
-    A setting is (odd, trims, h1, span): the clock side, a dict of trim codes, the h1 code and the
-    injected half-range. The clock, codes and injection move slowly and the time step is long against
+    A setting is (trims, h1, span): a dict of trim codes, the h1 code and the injected half-range. The clock, codes and injection move slowly and the time step is long against
     the HBTs' thermal time constant, so every point is a settled operating point, self-heating included.
     """
     high, low = setup.vdd - 0.9, setup.vdd - 1.2
-    sel, inject, _, stop = timeline([span for *_, span in settings])
+    sel, inject, _, stop = timeline([span for *_, span in settings], switch)
     lines = head(setup, "offset") + ["Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 {vdd_cmos}", *blocks(), ""]
     lines += ["* CODES, ONE SET A SETTING", f"Vsel sel 0 pwl({pwl(sel)})"]
     lines += [f"Vtail{n} tail{n} 0 0" for n in range(6)]
     for sampler in SAMPLERS:
         for bit in range(6):
-            lines.append(table(f"tr{sampler}{bit}", [codes.bits(trims[sampler], 6)[bit] for _, trims, _, _ in settings], setup.vdd_cmos))
+            lines.append(table(f"tr{sampler}{bit}", [codes.bits(trims[sampler], 6)[bit] for trims, _, _ in settings], setup.vdd_cmos))
     for bit in range(6):
-        lines.append(table(f"h1{bit}", [codes.bits(h1, 6)[bit] for _, _, h1, _ in settings], setup.vdd_cmos))
+        lines.append(table(f"h1{bit}", [codes.bits(h1, 6)[bit] for _, h1, _ in settings], setup.vdd_cmos))
         lines.append(table(f"dlev{bit}", [codes.bits(MID, 6)[bit]], setup.vdd_cmos))
     lines += [
         "", "* CLOCK HELD, 50 OHM",
-        table("ckps", [high if odd else low for odd, *_ in settings], 1),
-        table("ckns", [low if odd else high for odd, *_ in settings], 1),
+        f"Vckps ckps 0 {low:.6g}", f"Vckns ckns 0 {high:.6g}",
         "Rckp ckps ckp 50", "Rckn ckns ckn 50", "",
         "* INJECTION",
         f"Vu u 0 pwl({pwl(inject)})", f"Vicm icm 0 {{vdd-{INJECT_CM}}}",
@@ -154,38 +156,40 @@ def deck(setup, settings):
         f"Rinjp injp ctp {INJECT_R:g}", f"Rinjn injn ctn {INJECT_R:g}", "",
         ".option method=gear reltol=1e-4 rshunt=1e9",
         ".control",
-        f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
+        f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}",
         "wrdata sweep.txt " + " ".join(probes()),
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def probes():
-    return ["v(u)", "v(sump)-v(sumn)", *[f"v(xs_{name}.mp)-v(xs_{name}.mn)" for name in SAMPLERS]]
+    return ["v(u)", "v(sump)-v(sumn)", *[f"v(xs_{name}.ap)-v(xs_{name}.an)" for name in SAMPLERS]]
 
 
-def simulate(setup, name, settings):
-    """Records of every setting, in order. Each clock side has its own run: a held clock flipped in the
-    middle of a run stalled the time step at the regenerating latches."""
-    records = [None] * len(settings)
-    for odd in (False, True):
-        chosen = [index for index, setting in enumerate(settings) if setting[0] == odd]
-        if not chosen:
-            continue
-        subset = [settings[index] for index in chosen]
-        folder = setup.folder / f"{name}_{'odd' if odd else 'even'}"
+def simulate(setup, name, settings, report):
+    """Records of every setting, in order.
+
+    A run whose time step stalls is repeated with shorter steps and slower changes. Every failed
+    attempt is listed in the report, and the last failure fails the bench.
+    """
+    for attempt, (max_step, switch) in enumerate(ATTEMPTS):
+        folder = setup.folder / f"{name}_{attempt}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(deck(setup, subset))
-        run_ngspice(folder)
-        waves = read_waves(folder / "sweep.txt", probes())
-        _, _, windows, _ = timeline([span for *_, span in subset])
-        for index, record in zip(chosen, split(waves, windows)):
-            records[index] = record
-    return records
+        (folder / "deck.sp").write_text(deck(setup, settings, max_step, switch))
+        try:
+            run_ngspice(folder)
+            waves = read_waves(folder / "sweep.txt", probes())
+            _, _, windows, _ = timeline([span for *_, span in settings], switch)
+            return split(waves, windows)
+        except (SpiceError, OffsetError) as error:
+            report.setdefault("failed_attempts", []).append(f"{name}_{attempt}: {error}")
+            if attempt == len(ATTEMPTS) - 1:
+                raise
+    raise OffsetError("no attempt was made")
 
 
 def split(waves, windows):
-    """One record of (u, summer output, each master output) a sweep window, in rising summer output."""
+    """One record of (u, summer output, each gain stage's output) a sweep window, in rising summer output."""
     records = []
     for index, (begin, end) in enumerate(windows):
         rows = (waves["time"] >= begin) & (waves["time"] <= end)
@@ -193,20 +197,20 @@ def split(waves, windows):
             raise OffsetError(f"sweep {index} holds {int(np.sum(rows))} points")
         order = np.argsort(waves["v(sump)-v(sumn)"][rows])
         records.append({"u": waves["v(u)"][rows][order], "summer": waves["v(sump)-v(sumn)"][rows][order],
-                        **{name: waves[f"v(xs_{name}.mp)-v(xs_{name}.mn)"][rows][order] for name in SAMPLERS}})
+                        **{name: waves[f"v(xs_{name}.ap)-v(xs_{name}.an)"][rows][order] for name in SAMPLERS}})
     return records
 
 
 # MEASUREMENT
 
 def threshold(summer, master):
-    """Summer output at which the master latch output crosses zero upward, interpolated.
+    """Summer output at which the gain stage's output crosses zero upward, interpolated.
 
     Exactly one upward crossing must lie in the sweep; none, or a second one, voids the measurement.
     """
     summer, master = np.asarray(summer, dtype=float), np.asarray(master, dtype=float)
     if summer.ndim != 1 or summer.shape != master.shape or len(summer) < 2:
-        raise OffsetError("a sweep needs matching summer and latch records of two points or more")
+        raise OffsetError("a sweep needs matching summer and gain-stage records of two points or more")
     if not (np.all(np.isfinite(summer)) and np.all(np.isfinite(master))):
         raise OffsetError("a sweep holds a value that is not a number")
     if np.any(np.diff(summer) <= 0):
@@ -215,7 +219,7 @@ def threshold(summer, master):
     rising = np.nonzero(~above[:-1] & above[1:])[0]
     falling = np.nonzero(above[:-1] & ~above[1:])[0]
     if len(rising) != 1 or len(falling):
-        raise OffsetError(f"the latch output crosses zero {len(rising)} times upward and {len(falling)} times downward")
+        raise OffsetError(f"the gain stage's output crosses zero {len(rising)} times upward and {len(falling)} times downward")
     k = rising[0]
     return float(summer[k] + (summer[k + 1] - summer[k]) * -master[k] / (master[k + 1] - master[k]))
 
@@ -227,12 +231,12 @@ def quiet(record):
     return float(np.interp(0.0, record["u"], record["summer"]))
 
 
-def thresholds(records, settings):
-    """Each sampler's threshold against the quiet summer output, per setting, read on its own clock side."""
+def thresholds(records):
+    """Each sampler's threshold against the quiet summer output, per setting."""
     found = []
-    for record, (odd, *_) in zip(records, settings):
+    for record in records:
         level = quiet(record)
-        found.append({name: threshold(record["summer"], record[name]) - level for name in (ODD if odd else EVEN)})
+        found.append({name: threshold(record["summer"], record[name]) - level for name in SAMPLERS})
     return found
 
 
@@ -329,7 +333,7 @@ def parse_search(output, returncode=0):
 # BENCH
 
 def probe_settings():
-    return [(odd, {name: code for name in SAMPLERS}, MID, SEARCH_SPAN) for odd in (False, True) for code in PROBE_CODES]
+    return [({name: code for name in SAMPLERS}, MID, SEARCH_SPAN) for code in PROBE_CODES]
 
 
 def main():
@@ -337,9 +341,9 @@ def main():
     report = {"corner": setup.corner, "h1_code": H1_CODE}
     try:
         settings = probe_settings()
-        probed = thresholds(simulate(setup, "untrimmed", settings), settings)
+        probed = thresholds(simulate(setup, "untrimmed", settings, report))
         points = {name: {} for name in SAMPLERS}
-        for (odd, trims, *_), found in zip(settings, probed):
+        for (trims, *_), found in zip(settings, probed):
             for name, value in found.items():
                 points[name][trims[name]] = value
         untrimmed = {name: points[name][MID] for name in SAMPLERS}
@@ -352,10 +356,8 @@ def main():
         report["railed"] = [name for name, (_, railed) in found.items() if railed]
         trims = {name: code for name, (code, _) in found.items()}
 
-        settings = [(odd, trims, h1, span) for h1, span in ((MID, ZERO_SPAN), (H1_CODE, H1_SPAN)) for odd in (False, True)]
-        measured = thresholds(simulate(setup, "trimmed", settings), settings)
-        zero = {**measured[0], **measured[1]}
-        lifted = {**measured[2], **measured[3]}
+        settings = [(trims, MID, ZERO_SPAN), (trims, H1_CODE, H1_SPAN)]
+        zero, lifted = thresholds(simulate(setup, "trimmed", settings, report))
         at_zero, at_h1, h1_step = residuals(zero, lifted)
         report.update(residual_zero_mv={name: value * 1e3 for name, value in at_zero.items()},
                       residual_h1_mv={name: value * 1e3 for name, value in at_h1.items()}, h1_mv=h1_step * 1e3)

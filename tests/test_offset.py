@@ -53,16 +53,17 @@ def test_quiet_level_at_zero_injection():
         offset.quiet({"u": np.linspace(0.1, 0.5, 5), "summer": np.linspace(0, 0.04, 5)})
 
 
-def test_thresholds_against_quiet_on_each_clock_side():
+def test_thresholds_against_quiet():
     u = np.linspace(-0.5, 0.5, 41)
     summer = 0.09 * u - 0.005
     record = {"u": u, "summer": summer, "ep": latch(summer, 0.001), "em": latch(summer, -0.012),
               "er": latch(summer, 0.0), "op": latch(summer, 0.02), "om": latch(summer, -0.02)}
-    even, odd = offset.thresholds([record, record], [(False,), (True,)])
-    assert sorted(even) == ["em", "ep", "er"] and sorted(odd) == ["om", "op"]
-    assert even["ep"] == pytest.approx(0.006, abs=3e-5)
-    assert even["em"] == pytest.approx(-0.007, abs=3e-5)
-    assert odd["op"] == pytest.approx(0.025, abs=3e-5)
+    found, = offset.thresholds([record])
+    assert sorted(found) == sorted(offset.SAMPLERS)
+    assert found["ep"] == pytest.approx(0.006, abs=3e-5)
+    assert found["em"] == pytest.approx(-0.007, abs=3e-5)
+    assert found["op"] == pytest.approx(0.025, abs=3e-5)
+    assert found["om"] == pytest.approx(-0.015, abs=3e-5)
 
 
 # DAC TRANSFER
@@ -125,10 +126,14 @@ def test_timeline_alternates_and_passes_zero():
     assert levels[windows[1][0]] == 0.5 and levels[windows[1][1]] == -0.5
     assert levels[windows[2][0]] == -0.2 and levels[windows[2][1]] == 0.2
     assert windows[0][1] - windows[0][0] == pytest.approx(offset.SWEEP_PER_VOLT)
-    assert [value for _, value in sel] == [0, 0, 1, 1, 2, 2]
-    switches = [time for time, _ in sel[1:-1]]
-    assert switches[0] == pytest.approx(windows[0][1]) and switches[2] == pytest.approx(windows[1][1])
-    assert switches[1] - switches[0] == pytest.approx(offset.SWITCH)
+    times, values = np.array([time for time, _ in sel]), np.array([value for _, value in sel])
+    assert np.all(np.diff(times) > 0) and np.all(np.diff(values) >= 0)
+    assert values[0] == 0 and values[-1] == 2
+    first = np.nonzero(values > 0)[0][0] - 1
+    assert times[first] == pytest.approx(windows[0][1])
+    reached = np.nonzero(values == 1)[0][0]
+    assert times[reached] - times[first] == pytest.approx(offset.SWITCH)
+    assert np.all(np.diff([time for time, _ in inject]) > 0)
 
 
 def test_split_orders_each_window_by_summer_output():
@@ -136,7 +141,7 @@ def test_split_orders_each_window_by_summer_output():
     u = np.where(time < 1e-6, -0.5 + time / 1e-6, 0.5 - (time - 1e-6) / 1e-6)
     waves = {"time": time, "v(u)": u, "v(sump)-v(sumn)": 0.09 * u}
     for name in offset.SAMPLERS:
-        waves[f"v(xs_{name}.mp)-v(xs_{name}.mn)"] = u
+        waves[f"v(xs_{name}.ap)-v(xs_{name}.an)"] = u
     first, second = offset.split(waves, [(0, 1e-6), (1e-6, 2e-6)])
     assert np.all(np.diff(second["summer"]) >= 0)
     assert second["u"][0] == pytest.approx(-0.5)
