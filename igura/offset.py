@@ -20,9 +20,8 @@ OUTPUTS = {"ep": "sep sen", "em": "smp smn", "op": "sop son", "om": "sqp sqn", "
 # INJECTION AT THE SUMMER INPUT
 INJECT_R = 1e3           # each side, against the CTLE's 125 ohm loads, so the CTLE stays the source of the offset
 INJECT_CM = 0.25         # below vcc, the CTLE output level in calibration
-SEARCH_SPAN = 0.5        # about 46 mV at the summer output
-ZERO_SPAN = 0.2
-H1_SPAN = 0.66
+SEARCH_SPAN = 0.8        # about 74 mV at the summer output, for a front end as far off as 20 mV
+MARGIN = 0.008           # around the thresholds that the search predicts, for the runs after it
 
 # SWEEP TIMING
 # The HBTs' thermal time constant is about 5 ns. A sweep of 1 us per volt injected with 20 ns steps
@@ -31,11 +30,14 @@ SWEEP_PER_VOLT = 1e-6
 MAX_STEP = 20e-9
 MOVE = 50e-9
 SETTLE = 150e-9
-# Codes and clock change within 1 ns, with breakpoints through the change and after it, so the time
-# step is short while latches regenerate. Slow ramps, or a long step into the change, stalled the run.
+# Codes change within 1 ns, with breakpoints through the change and after it, so the time step is
+# short while the DACs move. Slow ramps through the bits' mid-level, or a long step into the change,
+# stalled the run.
 SWITCH = 1e-9
-# time step and code change of each attempt
-ATTEMPTS = ((20e-9, 1e-9), (10e-9, 2e-9), (5e-9, 1e-9))
+# Time step, code change, where the operating point is taken (as a share of the first span) and
+# which way the clock is held, for each attempt. An operating point that fails at one injection
+# or clock often converges at another.
+ATTEMPTS = ((20e-9, 1e-9, 0.0, False), (10e-9, 2e-9, -1.0, False), (10e-9, 1e-9, 0.0, True), (5e-9, 1e-9, -1.0, True))
 CALM = (0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9)
 
 PROBE_CODES = (16, 32, 48)
@@ -94,15 +96,15 @@ def table(net, values, scale):
     return f"B{net} {net} 0 V = pwl(v(sel), {points})"
 
 
-def timeline(spans, switch=SWITCH):
+def timeline(spans, switch=SWITCH, first=0.0):
     """Sweep windows and the sel and injection waveforms for settings swept one after another.
 
     Each setting is swept from one end of its span to the other, alternately up and down, and the next
-    one is switched in where the last sweep ended. The run starts from an operating point with nothing
-    injected, at the first setting.
+    one is switched in where the last sweep ended. The run starts from an operating point at the first
+    setting, with `first` injected.
     """
-    sel, inject, windows = [(0.0, 0.0)], [(0.0, 0.0)], []
-    time, level = 0.0, 0.0
+    sel, inject, windows = [(0.0, 0.0)], [(0.0, first)], []
+    time, level = 0.0, first
     for index, span in enumerate(spans):
         start = -span if index % 2 == 0 else span
         if index:
@@ -129,14 +131,18 @@ def pwl(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH):
+def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=False):
     """Slow sweeps of the injected input for each setting, on one transient from one operating point.
 
-    A setting is (trims, h1, span): a dict of trim codes, the h1 code and the injected half-range. The clock, codes and injection move slowly and the time step is long against
-    the HBTs' thermal time constant, so every point is a settled operating point, self-heating included.
+    A setting is (trims, h1, span): a dict of trim codes, the h1 code and the injected half-range. The
+    codes and the injection move slowly and the time step is long against the HBTs' thermal time
+    constant, so every point is a settled operating point, self-heating included. The gain stages
+    need no clock, so `flipped` holds it either way.
     """
     high, low = setup.vdd - 0.9, setup.vdd - 1.2
-    sel, inject, _, stop = timeline([span for *_, span in settings], switch)
+    sel, inject, _, stop = timeline([span for *_, span in settings], switch, first)
+    if flipped:
+        high, low = low, high
     lines = head(setup, "offset") + ["Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 {vdd_cmos}", *blocks(), ""]
     lines += ["* CODES, ONE SET A SETTING", f"Vsel sel 0 pwl({pwl(sel)})"]
     lines += [f"Vtail{n} tail{n} 0 0" for n in range(6)]
@@ -169,17 +175,18 @@ def probes():
 def simulate(setup, name, settings, report):
     """Records of every setting, in order.
 
-    A run whose time step stalls is repeated with shorter steps and slower changes. Every failed
+    A run that fails is repeated with shorter steps, from another operating point. Every failed
     attempt is listed in the report, and the last failure fails the bench.
     """
-    for attempt, (max_step, switch) in enumerate(ATTEMPTS):
+    for attempt, (max_step, switch, share, flipped) in enumerate(ATTEMPTS):
         folder = setup.folder / f"{name}_{attempt}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(deck(setup, settings, max_step, switch))
+        first = share * settings[0][2]
+        (folder / "deck.sp").write_text(deck(setup, settings, max_step, switch, first, flipped))
         try:
             run_ngspice(folder)
             waves = read_waves(folder / "sweep.txt", probes())
-            _, _, windows, _ = timeline([span for *_, span in settings], switch)
+            _, _, windows, _ = timeline([span for *_, span in settings], switch, first)
             return split(waves, windows)
         except (SpiceError, OffsetError) as error:
             report.setdefault("failed_attempts", []).append(f"{name}_{attempt}: {error}")
@@ -238,6 +245,14 @@ def thresholds(records):
         level = quiet(record)
         found.append({name: threshold(record["summer"], record[name]) - level for name in SAMPLERS})
     return found
+
+
+def summer_gain(records):
+    """Summer output per volt injected, the least over the sweeps."""
+    slopes = [np.polyfit(record["u"], record["summer"], 1)[0] for record in records]
+    if not slopes or min(slopes) <= 0:
+        raise OffsetError("the summer output does not follow the injected input")
+    return float(min(slopes))
 
 
 def transfer(points):
@@ -341,7 +356,8 @@ def main():
     report = {"corner": setup.corner, "h1_code": H1_CODE}
     try:
         settings = probe_settings()
-        probed = thresholds(simulate(setup, "untrimmed", settings, report))
+        records = simulate(setup, "untrimmed", settings, report)
+        probed = thresholds(records)
         points = {name: {} for name in SAMPLERS}
         for (trims, *_), found in zip(settings, probed):
             for name, value in found.items():
@@ -356,7 +372,11 @@ def main():
         report["railed"] = [name for name, (_, railed) in found.items() if railed]
         trims = {name: code for name, (code, _) in found.items()}
 
-        settings = [(trims, MID, ZERO_SPAN), (trims, H1_CODE, H1_SPAN)]
+        predicted = max(abs(tables[name][trims[name]]) for name in SAMPLERS)
+        gain = summer_gain(records)
+        zero_span = (predicted + MARGIN) / gain
+        h1_span = (predicted + MARGIN + (H1_CODE - MID) * 2 / 63 * codes.DAC_FULL_SCALE_V * codes.H1_SCALE) / gain
+        settings = [(trims, MID, zero_span), (trims, H1_CODE, h1_span)]
         zero, lifted = thresholds(simulate(setup, "trimmed", settings, report))
         at_zero, at_h1, h1_step = residuals(zero, lifted)
         report.update(residual_zero_mv={name: value * 1e3 for name, value in at_zero.items()},

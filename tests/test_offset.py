@@ -182,3 +182,19 @@ def test_search_in_icarus_finds_known_codes(tmp_path):
     found = offset.search(types.SimpleNamespace(folder=tmp_path), tables)
     # the search keeps the highest code whose threshold lies below the quiet summer output
     assert found == {"ep": (25, False), "em": (35, False), "op": (32, True), "om": (31, False), "er": (45, False)}
+
+
+def test_summer_gain_is_the_least_slope():
+    u = np.linspace(-0.8, 0.8, 33)
+    records = [{"u": u, "summer": 0.092 * u + 0.01}, {"u": u, "summer": 0.088 * u - 0.02}]
+    assert offset.summer_gain(records) == pytest.approx(0.088)
+    assert offset.summer_gain(records[::-1]) == pytest.approx(0.088)
+    with pytest.raises(OffsetError):
+        offset.summer_gain([{"u": u, "summer": -0.09 * u}])
+
+
+def test_timeline_from_another_operating_point():
+    _, inject, windows, _ = offset.timeline([0.5, 0.5], first=-0.5)
+    assert inject[0] == (0.0, -0.5)
+    assert dict(inject)[windows[0][0]] == -0.5
+    assert windows[0][0] == pytest.approx(offset.SETTLE)

@@ -79,6 +79,39 @@ Offset binary codes have no zero: code 31 and 32 sit half an LSB either side of 
 
 The 64-bit word carries the eight 1:8s side by side. `word[8*b + k]` is slot k of branch b, slot 0 the earliest. With the branch map above, that bit is bit `8*k + 7 + map[b]` of the word in time order, where `map` is (0, -4, -2, -6, -1, -5, -3, -7). Branch 0 (even, latest of each group of eight) takes the error sampler's partner bit: `err[k]` is the error of `word[k]`, whose previous bit d[n-1] is `word[8*4 + k]` and d[n-2] is `word[8*2 + k]`. The retimer puts two words in time order into 128 bits, bit 0 the earliest.
 
+## Offset calibration
+
+Offset calibration runs after RC tuning. The logic sets `cal_zero`, holds `h1`, `tail` and `dlev` at 32 (tail at 0), and trims one slicer at a time. A data sampler is seen through its phase's `sel_mux` with `sel_force` picking it (01 for `ep` and `op`, 10 for `em` and `om`), and the error sampler on its own path. The trims therefore cancel the CTLE's offset in calibration and the summer's offset as well as each sampler's own.
+
+Each trim is found by `rtl/trim_search.sv`, a 6-bit successive approximation that starts from 32. A majority of ones at a trial code means the summer output is above the threshold, so the bit is kept, because a higher code raises the threshold. The search ends on the highest code whose threshold lies below the quiet summer output, so the residual is between one LSB below zero and zero. A search whose six decisions are all the same has run off the end of the range. It returns 32 and sets `railed`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `clk`, `rst_n` | in | logic clock, asynchronous reset of every flop |
+| `start` | in | one-cycle pulse, starts a search from 32 |
+| `judge` | in | one-cycle strobe, `high` is valid for the code under trial |
+| `high` | in | the forced sampler decided 1 on most bits at this code |
+| `code[5:0]` | out | trial code during a search, result after it, 32 after reset |
+| `trial` | out | one-cycle pulse, a new trial code is applied and the caller waits before it judges |
+| `done` | out | one-cycle pulse at the end of a search |
+| `railed` | out | the search ended at an end code, held until the next `start` |
+
+### Offset bench
+
+The `offset` bench measures every slicer on transistors with the sample's mismatch: bias, pad, CTLE with `cal_zero` set, summer, the five samplers and their trim, h1 and dlev DACs, wired as in the lane. The summer input is driven through 1 kohm a side from a bench source around the CTLE's own output level. The input is swept slowly (1 us per volt, 20 ns steps) on one transient, so every point is a settled operating point with self-heating included. A threshold is the summer output at which the sampler's gain stage output (`ap`, `an`, ahead of the master latch) crosses zero. It is taken against the summer output with nothing injected, the level the slicers see in calibration.
+
+- Before trim, each slicer's threshold is read with every trim at 32 (`untrimmed_mv`, the worst magnitude of the five). The same run reads codes 16 and 48, which give each DAC's transfer.
+- The search runs in Icarus (`igura/offset_search.sv` around `rtl/trim_search.sv`), and each decision is taken from that slicer's measured transfer at the trial code, through a model of the muxes with `sel_force`.
+- At the codes found, the thresholds are read again with h1 at 32 and at 46, the code for 45 mV. The ±h1 error of a data sampler is its h1 step's departure from the mean step of the four, added to its residual at zero, because the LMS sets the common step. `trimmed_mv` is the worst magnitude of the five residuals at zero and the four at ±h1.
+
+A run that stalls is repeated with shorter steps, and a run that still fails fails the bench. One run at tt takes about 40 s of CPU.
+
+The bench leaves out the following, which matter for the reading of its figures:
+
+- `sel_mux` is not in the deck. The two muxes' select loops kept the operating point from converging, and a held clock carries no signal through them to a threshold.
+- The master latch's own offset and the clocked effects (decision memory of about ±1 mV in `sampler_tb`, kickback) are not seen. A real search cancels any static offset within the range, so this lowers `untrimmed_mv` slightly and leaves the residual as read.
+- The search decides from a transfer that is linear between codes 16, 32 and 48, so DAC nonlinearity can leave the residual up to a few tenths of a millivolt beyond one LSB.
+
 ## Rules for the logic
 
 - Idle requested during a calibration step defers until the step ends; a direct return to data from idle is allowed only once training has completed, and otherwise the interrupted step restarts after wake.
