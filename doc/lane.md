@@ -104,13 +104,24 @@ The `offset` bench measures every slicer on transistors with the sample's mismat
 - The search runs in Icarus (`igura/offset_search.sv` around `rtl/trim_search.sv`), and each decision is taken from that slicer's measured transfer at the trial code, through a model of the muxes with `sel_force`.
 - At the codes found, the thresholds are read again with h1 at 32 and at 46, the code for 45 mV. The ±h1 error of a data sampler is its h1 step's departure from the mean step of the four, added to its residual at zero, because the LMS sets the common step. `trimmed_mv` is the worst magnitude of the five residuals at zero and the four at ±h1.
 
-A run that stalls is repeated with shorter steps, and a run that still fails fails the bench. One run at tt takes about 40 s of CPU.
+A run that fails is repeated with shorter steps from another operating point (a different injection, or the clock held the other way), and a run that fails four times fails the bench. One run takes about 30 s of CPU at tt without mismatch and 41 s on average over the 20 seeds, retries included.
 
 The bench leaves out the following, which matter for the reading of its figures:
 
 - `sel_mux` is not in the deck. The two muxes' select loops kept the operating point from converging, and a held clock carries no signal through them to a threshold.
 - The master latch's own offset and the clocked effects (decision memory of about ±1 mV in `sampler_tb`, kickback) are not seen. A real search cancels any static offset within the range, so this lowers `untrimmed_mv` slightly and leaves the residual as read.
 - The search decides from a transfer that is linear between codes 16, 32 and 48, so DAC nonlinearity can leave the residual up to a few tenths of a millivolt beyond one LSB.
+
+### Results
+
+| Run | untrimmed_mv | trimmed_mv | Limit on trimmed_mv |
+|---|---|---|---|
+| tt, no mismatch | 3.14 | 0.52 | 8 |
+| slow, no mismatch | 3.21 | 0.49 | 8 |
+| fast, no mismatch | 3.18 | 0.56 | 8 |
+| tt, 20 seeds, worst | 36.4 | 37.1 (missed) | 8 |
+
+Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. On the 20 seeds at tt, 10 seeds rail at least one search, because the offsets outrun the trim range (failure note trim-range-offsets). On the other 10 the worst residual is 2.5 mV, at ±h1.
 
 ## Rules for the logic
 
