@@ -21,7 +21,7 @@ TEMPERATURES = (0.0, 100.0)
 
 # Resistor cases: each side of the two largest code steps, and past each end of the code range
 STEP_THRESHOLDS = (8, 9)
-STEP_MARGIN = 0.01
+STEP_MARGIN = 0.003
 FLAG_LEVELS = (0.97, 0.30)
 SECOND_SCALE = 0.8
 

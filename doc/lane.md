@@ -133,7 +133,7 @@ A binary tree of pmos switches routes the selected tap to the comparator, since 
 | full scale | 0.445 V |
 | replica current | 26 uA |
 | comparator offset, systematic | under 0.4 mV at every corner and temperature, except 0.95 mV at fast and 100 C |
-| supply current | about 0.1 mA |
+| supply current | 0.13 mA |
 
 | Port | Direction | Use |
 |---|---|---|
@@ -171,7 +171,30 @@ The `tuning` bench runs at every corner and at 0 and 100 C. At the corner and th
 The same is done for resistor cases that scale the sheet resistance of every rppd in the deck (`.param rsh_rppd` after the corner's models), so the tail, the replica and the ladder move together with no switch in the cells. The scale for each case is placed from two replica runs, since the rppd heads and the replica switch do not follow the sheet. The cases are:
 
 - the corner itself;
-- levels 1% below and above the thresholds between 1000 and 1001 and between 1001 and 1010, the two largest code steps (about 11.8% and 10.5% of tau);
+- levels 0.3% below and above the thresholds between 1000 and 1001 and between 1001 and 1010, the two largest code steps (about 11.8% and 10.5% of tau). At 0.3% a case lies about 0.7 mV from its threshold, so the comparator's offset may put it on the other code, which is then the one judged;
 - levels of 0.97 and 0.30, past each end of the code range, where the flag must be raised and the end code applied.
 
 The bench prints `tau_error_pct`, the error of largest magnitude with its sign over the in-range cases at both temperatures, and `flag_cases_failed`. The two cases past the code range are judged by their flag and end code alone, since a resistor outside the range cannot be tuned into it, and their filter is not simulated. The corner's `code` and held `level` are printed too, and `igura.tuning.tuned_code(setup)` gives the lane the code, the flags and the level found at its corner.
+
+### Results
+
+Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER`, on the schematic, which runs the bench at 0 and at 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature.
+
+| Corner | Found at | Code | Level | `tau_error_pct` | Worst case | `flag_cases_failed` |
+|---|---|---|---|---|---|---|
+| tt | 0 C | 1000 | 0.5018 | +7.27 | 1% above the 1000/1001 step, measured at 100 C | 0 |
+| tt | 100 C | 0111 | 0.4909 | -7.23 | 1% below the 1000/1001 step, measured at 0 C | 0 |
+| slow | 0 C | 0100 | 0.4161 | -6.79 | 1% below the 1000/1001 step, measured at 0 C | 0 |
+| slow | 100 C | 0100 | 0.4069 | -8.91 | 1% below the 1000/1001 step, measured at 0 C | 0 |
+| fast | 0 C | 1010 | 0.6143 | +11.76 | 1% above the 1000/1001 step, measured at 100 C | 0 |
+| fast | 100 C | 1010 | 0.6005 | +9.24 | 1% above the 1000/1001 step, measured at 100 C | 0 |
+
+The row of ±12% holds at every corner. The stretch of ±8% holds at tt and is missed at slow (-8.9%) and fast (+11.8%). The worst cases add three terms:
+
+- quantization, about 4.8% for a resistor 1% inside the largest code step;
+- the drift of the frozen code between 0 and 100 C, 3.3 to 5.0% (see failures/tail_filter-frozen-drift), against 1.9% in the budget;
+- the difference between replica and filter at the corner, within ±1.6% of the level's prediction at the tuning temperature.
+
+The fast corner's +11.8% leaves 0.2% to the row. A resistor exactly on the 1000/1001 threshold would add about 1% of quantization, so that case is expected to reach the limit there.
+
+The bench does not simulate mismatch. The comparator's input pair (2 by 0.5 um) and the amplifier's pair are sized for speed and headroom, and their random offset is not yet shown against the 3 mV allowed at the held level. The case past the low end of the code range reads 0.300 and the one past the high end 0.96 to 0.99, and both raise their flag and apply their end code at every corner and temperature.
