@@ -182,19 +182,19 @@ Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER`
 
 | Corner | Found at | Code | Level | `tau_error_pct` | Worst case | `flag_cases_failed` |
 |---|---|---|---|---|---|---|
-| tt | 0 C | 1000 | 0.5018 | +7.27 | 1% above the 1000/1001 step, measured at 100 C | 0 |
-| tt | 100 C | 0111 | 0.4909 | -7.23 | 1% below the 1000/1001 step, measured at 0 C | 0 |
-| slow | 0 C | 0100 | 0.4161 | -6.79 | 1% below the 1000/1001 step, measured at 0 C | 0 |
-| slow | 100 C | 0100 | 0.4069 | -8.91 | 1% below the 1000/1001 step, measured at 0 C | 0 |
-| fast | 0 C | 1010 | 0.6143 | +11.76 | 1% above the 1000/1001 step, measured at 100 C | 0 |
-| fast | 100 C | 1010 | 0.6005 | +9.24 | 1% above the 1000/1001 step, measured at 100 C | 0 |
+| tt | 0 C | 1000 | 0.5018 | +8.02 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| tt | 100 C | 0111 | 0.4909 | -7.87 | 0.3% below the 1000/1001 step, measured at 0 C | 0 |
+| slow | 0 C | 0100 | 0.4161 | -7.42 | 0.3% below the 1000/1001 step, measured at 0 C | 0 |
+| slow | 100 C | 0100 | 0.4069 | -9.54 | 0.3% below the 1000/1001 step, measured at 0 C | 0 |
+| fast | 0 C | 1010 | 0.6143 | +12.56 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| fast | 100 C | 1010 | 0.6005 | +10.03 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
 
-The row of ±12% holds at every corner. The stretch of ±8% holds at tt and is missed at slow (-8.9%) and fast (+11.8%). The worst cases add three terms:
+The row of ±12% holds at tt and slow and is missed at fast by 0.56%. The stretch of ±8% is missed at every corner, narrowly at tt. The worst cases add three terms:
 
-- quantization, about 4.8% for a resistor 1% inside the largest code step;
-- the drift of the frozen code between 0 and 100 C, 3.3 to 5.0% (see failures/tail_filter-frozen-drift), against 1.9% in the budget;
-- the difference between replica and filter at the corner, within ±1.6% of the level's prediction at the tuning temperature.
+- quantization, about 5.5% for a resistor 0.3% inside the largest code step;
+- the drift of the frozen code between 0 and 100 C, 3.3 to 5.0% (see the failure note on the frozen-code drift), against 1.9% in the budget;
+- the difference between replica and filter at the corner, within ±1.8% of the level's prediction at the tuning temperature, positive at fast and negative at tt and slow.
 
-The fast corner's +11.8% leaves 0.2% to the row. A resistor exactly on the 1000/1001 threshold would add about 1% of quantization, so that case is expected to reach the limit there.
+At fast all three are positive for a code found cold and used hot, which gives +12.6%. The drift of the bank switches is the term over its budget, and it is the one to remove first.
 
-The bench does not simulate mismatch. The comparator's input pair (2 by 0.5 um) and the amplifier's pair are sized for speed and headroom, and their random offset is not yet shown against the 3 mV allowed at the held level. The case past the low end of the code range reads 0.300 and the one past the high end 0.96 to 0.99, and both raise their flag and apply their end code at every corner and temperature.
+The bench does not simulate mismatch. The comparator's input pair (2 by 0.5 um) and the amplifier's pair are sized for speed and headroom, and their random offset is not yet shown against the 3 mV allowed at the held level. The case past the low end of the code range reads 0.300 and the one past the high end 0.96 to 0.97, and both raise their flag and apply their end code at every corner and temperature.
