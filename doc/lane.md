@@ -133,7 +133,7 @@ A binary tree of pmos switches routes the selected tap to the comparator, since 
 | full scale | 0.445 V |
 | replica current | 26 uA |
 | comparator offset, systematic | under 0.4 mV at every corner and temperature, except 0.95 mV at fast and 100 C |
-| supply current | 0.13 mA |
+| supply current | 0.14 mA (0.13 at slow, 0.15 at fast) |
 
 | Port | Direction | Use |
 |---|---|---|
@@ -145,6 +145,8 @@ A binary tree of pmos switches routes the selected tap to the comparator, since 
 | `vdd`, `gnd` | supply | 1.2 V CMOS supply and ground |
 
 Note that the comparator's input pair changes the held node's charge as it swings. A full swing moves `p` by about 0.8 mV, and near a threshold about half of that, which is within the calibration at typical.
+
+The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. It gave levels of 0.4996 at tt, 0.4069 at slow and 0.6143 at fast, with decisions that agree with the level table at every corner.
 
 ### Search
 
