@@ -84,9 +84,10 @@ Cl4n q4n 0 10f
 * and the bench stops there instead of reading the run before.
 
 * THRESHOLD SWEEPS AT CODES 0, 32 AND 63
-* Each threshold is where the sampler's load difference crosses zero. Every sweep starts
-* where the input works against the DAC: with the whole DAC current and the whole pair
-* current on one load, the operating point of a hot corner does not converge.
+* Each threshold is where the sampler's load difference crosses zero. Every sweep starts at
+* zero input and runs towards the thresholds, which lie below zero at code 0 and above it at
+* 32 and 63: at either end of the range one load carries the whole pair current, and the
+* operating point of a hot corner does not converge there.
 setplot const
 let th0 = vector(3)
 let th1 = vector(3)
@@ -99,10 +100,10 @@ while j < 3
   alterparam low = $&lo
   alterparam top = $&hi
   reset
-  if j = 2
-    dc vx 0.304 -0.304 -0.004
+  if j = 0
+    dc vx 0 -0.304 -0.004
   else
-    dc vx -0.304 0.304 0.004
+    dc vx 0 0.304 0.004
   end
   let d0 = v(t0p) - v(t0n)
   let d1 = v(t1p) - v(t1n)
@@ -117,15 +118,20 @@ while j < 3
   set c2v = "$&c2"
   set c3v = "$&c3"
   if j = 1
-    meas dc ym50 find d0 at=-0.05
     meas dc yp50 find d0 at=0.05
-    meas dc ym150 find d0 at=-0.15
     meas dc yp150 find d0 at=0.15
-    meas dc ym300 find d0 at=-0.3
     meas dc yp300 find d0 at=0.3
-    set y50v = "$&yp50 - $&ym50"
-    set y150v = "$&yp150 - $&ym150"
-    set y300v = "$&yp300 - $&ym300"
+    set yp50v = "$&yp50"
+    set yp150v = "$&yp150"
+    set yp300v = "$&yp300"
+    dc vx 0 -0.304 -0.004
+    let d0 = v(t0p) - v(t0n)
+    meas dc ym50 find d0 at=-0.05
+    meas dc ym150 find d0 at=-0.15
+    meas dc ym300 find d0 at=-0.3
+    set y50v = "$yp50v - $&ym50"
+    set y150v = "$yp150v - $&ym150"
+    set y300v = "$yp300v - $&ym300"
   end
   setplot const
   let th0[j] = $c0v

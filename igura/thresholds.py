@@ -46,9 +46,10 @@ def deck(setup):
     vectors = " ".join(f"d{names[key]}" for key in SAMPLERS)
     control = [".control"]
     for code in CODES:
-        # each sweep starts where the input works against the DAC, or a hot corner's operating point fails
-        start, stop, step = SWEEP if code < 32 else (SWEEP[1], SWEEP[0], -SWEEP[2])
-        control += [f"alterparam high = {code // 63}", "reset", f"dc vx {start} {stop} {step}",
+        # Each sweep starts at zero input and runs towards the thresholds. At either end of the range
+        # one load carries the whole pair current, and a hot corner's operating point fails there.
+        stop, step = (SWEEP[0], -SWEEP[2]) if code < 32 else (SWEEP[1], SWEEP[2])
+        control += [f"alterparam high = {code // 63}", "reset", f"dc vx 0 {stop} {step}",
                     *differences, f"wrdata code{code}.txt {vectors}", "destroy all"]
     lines += ["", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

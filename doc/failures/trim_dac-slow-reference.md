@@ -18,6 +18,14 @@ The price is matching. With the kit's mismatch models (one draw per device) the 
 
 `dac_tb` now starts as the lane does (supplies from zero in 0.3 ns, bias lines set by `.ic`) and carries the rest of the lane's 637 tail units on vbn. The settling it prints is set by vbn itself, not by the DAC. A unit tail on vbn needs about 5.8 ns at tt to come within the same fraction of its final current (0.4%, half an h1 LSB of the x8 DAC's full scale), and every DAC output follows it. The bias line stops its start-up follower at about 0.85 V and the last 170 mV are charged by the line's own 2 mA diode into several pF of tail gates. In the lane run at tt, vbn was still 8.7 mV low at 3.5 ns and 1.4 mV low at 5 ns.
 
-The 3.5 ns settling row therefore stays unmet until the bias line settles faster (a start-up that hands over closer to the working level, or more current in the line's diode). The figures at each corner are in the report of the `dac_tb` runs.
+The 3.5 ns settling row therefore stays unmet until the bias line settles faster (a start-up that hands over closer to the working level, or more current in the line's diode). `dac_tb` gave:
+
+| Corner | settle_ns | line_settle_ns | dnl_lsb | full scale (uA) |
+|---|---|---|---|---|
+| tt | 6.54 | 5.75 | 0.019 | 98.7 |
+| slow | 7.32 | 6.36 | 0.022 | 86.6 |
+| fast | 6.36 | 5.65 | 0.017 | 114.4 |
+
+The DAC output settles 0.7 to 1 ns after a unit tail on the same line does.
 
 A running clock also leaves about 1 mV of 8 GHz ripple on vbn, which moves the DAC outputs by up to 13 uA. The sampler sees it at the same phase every bit, so it acts as a fixed offset that the trim absorbs. `dac_tb` holds the clock so the settling is read without it.
