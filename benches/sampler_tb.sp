@@ -14,10 +14,6 @@ Xbias iref bias_en vbn vbnc vcc vdd 0 bias
 .ic v(iref)={l_iref} v(vbn)={l_vbn} v(vbnc)={l_vbnc} v(xbias.pc)={l_pc} v(xbias.pd)={l_pd}
 .ic v(xbias.vrefg)={l_vrefg} v(xbias.en_b)={l_en_b}
 
-* Gear integration, because the trapezoidal rule rings on a latch's clock pair while the
-* bias lines are still settling and stopped a transient at the slow corner.
-.option method=gear
-
 * CLOCK AT L2, 50 OHM, 20 PS EDGES
 * held with ckp low for the sweeps, rising crossings at 10p + n 125p in the transients
 Vckcm ckcm 0 pwl(0 {(vdd-1.05)*on} 0.3n {vdd-1.05})
@@ -84,10 +80,7 @@ Cl4n q4n 0 10f
 * and the bench stops there instead of reading the run before.
 
 * THRESHOLD SWEEPS AT CODES 0, 32 AND 63
-* Each threshold is where the sampler's load difference crosses zero. Every sweep starts at
-* zero input and runs towards the thresholds, which lie below zero at code 0 and above it at
-* 32 and 63: at either end of the range one load carries the whole pair current, and the
-* operating point of a hot corner does not converge there.
+* each threshold is where the sampler's load difference rises through zero
 setplot const
 let th0 = vector(3)
 let th1 = vector(3)
@@ -100,38 +93,29 @@ while j < 3
   alterparam low = $&lo
   alterparam top = $&hi
   reset
-  if j = 0
-    dc vx 0 -0.304 -0.004
-  else
-    dc vx 0 0.304 0.004
-  end
+  dc vx -0.304 0.304 0.004
   let d0 = v(t0p) - v(t0n)
   let d1 = v(t1p) - v(t1n)
   let d2 = v(t2p) - v(t2n)
   let d3 = v(t3p) - v(t3n)
-  meas dc c0 when d0=0 cross=1
-  meas dc c1 when d1=0 cross=1
-  meas dc c2 when d2=0 cross=1
-  meas dc c3 when d3=0 cross=1
+  meas dc c0 when d0=0 rise=1
+  meas dc c1 when d1=0 rise=1
+  meas dc c2 when d2=0 rise=1
+  meas dc c3 when d3=0 rise=1
   set c0v = "$&c0"
   set c1v = "$&c1"
   set c2v = "$&c2"
   set c3v = "$&c3"
   if j = 1
-    meas dc yp50 find d0 at=0.05
-    meas dc yp150 find d0 at=0.15
-    meas dc yp300 find d0 at=0.3
-    set yp50v = "$&yp50"
-    set yp150v = "$&yp150"
-    set yp300v = "$&yp300"
-    dc vx 0 -0.304 -0.004
-    let d0 = v(t0p) - v(t0n)
     meas dc ym50 find d0 at=-0.05
+    meas dc yp50 find d0 at=0.05
     meas dc ym150 find d0 at=-0.15
+    meas dc yp150 find d0 at=0.15
     meas dc ym300 find d0 at=-0.3
-    set y50v = "$yp50v - $&ym50"
-    set y150v = "$yp150v - $&ym150"
-    set y300v = "$yp300v - $&ym300"
+    meas dc yp300 find d0 at=0.3
+    set y50v = "$&yp50 - $&ym50"
+    set y150v = "$&yp150 - $&ym150"
+    set y300v = "$&yp300 - $&ym300"
   end
   setplot const
   let th0[j] = $c0v

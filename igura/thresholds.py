@@ -4,7 +4,7 @@ import numpy as np
 
 from .spice import SpiceError, head, read_waves, run_ngspice
 
-SWEEP = (-0.24, 0.24, 0.004)   # differential input, dlev reaches about 0.19 V at either end
+SWEEP = (-0.3, 0.3, 0.004)   # differential input, dlev reaches about 0.19 V at either end
 CODES = (0, 63)
 # sampler, DAC swept and the other DAC at mid-scale, as the lane connects them
 SAMPLERS = {
@@ -46,10 +46,7 @@ def deck(setup):
     vectors = " ".join(f"d{names[key]}" for key in SAMPLERS)
     control = [".control"]
     for code in CODES:
-        # Each sweep starts at zero input and runs towards the thresholds. At either end of the range
-        # one load carries the whole pair current, and a hot corner's operating point fails there.
-        stop, step = (SWEEP[0], -SWEEP[2]) if code < 32 else (SWEEP[1], SWEEP[2])
-        control += [f"alterparam high = {code // 63}", "reset", f"dc vx 0 {stop} {step}",
+        control += [f"alterparam high = {code // 63}", "reset", f"dc vx {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
                     *differences, f"wrdata code{code}.txt {vectors}", "destroy all"]
     lines += ["", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

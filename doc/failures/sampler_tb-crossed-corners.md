@@ -13,10 +13,20 @@ At ff with 100 C and 2.625 V, and at ff MOS with wcs passives, 7 and 9 of the be
 - The only transients left (decision memory, clock to Q and current) start as the lane does: supplies from zero in 0.3 ns, bias lines at their operating point by `.ic`, no operating point of the latches. The decision is read 2.5 ns after power-up. At tt vbn is within 1% by then. At the slow corner it is still about 3% low, which shifts both samplers of the pair alike, so it cancels in the decision memory but not in the two thresholds printed with it.
 - Each run's values are carried out by variables and its plot is destroyed before the next run, so a run that leaves no plot leaves nothing to read. A run that ends before its stop time is counted in `short_runs`, which has a row of its own at zero.
 
-Three more failures were met on the way:
-
-- A `.nodeset` on each slave, meant for the DC operating point, is also applied by ngspice to a `uic` transient, which then stopped at its first time point. The nodesets were dropped.
-- At the hot corners the sweep at code 63 lost its operating point at its first point, -0.3 V, where the whole DAC current and the whole pair current fall on one load and saturate its pair. Each sweep now starts at the end where the input works against the DAC.
-- At the slow corner a transient stopped under the trapezoidal rule, which rings on a latch's clock pair while the bias lines settle, as in the lane. The transients use gear.
-
 ## Runs
+
+| Corner | Result | hyst_mv | gain_data_trim_mv | gain_error_dlev_mv |
+|---|---|---|---|---|
+| tt | passes, short_runs 0 | 1.25 | 0.7335 | 5.909 |
+| fast | passes, short_runs 0 | 0.81 | 0.7477 | 6.031 |
+| ff MOS, wcs passives, 25 C | passes, short_runs 0 | 0.94 | 0.8344 | 6.726 |
+| slow | fails: the code 63 sweep loses its operating point | | | |
+| fast at 100 C | fails: a sweep loses its operating point | | | |
+
+The bench no longer votes with a failed run, but it does not yet converge at the hot corners. What we tried, none of which closed it:
+
+- A `.nodeset` on each slave. ngspice also applies it to a `uic` transient, which then stopped at its first time point. With levels that follow the supplies to zero the transients ran, but the slow corner's sweep still failed at zero input.
+- Starting each sweep at the other end of the range, or at zero input. The slow corner then failed at code 32 instead.
+- Gear integration for the transients. The ff MOS, wcs passives run then stopped at 2.0 ns in a transient that had run with the trapezoidal rule.
+
+The same sweeps converge at tt, slow and fast in the smaller deck of `igura/thresholds.py` (four samplers and no fifth input), so the gains at the slow corner come from there: 0.7400 mV per code for the data trim, 2.964 for h1, 0.7406 for the error trim and 5.961 for `dlev`. The next step is a DC deck without the fifth sampler, or the sweeps moved into a command bench that retries a failed point.
