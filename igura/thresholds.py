@@ -4,7 +4,7 @@ import numpy as np
 
 from .spice import SpiceError, head, read_waves, run_ngspice
 
-SWEEP = (-0.24, 0.24, 0.004)   # differential input, dlev reaches about 0.19 V at either end
+SWEEP = (-0.3, 0.3, 0.004)   # differential input, dlev reaches about 0.19 V at either end
 CODES = (0, 63)
 # sampler, DAC swept and the other DAC at mid-scale, as the lane connects them
 SAMPLERS = {
@@ -46,9 +46,7 @@ def deck(setup):
     vectors = " ".join(f"d{names[key]}" for key in SAMPLERS)
     control = [".control"]
     for code in CODES:
-        # each sweep starts where the input works against the DAC, or a hot corner's operating point fails
-        start, stop, step = SWEEP if code < 32 else (SWEEP[1], SWEEP[0], -SWEEP[2])
-        control += [f"alterparam high = {code // 63}", "reset", f"dc vx {start} {stop} {step}",
+        control += [f"alterparam high = {code // 63}", "reset", f"dc vx {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
                     *differences, f"wrdata code{code}.txt {vectors}", "destroy all"]
     lines += ["", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
