@@ -66,7 +66,7 @@ def bits(code, width):
 
 
 # DFE CODES
-DAC_FULL_SCALE_V = 0.024  # threshold of one trim_dac at code 63
+DAC_FULL_SCALE_V = 0.024  # threshold of one unit trim_dac at code 63; the trims are two units
 H1_SCALE = 4              # the h1 DACs are four trim DACs wide
 DLEV_SCALE = 8            # the error level's DAC is eight
 

@@ -171,7 +171,7 @@ class Front:
         filtered = np.convolve(filtered, smooth / smooth.sum())[:len(time)]
         tap = -0.18 * filtered
 
-        step = 2 * 0.024 / 63 * np.array([1.0, 4.0, 1.0, 8.0])
+        step = 2 * 0.024 / 63 * np.array([2.0, 4.0, 2.0, 8.0])
         gains = dict(zip(GAIN_KEYS, step))
         return cls(pulse=pulse, peak=int(round(start / dt)), tap={8: tap}, tap_zero=tap_zero, gains=gains,
                    corner="example", ui=ui, dt=dt)

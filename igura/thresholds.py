@@ -13,7 +13,7 @@ SAMPLERS = {
     "error.trim": ("error", "trim"),
     "error.dlev": ("error", "dlev"),
 }
-SCALE = {"trim": "", "h1": " m=4", "dlev": " m=8"}
+SCALE = {"trim": " m=2", "h1": " m=4", "dlev": " m=8"}
 
 
 def sampler_lines(name, kind, swept):

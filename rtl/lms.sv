@@ -27,8 +27,8 @@ module lms (
   localparam int TAPS = 16;  // decided bits d[n-2] .. d[n-17] in the filtered data
 
   // Each level is kept in eighths of a dlev code. Its top six bits drive dlev and the fine part
-  // moves the error sampler's trim, whose step is an eighth of dlev's, so the levels resolve
-  // 0.76 mV and not the 6 mV of the dlev DAC. Levels step a whole dlev code for the first
+  // moves the error sampler's trim, whose step is a quarter of dlev's, so the error threshold
+  // resolves 1.5 mV and not the 6 mV of the dlev DAC. Levels step a whole dlev code for the first
   // COARSE_DWELLS dwells after reset to reach their range quickly, and an eighth after that.
   localparam logic [8:0] LEVEL_ZERO = 9'd260;  // dlev 32 with the error trim as calibrated
   localparam int COARSE_DWELLS = 144;
@@ -205,14 +205,14 @@ module lms (
 
   // CODES
   // The offset calibration ran with h1 and dlev at 32, so LEVEL_ZERO is zero volts. One eighth
-  // of a dlev code is one trim LSB, and a quarter of an h1 LSB. Sign-sign steps leave each level
+  // of a dlev code is half a trim LSB, and a quarter of an h1 LSB. Sign-sign steps leave each level
   // dithering, so h1 and the common offset follow the levels through a first-order average over
   // 16 dwells.
   assign level11 = level[CLASS11];
   assign level10 = level[CLASS10];
   assign level00 = level[CLASS00];
   assign dlev = level[dwell_class][8:3];
-  assign error_trim = $signed({1'b0, level[dwell_class][2:0]}) - 4'sd4;
+  assign error_trim = ($signed({1'b0, level[dwell_class][2:0]}) - 4'sd4) >>> 1;
 
   logic signed [13:0] step11, step10, step00;
   logic signed [13:0] first_tap;  // L11 - L10 in eighths of a dlev code, two fraction bits
@@ -233,9 +233,9 @@ module lms (
       common <= common + ((((step11 + step00) <<< 2) - common) >>> 4);
     end
 
-  // h1 = (L11 - L10)/2 is (L11 - L10)/8 h1 codes, and (L11 + L00)/2 is (L11 + L00)/2 trim codes
+  // h1 = (L11 - L10)/2 is (L11 - L10)/8 h1 codes, and (L11 + L00)/2 is (L11 + L00)/4 trim codes
   assign first_tap_rounded = 11'((first_tap + 14'sd16) >>> 5);
-  assign common_rounded = 10'((common + 14'sd4) >>> 3);
+  assign common_rounded = 10'((common + 14'sd8) >>> 4);
   assign h1 = clamp_code(11'sd32 + first_tap_rounded);
   assign offset_adjust = common_rounded;
 

@@ -65,12 +65,12 @@ Sign-sign LMS runs on pattern-filtered error levels, because with h1 unrolled a 
 
 `dlev` takes each level in turn for one dwell. A dwell skips `DWELL_SETTLE` words while the new level settles and then counts `DWELL_WORDS` words. Only error bits whose pattern matches the dwell's class vote. At the end of the dwell the class's level moves one step toward the side with more votes (up on more ones) and the next class follows.
 
-A level is kept in eighths of a dlev code (9 bits). Its top six bits drive `dlev`, and its fine part, less 4, is added to the error sampler's calibrated trim, whose step is an eighth of dlev's. The levels therefore resolve 0.76 mV where the dlev DAC alone would resolve 6 mV. For the first 144 dwells after reset a level steps a whole dlev code, to reach its range quickly, and an eighth after that. Every level starts at 260 (dlev 32 and the error trim as calibrated), which is zero volts after calibration.
+A level is kept in eighths of a dlev code (9 bits). Its top six bits drive `dlev`, and its fine part, less 4 and halved, is added to the error sampler's calibrated trim, whose step is a quarter of dlev's. The error threshold therefore resolves 1.5 mV where the dlev DAC alone would resolve 6 mV. For the first 144 dwells after reset a level steps a whole dlev code, to reach its range quickly, and an eighth after that. Every level starts at 260 (dlev 32 and the error trim as calibrated), which is zero volts after calibration.
 
-The first tap and the common offset follow from the levels. One eighth of a dlev code is one trim LSB and a quarter of an h1 LSB, so:
+The first tap and the common offset follow from the levels. One eighth of a dlev code is half a trim LSB and a quarter of an h1 LSB, so:
 
 - `h1` = 32 + (L11 - L10)/8, which is h1 = (L11 - L10)/2 in volts;
-- the common offset, (L11 + L00)/2 in volts, is (L11 + L00 - 520)/2 trim codes and is added to the four data samplers' trims. It is the CTLE's own offset, which `cal_zero` hides from the calibration. The error sampler's levels already contain it.
+- the common offset, (L11 + L00)/2 in volts, is (L11 + L00 - 520)/4 trim codes and is added to the four data samplers' trims. It is the CTLE's own offset, which `cal_zero` hides from the calibration. The error sampler's levels already contain it.
 
 Sign-sign steps leave each level dithering, so both results pass a first-order average with a time constant of 16 dwells before they reach the outputs.
 
