@@ -169,8 +169,10 @@ async def resistor_flag_low(dut):
 
 @cocotb.test()
 async def trim_beyond_range_rails_to_mid_scale(dut):
-    offsets = dict(OFFSETS, ep=0.040)
-    lane = Lane(Front.example(), rc_ratio=1.0, seed=6, offsets=offsets, noise_rms=NOISE)
+    # a third beyond the trim's reach, whatever the trim DAC's scale
+    front = Front.example()
+    offsets = dict(OFFSETS, ep=1.33 * 31.5 * front.gains["data.trim"])
+    lane = Lane(front, rc_ratio=1.0, seed=6, offsets=offsets, noise_rms=NOISE)
     harness, calibrated = await trained_lane(dut, lane, dwells=SHORT_DWELLS)
     assert calibrated["ep"] == 32, f"railed trim left at {calibrated['ep']}"
     assert harness.status("railed_ep")

@@ -141,7 +141,7 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `ctle_offset_learned_through_l00` | a 10 mV CTLE offset moves the four data trims by 13 codes (within 3), and the error trim by no more than a level's fine part |
 | `error_bits_pair_with_their_data_bits` | trained within tolerance with `err[k]` paired with `word[k]`, and outside it with the error bits rotated by one slot |
 | `resistor_flag_high`, `resistor_flag_low` | RC at 0.5 and 1.7 times nominal: end code, flag and a trained lane |
-| `trim_beyond_range_rails_to_mid_scale` | a 40 mV sampler offset: railed bit, trim 32, the other samplers unaffected, a trained lane |
+| `trim_beyond_range_rails_to_mid_scale` | a sampler offset a third beyond the trim's reach (64 mV on the example front): railed bit, trim 32, the other samplers unaffected, a trained lane |
 | `tuning_time_out` | a 12-word RC time-out at 0.6 times nominal RC (code 13 when tuned): status bit, code 1000, a trained lane |
 | `calibration_time_out` | a 20-word calibration time-out: status bit, every trim 32, a trained lane |
 | `idle_in_every_step` | idle requested in each of the five steps: bias on to the end of the step, codes held in idle, wake into the right step and a trained lane; then idle from data returns to data with every code unchanged |
