@@ -10,3 +10,4 @@ Fix: with the static flops the word clock passes through four inverters. The las
 |---|---|---|
 | tt | 48.7 | 49.7 |
 | slow | 66.7 | 68.2 |
+| fast | 39.8 | 40.0 |
