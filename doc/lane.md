@@ -47,7 +47,7 @@ Codes are static CMOS levels from the logic, one wire a bit (`name0` is the LSB)
 
 | Code | Bits | Block | Meaning |
 |---|---|---|---|
-| `trim` | 6 | `trim_dac` at each sampler | offset binary: code k gives (2k - 63)/63 of full scale |
+| `trim` | 6 | `trim_dac` (x2 scale, about ±48 mV) at each sampler | offset binary: code k gives (2k - 63)/63 of full scale |
 | `h1` | 6 | `trim_dac` (x4 scale) at the four data samplers | offset binary, outputs crossed at the -h1 samplers |
 | `dlev` | 6 | `trim_dac` (x8 scale) at the error sampler | offset binary, so signed |
 | `tail` | 6 | `summer` | IIR tap current, binary, 0 is off |
@@ -141,15 +141,15 @@ Without mismatch the untrimmed figure is mostly the error sampler's half step of
 | `tail_filter` | `dp dn fp fn rc0 rc1 rc2 rc3 vbn vcc vdd gnd` | CML driver into rppd R and two cap_cmim banks |
 | `dfb_mux` | `ep en op on ckp ckn outp outn vbn vcc gnd` | 2:1 of even and odd decisions at 16 Gb/s |
 | `sampler` | `inp inn thp thn ckp ckn outp outn vbn vcc gnd` | degenerated preamp, `thp/thn` are its load nodes, master-slave latch |
-| `trim_dac` | `b0 .. b5 outp outn vbn vdd gnd` | sinks (k/63) and ((63-k)/63) of 100 uA from `outp`, `outn` |
+| `trim_dac` | `b0 .. b5 outp outn vbn vdd gnd` | sinks (k/63) and ((63-k)/63) of one unit tail's current (about 100 uA, 87 to 114 uA over the corners) from `outp`, `outn`; `m` scales it |
 | `sel_mux` | `ap an bp bn sp sn ckp ckn outp outn f0 f1 vbn vcc vdd gnd` | `s` high picks `a` (+h1), then a latch open while `ck` is high |
 | `cml_latch` | `dp dn ckp ckn qp qn vbn vcc gnd` | transparent while `ckp` is high; `units` sets the tail in 100 uA units (default 10) |
 | `clk_buf` | `inp inn ckp ckn ckdp ckdn vbnc vcc gnd` | 50 ohm input termination to 0.76 vcc, L2 outputs, a copy delayed by about 30 ps for `dfb_mux` |
 | `cml_div2` | `ckp ckn qp qn lp ln rst vbnc vcc vdd gnd` | L2 clock in, L2 out at `q`, L1 at `l` for a converter, `rst` high holds `qp` low |
 | `demux12` | `dp dn ckp ckn ap an bp bn vbn vcc gnd` | 1:2, both outputs change after the rising `ckp`, `b` holds the earlier bit; `units` as `cml_latch` |
 | `cml2cmos` | `inp inn out vbn vcc vdd gnd` | L1 in, 1.2 V CMOS out |
-| `word_div` | `ck ck1 ck05 ckw rst vdd gnd` | CMOS /2 /2 /2 shared by every 1:8 |
-| `demux18` | `d ck ck1 ck05 ckw q0 .. q7 vdd gnd` | TSPC shift register on the falling `ck`, word loaded on the falling `ckw`, `q0` the earliest bit |
+| `word_div` | `ck ckw rst vdd gnd` | CMOS divide-by-8 of static flops, shared by every 1:8; `ckw` rises on the first rising `ck` after `rst` and falls on the fifth |
+| `demux18` | `d ck ckw q0 .. q7 vdd gnd` | static master-slave shift register on the falling `ck`, word loaded on the falling `ckw`, `q0` the earliest bit; each pin is one small inverter (about 3 fF) |
 | `bias` | `iref bias_en vbn vbnc vcc vdd gnd` | |
 | `rc_tune` | `rc_reset rc_integrate rc_tap0 .. rc_tap4 rc_cmp vbn vdd gnd` | replica integrator, reference ladder and comparator, all on `vdd` |
 
