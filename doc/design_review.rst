@@ -151,7 +151,8 @@ rested on a figure. Figures below name their run.
      - The trim DAC reference settled over tens of nanoseconds, so no threshold sat at its code during
        the lane run.
      - blocks
-     - @LR1_FIX@
+     - The DAC's reference is a small pmos mirror feeding 126 gate fingers of 0.5 by 1 um, so each output follows
+       ``vbn`` within about 1 ns. ``dac_tb`` starts as the lane does, with the lane's load on ``vbn``.
      - @LR1_COVER@
    * - LR-2
      - The tail capacitor code came from a formula of the corner's names, not from a replica circuit.
@@ -168,13 +169,19 @@ rested on a figure. Figures below name their run.
    * - LR-4
      - TSPC nodes rose to 1.57 V on lv devices, and the word-register clock edge was slow at the slow corner.
      - margin
-     - @LR4_FIX@
+     - ``demux18`` and ``word_div`` are static transmission-gate master-slave flops, the unused 1 GHz and 500 MHz
+       flops are gone, and the word-register clock is buffered like the shift clock (49 ps fall at tt, 67 ps
+       at slow, from ``cmos_tb``).
      - @LR4_COVER@
    * - LR-5
      - The error-pairing check rested on the nominal DAC gain, and the error sampler's loads carried more
        common-mode current than the data samplers'.
      - margin
-     - @LR5_FIX@
+     - ``igura/thresholds.py`` measures the threshold gain of every DAC at the data and the error samplers at
+       the corner from DC sweeps, and the lane and the model use it. The error sampler's common mode is not
+       matched, because its trim gain differs from the data samplers' by 0.1% only (the gain is set by the
+       degenerated pair, not the loads). Error bits within 20 mV of the level are not judged, and at least
+       eight must be.
      - @LR5_COVER@
    * - LR-6
      - The tap cursors were placed with a fixed 40 ps tap delay at every corner.
@@ -197,7 +204,11 @@ rested on a figure. Figures below name their run.
    * - LR-9
      - The tail tap was nearly idle, so the lane did not show the tuning it is built around.
      - blocks
-     - @LR9_FIX@
+     - The pulse baseline is now cancelled point by point (half the difference of a one and a zero out of
+       idle), which had hidden the channel's long tail. The model prints the eye with the tail tap off, at
+       the fixed code 1000 and at the tuned code at every corner, and a study bench weighs the CTLE's boost
+       against the tap (``doc/equalisation.md``). The CTLE keeps its boost, and the reason is in the CTLE and
+       summer cells.
      - @LR9_COVER@
    * - LR-10
      - The channel generator fell back to two poles and missed its own fit tolerance on another loss split.
@@ -208,5 +219,7 @@ rested on a figure. Figures below name their run.
    * - LR-11
      - Three block benches did not converge at crossed corners, and one counted a failed run as a decision.
      - margin
-     - @LR11_FIX@
+     - ``sampler_tb`` takes its thresholds from DC sweeps and its transients start as the lane does; a failed
+       run stops the bench instead of voting. ``cmos_tb`` starts from ramped supplies and fails on a NaN.
+       ``make crossed`` runs every block bench at five crossings (``doc/crossed.md``).
      - @LR11_COVER@

@@ -9,7 +9,8 @@ Cause: the plan's budget counted only the sampler pair's ΔVbe (σ about 3.6 mV)
 
 Across the 100 slicers the untrimmed offsets have a standard deviation of 14.6 mV, so ±24 mV covers about 1.6σ.
 
-Not fixed. The cells belong to other blocks (`trim_dac`, `sampler`, `ctle`, `summer`). The row stays in signoff/pending with its figure. Ways out, not yet tried:
+## Fix
 
-- A wider trim, for example a full scale of ±40 mV at a 1.3 mV step, which leaves a residual well under the 8 mV row.
-- Larger calibration sources and loads in the CTLE, and larger preamp loads in the sampler, to cut the offsets at their source.
+The five trim DACs are placed at twice the unit scale (`m=2` in the lane deck and in every bench deck that mirrors it), so each reaches about ±48 mV in steps of about 1.5 mV. The logic's ratio of a trim step to a `dlev` step follows, from an eighth to a quarter, in the error level's fine part and in the common-offset adjust. On the same 20 seeds at tt (`signoff sim signoff/lane.toml offset --corner tt --samples 20`, schematic, 2026-12-20) the untrimmed offsets were 10.7 to 36.4 mV and the trimmed residual 0.95 to 2.84 mV, with no search railed.
+
+Cutting the offsets at their source (larger calibration sources and loads in the CTLE, larger preamp loads in the sampler) was not tried.
