@@ -25,7 +25,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|\.\d+(?:[eE][-+]?\d+)?|nan|inf)"
 # signoff prints a figure given more than once as its range, low..high
 FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\.\.({NUMBER}))?\s*$", re.IGNORECASE)
 # ngspice's own line for a printed or measured value, as signoff reads it
-LOG_FIGURE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})((?:\s+\w+=\s*\S+)*)\s*$", re.IGNORECASE)
+# ngspice names a vector of another plot with its plot first (const.dnl_lsb)
+LOG_FIGURE = re.compile(rf"^(?:\w+\.)?([A-Za-z_]\w*)\s*=\s*({NUMBER})((?:\s+\w+=\s*\S+)*)\s*$", re.IGNORECASE)
 TRUNCATED = re.compile(r"\s+and \d+ more$")
 NODE_NAN = re.compile(r"^\s*\S+\s+-?(nan|inf)\b", re.IGNORECASE)
 FAILURE = re.compile(r"^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small|op failed", re.IGNORECASE)

@@ -48,11 +48,12 @@ def test_log_figures_reads_print_and_meas_lines():
 hi4                 =  1.459297e+00 at=  3.505250e-09
 vsup                =  2.375000e+00 from=  2.000000e-09 to=  4.000000e-09
 swing4_mv = 2.8854800000e+02
+const.dnl_lsb = 2.2165074891e-02
 top = 1.2
 top = 0.4
 gone = nan
 """
-    assert crossed.log_figures(log) == {"hi4": [1.459297], "vsup": [2.375], "swing4_mv": [288.548], "top": [0.4, 1.2],
+    assert crossed.log_figures(log) == {"hi4": [1.459297], "vsup": [2.375], "swing4_mv": [288.548], "dnl_lsb": [0.022165074891], "top": [0.4, 1.2],
                                         "gone": [pytest.approx(float("nan"), nan_ok=True)]}
 
 
