@@ -1,12 +1,14 @@
 * sampler thresholds and DAC threshold gains from DC sweeps, then decision memory, clock to Q and current from the lane's start
 
 * SUPPLIES AND BIAS
+* The decision-memory partner's supply stays off for the sweeps and the operating point, whose
+* first points did not converge at the slow corner with a fifth sampler's latches in the deck.
 * The sweeps and the operating point run with the supplies up (on = 1). The transients then
 * start as the lane does: supplies from zero in 0.3 ns, bias lines at their operating
 * point by .ic, everything else at zero, so no transient needs an operating point.
-.param on=1 l_iref=0 l_vbn=0 l_vbnc=0 l_pc=0 l_pd=0 l_vrefg=0 l_en_b=0
+.param on=1 partner=0 l_iref=0 l_vbn=0 l_vbnc=0 l_pc=0 l_pd=0 l_vrefg=0 l_en_b=0
 Vcc vcc 0 pwl(0 {vdd*on} 0.3n {vdd})
-Vccb vccb 0 pwl(0 {vdd*on} 0.3n {vdd})
+Vccb vccb 0 pwl(0 {vdd*on*partner} 0.3n {vdd*partner})
 Vdd vdd 0 pwl(0 {vdd_cmos*on} 0.3n {vdd_cmos})
 Iref 0 iref 100u
 Vbias_en bias_en 0 {vdd_cmos}
@@ -139,8 +141,11 @@ print gain_data_trim_mv gain_data_h1_mv gain_error_trim_mv gain_error_dlev_mv er
 print thresh_mv_c0 thresh_mv_c32 thresh_mv_c63 preamp_gain lin_err_150mv_pct lin_err_300mv_pct
 
 * START LEVELS, CODE 32
+* taken with the input driven to one side, so that every latch has one answer
 alterparam low = 0
 alterparam top = 1
+alterparam xa = -0.3
+alterparam xb = -0.3
 reset
 op
 set l1 = "$&v(iref)"
@@ -151,6 +156,7 @@ set l5 = "$&v(xbias.pd)"
 set l6 = "$&v(xbias.vrefg)"
 set l7 = "$&v(xbias.en_b)"
 alterparam on = 0
+alterparam partner = 1
 alterparam l_iref = $l1
 alterparam l_vbn = $l2
 alterparam l_vbnc = $l3
