@@ -6,19 +6,24 @@
 .param rfilt = 640      $ XRp, XRn below
 .param cnom = {tau_tail/rfilt}
 .param cdens = 1.53e-3  $ cap_cmim F/m2 with its fringe, at 5 to 20 um sides
-.param kw = 4.6e7       $ lv switch width per farad, Ron*C about 15 ps
+.param kw = 9.2e7       $ lv switch width per farad, Ron*C about 7.5 ps
 
-* The tap bases, the buffer collector, the off switches and the plate leaks add about 77 fF to every
-* code, so it is taken from the two main plates. The binary plates keep their nominal values.
-.param cpar = 77f
-.param cl0 = {cnom - cpar}
-.param cl1 = {cnom/2}
-.param cl2 = {cnom/4}
-.param cl3 = {cnom/8}
-.param ch0 = {cnom*2/3 - cpar}
-.param ch1 = {cnom/6}
-.param ch2 = {cnom/12}
-.param ch3 = {cnom/24}
+* The tap bases, the buffer collector, the off switches and the plate leaks add to every code, so
+* this fixed capacitance is taken from the two main plates. The unselected low bank carries twice
+* the off-state capacitance of the unselected high bank, so each bank has its own allowance.
+* An off switch also keeps about 7% of its plate, which shortens every binary step, so the binary
+* plates are drawn kbin over their nominal values.
+.param cpar_low = 91f   $ at codes 1000 to 1111
+.param cpar_high = 97f  $ at codes 0000 to 0111
+.param kbin = 1.04
+.param cl0 = {cnom - cpar_low}
+.param cl1 = {kbin*cnom/2}
+.param cl2 = {kbin*cnom/4}
+.param cl3 = {kbin*cnom/8}
+.param ch0 = {cnom*2/3 - cpar_high}
+.param ch1 = {kbin*cnom/6}
+.param ch2 = {kbin*cnom/12}
+.param ch3 = {kbin*cnom/24}
 
 * BUFFER
 * dp high pulls fn low, so fp-fn follows the decided data.
@@ -55,7 +60,9 @@ XChn3 fn bhn3 cap_cmim w={sqrt(ch3/cdens)} l={sqrt(ch3/cdens)}
 
 * BANK SWITCHES
 * lv switches for their low Ron*Coff, which the tau range needs. An off switch's drain junction holds
-* its plate above -0.6 V, and the plate leaks below hold it near gnd.
+* its plate above -0.6 V, and the plate leaks below hold it near gnd. The switches are twice the
+* width that the range alone needs, so Ron is about 3% of tau at code 1000. Ron rises about 25% from
+* 0 to 100 C, and a frozen code would drift by a quarter of its share.
 .param wl0 = {cl0*kw}
 .param wl1 = {cl1*kw}
 .param wl2 = {cl2*kw}
