@@ -95,7 +95,8 @@ XCi6 p gnd cap_cmim w=13.97u l=13.97u
 * The filter node carries about 91 fF at code 1000 that is not cmim and does not follow the cmim
 * corner. This gate capacitor gives the integrator the same share of its capacitance (about 23%),
 * so the replica follows the filter at the cap corners. It is a thick-oxide device because an lv
-* gate of this area leaks about 0.3 uA at 1.2 V and 100 C, and it stays inverted with p above 0.8 V.
+* gate of the same capacitance leaks about 0.1 uA at ff, 1.2 V and 100 C. It is in inversion over
+* the whole held range of p.
 XCf gnd p gnd gnd sg13_hv_nmos w=8u l=4u m=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u   $ about 535 fF
 Cwp p gnd 8f   $ integrator node to the comparator and switches, about 40 um
 

@@ -62,7 +62,7 @@ XChn3 fn bhn3 cap_cmim w={sqrt(ch3/cdens)} l={sqrt(ch3/cdens)}
 * lv switches for their low Ron*Coff, which the tau range needs. An off switch's drain junction holds
 * its plate above -0.6 V, and the plate leaks below hold it near gnd. The switches are twice the
 * width that the range alone needs, so Ron is about 3% of tau at code 1000. Ron rises about 25% from
-* 0 to 100 C, and a frozen code would drift by a quarter of its share.
+* 0 to 100 C, which a frozen code cannot follow.
 .param wl0 = {cl0*kw}
 .param wl1 = {cl1*kw}
 .param wl2 = {cl2*kw}

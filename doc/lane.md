@@ -157,11 +157,11 @@ Without mismatch the untrimmed figure is mostly the error sampler's half step of
 
 ### Replica and comparator
 
-`rc_tune` measures the RC product of the kit's rppd and cap_cmim with the parts that the tail filter is built from. The replica resistor is sixteen segments identical to the filter's `XRp` (rppd, 2 by 4.71 um) in series with an lv switch that is always on. The switch is 1.33 um wide, which gives about 520 ohm, so its share of the replica resistance equals the share that the main bank switch has of the filter's time constant at code 1000 (0.80 of its Ron over the filter resistor). The integrating capacitor is six cap_cmim plates of the filter's main plate size.
+`rc_tune` measures the RC product of the kit's rppd and cap_cmim with the parts that the tail filter is built from. The replica resistor is sixteen segments identical to the filter's `XRp` (rppd, 2 by 4.71 um) in series with an lv switch that is always on. The switch is 2.53 um wide, which gives about 275 ohm, so its share of the replica resistance equals the share that the main bank switch has of the filter's time constant at code 1000 (0.80 of its Ron over the filter resistor). The integrating capacitor is six cap_cmim plates of the filter's main plate size and an hv nmos gate capacitor of about 535 fF. The gate capacitor gives the integrator the same share of capacitance that does not follow the cmim corner as the filter node has at code 1000 (about 91 fF of 391 fF), so the level follows the filter at the cap corners.
 
 A two-stage amplifier holds the top of the replica string at `vref` through an nmos follower, so the string carries vref/(R + Ron). The follower's drain current is steered into the integrating node `p` while `rc_integrate` is high and into `vdd` otherwise, so the amplifier never leaves its loop. `rc_reset` precharges `p` to `vdd`. After T = 4 word clocks (16 ns) `p` holds vdd - vref T/(RC).
 
-One rppd ladder from `vdd` to ground gives `vref` and the 17 comparison taps. A tap's threshold depends only on the resistance above the tap over the resistance of the `vref` section, so `vdd` and `vref` cancel. Every ladder piece has the same length, and a piece of k bases is (wb + xw)/k - xw wide, which scales its body and its heads together, so the ratios hold at both rppd corners. The `vref` section (`kref`) is set so that the held level is 0.4994 of full scale at typical passives and 27 C, where the tail filter gives 250.2 ps at code 1000 against its 250 ps target.
+One rppd ladder from `vdd` to ground gives `vref` and the 17 comparison taps. A tap's threshold depends only on the resistance above the tap over the resistance of the `vref` section, so `vdd` and `vref` cancel. Every ladder piece has the same length, and a piece of k bases is (wb + xw)/k - xw wide, which scales its body and its heads together, so the ratios hold at both rppd corners. The `vref` section (`kref`) is set so that the held level is 0.5000 of full scale at typical passives and 25 C, where the tail filter gives 250.0 ps at code 1000 against its 250 ps target.
 
 | Tap (`rc_tap`) | Level (fraction of full scale) |
 |---|---|
@@ -173,11 +173,11 @@ A binary tree of pmos switches routes the selected tap to the comparator, since 
 
 | Quantity | Value at tt, 1.2 V |
 |---|---|
-| `vref` | 0.28 V |
-| full scale | 0.445 V |
-| replica current | 26 uA |
+| `vref` | 0.33 V |
+| full scale | 0.42 V |
+| replica current | 31 uA |
 | comparator offset, systematic | under 0.4 mV at every corner and temperature, except 0.95 mV at fast and 100 C |
-| supply current | 0.14 mA (0.13 at slow, 0.15 at fast) |
+| supply current | 0.145 mA (0.129 at slow, 0.156 at fast) |
 
 | Port | Direction | Use |
 |---|---|---|
@@ -190,7 +190,7 @@ A binary tree of pmos switches routes the selected tap to the comparator, since 
 
 Note that the comparator's input pair changes the held node's charge as it swings. A full swing moves `p` by about 0.8 mV, and near a threshold about half of that, which is within the calibration at typical.
 
-The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. It gave levels of 0.4996 at tt, 0.4069 at slow and 0.6143 at fast, with decisions that agree with the level table at every corner.
+The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. It gave levels of 0.5000 at tt, 0.4231 at slow and 0.5914 at fast, with decisions that agree with the level table at every corner.
 
 ### Search
 
@@ -224,23 +224,23 @@ The bench prints `tau_error_pct`, the error of largest magnitude with its sign o
 
 ### Results
 
-Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER`, on the schematic, which runs the bench at 0 and at 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature.
+Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T`, on the schematic, with T of 0 and 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature.
 
 | Corner | Found at | Code | Level | `tau_error_pct` | Worst case | `flag_cases_failed` |
 |---|---|---|---|---|---|---|
-| tt | 0 C | 1000 | 0.5018 | +8.02 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
-| tt | 100 C | 0111 | 0.4909 | -7.87 | 0.3% below the 1000/1001 step, measured at 0 C | 0 |
-| slow | 0 C | 0100 | 0.4161 | -7.42 | 0.3% below the 1000/1001 step, measured at 0 C | 0 |
-| slow | 100 C | 0100 | 0.4069 | -9.54 | 0.3% below the 1000/1001 step, measured at 0 C | 0 |
-| fast | 0 C | 1010 | 0.6143 | +12.56 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
-| fast | 100 C | 1010 | 0.6005 | +10.03 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| tt | 0 C | 1000 | 0.5013 | +7.47 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| tt | 100 C | 1000 | 0.4940 | -7.19 | 0.3% below the 1000/1001 step, measured at 0 C | 0 |
+| slow | 0 C | 0101 | 0.4296 | +8.38 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| slow | 100 C | 0100 | 0.4231 | +6.72 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| fast | 0 C | 1001 | 0.5914 | +8.20 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| fast | 100 C | 1001 | 0.5829 | -8.31 | 0.3% below the 1001/1010 step, measured at 0 C | 0 |
 
-The row of ±12% holds at tt and slow and is missed at fast by 0.56%. The stretch of ±8% is missed at every corner, narrowly at tt. The worst cases add three terms:
+The row of ±12% holds at every corner and temperature, with the worst figure +8.38% at slow. The stretch of ±8% holds at tt and is missed at slow and fast by up to 0.38%. The worst cases add three terms:
 
 - quantization, about 5.5% for a resistor 0.3% inside the largest code step;
-- the drift of the frozen code between 0 and 100 C, 3.3 to 5.0% (see the failure note on the frozen-code drift), against 1.9% in the budget;
-- the difference between replica and filter at the corner, within ±1.8% of the level's prediction at the tuning temperature, positive at fast and negative at tt and slow.
+- the drift of the frozen code between 0 and 100 C, 2.7% at slow, 3.2% at tt and 4.3 to 4.8% at fast, of which rppd gives 1.7% and the bank switches about 0.75% (see the failure notes on the frozen-code drift and on replica tracking);
+- the difference between replica and filter at the tuning temperature, from -2.1% to +1.1% of the level's prediction. The replica's RC moves 1.5% from 0 to 100 C, about half the filter's drift, so this term is negative for a code found at 0 C and positive for one found at 100 C, and takes about 1% off each worst case.
 
-At fast all three are positive for a code found cold and used hot, which gives +12.6%. The drift of the bank switches is the term over its budget, and it is the one to remove first.
+The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
 
 The bench does not simulate mismatch. The comparator's input pair (2 by 0.5 um) and the amplifier's pair are sized for speed and headroom, and their random offset is not yet shown against the 3 mV allowed at the held level. The case past the low end of the code range reads 0.300 and the one past the high end 0.96 to 0.97, and both raise their flag and apply their end code at every corner and temperature.
