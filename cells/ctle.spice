@@ -16,6 +16,8 @@ Xqn2 outn inn inn gnd npn13G2 Nx=1
 
 * DEGENERATION
 Xre e1 e2 gnd rppd w=2u l=2.4u             $ 345 ohm, low-frequency gain near 0.6
+* The boost is kept high and the tail tap takes only the slow part of the tail. With 120 or 75 fF the
+* tap works harder but h0 falls faster than the pre-cursor, which no tap cancels, so the eye shrinks.
 Xce e1 e2 cap_cmim w=11.5u l=11.5u         $ 200 fF, 7 to 8 dB of boost at 8 GHz
 
 * TAILS
