@@ -153,7 +153,7 @@ def test_good_run_passes():
 def test_project_configuration_loads():
     corners, benches = crossed.load_crossed(crossed.CONFIG, crossed.LANE)
     assert [corner["name"] for corner in corners] == ["ss_cold", "ff_hot_low", "ff_hot_high", "ff_wcs_rc", "ss_bcs_rc"]
-    assert len(benches) == 14 and "lane" not in benches and "stress" not in benches
+    assert len(benches) == 15 and "lane" not in benches and "stress" not in benches
     rows = crossed.lane_rows(crossed.LANE, benches)
     found = {(row.name, row.bench) for row in rows}
     assert {("return_loss", "pad"), ("calzero_residual", "ctle_tb")} <= found
@@ -173,7 +173,7 @@ def _load(project):
 
 
 def test_copied_configuration_loads(project):
-    assert len(_load(project)[1]) == 14
+    assert len(_load(project)[1]) == 15
 
 
 @pytest.mark.parametrize("old, new, message", [
