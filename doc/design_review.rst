@@ -25,22 +25,25 @@ First review
      - blocks
      - An asynchronous ``rst`` from outside holds the CML dividers and the shared CMOS ÷8; the dividers
        leave it first. The clock path is never gated by ``bias_en``.
-     - The lane bench drives ``rst`` as a pulse released at a fixed time and fails on a branch map that
-       differs from the design's; the map was the same at tt, slow and fast. The logic-bench case is
-       pending under ``logic``.
+     - The lane bench drives ``rst`` as a pulse released at a fixed time and fails on a branch map or a word
+       phase other than the design's. The logic bench's case ``reset_with_word_clock_stopped`` holds ``rst``
+       while the model stops the word clock.
    * - DR-2
      - One static error threshold sits in the gap between the two h1 clusters, so h1 climbs to full scale.
      - blocks
      - Pattern-filtered levels L11 and L10, and a ninth 1:8 for the subsampled error stream.
-     - The error path (sampler, 4 GHz retiming, 2 GHz subsample, converter) is in the lane deck. The
-       LMS itself is pending under ``logic``.
+     - The error path is in the lane deck. The logic bench's case ``training_reaches_best_codes`` trains h1
+       within 2 codes and the tail within 4 of the model's best; ``training_over_swept_fronts`` is a listed
+       miss on the tail (pending under ``lane:spec:logic_failures``).
    * - DR-3
      - Offset calibration could neither zero the input nor reach each sampler through the muxes.
      - blocks
      - ``cal_zero`` turns the CTLE pair off and steers equal currents into both loads; ``sel_force``
        switches the selection mux's tails to one sampler.
-     - ``ctle_tb`` (``calzero_residual_mv``, 0.08 mV at tt against a full-swing input) and ``selmux_tb``
-       (``force_a_ok``, ``force_b_ok``). The trim search is pending under ``lane:spec:slicer_offset_trimmed``.
+     - ``ctle_tb`` (``calzero_residual_mv``) and ``selmux_tb`` (``force_a_ok``, ``force_b_ok``). The ``offset``
+       bench trims on 20 fixed seeds with the logic's search in Icarus, but it reads each threshold at the
+       sampler's gain stage with ``sel_mux`` out of the deck, so the path through the muxes is modelled,
+       not simulated (pending under ``offset-through-muxes``).
    * - DR-4
      - The fed-back pulse arrived 1.45 UI after its sampling edge, so half of h2 stayed.
      - margin
@@ -51,13 +54,14 @@ First review
      - A trim made at zero input did not hold at the ±h1 thresholds of an undegenerated latch.
      - margin
      - A degenerated preamp whose load nodes take the DAC currents, so trim and h1 add linearly.
-     - ``sampler_tb`` (``trim_gain_at_h1_pct`` +0.35% at tt). The offset bench is pending.
+     - Row ``slicer_offset_trimmed`` on the ``offset`` bench, the worst residual of five slicers at zero and
+       at the ±h1 thresholds.
    * - DR-6
      - Bank switch parasitics overran the time-constant budget.
      - margin
      - lv switches with Ron·Coff of 0.54 ps, fixed capacitance taken off the main plates.
-     - ``filter_tb`` prints τ at codes 0000, 1000 and 1111. The tuning bench is pending under
-       ``lane:spec:tail_tau_error``.
+     - Row ``tail_tau_error`` on the ``tuning`` bench, whose replica carries a switch matched to the bank's
+       and the filter's share of fixed capacitance (``doc/attempts/tail_tau_error``).
    * - DR-7
      - HBT Vce was checked cold and active only; idle tails floated up.
      - margin
@@ -69,8 +73,8 @@ First review
      - The low range flag let a 61% high RC through unflagged, and a flagged search kept the reset code.
      - margin
      - Flags at 0.95 and 0.315 of full scale, and the end code on a flag.
-     - ``tests/test_codes.py`` reproduces the level table, the flags and the end codes. The logic case is
-       pending under ``logic``.
+     - ``tests/test_codes.py`` reproduces the level table, the flags and the end codes. The logic bench's
+       cases ``resistor_flag_high`` and ``resistor_flag_low``, and row ``tuning_flag_cases`` on transistors.
    * - DR-9
      - The energy tally left out blocks.
      - cosmetic
@@ -109,28 +113,31 @@ Second review
    * - 3
      - The CTLE's own offset is never trimmed.
      - margin
-     - The DACs for ``dlev`` are offset binary, so the level is signed. Learning L00 and adding the common
-       offset to the data trims is the logic's.
-     - Pending under ``logic`` and ``lane:spec:slicer_offset_trimmed``.
+     - ``dlev`` is offset binary, so the level is signed. The logic learns L00 and adds the common offset
+       (L11 + L00)/2 to every data trim.
+     - The logic bench's case ``ctle_offset_learned_through_l00`` (a 10 mV CTLE offset in the model).
    * - 4
      - Idle requested during calibration wakes into data with unfinished codes.
      - margin
-     - Return straight to data only after training has completed; otherwise restart the interrupted step.
-     - Pending under ``review2-case4``.
+     - Idle requested during tuning or calibration waits for the step to end and the next step runs after
+       wake; during training it is taken at the end of a dwell and training restarts from the levels
+       reached. A direct return to data happens only once training has completed.
+     - The logic bench's case ``idle_in_every_step``.
    * - 5
      - The pairing of error bits with data bits is not defined.
      - margin
      - The error stream is retimed and subsampled on the same 4 GHz and 2 GHz edges as branch 0, so the
        error bit in a word's slot k is the error of branch 0's bit in that slot (``doc/lane.md``).
-     - Row ``error_pairing`` on the lane bench: with ``dlev`` at the main cursor, every error bit clear of
-       the level must match the summer output at its data bit's sampling instant. 19 or 20 of 22 or 23 do
-       at each corner; the row is pending under ``lane:spec:error_pairing``.
+     - Row ``error_pairing`` on the lane bench: with the trained ``dlev`` and the threshold gain measured at
+       the corner, every error bit more than 20 mV from the level must match the summer output at its data
+       bit's sampling instant. The logic bench's case ``error_bits_pair_with_their_data_bits`` shows that a
+       pairing one slot off mis-trains h1 and the tail.
    * - 6
      - The tuning row misses the worst code step and drift after tuning.
      - margin
      - Tune at each temperature end, freeze, measure at both, with the resistors scaled to both sides of
-       the worst thresholds.
-     - Pending under ``review2-case6``.
+       the worst thresholds and beyond both ends of the code range.
+     - Rows ``tail_tau_error`` and ``tuning_flag_cases`` on the ``tuning`` bench, every corner at 0 and 100 °C.
 
 Review of the first lane
 ------------------------

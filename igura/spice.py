@@ -69,21 +69,27 @@ def run_ngspice(folder):
     """Run folder/deck.sp in batch; any error line, a non-zero exit or a missing output voids it.
 
     A transient whose step collapses under the trapezoidal rule is run once more with gear, which
-    damps the ringing of a latch's clock pair that stopped it at the slow corner; the deck that ran is kept.
+    damps the ringing of a latch's clock pair that stopped it at the slow corner, and then with gear
+    and half the largest step, which carried a sampler's latch through its first decisions after
+    power-up where both others stopped at the same instant. The deck that ran last is kept.
     """
-    for attempt in ("trap", "gear"):
+    for attempt in ("trap", "gear", "gear, half step"):
         with open(folder / "ngspice.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         output = (folder / "ngspice.log").read_text(errors="replace")
         trouble = [line for line in output.split("\n")
                    if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|no such vector|singular matrix", line)]
+        collapsed = any("Timestep too small" in line for line in trouble)
         deck_text = (folder / "deck.sp").read_text()
-        if attempt == "trap" and any("Timestep too small" in line for line in trouble) and ".option klu\n" in deck_text:
+        if collapsed and attempt == "trap" and ".option klu\n" in deck_text:
             (folder / "deck.sp").write_text(deck_text.replace(".option klu\n", ".option klu method=gear\n"))
+            continue
+        if collapsed and attempt == "gear" and f" 0 {MAX_STEP} uic\n" in deck_text:
+            (folder / "deck.sp").write_text(deck_text.replace(f" 0 {MAX_STEP} uic\n", f" 0 {MAX_STEP / 2} uic\n"))
             continue
         break
     if done.returncode or trouble:
-        raise SpiceError(f"ngspice failed in {folder.name}: {trouble[:2] or done.returncode}; see {folder}/ngspice.log")
+        raise SpiceError(f"ngspice failed in {folder.name} ({attempt}): {trouble[:2] or done.returncode}; see {folder}/ngspice.log")
 
 
 def simulate(setup, name, text, probes):
