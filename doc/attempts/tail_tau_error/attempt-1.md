@@ -40,6 +40,8 @@ The block testbenches, run on the same cells:
 | `filter_tb` | `signoff sim signoff/lane.toml filter_tb --corner tt` | `tau_ps_0000` 170.41, `tau_ps_1000` 250.02, `tau_ps_1111` 456.16, `plate_max_v` 1.019 (before: 170.78, 250.16, 456.83, 1.027) |
 | `rctune_tb` | `signoff sim signoff/lane.toml rctune_tb --corner tt` (and slow, fast) | `level` 0.5000 at tt, 0.4231 at slow, 0.5914 at fast, every tap decision as the level table gives, `supply_ua` 144.9, 129.3 and 155.8 |
 
+The wider switches were also checked against the lv limit with `signoff sim signoff/lane.toml stress --corner tt --at temp=T -j 1 --out OUT` (2.625 V and 1.26 V, T of 0 and 100 C). The tail filter's own lv devices reach at most 1.266 V from 9 ns on (`xfilt.xsln0`, active, at both temperatures), within 1.32 V. The bench's `lv_max_v` of 1.396 V at 0 C and 1.377 V at 100 C is on the TSPC nodes of `demux18` (`xw0.xd2n`), which is the open item on the pending list.
+
 ## Outcome
 
 The row of ±12% is met at all six: the worst figure is +8.38% at slow, found at 0 C. The stretch of ±8% is met at tt and missed at slow (+8.38%) and fast (+8.20%, -8.31%).
