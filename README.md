@@ -12,59 +12,44 @@ Igura is a 16 GBd NRZ receiver slice in IHP SG13G2, from the pad to a 64-bit wor
 
 The blocks, their ports, levels and codes are in [doc/lane.md](doc/lane.md). Each block is one SPICE subcircuit in `cells/`, with the reasons for its sizes beside the devices, and each has a plain ngspice testbench in `benches/`. The lane itself is `lane/lane.cir`, every block transistors.
 
+The lane trains itself. A replica integrator in `rc_tune`, built from the tail filter's own rppd, a matched switch and cap_cmim, holds a level against a reference ladder, and the logic's 4-bit search (`rtl/rc_tune_ctrl.sv`) sets the tail capacitor code from its comparator. The SystemVerilog logic in `rtl/` then trims the five slicers with `cal_zero` and `sel_force`, and trains h1, the tail amplitude and the error levels L11, L10 and L00 by sign-sign LMS ([doc/logic.md](doc/logic.md)). The NumPy model in `igura/model.py` ([doc/model.md](doc/model.md)) takes its pulse responses, tap pulses and threshold gains from transistor runs at each corner, gives the statistical eye, and runs the logic in Icarus through cocotb. The transistor lane at each corner runs on the codes that the logic found on the model.
+
 ## Results
 
-All figures below come from one `signoff run signoff/lane.toml` on 2026-12-20 (the CI run of this revision), on the schematic with estimated wire loads; nothing is extracted yet. Each lane run simulated 334 bits of PRBS7 at 16 GBd and compared 254 of them at the eight 2 Gb/s branches, plus three 8-bit words of the simulated 1:8. The branch map was the same at all three corners.
-
-| Figure | tt | slow | fast | Limit | Bench |
-|---|---|---|---|---|---|
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | lane |
-| Bits compared at the branches | 254 | 254 | 254 | at least 127 | lane |
-| Summer eye, smaller of the two split by the previous bit (mV) | 172.5 | 159.9 | 176.7 | at least 50 at slow, after extraction | lane |
-| Energy, both supplies, every 1:8 counted (pJ/bit) | 14.18 | 12.56 | 16.19 | at most 16 at tt | lane |
-| Fed-back pulse at the filter after its sampling edge (UI) | 0.574 | 0.668 | 0.494 | at most 1 | lane |
-| Error bits that disagree with the summer at their data bit | 3 | 3 | 3 | 0 (missed, pending) | lane |
-| Differential return loss to 8 GHz (dB) | 9.90 | 9.43 | 10.24 | at least 8 | pad |
-| CTLE output with `cal_zero`, full-swing input (mV) | 0.08 | 0.13 | 0.06 | at most 1 | ctle_tb |
-
-| Figure | 0 °C | 100 °C | Limit | Bench |
-|---|---|---|---|---|
-| Largest npn13G2 Vce at 2.625 V, active and idle (V) | 1.51 | 1.45 | at most 1.6 | stress |
-| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.57 | 1.50 | at most 1.32 (missed, pending) | stress |
-
-Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The slow corner's eye is the schematic's, while the specification binds it after extraction. The rows not met or not built yet are listed, with their reasons, in [signoff/pending](signoff/pending).
-
-![Summer eye at tt](doc/summer_eye_tt.png)
+@RESULTS@
 
 ## Set-up and use
 
 On a fresh clone:
 
 ```
-make lane    # the lane at tt: errors, bits, summer eye and energy
-make test    # the Python tests, then signoff run on every configuration in signoff/
+make lane      # the lane at tt: block runs, the model, training on the model, PRBS7 on transistors
+make test      # the Python tests, then signoff run on every configuration in signoff/
+make crossed   # every block bench at five crossed corners, results into doc/crossed.md (not in CI)
+make studies   # the CTLE against the tail tap, and the lane at slow with the tap off (not in CI)
 ```
 
-`make lane CORNER=slow` runs another corner. Both targets build a Python environment in `.venv` first.
+`make lane CORNER=slow` runs another corner. Every target builds a Python environment in `.venv` first.
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool the project needs on the machine; the project writes no runner or judge of its own. `signoff run signoff/lane.toml` runs the block and lane benches at the typical, slow and fast corners and holds every figure to the specification's limits in `signoff/lane.limits.toml`, an exact copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project's sign-off is `signoff`, a tool the project needs on the machine; the project writes no runner or judge of its own. `signoff run signoff/lane.toml` runs the block, tuning, offset, model, logic, stress and lane benches at the typical, slow and fast corners, plants the three faults in `tests/faults/`, and holds every figure to the specification's limits in `signoff/lane.limits.toml`, an exact copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Packages
 
-- ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, both on the machine.
-- Python 3 with numpy, scipy, scikit-rf (the channel fit), matplotlib (the plots) and pytest, installed into `.venv` from `requirements.txt`.
+- ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog (`iverilog`, `vvp`), and `signoff`, all on the machine. CI installs Debian's `iverilog` where it is missing.
+- Python 3 with numpy, scipy, scikit-rf (the channel fit), matplotlib (the plots), pytest and cocotb (the logic's bench and training), installed into `.venv` from `requirements.txt`.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE |
-| `benches/` | block testbenches, plain ngspice decks |
+| `benches/` | block testbenches, plain ngspice decks, and the Icarus harness of the tuning search |
 | `lane/` | the lane netlist |
+| `rtl/` | the SystemVerilog logic, one module a file |
 | `channel/` | the channel model's generator, its netlist and notes |
-| `igura/` | the lane and stress benches, measurements, codes and plots |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | Python tests; `tests/cases` holds inputs the project wrote |
-| `doc/` | design notes, the review table, failure notes and plots |
+| `igura/` | the command benches (lane, model, tuning, offset, logic, stress), measurements, the model, codes and plots |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list, and the crossed and study configurations |
+| `tests/` | Python tests; `tests/cases` holds inputs the project wrote, `tests/faults` the planted faults, `tests/logic` the logic's cocotb cases |
+| `doc/` | design notes, the review table, failure notes, recorded attempts and plots |
