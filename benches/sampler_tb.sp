@@ -1,14 +1,14 @@
 * sampler thresholds and DAC threshold gains from DC sweeps, then decision memory, clock to Q and current from the lane's start
 
 * SUPPLIES AND BIAS
-* The decision-memory partner's supply stays off for the sweeps and the operating point, whose
-* first points did not converge at the slow corner with a fifth sampler's latches in the deck.
+* The decision-memory partner's input is held to one side for the sweeps and the operating point,
+* whose first points did not converge at the slow corner with its latches undecided.
 * The sweeps and the operating point run with the supplies up (on = 1). The transients then
 * start as the lane does: supplies from zero in 0.3 ns, bias lines at their operating
 * point by .ic, everything else at zero, so no transient needs an operating point.
-.param on=1 partner=0 l_iref=0 l_vbn=0 l_vbnc=0 l_pc=0 l_pd=0 l_vrefg=0 l_en_b=0
+.param on=1 l_iref=0 l_vbn=0 l_vbnc=0 l_pc=0 l_pd=0 l_vrefg=0 l_en_b=0
 Vcc vcc 0 pwl(0 {vdd*on} 0.3n {vdd})
-Vccb vccb 0 pwl(0 {vdd*on*partner} 0.3n {vdd*partner})
+Vccb vccb 0 pwl(0 {vdd*on} 0.3n {vdd})
 Vdd vdd 0 pwl(0 {vdd_cmos*on} 0.3n {vdd_cmos})
 Iref 0 iref 100u
 Vbias_en bias_en 0 {vdd_cmos}
@@ -83,6 +83,7 @@ Cl4n q4n 0 10f
 
 * THRESHOLD SWEEPS AT CODES 0, 32 AND 63
 * each threshold is where the sampler's load difference rises through zero
+alterparam xb = -0.3
 setplot const
 let th0 = vector(3)
 let th1 = vector(3)
@@ -156,7 +157,6 @@ set l5 = "$&v(xbias.pd)"
 set l6 = "$&v(xbias.vrefg)"
 set l7 = "$&v(xbias.en_b)"
 alterparam on = 0
-alterparam partner = 1
 alterparam l_iref = $l1
 alterparam l_vbn = $l2
 alterparam l_vbnc = $l3

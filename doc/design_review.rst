@@ -4,9 +4,8 @@ Design review
 The plan was broken by reading it against concrete cases before any circuit was drawn, and again by a
 second reading of the plan and the specification. Each finding is kept below with its failing case, its
 severity, the fix, and the run or test that covers it. A finding whose part is not built yet names its
-row in ``signoff/pending``. Figures of the lane, pad, CTLE and stress benches come from the CI run of
-2026-12-20 (schematic, 334 bits simulated a lane run); figures of the other block benches come from their
-own ``signoff sim`` runs at tt on the same day, on the schematic.
+row in ``signoff/pending``. Figures come from the CI run of this revision on 2026-12-20
+(schematic, 334 bits simulated a lane run), except those of the studies, which name their own runs.
 
 First review
 ------------
@@ -68,7 +67,8 @@ First review
      - Every tail is an hv NMOS, so an HBT never carries an idle node's voltage; ``bias_en`` low clamps
        ``vbn``.
      - Rows ``stress_vce`` (at most 1.6 V, met with 1.51 V) and ``stress_lv`` (at most 1.32 V, missed with
-       1.57 V on TSPC nodes, pending) on the stress bench at 2.625 V, 0 and 100 °C, active and idle.
+       1.40 V from gate-output overshoot in the CMOS 1:8, pending) on the stress bench at 2.625 V, 0 and
+       100 °C, active and idle.
    * - DR-8
      - The low range flag let a 61% high RC through unflagged, and a flagged search kept the reset code.
      - margin
@@ -83,9 +83,10 @@ First review
    * - DR-10
      - The kit's flip-flop leaves under 50 ps at 2 GHz at the slow corner.
      - margin
-     - ``demux18`` is a hand-sized TSPC shift register.
-     - ``cmos_tb`` at tt and slow (0 errors, 250 ps setup margin), and row ``prbs7_errors`` on the lane at
-       tt, slow and fast.
+     - The first CMOS stage of each 1:8 is hand-sized. It was a TSPC register and is now a static
+       transmission-gate flop (LR-4).
+     - ``cmos_tb`` at tt, slow and fast (0 errors; 212 and 225 ps of setup margin at tt and slow, where the
+       fast run printed no margin), and row ``prbs7_errors`` on the lane at tt, slow and fast.
 
 Second review
 -------------
@@ -160,26 +161,33 @@ rested on a figure. Figures below name their run.
      - blocks
      - The DAC's reference is a small pmos mirror feeding 126 gate fingers of 0.5 by 1 um, so each output follows
        ``vbn`` within about 1 ns. ``dac_tb`` starts as the lane does, with the lane's load on ``vbn``.
-     - @LR1_COVER@
+     - Row ``dac_settling`` on ``dac_tb`` (at most 3.5 ns): 6.54 ns at tt, 7.32 at slow and 6.36 at fast, the
+       remainder being ``vbn``'s own settling from the lane's start, so the row is pending under
+       ``lane:spec:dac_settling``. Row ``dac_dnl`` (at most 0.5 LSB) is met. The lane's error-pairing row,
+       which the moving thresholds had failed, is met at every corner.
    * - LR-2
      - The tail capacitor code came from a formula of the corner's names, not from a replica circuit.
      - blocks
      - ``rc_tune`` on transistors (replica integrator, hold, comparator, reference ladder) and the 4-bit
        search in the logic (``rc_tune_ctrl``). The lane and model benches take their code from it.
-     - @LR2_COVER@
+     - Rows ``tail_tau_error`` (met, worst +8.38% at slow) and ``tuning_flag_cases`` (0 at every corner and
+       temperature) on the ``tuning`` bench; the lane used codes 1000, 0100 and 1001 at tt, slow and fast.
    * - LR-3
      - A word slip of the 1:8 passed the lane, because its words were aligned to branch 0 at the best offset.
      - margin
      - The word phase is counted against the 2 GHz capture edges since ``rst`` and pinned like the branch
        map, and the words are compared with the bits sent.
-     - @LR3_COVER@
+     - The lane bench fails on a word phase other than capture slot 4; every corner gave slot 4 and no word
+       error.
    * - LR-4
      - TSPC nodes rose to 1.57 V on lv devices, and the word-register clock edge was slow at the slow corner.
      - margin
      - ``demux18`` and ``word_div`` are static transmission-gate master-slave flops, the unused 1 GHz and 500 MHz
        flops are gone, and the word-register clock is buffered like the shift clock (49 ps fall at tt, 67 ps
        at slow, from ``cmos_tb``).
-     - @LR4_COVER@
+     - ``cmos_tb`` at tt, slow and fast (0 word errors, rows ``word_bit_errors`` and ``word_phase``). Row
+       ``stress_lv`` is still missed, 1.40 V at 0 °C and 1.38 V at 100 °C, from Miller overshoot of static
+       gate outputs (``doc/attempts/stress_lv``); pending under ``lane:spec:stress_lv``.
    * - LR-5
      - The error-pairing check rested on the nominal DAC gain, and the error sampler's loads carried more
        common-mode current than the data samplers'.
@@ -189,25 +197,29 @@ rested on a figure. Figures below name their run.
        matched, because its trim gain differs from the data samplers' by 0.1% only (the gain is set by the
        degenerated pair, not the loads). Error bits within 20 mV of the level are not judged, and at least
        eight must be.
-     - @LR5_COVER@
+     - Row ``error_pairing`` on the lane bench: 0 of 26, 28 and 23 judged error bits disagree at tt, slow and
+       fast. ``tests/test_thresholds.py`` tests the gain measurement.
    * - LR-6
      - The tap cursors were placed with a fixed 40 ps tap delay at every corner.
      - margin
      - The lane and model benches measure the tap delay at their corner on a short PRBS through the lane
        and place the tap pulse's cursors with it.
-     - @LR6_COVER@
+     - The lane's own ``tap_delay_ui`` (0.574, 0.667 and 0.495 UI at tt, slow and fast) agrees with the
+       decision-path run that placed the cursors (36 ps at tt, 42 ps at slow).
    * - LR-7
      - The summer eye was read at one ideal instant.
      - margin
      - The model's statistical eye carries 0.02 UI rms jitter, and both the model and the lane report the
        horizontal opening at the samplers' fixed thresholds.
-     - @LR7_COVER@
+     - The lane's ``summer_eye_width_ui`` (0.88, 0.87 and 0.90 UI) and the model bench's ``eye_width_ui``;
+       ``tests/test_measure.py`` tests the opening with edges moved by a known amount.
    * - LR-8
      - The 1:8 data-pin load was an estimate.
      - cosmetic
      - The lane bench measures the 1:8's input capacitance at its corner and loads the unsimulated
        branches, the error branch and the clock lines with it.
-     - @LR8_COVER@
+     - ``igura/loads.py`` with ``tests/test_loads.py``; about 3 fF a pin at every corner, and ``cmos_tb`` prints
+       the data pin's capacitance.
    * - LR-9
      - The tail tap was nearly idle, so the lane did not show the tuning it is built around.
      - blocks
@@ -216,7 +228,10 @@ rested on a figure. Figures below name their run.
        the fixed code 1000 and at the tuned code at every corner, and a study bench weighs the CTLE's boost
        against the tap (``doc/equalisation.md``). The CTLE keeps its boost, and the reason is in the CTLE and
        summer cells.
-     - @LR9_COVER@
+     - The model bench's ``eye_tap_off_mv``, ``eye_fixed_rc_mv`` and ``eye_tuned_rc_mv`` at every corner, the
+       study bench ``split`` and the lane at slow with the tail set to 0 (``doc/equalisation.md``). At slow
+       the fixed code beat the tuned one by 5 mV of model eye, which points at the tuned target; pending
+       under ``tau-target``.
    * - LR-10
      - The channel generator fell back to two poles and missed its own fit tolerance on another loss split.
      - cosmetic
@@ -229,4 +244,6 @@ rested on a figure. Figures below name their run.
      - ``sampler_tb`` takes its thresholds from DC sweeps and its transients start as the lane does; a failed
        run stops the bench instead of voting. ``cmos_tb`` starts from ramped supplies and fails on a NaN.
        ``make crossed`` runs every block bench at five crossings (``doc/crossed.md``).
-     - @LR11_COVER@
+     - ``sampler_tb`` and ``cmos_tb`` at tt, slow and fast in CI, and ``make crossed`` (``doc/crossed.md``). The
+       crossings where ``sampler_tb`` still stops and where ``cmos_tb`` was not run are pending under
+       ``crossed-sampler_tb`` and ``crossed-cmos_tb``.

@@ -16,7 +16,43 @@ The lane trains itself. A replica integrator in `rc_tune`, built from the tail f
 
 ## Results
 
-@RESULTS@
+All figures below come from one CI run of this revision (`signoff run signoff/lane.toml` on a clean clone, 2026-12-20), on the schematic with estimated wire loads; nothing is extracted yet. Each lane run simulated 334 bits of PRBS7 at 16 GBd on transistors and compared 254 of them at the eight 2 Gb/s branches, plus the simulated 1:8's words, with the codes that the logic found on the model at that corner. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter.
+
+| Figure | tt | slow | fast | Limit | Source, bench |
+|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane |
+| Bits compared at the branches | 254 | 254 | 254 | at least 127 | schematic, lane |
+| Summer eye, smaller of the two split by the previous bit (mV) | 177.7 | 165.9 | 180.7 | at least 50 at slow, after extraction | schematic, lane |
+| Summer eye, horizontal opening at the slicers' thresholds (UI) | 0.88 | 0.87 | 0.90 | project figure | schematic, lane |
+| Model against transistors, summer eye (%) | 1.9 | 2.8 | 1.9 | at most 20 | model and schematic, lane |
+| Model eye at the codes found (mV) | 140.7 | 127.9 | 145.5 | project figure | model, lane |
+| Model eye at the model's best codes (mV) | @MODEL_TT@ | 132.3 | @MODEL_FAST@ | at least 25 at slow, with the extracted summer | model, model |
+| Model eye, tail tap off / fixed code 1000 / tuned code (mV) | @WORTH_TT@ | 115.6 / 137.6 / 132.3 | @WORTH_FAST@ | project figures | model, model |
+| Energy, both supplies, every 1:8 counted (pJ/bit) | 14.59 | 12.93 | 16.62 | at most 16 at tt | schematic, lane |
+| Fed-back pulse at the filter after its sampling edge (UI) | 0.574 | 0.667 | 0.495 | at most 1 | schematic, lane |
+| Error bits that disagree with the summer at their data bit | 0 of 26 | 0 of 28 | 0 of 23 | 0 | schematic, lane |
+| Tail code found by the replica and the logic | 1000 | 0100 | 1001 | | schematic, lane |
+| Tuned tail time constant, worst signed error at 0 and 100 °C (%) | +7.47 / -7.19 | +8.38 / +6.72 | +8.20 / -8.31 | within ±12 (±8 stretch) | schematic, tuning |
+| Slicer offset after trim, worst of five, 20 seeds (mV) | 2.84 | @OFF_SLOW@ | @OFF_FAST@ | at most 8 | schematic, offset |
+| Slicer offset before trim, worst of five, 20 seeds (mV) | 36.4 | @UNOFF_SLOW@ | @UNOFF_FAST@ | reported | schematic, offset |
+| Differential return loss to 8 GHz (dB) | 9.90 | 9.43 | 10.24 | at least 8 | schematic, pad |
+| CTLE output with `cal_zero`, full-swing input (mV) | 0.08 | 0.13 | 0.06 | at most 1 | schematic, ctle_tb |
+| DAC settling from the lane's start (ns) | 6.54 | 7.32 | 6.36 | at most 3.5 (missed, pending) | schematic, dac_tb |
+
+| Figure | 0 °C | 100 °C | Limit | Bench |
+|---|---|---|---|---|
+| Largest npn13G2 Vce at 2.625 V, active and idle (V) | 1.51 | 1.45 | at most 1.6 | stress |
+| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.40 | 1.38 | at most 1.32 (missed, pending) | stress |
+
+| Logic bench (Icarus, cocotb, no analog corner) | Figure | Limit |
+|---|---|---|
+| Cases run | 13 | at least 8 |
+| Cases failed | 1 (listed miss, pending) | 0 |
+| Output bits unknown after reset | 0 | 0 |
+
+Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The slow corner's eye is the schematic's, while the specification binds it after extraction. The lane at slow with the tail code set to 0 (`make studies`, same day) also ran without error, with a summer eye of 160.7 mV and a model eye of 115.6 mV, so the tail tap is worth about 5 mV of the transistors' eye and 12 mV of the model's at slow. The split between the CTLE and the tail tap is in [doc/equalisation.md](doc/equalisation.md), the crossed corners in [doc/crossed.md](doc/crossed.md), and the rows not met or not built yet, with their reasons, in [signoff/pending](signoff/pending).
+
+![Summer eye at tt](doc/summer_eye_tt.png)
 
 ## Set-up and use
 

@@ -30,3 +30,8 @@ The bench no longer votes with a failed run, but it does not yet converge at the
 - Gear integration for the transients. The ff MOS, wcs passives run then stopped at 2.0 ns in a transient that had run with the trapezoidal rule.
 
 The same sweeps converge at tt, slow and fast in the smaller deck of `igura/thresholds.py` (four samplers and no fifth input), so the gains at the slow corner come from there: 0.7400 mV per code for the data trim, 2.964 for h1, 0.7406 for the error trim and 5.961 for `dlev`. The next step is a DC deck without the fifth sampler, or the sweeps moved into a command bench that retries a failed point.
+
+## Later repair
+
+The slow corner's sweeps failed on the fifth sampler, the decision-memory partner, whose input sat at zero with its latches undecided. Its input is now held at -0.3 V for the sweeps and for the operating point of the start levels, and the operating point also takes the swept input at -0.3 V, so every latch has one answer. Switching the partner's supply off instead made the slow corner converge but broke the fast one, whose sweep then lost its operating point with the partner's tails pulling its nodes below ground. With the input held, `signoff sim signoff/lane.toml sampler_tb` ran without an ngspice error at tt, slow and fast on 2026-12-20, with data trim gains of 1.47, 1.48 and 1.50 mV per code (the trims are two unit DACs). The crossings were not run again.
+
