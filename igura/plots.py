@@ -1,6 +1,7 @@
-"""Plots for the documents, drawn from a lane run's own folder.
+"""Plots for the documents, drawn from the run folders of the lane and model benches.
 
-python -m igura.plots RUN_FOLDER writes doc/summer_eye_tt.png from the lane bench's run at tt.
+python -m igura.plots LANE_RUN [MODEL_RUN] writes doc/summer_eye_CORNER.png and doc/training_CORNER.png from
+a lane bench's run, and doc/model_eye_CORNER.png from a model bench's run.
 """
 
 import json
@@ -13,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import lane, measure, spice  # noqa: E402
+from . import lane, measure, model, spice  # noqa: E402
 
 DEFAULT_RUN = spice.ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / "tt"
 
@@ -70,33 +71,56 @@ def model_eye(eye, out, title):
 
 
 def training_trace(trace, out, title, best=None):
-    """h1, tail and dlev codes against word clocks, from a dict of arrays, with the model's best codes dashed."""
-    names = [name for name in ("h1", "tail", "dlev") if name in trace]
+    """h1 and tail codes, and the error levels, against word clocks, with the model's best codes dashed.
+
+    The error level dlev visits each pattern class in turn, so where the trace holds the class levels
+    (level11, level10, level00, in eighths of a dlev code) they are drawn in dlev codes in its place.
+    """
+    levels = [name for name in ("level11", "level10", "level00") if name in trace]
+    names = [name for name in ("h1", "tail") if name in trace] + (levels or [name for name in ("dlev",) if name in trace])
     if not names:
-        raise ValueError("a training trace needs h1, tail or dlev")
+        raise ValueError("a training trace needs h1, tail, dlev or the class levels")
+    words = np.asarray(trace.get("word", np.arange(len(np.asarray(trace[names[0]])))))
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=80)
-    for name, colour in zip(names, ("tab:blue", "tab:red", "tab:purple")):
-        codes = np.asarray(trace[name])
-        words = np.asarray(trace.get("word", np.arange(len(codes))))
-        axis.step(words, codes, where="post", color=colour, lw=1, label=name)
+    colours = ("tab:blue", "tab:red", "tab:purple", "tab:green", "tab:orange")
+    for name, colour in zip(names, colours):
+        codes = np.asarray(trace[name], dtype=float) / (8 if name in levels else 1)
+        label = {"level11": "L11", "level10": "L10", "level00": "L00"}.get(name, name)
+        axis.step(words, codes, where="post", color=colour, lw=1, label=label)
         if best is not None and name in best:
             axis.axhline(best[name], color=colour, lw=0.8, ls="--")
     axis.set_ylim(-1, 64)
     axis.set_xlabel("word clocks")
     axis.set_ylabel("code")
     axis.set_title(title, fontsize=8)
-    axis.legend(fontsize=7, loc="lower right")
+    axis.legend(fontsize=7, loc="lower right", ncol=2)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
+
 
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else DEFAULT_RUN
     report = json.loads((run / "lane.json").read_text())
     figures = report["figures"]
-    stamp = (f"{report['corner']}, lane bench, {report.get('date', '')}, {figures['bits_checked']} bits, "
+    stamp = (f"{report['corner']}, lane bench, {report.get('date', '')}, {figures['bits_checked']:.0f} bits, "
              f"schematic, {figures['summer_eye_mv']:.0f} mV")
     summer_eye(run, spice.ROOT / "doc" / f"summer_eye_{report['corner']}.png", stamp)
+
+    trace = dict(np.load(run / "training.npz"))
+    codes = report["codes"]
+    training_trace(trace, spice.ROOT / "doc" / f"training_{report['corner']}.png",
+                   f"logic trained on the model, {report['corner']}, lane bench, {report.get('date', '')}: "
+                   f"h1 {codes['h1']}, tail {codes['tail']}, dlev {codes['dlev']}")
+
+    if len(argv) > 2:
+        folder = Path(argv[2])
+        summary = json.loads((folder / "model.json").read_text())
+        front = model.Front.load(folder / "front.npz")
+        best = model.Codes(**summary["model_best_codes"])
+        eye = model.statistical_eye(front, best)
+        model_eye(eye, spice.ROOT / "doc" / f"model_eye_{summary['corner']}.png",
+                  f"model eye at the best codes, {summary['corner']}, model bench, {summary.get('date', '')}, schematic")
     return 0
 
 

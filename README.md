@@ -26,15 +26,15 @@ All figures below come from one CI run of this revision (`signoff run signoff/la
 | Summer eye, horizontal opening at the slicers' thresholds (UI) | 0.88 | 0.87 | 0.90 | project figure | schematic, lane |
 | Model against transistors, summer eye (%) | 1.9 | 2.8 | 1.9 | at most 20 | model and schematic, lane |
 | Model eye at the codes found (mV) | 140.7 | 127.9 | 145.5 | project figure | model, lane |
-| Model eye at the model's best codes (mV) | @MODEL_TT@ | 132.3 | @MODEL_FAST@ | at least 25 at slow, with the extracted summer | model, model |
-| Model eye, tail tap off / fixed code 1000 / tuned code (mV) | @WORTH_TT@ | 115.6 / 137.6 / 132.3 | @WORTH_FAST@ | project figures | model, model |
+| Model eye at the model's best codes (mV) | not run | 132.3 | not run | at least 25 at slow, with the extracted summer | model, model |
+| Model eye, tail tap off / fixed code 1000 / tuned code (mV) | not run | 115.6 / 137.6 / 132.3 | not run | project figures | model, model |
 | Energy, both supplies, every 1:8 counted (pJ/bit) | 14.59 | 12.93 | 16.62 | at most 16 at tt | schematic, lane |
 | Fed-back pulse at the filter after its sampling edge (UI) | 0.574 | 0.667 | 0.495 | at most 1 | schematic, lane |
 | Error bits that disagree with the summer at their data bit | 0 of 26 | 0 of 28 | 0 of 23 | 0 | schematic, lane |
 | Tail code found by the replica and the logic | 1000 | 0100 | 1001 | | schematic, lane |
 | Tuned tail time constant, worst signed error at 0 and 100 °C (%) | +7.47 / -7.19 | +8.38 / +6.72 | +8.20 / -8.31 | within ±12 (±8 stretch) | schematic, tuning |
-| Slicer offset after trim, worst of five, 20 seeds (mV) | 2.84 | @OFF_SLOW@ | @OFF_FAST@ | at most 8 | schematic, offset |
-| Slicer offset before trim, worst of five, 20 seeds (mV) | 36.4 | @UNOFF_SLOW@ | @UNOFF_FAST@ | reported | schematic, offset |
+| Slicer offset after trim, worst of five, 20 seeds (mV) | 2.84 | not run | not run | at most 8 | schematic, offset |
+| Slicer offset before trim, worst of five, 20 seeds (mV) | 36.4 | not run | not run | reported | schematic, offset |
 | Differential return loss to 8 GHz (dB) | 9.90 | 9.43 | 10.24 | at least 8 | schematic, pad |
 | CTLE output with `cal_zero`, full-swing input (mV) | 0.08 | 0.13 | 0.06 | at most 1 | schematic, ctle_tb |
 | DAC settling from the lane's start (ns) | 6.54 | 7.32 | 6.36 | at most 3.5 (missed, pending) | schematic, dac_tb |
@@ -50,9 +50,17 @@ All figures below come from one CI run of this revision (`signoff run signoff/la
 | Cases failed | 1 (listed miss, pending) | 0 |
 | Output bits unknown after reset | 0 | 0 |
 
+Cells marked not run are not run in CI: the model bench runs at slow, where its row binds, and the offset bench's 20 seeds at tt, as signoff runs a mismatch row. The lane prints its own model eye at every corner.
+
 Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The slow corner's eye is the schematic's, while the specification binds it after extraction. The lane at slow with the tail code set to 0 (`make studies`, same day) also ran without error, with a summer eye of 160.7 mV and a model eye of 115.6 mV, so the tail tap is worth about 5 mV of the transistors' eye and 12 mV of the model's at slow. The split between the CTLE and the tail tap is in [doc/equalisation.md](doc/equalisation.md), the crossed corners in [doc/crossed.md](doc/crossed.md), and the rows not met or not built yet, with their reasons, in [signoff/pending](signoff/pending).
 
-![Summer eye at tt](doc/summer_eye_tt.png)
+The plots below are drawn by `python -m igura.plots` from the lane bench's run at tt and the model bench's run at slow of that CI run.
+
+![Summer eye at tt, lane bench, schematic](doc/summer_eye_tt.png)
+
+![The logic's training on the model at tt](doc/training_tt.png)
+
+![Model eye at slow, 1e-12 estimate](doc/model_eye_slow.png)
 
 ## Set-up and use
 
