@@ -77,7 +77,7 @@ make studies   # the CTLE against the tail tap, and the lane at slow with the ta
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool the project needs on the machine; the project writes no runner or judge of its own. `signoff run signoff/lane.toml` runs the block, tuning, offset, model, logic, stress and lane benches at the typical, slow and fast corners, plants the three faults in `tests/faults/`, and holds every figure to the specification's limits in `signoff/lane.limits.toml`, an exact copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project's sign-off is `signoff`, a tool the project needs on the machine; the project writes no runner or judge of its own. `signoff run signoff/lane.toml` runs the block, tuning, offset, model, logic, stress and lane benches at the typical, slow and fast corners, plants two of the faults in `tests/faults/` (a DAC bit drawn at the wrong weight, caught by the DNL row; the retimer's word left out of reset, caught by the reset test; the third, on the summer, is listed in `signoff/pending` because its model run does not converge), and holds every figure to the specification's limits in `signoff/lane.limits.toml`, an exact copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Packages
 
