@@ -50,6 +50,8 @@ All figures below come from one CI run of this revision (`signoff run signoff/la
 | Cases failed | 1 (listed miss, pending) | 0 |
 | Output bits unknown after reset | 0 | 0 |
 
+That CI run took 59 minutes on 8 cores, 51 of them in the specification rows and 6 in the faults, against the 30 minutes aimed at. The three lane runs (about 25 CPU minutes each, most of it the 334-bit transistor run) and the offset bench's 20 seeds are the longest parts. After that run `sampler_tb` was repaired at the fast corner and rerun alone at tt, slow and fast, and the summer fault was taken out of the configuration; nothing else that the benches simulate changed.
+
 Cells marked not run are not run in CI: the model bench runs at slow, where its row binds, and the offset bench's 20 seeds at tt, as signoff runs a mismatch row. The lane prints its own model eye at every corner.
 
 Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The slow corner's eye is the schematic's, while the specification binds it after extraction. The lane at slow with the tail code set to 0 (`make studies`, same day) also ran without error, with a summer eye of 160.7 mV and a model eye of 115.6 mV, so the tail tap is worth about 5 mV of the transistors' eye and 12 mV of the model's at slow. The split between the CTLE and the tail tap is in [doc/equalisation.md](doc/equalisation.md), the crossed corners in [doc/crossed.md](doc/crossed.md), and the rows not met or not built yet, with their reasons, in [signoff/pending](signoff/pending).
