@@ -104,7 +104,7 @@ The `offset` bench measures every slicer on transistors with the sample's mismat
 - The search runs in Icarus (`igura/offset_search.sv` around `rtl/trim_search.sv`), and each decision is taken from that slicer's measured transfer at the trial code, through a model of the muxes with `sel_force`.
 - At the codes found, the thresholds are read again with h1 at 32 and at 46, the code for 45 mV. The ±h1 error of a data sampler is its h1 step's departure from the mean step of the four, added to its residual at zero, because the LMS sets the common step. `trimmed_mv` is the worst magnitude of the five residuals at zero and the four at ±h1.
 
-A run that fails is repeated with shorter steps from another operating point (a different injection, or the clock held the other way), and a run that fails four times fails the bench. One run takes about 30 s of CPU at tt without mismatch and 41 s on average over the 20 seeds, retries included.
+A run that fails is repeated with shorter steps from another operating point (a different injection, or the clock held the other way), and a run that fails four times fails the bench. One run takes about 30 s of CPU at tt without mismatch.
 
 The bench leaves out the following, which matter for the reading of its figures:
 
@@ -120,8 +120,12 @@ The bench leaves out the following, which matter for the reading of its figures:
 | slow, no mismatch | 3.21 | 0.49 | 8 |
 | fast, no mismatch | 3.18 | 0.56 | 8 |
 | tt, 20 seeds, worst | 36.4 | 37.1 (missed) | 8 |
+| slow, 19 of 20 seeds, worst | 38.2 | 39.6 (missed) | 8 |
+| fast, 20 seeds, worst | 36.1 | 35.9 (missed) | 8 |
 
-Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. On the 20 seeds at tt, 10 seeds rail at least one search, because the offsets outrun the trim range (failure note trim-range-offsets). On the other 10 the worst residual is 2.5 mV, at ±h1.
+Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. With mismatch at least one search rails on 10 of 20 seeds at tt, 12 of 19 at slow and 6 of 20 at fast, because the offsets outrun the trim range (failure note trim-range-offsets). Where no search rails the worst residual is 2.5 mV at tt, 2.5 mV at slow and 2.9 mV at fast, each at ±h1. At slow, seed 10 failed all four attempts of its run after trim, so that run gave no figure and fails the row.
+
+A run takes about 41 s of CPU at tt and fast and 75 s at slow, where retries are more frequent (23 over 20 seeds).
 
 ## Rules for the logic
 

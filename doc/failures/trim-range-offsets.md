@@ -1,6 +1,6 @@
 # Slicer offsets overrun the trim range
 
-The `offset` bench at tt on its 20 fixed seeds found untrimmed offsets up to 36.4 mV, referred to the summer output and taken against the summer's quiet level in calibration. The trim DAC reaches about ±23.5 mV (31.5 steps of 0.745 mV on average). On 10 of the 20 seeds at least one slicer's search railed, and `trimmed_mv` reached 37.1 mV against the specification's 8 mV. Where no search railed, the worst residual was 2.5 mV at zero and at ±h1.
+The `offset` bench at tt on its 20 fixed seeds found untrimmed offsets up to 36.4 mV, referred to the summer output and taken against the summer's quiet level in calibration. The trim DAC reaches about ±23.5 mV (31.5 steps of 0.745 mV on average). On 10 of the 20 seeds at least one slicer's search railed, and `trimmed_mv` reached 37.1 mV against the specification's 8 mV. Where no search railed, the worst residual was 2.5 mV at zero and at ±h1. The slow and fast corners show the same: 12 of 19 and 6 of 20 seeds rail, with untrimmed offsets up to 38.2 and 36.1 mV.
 
 Cause: the plan's budget counted only the sampler pair's ΔVbe (σ about 3.6 mV). The bench sees two more parts:
 
