@@ -4,7 +4,7 @@ import numpy as np
 
 from .spice import SpiceError, head, read_waves, run_ngspice
 
-SWEEP = (-0.24, 0.24, 0.004)   # differential input, dlev reaches about 0.19 V at either end
+SWEEP = (-0.3, 0.3, 0.004)   # differential input, dlev reaches about 0.19 V at either end
 CODES = (0, 63)
 # sampler, DAC swept and the other DAC at mid-scale, as the lane connects them
 SAMPLERS = {
@@ -86,7 +86,8 @@ def gains(low, high, span=CODES[1] - CODES[0]):
 def thresholds(path):
     names = [f"s{index}" for index in range(len(SAMPLERS))]
     waves = read_waves(path, names)
-    return {key: crossing(waves["time"], waves[name]) for key, name in zip(SAMPLERS, names)}
+    order = np.argsort(waves["time"])
+    return {key: crossing(waves["time"][order], waves[name][order]) for key, name in zip(SAMPLERS, names)}
 
 
 def threshold_gains(setup):
