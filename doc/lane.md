@@ -122,11 +122,12 @@ The bench leaves out the following, which matter for the reading of its figures:
 | tt, no mismatch | 3.14 | 0.52 | 8 |
 | slow, no mismatch | 3.21 | 0.49 | 8 |
 | fast, no mismatch | 3.18 | 0.56 | 8 |
-| tt, 20 seeds, worst | 36.4 | 37.1 (missed) | 8 |
-| slow, 19 of 20 seeds, worst | 38.2 | 39.6 (missed) | 8 |
-| fast, 20 seeds, worst | 36.1 | 35.9 (missed) | 8 |
+| tt, 20 seeds, worst, unit trim | 36.4 | 37.1 (missed) | 8 |
+| slow, 19 of 20 seeds, worst, unit trim | 38.2 | 39.6 (missed) | 8 |
+| fast, 20 seeds, worst, unit trim | 36.1 | 35.9 (missed) | 8 |
+| tt, 20 seeds, worst, trims at twice the unit (CI run) | 36.4 | 2.84 (met) | 8 |
 
-Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. With mismatch at least one search rails on 10 of 20 seeds at tt, 12 of 19 at slow and 6 of 20 at fast, because the offsets outrun the trim range (failure note trim-range-offsets). Where no search rails the worst residual is 2.5 mV at tt, 2.5 mV at slow and 2.9 mV at fast, each at ±h1. At slow, seed 10 failed all four attempts of its run after trim, so that run gave no figure and fails the row.
+Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. With the unit trim (±24 mV) at least one search railed on 10 of 20 seeds at tt, 12 of 19 at slow and 6 of 20 at fast, because the offsets outran the trim range (failure note trim-range-offsets). The trims are now two unit DACs (about ±48 mV), and on the same 20 seeds at tt no search rails and the worst residual is 2.84 mV. The rows with samples run at tt only in CI, so slow and fast were not run again with the wider trim. With the unit trim at slow, seed 10 failed all four attempts of its run after trim; that seed was not run at slow again.
 
 A run takes about 41 s of CPU at tt and fast and 75 s at slow, where retries are more frequent (23 over 20 seeds).
 
