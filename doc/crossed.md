@@ -409,3 +409,8 @@ After the merge the flagged runs are those in the table above. They are all in b
 - `sampler_tb` (benches/sampler_tb.sp) at `ff_hot_low`, `ff_hot_high` and `ff_wcs_rc`. Its transients now start from uic, and some abort with a time step too small on an HBT of the sampler under test (`x0.xq1`, `x0.xq3`) at about 2 to 2.8 ns. The bench counts them as short runs (1, 6 and 7, against the `sampler_short_runs` row of 0) and ngspice's error fails the run.
 - `dac_tb` (benches/dac_tb.sp) is beyond the `dac_settling` row at every crossing, with 6.3 to 7.4 ns against at most 3.5 ns, so the DAC currents still settle too slowly away from the sign-off corners. Its DNL (0.017 to 0.022 LSB) is well inside its row.
 - `cmos_tb` (benches/cmos_tb.sp) is missing from the table because it was not run to the end after the merge. Its new deck took more than 7.5 minutes at each of `ss_cold` and `ff_hot_low`, and both runs were stopped unfinished to keep to the schedule, so the repaired 1:8 bench is still unchecked at every crossing. This is an open item, not a pass. The full `make crossed` takes over an hour with it.
+
+## Later runs
+
+After the table above, `sampler_tb` was repaired again (the decision-memory partner's input is held to one side for the DC sweeps and the start levels). `signoff sim signoff/crossed/crossed.toml sampler_tb --corner C` on 2026-12-20, for C in `ff_hot_low`, `ff_hot_high` and `ff_wcs_rc`, then ran with no ngspice error and `short_runs` 0, with data trim gains of 1.46, 1.59 and 1.67 mV per code (the trims are two unit DACs). These runs are not in the generated table, which `make crossed` writes afresh.
+
