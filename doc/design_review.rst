@@ -244,6 +244,6 @@ rested on a figure. Figures below name their run.
      - ``sampler_tb`` takes its thresholds from DC sweeps and its transients start as the lane does; a failed
        run stops the bench instead of voting. ``cmos_tb`` starts from ramped supplies and fails on a NaN.
        ``make crossed`` runs every block bench at five crossings (``doc/crossed.md``).
-     - ``sampler_tb`` and ``cmos_tb`` at tt, slow and fast in CI, and ``make crossed`` (``doc/crossed.md``). The
-       crossings where ``sampler_tb`` still stops and where ``cmos_tb`` was not run are pending under
-       ``crossed-sampler_tb`` and ``crossed-cmos_tb``.
+     - ``sampler_tb`` and ``cmos_tb`` at tt, slow and fast, and ``make crossed`` (``doc/crossed.md``).
+       ``sampler_tb`` ran clean at the three crossings where it had stopped, after its last repair. The
+       crossings of ``cmos_tb`` are pending under ``crossed-cmos_tb``.
