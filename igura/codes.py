@@ -1,8 +1,6 @@
-"""Codes for the lane: the tail-capacitor level table and the DFE codes from simulated pulse responses."""
+"""Codes for the lane: the tail-capacitor level table, the code words and their DAC scales."""
 
 import dataclasses
-
-import numpy as np
 
 # TUNING LEVEL TABLE
 # A replica integrator gives V/VFS = 0.5 * RC_nominal / RC. The bank in units of C for each code:
@@ -11,10 +9,7 @@ BANK = [2 / 3 + n / 24 for n in range(8)] + [1 + n / 8 for n in range(8)]
 FLAG_HIGH = 0.95
 FLAG_LOW = 0.315
 
-RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
-RPPD_TC1 = 170e-6
-CMIM_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-TNOM = 27.0
+RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}   # ohm/sq at the kit's corners, for scaling the resistor in benches
 
 
 def thresholds():
@@ -53,12 +48,6 @@ def tau_error(rc_ratio, code):
     return rc_ratio * BANK[code] - 1.0
 
 
-def corner_rc_ratio(res, cap, temp):
-    """RC of the kit's rppd and cap_cmim at a corner, against typical at TNOM."""
-    resistance = RPPD_SHEET[res] / RPPD_SHEET["typ"] * (1 + RPPD_TC1 * (temp - TNOM))
-    return resistance * CMIM_SCALE[cap]
-
-
 def bits(code, width):
     if not 0 <= code < 1 << width:
         raise ValueError(f"code {code} does not fit {width} bits")
@@ -68,35 +57,12 @@ def bits(code, width):
 # DFE CODES
 DAC_FULL_SCALE_V = 0.024  # threshold of one unit trim_dac at code 63; the trims are two units
 H1_SCALE = 4              # the h1 DACs are four trim DACs wide
-DLEV_SCALE = 8            # the error level's DAC is eight
 
 
 def offset_binary(volts, full_scale):
     """The 6-bit offset-binary code whose threshold (2k - 63)/63 * full_scale is nearest to `volts`."""
     code = int(round((volts / full_scale * 63 + 63) / 2))
     return min(max(code, 0), 63)
-
-
-def cursors(response, baseline, peak_index, step, count, height=2):
-    """Cursor values h[k] = (y(t_peak + k UI) - baseline)/height for k = -1 .. count-1, from a uniformly sampled pulse.
-
-    height is the pulse in symbols: 2 for a bit that swings the line from -1 to +1, 1 for a bit out of idle.
-    """
-    response = np.asarray(response, dtype=float)
-    indices = peak_index + step * np.arange(-1, count)
-    if indices[0] < 0 or indices[-1] >= len(response):
-        raise ValueError("the pulse record is too short for the cursors asked")
-    return (response[indices] - baseline) / height
-
-
-def tail_code(cursor, tap, first=2, last=None):
-    """Tail code (0..63) that best cancels cursors first..last with the tap's response at full code."""
-    cursor, tap = np.asarray(cursor, dtype=float), np.asarray(tap, dtype=float)
-    span = slice(first, last)
-    power = np.sum(tap[span] ** 2)
-    if power <= 0:
-        raise ValueError("the tap gives no response")
-    return int(min(max(round(-63 * np.sum(cursor[span] * tap[span]) / power), 0), 63))
 
 
 SAMPLERS = ("ep", "em", "op", "om", "er")

@@ -20,7 +20,6 @@ TX_SWING = 0.4           # Thevenin volts each side, 800 mVppd into a matched li
 TX_EDGE = 25e-12
 TX_PAD = 150e-15
 ERROR_MARGIN = 20e-3     # summer samples this close to the error level are not judged
-TAP_DELAY = 40e-12       # sampling edge to decided data at the filter, as the lane measures it at tt
 
 # Input capacitance of one demux18 at its data, 2 GHz clock and word clock pins, for the 1:8s that are not
 # simulated. The lane bench measures them at its corner; these stand only in the stress bench's decks.

@@ -37,13 +37,6 @@ def test_flags_take_end_code(ratio, code):
     assert codes.search(codes.level(ratio)) == (code, True)
 
 
-def test_corner_ratio():
-    assert codes.corner_rc_ratio("typ", "typ", 27) == pytest.approx(1.0)
-    assert codes.corner_rc_ratio("wcs", "wcs", 27) == pytest.approx(1.21)
-    assert codes.corner_rc_ratio("bcs", "bcs", 27) == pytest.approx(0.81)
-    assert codes.corner_rc_ratio("typ", "typ", 127) == pytest.approx(1.017)
-
-
 def test_bits_lsb_first():
     assert codes.bits(8, 4) == [0, 0, 0, 1]
     with pytest.raises(ValueError):
@@ -57,26 +50,3 @@ def test_offset_binary():
     assert codes.offset_binary(0.012, 0.024) == 47
     assert codes.offset_binary(-0.012, 0.024) == 16
     assert codes.offset_binary(1.0, 0.024) == 63
-
-
-def test_cursors_and_tail_code():
-    step = 10
-    pulse = np.zeros(400)
-    peak = 50
-    levels = {-1: 0.02, 0: 0.3, 1: 0.12, 2: 0.06, 3: 0.048, 4: 0.0384}
-    for k, value in levels.items():
-        pulse[peak + k * step] = value
-    cursor = codes.cursors(pulse, 0.0, peak, step, 5)
-    assert cursor[1] == pytest.approx(0.15)
-    assert cursor[0] == pytest.approx(0.01)
-    assert codes.cursors(pulse, 0.0, peak, step, 5, height=1)[1] == pytest.approx(0.3)
-    assert codes.cursors(pulse + 0.1, 0.1, peak, step, 5)[2] == pytest.approx(0.06)
-    # a tap that gives exactly minus half the tail at full code needs code 63/2
-    tap = np.zeros_like(cursor)
-    tap[3:] = -2 * cursor[3:]
-    assert codes.tail_code(cursor, tap, first=3) == 32
-    assert codes.tail_code(cursor, -tap, first=3) == 0
-    with pytest.raises(ValueError):
-        codes.tail_code(cursor, np.zeros_like(cursor))
-    with pytest.raises(ValueError):
-        codes.cursors(pulse, 0.0, peak, step, 50)
