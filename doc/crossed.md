@@ -414,3 +414,13 @@ After the merge the flagged runs are those in the table above. They are all in b
 
 After the table above, `sampler_tb` was repaired again (the decision-memory partner's input is held to one side for the DC sweeps and the start levels). `signoff sim signoff/crossed/crossed.toml sampler_tb --corner C` on 2026-12-20, for C in `ff_hot_low`, `ff_hot_high` and `ff_wcs_rc`, then ran with no ngspice error and `short_runs` 0, with data trim gains of 1.46, 1.59 and 1.67 mV per code (the trims are two unit DACs). These runs are not in the generated table, which `make crossed` writes afresh.
 
+`cmos_tb` on its repaired deck, `signoff sim signoff/crossed/crossed.toml cmos_tb --corner C` on 2026-12-20 at all five crossings, ran with no ngspice error and no NaN. Each gave 0 bit errors in 16 words and the word register loaded on the fifth edge. The setup margin was 200 to 225 ps, and the largest lv gate voltage of its pair was 1.29 V at `ff_hot_high`.
+
+| Crossing | bit_errors | word_load_edges | setup_margin_ps | lv_pair_gate_max_v |
+|---|---|---|---|---|
+| ss_cold | 0 | 5 | 225 | 1.07 |
+| ff_hot_low | 0 | 5 | 225 | 1.13 |
+| ff_hot_high | 0 | 5 | 200 | 1.29 |
+| ff_wcs_rc | 0 | 5 | 212.5 | 1.17 |
+| ss_bcs_rc | 0 | 5 | 225 | 1.15 |
+
