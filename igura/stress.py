@@ -12,10 +12,20 @@ from .codes import SAMPLERS, Codes
 NPN = ("npn13g2",)
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
 # An unselected tail-filter plate that the fast power-up lifted leaks back under 1 V by about 9 ns,
-# so the stress is read from then on. PRBS reaches the samplers after the channel's 1.9 ns.
+# so the stress is read from then on.
 FROM = 9e-9
-ACTIVE_STOP = 13e-9
-IDLE_STOP = 11e-9
+CHANNEL_DELAY = 1.9e-9   # PRBS from the transmitter to the samplers
+# The word clock reaches the word register falling (the load) at 9.7 ns and rising at 11.8 ns. The
+# active run ends 0.5 ns after the rising edge, so the window holds both edges, the pattern's longest
+# runs at the CTLE (seven ones from bit 120, six zeros from bit 127, 9.9 to 10.8 ns) and the worst edges
+# of the 1:8's data delay. Cut from 13 ns, the saved runs of 2026-12-20 gave the same figures at 0 and
+# 100 C.
+WORD_CLOCK_EDGES = (9.7e-9, 11.8e-9)
+ACTIVE_STOP = 12.3e-9
+# In idle the 1:8 stops shifting by 8 ns. After that Vce only falls, and every lv event repeats with
+# the 2 GHz clock to within 1 mV except the word load at 9.7 ns. Its overshoot is over by 9.8 ns, so
+# the run covers it by 0.2 ns, as the 11 ns run did by 1.2 ns.
+IDLE_STOP = 10e-9
 
 
 def worst(waves, found, pairs, signed, after):

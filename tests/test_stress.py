@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from igura import netlist, stress
+from igura import decks, netlist, prbs, stress
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -70,3 +70,15 @@ def test_read_raw_round_trip(tmp_path):
     path.write_text("not a raw file")
     with pytest.raises(netlist.NetlistError):
         netlist.read_raw(path)
+
+
+def test_windows_hold_the_events_they_are_cut_for():
+    bits = prbs.prbs7(int(stress.ACTIVE_STOP / prbs.UI) + 8)
+    # seven ones from bit 120 and six zeros from bit 127, the pattern's longest runs
+    assert list(bits[120:127]) == [1] * 7 and list(bits[127:133]) == [0] * 6
+    first, last = (decks.LEAD + stress.CHANNEL_DELAY + bit * prbs.UI for bit in (120, 133))
+    assert stress.FROM < first and last < stress.ACTIVE_STOP
+    load, opening = stress.WORD_CLOCK_EDGES
+    assert stress.FROM < load < opening < stress.ACTIVE_STOP - 0.25e-9
+    assert load < stress.IDLE_STOP - 0.25e-9
+    assert stress.IDLE_STOP >= stress.FROM + 8 * prbs.UI  # a period of the 2 GHz clock
