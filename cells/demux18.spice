@@ -1,32 +1,30 @@
 .subckt demux18_flop d q ck ckb vdd gnd
 * Takes d on the falling ck. Every node is driven in both clock phases, so none can be
-* lifted above vdd by clock coupling as the dynamic nodes of a TSPC flop were.
+* lifted above vdd by clock coupling as the dynamic nodes of a TSPC flop were. Each latch
+* holds its node with a weak inverter straight onto it, which the open gate overdrives. A
+* clocked keeper needs a node of its own, loaded by little more than its diffusion, and
+* that node overshot the rails by 130 mV on every edge of the latch's output.
 * MASTER, OPEN WHILE CK IS HIGH
 Xm1n m1 ck d gnd sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xm1p m1 ckb d vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xm2n m2 m1 gnd gnd sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xm2p m2 m1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-Xm3n m3 m2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ keeper, off while the master is written
-Xm3p m3 m2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xm4n m1 ckb m3 gnd sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xm4p m1 ck m3 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xm3n m1 m2 gnd gnd sg13_lv_nmos w=0.15u l=1u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ W/L a thirtieth of the open gate's
+Xm3p m1 m2 vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * SLAVE, OPEN WHILE CK IS LOW
 Xs1n s1 ckb m2 gnd sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xs1p s1 ck m2 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xs2n q s1 gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ next flop, a word-register input and wire
 Xs2p q s1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xs3n s3 q gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xs3p s3 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xs4n s1 ck s3 gnd sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-Xs4p s1 ckb s3 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xs3n s1 q gnd gnd sg13_lv_nmos w=0.15u l=1u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+Xs3p s1 q vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends demux18_flop
 
 .subckt demux18 d ck ckw q0 q1 q2 q3 q4 q5 q6 q7 vdd gnd
 * SHIFT CLOCK
-* Six stages on ck and six on d delay the shift by about as much as word_div and the
-* word clock buffer delay the load, so the load stays between two shifts at every corner
-* while the first flop still samples in the middle of the bit.
+* Six stages on ck delay the shift by about as much as word_div and the word clock
+* buffer delay the load, so the load stays between two shifts at every corner.
 Xc1n c1 ck gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ the pin is shared by nine 1:8s, so its gate is kept small
 Xc1p c1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xc2n c2 c1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -43,18 +41,14 @@ Cwcks cks gnd 12f     $ clock wire along eight flops, about 60 um
 Cwckbs ckbs gnd 12f
 
 * DATA DELAY
-Xd1n d1 d gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xd1p d1 d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xd2n d2 d1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xd2p d2 d1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xd3n d3 d2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xd3p d3 d2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xd4n d4 d3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xd4p d4 d3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xd5n d5 d4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xd5p d5 d4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xd6n d6 d5 gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xd6p d6 d5 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* One small inverter into a capacitor delays d by about as much as the six clock stages
+* delay the shift, so the first flop samples in the middle of the bit. Its slow edge
+* replaces a chain of equal inverters, each of which kicked the next past the rails.
+Xd1n d1 d gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ small against its load, so the pin's sharp edge hardly kicks d1
+Xd1p d1 d vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XCd1 d1 gnd cap_cmim w=4u l=4u   $ about 25 fF, 210 ps to d6 at tt
+Xd6n d6 d1 gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xd6p d6 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * WORD CLOCK
 * Sized like the shift clock, so the load edge is as sharp as a shift.

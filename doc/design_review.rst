@@ -67,8 +67,8 @@ First review
      - Every tail is an hv NMOS, so an HBT never carries an idle node's voltage; ``bias_en`` low clamps
        ``vbn``.
      - Rows ``stress_vce`` (at most 1.6 V, met with 1.51 V) and ``stress_lv`` (at most 1.32 V, missed with
-       1.40 V from gate-output overshoot in the CMOS 1:8, pending) on the stress bench at 2.625 V, 0 and
-       100 °C, active and idle.
+       1.375 V from clock and gate-edge overshoot inside the CMOS 1:8's flops, pending) on the stress bench at
+       2.625 V, 0 and 100 °C, active and idle.
    * - DR-8
      - The low range flag let a 61% high RC through unflagged, and a flagged search kept the reset code.
      - margin
@@ -186,8 +186,9 @@ rested on a figure. Figures below name their run.
        flops are gone, and the word-register clock is buffered like the shift clock (49 ps fall at tt, 67 ps
        at slow, from ``cmos_tb``).
      - ``cmos_tb`` at tt, slow and fast (0 word errors, rows ``word_bit_errors`` and ``word_phase``). Row
-       ``stress_lv`` is still missed, 1.40 V at 0 °C and 1.38 V at 100 °C, from Miller overshoot of static
-       gate outputs (``doc/attempts/stress_lv``); pending under ``lane:spec:stress_lv``.
+       ``stress_lv`` is still missed, 1.372 V at 0 °C and 1.375 V at 100 °C after three attempts, from
+       overshoot on the flops' internal nodes (``doc/attempts/stress_lv``); pending as out of reach under
+       ``lane:spec:stress_lv``.
    * - LR-5
      - The error-pairing check rested on the nominal DAC gain, and the error sampler's loads carried more
        common-mode current than the data samplers'.

@@ -24,6 +24,9 @@ ERROR_MARGIN = 20e-3     # summer samples this close to the error level are not 
 # Input capacitance of one demux18 at its data, 2 GHz clock and word clock pins, for the 1:8s that are not
 # simulated. The lane bench measures them at its corner; these stand only in the stress bench's decks.
 DEMUX18_LOADS = {"data": 10e-15, "clock": 19e-15, "word_clock": 12e-15}
+# Wire from each data converter to its 1:8, an estimate for about 100 um of minimum-width metal.
+BRANCH_WIRE = 20e-15
+BRANCH_NETS = [*(f"b{n}" for n in range(8)), "berr"]
 
 # Branch map: the place of each 2 Gb/s branch in the serial stream, relative to branch 0. rst leaves
 # the dividers at a fixed time, so it is the same at every corner; a lane that gives another one fails.
@@ -140,6 +143,8 @@ def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES, loads=Non
         f'.include "{ROOT / "channel" / "channel.spice"}"',
         f'.include "{top or ROOT / "lane" / "lane.cir"}"',
         f".param cin_demux18={load['data']:.4g} cck_demux18={load['clock']:.4g} cckw_demux18={load['word_clock']:.4g}",
+        # the decision path alone has no branches
+        *([] if top else ["* BRANCH WIRES", *(f"Cw_{net} {net} 0 {BRANCH_WIRE:.4g}" for net in BRANCH_NETS)]),
         *start_lines(level), "", "* CODES", *codes_.sources("{vdd_cmos}"), "",
         *transmitter(bits), "", *clock(setup, clock_delay), "", *transient(stop, probes)]
     return "\n".join(lines) + "\n"
