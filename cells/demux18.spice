@@ -41,12 +41,13 @@ Cwcks cks gnd 12f     $ clock wire along eight flops, about 60 um
 Cwckbs ckbs gnd 12f
 
 * DATA DELAY
-* One small inverter into a capacitor delays d by about as much as the six clock stages
-* delay the shift, so the first flop samples in the middle of the bit. Its slow edge
-* replaces a chain of equal inverters, each of which kicked the next past the rails.
-Xd1n d1 d gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ small against its load, so the pin's sharp edge hardly kicks d1
-Xd1p d1 d vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XCd1 d1 gnd cap_cmim w=4u l=4u   $ about 25 fF, 210 ps to d6 at tt
+* One small inverter into a capacitor delays d by about 110 ps at tt, so the first flop
+* samples it in the later half of the bit, as the chain of six equal inverters before it
+* did. Its slow edge replaces that chain, each inverter of which kicked the next past the
+* rails.
+Xd1n d1 d gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ small against its load, so the pin's sharp edge hardly kicks d1
+Xd1p d1 d vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XCd1 d1 gnd cap_cmim w=3u l=3u   $ about 14 fF, as 0.3/0.6 um into 4 by 4 um left no setup margin at slow
 Xd6n d6 d1 gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xd6p d6 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 

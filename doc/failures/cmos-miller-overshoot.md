@@ -7,6 +7,6 @@ Cause: an inverter's input edge couples through the gate-drain capacitance of bo
 - the 0.3 um keeper inverters inside every flop, whose output carries only the keeper gate's diffusion;
 - the converters' output stage, sized for the clock instance, on data branches loaded by one 1:8 pin.
 
-Fix, in part: the flops of `demux18` hold each latch node with a weak inverter straight onto it, the data delay is one small inverter into a `cap_cmim` and the first flop's driver, the converters' second inverter drives the last at a fan-out of four, and the lane deck carries an estimated 20 fF of wire on each branch. The stress bench then gave 1.372 V at 0 C and 1.375 V at 100 C (`doc/attempts/stress_lv/attempt-3.md`). The new data delay is slow at the slow corner, where `cmos_tb`'s setup margin fell from 225 ps to under 12.5 ps, so its first inverter or capacitor is to be resized.
+Fix, in part: the flops of `demux18` hold each latch node with a weak inverter straight onto it, the data delay is one small inverter into a `cap_cmim` and the first flop's driver, the converters' second inverter drives the last at a fan-out of four, and the lane deck carries an estimated 20 fF of wire on each branch. The stress bench then gave 1.372 V at 0 C and 1.375 V at 100 C (`doc/attempts/stress_lv/attempt-3.md`).
 
 Not fixed: the internal nodes of the transmission-gate flops in `demux18` and `word_div` still pass a rail by 90 to 115 mV. Each flop's complementary clock follows the true one by 40 to 60 ps, so the two halves of a transmission gate kick the stored node one after the other instead of cancelling, and `m2` and `s1` are loaded by less than their drivers' channels while the next latch is closed. A flop with clock phases matched at every corner and every internal node loaded several times its driver's channel is a redesign of the CMOS block, and the row is pending as out of reach after three attempts (`lane:spec:stress_lv`).
