@@ -7,7 +7,7 @@ import numpy as np
 from . import measure, prbs
 from .codes import SAMPLERS, Codes
 from .decks import CLOCK_EDGE, FRONT_PROBES, LEAD, SETTLED, UI, decision_path, deck, front_deck
-from .spice import SpiceError, simulate
+from .spice import SpiceError, simulate, simulate_all
 
 PULSE_AT = 24            # bit at which the transmitter sends its one bit out of idle
 PULSE_BITS = 80          # the channel alone delays the pulse by about 30 UI
@@ -79,8 +79,8 @@ def summer_pulse(setup, level, rc):
     point, so the long tail is kept; a median taken before the bit put about 1 mV into every later cursor.
     """
     stop = LEAD + PULSE_BITS * UI
-    runs = [simulate(setup, f"pulse_{name}", front_deck(setup, level, PULSE_AT, 0, None, 0.0, stop, rc, sign=sign),
-                     FRONT_PROBES) for name, sign in (("one", 1), ("zero", -1))]
+    runs = simulate_all(setup, [(f"pulse_{name}", front_deck(setup, level, PULSE_AT, 0, None, 0.0, stop, rc, sign=sign),
+                                 FRONT_PROBES) for name, sign in (("one", 1), ("zero", -1))])
     time, dt = grid(runs[0])
     if len(runs[1]["time"]) != len(time) or not np.allclose(runs[1]["time"], time):
         raise SpiceError("the two pulse runs are not on the same grid")
@@ -119,21 +119,26 @@ def tap_delay(setup, level, pulse, h1_code):
 
 # TAP PULSE
 
-def tap_pulse(setup, level, pulse, rc, delay):
-    """Decided-data pulse into the tail filter at full tail code, line idle, less the same run without it.
+def tap_pulses(setup, level, pulse, rcs, delay):
+    """Decided-data pulse into the tail filter at full tail code, line idle, less the same run without it,
+    at each tail filter code asked for.
 
     Bit n's pulse enters the filter `delay` after bit n's own sampling instant, which is the tap's zero.
     """
     stop = LEAD + PULSE_BITS * UI
-    runs = [simulate(setup, f"tap_{rc:04b}_{name}",
-                     front_deck(setup, level, None, 63, launch, pulse.clock_delay, stop, rc), FRONT_PROBES)
-            for name, launch in (("pulse", TAP_LAUNCH), ("idle", None))]
-    time, dt = grid(runs[0])
-    if len(runs[1]["time"]) != len(time) or not np.allclose(runs[1]["time"], time):
-        raise SpiceError("the two tap runs are not on the same grid")
-    response = summer_output(runs[0]) - summer_output(runs[1])
-    zero = int(round((TAP_LAUNCH - delay - time[0]) / dt))
-    first = zero - int(round(2 * UI / dt))
-    if first < 0:
-        raise SpiceError("the tap pulse record starts too late")
-    return Tap(rc, dt, response[first:], zero - first)
+    names = [(rc, name, launch) for rc in rcs for name, launch in (("pulse", TAP_LAUNCH), ("idle", None))]
+    runs = simulate_all(setup, [(f"tap_{rc:04b}_{name}", front_deck(setup, level, None, 63, launch, pulse.clock_delay, stop, rc),
+                                 FRONT_PROBES) for rc, name, launch in names])
+    taps = {}
+    for rc in rcs:
+        launched, idle = (waves for (code, _, _), waves in zip(names, runs) if code == rc)
+        time, dt = grid(launched)
+        if len(idle["time"]) != len(time) or not np.allclose(idle["time"], time):
+            raise SpiceError("the two tap runs are not on the same grid")
+        response = summer_output(launched) - summer_output(idle)
+        zero = int(round((TAP_LAUNCH - delay - time[0]) / dt))
+        first = zero - int(round(2 * UI / dt))
+        if first < 0:
+            raise SpiceError("the tap pulse record starts too late")
+        taps[rc] = Tap(rc, dt, response[first:], zero - first)
+    return taps

@@ -8,7 +8,9 @@ from .spice import RAMP, ROOT, SpiceError, head, run_ngspice, transient
 UI = prbs.UI
 BIT_RATE = 1 / UI
 WARMUP_BITS = 32
-PATTERN_BITS = WARMUP_BITS + 2 * 127
+# One PRBS7 period, and as many bits again as put the second of two whole 1:8 words (loaded at 9.5 and
+# 13.5 ns) inside the judged bits
+PATTERN_BITS = WARMUP_BITS + 164
 TAIL_BITS = 48           # sent after the pattern, so its last bits reach the branches
 LEAD = 0.5e-9            # transmitter idles this long before the first bit
 RST_RELEASE = 2.737e-9   # after the clock bias line settles, off the clock grid, the same at every corner

@@ -11,6 +11,7 @@ import dataclasses
 import datetime
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -41,7 +42,7 @@ def front_end(setup, report):
     cursors = pulse.response[pulse.peak + step * np.arange(-1, 24)]
     h1_code = int(np.clip(round(cursors[2] / gains["data.h1"] + 31.5), 0, 63))
     delay = blocks.tap_delay(setup, level, pulse, h1_code)
-    taps = {code: blocks.tap_pulse(setup, level, pulse, code, delay) for code in sorted({rc, 8})}
+    taps = blocks.tap_pulses(setup, level, pulse, sorted({rc, 8}), delay)
     report.update(cursors_mv=np.round(cursors * 1e3, 3).tolist(), peak_offset_ps=pulse.peak_offset * 1e12,
                   clock_delay_ps=pulse.clock_delay * 1e12, tap_delay_ps=delay * 1e12)
 
@@ -187,6 +188,9 @@ def main(argv=None):
     setup = Setup.from_environment()
     report = {"corner": setup.corner, "date": datetime.date.today().isoformat(), "bench": options.bench}
     try:
+        # the 1:8's pin loads need nothing from the front end, so the lane bench takes them alongside it
+        background = ThreadPoolExecutor(max_workers=1)
+        pending_loads = background.submit(loads.demux18_loads, setup) if options.bench == "lane" else None
         level, pulse, front, rc, held = front_end(setup, report)
         front.save(setup.folder / "front.npz")
         figures = model_figures(front, rc, report)
@@ -196,7 +200,7 @@ def main(argv=None):
                 chosen = dataclasses.replace(chosen, tail=0)
             report["codes"] = dataclasses.asdict(chosen)
             np.savez(setup.folder / "training.npz", **{key: np.asarray(value) for key, value in trace.items()})
-            demux_loads = loads.demux18_loads(setup)
+            demux_loads = pending_loads.result()
             report["demux18_loads_ff"] = {key: value * 1e15 for key, value in demux_loads.items()}
             report["bits_sent"] = PATTERN_BITS + TAIL_BITS
             waves, sent = run_prbs(setup, level, chosen, pulse, demux_loads)

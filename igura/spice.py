@@ -1,9 +1,13 @@
 """Plumbing shared by the command benches: the corner from signoff, ngspice in batch, and its output."""
 
 import dataclasses
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +17,8 @@ RAMP = 0.3e-9            # supplies rise from zero in a transient that skips the
 IREF = 100e-6
 STEP = 0.5e-12           # output grid
 MAX_STEP = 2e-12         # 1 ps moved the summer by under 1 mV and took twice as long
+JOBS = 4                 # independent runs of one bench at once, each a single-threaded ngspice
+SHARED = ROOT / "build" / "runs"
 
 
 class SpiceError(RuntimeError):
@@ -92,12 +98,50 @@ def run_ngspice(folder):
         raise SpiceError(f"ngspice failed in {folder.name} ({attempt}): {trouble[:2] or done.returncode}; see {folder}/ngspice.log")
 
 
+def run_key(text):
+    """A deck's identity: its text with every included file replaced by a digest of that file's lines
+    other than comments (signoff names the bench in the first line of the cells it writes)."""
+    def digest(match):
+        path = Path(match.group(1))
+        if not path.is_file():
+            raise SpiceError(f"the deck includes {path}, which does not exist")
+        lines = [line for line in path.read_text(errors="replace").splitlines() if not line.lstrip().startswith("*")]
+        text = "\n".join(lines)
+        return f'.include "{hashlib.sha256(text.encode()).hexdigest()}"'
+    return hashlib.sha256(re.sub(r'^\.include "([^"]+)"', digest, text, flags=re.M).encode()).hexdigest()
+
+
 def simulate(setup, name, text, probes):
+    """One run in its own folder. The model bench and the lane bench at the same corner simulate the
+    same block decks, so a run whose deck and included files match one already made in this checkout
+    is taken from build/runs, and a second bench that asks while it runs waits for it.
+    """
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    run_ngspice(folder)
+    shared = SHARED / run_key(text)
+    shared.mkdir(parents=True, exist_ok=True)
+    files = ("deck.sp", "ngspice.log", "waves.txt")
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (shared / "done").exists():
+            for file in files:
+                shutil.copyfile(shared / file, folder / file)
+            (folder / "ngspice.log").write_text((folder / "ngspice.log").read_text(errors="replace")
+                                                + f"\n(taken from {shared}, run earlier for the same deck)\n")
+        else:
+            run_ngspice(folder)
+            for file in files:
+                shutil.copyfile(folder / file, shared / file)
+            (shared / "done").touch()
     return read_waves(folder / "waves.txt", probes)
+
+
+def simulate_all(setup, runs):
+    """Independent runs (name, text, probes) at once; their waves in the same order."""
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(simulate, setup, *run) for run in runs]
+        return [future.result() for future in futures]
 
 
 def read_waves(path, names):

@@ -41,7 +41,7 @@ def main():
     step = int(round(UI / design.dt))
     h1_code = int(np.clip(round(design.response[design.peak + step] / gains["data.h1"] + 31.5), 0, 63))
     delay = blocks.tap_delay(setup, level, design, h1_code)
-    tap = blocks.tap_pulse(setup, level, design, rc, delay)
+    tap = blocks.tap_pulses(setup, level, design, [rc], delay)[rc]
 
     figures, report = {}, {"corner": setup.corner, "rc_code": rc, "tap_delay_ps": delay * 1e12}
     for side in SIDES:
