@@ -24,7 +24,7 @@ module lms (
 
   import igura_pkg::*;
 
-  localparam int TAPS = 16;  // decided bits d[n-2] .. d[n-17] in the filtered data
+  localparam int TAPS = 16;  // decided bits d[n-3] .. d[n-18] in the filtered data
 
   // Each level is kept in eighths of a dlev code. Its top six bits drive dlev and the fine part
   // moves the error sampler's trim, whose step is a quarter of dlev's, so the error threshold
@@ -112,7 +112,7 @@ module lms (
       filtered = '0;
       if (matched) begin
         for (int tap = 0; tap < TAPS; tap++)
-          if (history[64 + 8 * slot + 5 - tap])
+          if (history[64 + 8 * slot + 4 - tap])
             filtered = filtered + 14'(weight[tap]);
           else
             filtered = filtered - 14'(weight[tap]);
