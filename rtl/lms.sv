@@ -92,7 +92,10 @@ module lms (
     end
 
   // FILTERED DECIDED DATA AND VOTES
-  // One block for all slots, so the simulator runs it once a clock.
+  // One block for all slots, so the simulator runs it once a clock. The tail's filter starts at
+  // d[n-3], not d[n-2]. The channel's h2 still sits on the main lobe, above the RC pulse's
+  // exponential, and a vote that weighs d[n-2] settles near the least-squares code, past the
+  // widest eye. The widest eye cancels h3 onwards and leaves the rest of h2.
   logic signed [4:0] level_vote;
   logic signed [4:0] tail_vote;
 

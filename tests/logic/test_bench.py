@@ -1,6 +1,8 @@
+import dataclasses
+
 import pytest
 
-from igura import logicbench
+from igura import logicbench, model, train
 from igura.train import TrainingError, failures, packed
 
 RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
@@ -62,6 +64,18 @@ def test_reset_log_without_one_count_fails(log):
 
 def test_reset_leaves_no_unknown_output(tmp_path):
     assert logicbench.run_reset(tmp_path) == 0
+
+
+def test_tail_trains_to_the_widest_eye_not_the_least_squares_code(tmp_path):
+    # On this front h2 lies well above the tap's exponential: the least-squares tail code is 33 and the widest
+    # eye is at 26, where h3 onwards is cancelled.
+    example = model.Front.example()
+    front = dataclasses.replace(example, dt=0.55e-12, tap={code: tap * 0.7 for code, tap in example.tap.items()})
+    codes, trace = train.train(front, rc_ratio=1.0, seed=1, folder=tmp_path)
+    best = model.best_codes(front, codes.rc, noise_rms=1e-3, jitter_rms_ui=0.0).codes
+    assert abs(codes.tail - best.tail) <= 4, f"tail {codes.tail}, widest eye at {best.tail}"
+    assert abs(codes.h1 - best.h1) <= 2, f"h1 {codes.h1}, widest margin at {best.h1}"
+    assert trace["tail"][-1] == codes.tail
 
 
 # HARNESS
