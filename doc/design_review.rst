@@ -31,9 +31,8 @@ First review
      - One static error threshold sits in the gap between the two h1 clusters, so h1 climbs to full scale.
      - blocks
      - Pattern-filtered levels L11 and L10, and a ninth 1:8 for the subsampled error stream.
-     - The error path is in the lane deck. The logic bench's case ``training_reaches_best_codes`` trains h1
-       within 2 codes and the tail within 4 of the model's best; ``training_over_swept_fronts`` is a listed
-       miss on the tail (pending under ``lane:spec:logic_failures``).
+     - The error path is in the lane deck. The logic bench's cases ``training_reaches_best_codes`` and
+       ``training_over_swept_fronts`` train h1 within 2 codes and the tail within 4 of the model's best.
    * - DR-3
      - Offset calibration could neither zero the input nor reach each sampler through the muxes.
      - blocks

@@ -13,9 +13,8 @@ NOISE = 1e-3
 WORDS = 20000            # limit on every sequence run to data
 SHORT_DWELLS = 250       # training length where the case is not about the trained codes
 
-# Tolerances against the model's best codes, in LSBs of each DAC. Sign-sign LMS settles the tail where the error
-# changes sign, which on the example front is two or three codes above the widest eye, and the eye there is flat
-# (the example's statistical eye loses under 3% over four codes either side).
+# Tolerances against the model's best codes, in LSBs of each DAC. The eye is flat near the best tail code (the
+# example's statistical eye loses under 3% over four codes either side).
 H1_TOLERANCE = 2
 TAIL_TOLERANCE = 4
 TRIM_TOLERANCE = 1

@@ -74,7 +74,7 @@ The first tap and the common offset follow from the levels. One eighth of a dlev
 
 Sign-sign steps leave each level dithering, so both results pass a first-order average with a time constant of 16 dwells before they reach the outputs.
 
-The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data. The filter is a digital IIR of d[n-2], d[n-3], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of one round of the three classes move the tail by one code only when they lean one way by 6 or more. When training ends the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither.
+The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data. The filter is a digital IIR of d[n-3], d[n-4], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits. It leaves d[n-2] out because the channel's h2 still lies on the main lobe, well above the RC pulse's exponential. A vote that weighs d[n-2] settles near the least-squares code of the tail cursors, while the widest eye at 1e-12 cancels h3 onwards and leaves the rest of h2. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of one round of the three classes move the tail by one code only when they lean one way by 6 or more. When training ends the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither.
 
 ## Idle
 
@@ -132,7 +132,7 @@ Registers take their values from the reset of the logic, and a write to them dur
 
 The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about 2 minutes on one core.
 
-The model's best codes are those of `igura.model.best_codes` at the tuned RC code: the tail code with the widest statistical eye at 1e-12, and the h1 code with the widest margin. They are found for the lane the logic sees in the bench, with 1 mV rms noise and no jitter, since the bit-level lane samples at fixed instants. A trained lane must land within 2 codes of the best h1 and 4 codes of the best tail. Sign-sign LMS settles the tail where the error changes sign, two or three codes above the widest eye on the example front, where the eye is flat (it loses under 3% over four codes either side). Calibrated trims must be within 1.5 codes of the value that cancels each sampler's offset.
+The model's best codes are those of `igura.model.best_codes` at the tuned RC code: the tail code with the widest statistical eye at 1e-12, and the h1 code with the widest margin. They are found for the lane the logic sees in the bench, with 1 mV rms noise and no jitter, since the bit-level lane samples at fixed instants. A trained lane must land within 2 codes of the best h1 and 4 codes of the best tail. On the example front the eye is flat near its best tail code (it loses under 3% over four codes either side). Calibrated trims must be within 1.5 codes of the value that cancels each sampler's offset.
 
 | Case | Checks |
 |---|---|
@@ -148,8 +148,16 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `prbs7_counts_injected_errors`, `prbs31_counts_injected_errors` | 15 errors injected in bursts of 1 to 5 are counted exactly, the other checker stays unlocked |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
-The bench's last run missed one case. On the front read at 0.55 ps with the tap at 0.7, training ends at tail code 34 against the widest eye at 26. The eye there is 4% smaller (182.5 against 190.6 mV at 1e-12, with 1 mV rms noise and no jitter). The tail is trained against the sign of the filtered decided data, which weighs d[n-2] most, so the loop settles near the least-squares code of the tail cursors (33), while the widest eye leaves more of h2 and cancels the cursors after it. The case stays in as a miss.
+The bench's last run (`signoff sim signoff/lane.toml logic --out build/lg_logic`, 2026-12-20) passed all 13 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter:
+
+| Front | Seed | h1, trained and best | Tail, trained and best | Eye, trained and best (mV) |
+|---|---|---|---|---|
+| example | 3 | 48, 47 | 17, 18 | 198.0, 198.6 |
+| read at 0.45 ps, tap x1.4 | 12 | 44, 44 | 12, 13 | 202.5, 203.3 |
+| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 25, 26 | 190.5, 190.6 |
+
+With the error bits rotated by one slot the same logic trained h1 25 and tail 62, as it must. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
-`igura.train.train(front, rc_ratio, seed=1, words=20000)` runs the same logic from reset through the whole sequence and returns the codes it settled on with a trace of `h1`, `tail`, `dlev`, L11, L10 and L00 (in eighths of a dlev code) against word clocks. It raises `TrainingError` when the sequence does not reach data within `words` word clocks.
+`igura.train.train(front, rc_ratio, seed=1, words=20000)` runs the same logic from reset through the whole sequence and returns the codes it settled on with a trace of `h1`, `tail`, `dlev`, L11, L10 and L00 (in eighths of a dlev code) against word clocks. It raises `TrainingError` when the sequence does not reach data within `words` word clocks. Its unit test in `tests/logic/test_bench.py` trains the front read at 0.55 ps with the tap at 0.7, where the least-squares tail code lies 7 codes past the widest eye.
