@@ -24,7 +24,7 @@ module lms (
 
   import igura_pkg::*;
 
-  localparam int TAPS = 16;  // decided bits d[n-2] .. d[n-17] in the filtered data
+  localparam int TAPS = 16;  // decided bits d[n-3] .. d[n-18] in the filtered data
 
   // Each level is kept in eighths of a dlev code. Its top six bits drive dlev and the fine part
   // moves the error sampler's trim, whose step is a quarter of dlev's, so the error threshold
@@ -92,7 +92,10 @@ module lms (
     end
 
   // FILTERED DECIDED DATA AND VOTES
-  // One block for all slots, so the simulator runs it once a clock.
+  // One block for all slots, so the simulator runs it once a clock. The tail's filter starts at
+  // d[n-3], not d[n-2]. The channel's h2 still sits on the main lobe, above the RC pulse's
+  // exponential, and a vote that weighs d[n-2] settles near the least-squares code, past the
+  // widest eye. The widest eye cancels h3 onwards and leaves the rest of h2.
   logic signed [4:0] level_vote;
   logic signed [4:0] tail_vote;
 
@@ -112,7 +115,7 @@ module lms (
       filtered = '0;
       if (matched) begin
         for (int tap = 0; tap < TAPS; tap++)
-          if (history[64 + 8 * slot + 5 - tap])
+          if (history[64 + 8 * slot + 4 - tap])
             filtered = filtered + 14'(weight[tap]);
           else
             filtered = filtered - 14'(weight[tap]);
