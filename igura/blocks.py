@@ -119,26 +119,29 @@ def tap_delay(setup, level, pulse, h1_code):
 
 # TAP PULSE
 
-def tap_pulses(setup, level, pulse, rcs, delay):
-    """Decided-data pulse into the tail filter at full tail code, line idle, less the same run without it,
-    at each tail filter code asked for.
-
-    Bit n's pulse enters the filter `delay` after bit n's own sampling instant, which is the tap's zero.
-    """
+def tap_runs(setup, level, pulse, rcs):
+    """Decided-data pulse into the tail filter at full tail code with the line idle, and the same run
+    without it, at each tail filter code asked for; each code's pair of waves."""
     stop = LEAD + PULSE_BITS * UI
     names = [(rc, name, launch) for rc in rcs for name, launch in (("pulse", TAP_LAUNCH), ("idle", None))]
     runs = simulate_all(setup, [(f"tap_{rc:04b}_{name}", front_deck(setup, level, None, 63, launch, pulse.clock_delay, stop, rc),
                                  FRONT_PROBES) for rc, name, launch in names])
-    taps = {}
-    for rc in rcs:
-        launched, idle = (waves for (code, _, _), waves in zip(names, runs) if code == rc)
-        time, dt = grid(launched)
-        if len(idle["time"]) != len(time) or not np.allclose(idle["time"], time):
-            raise SpiceError("the two tap runs are not on the same grid")
-        response = summer_output(launched) - summer_output(idle)
-        zero = int(round((TAP_LAUNCH - delay - time[0]) / dt))
-        first = zero - int(round(2 * UI / dt))
-        if first < 0:
-            raise SpiceError("the tap pulse record starts too late")
-        taps[rc] = Tap(rc, dt, response[first:], zero - first)
-    return taps
+    return {rc: tuple(waves for (code, _, _), waves in zip(names, runs) if code == rc) for rc in rcs}
+
+
+def tap_from_runs(rc, launched, idle, delay):
+    """The tap pulse, the run less the idle one. Bit n's pulse enters the filter `delay` after bit n's own
+    sampling instant, which is the tap's zero."""
+    time, dt = grid(launched)
+    if len(idle["time"]) != len(time) or not np.allclose(idle["time"], time):
+        raise SpiceError("the two tap runs are not on the same grid")
+    response = summer_output(launched) - summer_output(idle)
+    zero = int(round((TAP_LAUNCH - delay - time[0]) / dt))
+    first = zero - int(round(2 * UI / dt))
+    if first < 0:
+        raise SpiceError("the tap pulse record starts too late")
+    return Tap(rc, dt, response[first:], zero - first)
+
+
+def tap_pulses(setup, level, pulse, rcs, delay):
+    return {rc: tap_from_runs(rc, *runs, delay) for rc, runs in tap_runs(setup, level, pulse, rcs).items()}

@@ -41,8 +41,12 @@ def front_end(setup, report):
     step = int(round(UI / pulse.dt))
     cursors = pulse.response[pulse.peak + step * np.arange(-1, 24)]
     h1_code = int(np.clip(round(cursors[2] / gains["data.h1"] + 31.5), 0, 63))
-    delay = blocks.tap_delay(setup, level, pulse, h1_code)
-    taps = blocks.tap_pulses(setup, level, pulse, sorted({rc, 8}), delay)
+    # the tap runs need the delay only to place their zero, so the decision path runs beside them
+    with ThreadPoolExecutor(max_workers=1) as side:
+        pending_delay = side.submit(blocks.tap_delay, setup, level, pulse, h1_code)
+        runs = blocks.tap_runs(setup, level, pulse, sorted({rc, 8}))
+        delay = pending_delay.result()
+    taps = {code: blocks.tap_from_runs(code, *pair, delay) for code, pair in runs.items()}
     report.update(cursors_mv=np.round(cursors * 1e3, 3).tolist(), peak_offset_ps=pulse.peak_offset * 1e12,
                   clock_delay_ps=pulse.clock_delay * 1e12, tap_delay_ps=delay * 1e12)
 
