@@ -186,7 +186,11 @@ let dt = 5e-12
 let vh = 0.6
 
 * MAIN RUN
-tran 5p 76n uic
+* Sixteen words are read up to 62 ns after the first word load near 7 ns, and the power window
+* ends 64 ns after it. A 10 ps largest step against 5 ps moved the clock fall times by at most
+* 1.1 ps, the input capacitances by at most 1.5% and the duty by one 5 ps sample, and left the
+* bits and clock edges as they were at tt, slow and fast, with 44% fewer time points.
+tran 5p 73n 0 10p uic
 linearize
 let dt = time[1] - time[0]
 let vcmos = vecmax(v(vddm))
@@ -379,12 +383,13 @@ echo "cin_demux18_ff = $&cdata"
 * SETUP MARGIN
 * The data is delayed against the clock, by bisection, until the first stage
 * takes the bit before. Each short run checks three words with the alignment
-* found above.
+* found above, and stops about 1 ns after the third is read. Its 20 ps largest step
+* gave the same margins as 5 ps at tt, slow and fast.
 repeat 5
   let mid = (lo + hi)/2
   alterparam tdat = $&mid
   reset
-  tran 5p 24n uic
+  tran 5p 18n 0 20p uic
   linearize
   let probe = mean(v(vbn)) + mean(v(ck)) + mean(v(ckw)) + mean(v(q0))
   if probe ne probe

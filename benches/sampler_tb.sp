@@ -168,6 +168,7 @@ setplot const
 
 * DECISION MEMORY, BISECTION OVER +-8 MV IN 7 STEPS, EACH RUN FROM THE LANE'S START
 * A run that ends short of its stop time is counted, and one that leaves no plot stops the bench.
+* The largest step stays at 4 ps, because with 8 ps every run stopped during the power-up.
 let loa = -0.008
 let hia = 0.008
 let lob = -0.008
@@ -211,10 +212,12 @@ let thresh_mv_after_low = (lob + hib)/2*1e3
 let hyst_mv = abs(thresh_mv_after_high - thresh_mv_after_low)/2
 
 * CLOCK TO Q AND CURRENT, SAMPLER 4 GOING FROM LOW TO HIGH AT THE DECISION AT 2.76N
+* A 4 ps largest step against 2 ps moved clk_to_q_ps by 0.11 ps and the current by 0.03% at tt,
+* with 40% fewer time points.
 alterparam xb = 0.02
 alterparam pre = 0.04
 reset
-tran 1p 3.1n 0 2p uic
+tran 1p 3.1n 0 4p uic
 let tend = time[length(time) - 1]
 let vck = v(ckp) - v(ckn)
 let vq = v(q4p) - v(q4n)

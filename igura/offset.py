@@ -7,7 +7,7 @@ import numpy as np
 
 from . import codes
 from .codes import SAMPLERS
-from .spice import ROOT, Setup, SpiceError, head, read_waves, run_ngspice
+from .spice import RAMP, ROOT, Setup, SpiceError, head, read_waves, run_ngspice
 
 # SLICERS
 # Each threshold is read where the gain stage hands the decision to the master latch (ap, an), with
@@ -34,10 +34,15 @@ SETTLE = 150e-9
 # short while the DACs move. Slow ramps through the bits' mid-level, or a long step into the change,
 # stalled the run.
 SWITCH = 1e-9
-# Time step, code change, where the operating point is taken (as a share of the first span) and
-# which way the clock is held, for each attempt. An operating point that fails at one injection
-# or clock often converges at another.
-ATTEMPTS = ((20e-9, 1e-9, 0.0, False), (10e-9, 2e-9, -1.0, False), (10e-9, 1e-9, 0.0, True), (5e-9, 1e-9, -1.0, True))
+# Time step, code change, where the operating point is taken (as a share of the first span), which
+# way the clock is held and whether the run starts from zero supplies, for each attempt.
+# The first attempt ramps every source up from zero and takes no operating point. In the CI run
+# of 2026-12-20 the operating point failed in 13 runs of 40 at tt, at about 30 s each. On seed 2
+# the ramped start gave the thresholds of the operating point to 1 uV, and seed 1, whose
+# operating point failed twice, ran at once. An operating point that fails at one injection or
+# clock often converges at another, so those attempts stay behind it.
+ATTEMPTS = ((20e-9, 1e-9, 0.0, False, True), (20e-9, 1e-9, 0.0, False, False), (10e-9, 2e-9, -1.0, False, False),
+            (10e-9, 1e-9, 0.0, True, False), (5e-9, 1e-9, -1.0, True, False))
 CALM = (0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9)
 
 PROBE_CODES = (16, 32, 48)
@@ -54,7 +59,12 @@ class OffsetError(RuntimeError):
 
 # DECK
 
-def blocks():
+def source(name, level, ramp=False):
+    """A DC source, or one that rises from zero over the supplies' ramp."""
+    return f"{name} 0 pwl(0 0 {RAMP} {level})" if ramp else f"{name} 0 {level}"
+
+
+def blocks(ramp=False):
     lines = [
         "* BLOCKS",
         "Xbias iref bias_en vbn vbnc vcc vdd 0 bias",
@@ -64,7 +74,7 @@ def blocks():
         "Xctle padp padn ctp ctn cal_zero vbn vcc vdd 0 ctle",
         "Xsum ctp ctn fp fn sump sumn " + " ".join(f"tail{n}" for n in range(6)) + " vbn vcc vdd 0 summer",
         "* the tail filter's output level and resistance, its tap slices being off at tail code 0",
-        "Vfcm fcm 0 {vdd-0.5}", "Rfp fcm fp 640", "Rfn fcm fn 640",
+        source("Vfcm fcm", "{vdd-0.5}", ramp), "Rfp fcm fp 640", "Rfn fcm fn 640",
         "Xs_ep sump sumn th_ep th_en ckp ckn sep sen vbn vcc 0 sampler",
         "Xs_em sump sumn th_mp th_mn ckp ckn smp smn vbn vcc 0 sampler",
         "Xs_op sump sumn th_op th_on ckn ckp sop son vbn vcc 0 sampler",
@@ -88,12 +98,12 @@ def blocks():
     return lines
 
 
-def table(net, values, scale):
-    """A source that steps through `values` as v(sel) takes 0, 1, 2 ..."""
+def table(net, values, scale, ramp=False):
+    """A source that steps through `values` as v(sel) takes 0, 1, 2 ...; v(ramp) scales it from a ramped start."""
     if len(values) == 1:
-        return f"V{net} {net} 0 {values[0] * scale:.6g}"
+        return source(f"V{net} {net}", f"{values[0] * scale:.6g}", ramp)
     points = ", ".join(f"{index}, {value * scale:.6g}" for index, value in enumerate(values))
-    return f"B{net} {net} 0 V = pwl(v(sel), {points})"
+    return f"B{net} {net} 0 V = {'v(ramp)*' if ramp else ''}pwl(v(sel), {points})"
 
 
 def timeline(spans, switch=SWITCH, first=0.0):
@@ -131,38 +141,44 @@ def pwl(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=False):
+def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=False, ramp=False):
     """Slow sweeps of the injected input for each setting, on one transient from one operating point.
 
     A setting is (trims, h1, span): a dict of trim codes, the h1 code and the injected half-range. The
     codes and the injection move slowly and the time step is long against the HBTs' thermal time
     constant, so every point is a settled operating point, self-heating included. The gain stages
-    need no clock, so `flipped` holds it either way.
+    need no clock, so `flipped` holds it either way. With `ramp` every source rises from zero and
+    the transient takes no operating point; the move and settling time before the first sweep
+    then covers the power-up.
     """
     high, low = setup.vdd - 0.9, setup.vdd - 1.2
     sel, inject, _, stop = timeline([span for *_, span in settings], switch, first)
     if flipped:
         high, low = low, high
-    lines = head(setup, "offset") + ["Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 {vdd_cmos}", *blocks(), ""]
+    lines = head(setup, "offset", ramp) + [source("Vbias_en bias_en", "{vdd_cmos}", ramp),
+                                           source("Vcal_zero cal_zero", "{vdd_cmos}", ramp), *blocks(ramp), ""]
     lines += ["* CODES, ONE SET A SETTING", f"Vsel sel 0 pwl({pwl(sel)})"]
+    if ramp:
+        lines.append(source("Vramp ramp", 1, ramp))
     lines += [f"Vtail{n} tail{n} 0 0" for n in range(6)]
     for sampler in SAMPLERS:
         for bit in range(6):
-            lines.append(table(f"tr{sampler}{bit}", [codes.bits(trims[sampler], 6)[bit] for trims, _, _ in settings], setup.vdd_cmos))
+            lines.append(table(f"tr{sampler}{bit}", [codes.bits(trims[sampler], 6)[bit] for trims, _, _ in settings],
+                               setup.vdd_cmos, ramp))
     for bit in range(6):
-        lines.append(table(f"h1{bit}", [codes.bits(h1, 6)[bit] for _, h1, _ in settings], setup.vdd_cmos))
-        lines.append(table(f"dlev{bit}", [codes.bits(MID, 6)[bit]], setup.vdd_cmos))
+        lines.append(table(f"h1{bit}", [codes.bits(h1, 6)[bit] for _, h1, _ in settings], setup.vdd_cmos, ramp))
+        lines.append(table(f"dlev{bit}", [codes.bits(MID, 6)[bit]], setup.vdd_cmos, ramp))
     lines += [
         "", "* CLOCK HELD, 50 OHM",
-        f"Vckps ckps 0 {low:.6g}", f"Vckns ckns 0 {high:.6g}",
+        source("Vckps ckps", f"{low:.6g}", ramp), source("Vckns ckns", f"{high:.6g}", ramp),
         "Rckp ckps ckp 50", "Rckn ckns ckn 50", "",
         "* INJECTION",
-        f"Vu u 0 pwl({pwl(inject)})", f"Vicm icm 0 {{vdd-{INJECT_CM}}}",
+        f"Vu u 0 pwl({pwl(inject)})", source("Vicm icm", f"{{vdd-{INJECT_CM}}}", ramp),
         "Einjp injp icm u 0 0.5", "Einjn injn icm u 0 -0.5",
         f"Rinjp injp ctp {INJECT_R:g}", f"Rinjn injn ctn {INJECT_R:g}", "",
         ".option method=gear reltol=1e-4 rshunt=1e9",
         ".control",
-        f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}",
+        f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}{' uic' if ramp else ''}",
         "wrdata sweep.txt " + " ".join(probes()),
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -175,14 +191,15 @@ def probes():
 def simulate(setup, name, settings, report):
     """Records of every setting, in order.
 
-    A run that fails is repeated with shorter steps, from another operating point. Every failed
-    attempt is listed in the report, and the last failure fails the bench.
+    The first run starts from zero supplies. A run that fails is repeated from an operating point,
+    then with shorter steps from another one. Every failed attempt is listed in the report, and the
+    last failure fails the bench.
     """
-    for attempt, (max_step, switch, share, flipped) in enumerate(ATTEMPTS):
+    for attempt, (max_step, switch, share, flipped, ramp) in enumerate(ATTEMPTS):
         folder = setup.folder / f"{name}_{attempt}"
         folder.mkdir(parents=True, exist_ok=True)
         first = share * settings[0][2]
-        (folder / "deck.sp").write_text(deck(setup, settings, max_step, switch, first, flipped))
+        (folder / "deck.sp").write_text(deck(setup, settings, max_step, switch, first, flipped, ramp))
         try:
             run_ngspice(folder)
             waves = read_waves(folder / "sweep.txt", probes())

@@ -30,6 +30,12 @@ RTL = [ROOT / "rtl" / "rc_tune_ctrl.sv", ROOT / "benches" / "rc_tune_search.sv"]
 STEP_BEFORE = 90e-12     # as in the tail filter's own testbench
 STEP_AFTER = 4.1e-9
 STEP_STOP = 4.2e-9
+# 20 ps against 5 ps moved tau by 0.06 ps of 261 ps (tt, code 1001) and runs 3 times faster
+STEP_MAX = 20e-12
+
+# 200 ps against 50 ps left every comparator decision and the held level to 1e-5 of full scale
+# unchanged (tt, 0 C, step8_above), and runs 3.3 times faster
+REPLICA_MAX_STEP = 200e-12
 
 
 class TuningError(RuntimeError):
@@ -153,7 +159,7 @@ def replica_deck(setup, timing, scale=1.0):
         "", "Xtune rc_reset rc_integrate rc_tap0 rc_tap1 rc_tap2 rc_tap3 rc_tap4 rc_cmp vbn vdd 0 rc_tune",
         "Cin rc_cmp 0 3f   $ the logic's input flop", "",
         f".save {' '.join(REPLICA_PROBES)}", ".control",
-        f"tran 10p {stop:.6e} 0 50p uic", "linearize", f"wrdata waves.txt {' '.join(REPLICA_PROBES)}", ".endc", ".end"]
+        f"tran 10p {stop:.6e} 0 {REPLICA_MAX_STEP:g} uic", "linearize", f"wrdata waves.txt {' '.join(REPLICA_PROBES)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -223,7 +229,7 @@ def filter_deck(setup, code, temp, scale=1.0):
         "Cop op 0 75f", "Con on 0 75f", "",
         "* the first operating-point step can meet a singular matrix at the fast corner without this start",
         ".nodeset v(xfilt.cm)={vdd-0.1}",
-        ".save v(fp) v(fn)", ".control", f"tran 5p {STEP_STOP:g}", "linearize", "wrdata waves.txt v(fp) v(fn)", ".endc", ".end"]
+        ".save v(fp) v(fn)", ".control", f"tran 5p {STEP_STOP:g} 0 {STEP_MAX:g}", "linearize", "wrdata waves.txt v(fp) v(fn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

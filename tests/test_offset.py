@@ -198,3 +198,44 @@ def test_timeline_from_another_operating_point():
     assert inject[0] == (0.0, -0.5)
     assert dict(inject)[windows[0][0]] == -0.5
     assert windows[0][0] == pytest.approx(offset.SETTLE)
+
+
+# DECKS AND ATTEMPTS
+
+def setup_at(folder):
+    from igura.spice import Setup
+    return Setup(folder / "header.spice", folder / "cells.spice", folder, 2.5, 1.2, "tt", "typ", "typ", 25.0)
+
+
+def test_ramped_deck_starts_every_source_from_zero(tmp_path):
+    text = offset.deck(setup_at(tmp_path), offset.probe_settings(), ramp=True)
+    lines = text.split("\n")
+    assert [line for line in lines if line.startswith("tran ")][0].endswith(" uic")
+    for name in ("Vcc vcc", "Vdd vdd", "Vbias_en bias_en", "Vcal_zero cal_zero", "Vfcm fcm", "Vckps ckps", "Vckns ckns", "Vicm icm"):
+        assert any(line.startswith(f"{name} 0 pwl(0 0 3e-10 ") for line in lines), name
+    codes = [line for line in lines if line.startswith("Btr") or line.startswith("Bh1")]
+    assert len(codes) == 36 and all(" V = v(ramp)*pwl(v(sel), " in line for line in codes)
+    assert "Vramp ramp 0 pwl(0 0 3e-10 1)" in lines
+
+
+def test_deck_from_an_operating_point_is_unchanged(tmp_path):
+    text = offset.deck(setup_at(tmp_path), offset.probe_settings())
+    assert "uic" not in text and "pwl(0 0 3e-10" not in text and "v(ramp)" not in text
+    assert "Vcc vcc 0 {vdd}" in text and "Vckps ckps 0 1.3" in text and "Vckns ckns 0 1.6" in text
+    flipped = offset.deck(setup_at(tmp_path), offset.probe_settings(), flipped=True)
+    assert "Vckps ckps 0 1.6" in flipped and "Vckns ckns 0 1.3" in flipped
+
+
+def test_every_attempt_runs_and_the_last_failure_fails(tmp_path, monkeypatch):
+    decks = []
+
+    def broken(folder):
+        decks.append((folder / "deck.sp").read_text())
+        raise offset.SpiceError(f"ngspice failed in {folder.name}")
+
+    monkeypatch.setattr(offset, "run_ngspice", broken)
+    report = {}
+    with pytest.raises(offset.SpiceError):
+        offset.simulate(setup_at(tmp_path), "untrimmed", offset.probe_settings(), report)
+    assert len(decks) == len(offset.ATTEMPTS) == len(report["failed_attempts"])
+    assert " uic\n" in decks[0] and all(" uic\n" not in text for text in decks[1:])

@@ -28,6 +28,14 @@ def test_step_tau_falling_step_is_positive():
     assert tuning.step_tau(time, value) == pytest.approx(250e-12, rel=0.005)
 
 
+@pytest.mark.parametrize("tau", [170e-12, 250e-12])
+def test_step_tau_from_20ps_steps_on_the_5ps_grid(tau):
+    coarse, value = exponential(tau, stop=4.2e-9)
+    coarse, value = coarse[::40], value[::40]
+    fine = np.arange(0, 4.2e-9 + 1e-15, 5e-12)
+    assert tuning.step_tau(fine, np.interp(fine, coarse, value)) == pytest.approx(tau, rel=0.003)
+
+
 def test_step_tau_flat_or_broken_fails():
     time = np.linspace(0, 4.2e-9, 100)
     with pytest.raises(measure.MeasureError):
@@ -198,3 +206,12 @@ def test_sheet_scales_the_corner_value():
 
 def test_tau_target_is_the_cells_own():
     assert tuning.tau_target() == pytest.approx(250e-12)
+
+
+# DECKS
+
+def test_decks_keep_their_output_grid_with_longer_steps():
+    setup = Setup("h", "n", "f", 2.5, 1.2, "tt", "typ", "typ", 25.0)
+    replica = tuning.replica_deck(setup, TIMING)
+    assert f"tran 10p {tuning.schedule(TIMING)[2][15][1]:.6e} 0 2e-10 uic" in replica
+    assert "tran 5p 4.2e-09 0 2e-11" in tuning.filter_deck(setup, 8, 0.0)
