@@ -212,8 +212,8 @@ let thresh_mv_after_low = (lob + hib)/2*1e3
 let hyst_mv = abs(thresh_mv_after_high - thresh_mv_after_low)/2
 
 * CLOCK TO Q AND CURRENT, SAMPLER 4 GOING FROM LOW TO HIGH AT THE DECISION AT 2.76N
-* A 4 ps largest step against 2 ps moved clk_to_q_ps by 0.11 ps and the current by 0.03% at tt,
-* with 40% fewer time points.
+* A 4 ps largest step against 2 ps moved clk_to_q_ps by at most 0.13 ps and the current by
+* under 0.03% at tt, slow and fast, with 40% fewer time points.
 alterparam xb = 0.02
 alterparam pre = 0.04
 reset

@@ -36,11 +36,11 @@ SETTLE = 150e-9
 SWITCH = 1e-9
 # Time step, code change, where the operating point is taken (as a share of the first span), which
 # way the clock is held and whether the run starts from zero supplies, for each attempt.
-# The first attempt ramps every source up from zero and takes no operating point. In the CI run
-# of 2026-12-20 the operating point failed in 13 runs of 40 at tt, at about 30 s each. On seed 2
-# the ramped start gave the thresholds of the operating point to 1 uV, and seed 1, whose
-# operating point failed twice, ran at once. An operating point that fails at one injection or
-# clock often converges at another, so those attempts stay behind it.
+# The first attempt ramps every source up from zero and takes no operating point. On the 20
+# seeds at tt, 16 of 56 attempts from an operating point failed (13 at the operating point), at
+# about 30 s each, and no ramped attempt failed. Where both ran the same sweep, with the same
+# clock and step, the thresholds agreed to 1 uV. An operating point that fails at one injection
+# or clock often converges at another, so those attempts stay behind it.
 ATTEMPTS = ((20e-9, 1e-9, 0.0, False, True), (20e-9, 1e-9, 0.0, False, False), (10e-9, 2e-9, -1.0, False, False),
             (10e-9, 1e-9, 0.0, True, False), (5e-9, 1e-9, -1.0, True, False))
 CALM = (0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9)

@@ -30,11 +30,12 @@ RTL = [ROOT / "rtl" / "rc_tune_ctrl.sv", ROOT / "benches" / "rc_tune_search.sv"]
 STEP_BEFORE = 90e-12     # as in the tail filter's own testbench
 STEP_AFTER = 4.1e-9
 STEP_STOP = 4.2e-9
-# 20 ps against 5 ps moved tau by 0.06 ps of 261 ps (tt, code 1001) and runs 3 times faster
+# 20 ps against 5 ps moved every tau by at most 0.2 ps and the worst errors by under 0.08
+# points at tt, slow and fast, with a quarter of the time points
 STEP_MAX = 20e-12
 
-# 200 ps against 50 ps left every comparator decision and the held level to 1e-5 of full scale
-# unchanged (tt, 0 C, step8_above), and runs 3.3 times faster
+# 200 ps against 50 ps left every decision, code and printed level as it was at tt, slow and
+# fast, at 0 and 100 C, and runs 3.3 times faster
 REPLICA_MAX_STEP = 200e-12
 
 

@@ -107,7 +107,7 @@ The `offset` bench measures every slicer on transistors with the sample's mismat
 - The search runs in Icarus (`igura/offset_search.sv` around `rtl/trim_search.sv`), and each decision is taken from that slicer's measured transfer at the trial code, through a model of the muxes with `sel_force`.
 - At the codes found, the thresholds are read again with h1 at 32 and at 46, the code for 45 mV. The ±h1 error of a data sampler is its h1 step's departure from the mean step of the four, added to its residual at zero, because the LMS sets the common step. `trimmed_mv` is the worst magnitude of the five residuals at zero and the four at ±h1.
 
-A run that fails is repeated with shorter steps from another operating point (a different injection, or the clock held the other way), and a run that fails four times fails the bench. One run takes about 30 s of CPU at tt without mismatch.
+The first attempt of each run ramps every source up from zero and takes no operating point, because the operating point failed on a quarter of the runs with mismatch. A run that fails is repeated from an operating point, then with shorter steps from another one (a different injection, or the clock held the other way), and a run that fails five times fails the bench.
 
 The bench leaves out the following, which matter for the reading of its figures:
 
@@ -126,10 +126,11 @@ The bench leaves out the following, which matter for the reading of its figures:
 | slow, 19 of 20 seeds, worst, unit trim | 38.2 | 39.6 (missed) | 8 |
 | fast, 20 seeds, worst, unit trim | 36.1 | 35.9 (missed) | 8 |
 | tt, 20 seeds, worst, trims at twice the unit (CI run) | 36.4 | 2.84 (met) | 8 |
+| tt, 20 seeds, worst, ramped start | 36.4 | 2.86 (met) | 8 |
 
 Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. With the unit trim (±24 mV) at least one search railed on 10 of 20 seeds at tt, 12 of 19 at slow and 6 of 20 at fast, because the offsets outran the trim range (failure note trim-range-offsets). The trims are now two unit DACs (about ±48 mV), and on the same 20 seeds at tt no search rails and the worst residual is 2.84 mV. The rows with samples run at tt only in CI, so slow and fast were not run again with the wider trim. With the unit trim at slow, seed 10 failed all four attempts of its run after trim; that seed was not run at slow again.
 
-A run takes about 41 s of CPU at tt and fast and 75 s at slow, where retries are more frequent (23 over 20 seeds).
+With the operating point first, a seed took about 41 s of CPU at tt and fast and 75 s at slow, where retries were more frequent (23 over 20 seeds). With the ramped start a seed takes about 36 s at tt and none of the 20 seeds needed a second attempt ([ci-time.md](ci-time.md)). Slow and fast have not been run with it.
 
 ## Rules for the logic
 

@@ -11,3 +11,9 @@ We moved to static thresholds and met three convergence failures on the way:
 Fix: one slow transient from one operating point, the clock held one way, the codes switched within 1 ns with breakpoints through and after each change, gear integration, `reltol=1e-4` and `rshunt=1e9`. Thresholds are read at each sampler's gain stage output, which needs no clock, so the muxes are left out of the deck. A run that stalls is repeated with 10 ns and then 5 ns steps, and a run that fails all three fails the bench. What this leaves unmeasured is listed under "Offset bench" in the lane notes.
 
 This is not yet robust everywhere. At tt and fast every seed gave figures, with a retry on 4 runs of 20 at fast. At slow 23 attempts failed over 20 seeds, and seed 10 failed all four attempts of its run after trim, at the operating point or at a code change. That run fails the row, as it must.
+
+## Operating points with mismatch
+
+In the CI run of 2026-12-20 the operating point failed in 13 of 56 attempts at tt, in 10 of the 40 runs, each time after gmin stepping, source stepping and a transient operating point. Each failure cost about 30 s before the next attempt converged. Holding the clock the other way first is no cure. Seed 4, whose operating point converges with the clock one way, spent 243 s of CPU failing with it flipped, and node sets for the held latches did not help seed 1.
+
+Fix: the first attempt ramps every source up from zero in 0.3 ns, as the lane does, and runs the transient with `uic`. The 200 ns of moving and settling before the first sweep covers the power-up. On seed 2 this gave the operating point's thresholds to 1 uV, and on the 20 seeds at tt no run needed a second attempt. The attempts from an operating point stay behind it.
