@@ -162,7 +162,8 @@ rested on a figure. Figures below name their run.
        ``vbn`` within about 1 ns. ``dac_tb`` starts as the lane does, with the lane's load on ``vbn``.
      - Row ``dac_settling`` on ``dac_tb`` (at most 3.5 ns): 6.54 ns at tt, 7.32 at slow and 6.36 at fast, the
        remainder being ``vbn``'s own settling from the lane's start, so the row is pending under
-       ``lane:spec:dac_settling``. Row ``dac_dnl`` (at most 0.5 LSB) is met. The lane's error-pairing row,
+       ``lane:spec:dac_settling``, with two attempts in ``doc/attempts/dac_settling`` (a 6 mA line met slow
+       and fast at 0.97 pJ/bit more and was not kept). Row ``dac_dnl`` (at most 0.5 LSB) is met. The lane's error-pairing row,
        which the moving thresholds had failed, is met at every corner.
    * - LR-2
      - The tail capacitor code came from a formula of the corner's names, not from a replica circuit.

@@ -29,3 +29,5 @@ The 3.5 ns settling row therefore stays unmet until the bias line settles faster
 The DAC output settles 0.7 to 1 ns after a unit tail on the same line does.
 
 A running clock also leaves about 1 mV of 8 GHz ripple on vbn, which moves the DAC outputs by up to 13 uA. The sampler sees it at the same phase every bit, so it acts as a fixed offset that the trim absorbs. `dac_tb` holds the clock so the settling is read without it.
+
+A 6 mA line with a twelve-unit pmos diode and quartered DAC fingers was tried next and not kept (`doc/attempts/dac_settling/attempt-2.md`).
