@@ -1,5 +1,6 @@
 """The bench around the lane's blocks: start-up levels, transmitter and channel, clock, and the decks."""
 
+import math
 import re
 
 from . import codes, prbs
@@ -20,6 +21,7 @@ TX_SWING = 0.4           # Thevenin volts each side, 800 mVppd into a matched li
 TX_EDGE = 25e-12
 TX_PAD = 150e-15
 ERROR_MARGIN = 20e-3     # summer samples this close to the error level are not judged
+FRONT_CLOCK_START = 1e-9  # the front-end runs clock their samplers only once the supplies are up
 
 # Input capacitance of one demux18 at its data, 2 GHz clock and word clock pins, for the 1:8s that are not
 # simulated. The lane bench measures them at its corner; these stand only in the stress bench's decks.
@@ -107,13 +109,15 @@ def transmitter(bits=None, idle_pulse=None, sign=1):
     ]
 
 
-def clock(setup, clock_delay):
+def clock(setup, clock_delay, start=0.0):
+    """The bench clock; with a start, it holds its low phase until the first edge of its own grid after then."""
     half = UI - CLOCK_EDGE
+    first = clock_delay + 2 * UI * max(0, math.ceil((start - clock_delay) / (2 * UI) - 1e-6))
     return [
         "* 8 GHZ CLOCK",
         f"Vckcm ckcm 0 pwl(0 0 {RAMP} {CLOCK_CM * setup.vdd})",
-        f"Vckp cksp ckcm pulse({-CLOCK_SWING} {CLOCK_SWING} {clock_delay} {CLOCK_EDGE} {CLOCK_EDGE} {half} {2 * UI})",
-        f"Vckn cksn ckcm pulse({CLOCK_SWING} {-CLOCK_SWING} {clock_delay} {CLOCK_EDGE} {CLOCK_EDGE} {half} {2 * UI})",
+        f"Vckp cksp ckcm pulse({-CLOCK_SWING} {CLOCK_SWING} {first} {CLOCK_EDGE} {CLOCK_EDGE} {half} {2 * UI})",
+        f"Vckn cksn ckcm pulse({CLOCK_SWING} {-CLOCK_SWING} {first} {CLOCK_EDGE} {CLOCK_EDGE} {half} {2 * UI})",
         "Rckp cksp ck8p 50", "Rckn cksn ck8n 50",
     ]
 
@@ -182,6 +186,6 @@ def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, 
         "Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 0",
         *[f"Vtail{n} tail{n} 0 {{vdd_cmos*{bit}}}" for n, bit in enumerate(code)],
         *[f"Vrc{n} rc{n} 0 {{vdd_cmos*{bit}}}" for n, bit in enumerate(codes.bits(rc, 4))], "",
-        *transmitter(idle_pulse=line_pulse, sign=sign), "", *clock(setup, clock_delay), "",
+        *transmitter(idle_pulse=line_pulse, sign=sign), "", *clock(setup, clock_delay, FRONT_CLOCK_START), "",
         *transient(stop, FRONT_PROBES)]
     return "\n".join(lines) + "\n"

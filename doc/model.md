@@ -38,7 +38,7 @@ With `cal_zero` asserted the summer output is zero, because the CTLE outputs are
 | `offsets`, `ctle_offset` | offset bench, CTLE | input-referred sampler offsets and the CTLE offset at the summer, zero by default |
 | `rc_ratio` | corner | RC of the run behind the tap records against nominal |
 
-Every sample of the records counts as a cursor, so a baseline error over a long record adds to the ISI. The summer is still settling from the supply ramp when the pulse arrives, so a baseline taken as one level before the pulse leaves a slope in every later cursor. The benches therefore remove it point by point: the summer pulse is half the difference of a one and a zero out of idle, and the tap pulse is the tap run less the same deck with no decided-data pulse. The records should begin a few UI before the main cursor and end when the tail has decayed below 0.1 mV.
+Every sample of the records counts as a cursor, so a baseline error over a long record adds to the ISI. The summer is still settling from the supply ramp when the pulse arrives, so a baseline taken as one level before the pulse leaves a slope in every later cursor. The benches therefore remove it point by point: the summer pulse is half the difference of a one and a zero out of idle, and the tap pulse is the tap run less the same deck with no decided-data pulse. The records should begin a few UI before the main cursor and end when the tail has decayed below 0.1 mV. The front-end runs hold the bench clock still until 1 ns, so the samplers' latches first switch once the supplies are up. Clocked during the supply ramp, the tap run's transient stopped at the slow corner (failure note tap-pulse-latch-power-up).
 
 An rc code that was not simulated takes the nearest simulated record. Its time after the pulse's onset is stretched by BANK[code]/BANK[simulated] (times the lane's RC over the run's RC) and its amplitude divided by the same ratio, because the filter's resistor alone sets the pulse's area. This is an approximation. The tap at each code that a row quotes should be simulated.
 
