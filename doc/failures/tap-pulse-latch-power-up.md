@@ -12,12 +12,13 @@ The bench clock switched from its first edge on the grid, within 125 ps of the s
 
 The front-end decks (`front_deck`, the summer and tap pulse runs) hold the bench clock in its low phase until the first edge of its own grid after 1 ns (`FRONT_CLOCK_START`), so its phase against the line is unchanged. The lane deck's clock still runs from the start. The pulse and tap records are taken several nanoseconds later and their baselines are removed by the paired runs, so only the power-up changes.
 
-On the deck with the summer fault that had failed, the trapezoidal run with the clock starting at 0.50 ns or at 1.0 ns went to the end. In the model bench without a fault, every front-end run then finished on its first, trapezoidal attempt at slow, tt and fast, and the eye moved by 0.01 mV or less:
+On the deck with the summer fault that had failed, the trapezoidal run with the clock starting at 0.50 ns or at 1.0 ns went to the end. In the model bench without a fault, every front-end run then finished on its first, trapezoidal attempt at slow, tt and fast, and the eye moved by 0.01 mV or less. The eyes in this note come from `signoff sim signoff/lane.toml model --corner CORNER` on the schematic on 2026-12-20 (a fault on a copy with its patch applied), apart from the two screened slips below. The runs before the change at tt and fast were made for this comparison.
 
 | Corner | Eye before (mV) | Eye after (mV) | Tap off / fixed code after (mV) |
 |---|---|---|---|
 | slow | 132.3 (CI run) | 132.31 | 115.58 / 137.59 |
 | tt | 144.33 | 144.32 | 105.80 / 144.32 |
+| fast | 147.68 | 147.68 | 91.42 / 143.09 |
 
 The gear retries in `run_ngspice` are kept for the other decks.
 
