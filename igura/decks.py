@@ -110,7 +110,7 @@ def transmitter(bits=None, idle_pulse=None, sign=1):
 
 
 def clock(setup, clock_delay, start=0.0):
-    """The bench clock; with a start, it holds its low phase until the first edge of its own grid after then."""
+    """The bench clock. A start holds it in its low phase until the first edge of its own grid after that time."""
     half = UI - CLOCK_EDGE
     first = clock_delay + 2 * UI * max(0, math.ceil((start - clock_delay) / (2 * UI) - 1e-6))
     return [

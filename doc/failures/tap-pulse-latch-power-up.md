@@ -6,7 +6,7 @@ A first repair let `run_ngspice` try a third time with gear and half the largest
 
 ## Cause
 
-The bench clock switched from its first edge on the grid, within 125 ps of the start, while the supplies were still rising over their 0.3 ns ramp. The five samplers' latches were therefore clocked with their tails, loads and bias line far from their operating levels. Every stop fell 6 fs short of a breakpoint of the deck (the end of the supply ramp at 0.30 ns, the transmitter's first point at 0.50 ns), and the HBT model's temperature limiter reported NaN in the same run. The five samplers see the same inputs, so the last of them (`xs4`) is the one named.
+The bench clock switched from its first edge on the grid, within 125 ps of the start, while the supplies were still rising over their 0.3 ns ramp. The five samplers' latches were therefore clocked with their tails, loads and bias line far from their operating levels. Both stops on the fault's deck fell 6 fs short of a breakpoint (the end of the supply ramp at 0.30 ns, the transmitter's first point at 0.50 ns), and the HBT model's temperature limiter reported NaN in the same run. The five samplers see the same inputs, so the last of them (`xs4`) is the one named.
 
 ## Fix
 
