@@ -26,7 +26,9 @@ unit: venv
 signoff: venv
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
-test: unit signoff
+# The Python tests run beside signoff: they take two minutes of one core, and signoff runs for half an hour.
+test: venv
+	$(MAKE) --no-print-directory -j2 unit signoff
 
 plots: venv
 	$(PYTHON) -m igura.plots
