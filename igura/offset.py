@@ -1,11 +1,12 @@
 import json
+import os
 import shutil
 import subprocess
 import sys
 
 import numpy as np
 
-from . import codes
+from . import codes, decks
 from .codes import SAMPLERS
 from .spice import RAMP, ROOT, Setup, SpiceError, head, read_waves, run_ngspice
 
@@ -64,7 +65,7 @@ def source(name, level, ramp=False):
     return f"{name} 0 pwl(0 0 {RAMP} {level})" if ramp else f"{name} 0 {level}"
 
 
-def blocks(ramp=False):
+def blocks(ramp=False, clocked=False):
     lines = [
         "* BLOCKS",
         "Xbias iref bias_en vbn vbnc vcc vdd 0 bias",
@@ -90,8 +91,17 @@ def blocks(ramp=False):
         "Xh_op h10 h11 h12 h13 h14 h15 th_op th_on vbn vdd 0 trim_dac m=4",
         "Xh_om h10 h11 h12 h13 h14 h15 th_qn th_qp vbn vdd 0 trim_dac m=4",
         "Xh_er dlev0 dlev1 dlev2 dlev3 dlev4 dlev5 th_rp th_rn vbn vdd 0 trim_dac m=8",
-        "* sel_mux data inputs and the error path's first latch",
     ]
+    if clocked:
+        return lines + [
+            "* SELECTION AS IN THE LANE",
+            "Xclk ck8p ck8n ckp ckn ckdp ckdn vbnc vcc 0 clk_buf",
+            "Xm_e sep sen smp smn odp odn ckp ckn evp evn sf0 sf1 vbn vcc vdd 0 sel_mux",
+            "Xm_o sop son sqp sqn evp evn ckn ckp odp odn sf0 sf1 vbn vcc vdd 0 sel_mux",
+            "Xrt odp odn ckp ckn orp orn vbn vcc 0 cml_latch",
+            "* the error path's first latch",
+            "Clserp serp 0 10f", "Clsern sern 0 10f"]
+    lines.append("* sel_mux data inputs and the error path's first latch")
     for sampler in SAMPLERS:
         positive, negative = OUTPUTS[sampler].split()
         lines += [f"Cl{positive} {positive} 0 10f", f"Cl{negative} {negative} 0 10f"]
@@ -317,6 +327,190 @@ def worst(values):
     return max(values, key=abs)
 
 
+# CLOCKED CONFIRMATION
+# At the codes found, the summer output is held DELTA below and then above each trimmed threshold
+# while the clock runs, and every decision is read where the lane takes it.
+DELTA = 0.004            # summer output either side of each threshold, 2.6 trim LSB
+PERIOD = 2 * decks.UI
+HOLD_PERIODS = 3         # at each level, the first decision is not judged
+POWER_UP = 1.5e-9        # the quiet summer output is within 0.2 mV of its settled level by then
+FORCE_SETTLE = 2 * PERIOD
+CLOCK_DELAY = 0.5e-9 + decks.UI / 2   # sampling edges fall between the level changes
+EDGE = 10e-12
+CONFIRM_STEP = 4e-12
+GUARD = 5e-12            # readings this far ahead of the edge that opens the next latch
+READABLE = 0.05          # smallest differential output taken as a decision
+ORDER = ("ep", "op", "em", "om", "er")
+EVEN = ("ep", "em", "er")
+READ_AT = {"ep": "evp evn", "em": "evp evn", "op": "odp odn", "om": "odp odn", "er": "serp sern"}
+# A clocked run costs about 100 s of CPU against 36 s for the rest of a sample, so it runs on the
+# first CONFIRMED samples of a draw (seeds 1 to 4 in CI) and on a run without mismatch.
+CONFIRMED = 4
+SEEDS_A_DRAW = 10_000
+
+
+def confirmed(seed):
+    """Whether the sample with this SIGNOFF_SEED gets the clocked run."""
+    if seed is None or seed.strip() == "":
+        return True
+    if not seed.strip().isdigit() or int(seed) < 1:
+        raise OffsetError(f"SIGNOFF_SEED is {seed!r}, not a sample number")
+    return (int(seed) - 1) % SEEDS_A_DRAW < CONFIRMED
+
+
+def confirm_plan(inputs):
+    """Holds (sampler, sign, begin, end), the sel_force and injection waveforms and the stop time,
+    one period after the last hold so that its last decision is read.
+
+    inputs holds, for each sampler, the injected levels that put the summer output DELTA below and
+    DELTA above its threshold.
+    """
+    holds, force, inject = [], [(0.0, FORCE[ORDER[0]])], [(0.0, 0.0)]
+    time = POWER_UP
+    for name in ORDER:
+        if FORCE[name] != force[-1][1]:
+            force += [(time, force[-1][1]), (time + EDGE, FORCE[name])]
+            time += FORCE_SETTLE
+        for sign, level in zip((-1, 1), inputs[name]):
+            inject += [(time, inject[-1][1]), (time + EDGE, level)]
+            holds.append((name, sign, time, time + HOLD_PERIODS * PERIOD))
+            time += HOLD_PERIODS * PERIOD
+    return holds, force, inject, time + PERIOD
+
+
+def confirm_probes():
+    return ["v(ckp)-v(ckn)", "v(sump)-v(sumn)", "v(evp)-v(evn)", "v(odp)-v(odn)", "v(serp)-v(sern)",
+            *[f"v(xs_{name}.mp)-v(xs_{name}.mn)" for name in SAMPLERS]]
+
+
+def confirm_deck(setup, level, trims, plan):
+    """The calibration path as in the lane, muxes and odd latch included, clocked, at the codes found."""
+    _, force, inject, stop = plan
+    lines = head(setup, "offset confirmation", True) + decks.start_lines(level) + [
+        source("Vbias_en bias_en", "{vdd_cmos}", True), source("Vcal_zero cal_zero", "{vdd_cmos}", True),
+        *blocks(True, clocked=True), "", "* CODES"]
+    lines += [f"Vtail{n} tail{n} 0 0" for n in range(6)]
+    for sampler in SAMPLERS:
+        for bit, value in enumerate(codes.bits(trims[sampler], 6)):
+            lines.append(source(f"Vtr{sampler}{bit} tr{sampler}{bit}", f"{value * setup.vdd_cmos:.6g}", True))
+    for name in ("h1", "dlev"):
+        for bit, value in enumerate(codes.bits(MID, 6)):
+            lines.append(source(f"V{name}{bit} {name}{bit}", f"{value * setup.vdd_cmos:.6g}", True))
+    for bit in range(2):
+        points = [(0.0, 0.0)] + [(max(time, RAMP), codes.bits(value, 2)[bit] * setup.vdd_cmos) for time, value in force]
+        lines.append(f"Vsf{bit} sf{bit} 0 pwl({pwl(points)})")
+    lines += [
+        "", *decks.clock(setup, CLOCK_DELAY), "",
+        "* INJECTION",
+        f"Vu u 0 pwl({pwl(inject)})", source("Vicm icm", f"{{vdd-{INJECT_CM}}}", True),
+        "Einjp injp icm u 0 0.5", "Einjn injn icm u 0 -0.5",
+        f"Rinjp injp ctp {INJECT_R:g}", f"Rinjn injn ctn {INJECT_R:g}", "",
+        ".option method=gear reltol=1e-4 rshunt=1e9",
+        ".control",
+        f"tran {CONFIRM_STEP:.6g} {stop:.6g} 0 {CONFIRM_STEP:.6g} uic",
+        "wrdata confirm.txt " + " ".join(confirm_probes()),
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def confirm_inputs(record, zero):
+    """Injected levels that put the summer output DELTA either side of each threshold, from a static sweep."""
+    level = quiet(record)
+    inputs = {}
+    for name in SAMPLERS:
+        targets = [level + zero[name] + sign * DELTA for sign in (-1, 1)]
+        if not record["summer"][0] < targets[0] < targets[1] < record["summer"][-1]:
+            raise OffsetError(f"the sweep after trim does not reach {DELTA * 1e3:g} mV either side of {name}'s threshold")
+        inputs[name] = tuple(float(np.interp(target, record["summer"], record["u"])) for target in targets)
+    return inputs
+
+
+def crossings(time, wave, rising=True):
+    """Times at which a wave crosses zero upward (or downward), interpolated."""
+    above = np.asarray(wave) > 0
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    return time[index] + (time[index + 1] - time[index]) * -wave[index] / (wave[index + 1] - wave[index])
+
+
+def decisions(waves, holds):
+    """Every judged decision (sampler, sign, output, master, summer) in volts, read where the lane takes it.
+
+    A sampler decides at its clock edge (rising ckp for the even phase, falling for the odd one), and
+    its mux or its own path holds the decision until the same edge one period later, so the output
+    is read just ahead of that edge and the master latch just ahead of the decision. Every hold must
+    give HOLD_PERIODS - 1 readings, each far enough from zero to be a decision.
+    """
+    missing = [key for key in ("time", *confirm_probes()) if key not in waves]
+    if missing:
+        raise OffsetError(f"the clocked run gave no {', '.join(missing)}")
+    time, clock = waves["time"], waves["v(ckp)-v(ckn)"]
+    edges = {True: crossings(time, clock, True), False: crossings(time, clock, False)}
+    found = []
+    for name, sign, begin, end in holds:
+        phase = edges[name in EVEN]
+        taken = [k for k, edge in enumerate(phase[:-1]) if begin + PERIOD <= edge < end]
+        if len(taken) != HOLD_PERIODS - 1:
+            raise OffsetError(f"{name} has {len(taken)} clock edges in its hold at {begin * 1e9:.3f} ns, not {HOLD_PERIODS - 1}")
+        positive, negative = READ_AT[name].split()
+        output, master = waves[f"v({positive})-v({negative})"], waves[f"v(xs_{name}.mp)-v(xs_{name}.mn)"]
+        for k in taken:
+            value = float(np.interp(phase[k + 1] - GUARD, time, output))
+            if not np.isfinite(value) or abs(value) < READABLE:
+                raise OffsetError(f"{name}'s decision at {phase[k] * 1e9:.3f} ns cannot be read ({value * 1e3:.3g} mV)")
+            found.append((name, sign, value, float(np.interp(phase[k] - GUARD, time, master)),
+                          float(np.interp(phase[k], time, waves["v(sump)-v(sumn)"]))))
+    return found
+
+
+def wrong(found):
+    """Decisions whose sign differs from the input's."""
+    return sum(1 for _, sign, value, *_ in found if np.sign(value) != sign)
+
+
+def held(found, levels):
+    """Smallest distance of the summer output past a threshold, on the side of its hold, at a judged decision.
+
+    A hold that missed its aim by half of DELTA or more tests nothing, and fails the run.
+    """
+    if not found or any(name not in levels for name, *_ in found):
+        raise OffsetError("no judged decision, or one of a sampler without a threshold")
+    margin = min(sign * (summer - levels[name]) for name, sign, _, _, summer in found)
+    if not margin >= DELTA / 2:
+        raise OffsetError(f"the summer output came within {margin * 1e3:.3g} mV of a threshold in its hold")
+    return float(margin)
+
+
+def latch_offsets(found, levels):
+    """Shift of each master latch's zero crossing from the gain stage's threshold, at the summer output.
+
+    levels holds each threshold as a summer output level. The master's output at its decision edge
+    is taken as linear in the summer output between the means of the two holds. A memory of the last
+    decision adds to x+ and takes from x- by the same amount, so it moves the crossing not at all but
+    steepens the line, and the shift reads low by the memory's share of x+ - x-.
+    """
+    offsets = {}
+    for name in SAMPLERS:
+        high = [(master, summer) for sampler, sign, _, master, summer in found if sampler == name and sign > 0]
+        low = [(master, summer) for sampler, sign, _, master, summer in found if sampler == name and sign < 0]
+        if not high or not low or name not in levels:
+            raise OffsetError(f"no readings on both sides of {name}'s threshold")
+        (plus, above), (minus, below) = np.mean(high, axis=0), np.mean(low, axis=0)
+        if plus <= minus or above <= below:
+            raise OffsetError(f"{name}'s master does not follow the input ({plus * 1e3:.3g} and {minus * 1e3:.3g} mV)")
+        offsets[name] = float(below - minus * (above - below) / (plus - minus) - levels[name])
+    return offsets
+
+
+def confirm(setup, level, trims, record, zero, report):
+    """Clocked run at the codes found; the judged decisions."""
+    plan = confirm_plan(confirm_inputs(record, zero))
+    folder = setup.folder / "confirm"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(confirm_deck(setup, level, trims, plan))
+    run_ngspice(folder)
+    return decisions(read_waves(folder / "confirm.txt", confirm_probes()), plan[0])
+
+
 # LOGIC
 
 def search(setup, tables):
@@ -394,12 +588,21 @@ def main():
         zero_span = (predicted + MARGIN) / gain
         h1_span = (predicted + MARGIN + (H1_CODE - MID) * 2 / 63 * codes.DAC_FULL_SCALE_V * codes.H1_SCALE) / gain
         settings = [(trims, MID, zero_span), (trims, H1_CODE, h1_span)]
-        zero, lifted = thresholds(simulate(setup, "trimmed", settings, report))
+        trimmed = simulate(setup, "trimmed", settings, report)
+        zero, lifted = thresholds(trimmed)
         at_zero, at_h1, h1_step = residuals(zero, lifted)
         report.update(residual_zero_mv={name: value * 1e3 for name, value in at_zero.items()},
                       residual_h1_mv={name: value * 1e3 for name, value in at_h1.items()}, h1_mv=h1_step * 1e3)
         figures = {"untrimmed_mv": abs(worst(untrimmed.values())) * 1e3,
                    "trimmed_mv": abs(worst([*at_zero.values(), *at_h1.values()])) * 1e3}
+
+        if confirmed(os.environ.get("SIGNOFF_SEED")):
+            found = confirm(setup, decks.levels(setup), trims, trimmed[0], zero, report)
+            report["decisions_mv"] = [[name, sign, *(value * 1e3 for value in values)] for name, sign, *values in found]
+            levels = {name: quiet(trimmed[0]) + zero[name] for name in SAMPLERS}
+            report["held_mv"] = held(found, levels) * 1e3
+            report["latch_mv"] = {name: value * 1e3 for name, value in latch_offsets(found, levels).items()}
+            figures["mux_decisions_wrong"] = wrong(found)
     except (SpiceError, OffsetError, subprocess.TimeoutExpired) as error:
         (setup.folder / "offset.json").write_text(json.dumps(report, indent=1))
         print(f"offset failed: {error}", file=sys.stderr)

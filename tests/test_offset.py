@@ -239,3 +239,157 @@ def test_every_attempt_runs_and_the_last_failure_fails(tmp_path, monkeypatch):
         offset.simulate(setup_at(tmp_path), "untrimmed", offset.probe_settings(), report)
     assert len(decks) == len(offset.ATTEMPTS) == len(report["failed_attempts"])
     assert " uic\n" in decks[0] and all(" uic\n" not in text for text in decks[1:])
+
+
+# CLOCKED CONFIRMATION
+
+def clocked(holds, stop, flip=(), shift=0.001, gain=3.0, memory=0.004):
+    """Waves of a clocked run in which every sampler decides by the sign of its hold, except those in `flip`.
+
+    The master reads gain * (input - shift) plus a memory of the last decision; outputs follow one period late.
+    """
+    time = np.arange(0.0, stop + 2 * offset.PERIOD, 1e-12)
+    waves = {"time": time, "v(ckp)-v(ckn)": 0.3 * np.sin(2 * np.pi * (time - offset.CLOCK_DELAY) / offset.PERIOD),
+             "v(sump)-v(sumn)": np.zeros_like(time)}
+    for name in offset.SAMPLERS:
+        waves[f"v(xs_{name}.mp)-v(xs_{name}.mn)"] = np.full_like(time, 0.2)
+    for key in ("v(evp)-v(evn)", "v(odp)-v(odn)", "v(serp)-v(sern)"):
+        waves[key] = np.full_like(time, 0.3)
+    for name, sign, begin, end in holds:
+        positive, negative = offset.READ_AT[name].split()
+        decided = -sign if name in flip else sign
+        late = (time >= begin + offset.PERIOD) & (time < end + offset.PERIOD)
+        waves[f"v({positive})-v({negative})"][late] = 0.3 * decided
+        inside = (time >= begin) & (time < end)
+        summer = LEVELS[name] + sign * offset.DELTA + SUMMER_ERROR
+        waves[f"v(xs_{name}.mp)-v(xs_{name}.mn)"][inside] = gain * (summer - LEVELS[name] - shift) + memory * sign
+        waves["v(sump)-v(sumn)"][inside] = summer
+    return waves
+
+
+LEVELS = {"ep": 0.001, "em": -0.002, "op": 0.0005, "om": 0.0015, "er": -0.003}
+SUMMER_ERROR = 0.0003    # the held summer output misses its aim, and the shift must not move with it
+
+
+def plan_of():
+    inputs = {name: (-0.1 - index / 100, 0.1 + index / 100) for index, name in enumerate(offset.SAMPLERS)}
+    return offset.confirm_plan(inputs)
+
+
+def test_confirm_plan_holds_each_sampler_low_then_high_under_its_force():
+    holds, force, inject, stop = plan_of()
+    assert [(name, sign) for name, sign, *_ in holds] == [(name, sign) for name in offset.ORDER for sign in (-1, 1)]
+    assert [value for _, value in force] == [1, 1, 2, 2, 0]
+    assert stop == pytest.approx(holds[-1][3] + offset.PERIOD)
+    levels = dict(inject)
+    for name, sign, begin, end in holds:
+        assert levels[begin + offset.EDGE] == (-0.1 - offset.SAMPLERS.index(name) / 100) * (sign < 0) + \
+            (0.1 + offset.SAMPLERS.index(name) / 100) * (sign > 0)
+        assert end - begin == pytest.approx(offset.HOLD_PERIODS * offset.PERIOD)
+        switched = [time for time, _ in force[1::2] if time <= begin]
+        wanted = offset.FORCE[name]
+        assert [value for time, value in force if time <= begin + offset.EDGE][-1] == wanted
+        assert not switched or begin - switched[-1] >= offset.FORCE_SETTLE - 1e-15
+
+
+def test_confirm_inputs_from_a_linear_sweep():
+    u = np.linspace(-0.2, 0.2, 41)
+    record = {"u": u, "summer": 0.1 * u + 0.002}
+    zero = {"ep": 0.001, "em": -0.002, "op": 0.0, "om": 0.003, "er": -0.001}
+    inputs = offset.confirm_inputs(record, zero)
+    assert inputs["ep"] == pytest.approx((0.01 - 0.04, 0.01 + 0.04))
+    assert inputs["em"] == pytest.approx((-0.02 - 0.04, -0.02 + 0.04))
+    with pytest.raises(OffsetError):
+        offset.confirm_inputs({"u": u, "summer": 0.01 * u}, zero)
+
+
+def test_decisions_known_answer_and_latch_shift():
+    holds, _, _, stop = plan_of()
+    found = offset.decisions(clocked(holds, stop), holds)
+    assert len(found) == len(holds) * (offset.HOLD_PERIODS - 1)
+    assert offset.wrong(found) == 0
+    assert [summer for name, _, _, _, summer in found if name == "om"][0] == pytest.approx(0.0015 - 0.004 + 0.0003)
+    shifts = offset.latch_offsets(offset.decisions(clocked(holds, stop, memory=0.0), holds), LEVELS)
+    assert all(value == pytest.approx(0.001, abs=1e-9) for value in shifts.values())
+    shifts = offset.latch_offsets(offset.decisions(clocked(holds, stop, shift=-0.0025, memory=0.0), holds), LEVELS)
+    assert shifts["om"] == pytest.approx(-0.0025, abs=1e-9)
+    # with a memory m beside a swing g delta, the shift reads (shift g delta + error m) / (g delta + m)
+    assert offset.latch_offsets(found, LEVELS)["ep"] == pytest.approx((0.001 * 0.012 + 0.0003 * 0.004) / 0.016, abs=1e-9)
+
+
+@pytest.mark.parametrize("flip", [("ep",), ("om",), ("er",), ("em", "op")])
+def test_decisions_count_a_swapped_sign(flip):
+    holds, _, _, stop = plan_of()
+    found = offset.decisions(clocked(holds, stop, flip=flip), holds)
+    assert offset.wrong(found) == len(flip) * 2 * (offset.HOLD_PERIODS - 1)
+
+
+def test_decisions_reject_unreadable_missing_or_short():
+    holds, _, _, stop = plan_of()
+    waves = clocked(holds, stop)
+    waves["v(odp)-v(odn)"] = waves["v(odp)-v(odn)"] * 0.1
+    with pytest.raises(OffsetError):
+        offset.decisions(waves, holds)
+    waves = clocked(holds, stop)
+    waves["v(evp)-v(evn)"][len(waves["time"]) // 2:] = np.nan
+    with pytest.raises(OffsetError):
+        offset.decisions(waves, holds)
+    waves = clocked(holds, stop)
+    del waves["v(serp)-v(sern)"]
+    with pytest.raises(OffsetError):
+        offset.decisions(waves, holds)
+    waves = clocked(holds, stop)
+    waves["v(ckp)-v(ckn)"][waves["time"] > holds[3][2]] = 0.3
+    with pytest.raises(OffsetError):
+        offset.decisions(waves, holds)
+
+
+def test_latch_offsets_reject_a_reversed_master_or_one_side():
+    holds, _, _, stop = plan_of()
+    found = offset.decisions(clocked(holds, stop, gain=-3.0, memory=0.0), holds)
+    with pytest.raises(OffsetError):
+        offset.latch_offsets(found, LEVELS)
+    found = offset.decisions(clocked(holds, stop), holds)
+    with pytest.raises(OffsetError):
+        offset.latch_offsets([entry for entry in found if entry[1] > 0], LEVELS)
+    with pytest.raises(OffsetError):
+        offset.latch_offsets(found, {name: value for name, value in LEVELS.items() if name != "er"})
+
+
+def test_confirm_deck_holds_the_muxes_and_the_odd_latch(tmp_path):
+    plan = plan_of()
+    level = {node: 1.0 for node in offset.decks.LEVEL_NODES + offset.decks.PAD_NODES}
+    trims = {name: 20 + index for index, name in enumerate(offset.SAMPLERS)}
+    text = offset.confirm_deck(setup_at(tmp_path), level, trims, plan)
+    lines = text.split("\n")
+    assert any(line.startswith("Xm_e sep sen smp smn odp odn ckp ckn evp evn sf0 sf1 ") for line in lines)
+    assert any(line.startswith("Xm_o sop son sqp sqn evp evn ckn ckp odp odn sf0 sf1 ") for line in lines)
+    assert any(line.startswith("Xrt odp odn ckp ckn orp orn ") for line in lines)
+    assert not any(line.startswith("Clsep") or line.startswith("Clsop") for line in lines)
+    assert "Vtrop0 trop0 0 pwl(0 0 3e-10 0)" in lines and "Vtrop1 trop1 0 pwl(0 0 3e-10 1.2)" in lines
+    assert [line for line in lines if line.startswith("tran ")][0].endswith(" uic")
+
+
+@pytest.mark.parametrize("seed, chosen", [(None, True), ("", True), ("1", True), ("4", True), ("5", False),
+                                          ("20", False), ("10001", True), ("10005", False)])
+def test_confirmed_samples(seed, chosen):
+    assert offset.confirmed(seed) is chosen
+
+
+@pytest.mark.parametrize("seed", ["0", "-3", "two", "1.5"])
+def test_confirmed_rejects_a_garbled_seed(seed):
+    with pytest.raises(OffsetError):
+        offset.confirmed(seed)
+
+
+def test_held_margin_and_a_missed_hold():
+    holds, _, _, stop = plan_of()
+    found = offset.decisions(clocked(holds, stop), holds)
+    assert offset.held(found, LEVELS) == pytest.approx(offset.DELTA - SUMMER_ERROR)
+    shifted = {name: value + 0.0025 for name, value in LEVELS.items()}
+    with pytest.raises(OffsetError):
+        offset.held(found, shifted)
+    with pytest.raises(OffsetError):
+        offset.held([], LEVELS)
+    with pytest.raises(OffsetError):
+        offset.held(found, {"ep": 0.001})
