@@ -39,9 +39,13 @@ First review
      - ``cal_zero`` turns the CTLE pair off and steers equal currents into both loads; ``sel_force``
        switches the selection mux's tails to one sampler.
      - ``ctle_tb`` (``calzero_residual_mv``) and ``selmux_tb`` (``force_a_ok``, ``force_b_ok``). The ``offset``
-       bench trims on 20 fixed seeds with the logic's search in Icarus, but it reads each threshold at the
-       sampler's gain stage with ``sel_mux`` out of the deck, so the path through the muxes is modelled,
-       not simulated (pending under ``offset-through-muxes``).
+       bench trims on 20 fixed seeds with the logic's search in Icarus, deciding from each threshold read
+       at the sampler's gain stage. On seeds 1 to 4 a clocked run at the codes found holds both
+       ``sel_mux`` blocks and the odd retiming latch, and reads each slicer's decisions through its mux
+       under ``sel_force`` (row ``mux_decisions``). In ``signoff sim signoff/lane.toml offset --corner tt``
+       of 2026-12-20 that run gave 6 and 2 wrong decisions on seeds 1 and 3, because the trims miss the
+       latches' own offsets (failure note offset-latch-path). Both the row and ``offset-through-muxes``
+       are pending.
    * - DR-4
      - The fed-back pulse arrived 1.45 UI after its sampling edge, so half of h2 stayed.
      - margin

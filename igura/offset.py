@@ -333,17 +333,21 @@ def worst(values):
 DELTA = 0.004            # summer output either side of each threshold, 2.6 trim LSB
 PERIOD = 2 * decks.UI
 HOLD_PERIODS = 3         # at each level, the first decision is not judged
-POWER_UP = 1.5e-9        # the quiet summer output is within 0.2 mV of its settled level by then
+# With mismatch the quiet summer output moves by up to 10 mV over the first 50 ns after power-up,
+# so the run settles with the clock held, as the static runs do, and only then starts the clock.
+POWER_UP = 100e-9
+CLOCK_DELAY = POWER_UP - 2 * PERIOD + decks.UI / 2   # sampling edges fall between the level changes
 FORCE_SETTLE = 2 * PERIOD
-CLOCK_DELAY = 0.5e-9 + decks.UI / 2   # sampling edges fall between the level changes
 EDGE = 10e-12
+# The step is left to the truncation error once the clock runs, which held it to 2 ps on average
+# there in the run without mismatch, while the settling before it takes long steps.
 CONFIRM_STEP = 4e-12
 GUARD = 5e-12            # readings this far ahead of the edge that opens the next latch
 READABLE = 0.05          # smallest differential output taken as a decision
 ORDER = ("ep", "op", "em", "om", "er")
 EVEN = ("ep", "em", "er")
 READ_AT = {"ep": "evp evn", "em": "evp evn", "op": "odp odn", "om": "odp odn", "er": "serp sern"}
-# A clocked run costs about 100 s of CPU against 36 s for the rest of a sample, so it runs on the
+# A clocked run costs 70 to 95 s of CPU against 36 s for the rest of a sample, so it runs on the
 # first CONFIRMED samples of a draw (seeds 1 to 4 in CI) and on a run without mismatch.
 CONFIRMED = 4
 SEEDS_A_DRAW = 10_000
@@ -383,10 +387,10 @@ def confirm_probes():
             *[f"v(xs_{name}.mp)-v(xs_{name}.mn)" for name in SAMPLERS]]
 
 
-def confirm_deck(setup, level, trims, plan):
+def confirm_deck(setup, trims, plan):
     """The calibration path as in the lane, muxes and odd latch included, clocked, at the codes found."""
     _, force, inject, stop = plan
-    lines = head(setup, "offset confirmation", True) + decks.start_lines(level) + [
+    lines = head(setup, "offset confirmation", True) + [
         source("Vbias_en bias_en", "{vdd_cmos}", True), source("Vcal_zero cal_zero", "{vdd_cmos}", True),
         *blocks(True, clocked=True), "", "* CODES"]
     lines += [f"Vtail{n} tail{n} 0 0" for n in range(6)]
@@ -407,7 +411,7 @@ def confirm_deck(setup, level, trims, plan):
         f"Rinjp injp ctp {INJECT_R:g}", f"Rinjn injn ctn {INJECT_R:g}", "",
         ".option method=gear reltol=1e-4 rshunt=1e9",
         ".control",
-        f"tran {CONFIRM_STEP:.6g} {stop:.6g} 0 {CONFIRM_STEP:.6g} uic",
+        f"tran {CONFIRM_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g} uic",
         "wrdata confirm.txt " + " ".join(confirm_probes()),
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -501,12 +505,12 @@ def latch_offsets(found, levels):
     return offsets
 
 
-def confirm(setup, level, trims, record, zero, report):
+def confirm(setup, trims, record, zero):
     """Clocked run at the codes found; the judged decisions."""
     plan = confirm_plan(confirm_inputs(record, zero))
     folder = setup.folder / "confirm"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(confirm_deck(setup, level, trims, plan))
+    (folder / "deck.sp").write_text(confirm_deck(setup, trims, plan))
     run_ngspice(folder)
     return decisions(read_waves(folder / "confirm.txt", confirm_probes()), plan[0])
 
@@ -597,7 +601,7 @@ def main():
                    "trimmed_mv": abs(worst([*at_zero.values(), *at_h1.values()])) * 1e3}
 
         if confirmed(os.environ.get("SIGNOFF_SEED")):
-            found = confirm(setup, decks.levels(setup), trims, trimmed[0], zero, report)
+            found = confirm(setup, trims, trimmed[0], zero)
             report["decisions_mv"] = [[name, sign, *(value * 1e3 for value in values)] for name, sign, *values in found]
             levels = {name: quiet(trimmed[0]) + zero[name] for name in SAMPLERS}
             report["held_mv"] = held(found, levels) * 1e3

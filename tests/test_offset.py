@@ -358,9 +358,8 @@ def test_latch_offsets_reject_a_reversed_master_or_one_side():
 
 def test_confirm_deck_holds_the_muxes_and_the_odd_latch(tmp_path):
     plan = plan_of()
-    level = {node: 1.0 for node in offset.decks.LEVEL_NODES + offset.decks.PAD_NODES}
     trims = {name: 20 + index for index, name in enumerate(offset.SAMPLERS)}
-    text = offset.confirm_deck(setup_at(tmp_path), level, trims, plan)
+    text = offset.confirm_deck(setup_at(tmp_path), trims, plan)
     lines = text.split("\n")
     assert any(line.startswith("Xm_e sep sen smp smn odp odn ckp ckn evp evn sf0 sf1 ") for line in lines)
     assert any(line.startswith("Xm_o sop son sqp sqn evp evn ckn ckp odp odn sf0 sf1 ") for line in lines)

@@ -109,10 +109,27 @@ The `offset` bench measures every slicer on transistors with the sample's mismat
 
 The first attempt of each run ramps every source up from zero and takes no operating point, because the operating point failed on a quarter of the runs with mismatch. A run that fails is repeated from an operating point, then with shorter steps from another one (a different injection, or the clock held the other way), and a run that fails five times fails the bench.
 
-The bench leaves out the following, which matter for the reading of its figures:
+#### Clocked run through the muxes
 
-- `sel_mux` is not in the deck. The two muxes' select loops kept the operating point from converging, and a held clock carries no signal through them to a threshold.
-- The master latch's own offset and the clocked effects (decision memory of about ±1 mV in `sampler_tb`, kickback) are not seen. A real search cancels any static offset within the range, so this lowers `untrimmed_mv` slightly and leaves the residual as read.
+At the codes found, a last run holds the calibration path as in the lane, with both `sel_mux` blocks, the retiming latch after the odd mux and `clk_buf` driven by the lane bench's 8 GHz clock (`decks.clock`). The error path's first latch is a 10 fF load on `serp`, `sern`. The run ramps up from zero supplies and settles for 100 ns with the clock held, as the static runs do, and then starts the clock. The summer output is held 4 mV (`DELTA`) below and then above each slicer's trimmed threshold for three clock periods, and the decisions of the last two periods are read:
+
+| Slicer | `sel_force` | Read at |
+|---|---|---|
+| `ep`, `op` | 01 | `evp`, `odp` |
+| `em`, `om` | 10 | `evp`, `odp` |
+| `er` | 00 | `serp` |
+
+A decision is read just ahead of the clock edge that opens the next latch, where the mux or the sampler's slave holds it. `mux_decisions_wrong` counts the decisions whose sign differs from the input's, and the project row `mux_decisions` allows none. The bench fails if a hold gives other than two readings, if an output is within 50 mV of zero, or if the summer output at a decision is less than 2 mV past the threshold on its hold's side.
+
+The clocked run costs 70 to 95 s of CPU, against about 36 s for the rest of a sample. It therefore runs on the first four samples of a draw (seeds 1 to 4 in CI) and on any run without mismatch. The rule is `confirmed()` in `igura/offset.py`.
+
+The run also reads each master latch's output just ahead of its decision edge. A line through the two holds' means gives the summer output at which the master's output crosses zero, and its distance from the gain stage's threshold (`latch_mv` in `offset.json`) estimates the latch's own offset. A memory of the last decision steepens that line but does not move its crossing. The estimate leaves out any offset that arises during regeneration after the edge. On the clocked deck at tt without mismatch it reads between -0.41 and -0.17 mV, which is the method's floor.
+
+#### What the bench leaves out
+
+- The search decides from the gain stages' static thresholds through a model of the muxes, so the trims do not see the latches' offsets. The logic's search in the lane reads its decisions through the latches and would cancel them with the rest (failure note offset-latch-path).
+- The static runs leave `sel_mux` out of the deck. With the clock held, the gain stage's output sits ahead of two latches, so the muxes' load cannot reach it, and the muxes' select loops kept the operating point from converging.
+- A bench source through 640 ohm a side stands in for the tail filter, whose tap is off at tail code 0.
 - The search decides from a transfer that is linear between codes 16, 32 and 48, so DAC nonlinearity can leave the residual up to a few tenths of a millivolt beyond one LSB.
 
 ### Results
@@ -127,10 +144,26 @@ The bench leaves out the following, which matter for the reading of its figures:
 | fast, 20 seeds, worst, unit trim | 36.1 | 35.9 (missed) | 8 |
 | tt, 20 seeds, worst, trims at twice the unit (CI run) | 36.4 | 2.84 (met) | 8 |
 | tt, 20 seeds, worst, ramped start | 36.4 | 2.86 (met) | 8 |
+| tt, 20 seeds, worst, with the clocked run on seeds 1 to 4 | 36.4 | 2.86 (met) | 8 |
 
 Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. With the unit trim (±24 mV) at least one search railed on 10 of 20 seeds at tt, 12 of 19 at slow and 6 of 20 at fast, because the offsets outran the trim range (failure note trim-range-offsets). The trims are now two unit DACs (about ±48 mV), and on the same 20 seeds at tt no search rails and the worst residual is 2.84 mV. The rows with samples run at tt only in CI, so slow and fast were not run again with the wider trim. With the unit trim at slow, seed 10 failed all four attempts of its run after trim; that seed was not run at slow again.
 
 With the operating point first, a seed took about 41 s of CPU at tt and fast and 75 s at slow, where retries were more frequent (23 over 20 seeds). With the ramped start a seed takes about 36 s at tt and none of the 20 seeds needed a second attempt ([ci-time.md](ci-time.md)). Slow and fast have not been run with it.
+
+The clocked run gave the figures below (`signoff sim signoff/lane.toml offset --corner tt`, 20 seeds, schematic, 2026-12-20). The static figures of all 20 seeds are those of the bench without it. The smallest margin is the least distance of the summer output past a threshold, on its hold's side, at any judged decision of the seed.
+
+| Seed | `mux_decisions_wrong` | Smallest margin (mV) | `latch_mv` ep | em | op | om | er |
+|---|---|---|---|---|---|---|---|
+| 1 | 6 | 3.19 | +4.10 | -2.31 | +1.56 | +1.19 | -0.47 |
+| 2 | 0 | 3.65 | +0.88 | +3.58 | +4.44 | -0.07 | +2.43 |
+| 3 | 2 | 3.44 | +0.65 | -0.80 | +1.81 | +7.51 | -0.68 |
+| 4 | 0 | 2.92 | +0.98 | -3.19 | +0.58 | -1.23 | +0.56 |
+
+Of the 80 decisions judged, 8 went against the input, so the row `mux_decisions` is missed and pending. On seed 1 the wrong decisions are those of `op` and `om` at +4 mV and of `em` at -4 mV, and on seed 3 those of `om` at +4 mV (failure note offset-latch-path).
+
+The latches' own offsets are the part of the slicer offset that the static reading leaves out. Over the 20 slicers of seeds 1 to 4 the master latch's estimate has a mean of +1.1 mV and a standard deviation of 2.5 mV at the summer output, with a worst of +7.5 mV (`om` on seed 3). This is a lower bound, because it stops at the decision edge. On seed 1, `op` and `om` decided wrong at 3.2 mV or more past their thresholds while their estimates were +1.6 and +1.2 mV, so at least another 1.6 mV arose in regeneration. The trims found from the static thresholds leave these offsets in. A search that decides through the latches, as the logic's does in the lane, takes them out with the rest.
+
+The bench took 1014 s of CPU for the 20 seeds (`/usr/bin/time`, `-j 2`, user and system), against 727 s without the clocked run ([ci-time.md](ci-time.md)).
 
 ## Rules for the logic
 
