@@ -330,7 +330,7 @@ def worst(values):
 # CLOCKED CONFIRMATION
 # At the codes found, the summer output is held DELTA below and then above each trimmed threshold
 # while the clock runs, and every decision is read where the lane takes it.
-DELTA = 0.004            # summer output either side of each threshold, 2.6 trim LSB
+DELTA = 0.004            # summer output either side of each threshold, about 2.7 trim LSB
 PERIOD = 2 * decks.UI
 HOLD_PERIODS = 3         # at each level, the first decision is not judged
 # With mismatch the quiet summer output moves by up to 10 mV over the first 50 ns after power-up,
@@ -489,8 +489,8 @@ def latch_offsets(found, levels):
 
     levels holds each threshold as a summer output level. The master's output at its decision edge
     is taken as linear in the summer output between the means of the two holds. A memory of the last
-    decision adds to x+ and takes from x- by the same amount, so it moves the crossing not at all but
-    steepens the line, and the shift reads low by the memory's share of x+ - x-.
+    decision adds to x+ and takes from x- by the same amount, so it steepens the line, and the shift
+    reads low by the memory's share of x+ - x-.
     """
     offsets = {}
     for name in SAMPLERS:

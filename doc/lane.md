@@ -123,7 +123,7 @@ A decision is read just ahead of the clock edge that opens the next latch, where
 
 The clocked run costs 70 to 95 s of CPU, against about 36 s for the rest of a sample. It therefore runs on the first four samples of a draw (seeds 1 to 4 in CI) and on any run without mismatch. The rule is `confirmed()` in `igura/offset.py`.
 
-The run also reads each master latch's output just ahead of its decision edge. A line through the two holds' means gives the summer output at which the master's output crosses zero, and its distance from the gain stage's threshold (`latch_mv` in `offset.json`) estimates the latch's own offset. A memory of the last decision steepens that line but does not move its crossing. The estimate leaves out any offset that arises during regeneration after the edge. On the clocked deck at tt without mismatch it reads between -0.41 and -0.17 mV, which is the method's floor.
+The run also reads each master latch's output just ahead of its decision edge. A line through the two holds' means gives the summer output at which the master's output crosses zero, and its distance from the gain stage's threshold (`latch_mv` in `offset.json`) estimates the latch's own offset. A memory of the last decision steepens that line and hardly moves its crossing. The estimate leaves out any offset that arises during regeneration after the edge. On the clocked deck at tt without mismatch it reads between -0.41 and -0.17 mV, which is the method's floor.
 
 #### What the bench leaves out
 
@@ -145,6 +145,7 @@ The run also reads each master latch's output just ahead of its decision edge. A
 | tt, 20 seeds, worst, trims at twice the unit (CI run) | 36.4 | 2.84 (met) | 8 |
 | tt, 20 seeds, worst, ramped start | 36.4 | 2.86 (met) | 8 |
 | tt, 20 seeds, worst, with the clocked run on seeds 1 to 4 | 36.4 | 2.86 (met) | 8 |
+| tt, no mismatch, trims at twice the unit, with the clocked run | 3.51 | 0.89 (met) | 8 |
 
 Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. With the unit trim (±24 mV) at least one search railed on 10 of 20 seeds at tt, 12 of 19 at slow and 6 of 20 at fast, because the offsets outran the trim range (failure note trim-range-offsets). The trims are now two unit DACs (about ±48 mV), and on the same 20 seeds at tt no search rails and the worst residual is 2.84 mV. The rows with samples run at tt only in CI, so slow and fast were not run again with the wider trim. With the unit trim at slow, seed 10 failed all four attempts of its run after trim; that seed was not run at slow again.
 
@@ -159,7 +160,9 @@ The clocked run gave the figures below (`signoff sim signoff/lane.toml offset --
 | 3 | 2 | 3.44 | +0.65 | -0.80 | +1.81 | +7.51 | -0.68 |
 | 4 | 0 | 2.92 | +0.98 | -3.19 | +0.58 | -1.23 | +0.56 |
 
-Of the 80 decisions judged, 8 went against the input, so the row `mux_decisions` is missed and pending. On seed 1 the wrong decisions are those of `op` and `om` at +4 mV and of `em` at -4 mV, and on seed 3 those of `om` at +4 mV (failure note offset-latch-path).
+Without mismatch (`--samples 0`, same day) every decision followed the input, with a smallest margin of 3.75 mV, and the run took 159 s of CPU. Its first attempt of the run after trim stopped at 393 ns in the error sampler's slave latch, as it also did in an earlier run with the cells of the clocked run in the netlist, and the second attempt converged. None of the 20 seeds needed a second attempt.
+
+Of the 80 decisions judged on seeds 1 to 4, 8 went against the input, so the row `mux_decisions` is missed and pending. On seed 1 the wrong decisions are those of `op` and `om` at +4 mV and of `em` at -4 mV, and on seed 3 those of `om` at +4 mV (failure note offset-latch-path).
 
 The latches' own offsets are the part of the slicer offset that the static reading leaves out. Over the 20 slicers of seeds 1 to 4 the master latch's estimate has a mean of +1.1 mV and a standard deviation of 2.5 mV at the summer output, with a worst of +7.5 mV (`om` on seed 3). This is a lower bound, because it stops at the decision edge. On seed 1, `op` and `om` decided wrong at 3.2 mV or more past their thresholds while their estimates were +1.6 and +1.2 mV, so at least another 1.6 mV arose in regeneration. The trims found from the static thresholds leave these offsets in. A search that decides through the latches, as the logic's does in the lane, takes them out with the rest.
 
