@@ -31,18 +31,21 @@ First review
      - One static error threshold sits in the gap between the two h1 clusters, so h1 climbs to full scale.
      - blocks
      - Pattern-filtered levels L11 and L10, and a ninth 1:8 for the subsampled error stream.
-     - The error path is in the lane deck. The logic bench's case ``training_reaches_best_codes`` trains h1
-       within 2 codes and the tail within 4 of the model's best; ``training_over_swept_fronts`` is a listed
-       miss on the tail (pending under ``lane:spec:logic_failures``).
+     - The error path is in the lane deck. The logic bench's cases ``training_reaches_best_codes`` and
+       ``training_over_swept_fronts`` train h1 within 2 codes and the tail within 4 of the model's best.
    * - DR-3
      - Offset calibration could neither zero the input nor reach each sampler through the muxes.
      - blocks
      - ``cal_zero`` turns the CTLE pair off and steers equal currents into both loads; ``sel_force``
        switches the selection mux's tails to one sampler.
      - ``ctle_tb`` (``calzero_residual_mv``) and ``selmux_tb`` (``force_a_ok``, ``force_b_ok``). The ``offset``
-       bench trims on 20 fixed seeds with the logic's search in Icarus, but it reads each threshold at the
-       sampler's gain stage with ``sel_mux`` out of the deck, so the path through the muxes is modelled,
-       not simulated (pending under ``offset-through-muxes``).
+       bench trims on 20 fixed seeds with the logic's search in Icarus, deciding from each threshold read
+       at the sampler's gain stage. On seeds 1 to 4 a clocked run at the codes found holds both
+       ``sel_mux`` blocks and the odd retiming latch, and reads each slicer's decisions through its mux
+       under ``sel_force`` (row ``mux_decisions``). In ``signoff sim signoff/lane.toml offset --corner tt``
+       of 2026-12-20 that run gave 6 and 2 wrong decisions on seeds 1 and 3, because the trims miss the
+       latches' own offsets (failure note offset-latch-path). Both the row and ``offset-through-muxes``
+       are pending.
    * - DR-4
      - The fed-back pulse arrived 1.45 UI after its sampling edge, so half of h2 stayed.
      - margin
@@ -163,7 +166,8 @@ rested on a figure. Figures below name their run.
        ``vbn`` within about 1 ns. ``dac_tb`` starts as the lane does, with the lane's load on ``vbn``.
      - Row ``dac_settling`` on ``dac_tb`` (at most 3.5 ns): 6.54 ns at tt, 7.32 at slow and 6.36 at fast, the
        remainder being ``vbn``'s own settling from the lane's start, so the row is pending under
-       ``lane:spec:dac_settling``. Row ``dac_dnl`` (at most 0.5 LSB) is met. The lane's error-pairing row,
+       ``lane:spec:dac_settling``, with two attempts in ``doc/attempts/dac_settling`` (a 6 mA line met slow
+       and fast at 0.97 pJ/bit more and was not kept). Row ``dac_dnl`` (at most 0.5 LSB) is met. The lane's error-pairing row,
        which the moving thresholds had failed, is met at every corner.
    * - LR-2
      - The tail capacitor code came from a formula of the corner's names, not from a replica circuit.
