@@ -212,6 +212,8 @@ def main(argv=None):
             model_eye, error_pct = agreement(front, chosen, sent, lane_figures["summer_eye_mv"])
             lane_figures.update(model_summer_eye_mv=model_eye, model_error_pct=error_pct,
                                 model_eye_trained_mv=model.statistical_eye(front, chosen).height_v * 1e3)
+            # the model bench runs where its row binds; the lane gives the same figures at every corner
+            lane_figures.update({f"model_{name}": value for name, value in figures.items()})
             figures = lane_figures
     except (LaneError, SpiceError, measure.MeasureError, model.ModelError, train.TrainingError, ValueError) as error:
         (setup.folder / f"{options.bench}.json").write_text(json.dumps(report, indent=1, default=float))

@@ -3,6 +3,7 @@
 import dataclasses
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -56,13 +57,13 @@ def worst(waves, found, pairs, signed, after):
     return best
 
 
-def run(setup, level, name, codes, stop):
+def simulate_mode(setup, level, name, codes, stop):
     bits = prbs.prbs7(int(stop / prbs.UI) + 8)
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(decks.deck(setup, level, bits, codes, 0.0, stop, probes=[]))
     spice.run_ngspice(folder)
-    return netlist.read_raw(folder / "waves.raw")
+    return folder
 
 
 def main():
@@ -77,8 +78,13 @@ def main():
     figures = {}
     try:
         level = decks.levels(setup)
-        for mode, codes in (("active", active), ("idle", dataclasses.replace(active, bias_en=0))):
-            waves = run(setup, level, mode, codes, ACTIVE_STOP if mode == "active" else IDLE_STOP)
+        modes = (("active", active, ACTIVE_STOP), ("idle", dataclasses.replace(active, bias_en=0), IDLE_STOP))
+        # the two runs are independent, so they run at once and are read one after the other
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            pending = [pool.submit(simulate_mode, setup, level, mode, codes, stop) for mode, codes, stop in modes]
+            folders = [job.result() for job in pending]
+        for (mode, _, _), folder in zip(modes, folders):
+            waves = netlist.read_raw(folder / "waves.raw")
             vce, where_vce = worst(waves, npn, [(0, 2)], True, FROM)
             terminal, where_lv = worst(waves, lv, [(0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3)], False, FROM)
             report[mode] = {"vce_max_v": vce, "npn": where_vce, "lv_max_v": terminal, "lv": where_lv}
