@@ -233,7 +233,8 @@ rested on a figure. Figures below name their run.
        the fixed code 1000 and at the tuned code at every corner, and a study bench weighs the CTLE's boost
        against the tap (``doc/equalisation.md``). The CTLE keeps its boost, and the reason is in the CTLE and
        summer cells.
-     - The model bench's ``eye_tap_off_mv``, ``eye_fixed_rc_mv`` and ``eye_tuned_rc_mv`` at every corner, the
+     - The model bench's ``eye_tap_off_mv``, ``eye_fixed_rc_mv`` and ``eye_tuned_rc_mv`` at slow, the same
+       figures printed by the lane bench at tt, slow and fast (``model_eye_tap_off_mv`` and the rest), the
        study bench ``split`` and the lane at slow with the tail set to 0 (``doc/equalisation.md``). At slow
        the fixed code beat the tuned one by 5 mV of model eye, which points at the tuned target; pending
        under ``tau-target``.
