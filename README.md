@@ -16,45 +16,48 @@ The lane trains itself. A replica integrator in `rc_tune`, built from the tail f
 
 ## Results
 
-All figures below come from one CI run of this revision (`signoff run signoff/lane.toml` on a clean clone, 2026-12-20), on the schematic with estimated wire loads; nothing is extracted yet. Each lane run simulated 334 bits of PRBS7 at 16 GBd on transistors and compared 254 of them at the eight 2 Gb/s branches, plus the simulated 1:8's words, with the codes that the logic found on the model at that corner. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter.
+All figures below come from one CI run of this revision (`make test` on a clean clone, 2026-12-21), on the schematic with estimated wire loads; nothing is extracted yet. Each lane run simulated 244 bits of PRBS7 at 16 GBd on transistors and compared 164 of them, one whole PRBS7 period and more, at the eight 2 Gb/s branches, plus two words of the simulated 1:8, with the codes that the logic found on the model at that corner. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter.
 
 | Figure | tt | slow | fast | Limit | Source, bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane |
-| Bits compared at the branches | 254 | 254 | 254 | at least 127 | schematic, lane |
-| Summer eye, smaller of the two split by the previous bit (mV) | 177.7 | 165.9 | 180.7 | at least 50 at slow, after extraction | schematic, lane |
-| Summer eye, horizontal opening at the slicers' thresholds (UI) | 0.88 | 0.87 | 0.90 | project figure | schematic, lane |
-| Model against transistors, summer eye (%) | 1.9 | 2.8 | 1.9 | at most 20 | model and schematic, lane |
-| Model eye at the codes found (mV) | 140.7 | 127.9 | 145.5 | project figure | model, lane |
-| Model eye at the model's best codes (mV) | not run | 132.3 | not run | at least 25 at slow, with the extracted summer | model, model |
-| Model eye, tail tap off / fixed code 1000 / tuned code (mV) | not run | 115.6 / 137.6 / 132.3 | not run | project figures | model, model |
-| Energy, both supplies, every 1:8 counted (pJ/bit) | 14.59 | 12.93 | 16.62 | at most 16 at tt | schematic, lane |
-| Fed-back pulse at the filter after its sampling edge (UI) | 0.574 | 0.667 | 0.495 | at most 1 | schematic, lane |
-| Error bits that disagree with the summer at their data bit | 0 of 26 | 0 of 28 | 0 of 23 | 0 | schematic, lane |
-| Tail code found by the replica and the logic | 1000 | 0100 | 1001 | | schematic, lane |
-| Tuned tail time constant, worst signed error at 0 and 100 °C (%) | +7.47 / -7.19 | +8.38 / +6.72 | +8.20 / -8.31 | within ±12 (±8 stretch) | schematic, tuning |
-| Slicer offset after trim, worst of five, 20 seeds (mV) | 2.84 | not run | not run | at most 8 | schematic, offset |
+| Bits compared at the branches | 164 | 164 | 164 | at least 127 | schematic, lane |
+| Summer eye, smaller of the two split by the previous bit (mV) | 174.8 | 161.0 | 178.2 | at least 50 at slow, after extraction | schematic, lane |
+| Summer eye, horizontal opening at the slicers' thresholds (UI) | 0.87 | 0.86 | 0.89 | project figure | schematic, lane |
+| Model against transistors, summer eye (%) | 2.7 | 4.5 | 2.4 | at most 20 | model and schematic, lane |
+| Model eye at the codes found (mV) | 144.3 | 132.3 | 147.7 | project figure | model, lane |
+| Model eye at the model's best codes (mV) | 144.3 | 132.3 | 147.7 | at least 25 at slow, with the extracted summer | model; model bench at slow, lane at tt and fast |
+| Model eye, tail tap off / fixed code 1000 / tuned code (mV) | 105.8 / 144.3 / 144.3 | 115.6 / 137.6 / 132.3 | 91.4 / 143.1 / 147.7 | project figures | model, lane |
+| Energy, both supplies, every 1:8 counted (pJ/bit) | 14.59 | 12.97 | 16.67 | at most 16 at tt | schematic, lane |
+| Fed-back pulse at the filter after its sampling edge (UI) | 0.574 | 0.667 | 0.494 | at most 1 | schematic, lane |
+| Error bits that disagree with the summer at their data bit | 0 of 17 | 0 of 18 | 0 of 15 | 0 | schematic, lane |
+| Codes found: tail filter (rc), h1, tail, dlev | 1000, 37, 17, 54 | 0100, 38, 13, 53 | 1001, 37, 21, 53 | | schematic and model, lane |
+| Tuned tail time constant, worst signed error at 0 and 100 °C (%) | +7.49 / -7.22 | +8.42 / +6.80 | +8.17 / -8.33 | within ±12 (±8 stretch) | schematic, tuning |
+| Slicer offset after trim, worst of five, 20 seeds (mV) | 2.86 | not run | not run | at most 8 | schematic, offset |
 | Slicer offset before trim, worst of five, 20 seeds (mV) | 36.4 | not run | not run | reported | schematic, offset |
+| Clocked decisions through the muxes that disagree with the input, 4 mV either side of each threshold, seeds 1 to 4 | 6, 0, 2, 0 | not run | not run | 0 (missed, pending) | schematic, offset |
 | Differential return loss to 8 GHz (dB) | 9.90 | 9.43 | 10.24 | at least 8 | schematic, pad |
 | CTLE output with `cal_zero`, full-swing input (mV) | 0.08 | 0.13 | 0.06 | at most 1 | schematic, ctle_tb |
 | DAC settling from the lane's start (ns) | 6.54 | 7.32 | 6.36 | at most 3.5 (missed, pending) | schematic, dac_tb |
+| DAC DNL, worst of the x1, x4 and x8 DACs (LSB) | 0.019 | 0.022 | 0.017 | at most 0.5 | schematic, dac_tb |
+| 1:8 at 2 Gb/s: bit errors in 16 words, word load edge | 0, 5 | 0, 5 | 0, 5 | 0, exactly 5 | schematic, cmos_tb |
 
 | Figure | 0 °C | 100 °C | Limit | Bench |
 |---|---|---|---|---|
 | Largest npn13G2 Vce at 2.625 V, active and idle (V) | 1.51 | 1.45 | at most 1.6 | stress |
-| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.40 | 1.38 | at most 1.32 (missed, pending) | stress |
+| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.372 | 1.375 | at most 1.32 (missed, out of reach after three attempts, pending) | stress |
 
 | Logic bench (Icarus, cocotb, no analog corner) | Figure | Limit |
 |---|---|---|
 | Cases run | 13 | at least 8 |
-| Cases failed | 1 (listed miss, pending) | 0 |
+| Cases failed | 0 | 0 |
 | Output bits unknown after reset | 0 | 0 |
 
-That CI run took 59 minutes on 8 cores, 51 of them in the specification rows and 6 in the faults, against the 30 minutes aimed at. The three lane runs (about 25 CPU minutes each, most of it the 334-bit transistor run) and the offset bench's 20 seeds are the longest parts. After that run `sampler_tb` was repaired at the fast corner and rerun alone at tt, slow and fast. The front-end runs now hold the bench clock until the supplies are up, and the model bench then gave the same eye at tt, slow and fast to within 0.01 mV. The summer fault was replaced by a fault in the CTLE's loads. Nothing else that the benches simulate changed.
+That CI run took 41 minutes on 8 cores, against the 30 minutes aimed at: 26 minutes of specification rows and 5 of faults, with the Python tests run beside them. The one before it, without the last 1:8 changes, took 40. The three lane runs are still the longest part, about 25 minutes each, most of it the 244-bit transistor run; the model bench at slow takes the lane's block runs at slow, which are the same decks, and the block benches were shortened where their figures did not move (`doc/ci-time.md`).
 
-Cells marked not run are not run in CI: the model bench runs at slow, where its row binds, and the offset bench's 20 seeds at tt, as signoff runs a mismatch row. The lane prints its own model eye at every corner.
+Cells marked not run are not run in CI: the offset bench's 20 seeds run at tt, as signoff runs a mismatch row. The model bench runs at slow, where its row binds, and the lane prints the same model figures at every corner.
 
-Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The slow corner's eye is the schematic's, while the specification binds it after extraction. The lane at slow with the tail code set to 0 (`make studies`, same day) also ran without error, with a summer eye of 160.7 mV and a model eye of 115.6 mV, so the tail tap is worth about 5 mV of the transistors' eye and 12 mV of the model's at slow. The split between the CTLE and the tail tap is in [doc/equalisation.md](doc/equalisation.md), the crossed corners in [doc/crossed.md](doc/crossed.md), and the rows not met or not built yet, with their reasons, in [signoff/pending](signoff/pending).
+Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The slow corner's eye is the schematic's, while the specification binds it after extraction. The lane at slow with the tail code set to 0 (`make studies`, 2026-12-20, on the logic and the 334-bit run of that day) also ran without error, with a summer eye of 160.7 mV and a model eye of 115.6 mV. The split between the CTLE and the tail tap is in [doc/equalisation.md](doc/equalisation.md), the crossed corners in [doc/crossed.md](doc/crossed.md), and the rows not met or not built yet, with their reasons, in [signoff/pending](signoff/pending).
 
 The plots below are drawn by `python -m igura.plots` from the lane bench's run at tt and the model bench's run at slow of that CI run.
 

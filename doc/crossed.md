@@ -424,3 +424,15 @@ After the table above, `sampler_tb` was repaired again (the decision-memory part
 | ff_wcs_rc | 0 | 5 | 212.5 | 1.17 |
 | ss_bcs_rc | 0 | 5 | 225 | 1.15 |
 
+
+After stress_lv's third attempt changed `demux18` (weak keepers, a capacitor data delay) and `cml2cmos` (a smaller second inverter), and `cmos_tb` was shortened to a 10 ps step, `cmos_tb` was run again at the five crossings with `signoff sim signoff/crossed/crossed.toml cmos_tb --corner C -j 1` on 2026-12-21. Every run ended with no ngspice error and no NaN, with 0 bit errors in 16 words and the word register loaded on the fifth edge.
+
+| Crossing | bit_errors | word_load_edges | setup_margin_ps | lv_pair_gate_max_v | clock_duty_pct |
+|---|---|---|---|---|---|
+| ss_cold | 0 | 5 | 200 | 1.07 | 53.0 |
+| ff_hot_low | 0 | 5 | 237.5 | 1.13 | 49.0 |
+| ff_hot_high | 0 | 5 | 225 | 1.29 | 46.0 |
+| ff_wcs_rc | 0 | 5 | 212.5 | 1.17 | 48.0 |
+| ss_bcs_rc | 0 | 5 | 237.5 | 1.15 | 52.0 |
+
+The other blocks' cells have not changed since their crossing runs above, except the front-end decks' bench clock, which no block bench uses.
