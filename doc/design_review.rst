@@ -4,8 +4,8 @@ Design review
 The plan was broken by reading it against concrete cases before any circuit was drawn, and again by a
 second reading of the plan and the specification. Each finding is kept below with its failing case, its
 severity, the fix, and the run or test that covers it. A finding whose part is not built yet names its
-row in ``signoff/pending``. Figures come from the CI run of this revision on 2026-12-20
-(schematic, 334 bits simulated a lane run), except those of the studies, which name their own runs.
+row in ``signoff/pending``. Figures come from the CI run of this revision on 2026-12-21
+(schematic, 244 bits simulated a lane run), except those of the studies, which name their own runs.
 
 First review
 ------------
@@ -202,14 +202,14 @@ rested on a figure. Figures below name their run.
        matched, because its trim gain differs from the data samplers' by 0.1% only (the gain is set by the
        degenerated pair, not the loads). Error bits within 20 mV of the level are not judged, and at least
        eight must be.
-     - Row ``error_pairing`` on the lane bench: 0 of 26, 28 and 23 judged error bits disagree at tt, slow and
+     - Row ``error_pairing`` on the lane bench: 0 of 17, 18 and 15 judged error bits disagree at tt, slow and
        fast. ``tests/test_thresholds.py`` tests the gain measurement.
    * - LR-6
      - The tap cursors were placed with a fixed 40 ps tap delay at every corner.
      - margin
      - The lane and model benches measure the tap delay at their corner on a short PRBS through the lane
        and place the tap pulse's cursors with it.
-     - The lane's own ``tap_delay_ui`` (0.574, 0.667 and 0.495 UI at tt, slow and fast) agrees with the
+     - The lane's own ``tap_delay_ui`` (0.574, 0.667 and 0.494 UI at tt, slow and fast) agrees with the
        decision-path run that placed the cursors (36 ps at tt, 42 ps at slow).
    * - LR-7
      - The summer eye was read at one ideal instant.
