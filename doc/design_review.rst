@@ -216,7 +216,7 @@ rested on a figure. Figures below name their run.
      - margin
      - The model's statistical eye carries 0.02 UI rms jitter, and both the model and the lane report the
        horizontal opening at the samplers' fixed thresholds.
-     - The lane's ``summer_eye_width_ui`` (0.88, 0.87 and 0.90 UI) and the model bench's ``eye_width_ui``;
+     - The lane's ``summer_eye_width_ui`` (0.87, 0.86 and 0.89 UI) and the model bench's ``eye_width_ui``;
        ``tests/test_measure.py`` tests the opening with edges moved by a known amount.
    * - LR-8
      - The 1:8 data-pin load was an estimate.

@@ -151,6 +151,16 @@ def pwl(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
+def injection(inject, ramp):
+    """The differential input into the CTLE's loads, and the options and control lines that open the run."""
+    return ["* INJECTION",
+            f"Vu u 0 pwl({pwl(inject)})", source("Vicm icm", f"{{vdd-{INJECT_CM}}}", ramp),
+            "Einjp injp icm u 0 0.5", "Einjn injn icm u 0 -0.5",
+            f"Rinjp injp ctp {INJECT_R:g}", f"Rinjn injn ctn {INJECT_R:g}", "",
+            ".option method=gear reltol=1e-4 rshunt=1e9",
+            ".control"]
+
+
 def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=False, ramp=False):
     """Slow sweeps of the injected input for each setting, on one transient from one operating point.
 
@@ -182,12 +192,7 @@ def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=F
         "", "* CLOCK HELD, 50 OHM",
         source("Vckps ckps", f"{low:.6g}", ramp), source("Vckns ckns", f"{high:.6g}", ramp),
         "Rckp ckps ckp 50", "Rckn ckns ckn 50", "",
-        "* INJECTION",
-        f"Vu u 0 pwl({pwl(inject)})", source("Vicm icm", f"{{vdd-{INJECT_CM}}}", ramp),
-        "Einjp injp icm u 0 0.5", "Einjn injn icm u 0 -0.5",
-        f"Rinjp injp ctp {INJECT_R:g}", f"Rinjn injn ctn {INJECT_R:g}", "",
-        ".option method=gear reltol=1e-4 rshunt=1e9",
-        ".control",
+        *injection(inject, ramp),
         f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}{' uic' if ramp else ''}",
         "wrdata sweep.txt " + " ".join(probes()),
         ".endc", ".end"]
@@ -405,12 +410,7 @@ def confirm_deck(setup, trims, plan):
         lines.append(f"Vsf{bit} sf{bit} 0 pwl({pwl(points)})")
     lines += [
         "", *decks.clock(setup, CLOCK_DELAY), "",
-        "* INJECTION",
-        f"Vu u 0 pwl({pwl(inject)})", source("Vicm icm", f"{{vdd-{INJECT_CM}}}", True),
-        "Einjp injp icm u 0 0.5", "Einjn injn icm u 0 -0.5",
-        f"Rinjp injp ctp {INJECT_R:g}", f"Rinjn injn ctn {INJECT_R:g}", "",
-        ".option method=gear reltol=1e-4 rshunt=1e9",
-        ".control",
+        *injection(inject, True),
         f"tran {CONFIRM_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g} uic",
         "wrdata confirm.txt " + " ".join(confirm_probes()),
         ".endc", ".end"]
