@@ -174,7 +174,7 @@ rested on a figure. Figures below name their run.
      - blocks
      - ``rc_tune`` on transistors (replica integrator, hold, comparator, reference ladder) and the 4-bit
        search in the logic (``rc_tune_ctrl``). The lane and model benches take their code from it.
-     - Rows ``tail_tau_error`` (met, worst +8.38% at slow) and ``tuning_flag_cases`` (0 at every corner and
+     - Rows ``tail_tau_error`` (met, worst +8.42% at slow) and ``tuning_flag_cases`` (0 at every corner and
        temperature) on the ``tuning`` bench; the lane used codes 1000, 0100 and 1001 at tt, slow and fast.
    * - LR-3
      - A word slip of the 1:8 passed the lane, because its words were aligned to branch 0 at the best offset.
@@ -187,7 +187,7 @@ rested on a figure. Figures below name their run.
      - TSPC nodes rose to 1.57 V on lv devices, and the word-register clock edge was slow at the slow corner.
      - margin
      - ``demux18`` and ``word_div`` are static transmission-gate master-slave flops, the unused 1 GHz and 500 MHz
-       flops are gone, and the word-register clock is buffered like the shift clock (49 ps fall at tt, 67 ps
+       flops are gone, and the word-register clock is buffered like the shift clock (43 ps fall at tt, 58 ps
        at slow, from ``cmos_tb``).
      - ``cmos_tb`` at tt, slow and fast (0 word errors, rows ``word_bit_errors`` and ``word_phase``). Row
        ``stress_lv`` is still missed, 1.372 V at 0 °C and 1.375 V at 100 °C after three attempts, from

@@ -266,18 +266,18 @@ The bench prints `tau_error_pct`, the error of largest magnitude with its sign o
 
 ### Results
 
-Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T`, on the schematic, with T of 0 and 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature.
+Each figure below is from the tuning bench in the CI run of 2026-12-21 (`signoff run signoff/lane.toml`, the same runs as `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T`), on the schematic, with T of 0 and 100 C (the temperature at which the code is found). The worst cases were read from the runs of 2026-12-20 at the finer time step, which gave the same codes and levels. The corner's code and level are those found at that temperature.
 
 | Corner | Found at | Code | Level | `tau_error_pct` | Worst case | `flag_cases_failed` |
 |---|---|---|---|---|---|---|
-| tt | 0 C | 1000 | 0.5013 | +7.47 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
-| tt | 100 C | 1000 | 0.4940 | -7.19 | 0.3% below the 1000/1001 step, measured at 0 C | 0 |
-| slow | 0 C | 0101 | 0.4296 | +8.38 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
-| slow | 100 C | 0100 | 0.4231 | +6.72 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
-| fast | 0 C | 1001 | 0.5914 | +8.20 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
-| fast | 100 C | 1001 | 0.5829 | -8.31 | 0.3% below the 1001/1010 step, measured at 0 C | 0 |
+| tt | 0 C | 1000 | 0.5013 | +7.49 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| tt | 100 C | 1000 | 0.4940 | -7.22 | 0.3% below the 1000/1001 step, measured at 0 C | 0 |
+| slow | 0 C | 0101 | 0.4296 | +8.42 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| slow | 100 C | 0100 | 0.4231 | +6.80 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| fast | 0 C | 1001 | 0.5914 | +8.17 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| fast | 100 C | 1001 | 0.5829 | -8.33 | 0.3% below the 1001/1010 step, measured at 0 C | 0 |
 
-The row of ±12% holds at every corner and temperature, with the worst figure +8.38% at slow. The stretch of ±8% holds at tt and is missed at slow and fast by up to 0.38%. The worst cases add three terms:
+The row of ±12% holds at every corner and temperature, with the worst figure +8.42% at slow. The stretch of ±8% holds at tt and is missed at slow and fast by up to 0.42%. The worst cases add three terms:
 
 - quantization, about 5.5% for a resistor 0.3% inside the largest code step;
 - the drift of the frozen code between 0 and 100 C, 2.7% at slow, 3.2% at tt and 4.3 to 4.8% at fast, of which rppd gives 1.7% and the bank switches about 0.75% (see the failure notes on the frozen-code drift and on replica tracking);
