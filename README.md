@@ -53,7 +53,7 @@ All figures below come from one CI run of this revision (`make test` on a clean 
 | Cases failed | 0 | 0 |
 | Output bits unknown after reset | 0 | 0 |
 
-That CI run took 1820 s (30.3 minutes) on 8 cores, just over the 30 minutes aimed at: 1515 s of specification rows and 254 s of faults, with the Python tests run beside them. The run before it, on the same simulated sources, took 1891 s and gave the same figures. The three lane runs are the longest part, most of it the 244-bit transistor run. The model bench at slow takes the lane's block runs at slow, which are the same decks, and the block benches were shortened where their figures did not move (`doc/ci-time.md`).
+That CI run took 1917 s (32 minutes) on 8 cores, over the 30 minutes aimed at: 1653 s of specification rows and 213 s of faults, with the Python tests run beside them. Two earlier runs on the same simulated sources took 1820 s and 1891 s and gave the same figures. The three lane runs are the longest part, most of it the 244-bit transistor run. The model bench at slow takes the lane's block runs at slow, which are the same decks, and the block benches were shortened where their figures did not move (`doc/ci-time.md`).
 
 Cells marked not run are not run in CI: the offset bench's 20 seeds run at tt, as signoff runs a mismatch row. The model bench runs at slow, where its row binds, and the lane prints the same model figures at every corner.
 
