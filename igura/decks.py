@@ -4,7 +4,7 @@ import math
 import re
 
 from . import codes, prbs
-from .spice import RAMP, ROOT, SpiceError, head, run_ngspice, transient
+from .spice import RAMP, ROOT, SpiceError, head, pwl_source, ramp_source, run_ngspice, transient, trapezoid_source
 
 UI = prbs.UI
 BIT_RATE = 1 / UI
@@ -88,7 +88,7 @@ def start_lines(level):
     ]
 
 
-def transmitter(bits=None, idle_pulse=None, sign=1):
+def transmitter(bits=None, idle_pulse=None, sign=1, smooth=False):
     """PRBS from 50 ohm with its pad, through the channel, DC-coupled at the pad's own common mode.
 
     The off-chip coupling capacitor's time constant is microseconds, so over a run it is a level shift,
@@ -103,28 +103,37 @@ def transmitter(bits=None, idle_pulse=None, sign=1):
         high = sign * TX_SWING
         rx = [(0, 0), (start - edge, 0), (start + edge, high), (start + UI - edge, high), (start + UI + edge, 0)]
     rx_n = [(time, -value) for time, value in rx]
+    if smooth:
+        sources = [*ramp_source("Btxcm", "txcm", "0", "{pad_cm}"), *pwl_source("Btxp", "txp", "txcm", rx),
+                   *pwl_source("Btxn", "txn", "txcm", rx_n)]
+    else:
+        sources = [f"Vtxcm txcm 0 pwl(0 0 {RAMP} {{pad_cm}})", f"Vtxp txp txcm pwl({prbs.pwl_text(rx)})",
+                   f"Vtxn txn txcm pwl({prbs.pwl_text(rx_n)})"]
     return [
-        "* TRANSMITTER AND CHANNEL",
-        f"Vtxcm txcm 0 pwl(0 0 {RAMP} {{pad_cm}})",
-        f"Vtxp txp txcm pwl({prbs.pwl_text(rx)})",
-        f"Vtxn txn txcm pwl({prbs.pwl_text(rx_n)})",
+        "* TRANSMITTER AND CHANNEL", *sources,
         "Rtxp txp txop 50", "Rtxn txn txon 50",
         f"Ctxp txop 0 {TX_PAD}", f"Ctxn txon 0 {TX_PAD}",
         "Xch txop txon rxp rxn channel",
     ]
 
 
-def clock(setup, clock_delay, start=0.0):
-    """The bench clock. A start holds it in its low phase until the first edge of its own grid after that time."""
+def clock(setup, clock_delay, start=0.0, smooth=False):
+    """The bench clock. A start holds it in its low phase until the first edge of its own grid after that time.
+
+    The smooth clock has no breakpoints, so it needs a largest step well under its edge; a run that
+    takes long steps before the clock starts keeps the pulse sources.
+    """
     half = UI - CLOCK_EDGE
     first = clock_delay + 2 * UI * max(0, math.ceil((start - clock_delay) / (2 * UI) - 1e-6))
-    return [
-        "* 8 GHZ CLOCK",
-        f"Vckcm ckcm 0 pwl(0 0 {RAMP} {CLOCK_CM * setup.vdd})",
-        f"Vckp cksp ckcm pulse({-CLOCK_SWING} {CLOCK_SWING} {first} {CLOCK_EDGE} {CLOCK_EDGE} {half} {2 * UI})",
-        f"Vckn cksn ckcm pulse({CLOCK_SWING} {-CLOCK_SWING} {first} {CLOCK_EDGE} {CLOCK_EDGE} {half} {2 * UI})",
-        "Rckp cksp ck8p 50", "Rckn cksn ck8n 50",
-    ]
+    if smooth:
+        sources = [*ramp_source("Bckcm", "ckcm", "0", f"{CLOCK_CM * setup.vdd:g}"),
+                   *trapezoid_source("Bckp", "cksp", "ckcm", -CLOCK_SWING, CLOCK_SWING, first, CLOCK_EDGE, 2 * UI),
+                   *trapezoid_source("Bckn", "cksn", "ckcm", CLOCK_SWING, -CLOCK_SWING, first, CLOCK_EDGE, 2 * UI)]
+    else:
+        sources = [f"Vckcm ckcm 0 pwl(0 0 {RAMP} {CLOCK_CM * setup.vdd})",
+                   f"Vckp cksp ckcm pulse({-CLOCK_SWING} {CLOCK_SWING} {first} {CLOCK_EDGE} {CLOCK_EDGE} {half} {2 * UI})",
+                   f"Vckn cksn ckcm pulse({CLOCK_SWING} {-CLOCK_SWING} {first} {CLOCK_EDGE} {CLOCK_EDGE} {half} {2 * UI})"]
+    return ["* 8 GHZ CLOCK", *sources, "Rckp cksp ck8p 50", "Rckn cksn ck8n 50"]
 
 
 # The decision path's next stages, kept as its load when the lane is cut after the selection muxes.
@@ -144,15 +153,15 @@ def decision_path():
 def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES, loads=None, top=None):
     """The whole lane, every block transistors, with the bench around it."""
     load = loads or DEMUX18_LOADS
-    lines = head(setup, "lane", ramp=True) + [
-        f"Vrst rst 0 pwl(0 {{vdd_cmos}} {RST_RELEASE} {{vdd_cmos}} {RST_RELEASE + 20e-12} 0)",
+    lines = head(setup, "lane", ramp=True, smooth=True) + [
+        *pwl_source("Brst", "rst", "0", [(0.0, "{vdd_cmos}"), (RST_RELEASE, "{vdd_cmos}"), (RST_RELEASE + 20e-12, 0)]),
         f'.include "{ROOT / "channel" / "channel.spice"}"',
         f'.include "{top or ROOT / "lane" / "lane.cir"}"',
         f".param cin_demux18={load['data']:.4g} cck_demux18={load['clock']:.4g} cckw_demux18={load['word_clock']:.4g}",
         # the decision path alone has no branches
         *([] if top else ["* BRANCH WIRES", *(f"Cw_{net} {net} 0 {BRANCH_WIRE:.4g}" for net in BRANCH_NETS)]),
         *start_lines(level), "", "* CODES", *codes_.sources("{vdd_cmos}"), "",
-        *transmitter(bits), "", *clock(setup, clock_delay), "", *transient(stop, probes)]
+        *transmitter(bits, smooth=True), "", *clock(setup, clock_delay, smooth=True), "", *transient(stop, probes)]
     return "\n".join(lines) + "\n"
 
 
@@ -174,7 +183,7 @@ def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, 
     wave = lambda one, zero: "0 0 " + " ".join(f"{time:.6e} {{({zero})+(({one})-({zero}))*{value}}}" for time, value in points)
     decided = [f"Vdfp dfs 0 pwl({wave('vdd', 'vdd-0.3')})", f"Vdfn dfsn 0 pwl({wave('vdd-0.3', 'vdd')})"]
     code = codes.bits(tail, 6)
-    lines = head(setup, "front end", ramp=True) + [
+    lines = head(setup, "front end", ramp=True, smooth=True) + [
         f'.include "{ROOT / "channel" / "channel.spice"}"', *start_lines(level), "",
         "* BLOCKS",
         "Xbias iref bias_en vbn vbnc vcc vdd 0 bias",
@@ -193,6 +202,7 @@ def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, 
         "Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 0",
         *[f"Vtail{n} tail{n} 0 {{vdd_cmos*{bit}}}" for n, bit in enumerate(code)],
         *[f"Vrc{n} rc{n} 0 {{vdd_cmos*{bit}}}" for n, bit in enumerate(codes.bits(rc, 4))], "",
-        *transmitter(idle_pulse=line_pulse, sign=sign), "", *clock(setup, clock_delay, FRONT_CLOCK_START), "",
+        *transmitter(idle_pulse=line_pulse, sign=sign, smooth=True), "",
+        *clock(setup, clock_delay, FRONT_CLOCK_START, smooth=True), "",
         *transient(stop, FRONT_PROBES)]
     return "\n".join(lines) + "\n"

@@ -16,7 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RAMP = 0.3e-9            # supplies rise from zero in a transient that skips the operating point
 IREF = 100e-6
 STEP = 0.5e-12           # output grid
-MAX_STEP = 2e-12         # 1 ps moved the summer by under 1 mV and took twice as long
+# Sixteen steps a bit. With the breakpoint-free sources the tt PRBS run took half the CPU of 2 ps with
+# pulse sources, and its summer eye moved by -1.8 mV of 175 (doc/ci-time.md).
+MAX_STEP = 4e-12
 JOBS = 4                 # independent runs of one bench at once, each a single-threaded ngspice
 SHARED = ROOT / "build" / "runs"
 
@@ -50,16 +52,50 @@ class Setup:
             raise SpiceError(f"a command bench runs under signoff, and {missing} is not set") from None
 
 
-def head(setup, title, ramp=False):
-    """Title, models, cells, supplies and reference; a transient from uic ramps the supplies up first."""
+def head(setup, title, ramp=False, smooth=False):
+    """Title, models, cells, supplies and reference; a transient from uic ramps the supplies up first.
+
+    With smooth, each ramp is a behavioural source behind a zero-volt source that reads its current,
+    so the ramp's corner sets no breakpoint (see ramp_source).
+    """
     lines = [f"* {title} at {setup.corner}", f'.include "{setup.header}"', f'.include "{setup.netlist}"', "",
              "* SUPPLIES AND REFERENCE"]
-    supplies = [("Vcc vcc", "{vdd}"), ("Vdd vdd", "{vdd_cmos}")] + [("Vdd18 vdd18", "{vdd_cmos}")] * (title == "lane")
-    for source, level in supplies:
-        lines.append(f"{source} 0 pwl(0 0 {RAMP} {level})" if ramp else f"{source} 0 {level}")
+    supplies = [("cc", "vcc", "{vdd}"), ("dd", "vdd", "{vdd_cmos}")] + [("dd18", "vdd18", "{vdd_cmos}")] * (title == "lane")
+    for name, node, level in supplies:
+        if ramp and smooth:
+            lines += [f"V{name} {node} {node}_ramp 0", *ramp_source(f"B{name}", f"{node}_ramp", "0", level)]
+        else:
+            lines.append(f"V{name} {node} 0 pwl(0 0 {RAMP} {level})" if ramp else f"V{name} {node} 0 {level}")
     # the reference is on from the start: its node charges slowly, and every tail waits for it
     lines.append(f"Iref 0 iref {IREF}")
     return lines
+
+
+# BREAKPOINT-FREE SOURCES
+# A pulse or pwl source makes ngspice land a step on each of its corners and cut the steps after it.
+# The 8 GHz clock alone has four corners every 125 ps, which cost a third of a lane run's steps, so
+# the lane's bench sources are behavioural. The same waveforms are resolved by the largest step.
+
+def pwl_source(name, positive, negative, points):
+    """A behavioural source following the (time, value) points, held at the last value after them."""
+    last_time, last_value = points[-1]
+    pairs = [*points, (last_time + 1e-6, last_value)]
+    return [f"{name} {positive} {negative} V = pwl(time, {', '.join(f'{time:.6e}, {value}' for time, value in pairs)})"]
+
+
+def ramp_source(name, positive, negative, level):
+    return pwl_source(name, positive, negative, [(0.0, 0), (RAMP, level)])
+
+
+def trapezoid_source(name, positive, negative, low, high, first, edge, period):
+    """A behavioural trapezoid wave: low until first, then rising over edge, high and low for half a period
+    each including its edges. The clamped triangle wave below is that trapezoid exactly, with no corners
+    that ngspice must step on."""
+    phase = f"(time-{first + edge / 2:.9e})/{period:.9e}+0.75"
+    triangle = f"4*abs({phase}-floor({phase})-0.5)-1"
+    middle, swing = (high + low) / 2, (high - low) / 2
+    wave = f"{middle:g}+({swing:g})*max(-1, min(1, {period / (2 * edge):.9g}*({triangle})))"
+    return [f"{name} {positive} {negative} V = {low:g}+u(time-{first:.9e})*({wave}-({low:g}))"]
 
 
 def transient(stop, probes):

@@ -33,3 +33,41 @@ def test_run_key_ignores_comments_in_included_files(tmp_path):
 def test_run_key_fails_on_a_missing_include(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run_key(f'.include "{tmp_path / "absent.spice"}"\n.end\n')
+
+
+# BREAKPOINT-FREE SOURCES
+
+def run_sources(tmp_path, lines, stop, probes):
+    deck = ["* sources", *lines, *[f"R{n} {node} 0 1k" for n, node in enumerate(probes)], ".control",
+            f"tran 0.5p {stop} 0 1p", "linearize", f"wrdata waves.txt {' '.join(f'v({node})' for node in probes)}",
+            ".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    spice.run_ngspice(tmp_path)
+    return spice.read_waves(tmp_path / "waves.txt", [f"v({node})" for node in probes])
+
+
+@pytest.mark.parametrize("low, high", [(-0.3, 0.3), (0.3, -0.3), (0.1, 0.7)])
+def test_trapezoid_source_matches_a_pulse(tmp_path, low, high):
+    first, edge, period = 137e-12, 20e-12, 125e-12
+    lines = [*spice.trapezoid_source("Bsmooth", "smooth", "0", low, high, first, edge, period),
+             f"Vpulse pulse 0 pulse({low} {high} {first} {edge} {edge} {period / 2 - edge} {period})"]
+    waves = run_sources(tmp_path, lines, 1e-9, ["smooth", "pulse"])
+    assert abs(waves["v(smooth)"] - waves["v(pulse)"]).max() < 1e-6
+    # held low before its first edge, then at each level for the pulse's width
+    assert abs(waves["v(smooth)"][waves["time"] < first] - low).max() < 1e-9
+    assert abs(waves["v(smooth)"][abs(waves["time"] - (first + period / 4)) < 1e-12] - high).max() < 1e-9
+
+
+def test_pwl_source_holds_its_last_value(tmp_path):
+    points = [(0.0, 0.0), (100e-12, 0.0), (125e-12, 0.4)]
+    waves = run_sources(tmp_path, spice.pwl_source("Bline", "line", "0", points), 1e-9, ["line"])
+    # no step lands on a corner, so the output grid beside one is interpolated across it
+    assert abs(waves["v(line)"][waves["time"] <= 99e-12]).max() < 1e-9
+    assert abs(waves["v(line)"][abs(waves["time"] - 112.5e-12) < 1e-13] - 0.2).max() < 1e-6
+    assert abs(waves["v(line)"][waves["time"] >= 126e-12] - 0.4).max() < 1e-9
+
+
+def test_ramp_source_rises_over_the_ramp(tmp_path):
+    waves = run_sources(tmp_path, spice.ramp_source("Bsupply", "supply", "0", 2.5), 1e-9, ["supply"])
+    assert abs(waves["v(supply)"][abs(waves["time"] - spice.RAMP / 2) < 1e-13] - 1.25).max() < 1e-6
+    assert abs(waves["v(supply)"][waves["time"] >= spice.RAMP + 1e-12] - 2.5).max() < 1e-9

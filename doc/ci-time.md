@@ -124,3 +124,55 @@ Every case's comparator decisions, code and held level are as before at every co
 | worst, total | 36.397 | 36.397 | 2.841 | 2.860 | 16 | 0 |
 
 Where a figure came before from a later attempt, with the clock held the other way or a 10 ns step (untrimmed on seeds 1, 5, 8 and 14, trimmed on seeds 3, 6 and 19), it moves by at most 0.02 mV. The worst trimmed offset moves with seed 19 from 2.841 to 2.860 mV, against its limit of 8 mV. The other figures agree to 1 uV.
+
+## Lane decks
+
+The lane, model and stress benches spend most of their time in transients of the whole lane or its front end, with a largest step of 2 ps. Two changes halve that time:
+
+- The bench sources of these decks (supply ramps, transmitter, bench clock and rst) are behavioural sources with the same waveforms. A pulse or pwl source makes ngspice land a step on each of its corners and shorten the steps after it. The 8 GHz clock alone has four corners every 125 ps, and in the PRBS run at tt they cost 2000 of its 9945 steps. The supply ramps go through zero-volt sources, so the supply currents are read as before.
+- The largest step is 4 ps, sixteen steps a bit.
+
+The offset bench's clocked run keeps pulse sources, because it takes 20 ns steps before its clock starts. The tuning, threshold and pin-load decks are unchanged apart from the step of the pin-load run.
+
+The PRBS deck of the CI run at tt was run with ngspice alone on the same machine, with the analysis of the lane bench on each result:
+
+| Sources, largest step | Steps | CPU (s) | `summer_eye_mv` | `summer_eye_width_ui` | `energy_pj_per_bit` |
+|---|---|---|---|---|---|
+| pulse, 2 ps (before) | 9945 | 669 | 174.83 | 0.872 | 14.585 |
+| pulse, 3 ps | 7543 | 562 | 174.45 | 0.872 | 14.585 |
+| pulse, 4 ps | 6171 | 480 | 173.99 | 0.872 | 14.585 |
+| behavioural, 2 ps | 7911 | 583 | 174.58 | 0.872 | 14.585 |
+| behavioural, 3 ps | 5286 | 444 | 174.08 | 0.872 | 14.585 |
+| behavioural, 4 ps (after) | 3974 | 340 | 173.02 | 0.872 | 14.585 |
+
+Every run gave 0 errors, 0 error-bit mismatches and the same tap delay to 0.001 UI. The CPU times after the first were taken while other runs shared the machine, so they read high.
+
+The lane bench was then run at each corner with the change (`signoff sim signoff/lane.toml lane --corner C`, schematic, 2026-12-21), against the CI run of 2026-12-21. The block runs are new as well, so the codes that the logic trains may move.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| `bit_errors` of 164 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `summer_eye_mv` | 174.83 | 174.89 | 161.03 | 160.00 | 178.23 | 178.89 |
+| `summer_eye_width_ui` | 0.872 | 0.880 | 0.856 | 0.864 | 0.888 | 0.896 |
+| `energy_pj_per_bit` | 14.585 | 14.582 | 12.969 | 12.969 | 16.672 | 16.668 |
+| `tap_delay_ui` | 0.5740 | 0.5737 | 0.6674 | 0.6668 | 0.4943 | 0.4962 |
+| `error_pair_mismatches` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `model_error_pct` | 2.66 | 2.41 | 4.50 | 4.59 | 2.38 | 1.80 |
+| `model_eye_mv` | 144.32 | 143.68 | 132.31 | 131.38 | 147.68 | 146.98 |
+| `model_eye_tap_off_mv` | 105.79 | 105.11 | 115.58 | 114.67 | 91.42 | 90.57 |
+| `model_eye_fixed_rc_mv` | 144.32 | 143.68 | 137.59 | 136.70 | 143.09 | 142.33 |
+| pre-cursor, main, h1 (mV) | 9.65, 108.51, 15.75 | 10.02, 108.41, 15.83 | 10.58, 106.18, 17.32 | 10.91, 106.09, 17.45 | 8.04, 106.70, 16.91 | 8.43, 106.58, 16.93 |
+| codes h1, dlev, tail | 37, 54, 17 | 38, 54, 16 | 38, 53, 13 | 38, 53, 13 | 37, 53, 21 | 37, 53, 20 |
+
+The RC codes (1000, 0100, 1001), the 1:8 pin loads (to 0.01%) and the clock delays (to 0.2 ps) are as before. Under the same load of other runs the pulse runs took 45 s against 150 s, the tap runs 80 s against 205 s, and the PRBS runs 380 to 460 s against 800 to 980 s.
+
+`stress` at tt, 2.625 V and 1.26 V (`signoff sim signoff/lane.toml stress --corner tt --at vdd=2.625 --at vdd_cmos=1.26 --at temp=T`):
+
+| Figure | 0 °C before | 0 °C after | 100 °C before | 100 °C after |
+|---|---|---|---|---|
+| `vce_active_v` | 1.5080 | 1.5080 | 1.4539 | 1.4538 |
+| `lv_active_v` | 1.3715 | 1.3712 | 1.3750 | 1.3749 |
+| `vce_idle_v` | 1.4939 | 1.4910 | 1.4081 | 1.4060 |
+| `lv_idle_v` | 1.3555 | 1.3554 | 1.3556 | 1.3555 |
+
+The active figures, which set both rows, move by 0.3 mV or less, on the same devices. The idle Vce peaks are read 2 to 3 mV lower.
