@@ -17,6 +17,9 @@ from .spice import RAMP, ROOT, Setup, SpiceError, head, read_waves, run_ngspice
 H1_SIGN = {"ep": 1, "em": -1, "op": 1, "om": -1}
 FORCE = {"ep": 1, "op": 1, "em": 2, "om": 2, "er": 0}   # sel_force that shows each sampler, 0 for its own path
 OUTPUTS = {"ep": "sep sen", "em": "smp smn", "op": "sop son", "om": "sqp sqn", "er": "serp sern"}
+THRESHOLD_NODES = {"ep": ("th_ep", "th_en"), "em": ("th_mp", "th_mn"), "op": ("th_op", "th_on"),
+                   "om": ("th_qp", "th_qn"), "er": ("th_rp", "th_rn")}
+EVEN = ("ep", "em", "er")
 
 # INJECTION AT THE SUMMER INPUT
 INJECT_R = 1e3           # each side, against the CTLE's 125 ohm loads, so the CTLE stays the source of the offset
@@ -44,6 +47,11 @@ SWITCH = 1e-9
 # or clock often converges at another, so those attempts stay behind it.
 ATTEMPTS = ((20e-9, 1e-9, 0.0, False, True), (20e-9, 1e-9, 0.0, False, False), (10e-9, 2e-9, -1.0, False, False),
             (10e-9, 1e-9, 0.0, True, False), (5e-9, 1e-9, -1.0, True, False))
+# With the muxes and clk_buf in, an operating point failed on seed 3 and the ramped start once
+# stalled in the odd retiming latch at 1.4 ns, so a run that goes on to a clocked tail only ever
+# ramps up from zero, with another step or the clock held the other way.
+TAIL_ATTEMPTS = ((20e-9, 1e-9, 0.0, False, True), (20e-9, 1e-9, 0.0, True, True), (10e-9, 1e-9, 0.0, False, True),
+                 (5e-9, 1e-9, 0.0, True, True))
 CALM = (0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9)
 
 PROBE_CODES = (16, 32, 48)
@@ -65,7 +73,9 @@ def source(name, level, ramp=False):
     return f"{name} 0 pwl(0 0 {RAMP} {level})" if ramp else f"{name} 0 {level}"
 
 
-def blocks(ramp=False, clocked=False):
+def blocks(ramp=False, clocked=False, flipped=False):
+    """The slicers as in the lane. With `clocked` the muxes, the odd retiming latch and clk_buf are in,
+    and `flipped` holds the clock the other way until it starts."""
     lines = [
         "* BLOCKS",
         "Xbias iref bias_en vbn vbnc vcc vdd 0 bias",
@@ -81,11 +91,14 @@ def blocks(ramp=False, clocked=False):
         "Xs_op sump sumn th_op th_on ckn ckp sop son vbn vcc 0 sampler",
         "Xs_om sump sumn th_qp th_qn ckn ckp sqp sqn vbn vcc 0 sampler",
         "Xs_er sump sumn th_rp th_rn ckp ckn serp sern vbn vcc 0 sampler",
-        "Xt_ep trep0 trep1 trep2 trep3 trep4 trep5 th_ep th_en vbn vdd 0 trim_dac m=2",
-        "Xt_em trem0 trem1 trem2 trem3 trem4 trem5 th_mp th_mn vbn vdd 0 trim_dac m=2",
-        "Xt_op trop0 trop1 trop2 trop3 trop4 trop5 th_op th_on vbn vdd 0 trim_dac m=2",
-        "Xt_om trom0 trom1 trom2 trom3 trom4 trom5 th_qp th_qn vbn vdd 0 trim_dac m=2",
-        "Xt_er trer0 trer1 trer2 trer3 trer4 trer5 th_rp th_rn vbn vdd 0 trim_dac m=2",
+        "* trim DAC outputs through zero-volt sources, which read each DAC's current",
+    ]
+    for sampler in SAMPLERS:
+        positive, negative = THRESHOLD_NODES[sampler]
+        code = f"tr{sampler}"
+        lines += [f"Xt_{sampler} " + " ".join(f"{code}{bit}" for bit in range(6)) + f" dq_{sampler}p dq_{sampler}n vbn vdd 0 trim_dac m=2",
+                  f"Vq_{sampler}p {positive} dq_{sampler}p 0", f"Vq_{sampler}n {negative} dq_{sampler}n 0"]
+    lines += [
         "Xh_ep h10 h11 h12 h13 h14 h15 th_ep th_en vbn vdd 0 trim_dac m=4",
         "Xh_em h10 h11 h12 h13 h14 h15 th_mn th_mp vbn vdd 0 trim_dac m=4",
         "Xh_op h10 h11 h12 h13 h14 h15 th_op th_on vbn vdd 0 trim_dac m=4",
@@ -95,7 +108,7 @@ def blocks(ramp=False, clocked=False):
     if clocked:
         return lines + [
             "* SELECTION AS IN THE LANE",
-            "Xclk ck8p ck8n ckp ckn ckdp ckdn vbnc vcc 0 clk_buf",
+            f"Xclk {'ck8n ck8p' if flipped else 'ck8p ck8n'} ckp ckn ckdp ckdn vbnc vcc 0 clk_buf",
             "Xm_e sep sen smp smn odp odn ckp ckn evp evn sf0 sf1 vbn vcc vdd 0 sel_mux",
             "Xm_o sop son sqp sqn evp evn ckn ckp odp odn sf0 sf1 vbn vcc vdd 0 sel_mux",
             "Xrt odp odn ckp ckn orp orn vbn vcc 0 cml_latch",
@@ -108,6 +121,14 @@ def blocks(ramp=False, clocked=False):
     return lines
 
 
+def clock(setup, first, ramp):
+    """The lane bench's 8 GHz clock, held until `first`; from an operating point its level is there at once."""
+    lines = decks.clock(setup, first)
+    if not ramp:
+        lines = [f"Vckcm ckcm 0 {decks.CLOCK_CM * setup.vdd:.6g}" if line.startswith("Vckcm ") else line for line in lines]
+    return lines
+
+
 def table(net, values, scale, ramp=False):
     """A source that steps through `values` as v(sel) takes 0, 1, 2 ...; v(ramp) scales it from a ramped start."""
     if len(values) == 1:
@@ -116,20 +137,20 @@ def table(net, values, scale, ramp=False):
     return f"B{net} {net} 0 V = {'v(ramp)*' if ramp else ''}pwl(v(sel), {points})"
 
 
-def timeline(spans, switch=SWITCH, first=0.0):
+def timeline(spans, switch=SWITCH, first=0.0, tail=False):
     """Sweep windows and the sel and injection waveforms for settings swept one after another.
 
     Each setting is swept from one end of its span to the other, alternately up and down, and the next
     one is switched in where the last sweep ended. The run starts from an operating point at the first
-    setting, with `first` injected.
+    setting, with `first` injected. With `tail` the codes of one more setting are switched in after the
+    last sweep and the injection is brought back to zero, and the time returned is when it is there.
     """
     sel, inject, windows = [(0.0, 0.0)], [(0.0, first)], []
     time, level = 0.0, first
     for index, span in enumerate(spans):
         start = -span if index % 2 == 0 else span
         if index:
-            sel += [(time + switch * k / 10, index - 1 + k / 10) for k in range(11)]
-            sel += [(time + switch + after, float(index)) for after in CALM]
+            sel += switched(time, index, switch)
             time += switch
         if start != level:
             if time > inject[-1][0]:
@@ -143,25 +164,61 @@ def timeline(spans, switch=SWITCH, first=0.0):
         level = -start
         inject.append((time, level))
         windows.append((begin, time))
+    if tail:
+        sel += switched(time, len(spans), switch)
+        time += switch + MOVE
+        inject.append((time, 0.0))
+        return sel, inject, windows, time
     sel.append((time, float(len(spans) - 1)))
     return sel, inject, windows, time
 
 
+def switched(time, index, switch):
+    """sel moving from setting index - 1 to index within `switch`, with breakpoints after it."""
+    return ([(time + switch * k / 10, index - 1 + k / 10) for k in range(11)]
+            + [(time + switch + after, float(index)) for after in CALM])
+
+
 def pwl(points):
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
 
 
-def injection(inject, ramp):
-    """The differential input into the CTLE's loads, and the options and control lines that open the run."""
+def injection(inject, ramp, clocked=False):
+    """The differential input into the CTLE's loads, and the options and control lines that open the run.
+
+    A run with the clock going takes KLU, which cut its CPU by a quarter in a trial on seed 1.
+    """
     return ["* INJECTION",
             f"Vu u 0 pwl({pwl(inject)})", source("Vicm icm", f"{{vdd-{INJECT_CM}}}", ramp),
             "Einjp injp icm u 0 0.5", "Einjn injn icm u 0 -0.5",
             f"Rinjp injp ctp {INJECT_R:g}", f"Rinjn injn ctn {INJECT_R:g}", "",
-            ".option method=gear reltol=1e-4 rshunt=1e9",
+            ".option method=gear reltol=1e-4 rshunt=1e9" + (" klu" if clocked else ""),
             ".control"]
 
 
-def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=False, ramp=False):
+def forcing(points, setup, ramp):
+    """sel_force from (time, code) points; with `ramp` it rises with the supplies."""
+    lines = []
+    for bit in range(2):
+        levels = [(time, codes.bits(value, 2)[bit] * setup.vdd_cmos) for time, value in points]
+        if ramp:
+            levels = [(0.0, 0.0)] + [(max(time, RAMP), level) for time, level in levels]
+        elif len(levels) == 1:
+            levels.append((RAMP, levels[0][1]))
+        lines.append(f"Vsf{bit} sf{bit} 0 pwl({pwl(levels)})")
+    return lines
+
+
+def layout(settings, switch, first, tail, flipped):
+    """sel and injection waveforms, sweep windows, stop time and the tail's own plan (None without one)."""
+    sel, inject, windows, stop = timeline([span for *_, span in settings], switch, first, tail is not None)
+    if tail is None:
+        return sel, inject, windows, stop, None
+    plan = tail.plan(stop, flipped)
+    return sel, inject + plan["inject"], windows, plan["stop"], plan
+
+
+def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=False, ramp=False, tail=None):
     """Slow sweeps of the injected input for each setting, on one transient from one operating point.
 
     A setting is (trims, h1, span): a dict of trim codes, the h1 code and the injected half-range. The
@@ -170,65 +227,78 @@ def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=F
     need no clock, so `flipped` holds it either way. With `ramp` every source rises from zero and
     the transient takes no operating point; the move and settling time before the first sweep
     then covers the power-up.
+
+    A `tail` (LatchTail, HoldsTail) follows the sweeps on the same run: its codes are switched in, the
+    injection comes back to zero, and the lane's clock starts through clk_buf, the muxes in place.
     """
     high, low = setup.vdd - 0.9, setup.vdd - 1.2
-    sel, inject, _, stop = timeline([span for *_, span in settings], switch, first)
+    sel, inject, _, stop, plan = layout(settings, switch, first, tail, flipped)
     if flipped:
         high, low = low, high
+    steps = list(settings) + ([(tail.trims, tail.h1, 0.0)] if tail is not None else [])
     lines = head(setup, "offset", ramp) + [source("Vbias_en bias_en", "{vdd_cmos}", ramp),
-                                           source("Vcal_zero cal_zero", "{vdd_cmos}", ramp), *blocks(ramp), ""]
+                                           source("Vcal_zero cal_zero", "{vdd_cmos}", ramp),
+                                           *blocks(ramp, tail is not None, flipped), ""]
     lines += ["* CODES, ONE SET A SETTING", f"Vsel sel 0 pwl({pwl(sel)})"]
     if ramp:
         lines.append(source("Vramp ramp", 1, ramp))
     lines += [f"Vtail{n} tail{n} 0 0" for n in range(6)]
     for sampler in SAMPLERS:
         for bit in range(6):
-            lines.append(table(f"tr{sampler}{bit}", [codes.bits(trims[sampler], 6)[bit] for trims, _, _ in settings],
+            lines.append(table(f"tr{sampler}{bit}", [codes.bits(trims[sampler], 6)[bit] for trims, _, _ in steps],
                                setup.vdd_cmos, ramp))
     for bit in range(6):
-        lines.append(table(f"h1{bit}", [codes.bits(h1, 6)[bit] for _, h1, _ in settings], setup.vdd_cmos, ramp))
+        lines.append(table(f"h1{bit}", [codes.bits(h1, 6)[bit] for _, h1, _ in steps], setup.vdd_cmos, ramp))
         lines.append(table(f"dlev{bit}", [codes.bits(MID, 6)[bit]], setup.vdd_cmos, ramp))
+    if plan is None:
+        lines += ["", "* CLOCK HELD, 50 OHM",
+                  source("Vckps ckps", f"{low:.6g}", ramp), source("Vckns ckns", f"{high:.6g}", ramp),
+                  "Rckp ckps ckp 50", "Rckn ckns ckn 50"]
+    else:
+        lines += ["", *clock(setup, plan["first"], ramp), "", "* SEL_FORCE", *forcing(plan["force"], setup, ramp),
+                  "", *plan["lines"]]
+    keep = probes() + (plan["probes"] if plan else [])
     lines += [
-        "", "* CLOCK HELD, 50 OHM",
-        source("Vckps ckps", f"{low:.6g}", ramp), source("Vckns ckns", f"{high:.6g}", ramp),
-        "Rckp ckps ckp 50", "Rckn ckns ckn 50", "",
-        *injection(inject, ramp),
-        f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}{' uic' if ramp else ''}",
-        "wrdata sweep.txt " + " ".join(probes()),
+        "", *injection(inject, ramp, plan is not None),
+        f"tran {max_step:.6g} {stop:.12g} 0 {max_step:.6g}{' uic' if ramp else ''}",
+        "wrdata sweep.txt " + " ".join(keep),
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def probes():
-    return ["v(u)", "v(sump)-v(sumn)", *[f"v(xs_{name}.ap)-v(xs_{name}.an)" for name in SAMPLERS]]
+    return ["v(u)", "v(sump)-v(sumn)", *[f"v(xs_{name}.ap)-v(xs_{name}.an)" for name in SAMPLERS],
+            *[f"i(vq_{name}p)-i(vq_{name}n)" for name in SAMPLERS]]
 
 
-def simulate(setup, name, settings, report):
-    """Records of every setting, in order.
+def simulate(setup, name, settings, report, tail=None):
+    """Records of every setting, in order, and what the tail read (None without one).
 
     The first run starts from zero supplies. A run that fails is repeated from an operating point,
     then with shorter steps from another one. Every failed attempt is listed in the report, and the
     last failure fails the bench.
     """
-    for attempt, (max_step, switch, share, flipped, ramp) in enumerate(ATTEMPTS):
+    attempts = ATTEMPTS if tail is None else TAIL_ATTEMPTS
+    for attempt, (max_step, switch, share, flipped, ramp) in enumerate(attempts):
         folder = setup.folder / f"{name}_{attempt}"
         folder.mkdir(parents=True, exist_ok=True)
         first = share * settings[0][2]
-        (folder / "deck.sp").write_text(deck(setup, settings, max_step, switch, first, flipped, ramp))
+        (folder / "deck.sp").write_text(deck(setup, settings, max_step, switch, first, flipped, ramp, tail))
         try:
             run_ngspice(folder)
-            waves = read_waves(folder / "sweep.txt", probes())
-            _, _, windows, _ = timeline([span for *_, span in settings], switch, first)
-            return split(waves, windows)
+            _, _, windows, _, plan = layout(settings, switch, first, tail, flipped)
+            waves = read_waves(folder / "sweep.txt", probes() + (plan["probes"] if plan else []))
+            return split(waves, windows), (tail.read(waves, plan) if plan else None)
         except (SpiceError, OffsetError) as error:
             report.setdefault("failed_attempts", []).append(f"{name}_{attempt}: {error}")
-            if attempt == len(ATTEMPTS) - 1:
+            if attempt == len(attempts) - 1:
                 raise
     raise OffsetError("no attempt was made")
 
 
 def split(waves, windows):
-    """One record of (u, summer output, each gain stage's output) a sweep window, in rising summer output."""
+    """One record of (u, summer output, each gain stage's output, each trim DAC's differential current)
+    a sweep window, in rising summer output."""
     records = []
     for index, (begin, end) in enumerate(windows):
         rows = (waves["time"] >= begin) & (waves["time"] <= end)
@@ -236,7 +306,8 @@ def split(waves, windows):
             raise OffsetError(f"sweep {index} holds {int(np.sum(rows))} points")
         order = np.argsort(waves["v(sump)-v(sumn)"][rows])
         records.append({"u": waves["v(u)"][rows][order], "summer": waves["v(sump)-v(sumn)"][rows][order],
-                        **{name: waves[f"v(xs_{name}.ap)-v(xs_{name}.an)"][rows][order] for name in SAMPLERS}})
+                        **{name: waves[f"v(xs_{name}.ap)-v(xs_{name}.an)"][rows][order] for name in SAMPLERS},
+                        **{f"dac_{name}": waves[f"i(vq_{name}p)-i(vq_{name}n)"][rows][order] for name in SAMPLERS}})
     return records
 
 
@@ -287,6 +358,28 @@ def summer_gain(records):
     return float(min(slopes))
 
 
+def dac_gain(records, found):
+    """Threshold per ampere of each trim DAC's differential current, fitted over the settings.
+
+    found holds each setting's thresholds against the quiet summer output. The current is read where
+    that slicer's gain stage crosses zero.
+    """
+    gains = {}
+    for name in SAMPLERS:
+        currents, levels = [], []
+        for record, setting in zip(records, found):
+            at = quiet(record) + setting[name]
+            currents.append(float(np.interp(at, record["summer"], record[f"dac_{name}"])))
+            levels.append(setting[name])
+        if len(currents) < 2 or not np.all(np.isfinite(currents)) or np.ptp(currents) <= 0:
+            raise OffsetError(f"{name}'s trim DAC current does not change over the settings")
+        slope = float(np.polyfit(currents, levels, 1)[0])
+        if not slope > 0:
+            raise OffsetError(f"{name}'s threshold does not rise with its trim DAC current")
+        gains[name] = slope
+    return gains
+
+
 def transfer(points):
     """Threshold at each of the 64 trim codes, linear between the probed codes and beyond the end ones."""
     probed = sorted(points)
@@ -332,34 +425,151 @@ def worst(values):
     return max(values, key=abs)
 
 
-# CLOCKED CONFIRMATION
-# At the codes found, the summer output is held DELTA below and then above each trimmed threshold
-# while the clock runs, and every decision is read where the lane takes it.
-DELTA = 0.004            # summer output either side of each threshold, about 2.7 trim LSB
+# CLOCKED RUNS
 PERIOD = 2 * decks.UI
+READABLE = 0.05          # smallest differential output taken as a decision
+
+
+def decision_edges(first, flipped, count):
+    """Bench clock edges at which the even samplers (True) and the odd ones (False) decide."""
+    even = first + (decks.UI if flipped else 0.0)
+    odd = first + (0.0 if flipped else decks.UI)
+    return {True: [even + n * PERIOD for n in range(count)], False: [odd + n * PERIOD for n in range(count)]}
+
+
+# LATCH OFFSETS THROUGH THE DECISIONS
+# After the last sweep of the untrimmed run the injection comes back to zero and the codes stay. A
+# slow servo then nulls each gain stage with a current into its own slicer's threshold nodes, which
+# act as the trim DAC does. Once the clock runs, a successive approximation moves the same current
+# by each decision at the slicer's slave, so it ends where that slicer's decisions turn. The
+# difference of the two currents, through the trim DAC's measured threshold per ampere, is the
+# offset that the latches add at the summer output. Every slicer runs its own loop, all five at once.
+SERVO_GAIN = 7e10        # uA/s for each volt at the gain stage, about 15 ns of loop time constant
+SERVO_TIME = 200e-9      # long against the HBTs' thermal time constant, so the null is a settled one
+SERVO_LEAD = 100e-12     # from the servo's end to the clock's first edge
+SAR_FIRST = 24.0         # uA, about 5.6 mV at the summer output; the search reaches twice that either way
+# The last step is 1.5 uA, about 0.35 mV. Smaller steps are lost in the latches' memory of their
+# last decision. In trials on 16 seeds the decision after the 0.75 uA step turned on 1 of 60
+# slicers and the one after 0.375 uA on none, against 18 of 80 after the 1.5 uA step.
+SAR_DECISIONS = 5
+# Each step is taken once the slave's output has settled after the bench clock edge that made the
+# decision, and the gain stage has settled again before the master opens.
+STEP_AFTER = (45e-12, 85e-12)
+STEP_EDGE = 10e-12
+STEP_TOLERANCE = 0.1     # a step that moved its loop by more or less than this share of its size fails
+LOOP_C = 1e-12           # integrator of each loop, one volt for each microampere
+SERVO_AGREE = 0.5e-3     # the servo's null against the threshold swept at the same code
+
+
+class LatchTail:
+    """Servo and search through the decisions, after the sweeps of the untrimmed run, at one trim code."""
+    h1 = MID
+
+    def __init__(self, code):
+        self.trims = {name: code for name in SAMPLERS}
+
+    def plan(self, start, flipped):
+        off = start + SERVO_TIME
+        first = off + SERVO_LEAD
+        edges = decision_edges(first, flipped, SAR_DECISIONS)
+        steps = [SAR_FIRST / 2 ** n for n in range(SAR_DECISIONS)]
+        lines = ["* LATCH SERVO AND SEARCH",
+                 f"Vservo servo 0 pwl({pwl([(0.0, 0), (start, 0), (start + SWITCH, 1), (off, 1), (off + STEP_EDGE, 0)])})"]
+        for even, label in ((True, "e"), (False, "o")):
+            points = [(0.0, 0.0)]
+            for edge, size in zip(edges[even], steps):
+                begin, end = edge + STEP_AFTER[0], edge + STEP_AFTER[1]
+                height = size * LOOP_C / (end - begin - STEP_EDGE)
+                points += [(begin, 0.0), (begin + STEP_EDGE, height), (end - STEP_EDGE, height), (end, 0.0)]
+            lines.append(f"Vstep{label} step{label} 0 pwl({pwl(points)})")
+        for name in SAMPLERS:
+            positive, negative = OUTPUTS[name].split()
+            label = "e" if name in EVEN else "o"
+            lines += [f"Csv_{name} sv_{name} 0 {LOOP_C:g}",
+                      f"Bsv_{name} 0 sv_{name} I = v(servo)*{SERVO_GAIN * LOOP_C:g}*(v(xs_{name}.ap)-v(xs_{name}.an))"
+                      f" + v(step{label})*tanh((v({positive})-v({negative}))/{READABLE:g})",
+                      f"Bin_{name} {THRESHOLD_NODES[name][0]} {THRESHOLD_NODES[name][1]} I = 0.5e-6*v(sv_{name})"]
+        stop = max(edges[True][-1], edges[False][-1]) + STEP_AFTER[1] + STEP_EDGE
+        return {"inject": [], "force": [(0.0, FORCE["ep"])], "first": first, "stop": stop, "lines": lines,
+                "probes": self.probes(), "off": off, "edges": edges, "steps": steps}
+
+    @staticmethod
+    def probes():
+        return [*[f"v(sv_{name})" for name in SAMPLERS],
+                *[f"v({OUTPUTS[name].split()[0]})-v({OUTPUTS[name].split()[1]})" for name in SAMPLERS]]
+
+    def read(self, waves, plan):
+        return search_through_decisions(waves, plan)
+
+
+def search_through_decisions(waves, plan):
+    """Each slicer's loop current in uA at the servo's end and after the search, and its decisions.
+
+    Every decision must be readable at its step, every step must have moved its loop by its size in the
+    decision's direction, and a search whose decisions are all the same has run off its range.
+    """
+    missing = [key for key in ("time", *LatchTail.probes()) if key not in waves]
+    if missing:
+        raise OffsetError(f"the latch search gave no {', '.join(missing)}")
+    time = waves["time"]
+    if not time[-1] >= plan["stop"] - 1e-15:
+        raise OffsetError(f"the latch search stopped at {time[-1] * 1e9:.3f} ns")
+    found = {}
+    for name in SAMPLERS:
+        positive, negative = OUTPUTS[name].split()
+        loop, output = waves[f"v(sv_{name})"], waves[f"v({positive})-v({negative})"]
+        decided = []
+        for edge, size in zip(plan["edges"][name in EVEN], plan["steps"]):
+            begin, end = edge + STEP_AFTER[0], edge + STEP_AFTER[1]
+            value = float(np.interp((begin + end) / 2, time, output))
+            if not np.isfinite(value) or abs(value) < READABLE:
+                raise OffsetError(f"{name}'s decision at {edge * 1e9:.4f} ns cannot be read ({value * 1e3:.3g} mV)")
+            moved = float(np.interp(end, time, loop) - np.interp(begin, time, loop))
+            if not abs(moved - np.sign(value) * size) <= STEP_TOLERANCE * size:
+                raise OffsetError(f"{name}'s loop moved {moved:.3g} uA at {edge * 1e9:.4f} ns, not {np.sign(value) * size:.3g}")
+            decided.append(int(np.sign(value)))
+        if len(set(decided)) == 1:
+            raise OffsetError(f"every decision of {name}'s search was {decided[0]:+d}, so its latch offset is out of range")
+        found[name] = {"servo_ua": float(np.interp(plan["off"], time, loop)),
+                       "decided_ua": float(np.interp(plan["stop"], time, loop)), "decisions": decided}
+    return found
+
+
+def latch_offsets(read, gains, untrimmed):
+    """Offset of each slicer's latches at the summer output, from the loop currents and the DAC's gain.
+
+    The servo's null must agree with the threshold swept at the same code, which checks the gain.
+    """
+    offsets, disagreement = {}, {}
+    for name in SAMPLERS:
+        if name not in read or name not in gains or name not in untrimmed:
+            raise OffsetError(f"no loop currents, DAC gain or threshold for {name}")
+        servo, decided = read[name]["servo_ua"] * 1e-6, read[name]["decided_ua"] * 1e-6
+        disagreement[name] = gains[name] * servo + untrimmed[name]
+        if not abs(disagreement[name]) <= SERVO_AGREE:
+            raise OffsetError(f"{name}'s servo nulled {disagreement[name] * 1e3:.3g} mV away from its swept threshold")
+        offsets[name] = gains[name] * (servo - decided)
+    return offsets, disagreement
+
+
+# CLOCKED DECISIONS THROUGH THE MUXES
+# At the codes found, the summer output is held DELTA below and then above each slicer's threshold as
+# its decisions see it while the clock runs, and every decision is read where the lane takes it.
+DELTA = 0.004            # summer output either side of each threshold, about 2.7 trim LSB
 HOLD_PERIODS = 3         # at each level, the first decision is not judged
-# With mismatch the quiet summer output moves by up to 10 mV over the first 50 ns after power-up,
-# so the run settles with the clock held, as the static runs do, and only then starts the clock.
-POWER_UP = 100e-9
-CLOCK_DELAY = POWER_UP - 2 * PERIOD + decks.UI / 2   # sampling edges fall between the level changes
 FORCE_SETTLE = 2 * PERIOD
 EDGE = 10e-12
-# The step is left to the truncation error once the clock runs, which held it to 2 ps on average
-# there in the run without mismatch, while the settling before it takes long steps.
-CONFIRM_STEP = 4e-12
 GUARD = 5e-12            # readings this far ahead of the edge that opens the next latch
-READABLE = 0.05          # smallest differential output taken as a decision
 ORDER = ("ep", "op", "em", "om", "er")
-EVEN = ("ep", "em", "er")
 READ_AT = {"ep": "evp evn", "em": "evp evn", "op": "odp odn", "om": "odp odn", "er": "serp sern"}
-# A clocked run costs 70 to 95 s of CPU against 36 s for the rest of a sample, so it runs on the
-# first CONFIRMED samples of a draw (seeds 1 to 4 in CI) and on a run without mismatch.
+# The holds cost about 4 ns of clocked time, some 60 s of CPU, so they run on the first CONFIRMED
+# samples of a draw (seeds 1 to 4 in CI) and on a run without mismatch.
 CONFIRMED = 4
 SEEDS_A_DRAW = 10_000
 
 
 def confirmed(seed):
-    """Whether the sample with this SIGNOFF_SEED gets the clocked run."""
+    """Whether the sample with this SIGNOFF_SEED gets the clocked holds."""
     if seed is None or seed.strip() == "":
         return True
     if not seed.strip().isdigit() or int(seed) < 1:
@@ -367,21 +577,22 @@ def confirmed(seed):
     return (int(seed) - 1) % SEEDS_A_DRAW < CONFIRMED
 
 
-def confirm_plan(inputs):
-    """Holds (sampler, sign, begin, end), the sel_force and injection waveforms and the stop time,
-    one period after the last hold so that its last decision is read.
+def confirm_plan(inputs, start):
+    """Holds (sampler, sign, begin, end) from `start`, the sel_force and injection points and the stop
+    time, one period after the last hold so that its last decision is read.
 
     inputs holds, for each sampler, the injected levels that put the summer output DELTA below and
-    DELTA above its threshold.
+    DELTA above its threshold. The injection is at zero until `start`.
     """
-    holds, force, inject = [], [(0.0, FORCE[ORDER[0]])], [(0.0, 0.0)]
-    time = POWER_UP
+    holds, force, inject = [], [(0.0, FORCE[ORDER[0]])], []
+    time, level = start, 0.0
     for name in ORDER:
         if FORCE[name] != force[-1][1]:
             force += [(time, force[-1][1]), (time + EDGE, FORCE[name])]
             time += FORCE_SETTLE
-        for sign, level in zip((-1, 1), inputs[name]):
-            inject += [(time, inject[-1][1]), (time + EDGE, level)]
+        for sign, value in zip((-1, 1), inputs[name]):
+            inject += [(time, level), (time + EDGE, value)]
+            level = value
             holds.append((name, sign, time, time + HOLD_PERIODS * PERIOD))
             time += HOLD_PERIODS * PERIOD
     return holds, force, inject, time + PERIOD
@@ -392,41 +603,33 @@ def confirm_probes():
             *[f"v(xs_{name}.mp)-v(xs_{name}.mn)" for name in SAMPLERS]]
 
 
-def confirm_deck(setup, trims, plan):
-    """The calibration path as in the lane, muxes and odd latch included, clocked, at the codes found."""
-    _, force, inject, stop = plan
-    lines = head(setup, "offset confirmation", True) + [
-        source("Vbias_en bias_en", "{vdd_cmos}", True), source("Vcal_zero cal_zero", "{vdd_cmos}", True),
-        *blocks(True, clocked=True), "", "* CODES"]
-    lines += [f"Vtail{n} tail{n} 0 0" for n in range(6)]
-    for sampler in SAMPLERS:
-        for bit, value in enumerate(codes.bits(trims[sampler], 6)):
-            lines.append(source(f"Vtr{sampler}{bit} tr{sampler}{bit}", f"{value * setup.vdd_cmos:.6g}", True))
-    for name in ("h1", "dlev"):
-        for bit, value in enumerate(codes.bits(MID, 6)):
-            lines.append(source(f"V{name}{bit} {name}{bit}", f"{value * setup.vdd_cmos:.6g}", True))
-    for bit in range(2):
-        points = [(0.0, 0.0)] + [(max(time, RAMP), codes.bits(value, 2)[bit] * setup.vdd_cmos) for time, value in force]
-        lines.append(f"Vsf{bit} sf{bit} 0 pwl({pwl(points)})")
-    lines += [
-        "", *decks.clock(setup, CLOCK_DELAY), "",
-        *injection(inject, True),
-        f"tran {CONFIRM_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g} uic",
-        "wrdata confirm.txt " + " ".join(confirm_probes()),
-        ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+class HoldsTail:
+    """Clocked holds through the muxes, after the sweeps of the run at the codes found."""
+    h1 = MID
+
+    def __init__(self, trims, inputs):
+        self.trims, self.inputs = trims, inputs
+
+    def plan(self, start, flipped):
+        begin = start + SETTLE
+        holds, force, inject, stop = confirm_plan(self.inputs, begin)
+        # sampling edges fall between the level changes
+        first = begin - 2 * PERIOD + decks.UI / 2
+        return {"inject": inject, "force": force, "first": first, "stop": stop, "lines": [], "holds": holds,
+                "probes": [probe for probe in confirm_probes() if probe not in probes()]}
+
+    def read(self, waves, plan):
+        return decisions(waves, plan["holds"])
 
 
-def confirm_inputs(record, zero):
-    """Injected levels that put the summer output DELTA either side of each threshold, from a static sweep."""
-    level = quiet(record)
-    inputs = {}
-    for name in SAMPLERS:
-        targets = [level + zero[name] + sign * DELTA for sign in (-1, 1)]
-        if not record["summer"][0] < targets[0] < targets[1] < record["summer"][-1]:
-            raise OffsetError(f"the sweep after trim does not reach {DELTA * 1e3:g} mV either side of {name}'s threshold")
-        inputs[name] = tuple(float(np.interp(target, record["summer"], record["u"])) for target in targets)
-    return inputs
+def hold_inputs(predicted, slope):
+    """Injected levels that put the summer output DELTA either side of each predicted threshold."""
+    if not slope > 0:
+        raise OffsetError("the summer output does not follow the injected input")
+    missing = [name for name in SAMPLERS if name not in predicted]
+    if missing:
+        raise OffsetError(f"no predicted threshold for {', '.join(missing)}")
+    return {name: tuple((predicted[name] + sign * DELTA) / slope for sign in (-1, 1)) for name in SAMPLERS}
 
 
 def crossings(time, wave, rising=True):
@@ -482,37 +685,6 @@ def held(found, levels):
     if not margin >= DELTA / 2:
         raise OffsetError(f"the summer output came within {margin * 1e3:.3g} mV of a threshold in its hold")
     return float(margin)
-
-
-def latch_offsets(found, levels):
-    """Shift of each master latch's zero crossing from the gain stage's threshold, at the summer output.
-
-    levels holds each threshold as a summer output level. The master's output at its decision edge
-    is taken as linear in the summer output between the means of the two holds. A memory of the last
-    decision adds to x+ and takes from x- by the same amount, so it steepens the line, and the shift
-    reads low by the memory's share of x+ - x-.
-    """
-    offsets = {}
-    for name in SAMPLERS:
-        high = [(master, summer) for sampler, sign, _, master, summer in found if sampler == name and sign > 0]
-        low = [(master, summer) for sampler, sign, _, master, summer in found if sampler == name and sign < 0]
-        if not high or not low or name not in levels:
-            raise OffsetError(f"no readings on both sides of {name}'s threshold")
-        (plus, above), (minus, below) = np.mean(high, axis=0), np.mean(low, axis=0)
-        if plus <= minus or above <= below:
-            raise OffsetError(f"{name}'s master does not follow the input ({plus * 1e3:.3g} and {minus * 1e3:.3g} mV)")
-        offsets[name] = float(below - minus * (above - below) / (plus - minus) - levels[name])
-    return offsets
-
-
-def confirm(setup, trims, record, zero):
-    """Clocked run at the codes found; the judged decisions."""
-    plan = confirm_plan(confirm_inputs(record, zero))
-    folder = setup.folder / "confirm"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(confirm_deck(setup, trims, plan))
-    run_ngspice(folder)
-    return decisions(read_waves(folder / "confirm.txt", confirm_probes()), plan[0])
 
 
 # LOGIC
@@ -571,18 +743,28 @@ def main():
     report = {"corner": setup.corner, "h1_code": H1_CODE}
     try:
         settings = probe_settings()
-        records = simulate(setup, "untrimmed", settings, report)
+        tail = LatchTail(PROBE_CODES[-1])
+        records, read = simulate(setup, "untrimmed", settings, report, tail)
         probed = thresholds(records)
         points = {name: {} for name in SAMPLERS}
         for (trims, *_), found in zip(settings, probed):
             for name, value in found.items():
                 points[name][trims[name]] = value
-        untrimmed = {name: points[name][MID] for name in SAMPLERS}
+        stage = {name: points[name][MID] for name in SAMPLERS}
+        gains = dac_gain(records, probed)
+        latch, disagreement = latch_offsets(read, gains, {name: points[name][PROBE_CODES[-1]] for name in SAMPLERS})
+        untrimmed = {name: stage[name] + latch[name] for name in SAMPLERS}
         tables = {name: transfer(points[name]) for name in SAMPLERS}
-        report["untrimmed_mv"] = {name: value * 1e3 for name, value in untrimmed.items()}
-        report["lsb_mv"] = {name: float((tables[name][63] - tables[name][0]) / 63 * 1e3) for name in SAMPLERS}
+        report.update(untrimmed_mv={name: value * 1e3 for name, value in untrimmed.items()},
+                      gain_stage_mv={name: value * 1e3 for name, value in stage.items()},
+                      latch_mv={name: value * 1e3 for name, value in latch.items()},
+                      servo_disagreement_mv={name: value * 1e3 for name, value in disagreement.items()},
+                      dac_mv_per_ua={name: value * 1e-3 for name, value in gains.items()},
+                      loop_ua=read,
+                      lsb_mv={name: float((tables[name][63] - tables[name][0]) / 63 * 1e3) for name in SAMPLERS})
 
-        found = search(setup, tables)
+        # the search decides on thresholds as the decisions see them
+        found = search(setup, {name: tables[name] + latch[name] for name in SAMPLERS})
         report["codes"] = {name: code for name, (code, _) in found.items()}
         report["railed"] = [name for name, (_, railed) in found.items() if railed]
         trims = {name: code for name, (code, _) in found.items()}
@@ -592,20 +774,25 @@ def main():
         zero_span = (predicted + MARGIN) / gain
         h1_span = (predicted + MARGIN + (H1_CODE - MID) * 2 / 63 * codes.DAC_FULL_SCALE_V * codes.H1_SCALE) / gain
         settings = [(trims, MID, zero_span), (trims, H1_CODE, h1_span)]
-        trimmed = simulate(setup, "trimmed", settings, report)
+        holds = None
+        if confirmed(os.environ.get("SIGNOFF_SEED")):
+            holds = HoldsTail(trims, hold_inputs({name: tables[name][trims[name]] + latch[name] for name in SAMPLERS}, gain))
+        trimmed, found = simulate(setup, "trimmed", settings, report, holds)
         zero, lifted = thresholds(trimmed)
+        report.update(gain_stage_zero_mv={name: value * 1e3 for name, value in zero.items()},
+                      gain_stage_h1_mv={name: value * 1e3 for name, value in lifted.items()})
+        zero = {name: value + latch[name] for name, value in zero.items()}
+        lifted = {name: value + latch[name] for name, value in lifted.items()}
         at_zero, at_h1, h1_step = residuals(zero, lifted)
         report.update(residual_zero_mv={name: value * 1e3 for name, value in at_zero.items()},
                       residual_h1_mv={name: value * 1e3 for name, value in at_h1.items()}, h1_mv=h1_step * 1e3)
         figures = {"untrimmed_mv": abs(worst(untrimmed.values())) * 1e3,
                    "trimmed_mv": abs(worst([*at_zero.values(), *at_h1.values()])) * 1e3}
 
-        if confirmed(os.environ.get("SIGNOFF_SEED")):
-            found = confirm(setup, trims, trimmed[0], zero)
+        if holds is not None:
             report["decisions_mv"] = [[name, sign, *(value * 1e3 for value in values)] for name, sign, *values in found]
             levels = {name: quiet(trimmed[0]) + zero[name] for name in SAMPLERS}
             report["held_mv"] = held(found, levels) * 1e3
-            report["latch_mv"] = {name: value * 1e3 for name, value in latch_offsets(found, levels).items()}
             figures["mux_decisions_wrong"] = wrong(found)
     except (SpiceError, OffsetError, subprocess.TimeoutExpired) as error:
         (setup.folder / "offset.json").write_text(json.dumps(report, indent=1))

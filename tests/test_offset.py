@@ -142,7 +142,9 @@ def test_split_orders_each_window_by_summer_output():
     waves = {"time": time, "v(u)": u, "v(sump)-v(sumn)": 0.09 * u}
     for name in offset.SAMPLERS:
         waves[f"v(xs_{name}.ap)-v(xs_{name}.an)"] = u
+        waves[f"i(vq_{name}p)-i(vq_{name}n)"] = 1e-4 * u
     first, second = offset.split(waves, [(0, 1e-6), (1e-6, 2e-6)])
+    assert second["dac_om"][0] == pytest.approx(-0.5e-4)
     assert np.all(np.diff(second["summer"]) >= 0)
     assert second["u"][0] == pytest.approx(-0.5)
     with pytest.raises(OffsetError):
@@ -243,13 +245,17 @@ def test_every_attempt_runs_and_the_last_failure_fails(tmp_path, monkeypatch):
 
 # CLOCKED CONFIRMATION
 
+START = 4e-6              # first hold, after the sweeps
+FIRST = START - 2 * offset.PERIOD + offset.decks.UI / 2
+
+
 def clocked(holds, stop, flip=(), shift=0.001, gain=3.0, memory=0.004):
     """Waves of a clocked run in which every sampler decides by the sign of its hold, except those in `flip`.
 
     The master reads gain * (input - shift) plus a memory of the last decision; outputs follow one period late.
     """
-    time = np.arange(0.0, stop + 2 * offset.PERIOD, 1e-12)
-    waves = {"time": time, "v(ckp)-v(ckn)": 0.3 * np.sin(2 * np.pi * (time - offset.CLOCK_DELAY) / offset.PERIOD),
+    time = np.arange(START - 1e-9, stop + 2 * offset.PERIOD, 1e-12)
+    waves = {"time": time, "v(ckp)-v(ckn)": 0.3 * np.sin(2 * np.pi * (time - FIRST) / offset.PERIOD),
              "v(sump)-v(sumn)": np.zeros_like(time)}
     for name in offset.SAMPLERS:
         waves[f"v(xs_{name}.mp)-v(xs_{name}.mn)"] = np.full_like(time, 0.2)
@@ -273,7 +279,7 @@ SUMMER_ERROR = 0.0003    # the held summer output misses its aim, and the shift 
 
 def plan_of():
     inputs = {name: (-0.1 - index / 100, 0.1 + index / 100) for index, name in enumerate(offset.SAMPLERS)}
-    return offset.confirm_plan(inputs)
+    return offset.confirm_plan(inputs, START)
 
 
 def test_confirm_plan_holds_each_sampler_low_then_high_under_its_force():
@@ -292,29 +298,24 @@ def test_confirm_plan_holds_each_sampler_low_then_high_under_its_force():
         assert not switched or begin - switched[-1] >= offset.FORCE_SETTLE - 1e-15
 
 
-def test_confirm_inputs_from_a_linear_sweep():
-    u = np.linspace(-0.2, 0.2, 41)
-    record = {"u": u, "summer": 0.1 * u + 0.002}
-    zero = {"ep": 0.001, "em": -0.002, "op": 0.0, "om": 0.003, "er": -0.001}
-    inputs = offset.confirm_inputs(record, zero)
-    assert inputs["ep"] == pytest.approx((0.01 - 0.04, 0.01 + 0.04))
-    assert inputs["em"] == pytest.approx((-0.02 - 0.04, -0.02 + 0.04))
+def test_hold_inputs_either_side_of_each_predicted_threshold():
+    predicted = {"ep": 0.001, "em": -0.002, "op": 0.0, "om": 0.003, "er": -0.001}
+    inputs = offset.hold_inputs(predicted, 0.1)
+    assert inputs["ep"] == pytest.approx((-0.03, 0.05))
+    assert inputs["em"] == pytest.approx((-0.06, 0.02))
+    assert inputs["om"] == pytest.approx((-0.01, 0.07))
     with pytest.raises(OffsetError):
-        offset.confirm_inputs({"u": u, "summer": 0.01 * u}, zero)
+        offset.hold_inputs(predicted, -0.1)
+    with pytest.raises(OffsetError):
+        offset.hold_inputs({"ep": 0.001}, 0.1)
 
 
-def test_decisions_known_answer_and_latch_shift():
+def test_decisions_known_answer():
     holds, _, _, stop = plan_of()
     found = offset.decisions(clocked(holds, stop), holds)
     assert len(found) == len(holds) * (offset.HOLD_PERIODS - 1)
     assert offset.wrong(found) == 0
     assert [summer for name, _, _, _, summer in found if name == "om"][0] == pytest.approx(0.0015 - 0.004 + 0.0003)
-    shifts = offset.latch_offsets(offset.decisions(clocked(holds, stop, memory=0.0), holds), LEVELS)
-    assert all(value == pytest.approx(0.001, abs=1e-9) for value in shifts.values())
-    shifts = offset.latch_offsets(offset.decisions(clocked(holds, stop, shift=-0.0025, memory=0.0), holds), LEVELS)
-    assert shifts["om"] == pytest.approx(-0.0025, abs=1e-9)
-    # with a memory m beside a swing g delta, the shift reads (shift g delta + error m) / (g delta + m)
-    assert offset.latch_offsets(found, LEVELS)["ep"] == pytest.approx((0.001 * 0.012 + 0.0003 * 0.004) / 0.016, abs=1e-9)
 
 
 @pytest.mark.parametrize("flip", [("ep",), ("om",), ("er",), ("em", "op")])
@@ -344,29 +345,33 @@ def test_decisions_reject_unreadable_missing_or_short():
         offset.decisions(waves, holds)
 
 
-def test_latch_offsets_reject_a_reversed_master_or_one_side():
-    holds, _, _, stop = plan_of()
-    found = offset.decisions(clocked(holds, stop, gain=-3.0, memory=0.0), holds)
-    with pytest.raises(OffsetError):
-        offset.latch_offsets(found, LEVELS)
-    found = offset.decisions(clocked(holds, stop), holds)
-    with pytest.raises(OffsetError):
-        offset.latch_offsets([entry for entry in found if entry[1] > 0], LEVELS)
-    with pytest.raises(OffsetError):
-        offset.latch_offsets(found, {name: value for name, value in LEVELS.items() if name != "er"})
-
-
-def test_confirm_deck_holds_the_muxes_and_the_odd_latch(tmp_path):
-    plan = plan_of()
+def test_holds_deck_holds_the_muxes_and_the_odd_latch(tmp_path):
     trims = {name: 20 + index for index, name in enumerate(offset.SAMPLERS)}
-    text = offset.confirm_deck(setup_at(tmp_path), trims, plan)
+    inputs = {name: (-0.1 - index / 100, 0.1 + index / 100) for index, name in enumerate(offset.SAMPLERS)}
+    settings = [(trims, offset.MID, 0.2), (trims, offset.H1_CODE, 0.6)]
+    tail = offset.HoldsTail(trims, inputs)
+    text = offset.deck(setup_at(tmp_path), settings, ramp=True, tail=tail)
     lines = text.split("\n")
     assert any(line.startswith("Xm_e sep sen smp smn odp odn ckp ckn evp evn sf0 sf1 ") for line in lines)
     assert any(line.startswith("Xm_o sop son sqp sqn evp evn ckn ckp odp odn sf0 sf1 ") for line in lines)
     assert any(line.startswith("Xrt odp odn ckp ckn orp orn ") for line in lines)
-    assert not any(line.startswith("Clsep") or line.startswith("Clsop") for line in lines)
-    assert "Vtrop0 trop0 0 pwl(0 0 3e-10 0)" in lines and "Vtrop1 trop1 0 pwl(0 0 3e-10 1.2)" in lines
-    assert [line for line in lines if line.startswith("tran ")][0].endswith(" uic")
+    assert not any(line.startswith(("Clsep", "Clsop", "Vckps")) for line in lines)
+    assert ".option method=gear reltol=1e-4 rshunt=1e9 klu" in lines
+    # the codes of the holds follow the two sweeps: trims as found, h1 back at 32
+    assert "Btrop1 trop1 0 V = v(ramp)*pwl(v(sel), 0, 1.2, 1, 1.2, 2, 1.2)" in lines
+    assert "Bh15 h15 0 V = v(ramp)*pwl(v(sel), 0, 1.2, 1, 1.2, 2, 1.2)" in lines
+    assert "Bh11 h11 0 V = v(ramp)*pwl(v(sel), 0, 0, 1, 1.2, 2, 0)" in lines
+    _, inject, windows, stop, plan = offset.layout(settings, offset.SWITCH, 0.0, tail, False)
+    holds = plan["holds"]
+    assert holds[0][2] > windows[-1][1] + offset.MOVE + offset.SETTLE
+    assert dict(inject)[holds[0][2] + offset.EDGE] == pytest.approx(-0.1)
+    assert stop == pytest.approx(holds[-1][3] + offset.PERIOD)
+    # every even sampling edge falls half a bit after a level change
+    edges = offset.decision_edges(plan["first"], False, 40)[True]
+    for _, _, begin, end in holds:
+        inside = [edge for edge in edges if begin <= edge < end]
+        assert len(inside) == offset.HOLD_PERIODS
+        assert inside[0] - begin == pytest.approx(offset.decks.UI / 2)
 
 
 @pytest.mark.parametrize("seed, chosen", [(None, True), ("", True), ("1", True), ("4", True), ("5", False),
@@ -392,3 +397,171 @@ def test_held_margin_and_a_missed_hold():
         offset.held([], LEVELS)
     with pytest.raises(OffsetError):
         offset.held(found, {"ep": 0.001})
+
+
+# LATCH OFFSETS THROUGH THE DECISIONS
+
+def test_dac_gain_known_slope_in_either_order():
+    u = np.linspace(-0.5, 0.5, 41)
+    records, found = [], []
+    for current in (-1e-4, 0.0, 1e-4):
+        summer = 0.09 * u - 0.004
+        record = {"u": u, "summer": summer}
+        setting = {}
+        for index, name in enumerate(offset.SAMPLERS):
+            gain = 200.0 + 20 * index          # volts per ampere
+            level = gain * current + 0.001 * index
+            setting[name] = level
+            record[name] = latch(summer, level - 0.004)
+            record[f"dac_{name}"] = np.full_like(u, current)
+        records.append(record)
+        found.append(setting)
+    gains = offset.dac_gain(records, found)
+    assert gains["ep"] == pytest.approx(200.0) and gains["er"] == pytest.approx(280.0)
+    assert offset.dac_gain(records[::-1], found[::-1]) == pytest.approx(gains)
+
+
+def test_dac_gain_rejects_a_reversed_or_still_current():
+    u = np.linspace(-0.5, 0.5, 41)
+    records = [{"u": u, "summer": 0.09 * u, **{f"dac_{name}": np.full_like(u, current) for name in offset.SAMPLERS}}
+               for current in (-1e-4, 1e-4)]
+    rising = [{name: 0.02 * sign for name in offset.SAMPLERS} for sign in (-1, 1)]
+    with pytest.raises(OffsetError):
+        offset.dac_gain(records, rising[::-1])
+    for record in records:
+        record["dac_op"] = np.zeros_like(u)
+    with pytest.raises(OffsetError):
+        offset.dac_gain(records, rising)
+    records[0]["dac_op"] = np.full_like(u, np.nan)
+    with pytest.raises(OffsetError):
+        offset.dac_gain(records, rising)
+
+
+def search_waves(plan, nulls, servo=5.0, flip=(), quiet=()):
+    """Waves of the search: each slicer's loop steps toward its null current, decided by its slave.
+
+    Slicers in `flip` step against their decision, and those in `quiet` give a slave output too small to read.
+    """
+    time = np.arange(plan["off"] - 1e-9, plan["stop"] + 1e-12, 0.5e-12)
+    waves = {"time": time}
+    for name in offset.SAMPLERS:
+        positive, negative = offset.OUTPUTS[name].split()
+        loop, output = np.full_like(time, servo), np.full_like(time, 0.3)
+        level = servo
+        for edge, size in zip(plan["edges"][name in offset.EVEN], plan["steps"]):
+            decided = 1.0 if level < nulls[name] else -1.0
+            output[time >= edge + 20e-12] = (0.01 if name in quiet else 0.3) * decided
+            begin, end = edge + offset.STEP_AFTER[0], edge + offset.STEP_AFTER[1]
+            moved = size * decided * (-1 if name in flip else 1)
+            inside = (time >= begin) & (time < end)
+            loop[inside] = level + moved * (time[inside] - begin) / (end - begin)
+            loop[time >= end] = level + moved
+            level += moved
+        waves[f"v(sv_{name})"] = loop
+        waves[f"v({positive})-v({negative})"] = output
+    return waves
+
+
+NULLS = {"ep": 12.3, "em": -20.0, "op": 5.0, "om": 40.1, "er": -31.7}
+
+
+def latch_plan():
+    return offset.LatchTail(48).plan(5e-6, False)
+
+
+def test_search_through_decisions_ends_at_each_null():
+    plan = latch_plan()
+    read = offset.search_through_decisions(search_waves(plan, NULLS), plan)
+    last = plan["steps"][-1]
+    for name, null in NULLS.items():
+        assert read[name]["servo_ua"] == pytest.approx(5.0)
+        assert abs(read[name]["decided_ua"] - null) <= last
+    assert read["ep"]["decisions"][:3] == [1, -1, -1]
+    assert read["em"]["decisions"][:2] == [-1, -1]
+
+
+@pytest.mark.parametrize("trouble", [{"flip": ("op",)}, {"quiet": ("er",)}, {"nulls": {**NULLS, "om": 60.0}},
+                                     {"nulls": {**NULLS, "ep": -60.0}}])
+def test_search_through_decisions_rejects_a_swapped_step_a_quiet_slave_or_a_railed_search(trouble):
+    plan = latch_plan()
+    with pytest.raises(OffsetError):
+        offset.search_through_decisions(search_waves(plan, trouble.pop("nulls", NULLS), **trouble), plan)
+
+
+def test_search_through_decisions_rejects_missing_or_short_waves():
+    plan = latch_plan()
+    waves = search_waves(plan, NULLS)
+    del waves["v(sv_em)"]
+    with pytest.raises(OffsetError):
+        offset.search_through_decisions(waves, plan)
+    waves = search_waves(plan, NULLS)
+    short = waves["time"] < plan["stop"] - 100e-12
+    with pytest.raises(OffsetError):
+        offset.search_through_decisions({key: value[short] for key, value in waves.items()}, plan)
+
+
+def test_latch_offsets_known_answer_and_sign():
+    gains = {name: 230.0 for name in offset.SAMPLERS}         # volts per ampere, 0.23 mV/uA
+    gains["om"] = 460.0
+    untrimmed = {name: 0.010 for name in offset.SAMPLERS}
+    read = {name: {"servo_ua": -10.0 / 0.23, "decided_ua": -10.0 / 0.23 - 8.0} for name in offset.SAMPLERS}
+    read["om"] = {"servo_ua": -10.0 / 0.46, "decided_ua": -10.0 / 0.46 + 4.0}
+    offsets, disagreement = offset.latch_offsets(read, gains, untrimmed)
+    # the decisions needed more current than the gain stage, so they see the threshold lower
+    assert offsets["ep"] == pytest.approx(0.00184)
+    assert offsets["om"] == pytest.approx(-0.00184)
+    assert all(abs(value) < 1e-9 for value in disagreement.values())
+
+
+def test_latch_offsets_reject_a_servo_off_its_threshold_or_a_missing_slicer():
+    gains = {name: 230.0 for name in offset.SAMPLERS}
+    untrimmed = {name: 0.010 for name in offset.SAMPLERS}
+    read = {name: {"servo_ua": -10.0 / 0.23, "decided_ua": 0.0} for name in offset.SAMPLERS}
+    read["er"] = {"servo_ua": -12.0 / 0.23, "decided_ua": 0.0}
+    with pytest.raises(OffsetError):
+        offset.latch_offsets(read, gains, untrimmed)
+    del read["er"]
+    with pytest.raises(OffsetError):
+        offset.latch_offsets(read, gains, untrimmed)
+
+
+def test_latch_deck_servo_and_steps_follow_the_clock(tmp_path):
+    tail = offset.LatchTail(48)
+    text = offset.deck(setup_at(tmp_path), offset.probe_settings(), ramp=True, tail=tail)
+    lines = text.split("\n")
+    assert "Bin_om th_qp th_qn I = 0.5e-6*v(sv_om)" in lines
+    assert any(line.startswith("Bsv_op 0 sv_op I = v(servo)*0.07*(v(xs_op.ap)-v(xs_op.an)) + v(stepo)*tanh((v(sop)-v(son))/0.05)")
+               for line in lines)
+    assert "Vq_erp th_rp dq_erp 0" in lines and any(line.startswith("Xt_er trer0 ") and " dq_erp dq_ern " in line for line in lines)
+    _, _, windows, stop, plan = offset.layout(offset.probe_settings(), offset.SWITCH, 0.0, tail, False)
+    assert plan["off"] - windows[-1][1] == pytest.approx(offset.SWITCH + offset.MOVE + offset.SERVO_TIME)
+    assert plan["steps"] == pytest.approx([24.0, 12.0, 6.0, 3.0, 1.5])
+    # the tail keeps the last sweep's codes, so no DAC moves before the servo
+    assert "Btrep5 trep5 0 V = v(ramp)*pwl(v(sel), 0, 0, 1, 1.2, 2, 1.2, 3, 1.2)" in lines
+    assert "Btrep4 trep4 0 V = v(ramp)*pwl(v(sel), 0, 1.2, 1, 0, 2, 1.2, 3, 1.2)" in lines
+    even, odd = plan["edges"][True], plan["edges"][False]
+    assert even[0] == pytest.approx(plan["first"]) and odd[0] == pytest.approx(plan["first"] + offset.decks.UI)
+    # every step sits between the decision that sets it and the next one of its phase
+    for edges in (even, odd):
+        assert all(edge + offset.STEP_AFTER[1] < following for edge, following in zip(edges, edges[1:]))
+    assert stop == pytest.approx(odd[-1] + offset.STEP_AFTER[1] + offset.STEP_EDGE)
+    flipped = offset.layout(offset.probe_settings(), offset.SWITCH, 0.0, tail, True)[4]
+    assert flipped["edges"][True][0] == pytest.approx(flipped["first"] + offset.decks.UI)
+    assert any(line.startswith("Xclk ck8n ck8p ckp ckn ") for line in
+               offset.deck(setup_at(tmp_path), offset.probe_settings(), flipped=True, tail=tail).split("\n"))
+
+
+def test_a_run_with_a_tail_only_ramps_up(tmp_path, monkeypatch):
+    decks = []
+
+    def broken(folder):
+        decks.append((folder / "deck.sp").read_text())
+        raise offset.SpiceError(f"ngspice failed in {folder.name}")
+
+    monkeypatch.setattr(offset, "run_ngspice", broken)
+    report = {}
+    with pytest.raises(offset.SpiceError):
+        offset.simulate(setup_at(tmp_path), "untrimmed", offset.probe_settings(), report, offset.LatchTail(48))
+    assert len(decks) == len(offset.TAIL_ATTEMPTS) == len(report["failed_attempts"])
+    assert all(" uic\n" in text for text in decks)
+    assert any("Xclk ck8n ck8p " in text for text in decks) and any("Xclk ck8p ck8n " in text for text in decks)
