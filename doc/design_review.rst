@@ -39,13 +39,15 @@ First review
      - ``cal_zero`` turns the CTLE pair off and steers equal currents into both loads; ``sel_force``
        switches the selection mux's tails to one sampler.
      - ``ctle_tb`` (``calzero_residual_mv``) and ``selmux_tb`` (``force_a_ok``, ``force_b_ok``). The ``offset``
-       bench trims on 20 fixed seeds with the logic's search in Icarus, deciding from each threshold read
-       at the sampler's gain stage. On seeds 1 to 4 a clocked run at the codes found holds both
-       ``sel_mux`` blocks and the odd retiming latch, and reads each slicer's decisions through its mux
-       under ``sel_force`` (row ``mux_decisions``). In ``signoff sim signoff/lane.toml offset --corner tt``
-       of 2026-12-20 that run gave 6 and 2 wrong decisions on seeds 1 and 3, because the trims miss the
-       latches' own offsets (failure note offset-latch-path). Both the row and ``offset-through-muxes``
-       are pending.
+       bench trims on 20 fixed seeds with the logic's search in Icarus, deciding on each slicer's threshold
+       as its decisions see it: the gain-stage threshold plus a latch offset measured on every seed by a
+       search through the slicer's clocked decisions. On seeds 1 to 4 the run at the codes found then holds
+       the summer output 4 mV either side of those thresholds and reads the decisions through both
+       ``sel_mux`` blocks under ``sel_force`` and the odd retiming latch (row ``mux_decisions``). In
+       ``signoff sim -j 3 signoff/lane.toml offset --corner tt --samples 20`` (schematic, 2026-12-21) all
+       80 decisions followed the input, against 8 wrong on seeds 1 and 3 with the trims from the gain
+       stages, and the worst residual after trim was 3.01 mV (failure note offset-latch-path). The search
+       still decides from tables, not through the muxes at every trial code (``offset-through-muxes``).
    * - DR-4
      - The fed-back pulse arrived 1.45 UI after its sampling edge, so half of h2 stayed.
      - margin

@@ -448,9 +448,9 @@ SERVO_GAIN = 7e10        # uA/s for each volt at the gain stage, about 15 ns of 
 SERVO_TIME = 200e-9      # long against the HBTs' thermal time constant, so the null is a settled one
 SERVO_LEAD = 100e-12     # from the servo's end to the clock's first edge
 SAR_FIRST = 24.0         # uA, about 5.6 mV at the summer output; the search reaches twice that either way
-# The last step is 1.5 uA, about 0.35 mV. Smaller steps are lost in the latches' memory of their
-# last decision. In trials on 16 seeds the decision after the 0.75 uA step turned on 1 of 60
-# slicers and the one after 0.375 uA on none, against 18 of 80 after the 1.5 uA step.
+# Five decisions leave the result within the last step, 1.5 uA or about 0.35 mV. Smaller steps are
+# mostly lost in the latches' memory of their last decision: in trials a decision after a 0.75 uA
+# step turned on 1 of 60 slicers, against 18 of 80 after a 1.5 uA step.
 SAR_DECISIONS = 5
 # Each step is taken once the slave's output has settled after the bench clock edge that made the
 # decision, and the gain stage has settled again before the master opens.

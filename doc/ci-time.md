@@ -29,7 +29,7 @@ CPU is the user and system time of `signoff sim -j 1 signoff/lane.toml BENCH --c
 | `offset` | tt | 20 seeds | 1147 | 727 | run of 55ccde6 |
 | Total | | | 6917 | 3700 | |
 
-The clocked run that the offset bench added later, on seeds 1 to 4, brings that bench to 1014 s at tt on 20 seeds (lane notes, offset bench).
+The clocked run that the offset bench added later, on seeds 1 to 4, brought that bench to 1014 s at tt on 20 seeds. The latch measurement on every seed then took it from 1164 s to 1670 s, both measured with `-j 3` on 2026-12-21 (lane notes, offset bench).
 
 The sampler's clock-to-Q run is a small part of that bench, and at slow the saving is within the spread of the machine's load. `sampler_tb` before is the bench as repaired after the CI run, so its CI times do not apply.
 

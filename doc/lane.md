@@ -101,17 +101,38 @@ Each trim is found by `rtl/trim_search.sv`, a 6-bit successive approximation tha
 
 ### Offset bench
 
-The `offset` bench measures every slicer on transistors with the sample's mismatch: bias, pad, CTLE with `cal_zero` set, summer, the five samplers and their trim, h1 and dlev DACs, wired as in the lane. The summer input is driven through 1 kohm a side from a bench source around the CTLE's own output level. The input is swept slowly (1 us per volt, 20 ns steps) on one transient, so every point is a settled operating point with self-heating included. A threshold is the summer output at which the sampler's gain stage output (`ap`, `an`, ahead of the master latch) crosses zero. It is taken against the summer output with nothing injected, the level the slicers see in calibration.
+The `offset` bench measures every slicer on transistors with the sample's mismatch: bias, pad, CTLE with `cal_zero` set, summer, the five samplers and their trim, h1 and dlev DACs, wired as in the lane. The summer input is driven through 1 kohm a side from a bench source around the CTLE's own output level. The input is swept slowly (1 us per volt, 20 ns steps) on one transient, so every point is a settled operating point with self-heating included. A gain-stage threshold is the summer output at which the sampler's gain stage output (`ap`, `an`, ahead of the master latch) crosses zero. It is taken against the summer output with nothing injected, the level the slicers see in calibration. Each trim DAC's output current is read through a zero-volt source in series with it.
 
-- Before trim, each slicer's threshold is read with every trim at 32 (`untrimmed_mv`, the worst magnitude of the five). The same run reads codes 16 and 48, which give each DAC's transfer.
-- The search runs in Icarus (`igura/offset_search.sv` around `rtl/trim_search.sv`), and each decision is taken from that slicer's measured transfer at the trial code, through a model of the muxes with `sel_force`.
-- At the codes found, the thresholds are read again with h1 at 32 and at 46, the code for 45 mV. The ±h1 error of a data sampler is its h1 step's departure from the mean step of the four, added to its residual at zero, because the LMS sets the common step. `trimmed_mv` is the worst magnitude of the five residuals at zero and the four at ±h1.
+A slicer's threshold as its decisions see it is its gain-stage threshold plus the offset that its latches add (`latch_mv`), which the untrimmed run measures through the decisions after its sweeps.
 
-The first attempt of each run ramps every source up from zero and takes no operating point, because the operating point failed on a quarter of the runs with mismatch. A run that fails is repeated from an operating point, then with shorter steps from another one (a different injection, or the clock held the other way), and a run that fails five times fails the bench.
+- Before trim, each slicer's gain-stage threshold is read with every trim at 32, and at 16 and 48 for each DAC's transfer. `untrimmed_mv` is the worst magnitude of the five thresholds at 32 as the decisions see them.
+- The search runs in Icarus (`igura/offset_search.sv` around `rtl/trim_search.sv`), and each decision is taken at the trial code from that slicer's transfer plus its latch offset, through a model of the muxes with `sel_force`.
+- At the codes found, the gain-stage thresholds are read again with h1 at 32 and at 46, the code for 45 mV, and the latch offset is added to both. The ±h1 error of a data sampler is its h1 step's departure from the mean step of the four, added to its residual at zero, because the LMS sets the common step. `trimmed_mv` is the worst magnitude of the five residuals at zero and the four at ±h1.
 
-#### Clocked run through the muxes
+A run whose sweeps end in a clocked part (the untrimmed run, and the run after trim on the seeds with holds) holds both `sel_mux` blocks, the retiming latch after the odd mux and `clk_buf`, driven by the lane bench's 8 GHz clock (`decks.clock`), which is held until the clocked part starts. The error path's first latch is a 10 fF load on `serp`, `sern`. A run without a clocked part leaves the muxes out. Its gain stages sit ahead of two latches with the clock held, so the muxes cannot load them. The thresholds of the untrimmed run, which now has the muxes, agree to 0.2 uV with those of the deck without them on 19 of the 20 seeds (Results).
 
-At the codes found, a last run holds the calibration path as in the lane, with both `sel_mux` blocks, the retiming latch after the odd mux and `clk_buf` driven by the lane bench's 8 GHz clock (`decks.clock`). The error path's first latch is a 10 fF load on `serp`, `sern`. The run ramps up from zero supplies and settles for 100 ns with the clock held, as the static runs do, and then starts the clock. The summer output is held 4 mV (`DELTA`) below and then above each slicer's trimmed threshold for three clock periods, and the decisions of the last two periods are read:
+The first attempt of each run ramps every source up from zero and takes no operating point, because the operating point failed on a quarter of the runs with mismatch. A static run that fails is repeated from an operating point, then with shorter steps from another one (a different injection, or the clock held the other way). A run with a clocked part is repeated only from a ramped start, with the clock held the other way or a shorter step, because its operating point failed with the muxes in. A run that fails every attempt fails the bench.
+
+#### Latch offsets through the decisions
+
+After the last sweep of the untrimmed run the injection returns to zero and the trims stay at 48. Each slicer then gets a bench current into its own threshold nodes, where the trim DAC's current goes, so it moves the threshold as the trim does:
+
+1. With the clock still held, a servo integrates the current from the gain stage's output for 200 ns, with a loop time constant of about 15 ns. The gain stage ends at its null, thermally settled.
+2. The clock starts. After each decision at the slicer's own slave output (`sep`, `sen` and so on) the current moves by 24, 12, 6, 3 and 1.5 uA, up for a 1, between 45 and 85 ps after the clock edge. This is a successive approximation that ends where the slicer's decisions turn, within about 0.35 mV.
+3. The latch offset is the servo's current less the last current of the search, times the trim DAC's threshold per ampere. That gain (about 0.235 mV/uA) is fitted for each slicer from its thresholds and DAC currents at codes 16, 32 and 48.
+
+All five slicers run their own loops at once, in about 0.7 ns of clocked time. The decisions are read at the slaves, whose loads are the muxes as in the lane, because the two slicers that share a mux could not run at once through it. The holds below read through the muxes. The bench fails if a decision is within 50 mV of zero where its step is taken, if a step moves its loop by more than 10% off its size, if every decision of a search is the same (a latch offset beyond about ±11 mV), or if the servo's null lies more than 0.5 mV from the threshold swept at code 48.
+
+Two things limit the measurement:
+
+- The latches remember their last decision. In trials a decision after a step of 1.5 uA still turned on 18 of 80 slicers, but one after 0.75 uA (0.18 mV) on only 1 of 60. The search's result can therefore lie anywhere in the band that the memory spreads the threshold over, and the search stops at five decisions to save clocked time.
+- The clock is held through the static part, so the odd samplers' masters hold one state for microseconds while the even ones are open. Seed 1's untrimmed deck, built by the bench with the clock held the other way (`deck(..., flipped=True, ramp=True, tail=LatchTail(48))`, tt, schematic, 2026-12-21) and read with the bench's own functions, gave latch offsets that differ by 1.43 mV for `op`, 0.73 mV for `om` and 0.70 mV for `ep`, and not at all for `em` and `er`. This is probably the thermal trace of the held latches, as the HBTs' thermal time constant of about 5 ns is long against 0.7 ns of clock.
+
+Over the 100 slicers of the 20 seeds the servo's null lies 0.144 to 0.169 mV from the threshold swept at code 48. A trial with the servo at code 32, whose sweep runs the other way, gave the same distance with the other sign, so the sweeps read about 0.15 mV behind a settled threshold.
+
+#### Clocked holds through the muxes
+
+On the first four samples of a draw (seeds 1 to 4 in CI) and on a run without mismatch, the run at the codes found goes on after its sweeps: h1 returns to 32, the injection to zero, and after 150 ns the clock starts. The summer output is then held 4 mV (`DELTA`) below and then above each slicer's threshold as its decisions see it, predicted before the run from its transfer and its latch offset, for three clock periods. The decisions of the last two periods are read:
 
 | Slicer | `sel_force` | Read at |
 |---|---|---|
@@ -119,16 +140,12 @@ At the codes found, a last run holds the calibration path as in the lane, with b
 | `em`, `om` | 10 | `evp`, `odp` |
 | `er` | 00 | `serp` |
 
-A decision is read just ahead of the clock edge that opens the next latch, where the mux or the sampler's slave holds it. `mux_decisions_wrong` counts the decisions whose sign differs from the input's, and the project row `mux_decisions` allows none. The bench fails if a hold gives other than two readings, if an output is within 50 mV of zero, or if the summer output at a decision is less than 2 mV past the threshold on its hold's side.
-
-The clocked run costs 70 to 95 s of CPU, against about 36 s for the rest of a sample. It therefore runs on the first four samples of a draw (seeds 1 to 4 in CI) and on any run without mismatch. The rule is `confirmed()` in `igura/offset.py`.
-
-The run also reads each master latch's output just ahead of its decision edge. A line through the two holds' means gives the summer output at which the master's output crosses zero, and its distance from the gain stage's threshold (`latch_mv` in `offset.json`) estimates the latch's own offset. A memory of the last decision steepens that line and hardly moves its crossing. The estimate leaves out any offset that arises during regeneration after the edge. On the clocked deck at tt without mismatch it reads between -0.41 and -0.17 mV, which is the method's floor.
+A decision is read just ahead of the clock edge that opens the next latch, where the mux or the sampler's slave holds it. `mux_decisions_wrong` counts the decisions whose sign differs from the input's, and the project row `mux_decisions` allows none. The bench fails if a hold gives other than two readings, if an output is within 50 mV of zero, or if the summer output at a decision is less than 2 mV past the measured threshold on its hold's side.
 
 #### What the bench leaves out
 
-- The search decides from the gain stages' static thresholds through a model of the muxes, so the trims do not see the latches' offsets. The logic's search in the lane reads its decisions through the latches and would cancel them with the rest (failure note offset-latch-path).
-- The static runs leave `sel_mux` out of the deck. With the clock held, the gain stage's output sits ahead of two latches, so the muxes' load cannot reach it, and the muxes' select loops kept the operating point from converging.
+- The search decides in Icarus from each slicer's table, not from decisions at each trial code. The table holds the thresholds as the decisions see them, with the latch offset measured at code 48 and taken as the same at every code. At the gain stage's null the threshold nodes carry the same voltages whatever share of the current comes from the DAC, so the latches see the same input.
+- The latch offset carries the limits above, the latches' memory and the state the clock was held in before the search. The latter moved it by up to 1.43 mV on seed 1.
 - A bench source through 640 ohm a side stands in for the tail filter, whose tap is off at tail code 0.
 - The search decides from a transfer that is linear between codes 16, 32 and 48, so DAC nonlinearity can leave the residual up to a few tenths of a millivolt beyond one LSB.
 
@@ -146,27 +163,26 @@ The run also reads each master latch's output just ahead of its decision edge. A
 | tt, 20 seeds, worst, ramped start | 36.4 | 2.86 (met) | 8 |
 | tt, 20 seeds, worst, with the clocked run on seeds 1 to 4 | 36.4 | 2.86 (met) | 8 |
 | tt, no mismatch, trims at twice the unit, with the clocked run | 3.51 | 0.89 (met) | 8 |
+| tt, 20 seeds, worst, thresholds as the decisions see them | 36.0 | 3.01 (met) | 8 |
 
-Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. With the unit trim (±24 mV) at least one search railed on 10 of 20 seeds at tt, 12 of 19 at slow and 6 of 20 at fast, because the offsets outran the trim range (failure note trim-range-offsets). The trims are now two unit DACs (about ±48 mV), and on the same 20 seeds at tt no search rails and the worst residual is 2.84 mV. The rows with samples run at tt only in CI, so slow and fast were not run again with the wider trim. With the unit trim at slow, seed 10 failed all four attempts of its run after trim; that seed was not run at slow again.
+Up to the last row the figures are gain-stage thresholds, and the last row adds the latch offsets. Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. With the unit trim (±24 mV) at least one search railed on 10 of 20 seeds at tt, 12 of 19 at slow and 6 of 20 at fast, because the offsets outran the trim range (failure note trim-range-offsets). The trims are now two unit DACs (about ±48 mV), and on the same 20 seeds at tt no search rails. The rows with samples run at tt only in CI, so slow and fast were not run again with the wider trim. With the unit trim at slow, seed 10 failed all four attempts of its run after trim; that seed was not run at slow again.
 
-With the operating point first, a seed took about 41 s of CPU at tt and fast and 75 s at slow, where retries were more frequent (23 over 20 seeds). With the ramped start a seed takes about 36 s at tt and none of the 20 seeds needed a second attempt ([ci-time.md](ci-time.md)). Slow and fast have not been run with it.
+With the operating point first, a seed took about 41 s of CPU at tt and fast and 75 s at slow, where retries were more frequent (23 over 20 seeds). With the ramped start and the static runs alone a seed takes about 36 s at tt ([ci-time.md](ci-time.md)). Slow and fast have not been run with it.
 
-The clocked run gave the figures below (`signoff sim signoff/lane.toml offset --corner tt`, 20 seeds, schematic, 2026-12-20). The static figures of all 20 seeds are those of the bench without it. The smallest margin is the least distance of the summer output past a threshold, on its hold's side, at any judged decision of the seed.
+The last row comes from `signoff sim -j 3 signoff/lane.toml offset --corner tt --samples 20` (schematic, 2026-12-21). On the seeds with holds it gave the figures below. The smallest margin is the least distance of the summer output past a threshold as the decisions see it, on its hold's side, at any judged decision of the seed.
 
 | Seed | `mux_decisions_wrong` | Smallest margin (mV) | `latch_mv` ep | em | op | om | er |
 |---|---|---|---|---|---|---|---|
-| 1 | 6 | 3.19 | +4.10 | -2.31 | +1.56 | +1.19 | -0.47 |
-| 2 | 0 | 3.65 | +0.88 | +3.58 | +4.44 | -0.07 | +2.43 |
-| 3 | 2 | 3.44 | +0.65 | -0.80 | +1.81 | +7.51 | -0.68 |
-| 4 | 0 | 2.92 | +0.98 | -3.19 | +0.58 | -1.23 | +0.56 |
+| 1 | 0 | 3.12 | +0.35 | -2.51 | +2.50 | +1.09 | -0.35 |
+| 2 | 0 | 3.27 | +0.35 | +1.05 | +0.36 | +1.07 | +0.35 |
+| 3 | 0 | 3.03 | +0.35 | -0.35 | +1.05 | +6.03 | +0.35 |
+| 4 | 0 | 2.87 | +0.35 | -1.04 | +0.35 | +0.35 | +2.44 |
 
-Without mismatch (`--samples 0`, same day) every decision followed the input, with a smallest margin of 3.75 mV, and the run took 159 s of CPU. Its first attempt of the run after trim stopped at 393 ns in the error sampler's slave latch, as it also did in an earlier run with the cells of the clocked run in the netlist, and the second attempt converged. None of the 20 seeds needed a second attempt.
+All 80 judged decisions followed the input, where the trims from the gain-stage thresholds gave 6 wrong decisions on seed 1 and 2 on seed 3 (failure note offset-latch-path). Over the 100 slicers of the 20 seeds the latch offset lies between -6.10 and +6.03 mV, with a mean of +0.23 mV and a standard deviation of 2.07 mV, mostly in steps of about 0.7 mV, as the search's last step leaves them. The worst residual as the decisions see it is 3.01 mV (seed 18), and the worst untrimmed threshold 36.05 mV (seed 17).
 
-Of the 80 decisions judged on seeds 1 to 4, 8 went against the input, so the row `mux_decisions` is missed and pending. On seed 1 the wrong decisions are those of `op` and `om` at +4 mV and of `em` at -4 mV, and on seed 3 those of `om` at +4 mV (failure note offset-latch-path).
+The gain-stage thresholds before trim agree to 0.2 uV with those of the revision before (bf697d7, same command and day) on 19 seeds. On seed 3 the first attempt of the untrimmed run stopped at 1.39 ns in the odd retiming latch, and the second, with the clock held the other way, moved them by up to 24 uV.
 
-The latches' own offsets are the part of the slicer offset that the static reading leaves out. Over the 20 slicers of seeds 1 to 4 the master latch's estimate has a mean of +1.1 mV and a standard deviation of 2.5 mV at the summer output, with a worst of +7.5 mV (`om` on seed 3). This is a lower bound, because it stops at the decision edge. On seed 1, `op` and `om` decided wrong at 3.2 mV or more past their thresholds while their estimates were +1.6 and +1.2 mV, so at least another 1.6 mV arose in regeneration. The trims found from the static thresholds leave these offsets in. A search that decides through the latches, as the logic's does in the lane, takes them out with the rest.
-
-The bench took 1014 s of CPU for the 20 seeds (`/usr/bin/time`, `-j 2`, user and system), against 727 s without the clocked run ([ci-time.md](ci-time.md)).
+The bench took 1670 s of CPU for the 20 seeds (`/usr/bin/time`, `-j 3`, user and system), against 1164 s for the revision before in the same conditions on the same day. The latch measurement roughly doubles each untrimmed run, from about 23 s to about 48 s of wall time on the shared machine, most of it the 0.7 ns of clocked time. The holds on seeds 1 to 4 take about 100 s each.
 
 ## Rules for the logic
 
