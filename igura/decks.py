@@ -47,8 +47,11 @@ PROBES = ["v(sump)", "v(sumn)", "v(ckp)", "v(ckn)", "v(ck8p)", "v(ck8n)", "v(dfp
 def levels(setup):
     """Bias lines and pad common mode from an operating point of the bias cell, the pad and the CTLE.
 
-    The lane itself starts from these levels: its latches give ngspice's operating-point search no
-    single answer, and the bias lines under every tail would take 15 ns to charge from zero.
+    The lane's decks skip the operating point, because its latches give ngspice's search no single
+    answer, and take the pad's common mode and the bias lines' levels from here. The levels hold only
+    for the first solution. Under uic the kit MOS models' inner gate nodes start at zero, so at the
+    first step each line shares its charge with them (vbn falls to 0.05 V in the lane run at tt) and
+    the lines then charge up from there.
     """
     lines = head(setup, "levels") + [
         "Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 0",
@@ -82,7 +85,7 @@ def start_lines(level):
     cm = (level["rxp"] + level["rxn"]) / 2
     return [
         "* START",
-        "* the bias lines start at their operating point, so they need not charge every tail from zero",
+        "* bias line levels for the first solution; the lines then charge up from about 0.05 V",
         ".ic " + " ".join(f"v({node})={level[node]:.5g}" for node in LEVEL_NODES),
         f".param pad_cm={cm:.5g}",
     ]
