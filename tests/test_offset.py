@@ -228,7 +228,8 @@ def test_deck_from_an_operating_point_is_unchanged(tmp_path):
     assert "Vckps ckps 0 1.6" in flipped and "Vckns ckns 0 1.3" in flipped
 
 
-def test_every_attempt_runs_and_the_last_failure_fails(tmp_path, monkeypatch):
+def failing_runs(monkeypatch):
+    """Every ngspice run fails; the decks it was given, in order."""
     decks = []
 
     def broken(folder):
@@ -236,6 +237,11 @@ def test_every_attempt_runs_and_the_last_failure_fails(tmp_path, monkeypatch):
         raise offset.SpiceError(f"ngspice failed in {folder.name}")
 
     monkeypatch.setattr(offset, "run_ngspice", broken)
+    return decks
+
+
+def test_every_attempt_runs_and_the_last_failure_fails(tmp_path, monkeypatch):
+    decks = failing_runs(monkeypatch)
     report = {}
     with pytest.raises(offset.SpiceError):
         offset.simulate(setup_at(tmp_path), "untrimmed", offset.probe_settings(), report)
@@ -552,13 +558,7 @@ def test_latch_deck_servo_and_steps_follow_the_clock(tmp_path):
 
 
 def test_a_run_with_a_tail_only_ramps_up(tmp_path, monkeypatch):
-    decks = []
-
-    def broken(folder):
-        decks.append((folder / "deck.sp").read_text())
-        raise offset.SpiceError(f"ngspice failed in {folder.name}")
-
-    monkeypatch.setattr(offset, "run_ngspice", broken)
+    decks = failing_runs(monkeypatch)
     report = {}
     with pytest.raises(offset.SpiceError):
         offset.simulate(setup_at(tmp_path), "untrimmed", offset.probe_settings(), report, offset.LatchTail(48))
