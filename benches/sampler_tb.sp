@@ -17,12 +17,10 @@ Xbias iref bias_en vbn vbnc vcc vdd 0 bias
 .ic v(xbias.vrefg)={l_vrefg} v(xbias.en_b)={l_en_b}
 
 * CLOCK AT L2, 50 OHM, 20 PS EDGES
-* held with ckp low for the sweeps, rising crossings at 1.01n + n 125p in the transients
-* The clock starts once the supplies and the clock line are up, as in the lane's front-end runs:
-* clocked from the start, three decision-memory runs stopped at 1.14 ns at ff_wcs_rc.
+* held with ckp low for the sweeps, rising crossings at 10p + n 125p in the transients
 Vckcm ckcm 0 pwl(0 {(vdd-1.05)*on} 0.3n {vdd-1.05})
-Vckp ckps ckcm pulse(-0.15 0.15 1n 20p 20p 42.5p 125p)
-Vckn ckns ckcm pulse(0.15 -0.15 1n 20p 20p 42.5p 125p)
+Vckp ckps ckcm pulse(-0.15 0.15 0 20p 20p 42.5p 125p)
+Vckn ckns ckcm pulse(0.15 -0.15 0 20p 20p 42.5p 125p)
 Rckp ckps ckp 50
 Rckn ckns ckn 50
 
@@ -223,7 +221,7 @@ tran 1p 3.1n 0 4p uic
 let tend = time[length(time) - 1]
 let vck = v(ckp) - v(ckn)
 let vq = v(q4p) - v(q4n)
-meas tran tck when vck=0 rise=15
+meas tran tck when vck=0 rise=23
 meas tran tq when vq=0 rise=1 from=2.7n
 meas tran isam avg i(vccb) from=2.8n to=3.05n
 set ends = "$&tend"

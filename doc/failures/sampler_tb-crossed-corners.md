@@ -35,11 +35,3 @@ The same sweeps converge at tt, slow and fast in the smaller deck of `igura/thre
 
 The slow corner's sweeps failed on the fifth sampler, the decision-memory partner, whose input sat at zero with its latches undecided. Its input is now held at -0.3 V for the sweeps and for the operating point of the start levels, and the operating point also takes the swept input at -0.3 V, so every latch has one answer. Switching the partner's supply off instead made the slow corner converge but broke the fast one, whose sweep then lost its operating point with the partner's tails pulling its nodes below ground. With the input held, `signoff sim signoff/lane.toml sampler_tb` ran without an ngspice error at tt, slow and fast on 2026-12-20, with data trim gains of 1.47, 1.48 and 1.50 mV per code (the trims are two unit DACs). The crossings were not run again.
 
-
-## Clock during the power-up
-
-After the bias cell's data-path line lost its start-up follower (`dac_settling`, attempt 3), the crossings were run again. At `ff_wcs_rc` three of the seven decision-memory runs stopped with a time step too small at 1.14 ns, in an HBT of the sampler under test (`x0.xq1`, `x0.xq3`), and `short_runs` read 3. The bench clock ran from the first picosecond, so the latches were switching while their tails and loads came up, which is what stopped the lane's front-end runs before (`tap-pulse-latch-power-up`).
-
-The bench clock is now held low until 1 ns, on the same 125 ps grid, and the clock-to-Q run reads the fifteenth rising edge, which is the same edge at 2.76 ns. On the deck of that crossing the bench then ran with `short_runs` 0. At tt the decision-memory thresholds moved by one step of the bisection (`thresh_mv_after_high` 0.6875 to 0.8125 mV, `hyst_mv` 1.25 to 1.19) and the clock to Q and the current did not move (8.13 ps, 5.585 mA). Both were ngspice on the deck that `signoff sim` wrote, with the change, on 2026-12-21.
-
-`signoff sim signoff/lane.toml sampler_tb --corner C` with the change gave the same decision-memory figures at slow and fast as without it (`thresh_mv_after_high` -1.5625 and 1.3125 mV, `hyst_mv` 2.125 and 0.8125), the same current to 0.01%, clock to Q 11.27 and 6.66 ps (6.65 before at fast), and `short_runs` 0 (2026-12-21).
