@@ -35,3 +35,9 @@ The same sweeps converge at tt, slow and fast in the smaller deck of `igura/thre
 
 The slow corner's sweeps failed on the fifth sampler, the decision-memory partner, whose input sat at zero with its latches undecided. Its input is now held at -0.3 V for the sweeps and for the operating point of the start levels, and the operating point also takes the swept input at -0.3 V, so every latch has one answer. Switching the partner's supply off instead made the slow corner converge but broke the fast one, whose sweep then lost its operating point with the partner's tails pulling its nodes below ground. With the input held, `signoff sim signoff/lane.toml sampler_tb` ran without an ngspice error at tt, slow and fast on 2026-12-20, with data trim gains of 1.47, 1.48 and 1.50 mV per code (the trims are two unit DACs). The crossings were not run again.
 
+
+## Power-up stops after the bias cell's change
+
+After the bias cell's data-path line lost its start-up follower (`dac_settling`, attempt 3), the crossings were run again on 2026-12-21. At `ff_wcs_rc` three of the seven decision-memory runs stopped with a time step too small at 1.14 ns, in an HBT of the sampler under test (`x0.xq1`, `x0.xq3`), and `short_runs` read 3. The other four crossings and tt, slow and fast ran clean. The bench clock runs from the first picosecond, so the latches switch while their tails and loads are still coming up, which is what stopped the lane's front-end runs before (`tap-pulse-latch-power-up`).
+
+Holding the bench clock low until 1 ns, as the front-end runs do, carried `ff_wcs_rc` through (`short_runs` 0) and left tt, slow and fast within one bisection step of their figures, but one run at `ff_hot_high` then stopped at 1.01 ns, on the first clock edge. That change was reverted, and the stop at `ff_wcs_rc` is listed in `signoff/pending` (`crossed-sampler_tb`). The sampler decides correctly in every run that finishes, so this is a stop of the simulation in the power-up, not a wrong decision.
