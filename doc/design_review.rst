@@ -164,14 +164,13 @@ rested on a figure. Figures below name their run.
      - The trim DAC reference settled over tens of nanoseconds, so no threshold sat at its code during
        the lane run.
      - blocks
-     - The DAC's reference is a small pmos mirror feeding 126 gate fingers of 0.5 by 1 um, and the data-path
-       bias line has a four-unit pmos reference and 24 units, so the lines come up within a few nanoseconds of a
-       power-up. ``dac_tb`` starts as the lane does, with the lane's load on ``vbn``.
-     - Row ``dac_settling`` on ``dac_tb`` (at most 3.5 ns): 4.09 ns at tt, 5.70 at slow and 4.92 at fast
-       (``signoff sim signoff/lane.toml dac_tb --corner C``, schematic, 2026-12-21). With ``vbn`` held ideal
-       the DAC alone needs 3.22, 3.97 and 2.81 ns, because its gate line settles in weak inversion, so the
-       row is pending under ``lane:spec:dac_settling`` as out of reach after three attempts
-       (``doc/attempts/dac_settling``). Row ``dac_dnl`` (at most 0.5 LSB) is met. The lane's error-pairing
+     - The DAC's reference is a small pmos mirror feeding 126 gate fingers of 0.5 by 1 um, so it follows
+       ``vbn`` within about a nanosecond. ``dac_tb`` starts as the lane does, with the lane's load on ``vbn``.
+     - Row ``dac_settling`` on ``dac_tb`` (at most 3.5 ns): 6.54 ns at tt, 7.32 at slow and 6.36 at fast in
+       the CI run. With ``vbn`` held ideal the DAC alone needs 3.22, 3.97 and 2.81 ns, because its gate line
+       settles in weak inversion, so the row is pending under ``lane:spec:dac_settling`` as out of reach after
+       three attempts (``doc/attempts/dac_settling``). The third attempt's bias line gave 4.09, 5.70 and
+       4.92 ns and was taken out again, because the offset bench failed on it. Row ``dac_dnl`` (at most 0.5 LSB) is met. The lane's error-pairing
        row, which the moving thresholds had failed, is met at every corner.
    * - LR-2
      - The tail capacitor code came from a formula of the corner's names, not from a replica circuit.

@@ -437,8 +437,8 @@ After stress_lv's third attempt changed `demux18` (weak keepers, a capacitor dat
 
 The other blocks' cells have not changed since their crossing runs above, except the front-end decks' bench clock, which no block bench uses.
 
-The bias cell then changed in `dac_settling`'s third attempt (its data-path line runs 24 units from a four-unit pmos reference, with no start-up follower). Every block bench that holds the bias cell was run again at the five crossings, with `python -m igura.crossed --bench B` on commit `baea0c1` (2026-12-21): `bias_tb`, `clk_tb`, `ctle_tb`, `dac_tb`, `demux12_tb`, `dfb_tb`, `div_tb`, `filter_tb` and `sampler_tb`, 45 runs.
+The bias cell of `dac_settling`'s third attempt (its data-path line runs 24 units from a four-unit pmos reference, with no start-up follower) was run at the crossings before it was taken out again, because the offset bench failed on it in CI. The bias cell is therefore the one of the runs above, and the results below belong to the cell that was not kept. Every block bench that holds the bias cell was run at the five crossings, with `python -m igura.crossed --bench B` on commit `baea0c1` (2026-12-21): `bias_tb`, `clk_tb`, `ctle_tb`, `dac_tb`, `demux12_tb`, `dfb_tb`, `div_tb`, `filter_tb` and `sampler_tb`, 45 runs.
 
 - Every run of `bias_tb`, `clk_tb`, `ctle_tb`, `demux12_tb`, `dfb_tb`, `div_tb` and `filter_tb` was ok. The unit tail current was 92.4 to 101.0 uA, the bias cell woke in 4.2 to 4.6 ns, and `vbn` in idle stayed under 1 uV.
-- `dac_tb` stayed beyond `dac_settling` at every crossing, now with 3.67 to 4.75 ns (6.3 to 7.4 ns before) against 3.5 ns. The row is out of reach after three attempts and pending. Its DNL was 0.017 to 0.022 LSB, and the CTLE's `cal_zero` residual 0.08 to 0.10 mV.
-- `sampler_tb` failed at `ff_wcs_rc`. Three of its decision-memory runs stopped in the power-up at 1.14 ns, with the bench clock switching the latches while their tails came up, and `short_runs` read 3. Holding the bench clock until 1 ns carried that crossing through but stopped a run at `ff_hot_high` instead, so it was not kept. The stop is listed in `signoff/pending` as `crossed-sampler_tb` (failure note `sampler_tb-crossed-corners`). Its other crossings gave clock to Q of 7.7 to 9.2 ps and data trim gains of 1.29 to 1.60 mV per code.
+- `dac_tb` stayed beyond `dac_settling` at every crossing, with 3.67 to 4.75 ns (6.3 to 7.4 ns on the kept cell) against 3.5 ns. The row is out of reach after three attempts and pending. Its DNL was 0.017 to 0.022 LSB, and the CTLE's `cal_zero` residual 0.08 to 0.10 mV.
+- `sampler_tb` failed at `ff_wcs_rc`. Three of its decision-memory runs stopped in the power-up at 1.14 ns, with the bench clock switching the latches while their tails came up, and `short_runs` read 3. Holding the bench clock until 1 ns carried that crossing through but stopped a run at `ff_hot_high` instead. The bench clock as a behavioural source with no breakpoints (as in the lane's decks) ran both crossings with `short_runs` 0, on ngspice with the deck of each crossing. With the kept bias cell `sampler_tb` ran clean at every crossing, so the bench was left as it is (failure note `sampler_tb-crossed-corners`). Its other crossings gave clock to Q of 7.7 to 9.2 ps and data trim gains of 1.29 to 1.60 mV per code.

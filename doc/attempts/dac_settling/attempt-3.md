@@ -67,6 +67,8 @@ At tt every variant with a settled `pd` ends near 4.1 ns, about 0.9 ns above the
 
 ## Outcome
 
-The design is kept. It shortens the settling by 2.4, 1.6 and 1.4 ns at tt, slow and fast, and the wake time by 1.7 to 2.0 ns, leaves the steady line currents and the DAC as they were and costs 0.05 pJ/bit.
+The design was merged and then taken out again. In the CI run of 2026-12-21 on it (`.ci/run` on a clean clone of ad8b54b), the offset bench failed on seed 1. The search of its latch measurement moved `em`'s bench current by 1.06 uA on a 1.5 uA step, which the bench refuses, and the retry from an operating point then gave a sweep in which a gain stage never crossed zero. The offset bench had been brought up on the previous bias cell and ran all 20 seeds on it. At the crossed corners the same cell also stopped three of `sampler_tb`'s decision-memory runs in the power-up at `ff_wcs_rc` (failure note `sampler_tb-crossed-corners`). Neither was left time to mend, so `cells/bias.spice` is the cell of attempts 1 and 2 again, and the row's figures are those of attempt 1.
+
+On its own bench the design shortened the settling by 2.4, 1.6 and 1.4 ns at tt, slow and fast, and the wake time by 1.7 to 2.0 ns, left the steady line currents and the DAC as they were and cost 0.05 pJ/bit. It stays the starting point for the bias line once the offset bench and `sampler_tb` run on it.
 
 The row stays missed and is out of reach after three attempts. At slow the DAC alone needs 3.97 ns with an ideal `vbn`, so no bias line meets the row. The DAC's gate line settles in weak inversion, where the time constant is its gate area over the reference current. The gate area is what sets the DAC's matching (attempt 2's quartered fingers took the worst trimmed offset from 2.84 to 4.20 mV), and more reference current, or a buffered gate line, costs bias current in each of the lane's 34 DAC units (`doc/failures/trim_dac-weak-inversion-settling.md`). The bias line adds to the floor. Within the 0.2 pJ/bit allowance the best line found here gives 4.46 ns at slow. The DAC's settling matters only in the first nanoseconds after a power-up or wake, and the logic waits 75 word clocks (300 ns) after a wake before it uses the thresholds.
