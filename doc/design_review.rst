@@ -53,7 +53,7 @@ First review
      - margin
      - ``dfb_mux`` runs on a copy of the clock delayed by about 30 ps in ``clk_buf``, late enough to avoid a
        glitch and early enough for 0.5 to 0.7 UI.
-     - Row ``tap_delay`` (at most 1 UI) on the lane bench: 0.57 UI at tt, 0.67 slow, 0.49 fast.
+     - Row ``tap_delay`` (at most 1 UI) on the lane bench: 0.57 UI at tt, 0.67 slow, 0.50 fast.
    * - DR-5
      - A trim made at zero input did not hold at the ±h1 thresholds of an undegenerated latch.
      - margin
@@ -205,21 +205,21 @@ rested on a figure. Figures below name their run.
        matched, because its trim gain differs from the data samplers' by 0.1% only (the gain is set by the
        degenerated pair, not the loads). Error bits within 20 mV of the level are not judged, and at least
        eight must be.
-     - Row ``error_pairing`` on the lane bench: 0 of 17, 18 and 15 judged error bits disagree at tt, slow and
+     - Row ``error_pairing`` on the lane bench: 0 of 18, 18 and 17 judged error bits disagree at tt, slow and
        fast. ``tests/test_thresholds.py`` tests the gain measurement.
    * - LR-6
      - The tap cursors were placed with a fixed 40 ps tap delay at every corner.
      - margin
      - The lane and model benches measure the tap delay at their corner on a short PRBS through the lane
        and place the tap pulse's cursors with it.
-     - The lane's own ``tap_delay_ui`` (0.574, 0.667 and 0.494 UI at tt, slow and fast) agrees with the
+     - The lane's own ``tap_delay_ui`` (0.574, 0.667 and 0.496 UI at tt, slow and fast) agrees with the
        decision-path run that placed the cursors (36 ps at tt, 42 ps at slow).
    * - LR-7
      - The summer eye was read at one ideal instant.
      - margin
      - The model's statistical eye carries 0.02 UI rms jitter, and both the model and the lane report the
        horizontal opening at the samplers' fixed thresholds.
-     - The lane's ``summer_eye_width_ui`` (0.87, 0.86 and 0.89 UI) and the model bench's ``eye_width_ui``;
+     - The lane's ``summer_eye_width_ui`` (0.88, 0.86 and 0.90 UI) and the model bench's ``eye_width_ui``;
        ``tests/test_measure.py`` tests the opening with edges moved by a known amount.
    * - LR-8
      - The 1:8 data-pin load was an estimate.
@@ -255,4 +255,5 @@ rested on a figure. Figures below name their run.
        ``make crossed`` runs every block bench at five crossings (``doc/crossed.md``).
      - ``sampler_tb`` and ``cmos_tb`` at tt, slow and fast, and ``make crossed`` (``doc/crossed.md``).
        ``sampler_tb`` ran clean at the three crossings where it had stopped, after its last repair, and
-       ``cmos_tb`` at all five (0 bit errors).
+       ``cmos_tb`` at all five (0 bit errors). A bias cell that was tried and not kept stopped
+       ``sampler_tb`` in its power-up at one crossing; that run is in ``doc/crossed.md``.

@@ -22,30 +22,30 @@ All figures below come from one CI run of this revision (`make test` on a clean 
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared at the branches | 164 | 164 | 164 | at least 127 | schematic, lane |
-| Summer eye, smaller of the two split by the previous bit (mV) | 174.8 | 161.0 | 178.2 | at least 50 at slow, after extraction | schematic, lane |
-| Summer eye, horizontal opening at the slicers' thresholds (UI) | 0.87 | 0.86 | 0.89 | project figure | schematic, lane |
-| Model against transistors, summer eye (%) | 2.7 | 4.5 | 2.4 | at most 20 | model and schematic, lane |
-| Model eye at the codes found (mV) | 144.3 | 132.3 | 147.7 | project figure | model, lane |
-| Model eye at the model's best codes (mV) | 144.3 | 132.3 | 147.7 | at least 25 at slow, with the extracted summer | model; model bench at slow, lane at tt and fast |
-| Model eye, tail tap off / fixed code 1000 / tuned code (mV) | 105.8 / 144.3 / 144.3 | 115.6 / 137.6 / 132.3 | 91.4 / 143.1 / 147.7 | project figures | model, lane |
-| Energy, both supplies, every 1:8 counted (pJ/bit) | 14.59 | 12.97 | 16.67 | at most 16 at tt | schematic, lane |
-| Fed-back pulse at the filter after its sampling edge (UI) | 0.574 | 0.667 | 0.494 | at most 1 | schematic, lane |
-| Error bits that disagree with the summer at their data bit | 0 of 17 | 0 of 18 | 0 of 15 | 0 | schematic, lane |
-| Codes found: tail filter (rc), h1, tail, dlev | 1000, 37, 17, 54 | 0100, 38, 13, 53 | 1001, 37, 21, 53 | | schematic and model, lane |
+| Summer eye, smaller of the two split by the previous bit (mV) | 174.9 | 160.0 | 178.9 | at least 50 at slow, after extraction | schematic, lane |
+| Summer eye, horizontal opening at the slicers' thresholds (UI) | 0.88 | 0.86 | 0.90 | project figure | schematic, lane |
+| Model against transistors, summer eye (%) | 2.4 | 4.6 | 1.8 | at most 20 | model and schematic, lane |
+| Model eye at the codes found (mV) | 143.4 | 131.4 | 146.8 | project figure | model, lane |
+| Model eye at the model's best codes (mV) | 143.7 | 131.4 | 147.0 | at least 25 at slow, with the extracted summer | model; model bench at slow, lane at tt and fast |
+| Model eye, tail tap off / fixed code 1000 / tuned code (mV) | 105.1 / 143.7 / 143.7 | 114.7 / 136.7 / 131.4 | 90.6 / 142.3 / 147.0 | project figures | model, lane |
+| Energy, both supplies, every 1:8 counted (pJ/bit) | 14.58 | 12.97 | 16.67 | at most 16 at tt | schematic, lane |
+| Fed-back pulse at the filter after its sampling edge (UI) | 0.574 | 0.667 | 0.496 | at most 1 | schematic, lane |
+| Error bits that disagree with the summer at their data bit | 0 of 18 | 0 of 18 | 0 of 17 | 0 | schematic, lane |
+| Codes found: tail filter (rc), h1, tail, dlev | 1000, 38, 16, 54 | 0100, 38, 13, 53 | 1001, 37, 20, 53 | | schematic and model, lane |
 | Tuned tail time constant, worst signed error at 0 and 100 °C (%) | +7.49 / -7.22 | +8.42 / +6.80 | +8.17 / -8.33 | within ±12 (±8 stretch) | schematic, tuning |
-| Slicer offset after trim, worst of five, 20 seeds (mV) | 2.86 | not run | not run | at most 8 | schematic, offset |
-| Slicer offset before trim, worst of five, 20 seeds (mV) | 36.4 | not run | not run | reported | schematic, offset |
-| Clocked decisions through the muxes that disagree with the input, 4 mV either side of each threshold, seeds 1 to 4 | 6, 0, 2, 0 | not run | not run | 0 (missed, pending) | schematic, offset |
+| Slicer offset after trim, worst of five, 20 seeds, as the decisions see it (mV) | 3.01 | not run | not run | at most 8 | schematic, offset |
+| Slicer offset before trim, worst of five, 20 seeds (mV) | 36.0 | not run | not run | reported | schematic, offset |
+| Clocked decisions through the muxes that disagree with the input, 4 mV either side of each threshold as the decisions see it, seeds 1 to 4 | 0, 0, 0, 0 | not run | not run | 0 | schematic, offset |
 | Differential return loss to 8 GHz (dB) | 9.90 | 9.43 | 10.24 | at least 8 | schematic, pad |
 | CTLE output with `cal_zero`, full-swing input (mV) | 0.08 | 0.13 | 0.06 | at most 1 | schematic, ctle_tb |
-| DAC settling from the lane's start (ns) | 6.54 | 7.32 | 6.36 | at most 3.5 (missed, pending) | schematic, dac_tb |
+| DAC settling from the lane's start (ns) | 6.54 | 7.32 | 6.36 | at most 3.5 (missed, out of reach after three attempts, pending) | schematic, dac_tb |
 | DAC DNL, worst of the x1, x4 and x8 DACs (LSB) | 0.019 | 0.022 | 0.017 | at most 0.5 | schematic, dac_tb |
 | 1:8 at 2 Gb/s: bit errors in 16 words, word load edge | 0, 5 | 0, 5 | 0, 5 | 0, exactly 5 | schematic, cmos_tb |
 
 | Figure | 0 °C | 100 °C | Limit | Bench |
 |---|---|---|---|---|
 | Largest npn13G2 Vce at 2.625 V, active and idle (V) | 1.51 | 1.45 | at most 1.6 | stress |
-| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.372 | 1.375 | at most 1.32 (missed, out of reach after three attempts, pending) | stress |
+| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.371 | 1.375 | at most 1.32 (missed, out of reach after three attempts, pending) | stress |
 
 | Logic bench (Icarus, cocotb, no analog corner) | Figure | Limit |
 |---|---|---|
@@ -53,7 +53,7 @@ All figures below come from one CI run of this revision (`make test` on a clean 
 | Cases failed | 0 | 0 |
 | Output bits unknown after reset | 0 | 0 |
 
-That CI run took 1917 s (32 minutes) on 8 cores, over the 30 minutes aimed at: 1653 s of specification rows and 213 s of faults, with the Python tests run beside them. Two earlier runs on the same simulated sources took 1820 s and 1891 s and gave the same figures. The three lane runs are the longest part, most of it the 244-bit transistor run. The model bench at slow takes the lane's block runs at slow, which are the same decks, and the block benches were shortened where their figures did not move (`doc/ci-time.md`).
+That CI run took 1332 s (22 minutes) on 8 cores: 1066 s of specification rows and 214 s of faults, with the Python tests run beside them. The lane, model and stress decks drive the lane from behavioural bench sources, so that ngspice does not shorten its steps at every corner of the 8 GHz clock, and take a 4 ps largest step. That halved their time, and moved the summer eye at tt by -1.8 mV of 175 on the same codes. The model bench at slow takes the lane's block runs at slow, which are the same decks, and the block benches were shortened where their figures did not move (`doc/ci-time.md`).
 
 Cells marked not run are not run in CI: the offset bench's 20 seeds run at tt, as signoff runs a mismatch row. The model bench runs at slow, where its row binds, and the lane prints the same model figures at every corner.
 

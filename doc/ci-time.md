@@ -176,3 +176,7 @@ The RC codes (1000, 0100, 1001), the 1:8 pin loads (to 0.01%) and the clock dela
 | `lv_idle_v` | 1.3555 | 1.3554 | 1.3556 | 1.3555 |
 
 The active figures, which set both rows, move by 0.3 mV or less, on the same devices. The idle Vce peaks are read 2 to 3 mV lower.
+
+## Whole CI
+
+With these changes, the latch measurement of the offset bench and `cmos_tb` started ahead of the stress bench, `.ci/run` on a clean clone of 85d0752 took 1332 s on 8 cores (2026-12-21): 1066 s of specification rows and 214 s of faults, with the Python tests run beside them. The CI run before these changes took 1917 s.
