@@ -441,4 +441,4 @@ The bias cell of `dac_settling`'s third attempt (its data-path line runs 24 unit
 
 - Every run of `bias_tb`, `clk_tb`, `ctle_tb`, `demux12_tb`, `dfb_tb`, `div_tb` and `filter_tb` was ok. The unit tail current was 92.4 to 101.0 uA, the bias cell woke in 4.2 to 4.6 ns, and `vbn` in idle stayed under 1 uV.
 - `dac_tb` stayed beyond `dac_settling` at every crossing, with 3.67 to 4.75 ns (6.3 to 7.4 ns on the kept cell) against 3.5 ns. The row is out of reach after three attempts and pending. Its DNL was 0.017 to 0.022 LSB, and the CTLE's `cal_zero` residual 0.08 to 0.10 mV.
-- `sampler_tb` failed at `ff_wcs_rc`. Three of its decision-memory runs stopped in the power-up at 1.14 ns, with the bench clock switching the latches while their tails came up, and `short_runs` read 3. Holding the bench clock until 1 ns carried that crossing through but stopped a run at `ff_hot_high` instead. The bench clock as a behavioural source with no breakpoints (as in the lane's decks) ran both crossings with `short_runs` 0, on ngspice with the deck of each crossing. With the kept bias cell `sampler_tb` ran clean at every crossing, so the bench was left as it is (failure note `sampler_tb-crossed-corners`). Its other crossings gave clock to Q of 7.7 to 9.2 ps and data trim gains of 1.29 to 1.60 mV per code.
+- `sampler_tb` failed at `ff_wcs_rc`. Three of its decision-memory runs stopped in the power-up at 1.14 ns, with the bench clock switching the latches while their tails came up, and `short_runs` read 3. Holding the bench clock until 1 ns carried that crossing through but stopped a run at `ff_hot_high` instead. The bench clock as a behavioural source with no breakpoints (as in the lane's decks) ran both crossings with `short_runs` 0, on ngspice with the deck of each crossing. With the kept bias cell, `python -m igura.crossed --bench sampler_tb` on commit `355ca9c` (2026-12-21) ran clean at all five crossings, with `short_runs` 0, clock to Q of 7.5 to 9.2 ps and data trim gains of 1.29 to 1.67 mV per code, so the bench was left as it is (failure note `sampler_tb-crossed-corners`). Its other crossings gave clock to Q of 7.7 to 9.2 ps and data trim gains of 1.29 to 1.60 mV per code.

@@ -40,4 +40,4 @@ The slow corner's sweeps failed on the fifth sampler, the decision-memory partne
 
 After the bias cell's data-path line lost its start-up follower (`dac_settling`, attempt 3), the crossings were run again on 2026-12-21. At `ff_wcs_rc` three of the seven decision-memory runs stopped with a time step too small at 1.14 ns, in an HBT of the sampler under test (`x0.xq1`, `x0.xq3`), and `short_runs` read 3. The other four crossings and tt, slow and fast ran clean. The bench clock runs from the first picosecond, so the latches switch while their tails and loads are still coming up, which is what stopped the lane's front-end runs before (`tap-pulse-latch-power-up`).
 
-Holding the bench clock low until 1 ns, as the front-end runs do, carried `ff_wcs_rc` through (`short_runs` 0) and left tt, slow and fast within one bisection step of their figures, but one run at `ff_hot_high` then stopped at 1.01 ns, on the first clock edge. That change was reverted. The bench clock as a behavioural source with no corners, as in the lane's decks, then ran both `ff_wcs_rc` and `ff_hot_high` with `short_runs` 0 (ngspice on each crossing's deck, 2026-12-21). The sampler decides correctly in every run that finishes, so this is a stop of the simulation in the power-up, not a wrong decision. The bias cell that brought it out was taken out again, and with the kept cell the bench runs clean at every crossing, so the bench is unchanged. The behavioural clock is the repair to take if the stop comes back.
+Holding the bench clock low until 1 ns, as the front-end runs do, carried `ff_wcs_rc` through (`short_runs` 0) and left tt, slow and fast within one bisection step of their figures, but one run at `ff_hot_high` then stopped at 1.01 ns, on the first clock edge. That change was reverted. The bench clock as a behavioural source with no corners, as in the lane's decks, then ran both `ff_wcs_rc` and `ff_hot_high` with `short_runs` 0 (ngspice on each crossing's deck, 2026-12-21). The sampler decides correctly in every run that finishes, so this is a stop of the simulation in the power-up, not a wrong decision. The bias cell that brought it out was taken out again. With the kept cell the bench ran clean at all five crossings (`python -m igura.crossed --bench sampler_tb`, 2026-12-21), so the bench is unchanged. The behavioural clock is the repair to take if the stop comes back.
