@@ -53,7 +53,7 @@ All figures below come from one CI run of this revision (`make test` on a clean 
 | Cases failed | 0 | 0 |
 | Output bits unknown after reset | 0 | 0 |
 
-That CI run took 1332 s (22 minutes) on 8 cores: 1066 s of specification rows and 214 s of faults, with the Python tests run beside them. A run of the same sources with only these documents changed, with two crossed-corner runs of `sampler_tb` beside it, took 1364 s and gave the same figures. The lane, model and stress decks drive the lane from behavioural bench sources, so that ngspice does not shorten its steps at every corner of the 8 GHz clock, and take a 4 ps largest step. That halved their time, and moved the summer eye at tt by -1.8 mV of 175 on the same codes. The model bench at slow takes the lane's block runs at slow, which are the same decks, and the block benches were shortened where their figures did not move (`doc/ci-time.md`).
+That CI run took 1332 s (22 minutes) on 8 cores: 1066 s of specification rows and 214 s of faults, with the Python tests run beside them. Two later runs of the same sources, with only documents changed, gave the same figures in 1364 s and 1546 s. The last one is the final run of this revision, and its rows took 1249 s because `cmos_tb` and the stress bench started about two minutes later. The lane, model and stress decks drive the lane from behavioural bench sources, so that ngspice does not shorten its steps at every corner of the 8 GHz clock, and take a 4 ps largest step. That halved their time, and moved the summer eye at tt by -1.8 mV of 175 on the same codes. The model bench at slow takes the lane's block runs at slow, which are the same decks, and the block benches were shortened where their figures did not move (`doc/ci-time.md`).
 
 Cells marked not run are not run in CI: the offset bench's 20 seeds run at tt, as signoff runs a mismatch row. The model bench runs at slow, where its row binds, and the lane prints the same model figures at every corner.
 
