@@ -73,7 +73,7 @@ def head(setup, title, ramp=False, smooth=False):
 
 # BREAKPOINT-FREE SOURCES
 # A pulse or pwl source makes ngspice land a step on each of its corners and cut the steps after it.
-# The 8 GHz clock alone has four corners every 125 ps, which cost a third of a lane run's steps, so
+# The 8 GHz clock alone has four corners every 125 ps, which cost a fifth of a lane run's steps, so
 # the lane's bench sources are behavioural. The same waveforms are resolved by the largest step.
 
 def pwl_source(name, positive, negative, points):
