@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import dataclasses
+import functools
 import os
 import pathlib
 import subprocess
@@ -532,6 +533,8 @@ def check_pulses(test, reference, **limits):
 
 # NGSPICE
 STOP = 5e-9
+SWEEP_BAND = (1e6, 16e9)  # to the first null of the pulse spectrum
+SWEEP_POINTS = 40  # per decade
 
 
 def pulse_deck(netlist):
@@ -552,6 +555,9 @@ def pulse_deck(netlist):
         "set wr_singlescale",
         f"tran 1p {STOP:.4g} 0 1p",
         "wrdata pulse.txt v(outp)-v(outn)",
+        f"ac dec {SWEEP_POINTS} {SWEEP_BAND[0]:.4g} {SWEEP_BAND[1]:.4g}",
+        "let s21 = 2 * (v(outp)-v(outn))/(v(sp)-v(sn))",
+        "wrdata s21.txt s21",
         "ac lin 1 8e9 8e9",
         "let loss = -db((v(outp)-v(outn))/(v(sp)-v(sn)) * 2)",
         "print loss",
@@ -574,14 +580,40 @@ def read_wrdata(path):
     return data[:, 0], data[:, 1]
 
 
+def read_sweep(path):
+    """Frequency and complex S21 from an AC wrdata file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ChannelCheckError(f"no S21 sweep written at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ChannelCheckError(f"unreadable S21 sweep {path}: {error}") from error
+    if data.shape[0] < 3 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise ChannelCheckError(f"S21 sweep {path} has shape {data.shape} or non-finite values, expected N x 3")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+@dataclasses.dataclass
+class SpiceResponse:
+    pulse: tuple  # (t, v) differential at the loads
+    loss_8ghz_db: float
+    frequency: np.ndarray
+    s21: np.ndarray
+
+
 def simulate(netlist, workdir):
-    """Pulse response and 8 GHz loss of the netlist in plain ngspice."""
+    """Pulse response, S21 sweep and 8 GHz loss of the netlist in plain ngspice."""
     netlist = pathlib.Path(netlist).resolve()
     if not netlist.is_file():
         raise ChannelCheckError(f"netlist not found: {netlist}")
     workdir = pathlib.Path(workdir)
     deck = workdir / "pulse.sp"
     deck.write_text(pulse_deck(netlist))
+
+    # A run that writes nothing must not be judged on an earlier run's waves.
+    for name in ("pulse.txt", "s21.txt"):
+        (workdir / name).unlink(missing_ok=True)
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True, timeout=600)
     log = run.stdout + run.stderr
     (workdir / "pulse.log").write_text(log)
@@ -592,7 +624,75 @@ def simulate(netlist, workdir):
     loss = [line for line in log.splitlines() if line.strip().startswith("loss =")]
     if not loss:
         raise ChannelCheckError(f"ngspice printed no 8 GHz loss for {netlist.name}")
-    return read_wrdata(workdir / "pulse.txt"), float(loss[0].split("=")[1])
+    frequency, s21 = read_sweep(workdir / "s21.txt")
+    return SpiceResponse(read_wrdata(workdir / "pulse.txt"), float(loss[0].split("=")[1]), frequency, s21)
+
+
+# JUDGE
+# A netlist is judged by its own ngspice response against the target physics,
+# never by its digits, because the refined values move in their fifth digit
+# with the numerical libraries and the CPU. The limits are in channel/README.md.
+JUDGE_LOSS_DB = 0.1
+JUDGE_FIT_ERROR = 10 ** (JUDGE_LOSS_DB / 20) - 1  # of |S21| at every point of the sweep
+JUDGE_CURSORS = range(-2, 41)
+JUDGE_CURSOR_SUM = 0.01  # of h0
+JUDGE_PEAK_TIME = 0.02 * UI
+JUDGE_TAIL_TAU = 0.02
+
+
+def tail_time_constant(t, v):
+    return -UI / np.log(tail_decay(t, v))
+
+
+@functools.lru_cache(maxsize=4)
+def _target_pulse(physics):
+    length = solve_length(physics)
+    return length, fft_pulse(lambda f: target_s21(f, length, physics))
+
+
+def judge_netlist(netlist, workdir, physics=HOST):
+    """Figures of a channel netlist against the target; raises ChannelCheckError on any miss."""
+    response = simulate(netlist, workdir)
+    length, reference = _target_pulse(physics)
+    t, v = response.pulse
+
+    # loss and fit error
+    target = target_s21(response.frequency, length, physics)
+    fit_error = np.abs(response.s21 - target) / np.abs(target)
+    worst = int(np.argmax(fit_error))
+
+    # cursors at the target's sampling instants
+    t_ref, h0 = pulse_peak(*reference)
+    t_peak, _ = pulse_peak(t, v)
+    when = t_ref + UI * np.asarray(JUDGE_CURSORS, dtype=float)
+    if when[-1] > t[-1]:
+        raise ChannelCheckError(f"pulse ends at {t[-1] * 1e9:.2f} ns, before the last cursor")
+    cursor_sum = np.sum(np.abs(np.interp(when, t, v) - np.interp(when, *reference))) / h0
+    tau, tau_ref = tail_time_constant(t, v), tail_time_constant(*reference)
+
+    figures = {
+        "loss_8ghz_db": response.loss_8ghz_db,
+        "fit_error": float(fit_error[worst]),
+        "fit_error_ghz": float(response.frequency[worst] / 1e9),
+        "peak_time_ps": (t_peak - t_ref) * 1e12,
+        "cursor_sum": float(cursor_sum),
+        "tail_tau_ps": tau * 1e12,
+        "tail_tau_error": float(tau / tau_ref - 1),
+    }
+    problems = []
+    if not abs(response.loss_8ghz_db - LOSS_TARGET_DB) <= JUDGE_LOSS_DB:
+        problems.append(f"loss at 8 GHz {response.loss_8ghz_db:.3f} dB against {LOSS_TARGET_DB:.1f} dB")
+    if not figures["fit_error"] <= JUDGE_FIT_ERROR:
+        problems.append(f"S21 off the target by {figures['fit_error']:.2%} at {figures['fit_error_ghz']:.3g} GHz")
+    if not abs(t_peak - t_ref) <= JUDGE_PEAK_TIME:
+        problems.append(f"peak at {figures['peak_time_ps']:+.2f} ps from the target's")
+    if not cursor_sum <= JUDGE_CURSOR_SUM:
+        problems.append(f"cursors {JUDGE_CURSORS[0]} to {JUDGE_CURSORS[-1]} off the target's by {cursor_sum:.2%} of h0 in sum")
+    if not abs(figures["tail_tau_error"]) <= JUDGE_TAIL_TAU:
+        problems.append(f"tail time constant {tau * 1e12:.1f} ps against {tau_ref * 1e12:.1f} ps")
+    if problems:
+        raise ChannelCheckError(f"{pathlib.Path(netlist).name} is not the host channel: " + "; ".join(problems))
+    return figures
 
 
 # FIGURES AND PLOT

@@ -49,10 +49,26 @@ The pulse is 62.5 ps wide at half height with 25 ps edges, from a 1 V open-circu
 
 ![Insertion loss](../doc/channel_loss.png)
 
+## Judging a netlist
+
+The refined values are the result of an optimisation, so their last digits follow the numerical libraries and the CPU. On another x86 host one value came out as 2.29173 against 2.29148 here. A netlist is therefore judged by its response, never by its digits. `judge_netlist` in `fit_channel.py` runs the netlist in ngspice with the pulse of the figures above and an AC sweep from 1 MHz to 16 GHz (40 points a decade), and compares both with the target physics at the solved length. A netlist that misses any limit below raises an error that lists every miss.
+
+| figure | limit | reason |
+| --- | --- | --- |
+| insertion loss at 8 GHz | 16 dB within 0.1 dB | The specified loss. 0.1 dB is 1.2 % of the amplitude at 8 GHz, in line with the cursor limit. |
+| S21 against the target, worst point of the sweep | 1.16 % of the target's magnitude | The same 0.1 dB (or 0.66 degrees) at every frequency up to the first null of the pulse spectrum, so the loss is right across the band and not only at 8 GHz. |
+| time of the pulse peak against the target's | 0.02 UI (1.25 ps) | The rms sampling jitter that the model already assumes. |
+| sum of the cursor errors, -2 to 40 UI, at the target's sampling instants | 1 % of h0 | At fixed codes the eye at the channel output cannot move by more than this sum. It is small against the 20 % row on the model against the transistors, and against the 3 to 4 % between the fixed and the tuned tail code at slow and fast in the results. |
+| tail time constant, from the decay over 3 to 20 UI | within 2 % | A quarter of the 8 % stretch window to which the tail filter is tuned. |
+
+The committed netlist gives 15.994 dB at 8 GHz, a worst S21 error of 0.27 % (at 16 GHz), a peak 0.02 ps late, a cursor error sum of 0.46 % of h0 and a tail time constant of 402.4 ps against 405.6 ps (-0.8 %). These figures come from `judge_netlist` on `channel.spice` as committed, run on 2026-12-21.
+
+`tests/test_channel.py` holds the committed netlist to the judge. It also regenerates the ladder and passes it through the same judge, once as fitted and twice with every fitted value moved at random by up to 0.1 %, ten times the difference seen between the two hosts. The judge must fail on a line 2 % short, on each of the four dielectric branches left out, on each resistor of the section doubled, on a T line 2 ps long, on swapped outputs, and on a missing, empty, truncated or garbled netlist. The other tests check the generator itself: the starting branches come from a real-pole vector fit with 4 positive branches and 2 % RMS error for the present line and for the dielectric-heavy split, the model loses 16 dB within 0.5 dB at 8 GHz, ngspice runs a netlist written from the regenerated ladder within 0.1 mV of the FFT of that ladder's S21, and the pulse comparison catches a scale of 2 or 0.5 and a 15 ps shift.
+
 ## Regenerating
 
 ```
 .venv/bin/python channel/fit_channel.py --plot
 ```
 
-The script takes no network access and writes the same `channel.spice` on every run. It also writes `doc/channel_loss.png` with `--plot` and prints the figures above. `tests/test_channel.py` checks that the netlist matches the generator, that the starting branches come from a real-pole vector fit with 4 positive branches and 2 % RMS error, for the present line and for the dielectric-heavy split, that the loss at 8 GHz is 16 dB within 0.5 dB, and that the ngspice pulse agrees with the FFT of the model and of the target physics (peak within 10 %, peak time within 10 ps, cursors at 5, 10 and 20 UI within 0.5 % of the peak plus 10 % of their value).
+The script takes no network access and, on one machine, writes the same `channel.spice` on every run. It also writes `doc/channel_loss.png` with `--plot` and prints the figures above. A netlist regenerated on another host will differ in its last digits and must pass the judge, not match the committed file.
