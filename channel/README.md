@@ -63,7 +63,7 @@ The refined values are the result of an optimisation, so their last digits follo
 
 The committed netlist gives 15.994 dB at 8 GHz, a worst S21 error of 0.27 % (at 16 GHz), a peak 0.02 ps late, a cursor error sum of 0.46 % of h0 and a tail time constant of 402.4 ps against 405.6 ps (-0.8 %). These figures come from `judge_netlist` on `channel.spice` as committed, run on 2026-12-21.
 
-`tests/test_channel.py` holds the committed netlist to the judge. It also regenerates the ladder and passes it through the same judge, once as fitted and twice with every fitted value moved at random by up to 0.1 %, ten times the difference seen between the two hosts. The judge must fail on a line 2 % short, on each of the four dielectric branches left out, on each resistor of the section doubled, on a T line 2 ps long, on swapped outputs, and on a missing, empty, truncated or garbled netlist. The other tests check the generator itself: the starting branches come from a real-pole vector fit with 4 positive branches and 2 % RMS error for the present line and for the dielectric-heavy split, the model loses 16 dB within 0.5 dB at 8 GHz, ngspice runs a netlist written from the regenerated ladder within 0.1 mV of the FFT of that ladder's S21, and the pulse comparison catches a scale of 2 or 0.5 and a 15 ps shift.
+`tests/test_channel.py` holds the committed netlist to the judge. It also regenerates the ladder and passes it through the same judge, once as fitted and twice with every fitted value moved at random by up to 0.1 %, ten times the difference seen between the two hosts. The judge must fail on a line 2 % short, on each of the four dielectric branches left out, on each resistor of the section doubled, on a T line 2 ps long, on swapped outputs, and on a missing, empty, truncated or garbled netlist. The other tests check the generator itself: the starting branches come from a real-pole vector fit with 4 positive branches and 2 % RMS error for the present line and for the dielectric-heavy split, the model loses 16 dB within 0.5 dB at 8 GHz, ngspice runs a netlist written from the regenerated ladder within 0.1 mV of the FFT of that ladder's S21, the dielectric-heavy split's model pulse matches its target's (peak within 10 %, peak time within 10 ps, cursors at 5, 10 and 20 UI within 0.5 % of the peak plus 10 % of their value), and that pulse comparison catches a scale of 2 or 0.5 and a 15 ps shift.
 
 ## Regenerating
 
