@@ -170,21 +170,64 @@ def deck(setup, level, bits, codes_, clock_delay, stop, probes=PROBES, loads=Non
 
 FRONT_PROBES = ["v(sump)", "v(sumn)", "v(ckp)", "v(ckn)", "v(ck8p)", "v(ck8n)"]
 
+# Each selection latch output into dfb_mux is a ten-unit cml_latch: its 300 ohm rppd load to vcc and
+# its 6 fF of wire, with the latch's tail current switched between the two sides by a bench source.
+LATCH_LOAD = "rppd w=1u l={(3000/10-70.3)/256.8*1u}"
+LATCH_CURRENT = 1e-3
+LATCH_EDGE = 20e-12      # latch output current edge, an estimate; dfb_mux takes its edges from ckdp
 
-def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, rc=8, sign=1):
+
+def current_source(name, node, points):
+    """A behavioural current out of `node` following the (time, amps) points, held after them."""
+    last_time, last_value = points[-1]
+    pairs = [*points, (last_time + 1e-6, last_value)]
+    return f"{name} {node} 0 I = pwl(time, {', '.join(f'{time:.6e}, {value:.6g}' for time, value in pairs)})"
+
+
+def feedback_mux(even_rise):
+    """dfb_mux on the delayed clock as in the lane, its inputs from the selection latches' output stage.
+
+    The odd input is held low. The even input is low, or high for one clock period from even_rise.
+    """
+    # the latch currents rise with the supply, so no input starts below ground
+    high = [(0.0, 0.0), (RAMP, 0.0)]
+    low = [(0.0, 0.0), (RAMP, LATCH_CURRENT)]
+    if even_rise is None:
+        even_p, even_n = low, high
+    else:
+        edge = LATCH_EDGE / 2
+        times = (even_rise - edge, even_rise + edge, even_rise + 2 * UI - edge, even_rise + 2 * UI + edge)
+        even_p = low + list(zip(times, (LATCH_CURRENT, 0.0, 0.0, LATCH_CURRENT)))
+        even_n = high + list(zip(times, (0.0, LATCH_CURRENT, LATCH_CURRENT, 0.0)))
+    return [
+        "* FEEDBACK MUX",
+        "Xdfb evp evn odp odn ckdp ckdn dfp dfn vbn vcc 0 dfb_mux",
+        *[f"XRl_{node} vcc {node} 0 {LATCH_LOAD}" for node in ("evp", "evn", "odp", "odn")],
+        *[f"Cwl_{node} {node} 0 6f" for node in ("evp", "evn", "odp", "odn")],
+        current_source("Bl_evp", "evp", even_p), current_source("Bl_evn", "evn", even_n),
+        current_source("Bl_odp", "odp", low),
+    ]
+
+
+def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, rc=8, sign=1, mux=False, probes=None):
     """Pad to summer with the five samplers as its load, for the pulse responses that set the codes.
 
     line_pulse is the bit at which the transmitter sends one bit out of idle (of polarity `sign`), or None
     for an idle line.
-    filter_pulse is the time of a one-bit pulse of decided data into the tail filter, or None.
+    With mux, dfb_mux drives the tail filter, and filter_pulse is the time at which its even input goes
+    high for one clock period, or None for idle inputs. Without it a 50 ohm bench source holds the decided
+    data low, for runs with the tap off.
     """
-    # the decided data rises with the supply, or the filter's input pair starts hard in saturation
-    edge = TX_EDGE / 2
-    points = [(RAMP, 0)]
-    if filter_pulse is not None:
-        points += [(filter_pulse - edge, 0), (filter_pulse + edge, 1), (filter_pulse + UI - edge, 1), (filter_pulse + UI + edge, 0)]
-    wave = lambda one, zero: "0 0 " + " ".join(f"{time:.6e} {{({zero})+(({one})-({zero}))*{value}}}" for time, value in points)
-    decided = [f"Vdfp dfs 0 pwl({wave('vdd', 'vdd-0.3')})", f"Vdfn dfsn 0 pwl({wave('vdd-0.3', 'vdd')})"]
+    if filter_pulse is not None and not mux:
+        raise SpiceError("a decided-data pulse into the tail filter is sent only through dfb_mux")
+    if mux:
+        decided = feedback_mux(filter_pulse)
+    else:
+        # the decided data rises with the supply, or the filter's input pair starts hard in saturation
+        wave = lambda one, zero: f"0 0 {RAMP:.6e} {{({zero})+(({one})-({zero}))*0}}"
+        decided = ["* decided data from a 50 ohm bench source standing for the feedback mux",
+                   f"Vdfp dfs 0 pwl({wave('vdd', 'vdd-0.3')})", f"Vdfn dfsn 0 pwl({wave('vdd-0.3', 'vdd')})",
+                   "Rdfp dfs dfp 50", "Rdfn dfsn dfn 50"]
     code = codes.bits(tail, 6)
     lines = head(setup, "front end", ramp=True, smooth=True) + [
         f'.include "{ROOT / "channel" / "channel.spice"}"', *start_lines(level), "",
@@ -199,13 +242,12 @@ def front_deck(setup, level, line_pulse, tail, filter_pulse, clock_delay, stop, 
         "* trim and h1 DACs at mid-scale, for their common-mode current on the sampler loads",
         *[f"Xt{n} 0 0 0 0 0 vdd t{n}p t{n}n vbn vdd 0 trim_dac m=2" for n in range(5)],
         *[f"Xh{n} 0 0 0 0 0 vdd t{n}p t{n}n vbn vdd 0 trim_dac m=4" for n in range(5)],
-        "* decided data from a 50 ohm bench source standing for the feedback mux",
-        *decided, "Rdfp dfs dfp 50", "Rdfn dfsn dfn 50", "",
+        *decided, "",
         "* CODES",
         "Vbias_en bias_en 0 {vdd_cmos}", "Vcal_zero cal_zero 0 0",
         *[f"Vtail{n} tail{n} 0 {{vdd_cmos*{bit}}}" for n, bit in enumerate(code)],
         *[f"Vrc{n} rc{n} 0 {{vdd_cmos*{bit}}}" for n, bit in enumerate(codes.bits(rc, 4))], "",
         *transmitter(idle_pulse=line_pulse, sign=sign, smooth=True), "",
         *clock(setup, clock_delay, FRONT_CLOCK_START, smooth=True), "",
-        *transient(stop, FRONT_PROBES)]
+        *transient(stop, probes or FRONT_PROBES)]
     return "\n".join(lines) + "\n"

@@ -33,16 +33,37 @@ With `cal_zero` asserted the summer output is zero, because the CTLE outputs are
 | `pulse`, `dt`, `ui` | summer pulse, tap off | differential summer output less its idle baseline, uniformly sampled |
 | `peak` | same | index of cursor 0's sampling instant, the clock phase the lane uses |
 | `tap` | tap pulse at tail code 63, line idle | dict of rc code to the summer output less its baseline |
-| `tap_zero` | same | index of the sampling instant of the bit that launched the tap pulse, that is the pulse's launch less the measured tap delay |
+| `tap_zero` | same | index of the sampling instant of the bit that launched the tap pulse, that is the measured rise of the decided data less the measured tap delay |
 | `gains` | sampler and DAC benches | volts of threshold per code step for `data.trim`, `data.h1`, `error.trim`, `error.dlev`, measured at the corner |
 | `offsets`, `ctle_offset` | offset bench, CTLE | input-referred sampler offsets and the CTLE offset at the summer, zero by default |
 | `rc_ratio` | corner | RC of the run behind the tap records against nominal |
 
-Every sample of the records counts as a cursor, so a baseline error over a long record adds to the ISI. The summer is still settling from the supply ramp when the pulse arrives, so a baseline taken as one level before the pulse leaves a slope in every later cursor. The benches therefore remove it point by point: the summer pulse is half the difference of a one and a zero out of idle, and the tap pulse is the tap run less the same deck with no decided-data pulse. The records should begin a few UI before the main cursor and end when the tail has decayed below 0.1 mV. The front-end runs hold the bench clock still until 1 ns, so the samplers' latches first switch once the supplies are up. Clocked during the supply ramp, the tap run's transient stopped at the slow corner (failure note tap-pulse-latch-power-up).
+Every sample of the records counts as a cursor, so a baseline error over a long record adds to the ISI. The summer is still settling from the supply ramp when the pulse arrives, so a baseline taken as one level before the pulse leaves a slope in every later cursor. The benches therefore remove it point by point: the summer pulse is half the difference of a one and a zero out of idle, and the tap pulse is the tap run less the same deck with the feedback mux's inputs idle. The records should begin a few UI before the main cursor and end when the tail has decayed below 0.1 mV. The front-end runs hold the bench clock still until 1 ns, so the samplers' latches first switch once the supplies are up. Clocked during the supply ramp, the tap run's transient stopped at the slow corner (failure note tap-pulse-latch-power-up).
 
 An rc code that was not simulated takes the nearest simulated record. Its time after the pulse's onset is stretched by BANK[code]/BANK[simulated] (times the lane's RC over the run's RC) and its amplitude divided by the same ratio, because the filter's resistor alone sets the pulse's area. This is an approximation. The tap at each code that a row quotes should be simulated.
 
 `Front.example()` gives a typical set (h0 110 mV, h1 49 mV, a 250 ps tail, a tap that cancels it near code 19) for tests and for the logic's testbench. `save` and `load` write and read `.npz` or `.json`.
+
+## Tap pulse
+
+The tap runs drive the tail filter from `dfb_mux`, wired and clocked from the clock buffer's delayed copy `ckdp`, `ckdn` as in the lane deck. Each of its inputs is the output stage of the ten-unit `cml_latch` inside a `sel_mux`: the latch's 300 ohm rppd load to `vcc` on each side, its 6 fF of wire, and a 1 mA bench current switched between the two sides with 20 ps edges. The inputs therefore sit at L1 and follow the resistor corner as the latch does. The odd input is held low.
+
+- In the launched run the even input is high for one clock period, placed half a UI ahead of a rising `ckdp` edge 3.5 ns or more into the run. The mux passes it for exactly the half period that `ckdp` is high, so the decided bit is one UI long and takes both edges from the clock.
+- The idle run is the same deck with the even input held low.
+- `tap_runs` fails when a `ckdp` edge that selects the even input lies within a quarter UI of one of that input's own edges. The runs below left 31 ps at tt and 26 ps at slow.
+
+The tap pulse is the launched run less the idle one. Its zero is the rising crossing of dfp − dfn in the launched run, less the tap delay that `tap_delay` measures from the sampling edge to the same crossing on the lane's decision path. Only crossings where the idle run's dfp − dfn is low count, which leaves out the supply ramp. A launched run without exactly one rising and one falling crossing, between 0.5 and 1.5 UI apart, fails.
+
+Until 2026-12-21 the tap runs drove dfp, dfn from a 50 ohm bench source of 0.3 V a side with 25 ps edges, rising at 3.5 ns, and the zero was that time less the tap delay. With the mux, dfp − dfn swings from −298 to +310 mV at tt and from −297 to +290 mV at slow, against ±300 mV from the source. Its 20 to 80% rise is 16 ps at tt and 22 ps at slow, and it crosses zero 5.3 ps (tt) and 6.7 ps (slow) after `ckdp` does. The table compares the two from `signoff sim signoff/lane.toml model --corner CORNER` on the schematic, on 2026-12-21, with the bench source (commit 78e2eaf) and with `dfb_mux`. The cursors are `Front.tap_cursors` at the corner's tuned rc code, in mV per ±1 decided symbol at tail code 63. The summer pulse, the tap delay (36.0 ps at tt, 41.8 ps at slow) and the tuned code were the same runs in both.
+
+| Corner, rc | Feedback | g[1] | g[2] | g[3] | Sum of g | Tail code | `eye_mv` | `eye_tap_off_mv` | `eye_fixed_rc_mv` | `eye_tuned_rc_mv` |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1000 | bench source | −9.79 | −24.98 | −19.19 | −116.19 | 17 | 143.68 | 105.11 | 143.68 | 143.68 |
+| tt, 1000 | `dfb_mux` | −9.52 | −25.02 | −19.15 | −115.77 | 17 | 143.64 | 105.11 | 143.64 | 143.64 |
+| slow, 0100 | bench source | −6.06 | −25.00 | −19.08 | −111.69 | 13 | 131.38 | 114.67 | 136.70 | 131.38 |
+| slow, 0100 | `dfb_mux` | −6.04 | −25.16 | −18.99 | −111.41 | 13 | 131.26 | 114.67 | 136.59 | 131.26 |
+
+No tap cursor moved by more than 0.28 mV (g[1] at tt), and no eye by more than 0.12 mV. The record now ends one cursor earlier (31 against 32), where the tail is under 0.05 mV. The bench source was therefore a close stand-in, and the model figures quoted before this change move by no more than these amounts.
 
 ## Statistical eye
 
