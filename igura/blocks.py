@@ -68,7 +68,7 @@ def clock_delay_for(peak_offset, buffer_delay):
 def grid(waves):
     time = waves["time"]
     dt = float(time[1] - time[0])
-    if not np.allclose(np.diff(time), dt, rtol=1e-3):
+    if not np.allclose(np.diff(time), dt, rtol=1e-3, atol=0):
         raise SpiceError("a pulse record is not on a uniform grid")
     return time, dt
 

@@ -96,6 +96,14 @@ def test_summer_pulse_garbled_runs_fail(garble):
         blocks.pulse_from_runs(one, zero)
 
 
+def test_summer_pulse_uneven_grid_in_both_runs_fails():
+    one, zero = pulse_runs()
+    uneven = TIME + 0.2 * DT * np.sin(np.arange(len(TIME)))
+    one["time"], zero["time"] = uneven, uneven.copy()
+    with pytest.raises(SpiceError, match="uniform"):
+        blocks.pulse_from_runs(one, zero)
+
+
 def test_summer_pulse_one_run_missing_a_clock_fails():
     one, zero = pulse_runs()
     del one["v(ck8p)"]
