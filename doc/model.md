@@ -65,6 +65,8 @@ Until 2026-12-21 the tap runs drove dfp, dfn from a 50 ohm bench source of 0.3 V
 
 No tap cursor moved by more than 0.28 mV (g[1] at tt), and no eye by more than 0.12 mV. The record now ends one cursor earlier (31 against 32), where the tail is under 0.05 mV. The bench source was therefore a close stand-in, and the model figures quoted before this change move by no more than these amounts.
 
+The lane bench at tt with the mux (`signoff sim signoff/lane.toml lane --corner tt`, schematic, 2026-12-21) gave no bit errors in 164, a `model_error_pct` of 2.96 and a `summer_eye_mv` of 173.36. The logic trained the tail to code 17 on the new record, one above the last run with the bench source (the tt column of doc/ci-time.md), which gave 2.41% and 174.89 mV.
+
 ## Statistical eye
 
 - Every cursor except h0 and h1 is a two-point distribution ±c[k]. They are convolved on a 50 µV grid, with each shift split between the two nearest bins.
