@@ -1,8 +1,8 @@
 """The model and lane benches: block runs at the corner, the model, the logic's training, then PRBS7 on transistors.
 
-Run by signoff as two command benches: `python -m igura.lane model` stops after the model, and
-`python -m igura.lane` goes on to train the logic on the model and run the whole transistor lane with
-the codes it found. Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST, work only in $SIGNOFF_DIR and
+Run by signoff as two command benches: `python -m igura.lane model` stops after the model and the logic's
+training on it, and `python -m igura.lane` goes on to run the whole transistor lane with the codes the
+logic found. Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST, work only in $SIGNOFF_DIR and
 print their figures as `name = number`.
 """
 
@@ -11,6 +11,7 @@ import dataclasses
 import datetime
 import json
 import sys
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -19,12 +20,18 @@ from . import blocks, loads, measure, model, prbs, thresholds, train, tuning
 from .blocks import sampling_edges, summer_output
 from .decks import (BIT_RATE, BRANCH_MAP, ERROR_MARGIN, LEAD, PATTERN_BITS, PROBES, RST_RELEASE, TAIL_BITS, UI,
                     WARMUP_BITS, deck, levels)
-from .spice import LaneError, Setup, SpiceError, simulate
+from .spice import ROOT, LaneError, Setup, SpiceError, simulate
 
 # Slot of the 2 GHz capture edges, counted from the first after rst, at which the 1:8 starts a word.
 # rst leaves the dividers at a fixed time, so it is the same at every corner; a lane that gives another fails.
 WORD_PHASE = 4
 TRAIN_SEED = 1
+# Every trim, h1 and dlev DAC is settled by 8 ns from the start of the run at every corner (dac_settling
+# gives 7.3 ns at slow), so the settled figures judge only bits sampled after it.
+DAC_SETTLED = 8e-9
+FIT_CURSORS = (-2, 30)
+SETTLED_BITS_MIN = 64
+FILTER_LINE = "Xfilt dfp dfn fp fn "
 
 
 # BLOCKS AND MODEL
@@ -56,15 +63,28 @@ def front_end(setup, report):
     return level, pulse, front, rc, held
 
 
-def model_figures(front, rc, report):
-    """The model's eye at a 1e-12 estimate, and what the tail tap and its tuning are worth (project figures)."""
+def model_figures(front, rc, chosen, report):
+    """The model's eye at a 1e-12 estimate at the codes the logic trained, at its own best codes, and what the
+    tail tap and its tuning are worth (project figures)."""
     best = model.best_codes(front, rc)
-    eye = model.statistical_eye(front, best.codes)
+    eye = model.statistical_eye(front, chosen)
+    best_eye = model.statistical_eye(front, best.codes, sweep=False)
     worth = model.tap_worth(front, rc)
     report.update(model_best_codes=dataclasses.asdict(best.codes), model_eye=eye.label())
-    return {"eye_mv": eye.height_v * 1e3, "eye_width_ui": eye.width_ui,
+    return {"eye_mv": eye.height_v * 1e3, "eye_width_ui": eye.width_ui, "eye_best_mv": best_eye.height_v * 1e3,
             "eye_tap_off_mv": worth.off_v * 1e3, "eye_fixed_rc_mv": worth.fixed_v * 1e3,
-            "eye_tuned_rc_mv": worth.tuned_v * 1e3}
+            "eye_tuned_rc_mv": worth.tuned_v * 1e3, "tuning_worth_mv": (worth.tuned_v - worth.fixed_v) * 1e3,
+            "tail_tap_worth_mv": (worth.tuned_v - worth.off_v) * 1e3}
+
+
+def trained_codes(front, held, report, folder):
+    """The codes the logic trains on the model, as the lane runs them."""
+    start = clock.monotonic()
+    chosen, trace = train.train(front, rc_ratio=0.5 / held, seed=TRAIN_SEED, folder=folder / "train")
+    report["train_seconds"] = round(clock.monotonic() - start, 1)
+    report["codes"] = dataclasses.asdict(chosen)
+    np.savez(folder / "training.npz", **{key: np.asarray(value) for key, value in trace.items()})
+    return chosen
 
 
 # PRBS RUN
@@ -77,11 +97,30 @@ def branch_streams(waves, half, after):
     return capture, [measure.bits_at(time, waves[f"v(b{n})"], capture, half) for n in range(8)]
 
 
-def run_prbs(setup, level, chosen, pulse, demux_loads):
+def crossed_tail(source):
+    """The lane deck with the tail filter's outputs crossed, so the transistor tap is reversed."""
+    lines = source.split("\n")
+    found = [number for number, line in enumerate(lines) if line.startswith(FILTER_LINE)]
+    if len(found) != 1:
+        raise LaneError(f"the lane deck has {len(found)} tail filter lines starting {FILTER_LINE.strip()!r}, not one")
+    lines[found[0]] = lines[found[0]].replace(FILTER_LINE, "Xfilt dfp dfn fn fp ", 1)
+    return "\n".join(["* DELIBERATE FAULT FOR A STUDY, NEVER THE DESIGN: the tail filter's outputs are crossed",
+                       *lines])
+
+
+def run_prbs(setup, level, chosen, pulse, demux_loads, crossed=False):
     bits = prbs.prbs7(PATTERN_BITS)
     sent = np.r_[bits, bits[:TAIL_BITS]]
     stop = LEAD + (PATTERN_BITS + TAIL_BITS) * UI
-    waves = simulate(setup, "prbs", deck(setup, level, sent, chosen, pulse.clock_delay, stop, loads=demux_loads), PROBES)
+    text = deck(setup, level, sent, chosen, pulse.clock_delay, stop, loads=demux_loads)
+    if crossed:
+        copy = setup.folder / "lane_crossed.cir"
+        copy.write_text(crossed_tail((ROOT / "lane" / "lane.cir").read_text()))
+        include = f'.include "{ROOT / "lane" / "lane.cir"}"'
+        if text.count(include) != 1:
+            raise LaneError("the lane deck is not included once by the bench's deck")
+        text = text.replace(include, f'.include "{copy}"')
+    waves = simulate(setup, "prbs", text, PROBES)
     return waves, sent
 
 
@@ -105,6 +144,14 @@ def analyse(setup, waves, sent, pulse, chosen, gains, report):
     width = measure.eye_width(time, summer_output(waves), edges[keep], current, previous, UI)
     np.savez(setup.folder / "eye.npz", summer=summer, current=current, previous=previous)
 
+    # the same after the DACs have settled
+    settled_from = max(WARMUP_BITS, int(np.ceil((DAC_SETTLED - LEAD - pulse.peak_offset) / UI)))
+    settled = index[keep] >= settled_from
+    settled_eye = measure.split_eye(summer[settled], current[settled], previous[settled])
+
+    # cursors fitted to the bits sent
+    fit = measure.fit_cursors(summer, sent, index[keep], *FIT_CURSORS)
+
     # tap delay, sampling edge to the decided data at the filter
     cross, signs = measure.crossing_directions(time, waves["v(dfp)"] - waves["v(dfn)"])
     tap = measure.tap_delay(edges[keep], current, cross, signs, UI)
@@ -116,12 +163,18 @@ def analyse(setup, waves, sent, pulse, chosen, gains, report):
     report["branch_offsets"] = offsets
     if offsets != list(BRANCH_MAP):
         raise LaneError(f"the branch map is {offsets}, not {list(BRANCH_MAP)}")
-    errors, checked = 0, 0
+    errors, checked, settled_errors, settled_checked = 0, 0, 0, 0
     for stream, (offset, _) in zip(streams, places):
         positions = offset + 8 * np.arange(len(stream))
         valid = (positions >= WARMUP_BITS) & (positions < PATTERN_BITS)
-        errors += int(np.sum(stream[valid] != sent[positions[valid]]))
+        wrong = stream[valid] != sent[positions[valid]]
+        late = positions[valid] >= settled_from
+        errors += int(np.sum(wrong))
         checked += int(np.sum(valid))
+        settled_errors += int(np.sum(wrong & late))
+        settled_checked += int(np.sum(late))
+    if settled_checked < SETTLED_BITS_MIN:
+        raise LaneError(f"only {settled_checked} branch bits are judged after the DACs settle")
 
     # error bits against the data bits they pair with: the error stream is retimed and subsampled by
     # the same clock edges as branch 0, so its k-th bit is the error of branch 0's k-th bit
@@ -153,7 +206,9 @@ def analyse(setup, waves, sent, pulse, chosen, gains, report):
     first = measure.place(branch0, sent)[0]
     positions = first + 8 * (start + np.arange(len(serial)))
     judged = (positions >= WARMUP_BITS) & (positions < PATTERN_BITS)
-    word_errors = int(np.sum(serial[judged] != sent[positions[judged]]))
+    word_wrong = serial[judged] != sent[positions[judged]]
+    word_errors = int(np.sum(word_wrong))
+    settled_errors += int(np.sum(word_wrong & (positions[judged] >= settled_from)))
     phase = int(start % 8)
     report.update(word_bits=int(np.sum(judged)), word_errors=word_errors, word_phase=phase)
     if phase != WORD_PHASE:
@@ -170,10 +225,25 @@ def analyse(setup, waves, sent, pulse, chosen, gains, report):
     report["power_mw"] = {name: watts * 1e3 for name, watts in powers}
     energy = measure.energy_per_bit(powers, BIT_RATE)
 
+    report["settled_from_bit"] = settled_from
     figures = {"bit_errors": errors, "bits_checked": checked, "summer_eye_mv": eye * 1e3,
                "summer_eye_width_ui": width / UI, "energy_pj_per_bit": energy * 1e12, "tap_delay_ui": tap / UI,
-               "error_pair_mismatches": error_mismatches}
-    return figures
+               "error_pair_mismatches": error_mismatches, "summer_eye_settled_mv": settled_eye * 1e3,
+               "bit_errors_settled": settled_errors, "bits_checked_settled": settled_checked}
+    return figures, fit
+
+
+def cursor_check(front, chosen, fit, report):
+    """Worst difference of the fitted cursors from the model's folded ones, tail tap included, over k >= 2."""
+    k, fitted, dc = fit
+    model_k, folded = model._folded(front, chosen, [0.0])
+    # the model takes a cursor past its records as zero
+    expected = np.array([folded[0][model_k == shift][0] if np.any(model_k == shift) else 0.0 for shift in k])
+    worst, at = measure.worst_cursor_difference(k, fitted, expected)
+    report["cursor_fit"] = {"k": k.tolist(), "fitted_mv": np.round(fitted * 1e3, 3).tolist(),
+                            "model_mv": np.round(expected * 1e3, 3).tolist(), "dc_mv": round(dc * 1e3, 3),
+                            "worst_at": at}
+    return worst * 1e3
 
 
 def agreement(front, chosen, sent, transistor_eye_mv):
@@ -188,6 +258,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m igura.lane")
     parser.add_argument("bench", nargs="?", default="lane", choices=["lane", "model"])
     parser.add_argument("--tail-off", action="store_true", help="run the lane with the tail code the logic found set to 0")
+    parser.add_argument("--tail-crossed", action="store_true",
+                        help="run the lane with the tail filter's outputs crossed in a copy of the lane deck")
     options = parser.parse_args(argv)
     setup = Setup.from_environment()
     report = {"corner": setup.corner, "date": datetime.date.today().isoformat(), "bench": options.bench}
@@ -197,21 +269,21 @@ def main(argv=None):
         pending_loads = background.submit(loads.demux18_loads, setup) if options.bench == "lane" else None
         level, pulse, front, rc, held = front_end(setup, report)
         front.save(setup.folder / "front.npz")
-        figures = model_figures(front, rc, report)
+        chosen = trained_codes(front, held, report, setup.folder)
+        figures = model_figures(front, rc, chosen, report)
         if options.bench == "lane":
-            chosen, trace = train.train(front, rc_ratio=0.5 / held, seed=TRAIN_SEED, folder=setup.folder / "train")
             if options.tail_off:
                 chosen = dataclasses.replace(chosen, tail=0)
-            report["codes"] = dataclasses.asdict(chosen)
-            np.savez(setup.folder / "training.npz", **{key: np.asarray(value) for key, value in trace.items()})
+            report["lane_codes"] = dataclasses.asdict(chosen)
+            report["tail_crossed"] = options.tail_crossed
             demux_loads = pending_loads.result()
             report["demux18_loads_ff"] = {key: value * 1e15 for key, value in demux_loads.items()}
             report["bits_sent"] = PATTERN_BITS + TAIL_BITS
-            waves, sent = run_prbs(setup, level, chosen, pulse, demux_loads)
-            lane_figures = analyse(setup, waves, sent, pulse, chosen, front.gains, report)
+            waves, sent = run_prbs(setup, level, chosen, pulse, demux_loads, crossed=options.tail_crossed)
+            lane_figures, fit = analyse(setup, waves, sent, pulse, chosen, front.gains, report)
             model_eye, error_pct = agreement(front, chosen, sent, lane_figures["summer_eye_mv"])
             lane_figures.update(model_summer_eye_mv=model_eye, model_error_pct=error_pct,
-                                model_eye_trained_mv=model.statistical_eye(front, chosen).height_v * 1e3)
+                                cursor_error_mv=cursor_check(front, chosen, fit, report))
             # the model bench runs where its row binds; the lane gives the same figures at every corner
             lane_figures.update({f"model_{name}": value for name, value in figures.items()})
             figures = lane_figures

@@ -196,3 +196,60 @@ def eye_width(times, values, edges, current, previous, ui, step=0.5e-12):
     while high < len(offsets) - 1 and opening[high + 1] > 0:
         high += 1
     return float(offsets[high] - offsets[low])
+
+
+# CURSORS BY LEAST SQUARES
+
+def fit_cursors(samples, bits, index, first=-2, last=30):
+    """Cursors of the +-1 symbol response and a DC term, fitted to samples taken at the bits `index` of `bits`.
+
+    Sample n is taken as DC + sum over k of c[k] a[index[n] - k], with a = 2 bits - 1, so the symbols from
+    index - last to index - first must all be in `bits`. Returns k, the cursors and the DC term.
+    """
+    samples = np.asarray(samples, dtype=float)
+    bits = np.asarray(bits)
+    try:
+        index = np.asarray(index, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("bit indices must be whole numbers") from None
+    if samples.ndim != 1 or samples.shape != index.shape:
+        raise MeasureError("samples and bit indices differ in length")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("a sample is not a number")
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("bits must be 0 or 1")
+    if not np.all(np.isfinite(index)) or np.any(index != np.round(index)):
+        raise MeasureError("bit indices must be whole numbers")
+    if first > last:
+        raise MeasureError(f"no cursors from {first} to {last}")
+    index = index.astype(int)
+    k = np.arange(first, last + 1)
+    unknowns = len(k) + 1
+    # one more sample than unknowns leaves a residual, so a fit that explains every sample exactly is not taken
+    if len(samples) <= unknowns:
+        raise MeasureError(f"{len(samples)} samples cannot fit {unknowns} unknowns")
+    if index.min() - last < 0 or index.max() - first >= len(bits):
+        raise MeasureError(f"a sample needs a symbol outside the {len(bits)} bits sent")
+
+    symbols = 2.0 * bits - 1
+    matrix = np.column_stack([symbols[index - shift] for shift in k] + [np.ones(len(samples))])
+    if np.linalg.matrix_rank(matrix) < unknowns:
+        raise MeasureError("the pattern cannot tell every cursor apart")
+    solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
+    return k, solution[:-1], float(solution[-1])
+
+
+def worst_cursor_difference(k, fitted, expected, first=2):
+    """Largest |fitted - expected| over cursors k >= first, and the cursor at which it is found."""
+    k = np.asarray(k)
+    fitted, expected = np.asarray(fitted, dtype=float), np.asarray(expected, dtype=float)
+    if not k.ndim == fitted.ndim == expected.ndim == 1 or not len(k) == len(fitted) == len(expected):
+        raise MeasureError("cursor numbers and the two sets of cursors differ in length")
+    if not np.all(np.isfinite(fitted)) or not np.all(np.isfinite(expected)):
+        raise MeasureError("a cursor is not a number")
+    chosen = k >= first
+    if not np.any(chosen):
+        raise MeasureError(f"no cursor from {first} on")
+    difference = np.abs(fitted[chosen] - expected[chosen])
+    worst = int(np.argmax(difference))
+    return float(difference[worst]), int(k[chosen][worst])

@@ -125,17 +125,19 @@ class Front:
     def tap_cursors(self, rc, rc_ratio=None):
         """Tap cursors g[1..] per +-1 decided symbol at full tail code, at an rc code and the lane's RC.
 
-        A code that was not simulated takes the nearest simulated record, stretched in time after the pulse's
-        onset by the ratio of the time constants and scaled down by the same ratio, because the filter's
-        resistor alone sets the area of its pulse. The decided data idles at 0 (symbol -1), so the record is
-        a swing of two symbols and is halved.
+        Only a simulated code has cursors. A lane whose RC differs from the run's stretches the record in time
+        after the pulse's onset by the ratio of the two and scales it down by the same ratio, because the
+        filter's resistor alone sets the area of its pulse. The decided data idles at 0 (symbol -1), so the
+        record is a swing of two symbols and is halved.
         """
         if isinstance(rc, bool) or not isinstance(rc, (int, np.integer)) or not 0 <= rc < 16:
             raise ModelError(f"rc code {rc!r} is outside 0..15")
+        if rc not in self.tap:
+            simulated = ", ".join(f"{code:04b}" for code in self.tap)
+            raise ModelError(f"rc code {rc:04b} has no tap record; the tap was simulated at {simulated}")
         rc_ratio = self.rc_ratio if rc_ratio is None else _finite(rc_ratio, "rc_ratio", positive=True)
-        simulated = min(self.tap, key=lambda code: abs(np.log(BANK[code] / BANK[rc])))
-        record = self.tap[simulated]
-        stretch = BANK[rc] / BANK[simulated] * rc_ratio / self.rc_ratio
+        record = self.tap[rc]
+        stretch = rc_ratio / self.rc_ratio
 
         count = int(np.floor((len(record) - 1 - self.tap_zero) / self.step))
         position = self.tap_zero + np.arange(1, count + 1) * self.step
@@ -148,7 +150,8 @@ class Front:
 
     @classmethod
     def example(cls):
-        """A plausible typical front end: h0 about 110 mV, h1 about 49 mV and a tail of about 250 ps."""
+        """A plausible typical front end: h0 about 110 mV, h1 about 49 mV and a tail of about 250 ps, with a tap
+        record at every rc code."""
         dt, ui = 0.5e-12, UI
         time = np.arange(0, 60 * ui, dt)
         start = 10 * ui
@@ -160,20 +163,21 @@ class Front:
         tail = np.where(since > 0, (1 - np.exp(-np.clip(since, 0, None) / 20e-12)) * np.exp(-since / tau), 0.0)
         pulse = 0.110 * lobe + 0.0085 * tail
 
-        # one decided bit through the RC filter, leaving 0.6 UI after its sampling instant
+        # one decided bit through the RC filter at each code's time constant, leaving 0.6 UI after its sampling
+        # instant, then the summer's bandwidth
         tap_zero = int(round(start / dt))
         after = time - start - 0.6 * ui
-        charge = np.where(after > 0, 1 - np.exp(-np.clip(after, 0, ui) / tau), 0.0)
-        decay = np.where(after > ui, np.exp(-np.clip(after - ui, 0, None) / tau), 1.0)
-        filtered = charge * decay
-        # summer bandwidth
         smooth = np.exp(-np.arange(0, 40e-12, dt) / 8e-12)
-        filtered = np.convolve(filtered, smooth / smooth.sum())[:len(time)]
-        tap = -0.18 * filtered
+        taps = {}
+        for code, size in enumerate(BANK):
+            filter_tau = tau * size
+            charge = np.where(after > 0, 1 - np.exp(-np.clip(after, 0, ui) / filter_tau), 0.0)
+            decay = np.where(after > ui, np.exp(-np.clip(after - ui, 0, None) / filter_tau), 1.0)
+            taps[code] = -0.18 * np.convolve(charge * decay, smooth / smooth.sum())[:len(time)]
 
         step = 2 * 0.024 / 63 * np.array([2.0, 4.0, 2.0, 8.0])
         gains = dict(zip(GAIN_KEYS, step))
-        return cls(pulse=pulse, peak=int(round(start / dt)), tap={8: tap}, tap_zero=tap_zero, gains=gains,
+        return cls(pulse=pulse, peak=int(round(start / dt)), tap=taps, tap_zero=tap_zero, gains=gains,
                    corner="example", ui=ui, dt=dt)
 
     # SAVE AND LOAD
@@ -332,7 +336,7 @@ class Lane:
 
         k, self.cursor = front.cursors()
         self.pre, self.post = -k[0], k[-1]
-        self.memory = max(self.post, max(len(front.tap_cursors(code, self.rc_ratio)) for code in range(16)))
+        self.memory = max(self.post, max(len(front.tap_cursors(code, self.rc_ratio)) for code in front.tap))
         self.source = _pattern(pattern, seed)
         self.random = np.random.default_rng(seed)
         self._taps = {}
@@ -411,7 +415,11 @@ class Lane:
 
         # Decisions feed back through the tap, so each bit waits on the ones before it. We start from the bits
         # sent and repeat until nothing changes. Pass m fixes bit m for good, and one pass is the usual case.
-        tap = self._tap(codes.rc) * (0 if codes.cal_zero else codes.tail / FULL_TAIL)
+        # the tap's code is looked up only while the tap is on, as the logic walks rc_code with it off
+        if codes.cal_zero or codes.tail == 0:
+            tap = np.zeros(self.memory + 1)
+        else:
+            tap = self._tap(codes.rc) * codes.tail / FULL_TAIL
         guess = self.line[at:at + WORD_BITS].copy()
         for _ in range(WORD_BITS + 1):
             history = np.r_[self.decided, guess].astype(float) * 2 - 1
@@ -444,6 +452,8 @@ def pack(bits):
 def _folded(front, codes, shifts):
     """Cursors per +-1 symbol at each shift (UI), with the tail tap's cursors added as if every decision were right."""
     k, cursor = front.cursors(np.asarray(shifts, dtype=float))
+    if codes.tail == 0:
+        return k, cursor
     tap = front.tap_cursors(codes.rc) * codes.tail / FULL_TAIL
     if len(tap) > k[-1]:
         extra = len(tap) - k[-1]

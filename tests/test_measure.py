@@ -241,3 +241,105 @@ def test_eye_width_rejects_instants_off_the_waveform_and_garbled_input():
         measure.eye_width(times, garbled, edges, current, previous, ui)
     with pytest.raises(measure.MeasureError):
         measure.eye_width(times, values, edges, current[:-1], previous, ui)
+
+
+# CURSOR FIT
+
+FIT_K = np.arange(-2, 31)
+LANE_BITS = prbs.prbs7(244)
+JUDGED = np.arange(32, 196)
+
+
+def channel_cursors():
+    cursors = np.zeros(len(FIT_K))
+    cursors[:4] = [-0.004, 0.009, 0.105, 0.046]
+    cursors[4:] = 0.011 * 0.86 ** np.arange(len(FIT_K) - 4)
+    return cursors
+
+
+def tap_cursors(code=20):
+    tap = np.zeros(len(FIT_K))
+    tap[FIT_K >= 1] = -0.018 * code / 63 * 0.85 ** np.arange(30)
+    return tap
+
+
+def summer(cursors, dc=0.0, bits=LANE_BITS, index=JUDGED):
+    symbols = 2.0 * bits - 1
+    return np.array([dc + sum(value * symbols[n - k] for k, value in zip(FIT_K, cursors)) for n in index])
+
+
+def test_cursor_fit_recovers_a_known_convolution():
+    cursors = channel_cursors() + tap_cursors()
+    k, fitted, dc = measure.fit_cursors(summer(cursors, dc=3e-3), LANE_BITS, JUDGED)
+    assert np.array_equal(k, FIT_K)
+    assert fitted == pytest.approx(cursors, abs=1e-12)
+    assert dc == pytest.approx(3e-3, abs=1e-12)
+
+
+def test_cursor_fit_with_a_small_disturbance():
+    # cursors past 30 that the fit leaves out, and 0.3 mV rms of noise
+    cursors = channel_cursors() + tap_cursors()
+    symbols = 2.0 * LANE_BITS - 1
+    beyond = np.array([sum(0.4e-3 * 0.8 ** (k - 31) * symbols[n - k] for k in range(31, 40)) for n in JUDGED])
+    noise = np.random.default_rng(7).normal(0, 0.3e-3, len(JUDGED))
+    _, fitted, dc = measure.fit_cursors(summer(cursors) + beyond + noise, LANE_BITS, JUDGED)
+    assert np.abs(fitted - cursors).max() < 0.15e-3
+    assert abs(dc) < 0.3e-3
+
+
+@pytest.mark.parametrize("scale, shift", [(-1, 2), (2, 1)])
+def test_cursor_comparison_sees_a_reversed_or_doubled_tap(scale, shift):
+    # the model keeps the true tap; the transistors have it reversed (cursors move by twice the tap) or doubled
+    channel, tap = channel_cursors(), tap_cursors()
+    _, fitted, _ = measure.fit_cursors(summer(channel + scale * tap), LANE_BITS, JUDGED)
+    worst, at = measure.worst_cursor_difference(FIT_K, fitted, channel + tap)
+    assert worst == pytest.approx(shift * abs(tap[FIT_K == 2][0]), rel=1e-6)
+    assert at == 2
+    _, fitted, _ = measure.fit_cursors(summer(channel + tap), LANE_BITS, JUDGED)
+    assert measure.worst_cursor_difference(FIT_K, fitted, channel + tap)[0] < 1e-9
+
+
+@pytest.mark.parametrize("where, other", [(3, 9), (9, 3)])
+def test_worst_cursor_difference_takes_the_larger_either_way(where, other):
+    fitted, expected = np.zeros(len(FIT_K)), np.zeros(len(FIT_K))
+    fitted[FIT_K == where] = -2e-3
+    fitted[FIT_K == other] = 1e-3
+    # k = 0 and 1 are not compared
+    fitted[FIT_K == 1] = 50e-3
+    fitted[FIT_K == 0] = -50e-3
+    assert measure.worst_cursor_difference(FIT_K, fitted, expected) == (pytest.approx(2e-3), where)
+    assert measure.worst_cursor_difference(FIT_K, expected, fitted) == (pytest.approx(2e-3), where)
+
+
+def test_cursor_fit_needs_more_samples_than_unknowns():
+    few = JUDGED[:34]
+    with pytest.raises(measure.MeasureError):
+        measure.fit_cursors(summer(channel_cursors(), index=few), LANE_BITS, few)
+    enough = JUDGED[:40]
+    _, fitted, _ = measure.fit_cursors(summer(channel_cursors(), index=enough), LANE_BITS, enough)
+    assert fitted == pytest.approx(channel_cursors(), abs=1e-9)
+
+
+@pytest.mark.parametrize("bits", [np.ones(244, int), np.arange(244) % 2, (np.arange(244) // 4) % 2])
+def test_cursor_fit_of_a_singular_pattern_fails(bits):
+    with pytest.raises(measure.MeasureError):
+        measure.fit_cursors(summer(channel_cursors(), bits=bits), bits, JUDGED)
+
+
+def test_cursor_fit_rejects_missing_or_garbled_input():
+    samples = summer(channel_cursors())
+    garbled = samples.copy()
+    garbled[10] = np.nan
+    bad_bits = LANE_BITS.copy()
+    bad_bits[50] = 2
+    for arguments in [(garbled, LANE_BITS, JUDGED), (samples[:-1], LANE_BITS, JUDGED), (samples, bad_bits, JUDGED),
+                      (samples, LANE_BITS, JUDGED + 0.5), (samples, LANE_BITS, JUDGED - 10),
+                      (samples, LANE_BITS[:190], JUDGED), ([], LANE_BITS, []), (samples, LANE_BITS, ["a"] * len(JUDGED))]:
+        with pytest.raises(measure.MeasureError):
+            measure.fit_cursors(*arguments)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_cursor_difference(FIT_K, samples[:len(FIT_K)], np.r_[np.nan, np.zeros(len(FIT_K) - 1)])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_cursor_difference(FIT_K[:-1], np.zeros(len(FIT_K)), np.zeros(len(FIT_K)))
+    with pytest.raises(measure.MeasureError):
+        measure.worst_cursor_difference(FIT_K[FIT_K < 2], np.zeros(4), np.zeros(4))

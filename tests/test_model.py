@@ -54,17 +54,44 @@ def test_tap_cursors_halve_the_record():
     assert tap[0] == pytest.approx(0.0)
 
 
-def test_tap_at_another_code_is_stretched_by_the_bank():
+def tap_front(codes=(8,)):
     tau = 4 * UI
     time = np.arange(0, 60 * UI, UI / STEP)
     record = np.where(time >= 20 * UI, -0.04 * np.exp(-(time - 20 * UI) / tau), 0.0)
-    front = Front(pulse=np.r_[np.zeros(20), 0.1, np.zeros(20)], peak=20, tap={8: record}, tap_zero=int(19.5 * STEP),
-                  gains=GAINS, dt=UI / STEP)
-    simulated, larger = front.tap_cursors(8), front.tap_cursors(12)
-    assert larger[3] / larger[2] == pytest.approx(np.exp(-UI / (BANK[12] * tau)), rel=1e-3)
+    return Front(pulse=np.r_[np.zeros(20), 0.1, np.zeros(20)], peak=20, tap={code: record for code in codes},
+                 tap_zero=int(19.5 * STEP), gains=GAINS, dt=UI / STEP), tau
+
+
+def test_tap_at_a_code_not_simulated_fails():
+    front, _ = tap_front()
+    with pytest.raises(ModelError):
+        front.tap_cursors(12)
+    with pytest.raises(ModelError):
+        model.statistical_eye(front, codes_of(tail=20, rc=12), sweep=False)
+    with pytest.raises(ModelError):
+        model.tap_worth(front, 12)
+    with pytest.raises(ModelError):
+        Lane(front).step(codes_of(tail=20, rc=12))
+    # with the tap off its code does nothing, so none is needed
+    Lane(front).step(codes_of(tail=0, rc=12))
+    eye = model.statistical_eye(front, codes_of(tail=0, rc=12), noise_rms=0, jitter_rms_ui=0, sweep=False)
+    assert eye.height_v == pytest.approx(0.2, abs=1e-4)
+
+
+def test_tap_at_another_rc_is_stretched_by_the_ratio():
+    front, tau = tap_front()
+    simulated, slower = front.tap_cursors(8), front.tap_cursors(8, rc_ratio=1.25)
+    assert slower[3] / slower[2] == pytest.approx(np.exp(-UI / (1.25 * tau)), rel=1e-3)
     assert simulated[3] / simulated[2] == pytest.approx(np.exp(-UI / tau), rel=1e-3)
     # the resistor alone sets the pulse's area
-    assert np.sum(larger) == pytest.approx(np.sum(simulated), rel=0.03)
+    assert np.sum(slower) == pytest.approx(np.sum(simulated), rel=0.03)
+
+
+def test_example_has_a_tap_at_every_code():
+    front = Front.example()
+    assert sorted(front.tap) == list(range(16))
+    fast, slow = front.tap_cursors(0), front.tap_cursors(15)
+    assert fast[4] / fast[3] < slow[4] / slow[3]
 
 
 def test_example_is_plausible():
@@ -380,8 +407,13 @@ def test_calibrated_trims_absorb_the_half_step():
 
 
 def test_tap_worth_orders_off_fixed_and_tuned():
-    # the tap was simulated at code 1000 with an RC 25% high; code 0011 (0.79 C) brings it back
+    # the tap simulated at code 1000 decays 25% slower than the channel; at code 0011 it was simulated at the
+    # channel's own rate
     front = geometric_front(tap_stretch=1.25)
+    with pytest.raises(ModelError):
+        model.tap_worth(front, 3, noise_rms=1e-3, jitter_rms_ui=0)
+    after = np.arange(400) / STEP - 2 - front.tap_zero / STEP
+    front.tap[3] = np.where(after >= -0.5, -0.04 * np.exp(-0.25) ** after, 0.0)
     worth = model.tap_worth(front, 3, noise_rms=1e-3, jitter_rms_ui=0)
     assert worth.off_v < worth.fixed_v < worth.tuned_v
     assert worth.tuned_v == pytest.approx(0.2 - 2e-3 * 7.03, abs=1.5e-3)
