@@ -36,6 +36,7 @@ plots: venv
 studies: venv
 	signoff sim signoff/studies/studies.toml split --corner tt
 	signoff sim signoff/studies/studies.toml lane_tap_off --corner slow
+	signoff sim signoff/studies/studies.toml lane_tail_crossed --corner tt
 
 crossed: venv
 	$(PYTHON) -m igura.crossed

@@ -40,9 +40,9 @@ With `cal_zero` asserted the summer output is zero, because the CTLE outputs are
 
 Every sample of the records counts as a cursor, so a baseline error over a long record adds to the ISI. The summer is still settling from the supply ramp when the pulse arrives, so a baseline taken as one level before the pulse leaves a slope in every later cursor. The benches therefore remove it point by point: the summer pulse is half the difference of a one and a zero out of idle, and the tap pulse is the tap run less the same deck with no decided-data pulse. The records should begin a few UI before the main cursor and end when the tail has decayed below 0.1 mV. The front-end runs hold the bench clock still until 1 ns, so the samplers' latches first switch once the supplies are up. Clocked during the supply ramp, the tap run's transient stopped at the slow corner (failure note tap-pulse-latch-power-up).
 
-An rc code that was not simulated takes the nearest simulated record. Its time after the pulse's onset is stretched by BANK[code]/BANK[simulated] (times the lane's RC over the run's RC) and its amplitude divided by the same ratio, because the filter's resistor alone sets the pulse's area. This is an approximation. The tap at each code that a row quotes should be simulated.
+Only an rc code that was simulated has a tap. `tap_cursors`, the eyes and the bit-level lane raise `ModelError` when the tail code is above 0 at any other rc code. With the tail at 0 the rc code plays no part, so the logic's tuning can walk the codes with the tap off. The model and lane benches simulate the tuned code and 1000, the two codes that their figures use. A lane whose RC differs from the run's (`rc_ratio`) still takes the record stretched in time after the pulse's onset by the ratio of the two and divided by it in amplitude, because the filter's resistor alone sets the pulse's area.
 
-`Front.example()` gives a typical set (h0 110 mV, h1 49 mV, a 250 ps tail, a tap that cancels it near code 19) for tests and for the logic's testbench. `save` and `load` write and read `.npz` or `.json`.
+`Front.example()` gives a typical set (h0 110 mV, h1 49 mV, a 250 ps tail, a tap record at every rc code that cancels the tail near code 19 at 1000) for tests and for the logic's testbench. `save` and `load` write and read `.npz` or `.json`.
 
 ## Statistical eye
 
@@ -84,3 +84,89 @@ A rate from the model is an estimate. `Eye.label()` names the rate, the noise an
 | `rc_cmp(tap)` | 1 when the held level 0.5/rc_ratio is above ladder tap `tap`, numbered as on the replica's ladder: tap 0 is the 0.315 flag, tap k the threshold between codes k − 1 and k, tap 16 the 0.95 flag |
 
 The lane runs about 5,000 words a CPU second. A word's decisions are found by starting from the bits sent and repeating until no decision changes. Each pass fixes at least one more bit, so the result is exactly the bit-serial one.
+
+## Model bench figures
+
+The model bench trains the logic on the model exactly as the lane bench does (`train.train`, seed 1, RC ratio 0.5 over the held level), so `eye_mv` and `eye_width_ui`, the figures of the locked rows `model_eye_slow` and `model_eye_slow_stretch`, are the statistical eye at the codes the logic reaches. The eye at the model's own best codes is printed beside it as `eye_best_mv`. Both benches print the figures below, the lane bench with the prefix `model_`.
+
+| Figure | Meaning |
+|---|---|
+| `eye_mv`, `eye_width_ui` | statistical eye at 1e-12 at the trained codes |
+| `eye_best_mv` | the same at `best_codes` for the tuned rc code |
+| `eye_tap_off_mv`, `eye_fixed_rc_mv`, `eye_tuned_rc_mv` | `tap_worth`: tail tap off, trained at 1000, trained at the tuned code |
+| `tuning_worth_mv` | `eye_tuned_rc_mv - eye_fixed_rc_mv` |
+| `tail_tap_worth_mv` | `eye_tuned_rc_mv - eye_tap_off_mv` |
+
+Results of `signoff sim signoff/lane.toml model --corner CORNER` on the schematic, 2026-12-21 (mV):
+
+| Corner | Trained rc, tail, h1 | `eye_mv` | `eye_best_mv` | Tap off | At 1000 | Tuned | `tuning_worth_mv` | `tail_tap_worth_mv` |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1000, 16, 38 | 143.38 | 143.68 | 105.11 | 143.68 | 143.68 | 0 | 38.58 |
+| slow | 0100, 13, 38 | 131.38 | 131.38 | 114.67 | 136.70 | 131.38 | −5.32 | 16.71 |
+| fast | 1001, 20, 37 | 146.78 | 146.98 | 90.57 | 142.33 | 146.98 | 4.65 | 56.41 |
+
+The trained eye lies within 0.3 mV of the best one at every corner. The training took 13.3, 15.4 and 13.5 s of the bench's 2 min 47 s, 3 min 30 s and 4 min 0 s (tt, slow, fast).
+
+## Cursor check on the transistor lane
+
+The lane bench fits the transistor summer samples at the sampling instants of the 164 judged bits to the bits sent by least squares (`measure.fit_cursors`), with cursors k = −2 to 30 and a DC term. The decisions of a lane without errors are the bits sent, so the fitted cursors are the channel's plus the tail tap's, which are the model's folded cursors at the trained codes (`model._folded`). The model takes a cursor past its records as zero. `lane.json` holds both sets, and `cursor_error_mv` is the worst |fitted − model| over k ≥ 2. The project row `cursor_fit` allows 3 mV.
+
+### Limit
+
+A tail tap reversed on the transistors at the trained code moves every cursor k ≥ 2 by twice the tap's cursor at that code, 2 g[k] · tail/63, and a doubled tap moves it by g[k] · tail/63. Both are largest at k = 2. The tap cursors below are `tap_cursors` of the lane bench's tap records at tt and of the model bench's at slow and fast, at the trained codes, and the last column is `cursor_error_mv` of `signoff sim signoff/lane.toml lane --corner CORNER` (schematic, 2026-12-21).
+
+| Corner | rc, tail | g[2] · tail/63 (mV) | Reversed tap (mV) | Doubled tap (mV) | Correct lane (mV) |
+|---|---|---|---|---|---|
+| tt | 1000, 16 | −6.35 | 12.69 | 6.35 | 0.53 (k = 4) |
+| slow | 0100, 13 | −5.16 | 10.32 | 5.16 | 0.66 (k = 2) |
+| fast | 1001, 20 | −8.24 | 16.48 | 8.24 | 0.62 (k = 2) |
+
+The limit must lie below the smallest shift of a reversed tap, 10.3 mV at slow, and well above the 0.53 to 0.66 mV of the correct lane. We take 3 mV, a factor of 3.4 under the first and 4.5 over the second. A doubled tap (5.2 mV at slow) is caught as well.
+
+On the correct lane the fitted cursors sit 0.4 to 0.7 mV below the model's from k = 2 to 6 at every corner:
+
+| Cursor | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|
+| tt, fitted | −3.956 | −0.846 | −0.074 | 0.182 | 0.289 |
+| tt, model | −3.512 | −0.331 | 0.453 | 0.615 | 0.687 |
+| slow, fitted | −6.290 | −1.998 | −0.391 | 0.109 | 0.305 |
+| slow, model | −5.628 | −1.368 | 0.190 | 0.597 | 0.732 |
+| fast, fitted | −2.526 | −0.593 | −0.165 | 0.037 | 0.190 |
+| fast, model | −1.905 | 0.010 | 0.381 | 0.499 | 0.611 |
+
+The model's summer pulse record ends about 25 UI after the main cursor, so its cursors 26 to 30 are the tap's alone (below 0.02 mV), while the fit finds 0.3 to 0.4 mV there at tt.
+
+### Reversed tap on the transistors
+
+The study bench `lane_tail_crossed` runs the lane with the tail filter's outputs crossed in a copy of the lane deck (`python -m igura.lane --tail-crossed`). The model keeps the true tap and the logic's code is trained on it. `signoff sim signoff/studies/studies.toml lane_tail_crossed --corner tt` (schematic, 2026-12-21) gave `cursor_error_mv` = 13.03 mV at k = 2 against the limit of 3 mV, so the row fails as it must.
+
+| Cursor | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|
+| fitted, tap crossed | 9.519 | 9.641 | 8.012 | 6.400 | 5.060 |
+| model, true tap | −3.512 | −0.331 | 0.453 | 0.615 | 0.687 |
+
+The crossed lane still ran without a bit error (0 of 164) with a summer eye of 119.4 mV against 174.9 mV. Its `model_error_pct` was 50.0%, so the locked row `model_agreement` fails on this case too. That row allows 20%, so a fault that moves the eye by less is left to the cursor row.
+
+## Worth of the tail tap and of its tuning
+
+A tap reversed inside the summer cell is seen alike by the block runs and the lane. The model then trains the tail towards 0, and the cursor row agrees. The project row `tail_tap_worth` (lane bench, `model_tail_tap_worth_mv`, every corner) catches this case.
+
+- A dead or reversed tap gives exactly 0, because the tail scan of `best_codes` includes code 0, whose eye is the tap-off eye at any rc code. With the tap records of the three runs above negated or zeroed, `tap_worth` gives 0.000 mV and a best tail code of 0 at tt, slow and fast.
+- The working tap gives 16.7 mV at slow, 38.6 at tt and 56.4 at fast.
+- The model's pattern eye differs from the transistors' summer eye by 2.4% at tt, 4.6% at slow and 1.8% at fast in the lane runs above (up to 7.3 mV). A worth within that cannot be told from a dead tap.
+
+The limit is 8 mV, above the model's error and a factor of 2 under the smallest worth of the working tap.
+
+The project row `tuning_worth` (`model_tuning_worth_mv`, min 0 mV, every corner) holds the tuned code at least as good as the fixed code 1000. It gives 0 at tt, where the tuned code is 1000, 4.65 mV at fast and −5.32 mV at slow. The slow figure is on the pending list until the tail filter is retargeted to the tail left after the CTLE (design review, TR-7).
+
+## Settled bits
+
+The trim, h1 and dlev DACs settle within 7.3 ns at every corner (`dac_settling`), while the judged bits are sampled from about 4.4 ns on. The lane bench therefore also prints the summer eye and the bit errors over the bits sampled after 8 ns, from bit 90 on at every corner. The project row `prbs7_errors_settled` allows no error. `signoff sim signoff/lane.toml lane --corner CORNER` (schematic, 2026-12-21) gave:
+
+| Corner | `summer_eye_mv` | `summer_eye_settled_mv` | `bit_errors_settled` | `bits_checked_settled` |
+|---|---|---|---|---|
+| tt | 174.89 | 177.05 | 0 | 106 |
+| slow | 160.00 | 161.77 | 0 | 106 |
+| fast | 178.89 | 180.36 | 0 | 106 |
+
+The settled eye is 1.5 to 2.2 mV wider than the eye over every judged bit, so the unsettled start costs little. The bench fails if fewer than 64 branch bits fall after 8 ns.
