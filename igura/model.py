@@ -413,13 +413,14 @@ class Lane:
         plus = np.where(EVEN_PHASE, threshold["ep"], threshold["op"])
         minus = np.where(EVEN_PHASE, threshold["em"], threshold["om"])
 
-        # Decisions feed back through the tap, so each bit waits on the ones before it. We start from the bits
-        # sent and repeat until nothing changes. Pass m fixes bit m for good, and one pass is the usual case.
-        # the tap's code is looked up only while the tap is on, as the logic walks rc_code with it off
+        # with the tap off its rc code plays no part, so that code needs no tap record
         if codes.cal_zero or codes.tail == 0:
             tap = np.zeros(self.memory + 1)
         else:
             tap = self._tap(codes.rc) * codes.tail / FULL_TAIL
+
+        # Decisions feed back through the tap, so each bit waits on the ones before it. We start from the bits
+        # sent and repeat until nothing changes. Pass m fixes bit m for good, and one pass is the usual case.
         guess = self.line[at:at + WORD_BITS].copy()
         for _ in range(WORD_BITS + 1):
             history = np.r_[self.decided, guess].astype(float) * 2 - 1

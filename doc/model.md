@@ -40,7 +40,7 @@ With `cal_zero` asserted the summer output is zero, because the CTLE outputs are
 
 Every sample of the records counts as a cursor, so a baseline error over a long record adds to the ISI. The summer is still settling from the supply ramp when the pulse arrives, so a baseline taken as one level before the pulse leaves a slope in every later cursor. The benches therefore remove it point by point: the summer pulse is half the difference of a one and a zero out of idle, and the tap pulse is the tap run less the same deck with no decided-data pulse. The records should begin a few UI before the main cursor and end when the tail has decayed below 0.1 mV. The front-end runs hold the bench clock still until 1 ns, so the samplers' latches first switch once the supplies are up. Clocked during the supply ramp, the tap run's transient stopped at the slow corner (failure note tap-pulse-latch-power-up).
 
-Only an rc code that was simulated has a tap. `tap_cursors`, the eyes and the bit-level lane raise `ModelError` when the tail code is above 0 at any other rc code. With the tail at 0 the rc code plays no part, so the logic's tuning can walk the codes with the tap off. The model and lane benches simulate the tuned code and 1000, the two codes that their figures use. A lane whose RC differs from the run's (`rc_ratio`) still takes the record stretched in time after the pulse's onset by the ratio of the two and divided by it in amplitude, because the filter's resistor alone sets the pulse's area.
+Only an rc code that was simulated has a tap. `tap_cursors`, the eyes and the bit-level lane raise `ModelError` when the tail code is above 0 at any other rc code. With the tail at 0 the rc code plays no part and needs no record. The model and lane benches simulate the tuned code and 1000, the two codes that their figures use. The logic's search on the model compares the held level of the transistor replica with ideal thresholds, so should it end on another code than the transistors' comparator did, the training fails instead of running on a stretched record. A lane whose RC differs from the run's (`rc_ratio`) still takes the record stretched in time after the pulse's onset by the ratio of the two and divided by it in amplitude, because the filter's resistor alone sets the pulse's area.
 
 `Front.example()` gives a typical set (h0 110 mV, h1 49 mV, a 250 ps tail, a tap record at every rc code that cancels the tail near code 19 at 1000) for tests and for the logic's testbench. `save` and `load` write and read `.npz` or `.json`.
 
