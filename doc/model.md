@@ -105,7 +105,7 @@ Results of `signoff sim signoff/lane.toml model --corner CORNER` on the schemati
 | slow | 0100, 13, 38 | 131.38 | 131.38 | 114.67 | 136.70 | 131.38 | −5.32 | 16.71 |
 | fast | 1001, 20, 37 | 146.78 | 146.98 | 90.57 | 142.33 | 146.98 | 4.65 | 56.41 |
 
-The trained eye lies within 0.3 mV of the best one at every corner. The training took 13.3, 15.4 and 13.5 s of the bench's 2 min 47 s, 3 min 30 s and 4 min 0 s (tt, slow, fast).
+The trained eye lies within 0.3 mV of the best one at every corner. The training took 13.3, 15.4 and 13.5 s of the bench's 2 min 47 s, 3 min 30 s and 4 min 0 s (tt, slow, fast). With the fault of the CTLE's loads drawn a decade short, the logic still trained, and the model bench at slow gave 23.24 mV at the trained codes and 23.27 mV at the best ones, under the row's 25 mV (`signoff run signoff/lane.toml --only faults`, schematic, 2026-12-21).
 
 ## Cursor check on the transistor lane
 
