@@ -36,7 +36,11 @@ plots: venv
 studies: venv
 	signoff sim signoff/studies/studies.toml split --corner tt
 	signoff sim signoff/studies/studies.toml lane_tap_off --corner slow
-	signoff sim signoff/studies/studies.toml lane_tail_crossed --corner tt
+	rm -rf build/tail_crossed && mkdir -p build/tail_crossed
+	tar -c --exclude=./build --exclude=./.git --exclude=./.venv . | tar -x -C build/tail_crossed
+	ln -s $(CURDIR)/.venv build/tail_crossed/.venv
+	patch -d build/tail_crossed -p1 -i $(CURDIR)/tests/faults/tail_filter_crossed.patch
+	cd build/tail_crossed && signoff sim signoff/lane.toml lane --corner tt
 
 crossed: venv
 	$(PYTHON) -m igura.crossed

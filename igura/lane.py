@@ -20,7 +20,7 @@ from . import blocks, loads, measure, model, prbs, thresholds, train, tuning
 from .blocks import sampling_edges, summer_output
 from .decks import (BIT_RATE, BRANCH_MAP, ERROR_MARGIN, LEAD, PATTERN_BITS, PROBES, RST_RELEASE, TAIL_BITS, UI,
                     WARMUP_BITS, deck, levels)
-from .spice import ROOT, LaneError, Setup, SpiceError, simulate
+from .spice import LaneError, Setup, SpiceError, simulate
 
 # Slot of the 2 GHz capture edges, counted from the first after rst, at which the 1:8 starts a word.
 # rst leaves the dividers at a fixed time, so it is the same at every corner; a lane that gives another fails.
@@ -31,7 +31,6 @@ TRAIN_SEED = 1
 DAC_SETTLED = 8e-9
 FIT_CURSORS = (-2, 30)
 SETTLED_BITS_MIN = 64
-FILTER_LINE = "Xfilt dfp dfn fp fn "
 
 
 # BLOCKS AND MODEL
@@ -97,30 +96,11 @@ def branch_streams(waves, half, after):
     return capture, [measure.bits_at(time, waves[f"v(b{n})"], capture, half) for n in range(8)]
 
 
-def crossed_tail(source):
-    """The lane deck with the tail filter's outputs crossed, so the transistor tap is reversed."""
-    lines = source.split("\n")
-    found = [number for number, line in enumerate(lines) if line.startswith(FILTER_LINE)]
-    if len(found) != 1:
-        raise LaneError(f"the lane deck has {len(found)} tail filter lines starting {FILTER_LINE.strip()!r}, not one")
-    lines[found[0]] = lines[found[0]].replace(FILTER_LINE, "Xfilt dfp dfn fn fp ", 1)
-    return "\n".join(["* DELIBERATE FAULT FOR A STUDY, NEVER THE DESIGN: the tail filter's outputs are crossed",
-                       *lines])
-
-
-def run_prbs(setup, level, chosen, pulse, demux_loads, crossed=False):
+def run_prbs(setup, level, chosen, pulse, demux_loads):
     bits = prbs.prbs7(PATTERN_BITS)
     sent = np.r_[bits, bits[:TAIL_BITS]]
     stop = LEAD + (PATTERN_BITS + TAIL_BITS) * UI
-    text = deck(setup, level, sent, chosen, pulse.clock_delay, stop, loads=demux_loads)
-    if crossed:
-        copy = setup.folder / "lane_crossed.cir"
-        copy.write_text(crossed_tail((ROOT / "lane" / "lane.cir").read_text()))
-        include = f'.include "{ROOT / "lane" / "lane.cir"}"'
-        if text.count(include) != 1:
-            raise LaneError("the lane deck is not included once by the bench's deck")
-        text = text.replace(include, f'.include "{copy}"')
-    waves = simulate(setup, "prbs", text, PROBES)
+    waves = simulate(setup, "prbs", deck(setup, level, sent, chosen, pulse.clock_delay, stop, loads=demux_loads), PROBES)
     return waves, sent
 
 
@@ -258,8 +238,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m igura.lane")
     parser.add_argument("bench", nargs="?", default="lane", choices=["lane", "model"])
     parser.add_argument("--tail-off", action="store_true", help="run the lane with the tail code the logic found set to 0")
-    parser.add_argument("--tail-crossed", action="store_true",
-                        help="run the lane with the tail filter's outputs crossed in a copy of the lane deck")
     options = parser.parse_args(argv)
     setup = Setup.from_environment()
     report = {"corner": setup.corner, "date": datetime.date.today().isoformat(), "bench": options.bench}
@@ -275,11 +253,10 @@ def main(argv=None):
             if options.tail_off:
                 chosen = dataclasses.replace(chosen, tail=0)
             report["lane_codes"] = dataclasses.asdict(chosen)
-            report["tail_crossed"] = options.tail_crossed
             demux_loads = pending_loads.result()
             report["demux18_loads_ff"] = {key: value * 1e15 for key, value in demux_loads.items()}
             report["bits_sent"] = PATTERN_BITS + TAIL_BITS
-            waves, sent = run_prbs(setup, level, chosen, pulse, demux_loads, crossed=options.tail_crossed)
+            waves, sent = run_prbs(setup, level, chosen, pulse, demux_loads)
             lane_figures, fit = analyse(setup, waves, sent, pulse, chosen, front.gains, report)
             model_eye, error_pct = agreement(front, chosen, sent, lane_figures["summer_eye_mv"])
             lane_figures.update(model_summer_eye_mv=model_eye, model_error_pct=error_pct,

@@ -41,7 +41,8 @@ def main():
     step = int(round(UI / design.dt))
     h1_code = int(np.clip(round(design.response[design.peak + step] / gains["data.h1"] + 31.5), 0, 63))
     delay = blocks.tap_delay(setup, level, design, h1_code)
-    tap = blocks.tap_pulses(setup, level, design, [rc], delay)[rc]
+    # the fixed code 1000 beside the tuned one, for the tap's worth
+    taps = blocks.tap_pulses(setup, level, design, sorted({rc, 8}), delay)
 
     figures, report = {}, {"corner": setup.corner, "rc_code": rc, "tap_delay_ps": delay * 1e12}
     for side in SIDES:
@@ -53,8 +54,9 @@ def main():
             (variant / "cells.spice").write_text(with_ctle_cap(netlist, side))
             pulse = blocks.summer_pulse(Setup(setup.header, variant / "cells.spice", variant, setup.vdd, setup.vdd_cmos,
                                               setup.corner, setup.res, setup.cap, setup.temp), level, rc)
-        front = model.Front(ui=UI, dt=pulse.dt, pulse=pulse.response, peak=pulse.peak, tap={rc: tap.response},
-                            tap_zero=tap.zero, gains=gains, corner=setup.corner, rc_ratio=0.5 / held)
+        front = model.Front(ui=UI, dt=pulse.dt, pulse=pulse.response, peak=pulse.peak,
+                            tap={code: tap.response for code, tap in taps.items()}, tap_zero=taps[rc].zero,
+                            gains=gains, corner=setup.corner, rc_ratio=0.5 / held)
         worth = model.tap_worth(front, rc)
         best = model.best_codes(front, rc)
         cursors = front.cursors()

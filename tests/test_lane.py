@@ -1,11 +1,12 @@
 import dataclasses
+import subprocess
 
 import numpy as np
 import pytest
 
 from igura import lane, measure, model, prbs
 from igura.decks import PATTERN_BITS, TAIL_BITS, WARMUP_BITS
-from igura.spice import ROOT, LaneError
+from igura.spice import ROOT
 
 
 # CURSOR CHECK
@@ -42,16 +43,15 @@ def test_cursor_check_sees_a_reversed_doubled_or_dead_tap(scale, shift):
 
 # CROSSED TAIL FILTER
 
-def test_crossed_tail_reverses_the_filter_outputs_only():
+def test_crossed_tail_patch_reverses_the_filter_outputs_only(tmp_path):
+    patch = ROOT / "tests" / "faults" / "tail_filter_crossed.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    (tmp_path / "lane").mkdir()
     source = (ROOT / "lane" / "lane.cir").read_text()
-    crossed = lane.crossed_tail(source)
-    assert crossed.split("\n")[0].startswith("* DELIBERATE FAULT")
-    changed = [line for line in crossed.split("\n")[1:] if line not in source.split("\n")]
-    assert changed == [line for line in crossed.split("\n") if line.startswith("Xfilt ")]
-    assert changed[0].startswith("Xfilt dfp dfn fn fp ")
-
-
-@pytest.mark.parametrize("source", ["* no filter\nXsum a b c\n", "Xfilt dfp dfn fp fn x\nXfilt dfp dfn fp fn y\n"])
-def test_crossed_tail_needs_one_filter_line(source):
-    with pytest.raises(LaneError):
-        lane.crossed_tail(source)
+    (tmp_path / "lane" / "lane.cir").write_text(source)
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    crossed = (tmp_path / "lane" / "lane.cir").read_text().split("\n")
+    changed = [line for line in crossed if line not in source.split("\n")]
+    assert len(crossed) == len(source.split("\n"))
+    assert len(changed) == 1 and changed[0].startswith("Xfilt dfp dfn fn fp ")

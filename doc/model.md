@@ -161,7 +161,7 @@ The model's summer pulse record ends about 25 UI after the main cursor, so its c
 
 ### Reversed tap on the transistors
 
-The study bench `lane_tail_crossed` runs the lane with the tail filter's outputs crossed in a copy of the lane deck (`python -m igura.lane --tail-crossed`). The model keeps the true tap and the logic's code is trained on it. `signoff sim signoff/studies/studies.toml lane_tail_crossed --corner tt` (schematic, 2026-12-21) gave `cursor_error_mv` = 13.03 mV at k = 2 against the limit of 3 mV, so the row fails as it must.
+`make studies` applies `tests/faults/tail_filter_crossed.patch` to a copy of the project, which crosses the tail filter's outputs in the lane deck alone, and runs the lane bench at tt in that copy (`signoff sim signoff/lane.toml lane --corner tt`). The block runs build their own decks, so the model keeps the true tap and the logic's code is trained on it. The run below (schematic, 2026-12-21) crossed the same line through a bench option that the patch has since replaced. It gave `cursor_error_mv` = 13.03 mV at k = 2 against the limit of 3 mV, so the row fails as it must.
 
 | Cursor | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|
