@@ -117,10 +117,10 @@ def main(argv):
         folder = Path(argv[2])
         summary = json.loads((folder / "model.json").read_text())
         front = model.Front.load(folder / "front.npz")
-        best = model.Codes(**summary["model_best_codes"])
-        eye = model.statistical_eye(front, best)
+        trained = model.Codes(**summary["codes"])
+        eye = model.statistical_eye(front, trained)
         model_eye(eye, spice.ROOT / "doc" / f"model_eye_{summary['corner']}.png",
-                  f"model eye at the best codes, {summary['corner']}, model bench, {summary.get('date', '')}, schematic")
+                  f"model eye at the trained codes, {summary['corner']}, model bench, {summary.get('date', '')}, schematic")
     return 0
 
 
