@@ -72,14 +72,18 @@ Cwa a gnd 8f   $ replica string and amplifier input, about 40 um
 
 * REPLICA AMPLIFIER
 * Two stages, pmos input, holding a at vref through the follower Mf. Input a is the inverting side.
+* Random offset about 1.6 mV (sigma, 160 kit mismatch samples at tt), 0.5% of the replica current.
+* The pair is wide for gm, which divides the mirror's share, and the mirror is kept short because a
+* longer one put its pole under the loop's crossover and the loop rang for 40 ns after power-up.
 XMat oa pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u        $ 10 uA
-XMa1 xa a oa vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMa2 ya vref oa vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMa3 xa xa gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMa4 ya xa gnd gnd sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMa5 ga ya gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u         $ 20 uA at balance
+XMa1 xa a oa vdd sg13_lv_pmos w=16u l=1u as=4.64p ad=4.64p ps=32.58u pd=32.58u     $ pair 0.8 mV sigma
+XMa2 ya vref oa vdd sg13_lv_pmos w=16u l=1u as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XMa3 xa xa gnd gnd sg13_lv_nmos w=1u l=3u as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ mirror 3.2 mV sigma, about 1.4 mV at the input
+XMa4 ya xa gnd gnd sg13_lv_nmos w=1u l=3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMa5 ga ya gnd gnd sg13_lv_nmos w=4u l=3u as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ 20 uA at balance
 XMa6 ga pb vdd vdd sg13_lv_pmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XCc ya ga cap_cmim w=8u l=8u   $ about 100 fF, Miller compensation with the follower inside the loop
+XRz ya za gnd rppd w=0.5u l=38.4u   $ 20 k, moves the Miller zero into the left half-plane and damps the start-up
+XCc za ga cap_cmim w=11.3u l=11.3u   $ about 200 fF, Miller compensation with the follower inside the loop
 XMf d ga a gnd sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * INTEGRATING CAPACITOR
@@ -163,21 +167,28 @@ XZ1 t16 k4b tap vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58
 Cwt tap gnd 5f   $ tree output to the comparator, about 25 um
 
 * COMPARATOR
-* Two resistor-loaded pairs ahead of a mirror-loaded one. The loads keep every drain about 0.3 V
-* under vdd, so the nmos pairs stay saturated with inputs up to vdd, and the symmetric first stages
-* divide the last stage's systematic offset by their gain of about 50. The loads are rppd because
-* rhigh falls at the fast corner and 100 C and took most of that gain. rc_cmp is high when p is below
-* the tap, which is a held level above the tap's threshold.
-XMct ct nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ 10 uA
-XMc1 xc tap ct gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMc2 yc p ct gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XRc1 vdd xc gnd rppd w=0.5u l=116.5u   $ 60 k, drops 0.3 V and leaves the next pair's tail saturated at slow
-XRc2 vdd yc gnd rppd w=0.5u l=116.5u
+* Two resistor-loaded pairs ahead of a mirror-loaded one. The first loads drop 0.15 V at balance and
+* 0.3 V with the pair fully switched, so the pair on p stays saturated while p integrates down from
+* vdd. With 60 k there, that device went into triode, and its channel added about 110 fF to p and
+* threw 7 mV of charge back onto p when it switched off. The loads are rppd because rhigh falls at the
+* fast corner and 100 C. rc_cmp is high when p is below the tap, which is a held level above the
+* tap's threshold.
+* Random offset about 1.9 mV (sigma, 160 kit mismatch samples at tt and at slow), 0.9% of the held
+* level at tt and 1.1% at slow: the first pair gives 1.55 mV, the second pair divided by the first
+* stage's gain of about 3 gives 0.9 mV, and the loads and later stages 0.6 mV. With the amplifier
+* that is about 3.1% of tau at 3 sigma at tt and 3.7% at slow.
+* The first pair adds about 75 fF to p at tt (3.1% of the integrator's capacitance, 3.4% at slow and
+* 2.8% at fast). None of it follows the cmim corner, so XCf must give up the same amount.
+XMct ct nb gnd gnd sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u    $ 20 uA
+XMc1 xc tap ct gnd sg13_lv_nmos w=12u l=1u as=3.48p ad=3.48p ps=24.58u pd=24.58u   $ 12 um2 each, 1.6 mV sigma for the pair
+XMc2 yc p ct gnd sg13_lv_nmos w=12u l=1u as=3.48p ad=3.48p ps=24.58u pd=24.58u
+XRc1 vdd xc gnd rppd w=0.5u l=29.1u   $ 15 k
+XRc2 vdd yc gnd rppd w=0.5u l=29.1u
 
-XMdt dt nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMd1 xd xc dt gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMd2 yd yc dt gnd sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XRd1 vdd xd gnd rppd w=0.5u l=116.5u
+XMdt dt nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ 10 uA
+XMd1 xd xc dt gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ 2.8 mV sigma for the pair
+XMd2 yd yc dt gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XRd1 vdd xd gnd rppd w=0.5u l=116.5u   $ 60 k, drops 0.3 V and leaves the next pair's tail saturated at slow
 XRd2 vdd yd gnd rppd w=0.5u l=116.5u
 
 XMet et nb gnd gnd sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u    $ 20 uA, for a fast output node
