@@ -167,27 +167,26 @@ XZ1 t16 k4b tap vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58
 Cwt tap gnd 5f   $ tree output to the comparator, about 25 um
 
 * COMPARATOR
-* Two resistor-loaded pairs ahead of a mirror-loaded one. The first loads drop 0.15 V at balance and
-* 0.3 V with the pair fully switched, so the pair on p stays saturated while p integrates down from
-* vdd. With 60 k there, that device went into triode, and its channel added about 110 fF to p and
-* threw 7 mV of charge back onto p when it switched off. The loads are rppd because rhigh falls at the
-* fast corner and 100 C. rc_cmp is high when p is below the tap, which is a held level above the
-* tap's threshold.
-* Random offset about 1.9 mV (sigma, 160 kit mismatch samples at tt and at slow), 0.9% of the held
-* level at tt and 1.1% at slow: the first pair gives 1.55 mV, the second pair divided by the first
-* stage's gain of about 3 gives 0.9 mV, and the loads and later stages 0.6 mV. With the amplifier
-* that is about 3.1% of tau at 3 sigma at tt and 3.7% at slow.
-* The first pair adds about 75 fF to p at tt (3.1% of the integrator's capacitance, 3.4% at slow and
-* 2.8% at fast). None of it follows the cmim corner, so XCf must give up the same amount.
-XMct ct nb gnd gnd sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u    $ 20 uA
-XMc1 xc tap ct gnd sg13_lv_nmos w=12u l=1u as=3.48p ad=3.48p ps=24.58u pd=24.58u   $ 12 um2 each, 1.6 mV sigma for the pair
-XMc2 yc p ct gnd sg13_lv_nmos w=12u l=1u as=3.48p ad=3.48p ps=24.58u pd=24.58u
-XRc1 vdd xc gnd rppd w=0.5u l=29.1u   $ 15 k
-XRc2 vdd yc gnd rppd w=0.5u l=29.1u
+* Two resistor-loaded pairs ahead of a mirror-loaded one. The first loads drop about 0.28 V with the
+* pair fully switched, so the pair on p stays saturated while p integrates down from vdd. With deeper
+* loads that device went into triode near vdd, and its channel loaded p by a share that changed
+* along the held range. The first switch to a tap kicks p up by about 2.2 mV at tt. The loads are rppd because rhigh falls at the fast corner and
+* 100 C. rc_cmp is high when p is below the tap, which is a held level above the tap's threshold.
+* Random offset about 2.0 mV (sigma, 160 kit mismatch samples at tt and at slow), 0.9% of the held
+* level at tt and 1.2% at slow: the first pair gives 1.55 mV, and the second pair divided by the
+* first stage's gain of about 2, the loads and the later stages 1.2 mV. With the amplifier that is
+* about 3.2% of tau at 3 sigma at tt and 3.8% at slow.
+* The first pair adds about 19 fF to p (0.8% of the integrator's capacitance at tt, 1.0 to 1.2% at
+* other levels and corners). None of it follows the cmim corner, so XCf must give up the same amount.
+XMct ct nb gnd gnd sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u    $ 15 uA
+XMc1 xc tap ct gnd sg13_lv_nmos w=16u l=0.75u as=4.64p ad=4.64p ps=32.58u pd=32.58u   $ 12 um2 each, 1.6 mV sigma for the pair
+XMc2 yc p ct gnd sg13_lv_nmos w=16u l=0.75u as=4.64p ad=4.64p ps=32.58u pd=32.58u
+XRc1 vdd xc gnd rppd w=0.5u l=23.3u   $ 12 k
+XRc2 vdd yc gnd rppd w=0.5u l=23.3u
 
 XMdt dt nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ 10 uA
-XMd1 xd xc dt gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ 2.8 mV sigma for the pair
-XMd2 yd yc dt gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMd1 xd xc dt gnd sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u    $ 2.3 mV sigma for the pair
+XMd2 yd yc dt gnd sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 XRd1 vdd xd gnd rppd w=0.5u l=116.5u   $ 60 k, drops 0.3 V and leaves the next pair's tail saturated at slow
 XRd2 vdd yd gnd rppd w=0.5u l=116.5u
 
