@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -24,6 +25,11 @@ STEP_THRESHOLDS = (8, 9)
 STEP_MARGIN = 0.003
 FLAG_LEVELS = (0.97, 0.30)
 SECOND_SCALE = 0.8
+# The comparator's pair loads p a little differently near the high flag, so the two-point fit can
+# place the high flag case short of its level (0.951 at slow and 100 C). Such a case is moved by
+# secant steps until it reads within this much of its level or past it.
+FLAG_TOLERANCE = 0.005
+FLAG_STEPS = 3
 
 RTL = [ROOT / "rtl" / "rc_tune_ctrl.sv", ROOT / "benches" / "rc_tune_search.sv"]
 
@@ -286,6 +292,28 @@ def scale_fit(first, second):
     return lambda level: (1 / level - offset) / slope
 
 
+def place_flag_case(replica, scale, anchor, level, flag):
+    """Scale, decisions and held level of a flag case, stepped from `scale` until it reads past `level` less the tolerance.
+
+    replica(scale) gives (decisions, held level); anchor is the (scale, level) of the nearest fit run.
+    """
+    def short(read):
+        return read < level - FLAG_TOLERANCE if flag == "high" else read > level + FLAG_TOLERANCE
+
+    # each step aims a tolerance past the level, since the bend makes a secant fall short
+    aim = level + FLAG_TOLERANCE if flag == "high" else level - FLAG_TOLERANCE
+    found, read = replica(scale)
+    previous = anchor
+    for _ in range(FLAG_STEPS):
+        if not short(read):
+            return scale, found, read
+        previous, scale = (scale, read), scale_fit(previous, (scale, read))(aim)
+        found, read = replica(scale)
+    if short(read):
+        raise TuningError(f"the {flag} flag case reads {read:.4f} after {FLAG_STEPS} steps, short of {level}")
+    return scale, found, read
+
+
 def cases(fit):
     found = [("corner", 1.0, None)]
     thresholds = codes.thresholds()
@@ -295,6 +323,43 @@ def cases(fit):
     found.append(("beyond_high", fit(FLAG_LEVELS[0]), "high"))
     found.append(("beyond_low", fit(FLAG_LEVELS[1]), "low"))
     return found
+
+
+# MISMATCH SAMPLES
+
+def sample_seed(environment):
+    """The mismatch sample that signoff asks for, or None for a run without mismatch.
+
+    signoff always sets SIGNOFF_SEED, empty when there is no sample, so a missing variable means the
+    bench was started some other way.
+    """
+    if "SIGNOFF_SEED" not in environment:
+        raise TuningError("SIGNOFF_SEED is not set; signoff sets it, empty for a run without mismatch")
+    text = environment["SIGNOFF_SEED"]
+    if text == "":
+        return None
+    if not re.fullmatch(r"[1-9][0-9]*", text):
+        raise TuningError(f"SIGNOFF_SEED is {text!r}, not a sample number")
+    return int(text)
+
+
+def check_mismatch(header, seed):
+    """The corner's header must load the kit's mismatch sections exactly when a sample is asked for."""
+    loads = re.search(r"^\.lib\s+\S+\s+mos_\w+_mismatch\s*$", header, re.M) is not None
+    if seed is None and loads:
+        raise TuningError("the header loads the kit's mismatch sections, but no sample is set")
+    if seed is not None and not loads:
+        raise TuningError(f"sample {seed} has a header without the kit's mismatch sections")
+
+
+def sample_cases(found):
+    """The cases a mismatch sample runs: the corner, both sides of the two largest code steps, and the two flag cases."""
+    wanted = ["corner", *(f"step{index}_{side}" for index in STEP_THRESHOLDS for side in ("below", "above")), "beyond_high", "beyond_low"]
+    named = {case[0]: case for case in found}
+    missing = [name for name in wanted if name not in named]
+    if missing:
+        raise TuningError(f"no case {', '.join(missing)} to sample")
+    return [named[name] for name in wanted]
 
 
 def tuned_code(setup, image=None):
@@ -311,6 +376,15 @@ def tuned_code(setup, image=None):
 
 def main():
     setup = Setup.from_environment()
+    seed = sample_seed(os.environ)
+    try:
+        header = setup.header.read_text()
+    except OSError as error:
+        raise TuningError(f"cannot read the header: {error}") from None
+    check_mismatch(header, seed)
+    if seed is not None:
+        print(f"# mismatch sample {seed}")
+
     image = build_search(setup.folder / "search")
     timing = search_timing(image)
     target = tau_target()
@@ -320,8 +394,15 @@ def main():
     fit = scale_fit((1.0, first[1]), (SECOND_SCALE, second[1]))
 
     errors, flag_failures = [], 0
-    for name, scale, expected_flag in cases(fit):
-        found, level = first if name == "corner" else run_replica(setup, f"replica_{name}", timing, scale)
+    chosen = cases(fit) if seed is None else sample_cases(cases(fit))
+    for name, scale, expected_flag in chosen:
+        if expected_flag is not None:
+            names = iter([f"replica_{name}", *(f"replica_{name}_{step}" for step in range(1, FLAG_STEPS + 1))])
+            replica = lambda trial, names=names: run_replica(setup, next(names), timing, trial)
+            anchor, aim = ((SECOND_SCALE, second[1]), FLAG_LEVELS[0]) if expected_flag == "high" else ((1.0, first[1]), FLAG_LEVELS[1])
+            scale, found, level = place_flag_case(replica, scale, anchor, aim, expected_flag)
+        else:
+            found, level = first if name == "corner" else run_replica(setup, f"replica_{name}", timing, scale)
         search = run_search(image, found)
         flags = "high" if search.flag_high else "low" if search.flag_low else "none"
         report = f"# {name}: scale {scale:.4f}, level {level:.4f}, decisions {''.join(map(str, found))}, code {search.code:04b}, flag {flags}"

@@ -196,6 +196,105 @@ def test_cases_straddle_the_largest_steps_and_pass_both_ends():
     assert found["corner"] == (1.0, None)
 
 
+# MISMATCH SAMPLES
+
+@pytest.mark.parametrize("text, seed", [("", None), ("3", 3), ("10004", 10004)])
+def test_sample_seed(text, seed):
+    assert tuning.sample_seed({"SIGNOFF_SEED": text}) == seed
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_SEED": "x"}, {"SIGNOFF_SEED": "0"}, {"SIGNOFF_SEED": "-2"},
+                                         {"SIGNOFF_SEED": " 3"}, {"SIGNOFF_SEED": "3.0"}, {"SIGNOFF_SEED": "1e3"}])
+def test_sample_seed_missing_or_garbled_fails(environment):
+    with pytest.raises(tuning.TuningError):
+        tuning.sample_seed(environment)
+
+
+PLAIN = ".lib /pdk/models/cornerMOSlv.lib mos_tt\n.lib /pdk/models/cornerRES.lib res_typ\n.option seed=1\n"
+DRAWN = ".lib /pdk/models/cornerMOSlv.lib mos_tt_mismatch\n.lib /pdk/models/cornerRES.lib res_typ_mismatch\n.option seed=7\n"
+
+
+def test_mismatch_sections_only_with_a_seed():
+    tuning.check_mismatch(PLAIN, None)
+    tuning.check_mismatch(DRAWN, 7)
+    with pytest.raises(tuning.TuningError):
+        tuning.check_mismatch(PLAIN, 7)
+    with pytest.raises(tuning.TuningError):
+        tuning.check_mismatch(DRAWN, None)
+
+
+def test_sample_cases_are_the_corner_the_largest_steps_and_the_flags():
+    found = tuning.cases(lambda level: 0.5 / level)
+    chosen = tuning.sample_cases(found)
+    assert [name for name, _, _ in chosen] == ["corner", "step8_below", "step8_above", "step9_below", "step9_above",
+                                               "beyond_high", "beyond_low"]
+    assert all(case in found for case in chosen)
+    assert tuning.sample_cases(list(reversed(found))) == chosen
+
+
+def test_sample_cases_need_every_case():
+    found = tuning.cases(lambda level: 0.5 / level)
+    for drop in ("corner", "step9_above", "beyond_low"):
+        with pytest.raises(tuning.TuningError):
+            tuning.sample_cases([case for case in found if case[0] != drop])
+
+
+@pytest.mark.parametrize("seed, header", [(None, DRAWN), ("x", DRAWN), ("4", PLAIN), ("", None)])
+def test_bench_stops_before_simulating_on_a_bad_seed_or_header(tmp_path, monkeypatch, seed, header):
+    environment = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_DIR": tmp_path,
+                   "SIGNOFF_VDD": "2.5", "SIGNOFF_VDD_CMOS": "1.2", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "0"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, str(value))
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+    if header is not None:
+        (tmp_path / "header.spice").write_text(header)
+    monkeypatch.setattr(tuning, "build_search", lambda folder: pytest.fail("the bench went on to simulate"))
+    with pytest.raises(tuning.TuningError):
+        tuning.main()
+
+
+def bent_replica(bend, calls):
+    """Held level against scale with a top end that bends down, as the comparator's pair makes it."""
+    def replica(scale):
+        calls.append(scale)
+        linear = 0.5 / scale
+        return [1] * 17, linear - bend * max(0.0, linear - 0.8) ** 2
+    return replica
+
+
+def test_flag_case_is_stepped_past_its_level():
+    calls = []
+    replica = bent_replica(1.5, calls)
+    fit = tuning.scale_fit((1.0, replica(1.0)[1]), (0.8, replica(0.8)[1]))
+    start = fit(0.97)
+    assert replica(start)[1] < 0.97 - tuning.FLAG_TOLERANCE
+    calls.clear()
+    scale, _, level = tuning.place_flag_case(replica, start, (0.8, 0.625), 0.97, "high")
+    assert level >= 0.97 - tuning.FLAG_TOLERANCE and scale < start
+    assert calls[0] == start and calls[-1] == scale and 2 <= len(calls) <= 1 + tuning.FLAG_STEPS
+
+
+def test_flag_case_on_its_level_takes_one_run():
+    calls = []
+    replica = bent_replica(0.0, calls)
+    scale, _, level = tuning.place_flag_case(replica, 0.5 / 0.97, (0.8, 0.625), 0.97, "high")
+    assert calls == [scale] and level == pytest.approx(0.97)
+    calls.clear()
+    scale, _, level = tuning.place_flag_case(replica, 0.5 / 0.30, (1.0, 0.5), 0.30, "low")
+    assert calls == [scale] and level == pytest.approx(0.30)
+
+
+def test_flag_case_that_cannot_reach_its_level_fails():
+    stuck = lambda scale: ([1] * 17, min(0.94, 0.5 / scale))
+    with pytest.raises(tuning.TuningError):
+        tuning.place_flag_case(stuck, 0.5 / 0.97, (0.8, 0.625), 0.97, "high")
+    with pytest.raises(tuning.TuningError):
+        tuning.place_flag_case(lambda scale: ([0] * 17, max(0.36, 0.5 / scale)), 0.5 / 0.30, (1.0, 0.5), 0.30, "low")
+
+
 def test_sheet_scales_the_corner_value():
     setup = Setup("h", "n", "f", 2.375, 1.14, "slow", "wcs", "wcs", 100.0)
     assert tuning.sheet_line(setup, 1.0) == []
