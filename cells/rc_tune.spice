@@ -72,7 +72,7 @@ Cwa a gnd 8f   $ replica string and amplifier input, about 40 um
 
 * REPLICA AMPLIFIER
 * Two stages, pmos input, holding a at vref through the follower Mf. Input a is the inverting side.
-* Random offset about 1.6 mV (sigma, 160 kit mismatch samples at tt), 0.5% of the replica current.
+* Random offset about 1.6 mV (sigma, 80 kit mismatch samples at tt), 0.5% of the replica current.
 * The pair is wide for gm, which divides the mirror's share, and the mirror is kept short because a
 * longer one put its pole under the loop's crossover and the loop rang for 40 ns after power-up.
 XMat oa pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u        $ 10 uA
@@ -175,9 +175,11 @@ Cwt tap gnd 5f   $ tree output to the comparator, about 25 um
 * Random offset about 2.0 mV (sigma, 160 kit mismatch samples at tt and at slow), 0.9% of the held
 * level at tt and 1.2% at slow: the first pair gives 1.55 mV, and the second pair divided by the
 * first stage's gain of about 2, the loads and the later stages 1.2 mV. With the amplifier that is
-* about 3.2% of tau at 3 sigma at tt and 3.8% at slow.
-* The first pair adds about 19 fF to p (0.8% of the integrator's capacitance at tt, 1.0 to 1.2% at
-* other levels and corners). None of it follows the cmim corner, so XCf must give up the same amount.
+* about 3.2% of tau at 3 sigma at tt and 3.8% at slow. At fast and 100 C with the inputs near the low
+* flag's tap the gain is lower, and the offset is about 3.5 mV (sigma, 40 samples).
+* The first pair adds about 19 fF to p, 0.75 to 0.87% of the integrator's capacitance at a level of
+* 0.5 at tt, slow and fast, and 1.1 to 1.2% at levels of 0.4 and 0.8 at tt. None of it follows the
+* cmim corner, so XCf must give up the same amount.
 XMct ct nb gnd gnd sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u    $ 15 uA
 XMc1 xc tap ct gnd sg13_lv_nmos w=16u l=0.75u as=4.64p ad=4.64p ps=32.58u pd=32.58u   $ 12 um2 each, 1.6 mV sigma for the pair
 XMc2 yc p ct gnd sg13_lv_nmos w=16u l=0.75u as=4.64p ad=4.64p ps=32.58u pd=32.58u

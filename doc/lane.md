@@ -217,7 +217,7 @@ The bench took 1670 s of CPU for the 20 seeds (`/usr/bin/time`, `-j 3`, user and
 
 `rc_tune` measures the RC product of the kit's rppd and cap_cmim with the parts that the tail filter is built from. The replica resistor is sixteen segments identical to the filter's `XRp` (rppd, 2 by 4.71 um) in series with an lv switch that is always on. The switch is 2.53 um wide, which gives about 275 ohm, so its share of the replica resistance equals the share that the main bank switch has of the filter's time constant at code 1000 (0.80 of its Ron over the filter resistor). The integrating capacitor is six cap_cmim plates of the filter's main plate size and an hv nmos gate capacitor of about 535 fF. The gate capacitor gives the integrator the same share of capacitance that does not follow the cmim corner as the filter node has at code 1000 (about 91 fF of 391 fF), so the level follows the filter at the cap corners.
 
-A two-stage amplifier holds the top of the replica string at `vref` through an nmos follower, so the string carries vref/(R + Ron). The follower's drain current is steered into the integrating node `p` while `rc_integrate` is high and into `vdd` otherwise, so the amplifier never leaves its loop. `rc_reset` precharges `p` to `vdd`. After T = 4 word clocks (16 ns) `p` holds vdd - vref T/(RC).
+A two-stage amplifier holds the top of the replica string at `vref` through an nmos follower, so the string carries vref/(R + Ron). Its input pair is 16 by 1 um and its mirror 1 by 3 um. A longer mirror would divide the mirror's offset further, but its pole then fell inside the loop's crossover and the loop rang after power-up (see the failure note on the amplifier's long mirror). A 20 k resistor in series with the 200 fF Miller capacitor damps the loop, which settles within 0.4 mV before the integration at every corner and at 0 and 100 C. The follower's drain current is steered into the integrating node `p` while `rc_integrate` is high and into `vdd` otherwise, so the amplifier never leaves its loop. `rc_reset` precharges `p` to `vdd`. After T = 4 word clocks (16 ns) `p` holds vdd - vref T/(RC).
 
 One rppd ladder from `vdd` to ground gives `vref` and the 17 comparison taps. A tap's threshold depends only on the resistance above the tap over the resistance of the `vref` section, so `vdd` and `vref` cancel. Every ladder piece has the same length, and a piece of k bases is (wb + xw)/k - xw wide, which scales its body and its heads together, so the ratios hold at both rppd corners. The `vref` section (`kref`) is set so that the held level is 0.5000 of full scale at typical passives and 25 C, where the tail filter gives 250.0 ps at code 1000 against its 250 ps target.
 
@@ -227,15 +227,28 @@ One rppd ladder from `vdd` to ground gives `vref` and the 17 comparison taps. A 
 | k = 1 to 15 | threshold between codes k-1 and k (`igura.codes.thresholds()[k-1]`) |
 | 16 | 0.95, high flag |
 
-A binary tree of pmos switches routes the selected tap to the comparator, since every tap sits between 0.7 and 1.1 V. The comparator is two nmos pairs loaded by 60 k of rppd ahead of a mirror-loaded pair and two inverters. `rc_cmp` is high when the held level is above the selected tap's level.
+A binary tree of pmos switches routes the selected tap to the comparator, since every tap sits between 0.7 and 1.1 V. The comparator is two resistor-loaded nmos pairs ahead of a mirror-loaded pair and two inverters. `rc_cmp` is high when the held level is above the selected tap's level. The first pair is 16 by 0.75 um (12 um2 a device) for matching, and its 12 k loads drop only about 0.28 V with the pair fully switched. The device on `p` then stays saturated while `p` integrates down from `vdd`, so its gate adds a small and nearly constant share to the integrator (see the failure note on the comparator pair loading the held node). The second pair is 6 by 1 um on 60 k loads.
+
+The random offsets below come from the kit's mismatch sections, in DC sweeps of 160 copies of the comparator section (and operating points of 80 copies of the amplifier section) in one ngspice deck each, seeds 1 to 4 at 27 C with typical resistors (the fast row is seed 1 at 100 C). These decks were scratch runs and are not kept in the project. A comparator offset moves the decided level, and so tau, by the offset over the held level in volts (0.21 V at tt, 0.17 V at slow and 100 C). An amplifier offset moves the replica current by the offset over `vref`.
+
+| Block | Random offset (sigma) | Share of tau (sigma) | Before this sizing (60 copies) |
+|---|---|---|---|
+| comparator | 2.0 mV at tt, 1.9 mV at slow | 0.94% at tt, 1.2% at slow | 5.3 mV, 2.5% |
+| comparator, fast and 100 C, inputs at 1.13 V | 3.5 mV, mean -2.9 mV (40 copies) | 1.4% | not run |
+| replica amplifier | 1.6 mV | 0.48% | 4.8 mV, 1.5% |
+| both, 3 sigma | | 3.2% at tt, 3.8% at slow, 4.4% at fast and 100 C | 8.7% at tt |
+
+The comparator's first pair adds about 19 fF to `p`, 0.75 to 0.87% of the integrator's capacitance at a level of 0.5 at tt, slow and fast (0 C), and 1.1 to 1.2% at levels of 0.4 and 0.8 at tt. These figures compare the replica transient with and without the sizing of the comparator section, with the sized amplifier in both. None of it follows the cmim corner, so the gate capacitor `XCf` has to give up the same amount to keep the integrator's share of such capacitance equal to the filter's.
+
+The larger first pair loads the selected tap, which settles through the pmos tree. In a scratch transient of the comparator section with its tap input stepped by 70 mV through 15 k, the output reached a decision of 1.5 mV overdrive within 11.9 ns at slow and 100 C and within 10.5 ns at tt and 0 C, against 9.5 and 8.2 ns with the comparator before the change. The logic samples `rc_cmp` 12 ns after it moves the tap, so a decision after a large tap step is resolved to about 1.5 mV, where the first cut resolved about 1 mV.
 
 | Quantity | Value at tt, 1.2 V |
 |---|---|
 | `vref` | 0.33 V |
 | full scale | 0.42 V |
 | replica current | 31 uA |
-| comparator offset, systematic | under 0.4 mV at every corner and temperature, except 0.95 mV at fast and 100 C |
-| supply current | 0.145 mA (0.129 at slow, 0.156 at fast) |
+| comparator offset, systematic | about -0.4 mV at tt and -0.1 mV at slow, at 27 C (mean of the 160 mismatch samples); the other corners and temperatures were not run on the sized comparator |
+| supply current | 0.158 mA at 0 C and 0.150 mA at 100 C (0.148 and 0.138 at slow, 0.166 and 0.157 at fast) |
 
 | Port | Direction | Use |
 |---|---|---|
@@ -246,9 +259,9 @@ A binary tree of pmos switches routes the selected tap to the comparator, since 
 | `vbn` | in | data-path bias line, one narrow unit gives the cell's 5 uA reference |
 | `vdd`, `gnd` | supply | 1.2 V CMOS supply and ground |
 
-Note that the comparator's input pair changes the held node's charge as it swings. A full swing moves `p` by about 0.8 mV, and near a threshold about half of that, which is within the calibration at typical.
+Note that the comparator's input pair changes the held node's charge as it swings. The first switch from `p` to a tap, at the low flag's tap, moves `p` up by about 2.2 mV at tt (0.6 mV with the first cut's pair), which the calibration at typical takes in.
 
-The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. It gave levels of 0.5000 at tt, 0.4231 at slow and 0.5914 at fast, with decisions that agree with the level table at every corner.
+The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. On the sized comparator (`signoff sim signoff/lane.toml rctune_tb --corner tt,slow,fast --at temp=0,100`, schematic, 2026-12-21, with the ladder and `XCf` of commit 78e2eaf) it gave levels of 0.4984 and 0.4901 at tt (0 and 100 C), 0.4275 and 0.4204 at slow and 0.5873 and 0.5775 at fast. Before the sizing the levels were 0.5000 at tt (25 C), 0.4231 at slow (100 C) and 0.5914 at fast (0 C), so the first pair's 19 fF took 0.003 to 0.004 off each level, a fifth of a step or less. Every decision agrees with the level table except tap 8 at tt. There the level is 3.7 mV above the threshold, and tap 8 follows tap 16 directly, a step of 190 mV on the tap. The comparator had not left its previous decision by the end of the 12 ns window, with the tap 2.0 mV from `p` after the first switch's kick. The logic never makes that step, since it always tries the low flag's tap after the high flag's, and after tap 0 (a step of 75 mV) it resolves tap 8 at this level.
 
 ### Search
 
@@ -276,13 +289,17 @@ The same is done for resistor cases that scale the sheet resistance of every rpp
 
 - the corner itself;
 - levels 0.3% below and above the thresholds between 1000 and 1001 and between 1001 and 1010, the two largest code steps (about 11.8% and 10.5% of tau). At 0.3% a case lies about 0.7 mV from its threshold, so the comparator's offset may put it on the other code, which is then the one judged;
-- levels of 0.97 and 0.30, past each end of the code range, where the flag must be raised and the end code applied.
+- levels of 0.97 and 0.30, past each end of the code range, where the flag must be raised and the end code applied. A flag case that the fit places more than 0.005 short of its level is moved by secant steps (at most three), because the comparator's pair bends the held level near the high flag, and a case that cannot be placed fails the run.
 
 The bench prints `tau_error_pct`, the error of largest magnitude with its sign over the in-range cases at both temperatures, and `flag_cases_failed`. The two cases past the code range are judged by their flag and end code alone, since a resistor outside the range cannot be tuned into it, and their filter is not simulated. The corner's `code` and held `level` are printed too, and `igura.tuning.tuned_code(setup)` gives the lane the code, the flags and the level found at its corner.
 
+The same bench serves the mismatch rows `tuning_tau_error_samples` and `tuning_flag_cases_samples` (4 samples at tt, at 0 and 100 C). signoff keys each run by its corner, conditions and seed, so the plain rows and the sample rows never share a run, and it sets `SIGNOFF_SEED` empty for a plain run and to the sample's number for a sample, whose header then loads the kit's `_mismatch` sections. The bench reads the seed first and stops if it is missing or not a positive integer, or if the header's mismatch sections do not agree with it. A sample runs `sample_cases`: the corner, both sides of the two largest code steps and the two flag cases, with the filter at 0 and 100 C. This is the whole plain set, since the plain set has no other cases, so a sample costs what a plain run costs (67 to 70 s of one core at tt in the run below). Four samples at two temperatures add about 560 s to CI. Every replica deck of a sample draws the same mismatch, since the decks differ only in the sheet-resistance line, and the filter decks draw their own. The held level differs from sample to sample, so a sample that repeated another would be seen.
+
+Note that the step cases sit 0.3% of level from the nominal threshold. A sample's comparator offset shows in them only as a code on the other side of the step, which changes the error by little, while the offset's full effect on the worst resistor is its size over the held level (see the offset table above). The flag cases, 0.02 and 0.015 of full scale past the flags, and the corner's own code show larger offsets.
+
 ### Results
 
-Each figure below is from the tuning bench in the CI run of 2026-12-21 (`signoff run signoff/lane.toml`, the same runs as `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T`), on the schematic, with T of 0 and 100 C (the temperature at which the code is found). The worst cases were read from the runs of 2026-12-20 at the finer time step, which gave the same codes and levels. The corner's code and level are those found at that temperature.
+The first table is the cell before the comparator and amplifier were sized (commit 78e2eaf). Each of its figures is from the tuning bench in the CI run of 2026-12-21 (`signoff run signoff/lane.toml`, the same runs as `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T`), on the schematic, with T of 0 and 100 C (the temperature at which the code is found). The worst cases were read from the runs of 2026-12-20 at the finer time step, which gave the same codes and levels. The corner's code and level are those found at that temperature.
 
 | Corner | Found at | Code | Level | `tau_error_pct` | Worst case | `flag_cases_failed` |
 |---|---|---|---|---|---|---|
@@ -301,4 +318,32 @@ The row of ±12% holds at every corner and temperature, with the worst figure +8
 
 The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
 
-The bench does not simulate mismatch. The comparator's input pair (2 by 0.5 um) and the amplifier's pair are sized for speed and headroom, and their random offset is not yet shown against the 3 mV allowed at the held level. The case past the low end of the code range reads 0.300 and the one past the high end 0.96 to 0.97, and both raise their flag and apply their end code at every corner and temperature.
+The sized cell (commit f33f3cc, with the ladder, `XCf` and `kref` of commit 78e2eaf) gave the figures below in `signoff sim -j 2 signoff/lane.toml tuning --corner tt,slow,fast --samples 4` (bench of commit c6d6af5, schematic, 2026-12-21).
+
+| Corner | Found at | Code | Level | `tau_error_pct` | `flag_cases_failed` |
+|---|---|---|---|---|---|
+| tt | 0 C | 1000 | 0.4984 | +6.86 | 0 |
+| tt | 100 C | 1000 | 0.4902 | +5.79 | 0 |
+| slow | 0 C | 0100 | 0.4275 | +7.86 | 0 |
+| slow | 100 C | 0100 | 0.4204 | -6.70 | 0 |
+| fast | 0 C | 1001 | 0.5873 | -7.67 | 0 |
+| fast | 100 C | 1001 | 0.5775 | -6.94 | 0 |
+
+Every level fell by 0.002 to 0.004 of full scale, a fifth of a step or less, from the first pair's 19 fF on `p`. The only code that moved is slow at 0 C, from 0101 to 0100. Its level of 0.4275 is 0.0004 above the threshold of 0101, closer than the first switch's kick of about 0.005, so the comparator reads it below. The high flag case took one secant step in 19 of the 30 runs of that sim (at slow and 100 C from 0.951 to 0.973), and none took more.
+
+#### Mismatch samples
+
+The sized rows below are from the run above. The rows before the sizing are from `signoff sim -j 2 signoff/lane.toml tuning --corner tt --samples 4` on the cell of commit 78e2eaf (schematic, 2026-12-21), which shows the finding. That run had the bench's seed path but not yet the secant step for flag cases, which its flag cases (0.966 to 0.970 and 0.300) would not have taken. Each sample is the same draw at 0 and 100 C. In CI the sample rows run at tt only, and the sim above ran them at slow and fast as well.
+
+| Cell | Found at | Held level over the samples (plain run) | Corner codes | Worst `tau_error_pct` | Flag cases failed |
+|---|---|---|---|---|---|
+| before | 0 C | 0.4832 to 0.5056, sigma 0.0104 (0.5013) | 1000, 1000, 0111, 0111 | +9.37 (sample 2) | samples 2 (low flag) and 4 (high flag) |
+| before | 100 C | 0.4768 to 0.4982, sigma 0.0100 (0.4940) | 1000, 1000, 0111, 0111 | -10.53 (sample 3) | samples 2 (low flag) and 4 (high flag) |
+| sized | 0 C | 0.4865 to 0.5010, sigma 0.0065 (0.4984) | 1000, 1000, 0111, 1000 | +8.00 (sample 4) | none |
+| sized | 100 C | 0.4787 to 0.4924, sigma 0.0063 (0.4902) | 1000, 1000, 0111, 1000 | +6.60 (sample 2) | none |
+| sized, slow | 0 C | 0.4171 to 0.4294, sigma 0.0056 (0.4275) | 0100, 0100, 0100, 0101 | +8.96 (sample 4) | none |
+| sized, slow | 100 C | 0.4103 to 0.4220, sigma 0.0054 (0.4204) | 0100, 0100, 0100, 0101 | +7.25 (sample 4) | none |
+| sized, fast | 0 C | 0.5736 to 0.5909, sigma 0.0078 (0.5873) | 1001, 1001, 1001, 1010 | +8.87 (sample 4) | samples 1 and 2 (low flag) |
+| sized, fast | 100 C | 0.5643 to 0.5805, sigma 0.0074 (0.5775) | 1001, 1001, 1001, 1010 | +7.19 (sample 4) | samples 1 and 2 (low flag) |
+
+Before the sizing, sample 4 decided code 0111 at a held level of 0.5056, 0.016 of full scale (6.7 mV) above the threshold of 1000, and failed the high flag at 0.968. Sample 2 failed the low flag at 0.300. Both rows of samples are met at tt on the sized cell, with the worst error 4.0 points inside the ±12% row, and the error row holds at slow and fast too (worst +8.96%). At fast, samples 1 and 2 decided at tap 0 that the held level was above the low flag in the low flag case, at both temperatures, with held levels of 0.288 to 0.291, about 11 mV under the flag, so the low flag was not raised. At 100 C, sample 1 decided with `p` 17 mV above the ladder's tap 0, after the first switch's kick. A DC sweep of the comparator at fast and 100 C with its inputs at 1.13 V gave 3.5 mV of random and -2.9 mV of systematic offset, where the first stage's gain is lowest, which does not explain 17 mV by itself. The cause was not found, and the item is on the pending list (`rc_tune-low-flag-fast`). Sample 3 reads a level 2.4% under the plain run's on the sized cell (3.6% before), so most of its shift comes from blocks other than the amplifier and comparator. That was not taken further here. Four samples at each temperature show the offsets only to about 1.3 sigma, so the offset table above, not the samples, bounds the offset at 3 sigma.
