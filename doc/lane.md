@@ -346,4 +346,4 @@ The sized rows below are from the run above. The rows before the sizing are from
 | sized, fast | 0 C | 0.5736 to 0.5909, sigma 0.0078 (0.5873) | 1001, 1001, 1001, 1010 | +8.87 (sample 4) | samples 1 and 2 (low flag) |
 | sized, fast | 100 C | 0.5643 to 0.5805, sigma 0.0074 (0.5775) | 1001, 1001, 1001, 1010 | +7.19 (sample 4) | samples 1 and 2 (low flag) |
 
-Before the sizing, sample 4 decided code 0111 at a held level of 0.5056, 0.016 of full scale (6.7 mV) above the threshold of 1000, and failed the high flag at 0.968. Sample 2 failed the low flag at 0.300. Both rows of samples are met at tt on the sized cell, with the worst error 4.0 points inside the ±12% row, and the error row holds at slow and fast too (worst +8.96%). At fast, samples 1 and 2 decided at tap 0 that the held level was above the low flag in the low flag case, at both temperatures, with held levels of 0.288 to 0.291, about 11 mV under the flag, so the low flag was not raised. At 100 C, sample 1 decided with `p` 17 mV above the ladder's tap 0, after the first switch's kick. A DC sweep of the comparator at fast and 100 C with its inputs at 1.13 V gave 3.5 mV of random and -2.9 mV of systematic offset, where the first stage's gain is lowest, which does not explain 17 mV by itself. The cause was not found, and the item is on the pending list (`rc_tune-low-flag-fast`). Sample 3 reads a level 2.4% under the plain run's on the sized cell (3.6% before), so most of its shift comes from blocks other than the amplifier and comparator. That was not taken further here. Four samples at each temperature show the offsets only to about 1.3 sigma, so the offset table above, not the samples, bounds the offset at 3 sigma.
+Before the sizing, sample 4 decided code 0111 at a held level of 0.5056, 0.016 of full scale (6.7 mV) above the threshold of 1000, and failed the high flag at 0.968. Sample 2 failed the low flag at 0.300. Both rows of samples are met at tt on the sized cell, with the worst error 4.0 points inside the ±12% row, and the error row holds at slow and fast too (worst +8.96%). At fast, samples 1 and 2 decided at tap 0 that the held level was above the low flag in the low flag case, at both temperatures, with held levels of 0.288 to 0.291, about 11 mV under the flag, so the low flag was not raised. At 100 C, sample 1 decided with `p` 17 mV above the ladder's tap 0, after the first switch's kick. The low flag case at fast scales every rppd by about 2.0, the comparator's 12 k and 60 k loads with it, which leaves the second pair with little headroom. With the comparator's four loads shortened by the same factor, the deck of sample 1 at 100 C decided every tap low and raised the flag (a scratch rerun of that deck). A DC sweep of the comparator at fast and 100 C with its inputs at 1.13 V and its own loads gave 3.5 mV of random and -2.9 mV of systematic offset. A sheet resistance twice the typical is far outside the kit's corners, but the first cut's comparator passed this case, so the item is on the pending list (`rc_tune-low-flag-fast`). Sample 3 reads a level 2.4% under the plain run's on the sized cell (3.6% before), so most of its shift comes from blocks other than the amplifier and comparator. That was not taken further here. Four samples at each temperature show the offsets only to about 1.3 sigma, so the offset table above, not the samples, bounds the offset at 3 sigma.
