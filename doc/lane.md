@@ -238,7 +238,7 @@ The random offsets below come from the kit's mismatch sections, in DC sweeps of 
 | replica amplifier | 1.6 mV | 0.48% | 4.8 mV, 1.5% |
 | both, 3 sigma | | 3.2% at tt, 3.8% at slow, 4.4% at fast and 100 C | 8.7% at tt |
 
-The comparator's first pair adds about 19 fF to `p`, 0.75 to 0.87% of the integrator's capacitance at a level of 0.5 at tt, slow and fast (0 C), and 1.1 to 1.2% at levels of 0.4 and 0.8 at tt. These figures compare the replica transient with and without the sizing of the comparator section, with the sized amplifier in both. None of it follows the cmim corner, so the gate capacitor `XCf` has to give up the same amount to keep the integrator's share of such capacitance equal to the filter's.
+The comparator's first pair adds about 19 fF to `p`, 0.75 to 0.87% of the integrator's capacitance at a level of 0.5 at tt, slow and fast (0 C), and 1.1 to 1.2% at levels of 0.4 and 0.8 at tt. None of it follows the cmim corner, so the gate capacitor `XCf` has to give up the same amount to keep the integrator's share of such capacitance equal to the filter's. These figures compare the replica transient with and without the sizing of the comparator section, with the sized amplifier in both.
 
 The larger first pair loads the selected tap, which settles through the pmos tree. In a scratch transient of the comparator section with its tap input stepped by 70 mV through 15 k, the output reached a decision of 1.5 mV overdrive within 11.9 ns at slow and 100 C and within 10.5 ns at tt and 0 C, against 9.5 and 8.2 ns with the comparator before the change. The logic samples `rc_cmp` 12 ns after it moves the tap, so a decision after a large tap step is resolved to about 1.5 mV, where the first cut resolved about 1 mV.
 
@@ -247,7 +247,7 @@ The larger first pair loads the selected tap, which settles through the pmos tre
 | `vref` | 0.33 V |
 | full scale | 0.42 V |
 | replica current | 31 uA |
-| comparator offset, systematic | about -0.4 mV at tt and -0.1 mV at slow, at 27 C (mean of the 160 mismatch samples); the other corners and temperatures were not run on the sized comparator |
+| comparator offset, systematic | about -0.4 mV at tt and -0.1 mV at slow at 27 C, and -2.9 mV at fast and 100 C with the inputs at 1.13 V (means of the mismatch samples above) |
 | supply current | 0.158 mA at 0 C and 0.150 mA at 100 C (0.148 and 0.138 at slow, 0.166 and 0.157 at fast) |
 
 | Port | Direction | Use |
