@@ -15,7 +15,7 @@ XMb3 nb nb gnd gnd sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .param wb = 6u
 .param xw = 0.006u
 .param lb = 10.6u
-.param kref = 37.77
+.param kref = 33.705
 .param kmid = 54
 XRt0a vdd ta gnd rppd w={(wb+xw)/7.56-xw} l=lb
 XRt0b ta t0 gnd rppd w={(wb+xw)/7.56-xw} l=lb   $ flag low, 30.24/96 of full scale
@@ -48,9 +48,10 @@ Cwref vref gnd 10f   $ vref line to the amplifier, about 50 um
 
 * REPLICA
 * Sixteen tail-resistor segments, each exactly the tail filter's XRp, in series with a switch that
-* is always on. Its width gives 16 x 0.80 of the bank's main switch resistance, the share that
-* switch has of the tail filter's time constant at code 1000, so the replica follows Ron/R. It is
-* scaled with the bank switches, which are twice the width their range needs.
+* is always on. The switch makes 1.14% of the replica's resistance, the share that the bank's main
+* switch has of the tail filter's time constant at code 1000, so the replica follows Ron/R. That
+* share is about Ron/R times the square of the main plate's share of C at 1000, and it was measured
+* by halving the main switch's Ron in filter runs at tt.
 XRs1 a s1 gnd rppd w=2u l=4.71u
 XRs2 s1 s2 gnd rppd w=2u l=4.71u
 XRs3 s2 s3 gnd rppd w=2u l=4.71u
@@ -67,7 +68,7 @@ XRs13 s12 s13 gnd rppd w=2u l=4.71u
 XRs14 s13 s14 gnd rppd w=2u l=4.71u
 XRs15 s14 s15 gnd rppd w=2u l=4.71u
 XRs16 s15 s16 gnd rppd w=2u l=4.71u
-XSr s16 vdd gnd gnd sg13_lv_nmos w=2.53u l=0.13u as=0.734p ad=0.734p ps=5.64u pd=5.64u   $ about 275 ohm
+XSr s16 vdd gnd gnd sg13_lv_nmos w=5.2u l=0.13u as=1.508p ad=1.508p ps=10.98u pd=10.98u   $ about 119 ohm
 Cwa a gnd 8f   $ replica string and amplifier input, about 40 um
 
 * REPLICA AMPLIFIER
@@ -83,21 +84,20 @@ XCc ya ga cap_cmim w=8u l=8u   $ about 100 fF, Miller compensation with the foll
 XMf d ga a gnd sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * INTEGRATING CAPACITOR
-* Six units of the tail filter's main plate, charged to vdd in reset and pulled down by the replica
-* current while rc_integrate is high.
-XCi1 p gnd cap_cmim w=13.97u l=13.97u
-XCi2 p gnd cap_cmim w=13.97u l=13.97u
-XCi3 p gnd cap_cmim w=13.97u l=13.97u
-XCi4 p gnd cap_cmim w=13.97u l=13.97u
-XCi5 p gnd cap_cmim w=13.97u l=13.97u
-XCi6 p gnd cap_cmim w=13.97u l=13.97u
+* Three units of the tail filter's main plate, charged to vdd in reset and pulled down by the replica
+* current while rc_integrate is high. Three of the 586 fF plates keep the integrator within 10% of
+* its size for the 250 ps target, so vref and the held range stay where the amplifier and the
+* comparator were sized.
+XCi1 p gnd cap_cmim w=19.58u l=19.58u
+XCi2 p gnd cap_cmim w=19.58u l=19.58u
+XCi3 p gnd cap_cmim w=19.58u l=19.58u
 
-* The filter node carries about 91 fF at code 1000 that is not cmim and does not follow the cmim
-* corner. This gate capacitor gives the integrator the same share of its capacitance (about 23%),
+* The filter node carries about 117 fF at code 1000 that is not cmim and does not follow the cmim
+* corner. This gate capacitor gives the integrator the same share of its capacitance (about 17%),
 * so the replica follows the filter at the cap corners. It is a thick-oxide device because an lv
 * gate of the same capacitance leaks about 0.1 uA at ff, 1.2 V and 100 C. It is in inversion over
 * the whole held range of p.
-XCf gnd p gnd gnd sg13_hv_nmos w=8u l=4u m=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u   $ about 535 fF
+XCf gnd p gnd gnd sg13_hv_nmos w=7u l=4u m=3 as=2.03p ad=2.03p ps=14.58u pd=14.58u   $ about 350 fF
 Cwp p gnd 8f   $ integrator node to the comparator and switches, about 40 um
 
 * STEERING AND RESET

@@ -2,7 +2,11 @@
 
 * TIME CONSTANT
 * Nominal tail time constant at code 1000. It is reset here, and only here, from the channel fit.
-.param tau_tail = 250p
+* The model bench at tt (signoff sim signoff/lane.toml model --corner tt, schematic, 2026-12-21)
+* fits 445 ps to the summer's cursors h3 to h16. With its tap record stretched, the model's eye
+* stays within 0.6 mV of its 162.1 mV peak from 450 to 525 ps, against 143.7 mV at 250 ps. 450 ps
+* is the end of that plateau where the model's losses at slow and fast on the fixed code are equal.
+.param tau_tail = 450p
 .param rfilt = 640      $ XRp, XRn below
 .param cnom = {tau_tail/rfilt}
 .param cdens = 1.53e-3  $ cap_cmim F/m2 with its fringe, at 5 to 20 um sides
@@ -11,11 +15,12 @@
 * The tap bases, the buffer collector, the off switches and the plate leaks add to every code, so
 * this fixed capacitance is taken from the two main plates. The unselected low bank carries twice
 * the off-state capacitance of the unselected high bank, so each bank has its own allowance.
-* An off switch also keeps about 7% of its plate, which shortens every binary step, so the binary
-* plates are drawn kbin over their nominal values.
-.param cpar_low = 91f   $ at codes 1000 to 1111
-.param cpar_high = 97f  $ at codes 0000 to 0111
-.param kbin = 1.04
+* An off switch also keeps about 7% of its plate, and an unselected bank's leaks shunt the filter
+* resistor, which both shorten every binary step. The binary plates are drawn kbin over their nominal
+* values, which puts codes 1001 and 1010 at 1.117 and 1.234 times code 1000 in filter runs at tt.
+.param cpar_low = 116.4f $ at codes 1000 to 1111
+.param cpar_high = 137f $ at codes 0000 to 0111
+.param kbin = 1.06
 .param cl0 = {cnom - cpar_low}
 .param cl1 = {kbin*cnom/2}
 .param cl2 = {kbin*cnom/4}
@@ -60,9 +65,9 @@ XChn3 fn bhn3 cap_cmim w={sqrt(ch3/cdens)} l={sqrt(ch3/cdens)}
 
 * BANK SWITCHES
 * lv switches for their low Ron*Coff, which the tau range needs. An off switch's drain junction holds
-* its plate above -0.6 V, and the plate leaks below hold it near gnd. The switches are twice the
-* width that the range alone needs, so Ron is about 3% of tau at code 1000. Ron rises about 25% from
-* 0 to 100 C, which a frozen code cannot follow.
+* its plate above -0.6 V, and the plate leaks below hold it near gnd. The width per farad is twice
+* what the range needed at 250 ps, so Ron*C is under 2% of tau at code 1000, and the main switch
+* makes 1.1% of tau there. Ron rises about 25% from 0 to 100 C, which a frozen code cannot follow.
 .param wl0 = {cl0*kw}
 .param wl1 = {cl1*kw}
 .param wl2 = {cl2*kw}
@@ -92,8 +97,9 @@ XShn3 bhn3 sh3 gnd gnd sg13_lv_nmos w={wh3} l=0.13u as={wh3*0.29u} ad={wh3*0.29u
 * An off switch leaves its plate with no DC path, so at power-up the plate follows the filter node to
 * about 2 V and holds it across an lv device. Each plate leaks to gnd through rhigh with a time
 * constant near tleak, which puts a plate under 1 V about 8.5 ns after a 0.3 ns supply ramp. The
-* leaks of an unselected bank take up to 7% of the filter conductance, so the last few percent of a
-* step settle over about 10 ns. rhigh is five times shorter than rppd and adds about 1 fF a plate.
+* leaks of the unselected plates take up to 12% of the filter conductance, so the last tenth of a
+* step settles over about 10 ns. tleak cannot grow with tau, since the plates must be under the lv
+* limit 8 ns after power-up. rhigh is five times shorter than rppd and adds about 1 fF a plate.
 .param tleak = 8n
 .param rmax = 100k
 .param rsq = 1360     $ rhigh ohm/sq at typ, 0.46 um wide as drawn at 0.5 um
