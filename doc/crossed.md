@@ -442,3 +442,17 @@ The bias cell of `dac_settling`'s third attempt (its data-path line runs 24 unit
 - Every run of `bias_tb`, `clk_tb`, `ctle_tb`, `demux12_tb`, `dfb_tb`, `div_tb` and `filter_tb` was ok. The unit tail current was 92.4 to 101.0 uA, the bias cell woke in 4.2 to 4.6 ns, and `vbn` in idle stayed under 1 uV.
 - `dac_tb` stayed beyond `dac_settling` at every crossing, with 3.67 to 4.75 ns (6.3 to 7.4 ns on the kept cell) against 3.5 ns. The row is out of reach after three attempts and pending. Its DNL was 0.017 to 0.022 LSB, and the CTLE's `cal_zero` residual 0.08 to 0.10 mV.
 - `sampler_tb` failed at `ff_wcs_rc`. Three of its decision-memory runs stopped in the power-up at 1.14 ns, with the bench clock switching the latches while their tails came up, and `short_runs` read 3. Holding the bench clock until 1 ns carried that crossing through but stopped a run at `ff_hot_high` instead. The bench clock as a behavioural source with no breakpoints (as in the lane's decks) ran both crossings with `short_runs` 0, on ngspice with the deck of each crossing. With the kept bias cell, `python -m igura.crossed --bench sampler_tb` on commit `355ca9c` (2026-12-21) ran clean at all five crossings, with `short_runs` 0, clock to Q of 7.5 to 9.2 ps and data trim gains of 1.29 to 1.67 mV per code, so the bench was left as it is (failure note `sampler_tb-crossed-corners`). Its other crossings gave clock to Q of 7.7 to 9.2 ps and data trim gains of 1.29 to 1.60 mV per code.
+
+### Tail filter at 450 ps
+
+After the tail filter was set for its 450 ps target, `filter_tb` and `rctune_tb` were run again at the five crossings with `python -m igura.crossed --bench filter_tb --bench rctune_tb --doc build/crossed_filter.md` on commit `aa99bf8` (2026-12-21), which keeps the generated table above as it was. Every run was ok. The plates of the filter's unselected banks are the drains of its lv switches, whose gates are then at 0 V, and they stayed under the 1.32 V limit from 8 ns after power-up. The closest were 1.266 V at `ff_wcs_rc` and 1.246 V at `ss_cold`, against 1.268 and 1.247 V with the 250 ps banks, because the leaks keep their time constant. A selected switch has its drain near gnd and its gate at `vdd`, at most 1.26 V.
+
+| Crossing | tau_ps_0000 | tau_ps_1000 | tau_ps_1111 | swing_mvppd | plate_max_v | rctune_tb level |
+|---|---|---|---|---|---|---|
+| ss_cold | 353.1 | 526.2 | 938.5 | 400.3 | 1.246 | 0.426 |
+| ff_hot_low | 280.5 | 399.2 | 692.3 | 353.8 | 0.595 | 0.5902 |
+| ff_hot_high | 280.9 | 399.4 | 692.0 | 373.7 | 0.654 | 0.5899 |
+| ff_wcs_rc | 350.5 | 523.8 | 938.2 | 441.8 | 1.266 | 0.4199 |
+| ss_bcs_rc | 266.8 | 384.3 | 679.3 | 340.9 | 0.763 | 0.6056 |
+
+Every `rctune_tb` decision agreed with the level table. The tuning bench is not a block bench of the crossed configuration, so it was run from a copy of that configuration with the tuning bench added (`signoff sim CONFIG tuning --corner C -j 1`, 2026-12-21). Its worst tuned error was +7.63% at `ss_cold`, +8.79% at `ff_hot_low`, +8.85% at `ff_hot_high`, -6.84% at `ff_wcs_rc` and +10.05% at `ss_bcs_rc`, inside the ±12% row, with every case past the code range flagged.
