@@ -15,7 +15,7 @@ XMb3 nb nb gnd gnd sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .param wb = 6u
 .param xw = 0.006u
 .param lb = 10.6u
-.param kref = 33.705
+.param kref = 36.357
 .param kmid = 54
 XRt0a vdd ta gnd rppd w={(wb+xw)/7.56-xw} l=lb
 XRt0b ta t0 gnd rppd w={(wb+xw)/7.56-xw} l=lb   $ flag low, 30.24/96 of full scale
@@ -101,7 +101,7 @@ XCi3 p gnd cap_cmim w=19.58u l=19.58u
 * so the replica follows the filter at the cap corners. It is a thick-oxide device because an lv
 * gate of the same capacitance leaks about 0.1 uA at ff, 1.2 V and 100 C. It is in inversion over
 * the whole held range of p.
-XCf gnd p gnd gnd sg13_hv_nmos w=7u l=4u m=3 as=2.03p ad=2.03p ps=14.58u pd=14.58u   $ about 350 fF
+XCf gnd p gnd gnd sg13_hv_nmos w=9u l=4u m=3 as=2.61p ad=2.61p ps=18.58u pd=18.58u   $ about 470 fF
 Cwp p gnd 8f   $ integrator node to the comparator and switches, about 40 um
 
 * STEERING AND RESET
