@@ -96,11 +96,13 @@ XCi1 p gnd cap_cmim w=19.58u l=19.58u
 XCi2 p gnd cap_cmim w=19.58u l=19.58u
 XCi3 p gnd cap_cmim w=19.58u l=19.58u
 
-* The filter node carries about 117 fF at code 1000 that is not cmim and does not follow the cmim
-* corner. This gate capacitor gives the integrator the same share of its capacitance (about 17%),
-* so the replica follows the filter at the cap corners. It is a thick-oxide device because an lv
-* gate of the same capacitance leaks about 0.1 uA at ff, 1.2 V and 100 C. It is in inversion over
-* the whole held range of p.
+* The filter node carries capacitance that is not cmim and does not follow the cmim corner. This
+* gate capacitor gives the integrator the same share, so the replica follows the filter at the cap
+* corners. It is sized so that the held level moves by the ratios of the filter's tau at code 1000,
+* 1.0765 at cap wcs and 0.9229 at bcs (tt, 25 C), with the comparator's pair on p. That takes more
+* than the filter's fixed allowance (116 fF in 703 fF) suggests. It is a thick-oxide device because
+* an lv gate of the same capacitance leaks about 0.1 uA at ff, 1.2 V and 100 C. It is in inversion
+* over the whole held range of p.
 XCf gnd p gnd gnd sg13_hv_nmos w=9u l=4u m=3 as=2.61p ad=2.61p ps=18.58u pd=18.58u   $ about 470 fF
 Cwp p gnd 8f   $ integrator node to the comparator and switches, about 40 um
 
