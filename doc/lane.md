@@ -151,27 +151,168 @@ A decision is read just ahead of the clock edge that opens the next latch, where
 
 ### Results
 
-Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T -j 1` on 2026-12-21, on the schematic, with the 450 ps target and T of 0 and 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature.
+| Run | untrimmed_mv | trimmed_mv | Limit on trimmed_mv |
+|---|---|---|---|
+| tt, no mismatch | 3.14 | 0.52 | 8 |
+| slow, no mismatch | 3.21 | 0.49 | 8 |
+| fast, no mismatch | 3.18 | 0.56 | 8 |
+| tt, 20 seeds, worst, unit trim | 36.4 | 37.1 (missed) | 8 |
+| slow, 19 of 20 seeds, worst, unit trim | 38.2 | 39.6 (missed) | 8 |
+| fast, 20 seeds, worst, unit trim | 36.1 | 35.9 (missed) | 8 |
+| tt, 20 seeds, worst, trims at twice the unit (CI run) | 36.4 | 2.84 (met) | 8 |
+| tt, 20 seeds, worst, ramped start | 36.4 | 2.86 (met) | 8 |
+| tt, 20 seeds, worst, with the clocked run on seeds 1 to 4 | 36.4 | 2.86 (met) | 8 |
+| tt, no mismatch, trims at twice the unit, with the clocked run | 3.51 | 0.89 (met) | 8 |
+| tt, 20 seeds, worst, thresholds as the decisions see them | 36.0 | 3.01 (met) | 8 |
+
+Up to the last row the figures are gain-stage thresholds, and the last row adds the latch offsets. Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. With the unit trim (±24 mV) at least one search railed on 10 of 20 seeds at tt, 12 of 19 at slow and 6 of 20 at fast, because the offsets outran the trim range (failure note trim-range-offsets). The trims are now two unit DACs (about ±48 mV), and on the same 20 seeds at tt no search rails. The rows with samples run at tt only in CI, so slow and fast were not run again with the wider trim. With the unit trim at slow, seed 10 failed all four attempts of its run after trim; that seed was not run at slow again.
+
+With the operating point first, a seed took about 41 s of CPU at tt and fast and 75 s at slow, where retries were more frequent (23 over 20 seeds). With the ramped start and the static runs alone a seed takes about 36 s at tt ([ci-time.md](ci-time.md)). Slow and fast have not been run with it.
+
+The last row comes from `signoff sim -j 3 signoff/lane.toml offset --corner tt --samples 20` (schematic, 2026-12-21). On the seeds with holds it gave the figures below. The smallest margin is the least distance of the summer output past a threshold as the decisions see it, on its hold's side, at any judged decision of the seed.
+
+| Seed | `mux_decisions_wrong` | Smallest margin (mV) | `latch_mv` ep | em | op | om | er |
+|---|---|---|---|---|---|---|---|
+| 1 | 0 | 3.12 | +0.35 | -2.51 | +2.50 | +1.09 | -0.35 |
+| 2 | 0 | 3.27 | +0.35 | +1.05 | +0.36 | +1.07 | +0.35 |
+| 3 | 0 | 3.03 | +0.35 | -0.35 | +1.05 | +6.03 | +0.35 |
+| 4 | 0 | 2.87 | +0.35 | -1.04 | +0.35 | +0.35 | +2.44 |
+
+All 80 judged decisions followed the input, where the trims from the gain-stage thresholds gave 6 wrong decisions on seed 1 and 2 on seed 3 (failure note offset-latch-path). Over the 100 slicers of the 20 seeds the latch offset lies between -6.10 and +6.03 mV, with a mean of +0.23 mV and a standard deviation of 2.07 mV, mostly in steps of about 0.7 mV, as the search's last step leaves them. The worst residual as the decisions see it is 3.01 mV (seed 18), and the worst untrimmed threshold 36.05 mV (seed 17).
+
+The gain-stage thresholds before trim agree to 0.2 uV with those of the revision before (bf697d7, same command and day) on 19 seeds. On seed 3 the first attempt of the untrimmed run stopped at 1.39 ns in the odd retiming latch, and the second, with the clock held the other way, moved them by up to 24 uV.
+
+The bench took 1670 s of CPU for the 20 seeds (`/usr/bin/time`, `-j 3`, user and system), against 1164 s for the revision before in the same conditions on the same day. The latch measurement roughly doubles each untrimmed run, from about 23 s to about 48 s of wall time on the shared machine, most of it the 0.7 ns of clocked time. The holds on seeds 1 to 4 take about 100 s each.
+
+## Rules for the logic
+
+- Idle requested during a calibration step defers until the step ends; a direct return to data from idle is allowed only once training has completed, and otherwise the interrupted step restarts after wake.
+- LMS pairs each error bit with branch 0's data bit of the same slot, as above.
+
+## Blocks
+
+| Cell | Ports | Notes |
+|---|---|---|
+| `rx_pad` | `rxp rxn padp padn vcc gnd` | 200 fF pad, ESD, 2 x 50 ohm to a decoupled common mode |
+| `ctle` | `inp inn outp outn cal_zero vbn vcc vdd gnd` | emitter-degenerated pair, RE with CE |
+| `summer` | `inp inn fp fn outp outn tail0 .. tail5 vbn vcc vdd gnd` | main pair plus IIR tap pair on `fp/fn` |
+| `tail_filter` | `dp dn fp fn rc0 rc1 rc2 rc3 vbn vcc vdd gnd` | CML driver into rppd R and two cap_cmim banks |
+| `dfb_mux` | `ep en op on ckp ckn outp outn vbn vcc gnd` | 2:1 of even and odd decisions at 16 Gb/s |
+| `sampler` | `inp inn thp thn ckp ckn outp outn vbn vcc gnd` | degenerated preamp, `thp/thn` are its load nodes, master-slave latch |
+| `trim_dac` | `b0 .. b5 outp outn vbn vdd gnd` | sinks (k/63) and ((63-k)/63) of one unit tail's current (about 100 uA, 87 to 114 uA over the corners) from `outp`, `outn`; `m` scales it |
+| `sel_mux` | `ap an bp bn sp sn ckp ckn outp outn f0 f1 vbn vcc vdd gnd` | `s` high picks `a` (+h1), then a latch open while `ck` is high |
+| `cml_latch` | `dp dn ckp ckn qp qn vbn vcc gnd` | transparent while `ckp` is high; `units` sets the tail in 100 uA units (default 10) |
+| `clk_buf` | `inp inn ckp ckn ckdp ckdn vbnc vcc gnd` | 50 ohm input termination to 0.76 vcc, L2 outputs, a copy delayed by about 30 ps for `dfb_mux` |
+| `cml_div2` | `ckp ckn qp qn lp ln rst vbnc vcc vdd gnd` | L2 clock in, L2 out at `q`, L1 at `l` for a converter, `rst` high holds `qp` low |
+| `demux12` | `dp dn ckp ckn ap an bp bn vbn vcc gnd` | 1:2, both outputs change after the rising `ckp`, `b` holds the earlier bit; `units` as `cml_latch` |
+| `cml2cmos` | `inp inn out vbn vcc vdd gnd` | L1 in, 1.2 V CMOS out |
+| `word_div` | `ck ckw rst vdd gnd` | CMOS divide-by-8 of static flops, shared by every 1:8; `ckw` rises on the first rising `ck` after `rst` and falls on the fifth |
+| `demux18` | `d ck ckw q0 .. q7 vdd gnd` | static master-slave shift register on the falling `ck`, word loaded on the falling `ckw`, `q0` the earliest bit; each pin is one small inverter (about 3 fF) |
+| `bias` | `iref bias_en vbn vbnc vcc vdd gnd` | |
+| `rc_tune` | `rc_reset rc_integrate rc_tap0 .. rc_tap4 rc_cmp vbn vdd gnd` | replica integrator, reference ladder and comparator, all on `vdd` |
+
+## Tail time-constant tuning
+
+### Replica and comparator
+
+`rc_tune` measures the RC product of the kit's rppd and cap_cmim with the parts that the tail filter is built from. The replica resistor is sixteen segments identical to the filter's `XRp` (rppd, 2 by 4.71 um) in series with an lv switch that is always on. The switch is 5.2 um wide, about 119 ohm, and makes 1.14% of the replica resistance. That is the share that the main bank switch has of the filter's time constant at code 1000, measured by halving the switch's Ron in filter runs at tt. It is about Ron/R times the square of the main plate's share of C, 0.7 of Ron/R, because the switch carries only the main plate's current. The integrating capacitor is three cap_cmim plates of the filter's main plate size (19.58 um, about 586 fF) and an hv nmos gate capacitor of about 470 fF. Three plates keep the integrator within 10% of its size for the earlier 250 ps target, so `vref`, the held range and the replica current stay near the values the amplifier and the comparator were sized for. The gate capacitor gives the integrator the share of capacitance that does not follow the cmim corner that the filter node has at code 1000, so the level follows the filter at the cap corners. It was sized from runs at tt and 25 C with cap wcs and bcs, in which the held level moves by 1/1.0766 and 1/0.9233 and the filter's time constant at code 1000 by 1.0765 and 0.9229. With the comparator's pair on `p`, that share is larger than the filter's fixed allowance (116 fF of 703 fF) suggests.
+
+A two-stage amplifier holds the top of the replica string at `vref` through an nmos follower, so the string carries vref/(R + Ron). The follower's drain current is steered into the integrating node `p` while `rc_integrate` is high and into `vdd` otherwise, so the amplifier never leaves its loop. `rc_reset` precharges `p` to `vdd`. After T = 4 word clocks (16 ns) `p` holds vdd - vref T/(RC).
+
+One rppd ladder from `vdd` to ground gives `vref` and the 17 comparison taps. A tap's threshold depends only on the resistance above the tap over the resistance of the `vref` section, so `vdd` and `vref` cancel. Every ladder piece has the same length, and a piece of k bases is (wb + xw)/k - xw wide, which scales its body and its heads together, so the ratios hold at both rppd corners. The `vref` section (`kref`) is set so that the held level is 0.5000 of full scale at typical passives and 25 C, where the tail filter gives 450.0 ps at code 1000 against its 450 ps target (`filter_tb` at tt). The target is set from the summer's cursors after the CTLE at tt, and the reason is given beside `tau_tail` in `tail_filter.spice`.
+
+| Tap (`rc_tap`) | Level (fraction of full scale) |
+|---|---|
+| 0 | 0.315, low flag |
+| k = 1 to 15 | threshold between codes k-1 and k (`igura.codes.thresholds()[k-1]`) |
+| 16 | 0.95, high flag |
+
+A binary tree of pmos switches routes the selected tap to the comparator, since every tap sits between 0.7 and 1.1 V. The comparator is two nmos pairs loaded by 60 k of rppd ahead of a mirror-loaded pair and two inverters. `rc_cmp` is high when the held level is above the selected tap's level.
+
+| Quantity | Value at tt, 1.2 V |
+|---|---|
+| `vref` | 0.32 V |
+| full scale | 0.43 V |
+| replica current | 31 uA |
+| comparator offset, systematic | under 0.4 mV at every corner and temperature, except 0.95 mV at fast and 100 C |
+| supply current | 0.145 mA (0.129 at slow, 0.156 at fast) |
+
+| Port | Direction | Use |
+|---|---|---|
+| `rc_reset` | in | precharge of `p`, active high |
+| `rc_integrate` | in | integration window, active high |
+| `rc_tap0` .. `rc_tap4` | in | tap select, `rc_tap0` the LSB |
+| `rc_cmp` | out | comparator decision |
+| `vbn` | in | data-path bias line, one narrow unit gives the cell's 5 uA reference |
+| `vdd`, `gnd` | supply | 1.2 V CMOS supply and ground |
+
+Note that the comparator's input pair changes the held node's charge as it swings. A full swing moves `p` by about 0.8 mV, and near a threshold about half of that, which is within the calibration at typical.
+
+The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. On the comparator of the mismatch sizing it gives levels of 0.5000 at tt, 0.4222 at slow and 0.5945 at fast (`signoff sim signoff/lane.toml rctune_tb --corner C`, 2026-12-21). The decisions agree with the level table at slow and fast. At tt it reads 0 at tap 8 (threshold 0.4896), although the held level puts `p` 4.5 mV under that tap. The tap's step kicks `p` up by 2.1 mV, and the comparator reads 1 there at a held level of 0.5047 (`kref` raised in a copy of the deck).
+
+### Search
+
+`rc_tune_ctrl` runs the search on `clk_word` after a one-cycle `start`. It asserts `rc_reset` for 8 cycles, which settles `p` from 0 V after power-up, waits one cycle, asserts `rc_integrate` for exactly 4 cycles, and then compares. Each comparison sets `rc_tap` and samples `rc_cmp` three cycles later. The high flag is tried first (tap 16), then the low flag (tap 0), and then four successive-approximation steps with the trial code as the tap. This gives the highest code whose lower threshold the level exceeds, as `igura.codes.search` does. A flag ends the search with its end code. `rc_code` changes only when `done` is pulsed, so the filter never sees a trial code, and a search takes 31 cycles (124 ns).
+
+| Port | Direction | Use |
+|---|---|---|
+| `clk`, `rst_n` | in | word clock, asynchronous reset |
+| `start` | in | one-cycle pulse that starts a search |
+| `rc_cmp` | in | from `rc_tune` |
+| `rc_reset`, `rc_integrate`, `rc_tap[4:0]` | out | to `rc_tune` |
+| `rc_code[3:0]` | out | to `tail_filter`, 1000 after reset, holds the last result |
+| `busy` | out | high from `start` to `done` |
+| `done` | out | one-cycle pulse at the end |
+| `flag_high` | out | level above 0.95, code 1111 applied |
+| `flag_low` | out | level below 0.315, code 0000 applied |
+
+The flags are cleared by the next `start`.
+
+### Tuning bench
+
+The `tuning` bench runs at every corner and at 0 and 100 C. At the corner and the run's temperature, one transient of the bias cell and `rc_tune` precharges, integrates and then sweeps all 17 taps with the logic's timing, and the comparator's output at the end of each window is taken as that tap's decision. The RTL `rc_tune_ctrl` then runs in Icarus, answered at each tap it selects by the transistor decision for that tap. The code it finds is frozen, and the tail filter's step response is measured on transistors at that code at 0 and at 100 C, loaded by the summer's tap pairs. The time constant is taken from the 20% and 80% crossings, as in `filter_tb`, and the error is measured against `tau_tail` of `tail_filter.spice`.
+
+The same is done for resistor cases that scale the sheet resistance of every rppd in the deck (`.param rsh_rppd` after the corner's models), so the tail, the replica and the ladder move together with no switch in the cells. The scale for each case is placed from two replica runs, since the rppd heads and the replica switch do not follow the sheet. The cases are:
+
+- the corner itself;
+- levels 0.3% below and above the thresholds between 1000 and 1001 and between 1001 and 1010, the two largest code steps (about 11.8% and 10.5% of tau). At 0.3% a case lies about 0.7 mV from its threshold, so the comparator's offset may put it on the other code, which is then the one judged;
+- levels of 0.97 and 0.30, past each end of the code range, where the flag must be raised and the end code applied.
+
+The bench prints `tau_error_pct`, the error of largest magnitude with its sign over the in-range cases at both temperatures, and `flag_cases_failed`. The two cases past the code range are judged by their flag and end code alone, since a resistor outside the range cannot be tuned into it, and their filter is not simulated. The corner's `code` and held `level` are printed too, and `igura.tuning.tuned_code(setup)` gives the lane the code, the flags and the level found at its corner.
+
+### Results
+
+Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T -j 1` on 2026-12-21, on the schematic, with the 450 ps target, the comparator and amplifier of the mismatch sizing, and T of 0 and 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature. A case is named by the level the bench aimed it at, and its held level is given too.
 
 | Corner | Found at | Code | Level | `tau_error_pct` | Worst case | `flag_cases_failed` |
 |---|---|---|---|---|---|---|
-| tt | 0 C | 1000 | 0.5011 | +7.42 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
-| tt | 100 C | 1000 | 0.4946 | -6.75 | 0.3% below the 1000/1001 step, measured at 0 C | 0 |
-| slow | 0 C | 0100 | 0.4260 | +7.63 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
-| slow | 100 C | 0100 | 0.4202 | +6.27 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
-| fast | 0 C | 1010 | 0.5975 | +10.29 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
-| fast | 100 C | 1001 | 0.5899 | +8.85 | 0.3% above the 1000/1001 step, measured at 100 C | 0 |
+| tt | 0 C | 1000 | 0.5006 | +7.65 | 0.3% above the 1001/1010 step (0.5965, code 1010), measured at 100 C | 1 |
+| tt | 100 C | 0111 | 0.4936 | -6.58 | 0.3% below the 1000/1001 step (0.5304, code 1000), measured at 0 C | 1 |
+| slow | 0 C | 0100 | 0.4273 | -3.54 | 0.3% above the 1000/1001 step (0.5330, code 1000), measured at 0 C | 1 |
+| slow | 100 C | 0100 | 0.4222 | +8.23 | 0.3% above the 1000/1001 step (0.5327, code 1001), measured at 100 C | 1 |
+| fast | 0 C | 1001 | 0.5945 | -6.84 | 0.3% above the 1000/1001 step (0.5295, code 1000), measured at 0 C | 0 |
+| fast | 100 C | 1001 | 0.5854 | -8.16 | 0.3% above the 1000/1001 step (0.5308, code 1000), measured at 0 C | 0 |
 
-The row of ±12% holds at every corner and temperature, with the worst figure +10.29% at fast. The stretch of ±8% holds at tt and slow and is missed at fast by up to 2.29%. The worst cases add three terms:
+The row of ±12% holds at every corner and temperature, with the worst figure +8.23% at slow. The stretch of ±8% is missed at slow (+8.23%) and fast (-8.16%). The `tuning_flag_cases` row fails at tt and slow, where the case past the high end holds 0.905 to 0.936 and stays under the 0.95 flag.
 
-- quantization, about 5% above and 5.6% below the 1000/1001 step for a resistor 0.3% inside it;
+Both misses come from the comparator's pair on `p` (failure note `rc_tune-comparator-load-on-p`). A level near the high flag falls about 3.9% short of the line that the bench draws through the levels at 1.0 and 0.8 of the resistor, against 0.2% with the earlier comparator, and the step cases, which are placed from that line, land up to 0.7% of level away from their aim. Several of them therefore sit on the near side of their step. The comparator also reads 0 at tap 8 in `rctune_tb` at tt with `p` 4.4 mV under the tap, and at tt and 100 C it puts the corner's level of 0.4936, 1.7 mV above the 0111/1000 threshold, on code 0111.
+
+With the earlier comparator and amplifier (the same filter and the same three `rc_tune` sections, with `kref` 33.705 and a 350 fF gate capacitor, commit `aa99bf8`), the same command gave the figures below, with every flag case right.
+
+| Corner | Found at 0 C: code, level, `tau_error_pct` | Found at 100 C: code, level, `tau_error_pct` |
+|---|---|---|
+| tt | 1000, 0.5011, +7.42 | 1000, 0.4946, -6.75 |
+| slow | 0100, 0.4260, +7.63 | 0100, 0.4202, +6.27 |
+| fast | 1010, 0.5975, +10.29 | 1001, 0.5899, +8.85 |
+
+In those runs every worst case is the resistor 0.3% inside the 1000/1001 step, and it adds three terms:
+
+- quantization, about 5.0% above the step and 5.6% below it;
 - the drift of the frozen code between 0 and 100 C, 1.6% at slow, 2.7% at tt and 5.5% at fast;
 - the difference between replica and filter at the tuning temperature, taken against the code ratios of filter runs at tt, from -0.1% to +2.0% at 0 C and from +1.3% to +4.9% at 100 C, the largest at fast. The replica's RC moves about 1.3% from 0 to 100 C at every corner, and the replica does not copy the filter's plate leaks.
 
-At fast most of the drift comes from the plate leaks, which take up to 12% of the filter conductance at the 450 ps plate sizes (7% at 250 ps). The tuning bench's deck of the case 0.3% above the 1000/1001 step at fast drifts by 5.45% from 0 to 100 C as drawn, by 3.25% with the rhigh leaks replaced by ideal resistors of the same values, and by 1.26% with no leaks (diagnostic runs of that deck, 2026-12-21). The leak time constant cannot be lengthened with the plates, because the plates must be under the lv limit 8 ns after power-up.
+At fast most of the drift comes from the plate leaks, which take up to 12% of the filter conductance at the 450 ps plate sizes (7% at 250 ps). The tuning bench's deck for the case 0.3% above the 1000/1001 step at fast drifts by 5.45% from 0 to 100 C as drawn, by 3.25% with the rhigh leaks replaced by ideal resistors of the same values, and by 1.26% with no leaks (runs of that deck with the leaks edited, 2026-12-21). The leak time constant cannot grow with the plates, because the plates must be under the lv limit 8 ns after power-up.
 
-The same bench, run at the five crossings of `signoff/crossed/crossed.toml` from a copy of that configuration with the tuning bench added, gave +7.63% at `ss_cold`, +8.79% at `ff_hot_low`, +8.85% at `ff_hot_high`, -6.84% at `ff_wcs_rc` and +10.05% at `ss_bcs_rc`, with no flag case failed.
-
-With the 250 ps target the same bench gave +7.49/-7.22% at tt, +8.42/+6.80% at slow and +8.17/-8.33% at fast (CI run of 2026-12-21). The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
+With the 250 ps target the bench gave +7.49/-7.22% at tt, +8.42/+6.80% at slow and +8.17/-8.33% at fast (CI run of 2026-12-21). The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
 
 The bench does not simulate mismatch. The comparator's input pair (2 by 0.5 um) and the amplifier's pair are sized for speed and headroom, and their random offset is not yet shown against the 3 mV allowed at the held level. The case past the low end of the code range reads 0.300 and the one past the high end 0.96 to 0.97, and both raise their flag and apply their end code at every corner and temperature.
