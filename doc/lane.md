@@ -295,7 +295,7 @@ Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER 
 
 The row of ±12% holds at every corner and temperature, with the worst figure +8.23% at slow. The stretch of ±8% is missed at slow (+8.23%) and fast (-8.16%). The `tuning_flag_cases` row fails at tt and slow, where the case past the high end holds 0.905 to 0.936 and stays under the 0.95 flag.
 
-Both misses come from the comparator's pair on `p` (failure note `rc_tune-comparator-load-on-p`). A level near the high flag falls about 3.9% short of the line that the bench draws through the levels at 1.0 and 0.8 of the resistor, against 0.2% with the earlier comparator, and the step cases, which are placed from that line, land up to 0.7% of level away from their aim. Several of them therefore sit on the near side of their step. The comparator also reads 0 at tap 8 in `rctune_tb` at tt with `p` 4.4 mV under the tap, and at tt and 100 C it puts the corner's level of 0.4936, 1.7 mV above the 0111/1000 threshold, on code 0111.
+Both misses come from the comparator's pair on `p` (failure note `rc_tune-comparator-load-on-p`). A level near the high flag falls about 3.9% short of the line that the bench draws through the levels at 1.0 and 0.8 of the resistor, against 0.2% with the earlier comparator, and the step cases, which are placed from that line, land up to 0.7% of level away from their aim. Several of them therefore sit on the near side of their step. The comparator also reads 0 at tap 8 in `rctune_tb` at tt with `p` still 2.2 mV under the tap after its kick, and at tt and 100 C it puts the corner's level of 0.4936, 1.7 mV above the 0111/1000 threshold, on code 0111.
 
 With the earlier comparator and amplifier (the same filter and the same three `rc_tune` sections, with `kref` 33.705 and a 350 fF gate capacitor, commit `aa99bf8`), the same command gave the figures below, with every flag case right.
 
@@ -307,7 +307,7 @@ With the earlier comparator and amplifier (the same filter and the same three `r
 
 In those runs every worst case is the resistor 0.3% inside the 1000/1001 step, and it adds three terms:
 
-- quantization, about 5.0% above the step and 5.6% below it;
+- quantization, about 4.8% above the step and 5.6% below it;
 - the drift of the frozen code between 0 and 100 C, 1.6% at slow, 2.7% at tt and 5.5% at fast;
 - the difference between replica and filter at the tuning temperature, taken against the code ratios of filter runs at tt, from -0.1% to +2.0% at 0 C and from +1.3% to +4.9% at 100 C, the largest at fast. The replica's RC moves about 1.3% from 0 to 100 C at every corner, and the replica does not copy the filter's plate leaks.
 
@@ -315,4 +315,4 @@ At fast most of the drift comes from the plate leaks, which take up to 12% of th
 
 With the 250 ps target the bench gave +7.49/-7.22% at tt, +8.42/+6.80% at slow and +8.17/-8.33% at fast (CI run of 2026-12-21). The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
 
-The bench does not simulate mismatch. The comparator's input pair (2 by 0.5 um) and the amplifier's pair are sized for speed and headroom, and their random offset is not yet shown against the 3 mV allowed at the held level. The case past the low end of the code range reads 0.300 and the one past the high end 0.96 to 0.97, and both raise their flag and apply their end code at every corner and temperature.
+The bench does not simulate mismatch. The comparator's input pair (2 by 0.5 um) and the amplifier's pair are sized for speed and headroom, and their random offset is not yet shown against the 3 mV allowed at the held level. The case past the low end of the code range reads 0.297 to 0.302 and raises its flag at every corner and temperature. The one past the high end read 0.96 to 0.97 on the earlier comparator and raised its flag everywhere, and on the present one it reads 0.905 to 0.955 and raises it only at fast.
