@@ -15,7 +15,7 @@ XMb3 nb nb gnd gnd sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .param wb = 6u
 .param xw = 0.006u
 .param lb = 10.6u
-.param kref = 36.357
+.param kref = 35.561
 .param kmid = 54
 XRt0a vdd ta gnd rppd w={(wb+xw)/7.56-xw} l=lb
 XRt0b ta t0 gnd rppd w={(wb+xw)/7.56-xw} l=lb   $ flag low, 30.24/96 of full scale
