@@ -447,14 +447,14 @@ The bias cell of `dac_settling`'s third attempt (its data-path line runs 24 unit
 
 After the tail filter was set for its 450 ps target, `filter_tb` was run again at the five crossings with `python -m igura.crossed --bench filter_tb --bench rctune_tb --doc build/crossed_filter.md` on commit `aa99bf8` (2026-12-21), which keeps the generated table above as it was. The `tail_filter` and `bias` cells of that commit are the ones kept. Every run was ok. The plates of the filter's unselected banks are the drains of its lv switches, whose gates are then at 0 V, and they stayed under the 1.32 V limit from 8 ns after power-up. The closest were 1.266 V at `ff_wcs_rc` and 1.246 V at `ss_cold`, against 1.268 and 1.247 V with the 250 ps banks, because the leaks keep their time constant. A selected switch has its drain near gnd and its gate at `vdd`, at most 1.26 V.
 
-`rctune_tb` was run again on the comparator of the mismatch sizing, with `python -m igura.crossed --bench rctune_tb --doc build/crossed_rct.md` on commit `80a0cfd` (2026-12-21). Every run was ok, and every decision agreed with the level table.
+`rctune_tb` was run again on the comparator of the mismatch sizing, with `python -m igura.crossed --bench rctune_tb --doc build/crossed_rct3.md` on commit `103bd52` (2026-12-21). Every run was ok, and every decision agreed with the level table.
 
 | Crossing | tau_ps_0000 | tau_ps_1000 | tau_ps_1111 | swing_mvppd | plate_max_v | rctune_tb level |
 |---|---|---|---|---|---|---|
-| ss_cold | 353.1 | 526.2 | 938.5 | 400.3 | 1.246 | 0.4273 |
-| ff_hot_low | 280.5 | 399.2 | 692.3 | 353.8 | 0.595 | 0.586 |
-| ff_hot_high | 280.9 | 399.4 | 692.0 | 373.7 | 0.654 | 0.5854 |
-| ff_wcs_rc | 350.5 | 523.8 | 938.2 | 441.8 | 1.266 | 0.4156 |
-| ss_bcs_rc | 266.8 | 384.3 | 679.3 | 340.9 | 0.763 | 0.6112 |
+| ss_cold | 353.1 | 526.2 | 938.5 | 400.3 | 1.246 | 0.4287 |
+| ff_hot_low | 280.5 | 399.2 | 692.3 | 353.8 | 0.595 | 0.5849 |
+| ff_hot_high | 280.9 | 399.4 | 692.0 | 373.7 | 0.654 | 0.5845 |
+| ff_wcs_rc | 350.5 | 523.8 | 938.2 | 441.8 | 1.266 | 0.4193 |
+| ss_bcs_rc | 266.8 | 384.3 | 679.3 | 340.9 | 0.763 | 0.6035 |
 
-The tuning bench is not a block bench of the crossed configuration, so it was run from a copy of that configuration with the tuning bench added (`signoff sim CONFIG tuning --corner C -j 1`, 2026-12-21, on commit `80a0cfd`). Its worst tuned error was -3.54% at `ss_cold`, -7.98% at `ff_hot_low`, -8.16% at `ff_hot_high`, -6.49% at `ff_wcs_rc` and +9.44% at `ss_bcs_rc`, inside the ±12% row. The case past the high end of the code range held under the 0.95 flag at `ss_cold` and `ff_wcs_rc`, as at tt and slow (failure note `rc_tune-comparator-load-on-p`). On the earlier comparator (commit `aa99bf8`) the same runs gave +7.63, +8.79, +8.85, -6.84 and +10.05%, with every flag case right.
+The tuning bench is not a block bench of the crossed configuration, so it was run from a copy of that configuration with the tuning bench added (`signoff sim CONFIG tuning --corner C -j 1`, 2026-12-21, commit `103bd52`). Its worst tuned error was +8.22% at `ss_cold`, +8.44% at `ff_hot_low`, +8.48% at `ff_hot_high`, -6.60% at `ff_wcs_rc` and +9.81% at `ss_bcs_rc`, inside the ±12% row, and every case past the code range raised its flag.

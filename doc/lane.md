@@ -215,7 +215,7 @@ The bench took 1670 s of CPU for the 20 seeds (`/usr/bin/time`, `-j 3`, user and
 
 ### Replica and comparator
 
-`rc_tune` measures the RC product of the kit's rppd and cap_cmim with the parts that the tail filter is built from. The replica resistor is sixteen segments identical to the filter's `XRp` (rppd, 2 by 4.71 um) in series with an lv switch that is always on. The switch is 5.2 um wide, about 119 ohm, and makes 1.14% of the replica resistance. That is the share that the main bank switch has of the filter's time constant at code 1000, measured by halving the switch's Ron in filter runs at tt. It is about Ron/R times the square of the main plate's share of C, 0.7 of Ron/R, because the switch carries only the main plate's current. The integrating capacitor is three cap_cmim plates of the filter's main plate size (19.58 um, about 586 fF) and an hv nmos gate capacitor of about 470 fF. Three plates keep the integrator within 10% of its size for the earlier 250 ps target, so `vref`, the held range and the replica current stay near the values the amplifier and the comparator were sized for. The gate capacitor gives the integrator the share of capacitance that does not follow the cmim corner that the filter node has at code 1000, so the level follows the filter at the cap corners. It was sized from runs at tt and 25 C with cap wcs and bcs, in which the held level moves by 1/1.0766 and 1/0.9233 and the filter's time constant at code 1000 by 1.0765 and 0.9229. With the comparator's pair on `p`, that share is larger than the filter's fixed allowance (116 fF of 703 fF) suggests.
+`rc_tune` measures the RC product of the kit's rppd and cap_cmim with the parts that the tail filter is built from. The replica resistor is sixteen segments identical to the filter's `XRp` (rppd, 2 by 4.71 um) in series with an lv switch that is always on. The switch is 5.2 um wide, about 119 ohm, and makes 1.14% of the replica resistance. That is the share that the main bank switch has of the filter's time constant at code 1000, measured by halving the switch's Ron in filter runs at tt. It is about Ron/R times the square of the main plate's share of C, 0.7 of Ron/R, because the switch carries only the main plate's current. The integrating capacitor is three cap_cmim plates of the filter's main plate size (19.58 um, about 586 fF) and an hv nmos gate capacitor of about 470 fF. Three plates keep the integrator within 10% of its size for the earlier 250 ps target, so `vref`, the held range and the replica current stay near the values the amplifier and the comparator were sized for. The gate capacitor gives the integrator the share of capacitance that does not follow the cmim corner that the filter node has at code 1000, so the level follows the filter at the cap corners. It was sized from runs at tt and 25 C with cap wcs and bcs, in which the held level moves by 1/1.0770 and 1/0.9230 and the filter's time constant at code 1000 by 1.0765 and 0.9229. With the comparator's pair on `p`, that share is larger than the filter's fixed allowance (116 fF of 703 fF) suggests.
 
 A two-stage amplifier holds the top of the replica string at `vref` through an nmos follower, so the string carries vref/(R + Ron). The follower's drain current is steered into the integrating node `p` while `rc_integrate` is high and into `vdd` otherwise, so the amplifier never leaves its loop. `rc_reset` precharges `p` to `vdd`. After T = 4 word clocks (16 ns) `p` holds vdd - vref T/(RC).
 
@@ -231,9 +231,9 @@ A binary tree of pmos switches routes the selected tap to the comparator, since 
 
 | Quantity | Value at tt, 1.2 V |
 |---|---|
-| `vref` | 0.32 V |
+| `vref` | 0.31 V |
 | full scale | 0.43 V |
-| replica current | 31 uA |
+| replica current | 30 uA |
 | comparator offset, systematic | under 0.4 mV at every corner and temperature, except 0.95 mV at fast and 100 C |
 | supply current | 0.145 mA (0.129 at slow, 0.156 at fast) |
 
@@ -248,7 +248,7 @@ A binary tree of pmos switches routes the selected tap to the comparator, since 
 
 Note that the comparator's input pair changes the held node's charge as it swings. A full swing moves `p` by about 0.8 mV, and near a threshold about half of that, which is within the calibration at typical.
 
-The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. On the comparator of the mismatch sizing it gives levels of 0.5000 at tt, 0.4222 at slow and 0.5945 at fast (`signoff sim signoff/lane.toml rctune_tb --corner C`, 2026-12-21). The decisions agree with the level table at slow and fast. At tt it reads 0 at tap 8 (threshold 0.4896), although the held level puts `p` 4.5 mV under that tap. The tap's step kicks `p` up by 2.1 mV, and the comparator reads 1 there at a held level of 0.5047 (`kref` raised in a copy of the deck).
+The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. On the comparator of the mismatch sizing it gives levels of 0.5000 at tt, 0.4224 at slow and 0.5933 at fast (`signoff sim signoff/lane.toml rctune_tb --corner C`, 2026-12-21). The decisions agree with the level table at slow and fast. At tt it reads 0 at tap 8 (threshold 0.4896), where the held level puts `p` 4.4 mV under the tap, so the first switch to a tap and the comparator's offset take more than that.
 
 ### Search
 
@@ -282,37 +282,25 @@ The bench prints `tau_error_pct`, the error of largest magnitude with its sign o
 
 ### Results
 
-Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T -j 1` on 2026-12-21, on the schematic, with the 450 ps target, the comparator and amplifier of the mismatch sizing, and T of 0 and 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature. A case is named by the level the bench aimed it at, and its held level is given too.
+Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T -j 1` on 2026-12-21 (commit `103bd52`), on the schematic, with the 450 ps target, the comparator and amplifier of the mismatch sizing, and T of 0 and 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature.
 
 | Corner | Found at | Code | Level | `tau_error_pct` | Worst case | `flag_cases_failed` |
 |---|---|---|---|---|---|---|
-| tt | 0 C | 1000 | 0.5006 | +7.65 | 0.3% above the 1001/1010 step (0.5965, code 1010), measured at 100 C | 1 |
-| tt | 100 C | 0111 | 0.4936 | -6.58 | 0.3% below the 1000/1001 step (0.5304, code 1000), measured at 0 C | 1 |
-| slow | 0 C | 0100 | 0.4273 | -3.54 | 0.3% above the 1000/1001 step (0.5330, code 1000), measured at 0 C | 1 |
-| slow | 100 C | 0100 | 0.4222 | +8.23 | 0.3% above the 1000/1001 step (0.5327, code 1001), measured at 100 C | 1 |
-| fast | 0 C | 1001 | 0.5945 | -6.84 | 0.3% above the 1000/1001 step (0.5295, code 1000), measured at 0 C | 0 |
-| fast | 100 C | 1001 | 0.5854 | -8.16 | 0.3% above the 1000/1001 step (0.5308, code 1000), measured at 0 C | 0 |
+| tt | 0 C | 1000 | 0.5012 | +7.41 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| tt | 100 C | 1000 | 0.4939 | +6.59 | 0.3% below the 1000/1001 step, decided as code 1001, measured at 100 C | 0 |
+| slow | 0 C | 0101 | 0.4287 | +8.22 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| slow | 100 C | 0100 | 0.4224 | +6.85 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| fast | 0 C | 1001 | 0.5933 | +9.58 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| fast | 100 C | 1001 | 0.5845 | +8.48 | 0.3% below the 1000/1001 step, decided as code 1001, measured at 100 C | 0 |
 
-The row of ±12% holds at every corner and temperature, with the worst figure +8.23% at slow. The stretch of ±8% is missed at slow (+8.23%) and fast (-8.16%). The `tuning_flag_cases` row fails at tt and slow, where the case past the high end holds 0.905 to 0.936 and stays under the 0.95 flag.
+The row of ±12% holds at every corner and temperature, with the worst figure +9.58% at fast. The stretch of ±8% holds at tt and is missed at slow (+8.22%) and fast (+9.58%). At 100 C the comparator put the cases 0.3% below the step on the code above it at tt and fast, which the bench allows for. The worst cases add three terms:
 
-Both misses come from the comparator's pair on `p` (failure note `rc_tune-comparator-load-on-p`). A level near the high flag falls about 3.9% short of the line that the bench draws through the levels at 1.0 and 0.8 of the resistor, against 0.2% with the earlier comparator, and the step cases, which are placed from that line, land up to 0.7% of level away from their aim. Several of them therefore sit on the near side of their step. The comparator also reads 0 at tap 8 in `rctune_tb` at tt with `p` still 2.2 mV under the tap after its kick, and at tt and 100 C it puts the corner's level of 0.4936, 1.7 mV above the 0111/1000 threshold, on code 0111.
-
-With the earlier comparator and amplifier (the same filter and the same three `rc_tune` sections, with `kref` 33.705 and a 350 fF gate capacitor, commit `aa99bf8`), the same command gave the figures below, with every flag case right.
-
-| Corner | Found at 0 C: code, level, `tau_error_pct` | Found at 100 C: code, level, `tau_error_pct` |
-|---|---|---|
-| tt | 1000, 0.5011, +7.42 | 1000, 0.4946, -6.75 |
-| slow | 0100, 0.4260, +7.63 | 0100, 0.4202, +6.27 |
-| fast | 1010, 0.5975, +10.29 | 1001, 0.5899, +8.85 |
-
-In those runs every worst case is the resistor 0.3% inside the 1000/1001 step, and it adds three terms:
-
-- quantization, about 4.8% above the step and 5.6% below it;
-- the drift of the frozen code between 0 and 100 C, 1.6% at slow, 2.7% at tt and 5.5% at fast;
-- the difference between replica and filter at the tuning temperature, taken against the code ratios of filter runs at tt, from -0.1% to +2.0% at 0 C and from +1.3% to +4.9% at 100 C, the largest at fast. The replica's RC moves about 1.3% from 0 to 100 C at every corner, and the replica does not copy the filter's plate leaks.
+- quantization, about 4.8% above the 1000/1001 step and 5.6% below it for a resistor 0.3% inside it;
+- the drift of the frozen code between 0 and 100 C, 1.4 to 1.7% at slow, 2.1 to 2.7% at tt and 4.2 to 6.1% at fast;
+- the difference between replica and filter at the tuning temperature, taken against the code ratios of filter runs at tt, from -0.9% to +2.4% at 0 C and from +1.2% to +2.7% at 100 C. The replica's RC moves about 1.4% from 0 to 100 C at every corner, and the replica does not copy the filter's plate leaks.
 
 At fast most of the drift comes from the plate leaks, which take up to 12% of the filter conductance at the 450 ps plate sizes (7% at 250 ps). The tuning bench's deck for the case 0.3% above the 1000/1001 step at fast drifts by 5.45% from 0 to 100 C as drawn, by 3.25% with the rhigh leaks replaced by ideal resistors of the same values, and by 1.26% with no leaks (runs of that deck with the leaks edited, 2026-12-21). The leak time constant cannot grow with the plates, because the plates must be under the lv limit 8 ns after power-up.
 
-With the 250 ps target the bench gave +7.49/-7.22% at tt, +8.42/+6.80% at slow and +8.17/-8.33% at fast (CI run of 2026-12-21). The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
+On the earlier comparator and amplifier (commit `aa99bf8`, with `kref` 33.705 and a 350 fF gate capacitor) the same command gave +7.42/-6.75% at tt, +7.63/+6.27% at slow and +10.29/+8.85% at fast, found at 0/100 C, with every flag case right. With the 250 ps target the bench gave +7.49/-7.22% at tt, +8.42/+6.80% at slow and +8.17/-8.33% at fast (CI run of 2026-12-21). The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
 
-The bench does not simulate mismatch. The comparator's input pair (2 by 0.5 um) and the amplifier's pair are sized for speed and headroom, and their random offset is not yet shown against the 3 mV allowed at the held level. The case past the low end of the code range reads 0.297 to 0.302 and raises its flag at every corner and temperature. The one past the high end read 0.96 to 0.97 on the earlier comparator and raised its flag everywhere, and on the present one it reads 0.905 to 0.955 and raises it only at fast.
+The bench does not simulate mismatch. The comparator's input pair (2 by 0.5 um) and the amplifier's pair are sized for speed and headroom, and their random offset is not yet shown against the 3 mV allowed at the held level. The case past the low end of the code range reads 0.287 to 0.296 and the one past the high end 0.957 to 0.968, and both raise their flag and apply their end code at every corner and temperature.
