@@ -6,7 +6,7 @@ The target moved from 250 to 450 ps (review finding TR-7, reason beside `tau_tai
 
 ## Changes
 
-- `tail_filter`: both banks sized for 450 ps with their ratios kept. `cpar_low` 116.4 fF and `cpar_high` 137 fF were set from filter runs at tt over all 16 codes, for 450.0 ps at code 1000 and a high bank whose mean error against the level table matches the 250 ps design's (+0.4%). `kbin` went from 1.04 to 1.06, which puts codes 1001 and 1010 at 1.117 and 1.234 of code 1000, as at 250 ps (1.116 and 1.236). The switch width per farad and the leak time constant are unchanged, so the switches and leaks scale with their plates.
+- `tail_filter`: both banks sized for 450 ps with their ratios kept. `cpar_low` 116.4 fF and `cpar_high` 137 fF were set from filter runs at tt over all 16 codes, for 450.0 ps at code 1000 and a high bank whose mean error against the level table (+0.3% over its eight codes) is near that of the 250 ps design (+0.4%). `kbin` went from 1.04 to 1.06, which puts codes 1001 and 1010 at 1.117 and 1.234 of code 1000, as at 250 ps (1.116 and 1.236). The switch width per farad and the leak time constant are unchanged, so the switches and leaks scale with their plates.
 - `rc_tune`: replica switch 5.2 um (about 119 ohm, 1.14% of the replica), three integrating plates of the new main plate size, and `kref` and `XCf` set for a held level of 0.5000 at tt and 25 C.
 
 ## Results
