@@ -320,6 +320,8 @@ At fast most of the drift comes from the plate leaks, which take up to 12% of th
 
 On the earlier comparator and amplifier (commit `aa99bf8`, with `kref` 33.705 and a 350 fF gate capacitor) the same command gave +7.42/-6.75% at tt, +7.63/+6.27% at slow and +10.29/+8.85% at fast, found at 0/100 C, with every flag case right. The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
 
+The mismatch rows were run on the same cells with the bench of commit `c6d6af5` (`signoff sim -j 2 signoff/lane.toml tuning --corner tt --samples 4`, commit `02e7990`, 2026-12-21). `tuning_tau_error_samples` is met, with -7.16% to +7.29% over the eight runs. `tuning_flag_cases_samples` is missed: sample 3 at 100 C read the low flag's case (held level 0.2930, about 9 mV under the flag) as above taps 0 and 1 and applied code 0001 without its flag. Its low flag case scales every rppd by 1.64, the comparator's loads with it, as in the pending item on the low flag at fast.
+
 #### At the 250 ps target
 
 The first table is the cell before the comparator and amplifier were sized (commit 78e2eaf). Each of its figures is from the tuning bench in the CI run of 2026-12-21 (`signoff run signoff/lane.toml`, the same runs as `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T`), on the schematic, with T of 0 and 100 C (the temperature at which the code is found). The worst cases were read from the runs of 2026-12-20 at the finer time step, which gave the same codes and levels. The corner's code and level are those found at that temperature.
