@@ -215,11 +215,11 @@ The bench took 1670 s of CPU for the 20 seeds (`/usr/bin/time`, `-j 3`, user and
 
 ### Replica and comparator
 
-`rc_tune` measures the RC product of the kit's rppd and cap_cmim with the parts that the tail filter is built from. The replica resistor is sixteen segments identical to the filter's `XRp` (rppd, 2 by 4.71 um) in series with an lv switch that is always on. The switch is 2.53 um wide, which gives about 275 ohm, so its share of the replica resistance equals the share that the main bank switch has of the filter's time constant at code 1000 (0.80 of its Ron over the filter resistor). The integrating capacitor is six cap_cmim plates of the filter's main plate size and an hv nmos gate capacitor of about 535 fF. The gate capacitor gives the integrator the same share of capacitance that does not follow the cmim corner as the filter node has at code 1000 (about 91 fF of 391 fF), so the level follows the filter at the cap corners.
+`rc_tune` measures the RC product of the kit's rppd and cap_cmim with the parts that the tail filter is built from. The replica resistor is sixteen segments identical to the filter's `XRp` (rppd, 2 by 4.71 um) in series with an lv switch that is always on. The switch is 5.2 um wide, about 119 ohm, and makes 1.14% of the replica resistance. That is the share that the main bank switch has of the filter's time constant at code 1000, measured by halving the switch's Ron in filter runs at tt. It is about Ron/R times the square of the main plate's share of C, 0.7 of Ron/R, because the switch carries only the main plate's current. The integrating capacitor is three cap_cmim plates of the filter's main plate size (19.58 um, about 586 fF) and an hv nmos gate capacitor of about 470 fF. Three plates keep the integrator within 10% of its size for the earlier 250 ps target, so `vref`, the held range and the replica current stay near the values the amplifier and the comparator were sized for. The gate capacitor gives the integrator the share of capacitance that does not follow the cmim corner that the filter node has at code 1000, so the level follows the filter at the cap corners. It was sized from runs at tt and 25 C with cap wcs and bcs, in which the held level moves by 1/1.0770 and 1/0.9230 and the filter's time constant at code 1000 by 1.0765 and 0.9229. With the comparator's pair on `p`, that share is larger than the filter's fixed allowance (116 fF of 703 fF) suggests.
 
 A two-stage amplifier holds the top of the replica string at `vref` through an nmos follower, so the string carries vref/(R + Ron). Its input pair is 16 by 1 um and its mirror 1 by 3 um. A longer mirror would divide the mirror's offset further, but its pole then fell inside the loop's crossover and the loop rang after power-up (see the failure note on the amplifier's long mirror). A 20 k resistor in series with the 200 fF Miller capacitor damps the loop, which settles within 0.4 mV before the integration at every corner and at 0 and 100 C. The follower's drain current is steered into the integrating node `p` while `rc_integrate` is high and into `vdd` otherwise, so the amplifier never leaves its loop. `rc_reset` precharges `p` to `vdd`. After T = 4 word clocks (16 ns) `p` holds vdd - vref T/(RC).
 
-One rppd ladder from `vdd` to ground gives `vref` and the 17 comparison taps. A tap's threshold depends only on the resistance above the tap over the resistance of the `vref` section, so `vdd` and `vref` cancel. Every ladder piece has the same length, and a piece of k bases is (wb + xw)/k - xw wide, which scales its body and its heads together, so the ratios hold at both rppd corners. The `vref` section (`kref`) is set so that the held level is 0.5000 of full scale at typical passives and 25 C, where the tail filter gives 250.0 ps at code 1000 against its 250 ps target.
+One rppd ladder from `vdd` to ground gives `vref` and the 17 comparison taps. A tap's threshold depends only on the resistance above the tap over the resistance of the `vref` section, so `vdd` and `vref` cancel. Every ladder piece has the same length, and a piece of k bases is (wb + xw)/k - xw wide, which scales its body and its heads together, so the ratios hold at both rppd corners. The `vref` section (`kref`) is set so that the held level is 0.5000 of full scale at typical passives and 25 C, where the tail filter gives 450.0 ps at code 1000 against its 450 ps target (`filter_tb` at tt). The target is set from the summer's cursors after the CTLE at tt, and the reason is given beside `tau_tail` in `tail_filter.spice`.
 
 | Tap (`rc_tap`) | Level (fraction of full scale) |
 |---|---|
@@ -244,9 +244,9 @@ The larger first pair loads the selected tap, which settles through the pmos tre
 
 | Quantity | Value at tt, 1.2 V |
 |---|---|
-| `vref` | 0.33 V |
-| full scale | 0.42 V |
-| replica current | 31 uA |
+| `vref` | 0.31 V |
+| full scale | 0.43 V |
+| replica current | 30 uA |
 | comparator offset, systematic | about -0.4 mV at tt and -0.1 mV at slow at 27 C, and -2.9 mV at fast and 100 C with the inputs at 1.13 V (means of the mismatch samples above) |
 | supply current | 0.158 mA at 0 C and 0.150 mA at 100 C (0.148 and 0.138 at slow, 0.166 and 0.157 at fast) |
 
@@ -261,7 +261,7 @@ The larger first pair loads the selected tap, which settles through the pmos tre
 
 Note that the comparator's input pair changes the held node's charge as it swings. The first switch from `p` to a tap, at the low flag's tap, moves `p` up by about 2.2 mV at tt (0.6 mV with the first cut's pair), which the calibration at typical takes in.
 
-The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. On the sized comparator (`signoff sim signoff/lane.toml rctune_tb --corner tt,slow,fast --at temp=0,100`, schematic, 2026-12-21, with the ladder and `XCf` of commit 78e2eaf) it gave levels of 0.4984 and 0.4901 at tt (0 and 100 C), 0.4275 and 0.4204 at slow and 0.5873 and 0.5775 at fast. Before the sizing the levels were 0.5000 at tt (25 C), 0.4231 at slow (100 C) and 0.5914 at fast (0 C), so the first pair's 19 fF took 0.003 to 0.004 off each level, a fifth of a step or less. Every decision agrees with the level table except tap 8 at tt. There the level is 3.7 mV above the threshold, and tap 8 follows tap 16 directly, a step of 190 mV on the tap. The comparator had not left its previous decision by the end of the 12 ns window, with the tap 2.0 mV from `p` after the first switch's kick. The logic never makes that step, since it always tries the low flag's tap after the high flag's, and after tap 0 (a step of 75 mV) it resolves tap 8 at this level.
+The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. On the sized comparator (`signoff sim signoff/lane.toml rctune_tb --corner tt,slow,fast --at temp=0,100`, schematic, 2026-12-21, with the ladder and `XCf` of commit 78e2eaf) it gave levels of 0.4984 and 0.4901 at tt (0 and 100 C), 0.4275 and 0.4204 at slow and 0.5873 and 0.5775 at fast. Before the sizing the levels were 0.5000 at tt (25 C), 0.4231 at slow (100 C) and 0.5914 at fast (0 C), so the first pair's 19 fF took 0.003 to 0.004 off each level, a fifth of a step or less. Every decision agrees with the level table except tap 8 at tt. There the level is 3.7 mV above the threshold, and tap 8 follows tap 16 directly, a step of 190 mV on the tap. The comparator had not left its previous decision by the end of the 12 ns window, with the tap 2.0 mV from `p` after the first switch's kick. The logic never makes that step, since it always tries the low flag's tap after the high flag's, and after tap 0 (a step of 75 mV) it resolves tap 8 at this level. With the ladder, `XCf` and `kref` for the 450 ps target (the same command at the three corners, commit `103bd52`) it gives levels of 0.5000 at tt, 0.4224 at slow and 0.5933 at fast, and the decisions are those above, with tap 8 at tt read low while the held level puts `p` 4.4 mV under that tap.
 
 ### Search
 
@@ -299,6 +299,31 @@ Note that the step cases sit 0.3% of level from the nominal threshold. A sample'
 
 ### Results
 
+Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T -j 1` on 2026-12-21 (commit `103bd52`), on the schematic, with the 450 ps target, the comparator and amplifier of the mismatch sizing, and T of 0 and 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature.
+
+| Corner | Found at | Code | Level | `tau_error_pct` | Worst case | `flag_cases_failed` |
+|---|---|---|---|---|---|---|
+| tt | 0 C | 1000 | 0.5012 | +7.41 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| tt | 100 C | 1000 | 0.4939 | +6.59 | 0.3% below the 1000/1001 step, decided as code 1001, measured at 100 C | 0 |
+| slow | 0 C | 0101 | 0.4287 | +8.22 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| slow | 100 C | 0100 | 0.4224 | +6.85 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| fast | 0 C | 1001 | 0.5933 | +9.58 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| fast | 100 C | 1001 | 0.5845 | +8.48 | 0.3% below the 1000/1001 step, decided as code 1001, measured at 100 C | 0 |
+
+The row of ±12% holds at every corner and temperature, with the worst figure +9.58% at fast. The stretch of ±8% holds at tt and is missed at slow (+8.22%) and fast (+9.58%). At 100 C the comparator put the cases 0.3% below the step on the code above it at tt and fast, which the bench allows for. The worst cases add three terms:
+
+- quantization, about 4.8% above the 1000/1001 step and 5.6% below it for a resistor 0.3% inside it;
+- the drift of the frozen code between 0 and 100 C, 1.4 to 1.7% at slow, 2.1 to 2.7% at tt and 4.2 to 6.1% at fast;
+- the difference between replica and filter at the tuning temperature, taken against the code ratios of filter runs at tt, from -0.9% to +2.4% at 0 C and from +1.2% to +2.7% at 100 C. The replica's RC moves about 1.4% from 0 to 100 C at every corner, and the replica does not copy the filter's plate leaks.
+
+At fast most of the drift comes from the plate leaks, which take up to 12% of the filter conductance at the 450 ps plate sizes (7% at 250 ps). The tuning bench's deck for the case 0.3% above the 1000/1001 step at fast drifts by 5.45% from 0 to 100 C as drawn, by 3.25% with the rhigh leaks replaced by ideal resistors of the same values, and by 1.26% with no leaks (runs of that deck with the leaks edited, 2026-12-21). The leak time constant cannot grow with the plates, because the plates must be under the lv limit 8 ns after power-up.
+
+On the earlier comparator and amplifier (commit `aa99bf8`, with `kref` 33.705 and a 350 fF gate capacitor) the same command gave +7.42/-6.75% at tt, +7.63/+6.27% at slow and +10.29/+8.85% at fast, found at 0/100 C, with every flag case right. The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
+
+The mismatch rows were run on the same cells with the bench of commit `c6d6af5` (`signoff sim -j 2 signoff/lane.toml tuning --corner tt --samples 4`, commit `02e7990`, 2026-12-21). `tuning_tau_error_samples` is met, with -7.16% to +7.29% over the eight runs. `tuning_flag_cases_samples` is missed: sample 3 at 100 C read the low flag's case (held level 0.2930, about 9 mV under the flag) as above taps 0 and 1 and applied code 0001 without its flag. Its low flag case scales every rppd by 1.64, the comparator's loads with it, as in the pending item on the low flag at fast.
+
+#### At the 250 ps target
+
 The first table is the cell before the comparator and amplifier were sized (commit 78e2eaf). Each of its figures is from the tuning bench in the CI run of 2026-12-21 (`signoff run signoff/lane.toml`, the same runs as `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T`), on the schematic, with T of 0 and 100 C (the temperature at which the code is found). The worst cases were read from the runs of 2026-12-20 at the finer time step, which gave the same codes and levels. The corner's code and level are those found at that temperature.
 
 | Corner | Found at | Code | Level | `tau_error_pct` | Worst case | `flag_cases_failed` |
@@ -316,8 +341,6 @@ The row of ±12% holds at every corner and temperature, with the worst figure +8
 - the drift of the frozen code between 0 and 100 C, 2.7% at slow, 3.2% at tt and 4.3 to 4.8% at fast, of which rppd gives 1.7% and the bank switches about 0.75% (see the failure notes on the frozen-code drift and on replica tracking);
 - the difference between replica and filter at the tuning temperature, from -2.1% to +1.1% of the level's prediction. The replica's RC moves 1.5% from 0 to 100 C, about half the filter's drift, so this term is negative for a code found at 0 C and positive for one found at 100 C, and takes about 1% off each worst case.
 
-The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
-
 The sized cell (commit f33f3cc, with the ladder, `XCf` and `kref` of commit 78e2eaf) gave the figures below in `signoff sim -j 2 signoff/lane.toml tuning --corner tt,slow,fast --samples 4` (bench of commit c6d6af5, schematic, 2026-12-21).
 
 | Corner | Found at | Code | Level | `tau_error_pct` | `flag_cases_failed` |
@@ -331,7 +354,7 @@ The sized cell (commit f33f3cc, with the ladder, `XCf` and `kref` of commit 78e2
 
 Every level fell by 0.002 to 0.004 of full scale, a fifth of a step or less, from the first pair's 19 fF on `p`. The only code that moved is slow at 0 C, from 0101 to 0100. Its level of 0.4275 is 0.0004 above the threshold of 0101, closer than the first switch's kick of about 0.005, so the comparator reads it below. The high flag case took one secant step in 19 of the 30 runs of that sim (at slow and 100 C from 0.951 to 0.973), and none took more.
 
-#### Mismatch samples
+##### Mismatch samples at 250 ps
 
 The sized rows below are from the run above. The rows before the sizing are from `signoff sim -j 2 signoff/lane.toml tuning --corner tt --samples 4` on the cell of commit 78e2eaf (schematic, 2026-12-21), which shows the finding. That run had the bench's seed path but not yet the secant step for flag cases, which its flag cases (0.966 to 0.970 and 0.300) would not have taken. Each sample is the same draw at 0 and 100 C. In CI the sample rows run at tt only, and the sim above ran them at slow and fast as well.
 
