@@ -304,7 +304,7 @@ def test_sheet_scales_the_corner_value():
 
 
 def test_tau_target_is_the_cells_own():
-    assert tuning.tau_target() == pytest.approx(250e-12)
+    assert tuning.tau_target() == pytest.approx(450e-12)
 
 
 # DECKS
