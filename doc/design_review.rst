@@ -257,3 +257,136 @@ rested on a figure. Figures below name their run.
        ``sampler_tb`` ran clean at the three crossings where it had stopped, after its last repair, and
        ``cmos_tb`` at all five (0 bit errors). A bias cell that was tried and not kept stopped
        ``sampler_tb`` in its power-up at one crossing; that run is in ``doc/crossed.md``.
+
+Review of the trained lane
+--------------------------
+
+The lane that trains itself was read against concrete cases: the logic, the model, the tuning and offset
+paths, CI on a clean clone on another host, and cases the project had never run (rppd sheet scales of the
+tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Figures below name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR-1
+     - ``make test`` failed on a clean clone on another host: a unit test regenerated the channel ladder and
+       demanded every committed value within 1e-4, and the fit's fifth digit follows the numerical libraries
+       and the CPU.
+     - blocks
+     - Every Python package in ``requirements.txt`` and the fallback Debian packages in ``.ci/run`` are
+       pinned to the versions the project runs with. The committed ``channel.spice`` is judged by its ngspice
+       response against the target: the loss at 8 GHz within 0.1 dB, S21 within 1.16% from 1 MHz to 16 GHz,
+       the pulse peak within 0.02 UI, the cursor errors from -2 to 40 UI within 1% of h0 in sum, and the tail
+       time constant within 2%.
+     - ``tests/test_channel.py``: the committed netlist passes the judge (15.994 dB, 0.27%), a ladder
+       regenerated in the test passes it as fitted and with every value moved at random by up to 0.1%, and
+       a line 2% short, a dielectric branch left out, a doubled resistor, a longer T line, swapped outputs
+       and a missing or garbled netlist fail it.
+   * - TR-2
+     - The stock flow reads the RTL with Yosys's own front end, which takes no ``return`` in a function and
+       no ``import`` inside a module, so synthesis stops at the first file.
+     - blocks
+     - Not repaired in this revision. The logic's flow script is the test, and the repair comes with it.
+     - Pending under ``logic-flow-frontend`` and the four ``lane:spec:flow_*`` rows.
+   * - TR-3
+     - The PRBS checkers keep a stale lock through idle and count about 256 false errors after a wake.
+     - margin
+     - Not repaired in this revision. Lock and the good-word count are to be cleared outside DATA, with the
+       idle and wake work.
+     - Pending under ``logic-checker-idle``.
+   * - TR-4
+     - The first counted word of each training dwell is decided on the previous class's error level, and
+       those votes pull h1 up.
+     - margin
+     - Not repaired in this revision. The dwell's settling is to cover the harness latency and the
+       demultiplexers' latency from the lane deck.
+     - Pending under ``logic-dwell-settle``.
+   * - TR-5
+     - No test called ``tap_from_runs`` or ``summer_pulse``, so a tail tap with its sign reversed or its
+       scale doubled passed every gate: the model trained the tail to 0, the lane ran error-free, and the
+       agreement held.
+     - blocks
+     - Unit tests of the tap and summer-pulse processing on synthetic waves of known sign, scale and zero.
+       The tap-pulse runs drive the filter from the real ``dfb_mux`` on ``ckdp``, as the lane does, with the
+       tap's zero at the measured rise of the decided data. The lane bench fits the transistor summer
+       samples to the bits sent (cursors -2 to 30 and a DC term) and compares cursors 2 to 30 with the
+       model's at the trained codes (row ``cursor_fit``, at most 3 mV, set below the 10.3 to 16.5 mV that a
+       reversed tap moves cursor 2 at the trained code). A tap reversed inside the summer cell, which the
+       model would see too, is caught by ``tail_tap_worth`` (the tuned tap's eye over the tap-off eye, at
+       least 8 mV, where a reversed or dead tap gives 0).
+     - ``tests/test_blocks.py``, ``tests/test_measure.py`` and ``tests/test_lane.py``; rows ``cursor_fit`` and
+       ``tail_tap_worth`` at every corner; the study in ``make studies`` that applies
+       ``tests/faults/tail_filter_crossed.patch`` to a copy and runs the lane at tt, where the cursor row
+       fails (``doc/model.md``).
+   * - TR-6
+     - The tuning comparator's input pair (2 by 0.5 um) has about 5.5 mV of random offset and the replica
+       amplifier about 4.5 mV on its reference, so the ±12% row held only to about 1.2 sigma.
+     - margin
+     - The comparator's first pair is 16 by 0.75 um (about 2.0 mV sigma) and the amplifier's pair 16 by
+       1 um with a 1 by 3 um mirror (about 1.6 mV), together 3.2% of tau at 3 sigma at tt and 3.8% at slow,
+       written beside the devices.
+     - Samples rows ``tuning_tau_error_samples`` and ``tuning_flag_cases_samples`` on the ``tuning`` bench,
+       four fixed seeds at tt, 0 and 100 °C, every case of the bench.
+   * - TR-7
+     - The filter was tuned to 250 ps while the tail left by the CTLE decays over about 450 ps, so at slow
+       the tuned code lost 5 mV of model eye against the fixed code 1000.
+     - margin
+     - ``tau_tail`` is 450 ps, set from the model's eye against the filter's time constant at tt (study
+       ``target``). The banks, the replica switch, the integrator and the ladder reference were resized.
+       The model prints the tuning worth at every corner, with the project row ``tuning_worth``.
+     - Rows ``tail_tau_error`` and ``tuning_worth``; ``doc/equalisation.md``. The worth stays negative at slow,
+       because the CTLE's zero follows the same RC and the drawn CTLE's extra boost suits the slow HBTs;
+       after three attempts it is pending under ``lane:spec:tuning_worth`` with a trained CTLE boost as its
+       remedy (``doc/attempts/tuning_worth``).
+   * - TR-8
+     - The judged bits started 2.5 ns after power-up while the trim, h1 and dlev DACs settle by 6.4 to
+       7.3 ns.
+     - margin
+     - The lane also prints the summer eye and the bit errors over the bits sampled after 8 ns.
+     - Row ``prbs7_errors_settled`` and the figure ``summer_eye_settled_mv`` on the lane bench at every corner.
+
+Review of the plan after the specification
+------------------------------------------
+
+One reading of the plan's section on the 20 dB mode and the bang-bang CDR. Neither is built, and both
+follow later (``cdr-and-20db-mode`` in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR-1
+     - A resistor segment switched in the filter and the replica alike leaves tau unchanged and uses up
+       code range.
+     - blocks
+     - The segment is switched in the filter only, and the integration count stays fixed.
+     - Not built.
+   * - PR-2
+     - An hv nmos boost switch on the CTLE's emitters would be about 500 um wide and unbalance the 16 dB
+       mode's boost.
+     - margin
+     - Two plates, each from an emitter to a ground-referenced lv nmos switch.
+     - Not built.
+   * - PR-3
+     - With h1 left in the summer output, the Alexander vote locks about 0.135 UI late and costs about
+       19 mV of eye.
+     - blocks
+     - A data-phase offset code between the edge and data outputs, trained by the error sampler.
+     - Not built.
+   * - PR-4
+     - A one-step proportional path limit-cycles by about ±0.11 UI, and the transistor lane would see one
+       point of it.
+     - margin
+     - A sub-step proportional path, and the transistor lane run at the latest code of the model's cycle.
+     - Not built.
