@@ -239,8 +239,7 @@ rested on a figure. Figures below name their run.
      - The model bench's ``eye_tap_off_mv``, ``eye_fixed_rc_mv`` and ``eye_tuned_rc_mv`` at slow, the same
        figures printed by the lane bench at tt, slow and fast (``model_eye_tap_off_mv`` and the rest), the
        study bench ``split`` and the lane at slow with the tail set to 0 (``doc/equalisation.md``). At slow
-       the fixed code beat the tuned one by 5 mV of model eye, which points at the tuned target; pending
-       under ``tau-target``.
+       the fixed code beat the tuned one by 5 mV of model eye on the 250 ps target, which TR-7 takes up.
    * - LR-10
      - The channel generator fell back to two poles and missed its own fit tolerance on another loss split.
      - cosmetic
