@@ -161,14 +161,14 @@ The model's summer pulse record ends about 25 UI after the main cursor, so its c
 
 ### Reversed tap on the transistors
 
-`make studies` applies `tests/faults/tail_filter_crossed.patch` to a copy of the project, which crosses the tail filter's outputs in the lane deck alone, and runs the lane bench at tt in that copy (`signoff sim signoff/lane.toml lane --corner tt`). The block runs build their own decks, so the model keeps the true tap and the logic's code is trained on it. The run below (schematic, 2026-12-21) crossed the same line through a bench option that the patch has since replaced. It gave `cursor_error_mv` = 13.03 mV at k = 2 against the limit of 3 mV, so the row fails as it must.
+`make studies` applies `tests/faults/tail_filter_crossed.patch` to a copy of the project, which crosses the tail filter's outputs in the lane deck alone, and runs the lane bench at tt in that copy (`signoff sim signoff/lane.toml lane --corner tt`). The block runs build their own decks, so the model keeps the true tap and the logic's code is trained on it. On the 450 ps cells (schematic, 2026-12-21) the logic trained tail code 22, and the run gave `cursor_error_mv` = 10.68 mV at k = 2 against the limit of 3 mV, so the row fails as it must.
 
 | Cursor | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|
-| fitted, tap crossed | 9.519 | 9.641 | 8.012 | 6.400 | 5.060 |
-| model, true tap | −3.512 | −0.331 | 0.453 | 0.615 | 0.687 |
+| fitted, tap crossed | 8.319 | 9.283 | 8.232 | 6.937 | 5.782 |
+| model, true tap | −2.358 | 0.062 | 0.318 | 0.139 | 0.006 |
 
-The crossed lane still ran without a bit error (0 of 164) with a summer eye of 119.4 mV against 174.9 mV. Its `model_error_pct` was 50.0%, so the locked row `model_agreement` fails on this case too. That row allows 20%, so a fault that moves the eye by less is left to the cursor row.
+The crossed lane still ran without a bit error (0 of 164) with a summer eye of 119.7 mV. Its `model_error_pct` was 57.6%, so the locked row `model_agreement` fails on this case too. A run of the same crossing on the 250 ps cells, through a bench option that the patch has since replaced, gave 13.03 mV and 50.0%. That row allows 20%, so a fault that moves the eye by less is left to the cursor row.
 
 ## Worth of the tail tap and of its tuning
 
