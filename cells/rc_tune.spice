@@ -169,26 +169,27 @@ XZ1 t16 k4b tap vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58
 Cwt tap gnd 5f   $ tree output to the comparator, about 25 um
 
 * COMPARATOR
-* Two resistor-loaded pairs ahead of a mirror-loaded one. The first loads drop about 0.28 V with the
-* pair fully switched, so the pair on p stays saturated while p integrates down from vdd. With deeper
-* loads that device went into triode near vdd, and its channel loaded p by a share that changed
-* along the held range. The first switch to a tap kicks p up by about 2.2 mV at tt. The loads are rppd because rhigh falls at the fast corner and
-* 100 C. rc_cmp is high when p is below the tap, which is a held level above the tap's threshold.
-* Random offset about 2.0 mV (sigma, 160 kit mismatch samples at tt and at slow), 0.9% of the held
-* level at tt and 1.2% at slow: the first pair gives 1.55 mV, and the second pair divided by the
-* first stage's gain of about 2, the loads and the later stages 1.2 mV. With the amplifier that is
-* about 3.2% of tau at 3 sigma at tt and 3.8% at slow. At fast and 100 C with the inputs near the low
-* flag's tap the gain is lower, and the offset is about 3.5 mV (sigma, 40 samples).
+* Two resistor-loaded pairs ahead of a mirror-loaded one. The first two pairs take their tails from
+* nr, a current set by an rppd resistor, so every load drop is a ratio of rppd values and holds when
+* the sheet resistance moves. The first loads drop 0.20 to 0.24 V with the pair fully switched over
+* the corners and 0 to 100 C, so the pair on p stays saturated while p integrates down from vdd. With
+* deeper loads that device went into triode near vdd, and its channel loaded p by a share that
+* changed along the held range. The first switch to a tap kicks p up by about 2.2 mV at tt. The
+* loads are rppd because rhigh falls at the fast corner and 100 C. rc_cmp is high when p is below
+* the tap, which is a held level above the tap's threshold.
+* Random offset about 2.0 mV (sigma, 320 kit mismatch samples at tt, 27 C), 0.9% of the held level
+* at tt. With the amplifier that is about 3.2% of tau at 3 sigma. At fast and 100 C with the inputs
+* near the low flag's tap the gain is lower, and the offset is about 3.6 mV (sigma, 80 samples).
 * The first pair adds about 19 fF to p, 0.75 to 0.87% of the integrator's capacitance at a level of
 * 0.5 at tt, slow and fast, and 1.1 to 1.2% at levels of 0.4 and 0.8 at tt. None of it follows the
 * cmim corner, so XCf must give up the same amount.
-XMct ct nb gnd gnd sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u    $ 15 uA
+XMct ct nr gnd gnd sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u    $ 12 uA
 XMc1 xc tap ct gnd sg13_lv_nmos w=16u l=0.75u as=4.64p ad=4.64p ps=32.58u pd=32.58u   $ 12 um2 each, 1.6 mV sigma for the pair
 XMc2 yc p ct gnd sg13_lv_nmos w=16u l=0.75u as=4.64p ad=4.64p ps=32.58u pd=32.58u
 XRc1 vdd xc gnd rppd w=0.5u l=23.3u   $ 12 k
 XRc2 vdd yc gnd rppd w=0.5u l=23.3u
 
-XMdt dt nb gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ 10 uA
+XMdt dt nr gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ 8 uA
 XMd1 xd xc dt gnd sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u    $ 2.3 mV sigma for the pair
 XMd2 yd yc dt gnd sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 XRd1 vdd xd gnd rppd w=0.5u l=116.5u   $ 60 k, drops 0.3 V and leaves the next pair's tail saturated at slow
@@ -204,4 +205,12 @@ XMo1p ob ze vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58
 XMo1n ob ze gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMo2p rc_cmp ob vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMo2n rc_cmp ob gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* tail line of the first two stages
+* The current is (vdd - Vgs)/R, so the drops follow vdd and Vgs but not the sheet. The resistor is
+* long enough that the first loads drop no more at fast and 100 C than they did on nb, because a
+* deeper drop there puts the device on p into triode and moves the held level. These two devices
+* are placed last so that every other device keeps its mismatch draw.
+XRb vdd nr gnd rppd w=0.5u l=400u   $ about 4 uA at tt
+XMb4 nr nr gnd gnd sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .ends rc_tune
