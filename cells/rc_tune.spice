@@ -170,16 +170,17 @@ Cwt tap gnd 5f   $ tree output to the comparator, about 25 um
 
 * COMPARATOR
 * Two resistor-loaded pairs ahead of a mirror-loaded one. The first two pairs take their tails from
-* nr, a current set by an rppd resistor, so every load drop is a ratio of rppd values and holds when
-* the sheet resistance moves. The first loads drop 0.20 to 0.24 V with the pair fully switched over
-* the corners and 0 to 100 C, so the pair on p stays saturated while p integrates down from vdd. With
-* deeper loads that device went into triode near vdd, and its channel loaded p by a share that
-* changed along the held range. The first switch to a tap kicks p up by about 2.2 mV at tt. The
-* loads are rppd because rhigh falls at the fast corner and 100 C. rc_cmp is high when p is below
-* the tap, which is a held level above the tap's threshold.
-* Random offset about 2.0 mV (sigma, 320 kit mismatch samples at tt, 27 C), 0.9% of the held level
-* at tt. With the amplifier that is about 3.2% of tau at 3 sigma. At fast and 100 C with the inputs
-* near the low flag's tap the gain is lower, and the offset is about 3.6 mV (sigma, 80 samples).
+* nr, a current set by an rppd resistor, so a load drop is set by a ratio of rppd values and grows
+* by under 20% where the sheet resistance doubles. The first loads drop 0.20 to 0.24 V with the pair
+* fully switched over the corners and 0 to 100 C, so the pair on p stays saturated while p
+* integrates down from vdd. With deeper loads that device went into triode near vdd, and its channel
+* loaded p by a share that changed along the held range. The first switch to a tap kicks p up by
+* about 2.2 mV at tt. The loads are rppd because rhigh falls at the fast corner and 100 C. rc_cmp is
+* high when p is below the tap, which is a held level above the tap's threshold.
+* Random offset about 1.9 mV (sigma, 320 kit mismatch samples at tt, 27 C) and 2.1 mV at slow (160),
+* 0.9% of the held level at tt and 1.24% at slow. With the amplifier that is about 3.1% of tau at
+* 3 sigma at tt and 4.0% at slow. At fast and 100 C with the inputs near the low flag's tap the gain
+* is lower, and the offset is about 3.5 mV (sigma, 160 samples).
 * The first pair adds about 19 fF to p, 0.75 to 0.87% of the integrator's capacitance at a level of
 * 0.5 at tt, slow and fast, and 1.1 to 1.2% at levels of 0.4 and 0.8 at tt. None of it follows the
 * cmim corner, so XCf must give up the same amount.

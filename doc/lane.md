@@ -227,28 +227,30 @@ One rppd ladder from `vdd` to ground gives `vref` and the 17 comparison taps. A 
 | k = 1 to 15 | threshold between codes k-1 and k (`igura.codes.thresholds()[k-1]`) |
 | 16 | 0.95, high flag |
 
-A binary tree of pmos switches routes the selected tap to the comparator, since every tap sits between 0.7 and 1.1 V. The comparator is two resistor-loaded nmos pairs ahead of a mirror-loaded pair and two inverters. `rc_cmp` is high when the held level is above the selected tap's level. The first pair is 16 by 0.75 um (12 um2 a device) for matching, and its 12 k loads drop only about 0.28 V with the pair fully switched. The device on `p` then stays saturated while `p` integrates down from `vdd`, so its gate adds a small and nearly constant share to the integrator (see the failure note on the comparator pair loading the held node). The second pair is 6 by 1 um on 60 k loads.
+A binary tree of pmos switches routes the selected tap to the comparator, since every tap sits between 0.7 and 1.1 V. The comparator is two resistor-loaded nmos pairs ahead of a mirror-loaded pair and two inverters. `rc_cmp` is high when the held level is above the selected tap's level. The first pair is 16 by 0.75 um (12 um2 a device) for matching, and its 12 k loads drop only 0.20 to 0.24 V with the pair fully switched, over the three corners at 0 and 100 C. The device on `p` then stays saturated while `p` integrates down from `vdd`, so its gate adds a small and nearly constant share to the integrator (see the failure note on the comparator pair loading the held node). The second pair is 6 by 1 um on 60 k loads.
 
-The random offsets below come from the kit's mismatch sections, in DC sweeps of 160 copies of the comparator section (and operating points of 80 copies of the amplifier section) in one ngspice deck each, seeds 1 to 4 at 27 C with typical resistors (the fast row is seed 1 at 100 C). These decks were scratch runs and are not kept in the project. A comparator offset moves the decided level, and so tau, by the offset over the held level in volts (0.21 V at tt, 0.17 V at slow and 100 C). An amplifier offset moves the replica current by the offset over `vref`.
+The tails of the two resistor-loaded pairs are mirrored from their own line `nr`, an nmos diode fed from `vdd` through an rppd resistor of 0.5 by 400 um (about 4 uA at tt). Their current is (vdd - Vgs)/R, so a load drop is set by a ratio of rppd values and follows the sheet resistance only through Vgs and the mirrors' drain voltages. At fast and 100 C a sheet 1.96 times the corner's raises the drops of the two stages by 17% and 14%, where the 5 uA line raised them 1.95 and 1.8 times. The tuning bench's flag cases scale every rppd by 0.39 to 2.06, and on the 5 uA line of `vbn` the drops scaled with them, which cost the low flag at fast (see the failure note on the missed low flag). The resistor is long enough that the first loads drop no more at fast and 100 C than they did on the 5 uA line, because a deeper drop there puts the device on `p` into triode and moves the held level. With a 320 um resistor the level at fast and 100 C fell by 0.003. The mirror-loaded pair stays on `nb`, so the output node keeps its 20 uA at every sheet. The two devices of `nr` are the last in the cell, so every other device keeps its mismatch draw and a sample can be compared with the same sample before the change.
+
+The random offsets below come from the kit's mismatch sections, in DC sweeps of copies of the comparator section (and operating points of 80 copies of the amplifier section) in one ngspice deck each, at 27 C with typical resistors. The comparator rows are for the `nr` line, 320 copies at tt (seeds 1 to 4), 160 at slow (seeds 1 and 2) and 160 at fast and 100 C (seeds 1 and 2), with 2026-12-21 scratch decks of the comparator section of commit `8b0676e`. The same decks on the comparator before the change gave 1.9 mV at slow and 3.1 mV at fast and 100 C (80 copies). These decks are not kept in the project. A comparator offset moves the decided level, and so tau, by the offset over the held level in volts (0.21 V at tt, 0.17 V at slow and 100 C). An amplifier offset moves the replica current by the offset over `vref`.
 
 | Block | Random offset (sigma) | Share of tau (sigma) | Before this sizing (60 copies) |
 |---|---|---|---|
-| comparator | 2.0 mV at tt, 1.9 mV at slow | 0.94% at tt, 1.2% at slow | 5.3 mV, 2.5% |
-| comparator, fast and 100 C, inputs at 1.13 V | 3.5 mV, mean -2.9 mV (40 copies) | 1.4% | not run |
+| comparator | 1.9 mV at tt, 2.1 mV at slow | 0.92% at tt, 1.24% at slow | 5.3 mV, 2.5% |
+| comparator, fast and 100 C, inputs at 1.13 V | 3.5 mV, mean -3.8 mV | 1.4% | not run |
 | replica amplifier | 1.6 mV | 0.48% | 4.8 mV, 1.5% |
-| both, 3 sigma | | 3.2% at tt, 3.8% at slow, 4.4% at fast and 100 C | 8.7% at tt |
+| both, 3 sigma | | 3.1% at tt, 4.0% at slow, 4.4% at fast and 100 C | 8.7% at tt |
 
 The comparator's first pair adds about 19 fF to `p`, 0.75 to 0.87% of the integrator's capacitance at a level of 0.5 at tt, slow and fast (0 C), and 1.1 to 1.2% at levels of 0.4 and 0.8 at tt. None of it follows the cmim corner, so the gate capacitor `XCf` has to give up the same amount to keep the integrator's share of such capacitance equal to the filter's. These figures compare the replica transient with and without the sizing of the comparator section, with the sized amplifier in both.
 
-The larger first pair loads the selected tap, which settles through the pmos tree. In a scratch transient of the comparator section with its tap input stepped by 70 mV through 15 k, the output reached a decision of 1.5 mV overdrive within 11.9 ns at slow and 100 C and within 10.5 ns at tt and 0 C, against 9.5 and 8.2 ns with the comparator before the change. The logic samples `rc_cmp` 12 ns after it moves the tap, so a decision after a large tap step is resolved to about 1.5 mV, where the first cut resolved about 1 mV.
+The larger first pair loads the selected tap, which settles through the pmos tree. In a scratch transient of the comparator section with its tap input stepped by 70 mV through 15 k, the output reached a decision of 1.5 mV overdrive within 11.9 ns at slow and 100 C and within 10.5 ns at tt and 0 C, against 9.5 and 8.2 ns with the comparator before the change. A like transient (70 mV through 15 k and 5 fF, both directions) on the `nr` line gave 11.9 ns at slow and 100 C and 10.0 ns at tt and 0 C, against 11.6 and 9.8 ns on the 5 uA line. The logic samples `rc_cmp` 12 ns after it moves the tap, so a decision after a large tap step is resolved to about 1.5 mV, where the first cut resolved about 1 mV.
 
 | Quantity | Value at tt, 1.2 V |
 |---|---|
 | `vref` | 0.31 V |
 | full scale | 0.43 V |
 | replica current | 30 uA |
-| comparator offset, systematic | about -0.4 mV at tt and -0.1 mV at slow at 27 C, and -2.9 mV at fast and 100 C with the inputs at 1.13 V (means of the mismatch samples above) |
-| supply current | 0.158 mA at 0 C and 0.150 mA at 100 C (0.148 and 0.138 at slow, 0.166 and 0.157 at fast) |
+| comparator offset, systematic | about -0.2 mV at tt and 0.1 mV at slow at 27 C, and -3.8 mV at fast and 100 C with the inputs at 1.13 V (means of the mismatch samples above) |
+| supply current | 0.156 mA at 0 C and 0.150 mA at 100 C (0.141 and 0.134 at slow, 0.170 and 0.163 at fast) |
 
 | Port | Direction | Use |
 |---|---|---|
@@ -261,7 +263,7 @@ The larger first pair loads the selected tap, which settles through the pmos tre
 
 Note that the comparator's input pair changes the held node's charge as it swings. The first switch from `p` to a tap, at the low flag's tap, moves `p` up by about 2.2 mV at tt (0.6 mV with the first cut's pair), which the calibration at typical takes in.
 
-The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. On the sized comparator (`signoff sim signoff/lane.toml rctune_tb --corner tt,slow,fast --at temp=0,100`, schematic, 2026-12-21, with the ladder and `XCf` of commit 78e2eaf) it gave levels of 0.4984 and 0.4901 at tt (0 and 100 C), 0.4275 and 0.4204 at slow and 0.5873 and 0.5775 at fast. Before the sizing the levels were 0.5000 at tt (25 C), 0.4231 at slow (100 C) and 0.5914 at fast (0 C), so the first pair's 19 fF took 0.003 to 0.004 off each level, a fifth of a step or less. Every decision agrees with the level table except tap 8 at tt. There the level is 3.7 mV above the threshold, and tap 8 follows tap 16 directly, a step of 190 mV on the tap. The comparator had not left its previous decision by the end of the 12 ns window, with the tap 2.0 mV from `p` after the first switch's kick. The logic never makes that step, since it always tries the low flag's tap after the high flag's, and after tap 0 (a step of 75 mV) it resolves tap 8 at this level. With the ladder, `XCf` and `kref` for the 450 ps target (the same command at the three corners, commit `103bd52`) it gives levels of 0.5000 at tt, 0.4224 at slow and 0.5933 at fast, and the decisions are those above, with tap 8 at tt read low while the held level puts `p` 4.4 mV under that tap.
+The block testbench `rctune_tb` runs one integration at the corner and compares it with taps 16, 8, 9 and 0 on the logic's timing. It prints the held `level`, each comparator output as a fraction of the supply (`cmp_tap16` and so on) and `supply_ua`. On the sized comparator (`signoff sim signoff/lane.toml rctune_tb --corner tt,slow,fast --at temp=0,100`, schematic, 2026-12-21, with the ladder and `XCf` of commit 78e2eaf) it gave levels of 0.4984 and 0.4901 at tt (0 and 100 C), 0.4275 and 0.4204 at slow and 0.5873 and 0.5775 at fast. Before the sizing the levels were 0.5000 at tt (25 C), 0.4231 at slow (100 C) and 0.5914 at fast (0 C), so the first pair's 19 fF took 0.003 to 0.004 off each level, a fifth of a step or less. Every decision agrees with the level table except tap 8 at tt. There the level is 3.7 mV above the threshold, and tap 8 follows tap 16 directly, a step of 190 mV on the tap. The comparator had not left its previous decision by the end of the 12 ns window, with the tap 2.0 mV from `p` after the first switch's kick. The logic never makes that step, since it always tries the low flag's tap after the high flag's, and after tap 0 (a step of 75 mV) it resolves tap 8 at this level. With the ladder, `XCf` and `kref` for the 450 ps target (the same command at the three corners, commit `103bd52`) it gives levels of 0.5000 at tt, 0.4224 at slow and 0.5933 at fast, and the decisions are those above, with tap 8 at tt read low while the held level puts `p` 4.4 mV under that tap. On the `nr` line (`signoff sim -j 3 signoff/lane.toml rctune_tb --corner tt,slow,fast --at temp=0,100`, commit `8b0676e`, schematic, 2026-12-21) the levels are 0.5015 and 0.4944 at tt (0 and 100 C), 0.4289 and 0.4230 at slow and 0.5933 and 0.5839 at fast, within 0.0006 of the same command on the 5 uA line. Every decision agrees with the level table except tap 8 at tt after the step from tap 16, as before. It is read high at 0 C, as the level puts it, and low at 100 C. At tt and 25 C (`--corner tt`) the level is 0.5003 and the output is still moving at the end of the tap 8 window (0.38 of the supply), where the 5 uA line gave 0.5000 and read it low. The supply current is 153 uA there.
 
 ### Search
 
@@ -299,18 +301,18 @@ Note that the step cases sit 0.3% of level from the nominal threshold. A sample'
 
 ### Results
 
-Each figure below is from `signoff sim signoff/lane.toml tuning --corner CORNER --at temp=T -j 1` on 2026-12-21 (commit `103bd52`), on the schematic, with the 450 ps target, the comparator and amplifier of the mismatch sizing, and T of 0 and 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature.
+Each figure below is from `signoff sim -j 2 signoff/lane.toml tuning --corner tt --at temp=0,100` and `signoff sim -j 3 signoff/lane.toml tuning --corner slow,fast --at temp=0,100` on 2026-12-21 (commit `8b0676e`, the comparator on the `nr` line), on the schematic, with the 450 ps target and T of 0 and 100 C (the temperature at which the code is found). The corner's code and level are those found at that temperature. The worst cases are those of the runs on the 5 uA line (commit `103bd52`, `-j 1` at one temperature a run), whose codes the new runs repeat.
 
 | Corner | Found at | Code | Level | `tau_error_pct` | Worst case | `flag_cases_failed` |
 |---|---|---|---|---|---|---|
-| tt | 0 C | 1000 | 0.5012 | +7.41 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
-| tt | 100 C | 1000 | 0.4939 | +6.59 | 0.3% below the 1000/1001 step, decided as code 1001, measured at 100 C | 0 |
-| slow | 0 C | 0101 | 0.4287 | +8.22 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
-| slow | 100 C | 0100 | 0.4224 | +6.85 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
-| fast | 0 C | 1001 | 0.5933 | +9.58 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
-| fast | 100 C | 1001 | 0.5845 | +8.48 | 0.3% below the 1000/1001 step, decided as code 1001, measured at 100 C | 0 |
+| tt | 0 C | 1000 | 0.5014 | +7.45 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| tt | 100 C | 1000 | 0.4944 | +6.66 | 0.3% below the 1000/1001 step, decided as code 1001, measured at 100 C | 0 |
+| slow | 0 C | 0101 | 0.4289 | +8.24 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| slow | 100 C | 0100 | 0.4230 | +6.85 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| fast | 0 C | 1001 | 0.5933 | +9.62 | 0.3% above the 1000/1001 step (code 1001), measured at 100 C | 0 |
+| fast | 100 C | 1001 | 0.5839 | +8.43 | 0.3% below the 1000/1001 step, decided as code 1001, measured at 100 C | 0 |
 
-The row of ±12% holds at every corner and temperature, with the worst figure +9.58% at fast. The stretch of ±8% holds at tt and is missed at slow (+8.22%) and fast (+9.58%). At 100 C the comparator put the cases 0.3% below the step on the code above it at tt and fast, which the bench allows for. The worst cases add three terms:
+On the 5 uA line the levels were 0.5012, 0.4939, 0.4287, 0.4224, 0.5933 and 0.5845 in the same order, and the errors +7.41, +6.59, +8.22, +6.85, +9.58 and +8.48%. The row of ±12% holds at every corner and temperature, with the worst figure +9.62% at fast. The stretch of ±8% holds at tt and is missed at slow (+8.24%) and fast (+9.62%). At 100 C the comparator put the cases 0.3% below the step on the code above it at tt and fast, which the bench allows for. The worst cases add three terms:
 
 - quantization, about 4.8% above the 1000/1001 step and 5.6% below it for a resistor 0.3% inside it;
 - the drift of the frozen code between 0 and 100 C, 1.4 to 1.7% at slow, 2.1 to 2.7% at tt and 4.2 to 6.1% at fast;
@@ -320,7 +322,23 @@ At fast most of the drift comes from the plate leaks, which take up to 12% of th
 
 On the earlier comparator and amplifier (commit `aa99bf8`, with `kref` 33.705 and a 350 fF gate capacitor) the same command gave +7.42/-6.75% at tt, +7.63/+6.27% at slow and +10.29/+8.85% at fast, found at 0/100 C, with every flag case right. The records of the changes that brought the row within its limit are in `doc/attempts/tail_tau_error/`.
 
-The mismatch rows were run on the same cells with the bench of commit `c6d6af5` (`signoff sim -j 2 signoff/lane.toml tuning --corner tt --samples 4`, commit `02e7990`, 2026-12-21). `tuning_tau_error_samples` is met, with -7.16% to +7.29% over the eight runs. `tuning_flag_cases_samples` is missed: sample 3 at 100 C read the low flag's case (held level 0.2930, about 9 mV under the flag) as above taps 0 and 1 and applied code 0001 without its flag. Its low flag case scales every rppd by 1.64, the comparator's loads with it, as in the pending item on the low flag at fast.
+The mismatch rows ran in the same two sims, which run the sample rows at every corner they are given (4 samples at 0 and 100 C). On the 5 uA line (`signoff sim -j 2 signoff/lane.toml tuning --corner tt --samples 4`, commit `02e7990`) sample 3 at 100 C missed the low flag, reading its case (held level 0.2930, scale 1.64) as above taps 0 and 1 and applying code 0001. The `nr` line keeps every other device's draw, so the samples below are the same draws.
+
+| Corner | Found at | Held level over the samples (plain run) | Corner codes | `tau_error_pct` over the samples | Flag cases failed |
+|---|---|---|---|---|---|
+| tt | 0 C | 0.4893 to 0.5048 (0.5014) | 1000, 1000, 1000, 1000 | -5.54 to +8.18 | none |
+| tt | 100 C | 0.4826 to 0.4976 (0.4944) | 0111, 1000, 1000, 0111 | -7.04 to +7.41 | none |
+| slow | 0 C | 0.4183 to 0.4315 (0.4289) | 0100, 0101, 0100, 0100 | -4.28 to +9.02 | none |
+| slow | 100 C | 0.4126 to 0.4254 (0.4230) | 0100, 0100, 0100, 0100 | -5.51 to +8.25 | sample 4 (high flag) |
+| fast | 0 C | 0.5792 to 0.5976 (0.5933) | 1001, 1010, 1001, 1001 | -6.38 to +10.35 | none |
+| fast | 100 C | 0.5702 to 0.5880 (0.5839) | 1001, 1010, 1001, 1001 | -7.52 to +9.22 | sample 3 (low flag) |
+
+Both sample rows are met at tt, the CI case, and `tuning_tau_error_samples` holds at slow and fast too. Samples 1 and 2 at fast, which missed the low flag on the 5 uA line, now raise it at both temperatures. Two cases of the 32 at slow and fast are missed, and each is missed as well by the 5 uA line on the same deck (a scratch rerun of the bench's deck with the old cell, same draw and scale):
+
+- fast, 100 C, sample 3, low flag case (level 0.2961, scale 1.96). `p` sits 8 mV above tap 0 and the comparator reads it below (12 mV on the 5 uA line). With the inputs 0.14 V under vdd the second pair is close to triode even at the corner's sheet, its drains 0.08 V above its sources at balance (0.09 V on the 5 uA line, DC operating points of the comparator section without mismatch, inputs at 1.12 V). At 1.96 times the sheet the `nr` line lets its drops grow by 14%, which leaves 0.04 V and a gain under one, where the 5 uA line let them grow 1.8 times and left 0.02 V.
+- slow, 100 C, sample 4, high flag case (level 0.9742, scale 0.40). `p` sits 9.8 mV under tap 16 and the comparator reads it above, also with tap 16 held for 136 ns. With the inputs at 0.75 V and the tails at 2.5 times their current, the two resistor-loaded stages have gains of 0.9 and 1.3 (0.8 and 0.7 on the 5 uA line, whose loads are 0.4 times theirs instead), and the last stage's offset is not divided down.
+
+These two are on the pending list (`rc_tune-low-flag-fast`). Before this change the slow and fast samples were run only at the 250 ps target (below).
 
 #### At the 250 ps target
 
