@@ -29,9 +29,24 @@ def with_ctle_cap(netlist, side):
     return changed
 
 
+def ctle_variant_pulse(setup, level, rc, side, name):
+    """The summer pulse with the CTLE's degeneration capacitor drawn at `side` um square, in a folder of its own."""
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(with_ctle_cap(setup.netlist.read_text(), side))
+    variant = Setup(setup.header, folder / "cells.spice", folder, setup.vdd, setup.vdd_cmos, setup.corner, setup.res,
+                    setup.cap, setup.temp)
+    return blocks.summer_pulse(variant, level, rc)
+
+
+def publish(setup, name, report, figures):
+    """The study's report beside its runs, and its figures as signoff reads them."""
+    (setup.folder / f"{name}.json").write_text(json.dumps(report, indent=1, default=float))
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
 def main():
     setup = Setup.from_environment()
-    netlist = setup.netlist.read_text()
     level = levels(setup)
     gains = thresholds.threshold_gains(setup)
     rc, _, held = tuning.tuned_code(setup)
@@ -49,11 +64,7 @@ def main():
         if side == DESIGN_SIDE:
             pulse = design
         else:
-            variant = setup.folder / f"ctle_{side:g}u"
-            variant.mkdir(parents=True, exist_ok=True)
-            (variant / "cells.spice").write_text(with_ctle_cap(netlist, side))
-            pulse = blocks.summer_pulse(Setup(setup.header, variant / "cells.spice", variant, setup.vdd, setup.vdd_cmos,
-                                              setup.corner, setup.res, setup.cap, setup.temp), level, rc)
+            pulse = ctle_variant_pulse(setup, level, rc, side, f"ctle_{side:g}u")
         front = model.Front(ui=UI, dt=pulse.dt, pulse=pulse.response, peak=pulse.peak,
                             tap={code: tap.response for code, tap in taps.items()}, tap_zero=taps[rc].zero,
                             gains=gains, corner=setup.corner, rc_ratio=0.5 / held)
@@ -66,9 +77,7 @@ def main():
                         f"{name}_eye_tap_off_mv": worth.off_v * 1e3, f"{name}_eye_trained_mv": worth.tuned_v * 1e3,
                         f"{name}_tail_code": best.codes.tail})
         report[name] = {"side_um": side, "cursors_mv": np.round(np.asarray(cursors[1]) * 1e3, 3).tolist()}
-    (setup.folder / "split.json").write_text(json.dumps(report, indent=1, default=float))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    publish(setup, "split", report, figures)
     return 0
 
 

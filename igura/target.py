@@ -6,7 +6,6 @@ constant of a sweep. The same sweep is made with larger CTLE degeneration capaci
 scaled by the corner's RC ratio, as if it followed the tuning code too.
 """
 
-import json
 import sys
 
 import numpy as np
@@ -15,7 +14,7 @@ from . import blocks, model, thresholds, tuning
 from .codes import BANK
 from .decks import UI, levels
 from .spice import Setup, SpiceError
-from .split import DESIGN_SIDE, with_ctle_cap
+from .split import DESIGN_SIDE, ctle_variant_pulse, publish
 
 TAUS_PS = tuple(range(250, 801, 50))
 RECORDED_CODE = 8
@@ -71,12 +70,7 @@ def main():
     pulses = {"design": design}
     for name, nominal, tracked in VARIANTS:
         side = nominal / np.sqrt(rc_ratio) if tracked else nominal
-        folder = setup.folder / f"ctle_{name}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "cells.spice").write_text(with_ctle_cap(setup.netlist.read_text(), round(side, 3)))
-        pulses[name] = blocks.summer_pulse(Setup(setup.header, folder / "cells.spice", folder, setup.vdd,
-                                                 setup.vdd_cmos, setup.corner, setup.res, setup.cap, setup.temp),
-                                           level, RECORDED_CODE)
+        pulses[name] = ctle_variant_pulse(setup, level, RECORDED_CODE, round(side, 3), f"ctle_{name}")
 
     figures, report = {"rc_ratio": rc_ratio}, {"corner": setup.corner}
     for name, pulse in pulses.items():
@@ -88,9 +82,7 @@ def main():
         figures.update({f"{name}_eye_{tau}ps_mv": value * 1e3 for tau, value in eyes.items()})
         report[name] = {"eye_mv": {tau: value * 1e3 for tau, value in eyes.items()},
                         "cursors_mv": np.round(np.asarray(front.cursors()[1]) * 1e3, 3).tolist()}
-    (setup.folder / "target.json").write_text(json.dumps(report, indent=1, default=float))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    publish(setup, "target", report, figures)
     return 0
 
 
