@@ -18,6 +18,7 @@ from .split import DESIGN_SIDE, ctle_variant_pulse, publish
 
 TAUS_PS = tuple(range(250, 801, 50))
 RECORDED_CODE = 8
+TAIL_FIT = (3, 16)      # cursors of the log-linear fit to the summer's tail
 # CTLE degeneration capacitors beside the design's (11.5 um square, 200 fF): name, side in um, and whether
 # its RC is held at the typical value as if the tuning code set it too
 VARIANTS = (("tracked", DESIGN_SIDE, True), ("side12p5", 12.5, False), ("side12p5_tracked", 12.5, True),
@@ -38,6 +39,18 @@ def stretched(record, zero, dt, factor):
     later = index > onset
     index[later] = onset + (index[later] - onset) / factor
     return np.interp(index, np.arange(len(record)), record) / factor
+
+
+def tail_fit(front, first=TAIL_FIT[0], last=TAIL_FIT[1]):
+    """Time constant of a log-linear fit to the cursors from `first` to `last`, all of which must be positive."""
+    k, cursors = front.cursors()
+    chosen = (k >= first) & (k <= last)
+    if np.sum(chosen) != last - first + 1 or not np.all(cursors[chosen] > 0):
+        raise ValueError(f"cursors {first} to {last} are not all there and positive")
+    slope = np.polyfit(k[chosen], np.log(cursors[chosen]), 1)[0]
+    if not slope < 0:
+        raise ValueError("the tail does not decay")
+    return -front.ui / slope
 
 
 def sweep(front, record, zero, tau_of_record):
@@ -73,6 +86,9 @@ def main():
         pulses[name] = ctle_variant_pulse(setup, level, RECORDED_CODE, round(side, 3), f"ctle_{name}")
 
     figures, report = {"rc_ratio": rc_ratio}, {"corner": setup.corner}
+    figures["design_tail_fit_ps"] = tail_fit(model.Front(ui=UI, dt=design.dt, pulse=design.response, peak=design.peak,
+                                                         tap={RECORDED_CODE: tap.response}, tap_zero=tap.zero,
+                                                         gains=gains, corner=setup.corner)) * 1e12
     for name, pulse in pulses.items():
         front = model.Front(ui=UI, dt=pulse.dt, pulse=pulse.response, peak=pulse.peak, tap={RECORDED_CODE: tap.response},
                             tap_zero=tap.zero, gains=gains, corner=setup.corner, rc_ratio=rc_ratio)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from igura.target import stretched
+from igura import model
+from igura.target import stretched, tail_fit
 
 DT = 0.5e-12
 
@@ -48,3 +49,29 @@ def test_bad_factor_fails(factor):
 def test_silent_record_fails():
     with pytest.raises(ValueError):
         stretched(np.zeros(1000), 100, DT, 1.2)
+
+
+def front_with_tail(tau, height=0.004, sign=1.0):
+    front = model.Front.example()
+    step = front.step
+    k = (np.arange(len(front.pulse)) - front.peak) / step
+    pulse = np.where(k >= 2.5, sign * height * np.exp(-(k - 3) * front.ui / tau), 0.0)
+    pulse[front.peak] = 0.1
+    return model.Front(ui=front.ui, dt=front.dt, pulse=pulse, peak=front.peak, tap=front.tap, tap_zero=front.tap_zero,
+                       gains=front.gains)
+
+
+@pytest.mark.parametrize("tau", [300e-12, 450e-12, 700e-12])
+def test_tail_fit_recovers_the_decay(tau):
+    assert tail_fit(front_with_tail(tau)) == pytest.approx(tau, rel=1e-3)
+
+
+def test_tail_fit_tells_a_longer_tail_from_a_shorter_one():
+    assert tail_fit(front_with_tail(600e-12)) > tail_fit(front_with_tail(300e-12))
+
+
+def test_tail_fit_fails_on_a_negative_or_rising_tail():
+    with pytest.raises(ValueError):
+        tail_fit(front_with_tail(450e-12, sign=-1.0))
+    with pytest.raises(ValueError):
+        tail_fit(front_with_tail(-450e-12))
