@@ -315,23 +315,29 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
        The tap-pulse runs drive the filter from the real ``dfb_mux`` on ``ckdp``, as the lane does, with the
        tap's zero at the measured rise of the decided data. The lane bench fits the transistor summer
        samples to the bits sent (cursors -2 to 30 and a DC term) and compares cursors 2 to 30 with the
-       model's at the trained codes (row ``cursor_fit``, at most 3 mV, set below the 10.3 to 16.5 mV that a
+       model's at the trained codes (row ``cursor_fit``, at most 3 mV, set below the 7.5 to 12.5 mV that a
        reversed tap moves cursor 2 at the trained code). A tap reversed inside the summer cell, which the
-       model would see too, is caught by ``tail_tap_worth`` (the tuned tap's eye over the tap-off eye, at
-       least 8 mV, where a reversed or dead tap gives 0).
-     - ``tests/test_blocks.py``, ``tests/test_measure.py`` and ``tests/test_lane.py``; rows ``cursor_fit`` and
-       ``tail_tap_worth`` at every corner; the study in ``make studies`` that applies
-       ``tests/faults/tail_filter_crossed.patch`` to a copy and runs the lane at tt, where the cursor row
-       fails (``doc/model.md``).
+       model would see too, gives 0 on ``tail_tap_worth`` (the tuned tap's eye over the tap-off eye, at
+       least 8 mV), and the logic then walks the tail to its rail, so the model's eye row at the trained
+       codes fails.
+     - ``tests/test_blocks.py``, ``tests/test_measure.py`` and ``tests/test_lane.py``; rows ``cursor_fit`` (0.44
+       to 0.57 mV) and ``tail_tap_worth`` (31.0 to 71.6 mV) at every corner; the fault
+       ``summer_tap_ports.patch`` in CI, caught by ``model_eye_slow`` (-81 mV at the trained codes); the
+       study in ``make studies`` that applies ``tests/faults/tail_filter_crossed.patch`` to a copy and runs
+       the lane at tt, where ``cursor_fit`` reads 10.68 mV (``doc/model.md``).
    * - TR-6
      - The tuning comparator's input pair (2 by 0.5 um) has about 5.5 mV of random offset and the replica
        amplifier about 4.5 mV on its reference, so the ±12% row held only to about 1.2 sigma.
      - margin
-     - The comparator's first pair is 16 by 0.75 um (about 2.0 mV sigma) and the amplifier's pair 16 by
-       1 um with a 1 by 3 um mirror (about 1.6 mV), together 3.2% of tau at 3 sigma at tt and 3.8% at slow,
-       written beside the devices.
-     - Samples rows ``tuning_tau_error_samples`` and ``tuning_flag_cases_samples`` on the ``tuning`` bench,
-       four fixed seeds at tt, 0 and 100 °C, every case of the bench.
+     - The comparator's first pair is 16 by 0.75 um (about 1.9 mV sigma) and the amplifier's pair 16 by
+       1 um with a 1 by 3 um mirror (about 1.6 mV), together 3.1% of tau at 3 sigma at tt and 4.0% at slow,
+       written beside the devices. At fast and 100 C near the low flag's tap it is 4.4%, over a third of
+       the row (pending ``rc_tune-offset-fast-hot``). The comparator's first two stages take their tail
+       current from an rppd-set line, so their load drops hold when the flag cases scale the sheet.
+     - Samples rows ``tuning_tau_error_samples`` (-7.04 to +8.18% in the CI run) and
+       ``tuning_flag_cases_samples`` (no miss) on the ``tuning`` bench, four fixed seeds at tt, 0 and
+       100 °C, every case of the bench. The same samples at slow and fast, run outside CI, miss 2 of 32
+       flag cases (pending ``rc_tune-low-flag-fast``).
    * - TR-7
      - The filter was tuned to 250 ps while the tail left by the CTLE decays over about 450 ps, so at slow
        the tuned code lost 5 mV of model eye against the fixed code 1000.

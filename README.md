@@ -12,27 +12,34 @@ Igura is a 16 GBd NRZ receiver slice in IHP SG13G2, from the pad to a 64-bit wor
 
 The blocks, their ports, levels and codes are in [doc/lane.md](doc/lane.md). Each block is one SPICE subcircuit in `cells/`, with the reasons for its sizes beside the devices, and each has a plain ngspice testbench in `benches/`. The lane itself is `lane/lane.cir`, every block transistors.
 
-The lane trains itself. A replica integrator in `rc_tune`, built from the tail filter's own rppd, a matched switch and cap_cmim, holds a level against a reference ladder, and the logic's 4-bit search (`rtl/rc_tune_ctrl.sv`) sets the tail capacitor code from its comparator. The SystemVerilog logic in `rtl/` then trims the five slicers with `cal_zero` and `sel_force`, and trains h1, the tail amplitude and the error levels L11, L10 and L00 by sign-sign LMS ([doc/logic.md](doc/logic.md)). The NumPy model in `igura/model.py` ([doc/model.md](doc/model.md)) takes its pulse responses, tap pulses and threshold gains from transistor runs at each corner, gives the statistical eye, and runs the logic in Icarus through cocotb. The transistor lane at each corner runs on the codes that the logic found on the model.
+The lane trains itself. A replica integrator in `rc_tune`, built from the tail filter's own rppd, a matched switch and cap_cmim, holds a level against a reference ladder, and the logic's 4-bit search (`rtl/rc_tune_ctrl.sv`) sets the tail capacitor code from its comparator, so the filter's time constant lands on its 450 ps target. That target comes from the tail the CTLE leaves at tt ([doc/equalisation.md](doc/equalisation.md)). The SystemVerilog logic in `rtl/` then trims the five slicers with `cal_zero` and `sel_force`, and trains h1, the tail amplitude and the error levels L11, L10 and L00 by sign-sign LMS ([doc/logic.md](doc/logic.md)). The NumPy model in `igura/model.py` ([doc/model.md](doc/model.md)) takes its pulse responses, tap pulses and threshold gains from transistor runs at each corner, gives the statistical eye, and runs the logic in Icarus through cocotb. The transistor lane at each corner runs on the codes that the logic found on the model.
 
 ## Results
 
-All figures below come from one CI run of this revision (`make test` on a clean clone, 2026-12-21), on the schematic with estimated wire loads; nothing is extracted yet. Each lane run simulated 244 bits of PRBS7 at 16 GBd on transistors and compared 164 of them, one whole PRBS7 period and more, at the eight 2 Gb/s branches, plus two words of the simulated 1:8, with the codes that the logic found on the model at that corner. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter.
+All figures below come from one CI run of this revision's sources (`make test` on a clean clone, 2026-12-21), on the schematic with estimated wire loads; nothing is extracted yet. Each lane run simulated 244 bits of PRBS7 at 16 GBd on transistors and compared 164 of them, one whole PRBS7 period and more, at the eight 2 Gb/s branches, plus two words of the simulated 1:8, with the codes that the logic found on the model at that corner. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter. The tail filter is tuned to 450 ps.
 
 | Figure | tt | slow | fast | Limit | Source, bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared at the branches | 164 | 164 | 164 | at least 127 | schematic, lane |
-| Summer eye, smaller of the two split by the previous bit (mV) | 174.9 | 160.0 | 178.9 | at least 50 at slow, after extraction | schematic, lane |
-| Summer eye, horizontal opening at the slicers' thresholds (UI) | 0.88 | 0.86 | 0.90 | project figure | schematic, lane |
-| Model against transistors, summer eye (%) | 2.4 | 4.6 | 1.8 | at most 20 | model and schematic, lane |
-| Model eye at the codes found (mV) | 143.4 | 131.4 | 146.8 | project figure | model, lane |
-| Model eye at the model's best codes (mV) | 143.7 | 131.4 | 147.0 | at least 25 at slow, with the extracted summer | model; model bench at slow, lane at tt and fast |
-| Model eye, tail tap off / fixed code 1000 / tuned code (mV) | 105.1 / 143.7 / 143.7 | 114.7 / 136.7 / 131.4 | 90.6 / 142.3 / 147.0 | project figures | model, lane |
-| Energy, both supplies, every 1:8 counted (pJ/bit) | 14.58 | 12.97 | 16.67 | at most 16 at tt | schematic, lane |
-| Fed-back pulse at the filter after its sampling edge (UI) | 0.574 | 0.667 | 0.496 | at most 1 | schematic, lane |
-| Error bits that disagree with the summer at their data bit | 0 of 18 | 0 of 18 | 0 of 17 | 0 | schematic, lane |
-| Codes found: tail filter (rc), h1, tail, dlev | 1000, 38, 16, 54 | 0100, 38, 13, 53 | 1001, 37, 20, 53 | | schematic and model, lane |
-| Tuned tail time constant, worst signed error at 0 and 100 °C (%) | +7.49 / -7.22 | +8.42 / +6.80 | +8.17 / -8.33 | within ±12 (±8 stretch) | schematic, tuning |
+| PRBS7 bit errors over the 106 bits sampled after 8 ns, when every DAC has settled | 0 | 0 | 0 | 0 | schematic, lane |
+| Summer eye, smaller of the two split by the previous bit (mV) | 179.6 | 168.6 | 185.0 | at least 50 at slow, after extraction | schematic, lane |
+| Summer eye over the bits after 8 ns (mV) | 180.4 | 169.8 | 185.2 | project figure | schematic, lane |
+| Summer eye, horizontal opening at the slicers' thresholds (UI) | 0.89 | 0.89 | 0.91 | project figure | schematic, lane |
+| Model against transistors, summer eye (%) | 5.1 | 3.8 | 3.1 | at most 20 | model and schematic, lane |
+| Summer cursors fitted to the bits sent against the model's, worst of cursors 2 to 30 (mV) | 0.54 | 0.44 | 0.57 | at most 3 | schematic and model, lane |
+| Model eye at the codes the logic trained (mV) | 158.8 | 144.8 | 161.7 | at least 25 at slow, with the extracted summer | model; model bench at slow, lane at tt and fast |
+| Model eye at the model's best codes (mV) | 158.8 | 145.8 | 162.2 | project figure | model, lane |
+| Model eye, tail tap off / trained at the fixed code 1000 / trained at the tuned code (mV) | 105.2 / 158.8 / 158.8 | 114.7 / 148.4 / 145.8 | 90.6 / 161.3 / 162.2 | project figures | model, lane |
+| Worth of the tail tap, tuned code against tap off (mV) | 53.6 | 31.0 | 71.6 | at least 8 | model, lane |
+| Worth of the tuning, tuned code against the fixed code 1000 (mV) | 0 | -2.67 | +0.84 | at least 0 (missed at slow, pending) | model, lane |
+| Energy, both supplies, every 1:8 counted (pJ/bit) | 14.62 | 13.00 | 16.71 | at most 16 at tt | schematic, lane |
+| Fed-back pulse at the filter after its sampling edge (UI) | 0.574 | 0.666 | 0.496 | at most 1 | schematic, lane |
+| Error bits that disagree with the summer at their data bit | 0 of 19 | 0 of 18 | 0 of 19 | 0 | schematic, lane |
+| Codes found: tail filter (rc), h1, tail, dlev | 1000, 39, 22, 54 | 0100, 39, 16, 54 | 1001, 38, 25, 54 | | schematic and model, lane |
+| Tuned tail time constant, worst signed error at 0 and 100 °C (%) | +7.45 / +6.66 | +8.24 / +6.85 | +9.62 / +8.43 | within ±12 (±8 stretch) | schematic, tuning |
+| Tuned tail time constant with mismatch, 4 seeds at 0 and 100 °C, range (%) | -7.04 to +8.18 | not run | not run | within ±12 | schematic, tuning |
+| Resistor cases past the code range without their flag, plain and 4 seeds with mismatch | 0, 0 | 0 | 0 | 0 | schematic, tuning |
 | Slicer offset after trim, worst of five, 20 seeds, as the decisions see it (mV) | 3.01 | not run | not run | at most 8 | schematic, offset |
 | Slicer offset before trim, worst of five, 20 seeds (mV) | 36.0 | not run | not run | reported | schematic, offset |
 | Clocked decisions through the muxes that disagree with the input, 4 mV either side of each threshold as the decisions see it, seeds 1 to 4 | 0, 0, 0, 0 | not run | not run | 0 | schematic, offset |
@@ -45,7 +52,7 @@ All figures below come from one CI run of this revision (`make test` on a clean 
 | Figure | 0 °C | 100 °C | Limit | Bench |
 |---|---|---|---|---|
 | Largest npn13G2 Vce at 2.625 V, active and idle (V) | 1.51 | 1.45 | at most 1.6 | stress |
-| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.371 | 1.375 | at most 1.32 (missed, out of reach after three attempts, pending) | stress |
+| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.371 | 1.380 | at most 1.32 (missed, out of reach after three attempts, pending) | stress |
 
 | Logic bench (Icarus, cocotb, no analog corner) | Figure | Limit |
 |---|---|---|
@@ -53,11 +60,11 @@ All figures below come from one CI run of this revision (`make test` on a clean 
 | Cases failed | 0 | 0 |
 | Output bits unknown after reset | 0 | 0 |
 
-That CI run took 1332 s (22 minutes) on 8 cores: 1066 s of specification rows and 214 s of faults, with the Python tests run beside them. Two later runs of the same sources, with only documents changed, gave the same figures in 1364 s and 1546 s. The last one is the final run of this revision, and its rows took 1249 s because `cmos_tb` and the stress bench started about two minutes later. The lane, model and stress decks drive the lane from behavioural bench sources, so that ngspice does not shorten its steps at every corner of the 8 GHz clock, and take a 4 ps largest step. That halved their time, and moved the summer eye at tt by -1.8 mV of 175 on the same codes. The model bench at slow takes the lane's block runs at slow, which are the same decks, and the block benches were shortened where their figures did not move (`doc/ci-time.md`).
+That CI run took 1647 s (27 minutes) on 8 cores: 1308 s of specification rows and 289 s of faults, with the Python tests run beside them. The tuning bench's four mismatch seeds and the model bench's training on the model are new in this revision.
 
-Cells marked not run are not run in CI: the offset bench's 20 seeds run at tt, as signoff runs a mismatch row. The model bench runs at slow, where its row binds, and the lane prints the same model figures at every corner.
+Cells marked not run are not run in CI: the offset bench's 20 seeds and the tuning bench's 4 seeds run at tt, as signoff runs a mismatch row. The model bench runs at slow, where its row binds, and the lane prints the same model figures at every corner. The model's eye rows are read at the codes the logic trains on the model, and the model's best codes are printed beside them.
 
-Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The slow corner's eye is the schematic's, while the specification binds it after extraction. The lane at slow with the tail code set to 0 (`make studies`, 2026-12-20, on the logic and the 334-bit run of that day) also ran without error, with a summer eye of 160.7 mV and a model eye of 115.6 mV. The split between the CTLE and the tail tap is in [doc/equalisation.md](doc/equalisation.md), the crossed corners in [doc/crossed.md](doc/crossed.md), and the rows not met or not built yet, with their reasons, in [signoff/pending](signoff/pending).
+Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The slow corner's eye is the schematic's, while the specification binds it after extraction. The tuning worth is negative at slow because the CTLE's zero follows the same RC as the filter, and the drawn CTLE's extra boost and longer tail at the slow corner suit the slow HBTs. Three attempts and the remedy are in [doc/attempts/tuning_worth](doc/attempts/tuning_worth) and [doc/equalisation.md](doc/equalisation.md). The crossed corners are in [doc/crossed.md](doc/crossed.md), and the rows not met or not built yet, with their reasons, in [signoff/pending](signoff/pending).
 
 The plots below are drawn by `python -m igura.plots` from the lane bench's run at tt and the model bench's run at slow of that CI run.
 
@@ -75,19 +82,20 @@ On a fresh clone:
 make lane      # the lane at tt: block runs, the model, training on the model, PRBS7 on transistors
 make test      # the Python tests, then signoff run on every configuration in signoff/
 make crossed   # every block bench at five crossed corners, results into doc/crossed.md (not in CI)
-make studies   # the CTLE against the tail tap, and the lane at slow with the tap off (not in CI)
+make studies   # the CTLE against the tail tap, the lane at slow with the tap off, the eye against the tail's
+               # time constant, and the lane with the tail tap reversed (not in CI)
 ```
 
 `make lane CORNER=slow` runs another corner. Every target builds a Python environment in `.venv` first.
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool the project needs on the machine; the project writes no runner or judge of its own. `signoff run signoff/lane.toml` runs the block, tuning, offset, model, logic, stress and lane benches at the typical, slow and fast corners, plants the three faults in `tests/faults/` (a DAC bit drawn at the wrong weight, caught by the DNL row; the retimer's word left out of reset, caught by the reset test; the CTLE's loads drawn a decade short, caught by the model's eye row at slow), and holds every figure to the specification's limits in `signoff/lane.limits.toml`, an exact copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project's sign-off is `signoff`, a tool the project needs on the machine; the project writes no runner or judge of its own. `signoff run signoff/lane.toml` runs the block, tuning, offset, model, logic, stress and lane benches at the typical, slow and fast corners, plants the four faults in `tests/faults/` (a DAC bit drawn at the wrong weight, caught by the DNL row; the retimer's word left out of reset, caught by the reset test; the summer's tap ports swapped, caught by the model's eye row at slow; the CTLE's loads drawn a decade short, which that row no longer catches and which stays in as a listed miss on the pending list), and holds every figure to the specification's limits in `signoff/lane.limits.toml`, an exact copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Packages
 
-- ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog (`iverilog`, `vvp`), and `signoff`, all on the machine. CI installs Debian's `iverilog` where it is missing.
-- Python 3 with numpy, scipy, scikit-rf (the channel fit), matplotlib (the plots), pytest and cocotb (the logic's bench and training), installed into `.venv` from `requirements.txt`.
+- ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog (`iverilog`, `vvp`), and `signoff`, all on the machine. CI installs Debian's `iverilog`, `make` and `python3-venv` at pinned versions where they are missing.
+- Python 3 with numpy, scipy, scikit-rf (the channel fit), matplotlib (the plots), pytest and cocotb (the logic's bench and training), installed into `.venv` from `requirements.txt`, which pins every package to the version the project runs with. The channel's netlist is judged by its response in ngspice, not by the last digits of a fit, so a ladder regenerated on another host passes the same test.
 
 ## Layout of the repository
 

@@ -41,7 +41,7 @@ The study bench `target` (`signoff sim signoff/studies/studies.toml target --cor
 
 ## What the tuning is worth
 
-The model prints the eye at the tuned code less the eye at the fixed code 1000 at every corner, and the project row `tuning_worth` holds it at 0 mV or more. At tt the tuned code is 1000, so the figure is 0. At slow the fixed code puts the filter at 1.18 times its target, 533 ps, which the sweep above prefers to 450 ps, and the tuned code loses about 2 mV there.
+The model prints the eye at the tuned code less the eye at the fixed code 1000 at every corner, and the project row `tuning_worth` holds it at 0 mV or more. At tt the tuned code is 1000, so the figure is 0. At slow the fixed code puts the filter at 1.18 times its target, 533 ps, which the sweep above prefers to 450 ps. In the CI run of 2026-12-21, with the tap simulated at both codes, the tuned code gives 145.8 mV against 148.4 mV at slow (−2.67 mV) and 162.2 against 161.3 mV at fast (+0.84 mV).
 
 The reason is the CTLE. Its degeneration is rppd and cap_cmim, so its zero moves with the same RC as the filter, and so does the tail it leaves. The study repeats the sweep with the CTLE's capacitor scaled by the corner's RC ratio, as if the tuning code set it too:
 

@@ -120,15 +120,15 @@ The model bench trains the logic on the model exactly as the lane bench does (`t
 | `tuning_worth_mv` | `eye_tuned_rc_mv - eye_fixed_rc_mv` |
 | `tail_tap_worth_mv` | `eye_tuned_rc_mv - eye_tap_off_mv` |
 
-Results of `signoff sim signoff/lane.toml model --corner CORNER` on the schematic, 2026-12-21 (mV):
+Results of the CI run of 2026-12-21 on the 450 ps cells, from the lane bench's `model_` figures at tt and fast and the model bench at slow (schematic, mV):
 
 | Corner | Trained rc, tail, h1 | `eye_mv` | `eye_best_mv` | Tap off | At 1000 | Tuned | `tuning_worth_mv` | `tail_tap_worth_mv` |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1000, 16, 38 | 143.38 | 143.68 | 105.11 | 143.68 | 143.68 | 0 | 38.58 |
-| slow | 0100, 13, 38 | 131.38 | 131.38 | 114.67 | 136.70 | 131.38 | −5.32 | 16.71 |
-| fast | 1001, 20, 37 | 146.78 | 146.98 | 90.57 | 142.33 | 146.98 | 4.65 | 56.41 |
+| tt | 1000, 22, 39 | 158.83 | 158.83 | 105.19 | 158.83 | 158.83 | 0 | 53.64 |
+| slow | 0100, 16, 39 | 144.82 | 145.77 | 114.75 | 148.44 | 145.77 | −2.67 | 31.02 |
+| fast | 1001, 25, 38 | 161.75 | 162.18 | 90.62 | 161.34 | 162.18 | +0.84 | 71.56 |
 
-The trained eye lies within 0.3 mV of the best one at every corner. The training took 13.3, 15.4 and 13.5 s of the bench's 2 min 47 s, 3 min 30 s and 4 min 0 s (tt, slow, fast). With the fault of the CTLE's loads drawn a decade short, the logic still trained, and the model bench at slow gave 23.24 mV at the trained codes and 23.27 mV at the best ones, under the row's 25 mV (`signoff run signoff/lane.toml --only faults`, schematic, 2026-12-21).
+The trained eye lies within 1 mV of the best one at every corner. Training took 15.5, 11.9 and 9.1 s in the lane benches at tt, slow and fast, and 10.4 s in the model bench at slow. With the fault of the CTLE's loads drawn a decade short, the model bench at slow gave 23.24 mV at the trained codes on the 250 ps cells (`signoff run signoff/lane.toml --only faults`, schematic, 2026-12-21), under the row's 25 mV, and 25.35 mV in the CI run on the 450 ps cells, above it. That fault stays in as a listed miss on the pending list, and the summer's swapped tap ports are the circuit fault that the row catches.
 
 ## Cursor check on the transistor lane
 
@@ -136,26 +136,26 @@ The lane bench fits the transistor summer samples at the sampling instants of th
 
 ### Limit
 
-A tail tap reversed on the transistors at the trained code moves every cursor k ≥ 2 by twice the tap's cursor at that code, 2 g[k] · tail/63, and a doubled tap moves it by g[k] · tail/63. Both are largest at k = 2. The tap cursors below are `tap_cursors` of the lane bench's tap records at tt and of the model bench's at slow and fast, at the trained codes, and the last column is `cursor_error_mv` of `signoff sim signoff/lane.toml lane --corner CORNER` (schematic, 2026-12-21).
+A tail tap reversed on the transistors at the trained code moves every cursor k ≥ 2 by twice the tap's cursor at that code, 2 g[k] · tail/63, and a doubled tap moves it by g[k] · tail/63. Both are largest at k = 2. The tap cursors below are `tap_cursors` of the lane bench's tap records at the trained codes, and the last column is its `cursor_error_mv`, all from the CI run of 2026-12-21 on the 450 ps cells (schematic).
 
 | Corner | rc, tail | g[2] · tail/63 (mV) | Reversed tap (mV) | Doubled tap (mV) | Correct lane (mV) |
 |---|---|---|---|---|---|
-| tt | 1000, 16 | −6.35 | 12.69 | 6.35 | 0.53 (k = 4) |
-| slow | 0100, 13 | −5.16 | 10.32 | 5.16 | 0.66 (k = 2) |
-| fast | 1001, 20 | −8.24 | 16.48 | 8.24 | 0.62 (k = 2) |
+| tt | 1000, 22 | −5.19 | 10.37 | 5.19 | 0.54 (k = 4) |
+| slow | 0100, 16 | −3.75 | 7.51 | 3.75 | 0.44 (k = 4) |
+| fast | 1001, 25 | −6.23 | 12.46 | 6.23 | 0.57 (k = 2) |
 
-The limit must lie below the smallest shift of a reversed tap, 10.3 mV at slow, and well above the 0.53 to 0.66 mV of the correct lane. We take 3 mV, a factor of 3.4 under the first and 4.5 over the second. A doubled tap (5.2 mV at slow) is caught as well.
+The limit must lie below the smallest shift of a reversed tap, 7.5 mV at slow, and well above the 0.44 to 0.57 mV of the correct lane. We take 3 mV, a factor of 2.5 under the first and 5.2 over the second. A doubled tap (3.75 mV at slow) is caught as well, with less margin. The limit was set on the 250 ps cells, where the same figures were 10.3 mV and 0.53 to 0.66 mV, and the longer target lowered the tap's cursors by about a quarter.
 
-On the correct lane the fitted cursors sit 0.4 to 0.7 mV below the model's from k = 2 to 6 at every corner:
+On the correct lane the fitted cursors sit 0.3 to 0.6 mV below the model's from k = 2 to 6 at every corner (same run):
 
 | Cursor | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|
-| tt, fitted | −3.956 | −0.846 | −0.074 | 0.182 | 0.289 |
-| tt, model | −3.512 | −0.331 | 0.453 | 0.615 | 0.687 |
-| slow, fitted | −6.290 | −1.998 | −0.391 | 0.109 | 0.305 |
-| slow, model | −5.628 | −1.368 | 0.190 | 0.597 | 0.732 |
-| fast, fitted | −2.526 | −0.593 | −0.165 | 0.037 | 0.190 |
-| fast, model | −1.905 | 0.010 | 0.381 | 0.499 | 0.611 |
+| tt, fitted | −2.812 | −0.468 | −0.226 | −0.318 | −0.427 |
+| tt, model | −2.358 | 0.062 | 0.318 | 0.139 | 0.006 |
+| slow, fitted | −4.535 | −1.072 | −0.003 | 0.127 | 0.080 |
+| slow, model | −4.229 | −0.638 | 0.438 | 0.525 | 0.454 |
+| fast, fitted | −0.472 | 0.308 | −0.047 | −0.348 | −0.505 |
+| fast, model | 0.102 | 0.869 | 0.474 | 0.109 | −0.070 |
 
 The model's summer pulse record ends about 25 UI after the main cursor, so its cursors 26 to 30 are the tap's alone (below 0.02 mV), while the fit finds 0.3 to 0.4 mV there at tt.
 
@@ -172,24 +172,24 @@ The crossed lane still ran without a bit error (0 of 164) with a summer eye of 1
 
 ## Worth of the tail tap and of its tuning
 
-A tap reversed inside the summer cell is seen alike by the block runs and the lane. The model then trains the tail towards 0, and the cursor row agrees. The project row `tail_tap_worth` (lane bench, `model_tail_tap_worth_mv`, every corner) catches this case.
+A tap reversed inside the summer cell is seen alike by the block runs and the lane, so the model and the transistors agree and the cursor row passes. The model's best tail code is then 0, while the logic's sign-sign loop walks the tail the wrong way. With the fault `tests/faults/summer_tap_ports.patch` (the summer's tap inputs swapped in its port list) the model bench at slow trained tail code 62, and its eye at the trained codes was −81 mV, so the locked row `model_eye_slow` catches this case and the fault is in CI (a copy of the project with the patch applied, `signoff sim signoff/lane.toml model --corner slow`, schematic, 2026-12-21). The project row `tail_tap_worth` (lane bench, `model_tail_tap_worth_mv`, every corner) holds the tap's worth at the model's best codes, which gave 0 for the same fault.
 
-- A dead or reversed tap gives exactly 0, because the tail scan of `best_codes` includes code 0, whose eye is the tap-off eye at any rc code. With the tap records of the three runs above negated or zeroed, `tap_worth` gives 0.000 mV and a best tail code of 0 at tt, slow and fast.
-- The working tap gives 16.7 mV at slow, 38.6 at tt and 56.4 at fast.
-- The model's pattern eye differs from the transistors' summer eye by 2.4% at tt, 4.6% at slow and 1.8% at fast in the lane runs above (up to 7.3 mV). A worth within that cannot be told from a dead tap.
+- A dead or reversed tap gives exactly 0, because the tail scan of `best_codes` includes code 0, whose eye is the tap-off eye at any rc code. With the tap records negated or zeroed, `tap_worth` gives 0.000 mV and a best tail code of 0 at tt, slow and fast.
+- The working tap gives 53.6 mV at tt, 31.0 at slow and 71.6 at fast in the CI run of 2026-12-21 (38.6, 16.7 and 56.4 on the 250 ps cells).
+- The model's pattern eye differs from the transistors' summer eye by 5.1% at tt, 3.8% at slow and 3.1% at fast in the same run (up to 9.1 mV). A worth within that cannot be told from a dead tap.
 
-The limit is 8 mV, above the model's error and a factor of 2 under the smallest worth of the working tap.
+The limit is 8 mV. It was set on the 250 ps cells, above the model's error there (up to 7.3 mV) and a factor of 2 under the smallest worth. In this run the error reaches 9.1 mV at tt, while the smallest worth is 31.0 mV, so the row still lies far from a working tap and above a dead one.
 
-The project row `tuning_worth` (`model_tuning_worth_mv`, min 0 mV, every corner) holds the tuned code at least as good as the fixed code 1000. It gives 0 at tt, where the tuned code is 1000, 4.65 mV at fast and −5.32 mV at slow. The slow figure is on the pending list until the tail filter is retargeted to the tail left after the CTLE (design review, TR-7).
+The project row `tuning_worth` (`model_tuning_worth_mv`, min 0 mV, every corner) holds the tuned code at least as good as the fixed code 1000. In the CI run of 2026-12-21 it gives 0 at tt, where the tuned code is 1000, +0.84 mV at fast and −2.67 mV at slow, against −5.32 mV at slow on the 250 ps cells. The slow figure is on the pending list, with the analysis in `doc/equalisation.md` and three attempts in `doc/attempts/tuning_worth`.
 
 ## Settled bits
 
-The trim, h1 and dlev DACs settle within 7.3 ns at every corner (`dac_settling`), while the judged bits are sampled from about 4.4 ns on. The lane bench therefore also prints the summer eye and the bit errors over the bits sampled after 8 ns, from bit 90 on at every corner. The project row `prbs7_errors_settled` allows no error. `signoff sim signoff/lane.toml lane --corner CORNER` (schematic, 2026-12-21) gave:
+The trim, h1 and dlev DACs settle within 7.3 ns at every corner (`dac_settling`), while the judged bits are sampled from about 4.4 ns on. The lane bench therefore also prints the summer eye and the bit errors over the bits sampled after 8 ns, from bit 90 on at every corner. The project row `prbs7_errors_settled` allows no error. The CI run of 2026-12-21 (schematic, 450 ps cells) gave:
 
 | Corner | `summer_eye_mv` | `summer_eye_settled_mv` | `bit_errors_settled` | `bits_checked_settled` |
 |---|---|---|---|---|
-| tt | 174.89 | 177.05 | 0 | 106 |
-| slow | 160.00 | 161.77 | 0 | 106 |
-| fast | 178.89 | 180.36 | 0 | 106 |
+| tt | 179.61 | 180.44 | 0 | 106 |
+| slow | 168.58 | 169.84 | 0 | 106 |
+| fast | 185.04 | 185.24 | 0 | 106 |
 
-The settled eye is 1.5 to 2.2 mV wider than the eye over every judged bit, so the unsettled start costs little. The bench fails if fewer than 64 branch bits fall after 8 ns.
+The settled eye is 0.2 to 1.3 mV wider than the eye over every judged bit, so the unsettled start costs little. The bench fails if fewer than 64 branch bits fall after 8 ns.

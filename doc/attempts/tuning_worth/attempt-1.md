@@ -18,4 +18,12 @@ The study, run on the 450 ps cells at each corner, gives the eye at 450 ps and a
 | slow | 146.2 | 148.4 at 533 ps | -2.2 |
 | fast | 161.9 | 161.0 at 379 ps | +0.9 |
 
-The model eye at the tuned code rose by about 15 mV at every corner against the 250 ps cells. The lane bench's own figure, from the tap simulated at both codes, is in the README's results. The worth at slow stays negative, because the best time constant at slow (700 ps) lies past the fixed code's.
+The lane bench, with the tap simulated at both codes, gave in the CI run of 2026-12-21:
+
+| Corner | Tuned (mV) | Fixed code 1000 (mV) | Worth (mV) |
+|---|---|---|---|
+| tt | 158.8 | 158.8 | 0 |
+| slow | 145.8 | 148.4 | -2.67 |
+| fast | 162.2 | 161.3 | +0.84 |
+
+The model eye at the tuned code rose by 15 mV at tt and fast and by 14 mV at slow against the 250 ps cells (143.7, 131.4 and 147.0 mV). The worth at slow stays negative, because the best time constant at slow (700 ps) lies past the fixed code's.
