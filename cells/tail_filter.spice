@@ -1,11 +1,12 @@
 .subckt tail_filter dp dn fp fn rc0 rc1 rc2 rc3 vbn vcc vdd gnd
 
 * TIME CONSTANT
-* Nominal tail time constant at code 1000. It is reset here, and only here, from the channel fit.
-* The model bench at tt (signoff sim signoff/lane.toml model --corner tt, schematic, 2026-12-21)
-* fits 445 ps to the summer's cursors h3 to h16. With its tap record stretched, the model's eye
-* stays within 0.6 mV of its 162.1 mV peak from 450 to 525 ps, against 143.7 mV at 250 ps. 450 ps
-* is the end of that plateau where the model's losses at slow and fast on the fixed code are equal.
+* Nominal tail time constant at code 1000, set here and only here from the summer's tail after the
+* CTLE at tt. The study bench target (signoff sim signoff/studies/studies.toml target --corner tt,
+* schematic, 2026-12-21) fits 445 ps to the cursors h3 to h16, and with its tap record stretched the
+* model's eye stays within 0.6 mV of its 159.4 mV peak from 450 to 600 ps, against 144.3 mV at 250 ps.
+* 450 ps is the short end of that plateau, where the losses against the fixed code at slow and fast
+* were smallest together (doc/equalisation.md).
 .param tau_tail = 450p
 .param rfilt = 640      $ XRp, XRn below
 .param cnom = {tau_tail/rfilt}
