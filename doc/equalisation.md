@@ -25,7 +25,7 @@ Before this study the pulse baseline was taken as a median before the bit. The s
 
 ## The tuned target
 
-The tail filter was first tuned to 250 ps. At slow the model's eye was 136.7 mV with the filter left at code 1000 and 131.4 mV at the tuned code 0100 (model bench, CI run of 2026-12-21 on the 250 ps cells), because the summer's tail after the CTLE decays much more slowly than 250 ps. A log-linear fit of the cursors h3 to h16 at tt gives 445 ps, and the tail is no single exponential: the ratio of neighbouring cursors rises from 0.83 at h5 to 0.94 at h20.
+The tail filter was first tuned to 250 ps. At slow the model's eye was 136.7 mV with the filter left at code 1000 and 131.4 mV at the tuned code 0100 (model bench, CI run of 2026-12-21 on the 250 ps cells), because the summer's tail after the CTLE decays much more slowly than 250 ps. A log-linear fit of the cursors h3 to h16 at tt gives 445 ps (`design_tail_fit_ps` of the study below), and the tail is no single exponential: the ratio of neighbouring cursors rises from 0.83 at h5 to 0.94 at h20.
 
 The study bench `target` (`signoff sim signoff/studies/studies.toml target --corner CORNER`) sets the target by the eye instead. It simulates the summer pulse and the tap pulse at code 1000, stretches the tap record in time to each time constant of a sweep (its height falls by the same ratio, because the filter's resistor alone sets the area of its pulse), and gives the model's eye at the best codes, at a 1e-12 estimate with 1 mV rms noise and 0.02 UI rms jitter. The table is its run on the 450 ps cells at each corner (schematic, 2026-12-21). The time constants are those of the filter in the lane, at the corner's own passives. A stretched record is an estimate, so the rows themselves are read from the lane and model benches, which simulate the tap at the tuned code and at 1000.
 
