@@ -193,9 +193,9 @@ rested on a figure. Figures below name their run.
        flops are gone, and the word-register clock is buffered like the shift clock (43 ps fall at tt, 58 ps
        at slow, from ``cmos_tb``).
      - ``cmos_tb`` at tt, slow and fast (0 word errors, rows ``word_bit_errors`` and ``word_phase``). Row
-       ``stress_lv`` is still missed, 1.372 V at 0 °C and 1.375 V at 100 °C after three attempts, from
-       overshoot on the flops' internal nodes (``doc/attempts/stress_lv``); pending as out of reach under
-       ``lane:spec:stress_lv``.
+       ``stress_lv`` is still missed, 1.371 V at 0 °C and 1.380 V at 100 °C in the CI run of 2026-12-21
+       after three attempts, from overshoot on the flops' internal nodes (``doc/attempts/stress_lv``). The
+       remedy is a redesigned CMOS block, so it is pending, not out of reach, under ``lane:spec:stress_lv``.
    * - LR-5
      - The error-pairing check rested on the nominal DAC gain, and the error sampler's loads carried more
        common-mode current than the data samplers'.

@@ -52,7 +52,7 @@ All figures below come from one CI run of this revision's sources (`make test` o
 | Figure | 0 °C | 100 °C | Limit | Bench |
 |---|---|---|---|---|
 | Largest npn13G2 Vce at 2.625 V, active and idle (V) | 1.51 | 1.45 | at most 1.6 | stress |
-| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.371 | 1.380 | at most 1.32 (missed, out of reach after three attempts, pending) | stress |
+| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.371 | 1.380 | at most 1.32 (missed after three attempts, pending a redesigned CMOS block) | stress |
 
 | Logic bench (Icarus, cocotb, no analog corner) | Figure | Limit |
 |---|---|---|
