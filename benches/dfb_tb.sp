@@ -53,8 +53,9 @@ Vicm icm 0 {vdd-0.3}
 Rinp icm inp 125
 Rinn icm inn 125
 Xsum inp inn fp fn outp outn hi hi hi hi hi hi vbn vcc vdd 0 summer
-Csp outp 0 75f
-Csn outn 0 75f
+* five sampler bases (75 fF) and the estimated wire to them (40 fF)
+Csp outp 0 115f
+Csn outn 0 115f
 
 .control
 tran 0.5p 1300p

@@ -23,18 +23,19 @@ X2 dp dn fpb fnb 0 0 0 0 vbn vcc vdd 0 tail_filter
 X3 dp dn fpc fnc hi hi hi hi vbn vcc vdd 0 tail_filter
 
 * SUMMER TAP PAIRS AS THE LOADS, FULL TAIL CODE
+* each summer output carries five sampler bases (75 fF) and the estimated wire to them (40 fF)
 Vicm icm 0 {vdd-0.3}
 Rinp icm inp 125
 Rinn icm inn 125
 Xsa inp inn fpa fna oap oan hi hi hi hi hi hi vbn vcc vdd 0 summer
 Xsb inp inn fpb fnb obp obn hi hi hi hi hi hi vbn vcc vdd 0 summer
 Xsc inp inn fpc fnc ocp ocn hi hi hi hi hi hi vbn vcc vdd 0 summer
-Csap oap 0 75f
-Csan oan 0 75f
-Csbp obp 0 75f
-Csbn obn 0 75f
-Cscp ocp 0 75f
-Cscn ocn 0 75f
+Csap oap 0 115f
+Csan oan 0 115f
+Csbp obp 0 115f
+Csbn obn 0 115f
+Cscp ocp 0 115f
+Cscn ocn 0 115f
 
 * POWER-UP
 * Two more filters at 0000 and 1111 on supplies that ramp from zero as in the lane, so each bank is
@@ -56,10 +57,10 @@ Rinpup icmup inpup 125
 Rinnup icmup innup 125
 Xsd inpup innup fpd fnd odp odn vddup vddup vddup vddup vddup vddup vbnup vccup vddup 0 summer
 Xse inpup innup fpe fne oep oen vddup vddup vddup vddup vddup vddup vbnup vccup vddup 0 summer
-Csdp odp 0 75f
-Csdn odn 0 75f
-Csep oep 0 75f
-Csen oen 0 75f
+Csdp odp 0 115f
+Csdn odn 0 115f
+Csep oep 0 115f
+Csen oen 0 115f
 
 .control
 * time constant from the 20% and 80% crossings, which leaves out the buffer's delay

@@ -40,6 +40,9 @@ X1 inp inn fp fn outp outn tail0 tail1 tail2 tail3 tail4 tail5 vbn vccs vdd 0 su
 * five npn13G2 preamp bases at about 15 fF each
 Csp outp 0 75f
 Csn outn 0 75f
+* the wire to them, about 200 um: an estimate, not extracted
+Cwp outp 0 40f
+Cwn outn 0 40f
 
 .control
 * operating point and currents at full tail code

@@ -2,10 +2,10 @@
 
 * LOADS
 * 125 ohm keeps the output common mode within 0.3 V of vcc at the full tap current
+* The wire to the five samplers, about 200 um and 40 fF a side, is not part of this cell: the deck that
+* places the samplers carries it as an estimate.
 XRp vcc outp gnd rppd w=4u l=1.67u
 XRn vcc outn gnd rppd w=4u l=1.67u
-Cwp outp gnd 40f   $ wire to the five samplers, about 200 um
-Cwn outn gnd 40f
 
 * MAIN PAIR
 XQ1 outn inp e1 gnd npn13G2 Nx=1

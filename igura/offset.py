@@ -84,6 +84,8 @@ def blocks(ramp=False, clocked=False, flipped=False):
         "Rlinep rxp line 50", "Rlinen rxn line 50",
         "Xctle padp padn ctp ctn cal_zero vbn vcc vdd 0 ctle",
         "Xsum ctp ctn fp fn sump sumn " + " ".join(f"tail{n}" for n in range(6)) + " vbn vcc vdd 0 summer",
+        "* wire from the summer to the five samplers, about 200 um: an estimate, not extracted",
+        "Cwsp sump 0 40f", "Cwsn sumn 0 40f",
         "* the tail filter's output level and resistance, its tap slices being off at tail code 0",
         source("Vfcm fcm", "{vdd-0.5}", ramp), "Rfp fcm fp 640", "Rfn fcm fn 640",
         "Xs_ep sump sumn th_ep th_en ckp ckn sep sen vbn vcc 0 sampler",

@@ -233,7 +233,7 @@ def filter_deck(setup, code, temp, scale=1.0):
         "Xfilt dp dn fp fn rc0 rc1 rc2 rc3 vbn vcc vdd 0 tail_filter",
         "Vicm icm 0 {vdd-0.3}", "Rinp icm inp 125", "Rinn icm inn 125",
         "Xsum inp inn fp fn op on vdd vdd vdd vdd vdd vdd vbn vcc vdd 0 summer",
-        "Cop op 0 75f", "Con on 0 75f", "",
+        "* five sampler bases and the estimated wire to them", "Cop op 0 115f", "Con on 0 115f", "",
         "* the first operating-point step can meet a singular matrix at the fast corner without this start",
         ".nodeset v(xfilt.cm)={vdd-0.1}",
         ".save v(fp) v(fn)", ".control", f"tran 5p {STEP_STOP:g} 0 {STEP_MAX:g}", "linearize", "wrdata waves.txt v(fp) v(fn)", ".endc", ".end"]

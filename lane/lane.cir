@@ -10,6 +10,9 @@ Xclk ck8p ck8n ckp ckn ckdp ckdn vbnc vcc 0 clk_buf
 Xpad rxp rxn padp padn vcc 0 rx_pad
 Xctle padp padn ctp ctn cal_zero vbn vcc vdd 0 ctle
 Xsum ctp ctn fp fn sump sumn tail0 tail1 tail2 tail3 tail4 tail5 vbn vcc vdd 0 summer
+* wire from the summer to the five samplers, about 200 um: an estimate, not extracted
+Cwsp sump 0 40f
+Cwsn sumn 0 40f
 
 * IIR TAP
 Xfilt dfp dfn fp fn rc0 rc1 rc2 rc3 vbn vcc vdd 0 tail_filter
