@@ -2,8 +2,11 @@
 
 PYTHON ?= .venv/bin/python
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN = summer tail_filter
 
-.PHONY: all venv lane test unit signoff channel plots crossed studies clean
+.PHONY: all venv layout lane test unit signoff channel plots crossed studies clean
 
 all: test
 
@@ -14,6 +17,14 @@ venv: .venv/.done
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+# The scripts draw from the kit's PCell library, which only the GUI binary registers, so they run
+# in klayout -zz and not in the Python module.
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py cells/%.spice
+	mkdir -p build/gds
+	$(KLAYOUT) -rd out=$@ -r layout/$*.py
+
 channel: venv
 	$(PYTHON) channel/fit_channel.py
 
@@ -23,11 +34,11 @@ lane: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
 # The Python tests run beside signoff: they take two minutes of one core, and signoff runs for half an hour.
-test: venv
+test: venv layout
 	$(MAKE) --no-print-directory -j2 unit signoff
 
 plots: venv
