@@ -34,8 +34,16 @@ lane: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations run beside the lane's. Each one's output is printed whole when it ends.
+CONFIGS = $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
 signoff: venv layout
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+	@$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) $(CONFIGS:%=signoff-%)
+
+signoff-%:
+	@mkdir -p build/logs
+	@status=0; signoff run signoff/$*.toml > build/logs/signoff-$*.log 2>&1 || status=$$?; \
+	  echo "== signoff run signoff/$*.toml"; cat build/logs/signoff-$*.log; exit $$status
 
 # The Python tests run beside signoff: they take two minutes of one core, and signoff runs for half an hour.
 test: venv layout
