@@ -1,6 +1,9 @@
 * summer gain, bandwidth, linearity and IIR tap gain
 
 * SUPPLIES AND BIAS
+* The bias cell is read from its file where the configuration does not list it; where it does, signoff
+* drops this copy and simulates its own.
+.include ../cells/bias.spice
 Vcc vcc 0 {vdd}
 Vccs vccs 0 {vdd}
 Vdd vdd 0 {vdd_cmos}
