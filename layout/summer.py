@@ -2,9 +2,9 @@ import pya
 
 # LAYERS
 POLY, CONT, NWELL, THICK_OX = (5, 0), (6, 0), (31, 0), (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
-LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -53,7 +53,11 @@ TAIL = {0: (1.25, 1), 1: (2.5, 1), 2: (5, 1), 3: (10, 2), 4: (20, 4), 5: (40, 8)
 ROW = 7 * PITCH - PITCH / 2 + 0.5  # half length of the output and tap lines
 EDGE = ROW + 3.5
 
-Y_NEAR, Y_FAR, Y_VCC = 4.5, 8.0, 16.5
+# The output lines run on Metal5 over the npn row, 4 um apart, which left the most bandwidth of the
+# spacings tried (doc/failures/summer-output-lines.md).
+OUT = 5
+Y_NEAR, Y_FAR, Y_LOAD = 2.5, 6.5, 9.0
+Y_VCC = Y_LOAD + 4.5
 Y_FP, Y_FN = -5.0, -6.5
 Y_HEAD = -9.0  # lower edge of the top heads of the emitter resistors
 Y_MAIN_TAILS = (-18.0, -27.0)
@@ -65,14 +69,14 @@ Y_TB, Y_G, Y_VBN, Y_VDD, Y_GND = -73.5, -74.5, -75.5, -76.5, -77.5
 
 
 def hbt(x, collector_y, base_y, side, riser, base_label=None):
-    """One npn13G2 at (x, 0), collector up to its output line, base out to one side and down."""
+    """One npn13G2 at (x, 0), collector up on Metal3 to its output line, base out to one side and down."""
     place("npn13G2", x, 0, Nx=1)
 
     # collector
     wire(1, x - 0.9, 1.01, x + 0.9, 1.45)
-    wire(2, x - riser / 2, 1.03, x + riser / 2, collector_y + 0.25)
-    via(x, 1.23, 1, 2, columns=3 if riser > 1 else 2)
-    via(x, collector_y, 2, 3, pad=0.5, columns=2)
+    via(x, 1.23, 1, 3, columns=3 if riser > 1 else 2)
+    wire(3, x - riser / 2, 1.03, x + riser / 2, collector_y + 0.25)
+    via(x, collector_y, 3, OUT, pad=0.5, columns=2)
 
     # base
     xb = x + 1.9 * side
@@ -145,24 +149,25 @@ def lv_mos(kind, x0, w, gate_track, nets):
 # OUTPUT LINES
 # Left of the pins outn runs on the near line and outp on the far one, and right of them the two
 # change places, so both nets see the same riser lengths and the same crossings. outp steps over
-# outn on Metal4 at x = 0.
+# outn on the metal below at x = 0, where both pins are.
 def line_of(net, x):
     return Y_NEAR if (net == "outn") == (x < 0) else Y_FAR
 
 
 Y_STEP = (Y_NEAR + Y_FAR) / 2
-wire(3, -ROW, Y_NEAR - 0.25, 0.8, Y_NEAR + 0.25)
-wire(3, 0.55, Y_NEAR - 0.25, 1.05, Y_FAR + 0.25)
-wire(3, 0.55, Y_FAR - 0.25, ROW, Y_FAR + 0.25)
-wire(3, -ROW, Y_FAR - 0.25, -0.8, Y_FAR + 0.25)
-wire(3, -1.05, Y_STEP - 0.25, -0.55, Y_FAR + 0.25)
-via(-0.8, Y_STEP, 3, 4, pad=0.5)
-wire(4, -1.05, Y_STEP - 0.25, 2.05, Y_STEP + 0.25)
-via(1.8, Y_STEP, 3, 4, pad=0.5)
-wire(3, 1.55, Y_NEAR - 0.25, 2.05, Y_STEP + 0.25)
-wire(3, 1.55, Y_NEAR - 0.25, ROW, Y_NEAR + 0.25)
-label(3, "outn", 0.8, Y_STEP)
-label(3, "outp", -0.8, Y_FAR)
+BRIDGE = OUT - 1
+wire(OUT, -ROW, Y_NEAR - 0.25, 0.8, Y_NEAR + 0.25)
+wire(OUT, 0.55, Y_NEAR - 0.25, 1.05, Y_FAR + 0.25)
+wire(OUT, 0.55, Y_FAR - 0.25, ROW, Y_FAR + 0.25)
+wire(OUT, -ROW, Y_FAR - 0.25, -0.8, Y_FAR + 0.25)
+wire(OUT, -1.05, Y_STEP - 0.25, -0.55, Y_FAR + 0.25)
+via(-0.8, Y_STEP, BRIDGE, OUT, pad=0.5)
+wire(BRIDGE, -1.05, Y_STEP - 0.25, 2.05, Y_STEP + 0.25)
+via(1.8, Y_STEP, BRIDGE, OUT, pad=0.5)
+wire(OUT, 1.55, Y_NEAR - 0.25, 2.05, Y_STEP + 0.25)
+wire(OUT, 1.55, Y_NEAR - 0.25, ROW, Y_NEAR + 0.25)
+label(OUT, "outn", 0.8, Y_STEP)
+label(OUT, "outp", -0.8, Y_FAR)
 
 # MAIN PAIR
 hbt(-PITCH / 2, line_of("outn", -1), None, -1, 1.2, "inp")
@@ -195,11 +200,11 @@ for x in (-4.5, 0, 4.5):
 # LOADS
 # Each load stands over the transistor that drives its line, so the pair and its loads mirror about x = 0.
 for x, net in ((-PITCH / 2, "outn"), (PITCH / 2, "outp")):
-    place("rppd", x - 2, 12.0, w="4u", l="1.67u")
-    wire(2, x - 0.6, line_of(net, x) - 0.25, x + 0.6, 11.87)
-    via(x, 11.72, 1, 2, pad=0.29, columns=3)
-    wire(2, x - 1.3, 13.8, x + 1.3, Y_VCC + 0.5)
-    via(x, 13.95, 1, 2, pad=0.29, columns=5)
+    place("rppd", x - 2, Y_LOAD, w="4u", l="1.67u")
+    wire(3, x - 0.6, line_of(net, x) - 0.25, x + 0.6, Y_LOAD - 0.13)
+    via(x, Y_LOAD - 0.28, 1, 3, pad=0.29, columns=3)
+    wire(2, x - 1.3, Y_LOAD + 1.8, x + 1.3, Y_VCC + 0.5)
+    via(x, Y_LOAD + 1.95, 1, 2, pad=0.29, columns=5)
     via(x, Y_VCC, 2, 3, pad=0.6, columns=3)
 wire(3, -5, Y_VCC - 0.5, 5, Y_VCC + 0.5)
 label(3, "vcc", 0, Y_VCC)
@@ -207,8 +212,8 @@ label(3, "vcc", 0, Y_VCC)
 # TAP SLICES
 for bit, xs in SLICES.items():
     xa, xb = xs - PITCH / 2, xs + PITCH / 2
-    hbt(xa, line_of("outp", xa), Y_FP, -1, 0.8)
-    hbt(xb, line_of("outn", xb), Y_FN, 1, 0.8)
+    hbt(xa, line_of("outp", xa), Y_FP, -1, 0.5)
+    hbt(xb, line_of("outn", xb), Y_FN, 1, 0.5)
     w, l = RESISTOR[bit]
     emitter_resistor(xa, w, l)
     yh = emitter_resistor(xb, w, l)

@@ -1,0 +1,17 @@
+# Summer output lines and the extracted bandwidth
+
+The first drawn summer ran its output lines on Metal3 above the npn row, 106 um long and 4 um apart, with Metal2 risers from the collectors. `summer_bandwidth` held with almost nothing to spare: 6.05 GHz at slow against 6, where the schematic gives 6.52 GHz (`signoff sim signoff/summer.toml summer_tb --corner slow`, extracted, and `signoff sim signoff/lane.toml summer_tb --corner slow --schematic`, 2026-12-21). The extracted outp and outn carried 18.3 and 16.0 fF, of which 3.2 fF lay between them and so counts twice for the differential signal. outp was the larger because all of its risers went past outn to the far line.
+
+We then tried the following, each on the extracted netlist at slow with the same command:
+
+| Try | outp, outn (fF) | outp to outn (fF) | bw_ghz |
+|---|---|---|---|
+| Metal3 lines above the row, first layout | 18.3, 16.0 | 3.2 | 6.05 |
+| one 6.7 um npn pitch, 88 um lines that change places at the pins | 14.6, 14.5 | 3.0 | 6.09 |
+| the same lines moved to Metal5 | 14.3, 14.2 | 2.8 | 6.11 |
+| Metal5 lines over the row, 2.5 um apart, Metal3 stubs | 13.3, 13.1 | 3.5 | 6.12 |
+| Metal5 lines over the row, 4 um apart | 13.1, 13.0 | 2.6 | 6.16 |
+| Metal5 lines 6.5 um apart, 0.5 um stubs | 13.8, 13.7 | 2.2 | 6.15 |
+| Metal5 lines 4 um apart, 0.5 um stubs (kept) | 13.0, 12.9 | 2.5 | 6.17 |
+
+Moving the lines up a layer bought almost nothing, because the lines are a small part of the load. Most of the rest is the risers and about 1 fF on each collector that Magic finds in the npn13G2's collector diffusion, which the device model already counts and which no wiring change can remove. Wider spacing cuts the coupling but lengthens the far stubs by as much, so 4 um was kept. The remaining margin at slow is 0.17 GHz. A larger margin needs a lighter load on the summer's output, such as fewer or smaller sampler preamps, or a load resistor below 125 ohm with the common-mode drop that goes with it.
