@@ -1,8 +1,8 @@
 * summer gain, bandwidth, linearity and IIR tap gain
 
 * SUPPLIES AND BIAS
-* The bias cell is read from its file where the configuration does not list it; where it does, signoff
-* drops this copy and simulates its own.
+* The bias cell is not drawn, so signoff/summer.toml leaves it out and the deck reads it here.
+* signoff/lane.toml lists it, and there signoff drops this copy for its own.
 .include ../cells/bias.spice
 Vcc vcc 0 {vdd}
 Vccs vccs 0 {vdd}
