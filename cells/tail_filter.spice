@@ -11,7 +11,6 @@
 .param rfilt = 640      $ XRp, XRn below
 .param cnom = {tau_tail/rfilt}
 .param cdens = 1.53e-3  $ cap_cmim F/m2 with its fringe, at 5 to 20 um sides
-.param kw = 9.2e7       $ lv switch width per farad, Ron*C about 7.5 ps
 
 * The tap bases, the buffer collector, the off switches and the plate leaks add to every code, so
 * this fixed capacitance is taken from the two main plates. The unselected low bank carries twice
@@ -66,33 +65,44 @@ XChn3 fn bhn3 cap_cmim w={sqrt(ch3/cdens)} l={sqrt(ch3/cdens)}
 
 * BANK SWITCHES
 * lv switches for their low Ron*Coff, which the tau range needs. An off switch's drain junction holds
-* its plate above -0.6 V, and the plate leaks below hold it near gnd. The width per farad is twice
-* what the range needed at 250 ps, so Ron*C is under 2% of tau at code 1000, and the main switch
-* makes 1.1% of tau there. Ron rises about 25% from 0 to 100 C, which a frozen code cannot follow.
-.param wl0 = {cl0*kw}
-.param wl1 = {cl1*kw}
-.param wl2 = {cl2*kw}
-.param wl3 = {cl3*kw}
-.param wh0 = {ch0*kw}
-.param wh1 = {ch1*kw}
-.param wh2 = {ch2*kw}
-.param wh3 = {ch3*kw}
-XSlp0 blp0 sl0 gnd gnd sg13_lv_nmos w={wl0} l=0.13u as={wl0*0.29u} ad={wl0*0.29u} ps={2*(wl0+0.29u)} pd={2*(wl0+0.29u)}
-XSlp1 blp1 sl1 gnd gnd sg13_lv_nmos w={wl1} l=0.13u as={wl1*0.29u} ad={wl1*0.29u} ps={2*(wl1+0.29u)} pd={2*(wl1+0.29u)}
-XSlp2 blp2 sl2 gnd gnd sg13_lv_nmos w={wl2} l=0.13u as={wl2*0.29u} ad={wl2*0.29u} ps={2*(wl2+0.29u)} pd={2*(wl2+0.29u)}
-XSlp3 blp3 sl3 gnd gnd sg13_lv_nmos w={wl3} l=0.13u as={wl3*0.29u} ad={wl3*0.29u} ps={2*(wl3+0.29u)} pd={2*(wl3+0.29u)}
-XSln0 bln0 sl0 gnd gnd sg13_lv_nmos w={wl0} l=0.13u as={wl0*0.29u} ad={wl0*0.29u} ps={2*(wl0+0.29u)} pd={2*(wl0+0.29u)}
-XSln1 bln1 sl1 gnd gnd sg13_lv_nmos w={wl1} l=0.13u as={wl1*0.29u} ad={wl1*0.29u} ps={2*(wl1+0.29u)} pd={2*(wl1+0.29u)}
-XSln2 bln2 sl2 gnd gnd sg13_lv_nmos w={wl2} l=0.13u as={wl2*0.29u} ad={wl2*0.29u} ps={2*(wl2+0.29u)} pd={2*(wl2+0.29u)}
-XSln3 bln3 sl3 gnd gnd sg13_lv_nmos w={wl3} l=0.13u as={wl3*0.29u} ad={wl3*0.29u} ps={2*(wl3+0.29u)} pd={2*(wl3+0.29u)}
-XShp0 bhp0 sh0 gnd gnd sg13_lv_nmos w={wh0} l=0.13u as={wh0*0.29u} ad={wh0*0.29u} ps={2*(wh0+0.29u)} pd={2*(wh0+0.29u)}
-XShp1 bhp1 sh1 gnd gnd sg13_lv_nmos w={wh1} l=0.13u as={wh1*0.29u} ad={wh1*0.29u} ps={2*(wh1+0.29u)} pd={2*(wh1+0.29u)}
-XShp2 bhp2 sh2 gnd gnd sg13_lv_nmos w={wh2} l=0.13u as={wh2*0.29u} ad={wh2*0.29u} ps={2*(wh2+0.29u)} pd={2*(wh2+0.29u)}
-XShp3 bhp3 sh3 gnd gnd sg13_lv_nmos w={wh3} l=0.13u as={wh3*0.29u} ad={wh3*0.29u} ps={2*(wh3+0.29u)} pd={2*(wh3+0.29u)}
-XShn0 bhn0 sh0 gnd gnd sg13_lv_nmos w={wh0} l=0.13u as={wh0*0.29u} ad={wh0*0.29u} ps={2*(wh0+0.29u)} pd={2*(wh0+0.29u)}
-XShn1 bhn1 sh1 gnd gnd sg13_lv_nmos w={wh1} l=0.13u as={wh1*0.29u} ad={wh1*0.29u} ps={2*(wh1+0.29u)} pd={2*(wh1+0.29u)}
-XShn2 bhn2 sh2 gnd gnd sg13_lv_nmos w={wh2} l=0.13u as={wh2*0.29u} ad={wh2*0.29u} ps={2*(wh2+0.29u)} pd={2*(wh2+0.29u)}
-XShn3 bhn3 sh3 gnd gnd sg13_lv_nmos w={wh3} l=0.13u as={wh3*0.29u} ad={wh3*0.29u} ps={2*(wh3+0.29u)} pd={2*(wh3+0.29u)}
+* its plate above -0.6 V, and the plate leaks below hold it near gnd. The width is 9.2e7 um per farad
+* of its plate, Ron*C about 7.5 ps, twice what the range needed at 250 ps, so Ron*C is under 2% of tau
+* at code 1000, and the main switch makes 1.1% of tau there. Ron rises about 25% from 0 to 100 C,
+* which a frozen code cannot follow.
+* Each switch is drawn as ng fingers of 9 um at most, which the plates beside them allow. A finger is
+* that width over ng, rounded to the 10 nm on which the kit's PCell draws contacts.
+.param nl0 = 6
+.param nl1 = 4
+.param nl2 = 2
+.param nl3 = 2
+.param nh0 = 4
+.param nh1 = 2
+.param nh2 = 1
+.param nh3 = 1
+.param wl0 = {nl0*9.00u}
+.param wl1 = {nl1*8.57u}
+.param wl2 = {nl2*8.57u}
+.param wl3 = {nl3*4.29u}
+.param wh0 = {nh0*7.63u}
+.param wh1 = {nh1*5.71u}
+.param wh2 = {nh2*5.71u}
+.param wh3 = {nh3*2.86u}
+XSlp0 blp0 sl0 gnd gnd sg13_lv_nmos w={wl0} l=0.13u ng={nl0} as={wl0*0.29u} ad={wl0*0.29u} ps={2*(wl0+0.29u)} pd={2*(wl0+0.29u)}
+XSlp1 blp1 sl1 gnd gnd sg13_lv_nmos w={wl1} l=0.13u ng={nl1} as={wl1*0.29u} ad={wl1*0.29u} ps={2*(wl1+0.29u)} pd={2*(wl1+0.29u)}
+XSlp2 blp2 sl2 gnd gnd sg13_lv_nmos w={wl2} l=0.13u ng={nl2} as={wl2*0.29u} ad={wl2*0.29u} ps={2*(wl2+0.29u)} pd={2*(wl2+0.29u)}
+XSlp3 blp3 sl3 gnd gnd sg13_lv_nmos w={wl3} l=0.13u ng={nl3} as={wl3*0.29u} ad={wl3*0.29u} ps={2*(wl3+0.29u)} pd={2*(wl3+0.29u)}
+XSln0 bln0 sl0 gnd gnd sg13_lv_nmos w={wl0} l=0.13u ng={nl0} as={wl0*0.29u} ad={wl0*0.29u} ps={2*(wl0+0.29u)} pd={2*(wl0+0.29u)}
+XSln1 bln1 sl1 gnd gnd sg13_lv_nmos w={wl1} l=0.13u ng={nl1} as={wl1*0.29u} ad={wl1*0.29u} ps={2*(wl1+0.29u)} pd={2*(wl1+0.29u)}
+XSln2 bln2 sl2 gnd gnd sg13_lv_nmos w={wl2} l=0.13u ng={nl2} as={wl2*0.29u} ad={wl2*0.29u} ps={2*(wl2+0.29u)} pd={2*(wl2+0.29u)}
+XSln3 bln3 sl3 gnd gnd sg13_lv_nmos w={wl3} l=0.13u ng={nl3} as={wl3*0.29u} ad={wl3*0.29u} ps={2*(wl3+0.29u)} pd={2*(wl3+0.29u)}
+XShp0 bhp0 sh0 gnd gnd sg13_lv_nmos w={wh0} l=0.13u ng={nh0} as={wh0*0.29u} ad={wh0*0.29u} ps={2*(wh0+0.29u)} pd={2*(wh0+0.29u)}
+XShp1 bhp1 sh1 gnd gnd sg13_lv_nmos w={wh1} l=0.13u ng={nh1} as={wh1*0.29u} ad={wh1*0.29u} ps={2*(wh1+0.29u)} pd={2*(wh1+0.29u)}
+XShp2 bhp2 sh2 gnd gnd sg13_lv_nmos w={wh2} l=0.13u ng={nh2} as={wh2*0.29u} ad={wh2*0.29u} ps={2*(wh2+0.29u)} pd={2*(wh2+0.29u)}
+XShp3 bhp3 sh3 gnd gnd sg13_lv_nmos w={wh3} l=0.13u ng={nh3} as={wh3*0.29u} ad={wh3*0.29u} ps={2*(wh3+0.29u)} pd={2*(wh3+0.29u)}
+XShn0 bhn0 sh0 gnd gnd sg13_lv_nmos w={wh0} l=0.13u ng={nh0} as={wh0*0.29u} ad={wh0*0.29u} ps={2*(wh0+0.29u)} pd={2*(wh0+0.29u)}
+XShn1 bhn1 sh1 gnd gnd sg13_lv_nmos w={wh1} l=0.13u ng={nh1} as={wh1*0.29u} ad={wh1*0.29u} ps={2*(wh1+0.29u)} pd={2*(wh1+0.29u)}
+XShn2 bhn2 sh2 gnd gnd sg13_lv_nmos w={wh2} l=0.13u ng={nh2} as={wh2*0.29u} ad={wh2*0.29u} ps={2*(wh2+0.29u)} pd={2*(wh2+0.29u)}
+XShn3 bhn3 sh3 gnd gnd sg13_lv_nmos w={wh3} l=0.13u ng={nh3} as={wh3*0.29u} ad={wh3*0.29u} ps={2*(wh3+0.29u)} pd={2*(wh3+0.29u)}
 
 * PLATE LEAKS
 * An off switch leaves its plate with no DC path, so at power-up the plate follows the filter node to
