@@ -1,5 +1,10 @@
 * tail filter step response at the bank codes 0000, 1000 and 1111
 
+* The summer and the bias cell are loads here. A configuration that lists them, as the lane's does,
+* simulates its own and drops these copies.
+.include ../cells/summer.spice
+.include ../cells/bias.spice
+
 * SUPPLIES AND BIAS
 Vcc vcc 0 {vdd}
 Vccf vccf 0 {vdd}

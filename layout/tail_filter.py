@@ -119,7 +119,7 @@ def unit(cell, bank, bit, direction, y_top, height, lines):
     # plate, top plate first
     near = SPINE + 0.4
     place(cell, "cmim", {"w": f"{plate:.3f}u", "l": f"{plate:.3f}u"}, min(x(near), x(near + plate)), y_top - 0.6 - plate)
-    box(cell, "TopMetal1", x(0), y_top - 0.6 - plate, x(near + 0.5), y_top - 0.6)
+    box(cell, "TopMetal1", x(0), y_top - 0.6 - plate, x(near + plate / 2), y_top - 0.6)
 
     # bottom plate to the switch
     x_via = largest + near + 1.3
