@@ -175,27 +175,40 @@ hbt(PITCH / 2, line_of("outp", 1), None, 1, 1.2, "inn")
 
 # 200 ohm between the emitters, turned to lie across the gap between the pair
 place("rppd", 0.64, -10.0, rotation=90, w="2u", l="1.28u")
-for side, tail_y in ((-1, Y_MAIN_TAILS[0]), (1, Y_MAIN_TAILS[1])):
+for side in (-1, 1):
     x = side * PITCH / 2
     wire(2, x - 0.35, -0.785, x + 0.35, -9.5)
     wire(2, x - 0.35, -9.5, side * 0.77, -8.5)
     for y in (-9.25, -8.75):
         cut(1, side * 0.92, y)
     via(x, -9.8, 2, 3, pad=0.7)
-    wire(3, x - 0.35, tail_y + 2.5, x + 0.35, -9.8)
-    via(x, tail_y + 2.5, 2, 3, pad=0.6)
 
-# Both tails are 15 fingers of 5 um, e1's above e2's. Their gates take vbn from a Metal3 line at x = 0,
-# and their sources reach the ground bar by Metal1 straps at either side.
+# Each tail is split into 8 and 7 fingers of 5 um, set crosswise in two rows, e1's 8 at upper left
+# and e2's 8 at lower left, so the two tails share a centroid. The gates take vbn from a Metal3 line at
+# x = 0, and the sources reach the ground bar by Metal1 straps at either side.
+upper, lower = Y_MAIN_TAILS
 for tail_y in Y_MAIN_TAILS:
-    hv_tail(-6.75, tail_y, 75, 15, 0, tail_y - 1.0)
-    wire(1, -7.85, tail_y - 1.6, 7.85, tail_y - 1.0)
+    hv_tail(-7.4, tail_y, 40, 8, 0, tail_y - 1.0)
+    hv_tail(0.94, tail_y, 35, 7, 0, tail_y - 1.0)
+    box(THICK_OX, -0.5, tail_y - 0.52, 1.5, tail_y + 5.8)
+    wire(1, -8.45, tail_y - 1.6, 8.45, tail_y - 1.0)
     via(0, tail_y + 5.38, 1, 3, pad=0.4)
-for x in (-7.6, 7.6):
-    wire(1, x - 0.25, Y_GND_BAR[1], x + 0.25, Y_MAIN_TAILS[0] - 1.0)
-wire(3, -0.25, Y_VBN - 0.25, 0.25, Y_MAIN_TAILS[0] + 5.6)
+for x in (-8.2, 8.2):
+    wire(1, x - 0.25, Y_GND_BAR[1], x + 0.25, upper - 1.0)
+wire(3, -0.25, Y_VBN - 0.25, 0.25, upper + 5.6)
 for x in (-4.5, 0, 4.5):
-    place("ptap1", x - 0.5, Y_MAIN_TAILS[1] - 2.4, w="1u", l="1u")
+    place("ptap1", x - 0.5, lower - 2.4, w="1u", l="1u")
+
+# Each emitter drops on Metal3 to its upper half, and crosses to its lower half on Metal4.
+for side, jog_y, lower_x in ((-1, -20.2, 5.0), (1, -21.0, -5.0)):
+    x = side * PITCH / 2
+    wire(3, x - 0.35, jog_y, x + 0.35, -9.8)
+    via(x, upper + 2.5, 2, 3, pad=0.6)
+    via(x, jog_y, 3, 4)
+    wire(4, x, jog_y - 0.2, lower_x, jog_y + 0.2)
+    via(lower_x, jog_y, 3, 4)
+    wire(3, lower_x - 0.35, lower + 2.5, lower_x + 0.35, jog_y)
+    via(lower_x, lower + 2.5, 2, 3, pad=0.6)
 
 # LOADS
 # Each load stands over the transistor that drives its line, so the pair and its loads mirror about x = 0.
