@@ -14,4 +14,4 @@ We then tried the following, each on the extracted netlist at slow with the same
 | Metal5 lines 6.5 um apart, 0.5 um stubs | 13.8, 13.7 | 2.2 | 6.15 |
 | Metal5 lines 4 um apart, 0.5 um stubs (kept) | 13.0, 12.9 | 2.5 | 6.17 |
 
-Moving the same lines from Metal3 to Metal5 lowered each net by only 0.3 fF. Placing them over the row, with short Metal3 stubs in place of the long Metal2 risers, did more. Wider spacing cuts the coupling, but at 6.5 um the longer stubs added more to ground than the coupling gave back, so 4 um was kept. The remaining margin at slow is 0.17 GHz. A larger margin would have to come from the circuit rather than the wiring.
+Moving the same lines from Metal3 to Metal5 lowered each net by only 0.3 fF. Placing them over the row, with short Metal3 stubs in place of the long Metal2 risers, did more. Wider spacing cuts the coupling, but at 6.5 um the longer stubs added more to ground than the coupling gave back, so 4 um was kept. With the main tails then set crosswise the same run gives 6.19 GHz, a margin of 0.19 GHz at slow. A larger margin would have to come from the circuit rather than the wiring.
