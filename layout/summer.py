@@ -44,8 +44,8 @@ def place(name, x, y, rotation=0, **params):
 # FLOORPLAN
 # Every npn13G2 sits on one 6.7 um pitch, where their pSD frames abut. The main pair is in the middle
 # under its loads, and the tap slices go out from it in a row, 5, 3 and 1 to the left and 4, 2 and 0 to
-# the right. The main tails stand one above the other under the pair, in the room that the slices' long
-# emitter resistors leave there.
+# the right. The main tails take two rows under the pair, in the room that the slices' long emitter
+# resistors leave there.
 PITCH = 6.7
 SLICES = {5: -2 * PITCH, 3: -4 * PITCH, 1: -6 * PITCH, 4: 2 * PITCH, 2: 4 * PITCH, 0: 6 * PITCH}
 RESISTOR = {0: (1, 38.6), 1: (1, 19.2), 2: (1, 9.46), 3: (1, 4.59), 4: (1, 2.16), 5: (2, 2.16)}
