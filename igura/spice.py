@@ -113,9 +113,12 @@ def run_ngspice(folder):
     A transient whose step collapses under the trapezoidal rule is run once more with gear, which
     damps the ringing of a latch's clock pair that stopped it at the slow corner, and then with gear
     and half the largest step, which carried a sampler's latch through its first decisions after
-    power-up where both others stopped at the same instant. The deck that ran last is kept.
+    power-up where both others stopped at the same instant. The last try also takes a fifth of the
+    output step, which sets ngspice's first step: with the extracted summer and tail filter the tap
+    delay run at slow stopped at 0.08 fs under all three others. Its waves come on that finer grid.
+    The deck that ran last is kept.
     """
-    for attempt in ("trap", "gear", "gear, half step"):
+    for attempt in ("trap", "gear", "gear, half step", "gear, half step, fine start"):
         with open(folder / "ngspice.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         output = (folder / "ngspice.log").read_text(errors="replace")
@@ -128,6 +131,9 @@ def run_ngspice(folder):
             continue
         if collapsed and attempt == "gear" and f" 0 {MAX_STEP} uic\n" in deck_text:
             (folder / "deck.sp").write_text(deck_text.replace(f" 0 {MAX_STEP} uic\n", f" 0 {MAX_STEP / 2} uic\n"))
+            continue
+        if collapsed and attempt == "gear, half step" and f"tran {STEP} " in deck_text:
+            (folder / "deck.sp").write_text(deck_text.replace(f"tran {STEP} ", f"tran {STEP / 5} "))
             continue
         break
     if done.returncode or trouble:

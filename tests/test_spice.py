@@ -71,3 +71,47 @@ def test_ramp_source_rises_over_the_ramp(tmp_path):
     waves = run_sources(tmp_path, spice.ramp_source("Bsupply", "supply", "0", 2.5), 1e-9, ["supply"])
     assert abs(waves["v(supply)"][abs(waves["time"] - spice.RAMP / 2) < 1e-13] - 1.25).max() < 1e-6
     assert abs(waves["v(supply)"][waves["time"] >= spice.RAMP + 1e-12] - 2.5).max() < 1e-9
+
+
+# RETRIES
+
+FAKE_NGSPICE = """#!/bin/sh
+# collapses until the deck asks for every change that run_ngspice can make
+cat deck.sp >> decks.log
+echo ---- >> decks.log
+if grep -q "method=gear" deck.sp && grep -q " 0 2e-12 uic" deck.sp && grep -q "^tran 1e-13 " deck.sp; then
+  echo "done"
+else
+  echo "doAnalyses: TRAN:  Timestep too small; time = 7.8125e-17, timestep = 2.5e-24"
+fi
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, deck):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(FAKE_NGSPICE)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:/usr/bin:/bin")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "deck.sp").write_text(deck)
+    return run
+
+
+def test_a_collapsed_start_is_tried_with_gear_half_step_and_a_fine_start(tmp_path, monkeypatch):
+    run = fake_ngspice(tmp_path, monkeypatch, "* bench\n" + "\n".join(spice.transient(5e-9, ["v(a)"])) + "\n")
+    spice.run_ngspice(run)
+    tries = (run / "decks.log").read_text().split("----\n")[:-1]
+    assert len(tries) == 4
+    assert "tran 5e-13 5e-09 0 4e-12 uic" in tries[0] and "method=gear" not in tries[0]
+    assert "method=gear" in tries[1] and " 0 4e-12 uic" in tries[1]
+    assert " 0 2e-12 uic" in tries[2] and "tran 5e-13 " in tries[2]
+    assert "tran 1e-13 5e-09 0 2e-12 uic" in tries[3]
+
+
+def test_a_start_that_collapses_under_every_try_fails(tmp_path, monkeypatch):
+    deck = "* bench\n" + "\n".join(spice.transient(5e-9, ["v(a)"])).replace(".option klu", ".option klu reltol=1e-4") + "\n"
+    run = fake_ngspice(tmp_path, monkeypatch, deck)
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        spice.run_ngspice(run)
