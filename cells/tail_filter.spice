@@ -18,12 +18,12 @@
 * An off switch also keeps about 7% of its plate, and an unselected bank's leaks shunt the filter
 * resistor, which both shorten every binary step. The binary plates are drawn kbin over their nominal
 * values, which puts codes 1001 and 1010 at 1.117 and 1.234 times code 1000 in filter runs at tt.
-* The drawn filter node carries wire that the schematic lacks: 29 fF a side in the extracted layout,
-* 18 fF to gnd from the TopMetal1 spine and 10 fF to the bank's own bottom plates, and the off plates'
-* bottom nodes gain their wire too. Extracted filter_tb at tt put tau 32 ps over the schematic at
-* codes 1000 and 0000 with the first drawing, 50 fF at the filter resistor, so both allowances carry it.
-.param cpar_low = {116.4f + 50f} $ at codes 1000 to 1111
-.param cpar_high = {137f + 51f} $ at codes 0000 to 0111
+* The drawn filter node carries wire that the schematic lacks: 27 fF a side in the extracted layout,
+* 16 fF to gnd, mostly the TopMetal1 spine, and 10.5 fF to the bank's own bottom plates. The off
+* plates' bottom nodes gain wire too. Extracted, filter_tb at tt runs 30 ps slower than this schematic
+* at codes 1000 and 0000, 47 and 48 fF at the filter resistor, so both allowances carry that much.
+.param cpar_low = {116.4f + 47f} $ at codes 1000 to 1111
+.param cpar_high = {137f + 48f} $ at codes 0000 to 0111
 .param kbin = 1.06
 .param cl0 = {cnom - cpar_low}
 .param cl1 = {kbin*cnom/2}
@@ -83,11 +83,11 @@ XChn3 fn bhn3 cap_cmim w={sqrt(ch3/cdens)} l={sqrt(ch3/cdens)}
 .param nh1 = 2
 .param nh2 = 1
 .param nh3 = 1
-.param wl0 = {nl0*8.23u}
+.param wl0 = {nl0*8.28u}
 .param wl1 = {nl1*8.57u}
 .param wl2 = {nl2*8.57u}
 .param wl3 = {nl3*4.29u}
-.param wh0 = {nh0*6.46u}
+.param wh0 = {nh0*6.53u}
 .param wh1 = {nh1*5.71u}
 .param wh2 = {nh2*5.71u}
 .param wh3 = {nh3*2.86u}

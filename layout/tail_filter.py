@@ -8,8 +8,7 @@ GRID = 0.005
 
 # CELL SIZES
 SUFFIX = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3", "k": "e3", "meg": "e6", "g": "e9"}
-FUNCTIONS = {"sqrt": math.sqrt, "min": min, "max": max, "floor": math.floor, "ceil": math.ceil,
-             "nint": lambda x: math.floor(x + 0.5)}
+FUNCTIONS = {"sqrt": math.sqrt, "min": min, "max": max}
 
 
 def number(expression, scope):
@@ -29,7 +28,8 @@ def read_cell(path):
         elif line[:1] == "X":
             words = line.split()
             pairs = [word.split("=", 1) for word in words if "=" in word]
-            devices[words[0]] = {key: number(value, scope) for key, value in pairs}
+            *nodes, model = [word for word in words[1:] if "=" not in word]
+            devices[words[0]] = {key: number(value, scope) for key, value in pairs} | {"nodes": nodes, "model": model}
     return devices
 
 
@@ -70,9 +70,9 @@ def via(cell, bottom, top_layer, x, y, size=1):
 
 
 def label(name, net, x1, y1, x2, y2):
-    number_, _ = LAYERS[name]
-    top.shapes(layout.layer(number_, 2)).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(number_, 25)).insert(pya.DText(net, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+    index, _ = LAYERS[name]
+    top.shapes(layout.layer(index, 2)).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(layout.layer(index, 25)).insert(pya.DText(net, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
 def switch(cell, x, y, total, fingers, pad):
@@ -89,20 +89,15 @@ def switch(cell, x, y, total, fingers, pad):
 # BANK HALF
 # One half holds the fn filter node's spine on TopMetal1 with the low bank outward of it and the high
 # bank inward, each plate with its leak, switch and gate lines beside it. The fp half is its mirror.
-def rows():
-    sides = []
-    for bit in range(4):
-        low, high = DEV[f"XCln{bit}"], DEV[f"XChn{bit}"]
-        leaks = [DEV[f"XRln{bit}"]["l"], DEV[f"XRhn{bit}"]["l"]]
-        fingers = [DEV[f"XSln{bit}"]["w"] / DEV[f"XSln{bit}"]["ng"], DEV[f"XShn{bit}"]["w"] / DEV[f"XShn{bit}"]["ng"]]
-        height = max(um(low["w"]) + 1.2, um(high["w"]) + 1.2, um(max(fingers)) + 2.2, um(max(leaks)) + 2.4) + 1.2
-        sides.append((um(low["w"]), um(high["w"]), height))
-    return sides
+def row_height(bit):
+    """The taller of the bit's two plates, switches and leaks, which stand straight."""
+    plates = [um(DEV[f"XC{bank}n{bit}"]["w"]) + 1.2 for bank in "lh"]
+    fingers = [um(DEV[f"XS{bank}n{bit}"]["w"] / DEV[f"XS{bank}n{bit}"]["ng"]) + 2.2 for bank in "lh"]
+    leaks = [um(DEV[f"XR{bank}n{bit}"]["l"]) + 2.4 for bank in "lh"]
+    return max(plates + fingers + leaks) + 1.2
 
 
 SPINE = 1.0
-ROWS = rows()
-TOP = 0.0
 
 
 def unit(cell, bank, bit, direction, y_top, height, lines):
@@ -117,9 +112,12 @@ def unit(cell, bank, bit, direction, y_top, height, lines):
         return direction * offset
 
     # plate, top plate first
-    near = SPINE + 0.4
-    place(cell, "cmim", {"w": f"{plate:.3f}u", "l": f"{plate:.3f}u"}, min(x(near), x(near + plate)), y_top - 0.6 - plate)
-    box(cell, "TopMetal1", x(0), y_top - 0.6 - plate, x(near + plate / 2), y_top - 0.6)
+    # The PCell sizes its top plate's TopMetal1 to its via array, from 0.06 um outside the MIM to 0.55 um
+    # inside it, so the strap from the spine covers whichever is taller to leave no notch.
+    near = SPINE + 0.7
+    capacitor = place(cell, "cmim", {"w": f"{plate:.3f}u", "l": f"{plate:.3f}u"}, min(x(near), x(near + plate)), y_top - 0.6 - plate)
+    overhang = max(0.0, -capacitor.dbbox_per_layer(layer("TopMetal1")).bottom)
+    box(cell, "TopMetal1", x(0), y_top - 0.6 - plate - overhang, x(near + plate / 2), y_top - 0.6 + overhang)
 
     # bottom plate to the switch
     x_via = largest + near + 1.3
@@ -159,18 +157,18 @@ def unit(cell, bank, bit, direction, y_top, height, lines):
     y_gate = y_active + finger + 0.33
     box(cell, "Metal1", x_pad, y_gate - 0.08, x(x_gates[bit]), y_gate + 0.08)
     via(cell, "Metal1", "Metal2", x(x_gates[bit]), y_gate)
-    return y_active - 0.8
+    return y_top - 0.6 - plate
 
 
 def half_cell(bank_lines):
     cell = layout.create_cell("bank_half")
-    y, lowest = TOP, {}
-    for bit, (low, high, height) in enumerate(ROWS):
-        for bank, direction in (("l", 1), ("h", -1)):
-            lowest[bank] = unit(cell, bank, bit, direction, y, height, bank_lines[bank])
+    y, plates = 0.0, []
+    for bit in range(4):
+        height = row_height(bit)
+        plates += [unit(cell, bank, bit, direction, y, height, bank_lines[bank]) for bank, direction in (("l", 1), ("h", -1))]
         y -= height
-    y_spine_low = y + 1.0
-    box(cell, "TopMetal1", -SPINE, y_spine_low, SPINE, TOP)
+    # spine stops at the lowest plate, below it would only add capacitance to the substrate
+    box(cell, "TopMetal1", -SPINE, min(plates), SPINE, 0.0)
     return cell, y
 
 
@@ -179,7 +177,7 @@ def line_positions():
     for bank in ("l", "h"):
         largest = max(um(DEV[f"XC{bank}n{k}"]["w"]) for k in range(4))
         widest = max(int(DEV[f"XS{bank}n{k}"]["ng"]) for k in range(4)) * 0.51 + 0.3
-        ground = largest + SPINE + 0.4 + 1.3 + 1.0 + 1.2 + widest + 1.8
+        ground = largest + SPINE + 0.7 + 1.3 + 1.0 + 1.2 + widest + 1.8
         positions[bank] = (ground, [ground + 0.6 * (k + 1) for k in range(4)])
     return positions
 
@@ -214,7 +212,7 @@ Y_DEVICES = TRACK[NETS[-1]] - 2.5
 spans = {net: [] for net in NETS}
 
 for net, x in bank_line_xs():
-    box(top, "Metal2", x - 0.1, TRACK[net], x + 0.1, TOP)
+    box(top, "Metal2", x - 0.1, TRACK[net], x + 0.1, 0.0)
     via(top, "Metal2", "Metal3", x, TRACK[net])
     spans[net].append(x)
 
@@ -229,12 +227,8 @@ def stub(net, x, y):
 # The lv devices stand in one row under the channel, pmos left in one well, nmos right, each with
 # its gate contacted left of its source so that three stubs fit in its slot.
 blocked = [x for _, x in bank_line_xs()]
-DECODER = [name for name in DEV if name.startswith("XM") and name != "XMt"]
-CONNECTIONS = {}
-for raw in open(CELL).read().split("\n"):
-    words = raw.split()
-    if words and words[0] in DECODER:
-        CONNECTIONS[words[0]] = words[1:4]
+pmos = [name for name, device in DEV.items() if device["model"] == "sg13_lv_pmos"]
+nmos = [name for name, device in DEV.items() if device["model"] == "sg13_lv_nmos" and name.startswith("XM")]
 
 
 def slots(first, count, pitch=2.0):
@@ -246,8 +240,6 @@ def slots(first, count, pitch=2.0):
     return found
 
 
-pmos = [name for name in DECODER if name.endswith(("p", "pa", "pb"))]
-nmos = [name for name in DECODER if name not in pmos]
 x_start = min(x for _, x in bank_line_xs()) + 1.5
 places = slots(x_start, len(pmos) + len(nmos) + 3)
 y_vdd = Y_DEVICES - 1.4
@@ -261,7 +253,7 @@ via(top, "Metal1", "Metal2", x_nwell[0] + 1.1, Y_DEVICES + 0.5)
 box(top, "Metal2", x_nwell[0] + 1.0, y_vdd, x_nwell[0] + 1.2, Y_DEVICES + 0.5)
 
 for index, (name, x) in enumerate(zip(pmos + nmos, places[:len(pmos)] + places[len(pmos) + 3:])):
-    drain, gate, source = CONNECTIONS[name]
+    drain, gate, source, _ = DEV[name]["nodes"]
     width = um(DEV[name]["w"])
     place(top, "pmos" if name in pmos else "nmos", {"w": f"{width:.3f}u", "l": "0.13u"}, x, Y_DEVICES)
     box(top, "GatPoly", x - 0.55, Y_DEVICES - 0.48, x + 0.47, Y_DEVICES - 0.15)
@@ -296,7 +288,6 @@ label("Metal2", "vdd", x_nwell[0] + 0.5, y_vdd - 0.15, x_nwell[0] + 1.5, y_vdd +
 
 for net, xs in spans.items():
     box(top, "Metal3", min(xs) - 0.15, TRACK[net] - 0.1, max(xs) + 0.15, TRACK[net] + 0.1)
-x_left = min(min(xs) for xs in spans.values())
 for net in ("rc0", "rc1", "rc2", "rc3", "gnd"):
     x1 = min(spans[net]) - 0.15
     label("Metal3", net, x1, TRACK[net] - 0.1, x1 + 0.3, TRACK[net] + 0.1)
@@ -384,7 +375,7 @@ for net, sign in (("fp", -1), ("fn", 1)):
     label("TopMetal1", net, sign * X_SPINE - SPINE, BUFFER_TRACK[net] - 3.0, sign * X_SPINE + SPINE, BUFFER_TRACK[net] - 2.0)
 for net, x in bank_line_xs():
     if net == "gnd" and abs(x) > X_SPINE + 10:
-        box(top, "Metal2", x - 0.1, TOP, x + 0.1, BUFFER_TRACK["gnd"])
+        box(top, "Metal2", x - 0.1, 0.0, x + 0.1, BUFFER_TRACK["gnd"])
         via(top, "Metal2", "Metal3", x, BUFFER_TRACK["gnd"])
         buffer_spans["gnd"].append(x)
 
