@@ -3,10 +3,11 @@
 PYTHON ?= .venv/bin/python
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN = summer tail_filter
 
-.PHONY: all venv layout lane test unit signoff channel plots crossed studies clean
+.PHONY: all venv layout layout-png lane test unit signoff channel plots crossed studies clean
 
 all: test
 
@@ -24,6 +25,9 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py cells/%.spice
 	mkdir -p build/gds
 	$(KLAYOUT) -rd out=$@ -r layout/$*.py
+
+layout-png: layout
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 channel: venv
 	$(PYTHON) channel/fit_channel.py
