@@ -4,8 +4,9 @@ Design review
 The plan was broken by reading it against concrete cases before any circuit was drawn, and again by a
 second reading of the plan and the specification. Each finding is kept below with its failing case, its
 severity, the fix, and the run or test that covers it. A finding whose part is not built yet names its
-row in ``signoff/pending``. Figures come from the CI run of this revision on 2026-12-21
-(schematic, 244 bits simulated a lane run), except those of the studies, which name their own runs.
+row in ``signoff/pending``. Figures come from the CI run of this revision on 2026-12-21 (the summer and
+the tail filter extracted from their layouts, every other block schematic, 244 bits simulated a lane
+run), except those of the studies, which name their own runs.
 
 First review
 ------------
@@ -63,9 +64,12 @@ First review
    * - DR-6
      - Bank switch parasitics overran the time-constant budget.
      - margin
-     - lv switches with Ron·Coff of 0.54 ps, fixed capacitance taken off the main plates.
-     - Row ``tail_tau_error`` on the ``tuning`` bench, whose replica carries a switch matched to the bank's
-       and the filter's share of fixed capacitance (``doc/attempts/tail_tau_error``).
+     - lv switches with Ron·Coff of 0.54 ps, fixed capacitance taken off the main plates. The drawn
+       filter's extracted wiring acts like 47 to 48 fF more of it, and the main plates give that up too
+       (``doc/layout.md``).
+     - Row ``tail_tau_error`` on the ``tuning`` bench, on the extracted filter, whose replica carries a
+       switch matched to the bank's and the filter's share of fixed capacitance
+       (``doc/attempts/tail_tau_error``); row ``filter_tau_nominal`` on the extracted filter alone.
    * - DR-7
      - HBT Vce was checked cold and active only; idle tails floated up.
      - margin

@@ -108,12 +108,15 @@ def split_eye(samples, current, previous):
     return min(eyes)
 
 
-def tap_delay(edges, bits, cross_times, cross_signs, ui):
+def tap_delay(edges, bits, cross_times, cross_signs, ui, least_share=0.75):
     """Delay from each sampling edge to the decided-data crossing that carries its transition.
 
-    `edges` are the sampling instants of consecutive bits and `bits` their decisions. Each change of decision
-    must appear as one crossing of the fed-back data in the same direction and order; the pairing with the
-    steadiest delay between 0 and 3 UI is taken, and its median returned.
+    `edges` are the sampling instants of consecutive bits and `bits` the bits sent there. A change of bit
+    pairs at a delay d when a crossing of the fed-back data in its direction lies within a quarter UI of
+    its edge plus d. Every delay between 0 and 3 UI that a change and a crossing give is tried, and the one
+    that pairs the most changes, then with the least spread, is kept; the median of its delays is returned.
+    At least `least_share` of the changes must pair. The rest may be missed, because the samplers decide
+    a bit wrong now and then while their threshold DACs still settle (up to 7.3 ns at slow).
     """
     edges, bits = np.asarray(edges, dtype=float), np.asarray(bits, dtype=int)
     cross_times, cross_signs = np.asarray(cross_times, dtype=float), np.asarray(cross_signs, dtype=int)
@@ -123,23 +126,21 @@ def tap_delay(edges, bits, cross_times, cross_signs, ui):
     if len(change) < 4:
         raise MeasureError("too few changes of decision to find the tap delay")
     launch, signs = edges[change], np.where(bits[change] > bits[change - 1], 1, -1)
+    candidates = sorted({float(time - start) for start, sign in zip(launch, signs)
+                         for time in cross_times[cross_signs == sign] if 0 < time - start < 3 * ui})
     best = None
-    for start in range(len(cross_times)):
-        if cross_times[start] < launch[0]:
-            continue
-        paired = cross_times[start:start + len(launch)]
-        if len(paired) < len(launch):
-            break
-        if np.any(cross_signs[start:start + len(launch)] != signs):
-            continue
-        delays = paired - launch
-        if np.all((delays > 0) & (delays < 3 * ui)):
-            spread = float(np.ptp(delays))
-            if best is None or spread < best[0]:
-                best = (spread, float(np.median(delays)))
-    if best is None or best[0] > ui / 2:
-        raise MeasureError("no crossing of the fed-back data follows each change of decision")
-    return best[1]
+    for delay in candidates:
+        found = []
+        for start, sign in zip(launch, signs):
+            near = cross_times[(cross_signs == sign) & (np.abs(cross_times - start - delay) < ui / 4)]
+            if len(near):
+                found.append(float(near[np.argmin(np.abs(near - start - delay))] - start))
+        key = (len(found), -float(np.ptp(found)))
+        if best is None or key > best[0]:
+            best = (key, found)
+    if best is None or len(best[1]) < least_share * len(launch) or -best[0][1] > ui / 2:
+        raise MeasureError("no crossing of the fed-back data follows enough changes of decision")
+    return float(np.median(best[1]))
 
 
 def energy_per_bit(powers_w, bit_rate):

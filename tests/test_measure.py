@@ -158,6 +158,35 @@ def test_tap_delay_rejects_inverted_feedback():
         measure.tap_delay(edges, bits, cross, -signs, UI)
 
 
+def test_tap_delay_takes_a_few_missed_decisions():
+    edges, bits, cross, signs = _tap_case(0.6 * UI)
+    cross, signs = np.delete(cross, [3, 4]), np.delete(signs, [3, 4])
+    assert measure.tap_delay(edges, bits, cross, signs, UI) == pytest.approx(0.6 * UI)
+
+
+def test_tap_delay_takes_stray_crossings():
+    edges, bits, cross, signs = _tap_case(0.6 * UI)
+    stray = np.array([cross[5] + 0.1 * UI, cross[5] + 0.2 * UI])
+    every, order = np.concatenate([cross, stray]), None
+    directions = np.concatenate([signs, [-signs[5], signs[5]]])
+    order = np.argsort(every)
+    assert measure.tap_delay(edges, bits, every[order], directions[order], UI) == pytest.approx(0.6 * UI, abs=0.02 * UI)
+
+
+def test_tap_delay_fails_when_a_third_of_the_decisions_are_missed():
+    edges, bits, cross, signs = _tap_case(0.6 * UI)
+    keep = np.arange(len(cross)) % 3 != 0
+    with pytest.raises(measure.MeasureError):
+        measure.tap_delay(edges, bits, cross[keep], signs[keep], UI)
+
+
+def test_tap_delay_fails_on_a_wandering_delay():
+    edges, bits, cross, signs = _tap_case(0.6 * UI)
+    wander = np.linspace(0, 1.5 * UI, len(cross))
+    with pytest.raises(measure.MeasureError):
+        measure.tap_delay(edges, bits, cross + wander, signs, UI)
+
+
 # ENERGY
 
 def test_energy_per_bit():
