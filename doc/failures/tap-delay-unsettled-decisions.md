@@ -6,4 +6,4 @@ In the first CI run with the extracted summer and tail filter (2026-12-21), the 
 
 `measure.tap_delay` now pairs each change of bit with a crossing of its direction within a quarter UI of its edge plus the delay, takes the delay that pairs the most changes with the least spread, and needs three quarters of the changes paired. On every run of that CI where all changes paired it returns the same delay as before, to the last digit. Judging only bits after 8 ns, as the lane's settled rows do, would have doubled the run, which CI's time could not carry.
 
-Under `ctle_load_decade` more than a quarter of the changes are still missed at slow, because that fault closes the tap-off eye, so that fault's model run still stops there (`lane:faults:ctle_load_decade`).
+Under `ctle_load_decade` more than a quarter of the changes are still missed at slow. That fault takes the CTLE's gain down by its loads, and its model eye at the trained codes was 25.35 mV on the schematic against 144.8 mV without it, so its model run still stops there (`lane:faults:ctle_load_decade`).
