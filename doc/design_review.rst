@@ -47,14 +47,15 @@ First review
        ``sel_mux`` blocks under ``sel_force`` and the odd retiming latch (row ``mux_decisions``). In
        ``signoff sim -j 3 signoff/lane.toml offset --corner tt --samples 20`` (schematic, 2026-12-21) all
        80 decisions followed the input, against 8 wrong on seeds 1 and 3 with the trims from the gain
-       stages, and the worst residual after trim was 3.01 mV (failure note offset-latch-path). The search
+       stages, and the worst residual after trim was 3.01 mV (failure note offset-latch-path); 2.53 mV in the
+       CI run with the extracted summer. The search
        still decides from tables, not through the muxes at every trial code (``offset-through-muxes``).
    * - DR-4
      - The fed-back pulse arrived 1.45 UI after its sampling edge, so half of h2 stayed.
      - margin
      - ``dfb_mux`` runs on a copy of the clock delayed by about 30 ps in ``clk_buf``, late enough to avoid a
        glitch and early enough for 0.5 to 0.7 UI.
-     - Row ``tap_delay`` (at most 1 UI) on the lane bench: 0.57 UI at tt, 0.67 slow, 0.50 fast.
+     - Row ``tap_delay`` (at most 1 UI) on the lane bench: 0.58 UI at tt, 0.67 slow, 0.50 fast.
    * - DR-5
      - A trim made at zero input did not hold at the ±h1 thresholds of an undegenerated latch.
      - margin
@@ -76,7 +77,7 @@ First review
      - Every tail is an hv NMOS, so an HBT never carries an idle node's voltage; ``bias_en`` low clamps
        ``vbn``.
      - Rows ``stress_vce`` (at most 1.6 V, met with 1.51 V) and ``stress_lv`` (at most 1.32 V, missed with
-       1.375 V from clock and gate-edge overshoot inside the CMOS 1:8's flops, pending) on the stress bench at
+       1.380 V from clock and gate-edge overshoot inside the CMOS 1:8's flops, pending) on the stress bench at
        2.625 V, 0 and 100 °C, active and idle.
    * - DR-8
      - The low range flag let a 61% high RC through unflagged, and a flagged search kept the reset code.
@@ -181,7 +182,7 @@ rested on a figure. Figures below name their run.
      - blocks
      - ``rc_tune`` on transistors (replica integrator, hold, comparator, reference ladder) and the 4-bit
        search in the logic (``rc_tune_ctrl``). The lane and model benches take their code from it.
-     - Rows ``tail_tau_error`` (met, worst +8.42% at slow) and ``tuning_flag_cases`` (0 at every corner and
+     - Rows ``tail_tau_error`` (met, worst +9.51% at fast, on the extracted filter) and ``tuning_flag_cases`` (0 at every corner and
        temperature) on the ``tuning`` bench; the lane used codes 1000, 0100 and 1001 at tt, slow and fast.
    * - LR-3
      - A word slip of the 1:8 passed the lane, because its words were aligned to branch 0 at the best offset.
@@ -197,7 +198,7 @@ rested on a figure. Figures below name their run.
        flops are gone, and the word-register clock is buffered like the shift clock (43 ps fall at tt, 58 ps
        at slow, from ``cmos_tb``).
      - ``cmos_tb`` at tt, slow and fast (0 word errors, rows ``word_bit_errors`` and ``word_phase``). Row
-       ``stress_lv`` is still missed, 1.371 V at 0 °C and 1.380 V at 100 °C in the CI run of 2026-12-21
+       ``stress_lv`` is still missed, 1.377 V at 0 °C and 1.380 V at 100 °C in the CI run of 2026-12-21
        after three attempts, from overshoot on the flops' internal nodes (``doc/attempts/stress_lv``). The
        remedy is a redesigned CMOS block, so it is pending, not out of reach, under ``lane:spec:stress_lv``.
    * - LR-5
@@ -216,14 +217,14 @@ rested on a figure. Figures below name their run.
      - margin
      - The lane and model benches measure the tap delay at their corner on a short PRBS through the lane
        and place the tap pulse's cursors with it.
-     - The lane's own ``tap_delay_ui`` (0.574, 0.667 and 0.496 UI at tt, slow and fast) agrees with the
-       decision-path run that placed the cursors (36 ps at tt, 42 ps at slow).
+     - The lane's own ``tap_delay_ui`` (0.579, 0.674 and 0.499 UI at tt, slow and fast) agrees with the
+       decision-path run that placed the cursors (36 ps at tt, 43 ps at slow).
    * - LR-7
      - The summer eye was read at one ideal instant.
      - margin
      - The model's statistical eye carries 0.02 UI rms jitter, and both the model and the lane report the
        horizontal opening at the samplers' fixed thresholds.
-     - The lane's ``summer_eye_width_ui`` (0.88, 0.86 and 0.90 UI) and the model bench's ``eye_width_ui``;
+     - The lane's ``summer_eye_width_ui`` (0.91, 0.85 and 0.90 UI) and the model bench's ``eye_width_ui``;
        ``tests/test_measure.py`` tests the opening with edges moved by a known amount.
    * - LR-8
      - The 1:8 data-pin load was an estimate.
@@ -324,8 +325,8 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
        model would see too, gives 0 on ``tail_tap_worth`` (the tuned tap's eye over the tap-off eye, at
        least 8 mV), and the logic then walks the tail to its rail, so the model's eye row at the trained
        codes fails.
-     - ``tests/test_blocks.py``, ``tests/test_measure.py`` and ``tests/test_lane.py``; rows ``cursor_fit`` (0.44
-       to 0.57 mV) and ``tail_tap_worth`` (31.0 to 71.6 mV) at every corner; the fault
+     - ``tests/test_blocks.py``, ``tests/test_measure.py`` and ``tests/test_lane.py``; rows ``cursor_fit`` (0.55
+       to 0.75 mV) and ``tail_tap_worth`` (30.8 to 70.8 mV) at every corner; the fault
        ``summer_tap_ports.patch`` in CI, caught by ``model_eye_slow`` (-81 mV at the trained codes); the
        study in ``make studies`` that applies ``tests/faults/tail_filter_crossed.patch`` to a copy and runs
        the lane at tt, where ``cursor_fit`` reads 10.68 mV (``doc/model.md``).
@@ -338,7 +339,7 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
        written beside the devices. At fast and 100 C near the low flag's tap it is 4.4%, over a third of
        the row (pending ``rc_tune-offset-fast-hot``). The comparator's first two stages take their tail
        current from an rppd-set line, so their load drops hold when the flag cases scale the sheet.
-     - Samples rows ``tuning_tau_error_samples`` (-7.04 to +8.18% in the CI run) and
+     - Samples rows ``tuning_tau_error_samples`` (-6.19 to +8.78% in the CI run) and
        ``tuning_flag_cases_samples`` (no miss) on the ``tuning`` bench, four fixed seeds at tt, 0 and
        100 °C, every case of the bench. The same samples at slow and fast, run outside CI, miss 2 of 32
        flag cases (pending ``rc_tune-low-flag-fast``).

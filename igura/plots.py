@@ -104,7 +104,7 @@ def main(argv):
     report = json.loads((run / "lane.json").read_text())
     figures = report["figures"]
     stamp = (f"{report['corner']}, lane bench, {report.get('date', '')}, {figures['bits_checked']:.0f} bits, "
-             f"schematic, {figures['summer_eye_mv']:.0f} mV")
+             f"extracted summer and filter, {figures['summer_eye_mv']:.0f} mV")
     summer_eye(run, spice.ROOT / "doc" / f"summer_eye_{report['corner']}.png", stamp)
 
     trace = dict(np.load(run / "training.npz"))
@@ -120,7 +120,7 @@ def main(argv):
         trained = model.Codes(**summary["codes"])
         eye = model.statistical_eye(front, trained)
         model_eye(eye, spice.ROOT / "doc" / f"model_eye_{summary['corner']}.png",
-                  f"model eye at the trained codes, {summary['corner']}, model bench, {summary.get('date', '')}, schematic")
+                  f"model eye at the trained codes, {summary['corner']}, model bench, {summary.get('date', '')}, extracted summer and filter")
     return 0
 
 

@@ -41,6 +41,10 @@ The summer's outputs carry 13.0 and 12.9 fF of wire, and all its nets 280.5 fF.
 
 The extracted figures come from the CI run of 2026-12-21 on this revision, the schematic's from `signoff sim` on the same date. At slow the summer keeps 0.19 GHz over its row. The drawn wiring costs about 5% of the bandwidth at every corner, and the output lines were already moved and spaced for it, so more margin must come from the circuit.
 
+## In the lane
+
+With both blocks extracted, the lane at slow gives a summer eye of 154.2 mV against 168.6 mV on the schematic, and the model eye at the trained codes 128.9 mV against 144.8 mV. Both rows keep a wide margin over their limits of 50 and 25 mV. The tuning row holds on the extracted filter, with its worst error +9.51% at fast and 0 C against +9.62% on the schematic. The replica's gate capacitor `XCf` in `rc_tune` was sized for the schematic's fixed share of the filter node, 116 fF of 703 fF, and the drawn filter carries 163 fF. It was kept, because the tuned time constant did not move by more than half a point at any corner. All figures are from the CI runs of 2026-12-21, before and after the layout.
+
 ## Fault
 
 `tests/faults/tail_filter_plate_via.patch` stops the via stack under every bank plate one layer short, at Metal4, so each plate is left open from its switch and leak. DRC passes it, and LVS refuses it, which the `[[fault]]` of `signoff/tail_filter.toml` requires.

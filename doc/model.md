@@ -182,6 +182,16 @@ The limit is 8 mV. It was set on the 250 ps cells, above the model's error there
 
 The project row `tuning_worth` (`model_tuning_worth_mv`, min 0 mV, every corner) holds the tuned code at least as good as the fixed code 1000. In the CI run of 2026-12-21 it gives 0 at tt, where the tuned code is 1000, +0.84 mV at fast and −2.67 mV at slow, against −5.32 mV at slow on the 250 ps cells. The slow figure is on the pending list, with the analysis in `doc/equalisation.md` and three attempts in `doc/attempts/tuning_worth`.
 
+With the summer and the tail filter simulated from their extracted layouts (the CI run of 2026-12-21 that added them, same benches) the figures read:
+
+| Corner | Trained rc, tail, h1 | `eye_mv` | `eye_best_mv` | Tap off | At 1000 | Tuned | `tuning_worth_mv` | `tail_tap_worth_mv` |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1000, 21, 40 | 157.29 | 157.77 | 103.80 | 157.77 | 157.77 | 0 | 53.97 |
+| slow | 0100, 17, 40 | 128.86 | 130.01 | 99.18 | 132.48 | 130.01 | −2.47 | 30.83 |
+| fast | 1001, 26, 39 | 153.42 | 153.51 | 82.74 | 153.17 | 153.51 | +0.34 | 70.77 |
+
+Against the schematic the model eye at the trained codes lost 16 mV at slow, 8 mV at fast and 1.5 mV at tt. With the summer alone extracted, the model bench at slow gave 131.3 mV (`signoff sim signoff/lane.toml model --corner slow`, 2026-12-21), so most of the loss comes from the summer, whose wiring takes about 5% of its bandwidth (`doc/layout.md`).
+
 ## Settled bits
 
 The trim, h1 and dlev DACs settle within 7.3 ns at every corner (`dac_settling`), while the judged bits are sampled from about 4.4 ns on. The lane bench therefore also prints the summer eye and the bit errors over the bits sampled after 8 ns, from bit 90 on at every corner. The project row `prbs7_errors_settled` allows no error. The CI run of 2026-12-21 (schematic, 450 ps cells) gave:
