@@ -62,7 +62,7 @@ All figures below come from one CI run of this revision's sources (`make test` o
 | Cases failed | 0 | 0 |
 | Output bits unknown after reset | 0 | 0 |
 
-That CI run took 1647 s (27 minutes) on 8 cores: 1308 s of specification rows and 289 s of faults, with the Python tests run beside them. The final run of this revision, which changed only documents and the study code after it, gave identical figures in 1680 s (28 minutes). The tuning bench's four mismatch seeds and the model bench's training on the model are new in this revision.
+That CI run took 1579 s (26 minutes) on 8 cores. The lane's configuration spent 1256 s on specification rows and 275 s on its faults, and the two drawn blocks' configurations and the 480 Python tests ran beside it. An earlier clean-clone run of the same benches and blocks, before the tap delay measurement took a few missed decisions, gave identical figures in 1763 s and could not judge the model faults (`doc/failures/tap-delay-unsettled-decisions.md`).
 
 Cells marked not run are not run in CI: the offset bench's 20 seeds and the tuning bench's 4 seeds run at tt, as signoff runs a mismatch row. The model bench runs at slow, where its row binds, and the lane prints the same model figures at every corner. The model's eye rows are read at the codes the logic trains on the model, and the model's best codes are printed beside them.
 
