@@ -100,7 +100,9 @@ XCi3 p gnd cap_cmim w=19.58u l=19.58u
 * gate capacitor gives the integrator the same share, so the replica follows the filter at the cap
 * corners. It is sized so that the held level moves by the ratios of the filter's tau at code 1000,
 * 1.0765 at cap wcs and 0.9229 at bcs (tt, 25 C), with the comparator's pair on p. That takes more
-* than the filter's fixed allowance (116 fF in 703 fF) suggests. It is a thick-oxide device because
+* than the filter's fixed allowance (116 fF in 703 fF when it was sized) suggests. The drawn filter
+* carries 163 fF, and the tuned tau moved by under half a point at every corner, so it was kept
+* (doc/layout.md). It is a thick-oxide device because
 * an lv gate of the same capacitance leaks about 0.1 uA at ff, 1.2 V and 100 C. It is in inversion
 * over the whole held range of p.
 XCf gnd p gnd gnd sg13_hv_nmos w=9u l=4u m=3 as=2.61p ad=2.61p ps=18.58u pd=18.58u   $ about 470 fF
