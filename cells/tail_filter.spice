@@ -69,7 +69,7 @@ XChn3 fn bhn3 cap_cmim w={sqrt(ch3/cdens)} l={sqrt(ch3/cdens)}
 
 * BANK SWITCHES
 * lv switches for their low Ron*Coff, which the tau range needs. An off switch's drain junction holds
-* its plate above -0.6 V, and the plate leaks below hold it near gnd. The width is 9.2e7 um per farad
+* its plate above -0.6 V, and the plate leaks below hold it near gnd. The width is 92 um per pF
 * of its plate, Ron*C about 7.5 ps, twice what the range needed at 250 ps, so Ron*C is under 2% of tau
 * at code 1000, and the main switch makes 1.1% of tau there. Ron rises about 25% from 0 to 100 C,
 * which a frozen code cannot follow.
