@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN = summer tail_filter
 
-.PHONY: all venv layout layout-png lane test unit signoff channel plots crossed studies clean
+.PHONY: all venv layout layout-png lane test unit signoff channel plots datasheet crossed studies clean
 
 all: test
 
@@ -55,6 +55,10 @@ test: venv layout
 
 plots: venv
 	$(PYTHON) -m igura.plots
+
+# RUN names the run whose reports are in build/signoff, for example RUN="CI run of DATE on a clean clone of COMMIT"
+datasheet: venv
+	$(PYTHON) -m igura.datasheet --run "$(RUN)"
 
 studies: venv
 	signoff sim signoff/studies/studies.toml split --corner tt

@@ -1,0 +1,29 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 2.5
+temp = 25
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 2.375
+temp = 100
+
+[[corner]]
+name = "fast"
+process = "ff"
+vdd = 2.625
+temp = 0
+
+[[spec]]
+name = "tau_nominal"
+figure = "filter_tb.tau_1000_error_pct"
+min = -3
+max = 3
+unit = "%"
+corners = ["tt"]
+reason = "spread judged by tuning"

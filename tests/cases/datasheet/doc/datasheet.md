@@ -1,0 +1,17 @@
+# Test page
+
+Text above.
+
+<!-- generated: igura.datasheet characteristics -->
+<!-- end generated -->
+
+Text between.
+
+<!-- generated: igura.datasheet rows -->
+stale line
+<!-- end generated -->
+
+<!-- generated: igura.datasheet logic Registers -->
+<!-- end generated -->
+
+Text below.
