@@ -10,7 +10,7 @@ Igura is a 16 GBd NRZ receiver slice in IHP SG13G2, from the pad to a 64-bit wor
  ck8p/ck8n ── clk_buf ── samplers, sel_mux, dfb_mux (delayed copy) ── cml_div2 (4 GHz) ── cml_div2 (2 GHz) ── cml2cmos ── word_div (shared ÷8)
 ```
 
-The blocks, their ports, levels and codes are in [doc/lane.md](doc/lane.md). The summer and the tail filter are drawn in KLayout, and their layouts are described in [doc/layout.md](doc/layout.md). Each block is one SPICE subcircuit in `cells/`, with the reasons for its sizes beside the devices, and each has a plain ngspice testbench in `benches/`. The lane itself is `lane/lane.cir`, every block transistors.
+The datasheet, with the pins, ratings, operating conditions, register map and every specification row's figure at each corner, is [doc/datasheet.md](doc/datasheet.md). The blocks, their ports, levels and codes are in [doc/lane.md](doc/lane.md). The summer and the tail filter are drawn in KLayout, and their layouts are described in [doc/layout.md](doc/layout.md). Each block is one SPICE subcircuit in `cells/`, with the reasons for its sizes beside the devices, and each has a plain ngspice testbench in `benches/`. The lane itself is `lane/lane.cir`, every block transistors.
 
 The lane trains itself. A replica integrator in `rc_tune`, built from the tail filter's own rppd, a matched switch and cap_cmim, holds a level against a reference ladder, and the logic's 4-bit search (`rtl/rc_tune_ctrl.sv`) sets the tail capacitor code from its comparator, so the filter's time constant lands on its 450 ps target. That target comes from the tail the CTLE leaves at tt ([doc/equalisation.md](doc/equalisation.md)). The SystemVerilog logic in `rtl/` then trims the five slicers with `cal_zero` and `sel_force`, and trains h1, the tail amplitude and the error levels L11, L10 and L00 by sign-sign LMS ([doc/logic.md](doc/logic.md)). The NumPy model in `igura/model.py` ([doc/model.md](doc/model.md)) takes its pulse responses, tap pulses and threshold gains from transistor runs at each corner, gives the statistical eye, and runs the logic in Icarus through cocotb. The transistor lane at each corner runs on the codes that the logic found on the model.
 
@@ -89,7 +89,7 @@ make studies   # the CTLE against the tail tap, the lane at slow with the tap of
                # time constant, and the lane with the tail tap reversed (not in CI)
 ```
 
-`make lane CORNER=slow` runs another corner, and `make layout-png` draws the two layouts' figures in doc/. Every target builds a Python environment in `.venv` first.
+`make lane CORNER=slow` runs another corner, and `make layout-png` draws the two layouts' figures in doc/. After a whole `make test`, `make datasheet RUN="CI run of DATE on a clean clone of COMMIT"` writes the datasheet's tables of figures from the reports in `build/signoff`, and `.venv/bin/python -m igura.datasheet --logic-only` copies the logic's ports, sequence, idle rules and registers from doc/logic.md alone. Every target builds a Python environment in `.venv` first.
 
 ## Sign-off
 
