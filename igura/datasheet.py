@@ -47,7 +47,8 @@ SOURCES = (
     (re.compile(r"^logic\."), "RTL"),
     (re.compile(r"^flow\."), "routed logic"),
 )
-NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+# "configured" is a deck on the configuration's netlists, its drawn blocks extracted
+NETLISTS = {"layout": "extracted", "configured": "extracted", "schematic": "schematic"}
 
 
 class DatasheetError(Exception):
@@ -65,7 +66,7 @@ def read_toml(path):
 
 def load_config(root, name):
     """Corners and [[spec]] rows of signoff/NAME.toml, the rows of the files it includes first."""
-    corners, rows = [], []
+    corners, rows, benches, drawn = [], [], {}, set()
 
     def read(path, seen):
         if path in seen:
@@ -76,6 +77,11 @@ def load_config(root, name):
             read(root / child, seen | {path})
         corners.extend(corner["name"] for corner in data.get("corner", []))
         rows.extend(data.get("spec", []))
+        benches.update((bench["name"], bench) for bench in data.get("bench", []))
+        drawn.update(cell["name"] for cell in data.get("cell", []) if "layout" in cell)
+        library = data.get("library", {})
+        if "layout" in library:
+            drawn.update(library.get("cells", []))
 
     read(root / "signoff" / f"{name}.toml", frozenset())
     if not rows:
@@ -84,6 +90,9 @@ def load_config(root, name):
         if "name" not in row or "figure" not in row:
             raise DatasheetError(f"a [[spec]] row of signoff/{name}.toml has no name or figure")
         row["config"] = name
+        row["drawn"] = drawn
+        cells = benches.get(row["figure"].split(".")[0], {}).get("cell")
+        row["command_cells"] = [cells] if isinstance(cells, str) else cells
         # signoff runs a mismatch row at the typical corner alone unless the row names its corners
         default = ["tt"] if "samples" in row else corners
         row["corners"] = list(row.get("corners", default))
@@ -187,9 +196,13 @@ def conditions(row):
 
 
 def source(row, found):
+    """Model, logic, or the netlists the bench simulated. A command bench's own list of cells says whether
+    a drawn block is among them, since the run names only the netlists of decks."""
     for pattern, name in SOURCES:
         if pattern.search(row["figure"]):
             return name
+    if row["command_cells"] is not None:
+        return "extracted" if set(row["command_cells"]) & row["drawn"] else "schematic"
     netlists = sorted({NETLISTS.get(netlist, netlist) for _, _, netlist in found})
     return ", ".join(netlists) if netlists else MISSING
 

@@ -59,6 +59,10 @@ def test_rows_name_source_bench_and_status(case):
     assert rows["`loss`"][5:] == ["schematic", "pad (`signoff/lane.toml`)", "met"]
     assert rows["`bandwidth`"][5:] == ["extracted", "summer_tb (`signoff/summer.toml`)", "met"]
     assert rows["`model_eye`"][5] == "model"
+    # a command bench's sources come from its own cells, a deck's from the run's netlist column
+    assert rows["`tau`"][5] == "extracted"
+    assert rows["`stress`"][5] == "schematic"
+    assert rows["`eye`"][5] == "extracted"
     assert rows["`model_eye_stretch`"][7] == "stretch, met"
     assert rows["`settle`"][7] == "open: 6.5 ns at tt, 7.3 at slow"
     assert rows["`dnl`"][7] == "missed"

@@ -1,5 +1,20 @@
 include = "signoff/lane.limits.toml"
 
+[[cell]]
+name = "summer"
+layout = "build/gds/summer.gds"
+parasitics = "c"
+
+[[bench]]
+name = "tuning"
+cell = ["summer", "bias"]
+command = "true"
+
+[[bench]]
+name = "stress"
+cell = "bias"
+command = "true"
+
 [[spec]]
 name = "settle"
 figure = "dac_tb.settle_ns"

@@ -89,11 +89,11 @@ Every code output is a flop, so the analog blocks see static levels that change 
 
 ## Absolute maximum ratings
 
-The lane is built so that no device sees more than the limits below at the high supply and at both ends of the junction range, active and idle. The stress bench (`igura/stress.py`) reads every npn13G2 and every sg13_lv device of the lane from 9 ns after power-up, with the summer and tail filter extracted and every other block schematic. Its figures are the rows `stress_vce` and `stress_lv` in the specification table below.
+The limits below are the device limits that the stress rows hold at the high supply and at both ends of the junction range. The stress bench (`igura/stress.py`) reads every npn13G2 and every sg13_lv device of the lane from 9 ns after power-up, with the summer and tail filter extracted and every other block schematic. The figures it gives, and whether each limit is met, are the rows `stress_vce` and `stress_lv` in the specification table below.
 
 | Device limit | Max | Conditions of the stress rows |
 |---|---|---|
-| npn13G2 collector-emitter voltage | 1.6 V | tt, `vcc` 2.625 V, `vdd` 1.26 V, 0 and 100 °C, PRBS7 at 16 GBd with mid-scale codes and with `bias_en` low |
+| npn13G2 collector-emitter voltage | 1.6 V | tt, `vcc` 2.625 V, `vdd` 1.26 V, 0 and 100 °C, active (PRBS7 at 16 GBd, mid-scale codes) and idle (`bias_en` low) |
 | voltage between any two terminals of an sg13_lv device | 1.32 V | as above |
 
 Every tail current source is an `sg13_hv_nmos`, so an idle tail can float up to `vcc` with no HBT past its Vce limit. Supplies above their recommended maximum, ESD and latch-up were not characterised.
@@ -117,7 +117,7 @@ The channel is the project's own model of a differential stripline and an edge c
 
 ### Corners
 
-Every figure below is taken at the three corners of the specification. Both supplies move together.
+The figures below are taken at the three corners of the specification, except where a row names fewer. Both supplies move together.
 
 | Corner | Process | `vcc` | `vdd` | Temperature | Resistors, capacitors, HBTs |
 |---|---|---|---|---|---|
@@ -127,7 +127,7 @@ Every figure below is taken at the three corners of the specification. Both supp
 
 ## Electrical characteristics
 
-Min and max are taken over the three corners and any temperatures and mismatch seeds the row names, and typ is the tt corner. A row that binds at one corner gives that corner only, as the bound that it holds. The summer and the tail filter are simulated from their extracted layouts (capacitance only) in every bench, and every other block from its schematic with estimated wire loads. Each lane run simulates 244 bits of PRBS7 at 16 GBd on transistors and compares 164 of them at the eight 2 Gb/s branches, which shows that those bits were right and is no error-rate estimate. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter.
+Min and max are taken over the three corners and any temperatures and mismatch seeds the row names, and typ is the tt corner. A row that binds at one corner gives that corner only, as the bound that it holds. The summer and the tail filter are simulated from their extracted layouts (capacitance only) in every bench that holds them, and every other block from its schematic with estimated wire loads. Each lane run simulates 244 bits of PRBS7 at 16 GBd on transistors and compares 164 of them at the eight 2 Gb/s branches, which shows that those bits were right and is no error-rate estimate. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter.
 
 <!-- generated: igura.datasheet characteristics -->
 <!-- end generated -->
@@ -241,4 +241,4 @@ The specification's numbered rows are judged by these rows:
 
 ## Regenerating
 
-The tables between the `generated` markers are written by `python -m igura.datasheet --run "CI run of DATE on a clean clone of COMMIT"` (`make datasheet RUN="..."`) from `build/signoff/{lane,summer,tail_filter}` of one whole `signoff run` of each configuration. The generator reads each report's spec check and its `spec/values.csv`, and the configurations for the limits and conditions. A figure that the run did not give is printed as missing. The generator stops with an error, and leaves the page as it was, when a report, its spec check, a row or its values file is missing or cannot be read, or when the run was partial.
+The tables between the `generated` markers are written by `python -m igura.datasheet --run "CI run of DATE on a clean clone of COMMIT"` (`make datasheet RUN="..."`) from `build/signoff/{lane,summer,tail_filter}` of one whole `signoff run` of each configuration. The generator reads each report's spec check and its `spec/values.csv`, and the configurations for the limits, the conditions and each command bench's cells, which give its source. A figure that the run did not give is printed as missing. The generator stops with an error, and leaves the page as it was, when a report, its spec check, a row or its values file is missing or cannot be read, or when the run was partial.
