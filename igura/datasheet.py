@@ -47,6 +47,8 @@ SOURCES = (
     (re.compile(r"^logic\."), "RTL"),
     (re.compile(r"^flow\."), "routed logic"),
 )
+# signoff's vdd feeds the lane's vcc pin and its vdd_cmos the vdd pin
+SUPPLIES = {"vdd": "vcc", "vdd_cmos": "vdd"}
 # "configured" is a deck on the configuration's netlists, its drawn blocks extracted
 NETLISTS = {"layout": "extracted", "configured": "extracted", "schematic": "schematic"}
 
@@ -187,7 +189,7 @@ def conditions(row):
         if key == "temp":
             parts.append(" and ".join(f"{number(item)}" for item in values) + " °C")
         else:
-            parts.append(f"{key} " + " and ".join(f"{number(item)} V" for item in values))
+            parts.append(f"{SUPPLIES.get(key, key)} " + " and ".join(f"{number(item)} V" for item in values))
     if parts:
         text += ", " + ", ".join(parts)
     if "samples" in row:
@@ -237,7 +239,7 @@ def status(row, items, stretch):
         return "met"
     if item.get("pending"):
         return f"open: {short_reason(item['pending'])}".replace("|", "/")
-    return "missed"
+    return "missed" if item.get("status") == "fail" else str(item.get("status", MISSING))
 
 
 # TABLES

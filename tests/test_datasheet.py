@@ -71,6 +71,17 @@ def test_rows_name_source_bench_and_status(case):
     assert list(rows)[-1] == "`tau_nominal`"
 
 
+def test_item_that_could_not_run_keeps_its_status(case):
+    path = case / "reports" / "lane" / "report.json"
+    report = json.loads(path.read_text(encoding="utf-8"))
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "dnl":
+            item["status"] = "error"
+    path.write_text(json.dumps(report), encoding="utf-8")
+    assert generate(case) == 0
+    assert table(case, "Row")["`dnl`"][7] == "error"
+
+
 def test_missing_figure_is_printed_as_missing(case):
     assert generate(case) == 0
     assert table(case, "Row")["`wake`"][2:6] == ["missing"] * 4
@@ -100,7 +111,7 @@ def test_one_corner_rows_give_that_corner_only(case):
     characteristics = table(case, "Parameter")
     assert characteristics["Summer eye"][:4] == ["slow only", "154.2", "", ""]
     assert characteristics["Energy"][:4] == ["tt only", "", "14.57", ""]
-    stress = "tt only, vdd 2.625 V, vdd_cmos 1.26 V, 0 and 100 °C"
+    stress = "tt only, vcc 2.625 V, vdd 1.26 V, 0 and 100 °C"
     assert characteristics["Vce"][:4] == [stress, "", "1.46 to 1.51", ""]
     assert characteristics["Summer eye"][5] == "at least 50"
 
