@@ -213,7 +213,7 @@ Registers take their values from the reset of the logic, and a write to them dur
 
 ## Specification
 
-Every row of `signoff/lane.limits.toml`, `signoff/summer.limits.toml` and `signoff/tail_filter.limits.toml` and every project row of `signoff/lane.toml` is listed below with its figure at each corner. Rows with temperatures, supplies or mismatch seeds give the range at the corner. The source is the netlist the run simulated: "extracted" in a bench of `signoff/lane.toml` means the summer and the tail filter extracted and every other block schematic, "model" means the NumPy model fed by that corner's block runs, and "RTL" the logic in Icarus. A row that is not met gives the short form of its reason in [signoff/pending](../signoff/pending). A stretch row gates nothing.
+Every row of `signoff/lane.limits.toml`, `signoff/summer.limits.toml` and `signoff/tail_filter.limits.toml` and every project row of `signoff/lane.toml` is listed below with its figure at each corner. Rows with temperatures, supplies or mismatch seeds give the range at the corner. The source is the netlist the run simulated: "extracted" in a bench of `signoff/lane.toml` means the summer and the tail filter extracted and every other block schematic, "model" means the NumPy model fed by that corner's block runs, "RTL" the logic in Icarus and "routed logic" the logic after the OpenROAD flow. A row that is not met gives the short form of its reason in [signoff/pending](../signoff/pending). A stretch row gates nothing.
 
 The specification's numbered rows are judged by these rows:
 
@@ -241,4 +241,4 @@ The specification's numbered rows are judged by these rows:
 
 ## Regenerating
 
-The tables between the `generated` markers are written by `python -m igura.datasheet --run "CI run of DATE on a clean clone of COMMIT"` (`make datasheet RUN="..."`) from `build/signoff/{lane,summer,tail_filter}` of one whole `signoff run` of each configuration. The generator reads each report's spec check and its `spec/values.csv`, and the configurations for the limits, the conditions and each command bench's cells, which give its source. A figure that the run did not give is printed as missing. The generator stops with an error, and leaves the page as it was, when a report, its spec check, a row or its values file is missing or cannot be read, or when the run was partial.
+The tables between the `generated` markers are written by `python -m igura.datasheet --run "CI run of DATE on a clean clone of COMMIT"` (`make datasheet RUN="..."`) from `build/signoff/{lane,summer,tail_filter}` of one whole `signoff run` of each configuration. The generator reads each report's spec check and its `spec/values.csv`, and the configurations for the limits, the conditions and each command bench's cells, which give its source. The logic's ports, sequence table, idle rules and registers are copied from the sections of [logic.md](logic.md) that their markers name, and `--logic-only` copies them alone, with no reports. A figure that the run did not give is printed as missing. The generator stops with an error, and leaves the page as it was, when a report, its spec check, a row or its values file is missing or cannot be read, or when the run was partial.
