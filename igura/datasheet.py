@@ -296,6 +296,39 @@ def characteristics_table(rows, reports):
     return lines
 
 
+def printed(log):
+    """{name: value} of the "name = number" lines a bench printed, each name once."""
+    found = {}
+    for line in log.read_text(encoding="utf-8", errors="replace").split("\n"):
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", line)
+        if match:
+            value = float(match[2])
+            if found.get(match[1], value) != value:
+                raise DatasheetError(f"{log} prints {match[1]} twice with different values")
+            found[match[1]] = value
+    return found
+
+
+def figures_table(reports_folder, kind):
+    """Figures that a bench of the lane prints beside its rows, at each plain corner run."""
+    words = kind.split()
+    if len(words) < 3:
+        raise DatasheetError(f"the region {kind} names no bench and figure")
+    bench, names = words[1], words[2:]
+    folder = reports_folder / "lane" / "spec" / bench
+    if not folder.is_dir():
+        raise DatasheetError(f"the run holds no folder {folder}")
+    corners = {}
+    for corner in CORNERS:
+        logs = [folder / corner / log for log in ("command.log", "run.log") if (folder / corner / log).is_file()]
+        corners[corner] = printed(logs[0]) if logs else {}
+    lines = [f"| Figure ({bench} bench) | tt | slow | fast |", "|---|---|---|---|"]
+    for name in names:
+        lines.append(f"| `{name}` | " + " | ".join(number(corners[corner][name]) if name in corners[corner]
+                                                    else MISSING for corner in CORNERS) + " |")
+    return lines
+
+
 def logic_section(root, kind):
     """A section of doc/logic.md up to the next heading of its level, or only its first table."""
     first_table = kind.startswith("logic-table ")
@@ -357,19 +390,23 @@ def render(text, root, reports_folder, run, logic_only=False):
     lines, found = regions(text)
     if not found:
         raise DatasheetError("the page has no generated region")
-    figures = {"rows", "characteristics"}
+    def from_run(kind):
+        return kind in ("rows", "characteristics") or kind.startswith("figures ")
+
     reports, rows = {}, []
-    if not logic_only and any(kind in figures for kind, _, _ in found):
+    if not logic_only and any(from_run(kind) for kind, _, _ in found):
         rows = [row for name in CONFIGS for row in load_config(root, name)]
         reports = {name: load_report(reports_folder, name) for name in CONFIGS}
     out, last = [], 0
     for kind, start, end in found:
-        if kind in figures and logic_only:
+        if from_run(kind) and logic_only:
             continue
         if kind == "rows":
             body = stamp(run) + rows_table(rows, reports)
         elif kind == "characteristics":
             body = stamp(run) + characteristics_table(rows, reports)
+        elif kind.startswith("figures "):
+            body = stamp(run) + figures_table(reports_folder, kind)
         elif kind.startswith(("logic ", "logic-table ")):
             body = logic_section(root, kind)
         else:

@@ -163,6 +163,11 @@ While `idle_request` is high in data, `bias_en` is low and every code is held. W
 A request during RC tuning or offset calibration waits for the running step to end, so no search is left half done. The sequence then goes idle, and after wake it runs the next step. A request during training is taken at the end of the current dwell, and training starts its count of dwells again after wake, from the levels it had reached. Only a trained lane goes from idle straight to data.
 <!-- end generated -->
 
+The wake bench also prints the bias settling time and the lane's power in idle and in data at each corner.
+
+<!-- generated: igura.datasheet figures wake bias_settle_ns idle_mw active_mw -->
+<!-- end generated -->
+
 ![Wake from idle at tt, wake bench](wake_tt.png)
 
 ## Register map
@@ -241,4 +246,4 @@ The specification's numbered rows are judged by these rows:
 
 ## Regenerating
 
-The tables between the `generated` markers are written by `python -m igura.datasheet --run "CI run of DATE on a clean clone of COMMIT"` (`make datasheet RUN="..."`) from `build/signoff/{lane,summer,tail_filter}` of one whole `signoff run` of each configuration. The generator reads each report's spec check and its `spec/values.csv`, and the configurations for the limits, the conditions and each command bench's cells, which give its source. The logic's ports, sequence table, idle rules and registers are copied from the sections of [logic.md](logic.md) that their markers name, and `--logic-only` copies them alone, with no reports. A figure that the run did not give is printed as missing. The generator stops with an error, and leaves the page as it was, when a report, its spec check, a row or its values file is missing or cannot be read, or when the run was partial.
+The tables between the `generated` markers are written by `python -m igura.datasheet --run "CI run of DATE on a clean clone of COMMIT"` (`make datasheet RUN="..."`) from `build/signoff/{lane,summer,tail_filter}` of one whole `signoff run` of each configuration. The generator reads each report's spec check and its `spec/values.csv`, and the configurations for the limits, the conditions and each command bench's cells, which give its source. The wake bench's own figures are read from what it printed at each corner's run (`spec/wake/CORNER/command.log`). The logic's ports, sequence table, idle rules and registers are copied from the sections of [logic.md](logic.md) that their markers name, and `--logic-only` copies them alone, with no reports. A figure that the run did not give is printed as missing. The generator stops with an error, and leaves the page as it was, when a report, its spec check, a row or its values file is missing or cannot be read, or when the run was partial.

@@ -15,3 +15,6 @@ stale line
 <!-- end generated -->
 
 Text below.
+
+<!-- generated: igura.datasheet figures wake idle_mw active_mw bias_settle_ns -->
+<!-- end generated -->
