@@ -23,9 +23,14 @@ CASES = [
     "trim_beyond_range_rails_to_mid_scale",
     "tuning_time_out",
     "calibration_time_out",
+    "time_out_written_below_running_count",
+    "trim_in_range_at_both_end_codes",
+    "next_step_judges_only_its_own_bits",
     "idle_in_every_step",
     "prbs7_counts_injected_errors",
     "prbs31_counts_injected_errors",
+    "checker_relocks_after_wake_from_data",
+    "registers_read_back_override_and_restart",
     "reset_with_word_clock_stopped",
 ]
 

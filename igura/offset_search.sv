@@ -10,6 +10,7 @@ module offset_search;
   logic       start = 1'b0;
   logic       judge = 1'b0;
   logic       high = 1'b0;
+  logic       lopsided = 1'b1;  // every decision from a table goes one way
   logic [5:0] code;
   logic       trial, done, railed;
 

@@ -27,7 +27,13 @@ REGISTERS = {"status": 0x00, "state": 0x01, "trim_settle": 0x02, "trim_words": 0
              "rc_timeout": 0x09, "cal_timeout": 0x0A, "rc_code": 0x10, "trim_ep": 0x11, "trim_em": 0x12,
              "trim_op": 0x13, "trim_om": 0x14, "trim_er": 0x15, "h1": 0x16, "tail": 0x17, "dlev": 0x18,
              "level11": 0x19, "level10": 0x1A, "level00": 0x1B, "dwell_class": 0x1C, "prbs7_errors": 0x20,
-             "prbs31_errors": 0x21}
+             "prbs31_errors": 0x21,
+             "restart": 0x0B, "sel_force": 0x1D, "cal_zero": 0x1E, "bias_en": 0x1F, "override": 0x30,
+             "rc_code_set": 0x31, "trim_ep_set": 0x32, "trim_em_set": 0x33, "trim_op_set": 0x34,
+             "trim_om_set": 0x35, "trim_er_set": 0x36, "h1_set": 0x37, "tail_set": 0x38, "dlev_set": 0x39}
+
+# Override enable bits, in the order of the code outputs
+OVERRIDES = ("rc_code", "trim_ep", "trim_em", "trim_op", "trim_om", "trim_er", "h1", "tail", "dlev")
 
 # Status bits
 STATUS = {"rc_done": 0, "rc_flag_high": 1, "rc_flag_low": 2, "rc_timeout": 3, "railed_ep": 4, "railed_em": 5,

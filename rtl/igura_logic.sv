@@ -36,24 +36,29 @@ module igura_logic (
   output logic [15:0]  status
 );
 
-  import igura_pkg::*;
-
   localparam int EP = 0, EM = 1, OP = 2, OM = 3, ER = 4;
 
   // RESET AND INPUTS
-  logic        rst_n;
+  logic        reset_n;        // rst, synchronized
+  logic        rst_n;          // reset_n or a soft restart
+  logic        restart;
   logic        rc_cmp_sync;
   logic        idle_sync;
   logic [63:0] word_in;
   logic [63:0] ordered;
   logic [7:0]  err_in;
 
-  reset_sync reset_release (.clk(clk_word), .rst, .rst_n);
-  bit_sync rc_cmp_input (.clk(clk_word), .rst_n, .d(rc_cmp), .q(rc_cmp_sync));
-  bit_sync idle_input (.clk(clk_word), .rst_n, .d(idle_request), .q(idle_sync));
+  reset_sync reset_release (.clk(clk_word), .rst, .rst_n(reset_n));
+  bit_sync rc_cmp_input (.clk(clk_word), .rst_n(reset_n), .d(rc_cmp), .q(rc_cmp_sync));
+  bit_sync idle_input (.clk(clk_word), .rst_n(reset_n), .d(idle_request), .q(idle_sync));
 
-  always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) begin
+  // A soft restart resets everything but the register block, the input registers and the retimer
+  // for one clock. It comes from a flop, so it asserts and releases on the clock edge as the
+  // synchronized reset does.
+  assign rst_n = reset_n && !restart;
+
+  always_ff @(posedge clk_word or negedge reset_n)
+    if (!reset_n) begin
       word_in <= '0;
       err_in <= '0;
     end else begin
@@ -75,9 +80,15 @@ module igura_logic (
   logic [15:0] cal_timeout;
   logic        clear_prbs7;
   logic        clear_prbs31;
+  logic [8:0]  override;       // codes set from the registers: rc_code, the trims ep to er, h1, tail, dlev
+  logic [3:0]  rc_set;
+  logic [4:0][5:0] trim_set;
+  logic [5:0]  h1_set;
+  logic [5:0]  tail_set;
+  logic [5:0]  dlev_set;
 
-  always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk_word or negedge reset_n)
+    if (!reset_n) begin
       trim_settle <= 8'd4;
       trim_words <= 8'd4;
       dwell_settle <= 8'd3;
@@ -89,9 +100,17 @@ module igura_logic (
       cal_timeout <= 16'd1024;
       clear_prbs7 <= 1'b0;
       clear_prbs31 <= 1'b0;
+      restart <= 1'b0;
+      override <= '0;
+      rc_set <= igura_pkg::RC_NOMINAL;
+      trim_set <= {5{igura_pkg::MID_SCALE}};
+      h1_set <= igura_pkg::MID_SCALE;
+      tail_set <= '0;
+      dlev_set <= igura_pkg::MID_SCALE;
     end else begin
       clear_prbs7 <= reg_write && reg_addr == 8'h20;
       clear_prbs31 <= reg_write && reg_addr == 8'h21;
+      restart <= reg_write && reg_addr == 8'h0B && reg_wdata[0];
       if (reg_write)
         case (reg_addr)
           8'h02: trim_settle <= reg_wdata[7:0];
@@ -103,6 +122,16 @@ module igura_logic (
           8'h08: bias_settle <= reg_wdata;
           8'h09: rc_timeout <= reg_wdata;
           8'h0A: cal_timeout <= reg_wdata;
+          8'h30: override <= reg_wdata[8:0];
+          8'h31: rc_set <= reg_wdata[3:0];
+          8'h32: trim_set[EP] <= reg_wdata[5:0];
+          8'h33: trim_set[EM] <= reg_wdata[5:0];
+          8'h34: trim_set[OP] <= reg_wdata[5:0];
+          8'h35: trim_set[OM] <= reg_wdata[5:0];
+          8'h36: trim_set[ER] <= reg_wdata[5:0];
+          8'h37: h1_set <= reg_wdata[5:0];
+          8'h38: tail_set <= reg_wdata[5:0];
+          8'h39: dlev_set <= reg_wdata[5:0];
           default: ;
         endcase
     end
@@ -155,7 +184,7 @@ module igura_logic (
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
       rc_finished <= 1'b0;
-      rc_applied <= RC_NOMINAL;
+      rc_applied <= igura_pkg::RC_NOMINAL;
       rc_status <= '0;
     end else begin
       if (rc_start)
@@ -166,7 +195,7 @@ module igura_logic (
         rc_status[2:0] <= {rc_flag_low, rc_flag_high, 1'b1};
       end
       if (step_timeout && ended_step == RC_TUNE) begin
-        rc_applied <= RC_NOMINAL;
+        rc_applied <= igura_pkg::RC_NOMINAL;
         rc_status[3] <= 1'b1;
       end
     end
@@ -178,6 +207,7 @@ module igura_logic (
   logic [4:0]  search_railed;
   logic [4:0]  search_judge;
   logic [4:0]  search_high;
+  logic [4:0]  search_lopsided;
   logic [5:0]  search_code [5];
   logic [4:0]  searching;     // started and not yet ended in this step
   logic [4:0]  railed;
@@ -185,7 +215,11 @@ module igura_logic (
   logic        cal_timed_out;
   logic        even_judge, odd_judge, error_judge;
   logic        even_high, odd_high, error_high;
+  logic        even_lopsided, odd_lopsided, error_lopsided;
   logic [4:0]  step_samplers;
+  logic [4:0]  pending;       // samplers of this step whose search has not started
+  logic [8:0]  quiet;         // word clocks left before they start
+  logic        judges_held;
 
   always_comb
     case (state)
@@ -195,29 +229,56 @@ module igura_logic (
       default:   step_samplers = 5'b00000;
     endcase
 
-  assign search_start = step_start ? step_samplers : 5'b00000;
+  // A new step's searches start only when its own sel_force has reached the word (three clocks
+  // through the sequencer's flop, the output flop and the word register) and TRIM_SETTLE has
+  // passed for the lane. The judges drop whatever they were counting until then, so a strobe from a step that
+  // timed out can't be taken as the next sampler's first bit.
+  localparam logic [8:0] SELECT_WORDS = 9'd3;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      pending <= '0;
+      quiet <= '0;
+    end else if (step_start) begin
+      pending <= step_samplers;
+      quiet <= {1'b0, trim_settle} + SELECT_WORDS;
+    end else if (step_timeout) begin
+      pending <= '0;
+      quiet <= '0;
+    end else if (quiet != 0)
+      quiet <= quiet - 9'd1;
+    else
+      pending <= '0;
+
+  assign search_start = (quiet == 0) ? pending : 5'b00000;
+  assign judges_held = step_start || quiet != 0;
 
   // Forced samplers: the even phase on branches 0 to 3, the odd phase on 4 to 7.
   trim_judge #(.WIDTH(32)) even_vote (
-    .clk(clk_word), .rst_n, .trial(search_trial[EP] | search_trial[EM]), .bits(word_in[31:0]),
-    .settle_words(trim_settle), .judge_words(trim_words), .judge(even_judge), .high(even_high)
+    .clk(clk_word), .rst_n, .trial(search_trial[EP] | search_trial[EM]), .hold(judges_held), .bits(word_in[31:0]),
+    .settle_words(trim_settle), .judge_words(trim_words), .judge(even_judge), .high(even_high),
+    .lopsided(even_lopsided)
   );
   trim_judge #(.WIDTH(32)) odd_vote (
-    .clk(clk_word), .rst_n, .trial(search_trial[OP] | search_trial[OM]), .bits(word_in[63:32]),
-    .settle_words(trim_settle), .judge_words(trim_words), .judge(odd_judge), .high(odd_high)
+    .clk(clk_word), .rst_n, .trial(search_trial[OP] | search_trial[OM]), .hold(judges_held), .bits(word_in[63:32]),
+    .settle_words(trim_settle), .judge_words(trim_words), .judge(odd_judge), .high(odd_high),
+    .lopsided(odd_lopsided)
   );
   trim_judge #(.WIDTH(8)) error_vote (
-    .clk(clk_word), .rst_n, .trial(search_trial[ER]), .bits(err_in),
-    .settle_words(trim_settle), .judge_words(trim_words), .judge(error_judge), .high(error_high)
+    .clk(clk_word), .rst_n, .trial(search_trial[ER]), .hold(judges_held), .bits(err_in),
+    .settle_words(trim_settle), .judge_words(trim_words), .judge(error_judge), .high(error_high),
+    .lopsided(error_lopsided)
   );
 
   assign search_judge = {error_judge, odd_judge, odd_judge, even_judge, even_judge} & searching;
   assign search_high = {error_high, odd_high, odd_high, even_high, even_high};
+  assign search_lopsided = {error_lopsided, odd_lopsided, odd_lopsided, even_lopsided, even_lopsided};
 
   for (genvar sampler = 0; sampler < 5; sampler++) begin : trim
     trim_search search (
       .clk(clk_word), .rst_n, .start(search_start[sampler]), .judge(search_judge[sampler]),
-      .high(search_high[sampler]), .code(search_code[sampler]), .trial(search_trial[sampler]),
+      .high(search_high[sampler]), .lopsided(search_lopsided[sampler]), .code(search_code[sampler]),
+      .trial(search_trial[sampler]),
       .done(search_done[sampler]), .railed(search_railed[sampler])
     );
 
@@ -226,7 +287,7 @@ module igura_logic (
       if (!rst_n) begin
         searching[sampler] <= 1'b0;
         railed[sampler] <= 1'b0;
-        trim_base[sampler] <= MID_SCALE;
+        trim_base[sampler] <= igura_pkg::MID_SCALE;
       end else if (search_start[sampler]) begin
         searching[sampler] <= 1'b1;
         railed[sampler] <= 1'b0;
@@ -234,16 +295,17 @@ module igura_logic (
         if (search_done[sampler]) begin
           searching[sampler] <= 1'b0;
           railed[sampler] <= search_railed[sampler];
-          trim_base[sampler] <= search_railed[sampler] ? MID_SCALE : search_code[sampler];
+          trim_base[sampler] <= search_railed[sampler] ? igura_pkg::MID_SCALE : search_code[sampler];
         end else if (step_timeout) begin
           searching[sampler] <= 1'b0;
-          trim_base[sampler] <= MID_SCALE;
+          trim_base[sampler] <= igura_pkg::MID_SCALE;
         end
-      end
+      end else if (step_timeout && pending[sampler])
+        trim_base[sampler] <= igura_pkg::MID_SCALE;
   end
 
   assign step_finished = (state == RC_TUNE) ? rc_finished
-                       : (step_samplers != 0 && !step_start && (searching & step_samplers) == 0);
+                       : (step_samplers != 0 && !step_start && ((searching | pending) & step_samplers) == 0);
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n)
@@ -276,37 +338,37 @@ module igura_logic (
     logic [5:0] base;
     assign base = searching[sampler] ? search_code[sampler] : trim_base[sampler];
     if (sampler == ER) begin : error_sampler
-      assign live_trim[sampler] = zero_input ? base : clamp_code($signed({5'd0, base}) + 11'(error_trim));
+      assign live_trim[sampler] = zero_input ? base : igura_pkg::clamp_code($signed({5'd0, base}) + 11'(error_trim));
     end else begin : data_sampler
       assign live_trim[sampler] = zero_input ? base
-                                : clamp_code($signed({5'd0, base}) + 11'(offset_adjust));
+                                : igura_pkg::clamp_code($signed({5'd0, base}) + 11'(offset_adjust));
     end
   end
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
-      rc_code <= RC_NOMINAL;
-      trim_ep <= MID_SCALE;
-      trim_em <= MID_SCALE;
-      trim_op <= MID_SCALE;
-      trim_om <= MID_SCALE;
-      trim_er <= MID_SCALE;
-      h1 <= MID_SCALE;
+      rc_code <= igura_pkg::RC_NOMINAL;
+      trim_ep <= igura_pkg::MID_SCALE;
+      trim_em <= igura_pkg::MID_SCALE;
+      trim_op <= igura_pkg::MID_SCALE;
+      trim_om <= igura_pkg::MID_SCALE;
+      trim_er <= igura_pkg::MID_SCALE;
+      h1 <= igura_pkg::MID_SCALE;
       tail <= '0;
-      dlev <= MID_SCALE;
+      dlev <= igura_pkg::MID_SCALE;
       sel_force <= 2'b00;
       cal_zero <= 1'b0;
       bias_en <= 1'b1;
     end else begin
-      rc_code <= rc_applied;
-      trim_ep <= live_trim[EP];
-      trim_em <= live_trim[EM];
-      trim_op <= live_trim[OP];
-      trim_om <= live_trim[OM];
-      trim_er <= live_trim[ER];
-      h1 <= zero_input ? MID_SCALE : lms_h1;
-      tail <= zero_input ? 6'd0 : lms_tail;
-      dlev <= zero_input ? MID_SCALE : lms_dlev;
+      rc_code <= override[0] ? rc_set : rc_applied;
+      trim_ep <= override[1] ? trim_set[EP] : live_trim[EP];
+      trim_em <= override[2] ? trim_set[EM] : live_trim[EM];
+      trim_op <= override[3] ? trim_set[OP] : live_trim[OP];
+      trim_om <= override[4] ? trim_set[OM] : live_trim[OM];
+      trim_er <= override[5] ? trim_set[ER] : live_trim[ER];
+      h1 <= override[6] ? h1_set : zero_input ? igura_pkg::MID_SCALE : lms_h1;
+      tail <= override[7] ? tail_set : zero_input ? 6'd0 : lms_tail;
+      dlev <= override[8] ? dlev_set : zero_input ? igura_pkg::MID_SCALE : lms_dlev;
       sel_force <= force_select;
       cal_zero <= zero_input;
       bias_en <= bias_on;
@@ -317,16 +379,16 @@ module igura_logic (
   logic        prbs7_locked, prbs31_locked;
   logic        checking;
 
-  retimer host_word (.clk(clk_word), .rst_n, .ordered, .word128, .word128_valid, .clk_half);
+  retimer host_word (.clk(clk_word), .rst_n(reset_n), .ordered, .word128, .word128_valid, .clk_half);
 
   assign checking = word128_valid && state == DATA;
 
   prbs_checker #(.LENGTH(7), .TAP(6)) prbs7 (
-    .clk(clk_word), .rst_n, .enable(checking), .data(word128), .clear(clear_prbs7),
+    .clk(clk_word), .rst_n, .enable(checking), .unlock(state != DATA), .data(word128), .clear(clear_prbs7),
     .errors(prbs7_errors), .locked(prbs7_locked)
   );
   prbs_checker #(.LENGTH(31), .TAP(28)) prbs31 (
-    .clk(clk_word), .rst_n, .enable(checking), .data(word128), .clear(clear_prbs31),
+    .clk(clk_word), .rst_n, .enable(checking), .unlock(state != DATA), .data(word128), .clear(clear_prbs31),
     .errors(prbs31_errors), .locked(prbs31_locked)
   );
 
@@ -360,8 +422,21 @@ module igura_logic (
       8'h1A: reg_rdata = {7'd0, level10};
       8'h1B: reg_rdata = {7'd0, level00};
       8'h1C: reg_rdata = {14'd0, dwell_class};
+      8'h1D: reg_rdata = {14'd0, sel_force};
+      8'h1E: reg_rdata = {15'd0, cal_zero};
+      8'h1F: reg_rdata = {15'd0, bias_en};
       8'h20: reg_rdata = prbs7_errors;
       8'h21: reg_rdata = prbs31_errors;
+      8'h30: reg_rdata = {7'd0, override};
+      8'h31: reg_rdata = {12'd0, rc_set};
+      8'h32: reg_rdata = {10'd0, trim_set[EP]};
+      8'h33: reg_rdata = {10'd0, trim_set[EM]};
+      8'h34: reg_rdata = {10'd0, trim_set[OP]};
+      8'h35: reg_rdata = {10'd0, trim_set[OM]};
+      8'h36: reg_rdata = {10'd0, trim_set[ER]};
+      8'h37: reg_rdata = {10'd0, h1_set};
+      8'h38: reg_rdata = {10'd0, tail_set};
+      8'h39: reg_rdata = {10'd0, dlev_set};
       default: reg_rdata = 16'd0;
     endcase
 

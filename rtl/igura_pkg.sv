@@ -7,11 +7,11 @@ package igura_pkg;
 
   function automatic logic [5:0] clamp_code(input logic signed [10:0] value);
     if (value < 0)
-      return 6'd0;
+      clamp_code = 6'd0;
     else if (value > 63)
-      return 6'd63;
+      clamp_code = 6'd63;
     else
-      return value[5:0];
+      clamp_code = value[5:0];
   endfunction
 
 endpackage

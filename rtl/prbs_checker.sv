@@ -7,6 +7,7 @@ module prbs_checker #(
   input  logic         clk,
   input  logic         rst_n,
   input  logic         enable,
+  input  logic         unlock,    // drops the lock, so the checker acquires again
   input  logic [127:0] data,
   input  logic         clear,
   output logic [15:0]  errors,
@@ -47,7 +48,13 @@ module prbs_checker #(
       locked <= 1'b0;
       errors <= '0;
     end else begin
-      if (enable) begin
+      // The data moves on while the checker is stopped, so a lock kept over the gap would count
+      // every bit of the next words.
+      if (unlock) begin
+        good_words <= '0;
+        bad_words <= '0;
+        locked <= 1'b0;
+      end else if (enable) begin
         received_tail <= data[127 -: LENGTH];
         own_state <= expected[127 -: LENGTH];
 

@@ -40,11 +40,11 @@ module sequencer (
 
   function automatic state_t following(input state_t step);
     case (step)
-      RC_TUNE:   return CAL_PLUS;
-      CAL_PLUS:  return CAL_MINUS;
-      CAL_MINUS: return CAL_ERROR;
-      CAL_ERROR: return TRAIN;
-      default:   return DATA;
+      RC_TUNE:   following = CAL_PLUS;
+      CAL_PLUS:  following = CAL_MINUS;
+      CAL_MINUS: following = CAL_ERROR;
+      CAL_ERROR: following = TRAIN;
+      default:   following = DATA;
     endcase
   endfunction
 
@@ -76,8 +76,9 @@ module sequencer (
 
         // TUNING AND CALIBRATION
         // An idle request waits for the running step to end, so no code is left half searched.
+        // A time-out written below the running count ends the step at once.
         RC_TUNE, CAL_PLUS, CAL_MINUS, CAL_ERROR: begin
-          if (step_finished || count == ((current == RC_TUNE) ? rc_timeout : cal_timeout)) begin
+          if (step_finished || count >= ((current == RC_TUNE) ? rc_timeout : cal_timeout)) begin
             step_timeout <= !step_finished;
             ended_step <= current;
             count <= '0;

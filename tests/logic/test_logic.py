@@ -6,7 +6,7 @@ from cocotb.triggers import RisingEdge, Timer
 from igura import codes as level_table
 from igura import model
 from igura.model import MID, Front, Lane
-from igura.train import STATES, Harness, TrainingError
+from igura.train import OVERRIDES, REGISTERS, STATES, Harness, TrainingError
 
 OFFSETS = {"ep": 0.005, "em": -0.004, "op": 0.003, "om": -0.006, "er": 0.002}
 NOISE = 1e-3
@@ -199,6 +199,139 @@ async def calibration_time_out(dut):
     assert harness.status("trained")
 
 
+@cocotb.test()
+async def time_out_written_below_running_count(dut):
+    # Each step is let run, then its time-out is written at half the count already reached. The step must end on
+    # the clock after the write, not when the count comes round again.
+    lane = Lane(Front.example(), rc_ratio=1.0, seed=15, offsets=OFFSETS, noise_rms=NOISE)
+    harness = Harness(dut, lane)
+    await harness.start()
+    misses = []
+    for step, register, status in (("rc_tune", "rc_timeout", "rc_timeout"), ("cal_plus", "cal_timeout", "cal_timeout")):
+        await harness.run(WORDS, lambda: harness.state() == STATES[step])
+        for _ in range(20):
+            await harness.step()
+        running = int(dut.control.count.value)
+        await harness.write(register, running // 2)
+        clocks = 0
+        while harness.state() == STATES[step] and clocks < 40:
+            await harness.step()
+            clocks += 1
+        for _ in range(3):
+            await harness.step()
+        dut._log.info(f"{step}: {register} written to {running // 2} at count {running}, step ended {clocks} clocks later")
+        if clocks > 2:
+            misses.append(f"{step}: ended {clocks} clocks after {register} was written below the count")
+        if not harness.status(status):
+            misses.append(f"{step}: no time-out status")
+    if int(dut.rc_code.value) != 8:
+        misses.append(f"rc code {int(dut.rc_code.value)} after the time-out")
+    assert not misses, "; ".join(misses)
+
+
+def offsets_at(front, codes):
+    """Sampler offsets that each trim cancels at the given code (a fraction of a code is allowed), with h1 and dlev at
+    32 as the calibration holds them."""
+    gain = front.gains
+    half_h1 = gain["data.h1"] * (32 - MID)
+    found = dict(OFFSETS)
+    for name, sign in (("ep", 1), ("em", -1), ("op", 1), ("om", -1)):
+        if name in codes:
+            found[name] = (MID - codes[name]) * gain["data.trim"] - sign * half_h1
+    return found
+
+
+@cocotb.test()
+async def trim_in_range_at_both_end_codes(dut):
+    # ep and em are cancelled a fifth of a code inside the ends of the range, op and om a code beyond them. At 1 mV
+    # rms noise and 1.52 mV a code, the end code's trial then sees 62% and 38% ones inside and 97% and 3% beyond.
+    front = Front.example()
+    balance = {"ep": 63.2, "em": -0.2, "op": 64.2, "om": -1.2}
+    lane = Lane(front, rc_ratio=1.0, seed=16, offsets=offsets_at(front, balance), noise_rms=NOISE)
+    harness = Harness(dut, lane)
+    await harness.start()
+    await harness.run(WORDS, lambda: harness.state() == STATES["train"])
+    await harness.step()
+    await harness.step()
+    found = {name: int(getattr(dut, f"trim_{name}").value) for name in balance}
+    railed = {name: harness.status(f"railed_{name}") for name in balance}
+    dut._log.info(f"trims {found}, railed {railed}")
+    wanted = {"ep": (63, 0), "em": (0, 0), "op": (32, 1), "om": (32, 1)}
+    misses = [f"{name}: trim {found[name]} railed {railed[name]}, wanted {wanted[name]}" for name in balance
+              if (found[name], railed[name]) != wanted[name]]
+    assert not misses, "; ".join(misses)
+
+
+class JudgeWatch:
+    """Which sel_force each word clock's bits were decided under, and the clocks counted by each judge since its
+    last trial."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.selected = {}
+        self.counted = {"even": [], "odd": []}
+
+    def sample(self, clock):
+        # read right after the edge, so these are the values the edge acted on
+        dut = self.dut
+        self.selected[clock] = int(dut.sel_force.value)
+        for name, judge in (("even", dut.even_vote), ("odd", dut.odd_vote)):
+            if int(judge.new_trial.value):
+                self.counted[name] = []
+            elif int(judge.busy.value) and int(judge.waiting.value) == 0:
+                self.counted[name].append(clock)
+
+    def stale(self, name, select):
+        """Counted clocks whose bits, taken one to three clocks back, were not all decided under `select`."""
+        return [clock for clock in self.counted[name]
+                if any(self.selected.get(clock - back) != select for back in (1, 2, 3))]
+
+
+@cocotb.test()
+async def next_step_judges_only_its_own_bits(dut):
+    # A first run finds when the even judge gives its second strobe in the +h1 step. Later runs time that step out
+    # one to three clocks before the strobe, and the -h1 step's first judgements must count only bits decided with
+    # sel_force at 10.
+    front = Front.example()
+    harness = Harness(dut, Lane(front, rc_ratio=1.0, seed=17, offsets=OFFSETS, noise_rms=NOISE))
+    await harness.start()
+    await harness.run(WORDS, lambda: harness.state() == STATES["cal_plus"])
+    strobes = []
+    while harness.state() == STATES["cal_plus"] and len(strobes) < 2:
+        await harness.step()
+        if int(dut.even_judge.value):
+            strobes.append(int(dut.control.count.value))
+    assert len(strobes) == 2, f"the +h1 step gave {len(strobes)} even strobes"
+
+    misses = []
+    for early in (1, 2, 3):
+        timeout = strobes[1] - early - 1
+        harness = Harness(dut, Lane(front, rc_ratio=1.0, seed=17, offsets=OFFSETS, noise_rms=NOISE))
+        await harness.start()
+        await harness.write("cal_timeout", timeout)
+        watch = JudgeWatch(dut)
+        taken = {}
+        for _ in range(WORDS):
+            await harness.step()
+            if harness.state() == STATES["cal_minus"]:
+                judged = int(dut.search_judge.value)
+                for name, bit in (("even", 1), ("odd", 3)):
+                    if name not in taken and (judged >> bit) & 1:
+                        taken[name] = watch.stale(name, 2)
+            watch.sample(harness.words)
+            if len(taken) == 2 or harness.state() == STATES["cal_error"]:
+                break
+        if not harness.status("cal_timeout"):
+            misses.append(f"time-out {timeout}: the +h1 step did not time out")
+        for name in ("even", "odd"):
+            if name not in taken:
+                misses.append(f"time-out {timeout}: no first {name} judgement in the -h1 step")
+            elif taken[name]:
+                misses.append(f"time-out {timeout}: the -h1 step's first {name} judgement counted bits of "
+                              f"clocks {taken[name]} decided under another sel_force")
+    assert not misses, "; ".join(misses)
+
+
 # IDLE
 
 @cocotb.test()
@@ -300,6 +433,126 @@ async def prbs7_counts_injected_errors(dut):
 @cocotb.test()
 async def prbs31_counts_injected_errors(dut):
     await count_injected(dut, "prbs31", 10)
+
+
+@cocotb.test()
+async def checker_relocks_after_wake_from_data(dut):
+    # The data runs on through idle while the checker waits, so a lock kept from before would count every bit of
+    # the first words after wake.
+    lane = Lane(Front.example(), rc_ratio=1.0, pattern="prbs7", seed=14, offsets=OFFSETS, noise_rms=NOISE)
+    harness, _ = await trained_lane(dut, lane, dwells=SHORT_DWELLS)
+    await harness.run(200, lambda: harness.status("prbs7_locked"))
+    for _ in range(20):
+        await harness.step()
+    misses = []
+
+    dut.idle_request.value = 1
+    await harness.run(20, lambda: harness.state() == STATES["idle"])
+    for _ in range(30):
+        await harness.step()
+    if harness.status("prbs7_locked"):
+        misses.append("lock held in idle")
+    await harness.write("prbs7_errors", 0)
+
+    dut.idle_request.value = 0
+    fall = harness.words
+    await harness.run(400, lambda: harness.state() == STATES["data"] and harness.status("prbs7_locked"))
+    relock = harness.words - fall
+    dut._log.info(f"prbs7 relocked {relock} word clocks after idle_request fell")
+    for _ in range(64):
+        await harness.step()
+    counted = await harness.register("prbs7_errors")
+    if counted:
+        misses.append(f"{counted} errors counted in the 64 word clocks after relock")
+    if not harness.status("prbs7_locked"):
+        misses.append("lock lost after relock")
+    assert not misses, "; ".join(misses)
+
+
+# REGISTERS
+
+async def read_back(harness, name):
+    """A register and the output it reads, at the same clock."""
+    dut = harness.dut
+    dut.reg_addr.value = REGISTERS[name]
+    await harness.step()
+    return int(dut.reg_rdata.value), int(getattr(dut, name).value)
+
+
+@cocotb.test()
+async def registers_read_back_override_and_restart(dut):
+    front = Front.example()
+    lane = Lane(front, rc_ratio=1.0, seed=18, offsets=OFFSETS, noise_rms=NOISE)
+    harness = Harness(dut, lane)
+    await harness.start()
+    misses = []
+
+    # READ-BACK OF THE CONTROL OUTPUTS
+    async def compare(where, wanted):
+        for name, value in wanted.items():
+            read, pin = await read_back(harness, name)
+            if (read, pin) != (value, value):
+                misses.append(f"{where}: {name} reads {read}, output {pin}, wanted {value}")
+
+    for step, select in (("cal_plus", 1), ("cal_minus", 2)):
+        await harness.run(WORDS, lambda: harness.state() == STATES[step])
+        for _ in range(10):
+            await harness.step()
+        await compare(step, {"sel_force": select, "cal_zero": 1, "bias_en": 1})
+    await harness.train(WORDS)
+    await compare("data", {"sel_force": 0, "cal_zero": 0, "bias_en": 1})
+    dut.idle_request.value = 1
+    await harness.run(20, lambda: harness.state() == STATES["idle"])
+    await harness.step()
+    await harness.step()
+    await compare("idle", {"sel_force": 0, "cal_zero": 0, "bias_en": 0})
+    dut.idle_request.value = 0
+    await harness.run(200, lambda: harness.state() == STATES["data"])
+    for _ in range(4):
+        await harness.step()
+
+    # OVERRIDE AND RELEASE
+    trained = {name: int(getattr(dut, name).value) for name in OVERRIDES}
+    h1_best, tail_best = best(front, trained["rc_code"])
+    if not (near(trained["h1"], h1_best, H1_TOLERANCE) and near(trained["tail"], tail_best, TAIL_TOLERANCE)):
+        misses.append(f"from reset: h1 {trained['h1']}, tail {trained['tail']} against {h1_best}, {tail_best}")
+    forced = {name: (value + 5 + index) % (16 if name == "rc_code" else 64)
+              for index, (name, value) in enumerate(trained.items())}
+    for name, value in forced.items():
+        await harness.write(f"{name}_set", value)
+    await harness.write("override", (1 << len(OVERRIDES)) - 1)
+    await harness.step()
+    for name, value in forced.items():
+        read = await harness.register(name)
+        pin = int(getattr(dut, name).value)
+        if (read, pin) != (value, value):
+            misses.append(f"override: {name} reads {read}, output {pin}, set to {value}")
+    await harness.write("override", 0)
+    await harness.step()
+    for name, value in trained.items():
+        read = await harness.register(name)
+        pin = int(getattr(dut, name).value)
+        if (read, pin) != (value, value):
+            misses.append(f"released: {name} reads {read}, output {pin}, trained {value}")
+
+    # SOFT RESTART
+    await harness.write("cal_timeout", 1000)
+    await harness.write("restart", 1)
+    await harness.run(10, lambda: harness.state() == STATES["rc_tune"])
+    if harness.status("trained"):
+        misses.append("trained status kept through the restart")
+    await harness.train(WORDS)
+    kept = {name: await harness.register(name) for name in ("cal_timeout", "h1_set", "override")}
+    if kept != {"cal_timeout": 1000, "h1_set": forced["h1"], "override": 0}:
+        misses.append(f"registers after the restart {kept}")
+    h1, tail = int(dut.h1.value), int(dut.tail.value)
+    dut._log.info(f"from reset h1 {trained['h1']}, tail {trained['tail']}; after the restart h1 {h1}, tail {tail}; "
+                  f"best {h1_best}, {tail_best}")
+    if not (near(h1, h1_best, H1_TOLERANCE) and near(tail, tail_best, TAIL_TOLERANCE)):
+        misses.append(f"after the restart: h1 {h1}, tail {tail} against {h1_best}, {tail_best}")
+    if not harness.status("trained"):
+        misses.append("not trained after the restart")
+    assert not misses, "; ".join(misses)
 
 
 # RESET

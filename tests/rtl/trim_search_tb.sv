@@ -7,6 +7,7 @@ module trim_search_tb;
   logic       start = 1'b0;
   logic       judge = 1'b0;
   logic       high = 1'b0;
+  logic       lopsided = 1'b0;
   logic [5:0] code;
   logic       trial, done, railed;
 
@@ -15,6 +16,7 @@ module trim_search_tb;
   int trials = 0;
   int dones = 0;
   int balance = 0;            // in quarter steps: the slicer decides 1 when 4 * code < balance
+                              // and splits its decisions by noise within a quarter step of it
 
   trim_search dut (.*);
 
@@ -42,10 +44,12 @@ module trim_search_tb;
     repeat (wait_cycles) @(posedge clk);
     @(negedge clk);
     high = (4 * int'(code) < balance);
+    lopsided = (4 * int'(code) < balance) ? (balance - 4 * int'(code) >= 2) : (4 * int'(code) - balance >= 2);
     judge = 1'b1;
     @(negedge clk);
     judge = 1'b0;
     high = $urandom_range(0, 1);
+    lopsided = $urandom_range(0, 1);
   endtask
 
   task automatic pulse_start();
@@ -55,25 +59,31 @@ module trim_search_tb;
     start = 1'b0;
   endtask
 
+  // A search that ends at code 0 tries code 0 once more. An end code is railed when the slicer
+  // there still leans outward by more than a quarter step.
   task automatic search(input int target);
-    int expected, trials_before, dones_before;
+    int expected, trial_count, trials_before, dones_before;
+    bit beyond;
     balance = target;
     trials_before = trials;
     dones_before = dones;
-    pulse_start();
-    repeat (6) answer();
-    @(posedge clk);
-    #1;
     expected = (target <= 0) ? 0 : (target + 3) / 4 - 1;
     if (expected > 63) expected = 63;
+    trial_count = (expected == 0) ? 7 : 6;
+    beyond = (expected == 0 && target <= -2) || (expected == 63 && target >= 4 * 63 + 2);
+    pulse_start();
+    repeat (trial_count) answer();
+    @(posedge clk);
+    #1;
     searches++;
-    check(trials - trials_before == 6, "six trial pulses");
+    check(trials - trials_before == trial_count, "a trial pulse for each code tried");
     check(dones - dones_before == 1, "one done pulse");
-    if (expected == 0 || expected == 63) begin
+    if (beyond) begin
       check(railed && code == 6'd32, "railed search returns mid-scale");
     end else begin
       check(!railed && code == 6'(expected), "search result");
-      check(4 * int'(code) < target && 4 * (int'(code) + 1) >= target, "balance between code and the next");
+      check((4 * int'(code) < target || target - 4 * int'(code) >= -1) && 4 * (int'(code) + 1) >= target - 1,
+            "balance within a quarter step of the code and the next");
     end
   endtask
 
@@ -108,6 +118,7 @@ module trim_search_tb;
 
     // UNKNOWN DECISION OUTSIDE A JUDGE STROBE
     high = 1'bx;
+    lopsided = 1'bx;
     repeat (4) @(posedge clk);
     #1;
     check((^{code, trial, done, railed}) !== 1'bx, "no unknown output when high is unknown between strobes");
