@@ -86,7 +86,7 @@ The 64-bit word carries the eight 1:8s side by side. `word[8*b + k]` is slot k o
 
 Offset calibration runs after RC tuning. The logic sets `cal_zero`, holds `h1`, `tail` and `dlev` at 32 (tail at 0), and trims one slicer at a time. A data sampler is seen through its phase's `sel_mux` with `sel_force` picking it (01 for `ep` and `op`, 10 for `em` and `om`), and the error sampler on its own path. The trims therefore cancel the CTLE's offset in calibration and the summer's offset as well as each sampler's own.
 
-Each trim is found by `rtl/trim_search.sv`, a 6-bit successive approximation that starts from 32. A majority of ones at a trial code means the summer output is above the threshold, so the bit is kept, because a higher code raises the threshold. The search ends on the highest code whose threshold lies below the quiet summer output, so the residual is between one LSB below zero and zero. A search whose six decisions are all the same has run off the end of the range. It returns 32 and sets `railed`.
+Each trim is found by `rtl/trim_search.sv`, a 6-bit successive approximation that starts from 32. A majority of ones at a trial code means the summer output is above the threshold, so the bit is kept, because a higher code raises the threshold. The search ends on the highest code whose threshold lies below the quiet summer output, so the residual is between one LSB below zero and zero. A search that ends on code 0 tries code 0 as well. An end code whose own trial still leans outward on three quarters of its bits or more means the offset lies beyond the range, and the search then returns 32 and sets `railed`. The `lopsided` input carries that vote, and the offset bench ties it high because its decisions come from a table.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -94,10 +94,11 @@ Each trim is found by `rtl/trim_search.sv`, a 6-bit successive approximation tha
 | `start` | in | one-cycle pulse, starts a search from 32 |
 | `judge` | in | one-cycle strobe, `high` is valid for the code under trial |
 | `high` | in | the forced sampler decided 1 on most bits at this code |
+| `lopsided` | in | and on three quarters of them or more, on the side of `high` |
 | `code[5:0]` | out | trial code during a search, result after it, 32 after reset |
 | `trial` | out | one-cycle pulse, a new trial code is applied and the caller waits before it judges |
 | `done` | out | one-cycle pulse at the end of a search |
-| `railed` | out | the search ended at an end code, held until the next `start` |
+| `railed` | out | the offset lies beyond an end code, held until the next `start` |
 
 ### Offset bench
 

@@ -4,6 +4,8 @@ The logic (`rtl/`, top module `igura_logic`) runs on the 250 MHz word clock `clk
 
 The external reset `rst` is asynchronous and active high. It holds the CML dividers too, and they leave reset first. The logic leaves it through a two-flop synchronizer (`reset_sync`), so its first clocked state comes two word clocks after `rst` falls. Every flop is reset by that synchronized reset, and with `rst` high the outputs take their reset values with no clock edge at all. The logic never drives a reset of its own clock.
 
+A write of 1 to bit 0 of RESTART is a soft restart. For one word clock it resets every flop except the register block, the input registers and the retimer, so the whole sequence runs again from RC tuning with the register settings kept. The restart comes from a flop and asserts and releases on a clock edge, as the synchronized reset does.
+
 `rc_cmp` and `idle_request` come from outside the word-clock domain and each pass a two-flop synchronizer. `word` and `err` are registered on entry.
 
 ## Ports
@@ -41,7 +43,7 @@ The sequencer (`sequencer`) runs each step once after reset, with its own time-o
 | Training | 5 | `cal_zero` 0, `sel_force` 00 | `TRAIN_DWELLS` dwells (600, 6600 words) | its own length | a level at an end code sets a status bit |
 | Data | 6 | every code held | | | |
 
-A failed step never stops the sequence. It leaves its defined code and the next step starts. The nominal code is taken on an RC time-out because no end of the range is known to be nearer.
+A failed step never stops the sequence. It leaves its defined code and the next step starts. The nominal code is taken on an RC time-out because no end of the range is known to be nearer. A step times out when its count reaches or passes the time-out register, so a time-out written below the running count ends the step on the next clock.
 
 ### RC tuning
 
@@ -53,7 +55,16 @@ Each sampler is trimmed by its own `trim_search`, a 6-bit successive approximati
 
 With `sel_force` at 01 both muxes pass their +h1 sampler, so `ep` is seen on branches 0 to 3 (`word[31:0]`) and `op` on branches 4 to 7 (`word[63:32]`), and both are searched together. The -h1 samplers follow with `sel_force` at 10. The error sampler is searched last, on `err`.
 
-For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit.
+Each calibration step starts its searches `TRIM_SETTLE` + 3 word clocks after it begins, the 3 being the sequencer's flop, the output flop and the word register between the step and the word, and `TRIM_SETTLE` the lane's own latency as for every trial. The judges are held cleared until then. A judgement left running by a step that timed out is therefore dropped, and the next step's first trial counts only bits decided under its own `sel_force`.
+
+For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit. It also reports whether three quarters of the bits or more fell on that side.
+
+The search ends on the highest code whose threshold lies below the sampler's offset. Codes 0 and 63 are judged once more, because the search alone cannot tell an offset cancelled at an end code from one beyond it:
+
+- a search that ends on 0 tries code 0 (the six bits never try it);
+- code 63 was the last trial of a search that ends there.
+
+The end code is railed only when that trial still leans outward on three quarters of its bits or more (mostly zeros at 0, mostly ones at 63). An offset cancelled at the end code leaves the decisions split by the noise, and the search keeps the end code. On the example front (1 mV rms noise, 1.52 mV a trim code) an offset a fifth of a code inside either end gives 62% or 38% ones there and is kept, and one a code beyond gives 97% or 3% and is railed.
 
 ### Training
 
@@ -86,6 +97,8 @@ A request during RC tuning or offset calibration waits for the running step to e
 
 Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered word, in data only. Each predicts the word from the last bits of the one before. After two error-free words it locks and runs the sequence on its own, so every wrong bit counts once. Four words in a row with more than 32 wrong bits drop the lock. The counters saturate at 65535 and are cleared by a write to their address. A checker locks only on bits in the right time order, so its lock also checks the retimer's word order.
 
+Outside data the lock and the good-word count are cleared, because the data moves on while the checker waits and a lock kept through idle would count every bit of the next words. After a wake from data each checker acquires again from the received bits and counts nothing until it has locked. In the bench PRBS7 relocked 85 word clocks after `idle_request` fell, of which 75 are `BIAS_SETTLE`.
+
 ## Registers
 
 | Address | Name | Access | Reset | Contents |
@@ -101,6 +114,7 @@ Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered
 | 0x08 | BIAS_SETTLE | RW | 75 | word clocks from wake to data |
 | 0x09 | RC_TIMEOUT | RW | 2048 | word clocks allowed for RC tuning |
 | 0x0A | CAL_TIMEOUT | RW | 1024 | word clocks allowed for each calibration step |
+| 0x0B | RESTART | W, reads 0 | 0 | bit 0: a soft restart |
 | 0x10 | RC_CODE | R | 8 | `rc_code` |
 | 0x11 to 0x15 | TRIM_EP to TRIM_ER | R | 32 | the five trims as applied |
 | 0x16 | H1 | R | 32 | `h1` |
@@ -108,10 +122,21 @@ Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered
 | 0x18 | DLEV | R | 32 | `dlev` |
 | 0x19 to 0x1B | L11, L10, L00 | R | 260 | the three error levels, in eighths of a dlev code |
 | 0x1C | DWELL_CLASS | R | 0 | class of the current dwell (0 L11, 1 L10, 2 L00) |
+| 0x1D | SEL_FORCE | R | 0 | `sel_force` |
+| 0x1E | CAL_ZERO | R | 0 | `cal_zero` |
+| 0x1F | BIAS_EN | R | 1 | `bias_en` |
 | 0x20 | PRBS7_ERRORS | R, write clears | 0 | PRBS7 bit errors |
 | 0x21 | PRBS31_ERRORS | R, write clears | 0 | PRBS31 bit errors |
+| 0x30 | OVERRIDE | RW | 0 | one enable a code: bit 0 `rc_code`, bits 1 to 5 the trims `ep` to `er`, 6 `h1`, 7 `tail`, 8 `dlev` |
+| 0x31 | RC_CODE_SET | RW | 8 | `rc_code` while its override is enabled |
+| 0x32 to 0x36 | TRIM_EP_SET to TRIM_ER_SET | RW | 32 | the five trims while overridden |
+| 0x37 | H1_SET | RW | 32 | `h1` while overridden |
+| 0x38 | TAIL_SET | RW | 0 | `tail` while overridden |
+| 0x39 | DLEV_SET | RW | 32 | `dlev` while overridden |
 
-Registers take their values from the reset of the logic, and a write to them during the sequence applies from the next word clock. Other addresses read 0.
+Registers take their values from the reset of the logic, and a write to them during the sequence applies from the next word clock. A soft restart leaves them as written. Other addresses read 0.
+
+An enabled override drives its code output from its `_SET` register from the next word clock, whatever the sequence is doing, and the sequence goes on underneath. Releasing it returns the output to the sequence's code on the next clock. The code registers at 0x10 to 0x18 read the outputs, so they give each code as applied, overridden or not.
 
 | Bit | Status |
 |---|---|
@@ -128,9 +153,13 @@ Registers take their values from the reset of the logic, and a write to them dur
 | 14 | PRBS31 locked |
 | 15 | RC tuning busy |
 
+## Synthesis
+
+The kit's flow reads the RTL with Yosys's own SystemVerilog front end, which takes no `return` in a function and no `import` inside a module. Functions therefore assign their result to their own name, and package items are named in full (`igura_pkg::MID_SCALE`). A file-scope `import igura_pkg::*;`, tried on a scratch copy of `lms.sv`, stopped Yosys 0.69 on an internal assertion while it elaborated the module, so it is not used either. The RTL must also read with `read_slang`.
+
 ## Verification
 
-The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about 2 minutes on one core.
+The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about 3 minutes on one core.
 
 The model's best codes are those of `igura.model.best_codes` at the tuned RC code: the tail code with the widest statistical eye at 1e-12, and the h1 code with the widest margin. They are found for the lane the logic sees in the bench, with 1 mV rms noise and no jitter, since the bit-level lane samples at fixed instants. A trained lane must land within 2 codes of the best h1 and 4 codes of the best tail. On the example front the eye is flat near its best tail code (it loses under 3% over four codes either side). Calibrated trims must be within 1.5 codes of the value that cancels each sampler's offset.
 
@@ -146,17 +175,22 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `calibration_time_out` | a 20-word calibration time-out: status bit, every trim 32, a trained lane |
 | `idle_in_every_step` | idle requested in each of the five steps: bias on to the end of the step, codes held in idle, wake into the right step and a trained lane; then idle from data returns to data with every code unchanged |
 | `prbs7_counts_injected_errors`, `prbs31_counts_injected_errors` | 15 errors injected in bursts of 1 to 5 are counted exactly, the other checker stays unlocked |
+| `checker_relocks_after_wake_from_data` | PRBS7 in data, idle and wake: no lock in idle, relock after wake (the word clocks from the fall of `idle_request` are logged), no error counted in the 64 word clocks after relock |
+| `time_out_written_below_running_count` | RC_TIMEOUT and then CAL_TIMEOUT written at half the running count: each step ends within 2 word clocks of the write, with its status bit and code 1000 |
+| `trim_in_range_at_both_end_codes` | offsets a fifth of a code inside the ends (63.2 and -0.2) give trims 63 and 0 with no railed bit, and a code beyond (64.2 and -1.2) gives 32 and the railed bit |
+| `next_step_judges_only_its_own_bits` | the +h1 step timed out one to three clocks before a judge's strobe: the -h1 step's first even and odd judgements count only bits decided with `sel_force` at 10 |
+| `registers_read_back_override_and_restart` | SEL_FORCE, CAL_ZERO and BIAS_EN read as the outputs in both forced steps, in data and in idle; all nine codes overridden and released, as read back and at the outputs; a soft restart reruns from RC tuning, keeps the registers and trains h1 and tail within tolerance |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
-The bench's last run (`signoff sim signoff/lane.toml logic --out build/lg_logic`, 2026-12-20) passed all 13 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter:
+The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_run`, 2026-12-21) passed all 18 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter:
 
 | Front | Seed | h1, trained and best | Tail, trained and best | Eye, trained and best (mV) |
 |---|---|---|---|---|
-| example | 3 | 48, 47 | 17, 18 | 198.0, 198.6 |
+| example | 3 | 47, 47 | 17, 18 | 198.0, 198.6 |
 | read at 0.45 ps, tap x1.4 | 12 | 44, 44 | 12, 13 | 202.5, 203.3 |
-| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 25, 26 | 190.5, 190.6 |
+| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 26, 26 | 190.6, 190.6 |
 
-With the error bits rotated by one slot the same logic trained h1 25 and tail 62, as it must. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
+With the error bits rotated by one slot the same logic trained h1 24 and tail 62, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 17 both from reset and after the restart. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
