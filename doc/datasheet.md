@@ -188,6 +188,7 @@ The register port (`reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata`) is written
 | 0x08 | BIAS_SETTLE | RW | 75 | word clocks from wake to data |
 | 0x09 | RC_TIMEOUT | RW | 2048 | word clocks allowed for RC tuning |
 | 0x0A | CAL_TIMEOUT | RW | 1024 | word clocks allowed for each calibration step |
+| 0x0B | RESTART | W, reads 0 | 0 | bit 0: a soft restart |
 | 0x10 | RC_CODE | R | 8 | `rc_code` |
 | 0x11 to 0x15 | TRIM_EP to TRIM_ER | R | 32 | the five trims as applied |
 | 0x16 | H1 | R | 32 | `h1` |
@@ -195,10 +196,21 @@ The register port (`reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata`) is written
 | 0x18 | DLEV | R | 32 | `dlev` |
 | 0x19 to 0x1B | L11, L10, L00 | R | 260 | the three error levels, in eighths of a dlev code |
 | 0x1C | DWELL_CLASS | R | 0 | class of the current dwell (0 L11, 1 L10, 2 L00) |
+| 0x1D | SEL_FORCE | R | 0 | `sel_force` |
+| 0x1E | CAL_ZERO | R | 0 | `cal_zero` |
+| 0x1F | BIAS_EN | R | 1 | `bias_en` |
 | 0x20 | PRBS7_ERRORS | R, write clears | 0 | PRBS7 bit errors |
 | 0x21 | PRBS31_ERRORS | R, write clears | 0 | PRBS31 bit errors |
+| 0x30 | OVERRIDE | RW | 0 | one enable a code: bit 0 `rc_code`, bits 1 to 5 the trims `ep` to `er`, 6 `h1`, 7 `tail`, 8 `dlev` |
+| 0x31 | RC_CODE_SET | RW | 8 | `rc_code` while its override is enabled |
+| 0x32 to 0x36 | TRIM_EP_SET to TRIM_ER_SET | RW | 32 | the five trims while overridden |
+| 0x37 | H1_SET | RW | 32 | `h1` while overridden |
+| 0x38 | TAIL_SET | RW | 0 | `tail` while overridden |
+| 0x39 | DLEV_SET | RW | 32 | `dlev` while overridden |
 
-Registers take their values from the reset of the logic, and a write to them during the sequence applies from the next word clock. Other addresses read 0.
+Registers take their values from the reset of the logic, and a write to them during the sequence applies from the next word clock. A soft restart leaves them as written. Other addresses read 0.
+
+An enabled override drives its code output from its `_SET` register from the next word clock, whatever the sequence is doing, and the sequence goes on underneath. Releasing it returns the output to the sequence's code on the next clock. The code registers at 0x10 to 0x18 read the outputs, so they give each code as applied, overridden or not.
 
 | Bit | Status |
 |---|---|
