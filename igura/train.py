@@ -4,6 +4,7 @@ import json
 import os
 import sys
 import tempfile
+from collections import deque
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,19 @@ TOP = "igura_logic"
 WORD_PERIOD_NS = 4
 SETTLE_WORDS = 4        # word clocks from the end of training until its last codes are at the outputs
 RELEASE_WORDS = 3       # word clocks from rst low until the logic's synchronizer lets it run
+
+# Word clocks from the edge that changes a code to the edge at which the logic's word register takes the first
+# word decided wholly on it, in the lane at slow. The DAC settles within 7.3 ns (dac_tb.settle_ns at slow, a run
+# from power-up, which bounds a code step because a step moves no bias line). The earliest bit of a word reaches
+# the 1:2 tree's outputs within 14 UI (0.88 ns) of its sampling: 7 UI waiting for the last bit of its group of
+# eight, under 1 UI through the sampler and mux (lane.tap_delay_ui 0.67 at slow) and at most one input bit in
+# each 1:2 stage (2 and 4 UI). It is at the 1:8's output 5.17 ns later (cmos_tb.latency_q0_cycles, 10.34 cycles
+# of 2 GHz at slow), 0.43 ns after the word clock edge that loads it (cmos_tb.ckw_to_q_ps). That edge is 13.0 ns
+# or more after the code's, so it is the fourth (16 ns), and the word register takes the word at the fifth. At tt
+# the sum is 12.1 ns, so the latency is the same.
+LANE_LATENCY = 5
+# The harness reads the codes a clock after they change, and the word it drives is registered a clock later.
+HARNESS_LATENCY = 2
 
 # Sequencer states as the STATE register reads them
 STATES = {"start": 0, "rc_tune": 1, "cal_plus": 2, "cal_minus": 3, "cal_error": 4, "train": 5, "data": 6,
@@ -84,18 +98,22 @@ def packed(bits):
 class Harness:
     """One clock at a time: the logic's codes go to the model, the model's word and error bits come back.
 
-    `pairing` maps the model's 8 error bits before they reach the logic; the default passes them straight.
+    `pairing` maps the model's 8 error bits before they reach the logic; the default passes them straight. The
+    model decides each word on the codes of LANE_LATENCY - HARNESS_LATENCY word clocks before, as the lane does.
+    With `record`, the codes the model used and the error bits driven are kept for every word.
     """
 
     running = None  # the word clock of the last harness started, stopped before another starts
 
-    def __init__(self, dut, lane, pairing=None, trace=False):
+    def __init__(self, dut, lane, pairing=None, trace=False, record=False):
         self.dut = dut
         self.lane = lane
         self.pairing = pairing
         self.tracing = trace
         self.clock = None
         self.words = 0
+        self.pending = deque(maxlen=LANE_LATENCY - HARNESS_LATENCY + 1)
+        self.record = {"codes": [], "err": []} if record else None
         self.trace = {"word": [], "state": [], **{name: [] for name in TRACE_NAMES}}
 
     async def start(self, reset_words=4):
@@ -144,7 +162,9 @@ class Harness:
         dut = self.dut
         await RisingEdge(dut.clk_word)
         codes = self.codes()
-        word, err = self.lane.step(codes)
+        self.pending.append(codes)
+        used = self.pending[0]
+        word, err = self.lane.step(used)
         err = packed(err)
         if self.pairing is not None:
             err = self.pairing(err)
@@ -152,6 +172,9 @@ class Harness:
         dut.err.value = err
         dut.rc_cmp.value = self.lane.rc_cmp(int(dut.rc_tap.value))
         self.words += 1
+        if self.record is not None:
+            self.record["codes"].append(used)
+            self.record["err"].append(err)
         if not self.tracing:
             return
         self.trace["word"].append(self.words)
@@ -194,7 +217,7 @@ class Harness:
 
 # TRAINING RUN
 
-def train(front, rc_ratio, seed=1, words=20000, offsets=None, ctle_offset=0.0, noise_rms=1e-3, folder=None):
+def train(front, rc_ratio, seed=1, words=40000, offsets=None, ctle_offset=0.0, noise_rms=1e-3, folder=None):
     """Run the logic from reset through its whole sequence on the model.
 
     Returns the codes it settled on and a trace of h1, tail, dlev and the three levels against word clocks.

@@ -80,7 +80,7 @@ module igura_logic (
     if (!rst_n) begin
       trim_settle <= 8'd4;
       trim_words <= 8'd4;
-      dwell_settle <= 8'd3;
+      dwell_settle <= 8'd6;
       dwell_words <= 8'd8;
       train_dwells <= 16'd600;
       tail_decay <= 8'd205;
@@ -260,7 +260,7 @@ module igura_logic (
   logic              lms_railed;
 
   lms training (
-    .clk(clk_word), .rst_n, .run(train_run), .ordered, .err(err_in),
+    .clk(clk_word), .rst_n, .run(train_run), .data(state == DATA), .ordered, .err(err_in),
     .dwell_settle, .dwell_words, .tail_decay,
     .dlev(lms_dlev), .h1(lms_h1), .tail(lms_tail), .level11, .level10, .level00,
     .error_trim, .offset_adjust, .dwell_class, .dwell_done, .railed(lms_railed)

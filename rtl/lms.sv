@@ -4,6 +4,7 @@ module lms (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              run,
+  input  logic              data,          // the sequencer is in data
   input  logic [63:0]       ordered,       // the word in time order
   input  logic [7:0]        err,
   input  logic [7:0]        dwell_settle,
@@ -22,187 +23,354 @@ module lms (
   output logic              railed
 );
 
-  import igura_pkg::*;
-
-  localparam int TAPS = 16;  // decided bits d[n-3] .. d[n-18] in the filtered data
+  localparam logic [1:0] CLASS11 = 2'd0, CLASS10 = 2'd1, CLASS00 = 2'd2;
 
   // Each level is kept in eighths of a dlev code. Its top six bits drive dlev and the fine part
   // moves the error sampler's trim, whose step is a quarter of dlev's, so the error threshold
   // resolves 1.5 mV and not the 6 mV of the dlev DAC. Levels step a whole dlev code for the first
   // COARSE_DWELLS dwells after reset to reach their range quickly, and an eighth after that.
   localparam logic [8:0] LEVEL_ZERO = 9'd260;  // dlev 32 with the error trim as calibrated
-  localparam int COARSE_DWELLS = 144;
+  localparam logic [7:0] COARSE_DWELLS = 8'd144;
 
   // The tail takes its votes over a whole round of the three classes and moves only when they lean
   // one way by this many. Near its best code a tail step changes each sample by a fraction of the
   // noise, and a bare sign of one dwell walks it several codes.
-  localparam logic signed [11:0] TAIL_MARGIN = 12'sd6;
-
-  // When training stops, the tail is set to its average over the last rounds, so it does not stay
-  // wherever its dither happened to leave it.
-  logic        run_before;
-  logic [9:0]         tail_average;  // four fraction bits
-  logic [5:0]         tail_rounded;
-  logic signed [11:0] tail_gap;
-
-  assign tail_rounded = 6'((tail_average + 10'd8) >> 4);
-  assign tail_gap = $signed({2'd0, tail, 4'd0}) - $signed({2'd0, tail_average});
-
-  typedef enum logic [1:0] {CLASS11 = 2'd0, CLASS10 = 2'd1, CLASS00 = 2'd2} class_t;
-
-  // INPUT STAGE
-  logic [127:0] history;  // previous word in [63:0], this word in [127:64], time order
-  logic [7:0]   err_held;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      history <= '0;
-      err_held <= '0;
-    end else if (run) begin
-      history <= {ordered, history[127:64]};
-      err_held <= err;
-    end
-
-  // FILTER WEIGHTS
-  // Computed one weight a clock after reset and after every change of tail_decay, so no multiplier
-  // chain sits in a timed path.
-  logic [7:0] weight [TAPS];
-  logic [7:0] decay_used;
-  logic [4:0] weight_index;
-  logic       weights_ready;
-  logic [7:0] next_weight;
-
-  assign next_weight = 8'((16'(weight[weight_index[3:0] - 4'd1]) * 16'(tail_decay) + 16'd128) >> 8);
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      for (int tap = 0; tap < TAPS; tap++)
-        weight[tap] <= '0;
-      decay_used <= '0;
-      weight_index <= '0;
-      weights_ready <= 1'b0;
-    end else if (!weights_ready || decay_used != tail_decay) begin
-      weight[0] <= 8'd255;
-      decay_used <= tail_decay;
-      weight_index <= 5'd1;
-      weights_ready <= 1'b1;
-    end else if (weight_index != 5'(TAPS)) begin
-      weight[weight_index[3:0]] <= next_weight;
-      weight_index <= weight_index + 5'd1;
-    end
-
-  // FILTERED DECIDED DATA AND VOTES
-  // One block for all slots, so the simulator runs it once a clock. The tail's filter starts at
-  // d[n-3], not d[n-2]. The channel's h2 still sits on the main lobe, above the RC pulse's
-  // exponential, and a vote that weighs d[n-2] settles near the least-squares code, past the
-  // widest eye. The widest eye cancels h3 onwards and leaves the rest of h2.
-  logic signed [4:0] level_vote;
-  logic signed [4:0] tail_vote;
-
-  always_comb begin
-    level_vote = '0;
-    tail_vote = '0;
-    for (int slot = 0; slot < 8; slot++) begin
-      logic               now_bit, last_bit, matched;
-      logic signed [13:0] filtered;
-      now_bit = history[64 + 8 * slot + 7];
-      last_bit = history[64 + 8 * slot + 6];
-      case (dwell_class)
-        CLASS11: matched = now_bit & last_bit;
-        CLASS10: matched = now_bit & !last_bit;
-        default: matched = !now_bit & !last_bit;
-      endcase
-      filtered = '0;
-      if (matched) begin
-        for (int tap = 0; tap < TAPS; tap++)
-          if (history[64 + 8 * slot + 4 - tap])
-            filtered = filtered + 14'(weight[tap]);
-          else
-            filtered = filtered - 14'(weight[tap]);
-        level_vote = err_held[slot] ? level_vote + 5'sd1 : level_vote - 5'sd1;
-        if (filtered != 0)
-          tail_vote = (err_held[slot] == (filtered > 0)) ? tail_vote + 5'sd1 : tail_vote - 5'sd1;
-      end
-    end
-  end
+  localparam logic signed [13:0] TAIL_MARGIN = 14'sd6;
 
   // DWELLS
-  logic [7:0]         waiting;
-  logic [7:0]         remaining;
-  logic signed [11:0] level_sum;
-  logic signed [11:0] tail_sum;
-  logic signed [11:0] level_total;
-  logic signed [11:0] tail_total;
-  logic [8:0]         level [3];
-  logic [8:0]         level_step;
-  logic [7:0]         dwells_seen;
-  logic [7:0]         words;
+  // A dwell's first counted word is the one the word register takes DWELL_SETTLE clocks after dlev
+  // changes. The dlev output and the vote stage each add a clock, and at the start of training the
+  // codes leave their calibration values one clock later still.
+  // The filtered data is summed for two of the eight slots a word, so a dwell counts four times
+  // DWELL_WORDS words to give the tail as many votes as all eight slots over DWELL_WORDS words.
+  // The levels vote on every slot.
+  logic [8:0] waiting;
+  logic [9:0] remaining;
+  logic [9:0] counted_words;
+  logic       counting;
+  logic       last_word;
+  logic [1:0] phase;        // slots phase and phase + 4 take tail votes
 
-  assign level_step = (dwells_seen < 8'(COARSE_DWELLS)) ? 9'd8 : 9'd1;
-
-  assign words = (dwell_words == 0) ? 8'd1 : dwell_words;
-  assign level_total = level_sum + 12'(level_vote);
-  assign tail_total = tail_sum + 12'(tail_vote);
+  assign counted_words = (dwell_words == 8'd0) ? 10'd4 : {dwell_words, 2'b00};
+  assign counting = run && waiting == 9'd0;
+  assign last_word = counting && remaining == 10'd1;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       dwell_class <= CLASS11;
       waiting <= '0;
       remaining <= '0;
+      phase <= '0;
+    end else begin
+      phase <= phase + 2'd1;
+      if (!run) begin
+        waiting <= {1'b0, dwell_settle} + 9'd3;
+        remaining <= counted_words;
+      end else if (waiting != 9'd0)
+        waiting <= waiting - 9'd1;
+      else if (!last_word)
+        remaining <= remaining - 10'd1;
+      else begin
+        dwell_class <= (dwell_class == CLASS00) ? CLASS11 : dwell_class + 2'd1;
+        waiting <= {1'b0, dwell_settle} + 9'd2;
+        remaining <= counted_words;
+      end
+    end
+
+  // INPUT STAGE
+  // This word and the last 11 bits of the one before, in time order. Slot k's bit d[n] is
+  // history[8k + 18], d[n-1] is history[8k + 17] and the filter's taps d[n-3] .. d[n-18] are
+  // history[8k + 15] .. history[8k].
+  logic [74:0] history;
+  logic [7:0]  err_held;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      history <= '0;
+      err_held <= '0;
+    end else if (run) begin
+      history <= {ordered, history[74:64]};
+      err_held <= err;
+    end
+
+  // PATTERN MATCH AND LEVEL VOTES
+  logic [7:0]        matched;
+  logic [3:0]        ups, downs;
+  logic signed [4:0] level_vote;
+
+  always_comb begin
+    for (int slot = 0; slot < 8; slot++)
+      case (dwell_class)
+        CLASS11: matched[slot] = history[8 * slot + 18] & history[8 * slot + 17];
+        CLASS10: matched[slot] = history[8 * slot + 18] & !history[8 * slot + 17];
+        default: matched[slot] = !history[8 * slot + 18] & !history[8 * slot + 17];
+      endcase
+    ups = '0;
+    downs = '0;
+    for (int slot = 0; slot < 8; slot++) begin
+      ups = ups + {3'd0, matched[slot] & err_held[slot]};
+      downs = downs + {3'd0, matched[slot] & !err_held[slot]};
+    end
+  end
+
+  assign level_vote = $signed({1'b0, ups}) - $signed({1'b0, downs});
+
+  // SLOT SELECTION
+  logic [15:0]       taps_a, taps_b;         // d[n-3] in bit 15
+  logic [1:0]        matched_a, matched_b;   // matched, error bit
+  logic signed [4:0] level_vote_b;
+  logic              count_b, last_b;
+  logic [1:0]        class_b;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      taps_a <= '0;
+      taps_b <= '0;
+      matched_a <= '0;
+      matched_b <= '0;
+      level_vote_b <= '0;
+      count_b <= 1'b0;
+      last_b <= 1'b0;
+      class_b <= CLASS11;
+    end else begin
+      case (phase)
+        2'd0: begin
+          taps_a <= history[15:0];
+          taps_b <= history[47:32];
+          matched_a <= {matched[0], err_held[0]};
+          matched_b <= {matched[4], err_held[4]};
+        end
+        2'd1: begin
+          taps_a <= history[23:8];
+          taps_b <= history[55:40];
+          matched_a <= {matched[1], err_held[1]};
+          matched_b <= {matched[5], err_held[5]};
+        end
+        2'd2: begin
+          taps_a <= history[31:16];
+          taps_b <= history[63:48];
+          matched_a <= {matched[2], err_held[2]};
+          matched_b <= {matched[6], err_held[6]};
+        end
+        default: begin
+          taps_a <= history[39:24];
+          taps_b <= history[71:56];
+          matched_a <= {matched[3], err_held[3]};
+          matched_b <= {matched[7], err_held[7]};
+        end
+      endcase
+      level_vote_b <= level_vote;
+      count_b <= counting;
+      last_b <= last_word;
+      class_b <= dwell_class;
+    end
+
+  // FILTER WEIGHTS
+  // The tail's filter weighs d[n-3-j] by TAIL_DECAY^j, with weight[0] 255 and each weight the one
+  // before times tail_decay/256, rounded. Taps are taken in pairs, and a pair's part of the sum is
+  // plus or minus the pair's sum or difference of weights, so only those are kept. They are
+  // computed one multiplier bit a clock after reset and after every change of tail_decay.
+  logic [7:0][8:0] pair_sum;
+  logic [7:0][7:0] pair_difference;
+  logic [7:0]  decay_used;
+  logic        computing;
+  logic        weights_ready;
+  logic [3:0]  weight_tap;      // tap whose weight is being computed
+  logic [2:0]  multiplier_bit;
+  logic [15:0] multiplicand;
+  logic [7:0]  multiplier;
+  logic [15:0] product;         // weight times decay, with 128 to round
+  logic [15:0] product_next;
+  logic [7:0]  weight_before;
+  logic [7:0]  weight_next;
+
+  assign product_next = product + (multiplier[0] ? multiplicand : 16'd0);
+  assign weight_next = product_next[15:8];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pair_sum <= '0;
+      pair_difference <= '0;
+      decay_used <= '0;
+      computing <= 1'b0;
+      weights_ready <= 1'b0;
+      weight_tap <= '0;
+      multiplier_bit <= '0;
+      multiplicand <= '0;
+      multiplier <= '0;
+      product <= '0;
+      weight_before <= '0;
+    end else if (!computing && (!weights_ready || decay_used != tail_decay)) begin
+      decay_used <= tail_decay;
+      computing <= 1'b1;
+      weights_ready <= 1'b1;
+      weight_tap <= 4'd1;
+      multiplier_bit <= '0;
+      multiplicand <= 16'd255;
+      multiplier <= tail_decay;
+      product <= 16'd128;
+      weight_before <= 8'd255;
+    end else if (computing) begin
+      multiplier_bit <= multiplier_bit + 3'd1;
+      multiplicand <= multiplicand << 1;
+      multiplier <= multiplier >> 1;
+      product <= product_next;
+      if (multiplier_bit == 3'd7) begin
+        if (weight_tap[0]) begin
+          pair_sum <= {{1'b0, weight_before} + {1'b0, weight_next}, pair_sum[7:1]};
+          pair_difference <= {weight_before - weight_next, pair_difference[7:1]};
+        end
+        weight_before <= weight_next;
+        multiplicand <= {8'd0, weight_next};
+        multiplier <= decay_used;
+        product <= 16'd128;
+        weight_tap <= weight_tap + 4'd1;
+        if (weight_tap == 4'd15)
+          computing <= 1'b0;
+      end
+    end
+
+  // FILTERED DECIDED DATA
+  // The tail's filter starts at d[n-3], not d[n-2]. The channel's h2 still sits on the main lobe,
+  // above the RC pulse's exponential, and a vote that weighs d[n-2] settles near the least-squares
+  // code, past the widest eye. The widest eye cancels h3 onwards and leaves the rest of h2.
+  // A negative part is added inverted, and its one is added with the others as a count.
+  logic signed [12:0] filtered_a, filtered_b;
+  logic [1:0]         matched_c_a, matched_c_b;
+  logic signed [4:0]  level_vote_c;
+  logic               count_c, last_c;
+  logic [1:0]         class_c;
+
+  logic [8:0]         magnitude_a, magnitude_b;
+  logic [3:0]         negatives_a, negatives_b;
+  logic signed [12:0] sum_a, sum_b;
+
+  always_comb begin
+    sum_a = '0;
+    sum_b = '0;
+    negatives_a = '0;
+    negatives_b = '0;
+    for (int pair = 0; pair < 8; pair++) begin
+      magnitude_a = (taps_a[15 - 2 * pair] == taps_a[14 - 2 * pair]) ? pair_sum[pair]
+                  : {1'b0, pair_difference[pair]};
+      magnitude_b = (taps_b[15 - 2 * pair] == taps_b[14 - 2 * pair]) ? pair_sum[pair]
+                  : {1'b0, pair_difference[pair]};
+      sum_a = sum_a + ({13{!taps_a[15 - 2 * pair]}} ^ {4'd0, magnitude_a});
+      sum_b = sum_b + ({13{!taps_b[15 - 2 * pair]}} ^ {4'd0, magnitude_b});
+      negatives_a = negatives_a + {3'd0, !taps_a[15 - 2 * pair]};
+      negatives_b = negatives_b + {3'd0, !taps_b[15 - 2 * pair]};
+    end
+    sum_a = sum_a + {9'd0, negatives_a};
+    sum_b = sum_b + {9'd0, negatives_b};
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      filtered_a <= '0;
+      filtered_b <= '0;
+      matched_c_a <= '0;
+      matched_c_b <= '0;
+      level_vote_c <= '0;
+      count_c <= 1'b0;
+      last_c <= 1'b0;
+      class_c <= CLASS11;
+    end else begin
+      filtered_a <= sum_a;
+      filtered_b <= sum_b;
+      matched_c_a <= matched_a;
+      matched_c_b <= matched_b;
+      level_vote_c <= level_vote_b;
+      count_c <= count_b && run;
+      last_c <= last_b && run;
+      class_c <= class_b;
+    end
+
+  // TAIL VOTES AND SUMS
+  // An error bit of a matched class votes up when its sign agrees with the filter's sign.
+  logic signed [1:0]  tail_vote_a, tail_vote_b;
+  logic signed [13:0] level_sum;
+  logic signed [13:0] tail_sum;
+  logic               evaluate;
+  logic [1:0]         class_d;
+
+  always_comb begin
+    tail_vote_a = '0;
+    tail_vote_b = '0;
+    if (matched_c_a[1] && filtered_a != 13'sd0)
+      tail_vote_a = (matched_c_a[0] == !filtered_a[12]) ? 2'sd1 : -2'sd1;
+    if (matched_c_b[1] && filtered_b != 13'sd0)
+      tail_vote_b = (matched_c_b[0] == !filtered_b[12]) ? 2'sd1 : -2'sd1;
+  end
+
+  // LEVEL AND TAIL STEPS
+  logic [2:0][8:0] level;
+  logic [8:0]  level_step;
+  logic [8:0]  level_now;
+  logic [8:0]  level_shown;   // the level of the dwell under way
+  logic [7:0]  dwells_seen;
+  logic        averaging;
+  logic [9:0]  tail_average;  // four fraction bits
+  logic [5:0]  tail_rounded;
+  logic signed [11:0] tail_gap;
+
+  assign level_step = (dwells_seen < COARSE_DWELLS) ? 9'd8 : 9'd1;
+  assign level_now = level[class_d];
+  assign tail_rounded = 6'((tail_average + 10'd8) >> 4);
+  assign tail_gap = $signed({2'd0, tail, 4'd0}) - $signed({2'd0, tail_average});
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       level_sum <= '0;
       tail_sum <= '0;
-      for (int index = 0; index < 3; index++)
-        level[index] <= LEVEL_ZERO;
+      evaluate <= 1'b0;
+      class_d <= CLASS11;
+      level <= {3{LEVEL_ZERO}};
       dwells_seen <= '0;
+      averaging <= 1'b0;
       tail <= '0;
       tail_average <= '0;
-      run_before <= 1'b0;
-      dwell_done <= 1'b0;
       railed <= 1'b0;
-    end else begin
-      dwell_done <= 1'b0;
-      run_before <= run;
-      if (run_before && !run)
+    end else if (!run) begin
+      level_sum <= '0;
+      tail_sum <= '0;
+      evaluate <= 1'b0;
+      averaging <= 1'b0;
+      // The tail takes its average on the way to data only, so it holds through an idle in training.
+      if (data)
         tail <= tail_rounded;
-      if (!run) begin
-        waiting <= dwell_settle;
-        remaining <= words;
+    end else begin
+      evaluate <= last_c;
+      class_d <= class_c;
+      averaging <= evaluate;
+      if (count_c) begin
+        level_sum <= level_sum + 14'(level_vote_c);
+        tail_sum <= tail_sum + 14'(tail_vote_a) + 14'(tail_vote_b);
+      end
+
+      // end of dwell: the class's level steps, the tail steps once a round
+      if (evaluate) begin
         level_sum <= '0;
-        tail_sum <= '0;
-      end else if (waiting != 0)
-        waiting <= waiting - 8'd1;
-      else if (remaining != 1) begin
-        remaining <= remaining - 8'd1;
-        level_sum <= level_total;
-        tail_sum <= tail_total;
-      end else begin
-        // end of dwell: the class's level steps, the tail steps once a round
-        if (level_total > 0) begin
-          if (level[dwell_class] > 9'd511 - level_step)
+        if (level_sum > 0) begin
+          if (level_now > 9'd511 - level_step)
             railed <= 1'b1;
           else
-            level[dwell_class] <= level[dwell_class] + level_step;
-        end else if (level_total < 0) begin
-          if (level[dwell_class] < level_step)
+            level[class_d] <= level_now + level_step;
+        end else if (level_sum < 0) begin
+          if (level_now < level_step)
             railed <= 1'b1;
           else
-            level[dwell_class] <= level[dwell_class] - level_step;
+            level[class_d] <= level_now - level_step;
         end
         if (dwells_seen != 8'hFF)
           dwells_seen <= dwells_seen + 8'd1;
-        if (dwell_class == CLASS00) begin
+        if (class_d == CLASS00) begin
+          tail_sum <= '0;
           tail_average <= 10'($signed({2'd0, tail_average}) + (tail_gap >>> 4));
-          if (tail_total >= TAIL_MARGIN && tail != 6'd63)
+          if (tail_sum >= TAIL_MARGIN && tail != 6'd63)
             tail <= tail + 6'd1;
-          else if (tail_total <= -TAIL_MARGIN && tail != 6'd0)
+          else if (tail_sum <= -TAIL_MARGIN && tail != 6'd0)
             tail <= tail - 6'd1;
         end
-        dwell_class <= (dwell_class == CLASS00) ? CLASS11 : class_t'(dwell_class + 2'd1);
-        waiting <= dwell_settle;
-        remaining <= words;
-        level_sum <= '0;
-        tail_sum <= (dwell_class == CLASS00) ? '0 : tail_total;
-        dwell_done <= 1'b1;
       end
     end
 
@@ -210,36 +378,41 @@ module lms (
   // The offset calibration ran with h1 and dlev at 32, so LEVEL_ZERO is zero volts. One eighth
   // of a dlev code is half a trim LSB, and a quarter of an h1 LSB. Sign-sign steps leave each level
   // dithering, so h1 and the common offset follow the levels through a first-order average over
-  // 16 dwells.
+  // 16 dwells. The averages move on the clock that reports the dwell done, so every code of a dwell
+  // is final when the sequencer acts on it.
   assign level11 = level[CLASS11];
   assign level10 = level[CLASS10];
   assign level00 = level[CLASS00];
-  assign dlev = level[dwell_class][8:3];
-  assign error_trim = ($signed({1'b0, level[dwell_class][2:0]}) - 4'sd4) >>> 1;
+  assign level_shown = level[dwell_class];
+  assign dlev = level_shown[8:3];
+  assign error_trim = ($signed({1'b0, level_shown[2:0]}) - 4'sd4) >>> 1;
 
-  logic signed [13:0] step11, step10, step00;
   logic signed [13:0] first_tap;  // L11 - L10 in eighths of a dlev code, two fraction bits
   logic signed [13:0] common;     // L11 + L00 in eighths of a dlev code, two fraction bits
-  logic signed [10:0] first_tap_rounded;
+  logic signed [13:0] first_tap_target, common_target;
+  logic signed [10:0] first_tap_code;
   logic signed [9:0]  common_rounded;
 
-  assign step11 = $signed({5'd0, level11}) - $signed({5'd0, LEVEL_ZERO});
-  assign step10 = $signed({5'd0, level10}) - $signed({5'd0, LEVEL_ZERO});
-  assign step00 = $signed({5'd0, level00}) - $signed({5'd0, LEVEL_ZERO});
+  assign first_tap_target = ($signed({5'd0, level11}) - $signed({5'd0, level10})) <<< 2;
+  assign common_target = ($signed({5'd0, level11}) + $signed({5'd0, level00}) - 14'sd520) <<< 2;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       first_tap <= '0;
       common <= '0;
-    end else if (dwell_done) begin
-      first_tap <= first_tap + ((((step11 - step10) <<< 2) - first_tap) >>> 4);
-      common <= common + ((((step11 + step00) <<< 2) - common) >>> 4);
+      dwell_done <= 1'b0;
+    end else begin
+      dwell_done <= averaging && run;
+      if (averaging && run) begin
+        first_tap <= first_tap + ((first_tap_target - first_tap) >>> 4);
+        common <= common + ((common_target - common) >>> 4);
+      end
     end
 
   // h1 = (L11 - L10)/2 is (L11 - L10)/8 h1 codes, and (L11 + L00)/2 is (L11 + L00)/4 trim codes
-  assign first_tap_rounded = 11'((first_tap + 14'sd16) >>> 5);
+  assign first_tap_code = 11'sd32 + 11'((first_tap + 14'sd16) >>> 5);
   assign common_rounded = 10'((common + 14'sd8) >>> 4);
-  assign h1 = clamp_code(11'sd32 + first_tap_rounded);
+  assign h1 = first_tap_code < 0 ? 6'd0 : (first_tap_code > 11'sd63 ? 6'd63 : first_tap_code[5:0]);
   assign offset_adjust = common_rounded;
 
 endmodule

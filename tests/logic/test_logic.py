@@ -10,7 +10,7 @@ from igura.train import STATES, Harness, TrainingError
 
 OFFSETS = {"ep": 0.005, "em": -0.004, "op": 0.003, "om": -0.006, "er": 0.002}
 NOISE = 1e-3
-WORDS = 20000            # limit on every sequence run to data
+WORDS = 40000            # limit on every sequence run to data
 SHORT_DWELLS = 250       # training length where the case is not about the trained codes
 
 # Tolerances against the model's best codes, in LSBs of each DAC. The eye is flat near the best tail code (the
