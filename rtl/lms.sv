@@ -32,24 +32,17 @@ module lms (
   localparam logic [8:0] LEVEL_ZERO = 9'd260;  // dlev 32 with the error trim as calibrated
   localparam logic [7:0] COARSE_DWELLS = 8'd144;
 
-  // The tail takes its votes over a whole round of the three classes and moves only when they lean
-  // one way by this many. Near its best code a tail step changes each sample by a fraction of the
-  // noise, and a bare sign of one dwell walks it several codes.
-  localparam logic signed [13:0] TAIL_MARGIN = 14'sd6;
-
   // DWELLS
   // A dwell's first counted word is the one the word register takes DWELL_SETTLE clocks after dlev
   // changes. The dlev output and the vote stage each add a clock, and at the start of training the
   // codes leave their calibration values one clock later still.
-  // The filtered data is summed for two of the eight slots a word, so a dwell counts four times
-  // DWELL_WORDS words to give the tail as many votes as all eight slots over DWELL_WORDS words.
-  // The levels vote on every slot.
+  // Two of the eight slots of a word vote, so a dwell counts four times DWELL_WORDS words and sees
+  // as many votes as all eight slots give over DWELL_WORDS words.
   logic [8:0] waiting;
   logic [9:0] remaining;
   logic [9:0] counted_words;
   logic       counting;
   logic       last_word;
-  logic [1:0] phase;        // slots phase and phase + 4 take tail votes
 
   assign counted_words = (dwell_words == 8'd0) ? 10'd4 : {dwell_words, 2'b00};
   assign counting = run && waiting == 9'd0;
@@ -60,109 +53,37 @@ module lms (
       dwell_class <= CLASS11;
       waiting <= '0;
       remaining <= '0;
-      phase <= '0;
-    end else begin
-      phase <= phase + 2'd1;
-      if (!run) begin
-        waiting <= {1'b0, dwell_settle} + 9'd3;
-        remaining <= counted_words;
-      end else if (waiting != 9'd0)
-        waiting <= waiting - 9'd1;
-      else if (!last_word)
-        remaining <= remaining - 10'd1;
-      else begin
-        dwell_class <= (dwell_class == CLASS00) ? CLASS11 : dwell_class + 2'd1;
-        waiting <= {1'b0, dwell_settle} + 9'd2;
-        remaining <= counted_words;
-      end
+    end else if (!run) begin
+      waiting <= {1'b0, dwell_settle} + 9'd3;
+      remaining <= counted_words;
+    end else if (waiting != 9'd0)
+      waiting <= waiting - 9'd1;
+    else if (!last_word)
+      remaining <= remaining - 10'd1;
+    else begin
+      dwell_class <= (dwell_class == CLASS00) ? CLASS11 : dwell_class + 2'd1;
+      waiting <= {1'b0, dwell_settle} + 9'd2;
+      remaining <= counted_words;
     end
 
   // INPUT STAGE
-  // This word and the last 11 bits of the one before, in time order. Slot k's bit d[n] is
-  // history[8k + 18], d[n-1] is history[8k + 17] and the filter's taps d[n-3] .. d[n-18] are
-  // history[8k + 15] .. history[8k].
-  logic [74:0] history;
-  logic [7:0]  err_held;
+  // Slots 0 and 4 vote. Each keeps d[n] and d[n-1] of its error bit's data bit and the filter's
+  // taps d[n-3] .. d[n-18], which for slot 0 reach 11 bits into the word before.
+  logic [18:0] window0, window4;  // d[n] in bit 18, d[n-3] in bit 15
+  logic [10:0] word_end;          // the last 11 bits of the word before
+  logic [1:0]  err_held;          // err[0], err[4]
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      history <= '0;
+      window0 <= '0;
+      window4 <= '0;
+      word_end <= '0;
       err_held <= '0;
     end else if (run) begin
-      history <= {ordered, history[74:64]};
-      err_held <= err;
-    end
-
-  // PATTERN MATCH AND LEVEL VOTES
-  logic [7:0]        matched;
-  logic [3:0]        ups, downs;
-  logic signed [4:0] level_vote;
-
-  always_comb begin
-    for (int slot = 0; slot < 8; slot++)
-      case (dwell_class)
-        CLASS11: matched[slot] = history[8 * slot + 18] & history[8 * slot + 17];
-        CLASS10: matched[slot] = history[8 * slot + 18] & !history[8 * slot + 17];
-        default: matched[slot] = !history[8 * slot + 18] & !history[8 * slot + 17];
-      endcase
-    ups = '0;
-    downs = '0;
-    for (int slot = 0; slot < 8; slot++) begin
-      ups = ups + {3'd0, matched[slot] & err_held[slot]};
-      downs = downs + {3'd0, matched[slot] & !err_held[slot]};
-    end
-  end
-
-  assign level_vote = $signed({1'b0, ups}) - $signed({1'b0, downs});
-
-  // SLOT SELECTION
-  logic [15:0]       taps_a, taps_b;         // d[n-3] in bit 15
-  logic [1:0]        matched_a, matched_b;   // matched, error bit
-  logic signed [4:0] level_vote_b;
-  logic              count_b, last_b;
-  logic [1:0]        class_b;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      taps_a <= '0;
-      taps_b <= '0;
-      matched_a <= '0;
-      matched_b <= '0;
-      level_vote_b <= '0;
-      count_b <= 1'b0;
-      last_b <= 1'b0;
-      class_b <= CLASS11;
-    end else begin
-      case (phase)
-        2'd0: begin
-          taps_a <= history[15:0];
-          taps_b <= history[47:32];
-          matched_a <= {matched[0], err_held[0]};
-          matched_b <= {matched[4], err_held[4]};
-        end
-        2'd1: begin
-          taps_a <= history[23:8];
-          taps_b <= history[55:40];
-          matched_a <= {matched[1], err_held[1]};
-          matched_b <= {matched[5], err_held[5]};
-        end
-        2'd2: begin
-          taps_a <= history[31:16];
-          taps_b <= history[63:48];
-          matched_a <= {matched[2], err_held[2]};
-          matched_b <= {matched[6], err_held[6]};
-        end
-        default: begin
-          taps_a <= history[39:24];
-          taps_b <= history[71:56];
-          matched_a <= {matched[3], err_held[3]};
-          matched_b <= {matched[7], err_held[7]};
-        end
-      endcase
-      level_vote_b <= level_vote;
-      count_b <= counting;
-      last_b <= last_word;
-      class_b <= dwell_class;
+      window0 <= {ordered[7:0], word_end};
+      word_end <= ordered[63:53];
+      window4 <= ordered[39:21];
+      err_held <= {err[4], err[0]};
     end
 
   // FILTER WEIGHTS
@@ -235,86 +156,112 @@ module lms (
   // above the RC pulse's exponential, and a vote that weighs d[n-2] settles near the least-squares
   // code, past the widest eye. The widest eye cancels h3 onwards and leaves the rest of h2.
   // A negative part is added inverted, and its one is added with the others as a count.
-  logic signed [12:0] filtered_a, filtered_b;
-  logic [1:0]         matched_c_a, matched_c_b;
-  logic signed [4:0]  level_vote_c;
+  logic [15:0]        taps0, taps4;
+  logic [8:0]         magnitude0, magnitude4;
+  logic [3:0]         negatives0, negatives4;
+  logic signed [12:0] sum0, sum4;
+
+  assign taps0 = window0[15:0];
+  assign taps4 = window4[15:0];
+
+  always_comb begin
+    sum0 = '0;
+    sum4 = '0;
+    negatives0 = '0;
+    negatives4 = '0;
+    for (int pair = 0; pair < 8; pair++) begin
+      magnitude0 = (taps0[15 - 2 * pair] == taps0[14 - 2 * pair]) ? pair_sum[pair]
+                 : {1'b0, pair_difference[pair]};
+      magnitude4 = (taps4[15 - 2 * pair] == taps4[14 - 2 * pair]) ? pair_sum[pair]
+                 : {1'b0, pair_difference[pair]};
+      sum0 = sum0 + ({13{!taps0[15 - 2 * pair]}} ^ {4'd0, magnitude0});
+      sum4 = sum4 + ({13{!taps4[15 - 2 * pair]}} ^ {4'd0, magnitude4});
+      negatives0 = negatives0 + {3'd0, !taps0[15 - 2 * pair]};
+      negatives4 = negatives4 + {3'd0, !taps4[15 - 2 * pair]};
+    end
+    sum0 = sum0 + {9'd0, negatives0};
+    sum4 = sum4 + {9'd0, negatives4};
+  end
+
+  // PATTERN MATCH
+  logic [1:0] matched;
+
+  always_comb
+    case (dwell_class)
+      CLASS11: matched = {window4[18] & window4[17], window0[18] & window0[17]};
+      CLASS10: matched = {window4[18] & !window4[17], window0[18] & !window0[17]};
+      default: matched = {!window4[18] & !window4[17], !window0[18] & !window0[17]};
+    endcase
+
+  // VOTE STAGE
+  logic signed [12:0] filtered0, filtered4;
+  logic [1:0]         matched_c, err_c;
   logic               count_c, last_c;
   logic [1:0]         class_c;
 
-  logic [8:0]         magnitude_a, magnitude_b;
-  logic [3:0]         negatives_a, negatives_b;
-  logic signed [12:0] sum_a, sum_b;
-
-  always_comb begin
-    sum_a = '0;
-    sum_b = '0;
-    negatives_a = '0;
-    negatives_b = '0;
-    for (int pair = 0; pair < 8; pair++) begin
-      magnitude_a = (taps_a[15 - 2 * pair] == taps_a[14 - 2 * pair]) ? pair_sum[pair]
-                  : {1'b0, pair_difference[pair]};
-      magnitude_b = (taps_b[15 - 2 * pair] == taps_b[14 - 2 * pair]) ? pair_sum[pair]
-                  : {1'b0, pair_difference[pair]};
-      sum_a = sum_a + ({13{!taps_a[15 - 2 * pair]}} ^ {4'd0, magnitude_a});
-      sum_b = sum_b + ({13{!taps_b[15 - 2 * pair]}} ^ {4'd0, magnitude_b});
-      negatives_a = negatives_a + {3'd0, !taps_a[15 - 2 * pair]};
-      negatives_b = negatives_b + {3'd0, !taps_b[15 - 2 * pair]};
-    end
-    sum_a = sum_a + {9'd0, negatives_a};
-    sum_b = sum_b + {9'd0, negatives_b};
-  end
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      filtered_a <= '0;
-      filtered_b <= '0;
-      matched_c_a <= '0;
-      matched_c_b <= '0;
-      level_vote_c <= '0;
+      filtered0 <= '0;
+      filtered4 <= '0;
+      matched_c <= '0;
+      err_c <= '0;
       count_c <= 1'b0;
       last_c <= 1'b0;
       class_c <= CLASS11;
     end else begin
-      filtered_a <= sum_a;
-      filtered_b <= sum_b;
-      matched_c_a <= matched_a;
-      matched_c_b <= matched_b;
-      level_vote_c <= level_vote_b;
-      count_c <= count_b && run;
-      last_c <= last_b && run;
-      class_c <= class_b;
+      filtered0 <= sum0;
+      filtered4 <= sum4;
+      matched_c <= matched;
+      err_c <= err_held;
+      count_c <= counting;
+      last_c <= last_word;
+      class_c <= dwell_class;
     end
 
-  // TAIL VOTES AND SUMS
-  // An error bit of a matched class votes up when its sign agrees with the filter's sign.
-  logic signed [1:0]  tail_vote_a, tail_vote_b;
-  logic signed [13:0] level_sum;
+  // VOTES AND SUMS
+  // A matched error bit votes up on its level when it is one. It votes up on the tail when its sign
+  // agrees with the filter's sign, because tail subtracts more of the filtered data as it rises.
+  logic signed [1:0]  level_vote0, level_vote4, tail_vote0, tail_vote4;
+  logic signed [11:0] level_sum;
   logic signed [13:0] tail_sum;
   logic               evaluate;
   logic [1:0]         class_d;
 
   always_comb begin
-    tail_vote_a = '0;
-    tail_vote_b = '0;
-    if (matched_c_a[1] && filtered_a != 13'sd0)
-      tail_vote_a = (matched_c_a[0] == !filtered_a[12]) ? 2'sd1 : -2'sd1;
-    if (matched_c_b[1] && filtered_b != 13'sd0)
-      tail_vote_b = (matched_c_b[0] == !filtered_b[12]) ? 2'sd1 : -2'sd1;
+    level_vote0 = matched_c[0] ? (err_c[0] ? 2'sd1 : -2'sd1) : 2'sd0;
+    level_vote4 = matched_c[1] ? (err_c[1] ? 2'sd1 : -2'sd1) : 2'sd0;
+    tail_vote0 = '0;
+    tail_vote4 = '0;
+    if (matched_c[0] && filtered0 != 13'sd0)
+      tail_vote0 = (err_c[0] == !filtered0[12]) ? 2'sd1 : -2'sd1;
+    if (matched_c[1] && filtered4 != 13'sd0)
+      tail_vote4 = (err_c[1] == !filtered4[12]) ? 2'sd1 : -2'sd1;
   end
 
   // LEVEL AND TAIL STEPS
+  // A level at an end of its range takes no step, and the tail moves on sums of 6 or more either way.
   logic [2:0][8:0] level;
-  logic [8:0]  level_step;
   logic [8:0]  level_now;
   logic [8:0]  level_shown;   // the level of the dwell under way
+  logic [8:0]  level_moved;
+  logic        coarse;
+  logic        level_up, level_down, level_end;
   logic [7:0]  dwells_seen;
   logic        averaging;
+  logic        tail_up, tail_down;
   logic [9:0]  tail_average;  // four fraction bits
   logic [5:0]  tail_rounded;
   logic signed [11:0] tail_gap;
 
-  assign level_step = (dwells_seen < COARSE_DWELLS) ? 9'd8 : 9'd1;
+  assign coarse = dwells_seen < COARSE_DWELLS;
   assign level_now = level[class_d];
+  assign level_up = !level_sum[11] && level_sum != 12'sd0;
+  assign level_down = level_sum[11];
+  assign level_end = level_up ? (coarse ? &level_now[8:3] : &level_now)
+                              : (coarse ? level_now[8:3] == 6'd0 : level_now == 9'd0);
+  assign level_moved = level_now + (level_up ? (coarse ? 9'd8 : 9'd1) : (coarse ? 9'h1F8 : 9'h1FF));
+  assign tail_up = !tail_sum[13] && (|tail_sum[12:3] || &tail_sum[2:1]);
+  assign tail_down = tail_sum[13] && (!(&tail_sum[12:3]) || (!tail_sum[2] && !(&tail_sum[1:0])));
   assign tail_rounded = 6'((tail_average + 10'd8) >> 4);
   assign tail_gap = $signed({2'd0, tail, 4'd0}) - $signed({2'd0, tail_average});
 
@@ -343,32 +290,27 @@ module lms (
       class_d <= class_c;
       averaging <= evaluate;
       if (count_c) begin
-        level_sum <= level_sum + 14'(level_vote_c);
-        tail_sum <= tail_sum + 14'(tail_vote_a) + 14'(tail_vote_b);
+        level_sum <= level_sum + 12'(level_vote0) + 12'(level_vote4);
+        tail_sum <= tail_sum + 14'(tail_vote0) + 14'(tail_vote4);
       end
 
       // end of dwell: the class's level steps, the tail steps once a round
       if (evaluate) begin
         level_sum <= '0;
-        if (level_sum > 0) begin
-          if (level_now > 9'd511 - level_step)
+        if (level_up || level_down) begin
+          if (level_end)
             railed <= 1'b1;
           else
-            level[class_d] <= level_now + level_step;
-        end else if (level_sum < 0) begin
-          if (level_now < level_step)
-            railed <= 1'b1;
-          else
-            level[class_d] <= level_now - level_step;
+            level[class_d] <= level_moved;
         end
         if (dwells_seen != 8'hFF)
           dwells_seen <= dwells_seen + 8'd1;
         if (class_d == CLASS00) begin
           tail_sum <= '0;
           tail_average <= 10'($signed({2'd0, tail_average}) + (tail_gap >>> 4));
-          if (tail_sum >= TAIL_MARGIN && tail != 6'd63)
+          if (tail_up && tail != 6'd63)
             tail <= tail + 6'd1;
-          else if (tail_sum <= -TAIL_MARGIN && tail != 6'd0)
+          else if (tail_down && tail != 6'd0)
             tail <= tail - 6'd1;
         end
       end
