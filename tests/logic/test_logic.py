@@ -6,7 +6,7 @@ from cocotb.triggers import RisingEdge, Timer
 from igura import codes as level_table
 from igura import model
 from igura.model import MID, Front, Lane
-from igura.train import STATES, Harness, TrainingError
+from igura.train import HARNESS_LATENCY, LANE_LATENCY, STATES, Harness, TrainingError
 
 OFFSETS = {"ep": 0.005, "em": -0.004, "op": 0.003, "om": -0.006, "er": 0.002}
 NOISE = 1e-3
@@ -146,6 +146,52 @@ async def error_bits_pair_with_their_data_bits(dut):
         f"rotated pairing trained as well as the right one {found}"
 
 
+async def counted_words(dut, lane, dwells, settle=None):
+    """Train for `dwells` dwells and return, for every counted word, the dlev, error trim and cal_zero the model
+    decided it on, with those the logic showed for the word's dwell."""
+    harness = Harness(dut, lane, record=True)
+    await harness.start()
+    await harness.write("train_dwells", dwells)
+    if settle is not None:
+        await harness.write("dwell_settle", settle)
+    # The vote stage holds the word the harness drove this many steps before: the harness latency, the word
+    # register and the vote stage's own register.
+    behind = HARNESS_LATENCY + 1
+    found = []
+    while harness.state() != STATES["data"]:
+        if harness.words > WORDS:
+            raise TrainingError(f"no data after {WORDS} word clocks")
+        await harness.step()
+        if not int(dut.training.counting.value):
+            continue
+        index = len(harness.record["codes"]) - 1 - behind
+        used = harness.record["codes"][index]
+        driven = harness.record["err"][index]
+        held = int(dut.training.err_held.value)
+        assert held == (driven & 1) | ((driven >> 3) & 2), f"word {index}: the vote stage holds another word's error bits"
+        shown = (int(dut.dlev.value), int(dut.trim_er.value), 0)
+        found.append(((used.dlev, used.trim["er"], used.cal_zero), shown))
+    return found
+
+
+@cocotb.test()
+async def counted_words_see_their_own_level(dut):
+    # The model decides each word on the codes of the lane's latency before, so a dwell that counted a word
+    # decided on the class before it would show here. A settling one word short must show it.
+    front = Front.example()
+    found = await counted_words(dut, Lane(front, rc_ratio=1.0, seed=14, offsets=OFFSETS, noise_rms=NOISE), 120)
+    stale = [(used, shown) for used, shown in found if used != shown]
+    dut._log.info(f"DWELL_SETTLE as reset: {len(stale)} of {len(found)} counted words decided on another level")
+    assert len(found) >= 119 * 32, f"only {len(found)} counted words"
+    assert not stale, f"{len(stale)} counted words decided on another level, first {stale[:3]}"
+
+    short = await counted_words(dut, Lane(front, rc_ratio=1.0, seed=14, offsets=OFFSETS, noise_rms=NOISE), 60,
+                                settle=LANE_LATENCY - 1)
+    stale = [(used, shown) for used, shown in short if used != shown]
+    dut._log.info(f"DWELL_SETTLE {LANE_LATENCY - 1}: {len(stale)} of {len(short)} counted words on another level")
+    assert stale, "settling one word short of the lane's latency left no counted word on another level"
+
+
 # STEPS THAT CAN'T SUCCEED
 
 @cocotb.test()
@@ -261,6 +307,50 @@ async def idle_in_every_step(dut):
     moved = {name: (held[name], value) for name, value in outputs(dut).items() if value != held[name]}
     if moved:
         misses.append(f"data: codes changed across idle {moved}")
+    assert not misses, "; ".join(misses)
+
+
+def levels(dut):
+    return {name: int(getattr(dut.training, name).value) for name in ("level11", "level10", "level00", "dwell_class")}
+
+
+@cocotb.test()
+async def idle_late_in_training_holds_codes(dut):
+    # Idle is taken at the end of a dwell late in training. Every code, the tail included, must hold through idle
+    # and wake, and training must go on from the same levels. The tail takes its average on the way to data only,
+    # so the case looks for an idle at which the tail is off its average.
+    lane = Lane(Front.example(), rc_ratio=1.0, seed=15, offsets=OFFSETS, noise_rms=NOISE)
+    harness = Harness(dut, lane)
+    await harness.start()
+    await harness.write("train_dwells", SHORT_DWELLS)
+    await harness.run(WORDS, lambda: harness.state() == STATES["train"] and int(dut.control.dwells.value) >= 200)
+    misses = []
+    off_average = False
+    for _ in range(4):
+        await harness.run(WORDS, lambda: int(dut.training.tail.value) != int(dut.training.tail_rounded.value))
+        dut.idle_request.value = 1
+        await harness.run(400, lambda: harness.state() == STATES["idle"])
+        held = {name: value for name, value in outputs(dut).items() if name != "bias_en"}
+        held_levels = levels(dut)
+        off_average |= held["tail"] != int(dut.training.tail_rounded.value)
+        for _ in range(50):
+            await harness.step()
+            moved = {name: (value, outputs(dut)[name]) for name, value in held.items() if outputs(dut)[name] != value}
+            if moved:
+                misses.append(f"codes moved in idle {moved}")
+                break
+        dut.idle_request.value = 0
+        await harness.run(WORDS, lambda: harness.state() not in (STATES["idle"], STATES["wake"]))
+        if harness.state() != STATES["train"]:
+            misses.append(f"woke into state {harness.state()}, not training")
+        moved = {name: (value, outputs(dut)[name]) for name, value in held.items() if outputs(dut)[name] != value}
+        if moved or levels(dut) != held_levels:
+            misses.append(f"training resumed from other codes {moved} or levels {held_levels}, {levels(dut)}")
+        if off_average or misses:
+            break
+    assert off_average, "the tail sat on its average at every idle, so the case shows nothing"
+    await harness.train(WORDS)
+    assert harness.status("trained")
     assert not misses, "; ".join(misses)
 
 
