@@ -36,8 +36,8 @@ module lms (
   // A dwell's first counted word is the one the word register takes DWELL_SETTLE clocks after dlev
   // changes. The dlev output and the vote stage each add a clock, and at the start of training the
   // codes leave their calibration values one clock later still.
-  // Two of the eight slots of a word vote, so a dwell counts four times DWELL_WORDS words and sees
-  // as many votes as all eight slots give over DWELL_WORDS words.
+  // Two of the eight slots of a word vote on the levels, so a dwell counts four times DWELL_WORDS
+  // words and sees as many votes as all eight slots give over DWELL_WORDS words.
   logic [8:0] waiting;
   logic [9:0] remaining;
   logic [9:0] counted_words;
@@ -67,9 +67,11 @@ module lms (
     end
 
   // INPUT STAGE
-  // Slots 0 and 4 vote. Each keeps d[n] and d[n-1] of its error bit's data bit and the filter's
-  // taps d[n-3] .. d[n-18], which for slot 0 reach 11 bits into the word before.
-  logic [18:0] window0, window4;  // d[n] in bit 18, d[n-3] in bit 15
+  // Slots 0 and 4 vote on the levels and slot 0 on the tail. Slot 0 keeps d[n] and d[n-1] of its
+  // error bit's data bit and the filter's taps d[n-3] .. d[n-18], which reach 11 bits into the
+  // word before. Slot 4 keeps d[n] and d[n-1].
+  logic [18:0] window0;           // d[n] in bit 18, d[n-3] in bit 15
+  logic [1:0]  window4;
   logic [10:0] word_end;          // the last 11 bits of the word before
   logic [1:0]  err_held;          // err[0], err[4]
 
@@ -82,7 +84,7 @@ module lms (
     end else if (run) begin
       window0 <= {ordered[7:0], word_end};
       word_end <= ordered[63:53];
-      window4 <= ordered[39:21];
+      window4 <= ordered[39:38];
       err_held <= {err[4], err[0]};
     end
 
@@ -156,31 +158,23 @@ module lms (
   // above the RC pulse's exponential, and a vote that weighs d[n-2] settles near the least-squares
   // code, past the widest eye. The widest eye cancels h3 onwards and leaves the rest of h2.
   // A negative part is added inverted, and its one is added with the others as a count.
-  logic [15:0]        taps0, taps4;
-  logic [8:0]         magnitude0, magnitude4;
-  logic [3:0]         negatives0, negatives4;
-  logic signed [12:0] sum0, sum4;
+  logic [15:0]        taps0;
+  logic [8:0]         magnitude0;
+  logic [3:0]         negatives0;
+  logic signed [12:0] sum0;
 
   assign taps0 = window0[15:0];
-  assign taps4 = window4[15:0];
 
   always_comb begin
     sum0 = '0;
-    sum4 = '0;
     negatives0 = '0;
-    negatives4 = '0;
     for (int pair = 0; pair < 8; pair++) begin
       magnitude0 = (taps0[15 - 2 * pair] == taps0[14 - 2 * pair]) ? pair_sum[pair]
                  : {1'b0, pair_difference[pair]};
-      magnitude4 = (taps4[15 - 2 * pair] == taps4[14 - 2 * pair]) ? pair_sum[pair]
-                 : {1'b0, pair_difference[pair]};
       sum0 = sum0 + ({13{!taps0[15 - 2 * pair]}} ^ {4'd0, magnitude0});
-      sum4 = sum4 + ({13{!taps4[15 - 2 * pair]}} ^ {4'd0, magnitude4});
       negatives0 = negatives0 + {3'd0, !taps0[15 - 2 * pair]};
-      negatives4 = negatives4 + {3'd0, !taps4[15 - 2 * pair]};
     end
     sum0 = sum0 + {9'd0, negatives0};
-    sum4 = sum4 + {9'd0, negatives4};
   end
 
   // PATTERN MATCH
@@ -188,13 +182,13 @@ module lms (
 
   always_comb
     case (dwell_class)
-      CLASS11: matched = {window4[18] & window4[17], window0[18] & window0[17]};
-      CLASS10: matched = {window4[18] & !window4[17], window0[18] & !window0[17]};
-      default: matched = {!window4[18] & !window4[17], !window0[18] & !window0[17]};
+      CLASS11: matched = {window4[1] & window4[0], window0[18] & window0[17]};
+      CLASS10: matched = {window4[1] & !window4[0], window0[18] & !window0[17]};
+      default: matched = {!window4[1] & !window4[0], !window0[18] & !window0[17]};
     endcase
 
   // VOTE STAGE
-  logic signed [12:0] filtered0, filtered4;
+  logic signed [12:0] filtered0;
   logic [1:0]         matched_c, err_c;
   logic               count_c, last_c;
   logic [1:0]         class_c;
@@ -202,7 +196,6 @@ module lms (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       filtered0 <= '0;
-      filtered4 <= '0;
       matched_c <= '0;
       err_c <= '0;
       count_c <= 1'b0;
@@ -210,7 +203,6 @@ module lms (
       class_c <= CLASS11;
     end else begin
       filtered0 <= sum0;
-      filtered4 <= sum4;
       matched_c <= matched;
       err_c <= err_held;
       count_c <= counting;
@@ -221,7 +213,7 @@ module lms (
   // VOTES AND SUMS
   // A matched error bit votes up on its level when it is one. It votes up on the tail when its sign
   // agrees with the filter's sign, because tail subtracts more of the filtered data as it rises.
-  logic signed [1:0]  level_vote0, level_vote4, tail_vote0, tail_vote4;
+  logic signed [1:0]  level_vote0, level_vote4, tail_vote;
   logic signed [11:0] level_sum;
   logic signed [13:0] tail_sum;
   logic               evaluate;
@@ -230,16 +222,17 @@ module lms (
   always_comb begin
     level_vote0 = matched_c[0] ? (err_c[0] ? 2'sd1 : -2'sd1) : 2'sd0;
     level_vote4 = matched_c[1] ? (err_c[1] ? 2'sd1 : -2'sd1) : 2'sd0;
-    tail_vote0 = '0;
-    tail_vote4 = '0;
+    tail_vote = '0;
     if (matched_c[0] && filtered0 != 13'sd0)
-      tail_vote0 = (err_c[0] == !filtered0[12]) ? 2'sd1 : -2'sd1;
-    if (matched_c[1] && filtered4 != 13'sd0)
-      tail_vote4 = (err_c[1] == !filtered4[12]) ? 2'sd1 : -2'sd1;
+      tail_vote = (err_c[0] == !filtered0[12]) ? 2'sd1 : -2'sd1;
   end
 
   // LEVEL AND TAIL STEPS
-  // A level at an end of its range takes no step, and the tail moves on sums of 6 or more either way.
+  // The tail takes its votes over two rounds of the three classes, as many as all eight slots give
+  // in one round, and moves only when they lean one way by 6 or more. Near its best code a tail step
+  // changes each sample by a fraction of the noise, and a bare sign of one dwell walks it several
+  // codes. When training ends the tail is set to its average over the last rounds, so it does not
+  // stay wherever its dither happened to leave it.
   logic [2:0][8:0] level;
   logic [8:0]  level_now;
   logic [8:0]  level_shown;   // the level of the dwell under way
@@ -249,6 +242,7 @@ module lms (
   logic [7:0]  dwells_seen;
   logic        averaging;
   logic        tail_up, tail_down;
+  logic        second_round;
   logic [9:0]  tail_average;  // four fraction bits
   logic [5:0]  tail_rounded;
   logic signed [11:0] tail_gap;
@@ -276,6 +270,7 @@ module lms (
       averaging <= 1'b0;
       tail <= '0;
       tail_average <= '0;
+      second_round <= 1'b0;
       railed <= 1'b0;
     end else if (!run) begin
       level_sum <= '0;
@@ -291,10 +286,11 @@ module lms (
       averaging <= evaluate;
       if (count_c) begin
         level_sum <= level_sum + 12'(level_vote0) + 12'(level_vote4);
-        tail_sum <= tail_sum + 14'(tail_vote0) + 14'(tail_vote4);
+        tail_sum <= tail_sum + 14'(tail_vote);
       end
 
-      // end of dwell: the class's level steps, the tail steps once a round
+      // end of dwell: the class's level steps unless it is at an end of its range, the tail steps
+      // every second round
       if (evaluate) begin
         level_sum <= '0;
         if (level_up || level_down) begin
@@ -306,12 +302,15 @@ module lms (
         if (dwells_seen != 8'hFF)
           dwells_seen <= dwells_seen + 8'd1;
         if (class_d == CLASS00) begin
-          tail_sum <= '0;
           tail_average <= 10'($signed({2'd0, tail_average}) + (tail_gap >>> 4));
-          if (tail_up && tail != 6'd63)
-            tail <= tail + 6'd1;
-          else if (tail_down && tail != 6'd0)
-            tail <= tail - 6'd1;
+          second_round <= !second_round;
+          if (second_round) begin
+            tail_sum <= '0;
+            if (tail_up && tail != 6'd63)
+              tail <= tail + 6'd1;
+            else if (tail_down && tail != 6'd0)
+              tail <= tail - 6'd1;
+          end
         end
       end
     end
