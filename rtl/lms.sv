@@ -92,23 +92,23 @@ module lms (
   // The tail's filter weighs d[n-3-j] by TAIL_DECAY^j, with weight[0] 255 and each weight the one
   // before times tail_decay/256, rounded. Taps are taken in pairs, and a pair's part of the sum is
   // plus or minus the pair's sum or difference of weights, so only those are kept. They are
-  // computed one multiplier bit a clock after reset and after every change of tail_decay.
+  // computed after reset and after every change of tail_decay, one multiplier bit a clock from the
+  // lowest, with the product shifted right and a one added at bit 7 to round. A ninth clock stores
+  // each weight.
   logic [7:0][8:0] pair_sum;
   logic [7:0][7:0] pair_difference;
   logic [7:0]  decay_used;
   logic        computing;
   logic        weights_ready;
   logic [3:0]  weight_tap;      // tap whose weight is being computed
-  logic [2:0]  multiplier_bit;
-  logic [15:0] multiplicand;
+  logic [3:0]  multiplier_bit;
   logic [7:0]  multiplier;
-  logic [15:0] product;         // weight times decay, with 128 to round
-  logic [15:0] product_next;
+  logic [8:0]  product;         // its top bits, 8 to 16 once every bit is in
+  logic [9:0]  product_next;
   logic [7:0]  weight_before;
-  logic [7:0]  weight_next;
 
-  assign product_next = product + (multiplier[0] ? multiplicand : 16'd0);
-  assign weight_next = product_next[15:8];
+  assign product_next = {1'b0, product} + {2'd0, multiplier[0] ? weight_before : 8'd0}
+                      + {9'd0, multiplier_bit == 4'd7};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -119,7 +119,6 @@ module lms (
       weights_ready <= 1'b0;
       weight_tap <= '0;
       multiplier_bit <= '0;
-      multiplicand <= '0;
       multiplier <= '0;
       product <= '0;
       weight_before <= '0;
@@ -129,24 +128,23 @@ module lms (
       weights_ready <= 1'b1;
       weight_tap <= 4'd1;
       multiplier_bit <= '0;
-      multiplicand <= 16'd255;
       multiplier <= tail_decay;
-      product <= 16'd128;
+      product <= '0;
       weight_before <= 8'd255;
     end else if (computing) begin
-      multiplier_bit <= multiplier_bit + 3'd1;
-      multiplicand <= multiplicand << 1;
-      multiplier <= multiplier >> 1;
-      product <= product_next;
-      if (multiplier_bit == 3'd7) begin
+      if (multiplier_bit != 4'd8) begin
+        multiplier_bit <= multiplier_bit + 4'd1;
+        multiplier <= multiplier >> 1;
+        product <= product_next[9:1];
+      end else begin
         if (weight_tap[0]) begin
-          pair_sum <= {{1'b0, weight_before} + {1'b0, weight_next}, pair_sum[7:1]};
-          pair_difference <= {weight_before - weight_next, pair_difference[7:1]};
+          pair_sum <= {{1'b0, weight_before} + product, pair_sum[7:1]};
+          pair_difference <= {weight_before - product[7:0], pair_difference[7:1]};
         end
-        weight_before <= weight_next;
-        multiplicand <= {8'd0, weight_next};
+        weight_before <= product[7:0];
+        multiplier_bit <= '0;
         multiplier <= decay_used;
-        product <= 16'd128;
+        product <= '0;
         weight_tap <= weight_tap + 4'd1;
         if (weight_tap == 4'd15)
           computing <= 1'b0;
