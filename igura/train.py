@@ -24,9 +24,9 @@ RELEASE_WORDS = 3       # word clocks from rst low until the logic's synchronize
 # the 1:2 tree's outputs within 14 UI (0.88 ns) of its sampling: 7 UI waiting for the last bit of its group of
 # eight, under 1 UI through the sampler and mux (lane.tap_delay_ui 0.67 at slow) and at most one input bit in
 # each 1:2 stage (2 and 4 UI). It is at the 1:8's output 5.17 ns later (cmos_tb.latency_q0_cycles, 10.34 cycles
-# of 2 GHz at slow), 0.43 ns after the word clock edge that loads it (cmos_tb.ckw_to_q_ps). That edge is 13.0 ns
-# or more after the code's, so it is the fourth (16 ns), and the word register takes the word at the fifth. At tt
-# the sum is 12.1 ns, so the latency is the same.
+# of 2 GHz at slow), 0.43 ns after the word clock edge that loads it (cmos_tb.ckw_to_q_ps). That edge is 12.9 ns
+# or more after the code's, so it is the fourth (16 ns), and the word register takes the word at the fifth. The
+# sum is 11.9 ns at tt, so slow sets the latency.
 LANE_LATENCY = 5
 # The harness reads the codes a clock after they change, and the word it drives is registered a clock later.
 HARNESS_LATENCY = 2

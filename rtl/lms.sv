@@ -156,23 +156,23 @@ module lms (
   // above the RC pulse's exponential, and a vote that weighs d[n-2] settles near the least-squares
   // code, past the widest eye. The widest eye cancels h3 onwards and leaves the rest of h2.
   // A negative part is added inverted, and its one is added with the others as a count.
-  logic [15:0]        taps0;
-  logic [8:0]         magnitude0;
-  logic [3:0]         negatives0;
-  logic signed [12:0] sum0;
+  logic [15:0]        taps;
+  logic [8:0]         magnitude;
+  logic [3:0]         negatives;
+  logic signed [12:0] filter_sum;
 
-  assign taps0 = window0[15:0];
+  assign taps = window0[15:0];
 
   always_comb begin
-    sum0 = '0;
-    negatives0 = '0;
+    filter_sum = '0;
+    negatives = '0;
     for (int pair = 0; pair < 8; pair++) begin
-      magnitude0 = (taps0[15 - 2 * pair] == taps0[14 - 2 * pair]) ? pair_sum[pair]
+      magnitude = (taps[15 - 2 * pair] == taps[14 - 2 * pair]) ? pair_sum[pair]
                  : {1'b0, pair_difference[pair]};
-      sum0 = sum0 + ({13{!taps0[15 - 2 * pair]}} ^ {4'd0, magnitude0});
-      negatives0 = negatives0 + {3'd0, !taps0[15 - 2 * pair]};
+      filter_sum = filter_sum + ({13{!taps[15 - 2 * pair]}} ^ {4'd0, magnitude});
+      negatives = negatives + {3'd0, !taps[15 - 2 * pair]};
     end
-    sum0 = sum0 + {9'd0, negatives0};
+    filter_sum = filter_sum + {9'd0, negatives};
   end
 
   // PATTERN MATCH
@@ -186,21 +186,21 @@ module lms (
     endcase
 
   // VOTE STAGE
-  logic signed [12:0] filtered0;
+  logic signed [12:0] filtered;
   logic [1:0]         matched_c, err_c;
   logic               count_c, last_c;
   logic [1:0]         class_c;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      filtered0 <= '0;
+      filtered <= '0;
       matched_c <= '0;
       err_c <= '0;
       count_c <= 1'b0;
       last_c <= 1'b0;
       class_c <= CLASS11;
     end else begin
-      filtered0 <= sum0;
+      filtered <= filter_sum;
       matched_c <= matched;
       err_c <= err_held;
       count_c <= counting;
@@ -221,16 +221,16 @@ module lms (
     level_vote0 = matched_c[0] ? (err_c[0] ? 2'sd1 : -2'sd1) : 2'sd0;
     level_vote4 = matched_c[1] ? (err_c[1] ? 2'sd1 : -2'sd1) : 2'sd0;
     tail_vote = '0;
-    if (matched_c[0] && filtered0 != 13'sd0)
-      tail_vote = (err_c[0] == !filtered0[12]) ? 2'sd1 : -2'sd1;
+    if (matched_c[0] && filtered != 13'sd0)
+      tail_vote = (err_c[0] == !filtered[12]) ? 2'sd1 : -2'sd1;
   end
 
   // LEVEL AND TAIL STEPS
-  // The tail takes its votes over two rounds of the three classes, as many as all eight slots give
-  // in one round, and moves only when they lean one way by 6 or more. Near its best code a tail step
-  // changes each sample by a fraction of the noise, and a bare sign of one dwell walks it several
-  // codes. When training ends the tail is set to its average over the last rounds, so it does not
-  // stay wherever its dither happened to leave it.
+  // The tail takes its votes over two rounds of the three classes, as many as all eight slots
+  // give in one round, and moves only when they lean one way by 6 or more. Near its best code a
+  // tail step changes each sample by a fraction of the noise, and a bare sign of one dwell walks it
+  // several codes. When training ends the tail is set to its average over the last rounds, so it
+  // does not stay wherever its dither happened to leave it.
   logic [2:0][8:0] level;
   logic [8:0]  level_now;
   logic [8:0]  level_shown;   // the level of the dwell under way
@@ -252,6 +252,7 @@ module lms (
   assign level_end = level_up ? (coarse ? &level_now[8:3] : &level_now)
                               : (coarse ? level_now[8:3] == 6'd0 : level_now == 9'd0);
   assign level_moved = level_now + (level_up ? (coarse ? 9'd8 : 9'd1) : (coarse ? 9'h1F8 : 9'h1FF));
+  // tail_sum at 6 or more, and at -6 or less
   assign tail_up = !tail_sum[13] && (|tail_sum[12:3] || &tail_sum[2:1]);
   assign tail_down = tail_sum[13] && (!(&tail_sum[12:3]) || (!tail_sum[2] && !(&tail_sum[1:0])));
   assign tail_rounded = 6'((tail_average + 10'd8) >> 4);
@@ -275,7 +276,8 @@ module lms (
       tail_sum <= '0;
       evaluate <= 1'b0;
       averaging <= 1'b0;
-      // The tail takes its average on the way to data only, so it holds through an idle in training.
+      // The tail takes its average on the way to data only, so it holds through an idle in
+      // training.
       if (data)
         tail <= tail_rounded;
     end else begin

@@ -38,7 +38,7 @@ The sequencer (`sequencer`) runs each step once after reset, with its own time-o
 | +h1 samplers | 2 | `cal_zero` 1, `sel_force` 01, `h1` and `dlev` 32, `tail` 0 | both searches done | `CAL_TIMEOUT` (1024 words) | a railed search: code 32 and a status bit. A time-out: code 32 and a status bit |
 | -h1 samplers | 3 | as above, `sel_force` 10 | both searches done | `CAL_TIMEOUT` | as above |
 | Error sampler | 4 | as above, `sel_force` 00 | search done | `CAL_TIMEOUT` | as above |
-| Training | 5 | `cal_zero` 0, `sel_force` 00 | `TRAIN_DWELLS` dwells (600, 6600 words) | its own length | a level at an end code sets a status bit |
+| Training | 5 | `cal_zero` 0, `sel_force` 00 | `TRAIN_DWELLS` dwells (600, 24,000 words or 96 µs) | its own length | a level at an end code sets a status bit |
 | Data | 6 | every code held | | | |
 
 A failed step never stops the sequence. It leaves its defined code and the next step starts. The nominal code is taken on an RC time-out because no end of the range is known to be nearer.
@@ -63,7 +63,20 @@ Sign-sign LMS runs on pattern-filtered error levels, because with h1 unrolled a 
 - L10, for (1, 0);
 - L00, for (0, 0).
 
-`dlev` takes each level in turn for one dwell. A dwell skips `DWELL_SETTLE` words while the new level settles and then counts `DWELL_WORDS` words. Only error bits whose pattern matches the dwell's class vote. At the end of the dwell the class's level moves one step toward the side with more votes (up on more ones) and the next class follows.
+`dlev` takes each level in turn for one dwell. The error bits of slots 0 and 4 vote, and only those whose pattern matches the dwell's class. A dwell counts four times `DWELL_WORDS` words, so it sees as many votes as all eight slots would give over `DWELL_WORDS` words. At the end of the dwell the class's level moves one step toward the side with more votes (up on more ones) and the next class follows.
+
+The first counted word of a dwell is the one that the word register takes `DWELL_SETTLE` word clocks after `dlev` changes. That must cover the lane's latency from a code output to the first word decided wholly on the new code, 5 word clocks at slow:
+
+| Part of the path | Time at slow | Source |
+|---|---|---|
+| DAC within half an h1 LSB | 7.3 ns | `dac_tb.settle_ns`, a run from power-up, which bounds a code step because a step moves no bias line |
+| sampling instant of a word's earliest bit to the 1:2 tree's outputs | 0.88 ns (14 UI) | 7 UI for the last bit of its group of eight, `lane.tap_delay_ui` (0.67 UI) through the sampler and mux, one input bit in each 1:2 stage (2 and 4 UI) |
+| 1:2 tree's output to the 1:8's output | 5.17 ns | `cmos_tb.latency_q0_cycles`, 10.34 cycles of the 2 GHz clock |
+| less the 1:8's output delay after its load edge | -0.43 ns | `cmos_tb.ckw_to_q_ps` |
+
+The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
+
+The tail follows a dwell's end two clocks after `dlev`, and `h1` and the data trims three, so the first one or two words counted in the next dwell can still be decided with the previous `h1` or tail, at most one code away. Every code is final on the clock on which the sequencer acts on the dwell's end.
 
 A level is kept in eighths of a dlev code (9 bits). Its top six bits drive `dlev`, and its fine part, less 4 and halved, is added to the error sampler's calibrated trim, whose step is a quarter of dlev's. The error threshold therefore resolves 1.5 mV where the dlev DAC alone would resolve 6 mV. For the first 144 dwells after reset a level steps a whole dlev code, to reach its range quickly, and an eighth after that. Every level starts at 260 (dlev 32 and the error trim as calibrated), which is zero volts after calibration.
 
@@ -74,13 +87,13 @@ The first tap and the common offset follow from the levels. One eighth of a dlev
 
 Sign-sign steps leave each level dithering, so both results pass a first-order average with a time constant of 16 dwells before they reach the outputs.
 
-The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data. The filter is a digital IIR of d[n-3], d[n-4], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits. It leaves d[n-2] out because the channel's h2 still lies on the main lobe, well above the RC pulse's exponential. A vote that weighs d[n-2] settles near the least-squares code of the tail cursors, while the widest eye at 1e-12 cancels h3 onwards and leaves the rest of h2. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of one round of the three classes move the tail by one code only when they lean one way by 6 or more. When training ends the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither.
+The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data, on slot 0 alone. The filter is a digital IIR of d[n-3], d[n-4], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits. Its weights are computed one multiplier bit a clock after reset and after every write of `TAIL_DECAY`, and only the sum and the difference of each pair of weights are kept, because a pair of taps adds plus or minus one of the two. It leaves d[n-2] out because the channel's h2 still lies on the main lobe, well above the RC pulse's exponential. A vote that weighs d[n-2] settles near the least-squares code of the tail cursors, while the widest eye at 1e-12 cancels h3 onwards and leaves the rest of h2. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of two rounds of the three classes, as many as all eight slots give in one round, move the tail by one code only when they lean one way by 6 or more. When training ends the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither. That happens on the way to data only. An idle taken during training holds the tail where it is, with every other code.
 
 ## Idle
 
 While `idle_request` is high in data, `bias_en` is low and every code is held. When it falls, the logic waits `BIAS_SETTLE` word clocks (75, 300 ns) with the bias on and returns to data without retraining.
 
-A request during RC tuning or offset calibration waits for the running step to end, so no search is left half done. The sequence then goes idle, and after wake it runs the next step. A request during training is taken at the end of the current dwell, and training starts its count of dwells again after wake, from the levels it had reached. Only a trained lane goes from idle straight to data.
+A request during RC tuning or offset calibration waits for the running step to end, so no search is left half done. The sequence then goes idle, and after wake it runs the next step. A request during training is taken at the end of the current dwell, with every code held, and training starts its count of dwells again after wake, from the levels and codes it had reached. Only a trained lane goes from idle straight to data.
 
 ## PRBS checkers
 
@@ -94,8 +107,8 @@ Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered
 | 0x01 | STATE | R | 0 | sequencer state, as in the sequence table (0 start, 7 idle, 8 wake) |
 | 0x02 | TRIM_SETTLE | RW | 4 | words skipped after each trial code |
 | 0x03 | TRIM_WORDS | RW | 4 | words counted for each trial |
-| 0x04 | DWELL_SETTLE | RW | 3 | words skipped after `dlev` changes |
-| 0x05 | DWELL_WORDS | RW | 8 | words counted in each dwell |
+| 0x04 | DWELL_SETTLE | RW | 6 | word clocks from a change of `dlev` to the first counted word at the word register, at least the lane's latency of 5 (Training) |
+| 0x05 | DWELL_WORDS | RW | 8 | a dwell counts four times this many words |
 | 0x06 | TRAIN_DWELLS | RW | 600 | length of training |
 | 0x07 | TAIL_DECAY | RW | 205 | decay per UI of the filtered decided data, in 1/256 |
 | 0x08 | BIAS_SETTLE | RW | 75 | word clocks from wake to data |
@@ -130,7 +143,7 @@ Registers take their values from the reset of the logic, and a write to them dur
 
 ## Verification
 
-The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about 2 minutes on one core.
+The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. The model decides each word on the codes of the lane's latency before (5 word clocks, Training), so the harness, which reads the codes a clock after they change and whose word is registered a clock later, holds them three clocks. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about MINUTES minutes on one core.
 
 The model's best codes are those of `igura.model.best_codes` at the tuned RC code: the tail code with the widest statistical eye at 1e-12, and the h1 code with the widest margin. They are found for the lane the logic sees in the bench, with 1 mV rms noise and no jitter, since the bit-level lane samples at fixed instants. A trained lane must land within 2 codes of the best h1 and 4 codes of the best tail. On the example front the eye is flat near its best tail code (it loses under 3% over four codes either side). Calibrated trims must be within 1.5 codes of the value that cancels each sampler's offset.
 
@@ -140,11 +153,13 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `training_over_swept_fronts` | two variants of the example front, read on a 0.45 ps and a 0.55 ps time step (h1 of 40 and 56 mV) with the tap scaled by 1.4 and 0.7 (best tail 13 and 26): h1 and tail within tolerance |
 | `ctle_offset_learned_through_l00` | a 10 mV CTLE offset moves the four data trims by 13 codes (within 3), and the error trim by no more than a level's fine part |
 | `error_bits_pair_with_their_data_bits` | trained within tolerance with `err[k]` paired with `word[k]`, and outside it with the error bits rotated by one slot |
+| `counted_words_see_their_own_level` | over 120 dwells, every counted word was decided on the `dlev`, error trim and `cal_zero` that the logic showed for its dwell, and the vote stage held the error bits of the word the harness drove three clocks before; with `DWELL_SETTLE` one word short of the latency some counted words were not |
 | `resistor_flag_high`, `resistor_flag_low` | RC at 0.5 and 1.7 times nominal: end code, flag and a trained lane |
 | `trim_beyond_range_rails_to_mid_scale` | a sampler offset a third beyond the trim's reach (64 mV on the example front): railed bit, trim 32, the other samplers unaffected, a trained lane |
 | `tuning_time_out` | a 12-word RC time-out at 0.6 times nominal RC (code 13 when tuned): status bit, code 1000, a trained lane |
 | `calibration_time_out` | a 20-word calibration time-out: status bit, every trim 32, a trained lane |
 | `idle_in_every_step` | idle requested in each of the five steps: bias on to the end of the step, codes held in idle, wake into the right step and a trained lane; then idle from data returns to data with every code unchanged |
+| `idle_late_in_training_holds_codes` | idle requested after 200 dwells with the tail off its average: every code held from the first clock of idle, training resumed from the same codes and levels, a trained lane |
 | `prbs7_counts_injected_errors`, `prbs31_counts_injected_errors` | 15 errors injected in bursts of 1 to 5 are counted exactly, the other checker stays unlocked |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
@@ -160,4 +175,4 @@ With the error bits rotated by one slot the same logic trained h1 25 and tail 62
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
-`igura.train.train(front, rc_ratio, seed=1, words=20000)` runs the same logic from reset through the whole sequence and returns the codes it settled on with a trace of `h1`, `tail`, `dlev`, L11, L10 and L00 (in eighths of a dlev code) against word clocks. It raises `TrainingError` when the sequence does not reach data within `words` word clocks. Its unit test in `tests/logic/test_bench.py` trains the front read at 0.55 ps with the tap at 0.7, where the least-squares tail code lies 7 codes past the widest eye.
+`igura.train.train(front, rc_ratio, seed=1, words=40000)` runs the same logic from reset through the whole sequence and returns the codes it settled on with a trace of `h1`, `tail`, `dlev`, L11, L10 and L00 (in eighths of a dlev code) against word clocks. It raises `TrainingError` when the sequence does not reach data within `words` word clocks. Its unit test in `tests/logic/test_bench.py` trains the front read at 0.55 ps with the tap at 0.7, where the least-squares tail code lies 7 codes past the widest eye.
