@@ -89,6 +89,8 @@ Sign-sign steps leave each level dithering, so both results pass a first-order a
 
 The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data, on slot 0 alone. The filter is a digital IIR of d[n-3], d[n-4], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits. Its weights are computed one multiplier bit a clock after reset and after every write of `TAIL_DECAY`, and only the sum and the difference of each pair of weights are kept, because a pair of taps adds plus or minus one of the two. It leaves d[n-2] out because the channel's h2 still lies on the main lobe, well above the RC pulse's exponential. A vote that weighs d[n-2] settles near the least-squares code of the tail cursors, while the widest eye at 1e-12 cancels h3 onwards and leaves the rest of h2. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of two rounds of the three classes, as many as all eight slots give in one round, move the tail by one code only when they lean one way by 6 or more. When training ends the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither. That happens on the way to data only. An idle taken during training holds the tail where it is, with every other code.
 
+Only slot 0 is filtered because the sum costs most of the LMS's area. The LMS is 2,316 cells of Yosys's generic library and the whole logic 8,053 (`yosys -p "read_slang rtl/igura_pkg.sv rtl/*.sv --top igura_logic --keep-hierarchy; synth -top igura_logic; stat"`, 2026-12-21). Its longest path, from the levels to the first tap's average, is 35 generic gates (`ltp -noff` after `synth -top lms`), and the filter's is 34.
+
 ## Idle
 
 While `idle_request` is high in data, `bias_en` is low and every code is held. When it falls, the logic waits `BIAS_SETTLE` word clocks (75, 300 ns) with the bias on and returns to data without retraining.
@@ -143,7 +145,7 @@ Registers take their values from the reset of the logic, and a write to them dur
 
 ## Verification
 
-The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. The model decides each word on the codes of the lane's latency before (5 word clocks, Training), so the harness, which reads the codes a clock after they change and whose word is registered a clock later, holds them three clocks. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about MINUTES minutes on one core.
+The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. The model decides each word on the codes of the lane's latency before (5 word clocks, Training), so the harness, which reads the codes a clock after they change and whose word is registered a clock later, holds them three clocks. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about 8 minutes on one core.
 
 The model's best codes are those of `igura.model.best_codes` at the tuned RC code: the tail code with the widest statistical eye at 1e-12, and the h1 code with the widest margin. They are found for the lane the logic sees in the bench, with 1 mV rms noise and no jitter, since the bit-level lane samples at fixed instants. A trained lane must land within 2 codes of the best h1 and 4 codes of the best tail. On the example front the eye is flat near its best tail code (it loses under 3% over four codes either side). Calibrated trims must be within 1.5 codes of the value that cancels each sampler's offset.
 
@@ -163,15 +165,15 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `prbs7_counts_injected_errors`, `prbs31_counts_injected_errors` | 15 errors injected in bursts of 1 to 5 are counted exactly, the other checker stays unlocked |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
-The bench's last run (`signoff sim signoff/lane.toml logic --out build/lg_logic`, 2026-12-20) passed all 13 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter:
+The bench's last run (`signoff sim signoff/lane.toml logic --out build/lms_run`, 2026-12-21, 7 min 49 s) passed all 15 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter:
 
 | Front | Seed | h1, trained and best | Tail, trained and best | Eye, trained and best (mV) |
 |---|---|---|---|---|
-| example | 3 | 48, 47 | 17, 18 | 198.0, 198.6 |
+| example | 3 | 47, 47 | 17, 18 | 198.0, 198.6 |
 | read at 0.45 ps, tap x1.4 | 12 | 44, 44 | 12, 13 | 202.5, 203.3 |
 | read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 25, 26 | 190.5, 190.6 |
 
-With the error bits rotated by one slot the same logic trained h1 25 and tail 62, as it must. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
+With the error bits rotated by one slot the same logic trained h1 26 and tail 10, as it must. At the reset value of `DWELL_SETTLE` none of the 3840 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 48 of 1920 were. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
