@@ -199,15 +199,15 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `registers_read_back_override_and_restart` | SEL_FORCE, CAL_ZERO and BIAS_EN read as the outputs in both forced steps, in data and in idle; all nine codes overridden and released, as read back and at the outputs; a soft restart reruns from RC tuning, keeps the registers and trains h1 and tail within tolerance |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
-MERGED_RUN_LINE
+The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_merged`, 2026-12-21, 8 min 17 s) passed all 20 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter, computed for the logged codes:
 
 | Front | Seed | h1, trained and best | Tail, trained and best | Eye, trained and best (mV) |
 |---|---|---|---|---|
 | example | 3 | 47, 47 | 17, 18 | 198.0, 198.6 |
 | read at 0.45 ps, tap x1.4 | 12 | 44, 44 | 12, 13 | 202.5, 203.3 |
-| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 26, 26 | 190.6, 190.6 |
+| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 25, 26 | 190.5, 190.6 |
 
-With the error bits rotated by one slot the same logic trained ROTATED_FIGS, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 17 both from reset and after the restart. At the reset value of `DWELL_SETTLE` none of the 3840 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 48 of 1920 were (run on the lms branch before the merge, 2026-12-21). Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
+With the error bits rotated by one slot the same logic trained h1 27 and tail 6, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 17 both from reset and after the restart. At the reset value of `DWELL_SETTLE` none of the 3840 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 47 of 1920 were. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
