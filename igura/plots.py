@@ -1,7 +1,8 @@
 """Plots for the documents, drawn from the run folders of the lane and model benches.
 
 python -m igura.plots LANE_RUN [MODEL_RUN] writes doc/summer_eye_CORNER.png and doc/training_CORNER.png from
-a lane bench's run, and doc/model_eye_CORNER.png from a model bench's run.
+a lane bench's run, and doc/model_eye_CORNER.png from a model bench's run. python -m igura.plots wake WAKE_RUN
+writes doc/wake_CORNER.png from a wake bench's run.
 """
 
 import json
@@ -14,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import lane, measure, model, spice  # noqa: E402
+from . import lane, measure, model, spice, wake  # noqa: E402
 
 DEFAULT_RUN = spice.ROOT / "build" / "signoff" / "lane.sim.lane" / "spec" / "lane" / "tt"
 
@@ -99,7 +100,47 @@ def training_trace(trace, out, title, best=None):
     plt.close(figure)
 
 
+WAKE_BLOCKS = (("xctle", "CTLE"), ("xsum", "summer"), ("xfilt", "tail filter"), ("xdfb", "feedback mux"),
+               ("xs_ep", "sampler ep"), ("xm_e", "sel_mux even"), ("xd1e", "1:2 even"), ("xc_0", "cml2cmos 0"))
+WAKE_DACS = (("xt_ep", "trim ep"), ("xh_ep", "h1 ep"), ("xh_er", "dlev"))
+
+
+def wake_trace(run, out):
+    """vbn and the currents of the data path and the DACs against time from the bias_en edge."""
+    report = json.loads((run / "wake.json").read_text())
+    trace = wake.Traces.load(run / "wake_trace.npz")
+    keep = (trace.time > -5e-9) & (trace.time < 40e-9)
+    time = trace.time[keep] * 1e9
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=72, sharex=True, height_ratios=(1, 2))
+    upper.plot(time, trace.vbn[keep], color="k", lw=1, label="vbn")
+    upper.plot(time, trace.vbnc[keep], color="tab:gray", lw=1, ls="--", label="vbnc (never gated)")
+    upper.set_ylabel("line (V)")
+    upper.legend(fontsize=7, loc="lower right")
+    for name, label in WAKE_BLOCKS:
+        values = trace.blocks[name]
+        lower.plot(time, values[keep] / trace.final(values) * 100, lw=1, label=label)
+    for name, label in WAKE_DACS:
+        values = trace.dac_difference[name]
+        lower.plot(time, values[keep] / trace.final(values) * 100, lw=1, ls=":", label=f"{label} output")
+    lower.set_ylim(-5, 115)
+    lower.axvline(report["figures"]["bias_settle_ns"], color="k", lw=0.6, ls="--")
+    lower.set_xlabel("time from the bias_en edge (ns)")
+    lower.set_ylabel("of final (%)")
+    lower.legend(fontsize=6, loc="lower right", ncol=2)
+    figures = report["figures"]
+    upper.set_title(f"Wake from idle, {report['corner']}, wake bench, {report.get('date', '')}: model right from "
+                    f"{figures['bias_settle_ns']:.1f} ns, first error-free word at {figures['wake_ns']:.0f} ns", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(argv):
+    if len(argv) > 2 and argv[1] == "wake":
+        run = Path(argv[2])
+        corner = json.loads((run / "wake.json").read_text())["corner"]
+        wake_trace(run, spice.ROOT / "doc" / f"wake_{corner}.png")
+        return 0
     run = Path(argv[1]) if len(argv) > 1 else DEFAULT_RUN
     report = json.loads((run / "lane.json").read_text())
     figures = report["figures"]

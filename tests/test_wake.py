@@ -221,12 +221,12 @@ def test_split_supplies_gives_each_block_its_sources():
 
 
 def test_trace_that_still_moves_at_its_end_fails():
-    wake.end_check(_trace(), 1e-6)
+    wake.end_check(_trace())
     trace = _trace()
     trace.blocks["xsum"] = trace.blocks["xsum"] * (1 + 0.2 * trace.time / trace.time[-1])
     with pytest.raises(wake.WakeError):
-        wake.end_check(trace, 1e-6)
+        wake.end_check(trace)
     trace = _trace()
     trace.dac_difference["xh_ep"] = trace.dac_difference["xh_ep"] + 40e-6 * trace.time / trace.time[-1]
     with pytest.raises(wake.WakeError):
-        wake.end_check(trace, 1e-6)
+        wake.end_check(trace)
