@@ -120,16 +120,17 @@ def wake_trace(run, out):
         values = trace.blocks[name]
         lower.plot(time, values[keep] / trace.final(values) * 100, lw=1, label=label)
     for name, label in WAKE_DACS:
-        values = trace.dac_difference[name]
-        lower.plot(time, values[keep] / trace.final(values) * 100, lw=1, ls=":", label=f"{label} output")
+        values = trace.dac_sum[name]
+        lower.plot(time, values[keep] / trace.final(values) * 100, lw=1, ls=":", label=f"{label} DAC, both outputs")
     lower.set_ylim(-5, 115)
     lower.axvline(report["figures"]["bias_settle_ns"], color="k", lw=0.6, ls="--")
     lower.set_xlabel("time from the bias_en edge (ns)")
     lower.set_ylabel("of final (%)")
     lower.legend(fontsize=6, loc="lower right", ncol=2)
     figures = report["figures"]
-    upper.set_title(f"Wake from idle, {report['corner']}, wake bench, {report.get('date', '')}: model right from "
-                    f"{figures['bias_settle_ns']:.1f} ns, first error-free word at {figures['wake_ns']:.0f} ns", fontsize=8)
+    upper.set_title(f"Wake from idle, {report['corner']}, wake bench, {report.get('date', '')}\nmodel right from "
+                    f"{figures['bias_settle_ns']:.1f} ns after bias_en, first error-free word "
+                    f"{figures['wake_ns']:.0f} ns after idle_request", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

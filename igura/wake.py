@@ -17,7 +17,7 @@ from .spice import ROOT, Setup, SpiceError, head, pwl_source, ramp_source, read_
 # (7.3 ns at slow, dac_tb) and the HBTs' thermal time constant of about 5 ns.
 EDGE = 40e-9
 ENABLE_RISE = 50e-12     # bias_en from the logic's output flop, an estimate
-# A run of the whole lane costs 0.2 to 0.5 s of CPU a step, so the trace stops well before the logic's
+# A run of the whole lane costs about 0.2 s of CPU a step, so the trace stops well before the logic's
 # counted settle ends. Past its end every current is taken at its final value, and the run fails unless
 # the trace is flat by then (END_DRIFT).
 AFTER = 40e-9
@@ -25,7 +25,7 @@ AFTER = 40e-9
 # output is written at ngspice's own steps rather than on a grid.
 STEP = 1e-12
 # Nothing switches with the clock held, so the step is long. The edge and the lines' first nanoseconds are
-# resolved by ngspice's own step control; a run at 20 ps gave the same settling times to 0.1 ns at tt.
+# resolved by ngspice's own step control.
 MAX_STEP = 0.2e-9
 IDLE_CHECK = 5e-9        # the idle trace must be flat over this span before the edge
 IDLE_DRIFT = 0.002       # of each block's active current
@@ -66,10 +66,10 @@ TAP = ("xdfb", "xsum")
 # sits on vbn beside the feedback mux's, which stands for it in TAP. The filter is traced and left out of
 # the checks on a flat trace.
 PLATES = ("xfilt",)
-DAC_KINDS = {"xt": "trim", "xh": "h1"}
 SAMPLER_NODES = {"ep": ("th_ep", "th_en"), "em": ("th_mp", "th_mn"), "op": ("th_op", "th_on"),
                  "om": ("th_qp", "th_qn"), "er": ("th_rp", "th_rn")}
-# Blocks on vbnc, which bias_en never gates; they are traced but take no part in the judgement.
+# Blocks that bias_en does not gate: the bias cell, the pad's termination and the blocks on vbnc. They are
+# traced but take no part in the judgement.
 CLOCK_BLOCKS = ("xbias", "xclk", "xdiv4", "xdiv2", "xpad")
 # The word clock's converter, the word divider and the simulated 1:8 hang on vbnc and vdd alone and stand
 # still with the clock held. They are left out: the held converter stopped the run at the bias_en edge

@@ -230,3 +230,16 @@ def test_trace_that_still_moves_at_its_end_fails():
     trace.dac_difference["xh_ep"] = trace.dac_difference["xh_ep"] + 40e-6 * trace.time / trace.time[-1]
     with pytest.raises(wake.WakeError):
         wake.end_check(trace)
+
+
+def test_settling_table_judges_each_dac_output():
+    trace = _trace()
+    # one output settles 3 uA late on one side only, which the difference and the sum both see
+    late = np.where((trace.time > 0) & (trace.time < 20e-9), 3e-6, 0.0)
+    trace.dac_difference["xt_om"] = trace.dac_difference["xt_om"] + late
+    trace.dac_sum["xt_om"] = trace.dac_sum["xt_om"] + late
+    table = wake.settling_table(trace, 4e-6)
+    assert table["xt_om output"] == pytest.approx(20e-9, abs=0.2e-9)
+    assert table["xt_ep output"] == 0.0
+    assert wake.settling_table(trace, 7e-6)["xt_om output"] == 0.0
+    assert "xclk" not in table and "xfilt" not in table
