@@ -524,6 +524,12 @@ def main():
         report["filter_ua"] = {name: {"idle": float(trace.blocks[name][trace.time < 0][-1]) * 1e6,
                                       "final": trace.final(trace.blocks[name]) * 1e6} for name in PLATES}
 
+        # POWER
+        # Both supplies into the blocks of this deck. It leaves out the word clock's converter, the word
+        # divider and the nine 1:8s, which run in idle as in data (cmos_tb at tt: 1.49, 0.23 and 0.68 mW
+        # each), rc_tune, the logic and the 100 uA reference.
+        # With the clock held the CML blocks draw their static tail currents, as they do clocked, but no
+        # CMOS converter switches.
         idle = (trace.time >= -IDLE_CHECK) & (trace.time < 0)
         active = trace.time >= trace.time[-1] - FINAL_SPAN
         figures = {"wake_ns": end * 1e9, "bias_settle_ns": settle * 1e9, "data_ns": timeline.data * 1e9,
