@@ -14,19 +14,27 @@ from .spice import ROOT, Setup, SpiceError, head, pwl_source, ramp_source, read_
 
 # RUN
 # The lane sits in idle from power-up until EDGE, which leaves 32 ns after the DACs' power-up settling
-# (7.3 ns at slow, dac_tb) and the HBTs' thermal time constant of about 5 ns.
+# (7.3 ns at slow, dac_tb) and the HBTs' thermal time constant of about 5 ns. A run that stops in ngspice
+# is made again from the lane bench's own start, active with 4 ps steps and idle from IDLE_FROM
+# (doc/failures/wake-idle-power-up.md).
 EDGE = 40e-9
+IDLE_FROM = 5e-9
 ENABLE_RISE = 50e-12     # bias_en from the logic's output flop, an estimate
 # A run of the whole lane costs about 0.2 s of CPU a step, so the trace stops well before the logic's
 # counted settle ends. Past its end every current is taken at its final value, and the run fails unless
 # the trace is flat by then (END_DRIFT).
 AFTER = 40e-9
 # The first step follows the output step, and the supplies' 0.3 ns ramp needs a short one, so the
-# output is written at ngspice's own steps rather than on a grid.
+# output is written at ngspice's own steps rather than on a grid. The lane's start takes a first step of
+# about 0.1 fs, as the lane bench's last retry does.
 STEP = 1e-12
-# Nothing switches with the clock held, so the step is long. The edge and the lines' first nanoseconds are
-# resolved by ngspice's own step control.
+ACTIVE_STEP = 0.1e-12
+# Nothing switches with the clock held, so the step is long, except from the bias_en edge for WAKE_SPAN,
+# where the corners of a source hold it to the lane bench's 4 ps. With ngspice's own step control there,
+# the runs at slow stopped 3.4 ns after the edge (doc/failures/wake-idle-power-up.md).
 MAX_STEP = 0.2e-9
+WAKE_STEP = 4e-12
+WAKE_SPAN = 12e-9
 IDLE_CHECK = 5e-9        # the idle trace must be flat over this span before the edge
 IDLE_DRIFT = 0.002       # of each block's active current
 END_DRIFT = 0.002        # of each block's final current, over FINAL_SPAN at the end of the trace
@@ -185,6 +193,19 @@ def idle_start(level):
             f".param pad_cm={(level['rxp'] + level['rxn']) / 2:.5g}"]
 
 
+def breakpoints(active=False):
+    """A source whose corners land a step on each edge of bias_en and bound the steps after the wake, and
+    through the power-up of an active start."""
+    wake = np.arange(EDGE + 2 * ENABLE_RISE, EDGE + WAKE_SPAN, WAKE_STEP)
+    if active:
+        times = np.r_[np.arange(0.0, IDLE_FROM, WAKE_STEP), IDLE_FROM, IDLE_FROM + ENABLE_RISE, EDGE, EDGE + ENABLE_RISE, wake]
+        points = " ".join(f"{time:.5e} {1e-6 * (index % 2):g}" for index, time in enumerate(times))
+    else:
+        times = np.r_[EDGE, EDGE + ENABLE_RISE, wake]
+        points = "0 0 " + " ".join(f"{time:.5e} {1e-6 * (index % 2):g}" for index, time in enumerate(times))
+    return ["* STEPS", f"Vsteps steps 0 pwl({points})", "Rsteps steps 0 1k"]
+
+
 def held_clock(setup):
     """The 8 GHz clock held in its high phase; a running clock would cost a lane run a bit (0.5 us here)."""
     return ["* 8 GHZ CLOCK, HELD",
@@ -202,7 +223,7 @@ def probes(supplies, outputs):
     return names
 
 
-def deck(setup, level, codes_, text, names):
+def deck(setup, level, codes_, text, names, active=False):
     lines = head(setup, "wake", ramp=True, smooth=True) + [
         *pwl_source("Brst", "rst", "0", [(0.0, "{vdd_cmos}"), (decks.RST_RELEASE, "{vdd_cmos}"),
                                         (decks.RST_RELEASE + 20e-12, 0)]),
@@ -210,14 +231,17 @@ def deck(setup, level, codes_, text, names):
         ".param cin_demux18={:.4g} cck_demux18={:.4g} cckw_demux18={:.4g}".format(
             decks.DEMUX18_LOADS["data"], decks.DEMUX18_LOADS["clock"], decks.DEMUX18_LOADS["word_clock"]),
         "* BRANCH WIRES", *(f"Cw_{net} {net} 0 {decks.BRANCH_WIRE:.4g}" for net in decks.BRANCH_NETS),
-        *idle_start(level), "",
+        *(decks.start_lines(level) if active else idle_start(level)), "",
         "* CODES", *[line for line in codes_.sources("{vdd_cmos}") if not line.startswith("Vbias_en ")],
-        "* bias_en low from power-up, then the logic's wake",
-        *pwl_source("Bbias_en", "bias_en", "0", [(0.0, 0), (EDGE, 0), (EDGE + ENABLE_RISE, "{vdd_cmos}")]), "",
+        "* bias_en from the logic: idle, then the wake",
+        *pwl_source("Bbias_en", "bias_en", "0", [(0.0, "{vdd_cmos}"), (IDLE_FROM, "{vdd_cmos}"), (IDLE_FROM + ENABLE_RISE, 0),
+                                                (EDGE, 0), (EDGE + ENABLE_RISE, "{vdd_cmos}")] if active else
+                    [(0.0, 0), (EDGE, 0), (EDGE + ENABLE_RISE, "{vdd_cmos}")]), "",
         *idle_line(), "",
         *held_clock(setup), "",
+        *breakpoints(active),
         f".save {' '.join(names)}", ".option klu method=gear", ".control",
-        f"tran {STEP} {EDGE + AFTER} 0 {MAX_STEP} uic", f"wrdata waves.txt {' '.join(names)}",
+        f"tran {ACTIVE_STEP if active else STEP} {EDGE + AFTER} 0 {MAX_STEP} uic", f"wrdata waves.txt {' '.join(names)}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -228,11 +252,18 @@ def simulate(setup, level, codes_):
         raise WakeError("the lane deck no longer has exactly the word clock blocks that the wake bench leaves out")
     text, supplies, outputs = split_supplies("\n".join(top + [BRANCH_LOAD]))
     names = probes(supplies, outputs)
-    folder = setup.folder / "wake"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(setup, level, codes_, text, names))
-    run_ngspice(folder)
-    return read_waves(folder / "waves.txt", names), supplies, outputs
+    stops = []
+    for name, active in (("wake", False), ("wake_active", True)):
+        folder = setup.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck(setup, level, codes_, text, names, active))
+        try:
+            run_ngspice(folder)
+        except SpiceError as error:
+            stops.append(str(error))
+            continue
+        return read_waves(folder / "waves.txt", names), supplies, outputs, name
+    raise SpiceError(" and ".join(stops))
 
 
 # SETTLING
@@ -492,7 +523,7 @@ def main():
         level, _, front, _, held = lane.front_end(setup, report)
         codes_ = lane.trained_codes(front, held, report, setup.folder)
 
-        waves, supplies, outputs = simulate(setup, level, codes_)
+        waves, supplies, outputs, report["run"] = simulate(setup, level, codes_)
         trace = traces(setup, waves, supplies, outputs)
         trace.save(setup.folder / "wake_trace.npz")
         idle_check(trace)
