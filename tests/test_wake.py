@@ -243,3 +243,23 @@ def test_settling_table_judges_each_dac_output():
     assert table["xt_ep output"] == 0.0
     assert wake.settling_table(trace, 7e-6)["xt_om output"] == 0.0
     assert "xclk" not in table and "xfilt" not in table
+
+
+def _corners(line):
+    values = [float(token) for token in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[0::2])
+
+
+def test_breakpoints_land_on_the_edges_and_hold_the_wake_step():
+    for active in (False, True):
+        times = _corners(wake.breakpoints(active)[1])
+        assert np.all(np.diff(times) > 0)
+        assert np.min(np.abs(times - wake.EDGE)) < 1e-15
+        # the 50 ps rise of bias_en itself is one step; the steps after it are bounded
+        wake_span = times[(times >= wake.EDGE + 2 * wake.ENABLE_RISE) & (times < wake.EDGE + wake.WAKE_SPAN - wake.WAKE_STEP)]
+        assert np.max(np.diff(wake_span)) <= wake.WAKE_STEP * 1.001
+    power_up = _corners(wake.breakpoints(True)[1])
+    early = power_up[power_up < wake.IDLE_FROM]
+    assert np.max(np.diff(early)) <= wake.WAKE_STEP * 1.001
+    assert np.min(np.abs(power_up - wake.IDLE_FROM)) < 1e-15
+    assert np.all(_corners(wake.breakpoints(False)[1])[1:] >= wake.EDGE)
