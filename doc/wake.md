@@ -30,7 +30,7 @@ The bench reads the synchroniser's depth and `BIAS_SETTLE`'s reset value from `r
 `python -m igura.wake` (bench `wake` in `signoff/lane.toml`) runs at every corner in three steps.
 
 1. It measures the model's front end at the corner and trains the logic on the model, with the functions of the model bench (`igura.lane.front_end` and `trained_codes`). The wake run holds those codes.
-2. It simulates the lane deck on transistors from power-up with `bias_en` low, starting with `vbn` and its reference at ground. At 40 ns, after the DACs' own power-up settling and the HBTs' thermal time constant, `bias_en` rises in 50 ps, and the run goes on for 40 ns. The run integrates with gear and takes steps of up to 0.2 ns. At tt it took about 3 minutes of one core, and the front end's block runs and the training take about 4 minutes more on one core when the model bench has not left them in `build/runs`. Every block of `lane/lane.cir` gets its own zero-volt sources in its supplies, and every DAC in each output, so the trace holds each block's current and each DAC's two output currents.
+2. It simulates the lane deck on transistors from power-up with `bias_en` low, starting with `vbn` and its reference at ground. At 40 ns, after the DACs' own power-up settling and the HBTs' thermal time constant, `bias_en` rises in 50 ps, and the run goes on for 40 ns. The run integrates with gear, takes 4 ps steps for 12 ns from the edge and up to 0.2 ns elsewhere. A run that stops in ngspice is made again from the lane bench's own start, active with 4 ps steps through the power-up and idle from 5 ns (`doc/failures/wake-idle-power-up.md`). Every block of `lane/lane.cir` gets its own zero-volt sources in its supplies, and every DAC in each output, so the trace holds each block's current and each DAC's two output currents.
 3. It judges the words on the model along the trace.
 
 The deck differs from the lane bench's in three ways. The 8 GHz clock is held in one phase, because a running clock costs a lane run about a CPU second a bit. The line idles at the pad's common mode without the channel, since a still line passes only its DC level. The word clock's converter, the word divider and the simulated 1:8 are left out, because they hang on `vbnc` and `vdd` alone and stand still with the clock held, and the held converter stopped the run (`doc/failures/wake-idle-power-up.md`). The bench fails unless every block's current is flat to 0.2% of its active current over the last 5 ns of idle and over the last 10 ns of the run. The tail filter is traced but left out of both checks, because its supply current also charges its unselected plates through their switches' leakage, which takes tens of nanoseconds.
@@ -52,27 +52,28 @@ The other figures are settling times against fixed bands: `vbn_settle_ns` within
 
 ## Results
 
-`signoff sim signoff/lane.toml wake --corner tt --out build/wake_tt`, 2026-12-21, with the extracted summer and tail filter. The same command at slow and fast stopped in ngspice (below), so those columns are empty.
+`signoff sim signoff/lane.toml wake --corner CORNER --out build/wake_CORNER`, 2026-12-21, with the extracted summer and tail filter. At tt and slow the idle start ran, and at fast the active start after the idle start stopped in its power-up.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| `wake_ns`, idle request to the end of the first error-free word | 320 | | |
-| `bias_settle_ns`, `bias_en` to every model word right | 6.0 | | |
-| `vbn_settle_ns` (1%) | 5.47 | | |
-| `tail_settle_ns` (1%), slowest block | 7.54 (CTLE) | | |
-| `dac_settle_ns` (half an h1 LSB), slowest output | 8.53 (dlev) | | |
-| `vbnc` dip after the edge (mV) | 50.6 | | |
-| clock buffer and dividers' current dip (%) | 23.3 to 24.4 | | |
-| clock path back within 1% (ns) | 3.43 | | |
-| `idle_mw` | 51.1 | | |
-| `active_mw`, the same deck | 227.8 | | |
-| codes held: rc, h1, tail, dlev | 1000, 40, 21, 54 | | |
+| `wake_ns`, idle request to the end of the first error-free word | 320 | 320 | 320 |
+| `bias_settle_ns`, `bias_en` to every model word right | 6.0 | 7.0 | 5.5 |
+| `vbn_settle_ns` (1%) | 5.50 | 6.68 | 4.96 |
+| `tail_settle_ns` (1%), slowest block, the CTLE at every corner | 7.62 | 8.94 | 6.95 |
+| `dac_settle_ns` (half an h1 LSB), slowest output, dlev at every corner | 8.62 | 10.23 | 7.80 |
+| `vbnc` dip after the edge (mV) | 50.5 | 49.0 | 52.8 |
+| clock buffer's and dividers' current dip (%) | 23.3 to 24.4 | 19.8 to 20.6 | 25.3 to 26.5 |
+| clock buffer and dividers back within 1% (ns) | 3.47 | 4.18 | 3.24 |
+| `idle_mw` | 51.1 | 45.5 | 58.2 |
+| `active_mw`, the same deck | 227.5 | 201.2 | 257.6 |
+| codes held: rc, h1, tail, dlev | 1000, 40, 21, 54 | 0100, 40, 17, 53 | 1001, 39, 26, 53 |
+| bench time on one core, front end taken from `build/runs` (s) | 339 | 326 | 583 |
 
-At tt the analog settles about 40 times faster than the 300 ns the logic counts, so the first word in DATA is right and `wake_ns` is set by the count alone. The lane row `wake_time` allows 500 ns.
+The analog settles in 5.5 to 7 ns as the model needs it, 40 or more times faster than the 300 ns the logic counts. The first word in DATA is right at every corner, so `wake_ns` is set by the count alone, against the 500 ns of the lane row `wake_time`. Idle saves 78% of the deck's power at tt. The rest is the clock path on `vbnc` (41 mW at tt), the bias cell and the data converters' followers.
 
-At slow and fast the run stops in ngspice. The emitter followers of the CML to CMOS converters take a Newton iterate whose self-heating is not a number, at slow 3.4 ns after the `bias_en` edge and at fast in the power-up. Starting the lane active as the lane bench does, with its 4 ps steps through the power-up, moves the slow stop to 3.2 ns after the edge and the fast one into the power-up as well. The runs and the attempts are in `doc/failures/wake-idle-power-up.md`. The row `wake_time` is therefore met only at tt.
+A run at tt whose steps after the edge were left to ngspice (up to 0.2 ns, the same command at commit 02e9fc0, the same day) gave 5.47, 7.54 and 8.53 ns for the three settling times, within 0.1 ns of the table, and the same `bias_settle_ns`.
 
-The edge on `bias_en` switches the gate of the data line's reference device beside `iref`, and `vbnc`, which shares `iref`, dips by about 50 mV. The clock buffer's and the dividers' currents fall by almost a quarter for about 3 ns. With the clock held the bench cannot see whether a divider loses a cycle in that dip. A lost cycle would move the word boundary, and the lane would need its word phase found again, which the logic does not do after wake. This is open until a wake run with the clock running is made.
+The edge on `bias_en` switches the gate of the data line's reference device beside `iref`, and `vbnc`, which shares `iref`, dips by about 50 mV. The clock buffer's and the dividers' currents fall by a fifth to a quarter for 3 to 4 ns. With the clock held the bench cannot see whether a divider loses a cycle in that dip. A lost cycle would move the word boundary, and the lane would need its word phase found again, which the logic does not do after wake. This is open until a wake run with the clock running is made.
 
 ![Wake from idle at tt](wake_tt.png)
 
