@@ -296,21 +296,30 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
      - The stock flow reads the RTL with Yosys's own front end, which takes no ``return`` in a function and
        no ``import`` inside a module, so synthesis stops at the first file.
      - blocks
-     - Not repaired in this revision. The logic's flow script is the test, and the repair comes with it.
-     - Pending under ``logic-flow-frontend`` and the four ``lane:spec:flow_*`` rows.
+     - Both routes are taken. The RTL is written in the subset Yosys's own front end reads (functions assign
+       their own name, package items are named in full), and the flow script reads it through the slang
+       front end, which is built in. The LMS's vote sums were made serial on the way, which took the logic
+       from 16,269 to about 8,900 generic cells.
+     - The ``flow`` bench (FLOW_RESULT). ``yosys -p "read_verilog -defer -sv rtl/*.sv; hierarchy -top
+       igura_logic; synth"`` reads every file and gives 8878 cells (run of 2026-12-21).
    * - TR-3
      - The PRBS checkers keep a stale lock through idle and count about 256 false errors after a wake.
      - margin
-     - Not repaired in this revision. Lock and the good-word count are to be cleared outside DATA, with the
-       idle and wake work.
-     - Pending under ``logic-checker-idle``.
+     - Lock and the good-word count are cleared outside DATA, so a checker relocks on the words after a wake
+       and counts nothing before it does.
+     - The logic bench's case ``checker_relocks_after_wake_from_data``: no lock in idle, relock 85 word
+       clocks after ``idle_request`` falls, and no error in the 64 word clocks after relock. On the RTL
+       before the repair it counted 258 errors.
    * - TR-4
      - The first counted word of each training dwell is decided on the previous class's error level, and
        those votes pull h1 up.
      - margin
-     - Not repaired in this revision. The dwell's settling is to cover the harness latency and the
-       demultiplexers' latency from the lane deck.
-     - Pending under ``logic-dwell-settle``.
+     - The lane's latency from a code output to the word register is 5 word clocks at slow (DAC settling,
+       sampling, the 1:2 stages, the CMOS 1:8 and the word register, from ``dac_tb``, the lane's tap
+       delay and ``cmos_tb``). The logic bench's harness now holds every code for that latency before the
+       model decides on it, and ``DWELL_SETTLE`` and ``TRIM_SETTLE`` reset to 6, a word above it.
+     - The logic bench's case ``counted_words_see_their_own_level``: none of 3840 counted words was decided
+       on another class's level, and with ``DWELL_SETTLE`` one word short 47 of 1920 were.
    * - TR-5
      - No test called ``tap_from_runs`` or ``summer_pulse``, so a tail tap with its sign reversed or its
        scale doubled passed every gate: the model trained the tail to 0, the lane ran error-free, and the
