@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN = summer tail_filter
 
-.PHONY: all venv layout layout-png lane test unit signoff channel plots crossed studies clean
+.PHONY: all venv layout layout-png lane flow test unit signoff channel plots crossed studies clean
 
 all: test
 
@@ -34,6 +34,9 @@ channel: venv
 
 lane: venv
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+flow: venv
+	signoff sim signoff/lane.toml flow --out build/flow
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
