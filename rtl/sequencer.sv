@@ -36,7 +36,7 @@ module sequencer (
   state_t      current;
   state_t      resume;     // where a wake from idle goes
   logic [15:0] count;
-  logic [15:0] dwells;
+  logic [15:0] dwells;     // the dwell in progress, counted from 1
 
   function automatic state_t following(input state_t step);
     case (step)
@@ -57,7 +57,7 @@ module sequencer (
       current <= START;
       resume <= START;
       count <= '0;
-      dwells <= '0;
+      dwells <= 16'd1;
       step_start <= 1'b0;
       step_timeout <= 1'b0;
       ended_step <= START;
@@ -82,7 +82,7 @@ module sequencer (
             step_timeout <= !step_finished;
             ended_step <= current;
             count <= '0;
-            dwells <= '0;
+            dwells <= 16'd1;
             if (idle_request) begin
               current <= IDLE;
               resume <= following(current);
@@ -98,7 +98,7 @@ module sequencer (
         // An idle request is taken at the end of a dwell, and training starts its count again after wake.
         TRAIN: begin
           if (dwell_done) begin
-            if (dwells + 16'd1 >= train_dwells) begin
+            if (dwells >= train_dwells) begin
               trained <= 1'b1;
               resume <= DATA;
               if (idle_request)
@@ -108,7 +108,7 @@ module sequencer (
             end else if (idle_request) begin
               current <= IDLE;
               resume <= TRAIN;
-              dwells <= '0;
+              dwells <= 16'd1;
             end else
               dwells <= dwells + 16'd1;
           end
