@@ -176,7 +176,9 @@ class Harness:
         dut.reg_write.value = 0
 
     async def register(self, name):
+        # The logic registers the read address, so the data is sampled one clock after the address.
         self.dut.reg_addr.value = REGISTERS[name]
+        await self.step()
         await self.step()
         return int(self.dut.reg_rdata.value)
 

@@ -396,48 +396,60 @@ module igura_logic (
   assign status = {rc_busy, prbs31_locked, prbs7_locked, state == IDLE, trained, lms_railed,
                    cal_timed_out, railed, rc_status[3], rc_status[2], rc_status[1], rc_status[0]};
 
-  always_comb
-    case (reg_addr)
-      8'h00: reg_rdata = status;
-      8'h01: reg_rdata = {12'd0, state};
-      8'h02: reg_rdata = {8'd0, trim_settle};
-      8'h03: reg_rdata = {8'd0, trim_words};
-      8'h04: reg_rdata = {8'd0, dwell_settle};
-      8'h05: reg_rdata = {8'd0, dwell_words};
-      8'h06: reg_rdata = train_dwells;
-      8'h07: reg_rdata = {8'd0, tail_decay};
-      8'h08: reg_rdata = bias_settle;
-      8'h09: reg_rdata = rc_timeout;
-      8'h0A: reg_rdata = cal_timeout;
-      8'h10: reg_rdata = {12'd0, rc_code};
-      8'h11: reg_rdata = {10'd0, trim_ep};
-      8'h12: reg_rdata = {10'd0, trim_em};
-      8'h13: reg_rdata = {10'd0, trim_op};
-      8'h14: reg_rdata = {10'd0, trim_om};
-      8'h15: reg_rdata = {10'd0, trim_er};
-      8'h16: reg_rdata = {10'd0, h1};
-      8'h17: reg_rdata = {10'd0, tail};
-      8'h18: reg_rdata = {10'd0, dlev};
-      8'h19: reg_rdata = {7'd0, level11};
-      8'h1A: reg_rdata = {7'd0, level10};
-      8'h1B: reg_rdata = {7'd0, level00};
-      8'h1C: reg_rdata = {14'd0, dwell_class};
-      8'h1D: reg_rdata = {14'd0, sel_force};
-      8'h1E: reg_rdata = {15'd0, cal_zero};
-      8'h1F: reg_rdata = {15'd0, bias_en};
-      8'h20: reg_rdata = prbs7_errors;
-      8'h21: reg_rdata = prbs31_errors;
-      8'h30: reg_rdata = {7'd0, override};
-      8'h31: reg_rdata = {12'd0, rc_set};
-      8'h32: reg_rdata = {10'd0, trim_set[EP]};
-      8'h33: reg_rdata = {10'd0, trim_set[EM]};
-      8'h34: reg_rdata = {10'd0, trim_set[OP]};
-      8'h35: reg_rdata = {10'd0, trim_set[OM]};
-      8'h36: reg_rdata = {10'd0, trim_set[ER]};
-      8'h37: reg_rdata = {10'd0, h1_set};
-      8'h38: reg_rdata = {10'd0, tail_set};
-      8'h39: reg_rdata = {10'd0, dlev_set};
-      default: reg_rdata = 16'd0;
-    endcase
+  // The read address is taken on the clock, so the read mux runs from a flop and not from the
+  // host's pins. reg_rdata follows the addressed register from the next edge on.
+  logic [7:0]        read_addr;
+  logic [63:0][15:0] readable;
+
+  always_ff @(posedge clk_word or negedge reset_n)
+    if (!reset_n)
+      read_addr <= '0;
+    else
+      read_addr <= reg_addr;
+
+  always_comb begin
+    readable = '0;
+    readable[6'h00] = status;
+    readable[6'h01] = {12'd0, state};
+    readable[6'h02] = {8'd0, trim_settle};
+    readable[6'h03] = {8'd0, trim_words};
+    readable[6'h04] = {8'd0, dwell_settle};
+    readable[6'h05] = {8'd0, dwell_words};
+    readable[6'h06] = train_dwells;
+    readable[6'h07] = {8'd0, tail_decay};
+    readable[6'h08] = bias_settle;
+    readable[6'h09] = rc_timeout;
+    readable[6'h0A] = cal_timeout;
+    readable[6'h10] = {12'd0, rc_code};
+    readable[6'h11] = {10'd0, trim_ep};
+    readable[6'h12] = {10'd0, trim_em};
+    readable[6'h13] = {10'd0, trim_op};
+    readable[6'h14] = {10'd0, trim_om};
+    readable[6'h15] = {10'd0, trim_er};
+    readable[6'h16] = {10'd0, h1};
+    readable[6'h17] = {10'd0, tail};
+    readable[6'h18] = {10'd0, dlev};
+    readable[6'h19] = {7'd0, level11};
+    readable[6'h1A] = {7'd0, level10};
+    readable[6'h1B] = {7'd0, level00};
+    readable[6'h1C] = {14'd0, dwell_class};
+    readable[6'h1D] = {14'd0, sel_force};
+    readable[6'h1E] = {15'd0, cal_zero};
+    readable[6'h1F] = {15'd0, bias_en};
+    readable[6'h20] = prbs7_errors;
+    readable[6'h21] = prbs31_errors;
+    readable[6'h30] = {7'd0, override};
+    readable[6'h31] = {12'd0, rc_set};
+    readable[6'h32] = {10'd0, trim_set[EP]};
+    readable[6'h33] = {10'd0, trim_set[EM]};
+    readable[6'h34] = {10'd0, trim_set[OP]};
+    readable[6'h35] = {10'd0, trim_set[OM]};
+    readable[6'h36] = {10'd0, trim_set[ER]};
+    readable[6'h37] = {10'd0, h1_set};
+    readable[6'h38] = {10'd0, tail_set};
+    readable[6'h39] = {10'd0, dlev_set};
+  end
+
+  assign reg_rdata = (read_addr[7:6] == 2'b00) ? readable[read_addr[5:0]] : 16'd0;
 
 endmodule

@@ -476,6 +476,7 @@ async def read_back(harness, name):
     dut = harness.dut
     dut.reg_addr.value = REGISTERS[name]
     await harness.step()
+    await harness.step()
     return int(dut.reg_rdata.value), int(getattr(dut, name).value)
 
 
