@@ -24,7 +24,7 @@ A write of 1 to bit 0 of RESTART is a soft restart. For one word clock it resets
 | `sel_force` | out | 2 | 00 data, 01 the +h1 samplers, 10 the -h1 samplers |
 | `cal_zero`, `bias_en` | out | 1 each | CTLE input zero, data-path bias |
 | `word128`, `word128_valid`, `clk_half` | out | 128, 1, 1 | two words in time order (bit 0 earliest), its strobe and a 125 MHz clock that rises mid-word |
-| `reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata` | in, in, in, out | 8, 16, 1, 16 | register port, written on the clock, read back combinationally |
+| `reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata` | in, in, in, out | 8, 16, 1, 16 | register port, written on the clock, read from the clock after the address |
 | `idle_request` | in | 1 | idle while high |
 | `status` | out | 16 | the STATUS register |
 
@@ -57,7 +57,7 @@ With `sel_force` at 01 both muxes pass their +h1 sampler, so `ep` is seen on bra
 
 Each calibration step starts its searches `TRIM_SETTLE` + 3 word clocks after it begins, the 3 being the sequencer's flop, the output flop and the word register between the step and the word, and `TRIM_SETTLE` the lane's own latency as for every trial. The judges are held cleared until then. A judgement left running by a step that timed out is therefore dropped, and the next step's first trial counts only bits decided under its own `sel_force`.
 
-For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit. It also reports whether three quarters of the bits or more fell on that side.
+For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit. It also reports whether three quarters of the bits or more fell on that side. The ones of each word are counted in a word clock of their own, and the trial and the hold are delayed with them, so the judgement covers the same words and is reported one word clock after the last of them. `TRIM_SETTLE` and `TRIM_WORDS` are read when the trial starts.
 
 The search ends on the highest code whose threshold lies below the sampler's offset. Codes 0 and 63 are judged once more, because the search alone cannot tell an offset cancelled at an end code from one beyond it:
 
@@ -97,7 +97,9 @@ A request during RC tuning or offset calibration waits for the running step to e
 
 Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered word, in data only. Each predicts the word from the last bits of the one before. After two error-free words it locks and runs the sequence on its own, so every wrong bit counts once. Four words in a row with more than 32 wrong bits drop the lock. The counters saturate at 65535 and are cleared by a write to their address. A checker locks only on bits in the right time order, so its lock also checks the retimer's word order.
 
-Outside data the lock and the good-word count are cleared, because the data moves on while the checker waits and a lock kept through idle would count every bit of the next words. After a wake from data each checker acquires again from the received bits and counts nothing until it has locked. In the bench PRBS7 relocked 85 word clocks after `idle_request` fell, of which 75 are `BIAS_SETTLE`.
+The lock and the count change three word clocks after a word is taken. Its mismatches are counted in 8-bit groups in the clock it is taken and summed over the next two, and the lock and the count are updated in the third, with `unlock` delayed by the same three clocks. The checker therefore takes a word at most every second word clock, which is the rate of `word128_valid`. The prediction of each word is loaded as the word before it is taken, from the own sequence if the lock is held or was won on that word, and from the received bits otherwise. An unlocked word is error-free when every bit follows the recurrence from the received bits before it, which needs no prediction. A lock dropped on the word before is not yet known when the prediction is loaded, and it does not matter, because the next word is judged unlocked. A clear also drops the words still on their way, so nothing taken before the write is counted after it. Each bit of the prediction is the XOR of a fixed set of the last 7 or 31 bits, found at elaboration by `seed_mask`, and every sum of counts is a balanced tree (`tree_sum`).
+
+Outside data the lock and the good-word count are cleared, because the data moves on while the checker waits and a lock kept through idle would count every bit of the next words. After a wake from data each checker acquires again from the received bits and counts nothing until it has locked. In the bench PRBS7 relocked 89 word clocks after `idle_request` fell, of which 75 are `BIAS_SETTLE` and 3 the checker's own delay.
 
 ## Registers
 
@@ -135,6 +137,8 @@ Outside data the lock and the good-word count are cleared, because the data move
 | 0x39 | DLEV_SET | RW | 32 | `dlev` while overridden |
 
 Registers take their values from the reset of the logic, and a write to them during the sequence applies from the next word clock. A soft restart leaves them as written. Other addresses read 0.
+
+The read address is registered on `clk_word`, and `reg_rdata` follows the addressed register from that edge until the next. A read therefore puts the address on `reg_addr` one word clock before it samples `reg_rdata`. A read mux straight from the pins left the host 1.9 ns at slow through the address decoding and a 40-way mux, which the placed logic missed by 0.67 ns.
 
 An enabled override drives its code output from its `_SET` register from the next word clock, whatever the sequence is doing, and the sequence goes on underneath. Releasing it returns the output to the sequence's code on the next clock. The code registers at 0x10 to 0x18 read the outputs, so they give each code as applied, overridden or not.
 
@@ -182,7 +186,7 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `registers_read_back_override_and_restart` | SEL_FORCE, CAL_ZERO and BIAS_EN read as the outputs in both forced steps, in data and in idle; all nine codes overridden and released, as read back and at the outputs; a soft restart reruns from RC tuning, keeps the registers and trains h1 and tail within tolerance |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
-The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_run`, 2026-12-21) passed all 18 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter:
+The bench's last run (`signoff sim signoff/lane.toml logic --out build/timing_logic`, 2026-12-21) passed all 18 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter:
 
 | Front | Seed | h1, trained and best | Tail, trained and best | Eye, trained and best (mV) |
 |---|---|---|---|---|
@@ -190,7 +194,7 @@ The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_run
 | read at 0.45 ps, tap x1.4 | 12 | 44, 44 | 12, 13 | 202.5, 203.3 |
 | read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 26, 26 | 190.6, 190.6 |
 
-With the error bits rotated by one slot the same logic trained h1 24 and tail 62, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 17 both from reset and after the restart. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
+With the error bits rotated by one slot the same logic trained h1 27 and tail 62, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 17 from reset and h1 48 and tail 17 after the restart. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
