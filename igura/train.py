@@ -176,7 +176,7 @@ class Harness:
         dut.reg_write.value = 0
 
     async def register(self, name):
-        # The logic registers the read address, so the data is sampled one clock after the address.
+        # The read data is registered, so it is sampled one clock after the address.
         self.dut.reg_addr.value = REGISTERS[name]
         await self.step()
         await self.step()

@@ -396,16 +396,10 @@ module igura_logic (
   assign status = {rc_busy, prbs31_locked, prbs7_locked, state == IDLE, trained, lms_railed,
                    cal_timed_out, railed, rc_status[3], rc_status[2], rc_status[1], rc_status[0]};
 
-  // The read address is taken on the clock, so the read mux runs from a flop and not from the
-  // host's pins. reg_rdata follows the addressed register from the next edge on.
-  logic [7:0]        read_addr;
+  // The read data is registered, so the port is driven from flops and the 40-way mux sits between
+  // the host's address and those flops. reg_rdata holds, from each edge, the register addressed
+  // before that edge as it was before it.
   logic [63:0][15:0] readable;
-
-  always_ff @(posedge clk_word or negedge reset_n)
-    if (!reset_n)
-      read_addr <= '0;
-    else
-      read_addr <= reg_addr;
 
   always_comb begin
     readable = '0;
@@ -450,6 +444,10 @@ module igura_logic (
     readable[6'h39] = {10'd0, dlev_set};
   end
 
-  assign reg_rdata = (read_addr[7:6] == 2'b00) ? readable[read_addr[5:0]] : 16'd0;
+  always_ff @(posedge clk_word or negedge reset_n)
+    if (!reset_n)
+      reg_rdata <= '0;
+    else
+      reg_rdata <= (reg_addr[7:6] == 2'b00) ? readable[reg_addr[5:0]] : 16'd0;
 
 endmodule

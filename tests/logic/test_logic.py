@@ -476,8 +476,9 @@ async def read_back(harness, name):
     dut = harness.dut
     dut.reg_addr.value = REGISTERS[name]
     await harness.step()
+    output = int(getattr(dut, name).value)
     await harness.step()
-    return int(dut.reg_rdata.value), int(getattr(dut, name).value)
+    return int(dut.reg_rdata.value), output
 
 
 @cocotb.test()

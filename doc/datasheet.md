@@ -80,7 +80,7 @@ The logic's ports are copied from [logic.md](logic.md) by the generator.
 | `sel_force` | out | 2 | 00 data, 01 the +h1 samplers, 10 the -h1 samplers |
 | `cal_zero`, `bias_en` | out | 1 each | CTLE input zero, data-path bias |
 | `word128`, `word128_valid`, `clk_half` | out | 128, 1, 1 | two words in time order (bit 0 earliest), its strobe and a 125 MHz clock that rises mid-word |
-| `reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata` | in, in, in, out | 8, 16, 1, 16 | register port, written on the clock, read from the clock after the address |
+| `reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata` | in, in, in, out | 8, 16, 1, 16 | register port, written on the clock, read data registered on the clock |
 | `idle_request` | in | 1 | idle while high |
 | `status` | out | 16 | the STATUS register |
 
@@ -172,7 +172,7 @@ The wake bench also prints the bias settling time and the lane's power in idle a
 
 ## Register map
 
-The register port (`reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata`) is written on `clk_word`, and `reg_rdata` shows the register addressed at the last edge of `clk_word`. The tables are copied from [logic.md](logic.md) by the generator.
+The register port (`reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata`) is written on `clk_word`, and `reg_rdata` is registered on it. The tables are copied from [logic.md](logic.md) by the generator.
 
 <!-- generated: igura.datasheet logic Registers -->
 | Address | Name | Access | Reset | Contents |

@@ -24,7 +24,7 @@ A write of 1 to bit 0 of RESTART is a soft restart. For one word clock it resets
 | `sel_force` | out | 2 | 00 data, 01 the +h1 samplers, 10 the -h1 samplers |
 | `cal_zero`, `bias_en` | out | 1 each | CTLE input zero, data-path bias |
 | `word128`, `word128_valid`, `clk_half` | out | 128, 1, 1 | two words in time order (bit 0 earliest), its strobe and a 125 MHz clock that rises mid-word |
-| `reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata` | in, in, in, out | 8, 16, 1, 16 | register port, written on the clock, read from the clock after the address |
+| `reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata` | in, in, in, out | 8, 16, 1, 16 | register port, written on the clock, read data registered on the clock |
 | `idle_request` | in | 1 | idle while high |
 | `status` | out | 16 | the STATUS register |
 
@@ -138,7 +138,7 @@ Outside data the lock and the good-word count are cleared, because the data move
 
 Registers take their values from the reset of the logic, and a write to them during the sequence applies from the next word clock. A soft restart leaves them as written. Other addresses read 0.
 
-The read address is registered on `clk_word`, and `reg_rdata` follows the addressed register from that edge until the next. A read therefore puts the address on `reg_addr` one word clock before it samples `reg_rdata`. A read mux straight from the pins left the host 1.9 ns at slow through the address decoding and a 40-way mux, which the placed logic missed by 0.67 ns.
+`reg_rdata` is a register. At each edge of `clk_word` it takes the register addressed by `reg_addr` before that edge, as it was before the edge, so a read puts the address on `reg_addr` and samples `reg_rdata` one word clock later. A read mux straight to the pins could not meet the host's 1 ns on each side at slow once the clock tree was built.
 
 An enabled override drives its code output from its `_SET` register from the next word clock, whatever the sequence is doing, and the sequence goes on underneath. Releasing it returns the output to the sequence's code on the next clock. The code registers at 0x10 to 0x18 read the outputs, so they give each code as applied, overridden or not.
 
