@@ -49,8 +49,8 @@ module prbs_checker #(
   logic                counted_tail_zero;
 
   // A word is judged three clocks after it is taken. Its mismatches with the prediction are counted
-  // in groups in the first clock and summed in the next two, and the lock and the count change in
-  // the third, with unlock delayed by the same three clocks.
+  // in groups in the first clock and summed in the next two, and the lock changes in the third, with
+  // unlock delayed by the same three clocks. The count follows a clock later.
   //
   // The prediction of each word is loaded as the word before it is taken, so the lock that selects
   // it can't wait for the count. An unlocked word is judged on the received bits alone, and a lock
@@ -189,16 +189,22 @@ module prbs_checker #(
     end
 
   // COUNT
+  // Words are two clocks apart, so the count takes two: the sum, then the saturation.
   logic [16:0] raised;
-
-  assign raised = 17'(errors) + 17'(mismatches);
+  logic        raising;  // raised holds a word to add
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
+    if (!rst_n) begin
+      raised <= '0;
+      raising <= 1'b0;
       errors <= '0;
-    else if (clear)
-      errors <= '0;
-    else if (judged && summed_kept[1] && locked)
-      errors <= raised[16] ? 16'hFFFF : raised[15:0];
+    end else begin
+      raised <= 17'(errors) + 17'(mismatches);
+      raising <= judged && summed_kept[1] && locked && !clear;
+      if (clear)
+        errors <= '0;
+      else if (raising)
+        errors <= raised[16] ? 16'hFFFF : raised[15:0];
+    end
 
 endmodule

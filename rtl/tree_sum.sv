@@ -9,7 +9,6 @@ module tree_sum #(
   output logic [SUM_BITS-1:0]    sum
 );
 
-  // A loop of additions leaves a chain as deep as the count, which the area mapping keeps.
   if (COUNT == 1) begin : leaf
     assign sum = SUM_BITS'(values);
   end else begin : halves

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module prbs_checker_tb;
 
-  localparam int JUDGED = 3;  // clocks from a word's edge to its lock and count
+  localparam int JUDGED = 3;  // clocks from a word's edge to its lock, one more to its count
 
   logic         clk = 0;
   logic         rst_n = 0;

@@ -1,9 +1,9 @@
 # PRBS checker too slow for the word clock
 
-The checker predicted a 128-bit word, compared it with the data, counted the mismatches, judged the lock and added the count to its 16-bit counter in one word clock. The prediction was built from 6-bit blocks chained one after another (22 blocks for PRBS7), and the ones count of 128 bits fed the saturating add. Before placement, with a stand-in for `lms`, the worst setup slack at slow was -6.08 ns at `prbs7.errors[14]` and -5.25 ns at `prbs31.errors[15]` (OpenSTA on the flow's own synthesis, build/quick, 2026-12-21). The flow's first run gave -6.56 ns at `prbs7.errors[15]` after the clock tree.
+The checker predicted a 128-bit word, compared it with the data, counted the mismatches, judged the lock and added the count to its 16-bit counter in one word clock. The prediction was built from 6-bit blocks chained one after another (22 blocks for PRBS7), and the ones count of 128 bits fed the saturating add. Before placement, with a stand-in for `lms`, the worst setup slack at slow was -6.08 ns at `prbs7.errors[14]` and -5.25 ns at `prbs31.errors[15]` (OpenSTA on the flow's own synthesis, build/quick, 2026-12-21).
 
 ## Fix
 
-Each bit of the prediction is now the XOR of a fixed set of seed bits, with the masks computed at elaboration (at most 7 bits for PRBS7, 5 for PRBS31). The mismatches are counted in groups of 8 bits in the clock the word is taken, summed over the next two clocks, and the lock and the count are updated in the fourth. A word comes every second clock, so the prediction of a word can't wait for the lock of the word before it. It is loaded from the lock already held or won, and an unlocked word is judged on whether its bits follow the recurrence from the received bits before it, which needs no prediction. The lock and the count therefore lag the old checker by three word clocks and are otherwise unchanged, which a random comparison against the old RTL over 20000 words, with bursts of bad words and gaps between words, confirmed (no difference in count or lock).
+Each bit of the prediction is now the XOR of a fixed set of seed bits, with the masks computed at elaboration (at most 7 bits for PRBS7, 5 for PRBS31). The mismatches are counted in groups of 8 bits in the clock the word is taken and summed over the next two clocks. The lock is updated in the fourth clock, and the count is added and saturated over the fourth and fifth. A word comes every second clock, so the prediction of a word can't wait for the lock of the word before it. It is loaded from the lock already held or won, and an unlocked word is judged on whether its bits follow the recurrence from the received bits before it, which needs no prediction. The lock therefore lags the old checker by three word clocks and the count by four, and both are otherwise unchanged, which a random comparison against the old RTL over 20000 words, with bursts of bad words and gaps between words, confirmed (no difference in count or lock).
 
-The sums use `tree_sum`, a balanced tree of adders, because a loop of additions synthesized to a chain as deep as the number of terms. The ones count was written as `$countones` in a loop of nonblocking assignments first, which Icarus 13 miscounted. The saturating add now takes its carry from the sum itself, not from a second adder.
+The counts and sums are balanced trees of adders (`tree_sum`). The ones count was written as `$countones` in a loop of nonblocking assignments first, which Icarus 13 miscounted. The saturating add takes its carry from the sum itself, not from a second adder, and it is registered before the saturation because after the clock tree the add alone left -0.23 ns at slow (`prbs7.errors[1]`).
