@@ -161,6 +161,12 @@ An enabled override drives its code output from its `_SET` register from the nex
 
 The kit's flow reads the RTL with Yosys's own SystemVerilog front end, which takes no `return` in a function and no `import` inside a module. Functions therefore assign their result to their own name, and package items are named in full (`igura_pkg::MID_SCALE`). A file-scope `import igura_pkg::*;`, tried on a scratch copy of `lms.sv`, stopped Yosys 0.69 on an internal assertion while it elaborated the module, so it is not used either. The RTL must also read with `read_slang`.
 
+### Timing
+
+The logic runs on the 4 ns word clock with no multicycle path. Four parts needed more than one clock and were split: the PRBS checkers (a word over four word clocks, the count over five), the trim judges (the ones of each word counted in a clock of their own), the sequencer's dwell count and the register read (`reg_rdata` registered). Their causes and fixes are in doc/failures/logic-prbs-checker-timing.md, logic-trim-judge-timing.md, logic-sequencer-dwell-count.md and logic-register-read-timing.md.
+
+We timed the logic with a stand-in for `lms` (every output a flop), since the training block is being reworked. With the flow's stages to global routing on the RTL before the count was split over two clocks (build/quick/config.mk, 2026-12-21, timed with placement parasitics on 5_1_grt.odb), the worst setup slack at slow was -0.13 ns (`even_vote.word_ones[2]`, behind a chain of hold buffers on `word_in[4]`) and the worst hold slack +0.03 ns at fast. The register writes from `reg_addr` were within 0.05 ns of the clock. Every input and output is constrained against the ideal clock while the flops sit about 1.1 ns behind the clock tree, so the hold repair delays the inputs, and those delays are what the worst paths carry.
+
 ## Verification
 
 The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. It takes about 3 minutes on one core.
