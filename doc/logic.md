@@ -24,7 +24,7 @@ A write of 1 to bit 0 of RESTART is a soft restart. For one word clock it resets
 | `sel_force` | out | 2 | 00 data, 01 the +h1 samplers, 10 the -h1 samplers |
 | `cal_zero`, `bias_en` | out | 1 each | CTLE input zero, data-path bias |
 | `word128`, `word128_valid`, `clk_half` | out | 128, 1, 1 | two words in time order (bit 0 earliest), its strobe and a 125 MHz clock that rises mid-word |
-| `reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata` | in, in, in, out | 8, 16, 1, 16 | register port, written on the clock, read back combinationally |
+| `reg_addr`, `reg_wdata`, `reg_write`, `reg_rdata` | in, in, in, out | 8, 16, 1, 16 | register port, written on the clock, read data registered on the clock |
 | `idle_request` | in | 1 | idle while high |
 | `status` | out | 16 | the STATUS register |
 
@@ -57,7 +57,7 @@ With `sel_force` at 01 both muxes pass their +h1 sampler, so `ep` is seen on bra
 
 Each calibration step starts its searches `TRIM_SETTLE` + 3 word clocks after it begins, the 3 being the sequencer's flop, the output flop and the word register between the step and the word, and `TRIM_SETTLE` the lane's own latency as for every trial. The judges are held cleared until then. A judgement left running by a step that timed out is therefore dropped, and the next step's first trial counts only bits decided under its own `sel_force`.
 
-For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit. It also reports whether three quarters of the bits or more fell on that side.
+For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit. It also reports whether three quarters of the bits or more fell on that side. The ones of each word are counted in a word clock of their own, and the trial and the hold are delayed with them, so the judgement covers the same words and is reported one word clock after the last of them. `TRIM_SETTLE` and `TRIM_WORDS` are read when the trial starts.
 
 The search ends on the highest code whose threshold lies below the sampler's offset. Codes 0 and 63 are judged once more, because the search alone cannot tell an offset cancelled at an end code from one beyond it:
 
@@ -112,7 +112,9 @@ A request during RC tuning or offset calibration waits for the running step to e
 
 Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered word, in data only. Each predicts the word from the last bits of the one before. After two error-free words it locks and runs the sequence on its own, so every wrong bit counts once. Four words in a row with more than 32 wrong bits drop the lock. The counters saturate at 65535 and are cleared by a write to their address. A checker locks only on bits in the right time order, so its lock also checks the retimer's word order.
 
-Outside data the lock and the good-word count are cleared, because the data moves on while the checker waits and a lock kept through idle would count every bit of the next words. After a wake from data each checker acquires again from the received bits and counts nothing until it has locked. In the bench PRBS7 relocked 85 word clocks after `idle_request` fell, of which 75 are `BIAS_SETTLE`.
+The lock changes three word clocks after a word is taken, and the count four. The mismatches are counted in 8-bit groups in the clock the word is taken and summed over the next two. The lock is updated in the third, with `unlock` delayed by the same three clocks, and the count is summed and saturated over the third and fourth. The checker therefore takes a word at most every second word clock, which is the rate of `word128_valid`. The prediction of each word is loaded as the word before it is taken, from the own sequence if the lock is held or was won on that word, and from the received bits otherwise. An unlocked word is error-free when every bit follows the recurrence from the received bits before it, which needs no prediction. A lock dropped on the word before is not yet known when the prediction is loaded, and it does not matter, because the next word is judged unlocked. A clear also drops the words still on their way, so nothing taken before the write is counted after it. Each bit of the prediction is the XOR of a fixed set of the last 7 or 31 bits, found at elaboration by `seed_mask`, and every sum of counts is a balanced tree (`tree_sum`).
+
+Outside data the lock and the good-word count are cleared, because the data moves on while the checker waits and a lock kept through idle would count every bit of the next words. After a wake from data each checker acquires again from the received bits and counts nothing until it has locked. In the bench PRBS7 relocked 89 word clocks after `idle_request` fell, of which 75 are `BIAS_SETTLE` and 3 the checker's own delay to lock.
 
 ## Registers
 
@@ -151,6 +153,8 @@ Outside data the lock and the good-word count are cleared, because the data move
 
 Registers take their values from the reset of the logic, and a write to them during the sequence applies from the next word clock. A soft restart leaves them as written. Other addresses read 0.
 
+`reg_rdata` is a register. At each edge of `clk_word` it takes the register addressed by `reg_addr` before that edge, as it was before the edge, so a read puts the address on `reg_addr` and samples `reg_rdata` one word clock later. A read mux straight to the pins could not meet the host's 1 ns on each side at slow once the clock tree was built.
+
 An enabled override drives its code output from its `_SET` register from the next word clock, whatever the sequence is doing, and the sequence goes on underneath. Releasing it returns the output to the sequence's code on the next clock. The code registers at 0x10 to 0x18 read the outputs, so they give each code as applied, overridden or not.
 
 | Bit | Status |
@@ -171,6 +175,12 @@ An enabled override drives its code output from its `_SET` register from the nex
 ## Synthesis
 
 The kit's flow reads the RTL with Yosys's own SystemVerilog front end, which takes no `return` in a function and no `import` inside a module. Functions therefore assign their result to their own name, and package items are named in full (`igura_pkg::MID_SCALE`). A file-scope `import igura_pkg::*;`, tried on a scratch copy of `lms.sv`, stopped Yosys 0.69 on an internal assertion while it elaborated the module, so it is not used either. The RTL must also read with `read_slang`.
+
+### Timing
+
+The logic runs on the 4 ns word clock with no multicycle path. Four parts needed more than one clock and were split: the PRBS checkers (a word over four word clocks, the count over five), the trim judges (the ones of each word counted in a clock of their own), the sequencer's dwell count and the register read (`reg_rdata` registered). Their causes and fixes are in doc/failures/logic-prbs-checker-timing.md, logic-trim-judge-timing.md, logic-sequencer-dwell-count.md and logic-register-read-timing.md.
+
+We timed the logic with a stand-in for `lms` (every output a flop), since the training block is being reworked. With the flow's stages to global routing on the RTL before the count was split over two clocks (build/quick/config.mk, 2026-12-21, timed with placement parasitics on 5_1_grt.odb), the worst setup slack at slow was -0.13 ns (`even_vote.word_ones[2]`, behind a chain of hold buffers on `word_in[4]`) and the worst hold slack +0.03 ns at fast. The register writes from `reg_addr` were within 0.05 ns of the clock. Every input and output is constrained against the ideal clock while the flops sit about 1.1 ns behind the clock tree, so the hold repair delays the inputs, and those delays are what the worst paths carry.
 
 ## Verification
 
