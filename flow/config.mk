@@ -46,3 +46,6 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Fill without decap cells, which leave the router unclean here
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Metal fill for the density rules of the flow's DRC deck
+export USE_FILL = 1

@@ -25,7 +25,7 @@ proc path_arrival { delay start end } {
   if { [llength $ends] != 1 } {
     error "[llength $ends] paths from $start to $end"
   }
-  return [get_property [lindex [get_property [lindex $ends 0] points] end] arrival]
+  return [expr {[[lindex $ends 0] data_arrival_time] * 1e9}]
 }
 
 set measured {}
@@ -40,7 +40,7 @@ foreach {side delay} {late max early min} {
 }
 unset_timing_derate
 foreach {side delay start end arrival} $measured {
-  puts $report [format "derate %s %.6f %.6f %s %s" $side $arrival [path_arrival $delay $start $end] \
+  puts $report [format "derate %s %.9f %.9f %s %s" $side $arrival [path_arrival $delay $start $end] \
     [get_full_name $start] [get_full_name $end]]
 }
 close $report

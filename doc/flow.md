@@ -1,0 +1,51 @@
+# Logic flow
+
+The logic (`rtl/`, top `igura_logic`) is placed and routed by the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform. The project adds only a design configuration and a few hooks (`flow/`), and `igura/flow.py` runs the stages and reads the flow's own reports. Synthesis reads every file of `rtl/` with the slang front end, because Yosys's own SystemVerilog front end takes no `return` in a function and no `import` inside a module.
+
+`make flow` (or `signoff sim signoff/lane.toml flow --out build/flow`) runs the bench. The flow works in `$SIGNOFF_DIR/orfs`, which is emptied first, and writes nothing into `$FLOW_HOME`.
+
+## Settings
+
+| Variable | Value | Reason |
+|---|---|---|
+| `SYNTH_HDL_FRONTEND` | slang | reads the RTL as written |
+| `ABC_AREA` | 1 | the speed script adds a third of the cells as buffers |
+| `CORNERS` | slow fast | repair and reports see both corners, as sign-off does |
+| `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 0.05 ns | margin between the flow's estimate and sign-off's timing |
+| `REMOVE_ABC_BUFFERS` | 1 | the floorplan's repair stalls on the unbuffered reset tree (`doc/failures/flow-floorplan-reset-stall.md`) |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 50 %, 0.62 | |
+| `MAKE_TRACKS` | `flow/tracks.tcl` | pitches of 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5, on the cells' grid |
+| `FASTROUTE_TCL` | `flow/fastroute.tcl` | layer adjustment 0.3 |
+| `CTS_CLUSTER_SIZE`, `CTS_CLUSTER_DIAMETER`, `CTS_BUF_DISTANCE` | 8, 60 µm, 100 µm | the Liberty fanout limit of 8 binds the tree |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | repair after the tree with the clocks propagated |
+| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | no decap cells |
+
+`flow/post_cts.tcl` sets `::clock_tree_built`, sources the SDC again from `IGURA_SDC` (the flow has unset `SDC_FILE` by then), repairs setup and hold and legalises the placement.
+
+## Constraints
+
+The SDC is `flow/igura_logic.sdc`. Every stage loads the SDC written by the stage before it, and that file carries the derate, so the repairs after placement, after the tree and after global routing and the final timing all see it.
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| `clk_word` | 4 ns, 0.1 ns setup uncertainty | 250 MHz word clock from the lane's dividers |
+| `clk_half` | generated, divide by 2 of `clk_word`, on the port | a flop output that only leaves the block; a clock on the register's own output stops the tree builder |
+| all timing | derate 0.95 early and 1.05 late, cell and net delays | on-chip variation |
+| `word`, `err` | input delay 0.50 ns late, 0.20 ns early | the 1:8s launch on the same word clock with 218 to 430 ps from clock to output (cmos_tb, fast to slow), and 70 ps of wire on the late side |
+| `rc_cmp`, `idle_request` | false path | asynchronous, each into a two-flop synchronizer |
+| `rst` | false path | asynchronous set and clear; its release is synchronized in `reset_sync` and the clears it drives are timed from there |
+| `reg_addr`, `reg_wdata`, `reg_write` | input delay 1.0 ns | host port on the word clock |
+| `reg_rdata`, `status`, `word128`, `word128_valid` | output delay 1.0 ns | the host reads `reg_rdata` combinationally, so a quarter period is left on each side |
+| codes (`rc_*`, `trim_*`, `h1`, `tail`, `dlev`, `sel_force`, `cal_zero`, `bias_en`) | output delay 1.0 ns, 0 early | static DAC and switch inputs whose settling the sequencer counts in word clocks; a code must be whole by the next edge, with 1 ns for the wire across the lane |
+| inputs, outputs | `sg13g2_buf_2` driver, 20 fF load | |
+
+## Bench figures
+
+| Figure | Source |
+|---|---|
+| `cells` | standard cells after synthesis, `synth_stat.txt`, printed before placement starts |
+| `drc_violations` | the detailed router's count (`5_2_route.json`, `detailedroute__route__drc_errors`) plus the KLayout DRC count (`6_drc_count.rpt`) |
+| `setup_slack_ns`, `hold_slack_ns` | worst of slow and fast, from `igura_timing.rpt` |
+| `derate_pct` | the smaller of the late excess and the early shortfall of one path timed with and without the derate, from `igura_timing.rpt` |
+
+`flow/report.tcl` writes `igura_timing.rpt` through the flow's `run` target after `finish`. It loads `6_final.odb` with the flow's two corners, the final SDC and the extracted `6_final.spef`, and takes the worst path of each corner and check. For the derate it times the worst register path at slow, removes the derate and times the same path again. Input delays are not derated, so that path starts at a clock pin. A stage that fails, and a report that is missing or can't be read, fails the bench with no figures after `cells`.
