@@ -5,10 +5,6 @@ set clk_period 4.0
 create_clock -name clk_word -period $clk_period [get_ports clk_word]
 set_clock_uncertainty -setup 0.1 [get_clocks clk_word]
 
-# clk_half is a flop output that only leaves the block. The clock is put on the port, after the
-# register, because one on the divider's own output stops the tree builder.
-create_generated_clock -name clk_half -source [get_ports clk_word] -divide_by 2 [get_ports clk_half]
-
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
@@ -36,7 +32,9 @@ set_false_path -from [get_ports {rc_cmp idle_request rst}]
 set host_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set_input_delay -max 1.0 -clock clk_word $host_inputs
 set_input_delay -min 0.0 -clock clk_word $host_inputs
-set host_outputs [get_ports {reg_rdata[*] status[*] word128[*] word128_valid}]
+# clk_half is a word-clock flop that only leaves the block, so it is timed as data beside word128.
+# A generated clock on its port stopped timing-driven placement (RSZ-2006, then an assertion).
+set host_outputs [get_ports {reg_rdata[*] status[*] word128[*] word128_valid clk_half}]
 set_output_delay -max 1.0 -clock clk_word $host_outputs
 set_output_delay -min 0.0 -clock clk_word $host_outputs
 

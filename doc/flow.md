@@ -29,15 +29,16 @@ The SDC is `flow/igura_logic.sdc`. Every stage loads the SDC written by the stag
 | Ports | Constraint | Reason |
 |---|---|---|
 | `clk_word` | 4 ns, 0.1 ns setup uncertainty | 250 MHz word clock from the lane's dividers |
-| `clk_half` | generated, divide by 2 of `clk_word`, on the port | a flop output that only leaves the block; a clock on the register's own output stops the tree builder |
 | all timing | derate 0.95 early and 1.05 late, cell and net delays | on-chip variation |
 | `word`, `err` | input delay 0.50 ns late, 0.20 ns early | the 1:8s launch on the same word clock with 218 to 430 ps from clock to output (cmos_tb, fast to slow), and 70 ps of wire on the late side |
 | `rc_cmp`, `idle_request` | false path | asynchronous, each into a two-flop synchronizer |
 | `rst` | false path | asynchronous set and clear; its release is synchronized in `reset_sync` and the clears it drives are timed from there |
 | `reg_addr`, `reg_wdata`, `reg_write` | input delay 1.0 ns | host port on the word clock |
-| `reg_rdata`, `status`, `word128`, `word128_valid` | output delay 1.0 ns | the host reads `reg_rdata` combinationally, so a quarter period is left on each side |
+| `reg_rdata`, `status`, `word128`, `word128_valid`, `clk_half` | output delay 1.0 ns | the host reads `reg_rdata` combinationally, so a quarter period is left on each side |
 | codes (`rc_*`, `trim_*`, `h1`, `tail`, `dlev`, `sel_force`, `cal_zero`, `bias_en`) | output delay 1.0 ns, 0 early | static DAC and switch inputs whose settling the sequencer counts in word clocks; a code must be whole by the next edge, with 1 ns for the wire across the lane |
 | inputs, outputs | `sg13g2_buf_2` driver, 20 fF load | |
+
+`clk_half` is a word-clock flop that only leaves the block. It is timed as data beside `word128`, with no clock of its own, because a generated clock on its port stopped timing-driven placement (`doc/failures/flow-clk-half-generated-clock.md`). The host samples `word128` on the rising edge of `clk_half`, a word clock after both leave their flops, so the shared output delay covers that capture.
 
 ## Bench figures
 
@@ -48,4 +49,4 @@ The SDC is `flow/igura_logic.sdc`. Every stage loads the SDC written by the stag
 | `setup_slack_ns`, `hold_slack_ns` | worst of slow and fast, from `igura_timing.rpt` |
 | `derate_pct` | the smaller of the late excess and the early shortfall of one path timed with and without the derate, from `igura_timing.rpt` |
 
-`flow/report.tcl` writes `igura_timing.rpt` through the flow's `run` target after `finish`. It loads `6_final.odb` with the flow's two corners, the final SDC and the extracted `6_final.spef`, and takes the worst path of each corner and check. For the derate it times the worst register path at slow, removes the derate and times the same path again. Input delays are not derated, so that path starts at a clock pin. A stage that fails, and a report that is missing or can't be read, fails the bench with no figures after `cells`.
+`flow/report.tcl` writes `igura_timing.rpt` through the flow's `run` target after `finish`. It loads `6_final.odb` with the flow's two corners, the final SDC and the extracted `6_final.spef`, and takes the worst path of each corner and check. For the derate it times the worst register path at slow, removes the derate and times the same path again. Input delays are not derated, so that path starts at a clock pin. OpenSTA keeps delays in single precision, so the ratio of a path's sum of derated delays comes out within about 1e-5 % of the factor set, and the figure is printed to 0.001 %. A stage that fails, and a report that is missing or can't be read, fails the bench with no figures after `cells`.
