@@ -50,3 +50,36 @@ The SDC is `flow/igura_logic.sdc`. Every stage loads the SDC written by the stag
 | `derate_pct` | the smaller of the late excess and the early shortfall of one path timed with and without the derate, from `igura_timing.rpt` |
 
 `flow/report.tcl` writes `igura_timing.rpt` through the flow's `run` target after `finish`. It loads `6_final.odb` with the flow's two corners, the final SDC and the extracted `6_final.spef`, and takes the worst path of each corner and check. For the derate it times the worst register path at slow, removes the derate and times the same path again. Input delays are not derated, so that path starts at a clock pin. OpenSTA keeps delays in single precision, so the ratio of a path's sum of derated delays comes out within about 1e-5 % of the factor set, and the figure is printed to 0.001 %. A stage that fails, and a report that is missing or can't be read, fails the bench with no figures after `cells`.
+
+## Results
+
+Every run below used the committed configuration on 3 threads, on 2026-12-21, with the flow's slow and fast corners.
+
+Today's RTL maps to 28,912 cells (`synth_stat.txt`, 3.31e5 µm²), and about 10,500 of them are the LMS's vote sums. Its worst register path at slow before placement arrives at 20.0 ns against the 4 ns word clock, from a vote weight (`training.weight[121]`) to a level register, and so the repairs after the tree and after global routing run until the bench's time-out without closing it.
+
+To prove the flow to the end at the merged logic's size, it was also run under `build/` on a stand-in RTL in which `lms` and `prbs_checker` were replaced by small modules with the same ports (not committed). Two such runs gave these stage times in seconds:
+
+| Stage | Stand-in, 50 % utilization | Stand-in, 35 % utilization |
+|---|---|---|
+| synth | 23 | 19 |
+| floorplan | 31 | 22 |
+| place | 141 | 84 |
+| cts, with the repair in `post_cts.tcl` | 193 | 118 |
+| route, global with its repair and detailed | 1210 | 1154 |
+| finish | 58 (no metal fill) | 68 |
+| drc | 122 | 160 |
+| timing report | 9 | 8 |
+
+The 35 % run had 6,039 cells after synthesis and gave:
+
+| Figure | Value |
+|---|---|
+| detailed-route violations | 0 (1896, 660, 525, 2, 0 over the router's iterations) |
+| KLayout DRC items | 8, all global density rules (`AFil.g/g1`, `M1.j/k` to `M4.j/k`, `M1Fil.h/k` to `M3Fil.h/k`) |
+| setup slack, slow / fast (ns) | -1.512 / 0.874 |
+| hold slack, slow / fast (ns) | 0.126 / 0.107 |
+| derate, late / early (%) | 5.000 / 5.000 |
+
+Its worst setup path runs from `word_in` through `trim_judge`'s count of ones to `odd_vote.ones`, which sums the ones of 32 bits and adds them to a 16-bit count in one word clock. With only `lms` replaced, the worst path after the tree was `prbs7.errors` at -6.56 ns at slow: the 128-bit expected word is built from 21 chained 6-bit XOR blocks and its mismatches are counted in the same clock.
+
+The detailed router takes about 19 minutes of the 27 at this size, in the same number of iterations at 35 % and 50 % utilization, so routing congestion is not its cause. The repairs after the tree and after global routing take another 3 to 5 minutes while setup is missed. The global density rules are written for a whole chip. The flow's metal fill brought them from 12 items to 7 or 8, and Activ and the lower metals stay outside their range over the block.
