@@ -57,6 +57,8 @@ Every run below used the committed configuration on 3 threads, on 2026-12-21, wi
 
 Today's RTL maps to 28,912 cells (`synth_stat.txt`, 3.31e5 µm²), and about 10,500 of them are the LMS's vote sums. Its worst register path at slow before placement arrives at 20.0 ns against the 4 ns word clock, from a vote weight (`training.weight[121]`) to a level register, and so the repairs after the tree and after global routing run until the bench's time-out without closing it.
 
+The bench on today's RTL (`signoff sim signoff/lane.toml flow --out build/flow_run`, 17:52 to 18:33 UTC) printed `cells = 28912` and stage times of 57 s (synth), 46 s (floorplan), 322 s (place) and 519 s (cts), and was stopped at its 40-minute time-out during detailed routing, so it gave no figures. The flow's own metrics after global routing (`5_1_grt.json`, both corners, derate in force) were a worst setup slack of -15.70 ns and a worst hold slack of 0.063 ns.
+
 To prove the flow to the end at the merged logic's size, it was also run under `build/` on a stand-in RTL in which `lms` and `prbs_checker` were replaced by small modules with the same ports (not committed). Two such runs gave these stage times in seconds:
 
 | Stage | Stand-in, 50 % utilization | Stand-in, 35 % utilization |
