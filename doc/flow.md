@@ -1,0 +1,87 @@
+# Logic flow
+
+The logic (`rtl/`, top `igura_logic`) is placed and routed by the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform. The project adds only a design configuration and a few hooks (`flow/`), and `igura/flow.py` runs the stages and reads the flow's own reports. Synthesis reads every file of `rtl/` with the slang front end, because Yosys's own SystemVerilog front end takes no `return` in a function and no `import` inside a module.
+
+`make flow` (or `signoff sim signoff/lane.toml flow --out build/flow`) runs the bench. The flow works in `$SIGNOFF_DIR/orfs`, which is emptied first, and writes nothing into `$FLOW_HOME`.
+
+## Settings
+
+| Variable | Value | Reason |
+|---|---|---|
+| `SYNTH_HDL_FRONTEND` | slang | reads the RTL as written |
+| `ABC_AREA` | 1 | the speed script adds a third of the cells as buffers |
+| `CORNERS` | slow fast | repair and reports see both corners, as sign-off does |
+| `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 0.05 ns | margin between the flow's estimate and sign-off's timing |
+| `REMOVE_ABC_BUFFERS` | 1 | the floorplan's repair stalls on the unbuffered reset tree (`doc/failures/flow-floorplan-reset-stall.md`) |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 50 %, 0.62 | |
+| `MAKE_TRACKS` | `flow/tracks.tcl` | pitches of 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5, on the cells' grid |
+| `FASTROUTE_TCL` | `flow/fastroute.tcl` | layer adjustment 0.3 |
+| `CTS_CLUSTER_SIZE`, `CTS_CLUSTER_DIAMETER`, `CTS_BUF_DISTANCE` | 8, 60 µm, 100 µm | the Liberty fanout limit of 8 binds the tree |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | repair after the tree with the clocks propagated |
+| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | no decap cells |
+
+`flow/post_cts.tcl` sets `::clock_tree_built`, sources the SDC again from `IGURA_SDC` (the flow has unset `SDC_FILE` by then), repairs setup and hold and legalises the placement.
+
+## Constraints
+
+The SDC is `flow/igura_logic.sdc`. Every stage loads the SDC written by the stage before it, and that file carries the derate, so the repairs after placement, after the tree and after global routing and the final timing all see it.
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| `clk_word` | 4 ns, 0.1 ns setup uncertainty | 250 MHz word clock from the lane's dividers |
+| all timing | derate 0.95 early and 1.05 late, cell and net delays | on-chip variation |
+| `word`, `err` | input delay 0.50 ns late, 0.20 ns early | the 1:8s launch on the same word clock with 218 to 430 ps from clock to output (cmos_tb, fast to slow), and 70 ps of wire on the late side |
+| `rc_cmp`, `idle_request` | false path | asynchronous, each into a two-flop synchronizer |
+| `rst` | false path | asynchronous set and clear; its release is synchronized in `reset_sync` and the clears it drives are timed from there |
+| `reg_addr`, `reg_wdata`, `reg_write` | input delay 1.0 ns | host port on the word clock |
+| `reg_rdata`, `status`, `word128`, `word128_valid`, `clk_half` | output delay 1.0 ns | the host reads `reg_rdata` combinationally, so a quarter period is left on each side |
+| codes (`rc_*`, `trim_*`, `h1`, `tail`, `dlev`, `sel_force`, `cal_zero`, `bias_en`) | output delay 1.0 ns, 0 early | static DAC and switch inputs whose settling the sequencer counts in word clocks; a code must be whole by the next edge, with 1 ns for the wire across the lane |
+| inputs, outputs | `sg13g2_buf_2` driver, 20 fF load | |
+
+`clk_half` is a word-clock flop that only leaves the block. It is timed as data beside `word128`, with no clock of its own, because a generated clock on its port stopped timing-driven placement (`doc/failures/flow-clk-half-generated-clock.md`). The host samples `word128` on the rising edge of `clk_half`, a word clock after both leave their flops, so the shared output delay covers that capture.
+
+## Bench figures
+
+| Figure | Source |
+|---|---|
+| `cells` | standard cells after synthesis, `synth_stat.txt`, printed before placement starts |
+| `drc_violations` | the detailed router's count (`5_2_route.json`, `detailedroute__route__drc_errors`) plus the KLayout DRC count (`6_drc_count.rpt`) |
+| `setup_slack_ns`, `hold_slack_ns` | worst of slow and fast, from `igura_timing.rpt` |
+| `derate_pct` | the smaller of the late excess and the early shortfall of one path timed with and without the derate, from `igura_timing.rpt` |
+
+`flow/report.tcl` writes `igura_timing.rpt` through the flow's `run` target after `finish`. It loads `6_final.odb` with the flow's two corners, the final SDC and the extracted `6_final.spef`, and takes the worst path of each corner and check. For the derate it times the worst register path at slow, removes the derate and times the same path again. Input delays are not derated, so that path starts at a clock pin. OpenSTA keeps delays in single precision, so the ratio of a path's sum of derated delays comes out within about 1e-5 % of the factor set, and the figure is printed to 0.001 %. A stage that fails, and a report that is missing or can't be read, fails the bench with no figures after `cells`.
+
+## Results
+
+Every run below used the committed configuration on 3 threads, on 2026-12-21, with the flow's slow and fast corners.
+
+Today's RTL maps to 28,912 cells (`synth_stat.txt`, 3.31e5 µm²), and about 10,500 of them are the LMS's vote sums. Its worst register path at slow before placement arrives at 20.0 ns against the 4 ns word clock, from a vote weight (`training.weight[121]`) to a level register, and so the repairs after the tree and after global routing run until the bench's time-out without closing it.
+
+The bench on today's RTL (`signoff sim signoff/lane.toml flow --out build/flow_run`, 17:52 to 18:33 UTC) printed `cells = 28912` and stage times of 57 s (synth), 46 s (floorplan), 322 s (place) and 519 s (cts), and was stopped at its 40-minute time-out during detailed routing, so it gave no figures. The flow's own metrics after global routing (`5_1_grt.json`, both corners, derate in force) were a worst setup slack of -15.70 ns and a worst hold slack of 0.063 ns.
+
+To prove the flow to the end at the merged logic's size, it was also run under `build/` on a stand-in RTL in which `lms` and `prbs_checker` were replaced by small modules with the same ports (not committed). Two such runs gave these stage times in seconds:
+
+| Stage | Stand-in, 50 % utilization | Stand-in, 35 % utilization |
+|---|---|---|
+| synth | 23 | 19 |
+| floorplan | 31 | 22 |
+| place | 141 | 84 |
+| cts, with the repair in `post_cts.tcl` | 193 | 118 |
+| route, global with its repair and detailed | 1210 | 1154 |
+| finish | 58 (no metal fill) | 68 |
+| drc | 122 | 160 |
+| timing report | 9 | 8 |
+
+The 35 % run had 6,039 cells after synthesis and gave:
+
+| Figure | Value |
+|---|---|
+| detailed-route violations | 0 (1896, 660, 525, 2, 0 over the router's iterations) |
+| KLayout DRC items | 8, all global density rules (`AFil.g/g1`, `M1.j/k` to `M4.j/k`, `M1Fil.h/k` to `M3Fil.h/k`) |
+| setup slack, slow / fast (ns) | -1.512 / 0.874 |
+| hold slack, slow / fast (ns) | 0.126 / 0.107 |
+| derate, late / early (%) | 5.000 / 5.000 |
+
+Its worst setup path runs from `word_in` through `trim_judge`'s count of ones to `odd_vote.ones`, which sums the ones of 32 bits and adds them to a 16-bit count in one word clock. With only `lms` replaced, the worst path after the tree was `prbs7.errors` at -6.56 ns at slow: the 128-bit expected word is built from 21 chained 6-bit XOR blocks and its mismatches are counted in the same clock.
+
+The detailed router takes about 19 minutes of the 27 at this size, in the same number of iterations at 35 % and 50 % utilization, so routing congestion is not its cause. The repairs after the tree and after global routing take another 3 to 5 minutes while setup is missed. The global density rules are written for a whole chip. The flow's metal fill brought them from 12 items to 7 or 8, and Activ and the lower metals stay outside their range over the block.
