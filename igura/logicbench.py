@@ -9,32 +9,36 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .train import ROOT, TOP, TrainingError, build, failures, python_path, sources
 
-CASES = [
-    "training_reaches_best_codes",
-    "training_over_swept_fronts",
-    "ctle_offset_learned_through_l00",
-    "error_bits_pair_with_their_data_bits",
-    "counted_words_see_their_own_level",
-    "resistor_flag_high",
-    "resistor_flag_low",
-    "trim_beyond_range_rails_to_mid_scale",
-    "tuning_time_out",
-    "calibration_time_out",
-    "time_out_written_below_running_count",
-    "trim_in_range_at_both_end_codes",
-    "next_step_judges_only_its_own_bits",
-    "idle_in_every_step",
-    "idle_late_in_training_holds_codes",
-    "prbs7_counts_injected_errors",
-    "prbs31_counts_injected_errors",
-    "checker_relocks_after_wake_from_data",
-    "registers_read_back_override_and_restart",
-    "reset_with_word_clock_stopped",
+# Three groups of about equal run time (the longest case, idle_in_every_step, takes about 2.5 minutes on one core),
+# each simulated by its own Icarus, so the bench takes a third of the time.
+GROUPS = [
+    ["idle_in_every_step",
+     "error_bits_pair_with_their_data_bits"],
+    ["training_over_swept_fronts",
+     "registers_read_back_override_and_restart",
+     "training_reaches_best_codes",
+     "counted_words_see_their_own_level"],
+    ["ctle_offset_learned_through_l00",
+     "resistor_flag_high",
+     "resistor_flag_low",
+     "trim_beyond_range_rails_to_mid_scale",
+     "tuning_time_out",
+     "calibration_time_out",
+     "time_out_written_below_running_count",
+     "trim_in_range_at_both_end_codes",
+     "next_step_judges_only_its_own_bits",
+     "idle_late_in_training_holds_codes",
+     "prbs7_counts_injected_errors",
+     "prbs31_counts_injected_errors",
+     "checker_relocks_after_wake_from_data",
+     "reset_with_word_clock_stopped"],
 ]
+CASES = [case for group in GROUPS for case in group]
 
 RESET_BENCH = ROOT / "tests" / "logic" / "reset_tb.sv"
 
@@ -43,15 +47,24 @@ class BenchError(RuntimeError):
     """A part of the bench that could not run."""
 
 
-def run_cases(folder, cases=CASES):
-    """Run the cocotb cases and return the names of those that failed."""
+def run_group(folder, cases, search_path):
+    """Run some cocotb cases in `folder` and return the names of those that failed."""
     folder = Path(folder)
     runner = build(folder / "sim")
     (folder / "results.xml").unlink(missing_ok=True)
     results = runner.test(test_module="test_logic", hdl_toplevel=TOP, testcase=cases, build_dir=folder / "sim",
                           test_dir=folder, results_xml=str((folder / "results.xml").resolve()), timescale=("1ns", "1ps"),
-                          extra_env={"PYTHONPATH": python_path()}, log_file=folder / "cases.log")
+                          extra_env={"PYTHONPATH": search_path}, log_file=folder / "cases.log")
     return failures(results, expected=len(cases))
+
+
+def run_cases(folder, groups=GROUPS):
+    """Run every group of cases side by side and return the names of the cases that failed."""
+    search_path = python_path()
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        found = pool.map(lambda index: run_group(Path(folder) / f"group{index}", groups[index], search_path),
+                         range(len(groups)))
+        return [name for missed in found for name in missed]
 
 
 def reset_unknowns(log):

@@ -86,3 +86,14 @@ def test_bits_pack_lsb_first():
     assert packed(bits) == 1 | 1 << 9 | 1 << 63
     assert packed([1, 0, 1]) == 5
     assert packed(6) == 6
+
+
+def test_every_case_runs_once():
+    import ast
+
+    source = (train.ROOT / "tests" / "logic" / "test_logic.py").read_text()
+    defined = [node.name for node in ast.parse(source).body
+               if isinstance(node, ast.AsyncFunctionDef)
+               and any(getattr(getattr(item, "func", item), "attr", "") == "test" for item in node.decorator_list)]
+    assert sorted(logicbench.CASES) == sorted(defined)
+    assert len(set(logicbench.CASES)) == len(logicbench.CASES)
