@@ -179,10 +179,9 @@ Cwt tap gnd 5f   $ tree output to the comparator, about 25 um
 * loaded p by a share that changed along the held range. The first switch to a tap kicks p up by
 * about 2.2 mV at tt. The loads are rppd because rhigh falls at the fast corner and 100 C. rc_cmp is
 * high when p is below the tap, which is a held level above the tap's threshold.
-* Random offset about 1.9 mV (sigma, 320 kit mismatch samples at tt, 27 C) and 2.1 mV at slow (160),
-* 0.9% of the held level at tt and 1.24% at slow. With the amplifier that is about 3.1% of tau at
-* 3 sigma at tt and 4.0% at slow. At fast and 100 C with the inputs near the low flag's tap the gain
-* is lower, and the offset is about 3.5 mV (sigma, 160 samples).
+* Random offset about 2.2 mV at tt and 27 C, 2.5 mV at slow and 100 C and 2.7 mV at fast and 100 C
+* with the inputs near the low flag's tap (sigma, 160 kit mismatch samples each). With the amplifier
+* that is 3.4%, 4.6% and 3.4% of tau at 3 sigma.
 * The first pair adds about 19 fF to p, 0.75 to 0.87% of the integrator's capacitance at a level of
 * 0.5 at tt, slow and fast, and 1.1 to 1.2% at levels of 0.4 and 0.8 at tt. None of it follows the
 * cmim corner, so XCf must give up the same amount.
@@ -192,10 +191,12 @@ XMc2 yc p ct gnd sg13_lv_nmos w=16u l=0.75u as=4.64p ad=4.64p ps=32.58u pd=32.58
 XRc1 vdd xc gnd rppd w=0.5u l=23.3u   $ 12 k
 XRc2 vdd yc gnd rppd w=0.5u l=23.3u
 
-XMdt dt nr gnd gnd sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ 8 uA
+* The second tail is 1.75 times nr. This pair's inputs sit near vdd, and at twice nr it went into
+* triode at fast and 100 C, where its gate-source voltage is least.
+XMdt dt nr gnd gnd sg13_lv_nmos w=3.5u l=1u as=1.015p ad=1.015p ps=7.58u pd=7.58u    $ 7 uA
 XMd1 xd xc dt gnd sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u    $ 2.3 mV sigma for the pair
 XMd2 yd yc dt gnd sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u
-XRd1 vdd xd gnd rppd w=0.5u l=116.5u   $ 60 k, drops 0.3 V and leaves the next pair's tail saturated at slow
+XRd1 vdd xd gnd rppd w=0.5u l=116.5u   $ 60 k
 XRd2 vdd yd gnd rppd w=0.5u l=116.5u
 
 XMet et nb gnd gnd sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u    $ 20 uA, for a fast output node

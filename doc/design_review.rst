@@ -336,13 +336,15 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
      - margin
      - The comparator's first pair is 16 by 0.75 um (about 1.9 mV sigma) and the amplifier's pair 16 by
        1 um with a 1 by 3 um mirror (about 1.6 mV), together 3.1% of tau at 3 sigma at tt and 4.0% at slow,
-       written beside the devices. At fast and 100 C near the low flag's tap it is 4.4%, over a third of
-       the row (pending ``rc_tune-offset-fast-hot``). The comparator's first two stages take their tail
-       current from an rppd-set line, so their load drops hold when the flag cases scale the sheet.
+       written beside the devices. With the second pair's tail cut to 1.75 times its line it is 3.4% at
+       fast and 100 C near the low flag's tap (4.3% before), and 4.6% at slow and 100 C by the same
+       sweeps, over a third of the row (pending ``rc_tune-offset-slow-hot``). The comparator's first two
+       stages take their tail current from an rppd-set line, so their load drops hold when the flag cases
+       scale the sheet.
      - Samples rows ``tuning_tau_error_samples`` (-6.19 to +8.78% in the CI run) and
        ``tuning_flag_cases_samples`` (no miss) on the ``tuning`` bench, four fixed seeds at tt, 0 and
-       100 °C, every case of the bench. The same samples at slow and fast, run outside CI, miss 2 of 32
-       flag cases (pending ``rc_tune-low-flag-fast``).
+       100 °C, every case of the bench. The same samples at slow and fast, run outside CI, miss 1 of 32
+       flag cases (pending ``rc_tune-high-flag-slow``).
    * - TR-7
      - The filter was tuned to 250 ps while the tail left by the CTLE decays over about 450 ps, so at slow
        the tuned code lost 5 mV of model eye against the fixed code 1000.

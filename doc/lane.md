@@ -227,30 +227,33 @@ One rppd ladder from `vdd` to ground gives `vref` and the 17 comparison taps. A 
 | k = 1 to 15 | threshold between codes k-1 and k (`igura.codes.thresholds()[k-1]`) |
 | 16 | 0.95, high flag |
 
-A binary tree of pmos switches routes the selected tap to the comparator, since every tap sits between 0.7 and 1.1 V. The comparator is two resistor-loaded nmos pairs ahead of a mirror-loaded pair and two inverters. `rc_cmp` is high when the held level is above the selected tap's level. The first pair is 16 by 0.75 um (12 um2 a device) for matching, and its 12 k loads drop only 0.20 to 0.24 V with the pair fully switched, over the three corners at 0 and 100 C. The device on `p` then stays saturated while `p` integrates down from `vdd`, so its gate adds a small and nearly constant share to the integrator (see the failure note on the comparator pair loading the held node). The second pair is 6 by 1 um on 60 k loads.
+A binary tree of pmos switches routes the selected tap to the comparator, since every tap sits between 0.7 and 1.1 V. The comparator is two resistor-loaded nmos pairs ahead of a mirror-loaded pair and two inverters. `rc_cmp` is high when the held level is above the selected tap's level. The first pair is 16 by 0.75 um (12 um2 a device) for matching, and its 12 k loads drop only 0.20 to 0.24 V with the pair fully switched, over the three corners at 0 and 100 C. The device on `p` then stays saturated while `p` integrates down from `vdd`, so its gate adds a small and nearly constant share to the integrator (see the failure note on the comparator pair loading the held node). The second pair is 6 by 1 um on 60 k loads, and its tail is 1.75 times the `nr` line below. The first stage's loads drop only about 0.1 V at balance, so the second pair's gates sit near `vdd` at every input level, and its headroom is its gate-source voltage less the difference between the two stages' drops. That is least at fast and 100 C, where at twice the line the pair went into triode and its gain fell to 1.2 (see the failure note on the second pair in triode). At 1.75 times the line it keeps 0.11 V across it there at balance, and 0.06 V with the sheet 1.96 times the corner's.
 
 The tails of the two resistor-loaded pairs are mirrored from their own line `nr`, an nmos diode fed from `vdd` through an rppd resistor of 0.5 by 400 um (about 4 uA at tt). Their current is (vdd - Vgs)/R, so a load drop is set by a ratio of rppd values and follows the sheet resistance only through Vgs and the mirrors' drain voltages. At fast and 100 C a sheet 1.96 times the corner's raises the drops of the two stages by 17% and 14%, where the 5 uA line raised them 1.95 and 1.8 times. The tuning bench's flag cases scale every rppd by 0.39 to 2.06, and on the 5 uA line of `vbn` the drops scaled with them, which cost the low flag at fast (see the failure note on the missed low flag). The resistor is long enough that the first loads drop no more at fast and 100 C than they did on the 5 uA line, because a deeper drop there puts the device on `p` into triode and moves the held level. With a 320 um resistor the level at fast and 100 C fell by 0.003. The mirror-loaded pair stays on `nb`, so the output node keeps its 20 uA at every sheet. The two devices of `nr` are the last in the cell, so every other device keeps its mismatch draw and a sample can be compared with the same sample before the change.
 
-The random offsets below come from the kit's mismatch sections, in DC sweeps of copies of the comparator section (and operating points of 80 copies of the amplifier section) in one ngspice deck each, at 27 C with typical resistors. The comparator rows are for the `nr` line, 320 copies at tt (seeds 1 to 4), 160 at slow (seeds 1 and 2) and 160 at fast and 100 C (seeds 1 and 2), with 2026-12-21 scratch decks of the comparator section of commit `8b0676e`. The same decks on the comparator before the change gave 1.9 mV at slow and 3.1 mV at fast and 100 C (80 copies). These decks are not kept in the project. A comparator offset moves the decided level, and so tau, by the offset over the held level in volts (0.21 V at tt, 0.17 V at slow and 100 C). An amplifier offset moves the replica current by the offset over `vref`.
+The random offsets below come from the kit's mismatch sections, in DC sweeps of copies of the comparator section (and operating points of 80 copies of the amplifier section) in one ngspice deck each. The comparator section is the cell's bias, comparator and `nr` devices as a subcircuit, with `vbn` from one `bias` cell. Its `p` input is held at a fixed level and its tap input is swept from 30 mV below to 30 mV above it in 0.2 mV steps. A copy's offset is the tap voltage less `p` where its `rc_cmp` crosses half the supply. Each copy draws its own mismatch, and a first run without mismatch gives the stage gains and node voltages. The rows below are from 2026-12-21 scratch decks with 160 copies (seed 1) and the corner's transistor and resistor models. These decks are not kept in the project. A comparator offset moves the decided level, and so tau, by the offset over the held level in volts (0.21 V at tt, 0.17 V at slow and 100 C, 0.26 V at fast and 100 C, `rctune_tb`). An amplifier offset moves the replica current by the offset over `vref`.
 
-| Block | Random offset (sigma) | Share of tau (sigma) | Before this sizing (60 copies) |
+| Block and condition | Random offset (sigma), mean | Share of tau (sigma) | Before, commit 383e618 (same decks) |
 |---|---|---|---|
-| comparator | 1.9 mV at tt, 2.1 mV at slow | 0.92% at tt, 1.24% at slow | 5.3 mV, 2.5% |
-| comparator, fast and 100 C, inputs at 1.13 V | 3.5 mV, mean -3.8 mV | 1.4% | not run |
-| replica amplifier | 1.6 mV | 0.48% | 4.8 mV, 1.5% |
-| both, 3 sigma | | 3.1% at tt, 4.0% at slow, 4.4% at fast and 100 C | 8.7% at tt |
+| comparator, tt, 27 C, inputs at 1.0 V | 2.17 mV, -0.03 mV | 1.01% | 2.16 mV, -0.02 mV, 1.01% |
+| comparator, slow, 100 C, inputs at 1.0 V | 2.52 mV, +0.23 mV | 1.47% | 2.51 mV, +0.20 mV, 1.46% |
+| comparator, fast, 100 C, inputs at 1.13 V | 2.68 mV, -2.03 mV | 1.02% | 3.53 mV, -3.46 mV, 1.35% |
+| replica amplifier (80 copies at tt) | 1.6 mV | 0.48% | |
+| both, 3 sigma | | 3.4% at tt, 4.6% at slow, 3.4% at fast and 100 C | 3.4%, 4.6% and 4.3% |
+
+The fast and 100 C inputs are near the low flag's tap, where the second pair has least headroom. The earlier sizing runs of this table (320 copies at tt, 160 at slow, with typical resistors) gave 1.9 mV at tt and 2.1 mV at slow for the comparator of commit 383e618.
 
 The comparator's first pair adds about 19 fF to `p`, 0.75 to 0.87% of the integrator's capacitance at a level of 0.5 at tt, slow and fast (0 C), and 1.1 to 1.2% at levels of 0.4 and 0.8 at tt. None of it follows the cmim corner, so the gate capacitor `XCf` has to give up the same amount to keep the integrator's share of such capacitance equal to the filter's. These figures compare the replica transient with and without the sizing of the comparator section, with the sized amplifier in both.
 
-The larger first pair loads the selected tap, which settles through the pmos tree. In a scratch transient of the comparator section with its tap input stepped by 70 mV through 15 k, the output reached a decision of 1.5 mV overdrive within 11.9 ns at slow and 100 C and within 10.5 ns at tt and 0 C, against 9.5 and 8.2 ns with the comparator before the change. A like transient (70 mV through 15 k and 5 fF, both directions) on the `nr` line gave 11.9 ns at slow and 100 C and 10.0 ns at tt and 0 C, against 11.6 and 9.8 ns on the 5 uA line. The logic samples `rc_cmp` 12 ns after it moves the tap, so a decision after a large tap step is resolved to about 1.5 mV, where the first cut resolved about 1 mV.
+The larger first pair loads the selected tap, which settles through the pmos tree. In a scratch transient of the comparator section with its tap input stepped by 70 mV through 15 k, the output reached a decision of 1.5 mV overdrive within 11.9 ns at slow and 100 C and within 10.5 ns at tt and 0 C, against 9.5 and 8.2 ns with the comparator before the change. A like transient (70 mV through 15 k and 5 fF, both directions) on the `nr` line gave 11.9 ns at slow and 100 C and 10.0 ns at tt and 0 C, against 11.6 and 9.8 ns on the 5 uA line. With the second tail at 1.75 times the line it gives 11.5 and 12.0 ns at slow and 100 C (inputs at 0.9 V) and 9.8 and 10.3 ns at tt and 0 C (inputs at 1.0 V), up and down. The logic samples `rc_cmp` 12 ns after it moves the tap, so a decision after a large tap step is resolved to about 1.5 mV, where the first cut resolved about 1 mV.
 
 | Quantity | Value at tt, 1.2 V |
 |---|---|
 | `vref` | 0.31 V |
 | full scale | 0.43 V |
 | replica current | 30 uA |
-| comparator offset, systematic | about -0.2 mV at tt and 0.1 mV at slow at 27 C, and -3.8 mV at fast and 100 C with the inputs at 1.13 V (means of the mismatch samples above) |
-| supply current | 0.156 mA at 0 C and 0.150 mA at 100 C (0.141 and 0.134 at slow, 0.170 and 0.163 at fast) |
+| comparator offset, systematic | the means in the offset table above |
+| supply current | 0.155 mA at 0 C and 0.149 mA at 100 C (0.140 and 0.133 at slow, 0.168 and 0.162 at fast) |
 
 | Port | Direction | Use |
 |---|---|---|
@@ -338,7 +341,7 @@ Both sample rows are met at tt, the CI case, and `tuning_tau_error_samples` hold
 - fast, 100 C, sample 3, low flag case (level 0.2961, scale 1.96). `p` sits 8 mV above tap 0 and the comparator reads it below (12 mV on the 5 uA line). With the inputs 0.14 V under vdd the second pair is close to triode even at the corner's sheet, its drains 0.08 V above its sources at balance (0.09 V on the 5 uA line, DC operating points of the comparator section without mismatch, inputs at 1.12 V). At 1.96 times the sheet the `nr` line lets its drops grow by 14%, which leaves 0.04 V and a gain under one, where the 5 uA line let them grow 1.8 times and left 0.02 V.
 - slow, 100 C, sample 4, high flag case (level 0.9742, scale 0.40). `p` sits 9.8 mV under tap 16 and the comparator reads it above, also with tap 16 held for 136 ns. With the inputs at 0.75 V and the tails at 2.5 times their current, the two resistor-loaded stages have gains of 0.9 and 1.3 (0.8 and 0.7 on the 5 uA line, whose loads are 0.4 times theirs instead), and the last stage's offset is not divided down.
 
-These two are on the pending list (`rc_tune-low-flag-fast`). Before this change the slow and fast samples were run only at the 250 ps target (below).
+With the second pair's tail cut from twice the `nr` line to 1.75 times it (doc/attempts/rc_tune_comparator, attempt 3), `signoff sim -j 1 signoff/lane.toml tuning --corner C --at temp=0,100 --samples 4` at tt, slow and fast (2026-12-21, with the summer and the tail filter drawn) met every tuning row except one flag case of sample 4 at slow and 100 C, the second case above, which the pending row `rc_tune-high-flag-slow` holds. Sample 3's low flag at fast and 100 C is raised. The plain runs gave the codes and levels of the first table, with `tau_error_pct` of +7.90 and +6.50% at tt, +8.35 and +6.98% at slow and +9.51 and +8.36% at fast (found at 0 and 100 C), and the samples gave -6.19 to +8.78% at tt, -4.92 to +9.31% at slow and -6.51 to +10.38% at fast. The whole record is in doc/attempts/rc_tune_comparator/attempt-3.md. Before this change the slow and fast samples were run only at the 250 ps target (below).
 
 #### At the 250 ps target
 
