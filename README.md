@@ -83,6 +83,7 @@ On a fresh clone:
 ```
 make lane      # the lane at tt: block runs, the model, training on the model, PRBS7 on transistors
 make layout    # the summer and the tail filter drawn in KLayout into build/gds (make test does it first)
+make flow      # the logic through OpenROAD-flow-scripts, routed and timed at slow and fast
 make test      # the Python tests, then signoff run on every configuration in signoff/
 make crossed   # every block bench at five crossed corners, results into doc/crossed.md (not in CI)
 make studies   # the CTLE against the tail tap, the lane at slow with the tap off, the eye against the tail's
@@ -93,11 +94,11 @@ make studies   # the CTLE against the tail tap, the lane at slow with the tap of
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool the project needs on the machine; the project writes no runner or judge of its own. `signoff run signoff/lane.toml` runs the block, tuning, offset, model, logic, stress and lane benches at the typical, slow and fast corners, plants the four faults in `tests/faults/` (a DAC bit drawn at the wrong weight, caught by the DNL row; the retimer's word left out of reset, caught by the reset test; the summer's tap ports swapped, caught by the model's eye row at slow; the CTLE's loads drawn a decade short, under which the model bench's tap delay run loses too many decisions to give the row a value, so it stays in as a listed miss on the pending list), and holds every figure to the specification's limits in `signoff/lane.limits.toml`, an exact copy of the locked limits. `signoff/summer.toml` and `signoff/tail_filter.toml` run the kit's DRC, LVS and capacitance extraction on the two drawn blocks and judge their own rows on the extracted netlists; the tail filter's configuration plants the layout fault (a plate's via stack stopped one layer short, caught by LVS). `make test` runs the three configurations side by side. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project's sign-off is `signoff`, a tool the project needs on the machine; the project writes no runner or judge of its own. `signoff run signoff/lane.toml` runs the block, tuning, offset, model, logic, flow, wake, stress and lane benches at the typical, slow and fast corners, plants the four faults in `tests/faults/` (a DAC bit drawn at the wrong weight, caught by the DNL row; the retimer's word left out of reset, caught by the reset test; the summer's tap ports swapped, caught by the model's eye row at slow; the CTLE's loads drawn a decade short, under which the model bench's tap delay run loses too many decisions to give the row a value, so it stays in as a listed miss on the pending list), and holds every figure to the specification's limits in `signoff/lane.limits.toml`, an exact copy of the locked limits. `signoff/summer.toml` and `signoff/tail_filter.toml` run the kit's DRC, LVS and capacitance extraction on the two drawn blocks and judge their own rows on the extracted netlists; the tail filter's configuration plants the layout fault (a plate's via stack stopped one layer short, caught by LVS). `make test` runs the three configurations side by side. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Packages
 
-- ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout (`klayout`, which draws from the kit's PCell library), Icarus Verilog (`iverilog`, `vvp`), and `signoff`, all on the machine. CI installs Debian's `iverilog`, `make` and `python3-venv` at pinned versions where they are missing.
+- ngspice with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout (`klayout`, which draws from the kit's PCell library), Icarus Verilog (`iverilog`, `vvp`), Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (the logic's flow), and `signoff`, all on the machine. CI installs Debian's `iverilog`, `make` and `python3-venv` at pinned versions where they are missing.
 - Python 3 with numpy, scipy, scikit-rf (the channel fit), matplotlib (the plots), pytest and cocotb (the logic's bench and training), installed into `.venv` from `requirements.txt`, which pins every package to the version the project runs with. The channel's netlist is judged by its response in ngspice, not by the last digits of a fit, so a ladder regenerated on another host passes the same test.
 
 ## Layout of the repository
@@ -109,8 +110,9 @@ The project's sign-off is `signoff`, a tool the project needs on the machine; th
 | `lane/` | the lane netlist |
 | `layout/` | one KLayout script for each drawn block, and the renderer of their figures |
 | `rtl/` | the SystemVerilog logic, one module a file |
+| `flow/` | the logic's design configuration, constraints and hooks for OpenROAD-flow-scripts |
 | `channel/` | the channel model's generator, its netlist and notes |
-| `igura/` | the command benches (lane, model, tuning, offset, logic, stress), measurements, the model, codes and plots |
+| `igura/` | the command benches (lane, model, tuning, offset, logic, flow, wake, stress), the datasheet's generator, measurements, the model, codes and plots |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list, and the crossed and study configurations |
 | `tests/` | Python tests; `tests/cases` holds inputs the project wrote, `tests/faults` the planted faults, `tests/logic` the logic's cocotb cases |
 | `doc/` | design notes, the review table, failure notes, recorded attempts and plots |
