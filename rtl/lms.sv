@@ -158,22 +158,23 @@ module lms (
   // A negative part is added inverted, and its one is added with the others as a count.
   logic [15:0]        taps;
   logic [8:0]         magnitude;
-  logic [3:0]         negatives;
-  logic signed [12:0] filter_sum;
+  logic [2:0]         negatives;
+  logic signed [12:0] filter_half [2];
 
   assign taps = window0[15:0];
 
-  always_comb begin
-    filter_sum = '0;
-    negatives = '0;
-    for (int pair = 0; pair < 8; pair++) begin
-      magnitude = (taps[15 - 2 * pair] == taps[14 - 2 * pair]) ? pair_sum[pair]
-                 : {1'b0, pair_difference[pair]};
-      filter_sum = filter_sum + ({13{!taps[15 - 2 * pair]}} ^ {4'd0, magnitude});
-      negatives = negatives + {3'd0, !taps[15 - 2 * pair]};
+  always_comb
+    for (int half = 0; half < 2; half++) begin
+      filter_half[half] = '0;
+      negatives = '0;
+      for (int pair = 4 * half; pair < 4 * half + 4; pair++) begin
+        magnitude = (taps[15 - 2 * pair] == taps[14 - 2 * pair]) ? pair_sum[pair]
+                   : {1'b0, pair_difference[pair]};
+        filter_half[half] = filter_half[half] + ({13{!taps[15 - 2 * pair]}} ^ {4'd0, magnitude});
+        negatives = negatives + {2'd0, !taps[15 - 2 * pair]};
+      end
+      filter_half[half] = filter_half[half] + {10'd0, negatives};
     end
-    filter_sum = filter_sum + {9'd0, negatives};
-  end
 
   // PATTERN MATCH
   logic [1:0] matched;
@@ -184,6 +185,33 @@ module lms (
       CLASS10: matched = {window4[1] & !window4[0], window0[18] & !window0[17]};
       default: matched = {!window4[1] & !window4[0], !window0[18] & !window0[17]};
     endcase
+
+  // SUM STAGE
+  // The filter's two halves are added a clock after they are formed, because the whole sum took more
+  // than the word clock at slow. Everything that goes with the word is held with them.
+  logic signed [12:0] half_sum [2];
+  logic [1:0]         matched_b, err_b;
+  logic               count_b, last_b;
+  logic [1:0]         class_b;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      half_sum[0] <= '0;
+      half_sum[1] <= '0;
+      matched_b <= '0;
+      err_b <= '0;
+      count_b <= 1'b0;
+      last_b <= 1'b0;
+      class_b <= CLASS11;
+    end else begin
+      half_sum[0] <= filter_half[0];
+      half_sum[1] <= filter_half[1];
+      matched_b <= matched;
+      err_b <= err_held;
+      count_b <= counting;
+      last_b <= last_word;
+      class_b <= dwell_class;
+    end
 
   // VOTE STAGE
   logic signed [12:0] filtered;
@@ -200,12 +228,12 @@ module lms (
       last_c <= 1'b0;
       class_c <= CLASS11;
     end else begin
-      filtered <= filter_sum;
-      matched_c <= matched;
-      err_c <= err_held;
-      count_c <= counting;
-      last_c <= last_word;
-      class_c <= dwell_class;
+      filtered <= half_sum[0] + half_sum[1];
+      matched_c <= matched_b;
+      err_c <= err_b;
+      count_c <= count_b;
+      last_c <= last_b;
+      class_c <= class_b;
     end
 
   // VOTES AND SUMS

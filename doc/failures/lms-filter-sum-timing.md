@@ -1,0 +1,5 @@
+# LMS: the tail filter's sum took more than a word clock
+
+The serial LMS formed the tail filter's sum of eight signed weight pairs in one clock, from the window register to `filtered`. After the clock tree the path took 4.8 ns at slow with the derate (`training.window0[13]` to `training.filtered[11]`, -1.15 ns of slack, flow bench of 2026-12-21 on the merged RTL), and the repair after global routing could not mend it.
+
+Fix: the two halves of the sum are formed and registered in one clock and added in the next, and the pattern match, the error bits and the dwell's count and last-word flags are held in the same stage, so every vote still pairs with its own word. The logic bench passed all 20 cases with the same logged codes and counts as before (`signoff sim signoff/lane.toml logic --out build/logic_pipe`, 2026-12-21).
