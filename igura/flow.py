@@ -1,8 +1,8 @@
 """The logic through the stock OpenROAD flow on ihp-sg13g2, as a command bench with no corner.
 
 The flow times its own slow and fast corners. The bench works in $SIGNOFF_DIR (build/flow when run by hand), prints
-`cells` after synthesis and then `drc_violations`, `setup_slack_ns`, `hold_slack_ns` and `derate_pct`, each read from
-the flow's own reports. It exits non-zero, with no figures after `cells`, when a stage fails or a report can't be read.
+`cells` after synthesis and then `drc_violations`, `density_items`, `setup_slack_ns`, `hold_slack_ns` and `derate_pct`,
+each read from the flow's own reports. It exits non-zero, with no figures after `cells`, when a stage fails or a report can't be read.
 """
 
 import json
@@ -13,6 +13,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,6 +48,19 @@ def route_violations(text):
     if not isinstance(value, int) or isinstance(value, bool) or value < 0:
         raise FlowError(f"the route metrics give {value!r} violations")
     return value
+
+
+def drc_items(text):
+    """Items in a KLayout DRC report database (.lyrdb)."""
+    import xml.etree.ElementTree as ElementTree
+
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowError(f"the DRC report can't be read ({error})") from None
+    if root.tag != "report-database" or root.find("items") is None:
+        raise FlowError("the DRC report has no item list")
+    return len(root.find("items").findall("item"))
 
 
 def drc_count(text):
@@ -111,6 +125,27 @@ def make(work, target, log, extra=()):
     return time.monotonic() - start
 
 
+def block_drc(work):
+    """The flow's own KLayout deck on the final layout with its density rules off, as for a block that is not a
+    finished tile. Those rules hold the whole chip's density and 800 um windows of it, and the kit's filler
+    fills only inside a chip's seal ring. Returns the run time and the count of items."""
+    flow_home = os.environ.get("FLOW_HOME")
+    deck = Path(flow_home or "", "platforms", PLATFORM, "drc", "sg13g2_minimal.lydrc")
+    gds = work / "results" / PLATFORM / DESIGN / "base" / "6_final.gds"
+    report = work / "reports" / PLATFORM / DESIGN / "base" / "block_drc.lyrdb"
+    for path in (deck, gds):
+        if not path.is_file():
+            raise FlowError(f"{path} is missing")
+    start = time.monotonic()
+    with open(work / "block_drc.log", "w") as output:
+        done = subprocess.run(["klayout", "-zz", "-rd", f"in_gds={gds}", "-rd", f"report_file={report}",
+                               "-rd", "densityRules=false", "-r", str(deck)],
+                              cwd=work, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise FlowError(f"the block DRC failed, see {work / 'block_drc.log'}")
+    return time.monotonic() - start, drc_items(read(report))
+
+
 def read(path):
     if not path.is_file():
         raise FlowError(f"{path} is missing")
@@ -127,19 +162,30 @@ def run(work):
 
     times = {}
     for stage in STAGES:
-        times[stage] = make(work, stage, work / f"{stage}.log")
+        if stage == "drc":
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                block = pool.submit(block_drc, work)
+                times[stage] = make(work, stage, work / f"{stage}.log")
+                times["block drc"], block_items = block.result()
+            print(f"stage block drc: {times['block drc']:.0f} s", flush=True)
+        else:
+            times[stage] = make(work, stage, work / f"{stage}.log")
         print(f"stage {stage}: {times[stage]:.0f} s", flush=True)
         if stage == "synth":
             print(f"cells = {synth_cells(read(reports / 'synth_stat.txt'))}", flush=True)
     times["timing"] = make(work, "run", work / "timing.log",
                            [f"RUN_SCRIPT={REPORT_SCRIPT}", "RUN_LOG_NAME_STEM=igura_timing"])
     print(f"stage timing: {times['timing']:.0f} s", flush=True)
-    print(f"flow wall time: {sum(times.values()):.0f} s", flush=True)
+    print(f"flow wall time: {sum(time for stage, time in times.items() if stage != 'block drc'):.0f} s", flush=True)
 
     timing = read(reports / "igura_timing.rpt")
     setup, hold = corner_slacks(timing)
+    density = drc_count(read(reports / "6_drc_count.rpt")) - block_items
+    if density < 0:
+        raise FlowError("the block DRC found more items than the flow's whole deck")
     return {
-        "drc_violations": route_violations(read(logs / "5_2_route.json")) + drc_count(read(reports / "6_drc_count.rpt")),
+        "drc_violations": route_violations(read(logs / "5_2_route.json")) + block_items,
+        "density_items": density,
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
         "derate_pct": derate_pct(timing),
@@ -154,6 +200,7 @@ def main():
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
     print(f"drc_violations = {figures['drc_violations']}")
+    print(f"density_items = {figures['density_items']}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"derate_pct = {figures['derate_pct']:.3f}")

@@ -114,3 +114,25 @@ def test_run_fails_without_flow_home(tmp_path, monkeypatch):
 def test_read_refuses_a_missing_report(tmp_path):
     with pytest.raises(FlowError):
         flow.read(tmp_path / "5_2_route.json")
+
+
+def test_drc_items_known_answer():
+    assert flow.drc_items((CASES / "block_drc_two.lyrdb").read_text()) == 2
+    assert flow.drc_items((CASES / "block_drc_clean.lyrdb").read_text()) == 0
+
+
+@pytest.mark.parametrize("text", ["", "2\n", "<report-database></report-database>"])
+def test_drc_items_refuse_a_report_without_items(text):
+    with pytest.raises(flow.FlowError):
+        flow.drc_items(text)
+
+
+def test_drc_items_refuse_a_cut_report():
+    with pytest.raises(flow.FlowError):
+        flow.drc_items((CASES / "block_drc_cut.lyrdb").read_text())
+
+
+def test_block_drc_fails_without_the_layout(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(flow.FlowError):
+        flow.block_drc(tmp_path)
