@@ -45,11 +45,14 @@ The SDC is `flow/igura_logic.sdc`. Every stage loads the SDC written by the stag
 | Figure | Source |
 |---|---|
 | `cells` | standard cells after synthesis, `synth_stat.txt`, printed before placement starts |
-| `drc_violations` | the detailed router's count (`5_2_route.json`, `detailedroute__route__drc_errors`) plus the KLayout DRC count (`6_drc_count.rpt`) |
+| `drc_violations` | the detailed router's count (`5_2_route.json`, `detailedroute__route__drc_errors`) plus the items of the flow's KLayout deck run on `6_final.gds` with its density rules off (`block_drc.lyrdb`) |
+| `density_items` | the items of the flow's own `drc` stage, which runs the same deck with its density rules on (`6_drc_count.rpt`), less those of the block run |
 | `setup_slack_ns`, `hold_slack_ns` | worst of slow and fast, from `igura_timing.rpt` |
 | `derate_pct` | the smaller of the late excess and the early shortfall of one path timed with and without the derate, from `igura_timing.rpt` |
 
 `flow/report.tcl` writes `igura_timing.rpt` through the flow's `run` target after `finish`. It loads `6_final.odb` with the flow's two corners, the final SDC and the extracted `6_final.spef`, and takes the worst path of each corner and check. For the derate it times the worst register path at slow, removes the derate and times the same path again. Input delays are not derated, so that path starts at a clock pin. OpenSTA keeps delays in single precision, so the ratio of a path's sum of derated delays comes out within about 1e-5 % of the factor set, and the figure is printed to 0.001 %. A stage that fails, and a report that is missing or can't be read, fails the bench with no figures after `cells`.
+
+The density rules of the kit's deck hold the whole chip: a global density of each layer and the coverage of every 800 by 800 um window. The kit's own filler fills only inside a chip's seal ring, so a block cannot meet them alone, and `signoff` likewise runs a block's DRC without them unless it is a finished tile. The bench therefore counts the deck's other rules in `drc_violations` and prints the density items apart, so they stay visible for the chip.
 
 ## Results
 
