@@ -359,20 +359,26 @@ module lms (
   logic signed [13:0] first_tap;  // L11 - L10 in eighths of a dlev code, two fraction bits
   logic signed [13:0] common;     // L11 + L00 in eighths of a dlev code, two fraction bits
   logic signed [13:0] first_tap_target, common_target;
+  logic               settled;    // the dwell's level step has reached the targets
   logic signed [10:0] first_tap_code;
   logic signed [9:0]  common_rounded;
 
-  assign first_tap_target = ($signed({5'd0, level11}) - $signed({5'd0, level10})) <<< 2;
-  assign common_target = ($signed({5'd0, level11}) + $signed({5'd0, level00}) - 14'sd520) <<< 2;
-
+  // The targets are registered, and the averages take them a clock later, because the sum, the
+  // difference and the average in one clock took more than the word clock at slow.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      first_tap_target <= '0;
+      common_target <= '0;
+      settled <= 1'b0;
       first_tap <= '0;
       common <= '0;
       dwell_done <= 1'b0;
     end else begin
-      dwell_done <= averaging && run;
-      if (averaging && run) begin
+      first_tap_target <= ($signed({5'd0, level11}) - $signed({5'd0, level10})) <<< 2;
+      common_target <= ($signed({5'd0, level11}) + $signed({5'd0, level00}) - 14'sd520) <<< 2;
+      settled <= averaging && run;
+      dwell_done <= settled && run;
+      if (settled && run) begin
         first_tap <= first_tap + ((first_tap_target - first_tap) >>> 4);
         common <= common + ((common_target - common) >>> 4);
       end
