@@ -27,11 +27,14 @@ set_input_delay -min 0.20 -clock clk_word $lane_data
 set_false_path -from [get_ports {rc_cmp idle_request rst}]
 
 # HOST PORT
-# The host drives the register port on the word clock and reads reg_rdata back combinationally,
-# so a quarter of the period is left to it on each side.
+# The host's flops sit on the word clock behind a tree like the logic's own, which the flow builds
+# 0.5 ns deep at fast and 1.1 ns at slow, so its data leaves 0.6 to 1.5 ns after the edge at the
+# port. An earliest change at the edge itself made the hold repair put a nanosecond of delay
+# gates on every register write, and those then missed setup at slow.
 set host_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
-set_input_delay -max 1.0 -clock clk_word $host_inputs
-set_input_delay -min 0.0 -clock clk_word $host_inputs
+set_input_delay -max 1.5 -clock clk_word $host_inputs
+set_input_delay -min 0.6 -clock clk_word $host_inputs
+# reg_rdata is registered, and the host samples the outputs on the next edge.
 # clk_half is a word-clock flop that only leaves the block, so it is timed as data beside word128.
 # A generated clock on its port stopped timing-driven placement (RSZ-2006, then an assertion).
 set host_outputs [get_ports {reg_rdata[*] status[*] word128[*] word128_valid clk_half}]
