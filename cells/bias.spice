@@ -14,13 +14,10 @@ XMpc2 vbnc pc vcc vcc sg13_hv_pmos w=4u l=0.5u m=10 as=1.16p ad=1.16p ps=8.58u p
 XMdc vbnc vbnc gnd gnd sg13_hv_nmos w=5u l=0.5u m=10 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 
 * ENABLE
-* The gated line's reference gate is switched onto vbnc, not onto iref. Switched from iref, its
-* discharged gate pulled iref to 0.47 V at wake and vbnc down by 50 mV for a few ns; the clock
-* line's 200 ohm takes the same charge with a dip of about 12 mV.
 XMinvp en_b bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMinvn en_b bias_en gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMtgn vbnc bias_en vrefg gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMtgp vbnc en_b vrefg vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMtgn iref bias_en vrefg gnd sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMtgp iref en_b vrefg vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMoff vrefg en_b gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * DATA-PATH LINE, GATED

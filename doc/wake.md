@@ -73,7 +73,7 @@ The analog settles in 5.5 to 7 ns as the model needs it, 40 or more times faster
 
 A run at tt whose steps after the edge were left to ngspice (up to 0.2 ns, the same command at commit 02e9fc0, the same day) gave 5.47, 7.54 and 8.53 ns for the three settling times, within 0.1 ns of the table, and the same `bias_settle_ns`.
 
-The edge on `bias_en` closes the gate that gives the data line its reference. That gate used to take the reference from `iref`, and the discharged gate it closed onto pulled `iref` to 0.47 V, so `vbnc`, which copies `iref`, dipped by about 50 mV and the clock buffer's and dividers' currents fell by a fifth to a quarter for 3 to 4 ns (the figures of the table above came from that cell). The gate now takes the reference from `vbnc` itself, whose 200 ohm line takes the same charge with a small dip (`doc/failures/bias-wake-clock-dip.md`). At tt the wake bench then gave a `vbnc` dip of 9.9 mV, clock-path current dips of 5.1 to 5.6%, back within 1% in 1.4 ns, and the same `wake_ns` and `bias_settle_ns` (`signoff sim signoff/lane.toml wake --corner tt --out build/wake_var`, 2026-12-21). With the clock held the bench still cannot show whether a divider would lose a cycle in that dip, and a wake run with the clock running has not been made.
+The edge on `bias_en` switches the gate of the data line's reference device beside `iref`, and `vbnc`, which shares `iref`, dips by about 50 mV. The clock buffer's and the dividers' currents fall by a fifth to a quarter for 3 to 4 ns. With the clock held the bench cannot see whether a divider loses a cycle in that dip. A lost cycle would move the word boundary, and the lane would need its word phase found again, which the logic does not do after wake. A bias cell that takes the gated line's reference from `vbnc` cut the dip to 9.9 mV, but it stopped the model bench's tap delay run at slow and was taken out again (`doc/failures/bias-wake-clock-dip.md`). The question stays open until a wake run with the clock running is made.
 
 ![Wake from idle at tt](wake_tt.png)
 
