@@ -44,6 +44,10 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# The layer adjustments again for global routing only, since FASTROUTE_TCL is read at the floorplan and its
+# adjustments also reach the placer's congestion estimate
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route.tcl
+
 # Fill without decap cells, which leave the router unclean here
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
