@@ -15,7 +15,8 @@ The logic (`rtl/`, top `igura_logic`) is placed and routed by the stock OpenROAD
 | `REMOVE_ABC_BUFFERS` | 1 | the floorplan's repair stalls on the unbuffered reset tree (`doc/failures/flow-floorplan-reset-stall.md`) |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 50 %, 0.62 | |
 | `MAKE_TRACKS` | `flow/tracks.tcl` | pitches of 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5, on the cells' grid |
-| `FASTROUTE_TCL` | `flow/fastroute.tcl` | layer adjustment 0.3 |
+| `FASTROUTE_TCL` | `flow/fastroute.tcl` | layer adjustment 0.3, read at the floorplan and used by placement's congestion estimate |
+| `PRE_GLOBAL_ROUTE_TCL` | `flow/global_route.tcl` | adjustment 0.6 on Metal2 and Metal3 and 0.3 on Metal4 and Metal5 for global routing, which moves wire off Metal2 |
 | `CTS_CLUSTER_SIZE`, `CTS_CLUSTER_DIAMETER`, `CTS_BUF_DISTANCE` | 8, 60 µm, 100 µm | the Liberty fanout limit of 8 binds the tree |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | repair after the tree with the clocks propagated |
 | `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | no decap cells |
@@ -85,3 +86,20 @@ The 35 % run had 6,039 cells after synthesis and gave:
 Its worst setup path runs from `word_in` through `trim_judge`'s count of ones to `odd_vote.ones`, which sums the ones of 32 bits and adds them to a 16-bit count in one word clock. With only `lms` replaced, the worst path after the tree was `prbs7.errors` at -6.56 ns at slow: the 128-bit expected word is built from 21 chained 6-bit XOR blocks and its mismatches are counted in the same clock.
 
 The detailed router takes about 19 minutes of the 27 at this size, in the same number of iterations at 35 % and 50 % utilization, so routing congestion is not its cause. The repairs after the tree and after global routing take another 3 to 5 minutes while setup is missed. The global density rules are written for a whole chip. The flow's metal fill brought them from 12 items to 7 or 8, and Activ and the lower metals stay outside their range over the block.
+
+## Route times
+
+Global routing with an even adjustment of 0.3 leaves Metal4 and Metal5 nearly empty, because Metal2 and Metal3 never overflow and the layer assignment keeps wire low. Metal2 also carries the via of every pin, so the detailed router starts with hundreds of Metal2 spacing faults and shorts. `flow/global_route.tcl` tightens Metal2 and Metal3 to 0.6 for global routing only, which moves the longer routes up. Placement still sees the even 0.3 of `flow/fastroute.tcl`, so its congestion estimate is unchanged.
+
+We measured the route stage alone (`make do-route` of the stock flow on 3 threads) from a copy of one `4_cts.odb`, on 2026-12-21. The stand-in is the 35 % run above (6,039 cells). The real RTL is today's `rtl/` at 14,544 cells, from the bench's own `4_cts.odb` (`signoff sim signoff/lane.toml flow`). Times are elapsed seconds.
+
+| Step | Stand-in, 0.3 | Stand-in, 0.6 on Metal2 and Metal3 | Real RTL, 0.6 on Metal2 and Metal3 |
+|---|---|---|---|
+| global route with its repairs | 207 | 205 | 358 |
+| pin access | 72 | 68 | 129 |
+| first detailed route, iteration 0 | 186 (1,896 faults) | 96 (1,248 faults) | 235 (2,886 faults) |
+| first detailed route, all iterations | 658 (1,896, 660, 525, 18, 0) | not run | 745 (2,886, 640, 625, 3, 0) |
+| antenna repair and second detailed route | 180 (1 diode) | not run | about 415 (3 diodes) |
+| route stage in all | 1,142 | not run | 1,654 |
+
+On the real RTL, global routing's demand on Metal4 and Metal5 rose from 4,531 and 1,259 to 16,297 and 8,653 in global routing's demand units (the bench's own `5_1_grt` log against ours, from the same `4_cts.odb`), and the detailed route put 177 mm on them against 375 mm on Metal2 and Metal3. The stand-in at 0.3 had 8.7 mm on Metal4 and Metal5 against 220 mm. The real RTL's route ended with no violation (`5_2_route.json`) and no antenna violation, and its worst slacks after global routing were -1.614 ns for setup and 0.057 ns for hold, both corners with the derate.
