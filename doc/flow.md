@@ -93,13 +93,13 @@ Global routing with an even adjustment of 0.3 leaves Metal4 and Metal5 nearly em
 
 We measured the route stage alone (`make do-route` of the stock flow on 3 threads) from a copy of one `4_cts.odb`, on 2026-12-21. The stand-in is the 35 % run above (6,039 cells). The real RTL is today's `rtl/` at 14,544 cells, from the bench's own `4_cts.odb` (`signoff sim signoff/lane.toml flow`). Times are elapsed seconds.
 
-| Step | Stand-in, 0.3 | Stand-in, 0.6 on Metal2 and Metal3 | Real RTL, 0.6 on Metal2 and Metal3 |
-|---|---|---|---|
-| global route with its repairs | 207 | 205 | 358 |
-| pin access | 72 | 68 | 129 |
-| first detailed route, iteration 0 | 186 (1,896 faults) | 96 (1,248 faults) | 235 (2,886 faults) |
-| first detailed route, all iterations | 658 (1,896, 660, 525, 18, 0) | not run | 745 (2,886, 640, 625, 3, 0) |
-| antenna repair and second detailed route | 180 (1 diode) | not run | about 415 (3 diodes) |
-| route stage in all | 1,142 | not run | 1,654 |
+| Step | Stand-in, 0.3 | Stand-in, 0.6 on Metal2 and Metal3 | Real RTL, 0.3 | Real RTL, 0.6 on Metal2 and Metal3 |
+|---|---|---|---|---|
+| global route with its repairs | 207 | 205 | 478 | 358 |
+| pin access | 72 | 68 | 163 | 129 |
+| first detailed route, iteration 0 | 186 (1,896 faults) | 96 (1,248 faults) | stopped at 20 % after 159 | 235 (2,886 faults), 20 % after 44 |
+| first detailed route, all iterations | 658 (1,896, 660, 525, 18, 0) | not run | not run | 745 (2,886, 640, 625, 3, 0) |
+| antenna repair and second detailed route | 180 (1 diode) | not run | not run | about 415 (3 diodes) |
+| route stage in all | 1,142 | not run | not run | 1,654 |
 
-On the real RTL, global routing's demand on Metal4 and Metal5 rose from 4,531 and 1,259 to 16,297 and 8,653 in global routing's demand units (the bench's own `5_1_grt` log against ours, from the same `4_cts.odb`), and the detailed route put 177 mm on them against 375 mm on Metal2 and Metal3. The stand-in at 0.3 had 8.7 mm on Metal4 and Metal5 against 220 mm. The real RTL's route ended with no violation (`5_2_route.json`) and no antenna violation, and its worst slacks after global routing were -1.614 ns for setup and 0.057 ns for hold, both corners with the derate.
+On the real RTL, global routing's demand on Metal4 and Metal5 rose from 4,531 and 1,259 to 16,297 and 8,653 in global routing's demand units (from the same `4_cts.odb`), and the detailed route put 177 mm on them against 375 mm on Metal2 and Metal3. The stand-in at 0.3 had 8.7 mm on Metal4 and Metal5 against 220 mm. The real RTL's run at 0.3 was stopped in its first iteration for lack of time, so the whole stage was not compared there. Its iteration 0 reached 20 % in 159 s against 44 s. The real RTL's route at 0.6 ended with no violation (`5_2_route.json`) and no antenna violation, and its worst slacks after global routing were -1.614 ns for setup and 0.057 ns for hold (-1.649 ns and 0.055 ns at 0.3), both corners with the derate. The finish, KLayout DRC and final timing were not run with the new adjustment.
