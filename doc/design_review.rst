@@ -300,7 +300,8 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
        their own name, package items are named in full), and the flow script reads it through the slang
        front end, which is built in. The LMS's vote sums were made serial on the way, which took the logic
        from 16,269 to about 8,900 generic cells.
-     - The ``flow`` bench (FLOW_RESULT). ``yosys -p "read_verilog -defer -sv rtl/*.sv; hierarchy -top
+     - The ``flow`` bench, which synthesizes the RTL through slang and routes it (its slack rows are still
+       pending). ``yosys -p "read_verilog -defer -sv rtl/*.sv; hierarchy -top
        igura_logic; synth"`` reads every file and gives 8878 cells (run of 2026-12-21).
    * - TR-3
      - The PRBS checkers keep a stale lock through idle and count about 256 false errors after a wake.

@@ -22,7 +22,7 @@ REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "igura_logic"
 CORNERS = ("slow", "fast")
-CORES = 3
+CORES = 4
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish", "drc")
 
 

@@ -57,7 +57,7 @@ The density rules of the kit's deck hold the whole chip: a global density of eac
 
 ## Results
 
-Every run below used the committed configuration on 3 threads, on 2026-12-21, with the flow's slow and fast corners.
+The bench runs the flow on 4 threads. Every run below used the committed configuration on 3 threads, on 2026-12-21, with the flow's slow and fast corners.
 
 Today's RTL maps to 28,912 cells (`synth_stat.txt`, 3.31e5 µm²), and about 10,500 of them are the LMS's vote sums. Its worst register path at slow before placement arrives at 20.0 ns against the 4 ns word clock, from a vote weight (`training.weight[121]`) to a level register, and so the repairs after the tree and after global routing run until the bench's time-out without closing it.
 
