@@ -117,9 +117,12 @@ def make(work, target, log, extra=()):
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
     command = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={CORES}", *extra, target]
+    # A make above this bench (make test) hands its job server down through MAKEFLAGS, and the flow's
+    # makefile run in parallel looks for a floorplan's SDC before the step that writes it.
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     start = time.monotonic()
     with open(log, "w") as output:
-        done = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT, env=environment)
     if done.returncode != 0:
         raise FlowError(f"make {target} failed, see {log}")
     return time.monotonic() - start
