@@ -136,3 +136,20 @@ def test_block_drc_fails_without_the_layout(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(flow.FlowError):
         flow.block_drc(tmp_path)
+
+
+def test_make_runs_without_the_job_server_above_it(tmp_path, monkeypatch):
+    (tmp_path / "Makefile").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("MAKEFLAGS", "-j2 --jobserver-auth=3,4")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    seen = {}
+
+    def run(command, **options):
+        seen.update(options["env"])
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    flow.make(tmp_path, "floorplan", tmp_path / "floorplan.log")
+    assert "MAKEFLAGS" not in seen and "MAKELEVEL" not in seen
+    assert seen["FLOW_HOME"] == str(tmp_path)
