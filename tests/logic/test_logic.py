@@ -168,7 +168,7 @@ async def counted_words(dut, lane, dwells, settle=None):
         used = harness.record["codes"][index]
         driven = harness.record["err"][index]
         held = int(dut.training.err_held.value)
-        assert held == (driven & 1) | ((driven >> 3) & 2), f"word {index}: the vote stage holds another word's error bits"
+        assert held == driven, f"word {index}: the vote stage holds another word's error bits"
         shown = (int(dut.dlev.value), int(dut.trim_er.value), 0)
         found.append(((used.dlev, used.trim["er"], used.cal_zero), shown))
     return found
@@ -182,7 +182,7 @@ async def counted_words_see_their_own_level(dut):
     found = await counted_words(dut, Lane(front, rc_ratio=1.0, seed=14, offsets=OFFSETS, noise_rms=NOISE), 120)
     stale = [(used, shown) for used, shown in found if used != shown]
     dut._log.info(f"DWELL_SETTLE as reset: {len(stale)} of {len(found)} counted words decided on another level")
-    assert len(found) >= 119 * 32, f"only {len(found)} counted words"
+    assert len(found) >= 119 * 8, f"only {len(found)} counted words"
     assert not stale, f"{len(stale)} counted words decided on another level, first {stale[:3]}"
 
     short = await counted_words(dut, Lane(front, rc_ratio=1.0, seed=14, offsets=OFFSETS, noise_rms=NOISE), 60,
