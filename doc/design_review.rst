@@ -298,10 +298,9 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
      - blocks
      - Both routes are taken. The RTL is written in the subset Yosys's own front end reads (functions assign
        their own name, package items are named in full), and the flow script reads it through the slang
-       front end, which is built in. The LMS's vote sums were made serial on the way, which took the LMS
-       from 10,548 to about 2,300 generic cells; the checkers', judges' and registers' pipelines then added
-       some 5,500 cells for timing. The serial vote trains the tail below the widest eye on the lane's
-       fronts, which stays open under ``lms-serial-tail``.
+       front end, which is built in. A serial LMS vote cut the LMS from 10,548 to about 2,300 generic cells but
+       trained the tail far below the widest eye, so the parallel vote is back and the flow's setup row
+       stays open.
      - The ``flow`` bench, which synthesizes the RTL through slang and routes it (its slack rows are still
        pending). Yosys's own front end (``read_verilog -defer -sv`` with ``rtl/igura_pkg.sv`` first, then
        ``hierarchy -top igura_logic; synth``) reads every file and gives 14,500 generic cells (run of

@@ -74,7 +74,7 @@ Sign-sign LMS runs on pattern-filtered error levels, because with h1 unrolled a 
 - L10, for (1, 0);
 - L00, for (0, 0).
 
-`dlev` takes each level in turn for one dwell. The error bits of slots 0 and 4 vote, and only those whose pattern matches the dwell's class. A dwell counts four times `DWELL_WORDS` words, so it sees as many votes as all eight slots would give over `DWELL_WORDS` words. At the end of the dwell the class's level moves one step toward the side with more votes (up on more ones) and the next class follows.
+`dlev` takes each level in turn for one dwell. A dwell skips its settling words and then counts `DWELL_WORDS` words. The error bits of all eight slots vote, and only those whose pattern matches the dwell's class. At the end of the dwell the class's level moves one step toward the side with more votes (up on more ones) and the next class follows.
 
 The first counted word of a dwell is the one that the word register takes `DWELL_SETTLE` word clocks after `dlev` changes. That must cover the lane's latency from a code output to the first word decided wholly on the new code, 5 word clocks at slow:
 
@@ -85,9 +85,9 @@ The first counted word of a dwell is the one that the word register takes `DWELL
 | 1:2 tree's output to the 1:8's output | 5.17 ns | `cmos_tb.latency_q0_cycles`, 10.34 cycles of the 2 GHz clock |
 | less the 1:8's output delay after its load edge | -0.43 ns | `cmos_tb.ckw_to_q_ps` |
 
-The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
+The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. The dwell's counter adds the clocks of the `dlev` output flop and the word register to `DWELL_SETTLE`. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
 
-The tail follows a dwell's end two clocks after `dlev`, and `h1` and the data trims three, so the first one or two words counted in the next dwell can still be decided with the previous `h1` or tail, at most one code away. Every code is final on the clock on which the sequencer acts on the dwell's end.
+`h1` and the data trims follow a dwell's end a clock or two after `dlev`, so the first words counted in the next dwell can still be decided with the previous `h1`, at most one code away.
 
 A level is kept in eighths of a dlev code (9 bits). Its top six bits drive `dlev`, and its fine part, less 4 and halved, is added to the error sampler's calibrated trim, whose step is a quarter of dlev's. The error threshold therefore resolves 1.5 mV where the dlev DAC alone would resolve 6 mV. For the first 144 dwells after reset a level steps a whole dlev code, to reach its range quickly, and an eighth after that. Every level starts at 260 (dlev 32 and the error trim as calibrated), which is zero volts after calibration.
 
@@ -98,9 +98,9 @@ The first tap and the common offset follow from the levels. One eighth of a dlev
 
 Sign-sign steps leave each level dithering, so both results pass a first-order average with a time constant of 16 dwells before they reach the outputs.
 
-The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data, on slot 0 alone. The filter is a digital IIR of d[n-3], d[n-4], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits. Its weights are computed one multiplier bit a clock after reset and after every write of `TAIL_DECAY`, and only the sum and the difference of each pair of weights are kept, because a pair of taps adds plus or minus one of the two. It leaves d[n-2] out because the channel's h2 still lies on the main lobe, well above the RC pulse's exponential. A vote that weighs d[n-2] settles near the least-squares code of the tail cursors, while the widest eye at 1e-12 cancels h3 onwards and leaves the rest of h2. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of two rounds of the three classes, as many as all eight slots give in one round, move the tail by one code only when they lean one way by 6 or more. When training ends the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither. That happens on the way to data only. An idle taken during training holds the tail where it is, with every other code.
+The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data. The filter is a digital IIR of d[n-3], d[n-4], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits, formed for all eight slots of every word. It leaves d[n-2] out because the channel's h2 still lies on the main lobe, well above the RC pulse's exponential. A vote that weighs d[n-2] settles near the least-squares code of the tail cursors, while the widest eye at 1e-12 cancels h3 onwards and leaves the rest of h2. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of one round of the three classes move the tail by one code only when they lean one way by 6 or more. In data the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither. An idle taken during training holds the tail where it is, with every other code.
 
-Only slot 0 is filtered because the sum costs most of the LMS's area. The LMS is 2,316 cells of Yosys's generic library and the whole logic 8,053 (`yosys -p "read_slang rtl/igura_pkg.sv rtl/*.sv --top igura_logic --keep-hierarchy; synth -top igura_logic; stat"`, 2026-12-21). Its longest path, from the levels to the first tap's average, is 35 generic gates (`ltp -noff` after `synth -top lms`), and the filter's is 34.
+The eight filters are most of the logic's area (the LMS is about 10,500 of 16,300 cells of Yosys's generic library) and its longest paths. A serial vote on one slot a word, with four times the words a dwell, brought the LMS to 2,316 cells, but on the lane's fronts it trained the tail far below the widest eye (14 against a best of 23 at tt, 4 against 20 at slow, model bench runs of 2026-12-21), while this vote trained 22 on the same tt front. A tail margin of 3, a decision every round or every fourth, a vote slot that moved through all eight and fixed weights all left it at 12 to 16, so the cause was not found, and at slow the lane then read an error bit against its summer sample (`error_pairing`). The parallel vote was put back, and the flow's setup row stays open until a vote that keeps its balance fits the word clock (`signoff/pending`).
 
 ## Idle
 
@@ -125,7 +125,7 @@ Outside data the lock and the good-word count are cleared, because the data move
 | 0x02 | TRIM_SETTLE | RW | 6 | words skipped after each trial code, at least the lane's latency of 5 (Training) |
 | 0x03 | TRIM_WORDS | RW | 4 | words counted for each trial |
 | 0x04 | DWELL_SETTLE | RW | 6 | word clocks from a change of `dlev` to the first counted word at the word register, at least the lane's latency of 5 (Training) |
-| 0x05 | DWELL_WORDS | RW | 8 | a dwell counts four times this many words |
+| 0x05 | DWELL_WORDS | RW | 8 | words counted in each dwell |
 | 0x06 | TRAIN_DWELLS | RW | 600 | length of training |
 | 0x07 | TAIL_DECAY | RW | 205 | decay per UI of the filtered decided data, in 1/256 |
 | 0x08 | BIAS_SETTLE | RW | 75 | word clocks from wake to data |
@@ -178,13 +178,13 @@ The kit's flow reads the RTL with Yosys's own SystemVerilog front end, which tak
 
 ### Timing
 
-The logic runs on the 4 ns word clock with no multicycle path. Four parts needed more than one clock and were split: the PRBS checkers (a word over four word clocks, the count over five), the trim judges (the ones of each word counted in a clock of their own), the sequencer's dwell count and the register read (`reg_rdata` registered). Their causes and fixes are in doc/failures/logic-prbs-checker-timing.md, logic-trim-judge-timing.md, logic-sequencer-dwell-count.md and logic-register-read-timing.md.
+The logic runs on the 4 ns word clock with no multicycle path. Four parts outside the LMS needed more than one clock and were split: the PRBS checkers (a word over four word clocks, the count over five), the trim judges (the ones of each word counted in a clock of their own), the sequencer's dwell count and the register read (`reg_rdata` registered). Their causes and fixes are in doc/failures/logic-prbs-checker-timing.md, logic-trim-judge-timing.md, logic-sequencer-dwell-count.md and logic-register-read-timing.md.
 
-We timed the logic with a stand-in for `lms` (every output a flop), since the training block is being reworked. With the flow's stages to global routing on the RTL before the count was split over two clocks (build/quick/config.mk, 2026-12-21, timed with placement parasitics on 5_1_grt.odb), the worst setup slack at slow was -0.13 ns (`even_vote.word_ones[2]`, behind a chain of hold buffers on `word_in[4]`) and the worst hold slack +0.03 ns at fast. The register writes from `reg_addr` were within 0.05 ns of the clock. Every input and output is constrained against the ideal clock while the flops sit about 1.1 ns behind the clock tree, so the hold repair delays the inputs, and those delays are what the worst paths carry.
+Outside the LMS the logic was timed with a stand-in for `lms` (every output a flop). With the flow's stages to global routing on the RTL before the checkers' count was split over two clocks (2026-12-21, timed with placement parasitics), the worst setup slack at slow was -0.13 ns (`even_vote.word_ones[2]`) and the worst hold slack +0.03 ns at fast. With the serial LMS of that day the flow's repair after global routing left -0.51 ns at slow on `even_vote.word_ones[4]`, the trim judge's count of a word's 32 bits, with 96 endpoints failing. The parallel LMS that the logic now holds misses the word clock by far more in its vote sums, so the flow's setup row is open (`signoff/pending`).
 
 ## Verification
 
-The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. The model decides each word on the codes of the lane's latency before (5 word clocks, Training), so the harness, which reads the codes a clock after they change and whose word is registered a clock later, holds them three clocks. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. The cases run in three groups of about equal length, each in its own Icarus, and the bench takes about 5 minutes on three cores (11 minutes on one).
+The testbench (`tests/logic/test_logic.py`) is cocotb on Icarus. Each word clock it gives the logic's codes to the model (`igura.model.Lane`, the example front end at the typical corner, 1 mV rms noise) and drives back the model's word, error bits and replica comparator. The model decides each word on the codes of the lane's latency before (5 word clocks, Training), so the harness, which reads the codes a clock after they change and whose word is registered a clock later, holds them three clocks. `python -m igura.logicbench` runs every case and the reset test and prints `failures`, `cases` and `reset_unknowns` for the sign-off row. The cases run in three groups of about equal length, each in its own Icarus, and the bench takes about 2.5 minutes on three cores.
 
 The model's best codes are those of `igura.model.best_codes` at the tuned RC code: the tail code with the widest statistical eye at 1e-12, and the h1 code with the widest margin. They are found for the lane the logic sees in the bench, with 1 mV rms noise and no jitter, since the bit-level lane samples at fixed instants. A trained lane must land within 2 codes of the best h1 and 4 codes of the best tail. On the example front the eye is flat near its best tail code (it loses under 3% over four codes either side). Calibrated trims must be within 1.5 codes of the value that cancels each sampler's offset.
 
@@ -209,15 +209,15 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `registers_read_back_override_and_restart` | SEL_FORCE, CAL_ZERO and BIAS_EN read as the outputs in both forced steps, in data and in idle; all nine codes overridden and released, as read back and at the outputs; a soft restart reruns from RC tuning, keeps the registers and trains h1 and tail within tolerance |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
-The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_merged2`, 2026-12-21, 11 min 14 s on one core; the same cases in three groups, `--out build/logic_groups`, logged the same codes and counts in 4 min 44 s) passed all 20 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter, computed for the logged codes:
+The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_old2`, 2026-12-21, 2 min 28 s on three cores) passed all 20 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter, computed for the logged codes:
 
 | Front | Seed | h1, trained and best | Tail, trained and best | Eye, trained and best (mV) |
 |---|---|---|---|---|
 | example | 3 | 47, 47 | 17, 18 | 198.0, 198.6 |
 | read at 0.45 ps, tap x1.4 | 12 | 44, 44 | 12, 13 | 202.5, 203.3 |
-| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 24, 26 | 189.5, 190.6 |
+| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 26, 26 | 190.6, 190.6 |
 
-With the error bits rotated by one slot the same logic trained h1 25 and tail 8, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 16 from reset and h1 47 and tail 17 after the restart. At the reset value of `DWELL_SETTLE` none of the 3840 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 48 of 1920 were. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
+With the error bits rotated by one slot the same logic trained h1 23 and tail 62, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 17 from reset and h1 48 and tail 17 after the restart. At the reset value of `DWELL_SETTLE` none of the 960 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 48 of 480 were. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 

@@ -5,3 +5,5 @@ The serial LMS formed the tail filter's sum of eight signed weight pairs in one 
 Fix: the two halves of the sum are formed and registered in one clock and added in the next, and the pattern match, the error bits and the dwell's count and last-word flags are held in the same stage, so every vote still pairs with its own word. The logic bench passed all 20 cases with the same logged codes and counts as before (`signoff sim signoff/lane.toml logic --out build/logic_pipe`, 2026-12-21).
 
 The same run then showed the first tap's and the common offset's averages at -0.71 ns after the clock tree (`training.level11[1]` to `training.common[13]`): the targets, the difference and the average were formed in one clock. The targets are now registered, and the averages and the dwell's done flag follow a clock later. The logic bench logged the same codes and counts again (`--out build/logic_pipe2`).
+
+Both repairs belonged to the serial LMS, which was taken out again because it trained the tail far below the widest eye on the lane's fronts (`doc/logic.md`, Training).
