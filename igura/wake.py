@@ -33,6 +33,7 @@ ACTIVE_STEP = 0.1e-12
 # where the corners of a source hold it to the lane bench's 4 ps. With ngspice's own step control there,
 # the runs at slow stopped 3.4 ns after the edge (doc/failures/wake-idle-power-up.md).
 MAX_STEP = 0.2e-9
+VARIANTS = (("gear", 1), ("gear", 10), ("trap", 1))
 WAKE_STEP = 4e-12
 WAKE_SPAN = 12e-9
 IDLE_CHECK = 5e-9        # the idle trace must be flat over this span before the edge
@@ -223,7 +224,8 @@ def probes(supplies, outputs):
     return names
 
 
-def deck(setup, level, codes_, text, names, active=False):
+def deck(setup, level, codes_, text, names, active=False, variant=("gear", 1)):
+    method, finer = variant
     lines = head(setup, "wake", ramp=True, smooth=True) + [
         *pwl_source("Brst", "rst", "0", [(0.0, "{vdd_cmos}"), (decks.RST_RELEASE, "{vdd_cmos}"),
                                         (decks.RST_RELEASE + 20e-12, 0)]),
@@ -240,8 +242,9 @@ def deck(setup, level, codes_, text, names, active=False):
         *idle_line(), "",
         *held_clock(setup), "",
         *breakpoints(active),
-        f".save {' '.join(names)}", ".option klu method=gear", ".control",
-        f"tran {ACTIVE_STEP if active else STEP} {EDGE + AFTER} 0 {MAX_STEP} uic", f"wrdata waves.txt {' '.join(names)}",
+        f".save {' '.join(names)}", f".option klu method={method}", ".control",
+        f"tran {(ACTIVE_STEP if active else STEP) / finer:.4g} {EDGE + AFTER} 0 {MAX_STEP / min(finer, 2):.4g} uic",
+        f"wrdata waves.txt {' '.join(names)}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -253,16 +256,20 @@ def simulate(setup, level, codes_):
     text, supplies, outputs = split_supplies("\n".join(top + [BRANCH_LOAD]))
     names = probes(supplies, outputs)
     stops = []
+    # Each start is tried with gear, then with a tenth of the first step and half the largest, then with
+    # the trapezoidal rule. At tt on the codes of 2026-12-21 both starts stopped under gear in the first
+    # nanosecond of the power-up (doc/failures/wake-idle-power-up.md).
     for name, active in (("wake", False), ("wake_active", True)):
-        folder = setup.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(deck(setup, level, codes_, text, names, active))
-        try:
-            run_ngspice(folder)
-        except SpiceError as error:
-            stops.append(str(error))
-            continue
-        return read_waves(folder / "waves.txt", names), supplies, outputs, name
+        for variant in VARIANTS:
+            folder = setup.folder / name
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "deck.sp").write_text(deck(setup, level, codes_, text, names, active, variant))
+            try:
+                run_ngspice(folder)
+            except SpiceError as error:
+                stops.append(f"{error} [{variant[0]}, first step / {variant[1]}]")
+                continue
+            return read_waves(folder / "waves.txt", names), supplies, outputs, name
     raise SpiceError(" and ".join(stops))
 
 
