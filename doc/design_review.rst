@@ -4,9 +4,10 @@ Design review
 The plan was broken by reading it against concrete cases before any circuit was drawn, and again by a
 second reading of the plan and the specification. Each finding is kept below with its failing case, its
 severity, the fix, and the run or test that covers it. A finding whose part is not built yet names its
-row in ``signoff/pending``. Figures come from the CI run of this revision on 2026-12-21 (the summer and
-the tail filter extracted from their layouts, every other block schematic, 244 bits simulated a lane
-run), except those of the studies, which name their own runs.
+row in ``signoff/pending``. Figures of the circuits come from the CI run of 2026-12-21 on the revision
+that drew the summer and the tail filter (commit 4c3234e: the two blocks extracted from their layouts,
+every other block schematic, 244 bits simulated a lane run), before the logic's repairs of TR-2 to TR-4;
+the logic's figures and those of the studies name their own runs.
 
 First review
 ------------

@@ -16,7 +16,7 @@ The lane trains itself. A replica integrator in `rc_tune`, built from the tail f
 
 ## Results
 
-All figures below come from one CI run of this revision's sources (`make test` on a clean clone, 2026-12-21). The summer and the tail filter are simulated from their extracted layouts, capacitance only, and every other block from its schematic with estimated wire loads; a source of "extracted" below means that netlist. The wire from the summer to the samplers stays an estimate. Each lane run simulated 244 bits of PRBS7 at 16 GBd on transistors and compared 164 of them, one whole PRBS7 period and more, at the eight 2 Gb/s branches, plus two words of the simulated 1:8, with the codes that the logic found on the model at that corner. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter. The tail filter is tuned to 450 ps.
+The figures below come from the CI run of 2026-12-21 on commit 4c3234e (`make test` on a clean clone), the revision that drew the summer and the tail filter, before the logic's repairs, the flow, the wake bench and the tuning comparator's change of the same day. Their own figures are in [doc/logic.md](doc/logic.md), [doc/flow.md](doc/flow.md), [doc/wake.md](doc/wake.md) and [doc/attempts/rc_tune_comparator](doc/attempts/rc_tune_comparator), each with the run that made it. A whole CI run of this revision did not finish within the session, so the datasheet's generated tables (`make datasheet`) are still empty. The summer and the tail filter are simulated from their extracted layouts, capacitance only, and every other block from its schematic with estimated wire loads; a source of "extracted" below means that netlist. The wire from the summer to the samplers stays an estimate. Each lane run simulated 244 bits of PRBS7 at 16 GBd on transistors and compared 164 of them, one whole PRBS7 period and more, at the eight 2 Gb/s branches, plus two words of the simulated 1:8, with the codes that the logic found on the model at that corner. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter. The tail filter is tuned to 450 ps.
 
 | Figure | tt | slow | fast | Limit | Source, bench |
 |---|---|---|---|---|---|
@@ -56,9 +56,9 @@ All figures below come from one CI run of this revision's sources (`make test` o
 | Largest npn13G2 Vce at 2.625 V, active and idle (V) | 1.51 | 1.46 | at most 1.6 | stress, extracted |
 | Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.377 | 1.380 | at most 1.32 (missed after three attempts, pending a redesigned CMOS block) | stress, extracted |
 
-| Logic bench (Icarus, cocotb, no analog corner) | Figure | Limit |
+| Logic bench (Icarus, cocotb, no analog corner), `signoff sim signoff/lane.toml logic`, 2026-12-21, this revision's RTL | Figure | Limit |
 |---|---|---|
-| Cases run | 13 | at least 8 |
+| Cases run | 20 | at least 8 |
 | Cases failed | 0 | 0 |
 | Output bits unknown after reset | 0 | 0 |
 

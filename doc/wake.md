@@ -52,7 +52,7 @@ The other figures are settling times against fixed bands: `vbn_settle_ns` within
 
 ## Results
 
-`signoff sim signoff/lane.toml wake --corner CORNER --out build/wake_CORNER`, 2026-12-21, with the extracted summer and tail filter. At tt and slow the idle start ran, and at fast the active start after the idle start stopped in its power-up.
+`signoff sim signoff/lane.toml wake --corner CORNER --out build/wake_CORNER`, 2026-12-21, with the extracted summer and tail filter, on the codes the logic trained before its repairs of the same day (TR-2 to TR-4 and the others of `doc/logic.md`). At tt and slow the idle start ran, and at fast the active start after the idle start stopped in its power-up.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -69,6 +69,8 @@ The other figures are settling times against fixed bands: `vbn_settle_ns` within
 | codes held: rc, h1, tail, dlev | 1000, 40, 21, 54 | 0100, 40, 17, 53 | 1001, 39, 26, 53 |
 | bench time on one core, front end taken from `build/runs` (s) | 339 | 326 | 583 |
 
+After the logic's repairs the trained codes moved by a code or two. At slow the bench then read the same 320 ns, 7.0 ns of `bias_settle_ns` and 45.5 mW in idle (`--out build/wake_old_slow`, 2026-12-21). At tt the transistor run did not come through (`doc/failures/wake-start-after-repairs.md`), so `wake_time` stands on the pending list until the idle start is made robust.
+
 The analog settles in 5.5 to 7 ns as the model needs it, 40 or more times faster than the 300 ns the logic counts. The first word in DATA is right at every corner, so `wake_ns` is set by the count alone, against the 500 ns of the lane row `wake_time`. Idle saves 78% of the deck's power at tt. The rest is the clock path on `vbnc` (41 mW at tt), the bias cell and the data converters' followers.
 
 A run at tt whose steps after the edge were left to ngspice (up to 0.2 ns, the same command at commit 02e9fc0, the same day) gave 5.47, 7.54 and 8.53 ns for the three settling times, within 0.1 ns of the table, and the same `bias_settle_ns`.
@@ -77,7 +79,7 @@ The edge on `bias_en` switches the gate of the data line's reference device besi
 
 ![Wake from idle at tt](wake_tt.png)
 
-The plot is drawn by `python -m igura.plots wake build/wake_tt/spec/wake/tt` from the bench's saved trace (`wake_trace.npz`).
+The plot is drawn by `python -m igura.plots wake build/wake_tt/spec/wake/tt` from the saved trace (`wake_trace.npz`) of the tt run in the table, on the codes before the logic's repairs.
 
 ## What the figures leave out
 
