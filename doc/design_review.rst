@@ -322,8 +322,11 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
        sampling, the 1:2 stages, the CMOS 1:8 and the word register, from ``dac_tb``, the lane's tap
        delay and ``cmos_tb``). The logic bench's harness now holds every code for that latency before the
        model decides on it, and ``DWELL_SETTLE`` and ``TRIM_SETTLE`` reset to 6, a word above it.
-     - The logic bench's case ``counted_words_see_their_own_level``: none of 3840 counted words was decided
-       on another class's level, and with ``DWELL_SETTLE`` one word short 47 of 1920 were.
+     - The logic bench's case ``counted_words_see_their_own_level``: none of 960 counted words was decided
+       on another class's level, and with ``DWELL_SETTLE`` one word short 48 of 480 were. With the stale
+       votes gone the slow corner trains the tail further from the widest eye (12 against 16 and a best
+       of 20), and the lane's ``error_pairing`` row failed at slow in the CI run of ca8ac30; that is open
+       (``doc/failures/lane-error-pairing-slow.md``).
    * - TR-5
      - No test called ``tap_from_runs`` or ``summer_pulse``, so a tail tap with its sign reversed or its
        scale doubled passed every gate: the model trained the tail to 0, the lane ran error-free, and the
