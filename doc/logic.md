@@ -85,7 +85,7 @@ The first counted word of a dwell is the one that the word register takes `DWELL
 | 1:2 tree's output to the 1:8's output | 5.17 ns | `cmos_tb.latency_q0_cycles`, 10.34 cycles of the 2 GHz clock |
 | less the 1:8's output delay after its load edge | -0.43 ns | `cmos_tb.ckw_to_q_ps` |
 
-The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. The dwell's counter adds the clocks of the `dlev` output flop and the word register to `DWELL_SETTLE`. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
+The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. On the lane's slow front this trains the tail to 12, where a settling of 3 trained 16 and the widest eye wants 20, so a bias of the tail's vote that the stale votes covered is still open (`doc/failures/lane-error-pairing-slow.md`). The dwell's counter adds the clocks of the `dlev` output flop and the word register to `DWELL_SETTLE`. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
 
 `h1` and the data trims follow a dwell's end a clock or two after `dlev`, so the first words counted in the next dwell can still be decided with the previous `h1`, at most one code away.
 
