@@ -116,9 +116,21 @@ def test_read_refuses_a_missing_report(tmp_path):
         flow.read(tmp_path / "5_2_route.json")
 
 
+# A KLayout report database, cut down to what drc_items reads
+REPORT = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <top-cell>igura_logic</top-cell>
+ <items>
+{items} </items>
+</report-database>
+"""
+ITEM = "  <item>\n   <category>'M2.b'</category>\n   <values>\n    <value>edge-pair: (0,0;1,0)/(0,1;1,1)</value>\n   </values>\n  </item>\n"
+
+
 def test_drc_items_known_answer():
-    assert flow.drc_items((CASES / "block_drc_two.lyrdb").read_text()) == 2
-    assert flow.drc_items((CASES / "block_drc_clean.lyrdb").read_text()) == 0
+    assert flow.drc_items(REPORT.format(items=ITEM * 2)) == 2
+    assert flow.drc_items(REPORT.format(items=ITEM * 3)) == 3
+    assert flow.drc_items(REPORT.format(items="")) == 0
 
 
 @pytest.mark.parametrize("text", ["", "2\n", "<report-database></report-database>"])
@@ -128,8 +140,9 @@ def test_drc_items_refuse_a_report_without_items(text):
 
 
 def test_drc_items_refuse_a_cut_report():
+    text = REPORT.format(items=ITEM * 2)
     with pytest.raises(flow.FlowError):
-        flow.drc_items((CASES / "block_drc_cut.lyrdb").read_text())
+        flow.drc_items(text[:len(text) // 2])
 
 
 def test_block_drc_fails_without_the_layout(tmp_path, monkeypatch):
