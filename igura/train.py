@@ -30,6 +30,11 @@ RELEASE_WORDS = 3       # word clocks from rst low until the logic's synchronize
 LANE_LATENCY = 5
 # The harness reads the codes a clock after they change, and the word it drives is registered a clock later.
 HARNESS_LATENCY = 2
+# What the host sends while the lane trains: mission traffic, a long pattern. On the 127-bit PRBS7 the sign-sign
+# tail vote is biased: each PRBS7 bit is the XOR of the bits 6 and 7 before it, which ties the bits that set the
+# class and the precursor to bits inside the tail's filter, the likely cause. On the slow front of the CI run of 2026-12-21 it
+# trained the tail to 12 to 15 against a widest eye at 20, where PRBS31 trained 19 to 21 (doc/logic.md).
+TRAINING_PATTERN = "prbs31"
 
 # Sequencer states as the STATE register reads them
 STATES = {"start": 0, "rc_tune": 1, "cal_plus": 2, "cal_minus": 3, "cal_error": 4, "train": 5, "data": 6,
@@ -225,8 +230,9 @@ class Harness:
 
 # TRAINING RUN
 
-def train(front, rc_ratio, seed=1, words=40000, offsets=None, ctle_offset=0.0, noise_rms=1e-3, folder=None):
-    """Run the logic from reset through its whole sequence on the model.
+def train(front, rc_ratio, seed=1, words=40000, offsets=None, ctle_offset=0.0, noise_rms=1e-3, folder=None,
+          pattern=TRAINING_PATTERN):
+    """Run the logic from reset through its whole sequence on the model, the host sending `pattern`.
 
     Returns the codes it settled on and a trace of h1, tail, dlev and the three levels against word clocks.
     Raises TrainingError if the sequence does not reach data within `words` word clocks.
@@ -235,7 +241,7 @@ def train(front, rc_ratio, seed=1, words=40000, offsets=None, ctle_offset=0.0, n
     folder.mkdir(parents=True, exist_ok=True)
     front.save(folder / "front.npz")
     setting = {"front": str(folder / "front.npz"), "rc_ratio": rc_ratio, "seed": seed, "words": words,
-               "offsets": offsets or {}, "ctle_offset": ctle_offset, "noise_rms": noise_rms,
+               "offsets": offsets or {}, "ctle_offset": ctle_offset, "noise_rms": noise_rms, "pattern": pattern,
                "result": str(folder / "trained.json")}
     (folder / "setting.json").write_text(json.dumps(setting))
 
@@ -282,7 +288,7 @@ def _training_test():
         setting = json.loads(Path(os.environ["IGURA_TRAIN_SETTING"]).read_text())
         front = Front.load(setting["front"])
         lane = Lane(front, rc_ratio=setting["rc_ratio"], seed=setting["seed"], offsets=setting["offsets"],
-                    ctle_offset=setting["ctle_offset"], noise_rms=setting["noise_rms"])
+                    ctle_offset=setting["ctle_offset"], noise_rms=setting["noise_rms"], pattern=setting["pattern"])
         harness = Harness(dut, lane, trace=True)
         await harness.start()
         await harness.train(setting["words"])
