@@ -67,6 +67,7 @@ studies: venv
 	signoff sim signoff/studies/studies.toml split --corner tt
 	signoff sim signoff/studies/studies.toml lane_tap_off --corner slow
 	for corner in tt slow fast; do signoff sim signoff/studies/studies.toml target --corner $$corner || exit 1; done
+	signoff sim signoff/studies/studies.toml model_prbs7 --corner slow
 	rm -rf build/tail_crossed && mkdir -p build/tail_crossed
 	tar -c --exclude=./build --exclude=./.git --exclude=./.venv . | tar -x -C build/tail_crossed
 	ln -s $(CURDIR)/.venv build/tail_crossed/.venv

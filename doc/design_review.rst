@@ -209,8 +209,8 @@ rested on a figure. Figures below name their run.
      - ``igura/thresholds.py`` measures the threshold gain of every DAC at the data and the error samplers at
        the corner from DC sweeps, and the lane and the model use it. The error sampler's common mode is not
        matched, because its trim gain differs from the data samplers' by 0.1% only (the gain is set by the
-       degenerated pair, not the loads). Error bits within 20 mV of the level are not judged, and at least
-       eight must be.
+       degenerated pair, not the loads). Error bits within 20 mV of the level are not judged, nor those
+       sampled before the DACs settle (8 ns), and at least eight must be.
      - Row ``error_pairing`` on the lane bench: 0 of 18, 18 and 17 judged error bits disagree at tt, slow and
        fast. ``tests/test_thresholds.py`` tests the gain measurement.
    * - LR-6
@@ -324,9 +324,12 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
        model decides on it, and ``DWELL_SETTLE`` and ``TRIM_SETTLE`` reset to 6, a word above it.
      - The logic bench's case ``counted_words_see_their_own_level``: none of 960 counted words was decided
        on another class's level, and with ``DWELL_SETTLE`` one word short 48 of 480 were. With the stale
-       votes gone the slow corner trains the tail further from the widest eye (12 against 16 and a best
-       of 20), and the lane's ``error_pairing`` row failed at slow in the CI run of ca8ac30; that is open
-       (``doc/failures/lane-error-pairing-slow.md``).
+       votes gone the slow corner trained the tail on PRBS7 further from the widest eye (12 against 16
+       and a best of 20), a bias of the tail's vote on PRBS7 that PRBS31 does not show (19 to 21), so the
+       lane and model benches train on PRBS31 (``doc/logic.md``). The lane's ``error_pairing`` row failed
+       at slow in the CI run of ca8ac30 on a bit judged while the dlev DAC was still rising, and the row
+       now judges bits after the DACs settle (``doc/failures/lane-error-pairing-slow.md``). The error
+       sampler's decision memory found there is open (``signoff/pending``, ``error-sampler-memory``).
    * - TR-5
      - No test called ``tap_from_runs`` or ``summer_pulse``, so a tail tap with its sign reversed or its
        scale doubled passed every gate: the model trained the tail to 0, the lane ran error-free, and the

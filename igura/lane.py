@@ -76,11 +76,12 @@ def model_figures(front, rc, chosen, report):
             "tail_tap_worth_mv": (worth.tuned_v - worth.off_v) * 1e3}
 
 
-def trained_codes(front, held, report, folder):
+def trained_codes(front, held, report, folder, pattern=train.TRAINING_PATTERN):
     """The codes the logic trains on the model, as the lane runs them."""
     start = clock.monotonic()
-    chosen, trace = train.train(front, rc_ratio=0.5 / held, seed=TRAIN_SEED, folder=folder / "train")
+    chosen, trace = train.train(front, rc_ratio=0.5 / held, seed=TRAIN_SEED, folder=folder / "train", pattern=pattern)
     report["train_seconds"] = round(clock.monotonic() - start, 1)
+    report["training_pattern"] = pattern
     report["codes"] = dataclasses.asdict(chosen)
     np.savez(folder / "training.npz", **{key: np.asarray(value) for key, value in trace.items()})
     return chosen
@@ -157,13 +158,16 @@ def analyse(setup, waves, sent, pulse, chosen, gains, report):
         raise LaneError(f"only {settled_checked} branch bits are judged after the DACs settle")
 
     # error bits against the data bits they pair with: the error stream is retimed and subsampled by
-    # the same clock edges as branch 0, so its k-th bit is the error of branch 0's k-th bit
+    # the same clock edges as branch 0, so its k-th bit is the error of branch 0's k-th bit. Only bits
+    # after the DACs settle are judged, because the level is the settled one: at slow the dlev DAC
+    # carries 306 of its 432 uA at 5 ns, and the threshold then sits 34 mV under it. The judged bits
+    # run on into the tail of the pattern as far as the run has their sampling instants.
     level = error_level(chosen, gains)
     error_bits = measure.bits_at(time, waves["v(berr)"], capture, half)
     instants = dict(zip(index.tolist(), edges.tolist()))
     positions = places[0][0] + 8 * np.arange(len(error_bits))
     usable = [(bit, instants[position]) for bit, position in zip(error_bits, positions)
-              if WARMUP_BITS <= position < PATTERN_BITS and position in instants]
+              if settled_from <= position < PATTERN_BITS + TAIL_BITS and position in instants]
     values = measure.sample(time, summer_output(waves), [instant for _, instant in usable])
     clear = np.abs(values - level) > ERROR_MARGIN
     if np.sum(clear) < 8:
@@ -238,6 +242,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m igura.lane")
     parser.add_argument("bench", nargs="?", default="lane", choices=["lane", "model"])
     parser.add_argument("--tail-off", action="store_true", help="run the lane with the tail code the logic found set to 0")
+    parser.add_argument("--training-pattern", choices=["prbs7", "prbs31"], default=train.TRAINING_PATTERN,
+                        help="what the host sends while the logic trains on the model")
     options = parser.parse_args(argv)
     setup = Setup.from_environment()
     report = {"corner": setup.corner, "date": datetime.date.today().isoformat(), "bench": options.bench}
@@ -247,7 +253,7 @@ def main(argv=None):
         pending_loads = background.submit(loads.demux18_loads, setup) if options.bench == "lane" else None
         level, pulse, front, rc, held = front_end(setup, report)
         front.save(setup.folder / "front.npz")
-        chosen = trained_codes(front, held, report, setup.folder)
+        chosen = trained_codes(front, held, report, setup.folder, options.training_pattern)
         figures = model_figures(front, rc, chosen, report)
         if options.bench == "lane":
             if options.tail_off:

@@ -85,7 +85,7 @@ The first counted word of a dwell is the one that the word register takes `DWELL
 | 1:2 tree's output to the 1:8's output | 5.17 ns | `cmos_tb.latency_q0_cycles`, 10.34 cycles of the 2 GHz clock |
 | less the 1:8's output delay after its load edge | -0.43 ns | `cmos_tb.ckw_to_q_ps` |
 
-The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. On the lane's slow front this trains the tail to 12, where a settling of 3 trained 16 and the widest eye wants 20, so a bias of the tail's vote that the stale votes covered is still open (`doc/failures/lane-error-pairing-slow.md`). The dwell's counter adds the clocks of the `dlev` output flop and the word register to `DWELL_SETTLE`. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
+The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. The dwell's counter adds the clocks of the `dlev` output flop and the word register to `DWELL_SETTLE`. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
 
 `h1` and the data trims follow a dwell's end a clock or two after `dlev`, so the first words counted in the next dwell can still be decided with the previous `h1`, at most one code away.
 
@@ -99,6 +99,8 @@ The first tap and the common offset follow from the levels. One eighth of a dlev
 Sign-sign steps leave each level dithering, so both results pass a first-order average with a time constant of 16 dwells before they reach the outputs.
 
 The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data. The filter is a digital IIR of d[n-3], d[n-4], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits, formed for all eight slots of every word. It leaves d[n-2] out because the channel's h2 still lies on the main lobe, well above the RC pulse's exponential. A vote that weighs d[n-2] settles near the least-squares code of the tail cursors, while the widest eye at 1e-12 cancels h3 onwards and leaves the rest of h2. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of one round of the three classes move the tail by one code only when they lean one way by 6 or more. In data the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither. An idle taken during training holds the tail where it is, with every other code.
+
+The tail's vote needs a long pattern. Each PRBS7 bit is the XOR of the bits 6 and 7 before it, which ties the bits that set a vote's class and its precursor to bits inside the filter, and the vote settles off the widest eye. On the slow front of the CI run of 2026-12-21 (scratch trainings, seeds 1 to 3) PRBS7 trained the tail to 12 to 15 against a widest eye at 20, and PRBS31 trained 19 to 21. At tt both trained 22 or 23 (widest eye 22), and at fast PRBS7 trained 25 and PRBS31 29 or 30 (widest eye 26 to 27, 1.7 to 3.4 mV more than PRBS31's codes give). The host must therefore send PRBS31 or scrambled traffic while the lane trains, and the lane and model benches train on PRBS31 (`TRAINING_PATTERN` in `igura/train.py`). The logic bench's training cases keep PRBS7 on the example front and pass within their tolerances. `make studies` trains on PRBS7 at slow (bench `model_prbs7`).
 
 The eight filters are most of the logic's area (the LMS is about 10,500 of 16,300 cells of Yosys's generic library) and its longest paths. A serial vote on one slot a word, with four times the words a dwell, brought the LMS to 2,316 cells, but on the lane's fronts it trained the tail far below the widest eye (14 against a best of 23 at tt, 4 against 20 at slow, model bench runs of 2026-12-21), while this vote trained 22 on the same tt front. A tail margin of 3, a decision every round or every fourth, a vote slot that moved through all eight and fixed weights all left it at 12 to 16, so the cause was not found, and at slow the lane then read an error bit against its summer sample (`error_pairing`). The parallel vote was put back, and the flow's setup row stays open until a vote that keeps its balance fits the word clock (`signoff/pending`).
 

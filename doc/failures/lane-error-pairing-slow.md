@@ -1,19 +1,24 @@
 # Lane: an error bit against its summer sample at slow after the logic's repairs
 
-In the CI run of 2026-12-21 on commit ca8ac30 the lane bench at slow read `error_pair_mismatches = 1` against the row's 0 (`error_pairing`), with no bit error in 164 bits. The same row read 0 at every corner in the CI run of 4c3234e, before the logic's repairs. The run of ca8ac30 trained, at slow, h1 37, tail 12 and dlev 52 with the trims 29, 31, 29, 31 and 27, against h1 40, tail 17 and dlev 53 before, and the model eye at the trained codes fell from 128.9 to 122.4 mV (best codes 130.0 mV in both). An earlier run of the same day with the serial LMS trained tail 4 at slow and also read one mismatch.
+In the CI run of 2026-12-21 on commit ca8ac30 the lane bench at slow read `error_pair_mismatches = 1` against the row's 0 (`error_pairing`), with no bit error in 164 bits. The same row read 0 at every corner in the CI run of 4c3234e, before the logic's repairs. The run of ca8ac30 trained, at slow, h1 37, tail 12 and dlev 52, against h1 40, tail 17 and dlev 53 before, and the model eye at the trained codes fell from 128.9 to 122.4 mV (best codes 130.0 mV in both).
 
-What changed in the training between the two runs: the harness now decides each word on the codes of 5 word clocks before (TR-4), `DWELL_SETTLE` and `TRIM_SETTLE` reset to 6, the dwell's counter adds the clocks of the `dlev` output and the word register, the judges count a word a clock later and hold at a step's start, and the trim search tries code 0 once more. On the tt front the parallel vote still trained the tail to 22 against a best of 23 (scratch training of 2026-12-21), so the slow corner's front is where the training moved.
+## The tail's training
 
-Scratch trainings of the slow front of that CI run (`igura.train.train`, seed 1, the model bench's held level, 2026-12-21) took the changes back in turn:
+Scratch trainings of the slow front of that CI run (`igura.train.train`, the model bench's held level, 2026-12-21) took the logic's changes back in turn, and the longer dwell settling of TR-4 was what moved the tail (12 with `DWELL_SETTLE` 6, 16 with 3). Its stale votes had covered a bias of the tail's vote on PRBS7. With the host sending PRBS31 the same RTL trained the tail to 21, 20 and 19 (seeds 1 to 3, model eye 129.7 to 130.0 mV) where PRBS7 trained 12, 13 and 15. The lane and model benches now train on PRBS31 (doc/logic.md, Training).
 
-| Logic | h1 | tail | dlev | model eye (mV) |
-|---|---|---|---|---|
-| as committed | 37 | 12 | 52 | 122.4 |
-| harness deciding on the codes of 2 word clocks before | 37 | 12 | 52 | 122.4 |
-| `TRIM_SETTLE` reset to 4 | 38 | 12 | 53 | 122.4 |
-| `DWELL_SETTLE` reset to 3 | 41 | 16 | 54 | 128.0 |
-| both reset values as before | 41 | 16 | 54 | 128.0 |
-| the RTL and harness of 2971041 | 40 | 17 | 53 | 128.9 |
-| the model's best codes | 36 | 20 | 52 | 130.0 |
+The lane at slow on the PRBS31 codes (h1 38, tail 21, dlev 52; `signoff sim signoff/lane.toml lane --corner slow --out build/lane_slow31`, schematic summer and filter) still read one mismatch, on the same bit, so the training was not the whole cause.
 
-The longer dwell settling is what moves the training. It takes h1 toward the model's best, as TR-4 foresaw, but it takes the tail further from it, so the stale votes that TR-4 removed were covering another bias of the tail's vote at slow. Not repaired in this session. The next step is to find that bias in the tail's vote with the stale votes gone, and to read the mismatching error bit's margin against its level in the lane bench's record.
+## The error sampler
+
+The slow PRBS deck of that run was run again with every sampler's output and the error sampler's DAC currents probed (scratch runs of 2026-12-21). Over all 82 even bits, not only the quarter of them that reaches the error branch, 3 of the 63 error decisions more than 20 mV from the level disagreed with the summer at the sampling instant:
+
+- Bits 42 and 62 (24 and 21 mV under the level, read 1) came while the dlev DAC was still rising. Its differential current, averaged over 0.5 ns, was 306 of its final 432 uA at 5 ns and 392 at 6 ns, so the error threshold sat 34 and 11 mV under the settled level that the check used. Bit 62 is the one that the error branch carries, and the lane judged error bits from bit 32 on.
+- Bit 152 (21 mV above the level, read 0) came after the DACs settle, and with the summer read 3 to 9 ps before the clock's crossing so did bits 168 and 188 (20 to 23 mV above, read 0). All three are class-11 bits after lower samples. The error sampler's preamp loads carry the error level's x8 DAC, ten cascode drains against a data sampler's six, and at 200 ohm the load voltage still held much of the bit before.
+
+## Fix
+
+The lane judges error bits only after every DAC has settled (`DAC_SETTLED`, 8 ns), as the settled PRBS count does, because the level it compares with is the settled one. The judged bits now run on into the pattern's tail as far as the run has their sampling instants, so 10 or 11 bits are judged at each corner. Read again on the waves of the CI run of ca8ac30, the row gives 0 mismatches of 11, 10 and 10 judged bits at tt, slow and fast, and the slow lane's run on the PRBS31 codes above (`build/lane_slow31`) gives 0 of 11. The lane bench's own run of the change follows in CI.
+
+## Open
+
+The error sampler's decision memory is not repaired. An error sampler with 100 ohm preamp loads under a shared 50 ohm, which halves the loads' time constant at the same common mode, was tried: in the probed slow deck none of its 41 decisions after the DACs settle disagreed with the summer, read at the sampling instant or 3 to 9 ps before it. It halved the preamp's gain, though, so the latches' offset and memory referred to the input doubled, and the offset bench at tt failed on 2 of its 20 seeds because the error sampler's latch offset lay beyond the bench's search (`signoff sim signoff/lane.toml offset --corner tt`, 2026-12-21). It was taken out. The remedy is to take the dlev DAC's capacitance off the preamp loads (injecting the level at the threshold pair's emitters, or cascodes of less capacitance), and the item stays in `signoff/pending` as `error-sampler-memory`.
