@@ -33,7 +33,12 @@ ACTIVE_STEP = 0.1e-12
 # where the corners of a source hold it to the lane bench's 4 ps. With ngspice's own step control there,
 # the runs at slow stopped 3.4 ns after the edge (doc/failures/wake-idle-power-up.md).
 MAX_STEP = 0.2e-9
-VARIANTS = (("gear", 1), ("gear", 10), ("trap", 1))
+# Each start is tried under gear, then under the trapezoidal rule with gear from GEAR_FROM, then under gear
+# with a tenth of the first step and half the largest. The trapezoidal rule rings in the supply currents
+# wherever the steps are long, and at tt that ringing filled the idle check (doc/failures/wake-start-after-repairs.md),
+# so it only carries the power-up.
+VARIANTS = (("gear", 1), ("trap", 1), ("gear", 10))
+GEAR_FROM = 5e-9
 WAKE_STEP = 4e-12
 WAKE_SPAN = 12e-9
 IDLE_CHECK = 5e-9        # the idle trace must be flat over this span before the edge
@@ -242,11 +247,24 @@ def deck(setup, level, codes_, text, names, active=False, variant=("gear", 1)):
         *idle_line(), "",
         *held_clock(setup), "",
         *breakpoints(active),
-        f".save {' '.join(names)}", f".option klu method={method}", ".control",
-        f"tran {(ACTIVE_STEP if active else STEP) / finer:.4g} {EDGE + AFTER} 0 {MAX_STEP / min(finer, 2):.4g} uic",
-        f"wrdata waves.txt {' '.join(names)}",
+        f".save {' '.join(names)}",
+        f".tran {(ACTIVE_STEP if active else STEP) / finer:.4g} {EDGE + AFTER} 0 {MAX_STEP / min(finer, 2):.4g} uic",
+        f".option klu method={method}", ".control", *analysis(method), f"wrdata waves.txt {' '.join(names)}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def analysis(method):
+    """The run, and for a start under another rule the change to gear at GEAR_FROM.
+
+    The deck's own .tran is run rather than a tran command, because a run that the tran command started
+    keeps its first rule through a resume.
+    """
+    if method == "gear":
+        return ["run"]
+    # A resume after a run that stopped starts the run again from zero.
+    return [f"stop when time = {GEAR_FROM:.4g}", "run", f"if time[length(time) - 1] < {GEAR_FROM * 0.999:.4g}",
+            "quit", "end", "option method=gear", "resume"]
 
 
 def simulate(setup, level, codes_):
@@ -256,20 +274,22 @@ def simulate(setup, level, codes_):
     text, supplies, outputs = split_supplies("\n".join(top + [BRANCH_LOAD]))
     names = probes(supplies, outputs)
     stops = []
-    # Each start is tried with gear, then with a tenth of the first step and half the largest, then with
-    # the trapezoidal rule. At tt on the codes of 2026-12-21 both starts stopped under gear in the first
-    # nanosecond of the power-up (doc/failures/wake-idle-power-up.md).
+    # At tt on the codes of 2026-12-21 both starts stopped under gear in the first nanosecond of the
+    # power-up (doc/failures/wake-idle-power-up.md).
     for name, active in (("wake", False), ("wake_active", True)):
         for variant in VARIANTS:
             folder = setup.folder / name
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "deck.sp").write_text(deck(setup, level, codes_, text, names, active, variant))
+            label = f"{name}, {variant[0]}, first step / {variant[1]}"
             try:
                 run_ngspice(folder)
             except SpiceError as error:
-                stops.append(f"{error} [{variant[0]}, first step / {variant[1]}]")
+                # keep the log of every start that stopped
+                (folder / f"ngspice_{variant[0]}_{variant[1]}.log").write_text((folder / "ngspice.log").read_text(errors="replace"))
+                stops.append(f"{error} [{label}]")
                 continue
-            return read_waves(folder / "waves.txt", names), supplies, outputs, name
+            return read_waves(folder / "waves.txt", names), supplies, outputs, label, stops
     raise SpiceError(" and ".join(stops))
 
 
@@ -530,7 +550,7 @@ def main():
         level, _, front, _, held = lane.front_end(setup, report)
         codes_ = lane.trained_codes(front, held, report, setup.folder)
 
-        waves, supplies, outputs, report["run"] = simulate(setup, level, codes_)
+        waves, supplies, outputs, report["run"], report["stopped_runs"] = simulate(setup, level, codes_)
         trace = traces(setup, waves, supplies, outputs)
         trace.save(setup.folder / "wake_trace.npz")
         idle_check(trace)

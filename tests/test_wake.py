@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from igura import model, wake
+from igura.spice import read_waves, run_ngspice
 from igura.codes import SAMPLERS, Codes
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -263,3 +264,46 @@ def test_breakpoints_land_on_the_edges_and_hold_the_wake_step():
     assert np.max(np.diff(early)) <= wake.WAKE_STEP * 1.001
     assert np.min(np.abs(power_up - wake.IDLE_FROM)) < 1e-15
     assert np.all(_corners(wake.breakpoints(False)[1])[1:] >= wake.EDGE)
+
+
+# INTEGRATION
+
+def _stiff_step(tmp_path, method):
+    """A 0.1 ps RC driven by steps at 1 ns and 7 ns, on 0.1 ns steps, so the trapezoidal rule rings in its current."""
+    deck = ["* stiff step", "V1 a 0 pwl(0 0 1n 0 1.001n 1 7n 1 7.001n 2)", "Vm a b 0", "R1 b c 0.1", "C1 c 0 1p",
+            ".tran 0.1n 10n 0 0.1n", f".option method={method}", ".control", *wake.analysis(method),
+            "wrdata waves.txt i(vm)", ".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    run_ngspice(tmp_path)
+    return read_waves(tmp_path / "waves.txt", ["i(vm)"])
+
+
+def test_a_trapezoidal_start_goes_on_under_gear(tmp_path):
+    assert wake.GEAR_FROM < 7e-9
+    (tmp_path / "trap").mkdir()
+    (tmp_path / "gear").mkdir()
+    switched, gear = _stiff_step(tmp_path / "trap", "trap"), _stiff_step(tmp_path / "gear", "gear")
+    before = (switched["time"] > 1.5e-9) & (switched["time"] < wake.GEAR_FROM)
+    after = switched["time"] > 7.5e-9
+    # the trapezoidal rule keeps the current alternating in sign after the first step
+    assert np.all(np.diff(np.sign(switched["i(vm)"][before])) != 0)
+    assert np.min(np.abs(switched["i(vm)"][before])) > 1e-4
+    # gear, on its own and after the change, leaves no current once the capacitor has followed the step
+    assert np.max(np.abs(switched["i(vm)"][after])) < 1e-9
+    assert np.max(np.abs(gear["i(vm)"][(gear["time"] > 1.5e-9) & (gear["time"] < 7e-9)])) < 1e-9
+
+
+def test_only_a_start_under_another_rule_is_resumed():
+    assert wake.analysis("gear") == ["run"]
+    switched = wake.analysis("trap")
+    assert switched[0] == f"stop when time = {wake.GEAR_FROM:.4g}"
+    assert switched.index("option method=gear") < switched.index("resume")
+
+
+def test_a_start_that_stops_before_the_change_is_not_run_again(tmp_path):
+    deck = ["* stops early", "V1 a 0 pwl(0 0 1p 1)", "R1 a c 1k", "C1 c 0 1p", f".tran 0.1n {wake.GEAR_FROM / 2:.4g} 0 0.1n uic",
+            ".option method=trap", ".control", *wake.analysis("trap"), "wrdata waves.txt v(c)", ".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    run_ngspice(tmp_path)
+    assert (tmp_path / "ngspice.log").read_text().count("now using transient initial conditions") == 1
+    assert not (tmp_path / "waves.txt").exists()
