@@ -33,11 +33,12 @@ ACTIVE_STEP = 0.1e-12
 # where the corners of a source hold it to the lane bench's 4 ps. With ngspice's own step control there,
 # the runs at slow stopped 3.4 ns after the edge (doc/failures/wake-idle-power-up.md).
 MAX_STEP = 0.2e-9
-# Each start is tried under gear, then under the trapezoidal rule with gear from GEAR_FROM, then under gear
-# with a tenth of the first step and half the largest. The trapezoidal rule rings in the supply currents
-# wherever the steps are long, and at tt that ringing filled the idle check (doc/failures/wake-start-after-repairs.md),
-# so it only carries the power-up.
-VARIANTS = (("gear", 1), ("trap", 1), ("gear", 10))
+# Tries of each start: the rule, the first step's divisor and the span of 4 ps steps from power-up. The
+# trapezoidal rule rings in the supply currents wherever the steps are long, and at tt that ringing filled
+# the idle check (doc/failures/wake-start-after-repairs.md), so it carries only the power-up and gear goes
+# on from GEAR_FROM. The active start always takes 4 ps steps up to IDLE_FROM.
+IDLE_TRIES = (("gear", 1, 0.0), ("gear", 1, 1e-9), ("trap", 1, 0.0), ("gear", 10, 0.0))
+ACTIVE_TRIES = (("gear", 1, IDLE_FROM), ("trap", 1, IDLE_FROM), ("gear", 10, IDLE_FROM))
 GEAR_FROM = 5e-9
 WAKE_STEP = 4e-12
 WAKE_SPAN = 12e-9
@@ -199,17 +200,16 @@ def idle_start(level):
             f".param pad_cm={(level['rxp'] + level['rxn']) / 2:.5g}"]
 
 
-def breakpoints(active=False):
+def breakpoints(active=False, power_up=None):
     """A source whose corners land a step on each edge of bias_en and bound the steps after the wake, and
-    through the power-up of an active start."""
+    through the power-up (to IDLE_FROM in an active start, none in an idle one unless asked)."""
+    power_up = (IDLE_FROM if active else 0.0) if power_up is None else power_up
     wake = np.arange(EDGE + 2 * ENABLE_RISE, EDGE + WAKE_SPAN, WAKE_STEP)
-    if active:
-        times = np.r_[np.arange(0.0, IDLE_FROM, WAKE_STEP), IDLE_FROM, IDLE_FROM + ENABLE_RISE, EDGE, EDGE + ENABLE_RISE, wake]
-        points = " ".join(f"{time:.5e} {1e-6 * (index % 2):g}" for index, time in enumerate(times))
-    else:
-        times = np.r_[EDGE, EDGE + ENABLE_RISE, wake]
-        points = "0 0 " + " ".join(f"{time:.5e} {1e-6 * (index % 2):g}" for index, time in enumerate(times))
-    return ["* STEPS", f"Vsteps steps 0 pwl({points})", "Rsteps steps 0 1k"]
+    early = np.r_[np.arange(0.0, power_up, WAKE_STEP), power_up] if power_up > 0 else np.array([])
+    enable = [IDLE_FROM, IDLE_FROM + ENABLE_RISE] if active else []
+    times = np.unique(np.r_[early, enable, EDGE, EDGE + ENABLE_RISE, wake])
+    points = " ".join(f"{time:.5e} {1e-6 * (index % 2):g}" for index, time in enumerate(times))
+    return ["* STEPS", f"Vsteps steps 0 pwl({points if times[0] == 0 else '0 0 ' + points})", "Rsteps steps 0 1k"]
 
 
 def held_clock(setup):
@@ -229,8 +229,8 @@ def probes(supplies, outputs):
     return names
 
 
-def deck(setup, level, codes_, text, names, active=False, variant=("gear", 1)):
-    method, finer = variant
+def deck(setup, level, codes_, text, names, active=False, variant=("gear", 1, 0.0)):
+    method, finer, power_up = variant
     lines = head(setup, "wake", ramp=True, smooth=True) + [
         *pwl_source("Brst", "rst", "0", [(0.0, "{vdd_cmos}"), (decks.RST_RELEASE, "{vdd_cmos}"),
                                         (decks.RST_RELEASE + 20e-12, 0)]),
@@ -246,7 +246,7 @@ def deck(setup, level, codes_, text, names, active=False, variant=("gear", 1)):
                     [(0.0, 0), (EDGE, 0), (EDGE + ENABLE_RISE, "{vdd_cmos}")]), "",
         *idle_line(), "",
         *held_clock(setup), "",
-        *breakpoints(active),
+        *breakpoints(active, power_up),
         f".save {' '.join(names)}",
         f".tran {(ACTIVE_STEP if active else STEP) / finer:.4g} {EDGE + AFTER} 0 {MAX_STEP / min(finer, 2):.4g} uic",
         f".option klu method={method}", ".control", *analysis(method), f"wrdata waves.txt {' '.join(names)}",
@@ -276,17 +276,17 @@ def simulate(setup, level, codes_):
     stops = []
     # At tt on the codes of 2026-12-21 both starts stopped under gear in the first nanosecond of the
     # power-up (doc/failures/wake-idle-power-up.md).
-    for name, active in (("wake", False), ("wake_active", True)):
-        for variant in VARIANTS:
+    for name, active, tries in (("wake", False, IDLE_TRIES), ("wake_active", True, ACTIVE_TRIES)):
+        for variant in tries:
             folder = setup.folder / name
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "deck.sp").write_text(deck(setup, level, codes_, text, names, active, variant))
-            label = f"{name}, {variant[0]}, first step / {variant[1]}"
+            label = f"{name}, {variant[0]}, first step / {variant[1]}, 4 ps steps to {variant[2] * 1e9:g} ns"
             try:
                 run_ngspice(folder)
             except SpiceError as error:
                 # keep the log of every start that stopped
-                (folder / f"ngspice_{variant[0]}_{variant[1]}.log").write_text((folder / "ngspice.log").read_text(errors="replace"))
+                (folder / f"ngspice_{variant[0]}_{variant[1]}_{variant[2] * 1e9:g}ns.log").write_text((folder / "ngspice.log").read_text(errors="replace"))
                 stops.append(f"{error} [{label}]")
                 continue
             return read_waves(folder / "waves.txt", names), supplies, outputs, label, stops

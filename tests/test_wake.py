@@ -266,6 +266,24 @@ def test_breakpoints_land_on_the_edges_and_hold_the_wake_step():
     assert np.all(_corners(wake.breakpoints(False)[1])[1:] >= wake.EDGE)
 
 
+def test_an_idle_start_can_take_short_steps_through_its_power_up():
+    guided = _corners(wake.breakpoints(False, 1e-9)[1])
+    assert np.all(np.diff(guided) > 0)
+    early = guided[guided <= 1e-9]
+    assert early[0] == 0.0 and early[-1] == pytest.approx(1e-9, abs=1e-15)
+    assert np.max(np.diff(early)) <= wake.WAKE_STEP * 1.001
+    # nothing between the power-up and the edge, so the idle takes long steps
+    assert not np.any((guided > 1e-9 + 1e-15) & (guided < wake.EDGE - 1e-15))
+    assert np.array_equal(_corners(wake.breakpoints(True)[1]), _corners(wake.breakpoints(True, wake.IDLE_FROM)[1]))
+
+
+def test_the_tries_of_each_start():
+    for tries in (wake.IDLE_TRIES, wake.ACTIVE_TRIES):
+        assert tries[0][0] == "gear" and len(set(tries)) == len(tries)
+        assert all(method in ("gear", "trap") for method, _, _ in tries)
+    assert all(power_up == wake.IDLE_FROM for _, _, power_up in wake.ACTIVE_TRIES)
+
+
 # INTEGRATION
 
 def _stiff_step(tmp_path, method):
