@@ -30,7 +30,7 @@ The bench reads the synchroniser's depth and `BIAS_SETTLE`'s reset value from `r
 `python -m igura.wake` (bench `wake` in `signoff/lane.toml`) runs at every corner in three steps.
 
 1. It measures the model's front end at the corner and trains the logic on the model, with the functions of the model bench (`igura.lane.front_end` and `trained_codes`). The wake run holds those codes.
-2. It simulates the lane deck on transistors from power-up with `bias_en` low, starting with `vbn` and its reference at ground. At 40 ns, after the DACs' own power-up settling and the HBTs' thermal time constant, `bias_en` rises in 50 ps, and the run goes on for 40 ns. The run integrates with gear, takes 4 ps steps for 12 ns from the edge and up to 0.2 ns elsewhere. A run that stops in ngspice is made again from the lane bench's own start, active with 4 ps steps through the power-up and idle from 5 ns (`doc/failures/wake-idle-power-up.md`). Every block of `lane/lane.cir` gets its own zero-volt sources in its supplies, and every DAC in each output, so the trace holds each block's current and each DAC's two output currents.
+2. It simulates the lane deck on transistors from power-up with `bias_en` low, starting with `vbn` and its reference at ground. At 40 ns, after the DACs' own power-up settling and the HBTs' thermal time constant, `bias_en` rises in 50 ps, and the run goes on for 40 ns. The run integrates with gear, takes 4 ps steps for 12 ns from the edge and up to 0.2 ns elsewhere. A start that stops in ngspice is tried again, first under gear with 4 ps steps through its first nanosecond, then under the trapezoidal rule up to 5 ns and gear from there, and last under gear with a tenth of the first step and half the largest step. The trapezoidal rule carries only the power-up, because at 0.2 ns steps it rings in the supply currents and the idle check refuses the trace (`doc/failures/wake-start-after-repairs.md`). If every idle try stops, the run is made again from the lane bench's own start, active with 4 ps steps through the power-up and idle from 5 ns, under gear, the trapezoidal rule with gear from 5 ns, and gear with the shorter steps (`doc/failures/wake-idle-power-up.md`). The log of every start that stopped is kept in the run folder. Every block of `lane/lane.cir` gets its own zero-volt sources in its supplies, and every DAC in each output, so the trace holds each block's current and each DAC's two output currents.
 3. It judges the words on the model along the trace.
 
 The deck differs from the lane bench's in three ways. The 8 GHz clock is held in one phase, because a running clock costs a lane run about a CPU second a bit. The line idles at the pad's common mode without the channel, since a still line passes only its DC level. The word clock's converter, the word divider and the simulated 1:8 are left out, because they hang on `vbnc` and `vdd` alone and stand still with the clock held, and the held converter stopped the run (`doc/failures/wake-idle-power-up.md`). The bench fails unless every block's current is flat to 0.2% of its active current over the last 5 ns of idle and over the last 10 ns of the run. The tail filter is traced but left out of both checks, because its supply current also charges its unselected plates through their switches' leakage, which takes tens of nanoseconds.
@@ -52,34 +52,34 @@ The other figures are settling times against fixed bands: `vbn_settle_ns` within
 
 ## Results
 
-`signoff sim signoff/lane.toml wake --corner CORNER --out build/wake_CORNER`, 2026-12-21, with the extracted summer and tail filter, on the codes the logic trained before its repairs of the same day (TR-2 to TR-4 and the others of `doc/logic.md`). At tt and slow the idle start ran, and at fast the active start after the idle start stopped in its power-up.
+`signoff sim signoff/lane.toml wake --corner CORNER --out build/wake_CORNER`, 2026-12-21, the bench of commit 7268b21, with the extracted summer and tail filter, on the codes that the logic trains with the host sending PRBS31. At tt the idle start ran under the trapezoidal rule with gear from 5 ns, after both gear tries had stopped in the power-up. At slow it ran under gear, and at fast under gear with 4 ps steps through its first nanosecond.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | `wake_ns`, idle request to the end of the first error-free word | 320 | 320 | 320 |
 | `bias_settle_ns`, `bias_en` to every model word right | 6.0 | 7.0 | 5.5 |
-| `vbn_settle_ns` (1%) | 5.50 | 6.68 | 4.96 |
-| `tail_settle_ns` (1%), slowest block, the CTLE at every corner | 7.62 | 8.94 | 6.95 |
-| `dac_settle_ns` (half an h1 LSB), slowest output, dlev at every corner | 8.62 | 10.23 | 7.80 |
+| `vbn_settle_ns` (1%) | 5.50 | 6.69 | 5.01 |
+| `tail_settle_ns` (1%), slowest block, the CTLE at every corner | 7.62 | 8.95 | 7.00 |
+| `dac_settle_ns` (half an h1 LSB), slowest output, dlev at every corner | 8.61 | 10.23 | 7.84 |
 | `vbnc` dip after the edge (mV) | 50.5 | 49.0 | 52.8 |
 | clock buffer's and dividers' current dip (%) | 23.3 to 24.4 | 19.8 to 20.6 | 25.3 to 26.5 |
-| clock buffer and dividers back within 1% (ns) | 3.47 | 4.18 | 3.24 |
+| clock buffer and dividers back within 1% (ns) | 3.47 | 4.18 | 3.25 |
 | `idle_mw` | 51.1 | 45.5 | 58.2 |
-| `active_mw`, the same deck | 227.5 | 201.2 | 257.6 |
-| codes held: rc, h1, tail, dlev | 1000, 40, 21, 54 | 0100, 40, 17, 53 | 1001, 39, 26, 53 |
-| bench time on one core, front end taken from `build/runs` (s) | 339 | 326 | 583 |
+| `active_mw`, the same deck | 227.7 | 201.4 | 257.8 |
+| codes held: rc, h1, tail, dlev | 1000, 38, 23, 53 | 0100, 38, 21, 52 | 1001, 37, 30, 52 |
+| bench wall time, front end taken from `build/runs`, two benches side by side (s) | 343 | 234 | 383 |
 
-After the logic's repairs the trained codes moved by a code or two. At slow the bench then read the same 320 ns, 7.0 ns of `bias_settle_ns` and 45.5 mW in idle (`--out build/wake_old_slow`, 2026-12-21). At tt the transistor run did not come through (`doc/failures/wake-start-after-repairs.md`), so `wake_time` stands on the pending list until the idle start is made robust.
+The trims were 32, 34, 32, 34 and 28 (ep, em, op, om, er) at every corner. On the codes that the logic trained before its repairs the bench read the same 320 ns at every corner, with 6.0, 7.0 and 5.5 ns of `bias_settle_ns` at tt, slow and fast (runs of the same day with the earlier tries). The starts that stopped on the codes in between, and why the trapezoidal rule now carries only the power-up, are in `doc/failures/wake-start-after-repairs.md`.
 
 The analog settles in 5.5 to 7 ns as the model needs it, 40 or more times faster than the 300 ns the logic counts. The first word in DATA is right at every corner, so `wake_ns` is set by the count alone, against the 500 ns of the lane row `wake_time`. Idle saves 78% of the deck's power at tt. The rest is the clock path on `vbnc` (41 mW at tt), the bias cell and the data converters' followers.
 
-A run at tt whose steps after the edge were left to ngspice (up to 0.2 ns, the same command at commit 02e9fc0, the same day) gave 5.47, 7.54 and 8.53 ns for the three settling times, within 0.1 ns of the table, and the same `bias_settle_ns`.
+Other runs cross-check the starts. Active-start decks written by the bench's own deck function at tt and run by hand under gear with a tenth of the first step gave settling times within 0.03 ns and power within 0.06 mW of the idle start in the table. At fast the bench's own active start (the bench of commit 81fc3e6, the same day) gave 4.97, 6.96 and 7.79 ns for the three settling times, within 0.05 ns of the table, and the same `bias_settle_ns`. A run at tt on the earlier codes whose steps after the edge were left to ngspice (up to 0.2 ns, commit 02e9fc0, the same day) gave its three settling times within 0.1 ns of the 4 ps run.
 
 The edge on `bias_en` switches the gate of the data line's reference device beside `iref`, and `vbnc`, which shares `iref`, dips by about 50 mV. The clock buffer's and the dividers' currents fall by a fifth to a quarter for 3 to 4 ns. With the clock held the bench cannot see whether a divider loses a cycle in that dip. A lost cycle would move the word boundary, and the lane would need its word phase found again, which the logic does not do after wake. A bias cell that takes the gated line's reference from `vbnc` cut the dip to 9.9 mV, but it stopped the model bench's tap delay run at slow and was taken out again (`doc/failures/bias-wake-clock-dip.md`). The question stays open until a wake run with the clock running is made.
 
 ![Wake from idle at tt](wake_tt.png)
 
-The plot is drawn by `python -m igura.plots wake build/wake_tt/spec/wake/tt` from the saved trace (`wake_trace.npz`) of the tt run in the table, on the codes before the logic's repairs.
+The plot is drawn by `python -m igura.plots wake build/wake_tt/spec/wake/tt` from the saved trace (`wake_trace.npz`) of the tt run in the table.
 
 ## What the figures leave out
 
