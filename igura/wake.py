@@ -274,8 +274,8 @@ def simulate(setup, level, codes_):
     text, supplies, outputs = split_supplies("\n".join(top + [BRANCH_LOAD]))
     names = probes(supplies, outputs)
     stops = []
-    # At tt on the codes of 2026-12-21 both starts stopped under gear in the first nanosecond of the
-    # power-up (doc/failures/wake-idle-power-up.md).
+    # No try runs at every corner. On the codes of 2026-12-21 each stop was an HBT's self-heating in the
+    # first nanosecond of the power-up (doc/failures/wake-start-after-repairs.md).
     for name, active, tries in (("wake", False, IDLE_TRIES), ("wake_active", True, ACTIVE_TRIES)):
         for variant in tries:
             folder = setup.folder / name
@@ -286,7 +286,8 @@ def simulate(setup, level, codes_):
                 run_ngspice(folder)
             except SpiceError as error:
                 # keep the log of every start that stopped
-                (folder / f"ngspice_{variant[0]}_{variant[1]}_{variant[2] * 1e9:g}ns.log").write_text((folder / "ngspice.log").read_text(errors="replace"))
+                kept = folder / f"ngspice_{variant[0]}_{variant[1]}_{variant[2] * 1e9:g}ns.log"
+                kept.write_text((folder / "ngspice.log").read_text(errors="replace"))
                 stops.append(f"{error} [{label}]")
                 continue
             return read_waves(folder / "waves.txt", names), supplies, outputs, label, stops
