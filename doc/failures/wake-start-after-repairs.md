@@ -28,4 +28,4 @@ Decks written by the bench's own deck function and run by hand with ngspice gave
 
 ## Still open
 
-Every corner has a start that runs, but no single try runs at every corner. Each stop is an npn13G2 whose self-heating received a NaN in the first nanosecond of the power-up, in `xc_e` or in the extracted tail filter. A new set of codes can move these stops again. An operating point of the idle lane would avoid the power-up altogether, but it failed in gmin stepping, in source stepping and in ngspice's transient operating point, as the lane's did (`doc/failures/lane-operating-point.md`).
+Every corner has a try that runs, but each corner has exactly one among the idle tries checked: at slow the second and third idle tries stopped at 0.25 ns (`xfilt.xq2`) and 0.22 ns (`xc_e.xq2`), at tt the fourth stopped 0.1 ns after the edge, and at fast the third and fourth stopped at 0.24 and 0.27 ns. Each stop in the power-up is an npn13G2 whose self-heating received a NaN, in `xc_e` or in the extracted tail filter. In `xc_e` it follows the supply's level rather than its slope: with the supplies ramped over the bench's 0.3 ns, and over 2 ns and 10 ns with every node from ground, the idle start at fast stopped at 91%, 85% and 69% of the ramp. A shunt of 1 Tohm on every node did not carry the second idle try through at tt or slow. A new set of codes can move these stops again. An operating point of the idle lane would avoid the power-up altogether, but it failed in gmin stepping, in source stepping and in ngspice's transient operating point, as the lane's did (`doc/failures/lane-operating-point.md`).
