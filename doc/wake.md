@@ -69,7 +69,7 @@ The other figures are settling times against fixed bands: `vbn_settle_ns` within
 | codes held: rc, h1, tail, dlev | 1000, 38, 23, 53 | 0100, 38, 21, 52 | 1001, 37, 30, 52 |
 | bench wall time, front end taken from `build/runs`, two benches side by side (s) | 343 | 234 | 383 |
 
-The trims were 32, 34, 32, 34 and 28 (ep, em, op, om, er) at every corner. On the codes that the logic trained before its repairs the bench read the same 320 ns at every corner, with 6.0, 7.0 and 5.5 ns of `bias_settle_ns` at tt, slow and fast (runs of the same day with the earlier tries). The starts that stopped on the codes in between, and why the trapezoidal rule now carries only the power-up, are in `doc/failures/wake-start-after-repairs.md`.
+The trims were 32, 34, 32, 34 and 28 (ep, em, op, om, er) at every corner. On the codes that the logic trained before its repairs the bench read the same 320 ns at every corner, with 6.0, 7.0 and 5.5 ns of `bias_settle_ns` at tt, slow and fast (runs of the same day with the earlier tries). At each corner only one of the idle tries that were checked runs through, so a new set of codes can stop the bench again. The starts that stopped, and why the trapezoidal rule now carries only the power-up, are in `doc/failures/wake-start-after-repairs.md`.
 
 The analog settles in 5.5 to 7 ns as the model needs it, 40 or more times faster than the 300 ns the logic counts. The first word in DATA is right at every corner, so `wake_ns` is set by the count alone, against the 500 ns of the lane row `wake_time`. Idle saves 78% of the deck's power at tt. The rest is the clock path on `vbnc` (41 mW at tt), the bias cell and the data converters' followers.
 
