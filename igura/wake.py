@@ -33,7 +33,13 @@ ACTIVE_STEP = 0.1e-12
 # where the corners of a source hold it to the lane bench's 4 ps. With ngspice's own step control there,
 # the runs at slow stopped 3.4 ns after the edge (doc/failures/wake-idle-power-up.md).
 MAX_STEP = 0.2e-9
-VARIANTS = (("gear", 1), ("gear", 10), ("trap", 1))
+# Tries of each start: the rule, the first step's divisor and the span of 4 ps steps from power-up. The
+# trapezoidal rule rings in the supply currents wherever the steps are long, and at tt that ringing filled
+# the idle check (doc/failures/wake-start-after-repairs.md), so it carries only the power-up and gear goes
+# on from GEAR_FROM. The active start always takes 4 ps steps up to IDLE_FROM.
+IDLE_TRIES = (("gear", 1, 0.0), ("gear", 1, 1e-9), ("trap", 1, 0.0), ("gear", 10, 0.0))
+ACTIVE_TRIES = (("gear", 1, IDLE_FROM), ("trap", 1, IDLE_FROM), ("gear", 10, IDLE_FROM))
+GEAR_FROM = 5e-9
 WAKE_STEP = 4e-12
 WAKE_SPAN = 12e-9
 IDLE_CHECK = 5e-9        # the idle trace must be flat over this span before the edge
@@ -194,17 +200,16 @@ def idle_start(level):
             f".param pad_cm={(level['rxp'] + level['rxn']) / 2:.5g}"]
 
 
-def breakpoints(active=False):
+def breakpoints(active=False, power_up=None):
     """A source whose corners land a step on each edge of bias_en and bound the steps after the wake, and
-    through the power-up of an active start."""
+    through the power-up (to IDLE_FROM in an active start, none in an idle one unless asked)."""
+    power_up = (IDLE_FROM if active else 0.0) if power_up is None else power_up
     wake = np.arange(EDGE + 2 * ENABLE_RISE, EDGE + WAKE_SPAN, WAKE_STEP)
-    if active:
-        times = np.r_[np.arange(0.0, IDLE_FROM, WAKE_STEP), IDLE_FROM, IDLE_FROM + ENABLE_RISE, EDGE, EDGE + ENABLE_RISE, wake]
-        points = " ".join(f"{time:.5e} {1e-6 * (index % 2):g}" for index, time in enumerate(times))
-    else:
-        times = np.r_[EDGE, EDGE + ENABLE_RISE, wake]
-        points = "0 0 " + " ".join(f"{time:.5e} {1e-6 * (index % 2):g}" for index, time in enumerate(times))
-    return ["* STEPS", f"Vsteps steps 0 pwl({points})", "Rsteps steps 0 1k"]
+    early = np.r_[np.arange(0.0, power_up, WAKE_STEP), power_up] if power_up > 0 else np.array([])
+    enable = [IDLE_FROM, IDLE_FROM + ENABLE_RISE] if active else []
+    times = np.unique(np.r_[early, enable, EDGE, EDGE + ENABLE_RISE, wake])
+    points = " ".join(f"{time:.5e} {1e-6 * (index % 2):g}" for index, time in enumerate(times))
+    return ["* STEPS", f"Vsteps steps 0 pwl({points if times[0] == 0 else '0 0 ' + points})", "Rsteps steps 0 1k"]
 
 
 def held_clock(setup):
@@ -224,8 +229,8 @@ def probes(supplies, outputs):
     return names
 
 
-def deck(setup, level, codes_, text, names, active=False, variant=("gear", 1)):
-    method, finer = variant
+def deck(setup, level, codes_, text, names, active=False, variant=("gear", 1, 0.0)):
+    method, finer, power_up = variant
     lines = head(setup, "wake", ramp=True, smooth=True) + [
         *pwl_source("Brst", "rst", "0", [(0.0, "{vdd_cmos}"), (decks.RST_RELEASE, "{vdd_cmos}"),
                                         (decks.RST_RELEASE + 20e-12, 0)]),
@@ -241,12 +246,25 @@ def deck(setup, level, codes_, text, names, active=False, variant=("gear", 1)):
                     [(0.0, 0), (EDGE, 0), (EDGE + ENABLE_RISE, "{vdd_cmos}")]), "",
         *idle_line(), "",
         *held_clock(setup), "",
-        *breakpoints(active),
-        f".save {' '.join(names)}", f".option klu method={method}", ".control",
-        f"tran {(ACTIVE_STEP if active else STEP) / finer:.4g} {EDGE + AFTER} 0 {MAX_STEP / min(finer, 2):.4g} uic",
-        f"wrdata waves.txt {' '.join(names)}",
+        *breakpoints(active, power_up),
+        f".save {' '.join(names)}",
+        f".tran {(ACTIVE_STEP if active else STEP) / finer:.4g} {EDGE + AFTER} 0 {MAX_STEP / min(finer, 2):.4g} uic",
+        f".option klu method={method}", ".control", *analysis(method), f"wrdata waves.txt {' '.join(names)}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def analysis(method):
+    """The run, and for a start under another rule the change to gear at GEAR_FROM.
+
+    The deck's own .tran is run rather than a tran command, because a run that the tran command started
+    keeps its first rule through a resume.
+    """
+    if method == "gear":
+        return ["run"]
+    # A resume after a run that stopped starts the run again from zero.
+    return [f"stop when time = {GEAR_FROM:.4g}", "run", f"if time[length(time) - 1] < {GEAR_FROM * 0.999:.4g}",
+            "quit", "end", "option method=gear", "resume"]
 
 
 def simulate(setup, level, codes_):
@@ -256,20 +274,23 @@ def simulate(setup, level, codes_):
     text, supplies, outputs = split_supplies("\n".join(top + [BRANCH_LOAD]))
     names = probes(supplies, outputs)
     stops = []
-    # Each start is tried with gear, then with a tenth of the first step and half the largest, then with
-    # the trapezoidal rule. At tt on the codes of 2026-12-21 both starts stopped under gear in the first
-    # nanosecond of the power-up (doc/failures/wake-idle-power-up.md).
-    for name, active in (("wake", False), ("wake_active", True)):
-        for variant in VARIANTS:
+    # No try runs at every corner. On the codes of 2026-12-21 each stop was an HBT's self-heating in the
+    # first nanosecond of the power-up (doc/failures/wake-start-after-repairs.md).
+    for name, active, tries in (("wake", False, IDLE_TRIES), ("wake_active", True, ACTIVE_TRIES)):
+        for variant in tries:
             folder = setup.folder / name
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "deck.sp").write_text(deck(setup, level, codes_, text, names, active, variant))
+            label = f"{name}, {variant[0]}, first step / {variant[1]}, 4 ps steps to {variant[2] * 1e9:g} ns"
             try:
                 run_ngspice(folder)
             except SpiceError as error:
-                stops.append(f"{error} [{variant[0]}, first step / {variant[1]}]")
+                # keep the log of every start that stopped
+                kept = folder / f"ngspice_{variant[0]}_{variant[1]}_{variant[2] * 1e9:g}ns.log"
+                kept.write_text((folder / "ngspice.log").read_text(errors="replace"))
+                stops.append(f"{error} [{label}]")
                 continue
-            return read_waves(folder / "waves.txt", names), supplies, outputs, name
+            return read_waves(folder / "waves.txt", names), supplies, outputs, label, stops
     raise SpiceError(" and ".join(stops))
 
 
@@ -530,7 +551,7 @@ def main():
         level, _, front, _, held = lane.front_end(setup, report)
         codes_ = lane.trained_codes(front, held, report, setup.folder)
 
-        waves, supplies, outputs, report["run"] = simulate(setup, level, codes_)
+        waves, supplies, outputs, report["run"], report["stopped_runs"] = simulate(setup, level, codes_)
         trace = traces(setup, waves, supplies, outputs)
         trace.save(setup.folder / "wake_trace.npz")
         idle_check(trace)
