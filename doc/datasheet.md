@@ -110,6 +110,7 @@ Every tail current source is an `sg13_hv_nmos`, so an idle tail can float up to 
 | `ck8p`, `ck8n` swing | | 600 | | mVppd | at the pins, from 50 Ω a side with 20 ps edges |
 | Bit rate | | 16 | | GBd | NRZ |
 | Transmitter swing | | 800 | | mVppd | 50 Ω, 25 ps edges, 150 fF pad, into the channel below |
+| Data during training | | | | | PRBS31 or scrambled traffic. On PRBS7 the tail trains below its widest eye at slow ([logic.md](logic.md), Training) |
 
 The channel is the project's own model of a differential stripline and an edge connector, with 16 dB of insertion loss at 8 GHz and a long dielectric tail ([channel/README.md](../channel/README.md)). No compliance with a standard is claimed.
 
