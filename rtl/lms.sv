@@ -24,8 +24,6 @@ module lms (
 );
 
 
-  localparam int TAPS = 16;  // decided bits d[n-3] .. d[n-18] in the filtered data
-
   // Each level is kept in eighths of a dlev code. Its top six bits drive dlev and the fine part
   // moves the error sampler's trim, whose step is a quarter of dlev's, so the error threshold
   // resolves 1.5 mV and not the 6 mV of the dlev DAC. Levels step a whole dlev code for the first
@@ -62,71 +60,18 @@ module lms (
       err_held <= err;
     end
 
-  // FILTER WEIGHTS
-  // Computed one weight a clock after reset and after every change of tail_decay, so no multiplier
-  // chain sits in a timed path.
-  logic [7:0] weight [TAPS];
-  logic [7:0] decay_used;
-  logic [4:0] weight_index;
-  logic       weights_ready;
-  logic [7:0] next_weight;
-
-  assign next_weight = 8'((16'(weight[weight_index[3:0] - 4'd1]) * 16'(tail_decay) + 16'd128) >> 8);
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      for (int tap = 0; tap < TAPS; tap++)
-        weight[tap] <= '0;
-      decay_used <= '0;
-      weight_index <= '0;
-      weights_ready <= 1'b0;
-    end else if (!weights_ready || decay_used != tail_decay) begin
-      weight[0] <= 8'd255;
-      decay_used <= tail_decay;
-      weight_index <= 5'd1;
-      weights_ready <= 1'b1;
-    end else if (weight_index != 5'(TAPS)) begin
-      weight[weight_index[3:0]] <= next_weight;
-      weight_index <= weight_index + 5'd1;
-    end
-
-  // FILTERED DECIDED DATA AND VOTES
-  // One block for all slots, so the simulator runs it once a clock. The tail's filter starts at
-  // d[n-3], not d[n-2]. The channel's h2 still sits on the main lobe, above the RC pulse's
-  // exponential, and a vote that weighs d[n-2] settles near the least-squares code, past the
-  // widest eye. The widest eye cancels h3 onwards and leaves the rest of h2.
+  // VOTES
+  // The votes of a word reach the dwell logic VOTE_DEPTH clocks after the word register, so every
+  // dwell waits that much longer before it counts.
   logic signed [4:0] level_vote;
   logic signed [4:0] tail_vote;
+  logic [7:0]        voted_err;
 
-  always_comb begin
-    level_vote = '0;
-    tail_vote = '0;
-    for (int slot = 0; slot < 8; slot++) begin
-      logic               now_bit, last_bit, matched;
-      logic signed [13:0] filtered;
-      now_bit = history[64 + 8 * slot + 7];
-      last_bit = history[64 + 8 * slot + 6];
-      case (dwell_class)
-        CLASS11: matched = now_bit & last_bit;
-        CLASS10: matched = now_bit & !last_bit;
-        default: matched = !now_bit & !last_bit;
-      endcase
-      filtered = '0;
-      if (matched) begin
-        for (int tap = 0; tap < TAPS; tap++)
-          if (history[64 + 8 * slot + 4 - tap])
-            filtered = filtered + 14'(weight[tap]);
-          else
-            filtered = filtered - 14'(weight[tap]);
-        level_vote = err_held[slot] ? level_vote + 5'sd1 : level_vote - 5'sd1;
-        if (filtered != 0)
-          tail_vote = (err_held[slot] == (filtered > 0)) ? tail_vote + 5'sd1 : tail_vote - 5'sd1;
-      end
-    end
-  end
+  lms_vote voting (.clk, .rst_n, .history, .err_held, .dwell_class, .tail_decay, .level_vote, .tail_vote,
+                   .voted_err);
 
   // DWELLS
-  logic [8:0]         waiting;   // DWELL_SETTLE plus the clocks of the dlev output and the word register
+  logic [8:0]         waiting;   // DWELL_SETTLE plus the clocks of the dlev output, the word register and the votes
   logic [7:0]         remaining;
   logic signed [11:0] level_sum;
   logic signed [11:0] tail_sum;
@@ -137,6 +82,9 @@ module lms (
   logic [7:0]         dwells_seen;
   logic [7:0]         words;
   logic               counting;      // this word's votes count
+  logic               evaluate;      // the ended dwell's level steps
+  class_t             ended_class;
+  logic               stepped;
 
   assign level_step = (dwells_seen < 8'(COARSE_DWELLS)) ? 9'd8 : 9'd1;
 
@@ -157,14 +105,19 @@ module lms (
       dwells_seen <= '0;
       tail <= '0;
       tail_average <= '0;
+      evaluate <= 1'b0;
+      ended_class <= CLASS11;
+      stepped <= 1'b0;
       dwell_done <= 1'b0;
       railed <= 1'b0;
     end else begin
-      dwell_done <= 1'b0;
+      evaluate <= 1'b0;
+      stepped <= evaluate;
+      dwell_done <= stepped;
       if (!run && data)
         tail <= tail_rounded;
       if (!run) begin
-        waiting <= {1'b0, dwell_settle} + 9'd3;
+        waiting <= {1'b0, dwell_settle} + 9'd3 + 9'(igura_pkg::VOTE_DEPTH);
         remaining <= words;
         level_sum <= '0;
         tail_sum <= '0;
@@ -175,20 +128,7 @@ module lms (
         level_sum <= level_total;
         tail_sum <= tail_total;
       end else begin
-        // end of dwell: the class's level steps, the tail steps once a round
-        if (level_total > 0) begin
-          if (level[dwell_class] > 9'd511 - level_step)
-            railed <= 1'b1;
-          else
-            level[dwell_class] <= level[dwell_class] + level_step;
-        end else if (level_total < 0) begin
-          if (level[dwell_class] < level_step)
-            railed <= 1'b1;
-          else
-            level[dwell_class] <= level[dwell_class] - level_step;
-        end
-        if (dwells_seen != 8'hFF)
-          dwells_seen <= dwells_seen + 8'd1;
+        // end of dwell: the tail steps once a round, the class's level on the next clock
         if (dwell_class == CLASS00) begin
           tail_average <= 10'($signed({2'd0, tail_average}) + (tail_gap >>> 4));
           if (tail_total >= TAIL_MARGIN && tail != 6'd63)
@@ -197,11 +137,32 @@ module lms (
             tail <= tail - 6'd1;
         end
         dwell_class <= (dwell_class == CLASS00) ? CLASS11 : class_t'(dwell_class + 2'd1);
-        waiting <= {1'b0, dwell_settle} + 9'd2;
+        waiting <= {1'b0, dwell_settle} + 9'd2 + 9'(igura_pkg::VOTE_DEPTH);
         remaining <= words;
-        level_sum <= '0;
+        level_sum <= level_total;
         tail_sum <= (dwell_class == CLASS00) ? '0 : tail_total;
-        dwell_done <= 1'b1;
+        evaluate <= 1'b1;
+        ended_class <= class_t'(dwell_class);
+      end
+
+      // LEVEL STEP
+      // A clock after the dwell's last vote, since the sum, its sign and the step took more than a
+      // word clock at slow. The class shown has moved on, so dlev and the error trim are unchanged.
+      if (evaluate) begin
+        if (level_sum > 0) begin
+          if (level[ended_class] > 9'd511 - level_step)
+            railed <= 1'b1;
+          else
+            level[ended_class] <= level[ended_class] + level_step;
+        end else if (level_sum < 0) begin
+          if (level[ended_class] < level_step)
+            railed <= 1'b1;
+          else
+            level[ended_class] <= level[ended_class] - level_step;
+        end
+        if (dwells_seen != 8'hFF)
+          dwells_seen <= dwells_seen + 8'd1;
+        level_sum <= '0;
       end
     end
 
@@ -209,7 +170,9 @@ module lms (
   // The offset calibration ran with h1 and dlev at 32, so LEVEL_ZERO is zero volts. One eighth
   // of a dlev code is half a trim LSB, and a quarter of an h1 LSB. Sign-sign steps leave each level
   // dithering, so h1 and the common offset follow the levels through a first-order average over
-  // 16 dwells.
+  // 16 dwells. The targets are registered, and the averages step a clock after them on the clock
+  // that reports the dwell done, because the difference and the average in one clock took more than
+  // the word clock at slow.
   assign level11 = level[CLASS11];
   assign level10 = level[CLASS10];
   assign level00 = level[CLASS00];
@@ -217,6 +180,7 @@ module lms (
   assign error_trim = ($signed({1'b0, level[dwell_class][2:0]}) - 4'sd4) >>> 1;
 
   logic signed [13:0] step11, step10, step00;
+  logic signed [13:0] first_tap_target, common_target;
   logic signed [13:0] first_tap;  // L11 - L10 in eighths of a dlev code, two fraction bits
   logic signed [13:0] common;     // L11 + L00 in eighths of a dlev code, two fraction bits
   logic signed [10:0] first_tap_rounded;
@@ -228,11 +192,17 @@ module lms (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      first_tap_target <= '0;
+      common_target <= '0;
       first_tap <= '0;
       common <= '0;
-    end else if (dwell_done) begin
-      first_tap <= first_tap + ((((step11 - step10) <<< 2) - first_tap) >>> 4);
-      common <= common + ((((step11 + step00) <<< 2) - common) >>> 4);
+    end else begin
+      first_tap_target <= (step11 - step10) <<< 2;
+      common_target <= (step11 + step00) <<< 2;
+      if (dwell_done) begin
+        first_tap <= first_tap + ((first_tap_target - first_tap) >>> 4);
+        common <= common + ((common_target - common) >>> 4);
+      end
     end
 
   // h1 = (L11 - L10)/2 is (L11 - L10)/8 h1 codes, and (L11 + L00)/2 is (L11 + L00)/4 trim codes

@@ -1,4 +1,5 @@
 import dataclasses
+import re
 
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
@@ -6,11 +7,12 @@ from cocotb.triggers import RisingEdge, Timer
 from igura import codes as level_table
 from igura import model
 from igura.model import MID, Front, Lane
-from igura.train import HARNESS_LATENCY, LANE_LATENCY, OVERRIDES, REGISTERS, STATES, Harness, TrainingError
+from igura.train import HARNESS_LATENCY, LANE_LATENCY, OVERRIDES, REGISTERS, ROOT, STATES, Harness, TrainingError
 
 OFFSETS = {"ep": 0.005, "em": -0.004, "op": 0.003, "om": -0.006, "er": 0.002}
 NOISE = 1e-3
 WORDS = 40000            # limit on every sequence run to data
+VOTE_DEPTH = int(re.search(r"VOTE_DEPTH = (\d+);", (ROOT / "rtl" / "igura_pkg.sv").read_text()).group(1))
 SHORT_DWELLS = 250       # training length where the case is not about the trained codes
 
 # Tolerances against the model's best codes, in LSBs of each DAC. The eye is flat near the best tail code (the
@@ -154,9 +156,9 @@ async def counted_words(dut, lane, dwells, settle=None):
     await harness.write("train_dwells", dwells)
     if settle is not None:
         await harness.write("dwell_settle", settle)
-    # The vote stage holds the word the harness drove this many steps before: the harness latency, the word
-    # register and the vote stage's own register.
-    behind = HARNESS_LATENCY + 1
+    # The votes being counted are those of the word the harness drove this many steps before: the harness
+    # latency, the word register and the vote pipeline.
+    behind = HARNESS_LATENCY + 1 + VOTE_DEPTH
     found = []
     while harness.state() != STATES["data"]:
         if harness.words > WORDS:
@@ -167,8 +169,8 @@ async def counted_words(dut, lane, dwells, settle=None):
         index = len(harness.record["codes"]) - 1 - behind
         used = harness.record["codes"][index]
         driven = harness.record["err"][index]
-        held = int(dut.training.err_held.value)
-        assert held == driven, f"word {index}: the vote stage holds another word's error bits"
+        held = int(dut.training.voted_err.value)
+        assert held == driven, f"word {index}: the votes counted are another word's"
         shown = (int(dut.dlev.value), int(dut.trim_er.value), 0)
         found.append(((used.dlev, used.trim["er"], used.cal_zero), shown))
     return found
