@@ -85,9 +85,9 @@ The first counted word of a dwell is the one that the word register takes `DWELL
 | 1:2 tree's output to the 1:8's output | 5.17 ns | `cmos_tb.latency_q0_cycles`, 10.34 cycles of the 2 GHz clock |
 | less the 1:8's output delay after its load edge | -0.43 ns | `cmos_tb.ckw_to_q_ps` |
 
-The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. On the lane's slow front this trains the tail to 12, where a settling of 3 trained 16 and the widest eye wants 20, so a bias of the tail's vote that the stale votes covered is still open (`doc/failures/lane-error-pairing-slow.md`). The dwell's counter adds the clocks of the `dlev` output flop and the word register to `DWELL_SETTLE`. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
+The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. On the lane's slow front this trains the tail to 12, where a settling of 3 trained 16 and the widest eye wants 20, so a bias of the tail's vote that the stale votes covered is still open (`doc/failures/lane-error-pairing-slow.md`). The dwell's counter adds the clocks of the `dlev` output flop, the word register and the vote pipeline (below) to `DWELL_SETTLE`. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
 
-`h1` and the data trims follow a dwell's end a clock or two after `dlev`, so the first words counted in the next dwell can still be decided with the previous `h1`, at most one code away.
+`h1` and the data trims follow a dwell's end three or four clocks after `dlev`, because the class's level steps a clock after the dwell's last vote and the averages take registered targets. The first words counted in the next dwell can therefore still be decided with the previous `h1`, at most one code away.
 
 A level is kept in eighths of a dlev code (9 bits). Its top six bits drive `dlev`, and its fine part, less 4 and halved, is added to the error sampler's calibrated trim, whose step is a quarter of dlev's. The error threshold therefore resolves 1.5 mV where the dlev DAC alone would resolve 6 mV. For the first 144 dwells after reset a level steps a whole dlev code, to reach its range quickly, and an eighth after that. Every level starts at 260 (dlev 32 and the error trim as calibrated), which is zero volts after calibration.
 
@@ -100,7 +100,22 @@ Sign-sign steps leave each level dithering, so both results pass a first-order a
 
 The tail amplitude is trained within the same pattern classes against the sign of the filtered decided data. The filter is a digital IIR of d[n-3], d[n-4], ... with weights `TAIL_DECAY`^j (per UI, in 1/256), truncated at 16 bits, formed for all eight slots of every word. It leaves d[n-2] out because the channel's h2 still lies on the main lobe, well above the RC pulse's exponential. A vote that weighs d[n-2] settles near the least-squares code of the tail cursors, while the widest eye at 1e-12 cancels h3 onwards and leaves the rest of h2. An error bit of a matched class votes up when its sign agrees with the filter's sign, and down otherwise, because `tail` subtracts more of the filtered data as it rises. The votes of one round of the three classes move the tail by one code only when they lean one way by 6 or more. In data the tail is set to its average over the last rounds (time constant 16 rounds), so the code held in data is not the last point of its dither. An idle taken during training holds the tail where it is, with every other code.
 
-The eight filters are most of the logic's area (the LMS is about 10,500 of 16,300 cells of Yosys's generic library) and its longest paths. A serial vote on one slot a word, with four times the words a dwell, brought the LMS to 2,316 cells, but on the lane's fronts it trained the tail far below the widest eye (14 against a best of 23 at tt, 4 against 20 at slow, model bench runs of 2026-12-21), while this vote trained 22 on the same tt front. A tail margin of 3, a decision every round or every fourth, a vote slot that moved through all eight and fixed weights all left it at 12 to 16, so the cause was not found, and at slow the lane then read an error bit against its summer sample (`error_pairing`). The parallel vote was put back, and the flow's setup row stays open until a vote that keeps its balance fits the word clock (`signoff/pending`).
+Only the sign of each slot's filter and whether it is zero are voted on, so the vote (`rtl/lms_vote.sv`) forms them without signed sums. The filter is 2S - W, where S is the sum of the weights of the taps whose bit is one and W the sum of all sixteen weights. Taps are taken in pairs, and a pair's part of S is nothing, either weight or the pair's sum, chosen by its two bits. The stages, one a word clock, are:
+
+- the eight pair parts of each slot added in four sums;
+- those added in two;
+- those added into S;
+- 2S compared with W, and the slot's level and tail vote bits registered with its pattern match and error bit;
+- the votes of each half word counted;
+- the two halves added into the word's level and tail votes.
+
+The votes therefore reach the dwell logic six word clocks (`igura_pkg::VOTE_DEPTH`) after the word register, and the dwell waits that much longer before it counts. It counts the same words, relative to the class change, as a vote formed in the word's own clock, so TR-4 holds as before. The pipeline is needed because the whole vote in one clock took about 20 ns at slow against the 4 ns word clock, and each stage here is one adder or one count (`doc/failures/lms-vote-pipeline-timing.md`).
+
+The weights are formed one multiplier bit a clock by shift and add, exactly (w * TAIL_DECAY + 128) >> 8, and are in place 136 clocks after reset or a change of `TAIL_DECAY`. The pair sums and W follow within three clocks. A vote taken in that time uses partial weights.
+
+`tests/test_lms_vote.py` drives random words, error bits and classes into the vote and into a copy of the single-clock vote kept in its testbench (`tests/rtl/lms_vote_tb.sv`), at `TAIL_DECAY` 205, 255, 128, 1, 0 and 230. Every word from 160 clocks after each change must give the same level vote, tail vote and error bits six clocks later. One word in four is a period-4 pattern (in two phases), so at `TAIL_DECAY` 255, where the weights fall by one a tap, some matched slots filter to exactly zero and must give no tail vote (66 in the last run, of 35,035 words compared).
+
+The single-clock vote was most of the logic's area (the LMS was about 10,500 of 16,300 cells of Yosys's generic library). A serial vote on one slot a word, with four times the words a dwell, brought the LMS to 2,316 cells, but on the lane's fronts it trained the tail far below the widest eye (14 against a best of 23 at tt, 4 against 20 at slow, model bench runs of 2026-12-21), while the parallel vote trained 22 on the same tt front. A tail margin of 3, a decision every round or every fourth, a vote slot that moved through all eight and fixed weights all left it at 12 to 16, so the cause was not found. The parallel vote was therefore kept and pipelined as above.
 
 ## Idle
 
@@ -194,7 +209,7 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `training_over_swept_fronts` | two variants of the example front, read on a 0.45 ps and a 0.55 ps time step (h1 of 40 and 56 mV) with the tap scaled by 1.4 and 0.7 (best tail 13 and 26): h1 and tail within tolerance |
 | `ctle_offset_learned_through_l00` | a 10 mV CTLE offset moves the four data trims by 13 codes (within 3), and the error trim by no more than a level's fine part |
 | `error_bits_pair_with_their_data_bits` | trained within tolerance with `err[k]` paired with `word[k]`, and outside it with the error bits rotated by one slot |
-| `counted_words_see_their_own_level` | over 120 dwells, every counted word was decided on the `dlev`, error trim and `cal_zero` that the logic showed for its dwell, and the vote stage held the error bits of the word the harness drove three clocks before; with `DWELL_SETTLE` one word short of the latency some counted words were not |
+| `counted_words_see_their_own_level` | over 120 dwells, every counted word was decided on the `dlev`, error trim and `cal_zero` that the logic showed for its dwell, and the votes counted came with the error bits of the word the harness drove nine clocks before (the harness's two, the word register and the vote pipeline's six); with `DWELL_SETTLE` one word short of the latency some counted words were not |
 | `resistor_flag_high`, `resistor_flag_low` | RC at 0.5 and 1.7 times nominal: end code, flag and a trained lane |
 | `trim_beyond_range_rails_to_mid_scale` | a sampler offset a third beyond the trim's reach (64 mV on the example front): railed bit, trim 32, the other samplers unaffected, a trained lane |
 | `tuning_time_out` | a 12-word RC time-out at 0.6 times nominal RC (code 13 when tuned): status bit, code 1000, a trained lane |
@@ -209,7 +224,7 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `registers_read_back_override_and_restart` | SEL_FORCE, CAL_ZERO and BIAS_EN read as the outputs in both forced steps, in data and in idle; all nine codes overridden and released, as read back and at the outputs; a soft restart reruns from RC tuning, keeps the registers and trains h1 and tail within tolerance |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
-The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_old2`, 2026-12-21, 2 min 28 s on three cores) passed all 20 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter, computed for the logged codes:
+The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_lmsp`, 2026-12-21, on three cores) passed all 20 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter, computed for the logged codes:
 
 | Front | Seed | h1, trained and best | Tail, trained and best | Eye, trained and best (mV) |
 |---|---|---|---|---|
@@ -217,7 +232,7 @@ The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_old
 | read at 0.45 ps, tap x1.4 | 12 | 44, 44 | 12, 13 | 202.5, 203.3 |
 | read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 26, 26 | 190.6, 190.6 |
 
-With the error bits rotated by one slot the same logic trained h1 23 and tail 62, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 17 from reset and h1 48 and tail 17 after the restart. At the reset value of `DWELL_SETTLE` none of the 960 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 48 of 480 were. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
+With the error bits rotated by one slot the same logic trained h1 25 and tail 62, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 17 from reset and h1 47 and tail 18 after the restart. At the reset value of `DWELL_SETTLE` none of the 960 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 47 of 480 were. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
