@@ -189,22 +189,26 @@ module prbs_checker #(
     end
 
   // COUNT
-  // Words are two clocks apart, so the count takes two: the sum, then the saturation.
-  logic [16:0] raised;
-  logic        raising;  // raised holds a word to add
+  // Words are two clocks apart, so the count takes two: the low byte's sum, then the carry into the
+  // high byte and the saturation. The count does not change between the two.
+  logic [8:0] raised_low;  // with its carry
+  logic [8:0] raised_high;
+  logic       raising;     // raised_low holds a word to add
+
+  assign raised_high = {1'b0, errors[15:8]} + 9'(raised_low[8]);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      raised <= '0;
+      raised_low <= '0;
       raising <= 1'b0;
       errors <= '0;
     end else begin
-      raised <= 17'(errors) + 17'(mismatches);
+      raised_low <= {1'b0, errors[7:0]} + {1'b0, mismatches};
       raising <= judged && summed_kept[1] && locked && !clear;
       if (clear)
         errors <= '0;
       else if (raising)
-        errors <= raised[16] ? 16'hFFFF : raised[15:0];
+        errors <= raised_high[8] ? 16'hFFFF : {raised_high[7:0], raised_low[7:0]};
     end
 
 endmodule

@@ -17,24 +17,39 @@ module trim_judge #(
 
   localparam int COUNT_BITS = $clog2(WIDTH + 1);
 
-  // The ones of each word are counted in a clock of their own, and trial and hold are delayed with
-  // them, so a judgement covers the same words as without the register and ends one clock later.
-  logic [COUNT_BITS-1:0] word_count;
-  logic [COUNT_BITS-1:0] word_ones;
-  logic                  trial_late;
-  logic                  hold_late;
+  // The ones of each half word are counted in one clock and added in the next, and trial and hold
+  // are delayed with them, so a judgement covers the same words as without the registers and ends
+  // two clocks later. The count of a whole word in one clock was the logic's longest path at slow.
+  localparam int HALF = WIDTH / 2;
+  localparam int HALF_BITS = $clog2(HALF + 1);
 
-  tree_sum #(.COUNT(WIDTH), .WIDTH(1), .SUM_BITS(COUNT_BITS)) ones_in_word (.values(bits), .sum(word_count));
+  logic [HALF_BITS-1:0]  low_count, high_count;
+  logic [HALF_BITS-1:0]  low_ones, high_ones;
+  logic [COUNT_BITS-1:0] word_ones;
+  logic                  trial_half, trial_late;
+  logic                  hold_half, hold_late;
+
+  tree_sum #(.COUNT(HALF), .WIDTH(1), .SUM_BITS(HALF_BITS)) ones_in_low (.values(bits[HALF-1:0]), .sum(low_count));
+  tree_sum #(.COUNT(HALF), .WIDTH(1), .SUM_BITS(HALF_BITS)) ones_in_high (.values(bits[WIDTH-1:HALF]),
+                                                                          .sum(high_count));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      low_ones <= '0;
+      high_ones <= '0;
       word_ones <= '0;
+      trial_half <= 1'b0;
       trial_late <= 1'b0;
+      hold_half <= 1'b0;
       hold_late <= 1'b0;
     end else begin
-      word_ones <= word_count;
-      trial_late <= trial;
-      hold_late <= hold;
+      low_ones <= low_count;
+      high_ones <= high_count;
+      word_ones <= COUNT_BITS'(low_ones) + COUNT_BITS'(high_ones);
+      trial_half <= trial;
+      trial_late <= trial_half;
+      hold_half <= hold;
+      hold_late <= hold_half;
     end
 
   // VOTE
