@@ -45,6 +45,8 @@ module prbs_checker #(
   logic                counted;
   logic                counted_kept;  // not cleared since
   logic [GROUPS-1:0][GROUP_BITS-1:0] group_wrong;
+  logic [GROUPS-1:0]   group_broken;
+  logic                word_clean;     // no bit of the word counted breaks the recurrence
   logic                counted_clean;
   logic                counted_tail_zero;
 
@@ -85,7 +87,10 @@ module prbs_checker #(
   end
 
   // FIRST CLOCK: GROUP COUNTS
-  // A clear drops the words on their way as well as the count.
+  // A clear drops the words on their way as well as the count. The recurrence is checked by groups
+  // too, and the groups are combined in the next clock, which the word after can wait for because
+  // words are two clocks apart.
+  assign word_clean = group_broken == '0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -94,6 +99,7 @@ module prbs_checker #(
       counted <= 1'b0;
       counted_kept <= 1'b0;
       group_wrong <= '0;
+      group_broken <= '0;
       counted_clean <= 1'b0;
       counted_tail_zero <= 1'b0;
     end else begin
@@ -103,9 +109,12 @@ module prbs_checker #(
         expected <= predicted;
         received_tail <= data[127 -: LENGTH];
         group_wrong <= group_count;
-        counted_clean <= broken == '0;
+        for (int group = 0; group < GROUPS; group++)
+          group_broken[group] <= |broken[group * GROUP +: GROUP];
         counted_tail_zero <= data[127 -: LENGTH] == '0;
       end
+      if (counted)
+        counted_clean <= word_clean;
     end
 
   // SECOND AND THIRD CLOCKS: SUM
@@ -138,7 +147,7 @@ module prbs_checker #(
     end else begin
       summed <= {summed[0], counted};
       summed_kept <= {summed_kept[0] && !clear, counted_kept && !clear};
-      summed_clean <= {summed_clean[0], counted_clean};
+      summed_clean <= {summed_clean[0], word_clean};
       summed_tail_zero <= {summed_tail_zero[0], counted_tail_zero};
       if (counted)
         quarter_wrong <= quarter_count;
