@@ -57,13 +57,34 @@ The density rules of the kit's deck hold the whole chip: a global density of eac
 
 ## Results
 
-The bench runs the flow on 4 threads. Every run below used the committed configuration on 3 threads, on 2026-12-21, with the flow's slow and fast corners.
+The bench runs the flow on 4 threads. The runs below used the committed configuration, on 2026-12-21, with the flow's slow and fast corners.
 
-Today's RTL maps to 28,912 cells (`synth_stat.txt`, 3.31e5 µm²), and about 10,500 of them are the LMS's vote sums. Its worst register path at slow before placement arrives at 20.0 ns against the 4 ns word clock, from a vote weight (`training.weight[121]`) to a level register, and so the repairs after the tree and after global routing run until the bench's time-out without closing it.
+### Pipelined LMS
 
-The bench on today's RTL (`signoff sim signoff/lane.toml flow --out build/flow_run`, 17:52 to 18:33 UTC) printed `cells = 28912` and stage times of 57 s (synth), 46 s (floorplan), 322 s (place) and 519 s (cts), and was stopped at its 40-minute time-out during detailed routing, so it gave no figures. The flow's own metrics after global routing (`5_1_grt.json`, both corners, derate in force) were a worst setup slack of -15.70 ns and a worst hold slack of 0.063 ns.
+With the LMS's vote pipelined (`doc/logic.md`, Training), the trim judge's count split by halves and the PRBS checkers' count and recurrence check split over two clocks, the logic maps to 20,911 cells (`synth_stat.txt`, 3.04e5 µm²). The bench on that RTL (`signoff sim signoff/lane.toml flow --out build/flow_lmsp2`, 23:41 to 00:12 UTC) finished every stage and met all four rows:
 
-To prove the flow to the end at the merged logic's size, it was also run under `build/` on a stand-in RTL in which `lms` and `prbs_checker` were replaced by small modules with the same ports (not committed). Two such runs gave these stage times in seconds:
+| Figure | Value |
+|---|---|
+| `cells` | 20911 |
+| `drc_violations` | 0 |
+| `density_items` | 18 |
+| setup slack, slow / fast (ns) | 0.126 / 1.546 |
+| hold slack, slow / fast (ns) | 0.116 / 0.102 |
+| `derate_pct` | 5.000 |
+
+Its stage times were 28 s (synth), 25 s (floorplan), 136 s (place), 55 s (cts), 1174 s (route), 104 s (finish), 306 s (drc, with the block DRC's 190 s beside it) and 21 s (timing report), 1848 s in all. The worst setup path at slow runs from the trim judge's count of a word's ones (`odd_vote.word_ones[1]`) to its threshold (`odd_vote.to_half[16]`).
+
+The run before it (`--out build/flow_lmsp`, 23:11 to 23:36 UTC) had every split but the recurrence check's, mapped to 20,787 cells and finished in 1515 s with no violation. It missed setup by 0.133 ns at slow on one endpoint only, `prbs7.counted_clean` (`doc/failures/logic-prbs-checker-timing.md`).
+
+A first start on the pipelined vote alone was stopped in finish, because an RTL edit had made the flow's make run synthesis again (`doc/failures/flow-rtl-edit-during-run.md`). Its route stage had ended with no violation after 1320 s. The flow's estimate after global routing put its worst setup slack at -0.57 ns (`even_vote.word_ones[4]`), while its routed design extracted with OpenRCX in a scratch script (not committed) gave +0.29 ns on the same path. The estimates after global routing are pessimistic here, so the repair after global routing still works on paths that meet after extraction.
+
+### Single-clock LMS
+
+The RTL with the LMS's vote in one clock mapped to 28,912 cells (`synth_stat.txt`, 3.31e5 µm²), and about 10,500 of them were the vote sums. Its worst register path at slow before placement arrived at 20.0 ns against the 4 ns word clock, from a vote weight (`training.weight[121]`) to a level register, and so the repairs after the tree and after global routing ran until the bench's time-out without closing it.
+
+The bench on that RTL (`signoff sim signoff/lane.toml flow --out build/flow_run`, 17:52 to 18:33 UTC, on 3 threads) printed `cells = 28912` and stage times of 57 s (synth), 46 s (floorplan), 322 s (place) and 519 s (cts), and was stopped at its 40-minute time-out during detailed routing, so it gave no figures. The flow's own metrics after global routing (`5_1_grt.json`, both corners, derate in force) were a worst setup slack of -15.70 ns and a worst hold slack of 0.063 ns.
+
+To prove the flow to the end at the merged logic's size, it was also run under `build/`, on 3 threads, on a stand-in RTL in which `lms` and `prbs_checker` were replaced by small modules with the same ports (not committed). Two such runs gave these stage times in seconds:
 
 | Stage | Stand-in, 50 % utilization | Stand-in, 35 % utilization |
 |---|---|---|

@@ -57,7 +57,7 @@ With `sel_force` at 01 both muxes pass their +h1 sampler, so `ep` is seen on bra
 
 Each calibration step starts its searches `TRIM_SETTLE` + 3 word clocks after it begins, the 3 being the sequencer's flop, the output flop and the word register between the step and the word, and `TRIM_SETTLE` the lane's own latency as for every trial. The judges are held cleared until then. A judgement left running by a step that timed out is therefore dropped, and the next step's first trial counts only bits decided under its own `sel_force`.
 
-For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit. It also reports whether three quarters of the bits or more fell on that side. The ones of each word are counted in a word clock of their own, and the trial and the hold are delayed with them, so the judgement covers the same words and is reported one word clock after the last of them. `TRIM_SETTLE` and `TRIM_WORDS` are read when the trial starts.
+For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit. It also reports whether three quarters of the bits or more fell on that side. The ones of each half word are counted in one word clock and added in the next, and the trial and the hold are delayed with them, so the judgement covers the same words and is reported two word clocks after the last of them. `TRIM_SETTLE` and `TRIM_WORDS` are read when the trial starts.
 
 The search ends on the highest code whose threshold lies below the sampler's offset. Codes 0 and 63 are judged once more, because the search alone cannot tell an offset cancelled at an end code from one beyond it:
 
@@ -115,7 +115,7 @@ The weights are formed one multiplier bit a clock by shift and add, exactly (w *
 
 `tests/test_lms_vote.py` drives random words, error bits and classes into the vote and into a copy of the single-clock vote kept in its testbench (`tests/rtl/lms_vote_tb.sv`), at `TAIL_DECAY` 205, 255, 128, 1, 0 and 230. Every word from 160 clocks after each change must give the same level vote, tail vote and error bits six clocks later. One word in four is a period-4 pattern (in two phases), so at `TAIL_DECAY` 255, where the weights fall by one a tap, some matched slots filter to exactly zero and must give no tail vote (66 in the last run, of 35,035 words compared).
 
-The single-clock vote was most of the logic's area (the LMS was about 10,500 of 16,300 cells of Yosys's generic library). A serial vote on one slot a word, with four times the words a dwell, brought the LMS to 2,316 cells, but on the lane's fronts it trained the tail far below the widest eye (14 against a best of 23 at tt, 4 against 20 at slow, model bench runs of 2026-12-21), while the parallel vote trained 22 on the same tt front. A tail margin of 3, a decision every round or every fourth, a vote slot that moved through all eight and fixed weights all left it at 12 to 16, so the cause was not found. The parallel vote was therefore kept and pipelined as above.
+The single-clock vote was most of the logic's area (the LMS was about 10,500 of 16,300 cells of Yosys's generic library). A serial vote on one slot a word, with four times the words a dwell, brought the LMS to 2,316 cells, but on the lane's fronts it trained the tail far below the widest eye (14 against a best of 23 at tt, 4 against 20 at slow, model bench runs of 2026-12-21), while the parallel vote trained 22 on the same tt front. A tail margin of 3, a decision every round or every fourth, a vote slot that moved through all eight and fixed weights all left it at 12 to 16, so the cause was not found. The parallel vote was therefore kept and pipelined as above. Pipelined, the LMS is 9,088 cells of Yosys's generic library against 10,604 before, and the whole logic 17,309 (`synth -flatten` after `read_slang`, 2026-12-21).
 
 ## Idle
 
@@ -127,7 +127,7 @@ A request during RC tuning or offset calibration waits for the running step to e
 
 Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered word, in data only. Each predicts the word from the last bits of the one before. After two error-free words it locks and runs the sequence on its own, so every wrong bit counts once. Four words in a row with more than 32 wrong bits drop the lock. The counters saturate at 65535 and are cleared by a write to their address. A checker locks only on bits in the right time order, so its lock also checks the retimer's word order.
 
-The lock changes three word clocks after a word is taken, and the count four. The mismatches are counted in 8-bit groups in the clock the word is taken and summed over the next two. The lock is updated in the third, with `unlock` delayed by the same three clocks, and the count is summed and saturated over the third and fourth. The checker therefore takes a word at most every second word clock, which is the rate of `word128_valid`. The prediction of each word is loaded as the word before it is taken, from the own sequence if the lock is held or was won on that word, and from the received bits otherwise. An unlocked word is error-free when every bit follows the recurrence from the received bits before it, which needs no prediction. A lock dropped on the word before is not yet known when the prediction is loaded, and it does not matter, because the next word is judged unlocked. A clear also drops the words still on their way, so nothing taken before the write is counted after it. Each bit of the prediction is the XOR of a fixed set of the last 7 or 31 bits, found at elaboration by `seed_mask`, and every sum of counts is a balanced tree (`tree_sum`).
+The lock changes three word clocks after a word is taken, and the count four. The mismatches are counted in 8-bit groups in the clock the word is taken and summed over the next two. The lock is updated in the third, with `unlock` delayed by the same three clocks, and the count is summed and saturated over the third and fourth. The checker therefore takes a word at most every second word clock, which is the rate of `word128_valid`. The prediction of each word is loaded as the word before it is taken, from the own sequence if the lock is held or was won on that word, and from the received bits otherwise. An unlocked word is error-free when every bit follows the recurrence from the received bits before it, which needs no prediction. That check is made in 8-bit groups in the clock the word is taken and combined in the next, in time for the word after. A lock dropped on the word before is not yet known when the prediction is loaded, and it does not matter, because the next word is judged unlocked. A clear also drops the words still on their way, so nothing taken before the write is counted after it. Each bit of the prediction is the XOR of a fixed set of the last 7 or 31 bits, found at elaboration by `seed_mask`, and every sum of counts is a balanced tree (`tree_sum`).
 
 Outside data the lock and the good-word count are cleared, because the data moves on while the checker waits and a lock kept through idle would count every bit of the next words. After a wake from data each checker acquires again from the received bits and counts nothing until it has locked. In the bench PRBS7 relocked 89 word clocks after `idle_request` fell, of which 75 are `BIAS_SETTLE` and 3 the checker's own delay to lock.
 
@@ -193,9 +193,9 @@ The kit's flow reads the RTL with Yosys's own SystemVerilog front end, which tak
 
 ### Timing
 
-The logic runs on the 4 ns word clock with no multicycle path. Four parts outside the LMS needed more than one clock and were split: the PRBS checkers (a word over four word clocks, the count over five), the trim judges (the ones of each word counted in a clock of their own), the sequencer's dwell count and the register read (`reg_rdata` registered). Their causes and fixes are in doc/failures/logic-prbs-checker-timing.md, logic-trim-judge-timing.md, logic-sequencer-dwell-count.md and logic-register-read-timing.md.
+The logic runs on the 4 ns word clock with no multicycle path. Four parts outside the LMS needed more than one clock and were split: the PRBS checkers (a word over four word clocks, the count over five, the recurrence check over two), the trim judges (the ones of each word counted by halves over two clocks), the sequencer's dwell count and the register read (`reg_rdata` registered). Their causes and fixes are in doc/failures/logic-prbs-checker-timing.md, logic-trim-judge-timing.md, logic-sequencer-dwell-count.md and logic-register-read-timing.md.
 
-Outside the LMS the logic was timed with a stand-in for `lms` (every output a flop). With the flow's stages to global routing on the RTL before the checkers' count was split over two clocks (2026-12-21, timed with placement parasitics), the worst setup slack at slow was -0.13 ns (`even_vote.word_ones[2]`) and the worst hold slack +0.03 ns at fast. With the serial LMS of that day the flow's repair after global routing left -0.51 ns at slow on `even_vote.word_ones[4]`, the trim judge's count of a word's 32 bits, with 96 endpoints failing. The parallel LMS that the logic now holds misses the word clock by far more in its vote sums, so the flow's setup row is open (`signoff/pending`).
+Outside the LMS the logic was timed with a stand-in for `lms` (every output a flop). With the flow's stages to global routing on the RTL before the checkers' count was split over two clocks (2026-12-21, timed with placement parasitics), the worst setup slack at slow was -0.13 ns (`even_vote.word_ones[2]`) and the worst hold slack +0.03 ns at fast. With the serial LMS of that day the flow's repair after global routing left -0.51 ns at slow on `even_vote.word_ones[4]`, the trim judge's count of a word's 32 bits, with 96 endpoints failing. The LMS's vote in one clock missed the word clock by about 16 ns. With the vote pipelined, the trim judges' count split by halves and the PRBS checkers' count and recurrence check split over two clocks, the flow bench met every row, with +0.126 ns of setup slack at slow on the trim judge's threshold and +0.102 ns of hold slack at fast (`doc/flow.md`, Results).
 
 ## Verification
 
@@ -224,15 +224,15 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `registers_read_back_override_and_restart` | SEL_FORCE, CAL_ZERO and BIAS_EN read as the outputs in both forced steps, in data and in idle; all nine codes overridden and released, as read back and at the outputs; a soft restart reruns from RC tuning, keeps the registers and trains h1 and tail within tolerance |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
-The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_lmsp`, 2026-12-21, on three cores) passed all 20 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter, computed for the logged codes:
+The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_lmsp3`, 2026-12-21, on three cores) passed all 20 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter, computed for the logged codes:
 
 | Front | Seed | h1, trained and best | Tail, trained and best | Eye, trained and best (mV) |
 |---|---|---|---|---|
-| example | 3 | 47, 47 | 17, 18 | 198.0, 198.6 |
+| example | 3 | 47, 47 | 18, 18 | 198.6, 198.6 |
 | read at 0.45 ps, tap x1.4 | 12 | 44, 44 | 12, 13 | 202.5, 203.3 |
-| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 26, 26 | 190.6, 190.6 |
+| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 25, 26 | 190.5, 190.6 |
 
-With the error bits rotated by one slot the same logic trained h1 25 and tail 62, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 17 from reset and h1 47 and tail 18 after the restart. At the reset value of `DWELL_SETTLE` none of the 960 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 47 of 480 were. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
+With the error bits rotated by one slot the same logic trained h1 28 and tail 62, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 18 from reset and h1 47 and tail 17 after the restart. At the reset value of `DWELL_SETTLE` none of the 960 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 47 of 480 were. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
