@@ -57,7 +57,7 @@ With `sel_force` at 01 both muxes pass their +h1 sampler, so `ep` is seen on bra
 
 Each calibration step starts its searches `TRIM_SETTLE` + 3 word clocks after it begins, the 3 being the sequencer's flop, the output flop and the word register between the step and the word, and `TRIM_SETTLE` the lane's own latency as for every trial. The judges are held cleared until then. A judgement left running by a step that timed out is therefore dropped, and the next step's first trial counts only bits decided under its own `sel_force`.
 
-For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit. It also reports whether three quarters of the bits or more fell on that side. The ones of each word are counted in a word clock of their own, and the trial and the hold are delayed with them, so the judgement covers the same words and is reported one word clock after the last of them. `TRIM_SETTLE` and `TRIM_WORDS` are read when the trial starts.
+For every trial code, `trim_judge` waits `TRIM_SETTLE` words, counts the ones over `TRIM_WORDS` words (32 bits a word on a data phase, 8 on the error path) and reports `high` when more than half were ones. A higher trim raises the threshold, so a majority of ones keeps the trial bit. It also reports whether three quarters of the bits or more fell on that side. The ones of each half word are counted in one word clock and added in the next, and the trial and the hold are delayed with them, so the judgement covers the same words and is reported two word clocks after the last of them. `TRIM_SETTLE` and `TRIM_WORDS` are read when the trial starts.
 
 The search ends on the highest code whose threshold lies below the sampler's offset. Codes 0 and 63 are judged once more, because the search alone cannot tell an offset cancelled at an end code from one beyond it:
 
@@ -85,9 +85,9 @@ The first counted word of a dwell is the one that the word register takes `DWELL
 | 1:2 tree's output to the 1:8's output | 5.17 ns | `cmos_tb.latency_q0_cycles`, 10.34 cycles of the 2 GHz clock |
 | less the 1:8's output delay after its load edge | -0.43 ns | `cmos_tb.ckw_to_q_ps` |
 
-The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. The dwell's counter adds the clocks of the `dlev` output flop and the word register to `DWELL_SETTLE`. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
+The word is loaded 12.9 ns after the code changes, so on the fourth word clock edge (16 ns), and the word register takes it on the fifth. The same sum is 11.9 ns at tt, where the word can be loaded an edge earlier, so the slow corner sets the latency. `DWELL_SETTLE` is 6, one word above it. The dwell's counter adds the clocks of the `dlev` output flop, the word register and the vote pipeline (below) to `DWELL_SETTLE`. At the start of training the codes leave their calibration values one clock after the sequencer enters the step, and the first dwell waits that clock too.
 
-`h1` and the data trims follow a dwell's end a clock or two after `dlev`, so the first words counted in the next dwell can still be decided with the previous `h1`, at most one code away.
+`h1` and the data trims follow a dwell's end three or four clocks after `dlev`, because the class's level steps a clock after the dwell's last vote and the averages take registered targets. The first words counted in the next dwell can therefore still be decided with the previous `h1`, at most one code away.
 
 A level is kept in eighths of a dlev code (9 bits). Its top six bits drive `dlev`, and its fine part, less 4 and halved, is added to the error sampler's calibrated trim, whose step is a quarter of dlev's. The error threshold therefore resolves 1.5 mV where the dlev DAC alone would resolve 6 mV. For the first 144 dwells after reset a level steps a whole dlev code, to reach its range quickly, and an eighth after that. Every level starts at 260 (dlev 32 and the error trim as calibrated), which is zero volts after calibration.
 
@@ -102,7 +102,22 @@ The tail amplitude is trained within the same pattern classes against the sign o
 
 The tail's vote needs a long pattern. Each PRBS7 bit is the XOR of the bits 6 and 7 before it, which ties the bits that set a vote's class and its precursor to bits inside the filter, and the vote settles off the widest eye. On the slow front of the CI run of 2026-12-21 (scratch trainings, seeds 1 to 3) PRBS7 trained the tail to 12 to 15 against a widest eye at 20, and PRBS31 trained 19 to 21. At tt both trained 22 or 23 (widest eye 22), and at fast PRBS7 trained 25 and PRBS31 29 or 30 (widest eye 26 to 27, 1.7 to 3.4 mV more than PRBS31's codes give). The host must therefore send PRBS31 or scrambled traffic while the lane trains, and the lane and model benches train on PRBS31 (`TRAINING_PATTERN` in `igura/train.py`). The logic bench's training cases keep PRBS7 on the example front and pass within their tolerances. `make studies` trains on PRBS7 at slow (bench `model_prbs7`).
 
-The eight filters are most of the logic's area (the LMS is about 10,500 of 16,300 cells of Yosys's generic library) and its longest paths. A serial vote on one slot a word, with four times the words a dwell, brought the LMS to 2,316 cells, but on the lane's fronts it trained the tail far below the widest eye (14 against a best of 23 at tt, 4 against 20 at slow, model bench runs of 2026-12-21), while this vote trained 22 on the same tt front. A tail margin of 3, a decision every round or every fourth, a vote slot that moved through all eight and fixed weights all left it at 12 to 16, so the cause was not found, and at slow the lane then read an error bit against its summer sample (`error_pairing`). The parallel vote was put back, and the flow's setup row stays open until a vote that keeps its balance fits the word clock (`signoff/pending`).
+Only the sign of each slot's filter and whether it is zero are voted on, so the vote (`rtl/lms_vote.sv`) forms them without signed sums. The filter is 2S - W, where S is the sum of the weights of the taps whose bit is one and W the sum of all sixteen weights. Taps are taken in pairs, and a pair's part of S is nothing, either weight or the pair's sum, chosen by its two bits. The stages, one a word clock, are:
+
+- the eight pair parts of each slot added in four sums;
+- those added in two;
+- those added into S;
+- 2S compared with W, and the slot's level and tail vote bits registered with its pattern match and error bit;
+- the votes of each half word counted;
+- the two halves added into the word's level and tail votes.
+
+The votes therefore reach the dwell logic six word clocks (`igura_pkg::VOTE_DEPTH`) after the word register, and the dwell waits that much longer before it counts. It counts the same words, relative to the class change, as a vote formed in the word's own clock, so TR-4 holds as before. The pipeline is needed because the whole vote in one clock took about 20 ns at slow against the 4 ns word clock, and each stage here is one adder or one count (`doc/failures/lms-vote-pipeline-timing.md`).
+
+The weights are formed one multiplier bit a clock by shift and add, exactly (w * TAIL_DECAY + 128) >> 8, and are in place 136 clocks after reset or a change of `TAIL_DECAY`. The pair sums and W follow within three clocks. A vote taken in that time uses partial weights.
+
+`tests/test_lms_vote.py` drives random words, error bits and classes into the vote and into a copy of the single-clock vote kept in its testbench (`tests/rtl/lms_vote_tb.sv`), at `TAIL_DECAY` 205, 255, 128, 1, 0 and 230. Every word from 160 clocks after each change must give the same level vote, tail vote and error bits six clocks later. One word in four is a period-4 pattern (in two phases), so at `TAIL_DECAY` 255, where the weights fall by one a tap, some matched slots filter to exactly zero and must give no tail vote (66 in the last run, of 35,035 words compared).
+
+The single-clock vote was most of the logic's area (the LMS was about 10,500 of 16,300 cells of Yosys's generic library). A serial vote on one slot a word, with four times the words a dwell, brought the LMS to 2,316 cells, but on the lane's fronts it trained the tail far below the widest eye (14 against a best of 23 at tt, 4 against 20 at slow, model bench runs of 2026-12-21), while the parallel vote trained 22 on the same tt front. A tail margin of 3, a decision every round or every fourth, a vote slot that moved through all eight and fixed weights all left it at 12 to 16. With the host on PRBS31 the serial vote still trained the tail to 19, 12 and 20 at tt, slow and fast, and the parallel vote with only one slot voting on the tail (slot 0, 1, 4 or 7) trained 0 to 5 at slow (scratch trainings of 2026-12-21), so a vote on a subset of the slots trains low. The parallel vote was therefore kept and pipelined as above. Pipelined, the LMS is 9,088 cells of Yosys's generic library against 10,604 before, and the whole logic 17,309 (`synth -flatten` after `read_slang`, 2026-12-21).
 
 ## Idle
 
@@ -114,7 +129,7 @@ A request during RC tuning or offset calibration waits for the running step to e
 
 Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered word, in data only. Each predicts the word from the last bits of the one before. After two error-free words it locks and runs the sequence on its own, so every wrong bit counts once. Four words in a row with more than 32 wrong bits drop the lock. The counters saturate at 65535 and are cleared by a write to their address. A checker locks only on bits in the right time order, so its lock also checks the retimer's word order.
 
-The lock changes three word clocks after a word is taken, and the count four. The mismatches are counted in 8-bit groups in the clock the word is taken and summed over the next two. The lock is updated in the third, with `unlock` delayed by the same three clocks, and the count is summed and saturated over the third and fourth. The checker therefore takes a word at most every second word clock, which is the rate of `word128_valid`. The prediction of each word is loaded as the word before it is taken, from the own sequence if the lock is held or was won on that word, and from the received bits otherwise. An unlocked word is error-free when every bit follows the recurrence from the received bits before it, which needs no prediction. A lock dropped on the word before is not yet known when the prediction is loaded, and it does not matter, because the next word is judged unlocked. A clear also drops the words still on their way, so nothing taken before the write is counted after it. Each bit of the prediction is the XOR of a fixed set of the last 7 or 31 bits, found at elaboration by `seed_mask`, and every sum of counts is a balanced tree (`tree_sum`).
+The lock changes three word clocks after a word is taken, and the count four. The mismatches are counted in 8-bit groups in the clock the word is taken and summed over the next two. The lock is updated in the third, with `unlock` delayed by the same three clocks, and the count is summed and saturated over the third and fourth. The checker therefore takes a word at most every second word clock, which is the rate of `word128_valid`. The prediction of each word is loaded as the word before it is taken, from the own sequence if the lock is held or was won on that word, and from the received bits otherwise. An unlocked word is error-free when every bit follows the recurrence from the received bits before it, which needs no prediction. That check is made in 8-bit groups in the clock the word is taken and combined in the next, in time for the word after. A lock dropped on the word before is not yet known when the prediction is loaded, and it does not matter, because the next word is judged unlocked. A clear also drops the words still on their way, so nothing taken before the write is counted after it. Each bit of the prediction is the XOR of a fixed set of the last 7 or 31 bits, found at elaboration by `seed_mask`, and every sum of counts is a balanced tree (`tree_sum`).
 
 Outside data the lock and the good-word count are cleared, because the data moves on while the checker waits and a lock kept through idle would count every bit of the next words. After a wake from data each checker acquires again from the received bits and counts nothing until it has locked. In the bench PRBS7 relocked 89 word clocks after `idle_request` fell, of which 75 are `BIAS_SETTLE` and 3 the checker's own delay to lock.
 
@@ -180,9 +195,9 @@ The kit's flow reads the RTL with Yosys's own SystemVerilog front end, which tak
 
 ### Timing
 
-The logic runs on the 4 ns word clock with no multicycle path. Four parts outside the LMS needed more than one clock and were split: the PRBS checkers (a word over four word clocks, the count over five), the trim judges (the ones of each word counted in a clock of their own), the sequencer's dwell count and the register read (`reg_rdata` registered). Their causes and fixes are in doc/failures/logic-prbs-checker-timing.md, logic-trim-judge-timing.md, logic-sequencer-dwell-count.md and logic-register-read-timing.md.
+The logic runs on the 4 ns word clock with no multicycle path. Four parts outside the LMS needed more than one clock and were split: the PRBS checkers (a word over four word clocks, the count over five, the recurrence check over two), the trim judges (the ones of each word counted by halves over two clocks), the sequencer's dwell count and the register read (`reg_rdata` registered). Their causes and fixes are in doc/failures/logic-prbs-checker-timing.md, logic-trim-judge-timing.md, logic-sequencer-dwell-count.md and logic-register-read-timing.md.
 
-Outside the LMS the logic was timed with a stand-in for `lms` (every output a flop). With the flow's stages to global routing on the RTL before the checkers' count was split over two clocks (2026-12-21, timed with placement parasitics), the worst setup slack at slow was -0.13 ns (`even_vote.word_ones[2]`) and the worst hold slack +0.03 ns at fast. With the serial LMS of that day the flow's repair after global routing left -0.51 ns at slow on `even_vote.word_ones[4]`, the trim judge's count of a word's 32 bits, with 96 endpoints failing. The parallel LMS that the logic now holds misses the word clock by far more in its vote sums, so the flow's setup row is open (`signoff/pending`).
+Outside the LMS the logic was timed with a stand-in for `lms` (every output a flop). With the flow's stages to global routing on the RTL before the checkers' count was split over two clocks (2026-12-21, timed with placement parasitics), the worst setup slack at slow was -0.13 ns (`even_vote.word_ones[2]`) and the worst hold slack +0.03 ns at fast. With the serial LMS of that day the flow's repair after global routing left -0.51 ns at slow on `even_vote.word_ones[4]`, the trim judge's count of a word's 32 bits, with 96 endpoints failing. The LMS's vote in one clock missed the word clock by about 16 ns. With the vote pipelined, the trim judges' count split by halves and the PRBS checkers' count and recurrence check split over two clocks, the flow bench met every row, with +0.126 ns of setup slack at slow on the trim judge's threshold and +0.102 ns of hold slack at fast (`doc/flow.md`, Results).
 
 ## Verification
 
@@ -196,7 +211,7 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `training_over_swept_fronts` | two variants of the example front, read on a 0.45 ps and a 0.55 ps time step (h1 of 40 and 56 mV) with the tap scaled by 1.4 and 0.7 (best tail 13 and 26): h1 and tail within tolerance |
 | `ctle_offset_learned_through_l00` | a 10 mV CTLE offset moves the four data trims by 13 codes (within 3), and the error trim by no more than a level's fine part |
 | `error_bits_pair_with_their_data_bits` | trained within tolerance with `err[k]` paired with `word[k]`, and outside it with the error bits rotated by one slot |
-| `counted_words_see_their_own_level` | over 120 dwells, every counted word was decided on the `dlev`, error trim and `cal_zero` that the logic showed for its dwell, and the vote stage held the error bits of the word the harness drove three clocks before; with `DWELL_SETTLE` one word short of the latency some counted words were not |
+| `counted_words_see_their_own_level` | over 120 dwells, every counted word was decided on the `dlev`, error trim and `cal_zero` that the logic showed for its dwell, and the votes counted came with the error bits of the word the harness drove nine clocks before (the harness's two, the word register and the vote pipeline's six); with `DWELL_SETTLE` one word short of the latency some counted words were not |
 | `resistor_flag_high`, `resistor_flag_low` | RC at 0.5 and 1.7 times nominal: end code, flag and a trained lane |
 | `trim_beyond_range_rails_to_mid_scale` | a sampler offset a third beyond the trim's reach (64 mV on the example front): railed bit, trim 32, the other samplers unaffected, a trained lane |
 | `tuning_time_out` | a 12-word RC time-out at 0.6 times nominal RC (code 13 when tuned): status bit, code 1000, a trained lane |
@@ -211,15 +226,15 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `registers_read_back_override_and_restart` | SEL_FORCE, CAL_ZERO and BIAS_EN read as the outputs in both forced steps, in data and in idle; all nine codes overridden and released, as read back and at the outputs; a soft restart reruns from RC tuning, keeps the registers and trains h1 and tail within tolerance |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |
 
-The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_old2`, 2026-12-21, 2 min 28 s on three cores) passed all 20 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter, computed for the logged codes:
+The bench's last run (`signoff sim signoff/lane.toml logic --out build/logic_lmsp3`, 2026-12-21, on three cores) passed all 20 cases, and the reset test counted no unknown bit. The cases that log their codes trained as follows, with the model's eye from `igura.model.statistical_eye` at 1e-12, 1 mV rms noise and no jitter, computed for the logged codes:
 
 | Front | Seed | h1, trained and best | Tail, trained and best | Eye, trained and best (mV) |
 |---|---|---|---|---|
-| example | 3 | 47, 47 | 17, 18 | 198.0, 198.6 |
+| example | 3 | 47, 47 | 18, 18 | 198.6, 198.6 |
 | read at 0.45 ps, tap x1.4 | 12 | 44, 44 | 12, 13 | 202.5, 203.3 |
-| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 26, 26 | 190.6, 190.6 |
+| read at 0.55 ps, tap x0.7 | 12 | 50, 50 | 25, 26 | 190.5, 190.6 |
 
-With the error bits rotated by one slot the same logic trained h1 23 and tail 62, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 17 from reset and h1 48 and tail 17 after the restart. At the reset value of `DWELL_SETTLE` none of the 960 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 48 of 480 were. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
+With the error bits rotated by one slot the same logic trained h1 28 and tail 62, as it must. The soft restart in `registers_read_back_override_and_restart` (seed 18) trained h1 47 and tail 18 from reset and h1 47 and tail 17 after the restart. At the reset value of `DWELL_SETTLE` none of the 960 words counted in `counted_words_see_their_own_level` was decided on another level, and with `DWELL_SETTLE` at 4, one word short, 47 of 480 were. Before the tail's filter skipped d[n-2], the front read at 0.55 ps trained the tail to 34 (182.5 mV), next to the least-squares code of 33.
 
 The reset test (`tests/logic/reset_tb.sv`) is plain SystemVerilog on Icarus. It drives `rst` high and then low and counts the output bits that are X or Z, once in reset before any clock edge and once eight word clocks after release.
 
