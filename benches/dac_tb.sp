@@ -47,7 +47,7 @@ Xtd hi hi hi hi hi hi tdp tdn vbn vdd 0 trim_dac
 Vmhdp thdp hdp 0
 Vmhdn thdn hdn 0
 Xhd 0 0 0 0 0 0 hdp hdn vbn vdd 0 trim_dac m=4
-Xse sump sumn thep then ckp ckn sep sen vbn vcc 0 sampler
+Xse sump sumn thep then ckp ckn sep sen vbn vcc 0 error_sampler
 Vmtep thep tep 0
 Vmten then ten 0
 Xte 0 0 0 0 0 0 tep ten vbn vdd 0 trim_dac

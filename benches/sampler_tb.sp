@@ -54,10 +54,10 @@ Xh0 0 0 0 0 0 mid t0p t0n vbn vdd 0 trim_dac m=4
 X1 ap an t1p t1n ckp ckn q1p q1n vbn vcc 0 sampler
 Xt1 0 0 0 0 0 mid t1p t1n vbn vdd 0 trim_dac m=2
 Xh1 vlo vlo vlo vlo vlo vhi t1p t1n vbn vdd 0 trim_dac m=4
-X2 ap an t2p t2n ckp ckn q2p q2n vbn vcc 0 sampler
+X2 ap an t2p t2n ckp ckn q2p q2n vbn vcc 0 error_sampler
 Xt2 vlo vlo vlo vlo vlo vhi t2p t2n vbn vdd 0 trim_dac m=2
 Xl2 0 0 0 0 0 mid t2p t2n vbn vdd 0 trim_dac m=8
-X3 ap an t3p t3n ckp ckn q3p q3n vbn vcc 0 sampler
+X3 ap an t3p t3n ckp ckn q3p q3n vbn vcc 0 error_sampler
 Xt3 0 0 0 0 0 mid t3p t3n vbn vdd 0 trim_dac m=2
 Xl3 vlo vlo vlo vlo vlo vhi t3p t3n vbn vdd 0 trim_dac m=8
 X4 bp bn t4p t4n ckp ckn q4p q4n vbn vccb 0 sampler

@@ -300,12 +300,13 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
      - Both routes are taken. The RTL is written in the subset Yosys's own front end reads (functions assign
        their own name, package items are named in full), and the flow script reads it through the slang
        front end, which is built in. A serial LMS vote cut the LMS from 10,548 to about 2,300 generic cells but
-       trained the tail far below the widest eye, so the parallel vote is back and the flow's setup row
-       stays open.
-     - The ``flow`` bench, which synthesizes the RTL through slang and routes it (its slack rows are still
-       pending). Yosys's own front end (``read_verilog -defer -sv`` with ``rtl/igura_pkg.sv`` first, then
-       ``hierarchy -top igura_logic; synth``) reads every file and gives 14,500 generic cells (run of
-       2026-12-21).
+       trained the tail far below the widest eye, so the vote of all eight slots is kept and pipelined over
+       six word clocks (``rtl/lms_vote.sv``), with the trim judge and the PRBS checker split too.
+     - The ``flow`` bench, which synthesizes the RTL through slang and routes it: 20,911 cells, 0 DRC
+       violations, +0.126 ns setup at slow and +0.102 ns hold at fast with the 5% derate
+       (``signoff sim signoff/lane.toml flow``, 2026-12-22, 31 minutes). Yosys's own front end
+       (``read_verilog -defer -sv`` with ``rtl/igura_pkg.sv`` first, then ``hierarchy -top igura_logic;
+       synth``) reads every file and gives 20,956 generic cells (run of 2026-12-22).
    * - TR-3
      - The PRBS checkers keep a stale lock through idle and count about 256 false errors after a wake.
      - margin
@@ -327,9 +328,10 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
        votes gone the slow corner trained the tail on PRBS7 further from the widest eye (12 against 16
        and a best of 20), a bias of the tail's vote on PRBS7 that PRBS31 does not show (19 to 21), so the
        lane and model benches train on PRBS31 (``doc/logic.md``). The lane's ``error_pairing`` row failed
-       at slow in the CI run of ca8ac30 on a bit judged while the dlev DAC was still rising, and the row
-       now judges bits after the DACs settle (``doc/failures/lane-error-pairing-slow.md``). The error
-       sampler's decision memory found there is open (``signoff/pending``, ``error-sampler-memory``).
+       at slow in the CI run of ca8ac30 on a bit judged while the dlev DAC was still rising, and in the CI
+       run of bf62b18 on a bit that the error sampler's memory decided. The row now judges bits after the
+       DACs settle, and the error sampler has loads of half the resistance
+       (``doc/failures/lane-error-pairing-slow.md``).
    * - TR-5
      - No test called ``tap_from_runs`` or ``summer_pulse``, so a tail tap with its sign reversed or its
        scale doubled passed every gate: the model trained the tail to 0, the lane ran error-free, and the

@@ -20,7 +20,8 @@ def sampler_lines(name, kind, swept):
     """One sampler on the common input with its trim DAC and its h1 or dlev DAC."""
     other = {"data": "h1", "error": "dlev"}[kind]
     bits = lambda dac: " ".join(["vary"] * 6) if dac == swept else "0 0 0 0 0 mid"
-    lines = [f"X{name} inp inn {name}p {name}n ckp ckn {name}qp {name}qn vbn vcc 0 sampler",
+    cell = {"data": "sampler", "error": "error_sampler"}[kind]
+    lines = [f"X{name} inp inn {name}p {name}n ckp ckn {name}qp {name}qn vbn vcc 0 {cell}",
              f"C{name}qp {name}qp 0 10f", f"C{name}qn {name}qn 0 10f"]
     for dac in ("trim", other):
         lines.append(f"X{name}{dac} {bits(dac)} {name}p {name}n vbn vdd 0 trim_dac{SCALE[dac]}")

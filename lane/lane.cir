@@ -24,7 +24,7 @@ Xs_ep sump sumn th_ep th_en ckp ckn sep sen vbn vcc 0 sampler
 Xs_em sump sumn th_mp th_mn ckp ckn smp smn vbn vcc 0 sampler
 Xs_op sump sumn th_op th_on ckn ckp sop son vbn vcc 0 sampler
 Xs_om sump sumn th_qp th_qn ckn ckp sqp sqn vbn vcc 0 sampler
-Xs_er sump sumn th_rp th_rn ckp ckn serp sern vbn vcc 0 sampler
+Xs_er sump sumn th_rp th_rn ckp ckn serp sern vbn vcc 0 error_sampler
 
 * THRESHOLD DACS
 * trims at twice the unit DAC, one for each sampler: the untrimmed offsets of 100 slicers reached

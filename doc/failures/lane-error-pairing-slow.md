@@ -17,8 +17,6 @@ The slow PRBS deck of that run was run again with every sampler's output and the
 
 ## Fix
 
-The lane judges error bits only after every DAC has settled (`DAC_SETTLED`, 8 ns), as the settled PRBS count does, because the level it compares with is the settled one. The judged bits now run on into the pattern's tail as far as the run has their sampling instants, so 10 or 11 bits are judged at each corner. Read again on the waves of the CI run of ca8ac30, the row gives 0 mismatches of 11, 10 and 10 judged bits at tt, slow and fast, and the slow lane's run on the PRBS31 codes above (`build/lane_slow31`) gives 0 of 11. The lane bench's own run of the change follows in CI.
-
-## Open
-
-The error sampler's decision memory is not repaired. An error sampler with 100 ohm preamp loads under a shared 50 ohm, which halves the loads' time constant at the same common mode, was tried: in the probed slow deck none of its 41 decisions after the DACs settle disagreed with the summer, read at the sampling instant or 3 to 9 ps before it. It halved the preamp's gain, though, so the latches' offset and memory referred to the input doubled, and the offset bench at tt failed on 2 of its 20 seeds because the error sampler's latch offset lay beyond the bench's search (`signoff sim signoff/lane.toml offset --corner tt`, 2026-12-21). It was taken out. The remedy is to take the dlev DAC's capacitance off the preamp loads (injecting the level at the threshold pair's emitters, or cascodes of less capacitance), and the item stays in `signoff/pending` as `error-sampler-memory`.
+- The lane judges error bits only after every DAC has settled (`DAC_SETTLED`, 8 ns), as the settled PRBS count does, because the level it compares with is the settled one. The judged bits run on into the pattern's tail as far as the run has their sampling instants, so 10 or 11 bits are judged at each corner.
+- That alone was not enough. The CI run of bf62b18 (2026-12-22) read one mismatch at slow again, on bit 126, a class-11 bit before a falling edge: 22 mV under the level at the sampling instant, 4 mV over it 20 ps before, after two error decisions of 1. The error sampler's memory and the lag of its preamp were what the check met.
+- `cells/error_sampler.spice`: the sampler with 100 ohm preamp loads under a shared 50 ohm, which halves the loads' time constant and keeps their common mode. In the probed slow deck none of its 41 decisions after the DACs settle disagreed with the summer, read at the sampling instant or 3 to 9 ps before it. The lower loads also halve the preamp's gain, and with the gain stage as in a data sampler the latch's offset and memory referred to the input doubled: the offset bench at tt failed on 2 of its 20 seeds, whose error sampler's latch offset lay beyond the bench's search, and a wider search then showed the error sampler deciding wrong on the summer held 4 mV from its threshold (`mux_decisions`, 3 of 4 seeds). The gain stage's tail is therefore doubled, which doubles its gain at the same load time constant and restores the gain ahead of the master.
