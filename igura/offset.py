@@ -92,7 +92,7 @@ def blocks(ramp=False, clocked=False, flipped=False):
         "Xs_em sump sumn th_mp th_mn ckp ckn smp smn vbn vcc 0 sampler",
         "Xs_op sump sumn th_op th_on ckn ckp sop son vbn vcc 0 sampler",
         "Xs_om sump sumn th_qp th_qn ckn ckp sqp sqn vbn vcc 0 sampler",
-        "Xs_er sump sumn th_rp th_rn ckp ckn serp sern vbn vcc 0 sampler",
+        "Xs_er sump sumn th_rp th_rn ckp ckn serp sern vbn vcc 0 error_sampler",
         "* trim DAC outputs through zero-volt sources, which read each DAC's current",
     ]
     for sampler in SAMPLERS:
