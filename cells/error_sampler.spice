@@ -19,13 +19,15 @@ XMt2 e2 vbn gnd gnd sg13_hv_nmos w=5u l=0.5u m=10 as=1.45p ad=1.45p ps=10.58u pd
 
 * GAIN STAGE
 * Twice a data sampler's tail doubles its gain at the same load time constant, so the gain ahead
-* of the master, and with it the latch's offset and memory at the input, is a data sampler's.
+* of the master, and with it the latch's offset and memory at the input, is a data sampler's. The
+* pair is twice as long, at a data sampler's current density: at Nx=1 one seed of the offset bench
+* drifted by tens of mV in its slow sweeps, which we take to be self-heating.
 XRgp vcc ap gnd rppd w=1u l=0.9u
 XRgn vcc an gnd rppd w=1u l=0.9u
 Cwgp ap gnd 4f   $ wire to the master, about 25 um
 Cwgn an gnd 4f
-XQ3 an thp eg gnd npn13G2 Nx=1
-XQ4 ap thn eg gnd npn13G2 Nx=1
+XQ3 an thp eg gnd npn13G2 Nx=2
+XQ4 ap thn eg gnd npn13G2 Nx=2
 XMtg eg vbn gnd gnd sg13_hv_nmos w=5u l=0.5u m=20 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 
 * LATCHES

@@ -64,7 +64,7 @@ Codes are static CMOS levels from the logic, one wire a bit (`name0` is the LSB)
 - `rst` releases the dividers at a fixed time, so the place of each 2 Gb/s branch in the serial stream is fixed: counted from branch 0, branches 0 to 7 carry bits 0, -4, -2, -6, -1, -5, -3 and -7. The lane bench fails on any other map.
 - One `word_div` clocks all nine 1:8s, so every branch's word starts on the same 2 GHz edge.
 - The error sampler decides on the rising `ck8p` like the even data samplers, and its output is retimed by a flip-flop on the rising 4 GHz clock and subsampled by one on the rising 2 GHz clock. These are the edges on which branch 0 is taken from the even stream, so the error bit in a word's slot k is the error of branch 0's bit in slot k. An error bit is 1 when the summer output at that bit's sampling instant is above `dlev`. The lane bench checks this pairing with `dlev` at the main cursor, on the bits sampled after every DAC has settled (8 ns), since before that the error threshold is still rising toward the level it is compared with.
-- The error sampler (`error_sampler`) is the data sampler with 100 ohm preamp loads under a shared 50 ohm. The x8 dlev DAC puts ten cascode drains on each load against a data sampler's six, and at 200 ohm a decision still carried the bit before. The lower loads halve that time constant at the same common mode. They also halve the preamp's gain, and the gain stage's tail is doubled to restore it, so the latch's offset and memory referred to the input stay a data sampler's (doc/failures/lane-error-pairing-slow.md).
+- The error sampler (`error_sampler`) is the data sampler with 100 ohm preamp loads under a shared 50 ohm. The x8 dlev DAC puts ten cascode drains on each load against a data sampler's six, and at 200 ohm a decision still carried the bit before. The lower loads halve that time constant at the same common mode. They also halve the preamp's gain, and the gain stage's tail and pair are doubled to restore it at the same current density, so the latch's offset and memory referred to the input stay a data sampler's (doc/failures/lane-error-pairing-slow.md).
 
 ## Thresholds and signs
 

@@ -19,4 +19,4 @@ The slow PRBS deck of that run was run again with every sampler's output and the
 
 - The lane judges error bits only after every DAC has settled (`DAC_SETTLED`, 8 ns), as the settled PRBS count does, because the level it compares with is the settled one. The judged bits run on into the pattern's tail as far as the run has their sampling instants, so 10 or 11 bits are judged at each corner.
 - That alone was not enough. The CI run of bf62b18 (2026-12-22) read one mismatch at slow again, on bit 126, a class-11 bit before a falling edge: 22 mV under the level at the sampling instant, 4 mV over it 20 ps before, after two error decisions of 1. The error sampler's memory and the lag of its preamp were what the check met.
-- `cells/error_sampler.spice`: the sampler with 100 ohm preamp loads under a shared 50 ohm, which halves the loads' time constant and keeps their common mode. In the probed slow deck none of its 41 decisions after the DACs settle disagreed with the summer, read at the sampling instant or 3 to 9 ps before it. The lower loads also halve the preamp's gain, and with the gain stage as in a data sampler the latch's offset and memory referred to the input doubled: the offset bench at tt failed on 2 of its 20 seeds, whose error sampler's latch offset lay beyond the bench's search, and a wider search then showed the error sampler deciding wrong on the summer held 4 mV from its threshold (`mux_decisions`, 3 of 4 seeds). The gain stage's tail is therefore doubled, which doubles its gain at the same load time constant and restores the gain ahead of the master.
+- `cells/error_sampler.spice`: the sampler with 100 ohm preamp loads under a shared 50 ohm, which halves the loads' time constant and keeps their common mode. In the probed slow deck none of its 41 decisions after the DACs settle disagreed with the summer, read at the sampling instant or 3 to 9 ps before it. The lower loads also halve the preamp's gain, and with the gain stage as in a data sampler the latch's offset and memory referred to the input doubled: the offset bench at tt failed on 2 of its 20 seeds, whose error sampler's latch offset lay beyond the bench's search, and a wider search then showed the error sampler deciding wrong on the summer held 4 mV from its threshold (`mux_decisions`, 3 of 4 seeds). The gain stage's tail is therefore doubled, which doubles its gain at the same load time constant and restores the gain ahead of the master. With the pair left at Nx=1, seed 11 of the offset bench at tt put the error sampler's threshold near +66 mV, beyond the sweep, and its gain stage's output drifted by 50 mV while the input was held (`signoff sim signoff/lane.toml offset --corner tt`, 2026-12-22). We take that to be the pair's self-heating at twice a data sampler's current density, and the pair is Nx=2.
