@@ -211,8 +211,9 @@ rested on a figure. Figures below name their run.
        matched, because its trim gain differs from the data samplers' by 0.1% only (the gain is set by the
        degenerated pair, not the loads). Error bits within 20 mV of the level are not judged, nor those
        sampled before the DACs settle (8 ns), and at least eight must be.
-     - Row ``error_pairing`` on the lane bench: 0 of 18, 18 and 17 judged error bits disagree at tt, slow and
-       fast. ``tests/test_thresholds.py`` tests the gain measurement.
+     - Row ``error_pairing`` on the lane bench: 0 of 11, 11 and 11 judged error bits disagree at tt, slow
+       and fast (CI run of 2026-12-22 on 9e790dc, bits after the DACs settle, ``error_sampler``).
+       ``tests/test_thresholds.py`` tests the gain measurement.
    * - LR-6
      - The tap cursors were placed with a fixed 40 ps tap delay at every corner.
      - margin

@@ -40,7 +40,7 @@ The sequencer (`sequencer`) runs each step once after reset, with its own time-o
 | +h1 samplers | 2 | `cal_zero` 1, `sel_force` 01, `h1` and `dlev` 32, `tail` 0 | both searches done | `CAL_TIMEOUT` (1024 words) | a railed search: code 32 and a status bit. A time-out: code 32 and a status bit |
 | -h1 samplers | 3 | as above, `sel_force` 10 | both searches done | `CAL_TIMEOUT` | as above |
 | Error sampler | 4 | as above, `sel_force` 00 | search done | `CAL_TIMEOUT` | as above |
-| Training | 5 | `cal_zero` 0, `sel_force` 00 | `TRAIN_DWELLS` dwells (600, 24,000 words or 96 µs) | its own length | a level at an end code sets a status bit |
+| Training | 5 | `cal_zero` 0, `sel_force` 00 | `TRAIN_DWELLS` dwells (600, 13,200 words or 53 µs) | its own length | a level at an end code sets a status bit |
 | Data | 6 | every code held | | | |
 
 A failed step never stops the sequence. It leaves its defined code and the next step starts. The nominal code is taken on an RC time-out because no end of the range is known to be nearer. A step times out when its count reaches or passes the time-out register, so a time-out written below the running count ends the step on the next clock.
