@@ -16,57 +16,65 @@ The lane trains itself. A replica integrator in `rc_tune`, built from the tail f
 
 ## Results
 
-The figures below come from the CI run of 2026-12-21 on commit 4c3234e (`make test` on a clean clone), the revision that drew the summer and the tail filter, before the logic's repairs, the flow, the wake bench and the tuning comparator's change of the same day. Their own figures are in [doc/logic.md](doc/logic.md), [doc/flow.md](doc/flow.md), [doc/wake.md](doc/wake.md) and [doc/attempts/rc_tune_comparator](doc/attempts/rc_tune_comparator), each with the run that made it. A whole CI run of this revision did not finish within the session, so the datasheet's generated tables (`make datasheet`) are still empty. The summer and the tail filter are simulated from their extracted layouts, capacitance only, and every other block from its schematic with estimated wire loads; a source of "extracted" below means that netlist. The wire from the summer to the samplers stays an estimate. Each lane run simulated 244 bits of PRBS7 at 16 GBd on transistors and compared 164 of them, one whole PRBS7 period and more, at the eight 2 Gb/s branches, plus two words of the simulated 1:8, with the codes that the logic found on the model at that corner. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter. The tail filter is tuned to 450 ps.
+The figures below come from the CI run of 2026-12-22 on a clean clone of commit 9e790dc (`make test`, empty HOME, the shared folder read-only beside the clone), which took 3924 s (65 minutes) on 8 cores. The summer and the tail filter are simulated from their extracted layouts, capacitance only, and every other block from its schematic with estimated wire loads, and a source of "extracted" below means that netlist. The wire from the summer to the samplers stays an estimate. Each lane run simulated 244 bits of PRBS7 at 16 GBd on transistors and compared 164 of them, one whole PRBS7 period and more, at the eight 2 Gb/s branches, plus two words of the simulated 1:8, with the codes that the logic trained on the model at that corner while the host sent PRBS31. Model figures are estimates at 1e-12 with 1 mV rms noise and 0.02 UI rms jitter. The tail filter is tuned to 450 ps.
 
-| Figure | tt | slow | fast | Limit | Source, bench |
-|---|---|---|---|---|---|
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | extracted, lane |
-| Bits compared at the branches | 164 | 164 | 164 | at least 127 | extracted, lane |
-| PRBS7 bit errors over the 106 bits sampled after 8 ns, when every DAC has settled | 0 | 0 | 0 | 0 | extracted, lane |
-| Summer eye, smaller of the two split by the previous bit (mV) | 180.0 | 154.2 | 177.8 | at least 50 at slow, after extraction | extracted, lane |
-| Summer eye over the bits after 8 ns (mV) | 180.5 | 158.0 | 178.7 | project figure | extracted, lane |
-| Summer eye, horizontal opening at the slicers' thresholds (UI) | 0.91 | 0.85 | 0.90 | project figure | extracted, lane |
-| Model against transistors, summer eye (%) | 3.7 | 4.1 | 3.5 | at most 20 | model and extracted, lane |
-| Summer cursors fitted to the bits sent against the model's, worst of cursors 2 to 30 (mV) | 0.55 | 0.74 | 0.75 | at most 3 | extracted and model, lane |
-| Model eye at the codes the logic trained (mV) | 157.3 | 128.9 | 153.4 | at least 25 at slow, with the extracted summer | model of the extracted blocks; model bench at slow, lane at tt and fast |
-| Model eye at the model's best codes (mV) | 157.8 | 130.0 | 153.5 | project figure | model, lane |
-| Model eye, tail tap off / trained at the fixed code 1000 / trained at the tuned code (mV) | 103.8 / 157.8 / 157.8 | 99.2 / 132.5 / 130.0 | 82.7 / 153.2 / 153.5 | project figures | model, lane |
-| Worth of the tail tap, tuned code against tap off (mV) | 54.0 | 30.8 | 70.8 | at least 8 | model, lane |
-| Worth of the tuning, tuned code against the fixed code 1000 (mV) | 0 | -2.47 | +0.34 | at least 0 (missed at slow, pending) | model, lane |
-| Energy, both supplies, every 1:8 counted (pJ/bit) | 14.57 | 12.18 | 16.67 | at most 16 at tt | extracted, lane |
-| Fed-back pulse at the filter after its sampling edge (UI) | 0.579 | 0.674 | 0.499 | at most 1 | extracted, lane |
-| Error bits that disagree with the summer at their data bit | 0 of 18 | 0 of 19 | 0 of 19 | 0 | extracted, lane |
-| Codes found: tail filter (rc), h1, tail, dlev | 1000, 40, 21, 54 | 0100, 40, 17, 53 | 1001, 39, 26, 53 | | extracted and model, lane |
-| Tuned tail time constant, worst signed error at 0 and 100 °C (%) | +7.90 / +7.11 | +8.35 / +6.98 | +9.51 / +8.36 | within ±12 (±8 stretch) | extracted filter, tuning |
-| Tuned tail time constant with mismatch, 4 seeds at 0 and 100 °C, range (%) | -6.19 to +8.78 | not run | not run | within ±12 | extracted filter, tuning |
-| Resistor cases past the code range without their flag, plain and 4 seeds with mismatch | 0, 0 | 0 | 0 | 0 | extracted filter, tuning |
-| Slicer offset after trim, worst of five, 20 seeds, as the decisions see it (mV) | 2.53 | not run | not run | at most 8 | extracted summer, offset |
-| Slicer offset before trim, worst of five, 20 seeds (mV) | 43.1 | not run | not run | reported | extracted summer, offset |
-| Clocked decisions through the muxes that disagree with the input, 4 mV either side of each threshold as the decisions see it, seeds 1 to 4 | 0, 0, 0, 0 | not run | not run | 0 | extracted summer, offset |
-| Differential return loss to 8 GHz (dB) | 9.90 | 9.43 | 10.24 | at least 8 | schematic, pad |
-| CTLE output with `cal_zero`, full-swing input (mV) | 0.08 | 0.13 | 0.06 | at most 1 | schematic, ctle_tb |
-| DAC settling from the lane's start (ns) | 6.54 | 7.32 | 6.36 | at most 3.5 (missed, out of reach after three attempts, pending) | schematic, dac_tb |
-| DAC DNL, worst of the x1, x4 and x8 DACs (LSB) | 0.019 | 0.022 | 0.017 | at most 0.5 | schematic, dac_tb |
-| 1:8 at 2 Gb/s: bit errors in 16 words, word load edge | 0, 5 | 0, 5 | 0, 5 | 0, exactly 5 | schematic, cmos_tb |
-| Summer main-path bandwidth, five sampler inputs and the wire to them (GHz) | 6.86 | 6.19 | 7.63 | at least 6 | extracted, summer_tb (`signoff/summer.toml`) |
-| Tail filter time constant at code 1000 against its 450 ps target (%) | -1.41 | not run | not run | within ±3 at tt | extracted, filter_tb (`signoff/tail_filter.toml`) |
+That run ended the lane's configuration in SIGNOFF FAIL for one reason only: the fault `ctle_load_decade`, listed as a miss in `signoff/pending`, was caught (the model eye at slow read 22.01 mV under it, against 25), and signoff asks for a pending row with nothing failing under it to be removed. The row was removed after the run, and the summer and the tail filter ended in SIGNOFF PASS.
 
-| Figure | 0 °C | 100 °C | Limit | Bench |
-|---|---|---|---|---|
-| Largest npn13G2 Vce at 2.625 V, active and idle (V) | 1.51 | 1.46 | at most 1.6 | stress, extracted |
-| Largest lv MOS terminal voltage at 2.625 V and 1.26 V (V) | 1.377 | 1.380 | at most 1.32 (missed after three attempts, pending a redesigned CMOS block) | stress, extracted |
+The table is written from that run's reports by `python -m igura.datasheet --page README.md`, as the datasheet's own tables are, so the two stay in step. It lists every row of the three configurations at each corner where it runs.
 
-| Logic bench (Icarus, cocotb, no analog corner), `signoff sim signoff/lane.toml logic`, 2026-12-21, this revision's RTL | Figure | Limit |
-|---|---|---|
-| Cases run | 20 | at least 8 |
-| Cases failed | 0 | 0 |
-| Output bits unknown after reset | 0 | 0 |
+<!-- generated: igura.datasheet rows -->
+Generated by `python -m igura.datasheet` from the reports of the CI run of 2026-12-22 on a clean clone of 9e790dc.
 
-That CI run took 1579 s (26 minutes) on 8 cores. The lane's configuration spent 1256 s on specification rows and 275 s on its faults, and the two drawn blocks' configurations and the 480 Python tests ran beside it. An earlier clean-clone run of the same benches and blocks, before the tap delay measurement took a few missed decisions, gave identical figures in 1763 s and could not judge the model faults (`doc/failures/tap-delay-unsettled-decisions.md`).
+| Row | Limit | Unit | tt | slow | fast | Source | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| `prbs7_errors_tt` | at most 0 | bits | 0 |  |  | extracted | lane (`signoff/lane.toml`) | met |
+| `prbs7_errors` | at most 0 | bits | 0 | 0 | 0 | extracted | lane (`signoff/lane.toml`) | met |
+| `prbs7_bits_checked` | at least 127 | bits | 164 | 164 | 164 | extracted | lane (`signoff/lane.toml`) | met |
+| `summer_eye_slow` | at least 50 | mV |  | 151.8 |  | extracted | lane (`signoff/lane.toml`) | met |
+| `model_agreement` | at most 20 | % | 5.272 | 5.755 | 5.36 | model and extracted | lane (`signoff/lane.toml`) | met |
+| `energy_per_bit` | at most 16 | pJ | 14.73 |  |  | extracted | lane (`signoff/lane.toml`) | met |
+| `tail_tau_error` | -12 to 12 | % | 6.502 to 7.902 | 6.98 to 8.354 | 8.359 to 9.506 | extracted | tuning (`signoff/lane.toml`) | met |
+| `tail_tau_error_stretch` | -8 to 8 | % | 6.502 to 7.902 | 6.98 to 8.354 | 8.359 to 9.506 | extracted | tuning (`signoff/lane.toml`) | stretch, missed |
+| `slicer_offset_trimmed` | at most 8 | mV | 0.8327 to 2.77 |  |  | extracted | offset (`signoff/lane.toml`) | met |
+| `slicer_offset_untrimmed` | reported | mV | 6.084 to 43.9 |  |  | extracted | offset (`signoff/lane.toml`) | reported |
+| `return_loss` | at least 8 | dB | 9.897 | 9.434 | 10.24 | schematic | pad (`signoff/lane.toml`) | met |
+| `wake_time` | at most 500 | ns | 320 | 320 | 320 | extracted | wake (`signoff/lane.toml`) | met |
+| `model_eye_slow` | at least 25 | mV |  | 129.9 |  | model | model (`signoff/lane.toml`) | met |
+| `model_eye_slow_stretch` | at least 40 | mV |  | 129.9 |  | model | model (`signoff/lane.toml`) | stretch, met |
+| `logic_failures` | at most 0 | cases | 0 |  |  | RTL | logic (`signoff/lane.toml`) | met |
+| `logic_cases` | at least 8 | cases | 20 |  |  | RTL | logic (`signoff/lane.toml`) | met |
+| `reset_unknowns` | at most 0 | bits | 0 |  |  | RTL | logic (`signoff/lane.toml`) | met |
+| `flow_drc` | at most 0 | violations | 0 |  |  | routed logic | flow (`signoff/lane.toml`) | met |
+| `flow_setup_slack` | at least 0 | ns | 0.126 |  |  | routed logic | flow (`signoff/lane.toml`) | met |
+| `flow_hold_slack` | at least 0 | ns | 0.1021 |  |  | routed logic | flow (`signoff/lane.toml`) | met |
+| `flow_derate` | at least 5 | % | 5 |  |  | routed logic | flow (`signoff/lane.toml`) | met |
+| `tap_delay` | at most 1 | UI | 0.5793 | 0.6744 | 0.4987 | extracted | lane (`signoff/lane.toml`) | met |
+| `error_pairing` | at most 0 | bits | 0 | 0 | 0 | extracted | lane (`signoff/lane.toml`) | met |
+| `prbs7_errors_settled` | at most 0 | bits | 0 | 0 | 0 | extracted | lane (`signoff/lane.toml`) | met |
+| `cursor_fit` | at most 3 | mV | 0.6098 | 0.8581 | 0.8015 | model and extracted | lane (`signoff/lane.toml`) | met |
+| `tail_tap_worth` | at least 8 | mV | 53.97 | 30.83 | 70.77 | model | lane (`signoff/lane.toml`) | met |
+| `tuning_worth` | at least 0 | mV | 0 | -2.472 | 0.3441 | model | lane (`signoff/lane.toml`) | open: -2.47 mV at slow against 0, lane bench on the 450 ps target, extracted summer and filter, CI run of 2026-12-21 |
+| `word_bit_errors` | at most 0 | bits | 0 | 0 | 0 | schematic | cmos_tb (`signoff/lane.toml`) | met |
+| `word_phase` | exactly 5 | edges | 5 | 5 | 5 | schematic | cmos_tb (`signoff/lane.toml`) | met |
+| `stress_vce` | at most 1.6 | V | 1.455 to 1.508 |  |  | extracted | stress (`signoff/lane.toml`) | met |
+| `stress_lv` | at most 1.32 | V | 1.377 to 1.38 |  |  | extracted | stress (`signoff/lane.toml`) | open: 1.377 V at 2.625 V, 1.26 V and 0 C against 1.32, missed after three attempts and pending, not out of reach, because the analysis names a remedy |
+| `tuning_flag_cases` | at most 0 | cases | 0 | 0 | 0 | extracted | tuning (`signoff/lane.toml`) | met |
+| `tuning_tau_error_samples` | -12 to 12 | % | -6.187 to 8.784 |  |  | extracted | tuning (`signoff/lane.toml`) | met |
+| `tuning_flag_cases_samples` | at most 0 | cases | 0 |  |  | extracted | tuning (`signoff/lane.toml`) | met |
+| `mux_decisions` | at most 0 | decisions | 0 |  |  | extracted | offset (`signoff/lane.toml`) | met |
+| `calzero_residual` | at most 1 | mV | 0.08221 | 0.1315 | 0.06231 | schematic | ctle_tb (`signoff/lane.toml`) | met |
+| `sampler_short_runs` | at most 0 | runs | 0 | 0 | 0 | schematic | sampler_tb (`signoff/lane.toml`) | met |
+| `dac_settling` | at most 3.5 | ns | 6.562 | 7.322 | 6.407 | schematic | dac_tb (`signoff/lane.toml`) | open: 6.5 ns at tt, 7.3 at slow, 6.4 at fast against 3.5, out of reach after three attempts |
+| `dac_dnl` | at most 0.5 | LSB | 0.01937 | 0.02177 | 0.01665 | schematic | dac_tb (`signoff/lane.toml`) | met |
+| `summer_bandwidth` | at least 6 | GHz | 6.86 | 6.19 | 7.63 | extracted | summer_tb (`signoff/summer.toml`) | met |
+| `filter_tau_nominal` | -3 to 3 | % | -1.405 |  |  | extracted | filter_tb (`signoff/tail_filter.toml`) | met |
+<!-- end generated -->
 
-Cells marked not run are not run in CI: the offset bench's 20 seeds and the tuning bench's 4 seeds run at tt, as signoff runs a mismatch row. The model bench runs at slow, where its row binds, and the lane prints the same model figures at every corner. The model's eye rows are read at the codes the logic trains on the model, and the model's best codes are printed beside them.
+The specification aims CI at 30 minutes, and this run took longer. The flow bench alone took 2395 s beside the lane's simulations (25 minutes on its own, `doc/flow.md`), and signoff started it 21 minutes into the run. `signoff run signoff/lane.toml --release` was not run on this revision (a release run takes as long as a CI run, and it would stop on the open rows of `signoff/pending`).
 
-Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The tuning worth is negative at slow because the CTLE's zero follows the same RC as the filter, and the drawn CTLE's extra boost and longer tail at the slow corner suit the slow HBTs. Three attempts and the remedy are in [doc/attempts/tuning_worth](doc/attempts/tuning_worth) and [doc/equalisation.md](doc/equalisation.md). The crossed corners are in [doc/crossed.md](doc/crossed.md), and the rows not met or not built yet, with their reasons, in [signoff/pending](signoff/pending).
+An empty cell is a corner at which CI does not run that row: the offset bench's 20 seeds and the tuning bench's 4 seeds run at tt, as signoff runs a mismatch row, and the stress rows run at tt at the supply's high end and both temperature ends. The model bench runs at slow, where its row binds, and the lane prints the same model figures at every corner. The model's eye rows are read at the codes the logic trains on the model, and the model's best codes are printed beside them. The rows not met or not built yet, with their reasons, are in [signoff/pending](signoff/pending).
+
+Ngspice's devices are silent in transient, so a lane run proves only that the bits it simulated were right; it is no error-rate estimate. The tuning worth is negative at slow because the CTLE's zero follows the same RC as the filter, and the drawn CTLE's extra boost and longer tail at the slow corner suit the slow HBTs. Three attempts and the remedy are in [doc/attempts/tuning_worth](doc/attempts/tuning_worth) and [doc/equalisation.md](doc/equalisation.md). The crossed corners are in [doc/crossed.md](doc/crossed.md).
 
 The plots below are drawn by `python -m igura.plots` from the lane bench's run at tt and the model bench's run at slow of that CI run.
 
@@ -94,7 +102,7 @@ make studies   # the CTLE against the tail tap, the lane at slow with the tap of
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool the project needs on the machine; the project writes no runner or judge of its own. `signoff run signoff/lane.toml` runs the block, tuning, offset, model, logic, flow, wake, stress and lane benches at the typical, slow and fast corners, plants the four faults in `tests/faults/` (a DAC bit drawn at the wrong weight, caught by the DNL row; the retimer's word left out of reset, caught by the reset test; the summer's tap ports swapped, caught by the model's eye row at slow; the CTLE's loads drawn a decade short, under which the model bench's tap delay run loses too many decisions to give the row a value, so it stays in as a listed miss on the pending list), and holds every figure to the specification's limits in `signoff/lane.limits.toml`, an exact copy of the locked limits. `signoff/summer.toml` and `signoff/tail_filter.toml` run the kit's DRC, LVS and capacitance extraction on the two drawn blocks and judge their own rows on the extracted netlists; the tail filter's configuration plants the layout fault (a plate's via stack stopped one layer short, caught by LVS). `make test` runs the three configurations side by side. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project's sign-off is `signoff`, a tool the project needs on the machine; the project writes no runner or judge of its own. `signoff run signoff/lane.toml` runs the block, tuning, offset, model, logic, flow, wake, stress and lane benches at the typical, slow and fast corners, plants the four faults in `tests/faults/` (a DAC bit drawn at the wrong weight, caught by the DNL row; the retimer's word left out of reset, caught by the reset test; the summer's tap ports swapped, caught by the model's eye row at slow; the CTLE's loads drawn a decade short, under which the model's eye row at slow reads 22.01 mV), and holds every figure to the specification's limits in `signoff/lane.limits.toml`, an exact copy of the locked limits. `signoff/summer.toml` and `signoff/tail_filter.toml` run the kit's DRC, LVS and capacitance extraction on the two drawn blocks and judge their own rows on the extracted netlists; the tail filter's configuration plants the layout fault (a plate's via stack stopped one layer short, caught by LVS). `make test` runs the three configurations side by side. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Packages
 

@@ -74,6 +74,8 @@ With the LMS's vote pipelined (`doc/logic.md`, Training), the trim judge's count
 
 Its stage times were 28 s (synth), 25 s (floorplan), 136 s (place), 55 s (cts), 1174 s (route), 104 s (finish), 306 s (drc, with the block DRC's 190 s beside it) and 21 s (timing report), 1848 s in all. The worst setup path at slow runs from the trim judge's count of a word's ones (`odd_vote.word_ones[1]`) to its threshold (`odd_vote.to_half[16]`).
 
+In the CI run of 2026-12-22 on a clean clone of 9e790dc the bench ran beside the lane's simulations. signoff started it 21 minutes into the run, and it took 2395 s, with the figures of the table above.
+
 The run before it (`--out build/flow_lmsp`, 23:11 to 23:36 UTC) had every split but the recurrence check's, mapped to 20,787 cells and finished in 1515 s with no violation. It missed setup by 0.133 ns at slow on one endpoint only, `prbs7.counted_clean` (`doc/failures/logic-prbs-checker-timing.md`).
 
 A first start on the pipelined vote alone was stopped in finish, because an RTL edit had made the flow's make run synthesis again (`doc/failures/flow-rtl-edit-during-run.md`). Its route stage had ended with no violation after 1320 s. The flow's estimate after global routing put its worst setup slack at -0.57 ns (`even_vote.word_ones[4]`), while its routed design extracted with OpenRCX in a scratch script (not committed) gave +0.29 ns on the same path. The estimates after global routing are pessimistic here, so the repair after global routing still works on paths that meet after extraction.

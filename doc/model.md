@@ -128,7 +128,7 @@ Results of the CI run of 2026-12-21 on the 450 ps cells, from the lane bench's `
 | slow | 0100, 16, 39 | 144.82 | 145.77 | 114.75 | 148.44 | 145.77 | −2.67 | 31.02 |
 | fast | 1001, 25, 38 | 161.75 | 162.18 | 90.62 | 161.34 | 162.18 | +0.84 | 71.56 |
 
-The trained eye lies within 1 mV of the best one at every corner. Training took 15.5, 11.9 and 9.1 s in the lane benches at tt, slow and fast, and 10.4 s in the model bench at slow. With the fault of the CTLE's loads drawn a decade short, the model bench at slow gave 23.24 mV at the trained codes on the 250 ps cells (`signoff run signoff/lane.toml --only faults`, schematic, 2026-12-21), under the row's 25 mV, and 25.35 mV in the CI run on the 450 ps cells, above it. That fault stays in as a listed miss on the pending list, and the summer's swapped tap ports are the circuit fault that the row catches.
+The trained eye lies within 1 mV of the best one at every corner. Training took 15.5, 11.9 and 9.1 s in the lane benches at tt, slow and fast, and 10.4 s in the model bench at slow. With the fault of the CTLE's loads drawn a decade short, the model bench at slow gave 23.24 mV at the trained codes on the 250 ps cells (`signoff run signoff/lane.toml --only faults`, schematic, 2026-12-21), under the row's 25 mV, and 25.35 mV in the CI run on the 450 ps cells, above it. With the lane trained on PRBS31 and the error sampler of half the load resistance the row catches it again (22.01 mV, CI run of 2026-12-22 on 9e790dc), as it catches the summer's swapped tap ports.
 
 ## Cursor check on the transistor lane
 
