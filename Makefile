@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN = summer tail_filter
 
-.PHONY: all venv layout layout-png lane flow test unit signoff channel plots datasheet crossed studies clean
+.PHONY: all venv layout layout-png lane flow test unit signoff channel plots datasheet crossed studies offset-draws clean
 
 all: test
 
@@ -73,6 +73,16 @@ studies: venv
 	ln -s $(CURDIR)/.venv build/tail_crossed/.venv
 	patch -d build/tail_crossed -p1 -i $(CURDIR)/tests/faults/tail_filter_crossed.patch
 	cd build/tail_crossed && signoff sim signoff/lane.toml lane --corner tt
+
+# The offset bench on many mismatch draws at tt and slow, outside CI. A draw whose bench fails is listed on the page.
+DRAWS ?= 100
+JOBS ?= $(shell nproc)
+offset-draws: venv layout
+	for corner in tt slow; do \
+	  signoff sim -j $(JOBS) --out build/offset_draws/$$corner signoff/lane.toml offset --corner $$corner --samples $(DRAWS) \
+	    > build/offset_draws_$$corner.log 2>&1; tail -1 build/offset_draws_$$corner.log; \
+	done
+	$(PYTHON) -m igura.offset_draws build/offset_draws/tt build/offset_draws/slow --run "$(RUN)" --out doc/offset_draws.md
 
 crossed: venv
 	$(PYTHON) -m igura.crossed

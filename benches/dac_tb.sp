@@ -14,9 +14,9 @@ Xbias iref bias_en vbn vbnc vcc vdd 0 bias
 .ic v(xbias.vrefg)={l_vrefg} v(xbias.en_b)={l_en_b}
 
 * REST OF THE LANE ON VBN
-* the lane hangs 637 tail units on vbn, 151 of them in this bench, so the line settles
+* the lane hangs 652 tail units on vbn, 157 of them in this bench, so the line settles
 * about as slowly as there
-XMlane vcc vbn 0 0 sg13_hv_nmos w=5u l=0.5u m=486 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+XMlane vcc vbn 0 0 sg13_hv_nmos w=5u l=0.5u m=495 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 * one more unit tail, whose current shows how far the line itself has settled
 Vmline line 0 pwl(0 {(vdd-1)*on} 0.3n {vdd-1})
 XMline line vbn 0 0 sg13_hv_nmos w=5u l=0.5u as=1.45p ad=1.45p ps=10.58u pd=10.58u
@@ -43,14 +43,14 @@ Vhi hi 0 {vdd_cmos}
 Xsd sump sumn thdp thdn ckp ckn sdp sdn vbn vcc 0 sampler
 Vmtdp thdp tdp 0
 Vmtdn thdn tdn 0
-Xtd hi hi hi hi hi hi tdp tdn vbn vdd 0 trim_dac
+Xtd hi hi hi hi hi hi tdp tdn vbn vdd 0 trim_dac m=4
 Vmhdp thdp hdp 0
 Vmhdn thdn hdn 0
 Xhd 0 0 0 0 0 0 hdp hdn vbn vdd 0 trim_dac m=4
 Xse sump sumn thep then ckp ckn sep sen vbn vcc 0 error_sampler
 Vmtep thep tep 0
 Vmten then ten 0
-Xte 0 0 0 0 0 0 tep ten vbn vdd 0 trim_dac
+Xte 0 0 0 0 0 0 tep ten vbn vdd 0 trim_dac m=4
 Vmlep thep lep 0
 Vmlen then len 0
 Xle hi hi hi hi hi hi lep len vbn vdd 0 trim_dac m=8

@@ -49,19 +49,19 @@ Vmid mid 0 {vdd_cmos}
 * 0 and 4: data sampler, trim swept, +h1 at 32
 * 1: data sampler, h1 swept   2: error sampler, trim swept   3: error sampler, dlev swept
 X0 ap an t0p t0n ckp ckn q0p q0n vbn vcc 0 sampler
-Xt0 vlo vlo vlo vlo vlo vhi t0p t0n vbn vdd 0 trim_dac m=2
+Xt0 vlo vlo vlo vlo vlo vhi t0p t0n vbn vdd 0 trim_dac m=4
 Xh0 0 0 0 0 0 mid t0p t0n vbn vdd 0 trim_dac m=4
 X1 ap an t1p t1n ckp ckn q1p q1n vbn vcc 0 sampler
-Xt1 0 0 0 0 0 mid t1p t1n vbn vdd 0 trim_dac m=2
+Xt1 0 0 0 0 0 mid t1p t1n vbn vdd 0 trim_dac m=4
 Xh1 vlo vlo vlo vlo vlo vhi t1p t1n vbn vdd 0 trim_dac m=4
 X2 ap an t2p t2n ckp ckn q2p q2n vbn vcc 0 error_sampler
-Xt2 vlo vlo vlo vlo vlo vhi t2p t2n vbn vdd 0 trim_dac m=2
+Xt2 vlo vlo vlo vlo vlo vhi t2p t2n vbn vdd 0 trim_dac m=4
 Xl2 0 0 0 0 0 mid t2p t2n vbn vdd 0 trim_dac m=8
 X3 ap an t3p t3n ckp ckn q3p q3n vbn vcc 0 error_sampler
-Xt3 0 0 0 0 0 mid t3p t3n vbn vdd 0 trim_dac m=2
+Xt3 0 0 0 0 0 mid t3p t3n vbn vdd 0 trim_dac m=4
 Xl3 vlo vlo vlo vlo vlo vhi t3p t3n vbn vdd 0 trim_dac m=8
 X4 bp bn t4p t4n ckp ckn q4p q4n vbn vccb 0 sampler
-Xt4 vlo vlo vlo vlo vlo vhi t4p t4n vbn vdd 0 trim_dac m=2
+Xt4 vlo vlo vlo vlo vlo vhi t4p t4n vbn vdd 0 trim_dac m=4
 Xh4 0 0 0 0 0 mid t4p t4n vbn vdd 0 trim_dac m=4
 
 * OUTPUT LOADS, SEL_MUX DATA INPUT AND WIRE

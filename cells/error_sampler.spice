@@ -1,13 +1,13 @@
 .subckt error_sampler inp inn thp thn ckp ckn outp outn vbn vcc gnd
 
 * PREAMP LOADS
-* The error level's x8 DAC puts ten cascode drains on each load, against six on a data sampler's,
+* The error level's x8 DAC and the x4 trim put twelve cascode drains on each load, against eight on a data sampler's,
 * and at 200 ohm the load then still held the bit before at the next decision. 100 ohm halves that
 * time constant, and the shared 50 ohm keeps the common mode of the 200 ohm loads.
 XRc vcc thc gnd rppd w=8u l=1.27u
 XRlp thc thp gnd rppd w=4u l=1.27u
 XRln thc thn gnd rppd w=4u l=1.27u
-Cwp thp gnd 8f   $ wire to the gain stage and ten DAC drains, about 50 um
+Cwp thp gnd 8f   $ wire to the gain stage and twelve DAC drains, about 50 um
 Cwn thn gnd 8f
 
 * THRESHOLD PAIR

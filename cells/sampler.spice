@@ -1,7 +1,7 @@
 .subckt sampler inp inn thp thn ckp ckn outp outn vbn vcc gnd
 
 * PREAMP LOADS
-* 200 ohm keeps the loads near L1 with 1.25 mA each (pair plus DAC common mode)
+* 200 ohm keeps the loads near L1 with about 1.4 mA each (pair plus DAC common mode)
 XRlp vcc thp gnd rppd w=2u l=1.27u
 XRln vcc thn gnd rppd w=2u l=1.27u
 Cwp thp gnd 8f   $ wire to the gain stage and three DAC drains, about 50 um

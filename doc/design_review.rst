@@ -424,3 +424,23 @@ follow later (``cdr-and-20db-mode`` in ``signoff/pending``).
      - margin
      - A sub-step proportional path, and the transistor lane run at the latest code of the model's cycle.
      - Not built.
+
+Review of the drawn and idle lane
+---------------------------------
+
+Of this review's findings only DL-3 is repaired so far. DL-1, DL-2 and DL-4 to DL-9 are not yet in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DL-3
+     - Trims also cancel the CTLE's and summer's offset; ±47 mV railed 3 of 20 slow draws.
+     - blocks
+     - Trims at four units (±94 mV); a railed search keeps its end code.
+     - ``slicer_offset_trimmed`` at every corner; ``make offset-draws``.

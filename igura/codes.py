@@ -55,8 +55,9 @@ def bits(code, width):
 
 
 # DFE CODES
-DAC_FULL_SCALE_V = 0.024  # threshold of one unit trim_dac at code 63; the trims are two units
-H1_SCALE = 4              # the h1 DACs are four trim DACs wide
+DAC_FULL_SCALE_V = 0.024  # threshold of one unit trim_dac at code 63
+TRIM_SCALE = 4            # the offset trims are four unit DACs wide
+H1_SCALE = 4              # and so are the h1 DACs
 
 
 def offset_binary(volts, full_scale):

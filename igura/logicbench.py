@@ -26,7 +26,7 @@ GROUPS = [
     ["ctle_offset_learned_through_l00",
      "resistor_flag_high",
      "resistor_flag_low",
-     "trim_beyond_range_rails_to_mid_scale",
+     "trim_beyond_range_keeps_end_code",
      "tuning_time_out",
      "calibration_time_out",
      "time_out_written_below_running_count",

@@ -175,7 +175,7 @@ class Front:
             decay = np.where(after > ui, np.exp(-np.clip(after - ui, 0, None) / filter_tau), 1.0)
             taps[code] = -0.18 * np.convolve(charge * decay, smooth / smooth.sum())[:len(time)]
 
-        step = 2 * 0.024 / 63 * np.array([2.0, 4.0, 2.0, 8.0])
+        step = 2 * 0.024 / 63 * np.array([4.0, 4.0, 4.0, 8.0])
         gains = dict(zip(GAIN_KEYS, step))
         return cls(pulse=pulse, peak=int(round(start / dt)), tap=taps, tap_zero=tap_zero, gains=gains,
                    corner="example", ui=ui, dt=dt)

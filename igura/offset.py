@@ -24,7 +24,7 @@ EVEN = ("ep", "em", "er")
 # INJECTION AT THE SUMMER INPUT
 INJECT_R = 1e3           # each side, against the CTLE's 125 ohm loads, so the CTLE stays the source of the offset
 INJECT_CM = 0.25         # below vcc, the CTLE output level in calibration
-SEARCH_SPAN = 0.8        # about 74 mV at the summer output, for a front end as far off as 20 mV
+SEARCH_SPAN = 1.8        # about 165 mV at the summer output: a trim's reach of about 95 mV and 16 codes more
 MARGIN = 0.008           # around the thresholds that the search predicts, for the runs after it
 
 # SWEEP TIMING
@@ -39,19 +39,24 @@ SETTLE = 150e-9
 # stalled the run.
 SWITCH = 1e-9
 # Time step, code change, where the operating point is taken (as a share of the first span), which
-# way the clock is held and whether the run starts from zero supplies, for each attempt.
+# way the clock is held, whether the run starts from zero supplies and the integration method, for
+# each attempt.
 # The first attempt ramps every source up from zero and takes no operating point. On the 20
 # seeds at tt, 16 of 56 attempts from an operating point failed (13 at the operating point), at
 # about 30 s each, and no ramped attempt failed. Where both ran the same sweep, with the same
 # clock and step, the thresholds agreed to 1 uV. An operating point that fails at one injection
 # or clock often converges at another, so those attempts stay behind it.
-ATTEMPTS = ((20e-9, 1e-9, 0.0, False, True), (20e-9, 1e-9, 0.0, False, False), (10e-9, 2e-9, -1.0, False, False),
-            (10e-9, 1e-9, 0.0, True, False), (5e-9, 1e-9, -1.0, True, False))
+ATTEMPTS = ((20e-9, 1e-9, 0.0, False, True, "gear"), (20e-9, 1e-9, 0.0, False, False, "gear"),
+            (10e-9, 2e-9, -1.0, False, False, "gear"), (10e-9, 1e-9, 0.0, True, False, "gear"),
+            (5e-9, 1e-9, -1.0, True, False, "gear"))
 # With the muxes and clk_buf in, an operating point failed on seed 3 and the ramped start once
 # stalled in the odd retiming latch at 1.4 ns, so a run that goes on to a clocked tail only ever
-# ramps up from zero, with another step or the clock held the other way.
-TAIL_ATTEMPTS = ((20e-9, 1e-9, 0.0, False, True), (20e-9, 1e-9, 0.0, True, True), (10e-9, 1e-9, 0.0, False, True),
-                 (5e-9, 1e-9, 0.0, True, True))
+# ramps up from zero, with another step or the clock held the other way. On one seed at slow every
+# start under gear stopped at 2 ns, where an HBT's self-heating in the odd retiming latch went NaN,
+# and the trapezoidal rule carried it through, so that start is the last one.
+TAIL_ATTEMPTS = ((20e-9, 1e-9, 0.0, False, True, "gear"), (20e-9, 1e-9, 0.0, True, True, "gear"),
+                 (10e-9, 1e-9, 0.0, False, True, "gear"), (5e-9, 1e-9, 0.0, True, True, "gear"),
+                 (20e-9, 1e-9, 0.0, False, True, "trap"))
 CALM = (0.2e-9, 0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9)
 
 PROBE_CODES = (16, 32, 48)
@@ -98,7 +103,7 @@ def blocks(ramp=False, clocked=False, flipped=False):
     for sampler in SAMPLERS:
         positive, negative = THRESHOLD_NODES[sampler]
         code = f"tr{sampler}"
-        lines += [f"Xt_{sampler} " + " ".join(f"{code}{bit}" for bit in range(6)) + f" dq_{sampler}p dq_{sampler}n vbn vdd 0 trim_dac m=2",
+        lines += [f"Xt_{sampler} " + " ".join(f"{code}{bit}" for bit in range(6)) + f" dq_{sampler}p dq_{sampler}n vbn vdd 0 trim_dac m={codes.TRIM_SCALE}",
                   f"Vq_{sampler}p {positive} dq_{sampler}p 0", f"Vq_{sampler}n {negative} dq_{sampler}n 0"]
     lines += [
         "Xh_ep h10 h11 h12 h13 h14 h15 th_ep th_en vbn vdd 0 trim_dac m=4",
@@ -185,7 +190,7 @@ def pwl(points):
     return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
 
 
-def injection(inject, ramp, clocked=False):
+def injection(inject, ramp, clocked=False, method="gear"):
     """The differential input into the CTLE's loads, and the options and control lines that open the run.
 
     A run with the clock going takes KLU, which cut its CPU by a quarter in a trial on seed 1.
@@ -194,7 +199,7 @@ def injection(inject, ramp, clocked=False):
             f"Vu u 0 pwl({pwl(inject)})", source("Vicm icm", f"{{vdd-{INJECT_CM}}}", ramp),
             "Einjp injp icm u 0 0.5", "Einjn injn icm u 0 -0.5",
             f"Rinjp injp ctp {INJECT_R:g}", f"Rinjn injn ctn {INJECT_R:g}", "",
-            ".option method=gear reltol=1e-4 rshunt=1e9" + (" klu" if clocked else ""),
+            f".option method={method} reltol=1e-4 rshunt=1e9" + (" klu" if clocked else ""),
             ".control"]
 
 
@@ -220,7 +225,8 @@ def layout(settings, switch, first, tail, flipped):
     return sel, inject + plan["inject"], windows, plan["stop"], plan
 
 
-def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=False, ramp=False, tail=None):
+def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=False, ramp=False, tail=None,
+         method="gear"):
     """Slow sweeps of the injected input for each setting, on one transient from one operating point.
 
     A setting is (trims, h1, span): a dict of trim codes, the h1 code and the injected half-range. The
@@ -261,7 +267,7 @@ def deck(setup, settings, max_step=MAX_STEP, switch=SWITCH, first=0.0, flipped=F
                   "", *plan["lines"]]
     keep = probes() + (plan["probes"] if plan else [])
     lines += [
-        "", *injection(inject, ramp, plan is not None),
+        "", *injection(inject, ramp, plan is not None, method),
         f"tran {max_step:.6g} {stop:.12g} 0 {max_step:.6g}{' uic' if ramp else ''}",
         "wrdata sweep.txt " + " ".join(keep),
         ".endc", ".end"]
@@ -281,11 +287,11 @@ def simulate(setup, name, settings, report, tail=None):
     last failure fails the bench.
     """
     attempts = ATTEMPTS if tail is None else TAIL_ATTEMPTS
-    for attempt, (max_step, switch, share, flipped, ramp) in enumerate(attempts):
+    for attempt, (max_step, switch, share, flipped, ramp, method) in enumerate(attempts):
         folder = setup.folder / f"{name}_{attempt}"
         folder.mkdir(parents=True, exist_ok=True)
         first = share * settings[0][2]
-        (folder / "deck.sp").write_text(deck(setup, settings, max_step, switch, first, flipped, ramp, tail))
+        (folder / "deck.sp").write_text(deck(setup, settings, max_step, switch, first, flipped, ramp, tail, method))
         try:
             run_ngspice(folder)
             _, _, windows, _, plan = layout(settings, switch, first, tail, flipped)
@@ -449,15 +455,22 @@ def decision_edges(first, flipped, count):
 SERVO_GAIN = 7e10        # uA/s for each volt at the gain stage, about 15 ns of loop time constant
 SERVO_TIME = 200e-9      # long against the HBTs' thermal time constant, so the null is a settled one
 SERVO_LEAD = 100e-12     # from the servo's end to the clock's first edge
-SAR_FIRST = 24.0         # uA, about 5.6 mV at the summer output; the search reaches twice that either way
-# Five decisions leave the result within the last step, 1.5 uA or about 0.35 mV. Smaller steps are
+SAR_FIRST = 48.0         # uA, about 11 mV at the summer output; the search reaches twice that either way
+# Six decisions leave the result within the last step, 1.5 uA or about 0.35 mV. Smaller steps are
 # mostly lost in the latches' memory of their last decision: in trials a decision after a 0.75 uA
 # step turned on 1 of 60 slicers, against 18 of 80 after a 1.5 uA step.
-SAR_DECISIONS = 5
-# Each step is taken once the slave's output has settled after the bench clock edge that made the
-# decision, and the gain stage has settled again before the master opens.
-STEP_AFTER = (45e-12, 85e-12)
+SAR_DECISIONS = 6
+# The search uses every second decision. At slow a slave's output still crossed zero 45 ps after
+# its edge, so each decision is held from a track window once it has settled, and the step follows
+# in the next period, where the decision the search skips is taken. The gain stage then has 50 ps
+# to settle before the next decision the search uses.
+SAR_SPACING = 2          # clock periods from one decision of a search to the next
+HOLD_AFTER = (80e-12, 100e-12)
+STEP_AFTER = (115e-12, 195e-12)
 STEP_EDGE = 10e-12
+HOLD_C = 1e-12
+HOLD_G = 0.5             # S, 2 ps of tracking time constant
+SIGN_SCALE = 0.01        # a held decision of READABLE or more gives the whole step
 STEP_TOLERANCE = 0.1     # a step that moved its loop by more or less than this share of its size fails
 LOOP_C = 1e-12           # integrator of each loop, one volt for each microampere
 SERVO_AGREE = 0.5e-3     # the servo's null against the threshold swept at the same code
@@ -473,23 +486,28 @@ class LatchTail:
     def plan(self, start, flipped):
         off = start + SERVO_TIME
         first = off + SERVO_LEAD
-        edges = decision_edges(first, flipped, SAR_DECISIONS)
+        every = decision_edges(first, flipped, SAR_SPACING * SAR_DECISIONS)
+        edges = {phase: times[::SAR_SPACING] for phase, times in every.items()}
         steps = [SAR_FIRST / 2 ** n for n in range(SAR_DECISIONS)]
         lines = ["* LATCH SERVO AND SEARCH",
                  f"Vservo servo 0 pwl({pwl([(0.0, 0), (start, 0), (start + SWITCH, 1), (off, 1), (off + STEP_EDGE, 0)])})"]
         for even, label in ((True, "e"), (False, "o")):
-            points = [(0.0, 0.0)]
+            points, track = [(0.0, 0.0)], [(0.0, 0.0)]
             for edge, size in zip(edges[even], steps):
                 begin, end = edge + STEP_AFTER[0], edge + STEP_AFTER[1]
                 height = size * LOOP_C / (end - begin - STEP_EDGE)
                 points += [(begin, 0.0), (begin + STEP_EDGE, height), (end - STEP_EDGE, height), (end, 0.0)]
-            lines.append(f"Vstep{label} step{label} 0 pwl({pwl(points)})")
+                track += [(edge + HOLD_AFTER[0] - STEP_EDGE, 0.0), (edge + HOLD_AFTER[0], 1.0),
+                          (edge + HOLD_AFTER[1], 1.0), (edge + HOLD_AFTER[1] + STEP_EDGE, 0.0)]
+            lines += [f"Vstep{label} step{label} 0 pwl({pwl(points)})", f"Vtrack{label} track{label} 0 pwl({pwl(track)})"]
         for name in SAMPLERS:
             positive, negative = OUTPUTS[name].split()
             label = "e" if name in EVEN else "o"
-            lines += [f"Csv_{name} sv_{name} 0 {LOOP_C:g}",
+            lines += [f"Chd_{name} hd_{name} 0 {HOLD_C:g}",
+                      f"Bhd_{name} 0 hd_{name} I = v(track{label})*{HOLD_G:g}*(v({positive})-v({negative})-v(hd_{name}))",
+                      f"Csv_{name} sv_{name} 0 {LOOP_C:g}",
                       f"Bsv_{name} 0 sv_{name} I = v(servo)*{SERVO_GAIN * LOOP_C:g}*(v(xs_{name}.ap)-v(xs_{name}.an))"
-                      f" + v(step{label})*tanh((v({positive})-v({negative}))/{READABLE:g})",
+                      f" + v(step{label})*tanh(v(hd_{name})/{SIGN_SCALE:g})",
                       f"Bin_{name} {THRESHOLD_NODES[name][0]} {THRESHOLD_NODES[name][1]} I = 0.5e-6*v(sv_{name})"]
         stop = max(edges[True][-1], edges[False][-1]) + STEP_AFTER[1] + STEP_EDGE
         return {"inject": [], "force": [(0.0, FORCE["ep"])], "first": first, "stop": stop, "lines": lines,
@@ -497,8 +515,7 @@ class LatchTail:
 
     @staticmethod
     def probes():
-        return [*[f"v(sv_{name})" for name in SAMPLERS],
-                *[f"v({OUTPUTS[name].split()[0]})-v({OUTPUTS[name].split()[1]})" for name in SAMPLERS]]
+        return [*[f"v(sv_{name})" for name in SAMPLERS], *[f"v(hd_{name})" for name in SAMPLERS]]
 
     def read(self, waves, plan):
         return search_through_decisions(waves, plan)
@@ -507,8 +524,8 @@ class LatchTail:
 def search_through_decisions(waves, plan):
     """Each slicer's loop current in uA at the servo's end and after the search, and its decisions.
 
-    Every decision must be readable at its step, every step must have moved its loop by its size in the
-    decision's direction, and a search whose decisions are all the same has run off its range.
+    Every held decision must be readable at its step, every step must have moved its loop by its size in
+    the decision's direction, and a search whose decisions are all the same has run off its range.
     """
     missing = [key for key in ("time", *LatchTail.probes()) if key not in waves]
     if missing:
@@ -518,8 +535,7 @@ def search_through_decisions(waves, plan):
         raise OffsetError(f"the latch search stopped at {time[-1] * 1e9:.3f} ns")
     found = {}
     for name in SAMPLERS:
-        positive, negative = OUTPUTS[name].split()
-        loop, output = waves[f"v(sv_{name})"], waves[f"v({positive})-v({negative})"]
+        loop, output = waves[f"v(sv_{name})"], waves[f"v(hd_{name})"]
         decided = []
         for edge, size in zip(plan["edges"][name in EVEN], plan["steps"]):
             begin, end = edge + STEP_AFTER[0], edge + STEP_AFTER[1]

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from . import codes
 from .spice import SpiceError, head, read_waves, run_ngspice
 
 SWEEP = (-0.3, 0.3, 0.004)   # differential input, dlev reaches about 0.19 V at either end
@@ -13,7 +14,7 @@ SAMPLERS = {
     "error.trim": ("error", "trim"),
     "error.dlev": ("error", "dlev"),
 }
-SCALE = {"trim": " m=2", "h1": " m=4", "dlev": " m=8"}
+SCALE = {"trim": f" m={codes.TRIM_SCALE}", "h1": f" m={codes.H1_SCALE}", "dlev": " m=8"}
 
 
 def sampler_lines(name, kind, swept):

@@ -27,19 +27,21 @@ Xs_om sump sumn th_qp th_qn ckn ckp sqp sqn vbn vcc 0 sampler
 Xs_er sump sumn th_rp th_rn ckp ckn serp sern vbn vcc 0 error_sampler
 
 * THRESHOLD DACS
-* trims at twice the unit DAC, one for each sampler: the untrimmed offsets of 100 slicers reached
-* 38 mV with a spread of 15 mV, against the unit DAC's 24 mV
-Xt_ep trep0 trep1 trep2 trep3 trep4 trep5 th_ep th_en vbn vdd 0 trim_dac m=2
-Xt_em trem0 trem1 trem2 trem3 trem4 trem5 th_mp th_mn vbn vdd 0 trim_dac m=2
-Xt_op trop0 trop1 trop2 trop3 trop4 trop5 th_op th_on vbn vdd 0 trim_dac m=2
-Xt_om trom0 trom1 trom2 trom3 trom4 trom5 th_qp th_qn vbn vdd 0 trim_dac m=2
-Xt_er trer0 trer1 trer2 trer3 trer4 trer5 th_rp th_rn vbn vdd 0 trim_dac m=2
-* h1 at four times the trim's range, crossed at the -h1 samplers
+* trims at four times the unit DAC, one for each sampler: calibration with cal_zero makes each trim
+* cancel the CTLE's and summer's offset as well as its own. Before trim, 100 draws gave a sigma of
+* 16.0 mV at tt and 19.1 mV at slow, and 20 draws 13.7 mV at fast, against a reach of +-93, +-94 and
+* +-95 mV (make offset-draws and the offset bench at fast, 2026-12-22)
+Xt_ep trep0 trep1 trep2 trep3 trep4 trep5 th_ep th_en vbn vdd 0 trim_dac m=4
+Xt_em trem0 trem1 trem2 trem3 trem4 trem5 th_mp th_mn vbn vdd 0 trim_dac m=4
+Xt_op trop0 trop1 trop2 trop3 trop4 trop5 th_op th_on vbn vdd 0 trim_dac m=4
+Xt_om trom0 trom1 trom2 trom3 trom4 trom5 th_qp th_qn vbn vdd 0 trim_dac m=4
+Xt_er trer0 trer1 trer2 trer3 trer4 trer5 th_rp th_rn vbn vdd 0 trim_dac m=4
+* h1 at four times the unit DAC, crossed at the -h1 samplers
 Xh_ep h10 h11 h12 h13 h14 h15 th_ep th_en vbn vdd 0 trim_dac m=4
 Xh_em h10 h11 h12 h13 h14 h15 th_mn th_mp vbn vdd 0 trim_dac m=4
 Xh_op h10 h11 h12 h13 h14 h15 th_op th_on vbn vdd 0 trim_dac m=4
 Xh_om h10 h11 h12 h13 h14 h15 th_qn th_qp vbn vdd 0 trim_dac m=4
-* error level, signed, at eight times the trim's range so it reaches the summer's main cursor
+* error level, signed, at eight times the unit DAC so it reaches the summer's main cursor
 Xh_er dlev0 dlev1 dlev2 dlev3 dlev4 dlev5 th_rp th_rn vbn vdd 0 trim_dac m=8
 
 * SELECTION

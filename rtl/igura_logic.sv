@@ -282,7 +282,7 @@ module igura_logic (
       .done(search_done[sampler]), .railed(search_railed[sampler])
     );
 
-    // A railed search or a step time-out leaves mid-scale, the defined code of a failed trim.
+    // A step time-out leaves mid-scale, the defined code of a failed trim. A railed search keeps its end code.
     always_ff @(posedge clk_word or negedge rst_n)
       if (!rst_n) begin
         searching[sampler] <= 1'b0;
@@ -295,7 +295,7 @@ module igura_logic (
         if (search_done[sampler]) begin
           searching[sampler] <= 1'b0;
           railed[sampler] <= search_railed[sampler];
-          trim_base[sampler] <= search_railed[sampler] ? igura_pkg::MID_SCALE : search_code[sampler];
+          trim_base[sampler] <= search_code[sampler];
         end else if (step_timeout) begin
           searching[sampler] <= 1'b0;
           trim_base[sampler] <= igura_pkg::MID_SCALE;

@@ -25,8 +25,8 @@ module lms (
 
 
   // Each level is kept in eighths of a dlev code. Its top six bits drive dlev and the fine part
-  // moves the error sampler's trim, whose step is a quarter of dlev's, so the error threshold
-  // resolves 1.5 mV and not the 6 mV of the dlev DAC. Levels step a whole dlev code for the first
+  // moves the error sampler's trim, whose step is half of dlev's, so the error threshold
+  // resolves 3 mV and not the 6 mV of the dlev DAC. Levels step a whole dlev code for the first
   // COARSE_DWELLS dwells after reset to reach their range quickly, and an eighth after that.
   localparam logic [8:0] LEVEL_ZERO = 9'd260;  // dlev 32 with the error trim as calibrated
   localparam int COARSE_DWELLS = 144;
@@ -168,7 +168,7 @@ module lms (
 
   // CODES
   // The offset calibration ran with h1 and dlev at 32, so LEVEL_ZERO is zero volts. One eighth
-  // of a dlev code is half a trim LSB, and a quarter of an h1 LSB. Sign-sign steps leave each level
+  // of a dlev code is a quarter of a trim LSB and of an h1 LSB. Sign-sign steps leave each level
   // dithering, so h1 and the common offset follow the levels through a first-order average over
   // 16 dwells. The targets are registered, and the averages step a clock after them on the clock
   // that reports the dwell done, because the difference and the average in one clock took more than
@@ -177,7 +177,8 @@ module lms (
   assign level10 = level[CLASS10];
   assign level00 = level[CLASS00];
   assign dlev = level[dwell_class][8:3];
-  assign error_trim = ($signed({1'b0, level[dwell_class][2:0]}) - 4'sd4) >>> 1;
+  // fine part less 4, in trim steps of four eighths, rounded to the nearest step
+  assign error_trim = ($signed({1'b0, level[dwell_class][2:0]}) - 4'sd2) >>> 2;
 
   logic signed [13:0] step11, step10, step00;
   logic signed [13:0] first_tap_target, common_target;
@@ -205,9 +206,9 @@ module lms (
       end
     end
 
-  // h1 = (L11 - L10)/2 is (L11 - L10)/8 h1 codes, and (L11 + L00)/2 is (L11 + L00)/4 trim codes
+  // h1 = (L11 - L10)/2 is (L11 - L10)/8 h1 codes, and (L11 + L00)/2 is (L11 + L00)/8 trim codes
   assign first_tap_rounded = 11'((first_tap + 14'sd16) >>> 5);
-  assign common_rounded = 10'((common + 14'sd8) >>> 4);
+  assign common_rounded = 10'((common + 14'sd16) >>> 5);
   assign h1 = igura_pkg::clamp_code(11'sd32 + first_tap_rounded);
   assign offset_adjust = common_rounded;
 

@@ -54,7 +54,11 @@ module trim_judge #(
 
   // VOTE
   // Each threshold is kept as the ones still missing to reach it, so the last word is compared
-  // with it directly and not added to the ones counted first.
+  // with it directly and not added to the ones counted first. A threshold starts below the
+  // judgement's whole count and falls by less than that count, so it needs one bit more than the
+  // count as a sign. Wider tallies made the subtraction the logic's longest path at slow.
+  localparam int TALLY_BITS = $clog2(WIDTH * 255 + 1) + 1;
+
   logic               busy;
   logic               trial_seen;
   logic               new_trial;
@@ -62,16 +66,16 @@ module trim_judge #(
   logic [7:0]         remaining;
   logic [7:0]         words;
   logic [15:0]        total_bits;
-  logic signed [16:0] to_half;           // ones short of more than half
-  logic signed [16:0] to_three_quarters;
-  logic signed [16:0] to_quarter;
-  logic signed [16:0] last_ones;
+  logic signed [TALLY_BITS-1:0] to_half;  // ones short of more than half
+  logic signed [TALLY_BITS-1:0] to_three_quarters;
+  logic signed [TALLY_BITS-1:0] to_quarter;
+  logic signed [TALLY_BITS-1:0] last_ones;
 
   // A trial held for more than one clock starts one judgement only.
   assign new_trial = trial_late && !trial_seen;
   assign words = (judge_words == 0) ? 8'd1 : judge_words;
   assign total_bits = 16'(WIDTH) * 16'(words);
-  assign last_ones = 17'(word_ones);
+  assign last_ones = TALLY_BITS'(word_ones);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -94,9 +98,9 @@ module trim_judge #(
         busy <= 1'b1;
         waiting <= settle_words;
         remaining <= words;
-        to_half <= 17'(total_bits >> 1);
-        to_three_quarters <= 17'(total_bits >> 1) + 17'(total_bits >> 2);
-        to_quarter <= 17'(total_bits >> 2);
+        to_half <= TALLY_BITS'(total_bits >> 1);
+        to_three_quarters <= TALLY_BITS'(total_bits >> 1) + TALLY_BITS'(total_bits >> 2);
+        to_quarter <= TALLY_BITS'(total_bits >> 2);
       end else if (busy) begin
         if (waiting != 0)
           waiting <= waiting - 8'd1;

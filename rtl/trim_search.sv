@@ -10,7 +10,7 @@ module trim_search (
   output logic [5:0] code,
   output logic       trial,     // a new trial code is applied
   output logic       done,      // one-cycle pulse
-  output logic       railed     // the offset lies beyond an end code, code is then mid-scale
+  output logic       railed     // the offset lies beyond an end code, which code then holds
 );
 
   localparam logic [5:0] MID = 6'd32;
@@ -43,10 +43,7 @@ module trim_search (
       end else if (judge && bottom_check) begin
         bottom_check <= 1'b0;
         done         <= 1'b1;
-        if (!high && lopsided) begin
-          code   <= MID;
-          railed <= 1'b1;
-        end
+        railed       <= !high && lopsided;
       end else if (judge && probe != '0) begin
         probe <= probe >> 1;
         if (probe[0]) begin
@@ -54,14 +51,15 @@ module trim_search (
           // An end code is railed only when its own trial still leans further out on three
           // quarters of the bits. An offset cancelled at the end code itself leaves the decisions
           // split by noise, and that search is in range. Code 63 was the last trial, and code 0
-          // is tried once more here.
+          // is tried once more here. A railed search keeps its end code, which leaves only the
+          // offset beyond it.
           if (kept == '0) begin
             code         <= '0;
             bottom_check <= 1'b1;
             trial        <= 1'b1;
           end else if (kept == '1 && lopsided) begin
             done   <= 1'b1;
-            code   <= MID;
+            code   <= kept;
             railed <= 1'b1;
           end else begin
             done <= 1'b1;

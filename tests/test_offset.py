@@ -182,8 +182,9 @@ def test_search_in_icarus_finds_known_codes(tmp_path):
     offsets = {"ep": 0.005, "em": -0.003, "op": 0.030, "om": 0.0001, "er": -0.010}
     tables = {name: value + (np.arange(64) - 32) * lsb for name, value in offsets.items()}
     found = offset.search(types.SimpleNamespace(folder=tmp_path), tables)
-    # the search keeps the highest code whose threshold lies below the quiet summer output
-    assert found == {"ep": (25, False), "em": (35, False), "op": (32, True), "om": (31, False), "er": (45, False)}
+    # the search keeps the highest code whose threshold lies below the quiet summer output, and op, beyond the
+    # range, keeps code 0
+    assert found == {"ep": (25, False), "em": (35, False), "op": (0, True), "om": (31, False), "er": (45, False)}
 
 
 def test_summer_gain_is_the_least_slope():
@@ -444,19 +445,18 @@ def test_dac_gain_rejects_a_reversed_or_still_current():
 
 
 def search_waves(plan, nulls, servo=5.0, flip=(), quiet=()):
-    """Waves of the search: each slicer's loop steps toward its null current, decided by its slave.
+    """Waves of the search: each slicer's loop steps toward its null current, decided by its held slave output.
 
     Slicers in `flip` step against their decision, and those in `quiet` give a slave output too small to read.
     """
     time = np.arange(plan["off"] - 1e-9, plan["stop"] + 1e-12, 0.5e-12)
     waves = {"time": time}
     for name in offset.SAMPLERS:
-        positive, negative = offset.OUTPUTS[name].split()
         loop, output = np.full_like(time, servo), np.full_like(time, 0.3)
         level = servo
         for edge, size in zip(plan["edges"][name in offset.EVEN], plan["steps"]):
             decided = 1.0 if level < nulls[name] else -1.0
-            output[time >= edge + 20e-12] = (0.01 if name in quiet else 0.3) * decided
+            output[time >= edge + offset.HOLD_AFTER[1]] = (0.01 if name in quiet else 0.3) * decided
             begin, end = edge + offset.STEP_AFTER[0], edge + offset.STEP_AFTER[1]
             moved = size * decided * (-1 if name in flip else 1)
             inside = (time >= begin) & (time < end)
@@ -464,7 +464,7 @@ def search_waves(plan, nulls, servo=5.0, flip=(), quiet=()):
             loop[time >= end] = level + moved
             level += moved
         waves[f"v(sv_{name})"] = loop
-        waves[f"v({positive})-v({negative})"] = output
+        waves[f"v(hd_{name})"] = output
     return waves
 
 
@@ -483,11 +483,11 @@ def test_search_through_decisions_ends_at_each_null():
         assert read[name]["servo_ua"] == pytest.approx(5.0)
         assert abs(read[name]["decided_ua"] - null) <= last
     assert read["ep"]["decisions"][:3] == [1, -1, -1]
-    assert read["em"]["decisions"][:2] == [-1, -1]
+    assert read["em"]["decisions"][:2] == [-1, 1]
 
 
-@pytest.mark.parametrize("trouble", [{"flip": ("op",)}, {"quiet": ("er",)}, {"nulls": {**NULLS, "om": 60.0}},
-                                     {"nulls": {**NULLS, "ep": -60.0}}])
+@pytest.mark.parametrize("trouble", [{"flip": ("op",)}, {"quiet": ("er",)}, {"nulls": {**NULLS, "om": 110.0}},
+                                     {"nulls": {**NULLS, "ep": -110.0}}])
 def test_search_through_decisions_rejects_a_swapped_step_a_quiet_slave_or_a_railed_search(trouble):
     plan = latch_plan()
     with pytest.raises(OffsetError):
@@ -497,7 +497,7 @@ def test_search_through_decisions_rejects_a_swapped_step_a_quiet_slave_or_a_rail
 def test_search_through_decisions_rejects_missing_or_short_waves():
     plan = latch_plan()
     waves = search_waves(plan, NULLS)
-    del waves["v(sv_em)"]
+    del waves["v(hd_em)"]
     with pytest.raises(OffsetError):
         offset.search_through_decisions(waves, plan)
     waves = search_waves(plan, NULLS)
@@ -536,20 +536,24 @@ def test_latch_deck_servo_and_steps_follow_the_clock(tmp_path):
     text = offset.deck(setup_at(tmp_path), offset.probe_settings(), ramp=True, tail=tail)
     lines = text.split("\n")
     assert "Bin_om th_qp th_qn I = 0.5e-6*v(sv_om)" in lines
-    assert any(line.startswith("Bsv_op 0 sv_op I = v(servo)*0.07*(v(xs_op.ap)-v(xs_op.an)) + v(stepo)*tanh((v(sop)-v(son))/0.05)")
+    assert any(line.startswith("Bsv_op 0 sv_op I = v(servo)*0.07*(v(xs_op.ap)-v(xs_op.an)) + v(stepo)*tanh(v(hd_op)/0.01)")
                for line in lines)
+    assert "Bhd_op 0 hd_op I = v(tracko)*0.5*(v(sop)-v(son)-v(hd_op))" in lines
     assert "Vq_erp th_rp dq_erp 0" in lines and any(line.startswith("Xt_er trer0 ") and " dq_erp dq_ern " in line for line in lines)
     _, _, windows, stop, plan = offset.layout(offset.probe_settings(), offset.SWITCH, 0.0, tail, False)
     assert plan["off"] - windows[-1][1] == pytest.approx(offset.SWITCH + offset.MOVE + offset.SERVO_TIME)
-    assert plan["steps"] == pytest.approx([24.0, 12.0, 6.0, 3.0, 1.5])
+    assert plan["steps"] == pytest.approx([48.0, 24.0, 12.0, 6.0, 3.0, 1.5])
     # the tail keeps the last sweep's codes, so no DAC moves before the servo
     assert "Btrep5 trep5 0 V = v(ramp)*pwl(v(sel), 0, 0, 1, 1.2, 2, 1.2, 3, 1.2)" in lines
     assert "Btrep4 trep4 0 V = v(ramp)*pwl(v(sel), 0, 1.2, 1, 0, 2, 1.2, 3, 1.2)" in lines
     even, odd = plan["edges"][True], plan["edges"][False]
     assert even[0] == pytest.approx(plan["first"]) and odd[0] == pytest.approx(plan["first"] + offset.decks.UI)
-    # every step sits between the decision that sets it and the next one of its phase
+    # the search uses every second decision of its phase, holds it once settled, then steps ahead of the next
     for edges in (even, odd):
-        assert all(edge + offset.STEP_AFTER[1] < following for edge, following in zip(edges, edges[1:]))
+        assert np.diff(edges) == pytest.approx(2 * offset.PERIOD)
+        assert all(edge + offset.HOLD_AFTER[1] + offset.STEP_EDGE <= edge + offset.STEP_AFTER[0] for edge in edges)
+        assert all(edge + offset.STEP_AFTER[1] + offset.STEP_EDGE < following - 40e-12
+                   for edge, following in zip(edges, edges[1:]))
     assert stop == pytest.approx(odd[-1] + offset.STEP_AFTER[1] + offset.STEP_EDGE)
     flipped = offset.layout(offset.probe_settings(), offset.SWITCH, 0.0, tail, True)[4]
     assert flipped["edges"][True][0] == pytest.approx(flipped["first"] + offset.decks.UI)
@@ -564,4 +568,5 @@ def test_a_run_with_a_tail_only_ramps_up(tmp_path, monkeypatch):
         offset.simulate(setup_at(tmp_path), "untrimmed", offset.probe_settings(), report, offset.LatchTail(48))
     assert len(decks) == len(offset.TAIL_ATTEMPTS) == len(report["failed_attempts"])
     assert all(" uic\n" in text for text in decks)
+    assert "method=trap" in decks[-1] and all("method=gear" in text for text in decks[:-1])
     assert any("Xclk ck8n ck8p " in text for text in decks) and any("Xclk ck8p ck8n " in text for text in decks)

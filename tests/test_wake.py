@@ -152,12 +152,14 @@ def test_state_scales_the_pulse_and_moves_thresholds_toward_zero():
     scaled, _, scales = wake.state(_trace(scale_main=0.5), front, CODES, 50e-9)
     assert scales["main"] == pytest.approx(0.5)
     assert np.allclose(scaled.pulse, 0.5 * front.pulse)
-    _, offsets, _ = wake.state(_trace(dac_fraction=0.5), front, CODES, 50e-9)
+    # each DAC's settled difference is its share of the threshold, so at half of it every threshold is halved
+    trace = _trace(dac_fraction=0.5)
+    for instance, (_, gain, share) in wake.dac_contributions(front, CODES).items():
+        trace.dac_difference[instance] = trace.dac_difference[instance] / 20e-6 * 200e-6 * share / (gain * 31.5)
+    _, offsets, _ = wake.state(trace, front, CODES, 50e-9)
     thresholds = model.sampler_thresholds(front, CODES)
-    # at half their settled difference the DACs pull each threshold toward zero, never across it
     for name in SAMPLERS:
-        assert abs(thresholds[name] + offsets[name]) < abs(thresholds[name])
-        assert np.sign(thresholds[name] + offsets[name]) == np.sign(thresholds[name])
+        assert thresholds[name] + offsets[name] == pytest.approx(thresholds[name] / 2)
 
 
 def test_words_right_only_once_settled():

@@ -215,15 +215,17 @@ async def resistor_flag_low(dut):
 
 
 @cocotb.test()
-async def trim_beyond_range_rails_to_mid_scale(dut):
-    # a third beyond the trim's reach, whatever the trim DAC's scale
+async def trim_beyond_range_keeps_end_code(dut):
+    # a third beyond the trim's reach at either end, whatever the trim DAC's scale
     front = Front.example()
-    offsets = dict(OFFSETS, ep=1.33 * 31.5 * front.gains["data.trim"])
+    reach = 31.5 * front.gains["data.trim"]
+    offsets = dict(OFFSETS, ep=1.33 * reach, om=-1.33 * reach)
     lane = Lane(front, rc_ratio=1.0, seed=6, offsets=offsets, noise_rms=NOISE)
     harness, calibrated = await trained_lane(dut, lane, dwells=SHORT_DWELLS)
-    assert calibrated["ep"] == 32, f"railed trim left at {calibrated['ep']}"
-    assert harness.status("railed_ep")
-    assert not any(harness.status(f"railed_{name}") for name in ("em", "op", "om", "er"))
+    assert calibrated["ep"] == 0, f"railed trim left at {calibrated['ep']}, not code 0"
+    assert calibrated["om"] == 63, f"railed trim left at {calibrated['om']}, not code 63"
+    assert harness.status("railed_ep") and harness.status("railed_om")
+    assert not any(harness.status(f"railed_{name}") for name in ("em", "op", "er"))
     assert harness.status("trained")
 
 
@@ -291,10 +293,11 @@ def offsets_at(front, codes):
 
 @cocotb.test()
 async def trim_in_range_at_both_end_codes(dut):
-    # ep and em are cancelled a fifth of a code inside the ends of the range, op and om a code beyond them. At 1 mV
-    # rms noise and 1.52 mV a code, the end code's trial then sees 62% and 38% ones inside and 97% and 3% beyond.
+    # ep and em are cancelled 0.3 mV short of the end codes, op and om 1.83 mV beyond them. At 1 mV rms noise the end
+    # code's trial then sees 62% and 38% ones short of the ends and 97% and 3% beyond.
     front = Front.example()
-    balance = {"ep": 63.2, "em": -0.2, "op": 64.2, "om": -1.2}
+    short, beyond = 0.3e-3 / front.gains["data.trim"], 1.83e-3 / front.gains["data.trim"]
+    balance = {"ep": 63 + short, "em": -short, "op": 63 + beyond, "om": -beyond}
     lane = Lane(front, rc_ratio=1.0, seed=16, offsets=offsets_at(front, balance), noise_rms=NOISE)
     harness = Harness(dut, lane)
     await harness.start()
@@ -304,7 +307,7 @@ async def trim_in_range_at_both_end_codes(dut):
     found = {name: int(getattr(dut, f"trim_{name}").value) for name in balance}
     railed = {name: harness.status(f"railed_{name}") for name in balance}
     dut._log.info(f"trims {found}, railed {railed}")
-    wanted = {"ep": (63, 0), "em": (0, 0), "op": (32, 1), "om": (32, 1)}
+    wanted = {"ep": (63, 0), "em": (0, 0), "op": (63, 1), "om": (0, 1)}
     misses = [f"{name}: trim {found[name]} railed {railed[name]}, wanted {wanted[name]}" for name in balance
               if (found[name], railed[name]) != wanted[name]]
     assert not misses, "; ".join(misses)

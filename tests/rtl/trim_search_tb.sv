@@ -79,7 +79,7 @@ module trim_search_tb;
     check(trials - trials_before == trial_count, "a trial pulse for each code tried");
     check(dones - dones_before == 1, "one done pulse");
     if (beyond) begin
-      check(railed && code == 6'd32, "railed search returns mid-scale");
+      check(railed && code == 6'(expected), "railed search keeps its end code");
     end else begin
       check(!railed && code == 6'(expected), "search result");
       check((4 * int'(code) < target || target - 4 * int'(code) >= -1) && 4 * (int'(code) + 1) >= target - 1,

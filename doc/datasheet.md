@@ -171,7 +171,7 @@ After `rst` falls the logic runs each step once, with its own time-out counted i
 | Step | State | Outputs | Ends when | Time-out (default) | On failure |
 |---|---|---|---|---|---|
 | RC tuning | 1 | `rc_tune_ctrl` drives the replica | `done` | `RC_TIMEOUT` (2048 words) | a flag: end code (0000 or 1111) and a status bit. A time-out: code 1000 and a status bit |
-| +h1 samplers | 2 | `cal_zero` 1, `sel_force` 01, `h1` and `dlev` 32, `tail` 0 | both searches done | `CAL_TIMEOUT` (1024 words) | a railed search: code 32 and a status bit. A time-out: code 32 and a status bit |
+| +h1 samplers | 2 | `cal_zero` 1, `sel_force` 01, `h1` and `dlev` 32, `tail` 0 | both searches done | `CAL_TIMEOUT` (1024 words) | a railed search: its end code and a status bit. A time-out: code 32 and a status bit |
 | -h1 samplers | 3 | as above, `sel_force` 10 | both searches done | `CAL_TIMEOUT` | as above |
 | Error sampler | 4 | as above, `sel_force` 00 | search done | `CAL_TIMEOUT` | as above |
 | Training | 5 | `cal_zero` 0, `sel_force` 00 | `TRAIN_DWELLS` dwells (600, 13,200 words or 53 µs) | its own length | a level at an end code sets a status bit |
@@ -254,7 +254,7 @@ An enabled override drives its code output from its `_SET` register from the nex
 | 1 | resistor above the code range (high flag, code 1111) |
 | 2 | resistor below the code range (low flag, code 0000) |
 | 3 | RC tuning timed out (code 1000) |
-| 4 to 8 | trim search railed, `ep`, `em`, `op`, `om`, `er` (code 32) |
+| 4 to 8 | trim search railed, `ep`, `em`, `op`, `om`, `er` (end code kept) |
 | 9 | a calibration step timed out |
 | 10 | an error level reached the end of its range |
 | 11 | trained |

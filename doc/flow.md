@@ -76,6 +76,10 @@ Its stage times were 28 s (synth), 25 s (floorplan), 136 s (place), 55 s (cts), 
 
 In the CI run of 2026-12-22 on a clean clone of 9e790dc the bench ran beside the lane's simulations. signoff started it 21 minutes into the run, and it took 2395 s, with the figures of the table above.
 
+### Wider trims
+
+After the trims went to four unit DACs (the LMS's scale of the error trim and the common offset, a railed search keeping its end code) and the trim judge's tallies were narrowed to 14 bits (`doc/failures/logic-trim-judge-timing.md`), the logic maps to 20,642 cells. The bench (`signoff sim signoff/lane.toml flow --out build/runs/flow_x4b`, 2026-12-22, beside other simulations) met all four rows with no DRC violation, 18 density items, setup slack of 0.168 ns at slow and 1.555 ns at fast, and hold slack of 0.146 ns at slow and 0.088 ns at fast. The worst setup path at slow runs from the sequencer's state (`control.state[2]`) to the PRBS31 checker's `counted_tail_zero`. Its stages took 1152 s, 740 s of it in the route.
+
 The run before it (`--out build/flow_lmsp`, 23:11 to 23:36 UTC) had every split but the recurrence check's, mapped to 20,787 cells and finished in 1515 s with no violation. It missed setup by 0.133 ns at slow on one endpoint only, `prbs7.counted_clean` (`doc/failures/logic-prbs-checker-timing.md`).
 
 A first start on the pipelined vote alone was stopped in finish, because an RTL edit had made the flow's make run synthesis again (`doc/failures/flow-rtl-edit-during-run.md`). Its route stage had ended with no violation after 1320 s. The flow's estimate after global routing put its worst setup slack at -0.57 ns (`even_vote.word_ones[4]`), while its routed design extracted with OpenRCX in a scratch script (not committed) gave +0.29 ns on the same path. The estimates after global routing are pessimistic here, so the repair after global routing still works on paths that meet after extraction.

@@ -47,7 +47,7 @@ Codes are static CMOS levels from the logic, one wire a bit (`name0` is the LSB)
 
 | Code | Bits | Block | Meaning |
 |---|---|---|---|
-| `trim` | 6 | `trim_dac` (x2 scale, about ±48 mV) at each sampler | offset binary: code k gives (2k - 63)/63 of full scale |
+| `trim` | 6 | `trim_dac` (x4 scale, about ±94 mV) at each sampler | offset binary: code k gives (2k - 63)/63 of full scale |
 | `h1` | 6 | `trim_dac` (x4 scale) at the four data samplers | offset binary, outputs crossed at the -h1 samplers |
 | `dlev` | 6 | `trim_dac` (x8 scale) at the error sampler | offset binary, so signed |
 | `tail` | 6 | `summer` | IIR tap current, binary, 0 is off |
@@ -64,7 +64,7 @@ Codes are static CMOS levels from the logic, one wire a bit (`name0` is the LSB)
 - `rst` releases the dividers at a fixed time, so the place of each 2 Gb/s branch in the serial stream is fixed: counted from branch 0, branches 0 to 7 carry bits 0, -4, -2, -6, -1, -5, -3 and -7. The lane bench fails on any other map.
 - One `word_div` clocks all nine 1:8s, so every branch's word starts on the same 2 GHz edge.
 - The error sampler decides on the rising `ck8p` like the even data samplers, and its output is retimed by a flip-flop on the rising 4 GHz clock and subsampled by one on the rising 2 GHz clock. These are the edges on which branch 0 is taken from the even stream, so the error bit in a word's slot k is the error of branch 0's bit in slot k. An error bit is 1 when the summer output at that bit's sampling instant is above `dlev`. The lane bench checks this pairing with `dlev` at the main cursor, on the bits sampled after every DAC has settled (8 ns), since before that the error threshold is still rising toward the level it is compared with.
-- The error sampler (`error_sampler`) is the data sampler with 100 ohm preamp loads under a shared 50 ohm. The x8 dlev DAC puts ten cascode drains on each load against a data sampler's six, and at 200 ohm a decision still carried the bit before. The lower loads halve that time constant at the same common mode. They also halve the preamp's gain, and the gain stage's tail and pair are doubled to restore it at the same current density, so the latch's offset and memory referred to the input stay a data sampler's (doc/failures/lane-error-pairing-slow.md).
+- The error sampler (`error_sampler`) is the data sampler with 100 ohm preamp loads under a shared 50 ohm. The x8 dlev DAC and the x4 trim put twelve cascode drains on each load against a data sampler's eight, and at 200 ohm a decision still carried the bit before. The lower loads halve that time constant at the same common mode. They also halve the preamp's gain, and the gain stage's tail and pair are doubled to restore it at the same current density, so the latch's offset and memory referred to the input stay a data sampler's (doc/failures/lane-error-pairing-slow.md).
 
 ## Thresholds and signs
 
@@ -87,7 +87,7 @@ The 64-bit word carries the eight 1:8s side by side. `word[8*b + k]` is slot k o
 
 Offset calibration runs after RC tuning. The logic sets `cal_zero`, holds `h1`, `tail` and `dlev` at 32 (tail at 0), and trims one slicer at a time. A data sampler is seen through its phase's `sel_mux` with `sel_force` picking it (01 for `ep` and `op`, 10 for `em` and `om`), and the error sampler on its own path. The trims therefore cancel the CTLE's offset in calibration and the summer's offset as well as each sampler's own.
 
-Each trim is found by `rtl/trim_search.sv`, a 6-bit successive approximation that starts from 32. A majority of ones at a trial code means the summer output is above the threshold, so the bit is kept, because a higher code raises the threshold. The search ends on the highest code whose threshold lies below the quiet summer output, so the residual is between one LSB below zero and zero. A search that ends on code 0 tries code 0 as well. An end code whose own trial still leans outward on three quarters of its bits or more means the offset lies beyond the range, and the search then returns 32 and sets `railed`. The `lopsided` input carries that vote, and the offset bench ties it high because its decisions come from a table.
+Each trim is found by `rtl/trim_search.sv`, a 6-bit successive approximation that starts from 32. A majority of ones at a trial code means the summer output is above the threshold, so the bit is kept, because a higher code raises the threshold. The search ends on the highest code whose threshold lies below the quiet summer output, so the residual is between one LSB below zero and zero. A search that ends on code 0 tries code 0 as well. An end code whose own trial still leans outward on three quarters of its bits or more means the offset lies beyond the range, and the search then keeps that end code and sets `railed`. The `lopsided` input carries that vote, and the offset bench ties it high because its decisions come from a table.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -111,24 +111,24 @@ A slicer's threshold as its decisions see it is its gain-stage threshold plus th
 - The search runs in Icarus (`igura/offset_search.sv` around `rtl/trim_search.sv`), and each decision is taken at the trial code from that slicer's transfer plus its latch offset, through a model of the muxes with `sel_force`.
 - At the codes found, the gain-stage thresholds are read again with h1 at 32 and at 46, the code for 45 mV, and the latch offset is added to both. The ±h1 error of a data sampler is its h1 step's departure from the mean step of the four, added to its residual at zero, because the LMS sets the common step. `trimmed_mv` is the worst magnitude of the five residuals at zero and the four at ±h1.
 
-A run whose sweeps end in a clocked part (the untrimmed run, and the run after trim on the seeds with holds) holds both `sel_mux` blocks, the retiming latch after the odd mux and `clk_buf`, driven by the lane bench's 8 GHz clock (`decks.clock`), which is held until the clocked part starts. The error path's first latch is a 10 fF load on `serp`, `sern`. A run without a clocked part leaves the muxes out. Its gain stages sit ahead of two latches with the clock held, so the muxes cannot load them. The thresholds of the untrimmed run, which now has the muxes, agree to 0.2 uV with those of the deck without them on 19 of the 20 seeds (Results).
+A run whose sweeps end in a clocked part (the untrimmed run, and the run after trim on the seeds with holds) holds both `sel_mux` blocks, the retiming latch after the odd mux and `clk_buf`, driven by the lane bench's 8 GHz clock (`decks.clock`), which is held until the clocked part starts. The error path's first latch is a 10 fF load on `serp`, `sern`. A run without a clocked part leaves the muxes out. Its gain stages sit ahead of two latches with the clock held, so the muxes cannot load them. The gain-stage thresholds of the untrimmed run agreed to 0.2 uV with those of a deck without the muxes on 19 of 20 seeds at tt (2026-12-21).
 
-The first attempt of each run ramps every source up from zero and takes no operating point, because the operating point failed on a quarter of the runs with mismatch. A static run that fails is repeated from an operating point, then with shorter steps from another one (a different injection, or the clock held the other way). A run with a clocked part is repeated only from a ramped start, with the clock held the other way or a shorter step, because its operating point failed with the muxes in. A run that fails every attempt fails the bench.
+The first attempt of each run ramps every source up from zero and takes no operating point, because the operating point failed on a quarter of the runs with mismatch. A static run that fails is repeated from an operating point, then with shorter steps from another one (a different injection, or the clock held the other way). A run with a clocked part is repeated only from a ramped start, with the clock held the other way or a shorter step, because its operating point failed with the muxes in, and last under the trapezoidal rule, which carried one seed at slow through a start where an HBT's self-heating went NaN under gear. A run that fails every attempt fails the bench.
 
 #### Latch offsets through the decisions
 
 After the last sweep of the untrimmed run the injection returns to zero and the trims stay at 48. Each slicer then gets a bench current into its own threshold nodes, where the trim DAC's current goes, so it moves the threshold as the trim does:
 
 1. With the clock still held, a servo integrates the current from the gain stage's output for 200 ns, with a loop time constant of about 15 ns. The gain stage ends at its null, thermally settled.
-2. The clock starts. After each decision at the slicer's own slave output (`sep`, `sen` and so on) the current moves by 24, 12, 6, 3 and 1.5 uA, up for a 1, between 45 and 85 ps after the clock edge. This is a successive approximation that ends where the slicer's decisions turn, within about 0.35 mV.
+2. The clock starts. The search uses every second decision of the slicer's phase. Its slave output (`sep`, `sen` and so on) is held by a track window 80 to 100 ps after the clock edge, once the decision has settled at every corner, and between 115 and 195 ps the current moves by the step, up for a 1. The steps are 48, 24, 12, 6, 3 and 1.5 uA, so this successive approximation ends where the slicer's decisions turn, within about 0.35 mV. The gain stage has 50 ps to settle before the next decision the search uses.
 3. The latch offset is the servo's current less the last current of the search, times the trim DAC's threshold per ampere. That gain (about 0.235 mV/uA) is fitted for each slicer from its thresholds and DAC currents at codes 16, 32 and 48.
 
-All five slicers run their own loops at once, in about 0.7 ns of clocked time. The decisions are read at the slaves, whose loads are the muxes as in the lane, because the two slicers that share a mux could not run at once through it. The holds below read through the muxes. The bench fails if a decision is within 50 mV of zero where its step is taken, if a step moves its loop by more than 10% off its size, if every decision of a search is the same (a latch offset beyond about ±11 mV), or if the servo's null lies more than 0.5 mV from the threshold swept at code 48.
+All five slicers run their own loops at once, in about 1.6 ns of clocked time. The decisions are read at the slaves, whose loads are the muxes as in the lane, because the two slicers that share a mux could not run at once through it. The holds below read through the muxes. The bench fails if a held decision is within 50 mV of zero where its step is taken, if a step moves its loop by more than 10% off its size, if every decision of a search is the same (a latch offset beyond about ±22 mV), or if the servo's null lies more than 0.5 mV from the threshold swept at code 48.
 
 Two things limit the measurement:
 
-- The latches remember their last decision. In trials a decision after a step of 1.5 uA still turned on 18 of 80 slicers, but one after 0.75 uA (0.18 mV) on only 1 of 60. The search's result can therefore lie anywhere in the band that the memory spreads the threshold over, and the search stops at five decisions to save clocked time.
-- The clock is held through the static part, so the odd samplers' masters hold one state for microseconds while the even ones are open. Seed 1's untrimmed deck, built by the bench with the clock held the other way (`deck(..., flipped=True, ramp=True, tail=LatchTail(48))`, tt, schematic, 2026-12-21) and read with the bench's own functions, gave latch offsets that differ by 1.43 mV for `op`, 0.73 mV for `om` and 0.70 mV for `ep`, and not at all for `em` and `er`. This is probably the thermal trace of the held latches, as the HBTs' thermal time constant of about 5 ns is long against 0.7 ns of clock.
+- The latches remember their last decision. In trials a decision after a step of 1.5 uA still turned on 18 of 80 slicers, but one after 0.75 uA (0.18 mV) on only 1 of 60. The search's result can therefore lie anywhere in the band that the memory spreads the threshold over, and the search stops at six decisions to save clocked time. The band is wider at slow, where `sampler_tb` gives the memory as 2.19 mV against 1.25 mV at tt (`hyst_mv`).
+- The clock is held through the static part, so the odd samplers' masters hold one state for microseconds while the even ones are open. Seed 1's untrimmed deck, built by the bench with the clock held the other way (`deck(..., flipped=True, ramp=True, tail=LatchTail(48))`, tt, schematic, 2026-12-21) and read with the bench's own functions, gave latch offsets that differ by 1.43 mV for `op`, 0.73 mV for `om` and 0.70 mV for `ep`, and not at all for `em` and `er`. This is probably the thermal trace of the held latches, as the HBTs' thermal time constant of about 5 ns is long against the search's clocked time.
 
 Over the 100 slicers of the 20 seeds the servo's null lies 0.144 to 0.169 mV from the threshold swept at code 48. A trial with the servo at code 32, whose sweep runs the other way, gave the same distance with the other sign, so the sweeps read about 0.15 mV behind a settled threshold.
 
@@ -153,38 +153,21 @@ A decision is read just ahead of the clock edge that opens the next latch, where
 
 ### Results
 
-| Run | untrimmed_mv | trimmed_mv | Limit on trimmed_mv |
-|---|---|---|---|
-| tt, no mismatch | 3.14 | 0.52 | 8 |
-| slow, no mismatch | 3.21 | 0.49 | 8 |
-| fast, no mismatch | 3.18 | 0.56 | 8 |
-| tt, 20 seeds, worst, unit trim | 36.4 | 37.1 (missed) | 8 |
-| slow, 19 of 20 seeds, worst, unit trim | 38.2 | 39.6 (missed) | 8 |
-| fast, 20 seeds, worst, unit trim | 36.1 | 35.9 (missed) | 8 |
-| tt, 20 seeds, worst, trims at twice the unit (CI run) | 36.4 | 2.84 (met) | 8 |
-| tt, 20 seeds, worst, ramped start | 36.4 | 2.86 (met) | 8 |
-| tt, 20 seeds, worst, with the clocked run on seeds 1 to 4 | 36.4 | 2.86 (met) | 8 |
-| tt, no mismatch, trims at twice the unit, with the clocked run | 3.51 | 0.89 (met) | 8 |
-| tt, 20 seeds, worst, thresholds as the decisions see them | 36.0 | 3.01 (met) | 8 |
+The trims reach about ±93 mV at tt (2.96 mV a code), ±94 mV at slow and ±95 mV at fast. The figures below come from `make offset-draws` at tt and slow (100 draws each, seeds 1 to 100, page [offset_draws.md](offset_draws.md)) and from `signoff sim -j 2 signoff/lane.toml offset --corner fast --samples 20`, all on 2026-12-22 with the extracted summer. Seeds 1 to 20 are the draws that CI runs, and seeds 1 to 4 carry the clocked holds.
 
-Up to the last row the figures are gain-stage thresholds, and the last row adds the latch offsets. Without mismatch the untrimmed figure is mostly the error sampler's half step of `dlev` at code 32, about 3 mV. With the unit trim (±24 mV) at least one search railed on 10 of 20 seeds at tt, 12 of 19 at slow and 6 of 20 at fast, because the offsets outran the trim range (failure note trim-range-offsets). The trims are now two unit DACs (about ±48 mV), and on the same 20 seeds at tt no search rails. The rows with samples run at tt only in CI, so slow and fast were not run again with the wider trim. With the unit trim at slow, seed 10 failed all four attempts of its run after trim; that seed was not run at slow again.
-
-With the operating point first, a seed took about 41 s of CPU at tt and fast and 75 s at slow, where retries were more frequent (23 over 20 seeds). With the ramped start and the static runs alone a seed takes about 36 s at tt ([ci-time.md](ci-time.md)). Slow and fast have not been run with it.
-
-The last row comes from `signoff sim -j 3 signoff/lane.toml offset --corner tt --samples 20` (schematic, 2026-12-21). On the seeds with holds it gave the figures below. The smallest margin is the least distance of the summer output past a threshold as the decisions see it, on its hold's side, at any judged decision of the seed.
-
-| Seed | `mux_decisions_wrong` | Smallest margin (mV) | `latch_mv` ep | em | op | om | er |
+| Corner | Draws | Sigma before trim | Largest before trim | Rails | Worst after trim | Least margin to an end code | `mux_decisions_wrong`, seeds 1 to 4 |
 |---|---|---|---|---|---|---|---|
-| 1 | 0 | 3.12 | +0.35 | -2.51 | +2.50 | +1.09 | -0.35 |
-| 2 | 0 | 3.27 | +0.35 | +1.05 | +0.36 | +1.07 | +0.35 |
-| 3 | 0 | 3.03 | +0.35 | -0.35 | +1.05 | +6.03 | +0.35 |
-| 4 | 0 | 2.87 | +0.35 | -1.04 | +0.35 | +0.35 | +2.44 |
+| tt | 100 | 16.0 mV | 45.5 mV | none | 5.00 mV | 16 codes | 0, 0, 0, 0 |
+| slow | 100 | 19.1 mV | 58.6 mV | none | 4.79 mV | 12 codes | 1, 2, 3, 1 |
+| fast | 20 | 13.7 mV | 38.1 mV | none | 5.70 mV | 19 codes | 0, 0, 0, 0 |
 
-All 80 judged decisions followed the input, where the trims from the gain-stage thresholds gave 6 wrong decisions on seed 1 and 2 on seed 3 (failure note offset-latch-path). Over the 100 slicers of the 20 seeds the latch offset lies between -6.10 and +6.03 mV, with a mean of +0.23 mV and a standard deviation of 2.07 mV, mostly in steps of about 0.7 mV, as the search's last step leaves them. The worst residual as the decisions see it is 3.01 mV (seed 18), and the worst untrimmed threshold 36.05 mV (seed 17).
+Offsets are taken against the summer's quiet level with `cal_zero` set, so they hold the CTLE's and the summer's offset in calibration, which the five slicers of a draw share, as well as each slicer's own. The residual after trim is up to one step below zero at the trimmed code, plus the ±h1 step's departure from the mean, which the search does not trim.
 
-The gain-stage thresholds before trim agree to 0.2 uV with those of the revision before (bf697d7, same command and day) on 19 seeds. On seed 3 the first attempt of the untrimmed run stopped at 1.39 ns in the odd retiming latch, and the second, with the clock held the other way, moved them by up to 24 uV.
+The latch offsets lie between -8.9 and +8.8 mV at tt (standard deviation 2.1 mV over 500 slicers), -13.6 and +13.6 mV at slow (3.7 mV) and -5.4 and +4.7 mV at fast (1.6 mV, 100 slicers). The servo's null lies 0.04 to 0.21 mV from the threshold swept at code 48.
 
-The bench took 1670 s of CPU for the 20 seeds (`/usr/bin/time`, `-j 3`, user and system), against 1164 s for the revision before in the same conditions on the same day. The latch measurement roughly doubles each untrimmed run, from about 23 s to about 48 s of wall time on the shared machine, most of it the 0.7 ns of clocked time. The holds on seeds 1 to 4 take about 100 s each.
+At slow the holds found wrong decisions on each of seeds 1 to 4, with the summer output 2.6 to 3.5 mV past the threshold as the decisions see it. The latches' memory is 2.19 mV at slow against 1.25 mV at tt (`sampler_tb`, `hyst_mv`), so a threshold measured through the search is good only to within that band. The row `mux_decisions` binds at tt, where it is met, and the slow case is on the pending list (`mux-decisions-slow`).
+
+At fast the bench took 1083 s of CPU for its 20 seeds (`/usr/bin/time`, `-j 2`). CI runs 20 seeds at each corner.
 
 ## Rules for the logic
 

@@ -37,7 +37,7 @@ The sequencer (`sequencer`) runs each step once after reset, with its own time-o
 | Step | State | Outputs | Ends when | Time-out (default) | On failure |
 |---|---|---|---|---|---|
 | RC tuning | 1 | `rc_tune_ctrl` drives the replica | `done` | `RC_TIMEOUT` (2048 words) | a flag: end code (0000 or 1111) and a status bit. A time-out: code 1000 and a status bit |
-| +h1 samplers | 2 | `cal_zero` 1, `sel_force` 01, `h1` and `dlev` 32, `tail` 0 | both searches done | `CAL_TIMEOUT` (1024 words) | a railed search: code 32 and a status bit. A time-out: code 32 and a status bit |
+| +h1 samplers | 2 | `cal_zero` 1, `sel_force` 01, `h1` and `dlev` 32, `tail` 0 | both searches done | `CAL_TIMEOUT` (1024 words) | a railed search: its end code and a status bit. A time-out: code 32 and a status bit |
 | -h1 samplers | 3 | as above, `sel_force` 10 | both searches done | `CAL_TIMEOUT` | as above |
 | Error sampler | 4 | as above, `sel_force` 00 | search done | `CAL_TIMEOUT` | as above |
 | Training | 5 | `cal_zero` 0, `sel_force` 00 | `TRAIN_DWELLS` dwells (600, 13,200 words or 53 µs) | its own length | a level at an end code sets a status bit |
@@ -64,7 +64,7 @@ The search ends on the highest code whose threshold lies below the sampler's off
 - a search that ends on 0 tries code 0 (the six bits never try it);
 - code 63 was the last trial of a search that ends there.
 
-The end code is railed only when that trial still leans outward on three quarters of its bits or more (mostly zeros at 0, mostly ones at 63). An offset cancelled at the end code leaves the decisions split by the noise, and the search keeps the end code. On the example front (1 mV rms noise, 1.52 mV a trim code) an offset a fifth of a code inside either end gives 62% or 38% ones there and is kept, and one a code beyond gives 97% or 3% and is railed.
+The end code is railed only when that trial still leans outward on three quarters of its bits or more (mostly zeros at 0, mostly ones at 63). An offset cancelled at the end code leaves the decisions split by the noise, and the search keeps the end code. At 1 mV rms noise an offset cancelled 0.3 mV short of an end code gives 62% or 38% ones there and is kept, and one cancelled 1.83 mV beyond it gives 97% or 3% and is railed. A railed search keeps its end code too, so the slicer keeps only the offset beyond the range, and its status bit is set.
 
 ### Training
 
@@ -89,12 +89,12 @@ The word is loaded 12.9 ns after the code changes, so on the fourth word clock e
 
 `h1` and the data trims follow a dwell's end three or four clocks after `dlev`, because the class's level steps a clock after the dwell's last vote and the averages take registered targets. The first words counted in the next dwell can therefore still be decided with the previous `h1`, at most one code away.
 
-A level is kept in eighths of a dlev code (9 bits). Its top six bits drive `dlev`, and its fine part, less 4 and halved, is added to the error sampler's calibrated trim, whose step is a quarter of dlev's. The error threshold therefore resolves 1.5 mV where the dlev DAC alone would resolve 6 mV. For the first 144 dwells after reset a level steps a whole dlev code, to reach its range quickly, and an eighth after that. Every level starts at 260 (dlev 32 and the error trim as calibrated), which is zero volts after calibration.
+A level is kept in eighths of a dlev code (9 bits). Its top six bits drive `dlev`, and its fine part, less 4 and divided by 4 to the nearest step, is added to the error sampler's calibrated trim, whose step is half of dlev's. The error threshold therefore resolves 3 mV where the dlev DAC alone would resolve 6 mV. For the first 144 dwells after reset a level steps a whole dlev code, to reach its range quickly, and an eighth after that. Every level starts at 260 (dlev 32 and the error trim as calibrated), which is zero volts after calibration.
 
-The first tap and the common offset follow from the levels. One eighth of a dlev code is half a trim LSB and a quarter of an h1 LSB, so:
+The first tap and the common offset follow from the levels. One eighth of a dlev code is a quarter of a trim LSB and a quarter of an h1 LSB, so:
 
 - `h1` = 32 + (L11 - L10)/8, which is h1 = (L11 - L10)/2 in volts;
-- the common offset, (L11 + L00)/2 in volts, is (L11 + L00 - 520)/4 trim codes and is added to the four data samplers' trims. It is the CTLE's own offset, which `cal_zero` hides from the calibration. The error sampler's levels already contain it.
+- the common offset, (L11 + L00)/2 in volts, is (L11 + L00 - 520)/8 trim codes and is added to the four data samplers' trims. It is the CTLE's own offset, which `cal_zero` hides from the calibration. The error sampler's levels already contain it.
 
 Sign-sign steps leave each level dithering, so both results pass a first-order average with a time constant of 16 dwells before they reach the outputs.
 
@@ -180,7 +180,7 @@ An enabled override drives its code output from its `_SET` register from the nex
 | 1 | resistor above the code range (high flag, code 1111) |
 | 2 | resistor below the code range (low flag, code 0000) |
 | 3 | RC tuning timed out (code 1000) |
-| 4 to 8 | trim search railed, `ep`, `em`, `op`, `om`, `er` (code 32) |
+| 4 to 8 | trim search railed, `ep`, `em`, `op`, `om`, `er` (end code kept) |
 | 9 | a calibration step timed out |
 | 10 | an error level reached the end of its range |
 | 11 | trained |
@@ -213,7 +213,7 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `error_bits_pair_with_their_data_bits` | trained within tolerance with `err[k]` paired with `word[k]`, and outside it with the error bits rotated by one slot |
 | `counted_words_see_their_own_level` | over 120 dwells, every counted word was decided on the `dlev`, error trim and `cal_zero` that the logic showed for its dwell, and the votes counted came with the error bits of the word the harness drove nine clocks before (the harness's two, the word register and the vote pipeline's six); with `DWELL_SETTLE` one word short of the latency some counted words were not |
 | `resistor_flag_high`, `resistor_flag_low` | RC at 0.5 and 1.7 times nominal: end code, flag and a trained lane |
-| `trim_beyond_range_rails_to_mid_scale` | a sampler offset a third beyond the trim's reach (64 mV on the example front): railed bit, trim 32, the other samplers unaffected, a trained lane |
+| `trim_beyond_range_keeps_end_code` | `ep` and `om` offsets a third beyond the trim's reach at either end (128 mV on the example front): railed bits, trims 0 and 63, the other samplers unaffected, a trained lane |
 | `tuning_time_out` | a 12-word RC time-out at 0.6 times nominal RC (code 13 when tuned): status bit, code 1000, a trained lane |
 | `calibration_time_out` | a 20-word calibration time-out: status bit, every trim 32, a trained lane |
 | `idle_in_every_step` | idle requested in each of the five steps: bias on to the end of the step, codes held in idle, wake into the right step and a trained lane; then idle from data returns to data with every code unchanged |
@@ -221,7 +221,7 @@ The model's best codes are those of `igura.model.best_codes` at the tuned RC cod
 | `prbs7_counts_injected_errors`, `prbs31_counts_injected_errors` | 15 errors injected in bursts of 1 to 5 are counted exactly, the other checker stays unlocked |
 | `checker_relocks_after_wake_from_data` | PRBS7 in data, idle and wake: no lock in idle, relock after wake (the word clocks from the fall of `idle_request` are logged), no error counted in the 64 word clocks after relock |
 | `time_out_written_below_running_count` | RC_TIMEOUT and then CAL_TIMEOUT written at half the running count: each step ends within 2 word clocks of the write, with its status bit and code 1000 |
-| `trim_in_range_at_both_end_codes` | offsets a fifth of a code inside the ends (63.2 and -0.2) give trims 63 and 0 with no railed bit, and a code beyond (64.2 and -1.2) gives 32 and the railed bit |
+| `trim_in_range_at_both_end_codes` | offsets 0.3 mV short of the end codes give trims 63 and 0 with no railed bit, and 1.83 mV beyond them give trims 63 and 0 with the railed bit (1 mV rms noise) |
 | `next_step_judges_only_its_own_bits` | the +h1 step timed out one to three clocks before a judge's strobe: the -h1 step's first even and odd judgements count only bits decided with `sel_force` at 10 |
 | `registers_read_back_override_and_restart` | SEL_FORCE, CAL_ZERO and BIAS_EN read as the outputs in both forced steps, in data and in idle; all nine codes overridden and released, as read back and at the outputs; a soft restart reruns from RC tuning, keeps the registers and trains h1 and tail within tolerance |
 | `reset_with_word_clock_stopped` | with `rst` high and no clock edge every output is known and at its reset value; the clock then stops again in reset, and after release the lane trains |

@@ -11,3 +11,7 @@ The ones of each word are counted into a register, and `trial` and `hold` are de
 With the pipelined LMS the trim judge's count became the logic's worst path. In the flow bench's run of 2026-12-21 on the RTL before this split (`--out build/flow_lmsp`, later stopped in finish), `even_vote.word_ones` had -0.48 ns at slow after the clock tree and -0.57 ns after global routing and its repair (`5_global_route.rpt`), both with the flow's estimated parasitics. The area mapping had made the count of 32 bits a chain of nine XNOR gates. The same routed design, extracted with OpenRCX in a scratch run, gave +0.29 ns on the same path, so the estimate was pessimistic, but the margin was the smallest of the logic.
 
 The ones of each half word are now counted in one clock and added in the next, with `trial` and `hold` delayed by two clocks, so a judgement covers the same words and ends one clock later than before. The logic bench passed all 20 cases (`signoff sim signoff/lane.toml logic --out build/logic_lmsp2`, 2026-12-21).
+
+## Narrower tallies
+
+With the wider trims the logic changed in the LMS (the error trim's fine part and the common offset's scale), the trim search (a railed search keeps its end code) and the trim's base code. The flow bench on that RTL (`signoff sim signoff/lane.toml flow --out build/runs/flow_x4`, 2026-12-22) missed setup at slow by 0.018 ns, on `even_vote.word_ones[1]` to `even_vote.to_three_quarters[6]`, and its block DRC found one `M2.b` space of 0.205 um between two wire corners. The judge's three tallies were 17 bits wide, while a judgement counts at most 32 x 255 ones, so 14 bits with the sign hold every value a tally can take. The tallies now take that width from the word's width. The logic bench passed all 20 cases, and the flow bench (`--out build/runs/flow_x4b`) met all four rows with 0.168 ns of setup slack at slow and no DRC item. The corner spacing was not seen again, but nothing in the flow prevents it.
