@@ -82,7 +82,9 @@ Cl4n q4n 0 10f
 * and the bench stops there instead of reading the run before.
 
 * THRESHOLD SWEEPS AT CODES 0, 32 AND 63
-* each threshold is where the sampler's load difference rises through zero
+* Each threshold is where the sampler's load difference crosses zero. The sweep at code 32
+* runs downward, because at fast its operating point at -0.304 V did not converge with the
+* x4 trims.
 alterparam xb = -0.3
 setplot const
 let th0 = vector(3)
@@ -96,15 +98,19 @@ while j < 3
   alterparam low = $&lo
   alterparam top = $&hi
   reset
-  dc vx -0.304 0.304 0.004
+  if j = 1
+    dc vx 0.304 -0.304 -0.004
+  else
+    dc vx -0.304 0.304 0.004
+  end
   let d0 = v(t0p) - v(t0n)
   let d1 = v(t1p) - v(t1n)
   let d2 = v(t2p) - v(t2n)
   let d3 = v(t3p) - v(t3n)
-  meas dc c0 when d0=0 rise=1
-  meas dc c1 when d1=0 rise=1
-  meas dc c2 when d2=0 rise=1
-  meas dc c3 when d3=0 rise=1
+  meas dc c0 when d0=0 cross=1
+  meas dc c1 when d1=0 cross=1
+  meas dc c2 when d2=0 cross=1
+  meas dc c3 when d3=0 cross=1
   set c0v = "$&c0"
   set c1v = "$&c1"
   set c2v = "$&c2"
