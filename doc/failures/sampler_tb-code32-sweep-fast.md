@@ -4,4 +4,4 @@ With the trims at four unit DACs, the CI run of 2026-12-22 on a clean clone of 1
 
 ## Fix
 
-The code 32 sweep runs from +0.304 V down, and every threshold is taken at the sweep's one zero crossing, whichever way it goes. A copy of the failing deck converged from the top with the same threshold as the bench's own run later gave. `signoff sim -j 3 signoff/lane.toml sampler_tb --corner tt,slow,fast` (2026-12-22) then ran at every corner with `short_runs` 0, and its tt and slow figures equal those of the sweep upward to the last printed digit.
+The code 32 sweep runs from +0.304 V down, and every threshold is taken at the sweep's one zero crossing, whichever way it goes. A copy of the failing deck converged from the top with the same threshold as the bench's own run later gave. `signoff sim -j 3 signoff/lane.toml sampler_tb --corner tt,slow,fast` (2026-12-22) then ran at every corner with `short_runs` 0, and at tt and slow its thresholds and DAC gains equal those of the sweep upward to the printed digits, while the preamp's linearity errors moved by under 0.001 points.
