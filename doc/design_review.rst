@@ -45,12 +45,11 @@ First review
        as its decisions see it: the gain-stage threshold plus a latch offset measured on every seed by a
        search through the slicer's clocked decisions. On seeds 1 to 4 the run at the codes found then holds
        the summer output 4 mV either side of those thresholds and reads the decisions through both
-       ``sel_mux`` blocks under ``sel_force`` and the odd retiming latch (row ``mux_decisions``). In
-       ``signoff sim -j 3 signoff/lane.toml offset --corner tt --samples 20`` (schematic, 2026-12-21) all
-       80 decisions followed the input, against 8 wrong on seeds 1 and 3 with the trims from the gain
-       stages, and the worst residual after trim was 3.01 mV (failure note offset-latch-path); 2.53 mV in the
-       CI run with the extracted summer. The search
-       still decides from tables, not through the muxes at every trial code (``offset-through-muxes``).
+       ``sel_mux`` blocks under ``sel_force`` and the odd retiming latch (row ``mux_decisions``, at tt). In
+       the CI run of 2026-12-22 on 01e4ce8 all 80 decisions at tt followed the input, and the worst
+       residual after trim was 4.64 mV at tt, 4.12 mV at slow and 5.70 mV at fast. At slow the holds read
+       wrong decisions (``mux-decisions-slow``), and the search still decides from tables, not through the
+       muxes at every trial code (``offset-through-muxes``).
    * - DR-4
      - The fed-back pulse arrived 1.45 UI after its sampling edge, so half of h2 stayed.
      - margin
@@ -303,11 +302,11 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
        front end, which is built in. A serial LMS vote cut the LMS from 10,548 to about 2,300 generic cells but
        trained the tail far below the widest eye, so the vote of all eight slots is kept and pipelined over
        six word clocks (``rtl/lms_vote.sv``), with the trim judge and the PRBS checker split too.
-     - The ``flow`` bench, which synthesizes the RTL through slang and routes it: 20,911 cells, 0 DRC
-       violations, +0.126 ns setup at slow and +0.102 ns hold at fast with the 5% derate
-       (``signoff sim signoff/lane.toml flow``, 2026-12-22, 31 minutes). Yosys's own front end
-       (``read_verilog -defer -sv`` with ``rtl/igura_pkg.sv`` first, then ``hierarchy -top igura_logic;
-       synth``) reads every file and gives 20,956 generic cells (run of 2026-12-22).
+     - The ``flow`` bench, which synthesizes the RTL through slang and routes it: 20,642 cells, 0 DRC
+       violations, +0.168 ns setup at slow and +0.088 ns hold at fast with the 5% derate (CI run of
+       2026-12-22 on 01e4ce8, 1361 s). Yosys's own front end (``read_verilog -defer -sv`` with
+       ``rtl/igura_pkg.sv`` first, then ``hierarchy -top igura_logic; synth``) reads every file and gives
+       20,757 generic cells (run of 2026-12-22 on 01e4ce8's RTL).
    * - TR-3
      - The PRBS checkers keep a stale lock through idle and count about 256 false errors after a wake.
      - margin
