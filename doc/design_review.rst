@@ -427,7 +427,8 @@ follow later (``cdr-and-20db-mode`` in ``signoff/pending``).
 Review of the drawn and idle lane
 ---------------------------------
 
-Of this review's findings only DL-3 is repaired so far. DL-1, DL-2 and DL-4 to DL-9 are not yet in this table.
+Of this review's findings DL-3 and DL-9 are repaired so far. DL-1, DL-2 and DL-4 to DL-8 are not yet in this table, and
+neither are the findings CR-1 to CR-4 of the review of the plan change for DL-1.
 
 .. list-table::
    :header-rows: 1
@@ -443,3 +444,8 @@ Of this review's findings only DL-3 is repaired so far. DL-1, DL-2 and DL-4 to D
      - blocks
      - Trims at four units (±94 mV); a railed search keeps its end code.
      - ``slicer_offset_trimmed`` at every corner; ``make offset-draws``.
+   * - DL-9
+     - ``dac_settling`` was worded out of reach, while attempt 2's isolating stage met it.
+     - cosmetic
+     - The row is pending with that remedy and its cost named.
+     - ``lane:spec:dac_settling`` in ``signoff/pending``.

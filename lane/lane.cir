@@ -30,7 +30,7 @@ Xs_er sump sumn th_rp th_rn ckp ckn serp sern vbn vcc 0 error_sampler
 * trims at four times the unit DAC, one for each sampler: calibration with cal_zero makes each trim
 * cancel the CTLE's and summer's offset as well as its own. Before trim, 100 draws gave a sigma of
 * 16.0 mV at tt and 19.1 mV at slow, and 20 draws 13.7 mV at fast, against a reach of +-93, +-94 and
-* +-95 mV (make offset-draws and the offset bench at fast, 2026-12-22)
+* +-95 mV (make offset-draws and the offset bench at fast, 2026-12-22, extracted summer)
 Xt_ep trep0 trep1 trep2 trep3 trep4 trep5 th_ep th_en vbn vdd 0 trim_dac m=4
 Xt_em trem0 trem1 trem2 trem3 trem4 trem5 th_mp th_mn vbn vdd 0 trim_dac m=4
 Xt_op trop0 trop1 trop2 trop3 trop4 trop5 th_op th_on vbn vdd 0 trim_dac m=4

@@ -28,6 +28,14 @@ def write_failed(run, corner, seed, reason="om's decision at 5553.4750 ns cannot
     return folder
 
 
+@pytest.mark.parametrize("order", [(10, 20), (20, 10)])
+def test_least_margin_in_either_order(tmp_path, order):
+    for seed, code in enumerate(order, start=1):
+        write_draw(tmp_path, "tt", seed, codes={name: 63 - code for name in SAMPLERS})
+    least = offset_draws.summary(offset_draws.corner_draws(tmp_path))["least_margin"]
+    assert least[0] == order.index(10) + 1 and least[2] == 10 and least[3] == pytest.approx(30.0)
+
+
 def test_sigma_rails_and_margins_known_answer(tmp_path):
     # ten slicers at +-20 mV: mean 0, sample sigma 20 * sqrt(10/9)
     write_draw(tmp_path, "slow", 1, untrimmed={name: 20.0 for name in SAMPLERS}, codes={name: 10 for name in SAMPLERS})
