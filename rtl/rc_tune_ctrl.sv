@@ -15,8 +15,8 @@ module rc_tune_ctrl #(
   output logic [3:0] rc_code,
   output logic       busy,
   output logic       done,
-  output logic       flag_high,
-  output logic       flag_low
+  output logic       flag_high,     // level above tap 16: RC below the code range, code 1111
+  output logic       flag_low       // level below tap 0: RC above the code range, code 0000
 );
 
   localparam logic [4:0] TAP_FLAG_LOW  = 5'd0;

@@ -251,8 +251,8 @@ An enabled override drives its code output from its `_SET` register from the nex
 | Bit | Status |
 |---|---|
 | 0 | RC tuning done |
-| 1 | resistor above the code range (high flag, code 1111) |
-| 2 | resistor below the code range (low flag, code 0000) |
+| 1 | resistor below the code range (high flag, code 1111) |
+| 2 | resistor above the code range (low flag, code 0000) |
 | 3 | RC tuning timed out (code 1000) |
 | 4 to 8 | trim search railed, `ep`, `em`, `op`, `om`, `er` (end code kept) |
 | 9 | a calibration step timed out |

@@ -266,8 +266,8 @@ The block testbench `rctune_tb` runs one integration at the corner and compares 
 | `rc_code[3:0]` | out | to `tail_filter`, 1000 after reset, holds the last result |
 | `busy` | out | high from `start` to `done` |
 | `done` | out | one-cycle pulse at the end |
-| `flag_high` | out | level above 0.95, code 1111 applied |
-| `flag_low` | out | level below 0.315, code 0000 applied |
+| `flag_high` | out | level above 0.95, an RC below 0.53 times nominal: code 1111 applied |
+| `flag_low` | out | level below 0.315, an RC above 1.59 times nominal: code 0000 applied |
 
 The flags are cleared by the next `start`.
 
