@@ -312,8 +312,9 @@ tuning path, a reversed tail tap, a channel with a heavier skin-effect tail). Fi
      - margin
      - Lock and the good-word count are cleared outside DATA, so a checker relocks on the words after a wake
        and counts nothing before it does.
-     - The logic bench's case ``checker_relocks_after_wake_from_data``: no lock in idle, relock 85 word
-       clocks after ``idle_request`` falls, and no error in the 64 word clocks after relock. On the RTL
+     - The logic bench's case ``checker_relocks_after_wake_from_data``: no lock in idle, relock 89 word
+       clocks after ``idle_request`` falls (75 of them ``BIAS_SETTLE``, CI run of 2026-12-23 on 5aa5b19),
+       and no error in the 64 word clocks after relock. On the RTL
        before the repair it counted 258 errors.
    * - TR-4
      - The first counted word of each training dwell is decided on the previous class's error level, and
@@ -427,8 +428,9 @@ follow later (``cdr-and-20db-mode`` in ``signoff/pending``).
 Review of the drawn and idle lane
 ---------------------------------
 
-Of this review's findings DL-3 and DL-9 are repaired so far. DL-1, DL-2 and DL-4 to DL-8 are not yet in this table, and
-neither are the findings CR-1 to CR-4 of the review of the plan change for DL-1.
+Of this review's findings DL-3, DL-7 and DL-9 are repaired so far, with three of its minor findings. The others are
+not built, and each names its row in ``signoff/pending``. The findings CR-1 to CR-4 of the review of the plan change
+for DL-1 follow in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -439,13 +441,118 @@ neither are the findings CR-1 to CR-4 of the review of the plan change for DL-1.
      - Severity
      - Fix
      - Covered by
+   * - DL-1
+     - The CTLE's zero is its own rppd and cap_cmim and moves with the die's RC, so the best tail time
+       constant follows RC further than the tuned code does; ``tuning_worth`` reads −2.47 mV at slow.
+     - blocks
+     - As revised by CR-1 to CR-4: a CTLE boost code of its own, started from the RC code and trained by the
+       logic, and the filter's target set from the tail after the trained CTLE.
+     - Not built: ``ctle-boost-code`` and ``lane:spec:tuning_worth`` in ``signoff/pending``.
+   * - DL-2
+     - Each unselected plate's rhigh leak is a resistor beside the filter resistor in band, which neither
+       rppd nor the replica follows.
+     - margin
+     - A bottom-plate path that does not conduct in band, ``kbin`` and the allowances derived again, and the
+       stress read from 1 ns after power-up.
+     - Not built: ``filter-plate-leak-path`` in ``signoff/pending``.
    * - DL-3
      - Trims also cancel the CTLE's and summer's offset; ±47 mV railed 3 of 20 slow draws.
      - blocks
      - Trims at four units (±94 mV); a railed search keeps its end code.
      - ``slicer_offset_trimmed`` at every corner; ``make offset-draws``.
+   * - DL-4
+     - The drawn summer's main tails return 3 mA through two Metal1 straps of about 9.7 ohm each, which
+       capacitance-only extraction cannot see.
+     - margin
+     - Wider straps or the ground bar under the tail rows, with the return's resistance computed beside
+       the tail devices.
+     - Not built: ``summer-tail-ground-straps`` in ``signoff/pending``.
+   * - DL-5
+     - The filter's fixed-capacitance allowance was set against the schematic summer, and the route from
+       the filter to the summer's tap lines has no estimate.
+     - margin
+     - ``filter_tb`` loaded with the extracted summer and an estimated route, the main plates shrunk by
+       that load, and the route's estimate in the lane deck.
+     - Not built: ``filter-node-wire-load`` in ``signoff/pending``.
+   * - DL-6
+     - The wake is counted by the logic, and the clock path's dip when ``bias_en`` rises is never simulated
+       with the clock running.
+     - blocks
+     - A bias cell that draws no charge from the clock path's reference, a clocked wake deck at every
+       corner, a logic flag on a wake that does not relock, and ``BIAS_SETTLE`` from measured settling.
+     - Not built: ``wake-clock-running`` in ``signoff/pending`` (a first bias cell for it was taken out,
+       ``doc/failures/bias-wake-clock-dip.md``).
+   * - DL-7
+     - ``model_agreement`` divided by the signed transistor eye, so a closed transistor eye gave a negative
+       percentage that passed the row, and an eye of 0 gave infinity.
+     - margin
+     - ``igura.measure.agreement_pct`` fails the lane bench on a closed or zero transistor eye or an eye
+       that is not a number.
+     - ``tests/test_measure.py``: a known answer, unequal eyes in both orders (20% and 25%), a transistor
+       eye of −10 and 0 mV failing, the same pair the other way round giving a figure, and garbled eyes
+       failing.
+   * - DL-8
+     - The tuning bench prints only its worst signed error, and the datasheet's typical column is that
+       worst figure.
+     - cosmetic
+     - The bench prints the corner's own error with the smallest and largest over its cases, and the
+       datasheet is built from them.
+     - Not built: ``tuning-typical-error`` in ``signoff/pending``.
    * - DL-9
      - ``dac_settling`` was worded out of reach, while attempt 2's isolating stage met it.
      - cosmetic
      - The row is pending with that remedy and its cost named.
      - ``lane:spec:dac_settling`` in ``signoff/pending``.
+   * - DL minor
+     - Five minor findings: the equalisation note kept figures with no run named; ``doc/flow.md`` gave host
+       input delays and a combinational ``reg_rdata`` that the SDC does not have; the relock count was 89
+       in the logic notes and 85 in this table; the training dwell's latency budget leaves out the logic's
+       output delay; the summer bench loads each sampler with 15 fF against 5 to 6 fF read at its preamp.
+     - cosmetic
+     - The first three are mended in the documents: the equalisation note names its runs of 2026-12-20,
+       ``doc/flow.md`` gives the SDC's host delays, and TR-3 gives the relock count of the CI run.
+     - The last two are not analysed yet: ``dwell-latency-budget`` and ``summer-bench-sampler-load`` in
+       ``signoff/pending``.
+
+Review of the plan change for DL-1
+----------------------------------
+
+The plan changed before any design work: the CTLE's boost is to be trained, and the change is studied with a
+realistic switched bank before anything is built or drawn. None of it is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - A CTLE capacitor that tracks the tuning code loses at slow, where the slow HBTs want the extra boost
+       that a fixed capacitor gets from the corner's larger RC.
+     - blocks
+     - The CTLE's boost gets its own code, trained from a start the RC code sets, and is built only where
+       the ``target`` study with the switched bank modelled shows the tuned lane at or above the fixed one
+       at slow.
+     - Not built: ``ctle-boost-code`` in ``signoff/pending``.
+   * - CR-2
+     - Switches sized like the filter's put 9 to 13% of the zero's resistance in series and cost up to
+       1 dB at 8 GHz.
+     - margin
+     - The share every code keeps is a floating capacitor between the emitters, and only the increments
+       are switched.
+     - Not built: ``ctle-boost-code``.
+   * - CR-3
+     - An off plate's remainder and the tail's drain leave little or no capacitance at code 0000 with wide
+       switches.
+     - margin
+     - The floating main capacitor of CR-2, and the CTLE's own allowances with the tail drain counted.
+     - Not built: ``ctle-boost-code``.
+   * - CR-4
+     - The 20 dB mode's boost levels off near 10.3 dB at tt and 9.2 dB at slow with plates alone.
+     - blocks
+     - The mode's extra capacitance on the same bank in the same ratios, with the rest of its boost from
+       the degeneration resistor or the gain.
+     - Not built: ``ctle-boost-code`` and ``cdr-and-20db-mode``.

@@ -233,7 +233,7 @@ def cursor_check(front, chosen, fit, report):
 def agreement(front, chosen, sent, transistor_eye_mv):
     """Model against transistors: the summer eye on the simulated pattern, in percent of the transistors'."""
     eye = model.pattern_eye(front, chosen, sent[:PATTERN_BITS], start=WARMUP_BITS)
-    return eye * 1e3, abs(eye * 1e3 - transistor_eye_mv) / transistor_eye_mv * 100
+    return eye * 1e3, measure.agreement_pct(eye * 1e3, transistor_eye_mv)
 
 
 # MAIN

@@ -1,4 +1,4 @@
-"""Measurements on lane waveforms: crossings, sampled bits, the summer eye, alignment, tap delay and energy."""
+"""Measurements on lane waveforms: crossings, sampled bits, the summer eye, alignment, tap delay, energy and the model's agreement."""
 
 import numpy as np
 
@@ -254,3 +254,17 @@ def worst_cursor_difference(k, fitted, expected, first=2):
     difference = np.abs(fitted[chosen] - expected[chosen])
     worst = int(np.argmax(difference))
     return float(difference[worst]), int(k[chosen][worst])
+
+
+def agreement_pct(model_eye_mv, transistor_eye_mv):
+    """How far the model's eye lies from the transistors', in percent of the transistors' eye.
+
+    A closed or zero transistor eye leaves nothing to agree with, so it fails rather than giving a
+    negative or infinite percentage that an upper limit would pass.
+    """
+    model_eye, transistor_eye = float(model_eye_mv), float(transistor_eye_mv)
+    if not (np.isfinite(model_eye) and np.isfinite(transistor_eye)):
+        raise MeasureError(f"an eye is not a number (model {model_eye}, transistors {transistor_eye})")
+    if not transistor_eye > 0:
+        raise MeasureError(f"the transistors' eye is closed ({transistor_eye:.4g} mV), so the model cannot be held to it")
+    return abs(model_eye - transistor_eye) / transistor_eye * 100

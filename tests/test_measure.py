@@ -372,3 +372,31 @@ def test_cursor_fit_rejects_missing_or_garbled_input():
         measure.worst_cursor_difference(FIT_K[:-1], np.zeros(len(FIT_K)), np.zeros(len(FIT_K)))
     with pytest.raises(measure.MeasureError):
         measure.worst_cursor_difference(FIT_K[FIT_K < 2], np.zeros(4), np.zeros(4))
+
+
+def test_agreement_known_answer():
+    # a model eye of 110 mV against 100 mV on transistors is 10% off
+    assert measure.agreement_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert measure.agreement_pct(90.0, 100.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model_eye, transistor_eye, expected", [(100.0, 125.0, 20.0), (125.0, 100.0, 25.0)])
+def test_agreement_is_in_percent_of_the_transistor_eye_in_either_order(model_eye, transistor_eye, expected):
+    assert measure.agreement_pct(model_eye, transistor_eye) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model_eye, transistor_eye", [(211.0, -10.0), (211.0, 0.0), (0.0, 0.0)])
+def test_agreement_fails_on_a_closed_or_zero_transistor_eye(model_eye, transistor_eye):
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_pct(model_eye, transistor_eye)
+
+
+def test_a_closed_model_eye_is_a_large_disagreement():
+    # the same pair the other way round: the transistors' eye is open, so the figure exists and fails the row
+    assert measure.agreement_pct(-10.0, 211.0) == pytest.approx(221.0 / 211.0 * 100)
+
+
+@pytest.mark.parametrize("model_eye, transistor_eye", [(float("nan"), 100.0), (100.0, float("inf")), ("garbled", 100.0)])
+def test_agreement_rejects_garbled_eyes(model_eye, transistor_eye):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        measure.agreement_pct(model_eye, transistor_eye)

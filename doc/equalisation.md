@@ -14,12 +14,12 @@ We weighed the split with the model at tt. The study bench `split` (`signoff sim
 - We keep the CTLE at 200 fF. The tap then cancels the slow part of the tail, a few mV from h3 on that decays over about 20 UI, and is worth 39 mV of eye at tt.
 - The same model bench prints, at every corner, the eye with the tap off, at the fixed code 1000 and at the tuned code (`eye_tap_off_mv`, `eye_fixed_rc_mv`, `eye_tuned_rc_mv`).
 
-A lane run at the slow corner with the tail code the logic found set to 0 (`signoff sim signoff/studies/studies.toml lane_tap_off --corner slow`) compares the transistors with the tap off. The tap is worth about 5 mV of the transistors' summer eye there, and 12 mV of the model's eye at 1e-12 (115.6 against 127.9 mV).
+A lane run at the slow corner with the tail code the logic found set to 0 (`signoff sim signoff/studies/studies.toml lane_tap_off --corner slow`) compares the transistors with the tap off. The two runs below were recorded with commit f5924de of 2026-12-20, when every block was schematic, the tail filter tuned to the earlier 250 ps target, and 334 bits simulated a run of which 254 were compared. There the tap was worth about 5 mV of the transistors' summer eye, and 12 mV of the model's eye at 1e-12 (115.6 against 127.9 mV). The transistor run with the tap off was not repeated on today's cells. The model's worth of the tap at slow is now 30.97 mV (`tail_tap_worth`, lane bench, CI run of 2026-12-23 on 5aa5b19, extracted summer and filter on the 450 ps target).
 
-| Run | Bit errors | Summer eye (mV) |
+| Run (recorded with f5924de, 2026-12-20, schematic, 250 ps target) | Bit errors | Summer eye (mV) |
 |---|---|---|
-| lane at slow, tail set to 0 (same day) | 0 of 254 | 160.7 |
-| lane at slow, tail as trained (CI run of the same revision) | 0 of 254 | 165.9 |
+| lane at slow, tail set to 0 (`lane_tap_off` study) | 0 of 254 | 160.7 |
+| lane at slow, tail as trained (CI run of that revision) | 0 of 254 | 165.9 |
 
 Before this study the pulse baseline was taken as a median before the bit. The summer is still settling from the supply ramp when the bit arrives, so that hid about 1 mV in every later cursor and the tail looked nearly gone (trained tail code 6 at tt). The benches now cancel the drift point by point with a one and a zero out of idle.
 

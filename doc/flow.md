@@ -34,8 +34,8 @@ The SDC is `flow/igura_logic.sdc`. Every stage loads the SDC written by the stag
 | `word`, `err` | input delay 0.50 ns late, 0.20 ns early | the 1:8s launch on the same word clock with 218 to 430 ps from clock to output (cmos_tb, fast to slow), and 70 ps of wire on the late side |
 | `rc_cmp`, `idle_request` | false path | asynchronous, each into a two-flop synchronizer |
 | `rst` | false path | asynchronous set and clear; its release is synchronized in `reset_sync` and the clears it drives are timed from there |
-| `reg_addr`, `reg_wdata`, `reg_write` | input delay 1.0 ns | host port on the word clock |
-| `reg_rdata`, `status`, `word128`, `word128_valid`, `clk_half` | output delay 1.0 ns | the host reads `reg_rdata` combinationally, so a quarter period is left on each side |
+| `reg_addr`, `reg_wdata`, `reg_write` | input delay 1.5 ns late, 0.6 ns early | the host's flops sit on the word clock behind a tree like the logic's own, which the flow builds 0.5 ns deep at fast and 1.1 ns at slow; an earliest change at the edge itself made the hold repair put a nanosecond of delay gates on every register write, and those then missed setup at slow |
+| `reg_rdata`, `status`, `word128`, `word128_valid`, `clk_half` | output delay 1.0 ns, 0 early | `reg_rdata` is registered, and the host samples the outputs on the next edge |
 | codes (`rc_*`, `trim_*`, `h1`, `tail`, `dlev`, `sel_force`, `cal_zero`, `bias_en`) | output delay 1.0 ns, 0 early | static DAC and switch inputs whose settling the sequencer counts in word clocks; a code must be whole by the next edge, with 1 ns for the wire across the lane |
 | inputs, outputs | `sg13g2_buf_2` driver, 20 fF load | |
 

@@ -131,7 +131,7 @@ Two checkers (x^7 + x^6 + 1 and x^31 + x^28 + 1) run on the 128-bit time-ordered
 
 The lock changes three word clocks after a word is taken, and the count four. The mismatches are counted in 8-bit groups in the clock the word is taken and summed over the next two. The lock is updated in the third, with `unlock` delayed by the same three clocks, and the count is summed and saturated over the third and fourth. The checker therefore takes a word at most every second word clock, which is the rate of `word128_valid`. The prediction of each word is loaded as the word before it is taken, from the own sequence if the lock is held or was won on that word, and from the received bits otherwise. An unlocked word is error-free when every bit follows the recurrence from the received bits before it, which needs no prediction. That check is made in 8-bit groups in the clock the word is taken and combined in the next, in time for the word after. A lock dropped on the word before is not yet known when the prediction is loaded, and it does not matter, because the next word is judged unlocked. A clear also drops the words still on their way, so nothing taken before the write is counted after it. Each bit of the prediction is the XOR of a fixed set of the last 7 or 31 bits, found at elaboration by `seed_mask`, and every sum of counts is a balanced tree (`tree_sum`).
 
-Outside data the lock and the good-word count are cleared, because the data moves on while the checker waits and a lock kept through idle would count every bit of the next words. After a wake from data each checker acquires again from the received bits and counts nothing until it has locked. In the bench PRBS7 relocked 89 word clocks after `idle_request` fell, of which 75 are `BIAS_SETTLE` and 3 the checker's own delay to lock.
+Outside data the lock and the good-word count are cleared, because the data moves on while the checker waits and a lock kept through idle would count every bit of the next words. After a wake from data each checker acquires again from the received bits and counts nothing until it has locked. In the bench PRBS7 relocked 89 word clocks after `idle_request` fell (case `checker_relocks_after_wake_from_data`, CI run of 2026-12-23 on 5aa5b19), of which 75 are `BIAS_SETTLE` and 3 the checker's own delay to lock.
 
 ## Registers
 
